@@ -1,0 +1,126 @@
+"""Deck pieces shared by the lane and block benches: bench transmitter, clocks, codes and the slice."""
+
+from dataclasses import dataclass, field
+
+from pufir import prbs
+
+UI = 62.5e-12
+BIT_RATE = 16e9
+CLOCK_PERIOD = 2 * UI
+
+TAPS = 5
+WEIGHT_BITS = 5
+WEIGHT_FULL_SCALE = 2 ** WEIGHT_BITS - 1
+SLICERS = ("sd0", "se0", "sd1", "se1")
+
+
+@dataclass
+class Codes:
+    """Every code pin of pufir_rx, as signed integers."""
+
+    delay_trim: int = 8
+    weights: list = field(default_factory=lambda: [0] * TAPS)
+    summer_trim: int = 0
+    threshold: int = 0
+    slicer_trims: dict = field(default_factory=lambda: {name: 0 for name in SLICERS})
+
+    def pins(self):
+        """Pin name to logic level, in the order of the subcircuit's ports."""
+        levels = {}
+        for bit in range(3, -1, -1):
+            levels[f"dt{bit}"] = (self.delay_trim >> bit) & 1
+        for tap, weight in enumerate(self.weights):
+            if abs(weight) > WEIGHT_FULL_SCALE:
+                raise ValueError(f"tap {tap} weight {weight} is out of range")
+            levels[f"w{tap}s"] = int(weight >= 0)
+            for bit in range(4, -1, -1):
+                levels[f"w{tap}b{bit}"] = (abs(weight) >> bit) & 1
+        levels.update(signed_bits("st", self.summer_trim, 6, sign_name="st6", bit_name="st{}"))
+        levels["ths"] = int(self.threshold >= 0)
+        for bit in range(5, -1, -1):
+            levels[f"thb{bit}"] = (abs(self.threshold) >> bit) & 1
+        for name in SLICERS:
+            levels.update(signed_bits(name, self.slicer_trims[name], 6,
+                                      sign_name=f"{name}t6", bit_name=name + "t{}"))
+        return levels
+
+
+def signed_bits(prefix, value, magnitude_bits, sign_name, bit_name):
+    if abs(value) >= 2 ** magnitude_bits:
+        raise ValueError(f"{prefix} code {value} is out of range")
+    levels = {sign_name: int(value >= 0)}
+    for bit in range(magnitude_bits - 1, -1, -1):
+        levels[bit_name.format(bit)] = (abs(value) >> bit) & 1
+    return levels
+
+
+RX_PORTS_HEAD = ["padp", "padn", "ckp", "ckn", "iref"]
+RX_PORTS_TAIL = ([f"q0{bit}" for bit in range(3, -1, -1)] + [f"r0{bit}" for bit in range(3, -1, -1)]
+                 + [f"q1{bit}" for bit in range(3, -1, -1)] + [f"r1{bit}" for bit in range(3, -1, -1)]
+                 + ["ck2g", "vdd", "vss"])
+
+
+def slice_instance(codes):
+    """The pufir_rx instance and one static source a code pin, at 0 or vdd."""
+    pins = codes.pins()
+    lines = ["* code pins"]
+    for pin, level in pins.items():
+        lines.append(f"Vc_{pin} c_{pin} 0 {{{level}*vdd}}")
+    nodes = RX_PORTS_HEAD + [f"c_{pin}" for pin in pins] + RX_PORTS_TAIL
+    nodes[-1] = "0"
+    lines.append("* slice")
+    body = " ".join(nodes)
+    lines.append(f"Xrx {body} pufir_rx")
+    return "\n".join(lines)
+
+
+def supplies():
+    return "\n".join([
+        "* supply and reference, the reference drawn from the slice's supply",
+        "Vdd vdd 0 {vdd}",
+        "Iref vdd iref {20u/rscale}",
+    ])
+
+
+def transmitter(points):
+    """Bench transmitter: open-circuit differential PWL behind 50 ohm a side, pads, board AC coupling.
+
+    points is the open-circuit differential voltage in time; each side carries half of it around 0.
+    """
+    lines = [
+        "* bench transmitter, 50 ohm a side, pad capacitance at the far end",
+        prbs.differential_pwl_text("tx", "txsp", "txsn", points).rstrip(),
+        "Rtxp txsp txp 50",
+        "Rtxn txsn txn 50",
+        "Ctxp txp 0 {pad_cap}",
+        "Ctxn txn 0 {pad_cap}",
+        "* channel",
+        "Xch txp txn chp chn host_trace",
+        "* board coupling capacitors",
+        "Cacp chp padp 100n",
+        "Cacn chn padn 100n",
+        "* receiver pads",
+        "Cpadp padp 0 {pad_cap*cscale}",
+        "Cpadn padn 0 {pad_cap*cscale}",
+    ]
+    return "\n".join(lines)
+
+
+def bench_clock(first_rise, stop):
+    """Complementary 8 GHz clocks, 0.3 Vpp a side, 15 ps edges, behind 50 ohm a side.
+
+    first_rise is when ckp first crosses ckn going up, which sets the sampling phase.
+    """
+    edge = 15e-12
+    high = CLOCK_PERIOD / 2 - edge
+    delay = first_rise - edge / 2
+    while delay < 0:
+        delay += CLOCK_PERIOD
+    low, top = "{vdd/2-0.15}", "{vdd/2+0.15}"
+    return "\n".join([
+        "* bench clock",
+        f"Vckp cksp 0 PULSE({low} {top} {delay:.6e} {edge:.3e} {edge:.3e} {high:.6e} {CLOCK_PERIOD:.6e})",
+        f"Vckn cksn 0 PULSE({top} {low} {delay:.6e} {edge:.3e} {edge:.3e} {high:.6e} {CLOCK_PERIOD:.6e})",
+        "Rckp cksp ckp 50",
+        "Rckn cksn ckn 50",
+    ])

@@ -1,0 +1,126 @@
+"""Running ngspice decks at a sign-off corner."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice"
+
+CORNERS = {
+    "tt": dict(process="tt", vdd=0.70, temp=25, rscale=1.0, cscale=1.0),
+    "ss": dict(process="ss", vdd=0.665, temp=100, rscale=1.15, cscale=1.15),
+    "ff": dict(process="ff", vdd=0.735, temp=0, rscale=0.85, cscale=0.85),
+}
+BENCH_PARAMS = dict(cwire=0.15e-15, vt_sigma=0.011, tx_vppd=0.8, tx_edge=20e-12, pad_cap=150e-15)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner a bench runs at: signoff's header and netlist, or our own for work outside signoff."""
+
+    def __init__(self, name, header, netlist, params):
+        self.name = name
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.params = params
+
+    @property
+    def vdd(self):
+        return self.params["vdd"]
+
+    def __getitem__(self, key):
+        return self.params[key]
+
+
+def cell_files():
+    return sorted((ROOT / "spice").glob("*.sp"))
+
+
+def write_header(path, name):
+    """A header like signoff's, for running a bench by hand outside signoff."""
+    corner = CORNERS[name]
+    lines = [f"* {name}", f".include {MODELS}/7nm_{corner['process'].upper()}.pm", ".option seed=1",
+             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    for key in ("rscale", "cscale"):
+        lines.append(f".param {key}={corner[key]}")
+    for key, value in BENCH_PARAMS.items():
+        lines.append(f".param {key}={value}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def corner_from_env(workdir=None):
+    """Reads the corner that signoff set, or builds one from SIGNOFF_CORNER (default tt) when run by hand."""
+    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    params = {}
+    if header:
+        for line in Path(header).read_text().splitlines():
+            match = re.match(r"\.param\s+(\w+)\s*=\s*(\S+)", line)
+            if match:
+                params[match.group(1)] = float(match.group(2))
+            match = re.match(r"\.temp\s+(\S+)", line)
+            if match:
+                params["temp"] = float(match.group(1))
+    else:
+        if name not in CORNERS:
+            raise SpiceError(f"unknown corner {name}")
+        workdir = Path(workdir or ROOT / "build" / "work" / name)
+        workdir.mkdir(parents=True, exist_ok=True)
+        header = workdir / "header.spice"
+        write_header(header, name)
+        netlist = workdir / "cells.spice"
+        netlist.write_text("".join(path.read_text() + "\n" for path in cell_files()))
+        params = dict(CORNERS[name], **BENCH_PARAMS)
+    for key, value in BENCH_PARAMS.items():
+        params.setdefault(key, value)
+    if "vdd" not in params:
+        raise SpiceError(f"header {header} has no vdd")
+    return Corner(name, header, netlist, params)
+
+
+def work_dir(default_name):
+    path = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "work" / default_name)
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+FATAL = re.compile(r"(?i)(timestep too small|singular matrix|error:|error on line|simulation interrupted|"
+                   r"unknown subckt|could not find|no such|aborted|cannot open|fatal)")
+
+
+def run(deck_text, workdir, name, timeout=3600):
+    """Runs one deck in batch mode with one thread, and fails on any sign of an aborted run."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+        f"osdi {OSDI}\n")
+    deck = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=open(log, "w"),
+                            stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
+    if result.returncode != 0 or bad:
+        raise SpiceError(f"{deck}: ngspice exit {result.returncode}: " + "; ".join(bad[:5]))
+    return text
+
+
+def read_wrdata(path, columns):
+    """Reads an ngspice wrdata file as {name: array}, the first column being the sweep."""
+    import numpy as np
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SpiceError(f"{path}: {data.shape[1]} columns for {len(columns)} vectors")
+    out = {"time": data[:, 0]}
+    for index, column in enumerate(columns):
+        out[column] = data[:, 2 * index + 1]
+    return out
