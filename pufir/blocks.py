@@ -12,11 +12,16 @@ SLICER_LOAD = "\n".join(
 
 
 def header(corner):
-    return f".include {corner.header}\n.include {corner.netlist}\n.include {ROOT / 'spice/pufir_rx.sp'}"
+    # KLU factors the ladder and the slice twenty times faster than the default sparse solver
+    return "\n".join([f".include {corner.header}", f".include {corner.netlist}",
+                      f".include {ROOT / 'spice/pufir_rx.sp'}", ".options klu"])
 
 
-def front_end(codes):
-    """Bias, termination, delay line, taps and summer, loaded by four slicers held in reset."""
+def front_end(codes, line=True, slicers=True):
+    """Bias, termination, delay line, taps and summer, loaded by four slicers held in reset.
+
+    Without the line the taps' inputs sit at vtt, and without the slicers the summer is unloaded,
+    which leaves a DC transfer unchanged and costs a quarter of the devices."""
     pins = codes.pins()
     lines = ["* code pins"]
     for pin, level in pins.items():
@@ -26,15 +31,20 @@ def front_end(codes):
         "Xterm padp padn in0p in0n vtt vdd 0 rx_term",
     ]
     for stage in range(1, 5):
-        lines.append(f"Xd{stage} in{stage - 1}p in{stage - 1}n in{stage}p in{stage}n "
-                     "c_dt3 c_dt2 c_dt1 c_dt0 nb_dly vdd 0 dly_stage")
+        if line:
+            lines.append(f"Xd{stage} in{stage - 1}p in{stage - 1}n in{stage}p in{stage}n "
+                         "c_dt3 c_dt2 c_dt1 c_dt0 nb_dly vdd 0 dly_stage")
+        else:
+            lines.append(f"Rin{stage}p in{stage}p vtt 1\nRin{stage}n in{stage}n vtt 1")
     for tap in range(deck.TAPS):
         bits = " ".join(f"c_w{tap}b{bit}" for bit in range(4, -1, -1))
         lines.append(f"Xw{tap} c_w{tap}s {bits} w{tap}p w{tap}n vdd 0 wdac")
         lines.append(f"Xt{tap} in{tap}p in{tap}n w{tap}p w{tap}n sump sumn nb_tap vdd 0 ffe_tap")
     trims = " ".join(f"c_st{bit}" for bit in range(6, -1, -1))
+    lines.append(f"Xload sump sumn pb_sum {trims} vdd 0 ffe_load")
+    if not slicers:
+        return "\n".join(lines)
     lines += [
-        f"Xload sump sumn pb_sum {trims} vdd 0 ffe_load",
         "* slicer inputs as the summer's load, clock held low",
         "Vckoff ckoff 0 0",
         "Vt6 t6 0 {vdd}",
@@ -45,7 +55,7 @@ def front_end(codes):
     return "\n".join(lines)
 
 
-def pulse_deck(corner, tap, settle, span, step=0.5e-12):
+def pulse_deck(corner, tap, settle, span, step=2e-12):
     """One tap at full scale, the others at zero, and one transmitted bit of +A on a quiet line."""
     weights = [0] * deck.TAPS
     weights[tap] = deck.WEIGHT_FULL_SCALE
@@ -60,7 +70,8 @@ def pulse_deck(corner, tap, settle, span, step=0.5e-12):
         deck.supplies(),
         deck.transmitter(points),
         front_end(codes),
-        f".tran {step} {stop:.6e}",
+        # small signals only, so the step is left to the truncation error up to 2 ps
+        f".tran {step} {stop:.6e} 0 {step}",
         ".control",
         "run",
         f"wrdata pulse{tap}.txt v(sump)-v(sumn) v(in{tap}p)-v(in{tap}n) v(padp)-v(padn)",
@@ -69,9 +80,9 @@ def pulse_deck(corner, tap, settle, span, step=0.5e-12):
     ])
 
 
-def pulse_responses(corner, workdir, settle=0.3e-9):
+def pulse_responses(corner, workdir, settle=0.15e-9):
     """Summer pulse response of each tap at full scale, on a grid of 0.5 ps from the bit's start."""
-    span = channel.delay() + 2.0e-9
+    span = channel.delay() + 1.5e-9
     responses = []
     for tap in range(deck.TAPS):
         run(pulse_deck(corner, tap, settle, span), workdir, f"pulse{tap}")
@@ -84,44 +95,41 @@ def pulse_responses(corner, workdir, settle=0.3e-9):
 
 def transfer_deck(corner, tap, amplitudes):
     """DC transfer of one tap at every signed code, into the summer with the other taps at zero."""
-    lines = [f"* weight transfer of tap {tap}", header(corner), deck.supplies(),
-             "Vpad padp 0 {vdd/2}", "Vpadn padn 0 {vdd/2}"]
+    # the pads float at vtt, as behind the board's coupling capacitors
+    lines = [f"* weight transfer of tap {tap}", header(corner), deck.supplies()]
     codes = deck.Codes(delay_trim=corner.delay_trim, weights=[0] * deck.TAPS)
-    text = front_end(codes)
-    # drive the tap's input from vtt around its common mode
+    text = front_end(codes, slicers=False)
+    # drive the tap around the common mode of its own line node, which stays loaded by nothing else
     text = text.replace(f"Xt{tap} in{tap}p in{tap}n", f"Xt{tap} drvp drvn")
     lines.append(text)
-    lines += ["Evp drvp vtt vin 0 0.5", "Evn drvn vtt vin 0 -0.5", "Vin vin 0 0"]
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [f"Ecm cm 0 vol='(v(in{tap}p)+v(in{tap}n))/2'",
+              "Evp drvp cm vin 0 0.5", "Evn drvn cm vin 0 -0.5", "Vin vin 0 0"]
+    low, high = min(amplitudes), max(amplitudes)
+    increment = (high - low) / (len(amplitudes) - 1)
+    control = [".control"]
     for weight in range(-deck.WEIGHT_FULL_SCALE, deck.WEIGHT_FULL_SCALE + 1):
         levels = deck.Codes(weights=[weight if index == tap else 0 for index in range(deck.TAPS)]).pins()
         for bit in range(4, -1, -1):
             control.append(f"alter Vc_w{tap}b{bit} = {levels[f'w{tap}b{bit}'] * corner.vdd}")
         control.append(f"alter Vc_w{tap}s = {levels[f'w{tap}s'] * corner.vdd}")
-        sweep = " ".join(f"{value:.4f}" for value in amplitudes)
-        control.append(f"foreach value {sweep}")
-        control.append("  alter Vin = $value")
-        control.append("  op")
-        control.append(f"  echo {weight} $value \"$&v(sump)\" \"$&v(sumn)\" >> transfer{tap}.txt")
-        control.append("end")
+        control.append(f"dc Vin {low:.4f} {high:.4f} {increment:.4f}")
+        control.append(f"wrdata transfer{tap}_{weight + deck.WEIGHT_FULL_SCALE}.txt v(sump) v(sumn)")
     control += [".endc", ".end"]
     return "\n".join(lines + control)
 
 
 def weight_transfer(corner, workdir, tap=1, amplitudes=(-0.05, -0.025, 0.0, 0.025, 0.05)):
     """Each signed code's gain at +-50 mV, relative to full scale, and the linearity at two amplitudes."""
-    path = workdir / f"transfer{tap}.txt"
-    if path.exists():
+    for path in workdir.glob(f"transfer{tap}_*.txt"):
         path.unlink()
     run(transfer_deck(corner, tap, amplitudes), workdir, f"transfer{tap}")
-    rows = np.loadtxt(path, ndmin=2)
-    if rows.shape[1] != 4 or len(rows) != len(amplitudes) * (2 * deck.WEIGHT_FULL_SCALE + 1):
-        raise RuntimeError(f"{path}: {rows.shape} rows")
     table = {}
     for weight in range(-deck.WEIGHT_FULL_SCALE, deck.WEIGHT_FULL_SCALE + 1):
-        selected = rows[rows[:, 0] == weight]
-        order = np.argsort(selected[:, 1])
-        table[weight] = (selected[order, 1], selected[order, 2] - selected[order, 3])
+        path = workdir / f"transfer{tap}_{weight + deck.WEIGHT_FULL_SCALE}.txt"
+        data = read_wrdata(path, ["sump", "sumn"])
+        if len(data["time"]) != len(amplitudes):
+            raise RuntimeError(f"{path}: {len(data['time'])} points for {len(amplitudes)} amplitudes")
+        table[weight] = (data["time"], data["sump"] - data["sumn"])
     full = table[deck.WEIGHT_FULL_SCALE]
     full_swing = full[1][-1] - full[1][0]
     gains = {weight: (out[-1] - out[0]) / full_swing for weight, (_, out) in table.items()}
@@ -134,11 +142,12 @@ def clock_deck(corner, stop=1.5e-9):
         "* clock path delay",
         header(corner),
         deck.supplies(),
-        "Vpadp padp 0 {vdd/2}",
-        "Vpadn padn 0 {vdd/2}",
+        "Cpadp padp 0 {pad_cap*cscale}",
+        "Cpadn padn 0 {pad_cap*cscale}",
         deck.bench_clock(0.2e-9, stop),
         deck.slice_instance(codes),
-        f".tran 0.5p {stop:.6e}",
+        deck.clock_start(),
+        f".tran 0.5p {stop:.6e} 0 1p",
         ".control",
         "run",
         "wrdata clock.txt v(ckp)-v(ckn) v(xrx.ck0) v(xrx.ck180)",

@@ -74,6 +74,14 @@ def slice_instance(codes):
     return "\n".join(lines)
 
 
+def clock_start():
+    """Holds the clock receiver's two chains at opposite rails for the operating point.
+
+    Its DC solution has both chains at mid-rail, where the slicers and deserialisers behind it
+    leave the operating point without a solution."""
+    return ".ic v(xrx.xclk.bp)=0 v(xrx.xclk.bn)={vdd} v(xrx.xclk.cp)={vdd} v(xrx.xclk.cn)=0"
+
+
 def supplies():
     return "\n".join([
         "* supply and reference, the reference drawn from the slice's supply",

@@ -10,19 +10,14 @@ from pufir import blocks, channel, deck, prbs
 from pufir.spice import ROOT, corner_from_env, read_wrdata, run, work_dir
 from pufir.waveform import crossings, sample_logic
 
-from pufir import eye, measure
-
-try:
-    from pufir import trim_table
-except ImportError:
-    trim_table = None
+from pufir import delay, eye, measure
 
 SETTLE_BITS = 32
 COMPARED_BITS = 127
 CURSOR_TAP = 1
 CURSOR_CODE = 21                # two thirds of full scale
 TX_START = 0.2e-9
-STEP = 0.5e-12
+STEP = 1e-12
 
 
 def prepare(corner, workdir, behavioural=False):
@@ -33,7 +28,7 @@ def prepare(corner, workdir, behavioural=False):
                                    sorted((ROOT / "tests/behavioural").glob("*.sp"))
                                    + [ROOT / "spice/bias.sp"]))
         corner.netlist = netlist
-    corner.delay_trim = trim_table.code(corner.name) if not behavioural else 8
+    corner.delay_trim = 8 if behavioural else delay.code_for(corner)
 
 
 def choose_codes(corner, workdir, pattern):
@@ -74,10 +69,11 @@ def lane_deck(corner, codes, bits, clock_rise, stop):
         deck.transmitter(points),
         deck.bench_clock(clock_rise, stop),
         deck.slice_instance(codes),
+        deck.clock_start(),
         "* deserialiser outputs drive the logic's inputs",
         "\n".join(f"Cq{half}{bit} q{half}{bit} 0 1f\nCr{half}{bit} r{half}{bit} 0 1f"
                   for half in (0, 1) for bit in range(4)),
-        f".tran {STEP} {stop:.6e}",
+        f".tran {STEP} {stop:.6e} 0 {STEP}",
         ".control",
         "run",
         f"wrdata lane.txt v(xrx.sump)-v(xrx.sumn) v(ck2g) i(Vdd) {saved}",
@@ -110,13 +106,13 @@ def main(argv=None):
     corner = corner_from_env(workdir)
     prepare(corner, workdir, args.behavioural)
 
-    total_bits = SETTLE_BITS + COMPARED_BITS + 48
+    total_bits = SETTLE_BITS + COMPARED_BITS + 32
     bits = prbs.prbs7(total_bits)
     pattern = bits[SETTLE_BITS:SETTLE_BITS + COMPARED_BITS]
     offsets, response, instant, weights = choose_codes(corner, workdir, pattern)
     height, width, margin = model_figures(offsets, response, instant, pattern)
-    log = open(workdir / "lane_codes.txt", "w")
-    print(f"weights {weights} instant_ps {instant * 1e12:.2f} delay_trim {corner.delay_trim}", file=log)
+    with open(workdir / "lane_codes.txt", "w") as log:
+        print(f"weights {weights} instant_ps {instant * 1e12:.2f} delay_trim {corner.delay_trim}", file=log)
     if args.model:
         print(f"eye_height_mv = {height * 1e3:.3f}")
         print(f"eye_width_ui = {width:.4f}")
@@ -148,7 +144,9 @@ def main(argv=None):
     window = (settle_time, settle_time + COMPARED_BITS * deck.UI)
     energy = measure.energy_pj_per_bit(data["time"], data["idd"], corner.vdd, deck.BIT_RATE, *window)
     error_pct = 100 * abs(height - transistor_height) / abs(transistor_height)
-    print(f"t_ck_ps {t_ck * 1e12:.2f} latency {latency} model_height_mv {height * 1e3:.2f}", file=log)
+    with open(workdir / "lane_codes.txt", "a") as log:
+        print(f"t_ck_ps {t_ck * 1e12:.2f} latency {latency} model_height_mv {height * 1e3:.2f} "
+              f"model_width_ui {width:.3f}", file=log)
 
     print(f"prbs_errors = {errors}")
     print(f"prbs_bits = {compared}")

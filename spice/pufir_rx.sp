@@ -49,7 +49,7 @@ Xse0 sump sumn thp thn ck0 e0 e0b se0t6 se0t5 se0t4 se0t3 se0t2 se0t1 se0t0 vdd 
 Xsd1 sump sumn thn thn ck180 d1 d1b sd1t6 sd1t5 sd1t4 sd1t3 sd1t2 sd1t1 sd1t0 vdd vss slicer
 Xse1 sump sumn thp thn ck180 e1 e1b se1t6 se1t5 se1t4 se1t3 se1t2 se1t1 se1t0 vdd vss slicer
 
-* deserialisers, the 0-degree half drives ck2g
-Xdes0 d0 e0 ck0 q03 q02 q01 q00 r03 r02 r01 r00 ck2g vdd vss des_1to4
-Xdes1 d1 e1 ck180 q13 q12 q11 q10 r13 r12 r11 r10 ck2g1 vdd vss des_1to4
+* deserialisers, the 0-degree half drives ck2g and the 180-degree half retimes onto it
+Xdes0 d0 e0 ck0 q03 q02 q01 q00 r03 r02 r01 r00 ck2g vdd vdd vss des_1to4
+Xdes1 d1 e1 ck180 q13 q12 q11 q10 r13 r12 r11 r10 ck2g vss vdd vss des_1to4
 .ends pufir_rx

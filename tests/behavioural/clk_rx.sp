@@ -6,4 +6,9 @@ C0 ck0 vss 10f
 B1 b vss v=v(ckp)>v(ckn)?0:v(vdd)
 R1 b ck180 1k
 C1 ck180 vss 10f
+* nodes that the decks hold with .ic in the transistor receiver
+Rbp bp vss 1meg
+Rbn bn vss 1meg
+Rcp cp vss 1meg
+Rcn cn vss 1meg
 .ends clk_rx

@@ -1,5 +1,5 @@
 * des_1to4 stand-in: switch-and-capacitor flops, shift on the falling edge of ck, load on the falling edge of ck2g
-.subckt des_1to4 d e ck q3 q2 q1 q0 r3 r2 r1 r0 ck2g vdd vss
+.subckt des_1to4 d e ck q3 q2 q1 q0 r3 r2 r1 r0 ck2g lead vdd vss
 Bckb ckb vss v=v(vdd)-v(ck)
 * shift registers, newest in s0
 Xs0 d ckb s0 vdd vss bdff
@@ -14,7 +14,9 @@ Xe3 t2 ckb t3 vdd vss bdff
 Xj0 jb1 ck j0 vdd vss bdff
 Xj1 j0 ck j1 vdd vss bdff
 Bjb jb1 vss v=v(vdd)-v(j1)
-Bck2g ck2g vss v=v(j1)
+* only the half with lead high drives ck2g, through 100 ohm; the other keeps its own divider
+Bck2g ck2g vss i=v(lead)>v(vdd)/2?(v(ck2g)-v(j1))/100:0
+Cck2g ck2g vss 2f
 Bk2b k2b vss v=v(vdd)-v(j1)
 * parallel load, q0 the oldest bit
 Xq0 s3 k2b q0 vdd vss bdff
