@@ -42,11 +42,12 @@ Xload sump sumn pb_sum st6 st5 st4 st3 st2 st1 st0 vdd vss ffe_load
 * clocks
 Xclk ckp ckn ck0 ck180 vdd vss clk_rx
 
-* slicers, data with the threshold inputs tied
+* slicers, data with the threshold inputs tied to a second DAC held at code 0
 Xthr ths thb5 thb4 thb3 thb2 thb1 thb0 thp thn vdd vss thr_dac
-Xsd0 sump sumn thn thn ck0 d0 d0b sd0t6 sd0t5 sd0t4 sd0t3 sd0t2 sd0t1 sd0t0 vdd vss slicer
+Xthz vdd vss vss vss vss vss vss thz thz vdd vss thr_dac
+Xsd0 sump sumn thz thz ck0 d0 d0b sd0t6 sd0t5 sd0t4 sd0t3 sd0t2 sd0t1 sd0t0 vdd vss slicer
 Xse0 sump sumn thp thn ck0 e0 e0b se0t6 se0t5 se0t4 se0t3 se0t2 se0t1 se0t0 vdd vss slicer
-Xsd1 sump sumn thn thn ck180 d1 d1b sd1t6 sd1t5 sd1t4 sd1t3 sd1t2 sd1t1 sd1t0 vdd vss slicer
+Xsd1 sump sumn thz thz ck180 d1 d1b sd1t6 sd1t5 sd1t4 sd1t3 sd1t2 sd1t1 sd1t0 vdd vss slicer
 Xse1 sump sumn thp thn ck180 e1 e1b se1t6 se1t5 se1t4 se1t3 se1t2 se1t1 se1t0 vdd vss slicer
 
 * deserialisers, the 0-degree half drives ck2g and the 180-degree half retimes onto it

@@ -1,0 +1,116 @@
+* summer: common mode, full-scale swing and pole of five taps into the load
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Iref vdd iref {20u/rscale}
+Xbias iref nb_dly nb_tap nb_clk pb_sum vdd 0 bias
+
+* code levels, weights at positive full scale (s high), summer trim at zero
+Vone one 0 {vdd}
+Rone one hi 100
+Rzero lo 0 100
+Xload sump sumn pb_sum lo lo lo lo lo lo lo vdd 0 ffe_load
+
+* four slicer inputs stand in as 1.5 fF a side each
+Cslp sump 0 {6f*cscale}
+Csln sumn 0 {6f*cscale}
+
+* line common mode of the delay stages (vdd-0.08), 50 ohm a side
+Vcm cm 0 {vdd-0.08}
+* window 1 to 3 ns: tap 1 alone at +-50 mV, window 4 to 6 ns: all five taps
+Vdp0 sp0 cm dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
+Vdn0 cm sn0 dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
+Rsp0 sp0 in0p 50
+Rsn0 sn0 in0n 50
+Vss0 vs0 0 0
+Xw0 hi hi hi hi hi hi wp0 wn0 vdd 0 wdac
+Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd vs0 ffe_tap
+
+Vdp1 sp1 cm dc 0 ac 0.5 PWL(0 0 1n 0 1.02n 0.025 2n 0.025 2.02n -0.025 3n -0.025 3.02n 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
+Vdn1 cm sn1 dc 0 ac 0.5 PWL(0 0 1n 0 1.02n 0.025 2n 0.025 2.02n -0.025 3n -0.025 3.02n 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
+Rsp1 sp1 in1p 50
+Rsn1 sn1 in1n 50
+Vss1 vs1 0 0
+Xw1 hi hi hi hi hi hi wp1 wn1 vdd 0 wdac
+Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd vs1 ffe_tap
+
+Vdp2 sp2 cm dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
+Vdn2 cm sn2 dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
+Rsp2 sp2 in2p 50
+Rsn2 sn2 in2n 50
+Vss2 vs2 0 0
+Xw2 hi hi hi hi hi hi wp2 wn2 vdd 0 wdac
+Xtap2 in2p in2n wp2 wn2 sump sumn nb_tap vdd vs2 ffe_tap
+
+Vdp3 sp3 cm dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
+Vdn3 cm sn3 dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
+Rsp3 sp3 in3p 50
+Rsn3 sn3 in3n 50
+Vss3 vs3 0 0
+Xw3 hi hi hi hi hi hi wp3 wn3 vdd 0 wdac
+Xtap3 in3p in3n wp3 wn3 sump sumn nb_tap vdd vs3 ffe_tap
+
+Vdp4 sp4 cm dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
+Vdn4 cm sn4 dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
+Rsp4 sp4 in4p 50
+Rsn4 sn4 in4n 50
+Vss4 vs4 0 0
+Xw4 hi hi hi hi hi hi wp4 wn4 vdd 0 wdac
+Xtap4 in4p in4n wp4 wn4 sump sumn nb_tap vdd vs4 ffe_tap
+
+.control
+set noaskquit
+tran 2p 6.2n
+let cmv = (v(sump)+v(sumn))/2
+let dif = v(sump)-v(sumn)
+meas tran cm0 avg cmv from=0.7n to=1n
+meas tran d0 avg dif from=0.7n to=1n
+meas tran dp avg dif from=1.7n to=2n
+meas tran dm avg dif from=2.7n to=3n
+meas tran dpa avg dif from=4.7n to=5n
+meas tran dma avg dif from=5.7n to=6n
+meas tran cmlo min cmv from=4n to=6.2n
+meas tran itail avg i(Vss1) from=0.7n to=1n
+meas tran vsup avg v(vdd) from=0.7n to=1n
+meas tran vtail avg v(xtap1.tail) from=0.7n to=1n
+meas tran vca avg v(xtap1.ca) from=0.7n to=1n
+meas tran vcb avg v(xtap1.cb) from=0.7n to=1n
+meas tran vop avg v(sump) from=0.7n to=1n
+meas tran von avg v(sumn) from=0.7n to=1n
+let swing = 1000*(dp-dm)/2
+let swingall = 1000*(dpa-dma)/2
+let offset = 1000*d0
+let tailua = 1e6*itail
+let powuw = 1e6*itail*vsup
+* headroom of the conducting half at full scale, zero input
+let vsource = vca
+if vcb < vca
+  let vsource = vcb
+end
+let vlow = vop
+if von < vop
+  let vlow = von
+end
+let hquad = vlow - vsource
+let hpair = vsource - vtail
+echo sum_cm_v = $&cm0
+echo sum_swing_fs_mv = $&swing
+echo sum_swing_all_mv = $&swingall
+echo sum_cm_min_v = $&cmlo
+echo sum_offset_mv = $&offset
+echo tap_tail_ua = $&tailua
+echo tap_power_uw = $&powuw
+echo head_quad_v = $&hquad
+echo head_pair_v = $&hpair
+echo head_tail_v = $&vtail
+
+ac dec 40 100meg 100g
+let gain = mag(v(sump)-v(sumn))
+let gdc = gain[0]
+let gcut = gdc/sqrt(2)
+meas ac fpole when gain=gcut fall=1
+let polegh = fpole/1e9
+echo tap_gain_fs = $&gdc
+echo sum_pole_ghz = $&polegh
+.endc
+.end

@@ -1,0 +1,97 @@
+* tap_transfer: large-signal transfer of one tap at three codes and two amplitudes
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Iref vdd iref {20u/rscale}
+Xbias iref nb_dly nb_tap nb_clk pb_sum vdd 0 bias
+
+* summer with the other four taps at weight zero, slicers as 1.5 fF a side each
+Vone one 0 {vdd}
+Rone one hi 100
+Rzero lo 0 100
+Xload sump sumn pb_sum lo lo lo lo lo lo lo vdd 0 ffe_load
+Cslp sump 0 {6f*cscale}
+Csln sumn 0 {6f*cscale}
+
+* line common mode of the delay stages (vdd-0.08), 50 ohm a side
+Vcm cm 0 {vdd-0.08}
+Vx vx 0 dc 0
+Edp sp1 cm vx 0 0.5
+Edn sn1 cm vx 0 -0.5
+Rsp1 sp1 in1p 50
+Rsn1 sn1 in1n 50
+
+* weight code of the tap under test, set by the control block
+Vs cs 0 dc {vdd}
+Rs cs ks 100
+Vb4 cb4 0 dc 0
+Rb4 cb4 kb4 100
+Vb3 cb3 0 dc 0
+Rb3 cb3 kb3 100
+Vb2 cb2 0 dc 0
+Rb2 cb2 kb2 100
+Vb1 cb1 0 dc 0
+Rb1 cb1 kb1 100
+Vb0 cb0 0 dc 0
+Rb0 cb0 kb0 100
+Xw1 ks kb4 kb3 kb2 kb1 kb0 wp1 wn1 vdd 0 wdac
+Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd 0 ffe_tap
+
+Rsp0 cm in0p 50
+Rsn0 cm in0n 50
+Xw0 lo lo lo lo lo lo wp0 wn0 vdd 0 wdac
+Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd 0 ffe_tap
+Rsp2 cm in2p 50
+Rsn2 cm in2n 50
+Xw2 lo lo lo lo lo lo wp2 wn2 vdd 0 wdac
+Xtap2 in2p in2n wp2 wn2 sump sumn nb_tap vdd 0 ffe_tap
+Rsp3 cm in3p 50
+Rsn3 cm in3n 50
+Xw3 lo lo lo lo lo lo wp3 wn3 vdd 0 wdac
+Xtap3 in3p in3n wp3 wn3 sump sumn nb_tap vdd 0 ffe_tap
+Rsp4 cm in4p 50
+Rsn4 cm in4n 50
+Xw4 lo lo lo lo lo lo wp4 wn4 vdd 0 wdac
+Xtap4 in4p in4n wp4 wn4 sump sumn nb_tap vdd 0 ffe_tap
+
+.control
+set noaskquit
+op
+let supply = v(vdd)
+set vsup = "$&supply"
+set worst = 0
+set valid = 0
+foreach code 3 16 31
+  foreach bit 4 3 2 1 0
+    let weight = floor($code/2^$bit) - 2*floor($code/2^($bit+1))
+    let level = $vsup*weight
+    alter Vb$bit dc = level
+  end
+  dc Vx -0.06 0.06 0.0005
+  let dif = v(sump)-v(sumn)
+  meas dc vsp find dif at=0.001
+  meas dc vsm find dif at=-0.001
+  meas dc v25p find dif at=0.025
+  meas dc v25m find dif at=-0.025
+  meas dc v50p find dif at=0.05
+  meas dc v50m find dif at=-0.05
+  let small = (vsp-vsm)/0.002
+  let dev25 = 20*log10((v25p-v25m)/0.05/small)
+  let dev50 = 20*log10((v50p-v50m)/0.1/small)
+  echo tr_m{$code}_gain = $&small
+  echo tr_m{$code}_a25_db = $&dev25
+  echo tr_m{$code}_a50_db = $&dev50
+  let mag = max(abs(dev25), abs(dev50))
+  if mag > $worst
+    set worst = "$&mag"
+  end
+  let counted = $valid + 2
+  set valid = "$&counted"
+end
+* a failed measurement leaves the count short, and the worst then reads as a miss
+if $valid < 6
+  set worst = 99
+end
+echo tr_dev_worst_db = $worst
+.endc
+.end

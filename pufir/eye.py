@@ -1,0 +1,239 @@
+"""Eyes from pulse responses: inner eye, statistical estimate, tap weights and sampling instant."""
+
+import numpy as np
+from scipy.optimize import brentq, lsq_linear
+from scipy.special import log_ndtr
+
+from pufir.prbs import PERIOD, UI, prbs7
+
+NOISE = 1e-3            # V rms, referred to the node of the pulse response
+JITTER = 0.02           # UI rms, random
+BER = 1e-12
+CURSOR_TAP = 1
+CURSOR_WEIGHT = 2 / 3   # of full scale
+
+
+def _check_pulse(time, pulse):
+    time = np.asarray(time, dtype=float)
+    pulse = np.asarray(pulse, dtype=float)
+    if pulse.ndim != 1 or time.shape != pulse.shape or len(time) < 4:
+        raise ValueError("time and pulse must be 1-D arrays of one length (at least 4)")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(pulse))):
+        raise ValueError("time or pulse holds NaN or inf")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    return time, pulse
+
+
+def _symbols(bits):
+    bits = prbs7(PERIOD) if bits is None else np.asarray(bits)
+    if bits.ndim != 1 or len(bits) < 2 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be a 1-D array of 0 and 1")
+    if bits.min() == bits.max():
+        raise ValueError("bit pattern has no ones or no zeros")
+    return bits.astype(int), np.where(bits == 1, 1.0, -1.0)
+
+
+def _cursor_samples(time, pulse, instants, ui):
+    """p(s + j*ui) for every instant s and every whole j that stays inside the record (zero outside)."""
+    before = int(np.ceil((instants.max() - time[0]) / ui)) + 1
+    after = int(np.ceil((time[-1] - instants.min()) / ui)) + 1
+    offsets = np.arange(-before, after + 1)
+    where = instants[:, None] + offsets[None, :] * ui
+    samples = np.interp(where, time, pulse, left=0.0, right=0.0)
+    return offsets, samples
+
+
+def pattern_levels(time, pulse, instants, bits=None, ui=UI):
+    """Levels y_n(s) = sum_j b_(n-j) p(s + j*ui) of the cyclic pattern at each instant s.
+
+    Returns (bits, levels) with levels shaped (instants, bits). Bit n is the one decided at s."""
+    time, pulse = _check_pulse(time, pulse)
+    bits, symbols = _symbols(bits)
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    offsets, samples = _cursor_samples(time, pulse, instants, ui)
+    count = len(bits)
+    history = symbols[(np.arange(count)[:, None] - offsets[None, :]) % count]
+    return bits, samples @ history.T
+
+
+def _opening(bits, levels):
+    return levels[:, bits == 1].min(axis=1) - levels[:, bits == 0].max(axis=1)
+
+
+def _width(instants, height, best):
+    """Width (s) of the open region around index `best`, with the zero crossings interpolated."""
+    if height[best] <= 0:
+        return 0.0
+    left = best
+    while left > 0 and height[left - 1] > 0:
+        left -= 1
+    right = best
+    while right < len(height) - 1 and height[right + 1] > 0:
+        right += 1
+    start = instants[left]
+    if left > 0:
+        start -= (instants[left] - instants[left - 1]) * height[left] / (height[left] - height[left - 1])
+    stop = instants[right]
+    if right < len(height) - 1:
+        stop += (instants[right + 1] - instants[right]) * height[right] / (height[right] - height[right + 1])
+    return stop - start
+
+
+def scan_instants(time, pulse, ui=UI, center=None, points=64):
+    """Instants over two UI around `center` (default the pulse peak), `points` to a UI."""
+    time, pulse = _check_pulse(time, pulse)
+    center = time[np.argmax(pulse)] if center is None else center
+    return center + np.arange(-points, points + 1) * ui / points
+
+
+def inner_eye(time, pulse, bits=None, ui=UI, at=None, center=None, points=64):
+    """Noise-free inner eye of the cyclic pattern (PRBS7 by default).
+
+    Height is the lowest one less the highest zero, at `at` or else at the best instant. Width is
+    the open span around that instant, in UI. Returns dict(height, width, instant)."""
+    instants = scan_instants(time, pulse, ui, center if at is None else at, points)
+    bits, levels = pattern_levels(time, pulse, instants, bits, ui)
+    height = _opening(bits, levels)
+    best = points if at is not None else int(np.argmax(height))
+    return dict(height=float(height[best]), width=_width(instants, height, best) / ui,
+                instant=float(instants[best]))
+
+
+# Statistical eye
+
+def q_factor(ber=BER):
+    return brentq(lambda q: log_ndtr(-q) - np.log(ber), 0.0, 40.0)
+
+
+def _contours(levels, sigma, ones, ber):
+    """Lowest level the ones reach and highest level the zeros reach at probability `ber`."""
+    target = np.log(ber)
+
+    def ones_below(threshold):
+        values = log_ndtr((threshold - levels[ones]) / sigma[ones])
+        return np.logaddexp.reduce(values) - np.log(ones.sum()) - target
+
+    def zeros_above(threshold):
+        values = log_ndtr((levels[~ones] - threshold) / sigma[~ones])
+        return np.logaddexp.reduce(values) - np.log((~ones).sum()) - target
+
+    span = 50 * sigma.max() + np.abs(levels).max()
+    return brentq(ones_below, -span, span, xtol=1e-7), brentq(zeros_above, -span, span, xtol=1e-7)
+
+
+def statistical_eye(time, pulse, bits=None, ui=UI, noise=NOISE, jitter=JITTER, ber=BER, at=None,
+                    center=None, points=64):
+    """Estimated eye at a bit error ratio of `ber`, for Gaussian noise `noise` (V rms at the pulse
+    response's node) and random jitter `jitter` (UI rms), each pattern level taken as Gaussian.
+
+    Jitter enters through the local slope of each pattern level. `opening` is the vertical span
+    between the two contours, and `margin` is half of it, the slicer offset that the estimate
+    tolerates at its best threshold. Returns dict(margin, opening, threshold, instant)."""
+    if noise <= 0 or jitter < 0 or not 0 < ber < 0.5:
+        raise ValueError("noise must be positive, jitter not negative and ber within (0, 0.5)")
+    instants = scan_instants(time, pulse, ui, center if at is None else at, points)
+    delta = ui / points
+    bits, levels = pattern_levels(time, pulse, instants, bits, ui)
+    _, early = pattern_levels(time, pulse, instants - delta / 2, bits, ui)
+    _, late = pattern_levels(time, pulse, instants + delta / 2, bits, ui)
+    slope = (late - early) / delta
+    sigma = np.sqrt(noise ** 2 + (jitter * ui * slope) ** 2)
+    ones = bits == 1
+    rough = _opening(bits, levels)
+    if at is not None:
+        chosen = [points]
+    else:
+        chosen = np.nonzero(rough > 0)[0] if np.any(rough > 0) else [int(np.argmax(rough))]
+    best = None
+    for index in chosen:
+        low_one, high_zero = _contours(levels[index], sigma[index], ones, ber)
+        opening = low_one - high_zero
+        if best is None or opening > best["opening"]:
+            best = dict(opening=opening, margin=opening / 2, threshold=(low_one + high_zero) / 2,
+                        instant=float(instants[index]))
+    return best
+
+
+def statistical_margin(time, pulse, **options):
+    """Estimated margin (V) at BER 1e-12 with 1 mV rms noise and 0.02 UI rms jitter by default."""
+    return statistical_eye(time, pulse, **options)["margin"]
+
+
+# Tap weights
+
+def tap_weights(samples, cursor, cursor_tap=CURSOR_TAP, cursor_weight=CURSOR_WEIGHT, full_scale=1.0,
+                level=None):
+    """Least-squares weights for tap responses sampled once a UI.
+
+    `samples` is (UI samples, taps), each column one tap's pulse response at full scale.
+    The target is `level` at row `cursor` and zero elsewhere. The cursor tap is held at
+    cursor_weight * full_scale and every other weight stays within +-full_scale. With level None
+    the level is solved as well, as the adaptation does with its error threshold.
+    Returns (weights, level)."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[0] < 2 or samples.shape[1] < 2:
+        raise ValueError("samples must be (UI samples, taps), at least 2 x 2")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("samples hold NaN or inf")
+    rows, taps = samples.shape
+    if not 0 <= cursor < rows or not 0 <= cursor_tap < taps:
+        raise ValueError("cursor row or cursor tap out of range")
+    if abs(cursor_weight) > 1:
+        raise ValueError("cursor weight beyond full scale")
+    fixed = samples[:, cursor_tap] * cursor_weight * full_scale
+    others = [tap for tap in range(taps) if tap != cursor_tap]
+    matrix = samples[:, others]
+    target = -fixed
+    lower = [-full_scale] * len(others)
+    upper = [full_scale] * len(others)
+    if level is None:
+        unit = np.zeros((rows, 1))
+        unit[cursor, 0] = -1.0
+        matrix = np.hstack([matrix, unit])
+        lower.append(0.0)
+        upper.append(np.inf)
+    else:
+        target = target.copy()
+        target[cursor] += level
+    result = lsq_linear(matrix, target, bounds=(lower, upper), method="bvls")
+    weights = np.empty(taps)
+    weights[cursor_tap] = cursor_weight * full_scale
+    weights[others] = result.x[:len(others)]
+    return weights, (float(result.x[-1]) if level is None else float(level))
+
+
+def equalised_pulse(responses, weights):
+    return np.asarray(responses, dtype=float) @ np.asarray(weights, dtype=float)
+
+
+def best_instant(time, responses, ui=UI, bits=None, cursor_tap=CURSOR_TAP, cursor_weight=CURSOR_WEIGHT,
+                 full_scale=1.0, points=32):
+    """Sampling instant t_m where the equalised eye is widest, ties broken by height.
+
+    `responses` is (time, taps), each column a tap's pulse response at full scale. For each
+    candidate instant within a UI of the cursor tap's peak the weights are solved for sampling
+    there, and the eye of the equalised pulse is taken at that instant.
+    Returns dict(instant, weights, level, height, width)."""
+    time = np.asarray(time, dtype=float)
+    responses = np.asarray(responses, dtype=float)
+    if responses.ndim != 2 or responses.shape[0] != len(time):
+        raise ValueError("responses must be (time, taps)")
+    if not np.all(np.isfinite(responses)):
+        raise ValueError("responses hold NaN or inf")
+    peak = time[np.argmax(responses[:, cursor_tap])]
+    best = None
+    for instant in peak + np.arange(-points, points + 1) * ui / points:
+        columns = [_cursor_samples(time, responses[:, tap], np.array([instant]), ui) for tap in
+                   range(responses.shape[1])]
+        offsets = columns[0][0]
+        samples = np.hstack([column[1].T for column in columns])
+        cursor = int(np.nonzero(offsets == 0)[0][0])
+        weights, level = tap_weights(samples, cursor, cursor_tap, cursor_weight, full_scale)
+        pulse = equalised_pulse(responses, weights)
+        eye = inner_eye(time, pulse, bits, ui, at=instant, points=points)
+        key = (round(eye["width"] * points), eye["height"])
+        if best is None or key > best[0]:
+            best = (key, dict(instant=float(instant), weights=weights, level=level,
+                              height=eye["height"], width=eye["width"]))
+    return best[1]

@@ -1,0 +1,259 @@
+"""Slicer offset after trim over fixed mismatch seeds.
+
+Every seed's slicer and threshold DAC get a delvtrand draw on each transistor, with the DAC at code 0.
+The trip point at trim code 0 is found by bisection on the third decision of a constant input, because
+the first decision after the operating point sees the trim legs about 20 % weaker than in steady clocking.
+The code that cancels it is predicted from the nominal trim step, and while a code misses by more than
+half a step, up to three more are tried from the seed's own step, keeping the best.
+"""
+
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from pufir.spice import SpiceError, corner_from_env, run, work_dir
+
+SEEDS = tuple(range(1, 33))
+TRIM_MAX = 63
+COMMON_MODE = 0.53
+SOURCE_OHMS = 1e3
+RAW_WINDOW = 0.12
+RAW_STEPS = 7
+NOMINAL_WINDOW = 0.2
+TRIM_WINDOW = 0.016
+TRIM_STEPS = 6
+RETRIES = 3
+READ_TIME = 390e-12
+
+
+# netlist and mismatch draws
+
+def mismatch_names(netlist_text, cell):
+    """The delvtrand parameters of one subcircuit, in the order the netlist gives them."""
+    match = re.search(rf"^\.subckt\s+{cell}\b(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise SpiceError(f"no subcircuit {cell} in the netlist")
+    header = []
+    for line in match.group(1).splitlines()[1:]:
+        if not line.startswith("+"):
+            break
+        header.append(line)
+    names = re.findall(r"\b(dvt_\w+)=", " ".join(header))
+    if not names:
+        raise SpiceError(f"subcircuit {cell} has no delvtrand parameters")
+    return names
+
+
+def draw(names, seed, sigma):
+    values = np.random.default_rng(seed).normal(0.0, sigma, len(names))
+    return dict(zip(names, values))
+
+
+# codes
+
+def trim_code(offset, step):
+    """The signed code whose shift cancels offset. A positive code raises the trip point by step a count."""
+    if not step > 0:
+        raise ValueError(f"trim step {step} is not positive")
+    return int(np.clip(np.rint(-offset / step), -TRIM_MAX, TRIM_MAX))
+
+
+def trim_levels(code, vdd):
+    """Levels of trm6..trm0 for a signed code: trm6 high lowers the trip point."""
+    if abs(code) > TRIM_MAX or code != int(code):
+        raise ValueError(f"trim code {code} out of range")
+    magnitude = abs(int(code))
+    bits = [(magnitude >> bit) & 1 for bit in range(5, -1, -1)]
+    return [vdd if code < 0 else 0.0] + [vdd * bit for bit in bits]
+
+
+def second_code(code, offset, trip, nominal_step):
+    """The neighbouring code on the other side of zero, from the seed's own step where it has one."""
+    step = (trip - offset) / code if code else nominal_step
+    if not step > 0:
+        step = nominal_step
+    move = max(1, int(np.rint(abs(trip) / step)))
+    return int(np.clip(code - np.sign(trip) * move, -TRIM_MAX, TRIM_MAX)) if trip else code
+
+
+# bisection
+
+class Bisection:
+    def __init__(self, centre, half_width):
+        self.low = centre - half_width
+        self.high = centre + half_width
+
+    @property
+    def middle(self):
+        return (self.low + self.high) / 2
+
+    def update(self, outp_high):
+        """outp high at the middle means the trip point is below it."""
+        if outp_high:
+            self.high = self.middle
+        else:
+            self.low = self.middle
+
+
+# deck
+
+def instance(index, vdd, vin, code, slicer_mismatch, dac_mismatch):
+    k = index
+    junction = "asej={{{n}*1.46e-15}} adej={{{n}*1.46e-15}} psej={{{n}*1.08e-7}} pdej={{{n}*1.08e-7}}"
+
+    def device(name, d, g, s, b, model, n):
+        return f"N{name}_{k} {d} {g} {s} {b} {model} l=20n nfin={n} " + junction.format(n=n)
+
+    levels = trim_levels(code, vdd)
+    trims = " ".join(f"t{bit}_{k}" for bit in range(6, -1, -1))
+    lines = [
+        f"* seed instance {k}",
+        f"Rck_{k} cks c0_{k} 200",
+        device(f"c1p", f"c1_{k}", f"c0_{k}", "vdd", "vdd", "pmos_lvt", 2),
+        device(f"c1n", f"c1_{k}", f"c0_{k}", "vss", "vss", "nmos_lvt", 1),
+        device(f"c2p", f"c2_{k}", f"c1_{k}", "vdd", "vdd", "pmos_lvt", 4),
+        device(f"c2n", f"c2_{k}", f"c1_{k}", "vss", "vss", "nmos_lvt", 3),
+        device(f"c3p", f"c3_{k}", f"c2_{k}", "vdd", "vdd", "pmos_lvt", 8),
+        device(f"c3n", f"c3_{k}", f"c2_{k}", "vss", "vss", "nmos_lvt", 6),
+        device(f"c4p", f"ck_{k}", f"c3_{k}", "vdd", "vdd", "pmos_lvt", 16),
+        device(f"c4n", f"ck_{k}", f"c3_{k}", "vss", "vss", "nmos_lvt", 12),
+        f"Cck_{k} ck_{k} vss {{6f*cscale}}",
+        f"Vip_{k} ip_{k} 0 dc {COMMON_MODE + vin / 2:.9g}",
+        f"Vin_{k} in_{k} 0 dc {COMMON_MODE - vin / 2:.9g}",
+        f"Rip_{k} ip_{k} inp_{k} {{{SOURCE_OHMS:g}*rscale}}",
+        f"Rin_{k} in_{k} inn_{k} {{{SOURCE_OHMS:g}*rscale}}",
+    ]
+    for bit, level in zip(range(6, -1, -1), levels):
+        lines.append(f"Vt{bit}_{k} t{bit}_{k} 0 dc {level:.6g}")
+    dac = " ".join(f"{name}={value:.6g}" for name, value in dac_mismatch.items())
+    slicer = " ".join(f"{name}={value:.6g}" for name, value in slicer_mismatch.items())
+    lines += [
+        f"Xthr_{k} vss vss vss vss vss vss vss thp_{k} thn_{k} vdd vss thr_dac {dac}",
+        f"Xs_{k} inp_{k} inn_{k} thp_{k} thn_{k} ck_{k} outp_{k} outn_{k} {trims} vdd vss slicer {slicer}",
+        device(f"lpp", f"lp_{k}", f"outp_{k}", "vdd", "vdd", "pmos_lvt", 2),
+        device(f"lpn", f"lp_{k}", f"outp_{k}", "vss", "vss", "nmos_lvt", 2),
+        device(f"lnp", f"ln_{k}", f"outn_{k}", "vdd", "vdd", "pmos_lvt", 2),
+        device(f"lnn", f"ln_{k}", f"outn_{k}", "vss", "vss", "nmos_lvt", 2),
+        f".nodeset v(outp_{k})=0 v(outn_{k})={vdd:.6g}",
+        f".meas tran d_{k} find v(outp_{k}) at={READ_TIME:.6g}",
+    ]
+    return lines
+
+
+def deck(corner, cases):
+    """One run: every case is (input, code, slicer mismatch, dac mismatch), read after the third clock edge."""
+    vdd = corner.vdd
+    lines = ["* slicer mismatch step", f".include {corner.header}", f".include {corner.netlist}",
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vck cks 0 PULSE(0 {vdd} 10p 15p 15p 47.5p 125p)"]
+    for index, (vin, code, slicer_mismatch, dac_mismatch) in enumerate(cases):
+        lines += instance(index, vdd, vin, code, slicer_mismatch, dac_mismatch)
+    lines += [f".tran 2p {READ_TIME + 5e-12:.6g}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_decisions(log, count, vdd):
+    """outp of every instance at the read time, as booleans. A missing or garbled value fails."""
+    found = {}
+    for match in re.finditer(r"^d_(\d+)\s*=\s*(\S+)", log, re.M):
+        try:
+            found[int(match.group(1))] = float(match.group(2))
+        except ValueError:
+            raise SpiceError(f"garbled decision: {match.group(0)}") from None
+    missing = [index for index in range(count) if index not in found]
+    if missing:
+        raise SpiceError(f"no decision for instances {missing[:5]}")
+    return [found[index] > vdd / 2 for index in range(count)]
+
+
+# statistics
+
+def summarize(raw, residual):
+    """Worst residual, raw sigma and worst raw offset, all in volts."""
+    raw = np.asarray(raw, dtype=float)
+    residual = np.asarray(residual, dtype=float)
+    if raw.size < 2 or raw.size != residual.size or not np.all(np.isfinite(raw)) \
+            or not np.all(np.isfinite(residual)):
+        raise ValueError("offsets are missing or not finite")
+    return dict(offset=float(np.max(np.abs(residual))), raw_sigma=float(np.std(raw, ddof=1)),
+                raw_worst=float(np.max(np.abs(raw))))
+
+
+# search
+
+def decide(corner, workdir, name, vin, case):
+    log = run(deck(corner, [(vin, *case)]), workdir, name)
+    return read_decisions(log, 1, corner.vdd)[0]
+
+
+def bisect(corner, workdir, name, cases, searches, steps):
+    # One instance a run, two runs at a time: a deck of many instances solves its operating point far
+    # more slowly than the same instances one by one. Each instance keeps its own folder for .spiceinit.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for step in range(steps):
+            jobs = [pool.submit(decide, corner, workdir / f"i{index}", f"{name}_{step}", search.middle, case)
+                    for index, (search, case) in enumerate(zip(searches, cases))]
+            for search, job in zip(searches, jobs):
+                search.update(job.result())
+            print(f"{name} step {step + 1}/{steps}", file=sys.stderr)
+    return [search.middle for search in searches]
+
+
+def main():
+    corner = corner_from_env()
+    workdir = work_dir("slicer_bench")
+    text = corner.netlist.read_text()
+    slicer_names = mismatch_names(text, "slicer")
+    dac_names = mismatch_names(text, "thr_dac")
+    sigma = corner["vt_sigma"]
+    zero_slicer = {name: 0.0 for name in slicer_names}
+    zero_dac = {name: 0.0 for name in dac_names}
+    draws = [(draw(slicer_names, seed, sigma), draw(dac_names, 10_000 + seed, sigma)) for seed in SEEDS]
+
+    # raw offsets at code 0, and the nominal slicer at both ends of the trim
+    cases = [(0, *mismatch) for mismatch in draws]
+    cases += [(TRIM_MAX, zero_slicer, zero_dac), (-TRIM_MAX, zero_slicer, zero_dac),
+              (0, zero_slicer, zero_dac)]
+    searches = [Bisection(0.0, RAW_WINDOW) for _ in SEEDS]
+    searches += [Bisection(0.0, NOMINAL_WINDOW) for _ in range(3)]
+    trips = bisect(corner, workdir, "raw", cases, searches, RAW_STEPS)
+    raw = trips[:len(SEEDS)]
+    top, bottom, nominal = trips[len(SEEDS):]
+    step = (top - bottom) / (2 * TRIM_MAX)
+    trim_range = min(top - nominal, nominal - bottom)
+
+    # predicted code, then corrections from the seed's own step
+    first = [trim_code(offset, step) for offset in raw]
+    cases = [(code, *mismatch) for code, mismatch in zip(first, draws)]
+    first_trips = bisect(corner, workdir, "trim1", cases, [Bisection(0.0, TRIM_WINDOW) for _ in cases],
+                         TRIM_STEPS)
+    codes, trips = list(first), list(first_trips)
+    open_seeds = [index for index, trip in enumerate(trips) if abs(trip) > step / 2]
+    for attempt in range(RETRIES):
+        if not open_seeds:
+            break
+        moved = [second_code(codes[index], raw[index], trips[index], step) for index in open_seeds]
+        cases = [(code, *draws[index]) for code, index in zip(moved, open_seeds)]
+        moved_trips = bisect(corner, workdir, f"trim{attempt + 2}", cases,
+                             [Bisection(0.0, TRIM_WINDOW) for _ in cases], TRIM_STEPS)
+        still_open = []
+        for index, code, trip in zip(open_seeds, moved, moved_trips):
+            if abs(trip) < abs(trips[index]):
+                codes[index], trips[index] = code, trip
+                if abs(trip) > step / 2:
+                    still_open.append(index)
+        open_seeds = still_open
+    residual = [abs(trip) for trip in trips]
+
+    figures = summarize(raw, residual)
+    print(f"offset_mv = {figures['offset'] * 1e3:.3f}")
+    print(f"seeds = {len(SEEDS)}")
+    print(f"raw_sigma_mv = {figures['raw_sigma'] * 1e3:.3f}")
+    print(f"raw_worst_mv = {figures['raw_worst'] * 1e3:.3f}")
+    print(f"trim_range_mv = {trim_range * 1e3:.3f}")
+    print(f"trim_step_mv = {step * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,31 @@
+* ffe_tap: Gilbert-cell FIR tap, data on the quad, weight on the lower pair
+.subckt ffe_tap inp inn wp wn outp outn nbias vdd vss
+
+* tail, 440 uA at tt from nb_tap
+Ntail tail nbias vss vss nmos_lvt l=20n nfin=100 asej={100*1.46e-15} adej={100*1.46e-15} psej={100*1.08e-7} pdej={100*1.08e-7}
+
+* lower pair, slvt so the tail keeps 0.1 V at ss under the wdac's 0.65*vdd midscale
+Nwa ca wp tail vss nmos_slvt l=20n nfin=24 asej={24*1.46e-15} adej={24*1.46e-15} psej={24*1.08e-7} pdej={24*1.08e-7}
+Nwb cb wn tail vss nmos_slvt l=20n nfin=24 asej={24*1.46e-15} adej={24*1.46e-15} psej={24*1.08e-7} pdej={24*1.08e-7}
+
+* quad in moderate inversion, 2.7 to 5.5 uA a fin. Half A (ca) crosses the data to the
+* summer and half B does not, so wp above wn gives a positive weight. lvt rather than slvt
+* puts ca and cb low enough that the quad keeps 0.2 V at ss.
+Nqa1 outn inp ca vss nmos_lvt l=20n nfin=40 asej={40*1.46e-15} adej={40*1.46e-15} psej={40*1.08e-7} pdej={40*1.08e-7}
+Nqa2 outp inn ca vss nmos_lvt l=20n nfin=40 asej={40*1.46e-15} adej={40*1.46e-15} psej={40*1.08e-7} pdej={40*1.08e-7}
+Nqb1 outp inp cb vss nmos_lvt l=20n nfin=40 asej={40*1.46e-15} adej={40*1.46e-15} psej={40*1.08e-7} pdej={40*1.08e-7}
+Nqb2 outn inn cb vss nmos_lvt l=20n nfin=40 asej={40*1.46e-15} adej={40*1.46e-15} psej={40*1.08e-7} pdej={40*1.08e-7}
+
+* wire load
+Cw1 inp vss {cwire*cscale}
+Cw2 inn vss {cwire*cscale}
+Cw3 wp vss {cwire*cscale}
+Cw4 wn vss {cwire*cscale}
+Cw5 outp vss {cwire*cscale}
+Cw6 outn vss {cwire*cscale}
+Cw7 nbias vss {cwire*cscale}
+Cw8 tail vss {cwire*cscale}
+Cw9 ca vss {cwire*cscale}
+Cw10 cb vss {cwire*cscale}
+Cw11 vdd vss {cwire*cscale}
+.ends ffe_tap

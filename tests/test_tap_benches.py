@@ -1,0 +1,203 @@
+"""Tap, summer and tap-transfer benches, run on ideal stand-ins whose answers are known."""
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from pufir import spice
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+BIAS = """
+.subckt bias iref nb_dly nb_tap nb_clk pb_sum vdd vss
+Rref iref vss 10k
+Rdly nb_dly vss 10k
+Rtap nb_tap vss 10k
+Rclk nb_clk vss 10k
+Rsum pb_sum vss 10k
+.ends bias
+"""
+
+# wp-wn = 0.2 V times the signed code over full scale, s high for positive
+WDAC = """
+.subckt wdac s b4 b3 b2 b1 b0 wp wn vdd vss
+Bm m vss v=((v(b4)>v(vdd)/2)*16+(v(b3)>v(vdd)/2)*8+(v(b2)>v(vdd)/2)*4+(v(b1)>v(vdd)/2)*2+(v(b0)>v(vdd)/2))/31*(v(s)>v(vdd)/2?1:-1)
+Bp wp vss v=0.4+0.1*v(m)
+Bn wn vss v=0.4-0.1*v(m)
+.ends wdac
+"""
+
+LOAD = """
+.subckt ffe_load outp outn pbias st6 st5 st4 st3 st2 st1 st0 vdd vss
+Rp vdd outp 1k
+Rn vdd outn 1k
+Cp outp vss 20f
+Cn outn vss 20f
+.ends ffe_load
+"""
+
+
+def capacitance_tap(extra=""):
+    """2 fF at each input and 5 fF at each output, plus switched capacitors that follow the weight."""
+    return f"""
+.subckt ffe_tap inp inn wp wn outp outn nbias vdd vss
+Cip inp vss 2f
+Cin inn vss 2f
+Cop outp vss 5f
+Con outn vss 5f
+Iop outp vss 50u
+Ion outn vss 50u
+{extra}
+.ends ffe_tap
+"""
+
+
+def switched(port, farads, name, control_plus, control_minus, threshold):
+    """A capacitor on port that counts while v(control_plus)-v(control_minus) exceeds threshold.
+
+    Its far end follows the port when the condition is false, so it then carries no current."""
+    return (f"B{name} x{name} vss v=(1-((v({control_plus})-v({control_minus}))>{threshold}))*v({port})\n"
+            f"C{name} {port} x{name} {farads}\n")
+
+
+def transfer_tap(cubic, sign=1):
+    """Differential output w*v + cubic*v^3 volts into the 1 kohm stand-in load, w the weight over full scale."""
+    return f"""
+.subckt ffe_tap inp inn wp wn outp outn nbias vdd vss
+Bw w vss v=(v(wp)-v(wn))/0.2
+Bg g vss v={sign}*(v(w)*(v(inp)-v(inn))+({cubic})*(v(inp)-v(inn))*(v(inp)-v(inn))*(v(inp)-v(inn)))
+Bp outp vss i=50u-0.5m*v(g)
+Bn outn vss i=50u+0.5m*v(g)
+Btail tail vss v=0.1
+Bca ca vss v=0.25
+Bcb cb vss v=0.3
+.ends ffe_tap
+"""
+
+
+def run_bench(tmp_path, bench, cells):
+    """Runs a bench at tt on the given cells and returns its figures."""
+    spice.write_header(tmp_path / "header.spice", "tt")
+    (tmp_path / "cells.spice").write_text(cells)
+    title, body = (BENCHES / bench).read_text().split("\n", 1)
+    deck = f"{title}\n.include {tmp_path}/header.spice\n.include {tmp_path}/cells.spice\n{body}"
+    log = spice.run(deck, tmp_path, bench.removesuffix(".sp"))
+    figures = {}
+    for line in log.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+# tap bench: capacitance change with sign
+
+def test_tap_symmetric_reads_zero(tmp_path):
+    figures = run_bench(tmp_path, "tap.sp", BIAS + WDAC + LOAD + capacitance_tap())
+    assert figures["cin_change_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["cout_change_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["tap_cin_fs_ff"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["tap_cout_fs_ff"] == pytest.approx(5.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("port, figure, base", [("inp", "cin_change_pct", 2.0), ("inn", "cin_change_pct", 2.0),
+                                                ("outp", "cout_change_pct", 5.0), ("outn", "cout_change_pct", 5.0)])
+@pytest.mark.parametrize("positive", [True, False])
+def test_tap_one_sided_capacitance(tmp_path, port, figure, base, positive):
+    plus, minus = ("wp", "wn") if positive else ("wn", "wp")
+    extra = switched(port, "0.1f", "a", plus, minus, 0.001)
+    figures = run_bench(tmp_path, "tap.sp", BIAS + WDAC + LOAD + capacitance_tap(extra))
+    assert figures[figure] == pytest.approx(100 * 0.1 / (base + 0.05), rel=1e-3)
+
+
+def window(port, farads, name, low, high):
+    """A capacitor on port that counts while low < v(wp)-v(wn) < high."""
+    inside = f"((v(wp)-v(wn))>{low})*((v(wp)-v(wn))<{high})"
+    return (f"B{name} x{name} vss v=(1-{inside})*v({port})\n"
+            f"C{name} {port} x{name} {farads}\n")
+
+
+@pytest.mark.parametrize("low, high", [(0.2, 0.1), (0.1, 0.2)])
+def test_tap_worst_over_magnitudes(tmp_path, low, high):
+    # one capacitor for magnitudes 1 to 15, the other for 16 to 31 (wp-wn above 0.1 V)
+    extra = window("inp", f"{low}f", "a", 0.001, 0.1) + window("inp", f"{high}f", "b", 0.1, 1.0)
+    figures = run_bench(tmp_path, "tap.sp", BIAS + WDAC + LOAD + capacitance_tap(extra))
+    step = max(low, high)
+    assert figures["cin_change_pct"] == pytest.approx(100 * step / (2 + step / 2), rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [("inp", "inn"), ("inn", "inp")])
+def test_tap_worst_over_ports(tmp_path, first, second):
+    extra = switched(first, "0.3f", "a", "wp", "wn", 0.001) + switched(second, "0.1f", "b", "wp", "wn", 0.001)
+    figures = run_bench(tmp_path, "tap.sp", BIAS + WDAC + LOAD + capacitance_tap(extra))
+    assert figures["cin_change_pct"] == pytest.approx(100 * 0.3 / 2.15, rel=1e-3)
+
+
+def test_tap_missing_cell_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_bench(tmp_path, "tap.sp", BIAS + LOAD + capacitance_tap())
+
+
+# summer bench: common mode, swing, pole
+
+def test_summer_known_answers(tmp_path):
+    figures = run_bench(tmp_path, "summer.sp", BIAS + WDAC + LOAD + transfer_tap(0))
+    # five taps at 50 uA a side into 1 kohm
+    assert figures["sum_cm_v"] == pytest.approx(0.70 - 5 * 50e-6 * 1e3, abs=1e-4)
+    assert figures["sum_swing_fs_mv"] == pytest.approx(50, rel=1e-3)
+    assert figures["sum_swing_all_mv"] == pytest.approx(250, rel=1e-3)
+    assert figures["tap_tail_ua"] == pytest.approx(100, rel=1e-3)
+    assert figures["tap_gain_fs"] == pytest.approx(1.0, rel=1e-3)
+    # 20 fF of stand-in load and 6 fF of slicers behind 1 kohm
+    assert figures["sum_pole_ghz"] == pytest.approx(1 / (2 * math.pi * 1e3 * 26e-15) / 1e9, rel=0.01)
+    assert figures["head_quad_v"] == pytest.approx(figures["sum_cm_v"] - 0.25, abs=1e-4)
+    assert figures["head_pair_v"] == pytest.approx(0.15, abs=1e-4)
+    assert figures["head_tail_v"] == pytest.approx(0.1, abs=1e-4)
+
+
+def test_summer_inverted_tap_reads_negative(tmp_path):
+    figures = run_bench(tmp_path, "summer.sp", BIAS + WDAC + LOAD + transfer_tap(0, sign=-1))
+    assert figures["sum_swing_fs_mv"] == pytest.approx(-50, rel=1e-3)
+
+
+def test_summer_missing_cell_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_bench(tmp_path, "summer.sp", BIAS + LOAD + transfer_tap(0))
+
+
+# tap transfer bench: deviation from linear
+
+def expected_deviation(weight, cubic, amplitude):
+    small = weight + cubic * 1e-6
+    return 20 * math.log10((weight + cubic * amplitude ** 2) / small)
+
+
+def test_transfer_linear_reads_zero(tmp_path):
+    figures = run_bench(tmp_path, "tap_transfer.sp", BIAS + WDAC + LOAD + transfer_tap(0))
+    assert figures["tr_dev_worst_db"] == pytest.approx(0, abs=1e-4)
+    assert figures["tr_m16_gain"] == pytest.approx(16 / 31, rel=1e-3)
+    assert figures["tr_m31_gain"] == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("cubic", [2.0, -2.0])
+def test_transfer_worst_at_small_code(tmp_path, cubic):
+    figures = run_bench(tmp_path, "tap_transfer.sp", BIAS + WDAC + LOAD + transfer_tap(cubic))
+    for code in (3, 16, 31):
+        for amplitude in (25, 50):
+            expected = expected_deviation(code / 31, cubic, amplitude * 1e-3)
+            assert figures[f"tr_m{code}_a{amplitude}_db"] == pytest.approx(expected, abs=2e-4)
+    assert figures["tr_dev_worst_db"] == pytest.approx(abs(expected_deviation(3 / 31, cubic, 0.05)), abs=2e-4)
+
+
+def test_transfer_worst_at_full_scale(tmp_path):
+    # a cubic term growing as w^3 makes full scale the worst code
+    figures = run_bench(tmp_path, "tap_transfer.sp", BIAS + WDAC + LOAD + transfer_tap("4*v(w)*v(w)*v(w)"))
+    assert figures["tr_dev_worst_db"] == pytest.approx(expected_deviation(1.0, 4.0, 0.05), abs=2e-4)
+    assert figures["tr_m3_a50_db"] < figures["tr_m31_a50_db"]
+
+
+def test_transfer_missing_cell_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_bench(tmp_path, "tap_transfer.sp", BIAS + WDAC + transfer_tap(0))
