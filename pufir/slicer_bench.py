@@ -35,8 +35,10 @@ def mismatch_names(netlist_text, cell):
     match = re.search(rf"^\.subckt\s+{cell}\b(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
     if not match:
         raise SpiceError(f"no subcircuit {cell} in the netlist")
-    header = []
-    for line in match.group(1).splitlines()[1:]:
+    # the parameters may sit on the .subckt line itself or on its continuation lines
+    lines = match.group(1).splitlines()
+    header = [lines[0]]
+    for line in lines[1:]:
         if not line.startswith("+"):
             break
         header.append(line)

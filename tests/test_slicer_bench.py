@@ -22,6 +22,12 @@ def test_mismatch_names_in_order():
     assert bench.mismatch_names(NETLIST, "slicer") == ["dvt_tail", "dvt_inp", "dvt_inn"]
 
 
+def test_mismatch_names_on_a_joined_subckt_line():
+    joined = NETLIST.replace("vdd vss\n+ dvt_tail=0 dvt_inp=0\n+ dvt_inn=0", "vdd vss dvt_tail=0 dvt_inp=0 dvt_inn=0")
+    assert "+ dvt" not in joined
+    assert bench.mismatch_names(joined, "slicer") == ["dvt_tail", "dvt_inp", "dvt_inn"]
+
+
 def test_mismatch_names_missing_cell_fails():
     with pytest.raises(SpiceError):
         bench.mismatch_names(NETLIST, "nokit_cell")
