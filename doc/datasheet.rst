@@ -80,12 +80,120 @@ The serial order of one ck2g cycle, oldest first, is q00, q10, q01, q11, q02, q1
 Results
 -------
 
-RESULTS_TABLE
+The lane's figures (errors, eyes, energy and the model's agreement) are in the README's results
+table. The block figures below come from the same ``signoff run`` on 2026-12-19, on the schematic,
+except where a line says it was run by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - delay trim code (of 0 to 15)
+     - 5
+     - 4
+     - 6
+     - delay, from ``pufir/trim_table.csv``
+   * - stage delay at that code
+     - 31.19 ps
+     - 31.49 ps
+     - 31.11 ps
+     - delay
+   * - delay trim step, largest (by hand, all 16 codes)
+     - 1.32 ps
+     - 1.10 ps
+     - 1.53 ps
+     - ``python -m pufir.trim_table``
+   * - stage gain, lowest and highest of four
+     - 0.971, 0.972
+     - 0.960, 0.970
+     - 0.980, 0.980
+     - line
+   * - stage loss at 8 GHz, worst of four
+     - 1.80 dB
+     - 1.94 dB
+     - 1.63 dB
+     - line
+   * - in0 over the pad swing
+     - 0.25
+     - 0.25
+     - 0.25
+     - line
+   * - slice input capacitance a side, pad excluded
+     - 0.38 fF
+     - 0.39 fF
+     - 0.39 fF
+     - rl
+   * - tap gain at full scale, ±50 mV in
+     - 0.81
+     - 0.58
+     - 0.91
+     - summer
+   * - summer pole
+     - 13.8 GHz
+     - 12.4 GHz
+     - 16.7 GHz
+     - summer
+   * - summer common mode, lowest with every tap swinging
+     - 0.488 V
+     - 0.462 V
+     - 0.515 V
+     - summer
+   * - tap transfer against linear, worst of three codes and two amplitudes
+     - 0.38 dB
+     - 0.25 dB
+     - 0.43 dB
+     - tap_transfer
+   * - clock path delay t_ck
+     - 30.6 ps
+     - 42.7 ps
+     - 23.2 ps
+     - clock
+   * - ck0 duty cycle
+     - 50.76 %
+     - 50.94 %
+     - 50.77 %
+     - clock
+   * - deserialiser pattern errors (96 bits)
+     - 0
+     - 0
+     - 0
+     - des
 
 Energy
 ------
 
-ENERGY_TABLE
+The lane measures 0.31 pJ/bit at tt (4.9 mW at 16 Gb/s), from the supply current over the 127
+compared bits, with the bias reference drawn from the same supply. The split below is from the block
+benches at tt and adds up to the lane's figure within the rounding.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power at tt
+     - Bench
+   * - four delay stages
+     - 2.57 mW
+     - line (0.643 mW a stage)
+   * - five taps
+     - 1.53 mW
+     - summer (305 µW a tap)
+   * - four slicers
+     - 0.26 mW
+     - slicer_func, by hand (65 µW each)
+   * - deserialisers, both halves
+     - 0.19 mW
+     - des
+   * - clock receiver and buffers
+     - 0.14 mW
+     - clock
+   * - bias, summer feedback and DACs
+     - about 0.25 mW
+     - estimated from the sizes
 
 Margins with doubled wire loads
 -------------------------------

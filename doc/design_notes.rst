@@ -35,6 +35,22 @@ Clock receiver at mid-rail in the operating point
    behind them leave the operating point without a solution (gmin and source stepping both failed).
    The lane and clock decks hold the chains at opposite rails with ``.ic``.
 
+Errors at ss behind an open eye
+   The lane at ss gets 53 of 127 bits wrong while its summer eye is open (5.0 mV, 0.90 UI), and tt
+   and ff are error-free. The likely cause, not yet shown in a run of its own, is a race: the
+   deserialiser's shift register samples the slicer outputs about 28 ps after its clock at ss, and a
+   5 mV decision reaches the slicer's output after about 35 ps. Not fixed yet. The register is to
+   sample on the other clock edge, where the slicer's output latch has held for half a cycle.
+
+Slicer bench reading its parameters
+   signoff joins a subcircuit's continuation lines before a command bench sees the netlist, so the
+   slicer bench found no mismatch parameters and stopped at every corner. It now reads them from the
+   whole ``.subckt`` line.
+
+Divider bench over its time limit
+   Seventeen 3 ns runs of the deserialiser did not finish in 15 minutes at any corner with every bench
+   running at once. The divider decks select KLU and the bench has 60 minutes; alone it takes about 15 minutes a corner.
+
 Behavioural flip-flop sharing charge
    The first switch-and-capacitor stand-in flop shared the master's charge with the slave, so the
    divider stand-in never toggled. A buffer between the two capacitors fixed it. This touches only the

@@ -26,14 +26,14 @@ Findings
      - ``ffe_load`` has PMOS bleeders under common-mode feedback carrying about 80 % of the taps'
        current, and a 7-bit summer trim.
      - ``benches/summer.sp`` prints the summer common mode and full-scale swing at each corner
-       (R1_RESULT). The eye_height_ss row stays pending.
+       (lowest common mode 0.462 V at ss with every tap swinging, one tap's full-scale swing ±29 mV at ss and ±40 mV at tt). Row summer_common_mode is met. The eye_height_ss row stays open, because the summer's gain-bandwidth falls short of the plan (see the design notes).. The eye_height_ss row stays pending.
    * - R2
      - serious
      - With data on the quad, a tap at 10 to 50 % of full scale expands by 2 to 7 dB at ±200 mV, so
        a model with one small-signal response a code misses the transistors.
      - The quad runs in moderate inversion and the termination divides the pad swing by four, so a
        quad sees about ±50 mV. The model takes each code's large-signal transfer.
-     - ``benches/tap_transfer.sp``, three codes at two amplitudes (R2_RESULT). The lane's
+     - ``benches/tap_transfer.sp``, three codes at two amplitudes (worst 0.43 dB at ff). Row tap_linearity is met, and model_agreement is met at every corner (8.8 to 14 %).. The lane's
        model_agreement row.
    * - R3
      - serious
@@ -47,13 +47,13 @@ Findings
      - The clock edge at t_m + t_ck samples at t_m + 2 t_ck, 0.44 UI off centre at ss.
      - The bench clock edge is placed at t_m − t_ck, with t_ck from the clock deck at the corner.
      - ``tests/test_channel.py`` holds the ladder's pulse response to the FFT of the S21 and its
-       delay within 2 ps (R4_RESULT). The prbs_errors rows.
+       delay within 2 ps (pulse peak within 0.3 % and delay within 0.5 ps). The lane places the clock edge at t_m − t_ck, with t_ck of 30.0, 41.3 and 23.1 ps at tt, ss and ff.. The prbs_errors rows.
    * - R5
      - serious
      - A T/2 stage of n first-order cells loses 4.2, 3.2 and 2.5 dB at 8 GHz for n = 2, 3, 4, so tap 4
        is down 10 to 17 dB.
-     - Stages of R5_CELLS cells, at most 2 dB a stage.
-     - The delay bench prints stage gain and loss at 8 GHz beside tap_delay (R5_RESULT).
+     - Stages of six cells, at most 2 dB a stage.
+     - The delay bench prints stage gain and loss at 8 GHz beside tap_delay (1.63 to 1.94 dB at the corners, row stage_loss met). Stage gain is held by a replica loop, see S2..
    * - R6
      - serious
      - Offsets are trimmed at weight zero, but the taps' own mismatch shifts the summer by 4 to
@@ -64,7 +64,7 @@ Findings
      - serious
      - A divider reset from a register can stop the clock that the logic runs on.
      - The divide-by-4 in ``des_1to4`` is self-starting and has no reset.
-     - The divider bench from each start state at each corner (R7_RESULT). The logic's reset test
+     - The divider bench from each start state at each corner (17 start states a corner, rows divider_start and divider_settling; by hand every start divided within 2.4 cycles).. The logic's reset test
        is open with the logic.
    * - R8
      - moderate
@@ -80,7 +80,7 @@ Findings
      - moderate
      - A 6-bit trim of 3 mV reaches ±93 mV against ±115 mV for five sigma.
      - A 7-bit signed trim of at most 2 mV a step.
-     - Open: the slicer mismatch bench (R10_RESULT).
+     - Open: the slicer mismatch bench R10_TEXT.
    * - R11
      - moderate
      - A self-synchronising PRBS7 checker passes an all-zero stream and counts each error three
@@ -92,14 +92,14 @@ Findings
      - serious
      - Mismatch offset builds up along the DC-coupled line of 16 to 24 cells and can saturate the
        later taps, where no trim reaches.
-     - S1_FIX
-     - S1_RESULT
+     - None yet. A per-stage offset trim set by offset_cal, or AC coupling between the stages, is the next step.
+     - Still open. The line mismatch bench (three fixed seeds at tt) gives 311 mV at in4 and a line gain of 0.0025 on its worst seed, so the later cells saturate as the case says. Rows line_offset and line_gain_mismatch stand in ``signoff/pending``.
    * - S2
      - serious
      - A constant I·R bias lets cell gain follow gm/I over temperature, and over 16 to 24 cells a
        10 % change leaves tap 4 with a fifth of its signal.
-     - S2_FIX
-     - S2_RESULT
+     - Each delay stage holds its gain with a replica chain and a gain loop on an extra tail, in place of a plain mirror of iref.
+     - The line bench at 0 and 100 °C at each corner gives stage gains of 0.960 to 1.007. Row stage_gain_low is met, and stage_gain_high is open at ff and 100 °C (1.007 against 1.0).
    * - S3
      - serious
      - The 2 GHz transfer from the deserialiser to the gearbox has no timing agreement, so hold can
@@ -107,4 +107,4 @@ Findings
      - ``des_1to4`` launches its nibbles on the falling edge of ck2g, and the gearbox captures on
        the rising edge. The flow's input delays are to come from the deserialiser's simulated
        output delays at the slow and fast corners.
-     - S3_RESULT
+     - The nibbles change 35 to 64 ps after the falling edge and are set up at least 196 ps before the rising edge at every corner (deserialiser pattern bench, by hand). The flow's input delays wait for the flow, listed in ``signoff/pending``.

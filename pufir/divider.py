@@ -66,6 +66,7 @@ def deck(corner, state):
 .include {corner.header}
 .include {corner.netlist}
 
+.options klu
 Vdd vdd 0 {{vdd}}
 Vlow low 0 0
 
