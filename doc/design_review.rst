@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading the specification, the plan and the locked
-limits, with hand and numpy arithmetic and no circuit simulation. A second reading of the plan added
+Before any design work the plan was read against the specification and the locked limits, with
+hand and numpy arithmetic and no circuit simulation. A second reading of the plan added
 three cases (S1 to S3). Each finding is listed with the case that fails, its severity, the fix in the
 design or the reason there is none, and the test or run that covers it. A finding whose part is not
 built yet stays open, and its rows stand in ``signoff/pending``.
@@ -80,7 +80,10 @@ Findings
      - moderate
      - A 6-bit trim of 3 mV reaches ±93 mV against ±115 mV for five sigma.
      - A 7-bit signed trim of at most 2 mV a step.
-     - Open: the slicer mismatch bench R10_TEXT.
+     - The slicer bench, 32 fixed seeds a corner, gives a raw sigma of 26.4 to 29.3 mV, a worst
+       raw offset of 74 mV and a trim range of ±87.5 to ±131 mV. The offset after trim is 6.25, 8.75
+       and 3.25 mV at tt, ss and ff, so slicer_offset is open at ss, where the range covers only
+       3.3 sigma.
    * - R11
      - moderate
      - A self-synchronising PRBS7 checker passes an all-zero stream and counts each error three

@@ -6,11 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from pufir import blocks, channel, deck, prbs
+from pufir import blocks, channel, deck, delay, eye, measure, prbs
 from pufir.spice import ROOT, corner_from_env, read_wrdata, run, work_dir
 from pufir.waveform import crossings, sample_logic
-
-from pufir import delay, eye, measure
 
 SETTLE_BITS = 32
 COMPARED_BITS = 127
@@ -21,7 +19,7 @@ STEP = 1e-12
 
 
 def prepare(corner, workdir, behavioural=False):
-    """Puts the top level beside the cells, and in behavioural runs the stand-ins in place of the cells."""
+    """Sets the corner's delay trim, and in behavioural runs puts the stand-ins in place of the cells."""
     if behavioural:
         netlist = workdir / "behavioural.spice"
         netlist.write_text("".join(path.read_text() + "\n" for path in

@@ -14,7 +14,7 @@ pufir is a 16 Gb/s NRZ receiver slice for the host side of an optical-module ret
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE on the kit's predictive models, with estimated wire loads), made by the `signoff run` in `.ci/run` on 2026-12-19, which took 31 minutes of wall time on 8 cores. Runs use fixed seeds, so a rerun of the same sources gives the same figures. The lane compares 127 PRBS7 bits a corner after 32 settling bits, which proves no low error rate. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
+Every figure below is from the schematic (hand-written SPICE on the kit's predictive models, with estimated wire loads), made by the `signoff run` in `.ci/run` on a clean clone on 2026-12-19, which ended SIGNOFF OPEN after 32 minutes of wall time on 8 cores (1937 s for the whole of `.ci/run`). Runs use fixed seeds, so a rerun of the same sources gives the same figures. The lane compares 127 PRBS7 bits a corner after 32 settling bits, which proves no low error rate. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -22,14 +22,14 @@ Every figure below is from the schematic (hand-written SPICE on the kit's predic
 | Bits compared | 127 | 127 | 127 | at least 127 | lane |
 | Summer eye height | 7.7 mV | 5.0 mV | 8.1 mV | at least 50 mV at ss | lane |
 | Summer eye width | 0.94 UI | 0.90 UI | 0.93 UI | at least 0.45 UI at ss | lane |
-| Energy, clock buffers included | 0.31 pJ/bit | 0.33 pJ/bit | 0.36 pJ/bit | at most 1.6 pJ/bit at tt | lane |
+| Energy, clock buffers included | 0.31 pJ/bit | 0.33 pJ/bit | 0.36 pJ/bit | at most 1.6 pJ/bit at tt (stretch 1.0) | lane |
 | Model eye height against the transistors | 10.2 % | 8.8 % | 14.0 % | at most 20 % | lane |
 | Model eye height, noise-free | 8.4 mV | 5.5 mV | 9.2 mV | at least 50 mV at ss | model |
 | Model margin at an estimated 1e-12 (1 mV rms noise, 0.02 UI rms jitter) | −2.5 mV | −4.0 mV | −2.1 mV | stretch, 20 mV | model |
 | Tap delay at the corner's trim code | 31.19 ps | 31.49 ps | 31.11 ps | 27.25 to 35.25 ps | delay |
 | Cin and Cout change with the sign | 0.001 %, 0 % | 0.001 %, 0.0002 % | 0.002 %, 0 % | at most 2 % | tap |
 | Return loss to 8 GHz, worst of rscale 0.85 and 1.15 | 14.0 dB | 13.0 dB | 15.2 dB | at least 10 dB | rl |
-| Slicer offset after trim, 32 mismatch seeds | 6.25 mV | SLICER_SS | SLICER_FF | at most 8 mV | slicer |
+| Slicer offset after trim, 32 mismatch seeds | 6.25 mV | 8.75 mV | 3.25 mV | at most 8 mV | slicer |
 
 The lane is met at the typical corner. At ss the summer eye is open but the deserialised bits are wrong, and the eye rows at ss are far from their limit. Both are explained in `signoff/pending` and `doc/design_notes.rst`. The logic, its bench and its flow are not built yet, so the lane runs with least-squares weights from the model and the slicer trims at their nominal codes.
 
