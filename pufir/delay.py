@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from pufir import spice
+from pufir.waveform import signed_crossings
 
 TABLE = Path(__file__).resolve().parent / "trim_table.csv"
 SETTLE_NS = 0.15
@@ -20,17 +21,6 @@ CONTROL_GUESS = {"tt": 0.37, "ss": 0.46, "ff": 0.35}
 
 
 # Measurement
-
-def crossings(time, value, level):
-    """Times at which value crosses level, interpolated, with +1 for rising and -1 for falling."""
-    above = value > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    times = []
-    for i in index:
-        fraction = (level - value[i]) / (value[i + 1] - value[i])
-        times.append((time[i] + fraction * (time[i + 1] - time[i]), 1 if above[i + 1] else -1))
-    return times
-
 
 def midpoint(time, value, start):
     """Halfway between the settled low and high of a waveform after start."""
@@ -59,8 +49,8 @@ def stage_delay(time, source, sink, start=0.0):
 
     source_level, source_swing = midpoint(time, source, start)
     sink_level, sink_swing = midpoint(time, sink, start)
-    edges_in = [edge for edge in crossings(time, source, source_level) if edge[0] >= start]
-    edges_out = [edge for edge in crossings(time, sink, sink_level) if edge[0] >= start]
+    edges_in = [edge for edge in signed_crossings(time, source, source_level) if edge[0] >= start]
+    edges_out = [edge for edge in signed_crossings(time, sink, sink_level) if edge[0] >= start]
     if not edges_in:
         raise ValueError("no source edge after the start")
 

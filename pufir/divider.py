@@ -6,21 +6,13 @@ import sys
 import numpy as np
 
 from pufir import spice
+from pufir.waveform import crossings
 
 PERIOD = 125e-12
 CYCLES = 24
 TOLERANCE = 0.3
 GOOD_PERIODS = 3
 FLOPS = ("dv1", "dv2")
-
-
-def crossings(time, wave, level):
-    """Times at which wave crosses level, either way, interpolated."""
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def settle_cycles(time, ck2g, vdd, period=PERIOD):
@@ -30,7 +22,7 @@ def settle_cycles(time, ck2g, vdd, period=PERIOD):
     ck2g = np.asarray(ck2g, dtype=float)
     if time.ndim != 1 or time.shape != ck2g.shape or len(time) < 2 or not np.all(np.isfinite(ck2g)):
         raise ValueError("time and ck2g must be finite vectors of one length")
-    edges = crossings(time, ck2g, vdd / 2)
+    edges = crossings(time, ck2g, vdd / 2, rising=None)
     halves = np.diff(edges) / period
     good = np.abs(halves - 2) <= TOLERANCE
     first = len(edges) - 1

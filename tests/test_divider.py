@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from pufir.divider import PERIOD, crossings, initial_conditions, settle_cycles, start_states
+from pufir.divider import PERIOD, initial_conditions, settle_cycles, start_states
+from pufir.waveform import crossings
 
 VDD = 0.7
 
@@ -54,7 +55,7 @@ def test_level_is_half_supply():
 
 def test_crossing_is_interpolated():
     time = np.array([0.0, 1.0, 2.0])
-    assert crossings(time, np.array([0.0, 1.0, 0.0]), 0.25) == pytest.approx([0.25, 1.75])
+    assert crossings(time, np.array([0.0, 1.0, 0.0]), 0.25, rising=None) == pytest.approx([0.25, 1.75])
 
 
 @pytest.mark.parametrize("bad", [np.array([]), np.array([0.0, np.nan, 0.7])])

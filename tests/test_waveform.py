@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pufir.waveform import crossings, sample_logic
+from pufir.waveform import crossings, sample_logic, signed_crossings
 
 
 def test_crossings_of_a_ramp_find_the_level_in_each_direction():
@@ -35,3 +35,11 @@ def test_sample_logic_reads_levels_and_refuses_mid_rail():
     assert list(sample_logic(time, value, [0.0, 1.5, 3.0], 0.7)) == [0, 1, 0]
     with pytest.raises(ValueError):
         sample_logic(time, value, [0.5], 0.7)
+
+
+def test_either_way_and_signed_crossings_keep_time_order():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0])
+    assert crossings(time, value, 0.5, rising=None) == pytest.approx([0.5, 1.5, 2.5])
+    assert signed_crossings(time, value, 0.5) == [(0.5, 1), (1.5, -1), (2.5, 1)]
+    assert signed_crossings(time, -value, -0.5) == [(0.5, -1), (1.5, 1), (2.5, -1)]
