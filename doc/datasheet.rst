@@ -41,7 +41,8 @@ Operating conditions
 The bench transmitter sends PRBS7 at 0.8 Vppd open circuit behind 100 Ω with 20 ps edges and 150 fF
 of pad capacitance a side. The channel is the project's own RLGC host trace of 49.1 mm, 14.0 dB at
 8 GHz (skin 6.9 dB, dielectric 7.0 dB), 385.7 ps of delay, behind 100 nF of board coupling and
-150 fF a side at the receiver's pads. The bench clock is 8 GHz, 0.3 Vpp a side, 15 ps edges,
+150 fF a side at the receiver's pads. These channel figures come from its scikit-rf model in
+``pufir/channel.py``, and ``tests/test_channel.py`` holds the SPICE ladder to that model. The bench clock is 8 GHz, 0.3 Vpp a side, 15 ps edges,
 behind 50 Ω a side.
 
 Pins
