@@ -8,7 +8,7 @@ five Gilbert-cell taps at 0, 0.5, 1, 1.5 and 2 UI sum their currents into one re
 StrongARM slicers sample the summer on each half-rate clock phase, one for data and one for error
 against a threshold, and a 1:4 deserialiser on each half brings their decisions to 2 GHz.
 
-Every figure here is from the schematic (pre-layout, hand-written SPICE on the kit's predictive
+Every figure here is from the schematic (pre-layout SPICE subcircuits on the kit's predictive
 models, estimated wire loads of 0.15 fF a net). Nothing analog is drawn on ASAP7.
 
 Operating conditions

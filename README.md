@@ -14,7 +14,7 @@ pufir is a 16 Gb/s NRZ receiver slice for the host side of an optical-module ret
 
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE on the kit's predictive models, with estimated wire loads), made by the `signoff run` in `.ci/run` on a clean clone on 2026-12-19, which ended SIGNOFF OPEN after 33 minutes of wall time on 8 cores (1974 s for the whole of `.ci/run`). Runs use fixed seeds, so a rerun of the same sources gives the same figures. The lane compares 127 PRBS7 bits a corner after 32 settling bits, which proves no low error rate. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
+Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads), made by the `signoff run` in `.ci/run` on a clean clone on 2026-12-19, which ended SIGNOFF OPEN after 33 minutes of wall time on 8 cores (1974 s for the whole of `.ci/run`). Runs use fixed seeds, so a rerun of the same sources gives the same figures. The lane compares 127 PRBS7 bits a corner after 32 settling bits, which proves no low error rate. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
