@@ -17,11 +17,11 @@ def header(corner):
                       f".include {ROOT / 'spice/pufir_rx.sp'}", ".options klu"])
 
 
-def front_end(codes, line=True, slicers=True):
+def front_end(codes, slicers=True):
     """Bias, termination, delay line, taps and summer, loaded by four slicers held in reset.
 
-    Without the line the taps' inputs sit at vtt, and without the slicers the summer is unloaded,
-    which leaves a DC transfer unchanged and costs a quarter of the devices."""
+    Without the slicers the summer is unloaded, which leaves a DC transfer unchanged and costs a
+    third of the devices."""
     pins = codes.pins()
     lines = ["* code pins"]
     for pin, level in pins.items():
@@ -31,11 +31,8 @@ def front_end(codes, line=True, slicers=True):
         "Xterm padp padn in0p in0n vtt vdd 0 rx_term",
     ]
     for stage in range(1, 5):
-        if line:
-            lines.append(f"Xd{stage} in{stage - 1}p in{stage - 1}n in{stage}p in{stage}n "
-                         "c_dt3 c_dt2 c_dt1 c_dt0 nb_dly vdd 0 dly_stage")
-        else:
-            lines.append(f"Rin{stage}p in{stage}p vtt 1\nRin{stage}n in{stage}n vtt 1")
+        lines.append(f"Xd{stage} in{stage - 1}p in{stage - 1}n in{stage}p in{stage}n "
+                     "c_dt3 c_dt2 c_dt1 c_dt0 nb_dly vdd 0 dly_stage")
     for tap in range(deck.TAPS):
         bits = " ".join(f"c_w{tap}b{bit}" for bit in range(4, -1, -1))
         lines.append(f"Xw{tap} c_w{tap}s {bits} w{tap}p w{tap}n vdd 0 wdac")
