@@ -1,7 +1,7 @@
 """Eyes from pulse responses: inner eye, statistical estimate, tap weights and sampling instant."""
 
 import numpy as np
-from scipy.optimize import brentq, lsq_linear
+from scipy.optimize import brentq, linprog, lsq_linear
 from scipy.special import log_ndtr
 
 from pufir.prbs import PERIOD, UI, prbs7
@@ -237,3 +237,66 @@ def best_instant(time, responses, ui=UI, bits=None, cursor_tap=CURSOR_TAP, curso
             best = (key, dict(instant=float(instant), weights=weights, level=level,
                               height=eye["height"], width=eye["width"]))
     return best[1]
+
+
+# Reference eye
+
+def best_eye(time, responses, instant, bits=None, ui=UI, cursor_tap=CURSOR_TAP, cursor_weight=CURSOR_WEIGHT,
+             full_scale=1.0):
+    """Tallest inner eye that the weights allow at one instant, by linear program.
+
+    `responses` is (time, taps), each column a tap's pulse response at full scale. The cursor tap is
+    held at cursor_weight * full_scale and every other weight stays within +-full_scale. We maximise
+    a - b with every one at or above a and every zero at or below b, so the decision level
+    (a + b) / 2 is free. Returns dict(height, weights, level)."""
+    time = np.asarray(time, dtype=float)
+    responses = np.asarray(responses, dtype=float)
+    if responses.ndim != 2 or responses.shape[0] != len(time):
+        raise ValueError("responses must be (time, taps)")
+    taps = responses.shape[1]
+    if not 0 <= cursor_tap < taps or abs(cursor_weight) > 1:
+        raise ValueError("cursor tap out of range or cursor weight beyond full scale")
+    levels = []
+    for tap in range(taps):
+        pattern, level = pattern_levels(time, responses[:, tap], [instant], bits, ui)
+        levels.append(level[0])
+    levels = np.array(levels)
+    ones = pattern == 1
+    others = [tap for tap in range(taps) if tap != cursor_tap]
+    fixed = cursor_weight * full_scale * levels[cursor_tap]
+    # variables: the other weights, then a and b
+    count = len(others)
+    upper_ones = np.hstack([-levels[others][:, ones].T, np.ones((ones.sum(), 1)), np.zeros((ones.sum(), 1))])
+    upper_zeros = np.hstack([levels[others][:, ~ones].T, np.zeros(((~ones).sum(), 1)), -np.ones(((~ones).sum(), 1))])
+    result = linprog(c=np.r_[np.zeros(count), -1.0, 1.0],
+                     A_ub=np.vstack([upper_ones, upper_zeros]),
+                     b_ub=np.r_[fixed[ones], -fixed[~ones]],
+                     bounds=[(-full_scale, full_scale)] * count + [(None, None)] * 2,
+                     method="highs")
+    if result.status != 0:
+        raise RuntimeError(f"reference eye: {result.message}")
+    weights = np.empty(taps)
+    weights[cursor_tap] = cursor_weight * full_scale
+    weights[others] = result.x[:count]
+    high, low = result.x[count], result.x[count + 1]
+    return dict(height=float(high - low), weights=weights, level=float((high + low) / 2))
+
+
+def tallest_instant(time, responses, bits=None, ui=UI, cursor_tap=CURSOR_TAP, cursor_weight=CURSOR_WEIGHT,
+                    full_scale=1.0, points=32):
+    """Instant t_m within a UI of the cursor tap's peak where the reference eye is tallest.
+
+    Returns best_eye's dict with the instant added."""
+    time = np.asarray(time, dtype=float)
+    responses = np.asarray(responses, dtype=float)
+    if responses.ndim != 2 or responses.shape[0] != len(time):
+        raise ValueError("responses must be (time, taps)")
+    if not np.all(np.isfinite(responses)):
+        raise ValueError("responses hold NaN or inf")
+    peak = time[np.argmax(responses[:, cursor_tap])]
+    best = None
+    for instant in peak + np.arange(-points, points + 1) * ui / points:
+        eye = best_eye(time, responses, instant, bits, ui, cursor_tap, cursor_weight, full_scale)
+        if best is None or eye["height"] > best["height"]:
+            best = dict(eye, instant=float(instant))
+    return best

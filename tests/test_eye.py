@@ -159,3 +159,49 @@ def test_best_instant_widens_channel_eye():
     assert result["height"] > 0
     assert np.all(np.abs(result["weights"]) <= 1 + 1e-9)
     assert abs(result["instant"] - time[np.argmax(responses[:, 1])]) < UI
+
+
+def _main_and_late(post):
+    time, main = _pulse(0.05, post=post)
+    _, late = _pulse(0.05)
+    shift = int(round(UI / STEP))
+    late = np.concatenate([np.zeros(shift), late[:-shift]])
+    return time, np.stack([main, late], axis=1)
+
+
+@pytest.mark.parametrize("post, weight, height", [(0.3, -0.2, 2 * 2 / 3 * 0.05),
+                                                  (-0.3, 0.2, 2 * 2 / 3 * 0.05),
+                                                  (2.0, -1.0, 2 * (2 / 3 - (2 / 3 * 2 - 1)) * 0.05)])
+def test_best_eye_cancels_postcursor(post, weight, height):
+    time, responses = _main_and_late(post)
+    result = eye.best_eye(time, responses, START + UI / 2, cursor_tap=0)
+    assert result["weights"][0] == pytest.approx(2 / 3)
+    assert result["weights"][1] == pytest.approx(weight, abs=1e-6)
+    assert result["height"] == pytest.approx(height, rel=1e-6)
+    assert result["level"] == pytest.approx(0, abs=1e-9)
+
+
+def test_best_eye_beats_least_squares_on_channel():
+    from pufir import channel
+    time, pulse = channel.pulse_response(0.2, step=0.5e-12, span=6e-9)
+    responses = _half_ui_taps(time, pulse)
+    least = eye.best_instant(time, responses)
+    best = eye.best_eye(time, responses, least["instant"])
+    assert best["height"] >= least["height"] - 1e-9
+    assert np.all(np.abs(best["weights"]) <= 1 + 1e-9)
+    tallest = eye.tallest_instant(time, responses)
+    assert tallest["height"] >= best["height"] - 1e-9
+    check = eye.inner_eye(time, responses @ tallest["weights"], at=tallest["instant"])
+    assert check["height"] == pytest.approx(tallest["height"], rel=1e-3)
+
+
+def test_best_eye_bad_input_raises():
+    time, responses = _main_and_late(0.3)
+    with pytest.raises(ValueError):
+        eye.best_eye(time, responses[:-1], START)
+    with pytest.raises(ValueError):
+        eye.best_eye(time, responses, START, cursor_tap=4)
+    broken = responses.copy()
+    broken[50, 1] = np.inf
+    with pytest.raises(ValueError):
+        eye.tallest_instant(time, broken, cursor_tap=0)
