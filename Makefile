@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all lane lane-behavioural model test signoff channel-plot clean
+.PHONY: all lane lane-behavioural model test signoff crossed channel-plot clean
 
 all: test
 
@@ -28,6 +28,23 @@ build/.deps: requirements.txt
 
 signoff:
 	signoff run signoff/pufir.toml
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI. A crossing
+# that misses a row still lets the others run, and its log keeps signoff's exit status.
+CROSSED_BENCHES = rl line delay summer tap slicer_func clock des
+CROSSINGS = ss_cold:ss:temp=0 ff_hot_low:ff:temp=100:vdd=0.665 \
+	ss_low_passives:ss:rscale=0.85:cscale=0.85 ff_high_passives:ff:rscale=1.15:cscale=1.15
+JOBS ?= 4
+
+crossed:
+	mkdir -p build/crossed
+	for crossing in $(CROSSINGS); do \
+	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; \
+	  at=$$(echo $${rest#*:} | tr ':' '\n' | sed 's/^/--at /' | tr '\n' ' '); \
+	  signoff sim signoff/pufir.toml $(CROSSED_BENCHES) --corner $$corner $$at -j $(JOBS) \
+	    --out build/crossed/$$name > build/crossed/$$name.log 2>&1; \
+	  echo "signoff sim exit status $$?" >> build/crossed/$$name.log; \
+	done
 
 channel-plot:
 	$(PYTHON) -m pufir.channel --plot doc/channel.png
