@@ -1,0 +1,176 @@
+// Offset calibration with every weight held at zero, so the slicers see only the summer's offset and
+// noise. The summer trim moves first, one step per measurement, against the ones of all four slicers
+// together, then each slicer trim moves against its own decisions until they balance. A code counts
+// as settled after three reversals, and a code at an end stop that still wants to go on is a failure.
+module offset_cal (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        run_summer,
+    input  logic        run_slicers,
+    input  logic [31:0] data_word,
+    input  logic [31:0] error_word,
+    input  logic [83:0] codes,
+    output logic [11:0] code_we,
+    output logic [83:0] code_out,
+    output logic        done,
+    output logic        fail
+);
+    // a code reaches the words about three word cycles after it changes
+    localparam int SETTLE_WORDS = 4;
+    localparam int REVERSALS = 3;
+    localparam int SUMMER = 6, THRESHOLD = 7, FIRST_SLICER = 8;
+
+    logic [2:0]  wait_count;
+    logic        measuring_second;
+    logic [1:0]  reversals [5];
+    logic [4:0]  last_down;
+    logic [4:0]  moved;
+    logic [5:0]  slicer_first [4];
+    logic [5:0]  slicer_ones [4];
+    logic [6:0]  summer_ones;
+    logic        active;
+    logic [1:0]  was_running;
+
+    function automatic logic [5:0] ones16(input logic [15:0] bits);
+        logic [31:0] count;
+        // bit-parallel population count
+        count = 32'(bits) - ((bits >> 1) & 32'h5555_5555);
+        count = (count & 32'h3333_3333) + ((count >> 2) & 32'h3333_3333);
+        count = (count + (count >> 4)) & 32'h0f0f_0f0f;
+        count = count + (count >> 8) + (count >> 16) + (count >> 24);
+        return count[5:0];
+    endfunction
+
+    // even bits come from half 0, odd bits from half 1
+    function automatic logic [15:0] half_bits(input logic [31:0] word, input int half);
+        logic [31:0] masked;
+        masked = (half == 0) ? (word & 32'h5555_5555) : ((word >> 1) & 32'h5555_5555);
+        return {masked[30], masked[28], masked[26], masked[24], masked[22], masked[20], masked[18], masked[16],
+                masked[14], masked[12], masked[10], masked[8], masked[6], masked[4], masked[2], masked[0]};
+    endfunction
+
+    function automatic logic signed [6:0] code_of(input logic [83:0] all, input int index);
+        return all[7 * index +: 7];
+    endfunction
+
+    assign active = run_summer || run_slicers;
+
+    always_comb begin
+        logic [5:0] data0, error0, data1, error1;
+        data0  = ones16(half_bits(data_word, 0));
+        error0 = ones16(half_bits(error_word, 0));
+        data1  = ones16(half_bits(data_word, 1));
+        error1 = ones16(half_bits(error_word, 1));
+        slicer_ones[0] = data0;
+        slicer_ones[1] = error0;
+        slicer_ones[2] = data1;
+        slicer_ones[3] = error1;
+        summer_ones = 7'(data0) + 7'(error0) + 7'(data1) + 7'(error1);
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            wait_count       <= '0;
+            measuring_second <= 1'b0;
+            last_down        <= '0;
+            moved            <= '0;
+            code_we          <= '0;
+            code_out         <= '0;
+            done             <= 1'b0;
+            fail             <= 1'b0;
+            was_running      <= '0;
+            for (int i = 0; i < 5; i++)
+                reversals[i] <= '0;
+        end else begin
+            code_we    <= '0;
+            was_running <= {run_slicers, run_summer};
+            if (!active) begin
+                done       <= 1'b0;
+                fail       <= 1'b0;
+                wait_count <= '0;
+                moved      <= '0;
+                for (int i = 0; i < 5; i++)
+                    reversals[i] <= '0;
+            end else if (was_running != {run_slicers, run_summer}) begin
+                // threshold to zero at the start, so the error slicers balance as the data slicers do
+                code_we[THRESHOLD]           <= 1'b1;
+                code_out[7 * THRESHOLD +: 7] <= '0;
+                wait_count                   <= '0;
+                measuring_second             <= 1'b0;
+                moved                        <= '0;
+                done                         <= 1'b0;
+                fail                         <= 1'b0;
+                for (int i = 0; i < 5; i++)
+                    reversals[i] <= '0;
+            end else if (done || fail) begin
+                ;
+            end else if (wait_count != 3'(SETTLE_WORDS)) begin
+                wait_count <= wait_count + 3'd1;
+            end else if (run_summer) begin
+                logic signed [6:0] trim;
+                logic down;
+                logic [1:0] count;
+                trim  = code_of(codes, SUMMER);
+                count = reversals[4];
+                down  = summer_ones > 7'd32;
+                wait_count <= '0;
+                // a positive summer trim raises the summer, so too many ones lower it
+                if (summer_ones == 7'd32)
+                    count = count + 2'd1;
+                else if ((down && trim == -7'sd63) || (!down && trim == 7'sd63))
+                    fail <= 1'b1;
+                else begin
+                    code_we[SUMMER]           <= 1'b1;
+                    code_out[7 * SUMMER +: 7] <= down ? trim - 7'sd1 : trim + 7'sd1;
+                    moved[4]                  <= 1'b1;
+                    last_down[4]              <= down;
+                    if (moved[4] && down != last_down[4])
+                        count = count + 2'd1;
+                end
+                reversals[4] <= count;
+                if (count == 2'(REVERSALS))
+                    done <= 1'b1;
+            end else if (!measuring_second) begin
+                // slicers: two words a measurement, 32 decisions each
+                measuring_second <= 1'b1;
+                for (int i = 0; i < 4; i++)
+                    slicer_first[i] <= slicer_ones[i];
+            end else begin
+                logic all_settled;
+                measuring_second <= 1'b0;
+                wait_count       <= '0;
+                all_settled = 1'b1;
+                for (int i = 0; i < 4; i++) begin
+                    logic signed [6:0] trim;
+                    logic [5:0] total;
+                    logic down;
+                    logic [1:0] count;
+                    trim  = code_of(codes, FIRST_SLICER + i);
+                    total = slicer_first[i] + slicer_ones[i];
+                    count = reversals[i];
+                    down  = total > 6'd32;
+                    // a positive slicer trim favours ones, so too many ones lower it
+                    if (count == 2'(REVERSALS))
+                        ;
+                    else if (total == 6'd32)
+                        count = count + 2'd1;
+                    else if ((down && trim == -7'sd63) || (!down && trim == 7'sd63))
+                        fail <= 1'b1;
+                    else begin
+                        code_we[FIRST_SLICER + i]             <= 1'b1;
+                        code_out[7 * (FIRST_SLICER + i) +: 7] <= down ? trim - 7'sd1 : trim + 7'sd1;
+                        moved[i]                              <= 1'b1;
+                        last_down[i]                          <= down;
+                        if (moved[i] && down != last_down[i])
+                            count = count + 2'd1;
+                    end
+                    reversals[i] <= count;
+                    if (count != 2'(REVERSALS))
+                        all_settled = 1'b0;
+                end
+                if (all_settled)
+                    done <= 1'b1;
+            end
+        end
+
+endmodule

@@ -1,0 +1,62 @@
+// PRBS7 checker (x^7 + x^6 + 1) on the 32-bit data word, bit 0 the oldest. After a restart it seeds
+// its reference once from the last seven bits of the first word and then runs free, so a flipped bit
+// costs one error and never echoes. A word with no ones or no zeros counts one more error, because an
+// all-zero stream would otherwise match a reference seeded with zeros.
+module prbs7_check (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        restart,
+    input  logic [31:0] word,
+    output logic        seeded,
+    output logic [15:0] errors,
+    output logic [15:0] words
+);
+    logic [6:0]  reference;
+    logic [31:0] predicted;
+    logic [5:0]  wrong;
+    logic        flat;
+
+    function automatic logic [5:0] ones32(input logic [31:0] bits);
+        logic [31:0] count;
+        // bit-parallel population count
+        count = bits - ((bits >> 1) & 32'h5555_5555);
+        count = (count & 32'h3333_3333) + ((count >> 2) & 32'h3333_3333);
+        count = (count + (count >> 4)) & 32'h0f0f_0f0f;
+        count = count + (count >> 8) + (count >> 16) + (count >> 24);
+        return count[5:0];
+    endfunction
+
+    // next 32 bits from the last seven, b[n] = b[n-7] ^ b[n-6]
+    always_comb begin
+        logic [38:0] sequence_bits;
+        sequence_bits[6:0] = reference;
+        for (int n = 7; n < 39; n++)
+            sequence_bits[n] = sequence_bits[n - 7] ^ sequence_bits[n - 6];
+        predicted = sequence_bits[38:7];
+        wrong = ones32(predicted ^ word);
+        flat = (word == 32'h0) || (word == 32'hffff_ffff);
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            seeded    <= 1'b0;
+            reference <= '0;
+            errors    <= '0;
+            words     <= '0;
+        end else if (restart) begin
+            seeded    <= 1'b0;
+            errors    <= '0;
+            words     <= '0;
+        end else if (!seeded) begin
+            seeded    <= 1'b1;
+            reference <= word[31:25];
+        end else begin
+            reference <= predicted[31:25];
+            if (words != 16'hffff)
+                words <= words + 16'd1;
+            if (errors > 16'hffff - 16'd33)
+                errors <= 16'hffff;
+            else
+                errors <= errors + 16'(wrong) + 16'(flat);
+        end
+endmodule

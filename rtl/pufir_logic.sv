@@ -1,0 +1,139 @@
+// Receiver slice logic. rx_gearbox runs on ck2g and makes the word clock, a divide-by-4 of it, and
+// everything else runs on the word clock: the register block that drives every code of the slice,
+// offset calibration, LMS and the eye-opening search, the training sequencer and the PRBS7 checker.
+// Codes leave as sign and magnitude with the sign bit high for a positive value (zero included).
+module pufir_logic (
+    input  logic        ck2g,
+    input  logic        rst_n,
+
+    // from des_1to4, launched on the falling edge of ck2g
+    input  logic [3:0]  q0,
+    input  logic [3:0]  r0,
+    input  logic [3:0]  q1,
+    input  logic [3:0]  r1,
+
+    // word clock and received words
+    output logic        ck_word,
+    output logic [31:0] rx_data,
+    output logic [31:0] rx_error,
+
+    // register bus, word clock
+    input  logic [5:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_wen,
+    output logic [15:0] reg_rdata,
+
+    // training state
+    output logic        train_busy,
+    output logic        train_done,
+    output logic        train_fail,
+
+    // codes of the slice
+    output logic [3:0]  dt,
+    output logic        w0s, w1s, w2s, w3s, w4s,
+    output logic [4:0]  w0b, w1b, w2b, w3b, w4b,
+    output logic [6:0]  st,
+    output logic        ths,
+    output logic [5:0]  thb,
+    output logic [6:0]  sd0t,
+    output logic [6:0]  se0t,
+    output logic [6:0]  sd1t,
+    output logic [6:0]  se1t
+);
+    logic [1:0]  reset_sync;
+    logic        word_rst_n;
+    logic [83:0] codes, code_in;
+    logic [11:0] code_we, cal_we, adapt_we, seq_we;
+    logic [83:0] cal_out, adapt_out, seq_out;
+    logic        start, skip_cal, final_taps, bus_restart;
+    logic [2:0]  cursor_tap, sampled_tap, lms_step;
+    logic [4:0]  cursor_code;
+    logic [3:0]  tap_decimation, level_decimation, leak_shift, phase;
+    logic [7:0]  search_window, trim_ratio;
+    logic [15:0] timeout_cal, lms_words, timeout_lms, timeout_search, timeout_level, check_words, timeout_check;
+    logic [15:0] status, prbs_errors, prbs_words, search_steps, word_count;
+    logic [6:0]  level_pos, level_neg;
+    logic        run_cal_summer, run_cal_slicers, run_lms, run_level, run_search, level_negative;
+    logic        hold_weights, check_restart, cal_done, cal_fail, adapt_done, seeded;
+    logic [6:0]  weight_out [5];
+
+    rx_gearbox gearbox (
+        .ck2g, .rst_n, .q0, .r0, .q1, .r1, .ck_word, .data_word(rx_data), .error_word(rx_error)
+    );
+
+    // word-clock reset asserts at once and lets go on ck_word
+    always_ff @(posedge ck_word or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    assign word_rst_n = reset_sync[1];
+
+    // engine writes, the sequencer first
+    always_comb
+        for (int i = 0; i < 12; i++)
+            code_in[7 * i +: 7] = seq_we[i] ? seq_out[7 * i +: 7]
+                                : cal_we[i] ? cal_out[7 * i +: 7] : adapt_out[7 * i +: 7];
+    assign code_we = seq_we | cal_we | adapt_we;
+
+    rx_regs regs (
+        .clk(ck_word), .rst_n(word_rst_n), .reg_addr, .reg_wdata, .reg_wen, .reg_rdata,
+        .code_we, .code_in, .codes, .start, .check_restart(bus_restart), .skip_cal, .final_taps, .cursor_tap, .sampled_tap,
+        .cursor_code, .lms_step,
+        .tap_decimation, .level_decimation, .leak_shift, .search_window, .timeout_cal, .lms_words,
+        .timeout_lms, .timeout_search, .timeout_level, .check_words, .timeout_check, .trim_ratio,
+        .status, .prbs_errors, .prbs_words, .level_pos, .level_neg, .search_steps, .word_count
+    );
+
+    offset_cal calibration (
+        .clk(ck_word), .rst_n(word_rst_n), .run_summer(run_cal_summer), .run_slicers(run_cal_slicers),
+        .data_word(rx_data), .error_word(rx_error), .codes, .code_we(cal_we), .code_out(cal_out),
+        .done(cal_done), .fail(cal_fail)
+    );
+
+    lms_adapt adaptation (
+        .clk(ck_word), .rst_n(word_rst_n), .run_lms, .run_level, .run_search, .level_negative,
+        .adapt_taps(phase == 4'd3 || (phase == 4'd8 && final_taps)), .cursor_tap, .sampled_tap, .lms_step,
+        .tap_decimation, .level_decimation, .leak_shift, .lms_words, .search_window,
+        .data_word(rx_data), .error_word(rx_error), .codes, .code_we(adapt_we), .code_out(adapt_out),
+        .done(adapt_done), .search_steps
+    );
+
+    train_seq sequencer (
+        .clk(ck_word), .rst_n(word_rst_n), .start, .skip_cal, .cursor_tap, .cursor_code, .trim_ratio,
+        .timeout_cal, .timeout_lms, .timeout_search, .timeout_level, .check_words, .timeout_check, .codes,
+        .cal_done, .cal_fail, .adapt_done, .check_seeded(seeded), .check_errors(prbs_errors),
+        .check_count(prbs_words), .phase, .run_cal_summer, .run_cal_slicers, .run_lms, .run_level,
+        .run_search, .level_negative, .hold_weights, .check_restart, .code_we(seq_we), .code_out(seq_out),
+        .status, .level_pos, .level_neg, .word_count
+    );
+
+    prbs7_check prbs_check (
+        .clk(ck_word), .rst_n(word_rst_n), .restart(check_restart || bus_restart), .word(rx_data), .seeded,
+        .errors(prbs_errors), .words(prbs_words)
+    );
+
+    // sign and magnitude, weights at zero while calibrating
+    function automatic logic [6:0] sign_magnitude(input logic signed [6:0] value);
+        return value < 0 ? {1'b0, 6'(-value)} : {1'b1, value[5:0]};
+    endfunction
+
+    always_comb
+        for (int k = 0; k < 5; k++)
+            weight_out[k] = hold_weights ? 7'b1000000 : sign_magnitude(codes[7 * (1 + k) +: 7]);
+
+    assign dt = codes[3:0];
+    assign {w0s, w0b} = {weight_out[0][6], weight_out[0][4:0]};
+    assign {w1s, w1b} = {weight_out[1][6], weight_out[1][4:0]};
+    assign {w2s, w2b} = {weight_out[2][6], weight_out[2][4:0]};
+    assign {w3s, w3b} = {weight_out[3][6], weight_out[3][4:0]};
+    assign {w4s, w4b} = {weight_out[4][6], weight_out[4][4:0]};
+    assign st   = sign_magnitude(codes[7 * 6 +: 7]);
+    assign {ths, thb} = sign_magnitude(codes[7 * 7 +: 7]);
+    assign sd0t = sign_magnitude(codes[7 * 8 +: 7]);
+    assign se0t = sign_magnitude(codes[7 * 9 +: 7]);
+    assign sd1t = sign_magnitude(codes[7 * 10 +: 7]);
+    assign se1t = sign_magnitude(codes[7 * 11 +: 7]);
+
+    assign train_busy = status[8];
+    assign train_done = status[9];
+    assign train_fail = status[10];
+endmodule

@@ -1,0 +1,187 @@
+// Training sequencer. After a start it runs offset calibration (summer, then slicers) with the weights
+// held at zero, LMS on the positive level with the cursor tap at its code, the eye-opening search, the
+// positive and then the negative median level, a shift of all four slicer trims by the midpoint of the
+// two levels, a short level pass and a PRBS check. Every phase has a time-out in word cycles, and a
+// failure stops the sequence with the failing phase in the status.
+module train_seq (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        skip_cal,
+    input  logic [2:0]  cursor_tap,
+    input  logic [4:0]  cursor_code,
+    input  logic [7:0]  trim_ratio,
+    input  logic [15:0] timeout_cal,
+    input  logic [15:0] timeout_lms,
+    input  logic [15:0] timeout_search,
+    input  logic [15:0] timeout_level,
+    input  logic [15:0] check_words,
+    input  logic [15:0] timeout_check,
+    input  logic [83:0] codes,
+    input  logic        cal_done,
+    input  logic        cal_fail,
+    input  logic        adapt_done,
+    input  logic        check_seeded,
+    input  logic [15:0] check_errors,
+    input  logic [15:0] check_count,
+    output logic [3:0]  phase,
+    output logic        run_cal_summer,
+    output logic        run_cal_slicers,
+    output logic        run_lms,
+    output logic        run_level,
+    output logic        run_search,
+    output logic        level_negative,
+    output logic        hold_weights,
+    output logic        check_restart,
+    output logic [11:0] code_we,
+    output logic [83:0] code_out,
+    output logic [15:0] status,
+    output logic [6:0]  level_pos,
+    output logic [6:0]  level_neg,
+    output logic [15:0] word_count
+);
+    localparam logic [3:0] IDLE = 4'd0, CAL_SUMMER = 4'd1, CAL_SLICERS = 4'd2, LMS = 4'd3, SEARCH = 4'd4,
+        LEVEL_POS = 4'd5, LEVEL_NEG = 4'd6, TRIM_SHIFT = 4'd7, FINAL = 4'd8, CHECK = 4'd9, DONE = 4'd10;
+    localparam int THRESHOLD = 7, FIRST_SLICER = 8;
+
+    logic [15:0] phase_words;
+    logic [15:0] limit;
+    logic [3:0]  failed;
+    logic        entering;
+    logic        busy;
+
+    always_comb
+        case (phase)
+            CAL_SUMMER, CAL_SLICERS:     limit = timeout_cal;
+            LMS:                         limit = timeout_lms;
+            SEARCH:                      limit = timeout_search;
+            LEVEL_POS, LEVEL_NEG, FINAL: limit = timeout_level;
+            CHECK:                       limit = timeout_check;
+            default:                     limit = 16'hffff;
+        endcase
+
+    assign busy            = phase != IDLE && phase != DONE;
+    assign run_cal_summer  = phase == CAL_SUMMER && !entering;
+    assign run_cal_slicers = phase == CAL_SLICERS && !entering;
+    assign run_lms         = phase == LMS && !entering;
+    assign run_search      = phase == SEARCH && !entering;
+    assign run_level       = (phase == LEVEL_POS || phase == LEVEL_NEG || phase == FINAL) && !entering;
+    assign level_negative  = phase == LEVEL_NEG;
+    assign hold_weights    = phase == CAL_SUMMER || phase == CAL_SLICERS;
+    assign status          = {5'd0, failed != 4'd0, phase == DONE, busy, failed, phase};
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            phase         <= IDLE;
+            failed        <= '0;
+            entering      <= 1'b0;
+            phase_words   <= '0;
+            word_count    <= '0;
+            check_restart <= 1'b0;
+            code_we       <= '0;
+            code_out      <= '0;
+            level_pos     <= '0;
+            level_neg     <= '0;
+        end else begin
+            code_we       <= '0;
+            check_restart <= 1'b0;
+            entering      <= 1'b0;
+            if (busy && word_count != 16'hffff)
+                word_count <= word_count + 16'd1;
+            phase_words <= phase_words + 16'd1;
+
+            if (start) begin
+                failed      <= '0;
+                word_count  <= '0;
+                phase_words <= '0;
+                entering    <= 1'b1;
+                phase       <= skip_cal ? LMS : CAL_SUMMER;
+            end else if (busy && phase_words >= limit) begin
+                failed <= phase;
+                phase  <= IDLE;
+            end else if (entering) begin
+                // the phase's own set-up, one word before its engine runs
+                case (phase)
+                    LMS: begin
+                        code_we[1 + cursor_tap]             <= 1'b1;
+                        code_out[7 * (1 + cursor_tap) +: 7] <= 7'(cursor_code);
+                    end
+                    LEVEL_NEG: begin
+                        // the threshold's sign bit turns over
+                        code_we[THRESHOLD]           <= 1'b1;
+                        code_out[7 * THRESHOLD +: 7] <= -$signed(level_pos);
+                    end
+                    CHECK:
+                        check_restart <= 1'b1;
+                    default: ;
+                endcase
+            end else
+                case (phase)
+                    CAL_SUMMER, CAL_SLICERS:
+                        if (cal_fail) begin
+                            failed <= phase;
+                            phase  <= IDLE;
+                        end else if (cal_done)
+                            next(phase == CAL_SUMMER ? CAL_SLICERS : LMS);
+                    LMS:
+                        if (adapt_done) next(SEARCH);
+                    SEARCH:
+                        if (adapt_done) next(LEVEL_POS);
+                    LEVEL_POS:
+                        if (adapt_done) begin
+                            level_pos <= codes[7 * THRESHOLD +: 7];
+                            next(LEVEL_NEG);
+                        end
+                    LEVEL_NEG:
+                        if (adapt_done) begin
+                            level_neg <= codes[7 * THRESHOLD +: 7];
+                            next(TRIM_SHIFT);
+                        end
+                    TRIM_SHIFT: begin
+                        // midpoint in threshold codes times slicer-trim codes per threshold code (in 1/16)
+                        logic signed [7:0] midpoint_twice;
+                        logic signed [16:0] product;
+                        logic signed [8:0] shift;
+                        logic overflow;
+                        midpoint_twice = 8'($signed(level_pos)) + 8'($signed(level_neg));
+                        product = 17'(midpoint_twice) * $signed({9'd0, trim_ratio});
+                        shift = 9'((product + 17'sd16) >>> 5);
+                        overflow = 1'b0;
+                        for (int i = 0; i < 4; i++) begin
+                            logic signed [9:0] moved;
+                            moved = 10'($signed(codes[7 * (FIRST_SLICER + i) +: 7])) - 10'(shift);
+                            if (moved > 10'sd63 || moved < -10'sd63)
+                                overflow = 1'b1;
+                            code_we[FIRST_SLICER + i]             <= 1'b1;
+                            code_out[7 * (FIRST_SLICER + i) +: 7] <= 7'(moved);
+                        end
+                        code_we[THRESHOLD]           <= 1'b1;
+                        code_out[7 * THRESHOLD +: 7] <= 7'((8'($signed(level_pos)) - 8'($signed(level_neg))) >>> 1);
+                        if (overflow) begin
+                            code_we <= '0;
+                            failed  <= phase;
+                            phase   <= IDLE;
+                        end else
+                            next(FINAL);
+                    end
+                    FINAL:
+                        if (adapt_done) next(CHECK);
+                    CHECK:
+                        // the restart takes two words to reach the checker's counts
+                        if (phase_words >= 16'd4 && check_seeded && check_count >= check_words) begin
+                            if (check_errors != 16'd0) begin
+                                failed <= phase;
+                                phase  <= IDLE;
+                            end else
+                                next(DONE);
+                        end
+                    default: ;
+                endcase
+        end
+
+    task automatic next(input logic [3:0] following);
+        phase       <= following;
+        phase_words <= '0;
+        entering    <= 1'b1;
+    endtask
+endmodule
