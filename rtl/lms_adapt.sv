@@ -20,6 +20,8 @@ module lms_adapt (
     input  logic [3:0]  leak_shift,
     input  logic [15:0] lms_words,
     input  logic [7:0]  search_window,
+    input  logic [2:0]  search_step,
+    input  logic [2:0]  search_passes,
     input  logic [31:0] data_word,
     input  logic [31:0] error_word,
     input  logic [83:0] codes,
@@ -209,7 +211,7 @@ module lms_adapt (
         end
 
     eye_search search (
-        .clk, .rst_n, .run(run_search), .cursor_tap, .search_window, .data_word, .error_word, .codes,
+        .clk, .rst_n, .run(run_search), .cursor_tap, .search_window, .search_step, .search_passes, .data_word, .error_word, .codes,
         .code_we(search_we), .code_out(search_out), .done(search_done), .steps(search_steps)
     );
 endmodule
@@ -217,15 +219,18 @@ endmodule
 
 // Eye-opening search. It first lowers the threshold until no +1 sample falls below it over a window,
 // then holds the threshold one step above that lowest +1 level and counts the +1 samples under it.
-// Each candidate moves one or two adaptive taps by one LSB, and it is kept only if that count falls
-// (the threshold steps up whenever the count reaches zero). The search ends when 32 candidates in a
-// row are refused, which is every candidate once.
+// Each candidate moves one or two adaptive taps by search_step LSBs, and it is kept only if that count
+// falls (the threshold steps up whenever the count reaches zero). A pass ends when all 32 candidates
+// in a row are refused, and the next pass starts from a fresh count, because a count that came out low
+// by chance would refuse every candidate after it.
 module eye_search (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        run,
     input  logic [2:0]  cursor_tap,
     input  logic [7:0]  search_window,
+    input  logic [2:0]  search_step,
+    input  logic [2:0]  search_passes,
     input  logic [31:0] data_word,
     input  logic [31:0] error_word,
     input  logic [83:0] codes,
@@ -249,6 +254,7 @@ module eye_search (
     logic        legal;
     logic [4:0]  candidate;
     logic [5:0]  refusals;
+    logic [2:0]  pass;
     logic [15:0] baseline;
     logic [15:0] misses;
     logic [7:0]  window;
@@ -301,9 +307,9 @@ module eye_search (
             logic signed [7:0] value;
             value = 8'(base[k]);
             if (k == physical_first)
-                value = first_down ? value - 8'sd1 : value + 8'sd1;
+                value = first_down ? value - 8'(search_step) : value + 8'(search_step);
             if (pair && k == physical_second)
-                value = second_down ? value - 8'sd1 : value + 8'sd1;
+                value = second_down ? value - 8'(search_step) : value + 8'(search_step);
             if (value > 8'sd31 || value < -8'sd31)
                 legal = 1'b0;
             trial[k] = 7'(value);
@@ -318,6 +324,7 @@ module eye_search (
             level     <= '0;
             candidate <= '0;
             refusals  <= '0;
+            pass      <= '0;
             baseline  <= '0;
             misses    <= '0;
             window    <= '0;
@@ -341,6 +348,7 @@ module eye_search (
                 purpose   <= FIND;
                 candidate <= '0;
                 refusals  <= '0;
+                pass      <= '0;
                 steps     <= '0;
                 settle    <= '0;
                 state     <= SETTLE;
@@ -355,7 +363,7 @@ module eye_search (
                             settle <= '0;
                             state  <= SETTLE;
                         end else if (refusals == 6'(CANDIDATES - 1)) begin
-                            state <= FINISH;
+                            end_pass();
                         end else begin
                             refusals  <= refusals + 6'd1;
                             candidate <= candidate + 5'd1;
@@ -412,7 +420,7 @@ module eye_search (
                                         end else
                                             state <= APPLY;
                                     end else if (refusals == 6'(CANDIDATES - 1)) begin
-                                        state <= FINISH;
+                                        end_pass();
                                     end else begin
                                         refusals  <= refusals + 6'd1;
                                         candidate <= candidate + 5'd1;
@@ -431,4 +439,22 @@ module eye_search (
                     default: ;
                 endcase
         end
+
+    // a new pass re-measures the count on the kept codes, which the settle puts back
+    task automatic end_pass();
+        for (int k = 0; k < 5; k++) begin
+            code_we[1 + k]             <= 1'b1;
+            code_out[7 * (1 + k) +: 7] <= base[k];
+        end
+        if (pass + 3'd1 >= search_passes)
+            state <= FINISH;
+        else begin
+            pass      <= pass + 3'd1;
+            refusals  <= '0;
+            candidate <= candidate + 5'd1;
+            purpose   <= BASE;
+            settle    <= '0;
+            state     <= SETTLE;
+        end
+    endtask
 endmodule

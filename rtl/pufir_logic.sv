@@ -50,6 +50,8 @@ module pufir_logic (
     logic [4:0]  cursor_code;
     logic [3:0]  tap_decimation, level_decimation, leak_shift, phase;
     logic [7:0]  search_window, trim_ratio;
+    logic [2:0]  search_step, search_passes;
+    logic        skip_search;
     logic [15:0] timeout_cal, lms_words, timeout_lms, timeout_search, timeout_level, check_words, timeout_check;
     logic [15:0] status, prbs_errors, prbs_words, search_steps, word_count;
     logic [6:0]  level_pos, level_neg;
@@ -78,7 +80,8 @@ module pufir_logic (
         .clk(ck_word), .rst_n(word_rst_n), .reg_addr, .reg_wdata, .reg_wen, .reg_rdata,
         .code_we, .code_in, .codes, .start, .check_restart(bus_restart), .skip_cal, .final_taps, .cursor_tap, .sampled_tap,
         .cursor_code, .lms_step,
-        .tap_decimation, .level_decimation, .leak_shift, .search_window, .timeout_cal, .lms_words,
+        .tap_decimation, .level_decimation, .leak_shift, .search_window, .search_step, .search_passes, .skip_search,
+        .timeout_cal, .lms_words,
         .timeout_lms, .timeout_search, .timeout_level, .check_words, .timeout_check, .trim_ratio,
         .status, .prbs_errors, .prbs_words, .level_pos, .level_neg, .search_steps, .word_count
     );
@@ -92,13 +95,13 @@ module pufir_logic (
     lms_adapt adaptation (
         .clk(ck_word), .rst_n(word_rst_n), .run_lms, .run_level, .run_search, .level_negative,
         .adapt_taps(phase == 4'd3 || (phase == 4'd8 && final_taps)), .cursor_tap, .sampled_tap, .lms_step,
-        .tap_decimation, .level_decimation, .leak_shift, .lms_words, .search_window,
+        .tap_decimation, .level_decimation, .leak_shift, .lms_words, .search_window, .search_step, .search_passes,
         .data_word(rx_data), .error_word(rx_error), .codes, .code_we(adapt_we), .code_out(adapt_out),
         .done(adapt_done), .search_steps
     );
 
     train_seq sequencer (
-        .clk(ck_word), .rst_n(word_rst_n), .start, .skip_cal, .cursor_tap, .cursor_code, .trim_ratio,
+        .clk(ck_word), .rst_n(word_rst_n), .start, .skip_cal, .skip_search, .cursor_tap, .cursor_code, .trim_ratio,
         .timeout_cal, .timeout_lms, .timeout_search, .timeout_level, .check_words, .timeout_check, .codes,
         .cal_done, .cal_fail, .adapt_done, .check_seeded(seeded), .check_errors(prbs_errors),
         .check_count(prbs_words), .phase, .run_cal_summer, .run_cal_slicers, .run_lms, .run_level,

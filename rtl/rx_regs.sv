@@ -29,6 +29,9 @@ module rx_regs (
     output logic [3:0]   level_decimation,
     output logic [3:0]   leak_shift,
     output logic [7:0]   search_window,
+    output logic [2:0]   search_step,
+    output logic [2:0]   search_passes,
+    output logic         skip_search,
     output logic [15:0]  timeout_cal,
     output logic [15:0]  lms_words,
     output logic [15:0]  timeout_lms,
@@ -86,7 +89,10 @@ module rx_regs (
             tap_decimation   <= 4'd5;
             level_decimation <= 4'd4;
             leak_shift       <= 4'd7;
-            search_window    <= 8'd8;
+            search_window    <= 8'd16;
+            search_step      <= 3'd2;
+            search_passes    <= 3'd2;
+            skip_search      <= 1'b0;
             timeout_cal      <= 16'd1024;
             lms_words        <= 16'd1024;
             timeout_lms      <= 16'd2048;
@@ -109,7 +115,8 @@ module rx_regs (
                         start         <= reg_wdata[0];
                         check_restart <= reg_wdata[3];
                         skip_cal   <= reg_wdata[1];
-                        final_taps <= reg_wdata[2];
+                        final_taps    <= reg_wdata[2];
+                        skip_search   <= reg_wdata[4];
                     end
                     CURSOR: begin
                         cursor_tap  <= (reg_wdata[2:0] > 3'd4) ? 3'd4 : reg_wdata[2:0];
@@ -122,7 +129,11 @@ module rx_regs (
                         level_decimation <= reg_wdata[11:8];
                         leak_shift       <= reg_wdata[15:12];
                     end
-                    SEARCH:   search_window  <= reg_wdata[7:0];
+                    SEARCH: begin
+                        search_window <= reg_wdata[7:0];
+                        search_step   <= reg_wdata[10:8];
+                        search_passes <= reg_wdata[14:12];
+                    end
                     T_CAL:    timeout_cal    <= reg_wdata;
                     L_WORDS:  lms_words      <= reg_wdata;
                     T_LMS:    timeout_lms    <= reg_wdata;
@@ -147,11 +158,11 @@ module rx_regs (
             reg_rdata <= {{9{code[code_index][6]}}, code[code_index]};
         else
             case (reg_addr)
-                CTRL:     reg_rdata <= {13'd0, final_taps, skip_cal, 1'b0};
+                CTRL:     reg_rdata <= {11'd0, skip_search, 1'b0, final_taps, skip_cal, 1'b0};
                 STATUS:   reg_rdata <= status;
                 CURSOR:   reg_rdata <= {3'd0, cursor_code, 1'b0, sampled_tap, 1'b0, cursor_tap};
                 LMS:      reg_rdata <= {leak_shift, level_decimation, tap_decimation, 1'b0, lms_step};
-                SEARCH:   reg_rdata <= {8'd0, search_window};
+                SEARCH:   reg_rdata <= {1'b0, search_passes, 1'b0, search_step, search_window};
                 T_CAL:    reg_rdata <= timeout_cal;
                 L_WORDS:  reg_rdata <= lms_words;
                 T_LMS:    reg_rdata <= timeout_lms;

@@ -8,6 +8,7 @@ module train_seq (
     input  logic        rst_n,
     input  logic        start,
     input  logic        skip_cal,
+    input  logic        skip_search,
     input  logic [2:0]  cursor_tap,
     input  logic [4:0]  cursor_code,
     input  logic [7:0]  trim_ratio,
@@ -124,7 +125,7 @@ module train_seq (
                         end else if (cal_done)
                             next(phase == CAL_SUMMER ? CAL_SLICERS : LMS);
                     LMS:
-                        if (adapt_done) next(SEARCH);
+                        if (adapt_done) next(skip_search ? LEVEL_POS : SEARCH);
                     SEARCH:
                         if (adapt_done) next(LEVEL_POS);
                     LEVEL_POS:
