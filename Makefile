@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all lane lane-behavioural model test signoff channel-plot clean
+.PHONY: all lane lane-behavioural model test signoff channel-plot clean logic logic-synth frontend-cases
 
 all: test
 
@@ -18,6 +18,17 @@ lane-behavioural: build/.deps
 
 model: build/.deps
 	signoff sim signoff/pufir.toml model --corner $(CORNER)
+
+# logic: synthesis check, then the self-checking bench in Icarus around the model
+logic: build/.deps logic-synth
+	$(PYTHON) -m pufir.logic_bench
+
+logic-synth:
+	yosys -q -p "read_slang rtl/*.sv; synth -top pufir_logic; stat" -l build/logic_synth.log
+
+# front-end cases for the logic bench, from the block decks at tt, ss and ff (a few minutes)
+frontend-cases: build/.deps
+	$(PYTHON) generators/frontend_cases.py
 
 test: build/.deps
 	$(PYTHON) -m pytest -q tests

@@ -19,7 +19,7 @@ CURSOR, LMS, SEARCH = 0x0E, 0x0F, 0x10
 TIMEOUT_CAL, LMS_WORDS, TIMEOUT_LMS, TIMEOUT_SEARCH, TIMEOUT_LEVEL, CHECK_WORDS, TIMEOUT_CHECK = range(0x11, 0x18)
 TRIM_RATIO, PRBS_ERRORS, PRBS_WORDS, LEVEL_POS, LEVEL_NEG, SEARCH_STEPS, WORD_COUNT = range(0x18, 0x1F)
 
-START, SKIP_CAL, FINAL_TAPS, CHECK_RESTART = 1, 2, 4, 8
+START, SKIP_CAL, FINAL_TAPS, CHECK_RESTART, SKIP_SEARCH = 1, 2, 4, 8, 16
 PHASES = {1: "cal_summer", 2: "cal_slicers", 3: "lms", 4: "search", 5: "level_pos", 6: "level_neg",
           7: "trim_shift", 8: "final", 9: "check"}
 
@@ -146,7 +146,8 @@ async def run_training(bench, job):
         await bench.write(address, value)
     if job.get("start") is not None:
         await bench.write_codes(job["start"])
-    await bench.write(CTRL, START | (SKIP_CAL if job.get("skip_cal") else 0))
+    await bench.write(CTRL, START | (SKIP_CAL if job.get("skip_cal") else 0)
+                      | (SKIP_SEARCH if job.get("skip_search") else 0))
     await bench.word()
     start_cycle = bench.cycle
     while bench.cycle - start_cycle < job["max_words"]:

@@ -24,19 +24,16 @@ class TrainResult:
     details: dict = field(default_factory=dict)
 
 
-def build_dir():
-    return Path(os.environ.get("PUFIR_LOGIC_BUILD") or ROOT / "build" / "logic_sim")
-
-
 def simulate(test, job, name="job"):
     """Runs one cocotb test of pufir.logic_sim on the RTL and returns the result it wrote."""
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
-    directory = build_dir()
-    runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=directory, timescale=("1ps", "1ps"),
-                 build_args=["-g2012"], log_file=directory / "build.log")
+    # each run builds in its own folder: it takes a second, and runs at several corners may overlap
     with tempfile.TemporaryDirectory(prefix=f"pufir_{name}_") as folder:
+        directory = Path(folder) / "sim_build"
+        runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=directory, timescale=("1ps", "1ps"),
+                     always=True, build_args=["-g2012"], log_file=Path(folder) / "build.log")
         job_path = Path(folder) / "job.pickle"
         result_path = Path(folder) / "result.pickle"
         with open(job_path, "wb") as out:
@@ -53,14 +50,14 @@ def simulate(test, job, name="job"):
             return pickle.load(source)
 
 
-def train(front_end, start=None, seed=1, registers=None, skip_cal=False, max_words=MAX_WORDS):
+def train(front_end, start=None, seed=1, registers=None, skip_cal=False, skip_search=False, max_words=MAX_WORDS):
     """Trains the logic on the front end (PRBS7 at its inputs) and returns the codes read from the
     registers when training ended, with the sequencer's status."""
     model = copy.copy(front_end)
     model.seed = seed
     model.__post_init__()
     job = dict(front_end=model, start=start, seed=seed, registers=registers or {}, skip_cal=skip_cal,
-               max_words=max_words)
+               skip_search=skip_search, max_words=max_words)
     result = simulate("train_job", job, "train")
     details = {key: value for key, value in result.items() if key not in ("codes", "status", "word_cycles", "trace")}
     return TrainResult(codes=result["codes"], status=result["status"], word_cycles=result["word_cycles"],

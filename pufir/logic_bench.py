@@ -1,0 +1,121 @@
+"""Self-checking bench of pufir_logic closed around the front-end model: each case, then failures, cases and reset unknowns."""
+
+import sys
+
+import numpy as np
+
+from pufir import deck
+from pufir.frontend import FrontEnd
+from pufir.train import simulate, train
+
+CORNERS = ("tt", "ss", "ff")
+EYE_RATIO = 0.8          # of the reference eye, at the same instant
+KEPT_RATIO = 0.95        # of the eye that the best codes give, when training starts there
+AGREEMENT = 2            # LSB between the codes from two start points
+RESIDUAL = 2             # slicer trim LSBs left on a data slicer
+OUT_OF_RANGE = 0.2       # V of slicer offset, past the trim's reach
+CAL_TIMEOUT = 1024       # word cycles a calibration phase, as reset
+OFFSETS = dict(slicer_offsets={"sd0": 0.020, "se0": -0.015, "sd1": 0.006, "se1": 0.030}, summer_offset=0.010,
+               tap_offsets=(0.004, 0.015, -0.006, 0.003, 0.002))
+
+
+def eye_ratio(front_end, codes):
+    return front_end.eye_height(codes.weights) / front_end.reference()["height"]
+
+
+def case_training(corner):
+    front_end = FrontEnd.from_case(corner)
+    result = train(front_end)
+    ratio = eye_ratio(front_end, result.codes)
+    errors = result.details["prbs_errors"]
+    passed = result.status == "done" and errors == 0 and ratio >= EYE_RATIO
+    return passed, (f"status {result.status}, {result.word_cycles} word cycles, checker errors {errors}, "
+                    f"eye ratio {ratio:.3f}, weights {result.codes.weights}")
+
+
+def case_calibration_out_of_range():
+    offsets = dict(FrontEnd.from_case("tt").slicer_offsets, sd0=OUT_OF_RANGE)
+    result = train(FrontEnd.from_case("tt", slicer_offsets=offsets))
+    passed = result.status == "failed:cal_slicers" and result.word_cycles <= 2 * CAL_TIMEOUT
+    return passed, f"status {result.status} after {result.word_cycles} word cycles, sd0 trim {result.codes.slicer_trims['sd0']}"
+
+
+def case_two_start_points():
+    front_end = FrontEnd.from_case("tt")
+    ends = []
+    for weights in ([0, 21, 0, 0, 0], [12, 21, 10, -12, 8]):
+        result = train(front_end, start=deck.Codes(weights=weights), skip_search=True)
+        ends.append(result)
+    spread = max(abs(a - b) for a, b in zip(ends[0].codes.weights, ends[1].codes.weights))
+    passed = all(result.status == "done" for result in ends) and spread <= AGREEMENT
+    return passed, (f"LMS alone ends at {ends[0].codes.weights} and {ends[1].codes.weights}, "
+                    f"{spread} LSB apart")
+
+
+def case_start_at_best():
+    front_end = FrontEnd.from_case("tt")
+    best = front_end.best_codes()
+    result = train(front_end, start=deck.Codes(weights=best))
+    kept = front_end.eye_height(result.codes.weights) / front_end.eye_height(best)
+    passed = result.status == "done" and kept >= KEPT_RATIO
+    return passed, f"status {result.status}, from {best} to {result.codes.weights}, {kept:.3f} of their eye"
+
+
+def case_tap_offset():
+    front_end = FrontEnd.from_case("tt", **OFFSETS)
+    result = train(front_end)
+    codes = result.codes
+    gains = np.array([front_end.gains[code] for code in codes.weights])
+    # the summer's level with no signal, against each data slicer's trip point
+    rest = (gains @ np.array(front_end.tap_offsets) + front_end.summer_offset
+            + codes.summer_trim * front_end.summer_trim_step)
+    residuals = [(rest - (front_end.slicer_offsets[name] - codes.slicer_trims[name] * front_end.slicer_trim_step))
+                 / front_end.slicer_trim_step for name in ("sd0", "sd1")]
+    passed = result.status == "done" and max(abs(value) for value in residuals) <= RESIDUAL
+    return passed, (f"status {result.status}, data slicer residuals {residuals[0]:+.2f} and {residuals[1]:+.2f} LSB, "
+                    f"summer shift at the final weights {rest * 1e3:+.2f} mV")
+
+
+def case_all_zero_stream():
+    result = simulate("checker_job", dict(kind="zeros", words=16), "zeros")
+    passed = result["errors"] > 0
+    return passed, f"{result['errors']} errors over {result['words']} words"
+
+
+def case_one_flipped_bit():
+    result = simulate("checker_job", dict(kind="flip", words=16, flip_at=400), "flip")
+    passed = result["errors"] == 1
+    return passed, f"{result['errors']} errors over {result['words']} words"
+
+
+CASES = ([(f"training_{corner}", lambda corner=corner: case_training(corner)) for corner in CORNERS]
+         + [("calibration_out_of_range", case_calibration_out_of_range),
+            ("two_start_points", case_two_start_points),
+            ("start_at_best_codes", case_start_at_best),
+            ("tap_offset_trimmed", case_tap_offset),
+            ("all_zero_stream_fails", case_all_zero_stream),
+            ("one_flipped_bit_counts_once", case_one_flipped_bit)])
+
+
+def main():
+    failures = 0
+    for name, case in CASES:
+        try:
+            passed, text = case()
+        except Exception as error:  # a case that cannot run is a failure
+            passed, text = False, f"could not run: {error}"
+        failures += not passed
+        print(f"case {name}: {'pass' if passed else 'FAIL'} ({text})", flush=True)
+
+    reset = simulate("reset_job", {}, "reset")
+    unknowns = reset["during"] + reset["after"]
+    print(f"reset: {reset['during']} unknown output bits during reset and {reset['after']} after, "
+          f"of {reset['width']}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(CASES)}")
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
