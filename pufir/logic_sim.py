@@ -21,7 +21,7 @@ TRIM_RATIO, PRBS_ERRORS, PRBS_WORDS, LEVEL_POS, LEVEL_NEG, SEARCH_STEPS, WORD_CO
 
 START, SKIP_CAL, FINAL_TAPS, CHECK_RESTART, SKIP_SEARCH = 1, 2, 4, 8, 16
 PHASES = {1: "cal_summer", 2: "cal_slicers", 3: "lms", 4: "search", 5: "level_pos", 6: "level_neg",
-          7: "trim_shift", 8: "final", 9: "check"}
+          7: "trim_shift", 8: "final", 9: "check", 11: "cal_cursor"}
 
 # code_pins in the testbench, most significant field first
 PIN_FIELDS = ([("delay_trim", 4)] + [(f"w{tap}", 6) for tap in range(deck.TAPS)]

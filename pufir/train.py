@@ -3,6 +3,7 @@
 import copy
 import os
 import pickle
+import sys
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -38,11 +39,12 @@ def simulate(test, job, name="job"):
         result_path = Path(folder) / "result.pickle"
         with open(job_path, "wb") as out:
             pickle.dump(job, out)
-        python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
+        # the runner hands its own sys.path to the simulator's Python, which starts in the test folder
+        if str(ROOT) not in sys.path:
+            sys.path.insert(0, str(ROOT))
         runner.test(test_module="pufir.logic_sim", hdl_toplevel=TOP, testcase=test, seed=job.get("seed", 1),
                     build_dir=directory, test_dir=folder, log_file=Path(folder) / "sim.log",
-                    extra_env={"PUFIR_JOB": str(job_path), "PUFIR_RESULT": str(result_path),
-                               "PYTHONPATH": python_path})
+                    extra_env={"PUFIR_JOB": str(job_path), "PUFIR_RESULT": str(result_path)})
         if not result_path.exists():
             log = (Path(folder) / "sim.log").read_text(errors="replace")[-3000:]
             raise RuntimeError(f"logic simulation {test} wrote no result:\n{log}")

@@ -1,12 +1,15 @@
-// Offset calibration with every weight held at zero, so the slicers see only the summer's offset and
-// noise. The summer trim moves first, one step per measurement, against the ones of all four slicers
-// together, then each slicer trim moves against its own decisions until they balance. A code counts
-// as settled after three reversals, and a code at an end stop that still wants to go on is a failure.
+// Offset calibration. With every weight held at zero the slicers see only the summer's offset and
+// noise: the summer trim moves first, one step per measurement, against the ones of all four slicers
+// together, then each slicer trim moves against its own decisions until they balance. Last, with the
+// cursor tap alone at its code, all four trims move together until the data decisions of a PRBS
+// window balance, which takes out the offset that the cursor tap adds. A code counts as settled after
+// three reversals, and a code at an end stop that still wants to go on is a failure.
 module offset_cal (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        run_summer,
     input  logic        run_slicers,
+    input  logic        run_cursor,
     input  logic [31:0] data_word,
     input  logic [31:0] error_word,
     input  logic [83:0] codes,
@@ -29,7 +32,9 @@ module offset_cal (
     logic [5:0]  slicer_ones [4];
     logic [6:0]  summer_ones;
     logic        active;
-    logic [1:0]  was_running;
+    logic [2:0]  was_running;
+    logic [8:0]  window_ones;
+    logic [2:0]  window_words;
 
     function automatic logic [5:0] ones16(input logic [15:0] bits);
         logic [31:0] count;
@@ -53,7 +58,7 @@ module offset_cal (
         return all[7 * index +: 7];
     endfunction
 
-    assign active = run_summer || run_slicers;
+    assign active = run_summer || run_slicers || run_cursor;
 
     always_comb begin
         logic [5:0] data0, error0, data1, error1;
@@ -83,7 +88,7 @@ module offset_cal (
                 reversals[i] <= '0;
         end else begin
             code_we    <= '0;
-            was_running <= {run_slicers, run_summer};
+            was_running <= {run_cursor, run_slicers, run_summer};
             if (!active) begin
                 done       <= 1'b0;
                 fail       <= 1'b0;
@@ -91,12 +96,14 @@ module offset_cal (
                 moved      <= '0;
                 for (int i = 0; i < 5; i++)
                     reversals[i] <= '0;
-            end else if (was_running != {run_slicers, run_summer}) begin
+            end else if (was_running != {run_cursor, run_slicers, run_summer}) begin
                 // threshold to zero at the start, so the error slicers balance as the data slicers do
                 code_we[THRESHOLD]           <= 1'b1;
                 code_out[7 * THRESHOLD +: 7] <= '0;
                 wait_count                   <= '0;
                 measuring_second             <= 1'b0;
+                window_ones                  <= '0;
+                window_words                 <= '0;
                 moved                        <= '0;
                 done                         <= 1'b0;
                 fail                         <= 1'b0;
@@ -130,8 +137,50 @@ module offset_cal (
                 reversals[4] <= count;
                 if (count == 2'(REVERSALS))
                     done <= 1'b1;
+            end else if (run_cursor) begin
+                // eight words of data decisions, 256 bits, balanced at 128 ones
+                logic [8:0] ones;
+                ones = window_ones + 9'(slicer_ones[0]) + 9'(slicer_ones[2]);
+                if (window_words != 3'd7) begin
+                    window_ones  <= ones;
+                    window_words <= window_words + 3'd1;
+                end else begin
+                    logic down, stop;
+                    logic [1:0] count;
+                    window_ones  <= '0;
+                    window_words <= '0;
+                    wait_count   <= '0;
+                    count = reversals[4];
+                    down  = ones > 9'd128;
+                    stop  = 1'b0;
+                    for (int i = 0; i < 4; i++) begin
+                        logic signed [6:0] trim;
+                        trim = code_of(codes, FIRST_SLICER + i);
+                        if ((down && trim == -7'sd63) || (!down && trim == 7'sd63))
+                            stop = 1'b1;
+                    end
+                    if (ones == 9'd128)
+                        count = count + 2'd1;
+                    else if (stop)
+                        fail <= 1'b1;
+                    else begin
+                        for (int i = 0; i < 4; i++) begin
+                            logic signed [6:0] trim;
+                            trim = code_of(codes, FIRST_SLICER + i);
+                            code_we[FIRST_SLICER + i]             <= 1'b1;
+                            code_out[7 * (FIRST_SLICER + i) +: 7] <= down ? trim - 7'sd1 : trim + 7'sd1;
+                        end
+                        moved[4]     <= 1'b1;
+                        last_down[4] <= down;
+                        if (moved[4] && down != last_down[4])
+                            count = count + 2'd1;
+                    end
+                    reversals[4] <= count;
+                    if (count == 2'(REVERSALS))
+                        done <= 1'b1;
+                end
             end else if (!measuring_second) begin
-                // slicers: two words a measurement, 32 decisions each
+                // slicers: two words a measurement, 32 decisions each, balanced at 16 ones
                 measuring_second <= 1'b1;
                 for (int i = 0; i < 4; i++)
                     slicer_first[i] <= slicer_ones[i];
@@ -148,11 +197,11 @@ module offset_cal (
                     trim  = code_of(codes, FIRST_SLICER + i);
                     total = slicer_first[i] + slicer_ones[i];
                     count = reversals[i];
-                    down  = total > 6'd32;
+                    down  = total > 6'd16;
                     // a positive slicer trim favours ones, so too many ones lower it
                     if (count == 2'(REVERSALS))
                         ;
-                    else if (total == 6'd32)
+                    else if (total == 6'd16)
                         count = count + 2'd1;
                     else if ((down && trim == -7'sd63) || (!down && trim == 7'sd63))
                         fail <= 1'b1;

@@ -1,18 +1,23 @@
 // PRBS7 checker (x^7 + x^6 + 1) on the 32-bit data word, bit 0 the oldest. After a restart it seeds
 // its reference once from the last seven bits of the first word and then runs free, so a flipped bit
 // costs one error and never echoes. A word with no ones or no zeros counts one more error, because an
-// all-zero stream would otherwise match a reference seeded with zeros.
+// all-zero stream would otherwise match a reference seeded with zeros. While acquire is high the
+// reference also serves training: it is locked when its first eight words hold at most 48 errors (a
+// reference out of step makes half of the 256 bits wrong, a half-open eye a few percent),
+// and it seeds again otherwise.
 module prbs7_check (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        restart,
+    input  logic        acquire,
     input  logic [31:0] word,
+    output logic [31:0] predicted,
+    output logic        locked,
     output logic        seeded,
     output logic [15:0] errors,
     output logic [15:0] words
 );
     logic [6:0]  reference;
-    logic [31:0] predicted;
     logic [5:0]  wrong;
     logic        flat;
 
@@ -40,11 +45,13 @@ module prbs7_check (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             seeded    <= 1'b0;
+            locked    <= 1'b0;
             reference <= '0;
             errors    <= '0;
             words     <= '0;
-        end else if (restart) begin
+        end else if (restart || (acquire && seeded && !locked && words == 16'd8 && errors > 16'd48)) begin
             seeded    <= 1'b0;
+            locked    <= 1'b0;
             errors    <= '0;
             words     <= '0;
         end else if (!seeded) begin
@@ -52,6 +59,8 @@ module prbs7_check (
             reference <= word[31:25];
         end else begin
             reference <= predicted[31:25];
+            if (acquire && words == 16'd8 && errors <= 16'd48)
+                locked <= 1'b1;
             if (words != 16'hffff)
                 words <= words + 16'd1;
             if (errors > 16'hffff - 16'd33)

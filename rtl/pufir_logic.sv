@@ -55,8 +55,10 @@ module pufir_logic (
     logic [15:0] timeout_cal, lms_words, timeout_lms, timeout_search, timeout_level, check_words, timeout_check;
     logic [15:0] status, prbs_errors, prbs_words, search_steps, word_count;
     logic [6:0]  level_pos, level_neg;
-    logic        run_cal_summer, run_cal_slicers, run_lms, run_level, run_search, level_negative;
+    logic        run_cal_summer, run_cal_slicers, run_cal_cursor, hold_others, run_lms, run_level, run_search, level_negative;
     logic        hold_weights, check_restart, cal_done, cal_fail, adapt_done, seeded;
+    logic        acquire, locked;
+    logic [31:0] predicted, training_data;
     logic [6:0]  weight_out [5];
 
     rx_gearbox gearbox (
@@ -88,6 +90,7 @@ module pufir_logic (
 
     offset_cal calibration (
         .clk(ck_word), .rst_n(word_rst_n), .run_summer(run_cal_summer), .run_slicers(run_cal_slicers),
+        .run_cursor(run_cal_cursor),
         .data_word(rx_data), .error_word(rx_error), .codes, .code_we(cal_we), .code_out(cal_out),
         .done(cal_done), .fail(cal_fail)
     );
@@ -96,7 +99,7 @@ module pufir_logic (
         .clk(ck_word), .rst_n(word_rst_n), .run_lms, .run_level, .run_search, .level_negative,
         .adapt_taps(phase == 4'd3 || (phase == 4'd8 && final_taps)), .cursor_tap, .sampled_tap, .lms_step,
         .tap_decimation, .level_decimation, .leak_shift, .lms_words, .search_window, .search_step, .search_passes,
-        .data_word(rx_data), .error_word(rx_error), .codes, .code_we(adapt_we), .code_out(adapt_out),
+        .data_word(training_data), .error_word(rx_error), .codes, .code_we(adapt_we), .code_out(adapt_out),
         .done(adapt_done), .search_steps
     );
 
@@ -104,24 +107,28 @@ module pufir_logic (
         .clk(ck_word), .rst_n(word_rst_n), .start, .skip_cal, .skip_search, .cursor_tap, .cursor_code, .trim_ratio,
         .timeout_cal, .timeout_lms, .timeout_search, .timeout_level, .check_words, .timeout_check, .codes,
         .cal_done, .cal_fail, .adapt_done, .check_seeded(seeded), .check_errors(prbs_errors),
-        .check_count(prbs_words), .phase, .run_cal_summer, .run_cal_slicers, .run_lms, .run_level,
-        .run_search, .level_negative, .hold_weights, .check_restart, .code_we(seq_we), .code_out(seq_out),
+        .check_count(prbs_words), .phase, .run_cal_summer, .run_cal_slicers, .run_cal_cursor, .run_lms, .run_level,
+        .run_search, .level_negative, .hold_weights, .hold_others, .check_restart, .acquire, .code_we(seq_we), .code_out(seq_out),
         .status, .level_pos, .level_neg, .word_count
     );
 
     prbs7_check prbs_check (
-        .clk(ck_word), .rst_n(word_rst_n), .restart(check_restart || bus_restart), .word(rx_data), .seeded,
-        .errors(prbs_errors), .words(prbs_words)
+        .clk(ck_word), .rst_n(word_rst_n), .restart(check_restart || bus_restart), .acquire, .word(rx_data),
+        .predicted, .locked, .seeded, .errors(prbs_errors), .words(prbs_words)
     );
 
-    // sign and magnitude, weights at zero while calibrating
+    // training follows the locked PRBS reference, so data slicer errors in a half-open eye do not steer it
+    assign training_data = locked ? predicted : rx_data;
+
+    // sign and magnitude, weights at zero while calibrating (the cursor alone in its last step)
     function automatic logic [6:0] sign_magnitude(input logic signed [6:0] value);
         return value < 0 ? {1'b0, 6'(-value)} : {1'b1, value[5:0]};
     endfunction
 
     always_comb
         for (int k = 0; k < 5; k++)
-            weight_out[k] = hold_weights ? 7'b1000000 : sign_magnitude(codes[7 * (1 + k) +: 7]);
+            weight_out[k] = (hold_weights || (hold_others && k != int'(cursor_tap))) ? 7'b1000000
+                          : sign_magnitude(codes[7 * (1 + k) +: 7]);
 
     assign dt = codes[3:0];
     assign {w0s, w0b} = {weight_out[0][6], weight_out[0][4:0]};

@@ -88,14 +88,14 @@ module rx_regs (
             lms_step         <= 3'd1;
             tap_decimation   <= 4'd5;
             level_decimation <= 4'd4;
-            leak_shift       <= 4'd7;
+            leak_shift       <= 4'd6;
             search_window    <= 8'd16;
             search_step      <= 3'd2;
             search_passes    <= 3'd2;
             skip_search      <= 1'b0;
             timeout_cal      <= 16'd1024;
-            lms_words        <= 16'd1024;
-            timeout_lms      <= 16'd2048;
+            lms_words        <= 16'd2048;
+            timeout_lms      <= 16'd4096;
             timeout_search   <= 16'd16384;
             timeout_level    <= 16'd1024;
             check_words      <= 16'd64;

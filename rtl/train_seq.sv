@@ -1,8 +1,10 @@
-// Training sequencer. After a start it runs offset calibration (summer, then slicers) with the weights
-// held at zero, LMS on the positive level with the cursor tap at its code, the eye-opening search, the
+// Training sequencer. After a start it runs offset calibration (summer and slicers with the weights
+// held at zero, then all slicers with the cursor tap alone), LMS on the positive level with the cursor tap at its code, the eye-opening search, the
 // positive and then the negative median level, a shift of all four slicer trims by the midpoint of the
-// two levels, a short level pass and a PRBS check. Every phase has a time-out in word cycles, and a
-// failure stops the sequence with the failing phase in the status.
+// two levels, a short level pass and a PRBS check. The level and shift phases also run once between
+// LMS and the search, so the search starts with the taps' offset already out of the data slicers.
+// Every phase has a time-out in word cycles, and a failure stops the sequence with the failing phase
+// in the status.
 module train_seq (
     input  logic        clk,
     input  logic        rst_n,
@@ -28,12 +30,15 @@ module train_seq (
     output logic [3:0]  phase,
     output logic        run_cal_summer,
     output logic        run_cal_slicers,
+    output logic        run_cal_cursor,
     output logic        run_lms,
     output logic        run_level,
     output logic        run_search,
     output logic        level_negative,
     output logic        hold_weights,
+    output logic        hold_others,
     output logic        check_restart,
+    output logic        acquire,
     output logic [11:0] code_we,
     output logic [83:0] code_out,
     output logic [15:0] status,
@@ -42,7 +47,8 @@ module train_seq (
     output logic [15:0] word_count
 );
     localparam logic [3:0] IDLE = 4'd0, CAL_SUMMER = 4'd1, CAL_SLICERS = 4'd2, LMS = 4'd3, SEARCH = 4'd4,
-        LEVEL_POS = 4'd5, LEVEL_NEG = 4'd6, TRIM_SHIFT = 4'd7, FINAL = 4'd8, CHECK = 4'd9, DONE = 4'd10;
+        LEVEL_POS = 4'd5, LEVEL_NEG = 4'd6, TRIM_SHIFT = 4'd7, FINAL = 4'd8, CHECK = 4'd9, DONE = 4'd10,
+        CAL_CURSOR = 4'd11;
     localparam int THRESHOLD = 7, FIRST_SLICER = 8;
 
     logic [15:0] phase_words;
@@ -50,10 +56,12 @@ module train_seq (
     logic [3:0]  failed;
     logic        entering;
     logic        busy;
+    logic        searched;
 
     always_comb
         case (phase)
-            CAL_SUMMER, CAL_SLICERS:     limit = timeout_cal;
+            CAL_SUMMER, CAL_SLICERS,
+            CAL_CURSOR:                  limit = timeout_cal;
             LMS:                         limit = timeout_lms;
             SEARCH:                      limit = timeout_search;
             LEVEL_POS, LEVEL_NEG, FINAL: limit = timeout_level;
@@ -64,11 +72,14 @@ module train_seq (
     assign busy            = phase != IDLE && phase != DONE;
     assign run_cal_summer  = phase == CAL_SUMMER && !entering;
     assign run_cal_slicers = phase == CAL_SLICERS && !entering;
+    assign run_cal_cursor  = phase == CAL_CURSOR && !entering;
     assign run_lms         = phase == LMS && !entering;
     assign run_search      = phase == SEARCH && !entering;
     assign run_level       = (phase == LEVEL_POS || phase == LEVEL_NEG || phase == FINAL) && !entering;
     assign level_negative  = phase == LEVEL_NEG;
     assign hold_weights    = phase == CAL_SUMMER || phase == CAL_SLICERS;
+    assign hold_others     = phase == CAL_CURSOR;
+    assign acquire         = phase >= LMS && phase <= FINAL;
     assign status          = {5'd0, failed != 4'd0, phase == DONE, busy, failed, phase};
 
     always_ff @(posedge clk or negedge rst_n)
@@ -83,6 +94,7 @@ module train_seq (
             code_out      <= '0;
             level_pos     <= '0;
             level_neg     <= '0;
+            searched      <= 1'b0;
         end else begin
             code_we       <= '0;
             check_restart <= 1'b0;
@@ -97,15 +109,21 @@ module train_seq (
                 phase_words <= '0;
                 entering    <= 1'b1;
                 phase       <= skip_cal ? LMS : CAL_SUMMER;
+                searched    <= skip_search;
             end else if (busy && phase_words >= limit) begin
                 failed <= phase;
                 phase  <= IDLE;
             end else if (entering) begin
                 // the phase's own set-up, one word before its engine runs
                 case (phase)
+                    CAL_CURSOR: begin
+                        code_we[1 + cursor_tap]             <= 1'b1;
+                        code_out[7 * (1 + cursor_tap) +: 7] <= 7'(cursor_code);
+                    end
                     LMS: begin
                         code_we[1 + cursor_tap]             <= 1'b1;
                         code_out[7 * (1 + cursor_tap) +: 7] <= 7'(cursor_code);
+                        check_restart                       <= 1'b1;
                     end
                     LEVEL_NEG: begin
                         // the threshold's sign bit turns over
@@ -118,16 +136,19 @@ module train_seq (
                 endcase
             end else
                 case (phase)
-                    CAL_SUMMER, CAL_SLICERS:
+                    CAL_SUMMER, CAL_SLICERS, CAL_CURSOR:
                         if (cal_fail) begin
                             failed <= phase;
                             phase  <= IDLE;
                         end else if (cal_done)
-                            next(phase == CAL_SUMMER ? CAL_SLICERS : LMS);
+                            next(phase == CAL_SUMMER ? CAL_SLICERS : phase == CAL_SLICERS ? CAL_CURSOR : LMS);
                     LMS:
-                        if (adapt_done) next(skip_search ? LEVEL_POS : SEARCH);
-                    SEARCH:
                         if (adapt_done) next(LEVEL_POS);
+                    SEARCH:
+                        if (adapt_done) begin
+                            searched <= 1'b1;
+                            next(LEVEL_POS);
+                        end
                     LEVEL_POS:
                         if (adapt_done) begin
                             level_pos <= codes[7 * THRESHOLD +: 7];
@@ -163,7 +184,7 @@ module train_seq (
                             failed  <= phase;
                             phase   <= IDLE;
                         end else
-                            next(FINAL);
+                            next(searched ? FINAL : SEARCH);
                     end
                     FINAL:
                         if (adapt_done) next(CHECK);
