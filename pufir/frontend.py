@@ -57,6 +57,8 @@ class FrontEnd:
         if self.noise < 0:
             raise ValueError("noise must not be negative")
         self.random = np.random.default_rng(self.seed)
+        self._levels = {}
+        self._summer_cache = {}
 
     # Construction
 
@@ -102,6 +104,15 @@ class FrontEnd:
 
     def summer(self, codes, pattern):
         """Noise-free summer level of every bit of the cyclic pattern under these codes."""
+        key = (tuple(codes.weights), codes.summer_trim, np.asarray(pattern, dtype=np.int8).tobytes())
+        cache = self.__dict__.setdefault("_summer_cache", {})
+        if key not in cache:
+            if len(cache) > 4096:
+                cache.clear()
+            cache[key] = self._summer_level(codes, pattern)
+        return cache[key]
+
+    def _summer_level(self, codes, pattern):
         levels = self.tap_levels(pattern)
         gains = np.array([self.gains[int(code)] for code in codes.weights])
         offsets = np.asarray(self.tap_offsets, dtype=float)

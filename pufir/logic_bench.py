@@ -106,7 +106,8 @@ def main():
         try:
             passed, text = case()
         except Exception as error:  # a case that cannot run is a failure
-            passed, text = False, f"could not run: {error}"
+            lines = [line.strip() for line in str(error).splitlines() if line.strip()]
+            passed, text = False, f"could not run: {type(error).__name__}: {lines[-1] if lines else ''}"
         failures += not passed
         print(f"case {name}: {'pass' if passed else 'FAIL'} ({text})", flush=True)
 

@@ -69,6 +69,7 @@ class Bench:
         self.cycle = 0
         self.stream = None
         self.codes = None
+        self.raw_pins = None
         self.trace = []
 
     async def reset(self):
@@ -85,11 +86,12 @@ class Bench:
         if self.stream is not None:
             data, error = self.stream(self.position)
         else:
-            codes = self.read_codes()
-            if codes != self.codes:
-                self.codes = codes
-                self.trace.append((self.cycle, codes))
-            data, error = self.front_end.decide(codes, self.pattern, self.position, 32)
+            raw = self.dut.code_pins.value.to_unsigned()
+            if raw != self.raw_pins:
+                self.raw_pins = raw
+                self.codes = decode_pins(raw)
+                self.trace.append((self.cycle, self.codes))
+            data, error = self.front_end.decide(self.codes, self.pattern, self.position, 32)
         self.position += 32
         self.dut.feed_data.value = pack(data)
         self.dut.feed_error.value = pack(error)
