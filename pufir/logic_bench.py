@@ -29,8 +29,11 @@ def case_training(corner):
     ratio = eye_ratio(front_end, result.codes)
     errors = result.details["prbs_errors"]
     passed = result.status == "done" and errors == 0 and ratio >= EYE_RATIO
+    codes = result.codes
+    trims = " ".join(f"{name} {codes.slicer_trims[name]}" for name in deck.SLICERS)
     return passed, (f"status {result.status}, {result.word_cycles} word cycles, checker errors {errors}, "
-                    f"eye ratio {ratio:.3f}, weights {result.codes.weights}")
+                    f"eye ratio {ratio:.3f}, weights {codes.weights}, summer trim {codes.summer_trim}, "
+                    f"threshold {codes.threshold}, trims {trims}")
 
 
 def case_calibration_out_of_range():
@@ -49,8 +52,10 @@ def case_two_start_points():
         result = train(front_end, start=deck.Codes(weights=weights), skip_search=True)
         ends.append(result)
     spread = max(abs(a - b) for a, b in zip(ends[0].codes.weights, ends[1].codes.weights))
-    # without the search the eye is too small for the check, so only the codes are compared
-    passed = spread <= AGREEMENT
+    # without the search the eye is too small for the check, so only the codes are compared, and a tap at
+    # an end stop means the loop ran away rather than settled
+    stopped = any(abs(weight) == deck.WEIGHT_FULL_SCALE for result in ends for weight in result.codes.weights)
+    passed = spread <= AGREEMENT and not stopped
     return passed, (f"LMS alone ends at {ends[0].codes.weights} and {ends[1].codes.weights}, "
                     f"{spread} LSB apart (status {ends[0].status} and {ends[1].status})")
 
@@ -106,8 +111,8 @@ def main():
         try:
             passed, text = case()
         except Exception as error:  # a case that cannot run is a failure
-            lines = [line.strip() for line in str(error).splitlines() if line.strip()]
-            passed, text = False, f"could not run: {type(error).__name__}: {lines[-1] if lines else ''}"
+            lines = [line.strip() for line in str(error).splitlines() if "Error" in line] or [str(error)]
+            passed, text = False, f"could not run: {type(error).__name__}: {lines[-1][:200]}"
         failures += not passed
         print(f"case {name}: {'pass' if passed else 'FAIL'} ({text})", flush=True)
 

@@ -1,7 +1,6 @@
 """Training on the model: the real pufir_logic in Icarus under cocotb, with a FrontEnd on its inputs."""
 
 import copy
-import os
 import pickle
 import sys
 import tempfile

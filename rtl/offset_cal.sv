@@ -79,6 +79,8 @@ module offset_cal (
             measuring_second <= 1'b0;
             last_down        <= '0;
             moved            <= '0;
+            window_ones      <= '0;
+            window_words     <= '0;
             code_we          <= '0;
             code_out         <= '0;
             done             <= 1'b0;
@@ -86,6 +88,8 @@ module offset_cal (
             was_running      <= '0;
             for (int i = 0; i < 5; i++)
                 reversals[i] <= '0;
+            for (int i = 0; i < 4; i++)
+                slicer_first[i] <= '0;
         end else begin
             code_we    <= '0;
             was_running <= {run_cursor, run_slicers, run_summer};
