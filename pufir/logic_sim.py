@@ -224,4 +224,6 @@ async def checker_job(dut):
     await bench.write(CTRL, CHECK_RESTART)
     for _ in range(job["words"]):
         await bench.word()
-    _finish(dict(errors=await bench.read(PRBS_ERRORS), words=await bench.read(PRBS_WORDS)))
+    # the counts keep running between the two reads, so the words are read first
+    words = await bench.read(PRBS_WORDS)
+    _finish(dict(errors=await bench.read(PRBS_ERRORS), words=words))
