@@ -1,9 +1,8 @@
-// Tap and level adaptation on the word clock. Sign-sign LMS updates the level (threshold) and the
-// adaptive taps on the samples whose data bit matches the threshold's sign, with the cursor tap held
-// and the sampled tap (whose pulse peaks at the sampling instant) left to the search.
-// A tap's regressor is the decision at its whole-UI offset from the sampled tap, or the shared sign of the two neighbouring
-// decisions at a half-UI offset (skipped when they differ), and every adaptive tap leaks one LSB toward
-// zero every 2^leak_shift words. In search mode eye_search takes over the same codes.
+// Tap and level adaptation on the word clock. Sign-sign LMS moves the level (threshold) and the adaptive
+// taps on samples whose data bit matches the threshold's sign, with the cursor tap held and the sampled
+// tap (whose pulse peaks at the sampling instant) left to the search. A regressor is the decision at the
+// tap's whole-UI offset from the sampled tap, or the shared sign of the two decisions around a half-UI
+// offset (skipped when they differ), and each adaptive tap leaks one LSB toward zero every 2^leak_shift words.
 module lms_adapt (
     input  logic        clk,
     input  logic        rst_n,
@@ -211,18 +210,18 @@ module lms_adapt (
         end
 
     eye_search search (
-        .clk, .rst_n, .run(run_search), .cursor_tap, .search_window, .search_step, .search_passes, .data_word, .error_word, .codes,
-        .code_we(search_we), .code_out(search_out), .done(search_done), .steps(search_steps)
+        .clk, .rst_n, .run(run_search), .cursor_tap, .search_window, .search_step, .search_passes,
+        .data_word, .error_word, .codes, .code_we(search_we), .code_out(search_out), .done(search_done),
+        .steps(search_steps)
     );
 endmodule
 
 
-// Eye-opening search. It first lowers the threshold until no +1 sample falls below it over a window,
-// then holds the threshold one step above that lowest +1 level and counts the +1 samples under it.
-// Each candidate moves one or two adaptive taps by search_step LSBs, and it is kept only if that count
-// falls (the threshold steps up whenever the count reaches zero). A pass ends when all 32 candidates
-// in a row are refused, and the next pass starts from a fresh count, because a count that came out low
-// by chance would refuse every candidate after it.
+// Eye-opening search. The threshold first drops until no +1 sample falls below it over a window, then
+// sits one step above that lowest +1 level, and the +1 samples under it are counted. A candidate moves
+// one or two adaptive taps by search_step LSBs and is kept only if the count falls, and the threshold
+// steps up when the count reaches zero. A pass ends after 32 refusals in a row, and the next pass starts
+// from a fresh count, because a count that came out low by chance would refuse every candidate after it.
 module eye_search (
     input  logic        clk,
     input  logic        rst_n,

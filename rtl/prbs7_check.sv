@@ -1,10 +1,8 @@
-// PRBS7 checker (x^7 + x^6 + 1) on the 32-bit data word, bit 0 the oldest. After a restart it seeds
-// its reference once from the last seven bits of the first word and then runs free, so a flipped bit
-// costs one error and never echoes. A word with no ones or no zeros counts one more error, because an
-// all-zero stream would otherwise match a reference seeded with zeros. While acquire is high the
-// reference also serves training: it is locked when its first eight words hold at most 48 errors (a
-// reference out of step makes half of the 256 bits wrong, a half-open eye a few percent),
-// and it seeds again otherwise.
+// PRBS7 checker (x^7 + x^6 + 1) on the data word, bit 0 the oldest. After a restart it seeds its
+// reference once from the first word and then runs free, so a flipped bit costs one error, and a word
+// with no ones or no zeros costs one more, so an all-zero stream never passes. During training the same
+// reference, once its first eight words show at most 48 errors (a reference out of step gets half of
+// the 256 bits wrong), stands in for the data decisions, and it seeds again until then.
 module prbs7_check (
     input  logic        clk,
     input  logic        rst_n,

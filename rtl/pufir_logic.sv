@@ -45,19 +45,18 @@ module pufir_logic (
     logic [83:0] codes, code_in;
     logic [11:0] code_we, cal_we, adapt_we, seq_we;
     logic [83:0] cal_out, adapt_out, seq_out;
-    logic        start, skip_cal, final_taps, bus_restart;
-    logic [2:0]  cursor_tap, sampled_tap, lms_step;
+    logic        start, skip_cal, skip_search, final_taps, bus_restart;
+    logic [2:0]  cursor_tap, sampled_tap, lms_step, search_step, search_passes;
     logic [4:0]  cursor_code;
-    logic [3:0]  tap_decimation, level_decimation, leak_shift, phase;
+    logic [3:0]  tap_decimation, level_decimation, leak_shift;
     logic [7:0]  search_window, trim_ratio;
-    logic [2:0]  search_step, search_passes;
-    logic        skip_search;
-    logic [15:0] timeout_cal, lms_words, timeout_lms, timeout_search, timeout_level, check_words, timeout_check;
+    logic [15:0] timeout_cal, lms_words, timeout_lms, timeout_search, timeout_level;
+    logic [15:0] check_words, timeout_check;
     logic [15:0] status, prbs_errors, prbs_words, search_steps, word_count;
     logic [6:0]  level_pos, level_neg;
-    logic        run_cal_summer, run_cal_slicers, run_cal_cursor, hold_others, run_lms, run_level, run_search, level_negative;
-    logic        hold_weights, check_restart, cal_done, cal_fail, adapt_done, seeded;
-    logic        acquire, locked;
+    logic        run_cal_summer, run_cal_slicers, run_cal_cursor, run_lms, run_level, run_search;
+    logic        level_negative, adapt_taps, hold_weights, hold_others, check_restart, acquire;
+    logic        cal_done, cal_fail, adapt_done, seeded, locked;
     logic [31:0] predicted, training_data;
     logic [6:0]  weight_out [5];
 
@@ -80,41 +79,46 @@ module pufir_logic (
 
     rx_regs regs (
         .clk(ck_word), .rst_n(word_rst_n), .reg_addr, .reg_wdata, .reg_wen, .reg_rdata,
-        .code_we, .code_in, .codes, .start, .check_restart(bus_restart), .skip_cal, .final_taps, .cursor_tap, .sampled_tap,
-        .cursor_code, .lms_step,
-        .tap_decimation, .level_decimation, .leak_shift, .search_window, .search_step, .search_passes, .skip_search,
-        .timeout_cal, .lms_words,
-        .timeout_lms, .timeout_search, .timeout_level, .check_words, .timeout_check, .trim_ratio,
+        .code_we, .code_in, .codes,
+        .start, .check_restart(bus_restart), .skip_cal, .final_taps, .skip_search,
+        .cursor_tap, .sampled_tap, .cursor_code,
+        .lms_step, .tap_decimation, .level_decimation, .leak_shift,
+        .search_window, .search_step, .search_passes,
+        .timeout_cal, .lms_words, .timeout_lms, .timeout_search, .timeout_level, .check_words, .timeout_check,
+        .trim_ratio,
         .status, .prbs_errors, .prbs_words, .level_pos, .level_neg, .search_steps, .word_count
     );
 
     offset_cal calibration (
-        .clk(ck_word), .rst_n(word_rst_n), .run_summer(run_cal_summer), .run_slicers(run_cal_slicers),
-        .run_cursor(run_cal_cursor),
-        .data_word(rx_data), .error_word(rx_error), .codes, .code_we(cal_we), .code_out(cal_out),
-        .done(cal_done), .fail(cal_fail)
+        .clk(ck_word), .rst_n(word_rst_n),
+        .run_summer(run_cal_summer), .run_slicers(run_cal_slicers), .run_cursor(run_cal_cursor),
+        .data_word(rx_data), .error_word(rx_error), .codes,
+        .code_we(cal_we), .code_out(cal_out), .done(cal_done), .fail(cal_fail)
     );
 
     lms_adapt adaptation (
-        .clk(ck_word), .rst_n(word_rst_n), .run_lms, .run_level, .run_search, .level_negative,
-        .adapt_taps(phase == 4'd3 || (phase == 4'd8 && final_taps)), .cursor_tap, .sampled_tap, .lms_step,
-        .tap_decimation, .level_decimation, .leak_shift, .lms_words, .search_window, .search_step, .search_passes,
-        .data_word(training_data), .error_word(rx_error), .codes, .code_we(adapt_we), .code_out(adapt_out),
-        .done(adapt_done), .search_steps
+        .clk(ck_word), .rst_n(word_rst_n),
+        .run_lms, .run_level, .run_search, .level_negative, .adapt_taps,
+        .cursor_tap, .sampled_tap, .lms_step, .tap_decimation, .level_decimation, .leak_shift, .lms_words,
+        .search_window, .search_step, .search_passes,
+        .data_word(training_data), .error_word(rx_error), .codes,
+        .code_we(adapt_we), .code_out(adapt_out), .done(adapt_done), .search_steps
     );
 
     train_seq sequencer (
-        .clk(ck_word), .rst_n(word_rst_n), .start, .skip_cal, .skip_search, .cursor_tap, .cursor_code, .trim_ratio,
-        .timeout_cal, .timeout_lms, .timeout_search, .timeout_level, .check_words, .timeout_check, .codes,
-        .cal_done, .cal_fail, .adapt_done, .check_seeded(seeded), .check_errors(prbs_errors),
-        .check_count(prbs_words), .phase, .run_cal_summer, .run_cal_slicers, .run_cal_cursor, .run_lms, .run_level,
-        .run_search, .level_negative, .hold_weights, .hold_others, .check_restart, .acquire, .code_we(seq_we), .code_out(seq_out),
-        .status, .level_pos, .level_neg, .word_count
+        .clk(ck_word), .rst_n(word_rst_n),
+        .start, .skip_cal, .skip_search, .final_taps, .cursor_tap, .cursor_code, .trim_ratio,
+        .timeout_cal, .timeout_lms, .timeout_search, .timeout_level, .check_words, .timeout_check,
+        .codes, .cal_done, .cal_fail, .adapt_done,
+        .check_seeded(seeded), .check_errors(prbs_errors), .check_count(prbs_words),
+        .run_cal_summer, .run_cal_slicers, .run_cal_cursor, .run_lms, .run_level, .run_search,
+        .level_negative, .adapt_taps, .hold_weights, .hold_others, .check_restart, .acquire,
+        .code_we(seq_we), .code_out(seq_out), .status, .level_pos, .level_neg, .word_count
     );
 
     prbs7_check prbs_check (
-        .clk(ck_word), .rst_n(word_rst_n), .restart(check_restart || bus_restart), .acquire, .word(rx_data),
-        .predicted, .locked, .seeded, .errors(prbs_errors), .words(prbs_words)
+        .clk(ck_word), .rst_n(word_rst_n), .restart(check_restart || bus_restart), .acquire,
+        .word(rx_data), .predicted, .locked, .seeded, .errors(prbs_errors), .words(prbs_words)
     );
 
     // training follows the locked PRBS reference, so data slicer errors in a half-open eye do not steer it

@@ -1,16 +1,15 @@
-// Training sequencer. After a start it runs offset calibration (summer and slicers with the weights
-// held at zero, then all slicers with the cursor tap alone), LMS on the positive level with the cursor tap at its code, the eye-opening search, the
-// positive and then the negative median level, a shift of all four slicer trims by the midpoint of the
-// two levels, a short level pass and a PRBS check. The level and shift phases also run once between
-// LMS and the search, so the search starts with the taps' offset already out of the data slicers.
-// Every phase has a time-out in word cycles, and a failure stops the sequence with the failing phase
-// in the status.
+// Training sequencer. A start runs offset calibration (summer and slicers with every weight at zero,
+// then all trims together with the cursor tap alone), LMS on the positive level, the median +1 and -1
+// levels with a shift of all four slicer trims by their midpoint, the eye-opening search, the levels and
+// shift again, a short level pass and a PRBS check. Each phase has a time-out in word cycles, and a
+// failure stops the sequence with that phase named in the status.
 module train_seq (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
     input  logic        skip_cal,
     input  logic        skip_search,
+    input  logic        final_taps,
     input  logic [2:0]  cursor_tap,
     input  logic [4:0]  cursor_code,
     input  logic [7:0]  trim_ratio,
@@ -27,7 +26,6 @@ module train_seq (
     input  logic        check_seeded,
     input  logic [15:0] check_errors,
     input  logic [15:0] check_count,
-    output logic [3:0]  phase,
     output logic        run_cal_summer,
     output logic        run_cal_slicers,
     output logic        run_cal_cursor,
@@ -35,6 +33,7 @@ module train_seq (
     output logic        run_level,
     output logic        run_search,
     output logic        level_negative,
+    output logic        adapt_taps,
     output logic        hold_weights,
     output logic        hold_others,
     output logic        check_restart,
@@ -57,6 +56,7 @@ module train_seq (
     logic        entering;
     logic        busy;
     logic        searched;
+    logic [3:0]  phase;
 
     always_comb
         case (phase)
@@ -77,6 +77,7 @@ module train_seq (
     assign run_search      = phase == SEARCH && !entering;
     assign run_level       = (phase == LEVEL_POS || phase == LEVEL_NEG || phase == FINAL) && !entering;
     assign level_negative  = phase == LEVEL_NEG;
+    assign adapt_taps      = phase == LMS || (phase == FINAL && final_taps);
     assign hold_weights    = phase == CAL_SUMMER || phase == CAL_SLICERS;
     assign hold_others     = phase == CAL_CURSOR;
     assign acquire         = phase >= LMS && phase <= FINAL;
