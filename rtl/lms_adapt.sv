@@ -217,11 +217,11 @@ module lms_adapt (
 endmodule
 
 
-// Eye-opening search. The threshold first drops until no +1 sample falls below it over a window, then
-// sits one step above that lowest +1 level, and the +1 samples under it are counted. A candidate moves
-// one or two adaptive taps by search_step LSBs and is kept only if the count falls, and the threshold
-// steps up when the count reaches zero. A pass ends after 32 refusals in a row, and the next pass starts
-// from a fresh count, because a count that came out low by chance would refuse every candidate after it.
+// Eye-opening search. The threshold drops until no +1 sample falls below it over a window and then sits
+// one step above that lowest +1 level, where the +1 samples under it are counted. A candidate moves one
+// or two adaptive taps by search_step LSBs and is kept only if the count falls, the threshold stepping
+// up whenever the count reaches zero. A pass ends after 32 refusals in a row, and the next pass starts
+// from a fresh count, because a count that came out low by chance refuses every candidate after it.
 module eye_search (
     input  logic        clk,
     input  logic        rst_n,

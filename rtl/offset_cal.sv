@@ -1,9 +1,8 @@
-// Offset calibration. With every weight held at zero the slicers see only the summer's offset and
-// noise: the summer trim moves first, one step per measurement, against the ones of all four slicers
-// together, then each slicer trim moves against its own decisions until they balance. Last, with the
-// cursor tap alone at its code, all four trims move together until the data decisions of a PRBS
-// window balance, which takes out the offset that the cursor tap adds. A code counts as settled after
-// three reversals, and a code at an end stop that still wants to go on is a failure.
+// With every weight at zero, offset calibration moves the summer trim first, one step per measurement,
+// against the ones of all four slicers together, and then each slicer trim until its own decisions
+// balance. Last, with the cursor tap alone at its code, all four trims move together until the data
+// decisions over a PRBS window balance, which takes out the offset that the cursor tap adds. A code is
+// settled after three reversals, and a code at an end stop that still wants to go on is a failure.
 module offset_cal (
     input  logic        clk,
     input  logic        rst_n,
