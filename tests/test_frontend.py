@@ -87,3 +87,12 @@ def test_bad_inputs_fail(tmp_path):
         FrontEnd.from_case(garbled)
     with pytest.raises(FileNotFoundError):
         FrontEnd.from_case(tmp_path / "missing.txt")
+
+
+def test_stand_in_from_the_channel_opens_an_eye():
+    end = FrontEnd.stand_in()
+    reference = end.reference()
+    assert reference["height"] > 0
+    assert end.eye_height(end.best_codes()) > 0.9 * reference["height"]
+    # without equalisation the 14 dB channel closes the eye
+    assert end.eye_height([0, 21, 0, 0, 0]) < 0
