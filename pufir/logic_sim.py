@@ -1,6 +1,4 @@
-"""cocotb tests that run pufir_logic in Icarus, with the front-end model or a given stream on its inputs.
-
-Each test reads its job from the pickle named by PUFIR_JOB and writes its result to PUFIR_RESULT."""
+"""cocotb tests of pufir_logic in Icarus, each reading its job from $PUFIR_JOB and writing to $PUFIR_RESULT."""
 
 import os
 import pickle
