@@ -24,6 +24,7 @@ logic: build/.deps logic-synth
 	$(PYTHON) -m pufir.logic_bench
 
 logic-synth:
+	mkdir -p build
 	yosys -q -p "read_slang rtl/*.sv; synth -top pufir_logic; stat" -l build/logic_synth.log
 
 # front-end cases for the logic bench, from the block decks at tt, ss and ff (a few minutes)
