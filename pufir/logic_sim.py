@@ -150,9 +150,10 @@ async def run_training(bench, job):
                       | (SKIP_SEARCH if job.get("skip_search") else 0))
     await bench.word()
     start_cycle = bench.cycle
+    # the state is read every eighth word, because each read through the simulator costs as much as a word
     while bench.cycle - start_cycle < job["max_words"]:
         await bench.word()
-        if int(bench.dut.train_done.value) or int(bench.dut.train_fail.value):
+        if bench.cycle % 8 == 0 and (int(bench.dut.train_done.value) or int(bench.dut.train_fail.value)):
             break
     status = await bench.read(STATUS)
     result = dict(status=status_name(status), status_word=status,
