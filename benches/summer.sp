@@ -1,9 +1,14 @@
-* summer: common mode, full-scale swing and pole of five taps into the load
+* summer: common mode, full-scale swing, gain and pole of five taps into the load
+
+* Some corners miss the operating point without a shunt, 1 Tohm on every node.
+.option rshunt=1e12
+.options klu
 
 * supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref {20u/rscale}
 Xbias iref nb_dly nb_tap nb_clk pb_sum vdd 0 bias
+.nodeset v(iref)=0.33 v(nb_dly)=0.33 v(nb_tap)=0.33 v(nb_clk)=0.33 v(pb_sum)=0.38
 
 * code levels, weights at positive full scale (s high), summer trim at zero
 Vone one 0 {vdd}
@@ -15,17 +20,31 @@ Xload sump sumn pb_sum lo lo lo lo lo lo lo vdd 0 ffe_load
 Cslp sump 0 {6f*cscale}
 Csln sumn 0 {6f*cscale}
 
-* line common mode of the delay stages (vdd-0.08), 50 ohm a side
-Vcm cm 0 {vdd-0.08}
-* window 1 to 3 ns: tap 1 alone at +-50 mV, window 4 to 6 ns: all five taps
-Vdp0 sp0 cm dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
-Vdn0 cm sn0 dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
-Rsp0 sp0 in0p 50
-Rsn0 sn0 in0n 50
-Vss0 vs0 0 0
+* transmitter behind 50 ohm a side and the board's coupling, pad capacitance
+* Window 4 to 6 ns steps the pads by +-200 mV, so in0 moves as much as the other taps' inputs.
+Vtxp txp 0 dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.2 5n 0.2 5.02n -0.2 6n -0.2 6.02n 0)
+Vtxn txn 0 dc 0 ac 0 PWL(0 0 4n 0 4.02n -0.2 5n -0.2 5.02n 0.2 6n 0.2 6.02n 0)
+Rtxp txp srcp 50
+Rtxn txn srcn 50
+Cacp srcp padp 100n
+Cacn srcn padn 100n
+Cpadp padp 0 {pad_cap*cscale}
+Cpadn padn 0 {pad_cap*cscale}
+
+* termination into tap 0, and one delay stage at trim code 5 for the line's own common mode
+Xterm padp padn in0p in0n vtt vdd 0 rx_term
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 {vdd}
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 {vdd}
+Xline in0p in0n linep linen trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage
 Xw0 hi hi hi hi hi hi wp0 wn0 vdd 0 wdac
 Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd vs0 ffe_tap
+Vss0 vs0 0 0
 
+* taps 1 to 4 at the line's common mode, 50 ohm a side
+* Window 1 to 3 ns steps tap 1 alone by +-50 mV differential, window 4 to 6 ns every tap.
+Ecm cm 0 vol='(v(linep)+v(linen))/2'
 Vdp1 sp1 cm dc 0 ac 0.5 PWL(0 0 1n 0 1.02n 0.025 2n 0.025 2.02n -0.025 3n -0.025 3.02n 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
 Vdn1 cm sn1 dc 0 ac 0.5 PWL(0 0 1n 0 1.02n 0.025 2n 0.025 2.02n -0.025 3n -0.025 3.02n 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
 Rsp1 sp1 in1p 50
@@ -77,6 +96,8 @@ meas tran vca avg v(xtap1.ca) from=0.7n to=1n
 meas tran vcb avg v(xtap1.cb) from=0.7n to=1n
 meas tran vop avg v(sump) from=0.7n to=1n
 meas tran von avg v(sumn) from=0.7n to=1n
+meas tran vline avg v(cm) from=0.7n to=1n
+meas tran vterm avg v(vtt) from=0.7n to=1n
 let swing = 1000*(dp-dm)/2
 let swingall = 1000*(dpa-dma)/2
 let offset = 1000*d0
@@ -103,7 +124,10 @@ echo tap_power_uw = $&powuw
 echo head_quad_v = $&hquad
 echo head_pair_v = $&hpair
 echo head_tail_v = $&vtail
+echo line_cm_v = $&vline
+echo vtt_v = $&vterm
 
+* tap 1 from its own input
 ac dec 40 100meg 100g
 let gain = mag(v(sump)-v(sumn))
 let gdc = gain[0]
@@ -112,5 +136,18 @@ meas ac fpole when gain=gcut fall=1
 let polegh = fpole/1e9
 echo tap_gain_fs = $&gdc
 echo sum_pole_ghz = $&polegh
+
+* tap 0 from the pads, through the termination
+alter @Vdp1[acmag] = 0
+alter @Vdn1[acmag] = 0
+alter @Vtxp[acmag] = 0.5
+alter @Vtxn[acmag] = 0.5
+alter @Vtxn[acphase] = 180
+ac lin 1 100meg 100meg
+let pad = mag(v(padp)-v(padn))
+let termratio = mag(v(in0p)-v(in0n))/pad
+let padgainfs = mag(v(sump)-v(sumn))/pad
+echo term_ratio = $&termratio
+echo pad_gain_fs = $&padgainfs
 .endc
 .end

@@ -2,6 +2,7 @@
 
 * every analysis here starts from scratch, and the plain Newton attempt never converges
 .option noopiter
+.options klu
 
 * supply and bias
 Vdd vdd 0 {vdd}

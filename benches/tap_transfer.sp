@@ -1,9 +1,14 @@
 * tap_transfer: large-signal transfer of one tap at three codes and two amplitudes
 
+* Some corners miss the operating point without a shunt, 1 Tohm on every node.
+.option rshunt=1e12
+.options klu
+
 * supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref {20u/rscale}
 Xbias iref nb_dly nb_tap nb_clk pb_sum vdd 0 bias
+.nodeset v(iref)=0.33 v(nb_dly)=0.33 v(nb_tap)=0.33 v(nb_clk)=0.33 v(pb_sum)=0.38
 
 * summer with the other four taps at weight zero, slicers as 1.5 fF a side each
 Vone one 0 {vdd}
@@ -13,8 +18,16 @@ Xload sump sumn pb_sum lo lo lo lo lo lo lo vdd 0 ffe_load
 Cslp sump 0 {6f*cscale}
 Csln sumn 0 {6f*cscale}
 
-* line common mode of the delay stages (vdd-0.08), 50 ohm a side
-Vcm cm 0 {vdd-0.08}
+* termination with floating pads and one delay stage at trim code 5, for the line's own common mode
+Xterm padp padn in0p in0n vtt vdd 0 rx_term
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 {vdd}
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 {vdd}
+Xline in0p in0n linep linen trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage
+Ecm cm 0 vol='(v(linep)+v(linen))/2'
+
+* tap under test around the line's common mode, 50 ohm a side
 Vx vx 0 dc 0
 Edp sp1 cm vx 0 0.5
 Edn sn1 cm vx 0 -0.5
@@ -37,8 +50,6 @@ Rb0 cb0 kb0 100
 Xw1 ks kb4 kb3 kb2 kb1 kb0 wp1 wn1 vdd 0 wdac
 Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd 0 ffe_tap
 
-Rsp0 cm in0p 50
-Rsn0 cm in0n 50
 Xw0 lo lo lo lo lo lo wp0 wn0 vdd 0 wdac
 Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd 0 ffe_tap
 Rsp2 cm in2p 50
@@ -67,21 +78,22 @@ foreach code 3 16 31
     let level = $vsup*weight
     alter Vb$bit dc = level
   end
-  dc Vx -0.06 0.06 0.0005
+  * the line carries up to +-50 mV, so the transfer is read at 1.1 times that and at half of it
+  dc Vx -0.066 0.066 0.0005
   let dif = v(sump)-v(sumn)
   meas dc vsp find dif at=0.001
   meas dc vsm find dif at=-0.001
-  meas dc v25p find dif at=0.025
-  meas dc v25m find dif at=-0.025
-  meas dc v50p find dif at=0.05
-  meas dc v50m find dif at=-0.05
+  meas dc vhp find dif at=0.0275
+  meas dc vhm find dif at=-0.0275
+  meas dc vfp find dif at=0.055
+  meas dc vfm find dif at=-0.055
   let small = (vsp-vsm)/0.002
-  let dev25 = 20*log10((v25p-v25m)/0.05/small)
-  let dev50 = 20*log10((v50p-v50m)/0.1/small)
+  let devhalf = 20*log10((vhp-vhm)/0.055/small)
+  let devfull = 20*log10((vfp-vfm)/0.11/small)
   echo tr_m{$code}_gain = $&small
-  echo tr_m{$code}_a25_db = $&dev25
-  echo tr_m{$code}_a50_db = $&dev50
-  let mag = max(abs(dev25), abs(dev50))
+  echo tr_m{$code}_a28_db = $&devhalf
+  echo tr_m{$code}_a55_db = $&devfull
+  let mag = max(abs(devhalf), abs(devfull))
   if mag > $worst
     set worst = "$&mag"
   end

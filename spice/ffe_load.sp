@@ -2,32 +2,33 @@
 .subckt ffe_load outp outn pbias st6 st5 st4 st3 st2 st1 st0 vdd vss
 
 * load resistors. The bleeders and the quads load the summer about twice as much again,
-* so it sees about 300 ohm (320 at ss) and 40 fF a side, for a pole of 12.4 GHz at ss.
+* so it sees about 300 ohm and 38 fF a side, for a pole of 14 GHz at ss with the line's
+* own common mode at the quads.
 Rlp vdd outp {1k*rscale}
 Rln vdd outn {1k*rscale}
 
 * bleeders, driven by the common-mode feedback, carry about four fifths of the taps' current.
 * Eight a side so their mismatch averages.
-Nbp0 outp cmfb vdd vdd pmos_slvt l=20n nfin=13 asej={13*1.46e-15} adej={13*1.46e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
-Nbp1 outp cmfb vdd vdd pmos_slvt l=20n nfin=13 asej={13*1.46e-15} adej={13*1.46e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
-Nbp2 outp cmfb vdd vdd pmos_slvt l=20n nfin=13 asej={13*1.46e-15} adej={13*1.46e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
-Nbp3 outp cmfb vdd vdd pmos_slvt l=20n nfin=13 asej={13*1.46e-15} adej={13*1.46e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
-Nbp4 outp cmfb vdd vdd pmos_slvt l=20n nfin=13 asej={13*1.46e-15} adej={13*1.46e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
-Nbp5 outp cmfb vdd vdd pmos_slvt l=20n nfin=13 asej={13*1.46e-15} adej={13*1.46e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
-Nbp6 outp cmfb vdd vdd pmos_slvt l=20n nfin=13 asej={13*1.46e-15} adej={13*1.46e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
-Nbp7 outp cmfb vdd vdd pmos_slvt l=20n nfin=13 asej={13*1.46e-15} adej={13*1.46e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
-Nbn0 outn cmfb vdd vdd pmos_slvt l=20n nfin=13 asej={13*1.46e-15} adej={13*1.46e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
-Nbn1 outn cmfb vdd vdd pmos_slvt l=20n nfin=13 asej={13*1.46e-15} adej={13*1.46e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
-Nbn2 outn cmfb vdd vdd pmos_slvt l=20n nfin=13 asej={13*1.46e-15} adej={13*1.46e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
-Nbn3 outn cmfb vdd vdd pmos_slvt l=20n nfin=13 asej={13*1.46e-15} adej={13*1.46e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
-Nbn4 outn cmfb vdd vdd pmos_slvt l=20n nfin=13 asej={13*1.46e-15} adej={13*1.46e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
-Nbn5 outn cmfb vdd vdd pmos_slvt l=20n nfin=13 asej={13*1.46e-15} adej={13*1.46e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
-Nbn6 outn cmfb vdd vdd pmos_slvt l=20n nfin=13 asej={13*1.46e-15} adej={13*1.46e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
-Nbn7 outn cmfb vdd vdd pmos_slvt l=20n nfin=13 asej={13*1.46e-15} adej={13*1.46e-15} psej={13*1.08e-7} pdej={13*1.08e-7}
+Nbp0 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nbp1 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nbp2 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nbp3 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nbp4 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nbp5 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nbp6 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nbp7 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nbn0 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nbn1 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nbn2 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nbn3 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nbn4 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nbn5 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nbn6 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nbn7 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
 
-* common-mode reference, 0.72*vdd
-Rr1 vdd vref {28k*rscale}
-Rr2 vref vss {72k*rscale}
+* common-mode reference, 0.75*vdd, which leaves the summer about 25 mV above 0.45 V at ss
+Rr1 vdd vref {25k*rscale}
+Rr2 vref vss {75k*rscale}
 
 * feedback amplifier tail from pb_sum
 Nab nbc pbias vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}

@@ -9,12 +9,12 @@ Nwa ca wp tail vss nmos_slvt l=20n nfin=24 asej={24*1.46e-15} adej={24*1.46e-15}
 Nwb cb wn tail vss nmos_slvt l=20n nfin=24 asej={24*1.46e-15} adej={24*1.46e-15} psej={24*1.08e-7} pdej={24*1.08e-7}
 
 * quad in moderate inversion, 2.7 to 5.5 uA a fin. Half A (ca) crosses the data to the
-* summer and half B does not, so wp above wn gives a positive weight. lvt rather than slvt
-* puts ca and cb low enough that the quad keeps 0.2 V at ss.
-Nqa1 outn inp ca vss nmos_lvt l=20n nfin=40 asej={40*1.46e-15} adej={40*1.46e-15} psej={40*1.08e-7} pdej={40*1.08e-7}
-Nqa2 outp inn ca vss nmos_lvt l=20n nfin=40 asej={40*1.46e-15} adej={40*1.46e-15} psej={40*1.08e-7} pdej={40*1.08e-7}
-Nqb1 outp inp cb vss nmos_lvt l=20n nfin=40 asej={40*1.46e-15} adej={40*1.46e-15} psej={40*1.08e-7} pdej={40*1.08e-7}
-Nqb2 outn inn cb vss nmos_lvt l=20n nfin=40 asej={40*1.46e-15} adej={40*1.46e-15} psej={40*1.08e-7} pdej={40*1.08e-7}
+* summer and half B does not, so wp above wn gives a positive weight. slvt, because the line
+* sits at 0.52 V at ss and 100 C, where lvt left the tail 0.087 V and a 10.5 GHz summer pole.
+Nqa1 outn inp ca vss nmos_slvt l=20n nfin=40 asej={40*1.46e-15} adej={40*1.46e-15} psej={40*1.08e-7} pdej={40*1.08e-7}
+Nqa2 outp inn ca vss nmos_slvt l=20n nfin=40 asej={40*1.46e-15} adej={40*1.46e-15} psej={40*1.08e-7} pdej={40*1.08e-7}
+Nqb1 outp inp cb vss nmos_slvt l=20n nfin=40 asej={40*1.46e-15} adej={40*1.46e-15} psej={40*1.08e-7} pdej={40*1.08e-7}
+Nqb2 outn inn cb vss nmos_slvt l=20n nfin=40 asej={40*1.46e-15} adej={40*1.46e-15} psej={40*1.08e-7} pdej={40*1.08e-7}
 
 * wire load
 Cw1 inp vss {cwire*cscale}

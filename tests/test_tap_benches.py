@@ -29,6 +29,27 @@ Bn wn vss v=0.4-0.1*v(m)
 .ends wdac
 """
 
+# 37.5 + 12.5 ohm a side to a fixed vtt
+TERM = """
+.subckt rx_term padp padn inp inn vtt vdd vss
+Rtp padp inp 37.5
+Rbp inp vtt 12.5
+Rtn padn inn 37.5
+Rbn inn vtt 12.5
+Vt vtt vss 0.6
+.ends rx_term
+"""
+
+# a line whose common mode is 0.55 V whatever its input
+LINE = """
+.subckt dly_stage inp inn outp outn trim3 trim2 trim1 trim0 nbias vdd vss
+Vp outp vss 0.55
+Vn outn vss 0.55
+.ends dly_stage
+"""
+
+FRONT = TERM + LINE
+
 LOAD = """
 .subckt ffe_load outp outn pbias st6 st5 st4 st3 st2 st1 st0 vdd vss
 Rp vdd outp 1k
@@ -143,7 +164,7 @@ def test_tap_missing_cell_fails(tmp_path):
 # summer bench: common mode, swing, pole
 
 def test_summer_known_answers(tmp_path):
-    figures = run_bench(tmp_path, "summer.sp", BIAS + WDAC + LOAD + transfer_tap(0))
+    figures = run_bench(tmp_path, "summer.sp", FRONT + BIAS + WDAC + LOAD + transfer_tap(0))
     # five taps at 50 uA a side into 1 kohm
     assert figures["sum_cm_v"] == pytest.approx(0.70 - 5 * 50e-6 * 1e3, abs=1e-4)
     assert figures["sum_swing_fs_mv"] == pytest.approx(50, rel=1e-3)
@@ -155,16 +176,33 @@ def test_summer_known_answers(tmp_path):
     assert figures["head_quad_v"] == pytest.approx(figures["sum_cm_v"] - 0.25, abs=1e-4)
     assert figures["head_pair_v"] == pytest.approx(0.15, abs=1e-4)
     assert figures["head_tail_v"] == pytest.approx(0.1, abs=1e-4)
+    # the taps sit at the line's and the termination's own common modes
+    assert figures["line_cm_v"] == pytest.approx(0.55, abs=1e-4)
+    assert figures["vtt_v"] == pytest.approx(0.6, abs=1e-4)
+    # tap 0 at full scale from the pads, through a quarter
+    assert figures["term_ratio"] == pytest.approx(0.25, rel=1e-3)
+    assert figures["pad_gain_fs"] == pytest.approx(0.25, rel=1e-3)
+
+
+def test_summer_reads_the_termination_ratio(tmp_path):
+    third = TERM.replace("Rtp padp inp 37.5", "Rtp padp inp 33.333333").replace(
+        "Rbp inp vtt 12.5", "Rbp inp vtt 16.666667").replace(
+        "Rtn padn inn 37.5", "Rtn padn inn 33.333333").replace("Rbn inn vtt 12.5", "Rbn inn vtt 16.666667")
+    figures = run_bench(tmp_path, "summer.sp", third + LINE + BIAS + WDAC + LOAD + transfer_tap(0))
+    assert figures["term_ratio"] == pytest.approx(1 / 3, rel=1e-3)
+    assert figures["pad_gain_fs"] == pytest.approx(1 / 3, rel=1e-3)
+    # tap 0 then carries a third more than the others in the window with every tap
+    assert figures["sum_swing_all_mv"] == pytest.approx(200 + 200 / 3, rel=1e-3)
 
 
 def test_summer_inverted_tap_reads_negative(tmp_path):
-    figures = run_bench(tmp_path, "summer.sp", BIAS + WDAC + LOAD + transfer_tap(0, sign=-1))
+    figures = run_bench(tmp_path, "summer.sp", FRONT + BIAS + WDAC + LOAD + transfer_tap(0, sign=-1))
     assert figures["sum_swing_fs_mv"] == pytest.approx(-50, rel=1e-3)
 
 
 def test_summer_missing_cell_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
-        run_bench(tmp_path, "summer.sp", BIAS + LOAD + transfer_tap(0))
+        run_bench(tmp_path, "summer.sp", FRONT + BIAS + LOAD + transfer_tap(0))
 
 
 # tap transfer bench: deviation from linear
@@ -175,7 +213,7 @@ def expected_deviation(weight, cubic, amplitude):
 
 
 def test_transfer_linear_reads_zero(tmp_path):
-    figures = run_bench(tmp_path, "tap_transfer.sp", BIAS + WDAC + LOAD + transfer_tap(0))
+    figures = run_bench(tmp_path, "tap_transfer.sp", FRONT + BIAS + WDAC + LOAD + transfer_tap(0))
     assert figures["tr_dev_worst_db"] == pytest.approx(0, abs=1e-4)
     assert figures["tr_m16_gain"] == pytest.approx(16 / 31, rel=1e-3)
     assert figures["tr_m31_gain"] == pytest.approx(1.0, rel=1e-3)
@@ -183,21 +221,26 @@ def test_transfer_linear_reads_zero(tmp_path):
 
 @pytest.mark.parametrize("cubic", [2.0, -2.0])
 def test_transfer_worst_at_small_code(tmp_path, cubic):
-    figures = run_bench(tmp_path, "tap_transfer.sp", BIAS + WDAC + LOAD + transfer_tap(cubic))
+    figures = run_bench(tmp_path, "tap_transfer.sp", FRONT + BIAS + WDAC + LOAD + transfer_tap(cubic))
     for code in (3, 16, 31):
-        for amplitude in (25, 50):
-            expected = expected_deviation(code / 31, cubic, amplitude * 1e-3)
-            assert figures[f"tr_m{code}_a{amplitude}_db"] == pytest.approx(expected, abs=2e-4)
-    assert figures["tr_dev_worst_db"] == pytest.approx(abs(expected_deviation(3 / 31, cubic, 0.05)), abs=2e-4)
+        for name, amplitude in (("a28", 0.0275), ("a55", 0.055)):
+            expected = expected_deviation(code / 31, cubic, amplitude)
+            assert figures[f"tr_m{code}_{name}_db"] == pytest.approx(expected, abs=2e-4)
+    assert figures["tr_dev_worst_db"] == pytest.approx(abs(expected_deviation(3 / 31, cubic, 0.055)), abs=2e-4)
 
 
 def test_transfer_worst_at_full_scale(tmp_path):
     # a cubic term growing as w^3 makes full scale the worst code
-    figures = run_bench(tmp_path, "tap_transfer.sp", BIAS + WDAC + LOAD + transfer_tap("4*v(w)*v(w)*v(w)"))
-    assert figures["tr_dev_worst_db"] == pytest.approx(expected_deviation(1.0, 4.0, 0.05), abs=2e-4)
-    assert figures["tr_m3_a50_db"] < figures["tr_m31_a50_db"]
+    figures = run_bench(tmp_path, "tap_transfer.sp", FRONT + BIAS + WDAC + LOAD + transfer_tap("4*v(w)*v(w)*v(w)"))
+    assert figures["tr_dev_worst_db"] == pytest.approx(expected_deviation(1.0, 4.0, 0.055), abs=2e-4)
+    assert figures["tr_m3_a55_db"] < figures["tr_m31_a55_db"]
+
+
+def test_transfer_missing_line_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_bench(tmp_path, "tap_transfer.sp", TERM + BIAS + WDAC + LOAD + transfer_tap(0))
 
 
 def test_transfer_missing_cell_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
-        run_bench(tmp_path, "tap_transfer.sp", BIAS + WDAC + transfer_tap(0))
+        run_bench(tmp_path, "tap_transfer.sp", FRONT + BIAS + WDAC + transfer_tap(0))
