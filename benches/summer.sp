@@ -16,14 +16,20 @@ Rone one hi 100
 Rzero lo 0 100
 Xload sump sumn pb_sum lo lo lo lo lo lo lo vdd 0 ffe_load
 
-* four slicer inputs stand in as 1.5 fF a side each
-Cslp sump 0 {6f*cscale}
-Csln sumn 0 {6f*cscale}
+* four slicers as the load, clock held high because their inputs load the summer more while
+* they evaluate than in reset
+Vck ck 0 {vdd}
+Vtsign tsign 0 {vdd}
+Xthr lo lo lo lo lo lo lo thp thn vdd 0 thr_dac
+Xs0 sump sumn thp thn ck s0p s0n tsign lo lo lo lo lo lo vdd 0 slicer
+Xs1 sump sumn thp thn ck s1p s1n tsign lo lo lo lo lo lo vdd 0 slicer
+Xs2 sump sumn thp thn ck s2p s2n tsign lo lo lo lo lo lo vdd 0 slicer
+Xs3 sump sumn thp thn ck s3p s3n tsign lo lo lo lo lo lo vdd 0 slicer
 
 * transmitter behind 50 ohm a side and the board's coupling, pad capacitance
-* Window 4 to 6 ns steps the pads by +-200 mV, so in0 moves as much as the other taps' inputs.
-Vtxp txp 0 dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.2 5n 0.2 5.02n -0.2 6n -0.2 6.02n 0)
-Vtxn txn 0 dc 0 ac 0 PWL(0 0 4n 0 4.02n -0.2 5n -0.2 5.02n 0.2 6n 0.2 6.02n 0)
+* Window 1.5 to 2.5 ns steps the pads by +-200 mV, so in0 moves as much as the other taps' inputs.
+Vtxp txp 0 dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.2 2n 0.2 2.02n -0.2 2.5n -0.2 2.52n 0)
+Vtxn txn 0 dc 0 ac 0 PWL(0 0 1.5n 0 1.52n -0.2 2n -0.2 2.02n 0.2 2.5n 0.2 2.52n 0)
 Rtxp txp srcp 50
 Rtxn txn srcn 50
 Cacp srcp padp 100n
@@ -43,34 +49,34 @@ Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd vs0 ffe_tap
 Vss0 vs0 0 0
 
 * taps 1 to 4 at the line's common mode, 50 ohm a side
-* Window 1 to 3 ns steps tap 1 alone by +-50 mV differential, window 4 to 6 ns every tap.
+* Window 0.5 to 1.5 ns steps tap 1 alone by +-50 mV differential, window 1.5 to 2.5 ns every tap.
 Ecm cm 0 vol='(v(linep)+v(linen))/2'
-Vdp1 sp1 cm dc 0 ac 0.5 PWL(0 0 1n 0 1.02n 0.025 2n 0.025 2.02n -0.025 3n -0.025 3.02n 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
-Vdn1 cm sn1 dc 0 ac 0.5 PWL(0 0 1n 0 1.02n 0.025 2n 0.025 2.02n -0.025 3n -0.025 3.02n 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
+Vdp1 sp1 cm dc 0 ac 0.5 PWL(0 0 0.5n 0 0.52n 0.025 1n 0.025 1.02n -0.025 1.5n -0.025 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
+Vdn1 cm sn1 dc 0 ac 0.5 PWL(0 0 0.5n 0 0.52n 0.025 1n 0.025 1.02n -0.025 1.5n -0.025 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
 Rsp1 sp1 in1p 50
 Rsn1 sn1 in1n 50
 Vss1 vs1 0 0
 Xw1 hi hi hi hi hi hi wp1 wn1 vdd 0 wdac
 Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd vs1 ffe_tap
 
-Vdp2 sp2 cm dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
-Vdn2 cm sn2 dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
+Vdp2 sp2 cm dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
+Vdn2 cm sn2 dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
 Rsp2 sp2 in2p 50
 Rsn2 sn2 in2n 50
 Vss2 vs2 0 0
 Xw2 hi hi hi hi hi hi wp2 wn2 vdd 0 wdac
 Xtap2 in2p in2n wp2 wn2 sump sumn nb_tap vdd vs2 ffe_tap
 
-Vdp3 sp3 cm dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
-Vdn3 cm sn3 dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
+Vdp3 sp3 cm dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
+Vdn3 cm sn3 dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
 Rsp3 sp3 in3p 50
 Rsn3 sn3 in3n 50
 Vss3 vs3 0 0
 Xw3 hi hi hi hi hi hi wp3 wn3 vdd 0 wdac
 Xtap3 in3p in3n wp3 wn3 sump sumn nb_tap vdd vs3 ffe_tap
 
-Vdp4 sp4 cm dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
-Vdn4 cm sn4 dc 0 ac 0 PWL(0 0 4n 0 4.02n 0.025 5n 0.025 5.02n -0.025 6n -0.025 6.02n 0)
+Vdp4 sp4 cm dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
+Vdn4 cm sn4 dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
 Rsp4 sp4 in4p 50
 Rsn4 sn4 in4n 50
 Vss4 vs4 0 0
@@ -79,25 +85,25 @@ Xtap4 in4p in4n wp4 wn4 sump sumn nb_tap vdd vs4 ffe_tap
 
 .control
 set noaskquit
-tran 2p 6.2n
+tran 2p 2.7n
 let cmv = (v(sump)+v(sumn))/2
 let dif = v(sump)-v(sumn)
-meas tran cm0 avg cmv from=0.7n to=1n
-meas tran d0 avg dif from=0.7n to=1n
-meas tran dp avg dif from=1.7n to=2n
-meas tran dm avg dif from=2.7n to=3n
-meas tran dpa avg dif from=4.7n to=5n
-meas tran dma avg dif from=5.7n to=6n
-meas tran cmlo min cmv from=4n to=6.2n
-meas tran itail avg i(Vss1) from=0.7n to=1n
-meas tran vsup avg v(vdd) from=0.7n to=1n
-meas tran vtail avg v(xtap1.tail) from=0.7n to=1n
-meas tran vca avg v(xtap1.ca) from=0.7n to=1n
-meas tran vcb avg v(xtap1.cb) from=0.7n to=1n
-meas tran vop avg v(sump) from=0.7n to=1n
-meas tran von avg v(sumn) from=0.7n to=1n
-meas tran vline avg v(cm) from=0.7n to=1n
-meas tran vterm avg v(vtt) from=0.7n to=1n
+meas tran cm0 avg cmv from=0.3n to=0.5n
+meas tran d0 avg dif from=0.3n to=0.5n
+meas tran dp avg dif from=0.8n to=1n
+meas tran dm avg dif from=1.3n to=1.5n
+meas tran dpa avg dif from=1.8n to=2n
+meas tran dma avg dif from=2.3n to=2.5n
+meas tran cmlo min cmv from=1.5n to=2.7n
+meas tran itail avg i(Vss1) from=0.3n to=0.5n
+meas tran vsup avg v(vdd) from=0.3n to=0.5n
+meas tran vtail avg v(xtap1.tail) from=0.3n to=0.5n
+meas tran vca avg v(xtap1.ca) from=0.3n to=0.5n
+meas tran vcb avg v(xtap1.cb) from=0.3n to=0.5n
+meas tran vop avg v(sump) from=0.3n to=0.5n
+meas tran von avg v(sumn) from=0.3n to=0.5n
+meas tran vline avg v(cm) from=0.3n to=0.5n
+meas tran vterm avg v(vtt) from=0.3n to=0.5n
 let swing = 1000*(dp-dm)/2
 let swingall = 1000*(dpa-dma)/2
 let offset = 1000*d0

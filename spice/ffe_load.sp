@@ -2,8 +2,8 @@
 .subckt ffe_load outp outn pbias st6 st5 st4 st3 st2 st1 st0 vdd vss
 
 * load resistors. The bleeders and the quads load the summer about twice as much again,
-* so it sees about 300 ohm and 38 fF a side, for a pole of 14 GHz at ss with the line's
-* own common mode at the quads.
+* so it sees about 300 ohm a side, for a pole of 15 GHz at ss with four slicers and the
+* line's own common mode at the quads.
 Rlp vdd outp {1k*rscale}
 Rln vdd outn {1k*rscale}
 

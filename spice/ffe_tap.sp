@@ -1,8 +1,9 @@
 * ffe_tap: Gilbert-cell FIR tap, data on the quad, weight on the lower pair
 .subckt ffe_tap inp inn wp wn outp outn nbias vdd vss
 
-* tail, 440 uA at tt from nb_tap
-Ntail tail nbias vss vss nmos_lvt l=20n nfin=100 asej={100*1.46e-15} adej={100*1.46e-15} psej={100*1.08e-7} pdej={100*1.08e-7}
+* tail, 400 uA at tt from nb_tap. More current lowers the summer's gain, because the bleeders'
+* conductance grows with it faster than the quads' gm.
+Ntail tail nbias vss vss nmos_lvt l=20n nfin=90 asej={90*1.46e-15} adej={90*1.46e-15} psej={90*1.08e-7} pdej={90*1.08e-7}
 
 * lower pair, slvt so the tail keeps 0.1 V at ss under the wdac's 0.65*vdd midscale
 Nwa ca wp tail vss nmos_slvt l=20n nfin=24 asej={24*1.46e-15} adej={24*1.46e-15} psej={24*1.08e-7} pdej={24*1.08e-7}

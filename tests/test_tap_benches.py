@@ -50,6 +50,20 @@ Vn outn vss 0.55
 
 FRONT = TERM + LINE
 
+# four slicers at 1.5 fF an input make the summer's 6 fF a side
+SLICERS = """
+.subckt slicer inp inn thp thn ck outp outn trm6 trm5 trm4 trm3 trm2 trm1 trm0 vdd vss
+Cp inp vss 1.5f
+Cn inn vss 1.5f
+Rp outp vss 1k
+Rn outn vss 1k
+.ends slicer
+.subckt thr_dac s b5 b4 b3 b2 b1 b0 thp thn vdd vss
+Rp thp vss 1k
+Rn thn vss 1k
+.ends thr_dac
+"""
+
 LOAD = """
 .subckt ffe_load outp outn pbias st6 st5 st4 st3 st2 st1 st0 vdd vss
 Rp vdd outp 1k
@@ -164,7 +178,7 @@ def test_tap_missing_cell_fails(tmp_path):
 # summer bench: common mode, swing, pole
 
 def test_summer_known_answers(tmp_path):
-    figures = run_bench(tmp_path, "summer.sp", FRONT + BIAS + WDAC + LOAD + transfer_tap(0))
+    figures = run_bench(tmp_path, "summer.sp", FRONT + SLICERS + BIAS + WDAC + LOAD + transfer_tap(0))
     # five taps at 50 uA a side into 1 kohm
     assert figures["sum_cm_v"] == pytest.approx(0.70 - 5 * 50e-6 * 1e3, abs=1e-4)
     assert figures["sum_swing_fs_mv"] == pytest.approx(50, rel=1e-3)
@@ -188,7 +202,7 @@ def test_summer_reads_the_termination_ratio(tmp_path):
     third = TERM.replace("Rtp padp inp 37.5", "Rtp padp inp 33.333333").replace(
         "Rbp inp vtt 12.5", "Rbp inp vtt 16.666667").replace(
         "Rtn padn inn 37.5", "Rtn padn inn 33.333333").replace("Rbn inn vtt 12.5", "Rbn inn vtt 16.666667")
-    figures = run_bench(tmp_path, "summer.sp", third + LINE + BIAS + WDAC + LOAD + transfer_tap(0))
+    figures = run_bench(tmp_path, "summer.sp", third + LINE + SLICERS + BIAS + WDAC + LOAD + transfer_tap(0))
     assert figures["term_ratio"] == pytest.approx(1 / 3, rel=1e-3)
     assert figures["pad_gain_fs"] == pytest.approx(1 / 3, rel=1e-3)
     # tap 0 then carries a third more than the others in the window with every tap
@@ -196,13 +210,18 @@ def test_summer_reads_the_termination_ratio(tmp_path):
 
 
 def test_summer_inverted_tap_reads_negative(tmp_path):
-    figures = run_bench(tmp_path, "summer.sp", FRONT + BIAS + WDAC + LOAD + transfer_tap(0, sign=-1))
+    figures = run_bench(tmp_path, "summer.sp", FRONT + SLICERS + BIAS + WDAC + LOAD + transfer_tap(0, sign=-1))
     assert figures["sum_swing_fs_mv"] == pytest.approx(-50, rel=1e-3)
+
+
+def test_summer_missing_slicer_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_bench(tmp_path, "summer.sp", FRONT + BIAS + WDAC + LOAD + transfer_tap(0))
 
 
 def test_summer_missing_cell_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
-        run_bench(tmp_path, "summer.sp", FRONT + BIAS + LOAD + transfer_tap(0))
+        run_bench(tmp_path, "summer.sp", FRONT + SLICERS + BIAS + LOAD + transfer_tap(0))
 
 
 # tap transfer bench: deviation from linear
