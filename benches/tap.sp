@@ -2,7 +2,6 @@
 
 * every analysis here starts from scratch, and the plain Newton attempt never converges
 .option noopiter
-.options klu
 
 * supply and bias
 Vdd vdd 0 {vdd}
