@@ -1,12 +1,14 @@
 * tap: input and output capacitance of one tap against its weight sign, at every magnitude
 
-* every analysis here starts from scratch, and the plain Newton attempt never converges
-.option noopiter
+* every analysis here starts from scratch, and the plain Newton attempt never converges.
+* Source stepping alone reaches the same point a quarter faster than gmin stepping.
+.option noopiter gminsteps=0
 
 * supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref {20u/rscale}
 Xbias iref nb_dly nb_tap nb_clk pb_sum vdd 0 bias
+.nodeset v(iref)=0.33 v(nb_dly)=0.33 v(nb_tap)=0.33 v(nb_clk)=0.33 v(pb_sum)=0.38 v(sump)=0.5 v(sumn)=0.5
 
 * summer with four more taps at weight zero, slicers as 1.5 fF a side each
 Vone one 0 {vdd}
@@ -101,6 +103,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     let cap = imag(i(Vson)/v(out1n))/(2*pi*8e9)
     set coutn$sign = "$&cap"
     alter @Ion[acmag] = 0
+    destroy all
   end
 
   let change = 200*abs($cinp0 - $cinp1)/($cinp0 + $cinp1)
