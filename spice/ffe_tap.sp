@@ -9,7 +9,7 @@ Ntail tail nbias vss vss nmos_lvt l=20n nfin=90 asej={90*1.46e-15} adej={90*1.46
 Nwa ca wp tail vss nmos_slvt l=20n nfin=24 asej={24*1.46e-15} adej={24*1.46e-15} psej={24*1.08e-7} pdej={24*1.08e-7}
 Nwb cb wn tail vss nmos_slvt l=20n nfin=24 asej={24*1.46e-15} adej={24*1.46e-15} psej={24*1.08e-7} pdej={24*1.08e-7}
 
-* quad in moderate inversion, 2.7 to 5.5 uA a fin. Half A (ca) crosses the data to the
+* quad in moderate inversion, 4 to 6.5 uA a fin at full scale. Half A (ca) crosses the data to the
 * summer and half B does not, so wp above wn gives a positive weight. slvt, because the line
 * sits at 0.52 V at ss and 100 C, where lvt left the tail 0.087 V and a 10.5 GHz summer pole.
 Nqa1 outn inp ca vss nmos_slvt l=20n nfin=40 asej={40*1.46e-15} adej={40*1.46e-15} psej={40*1.08e-7} pdej={40*1.08e-7}
