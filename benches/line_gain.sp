@@ -1,4 +1,4 @@
-* line_gain: gain and 8 GHz loss of each delay stage, line common mode and stage power
+* line_gain: gain and 8 GHz loss of each delay stage, line compression, common mode and stage power
 
 * Some corners miss the operating point without a shunt, 1 Tohm on every node.
 .option rshunt=1e12
@@ -11,9 +11,10 @@ Iref vdd iref {20u/rscale}
 Xbias iref nb_dly nb_tap nb_clk pb_sum vdd 0 bias
 .nodeset v(iref)=0.33 v(nb_dly)=0.33 v(nb_tap)=0.33 v(nb_clk)=0.33 v(pb_sum)=0.38
 
-* transmitter behind 50 ohm a side, board coupling, pad capacitance
-Vtxp txp 0 dc 0 ac 0.5
-Vtxn txn 0 dc 0 ac 0.5 180
+* transmitter behind 50 ohm a side, board coupling, pad capacitance. The steps to -200 and +200 mV
+* at the pads last 0.6 ns each, so the offset loops, with corners under 1 MHz, hold their state.
+Vtxp txp 0 dc 0 ac 0.5 pwl(0 0 20p 0 40p -0.2 620p -0.2 640p 0.2 1.22n 0.2)
+Vtxn txn 0 dc 0 ac 0.5 180 pwl(0 0 20p 0 40p 0.2 620p 0.2 640p -0.2 1.22n -0.2)
 Rtxp txp srcp 50
 Rtxn txn srcn 50
 Cacp srcp padp 100n
@@ -31,6 +32,11 @@ Xs1 in0p in0n in1p in1n trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage
 Xs2 in1p in1n in2p in2n trim3 trim2 trim1 trim0 nb_dly vdds2 0 dly_stage
 Xs3 in2p in2n in3p in3n trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage
 Xs4 in3p in3n in4p in4n trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage
+* the loops' operating point is hard to find from scratch, so start them near it
+.nodeset v(xs1.vctl)=0.4 v(xs1.oe1p)=0.5 v(xs1.oe1n)=0.5 v(xs1.oe2p)=0.46 v(xs1.oe2n)=0.46
+.nodeset v(xs2.vctl)=0.4 v(xs2.oe1p)=0.5 v(xs2.oe1n)=0.5 v(xs2.oe2p)=0.46 v(xs2.oe2n)=0.46
+.nodeset v(xs3.vctl)=0.4 v(xs3.oe1p)=0.5 v(xs3.oe1n)=0.5 v(xs3.oe2p)=0.46 v(xs3.oe2n)=0.46
+.nodeset v(xs4.vctl)=0.4 v(xs4.oe1p)=0.5 v(xs4.oe1n)=0.5 v(xs4.oe2p)=0.46 v(xs4.oe2n)=0.46
 
 * taps at weight zero into a resistive stand-in for the summer
 Vweight wmid 0 {0.65*vdd}
@@ -52,6 +58,7 @@ echo line_cm_v = $&line_cm
 echo vtt_v = $&termination
 echo stage_power_mw = $&power
 
+* gains at 100 MHz, far above the offset loops' corners and far below the cells' poles
 ac dec 20 1e7 1e10
 let d0 = v(in0p) - v(in0n)
 let d1 = v(in1p) - v(in1n)
@@ -65,16 +72,16 @@ let a3 = abs(d3 / d2)
 let a4 = abs(d4 / d3)
 let a0 = abs(d0 / pad)
 let aline = abs(d4 / d0)
-meas ac m1lo find a1 at=1e7
-meas ac m2lo find a2 at=1e7
-meas ac m3lo find a3 at=1e7
-meas ac m4lo find a4 at=1e7
+meas ac m1lo find a1 at=1e8
+meas ac m2lo find a2 at=1e8
+meas ac m3lo find a3 at=1e8
+meas ac m4lo find a4 at=1e8
 meas ac m1hi find a1 at=8e9
 meas ac m2hi find a2 at=8e9
 meas ac m3hi find a3 at=8e9
 meas ac m4hi find a4 at=8e9
-meas ac m0lo find a0 at=1e7
-meas ac mline find aline at=1e7
+meas ac m0lo find a0 at=1e8
+meas ac mline find aline at=1e8
 
 * worst of the four stages
 let gains = vector(4)
@@ -95,5 +102,21 @@ echo stage_gain_max = $&gain_high
 echo stage_loss_8g_db_max = $&loss_worst
 echo line_gain = $&mline
 echo in0_over_pad = $&m0lo
+
+* compression from the pads to in4 at the pads' full swing, against the small-signal gain
+let aswing = abs(d4 / pad)
+meas ac msmall find aswing at=1e8
+tran 1p 1.22n 0 2p
+let td4 = v(in4p) - v(in4n)
+let tpad = v(padp) - v(padn)
+meas tran lowin4 avg td4 from=0.57n to=0.62n
+meas tran highin4 avg td4 from=1.17n to=1.22n
+meas tran lowpad avg tpad from=0.57n to=0.62n
+meas tran highpad avg tpad from=1.17n to=1.22n
+let large = (highin4 - lowin4) / (highpad - lowpad)
+let compression = 20 * log10(ac1.msmall / large)
+let padswing = (highpad - lowpad) / 2 * 1e3
+echo pad_swing_mv = $&padswing
+echo line_compression_db = $&compression
 .endc
 .end

@@ -134,8 +134,9 @@ def deck(corner, code, workdir):
         "Xdut in1p in1n in2p in2n trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage",
         "Xload in2p in2n in3p in3n trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage",
         "",
-        "* The gain loops' operating point is hard to find from scratch, so start them near it.",
-        ".nodeset " + " ".join(f"v({stage}.vctl)={CONTROL_GUESS.get(corner.name, 0.4)}"
+        "* The loops' operating point is hard to find from scratch, so start them near it.",
+        ".nodeset " + " ".join(f"v({stage}.vctl)={CONTROL_GUESS.get(corner.name, 0.4)} "
+                               f"v({stage}.oe1p)=0.5 v({stage}.oe1n)=0.5 v({stage}.oe2p)=0.46 v({stage}.oe2n)=0.46"
                                for stage in ("xdrive", "xdut", "xload")),
         "",
         "* taps at weight zero into a resistive stand-in for the summer",
@@ -156,7 +157,8 @@ def deck(corner, code, workdir):
         "ac dec 20 1e7 1e10",
         "let hdut = (v(in2p)-v(in2n))/(v(in1p)-v(in1n))",
         "let hmag = abs(hdut)",
-        "meas ac low find hmag at=1e7",
+        "* 100 MHz, far above the offset loops' corners",
+        "meas ac low find hmag at=1e8",
         "meas ac high find hmag at=8e9",
         "echo stage_low = $&low",
         "echo stage_high = $&high",

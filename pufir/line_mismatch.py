@@ -8,8 +8,15 @@ import numpy as np
 from pufir import delay, spice
 
 SEEDS = (1, 2, 3)
-SWEEP = 0.25          # V differential at the pads, each way
+NODES = [f"in{k}" for k in range(5)]
 DEVICE = re.compile(r"^(N\S+ .*?nfin=\d+)", re.M)
+
+# Pad steps, open circuit, so in0 moves by +-50 mV. Each level is read over its last 50 ps, well
+# after the line settles and three orders of magnitude before the offset loops move.
+STEP_V = 0.4
+HOLD_NS = 0.6
+EDGE_NS = 0.02
+READ_NS = 0.05
 
 
 def mismatched(body, name, rng, sigma):
@@ -24,7 +31,23 @@ def subcircuit(netlist, name):
     return netlist[start:end]
 
 
-def deck(corner, seed, code):
+def step_pwl():
+    """Quiet at the operating point, then -STEP_V, then +STEP_V."""
+    first = EDGE_NS
+    second = first + EDGE_NS + HOLD_NS
+    points = [(0, 0), (first, 0), (first + EDGE_NS, -STEP_V), (second, -STEP_V), (second + EDGE_NS, STEP_V),
+              (second + EDGE_NS + HOLD_NS, STEP_V)]
+    return " ".join(f"{when * 1e-9:.4g} {level:.4g}" for when, level in points)
+
+
+def read_windows():
+    """End of the low and the high hold, in seconds."""
+    low_end = 2 * EDGE_NS + HOLD_NS
+    high_end = low_end + EDGE_NS + HOLD_NS
+    return [(end - READ_NS) * 1e-9 for end in (low_end, high_end)], [end * 1e-9 for end in (low_end, high_end)]
+
+
+def deck(corner, seed, code, workdir):
     netlist = corner.netlist.read_text()
     rng = np.random.default_rng(seed)
     stages = []
@@ -43,8 +66,9 @@ def deck(corner, seed, code):
         "Iref vdd iref {20u/rscale}",
         "Xbias iref nb_dly nb_tap nb_clk pb_sum vdd 0 bias",
         ".nodeset v(iref)=0.33 v(nb_dly)=0.33 v(nb_tap)=0.33 v(nb_clk)=0.33 v(pb_sum)=0.38",
+        "",
         "* pads driven around vtt through 50 ohm a side",
-        "Vdif dif 0 0",
+        f"Vdif dif 0 pwl({step_pwl()})",
         "Ep sp vtt dif 0 0.5",
         "En sn vtt dif 0 -0.5",
         "Rsp sp padp 50",
@@ -56,48 +80,93 @@ def deck(corner, seed, code):
     for stage in range(1, 5):
         lines.append(f"Xs{stage} in{stage - 1}p in{stage - 1}n in{stage}p in{stage}n trim3 trim2 trim1 trim0 "
                      f"nb_dly vdd 0 dly_stage_mm{stage}")
-    lines += ["* taps at weight zero as the line's load", "Vw wz 0 {0.65*vdd}",
+    lines += ["", "* taps at weight zero as the line's load", "Vw wz 0 {0.65*vdd}",
               "Rsp1 vdd sump 1k", "Rsn1 vdd sumn 1k"]
     for tap in range(5):
         lines.append(f"Xt{tap} in{tap}p in{tap}n wz wz sump sumn nb_tap vdd 0 ffe_tap")
-    lines += [".control", f"dc Vdif {-SWEEP} {SWEEP} 0.0125",
-              f"wrdata line_mm{seed}.txt " + " ".join(f"v(in{k}p)-v(in{k}n)" for k in range(5)),
-              ".endc", ".end"]
-    return "\n".join(lines)
+
+    lines += ["", "* the loops' operating point is hard to find from scratch, so start them near it"]
+    for stage in range(1, 5):
+        lines.append(f".nodeset v(xs{stage}.vctl)=0.4 v(xs{stage}.oe1p)=0.5 v(xs{stage}.oe1n)=0.5 "
+                     f"v(xs{stage}.oe2p)=0.46 v(xs{stage}.oe2n)=0.46")
+
+    # The transient starts from the operating point, which is read from its first sample.
+    stop = read_windows()[1][-1]
+    vectors = [f"v({node}p)-v({node}n)" for node in NODES] + [f"v(xs{stage}.vctl)" for stage in range(1, 5)]
+    control = [".control", f"tran 1p {stop:.4e} 0 2p",
+               f"wrdata {workdir}/line_mm{seed}.txt " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines + control)
 
 
-def figures(sweep, nodes):
-    """Offset at in4 with no input, and the line's gain to in4 over in0's +-50 mV, against the sweep."""
-    sweep = np.asarray(sweep, dtype=float)
+def operating_point(columns, stages=4):
+    """vctl of each stage and the offset at each line node, from the first sample of the transient."""
+    wanted = [f"vctl{stage}" for stage in range(1, stages + 1)] + NODES
+    missing = [name for name in wanted if name not in columns or len(columns[name]) == 0]
+    if missing:
+        raise ValueError(f"operating point lacks {', '.join(missing)}")
+    controls = [float(columns[f"vctl{stage}"][0]) for stage in range(1, stages + 1)]
+    offsets = [float(columns[node][0]) for node in NODES]
+    if not all(np.isfinite(controls + offsets)):
+        raise ValueError("operating point holds NaN or inf")
+    return controls, offsets
+
+
+def step_gains(time, nodes, starts, ends):
+    """Each stage's gain and the line's gain from in0 to the last node, from the low and high levels.
+
+    nodes are the differential line nodes in order; starts and ends bound the low then the high window."""
+    time = np.asarray(time, dtype=float)
     nodes = [np.asarray(node, dtype=float) for node in nodes]
-    if len(nodes) != 5 or any(node.shape != sweep.shape for node in nodes) or len(sweep) < 5:
-        raise ValueError("need the sweep and five line nodes of equal length")
-    if not all(np.all(np.isfinite(node)) for node in nodes):
+    if len(nodes) < 2 or any(node.shape != time.shape for node in nodes) or len(time) < 5:
+        raise ValueError("need a time axis and two or more line nodes of equal length")
+    if not all(np.all(np.isfinite(node)) for node in [time] + nodes):
         raise ValueError("line nodes hold NaN or inf")
-    centre = int(np.argmin(np.abs(sweep)))
-    offset = nodes[4][centre]
-    low = int(np.argmin(np.abs(nodes[0] + 0.05)))
-    high = int(np.argmin(np.abs(nodes[0] - 0.05)))
-    if nodes[0][high] - nodes[0][low] <= 0:
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    levels = []
+    for start, end in zip(starts, ends):
+        window = (time >= start) & (time <= end)
+        if window.sum() < 2:
+            raise ValueError(f"no samples between {start:.3g} and {end:.3g} s")
+        levels.append([float(np.mean(node[window])) for node in nodes])
+    swings = [high - low for low, high in zip(*levels)]
+    if swings[0] <= 0:
         raise ValueError("in0 does not follow the pads")
-    gain = (nodes[4][high] - nodes[4][low]) / (nodes[0][high] - nodes[0][low])
-    return offset, gain
+    stages = [later / earlier if earlier != 0 else 0.0 for earlier, later in zip(swings, swings[1:])]
+    return stages, swings[-1] / swings[0], swings[0]
+
+
+def summarise(seeds):
+    """The worst figures over the seeds, each seed given as (offsets in0..in4, stage gains, line gain)."""
+    if not seeds:
+        raise ValueError("no seeds to summarise")
+    return {
+        "in4_offset_mv": max(abs(offsets[-1]) for offsets, _, _ in seeds) * 1e3,
+        "tap_offset_max_mv": max(max(abs(value) for value in offsets) for offsets, _, _ in seeds) * 1e3,
+        "line_gain_min": min(gain for _, _, gain in seeds),
+        "stage_gain_mismatch_min": min(min(stages) for _, stages, _ in seeds),
+        "stage_gain_mismatch_max": max(max(stages) for _, stages, _ in seeds),
+    }
 
 
 def main():
     corner = spice.corner_from_env()
     workdir = spice.work_dir("line_mismatch")
     code = delay.code_for(corner)
-    offsets, gains = [], []
+    starts, ends = read_windows()
+    seeds = []
     for seed in SEEDS:
-        spice.run(deck(corner, seed, code), workdir, f"line_mm{seed}")
-        data = spice.read_wrdata(workdir / f"line_mm{seed}.txt", [f"in{k}" for k in range(5)])
-        offset, gain = figures(data["time"], [data[f"in{k}"] for k in range(5)])
-        offsets.append(offset)
-        gains.append(gain)
-        print(f"seed {seed}: in4 offset {offset * 1e3:.1f} mV, line gain {gain:.3f}", file=sys.stderr)
-    print(f"in4_offset_mv = {max(abs(value) for value in offsets) * 1e3:.2f}")
-    print(f"line_gain_min = {min(gains):.4f}")
+        spice.run(deck(corner, seed, code, workdir), workdir, f"line_mm{seed}")
+        data = spice.read_wrdata(workdir / f"line_mm{seed}.txt", NODES + [f"vctl{stage}" for stage in range(1, 5)])
+        controls, offsets = operating_point(data)
+        stages, line_gain, swing = step_gains(data["time"], [data[node] for node in NODES], starts, ends)
+        seeds.append((offsets, stages, line_gain))
+        print(f"seed {seed}: vctl " + " ".join(f"{value:.3f}" for value in controls)
+              + " V, offset in0..in4 " + " ".join(f"{value * 1e3:.1f}" for value in offsets)
+              + " mV, stage gain " + " ".join(f"{value:.3f}" for value in stages)
+              + f", line gain {line_gain:.3f} over {swing * 1e3:.1f} mV at in0", file=sys.stderr)
+    for name, value in summarise(seeds).items():
+        print(f"{name} = {value:.4f}")
     print(f"seeds = {len(SEEDS)}")
     return 0
 

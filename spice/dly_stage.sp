@@ -1,9 +1,11 @@
-* dly_stage: one T/2 stage of the delay line, six CML cells under a replica gain loop
+* dly_stage: one T/2 stage of the delay line, six CML cells under a replica gain loop and an offset loop
 .subckt dly_stage inp inn outp outn trim3 trim2 trim1 trim0 nbias vdd vss
 
 * Every cell has the same tail, fixed part from nbias and the rest from vctl. The loop sets vctl
 * so that a 1/6-scale replica of the six cells has a DC gain of one, which holds the stage gain
 * near 0.98 over process and temperature because gm*R alone moves by 2x across the corners.
+* The replica's own mismatch is not cancelled. With 11 mV on every device its offset is several
+* times the reference, so on a mismatched die the loop can sit at a rail.
 
 * trim drivers, code up means more load and more delay
 Ntrimn0 trimb0 trim0 vss vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
@@ -107,49 +109,56 @@ Naux6 tail6 vctl vss vss nmos_rvt l=20n nfin=72 asej={72*1.46e-15} adej={72*1.46
 Rload6p vdd outp {532.0*rscale}
 Rload6n vdd outn {532.0*rscale}
 
-* replica input, 14 mV differential at the line common mode
-Rrefhi vdd refp {15400.0*rscale}
-Rrefmid refp refn {2600.0*rscale}
-Rreflo refn refsink {10000.0*rscale}
-Nrefsink refsink nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+* replica input from a dummy replica cell with its loads 16 % apart, so the reference sits at the
+* chain's own common mode at every corner and is 28 mV at tt. The loop's systematic offset is a
+* quarter of a millivolt at ff and 100 C, which a 14 mV reference turned into 3.5 % of stage gain.
+Nrefa refp refcm tailref vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nrefb refn refcm tailref vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Ntailref tailref nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nauxref tailref vctl vss vss nmos_rvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
+Rrefp vdd refp {10810.0*rscale}
+Rrefn vdd refn {14927.0*rscale}
+Rrefcmp refp refcm {1e6*rscale}
+Rrefcmn refn refcm {1e6*rscale}
 
-* replica chain at 1/6 scale, loads 1.2% high to cancel compression and the error resistors
+* replica chain at 1/6 scale, loads 0.8% high to cancel compression, the error resistors and the
+* injectors' load on the main cells
 Ninr1p r1n refp tailr1 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 Ninr1n r1p refn tailr1 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 Ntailr1 tailr1 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 Nauxr1 tailr1 vctl vss vss nmos_rvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-Rloadr1p vdd r1p {12925.0*rscale}
-Rloadr1n vdd r1n {12925.0*rscale}
+Rloadr1p vdd r1p {12868.0*rscale}
+Rloadr1n vdd r1n {12868.0*rscale}
 Ninr2p r2n r1p tailr2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 Ninr2n r2p r1n tailr2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 Ntailr2 tailr2 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 Nauxr2 tailr2 vctl vss vss nmos_rvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-Rloadr2p vdd r2p {12925.0*rscale}
-Rloadr2n vdd r2n {12925.0*rscale}
+Rloadr2p vdd r2p {12868.0*rscale}
+Rloadr2n vdd r2n {12868.0*rscale}
 Ninr3p r3n r2p tailr3 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 Ninr3n r3p r2n tailr3 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 Ntailr3 tailr3 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 Nauxr3 tailr3 vctl vss vss nmos_rvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-Rloadr3p vdd r3p {12925.0*rscale}
-Rloadr3n vdd r3n {12925.0*rscale}
+Rloadr3p vdd r3p {12868.0*rscale}
+Rloadr3n vdd r3n {12868.0*rscale}
 Ninr4p r4n r3p tailr4 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 Ninr4n r4p r3n tailr4 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 Ntailr4 tailr4 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 Nauxr4 tailr4 vctl vss vss nmos_rvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-Rloadr4p vdd r4p {12925.0*rscale}
-Rloadr4n vdd r4n {12925.0*rscale}
+Rloadr4p vdd r4p {12868.0*rscale}
+Rloadr4n vdd r4n {12868.0*rscale}
 Ninr5p r5n r4p tailr5 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 Ninr5n r5p r4n tailr5 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 Ntailr5 tailr5 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 Nauxr5 tailr5 vctl vss vss nmos_rvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-Rloadr5p vdd r5p {12925.0*rscale}
-Rloadr5n vdd r5n {12925.0*rscale}
+Rloadr5p vdd r5p {12868.0*rscale}
+Rloadr5n vdd r5n {12868.0*rscale}
 Ninr6p r6n r5p tailr6 vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 Ninr6n r6p r5n tailr6 vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 Ntailr6 tailr6 nbias vss vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 Nauxr6 tailr6 vctl vss vss nmos_rvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Rloadr6p vdd r6p {3231.3*rscale}
-Rloadr6n vdd r6n {3231.3*rscale}
+Rloadr6p vdd r6p {3217.1*rscale}
+Rloadr6n vdd r6n {3217.1*rscale}
 
 * gain error, errx-erry is half of (chain output - chain input)
 Rsumxa r6p errx {100000*rscale}
@@ -189,6 +198,93 @@ Nerrmo vctl errm vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-1
 * dominant pole of the loop
 Cctl vctl vss {1e-12*cscale}
 
+* offset loop
+* The output is sensed through an RC at 4 kHz and the correction goes into the loads of cells
+* 2 to 5, so each stage output carries only the loop's own offset, whatever comes from upstream.
+Rsensep outp senp {2e6*rscale}
+Rsensen outn senn {2e6*rscale}
+Csense senp senn {10e-12*cscale}
+
+* first error pair, sixteen one-fin units a side so its offset averages to about 4 mV. rvt keeps
+* the pair's source low enough for 0.1 V across it at ff, where the line common mode is highest.
+* The pair runs at a third of a microamp a fin, so keep its loads at 80 kohm or the drains meet
+* the source.
+Nosa1p oe1n senp ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa1n oe1p senn ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa2p oe1n senp ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa2n oe1p senn ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa3p oe1n senp ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa3n oe1p senn ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa4p oe1n senp ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa4n oe1p senn ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa5p oe1n senp ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa5n oe1p senn ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa6p oe1n senp ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa6n oe1p senn ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa7p oe1n senp ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa7n oe1p senn ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa8p oe1n senp ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa8n oe1p senn ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa9p oe1n senp ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa9n oe1p senn ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa10p oe1n senp ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa10n oe1p senn ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa11p oe1n senp ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa11n oe1p senn ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa12p oe1n senp ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa12n oe1p senn ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa13p oe1n senp ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa13n oe1p senn ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa14p oe1n senp ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa14n oe1p senn ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa15p oe1n senp ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa15n oe1p senn ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa16p oe1n senp ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosa16n oe1p senn ostail1 vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nostail1 ostail1 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Ros1p vdd oe1p {80000*rscale}
+Ros1n vdd oe1n {80000*rscale}
+
+* second error stage, eight units a side so its offset over the first stage's gain is about 1.5 mV
+Nosb1p oe2n oe1p ostail2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosb1n oe2p oe1n ostail2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosb2p oe2n oe1p ostail2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosb2n oe2p oe1n ostail2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosb3p oe2n oe1p ostail2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosb3n oe2p oe1n ostail2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosb4p oe2n oe1p ostail2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosb4n oe2p oe1n ostail2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosb5p oe2n oe1p ostail2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosb5n oe2p oe1n ostail2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosb6p oe2n oe1p ostail2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosb6n oe2p oe1n ostail2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosb7p oe2n oe1p ostail2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosb7n oe2p oe1n ostail2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosb8p oe2n oe1p ostail2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nosb8n oe2p oe1n ostail2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nostail2 ostail2 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Ros2p vdd oe2p {100000*rscale}
+Ros2n vdd oe2n {100000*rscale}
+* holds the injector gates quiet, or Cgd couples the cells to each other through them
+Cos2p oe2p vss {1e-12*cscale}
+Cos2n oe2n vss {1e-12*cscale}
+
+* injectors, slvt for tail headroom at ss. A rising output draws more current from the positive
+* loads. Spreading them over cells 2 to 5 keeps each cell's common-mode drop near 11 mV, and cell 1
+* gets none because it already sits at the termination's higher common mode at ss.
+Ninj2p c2p oe2p injtail2 vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Ninj2n c2n oe2n injtail2 vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Ninjtail2 injtail2 nbias vss vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Ninj3p c3p oe2p injtail3 vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Ninj3n c3n oe2n injtail3 vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Ninjtail3 injtail3 nbias vss vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Ninj4p c4p oe2p injtail4 vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Ninj4n c4n oe2n injtail4 vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Ninjtail4 injtail4 nbias vss vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Ninj5p c5p oe2p injtail5 vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Ninj5n c5n oe2n injtail5 vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Ninjtail5 injtail5 nbias vss vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+
 * wire load
 Cw0 inp vss {cwire*cscale}
 Cw1 inn vss {cwire*cscale}
@@ -223,7 +319,8 @@ Cw29 c5n vss {cwire*cscale}
 Cw30 tail6 vss {cwire*cscale}
 Cw31 refp vss {cwire*cscale}
 Cw32 refn vss {cwire*cscale}
-Cw33 refsink vss {cwire*cscale}
+Cw33 refcm vss {cwire*cscale}
+Cw81 tailref vss {cwire*cscale}
 Cw34 tailr1 vss {cwire*cscale}
 Cw35 r1p vss {cwire*cscale}
 Cw36 r1n vss {cwire*cscale}
@@ -258,4 +355,16 @@ Cw64 pre4y vss {cwire*cscale}
 Cw65 pre4tail vss {cwire*cscale}
 Cw66 errm vss {cwire*cscale}
 Cw67 errtail vss {cwire*cscale}
+Cw68 senp vss {cwire*cscale}
+Cw69 senn vss {cwire*cscale}
+Cw70 oe1p vss {cwire*cscale}
+Cw71 oe1n vss {cwire*cscale}
+Cw72 ostail1 vss {cwire*cscale}
+Cw73 oe2p vss {cwire*cscale}
+Cw74 oe2n vss {cwire*cscale}
+Cw75 ostail2 vss {cwire*cscale}
+Cw77 injtail3 vss {cwire*cscale}
+Cw78 injtail5 vss {cwire*cscale}
+Cw79 injtail2 vss {cwire*cscale}
+Cw80 injtail4 vss {cwire*cscale}
 .ends dly_stage

@@ -1,47 +1,121 @@
 import numpy as np
 import pytest
 
-from pufir.line_mismatch import figures, mismatched
+from pufir.line_mismatch import mismatched, operating_point, read_windows, step_gains, summarise
+
+STARTS, ENDS = read_windows()
 
 
-def line(gain, offset):
-    sweep = np.linspace(-0.25, 0.25, 41)
-    in0 = sweep / 4
-    return sweep, [in0, in0, in0, in0, gain * in0 + offset]
+def line(gains, offset=0.0, swing=0.05):
+    """A line that steps from -swing to +swing at in0, each node the previous one times its stage gain."""
+    time = np.arange(0, ENDS[-1] + 1e-12, 1e-12)
+    in0 = np.where(time < ENDS[0], -swing, swing)
+    nodes = [in0]
+    for gain in gains:
+        nodes.append(nodes[-1] * gain)
+    nodes[-1] = nodes[-1] + offset
+    return time, nodes
 
 
-def test_figures_read_offset_and_gain():
-    offset, gain = figures(*line(0.9, 0.012))
-    assert offset == pytest.approx(0.012, abs=1e-9)
-    assert gain == pytest.approx(0.9, rel=1e-6)
+# Known answers
+
+def test_stage_and_line_gains():
+    time, nodes = line([0.97, 0.5, 1.0, 0.9], offset=0.012)
+    stages, total, swing = step_gains(time, nodes, STARTS, ENDS)
+    assert stages == pytest.approx([0.97, 0.5, 1.0, 0.9], rel=1e-9)
+    assert total == pytest.approx(0.97 * 0.5 * 0.9, rel=1e-9)
+    assert swing == pytest.approx(0.1)
 
 
-def test_figures_keep_the_sign_of_an_inverted_line():
-    offset, gain = figures(*line(-0.45, -0.03))
-    assert gain == pytest.approx(-0.45, rel=1e-6)
-    assert offset == pytest.approx(-0.03, abs=1e-9)
+def test_offset_does_not_change_the_gain():
+    time, nodes = line([1.0] * 4, offset=0.3)
+    _, total, _ = step_gains(time, nodes, STARTS, ENDS)
+    assert total == pytest.approx(1.0)
+
+
+def test_inverted_stage_gives_a_negative_gain():
+    time, nodes = line([1.0, -1.0, 1.0, 1.0])
+    stages, total, _ = step_gains(time, nodes, STARTS, ENDS)
+    assert stages[1] == pytest.approx(-1.0)
+    assert total == pytest.approx(-1.0)
 
 
 def test_saturated_line_shows_no_gain():
-    sweep, nodes = line(1.0, 0.0)
+    time, nodes = line([1.0] * 4)
     nodes[4] = np.clip(nodes[4] + 0.4, -0.3, 0.3)
-    offset, gain = figures(sweep, nodes)
-    assert offset == pytest.approx(0.3)
-    assert gain == pytest.approx(0.0, abs=1e-9)
+    _, total, _ = step_gains(time, nodes, STARTS, ENDS)
+    assert total == pytest.approx(0.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("change", ["short", "nan", "four"])
-def test_figures_refuse_garbled_sweeps(change):
-    sweep, nodes = line(1.0, 0.0)
+def test_swapped_windows_are_refused():
+    time, nodes = line([1.0] * 4)
+    with pytest.raises(ValueError, match="in0"):
+        step_gains(time, nodes, STARTS[::-1], ENDS[::-1])
+
+
+# Worst of the seeds
+
+def test_worst_figures_in_either_order():
+    good = ([0.0, 0.002, -0.001, 0.003, 0.004], [0.98, 0.97, 0.99, 0.96], 0.90)
+    bad = ([0.0, -0.020, 0.001, 0.002, -0.011], [0.98, 0.50, 1.20, 0.96], 0.56)
+    for seeds in ([good, bad], [bad, good]):
+        worst = summarise(seeds)
+        assert worst["in4_offset_mv"] == pytest.approx(11.0)
+        assert worst["tap_offset_max_mv"] == pytest.approx(20.0)
+        assert worst["line_gain_min"] == pytest.approx(0.56)
+        assert worst["stage_gain_mismatch_min"] == pytest.approx(0.50)
+        assert worst["stage_gain_mismatch_max"] == pytest.approx(1.20)
+
+
+def test_no_seeds_fail():
+    with pytest.raises(ValueError):
+        summarise([])
+
+
+# Operating point from the first sample
+
+def columns():
+    data = {f"vctl{stage}": np.array([0.36 + 0.01 * stage, 0.5]) for stage in range(1, 5)}
+    data.update({f"in{k}": np.array([k * 1e-3, 0.05]) for k in range(5)})
+    return data
+
+
+def test_operating_point_is_the_first_sample():
+    controls, offsets = operating_point(columns())
+    assert controls == pytest.approx([0.37, 0.38, 0.39, 0.40])
+    assert offsets == pytest.approx([0.0, 0.001, 0.002, 0.003, 0.004])
+
+
+@pytest.mark.parametrize("change", ["missing", "nan", "empty"])
+def test_garbled_operating_point_fails(change):
+    data = columns()
+    if change == "missing":
+        del data["vctl3"]
+    elif change == "nan":
+        data["in4"][0] = np.nan
+    else:
+        data["in2"] = np.array([])
+    with pytest.raises(ValueError):
+        operating_point(data)
+
+
+# Garbled waveforms
+
+@pytest.mark.parametrize("change", ["short", "nan", "one node", "no window"])
+def test_garbled_steps_fail(change):
+    time, nodes = line([1.0] * 4)
+    starts, ends = STARTS, ENDS
     if change == "short":
         nodes[2] = nodes[2][:-1]
     elif change == "nan":
         nodes[3] = nodes[3].copy()
         nodes[3][5] = np.nan
+    elif change == "one node":
+        nodes = nodes[:1]
     else:
-        nodes = nodes[:4]
+        starts, ends = [t + 1e-9 for t in STARTS], [t + 1e-9 for t in ENDS]
     with pytest.raises(ValueError):
-        figures(sweep, nodes)
+        step_gains(time, nodes, starts, ends)
 
 
 def test_every_transistor_gets_its_own_fixed_shift():
