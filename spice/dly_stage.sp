@@ -266,8 +266,8 @@ Nostail2 ostail2 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1
 Ros2p vdd oe2p {100000*rscale}
 Ros2n vdd oe2n {100000*rscale}
 * holds the injector gates quiet, or Cgd couples the cells to each other through them
-Cos2p oe2p vss {1e-12*cscale}
-Cos2n oe2n vss {1e-12*cscale}
+Cos2p oe2p vss {0.25e-12*cscale}
+Cos2n oe2n vss {0.25e-12*cscale}
 
 * injectors, slvt for tail headroom at ss. A rising output draws more current from the positive
 * loads. Spreading them over cells 2 to 5 keeps each cell's common-mode drop near 11 mV, and cell 1
