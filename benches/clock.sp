@@ -18,15 +18,15 @@ Xdut ckp ckn ck0 ck180 vclk 0 clk_rx
 .ic v(xdut.bp)=0 v(xdut.bn)={vdd} v(xdut.cp)={vdd} v(xdut.cn)=0 v(ck0)=0 v(ck180)={vdd}
 
 * loads a phase: two slicers and one deserialiser
-Vcm cm 0 {vdd-0.15}
 Vip vip 0 {vdd-0.13}
 Vin vin 0 {vdd-0.17}
 Rinp vip sip 1k
 Rinn vin sin 1k
-Xsl0a sip sin cm cm ck0 o0a p0a low low low low low low low vdes 0 slicer
-Xsl0b sip sin cm cm ck0 o0b p0b low low low low low low low vdes 0 slicer
-Xsl1a sip sin cm cm ck180 o1a p1a low low low low low low low vdes 0 slicer
-Xsl1b sip sin cm cm ck180 o1b p1b low low low low low low low vdes 0 slicer
+Xthz vdes low low low low low low thz thz vdes 0 thr_dac
+Xsl0a sip sin thz thz ck0 o0a p0a low low low low low low low vdes 0 slicer
+Xsl0b sip sin thz thz ck0 o0b p0b low low low low low low low vdes 0 slicer
+Xsl1a sip sin thz thz ck180 o1a p1a low low low low low low low vdes 0 slicer
+Xsl1b sip sin thz thz ck180 o1b p1b low low low low low low low vdes 0 slicer
 Xdes0 low low ck0 q3 q2 q1 q0 r3 r2 r1 r0 ck2g vdes vdes 0 des_1to4
 Xdes1 low low ck180 p3 p2 p1 p0 s3 s2 s1 s0 ck2g low vdes 0 des_1to4
 Cq0 q0 0 1f
@@ -36,16 +36,16 @@ Cq3 q3 0 1f
 Cck2g ck2g 0 1f
 
 .control
-tran 1p 3.1n
+tran 1p 1.6n 0 2p
 let vin = v(ckp) - v(ckn)
 let half = mean(v(vclk))/2
-meas tran tin when vin=0 rise=1 td=2n
-meas tran rise0 when v(ck0)=$&half rise=1 td=2n
-meas tran rise1 when v(ck0)=$&half rise=2 td=2n
+meas tran tin when vin=0 rise=1 td=1.2n
+meas tran rise0 when v(ck0)=$&half rise=1 td=1.2n
+meas tran rise1 when v(ck0)=$&half rise=2 td=1.2n
 meas tran fall0 when v(ck0)=$&half fall=1 td=$&rise0
 meas tran fallb when v(ck180)=$&half fall=1 td=$&tin
 meas tran riseb when v(ck180)=$&half rise=1 td=$&fallb
-meas tran iclk avg i(vclk) from=2n to=3n
+meas tran iclk avg i(vclk) from=1.2n to=1.575n
 let t_ck_ps = (rise0 - tin)*1e12
 let duty_pct = 100*(fall0 - rise0)/(rise1 - rise0)
 let skew_rise = abs(rise0 - fallb)

@@ -1,10 +1,9 @@
-* deserialiser function: both halves at 8 GHz against known patterns
+* deserialiser function: both halves at 8 GHz behind slicers deciding on 2 mV
 * Written by generators/des_func.py, so edit that and run it again.
 
 * supplies, the deserialisers on their own for power
 Vclk vclk 0 {vdd}
 Vdes vdes 0 {vdd}
-Vdrv vdrv 0 {vdd}
 Vsl vsl 0 {vdd}
 Vlow low 0 0
 
@@ -18,35 +17,30 @@ Xclk ckp ckn ck0 ck180 vclk 0 clk_rx
 * Start the phases at the rails, away from the receiver's metastable operating point.
 .ic v(xclk.bp)=0 v(xclk.bn)={vdd} v(xclk.cp)={vdd} v(xclk.cn)=0 v(ck0)=0 v(ck180)={vdd}
 
-* clock loads, two slicers a phase
-Vcm cm 0 {vdd-0.15}
-Vip vip 0 {vdd-0.13}
-Vin vin 0 {vdd-0.17}
-Rinp vip sip 1k
-Rinn vin sin 1k
-Xsl0a sip sin cm cm ck0 so0a sp0a low low low low low low low vsl 0 slicer
-Xsl0b sip sin cm cm ck0 so0b sp0b low low low low low low low vsl 0 slicer
-Xsl1a sip sin cm cm ck180 so1a sp1a low low low low low low low vsl 0 slicer
-Xsl1b sip sin cm cm ck180 so1b sp1b low low low low low low low vsl 0 slicer
+* summer stand-in, one input pair a slicer, +-1 mV a side behind 1 k
+Vsdap sdap 0 PWL(0.0p {0.53-0.001} 360.0p {0.53-0.001} 375.0p {0.53+0.001} 485.0p {0.53+0.001} 500.0p {0.53-0.001} 735.0p {0.53-0.001} 750.0p {0.53+0.001} 860.0p {0.53+0.001} 875.0p {0.53-0.001} 1110.0p {0.53-0.001} 1125.0p {0.53+0.001} 1360.0p {0.53+0.001} 1375.0p {0.53-0.001} 1485.0p {0.53-0.001} 1500.0p {0.53+0.001} 1735.0p {0.53+0.001} 1750.0p {0.53-0.001} 1860.0p {0.53-0.001} 1875.0p {0.53+0.001} 1985.0p {0.53+0.001} 2000.0p {0.53-0.001} 2110.0p {0.53-0.001} 2125.0p {0.53+0.001} 2360.0p {0.53+0.001} 2375.0p {0.53-0.001} 2485.0p {0.53-0.001} 2500.0p {0.53+0.001} 2985.0p {0.53+0.001} 3000.0p {0.53-0.001} 3110.0p {0.53-0.001} 3125.0p {0.53+0.001} 3360.0p {0.53+0.001} 3375.0p {0.53-0.001} 3735.0p {0.53-0.001} 3750.0p {0.53+0.001} 3985.0p {0.53+0.001} 4000.0p {0.53-0.001} 4110.0p {0.53-0.001} 4125.0p {0.53+0.001} 4235.0p {0.53+0.001} 4250.0p {0.53-0.001} 4485.0p {0.53-0.001} 4500.0p {0.53+0.001} 4610.0p {0.53+0.001} 4625.0p {0.53-0.001} 4735.0p {0.53-0.001} 4750.0p {0.53+0.001})
+Vsdan sdan 0 PWL(0.0p {0.53+0.001} 360.0p {0.53+0.001} 375.0p {0.53-0.001} 485.0p {0.53-0.001} 500.0p {0.53+0.001} 735.0p {0.53+0.001} 750.0p {0.53-0.001} 860.0p {0.53-0.001} 875.0p {0.53+0.001} 1110.0p {0.53+0.001} 1125.0p {0.53-0.001} 1360.0p {0.53-0.001} 1375.0p {0.53+0.001} 1485.0p {0.53+0.001} 1500.0p {0.53-0.001} 1735.0p {0.53-0.001} 1750.0p {0.53+0.001} 1860.0p {0.53+0.001} 1875.0p {0.53-0.001} 1985.0p {0.53-0.001} 2000.0p {0.53+0.001} 2110.0p {0.53+0.001} 2125.0p {0.53-0.001} 2360.0p {0.53-0.001} 2375.0p {0.53+0.001} 2485.0p {0.53+0.001} 2500.0p {0.53-0.001} 2985.0p {0.53-0.001} 3000.0p {0.53+0.001} 3110.0p {0.53+0.001} 3125.0p {0.53-0.001} 3360.0p {0.53-0.001} 3375.0p {0.53+0.001} 3735.0p {0.53+0.001} 3750.0p {0.53-0.001} 3985.0p {0.53-0.001} 4000.0p {0.53+0.001} 4110.0p {0.53+0.001} 4125.0p {0.53-0.001} 4235.0p {0.53-0.001} 4250.0p {0.53+0.001} 4485.0p {0.53+0.001} 4500.0p {0.53-0.001} 4610.0p {0.53-0.001} 4625.0p {0.53+0.001} 4735.0p {0.53+0.001} 4750.0p {0.53-0.001})
+Rdap sdap idap {1k*rscale}
+Rdan sdan idan {1k*rscale}
+Vsdbp sdbp 0 PWL(0.0p {0.53-0.001} 797.5p {0.53-0.001} 812.5p {0.53+0.001} 922.5p {0.53+0.001} 937.5p {0.53-0.001} 1547.5p {0.53-0.001} 1562.5p {0.53+0.001} 1797.5p {0.53+0.001} 1812.5p {0.53-0.001} 2297.5p {0.53-0.001} 2312.5p {0.53+0.001} 2422.5p {0.53+0.001} 2437.5p {0.53-0.001} 2547.5p {0.53-0.001} 2562.5p {0.53+0.001} 2672.5p {0.53+0.001} 2687.5p {0.53-0.001} 3047.5p {0.53-0.001} 3062.5p {0.53+0.001} 3547.5p {0.53+0.001} 3562.5p {0.53-0.001} 3797.5p {0.53-0.001} 3812.5p {0.53+0.001} 3922.5p {0.53+0.001} 3937.5p {0.53-0.001} 4297.5p {0.53-0.001} 4312.5p {0.53+0.001} 4422.5p {0.53+0.001} 4437.5p {0.53-0.001} 4547.5p {0.53-0.001} 4562.5p {0.53+0.001} 4797.5p {0.53+0.001} 4812.5p {0.53-0.001})
+Vsdbn sdbn 0 PWL(0.0p {0.53+0.001} 797.5p {0.53+0.001} 812.5p {0.53-0.001} 922.5p {0.53-0.001} 937.5p {0.53+0.001} 1547.5p {0.53+0.001} 1562.5p {0.53-0.001} 1797.5p {0.53-0.001} 1812.5p {0.53+0.001} 2297.5p {0.53+0.001} 2312.5p {0.53-0.001} 2422.5p {0.53-0.001} 2437.5p {0.53+0.001} 2547.5p {0.53+0.001} 2562.5p {0.53-0.001} 2672.5p {0.53-0.001} 2687.5p {0.53+0.001} 3047.5p {0.53+0.001} 3062.5p {0.53-0.001} 3547.5p {0.53-0.001} 3562.5p {0.53+0.001} 3797.5p {0.53+0.001} 3812.5p {0.53-0.001} 3922.5p {0.53-0.001} 3937.5p {0.53+0.001} 4297.5p {0.53+0.001} 4312.5p {0.53-0.001} 4422.5p {0.53-0.001} 4437.5p {0.53+0.001} 4547.5p {0.53+0.001} 4562.5p {0.53-0.001} 4797.5p {0.53-0.001} 4812.5p {0.53+0.001})
+Rdbp sdbp idbp {1k*rscale}
+Rdbn sdbn idbn {1k*rscale}
+Vseap seap 0 PWL(0.0p {0.53+0.001} 360.0p {0.53+0.001} 375.0p {0.53-0.001} 485.0p {0.53-0.001} 500.0p {0.53+0.001} 1110.0p {0.53+0.001} 1125.0p {0.53-0.001} 1360.0p {0.53-0.001} 1375.0p {0.53+0.001} 1860.0p {0.53+0.001} 1875.0p {0.53-0.001} 1985.0p {0.53-0.001} 2000.0p {0.53+0.001} 2110.0p {0.53+0.001} 2125.0p {0.53-0.001} 2235.0p {0.53-0.001} 2250.0p {0.53+0.001} 2610.0p {0.53+0.001} 2625.0p {0.53-0.001} 3110.0p {0.53-0.001} 3125.0p {0.53+0.001} 3360.0p {0.53+0.001} 3375.0p {0.53-0.001} 3485.0p {0.53-0.001} 3500.0p {0.53+0.001} 3860.0p {0.53+0.001} 3875.0p {0.53-0.001} 3985.0p {0.53-0.001} 4000.0p {0.53+0.001} 4110.0p {0.53+0.001} 4125.0p {0.53-0.001} 4360.0p {0.53-0.001} 4375.0p {0.53+0.001} 4610.0p {0.53+0.001} 4625.0p {0.53-0.001})
+Vsean sean 0 PWL(0.0p {0.53-0.001} 360.0p {0.53-0.001} 375.0p {0.53+0.001} 485.0p {0.53+0.001} 500.0p {0.53-0.001} 1110.0p {0.53-0.001} 1125.0p {0.53+0.001} 1360.0p {0.53+0.001} 1375.0p {0.53-0.001} 1860.0p {0.53-0.001} 1875.0p {0.53+0.001} 1985.0p {0.53+0.001} 2000.0p {0.53-0.001} 2110.0p {0.53-0.001} 2125.0p {0.53+0.001} 2235.0p {0.53+0.001} 2250.0p {0.53-0.001} 2610.0p {0.53-0.001} 2625.0p {0.53+0.001} 3110.0p {0.53+0.001} 3125.0p {0.53-0.001} 3360.0p {0.53-0.001} 3375.0p {0.53+0.001} 3485.0p {0.53+0.001} 3500.0p {0.53-0.001} 3860.0p {0.53-0.001} 3875.0p {0.53+0.001} 3985.0p {0.53+0.001} 4000.0p {0.53-0.001} 4110.0p {0.53-0.001} 4125.0p {0.53+0.001} 4360.0p {0.53+0.001} 4375.0p {0.53-0.001} 4610.0p {0.53-0.001} 4625.0p {0.53+0.001})
+Reap seap ieap {1k*rscale}
+Rean sean iean {1k*rscale}
+Vsebp sebp 0 PWL(0.0p {0.53-0.001} 297.5p {0.53-0.001} 312.5p {0.53+0.001} 547.5p {0.53+0.001} 562.5p {0.53-0.001} 672.5p {0.53-0.001} 687.5p {0.53+0.001} 922.5p {0.53+0.001} 937.5p {0.53-0.001} 1047.5p {0.53-0.001} 1062.5p {0.53+0.001} 1172.5p {0.53+0.001} 1187.5p {0.53-0.001} 1297.5p {0.53-0.001} 1312.5p {0.53+0.001} 1547.5p {0.53+0.001} 1562.5p {0.53-0.001} 1672.5p {0.53-0.001} 1687.5p {0.53+0.001} 2172.5p {0.53+0.001} 2187.5p {0.53-0.001} 2297.5p {0.53-0.001} 2312.5p {0.53+0.001} 2547.5p {0.53+0.001} 2562.5p {0.53-0.001} 2922.5p {0.53-0.001} 2937.5p {0.53+0.001} 3172.5p {0.53+0.001} 3187.5p {0.53-0.001} 3297.5p {0.53-0.001} 3312.5p {0.53+0.001} 3422.5p {0.53+0.001} 3437.5p {0.53-0.001} 3672.5p {0.53-0.001} 3687.5p {0.53+0.001} 3797.5p {0.53+0.001} 3812.5p {0.53-0.001} 3922.5p {0.53-0.001} 3937.5p {0.53+0.001} 4297.5p {0.53+0.001} 4312.5p {0.53-0.001} 4422.5p {0.53-0.001} 4437.5p {0.53+0.001} 4797.5p {0.53+0.001} 4812.5p {0.53-0.001})
+Vsebn sebn 0 PWL(0.0p {0.53+0.001} 297.5p {0.53+0.001} 312.5p {0.53-0.001} 547.5p {0.53-0.001} 562.5p {0.53+0.001} 672.5p {0.53+0.001} 687.5p {0.53-0.001} 922.5p {0.53-0.001} 937.5p {0.53+0.001} 1047.5p {0.53+0.001} 1062.5p {0.53-0.001} 1172.5p {0.53-0.001} 1187.5p {0.53+0.001} 1297.5p {0.53+0.001} 1312.5p {0.53-0.001} 1547.5p {0.53-0.001} 1562.5p {0.53+0.001} 1672.5p {0.53+0.001} 1687.5p {0.53-0.001} 2172.5p {0.53-0.001} 2187.5p {0.53+0.001} 2297.5p {0.53+0.001} 2312.5p {0.53-0.001} 2547.5p {0.53-0.001} 2562.5p {0.53+0.001} 2922.5p {0.53+0.001} 2937.5p {0.53-0.001} 3172.5p {0.53-0.001} 3187.5p {0.53+0.001} 3297.5p {0.53+0.001} 3312.5p {0.53-0.001} 3422.5p {0.53-0.001} 3437.5p {0.53+0.001} 3672.5p {0.53+0.001} 3687.5p {0.53-0.001} 3797.5p {0.53-0.001} 3812.5p {0.53+0.001} 3922.5p {0.53+0.001} 3937.5p {0.53-0.001} 4297.5p {0.53-0.001} 4312.5p {0.53+0.001} 4422.5p {0.53+0.001} 4437.5p {0.53-0.001} 4797.5p {0.53-0.001} 4812.5p {0.53+0.001})
+Rebp sebp iebp {1k*rscale}
+Rebn sebn iebn {1k*rscale}
 
-* slicer outputs, each a PWL through a CMOS inverter
-* Bit k leaves 80 ps after the k-th clock crossing of its half, which is 30 to 55 ps after ck0 or ck180 over corners.
-Vda sda 0 PWL(0.0p {1*vdd} 455.0p {1*vdd} 470.0p {0*vdd} 580.0p {0*vdd} 595.0p {1*vdd} 830.0p {1*vdd} 845.0p {0*vdd} 955.0p {0*vdd} 970.0p {1*vdd} 1205.0p {1*vdd} 1220.0p {0*vdd} 1455.0p {0*vdd} 1470.0p {1*vdd} 1580.0p {1*vdd} 1595.0p {0*vdd} 1830.0p {0*vdd} 1845.0p {1*vdd} 1955.0p {1*vdd} 1970.0p {0*vdd} 2080.0p {0*vdd} 2095.0p {1*vdd} 2205.0p {1*vdd} 2220.0p {0*vdd} 2455.0p {0*vdd} 2470.0p {1*vdd} 2580.0p {1*vdd} 2595.0p {0*vdd} 3080.0p {0*vdd} 3095.0p {1*vdd} 3205.0p {1*vdd} 3220.0p {0*vdd} 3455.0p {0*vdd} 3470.0p {1*vdd} 3830.0p {1*vdd} 3845.0p {0*vdd} 4080.0p {0*vdd} 4095.0p {1*vdd} 4205.0p {1*vdd} 4220.0p {0*vdd} 4330.0p {0*vdd} 4345.0p {1*vdd} 4580.0p {1*vdd} 4595.0p {0*vdd} 4705.0p {0*vdd} 4720.0p {1*vdd} 4830.0p {1*vdd} 4845.0p {0*vdd} 5205.0p {0*vdd} 5220.0p {1*vdd} 5330.0p {1*vdd} 5345.0p {0*vdd})
-Nnda da sda 0 0 nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Npda da sda vdrv vdrv pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Cda da 0 1f
-Vdb sdb 0 PWL(0.0p {1*vdd} 892.5p {1*vdd} 907.5p {0*vdd} 1017.5p {0*vdd} 1032.5p {1*vdd} 1642.5p {1*vdd} 1657.5p {0*vdd} 1892.5p {0*vdd} 1907.5p {1*vdd} 2392.5p {1*vdd} 2407.5p {0*vdd} 2517.5p {0*vdd} 2532.5p {1*vdd} 2642.5p {1*vdd} 2657.5p {0*vdd} 2767.5p {0*vdd} 2782.5p {1*vdd} 3142.5p {1*vdd} 3157.5p {0*vdd} 3642.5p {0*vdd} 3657.5p {1*vdd} 3892.5p {1*vdd} 3907.5p {0*vdd} 4017.5p {0*vdd} 4032.5p {1*vdd} 4392.5p {1*vdd} 4407.5p {0*vdd} 4517.5p {0*vdd} 4532.5p {1*vdd} 4642.5p {1*vdd} 4657.5p {0*vdd} 4892.5p {0*vdd} 4907.5p {1*vdd} 5142.5p {1*vdd} 5157.5p {0*vdd} 5517.5p {0*vdd} 5532.5p {1*vdd})
-Nndb db sdb 0 0 nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Npdb db sdb vdrv vdrv pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Cdb db 0 1f
-Vea sea 0 PWL(0.0p {0*vdd} 455.0p {0*vdd} 470.0p {1*vdd} 580.0p {1*vdd} 595.0p {0*vdd} 1205.0p {0*vdd} 1220.0p {1*vdd} 1455.0p {1*vdd} 1470.0p {0*vdd} 1955.0p {0*vdd} 1970.0p {1*vdd} 2080.0p {1*vdd} 2095.0p {0*vdd} 2205.0p {0*vdd} 2220.0p {1*vdd} 2330.0p {1*vdd} 2345.0p {0*vdd} 2705.0p {0*vdd} 2720.0p {1*vdd} 3205.0p {1*vdd} 3220.0p {0*vdd} 3455.0p {0*vdd} 3470.0p {1*vdd} 3580.0p {1*vdd} 3595.0p {0*vdd} 3955.0p {0*vdd} 3970.0p {1*vdd} 4080.0p {1*vdd} 4095.0p {0*vdd} 4205.0p {0*vdd} 4220.0p {1*vdd} 4455.0p {1*vdd} 4470.0p {0*vdd} 4705.0p {0*vdd} 4720.0p {1*vdd} 5080.0p {1*vdd} 5095.0p {0*vdd} 5205.0p {0*vdd} 5220.0p {1*vdd} 5330.0p {1*vdd} 5345.0p {0*vdd} 5455.0p {0*vdd} 5470.0p {1*vdd})
-Nnea ea sea 0 0 nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Npea ea sea vdrv vdrv pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Cea ea 0 1f
-Veb seb 0 PWL(0.0p {1*vdd} 392.5p {1*vdd} 407.5p {0*vdd} 642.5p {0*vdd} 657.5p {1*vdd} 767.5p {1*vdd} 782.5p {0*vdd} 1017.5p {0*vdd} 1032.5p {1*vdd} 1142.5p {1*vdd} 1157.5p {0*vdd} 1267.5p {0*vdd} 1282.5p {1*vdd} 1392.5p {1*vdd} 1407.5p {0*vdd} 1642.5p {0*vdd} 1657.5p {1*vdd} 1767.5p {1*vdd} 1782.5p {0*vdd} 2267.5p {0*vdd} 2282.5p {1*vdd} 2392.5p {1*vdd} 2407.5p {0*vdd} 2642.5p {0*vdd} 2657.5p {1*vdd} 3017.5p {1*vdd} 3032.5p {0*vdd} 3267.5p {0*vdd} 3282.5p {1*vdd} 3392.5p {1*vdd} 3407.5p {0*vdd} 3517.5p {0*vdd} 3532.5p {1*vdd} 3767.5p {1*vdd} 3782.5p {0*vdd} 3892.5p {0*vdd} 3907.5p {1*vdd} 4017.5p {1*vdd} 4032.5p {0*vdd} 4392.5p {0*vdd} 4407.5p {1*vdd} 4517.5p {1*vdd} 4532.5p {0*vdd} 4892.5p {0*vdd} 4907.5p {1*vdd} 5142.5p {1*vdd} 5157.5p {0*vdd} 5392.5p {0*vdd} 5407.5p {1*vdd})
-Nneb eb seb 0 0 nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Npeb eb seb vdrv vdrv pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Ceb eb 0 1f
+* slicers, threshold from a DAC at code 0 as in the slice
+Xthz vsl low low low low low low thz thz vsl 0 thr_dac
+Xslda idap idan thz thz ck0 da dab low low low low low low low vsl 0 slicer
+Xsldb idbp idbn thz thz ck180 db dbb low low low low low low low vsl 0 slicer
+Xslea ieap iean thz thz ck0 ea eab low low low low low low low vsl 0 slicer
+Xsleb iebp iebn thz thz ck180 eb ebb low low low low low low low vsl 0 slicer
 
 Xdes0 da ea ck0 qa3 qa2 qa1 qa0 ra3 ra2 ra1 ra0 ck2g vdes vdes 0 des_1to4
 Xdes1 db eb ck180 qb3 qb2 qb1 qb0 rb3 rb2 rb1 rb0 ck2g low vdes 0 des_1to4
@@ -71,25 +65,26 @@ Crb3 rb3 0 1f
 Cck2g ck2g 0 2f
 
 .control
-tran 1p 4.80n
+tran 1p 4.10n 0 2p
 let half = mean(v(vdes))/2
-meas tran ides avg i(vdes) from=2n to=4n
+meas tran ides avg i(vdes) from=1.50n to=4.10n
+wrdata des_waves.txt v(ck2g) v(qa0) v(qa1) v(qa2) v(qa3) v(qb0) v(qb1) v(qb2) v(qb3) v(ra0) v(ra1) v(ra2) v(ra3) v(rb0) v(rb1) v(rb2) v(rb3) v(da) v(db) v(ck0) v(ck180)
 
 * sent bits, one vector a stream
-compose tx_da values 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1
-compose tx_db values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0
-compose tx_ea values 1 1 1 0 1 1 1 1 1 0 0 1 1 1 1 0 1 0 1 1 1 0 0 0 0 1 1 0 1 1 1 0 1 0 0 1 1 0 0 0 1 0 1 0
-compose tx_eb values 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0
+compose tx_da values 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1
+compose tx_db values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0
+compose tx_ea values 1 1 1 0 1 1 1 1 1 0 0 1 1 1 1 0 1 0 1 1 1 0 0 0 0 1 1 0 1 1 1 0 1 0 0 1 1 0 0 0
+compose tx_eb values 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0
 
 * nibbles at ck2g rising edges after 1.5 ns
-let rx_da = vector(24)*0
-let rx_db = vector(24)*0
-let rx_ea = vector(24)*0
-let rx_eb = vector(24)*0
+let rx_da = vector(20)*0
+let rx_db = vector(20)*0
+let rx_ea = vector(20)*0
+let rx_eb = vector(20)*0
 let misplaced = 0
-let tlast = 1.5e-9 - 500e-12
+let tlast = 1.5e-09 - 500e-12
 let nedge = 0
-while nedge lt 6
+while nedge lt 5
   let edge = nedge + 1
   meas tran tedge when v(ck2g)=$&half rise=$&edge td=1.5n
   let misplaced = misplaced + (nedge gt 0)*(abs(tedge - tlast - 500e-12) gt 50e-12)
@@ -133,14 +128,15 @@ end
 let nbits = 4*nedge
 let best = 1e9
 let bestlag = -1
+let bestcompared = 0
 let lag = 0
-while lag lt 44
+while lag lt 40
   let errors = 0
   let compared = 0
   let j = 0
   while j lt nbits
     let k = j + lag
-    if k lt 44 and k ge 0
+    if k lt 40 and k ge 0
       let errors = errors + abs(rx_da[j] - tx_da[k]) + abs(rx_db[j] - tx_db[k]) + abs(rx_ea[j] - tx_ea[k]) + abs(rx_eb[j] - tx_eb[k])
       let compared = compared + 4
     end

@@ -1,6 +1,15 @@
 """Writes benches/des_func.sp: python3 generators/des_func.py."""
 from pathlib import Path
 
+UI = 125e-12
+NB = 40
+START = 1.5e-9
+NE = 5
+INPUT = 2e-3
+COMMON_MODE = 0.53
+TMAX = "2p"
+
+
 def prbs7(n, seed=0x7f):
     s, out = seed, []
     for _ in range(n):
@@ -8,43 +17,53 @@ def prbs7(n, seed=0x7f):
         s = ((s << 1) | b) & 0x7f
         out.append(b)
     return out
-NB = 44
-NE = 6
+
+
 p = prbs7(2 * NB + 20)
 streams = {"da": [p[2 * k] for k in range(NB)], "db": [p[2 * k + 1] for k in range(NB)],
            "ea": [1 - p[2 * k + 7] for k in range(NB)], "eb": [p[2 * k + 14] for k in range(NB)]}
-offset = {"da": 80e-12, "ea": 80e-12, "db": 142.5e-12, "eb": 142.5e-12}
-def pwl(name, bits, t0):
-    # inverted, because the CMOS driver inverts again
-    pts = [(0.0, 1 - bits[0])]
+phase = {"da": "ck0", "ea": "ck0", "db": "ck180", "eb": "ck180"}
+
+# An input changes in the 15 ps before a source edge of its own phase, after its slicer's last decision
+# and t_ck (25 to 50 ps) ahead of the next. The ck180 inputs start a cycle later, so each db bit is
+# sampled after the da bit of the same index, as the halves interleave in the slice.
+change = {"ck0": UI - 15e-12, "ck180": 1.5 * UI - 15e-12}
+
+
+def pwl(name, bits, t0, sign):
+    def level(bit):
+        return f"{{{COMMON_MODE}{'+' if (bit == 1) == (sign > 0) else '-'}{INPUT / 2:g}}}"
+    pts = [(0.0, bits[0])]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
-            t = t0 + k * 125e-12
-            pts += [(t, 1 - bits[k - 1]), (t + 15e-12, 1 - bits[k])]
-    body = " ".join(f"{t * 1e12:.1f}p {{{v}*vdd}}" for t, v in pts)
-    return f"V{name} s{name} 0 PWL({body})"
-L = ["* deserialiser function: both halves at 8 GHz against known patterns",
+            t = t0 + (k - 1) * UI
+            pts += [(t, bits[k - 1]), (t + 15e-12, bits[k])]
+    body = " ".join(f"{t * 1e12:.1f}p {level(bit)}" for t, bit in pts)
+    return f"V{name} {name} 0 PWL({body})"
+
+
+L = ["* deserialiser function: both halves at 8 GHz behind slicers deciding on 2 mV",
      "* Written by generators/des_func.py, so edit that and run it again.", ""]
-L += ["* supplies, the deserialisers on their own for power", "Vclk vclk 0 {vdd}", "Vdes vdes 0 {vdd}", "Vdrv vdrv 0 {vdd}", "Vsl vsl 0 {vdd}", "Vlow low 0 0", ""]
+L += ["* supplies, the deserialisers on their own for power",
+      "Vclk vclk 0 {vdd}", "Vdes vdes 0 {vdd}", "Vsl vsl 0 {vdd}", "Vlow low 0 0", ""]
 L += ["* 8 GHz source, 0.3 Vpp a side behind 50 ohm",
       "Vsp srcp 0 PULSE({vdd/2-0.15} {vdd/2+0.15} 0 15p 15p 47.5p 125p)",
       "Vsn srcn 0 PULSE({vdd/2+0.15} {vdd/2-0.15} 0 15p 15p 47.5p 125p)",
       "Rsp srcp ckp 50", "Rsn srcn ckn 50", "",
       "Xclk ckp ckn ck0 ck180 vclk 0 clk_rx",
       "* Start the phases at the rails, away from the receiver's metastable operating point.",
-      ".ic v(xclk.bp)=0 v(xclk.bn)={vdd} v(xclk.cp)={vdd} v(xclk.cn)=0 v(ck0)=0 v(ck180)={vdd}",
-      "", "* clock loads, two slicers a phase",
-      "Vcm cm 0 {vdd-0.15}", "Vip vip 0 {vdd-0.13}", "Vin vin 0 {vdd-0.17}", "Rinp vip sip 1k", "Rinn vin sin 1k"]
-for name, phase in (("0a", "ck0"), ("0b", "ck0"), ("1a", "ck180"), ("1b", "ck180")):
-    L.append(f"Xsl{name} sip sin cm cm {phase} so{name} sp{name} low low low low low low low vsl 0 slicer")
-L.append("")
-L.append("* slicer outputs, each a PWL through a CMOS inverter")
-L.append("* Bit k leaves 80 ps after the k-th clock crossing of its half, which is 30 to 55 ps after ck0 or ck180 over corners.")
+      ".ic v(xclk.bp)=0 v(xclk.bn)={vdd} v(xclk.cp)={vdd} v(xclk.cn)=0 v(ck0)=0 v(ck180)={vdd}", ""]
+L += ["* summer stand-in, one input pair a slicer, +-1 mV a side behind 1 k"]
 for name, bits in streams.items():
-    L.append(pwl(name, bits, offset[name]))
-    L.append(f"Nn{name} {name} s{name} 0 0 nmos_lvt l=20n nfin=2 asej={{2*1.46e-15}} adej={{2*1.46e-15}} psej={{2*1.08e-7}} pdej={{2*1.08e-7}}")
-    L.append(f"Np{name} {name} s{name} vdrv vdrv pmos_lvt l=20n nfin=2 asej={{2*1.46e-15}} adej={{2*1.46e-15}} psej={{2*1.08e-7}} pdej={{2*1.08e-7}}")
-    L.append(f"C{name} {name} 0 1f")
+    t0 = change[phase[name]]
+    L.append(pwl(f"s{name}p", bits, t0, +1))
+    L.append(pwl(f"s{name}n", bits, t0, -1))
+    L.append(f"R{name}p s{name}p i{name}p {{1k*rscale}}")
+    L.append(f"R{name}n s{name}n i{name}n {{1k*rscale}}")
+L += ["", "* slicers, threshold from a DAC at code 0 as in the slice",
+      "Xthz vsl low low low low low low thz thz vsl 0 thr_dac"]
+for name in streams:
+    L.append(f"Xsl{name} i{name}p i{name}n thz thz {phase[name]} {name} {name}b low low low low low low low vsl 0 slicer")
 L.append("")
 L += ["Xdes0 da ea ck0 qa3 qa2 qa1 qa0 ra3 ra2 ra1 ra0 ck2g vdes vdes 0 des_1to4",
       "Xdes1 db eb ck180 qb3 qb2 qb1 qb0 rb3 rb2 rb1 rb0 ck2g low vdes 0 des_1to4", ""]
@@ -54,26 +73,26 @@ for o in outs:
     L.append(f"C{o} {o} 0 1f")
 L.append("Cck2g ck2g 0 2f")
 L.append("")
+stop = START + 0.5e-9 * NE + 0.1e-9
 L.append(".control")
-L.append(f"tran 1p {1.5 + 0.5 * NE + 0.3:.2f}n")
+L.append(f"tran 1p {stop * 1e9:.2f}n 0 {TMAX}")
 L.append("let half = mean(v(vdes))/2")
-L.append("meas tran ides avg i(vdes) from=2n to=4n")
+L.append(f"meas tran ides avg i(vdes) from={START * 1e9:.2f}n to={stop * 1e9:.2f}n")
+L.append("wrdata des_waves.txt v(ck2g) " + " ".join(f"v({o})" for o in outs) + " v(da) v(db) v(ck0) v(ck180)")
 L.append("")
 L.append("* sent bits, one vector a stream")
 for name, bits in streams.items():
     L.append(f"compose tx_{name} values " + " ".join(map(str, bits)))
 L.append("")
-L.append("* nibbles at ck2g rising edges after 1.5 ns")
-NE = 6
-L.append(f"let rx_da = vector({4 * NE})*0")
-for name in ("db", "ea", "eb"):
+L.append(f"* nibbles at ck2g rising edges after {START * 1e9:.1f} ns")
+for name in streams:
     L.append(f"let rx_{name} = vector({4 * NE})*0")
 L.append("let misplaced = 0")
-L.append("let tlast = 1.5e-9 - 500e-12")
+L.append(f"let tlast = {START:g} - 500e-12")
 L.append("let nedge = 0")
 L.append(f"while nedge lt {NE}")
 L.append("  let edge = nedge + 1")
-L.append("  meas tran tedge when v(ck2g)=$&half rise=$&edge td=1.5n")
+L.append(f"  meas tran tedge when v(ck2g)=$&half rise=$&edge td={START * 1e9:.1f}n")
 L.append("  let misplaced = misplaced + (nedge gt 0)*(abs(tedge - tlast - 500e-12) gt 50e-12)")
 L.append("  let tlast = tedge")
 for stream, port in (("da", "qa"), ("db", "qb"), ("ea", "ra"), ("eb", "rb")):
@@ -87,6 +106,7 @@ L.append("* errors at the one latency that fits, the same for every stream")
 L.append("let nbits = 4*nedge")
 L.append("let best = 1e9")
 L.append("let bestlag = -1")
+L.append("let bestcompared = 0")
 L.append("let lag = 0")
 L.append(f"while lag lt {NB}")
 L.append("  let errors = 0")

@@ -9,9 +9,12 @@ from pufir import spice
 from pufir.waveform import crossings
 
 PERIOD = 125e-12
-CYCLES = 24
+# Thirteen cycles show settling within four, with two whole periods of ck2g after it. A state that
+# settles later reads as a bad start, so the short run can fail a good divider but never pass a bad one.
+CYCLES = 13
 TOLERANCE = 0.3
-GOOD_PERIODS = 3
+GOOD_PERIODS = 2
+MAX_STEP = "10p"
 FLOPS = ("dv1", "dv2")
 
 
@@ -76,7 +79,7 @@ Cck2g ck2g 0 3f
 Cq q0 0 1f
 
 .control
-tran 1p {CYCLES * PERIOD * 1e9:.3f}n
+tran 1p {CYCLES * PERIOD * 1e9:.3f}n 0 {MAX_STEP}
 wrdata divider.txt v(ck) v(ck2g)
 .endc
 .end

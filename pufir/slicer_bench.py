@@ -1,9 +1,8 @@
 """Slicer offset after trim over fixed mismatch seeds.
 
 Every seed's slicer and threshold DAC get a delvtrand draw on each transistor, with the DAC at code 0.
-The trip point at trim code 0 is found by bisection on the third decision of a constant input, because
-the first decision after the operating point sees the trim legs about 20 % weaker than in steady clocking.
-The code that cancels it is predicted from the nominal trim step, and while a code misses by more than
+The trip point at trim code 0 is found by bisection on the first decision of a constant input, one run
+a search with the input altered between steps. The code that cancels it is predicted from the nominal trim step, and while a code misses by more than
 half a step, up to three more are tried from the seed's own step, keeping the best.
 """
 
@@ -25,7 +24,7 @@ NOMINAL_WINDOW = 0.2
 TRIM_WINDOW = 0.016
 TRIM_STEPS = 6
 RETRIES = 3
-READ_TIME = 390e-12
+READ_TIME = 140e-12
 
 
 # netlist and mismatch draws
@@ -139,34 +138,18 @@ def instance(index, vdd, vin, code, slicer_mismatch, dac_mismatch):
         device(f"lnp", f"ln_{k}", f"outn_{k}", "vdd", "vdd", "pmos_lvt", 2),
         device(f"lnn", f"ln_{k}", f"outn_{k}", "vss", "vss", "nmos_lvt", 2),
         f".nodeset v(outp_{k})=0 v(outn_{k})={vdd:.6g}",
-        f".meas tran d_{k} find v(outp_{k}) at={READ_TIME:.6g}",
     ]
     return lines
 
 
 def deck(corner, cases):
-    """One run: every case is (input, code, slicer mismatch, dac mismatch), read after the third clock edge."""
+    """Instances for one run, each case being (input, code, slicer mismatch, dac mismatch)."""
     vdd = corner.vdd
     lines = ["* slicer mismatch step", f".include {corner.header}", f".include {corner.netlist}",
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vck cks 0 PULSE(0 {vdd} 10p 15p 15p 47.5p 125p)"]
     for index, (vin, code, slicer_mismatch, dac_mismatch) in enumerate(cases):
         lines += instance(index, vdd, vin, code, slicer_mismatch, dac_mismatch)
-    lines += [f".tran 2p {READ_TIME + 5e-12:.6g}", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def read_decisions(log, count, vdd):
-    """outp of every instance at the read time, as booleans. A missing or garbled value fails."""
-    found = {}
-    for match in re.finditer(r"^d_(\d+)\s*=\s*(\S+)", log, re.M):
-        try:
-            found[int(match.group(1))] = float(match.group(2))
-        except ValueError:
-            raise SpiceError(f"garbled decision: {match.group(0)}") from None
-    missing = [index for index in range(count) if index not in found]
-    if missing:
-        raise SpiceError(f"no decision for instances {missing[:5]}")
-    return [found[index] > vdd / 2 for index in range(count)]
 
 
 # statistics
@@ -184,22 +167,68 @@ def summarize(raw, residual):
 
 # search
 
-def decide(corner, workdir, name, vin, case):
-    log = run(deck(corner, [(vin, *case)]), workdir, name)
-    return read_decisions(log, 1, corner.vdd)[0]
+def search_deck(corner, case, search, steps):
+    """One run that bisects the trip point of one instance, tran by tran, and prints it."""
+    lines = deck(corner, [(search.middle, *case)]).splitlines()
+    half = corner.vdd / 2
+    lines += [".control",
+              f"let low = {search.low:.9g}",
+              f"let high = {search.high:.9g}",
+              "let step = 0",
+              f"while step < {steps}",
+              "  let middle = (low + high)/2",
+              f"  let vp = {COMMON_MODE} + middle/2",
+              f"  let vn = {COMMON_MODE} - middle/2",
+              "  alter vip_0 dc = $&vp",
+              "  alter vin_0 dc = $&vn",
+              f"  tran 2p {READ_TIME + 5e-12:.6g}",
+              f"  meas tran decision find v(outp_0) at={READ_TIME:.6g}",
+              f"  if decision > {half:.6g}",
+              "    let high = middle",
+              "  else",
+              "    let low = middle",
+              "  end",
+              "  destroy all",
+              "  let step = step + 1",
+              "end",
+              'echo "low = $&low"',
+              'echo "high = $&high"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_bounds(log):
+    """The last bracket that a search run printed. A missing or garbled value fails."""
+    found = {}
+    for name in ("low", "high"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if not match:
+            raise SpiceError(f"the search printed no {name} bound")
+        try:
+            found[name] = float(match.group(1))
+        except ValueError:
+            raise SpiceError(f"garbled bound: {match.group(0)}") from None
+    if not found["low"] <= found["high"]:
+        raise SpiceError(f"bounds out of order: {found}")
+    return found["low"], found["high"]
+
+
+def search(corner, workdir, name, case, bracket, steps):
+    log = run(search_deck(corner, case, bracket, steps), workdir, name)
+    bracket.low, bracket.high = read_bounds(log)
+    return bracket.middle
 
 
 def bisect(corner, workdir, name, cases, searches, steps):
     # One instance a run, two runs at a time: a deck of many instances solves its operating point far
-    # more slowly than the same instances one by one. Each instance keeps its own folder for .spiceinit.
+    # more slowly than the same instances one by one. Each run does all its steps with alter, so that
+    # ngspice starts and reads the models once a search.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        for step in range(steps):
-            jobs = [pool.submit(decide, corner, workdir / f"i{index}", f"{name}_{step}", search.middle, case)
-                    for index, (search, case) in enumerate(zip(searches, cases))]
-            for search, job in zip(searches, jobs):
-                search.update(job.result())
-            print(f"{name} step {step + 1}/{steps}", file=sys.stderr)
-    return [search.middle for search in searches]
+        jobs = [pool.submit(search, corner, workdir / f"i{index}", name, case, bracket, steps)
+                for index, (bracket, case) in enumerate(zip(searches, cases))]
+        trips = [job.result() for job in jobs]
+    print(f"{name}: {len(trips)} searches of {steps} steps", file=sys.stderr)
+    return trips
 
 
 def main():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pufir.divider import PERIOD, initial_conditions, settle_cycles, start_states
+from pufir.divider import CYCLES, PERIOD, initial_conditions, settle_cycles, start_states
 from pufir.waveform import crossings
 
 VDD = 0.7
@@ -42,9 +42,15 @@ def test_stuck_clock_fails():
     assert settle_cycles(time, np.full_like(time, VDD), VDD) is None
 
 
-def test_late_start_without_three_periods_fails():
+def test_late_start_without_two_periods_fails():
     time = np.arange(0, 24 * PERIOD, 0.5e-12)
-    assert settle_cycles(time, square(time, 14 * PERIOD, 2 * PERIOD), VDD) is None
+    assert settle_cycles(time, square(time, 18 * PERIOD, 2 * PERIOD), VDD) is None
+
+
+def test_settling_at_four_cycles_is_seen_within_the_run():
+    time = np.arange(0, CYCLES * PERIOD, 0.5e-12)
+    assert settle_cycles(time, square(time, 4 * PERIOD, 2 * PERIOD), VDD) == pytest.approx(4, abs=0.01)
+    assert settle_cycles(time, square(time, 5 * PERIOD, 2 * PERIOD), VDD) is None
 
 
 def test_level_is_half_supply():

@@ -97,21 +97,34 @@ def test_bisection_with_swapped_decision_goes_wrong_way():
     assert search.middle != pytest.approx(0.05, abs=0.01)
 
 
-# decisions
+# search runs
 
-def test_read_decisions():
-    log = "d_0 = 6.9e-01\nd_1                 =  1.0e-03\nd_2 = 0.4\n"
-    assert bench.read_decisions(log, 3, 0.7) == [True, False, True]
+class FakeCorner:
+    vdd = 0.7
+    header = "header.spice"
+    netlist = "cells.spice"
 
 
-def test_read_decisions_missing_fails():
+def test_search_deck_bisects_in_one_run():
+    bracket = bench.Bisection(0.01, 0.02)
+    text = bench.search_deck(FakeCorner(), (5, {"dvt_tail": 0.001}, {"dvt_i0n": 0.0}), bracket, 6)
+    assert text.count("tran 2p") == 1 and text.count(".tran") == 0
+    assert "let low = -0.01" in text and "let high = 0.03" in text
+    assert "while step < 6" in text
+    assert "alter vip_0 dc = $&vp" in text and "alter vin_0 dc = $&vn" in text
+    assert "if decision > 0.35" in text
+    assert "dvt_tail=0.001" in text
+    assert text.rstrip().endswith(".end")
+
+
+def test_read_bounds():
+    assert bench.read_bounds("low = -1.0e-03\nhigh =  2.0e-03\n") == (-0.001, 0.002)
+
+
+@pytest.mark.parametrize("log", ["low = 0.001\n", "low = 0.001\nhigh = failed\n", "low = 0.002\nhigh = 0.001\n", ""])
+def test_read_bounds_missing_garbled_or_crossed_fails(log):
     with pytest.raises(SpiceError):
-        bench.read_decisions("d_0 = 0.7\nd_2 = 0.0\n", 3, 0.7)
-
-
-def test_read_decisions_garbled_fails():
-    with pytest.raises(SpiceError):
-        bench.read_decisions("d_0 = 0.7\nd_1 = failed\n", 2, 0.7)
+        bench.read_bounds(log)
 
 
 # statistics
