@@ -27,6 +27,8 @@ Xsl0a sip sin thz thz ck0 o0a p0a low low low low low low low vdes 0 slicer
 Xsl0b sip sin thz thz ck0 o0b p0b low low low low low low low vdes 0 slicer
 Xsl1a sip sin thz thz ck180 o1a p1a low low low low low low low vdes 0 slicer
 Xsl1b sip sin thz thz ck180 o1b p1b low low low low low low low vdes 0 slicer
+* The slicers' output latches start held, because without them the operating point fails at tt.
+.ic v(o0a)=0 v(p0a)={vdd} v(o0b)=0 v(p0b)={vdd} v(o1a)=0 v(p1a)={vdd} v(o1b)=0 v(p1b)={vdd}
 Xdes0 low low ck0 q3 q2 q1 q0 r3 r2 r1 r0 ck2g vdes vdes 0 des_1to4
 Xdes1 low low ck180 p3 p2 p1 p0 s3 s2 s1 s0 ck2g low vdes 0 des_1to4
 Cq0 q0 0 1f

@@ -41,6 +41,8 @@ Xslda idap idan thz thz ck0 da dab low low low low low low low vsl 0 slicer
 Xsldb idbp idbn thz thz ck180 db dbb low low low low low low low vsl 0 slicer
 Xslea ieap iean thz thz ck0 ea eab low low low low low low low vsl 0 slicer
 Xsleb iebp iebn thz thz ck180 eb ebb low low low low low low low vsl 0 slicer
+* The output latches start held as well, because without them the operating point fails at tt.
+.ic v(da)=0 v(dab)={vdd} v(db)=0 v(dbb)={vdd} v(ea)=0 v(eab)={vdd} v(eb)=0 v(ebb)={vdd}
 
 Xdes0 da ea ck0 qa3 qa2 qa1 qa0 ra3 ra2 ra1 ra0 ck2g vdes vdes 0 des_1to4
 Xdes1 db eb ck180 qb3 qb2 qb1 qb0 rb3 rb2 rb1 rb0 ck2g low vdes 0 des_1to4

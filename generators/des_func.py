@@ -64,6 +64,8 @@ L += ["", "* slicers, threshold from a DAC at code 0 as in the slice",
       "Xthz vsl low low low low low low thz thz vsl 0 thr_dac"]
 for name in streams:
     L.append(f"Xsl{name} i{name}p i{name}n thz thz {phase[name]} {name} {name}b low low low low low low low vsl 0 slicer")
+L.append("* The output latches start held as well, because without them the operating point fails at tt.")
+L.append(".ic " + " ".join(f"v({name})=0 v({name}b)={{vdd}}" for name in streams))
 L.append("")
 L += ["Xdes0 da ea ck0 qa3 qa2 qa1 qa0 ra3 ra2 ra1 ra0 ck2g vdes vdes 0 des_1to4",
       "Xdes1 db eb ck180 qb3 qb2 qb1 qb0 rb3 rb2 rb1 rb0 ck2g low vdes 0 des_1to4", ""]
