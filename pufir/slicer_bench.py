@@ -1,9 +1,10 @@
 """Slicer offset after trim over fixed mismatch seeds.
 
 Every seed's slicer and threshold DAC get a delvtrand draw on each transistor, with the DAC at code 0.
-The trip point at trim code 0 is found by bisection on the first decision of a constant input, one run
-a search with the input altered between steps. The code that cancels it is predicted from the nominal trim step, and while a code misses by more than
-half a step, up to three more are tried from the seed's own step, keeping the best.
+The trip point at trim code 0 is found by bisection on the first decision of a constant input, in one
+run a search with the input altered between steps. The code that cancels it is predicted from the
+nominal trim step, and while a code misses by more than half a step, up to three more are tried from
+the seed's own step, keeping the best.
 """
 
 import re
