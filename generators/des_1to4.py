@@ -43,16 +43,17 @@ L.append("* exceeds a few fF. Dynamic flops were dropped because their floating 
 L += inv("ckx", "ck", "ckx", 4, 4) + inv("ckd", "ckx", "ckd", 4, 4)
 L.append("* lead is static: vdd on the 0-degree half, whose divider drives ck2g, and 0 on the 180-degree half.")
 L += inv("leadb", "lead", "leadb", 1, 1)
-L.append("* The shift registers take each decision on the falling edge of ck, five inverters late, from the")
-L.append("* slicer's held output latch. On the rising edge a small decision at ss was still on its way. The")
-L.append("* five inverters put the register's changes about 40 ps after the hold register loads at ss.")
-L += inv("cks1", "ckd", "cks1", 2, 2) + inv("cks2", "cks1", "cks2", 4, 4) + inv("cks", "cks2", "cks", 4, 4)
+L.append("* The shift registers take each decision on the falling edge of ck, seven inverters late, from the")
+L.append("* slicer's held output latch. On the rising edge a small decision at ss was still on its way. With")
+L.append("* five inverters the registers changed only 4 ps after the trailing half's hold register loaded at ss.")
+L += inv("cks1", "ckd", "cks1", 2, 2) + inv("cks2", "cks1", "cks2", 2, 2) + inv("cks3", "cks2", "cks3", 2, 2)
+L += inv("cks4", "cks3", "cks4", 4, 4) + inv("cks", "cks4", "cks", 4, 4)
 L.append("")
 for sig, tag in (("d", "q"), ("e", "r")):
     L.append(f"* {sig} shift register, newest bit in {tag}s0")
     prev = sig
     for k in range(4):
-        L += flop(f"{tag}s{k}", prev, "cks", "cks2", f"{tag}s{k}")
+        L += flop(f"{tag}s{k}", prev, "cks", "cks4", f"{tag}s{k}")
         prev = f"{tag}s{k}"
     L.append("")
 
@@ -79,7 +80,7 @@ L += inv("ckr1", "ckd", "ckr1", 1, 1) + inv("ckr2", "ckr1", "ckr2", 1, 1)
 L += flop("rt2", "rt1", "ckr2", "ckr1", "rt2")
 L.append("")
 L.append("* load clock select")
-L.append("* Either source is inverted, so the hold register loads about 110 ps after the rising edge of ck at ss, inside")
+L.append("* Either source is inverted, so the hold register loads about 115 ps after the rising edge of ck at ss, inside")
 L.append("* the shift register's stable window, and a whole cycle of ck ahead of the output register.")
 L += tgate("sel1", "dv2b", "ldm", "lead", "leadb") + tgate("sel2", "rt2_s", "ldm", "leadb", "lead")
 L += inv("ldb", "ldm", "ldb", 2, 2) + inv("ld", "ldb", "ld", 3, 3)
