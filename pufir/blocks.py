@@ -1,4 +1,4 @@
-"""Block decks at the corner: tap path pulse responses, weight code transfers and the clock path delay."""
+"""Block decks at the corner: tap pulse responses, weight and trim transfers, slicer steps and the clock delay."""
 
 import numpy as np
 
@@ -52,7 +52,11 @@ def front_end(codes, slicers=True):
     return "\n".join(lines)
 
 
-def pulse_deck(corner, tap, settle, span, step=2e-12):
+PULSE_SPAN = 1.0e-9          # after the channel's delay, 16 UI of tail
+PULSE_STEP = 4e-12
+
+
+def pulse_deck(corner, tap, settle, span, step=PULSE_STEP):
     """One tap at full scale, the others at zero, and one transmitted bit of +A on a quiet line."""
     weights = [0] * deck.TAPS
     weights[tap] = deck.WEIGHT_FULL_SCALE
@@ -67,7 +71,7 @@ def pulse_deck(corner, tap, settle, span, step=2e-12):
         deck.supplies(),
         deck.transmitter(points),
         front_end(codes),
-        # small signals only, so the step is left to the truncation error up to 2 ps
+        # small signals only, so the step is left to the truncation error
         f".tran {step} {stop:.6e} 0 {step}",
         ".control",
         "run",
@@ -77,77 +81,143 @@ def pulse_deck(corner, tap, settle, span, step=2e-12):
     ])
 
 
-def pulse_responses(corner, workdir, settle=0.15e-9):
-    """Summer pulse response of each tap at full scale, on a grid of 0.5 ps from the bit's start."""
-    span = channel.delay() + 1.5e-9
-    responses = []
+def pulse_responses(corner, workdir, settle=0.15e-9, span=None, step=PULSE_STEP):
+    """Summer pulse response of each tap at full scale, on a grid of 0.5 ps from the bit's start.
+
+    Returns (time, responses, baselines), baselines being the summer's level before the pulse arrives."""
+    span = channel.delay() + PULSE_SPAN if span is None else span
+    responses, baselines = [], []
     for tap in range(deck.TAPS):
-        run(pulse_deck(corner, tap, settle, span), workdir, f"pulse{tap}")
+        run(pulse_deck(corner, tap, settle, span, step), workdir, f"pulse{tap}")
         data = read_wrdata(workdir / f"pulse{tap}.txt", ["sum", "line", "pad"])
         grid = np.arange(settle, settle + span - 0.2e-9, 0.5e-12)
         baseline = np.interp(settle * 0.9, data["time"], data["sum"])
         responses.append(np.interp(grid, data["time"], data["sum"]) - baseline)
-    return np.arange(len(responses[0])) * 0.5e-12, np.array(responses)
+        baselines.append(float(baseline))
+    return np.arange(len(responses[0])) * 0.5e-12, np.array(responses), np.array(baselines)
+
+
+SUMMER_TRIMS = (-63, 0, 63)
+
+
+def code_drivers(pins, sign, bits, sweep):
+    """B sources that set a sign-magnitude code's pins from the swept voltage v(sweep), one volt a code.
+
+    One DC sweep then steps through every code from the last solution, where an operating point for
+    each code costs a fresh solve."""
+    magnitude = f"floor(abs(v({sweep}))+0.5)"
+    lines = [f"B{sign} {sign} 0 V={{vdd}}*(v({sweep}) > -0.5 ? 1 : 0)"]
+    for bit, pin in enumerate(reversed(bits)):
+        lines.append(f"B{pin} {pin} 0 V={{vdd}}*(floor({magnitude}/{2 ** bit})-2*floor({magnitude}/{2 ** (bit + 1)}))")
+    return lines
 
 
 def transfer_deck(corner, tap, amplitudes):
-    """DC transfer of one tap at every signed code, into the summer with the other taps at zero."""
+    """DC transfer of one tap at every signed code, into the summer with the other taps at zero,
+    then the summer alone at three trim codes with every weight at zero."""
     # the pads float at vtt, as behind the board's coupling capacitors
-    lines = [f"* weight transfer of tap {tap}", header(corner), deck.supplies()]
+    lines = [f"* weight transfer of tap {tap}", header(corner), ".option itl2=200", deck.supplies()]
     codes = deck.Codes(delay_trim=corner.delay_trim, weights=[0] * deck.TAPS)
-    text = front_end(codes, slicers=False)
+    weight_pins = [f"c_w{tap}b{bit}" for bit in range(4, -1, -1)]
+    trim_pins = [f"c_st{bit}" for bit in range(5, -1, -1)]
+    swept = set(weight_pins + trim_pins + [f"c_w{tap}s", "c_st6"])
+    text = "\n".join(line for line in front_end(codes, slicers=False).splitlines()
+                     if not (line.startswith("Vc_") and line.split()[1] in swept))
     # drive the tap around the common mode of its own line node, which stays loaded by nothing else
     text = text.replace(f"Xt{tap} in{tap}p in{tap}n", f"Xt{tap} drvp drvn")
     lines.append(text)
-    lines += [f"Ecm cm 0 vol='(v(in{tap}p)+v(in{tap}n))/2'",
+    lines += code_drivers(weight_pins, f"c_w{tap}s", weight_pins, "wcode")
+    lines += code_drivers(trim_pins, "c_st6", trim_pins, "stcode")
+    lines += ["Vwcode wcode 0 0", "Vstcode stcode 0 0",
+              f"Ecm cm 0 vol='(v(in{tap}p)+v(in{tap}n))/2'",
               "Evp drvp cm vin 0 0.5", "Evn drvn cm vin 0 -0.5", "Vin vin 0 0"]
     low, high = min(amplitudes), max(amplitudes)
     increment = (high - low) / (len(amplitudes) - 1)
-    control = [".control"]
-    for weight in range(-deck.WEIGHT_FULL_SCALE, deck.WEIGHT_FULL_SCALE + 1):
-        levels = deck.Codes(weights=[weight if index == tap else 0 for index in range(deck.TAPS)]).pins()
-        for bit in range(4, -1, -1):
-            control.append(f"alter Vc_w{tap}b{bit} = {levels[f'w{tap}b{bit}'] * corner.vdd}")
-        control.append(f"alter Vc_w{tap}s = {levels[f'w{tap}s'] * corner.vdd}")
-        control.append(f"dc Vin {low:.4f} {high:.4f} {increment:.4f}")
-        control.append(f"wrdata transfer{tap}_{weight + deck.WEIGHT_FULL_SCALE}.txt v(sump) v(sumn)")
-    control += [".endc", ".end"]
+    full = deck.WEIGHT_FULL_SCALE
+    # The sign swaps the quad's halves, so the negative codes mirror the positive ones and only
+    # full scale is run at both signs to check it. Each code step costs about a second.
+    control = [".control",
+               f"dc Vin {low:.4f} {high:.4f} {increment:.4f} Vwcode 0 {full} 1",
+               f"wrdata transfer{tap}.txt v(sump) v(sumn) v(wcode)",
+               f"dc Vin {low:.4f} {high:.4f} {increment:.4f} Vwcode {-full} {-full} 1",
+               f"wrdata negative{tap}.txt v(sump) v(sumn) v(wcode)",
+               f"dc Vstcode {SUMMER_TRIMS[0]} {SUMMER_TRIMS[-1]} {SUMMER_TRIMS[-1]}",
+               f"wrdata summer{tap}.txt v(sump) v(sumn)",
+               ".endc", ".end"]
     return "\n".join(lines + control)
 
 
 def weight_transfer(corner, workdir, tap=1, amplitudes=(-0.05, -0.025, 0.0, 0.025, 0.05)):
     """Each signed code's gain at +-50 mV, relative to full scale, and the linearity at two amplitudes."""
-    for path in workdir.glob(f"transfer{tap}_*.txt"):
-        path.unlink()
-    run(transfer_deck(corner, tap, amplitudes), workdir, f"transfer{tap}")
-    table = {}
-    for weight in range(-deck.WEIGHT_FULL_SCALE, deck.WEIGHT_FULL_SCALE + 1):
-        path = workdir / f"transfer{tap}_{weight + deck.WEIGHT_FULL_SCALE}.txt"
-        data = read_wrdata(path, ["sump", "sumn"])
-        if len(data["time"]) != len(amplitudes):
-            raise RuntimeError(f"{path}: {len(data['time'])} points for {len(amplitudes)} amplitudes")
-        table[weight] = (data["time"], data["sump"] - data["sumn"])
-    full = table[deck.WEIGHT_FULL_SCALE]
-    full_swing = full[1][-1] - full[1][0]
-    gains = {weight: (out[-1] - out[0]) / full_swing for weight, (_, out) in table.items()}
+    gains, table, _ = transfers(corner, workdir, tap, amplitudes)
     return gains, table
 
 
+def transfers(corner, workdir, tap=1, amplitudes=(-0.05, -0.025, 0.0, 0.025, 0.05)):
+    """weight_transfer's gains and table, and the summer with every weight at zero:
+    dict(offset, trim_step, common_mode), offset and common mode at trim 0 and the step in V a code."""
+    for name in (f"transfer{tap}.txt", f"negative{tap}.txt", f"summer{tap}.txt"):
+        (workdir / name).unlink(missing_ok=True)
+    run(transfer_deck(corner, tap, amplitudes), workdir, f"transfer{tap}")
+    data = read_wrdata(workdir / f"transfer{tap}.txt", ["sump", "sumn", "code"])
+    count = deck.WEIGHT_FULL_SCALE + 1
+    if len(data["time"]) != count * len(amplitudes):
+        raise RuntimeError(f"transfer deck: {len(data['time'])} points for {count} codes")
+    table = {}
+    for index in range(count):
+        rows = slice(index * len(amplitudes), (index + 1) * len(amplitudes))
+        weight = int(round(data["code"][rows][0]))
+        if weight != index or np.ptp(data["code"][rows]) > 1e-6:
+            raise RuntimeError(f"transfer deck: rows out of order at code {weight}")
+        table[weight] = (data["time"][rows], data["sump"][rows] - data["sumn"][rows])
+    negative = read_wrdata(workdir / f"negative{tap}.txt", ["sump", "sumn", "code"])
+    if len(negative["time"]) != len(amplitudes):
+        raise RuntimeError(f"transfer deck: {len(negative['time'])} points at code -31")
+    mirrored = negative["sump"] - negative["sumn"]
+    full_scale = table[deck.WEIGHT_FULL_SCALE][1]
+    if abs((mirrored[-1] - mirrored[0]) + (full_scale[-1] - full_scale[0])) > 0.02 * abs(full_scale[-1] - full_scale[0]):
+        raise RuntimeError("transfer deck: code -31 does not mirror code +31")
+    for weight in range(1, count):
+        amplitude, out = table[weight]
+        table[-weight] = (amplitude, -out)
+    full = table[deck.WEIGHT_FULL_SCALE]
+    full_swing = full[1][-1] - full[1][0]
+    gains = {weight: (out[-1] - out[0]) / full_swing for weight, (_, out) in table.items()}
+    data = read_wrdata(workdir / f"summer{tap}.txt", ["sump", "sumn"])
+    if len(data["time"]) != len(SUMMER_TRIMS):
+        raise RuntimeError(f"summer trims: {len(data['time'])} points for {len(SUMMER_TRIMS)}")
+    levels = dict(zip(SUMMER_TRIMS, zip(data["sump"] - data["sumn"], (data["sump"] + data["sumn"]) / 2)))
+    summer = dict(offset=float(levels[0][0]), common_mode=float(levels[0][1]),
+                  trim_step=float((levels[63][0] - levels[-63][0]) / 126))
+    return gains, table, summer
+
+
 def clock_deck(corner, stop=1.5e-9):
-    codes = deck.Codes(delay_trim=corner.delay_trim)
+    """The clock receiver with its loads as in the slice: four slicers and both deserialisers."""
     return "\n".join([
         "* clock path delay",
         header(corner),
         deck.supplies(),
-        "Cpadp padp 0 {pad_cap*cscale}",
-        "Cpadn padn 0 {pad_cap*cscale}",
         deck.bench_clock(0.2e-9, stop),
-        deck.slice_instance(codes),
-        deck.clock_start(),
+        "Xclk ckp ckn ck0 ck180 vdd 0 clk_rx",
+        "* slicers at the summer's common mode, deciding on a small input",
+        "Vcm cm 0 {vdd-0.15}",
+        "Vsp sp 0 {vdd-0.14}",
+        "Vsn sn 0 {vdd-0.16}",
+        "Vlow low 0 0",
+        "Xsd0 sp sn cm cm ck0 d0 d0b low low low low low low low vdd 0 slicer",
+        "Xse0 sp sn cm cm ck0 e0 e0b low low low low low low low vdd 0 slicer",
+        "Xsd1 sp sn cm cm ck180 d1 d1b low low low low low low low vdd 0 slicer",
+        "Xse1 sp sn cm cm ck180 e1 e1b low low low low low low low vdd 0 slicer",
+        "Xdes0 d0 e0 ck0 q03 q02 q01 q00 r03 r02 r01 r00 ck2g vdd vdd 0 des_1to4",
+        "Xdes1 d1 e1 ck180 q13 q12 q11 q10 r13 r12 r11 r10 ck2g low vdd 0 des_1to4",
+        "\n".join(f"Cq{half}{bit} q{half}{bit} 0 1f\nCr{half}{bit} r{half}{bit} 0 1f"
+                  for half in (0, 1) for bit in range(4)),
+        ".ic v(xclk.bp)=0 v(xclk.bn)={vdd} v(xclk.cp)={vdd} v(xclk.cn)=0",
         f".tran 0.5p {stop:.6e} 0 1p",
         ".control",
         "run",
-        "wrdata clock.txt v(ckp)-v(ckn) v(xrx.ck0) v(xrx.ck180)",
+        "wrdata clock.txt v(ckp)-v(ckn) v(ck0) v(ck180)",
         ".endc",
         ".end",
     ])
@@ -167,3 +237,113 @@ def clock_delay(corner, workdir):
     if len(later) == 0:
         raise RuntimeError("clock deck: ck0 never rises after the bench clock")
     return float(later[0] - bench[0])
+
+
+# Slicer steps
+
+RAMP_CYCLES = 20
+RAMP_START = 2 * deck.CLOCK_PERIOD
+THRESHOLD_CODE = 16              # near the levels the training measures
+TRIM_CODE = 63
+SLICER_RAMPS = {
+    # name: (threshold code, trim code, ramp start, ramp end), ramps in V differential
+    "threshold": (THRESHOLD_CODE, 0, 0.0, 0.12),
+    "trim": (None, TRIM_CODE, -0.2, 0.0),
+    "data": (None, 0, -0.02, 0.02),
+    "error": (0, 0, -0.02, 0.02),
+}
+
+
+def _fins(name, drain, gate, source, body, model, fins):
+    area, perimeter = 1.46e-15 * fins, 1.08e-7 * fins
+    return (f"N{name} {drain} {gate} {source} {body} {model} l=20n nfin={fins} "
+            f"asej={area:.4g} adej={area:.4g} psej={perimeter:.4g} pdej={perimeter:.4g}")
+
+
+def slicer_deck(corner, common_mode):
+    """Four slicers clocked at 8 GHz on slow input ramps: an error slicer at a threshold code, a data
+    slicer at a trim code, and a data and an error slicer at code 0."""
+    stop = RAMP_START + (RAMP_CYCLES + 1) * deck.CLOCK_PERIOD
+    lines = [
+        "* slicer threshold and trim steps",
+        header(corner),
+        "Vdd vdd 0 {vdd}",
+        "Vlow low 0 0",
+        "Vhigh high 0 {vdd}",
+        "* 8 GHz clock through an inverter chain, as the clock buffers drive the slicers",
+        f"Vck cks 0 PULSE(0 {{vdd}} {deck.CLOCK_PERIOD / 2:.4e} 15p 15p 47.5p {deck.CLOCK_PERIOD:.4e})",
+        "Rck cks ck1 200",
+    ]
+    for stage, (fins_n, fins_p) in enumerate(((1, 2), (3, 4), (6, 8)), start=1):
+        lines.append(_fins(f"ckn{stage}", f"ck{stage + 1}", f"ck{stage}", "0", "0", "nmos_lvt", fins_n))
+        lines.append(_fins(f"ckp{stage}", f"ck{stage + 1}", f"ck{stage}", "vdd", "vdd", "pmos_lvt", fins_p))
+    lines += [_fins("ckn4", "ck", "ck4", "0", "0", "nmos_lvt", 12),
+              _fins("ckp4", "ck", "ck4", "vdd", "vdd", "pmos_lvt", 16),
+              "* data slicers' threshold inputs from a DAC at code 0, as in the slice",
+              "Xthz high low low low low low low thz thz vdd 0 thr_dac"]
+    for name, (threshold, trim, low, high) in SLICER_RAMPS.items():
+        ramp = (f"PWL(0 {low / 2:.5f} {RAMP_START:.4e} {low / 2:.5f} "
+                f"{RAMP_START + RAMP_CYCLES * deck.CLOCK_PERIOD:.4e} {high / 2:.5f})")
+        lines += [f"* {name}",
+                  f"Vr{name} r{name} 0 {ramp}",
+                  f"Ep{name} sp{name} 0 vol='{common_mode:.4f}+v(r{name})'",
+                  f"En{name} sn{name} 0 vol='{common_mode:.4f}-v(r{name})'",
+                  # the summer's output resistance as the source
+                  f"Rp{name} sp{name} ip{name} {{300*rscale}}",
+                  f"Rn{name} sn{name} in{name} {{300*rscale}}"]
+        if threshold is None:
+            thp = thn = "thz"
+        else:
+            levels = deck.Codes(threshold=threshold).pins()
+            pins = " ".join("high" if levels[pin] else "low"
+                            for pin in ["ths"] + [f"thb{bit}" for bit in range(5, -1, -1)])
+            lines.append(f"Xth{name} {pins} thp{name} thn{name} vdd 0 thr_dac")
+            thp, thn = f"thp{name}", f"thn{name}"
+        levels = deck.signed_bits("t", trim, 6, sign_name="t6", bit_name="t{}")
+        trims = " ".join("high" if levels[f"t{bit}"] else "low" for bit in range(6, -1, -1))
+        lines += [f"Xs{name} ip{name} in{name} {thp} {thn} ck o{name} ob{name} {trims} vdd 0 slicer",
+                  "* deserialiser flop inputs",
+                  _fins(f"lp{name}", f"l{name}", f"o{name}", "vdd", "vdd", "pmos_lvt", 2),
+                  _fins(f"ln{name}", f"l{name}", f"o{name}", "0", "0", "nmos_lvt", 2),
+                  _fins(f"mp{name}", f"m{name}", f"ob{name}", "vdd", "vdd", "pmos_lvt", 2),
+                  _fins(f"mn{name}", f"m{name}", f"ob{name}", "0", "0", "nmos_lvt", 2),
+                  f".nodeset v(o{name})=0 v(ob{name})={{vdd}}"]
+    saved = " ".join(f"v(o{name}) v(r{name})" for name in SLICER_RAMPS)
+    lines += [f".tran 1p {stop:.4e}", ".control", "run", f"wrdata slicer.txt v(ck) {saved}", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def trip_point(time, clock, output, ramp, vdd, start=RAMP_START, spread=6):
+    """Differential input at which the decisions on a rising ramp turn from zeros to ones.
+
+    Each decision is read just before the next rising clock edge. Near the trip point the slicer
+    can alternate for a few cycles, so we take the middle of the span from the first one to the
+    last zero, which must be at most `spread` cycles long."""
+    edges = crossings(time, clock, vdd / 2, rising=True)
+    edges = edges[edges > start]
+    if len(edges) < 4:
+        raise RuntimeError("slicer deck: too few clock edges")
+    decided = np.interp(edges[1:] - 5e-12, time, output) > vdd / 2
+    inputs = 2 * np.interp(edges[:-1], time, ramp)
+    if decided[0] or not decided[-1]:
+        raise RuntimeError("slicer deck: the ramp does not cross the trip point")
+    first = int(np.argmax(decided))
+    last = len(decided) - 1 - int(np.argmax(~decided[::-1]))
+    if last - first > spread:
+        raise RuntimeError(f"slicer deck: decisions alternate over {last - first + 1} cycles")
+    return float((inputs[first - 1] + inputs[first] + inputs[last] + inputs[last + 1]) / 4)
+
+
+def slicer_steps(corner, workdir, common_mode):
+    """Threshold and trim steps referred to the summer (V a code) and the offsets at code 0.
+
+    Returns dict(threshold_step, trim_step, data_offset, error_offset). A positive threshold code
+    raises the error slicer's trip point and a positive trim code lowers the data slicer's."""
+    run(slicer_deck(corner, common_mode), workdir, "slicer")
+    columns = ["ck"] + [f"{kind}_{name}" for name in SLICER_RAMPS for kind in ("out", "ramp")]
+    data = read_wrdata(workdir / "slicer.txt", columns)
+    trips = {name: trip_point(data["time"], data["ck"], data[f"out_{name}"], data[f"ramp_{name}"], corner.vdd)
+             for name in SLICER_RAMPS}
+    return dict(threshold_step=(trips["threshold"] - trips["error"]) / THRESHOLD_CODE,
+                trim_step=(trips["data"] - trips["trim"]) / TRIM_CODE,
+                data_offset=trips["data"], error_offset=trips["error"])

@@ -1,21 +1,49 @@
-"""The lane at one corner: block decks, the model's codes and phase, then PRBS7 through the transistor slice."""
+"""The lane at one corner: block decks, training on the model, then PRBS7 through the transistor slice."""
 
 import argparse
+import json
+import subprocess
 import sys
-from pathlib import Path
+from dataclasses import dataclass
 
 import numpy as np
 
 from pufir import blocks, channel, deck, delay, eye, measure, prbs
-from pufir.spice import ROOT, corner_from_env, read_wrdata, run, work_dir
+from pufir.spice import ROOT, corner_from_env, cpu_seconds, read_wrdata, run, work_dir
 from pufir.waveform import crossings, sample_logic
 
 SETTLE_BITS = 32
 COMPARED_BITS = 127
+TAIL_BITS = 24                  # the deserialiser's latency and one word
 CURSOR_TAP = 1
 CURSOR_CODE = 21                # two thirds of full scale
 TX_START = 0.2e-9
-STEP = 1e-12
+STEP = 2e-12
+TRAIN_SEED = 1
+TRAINED = ("done", "ok", "pass", "passed", "trained")
+LANE_COLUMNS = ["sum", "ck2g", "idd"] + [f"{kind}{half}{bit}" for half in (0, 1) for bit in range(4)
+                                         for kind in ("q", "r")]
+
+
+@dataclass
+class Model:
+    time: np.ndarray
+    pulses: np.ndarray
+    gains: dict
+    reference: dict
+    codes: deck.Codes
+    training: object
+    height: float
+    width: float
+    margin: float
+
+    @property
+    def instant(self):
+        return self.reference["instant"]
+
+    @property
+    def ratio(self):
+        return self.height / self.reference["height"]
 
 
 def prepare(corner, workdir, behavioural=False):
@@ -29,31 +57,92 @@ def prepare(corner, workdir, behavioural=False):
     corner.delay_trim = 8 if behavioural else delay.code_for(corner)
 
 
-def choose_codes(corner, workdir, pattern):
-    """Weights by least squares on the tap pulse responses with the cursor at two thirds of full scale,
-    and the instant t_m where that equalised eye is widest."""
-    offsets, pulses = blocks.pulse_responses(corner, workdir)
-    gains, _ = blocks.weight_transfer(corner, workdir, tap=CURSOR_TAP)
-    # an inverting tap path is equalised with the signs of every weight turned over
-    polarity = 1 if pulses[CURSOR_TAP].max() >= -pulses[CURSOR_TAP].min() else -1
-    choice = eye.best_instant(offsets, polarity * pulses.T, deck.UI, pattern, CURSOR_TAP, gains[CURSOR_CODE])
-    weights = [quantise(polarity * weight, gains) for weight in choice["weights"]]
-    weights[CURSOR_TAP] = polarity * CURSOR_CODE
-    response = sum(gains[code] * pulse for code, pulse in zip(weights, pulses))
-    return offsets, response, choice["instant"], weights
+def front_end(corner, workdir, pattern):
+    """The corner's block decks as the logic's front end, at the instant where the reference eye is tallest.
+
+    Returns (front end, gains, reference eye)."""
+    from pufir.frontend import FrontEnd
+
+    time, pulses, baselines = blocks.pulse_responses(corner, workdir)
+    # the tap bench checks linearity at five amplitudes, so two are enough for the gains here
+    gains, _, summer = blocks.transfers(corner, workdir, tap=CURSOR_TAP, amplitudes=(-0.05, 0.05))
+    slicer = blocks.slicer_steps(corner, workdir, summer["common_mode"])
+    if pulses[CURSOR_TAP].max() <= -pulses[CURSOR_TAP].min():
+        raise RuntimeError("the cursor tap's path inverts at full scale")
+    reference = eye.tallest_instant(time, pulses.T, pattern, deck.UI, CURSOR_TAP, gains[CURSOR_CODE])
+    offsets = {"sd0": slicer["data_offset"], "sd1": slicer["data_offset"],
+               "se0": slicer["error_offset"], "se1": slicer["error_offset"]}
+    front = FrontEnd(ui=deck.UI, instant=reference["instant"], time=time, pulses=pulses, gains=gains,
+                     threshold_step=slicer["threshold_step"], slicer_trim_step=slicer["trim_step"],
+                     summer_trim_step=summer["trim_step"], slicer_offsets=offsets,
+                     summer_offset=summer["offset"], tap_offsets=list(baselines - summer["offset"]),
+                     noise=eye.NOISE, seed=TRAIN_SEED)
+    with open(workdir / "front_end.json", "w") as record:
+        json.dump(dict(instant_ps=reference["instant"] * 1e12, summer=summer, slicer=slicer,
+                       baselines=list(baselines), reference_weights=list(reference["weights"])),
+                  record, indent=1)
+    return front, gains, reference
 
 
-def quantise(weight, gains):
-    return min(gains, key=lambda code: abs(gains[code] - weight))
+def trained_model(corner, workdir, pattern):
+    """Trains the logic on the model and takes the model's eye with the codes it found."""
+    from pufir.train import train
+
+    front, gains, reference = front_end(corner, workdir, pattern)
+    result = train(front, seed=TRAIN_SEED)
+    write_trace(workdir / "training.csv", result.trace)
+    if str(result.status).lower() not in TRAINED:
+        raise RuntimeError(f"training failed: {result.status} after {result.word_cycles} word cycles")
+    codes = result.codes
+    codes.delay_trim = corner.delay_trim
+    response = sum(gains[code] * pulse for code, pulse in zip(codes.weights, front.pulses))
+    inner = eye.inner_eye(front.time, response, pattern, deck.UI, at=reference["instant"])
+    margin = eye.statistical_margin(front.time, response, bits=pattern, ui=deck.UI, at=reference["instant"])
+    return Model(time=front.time, pulses=front.pulses, gains=gains, reference=reference, codes=codes,
+                 training=result, height=inner["height"], width=inner["width"], margin=margin)
 
 
-def model_figures(offsets, response, instant, pattern):
-    inner = eye.inner_eye(offsets, response, pattern, deck.UI, at=instant)
-    margin = eye.statistical_margin(offsets, response, bits=pattern, ui=deck.UI, at=instant)
-    return inner["height"], inner["width"], margin
+def write_trace(path, trace):
+    names = ["word_cycle"] + [f"w{tap}" for tap in range(deck.TAPS)] + ["summer_trim", "threshold"] \
+        + list(deck.SLICERS)
+    with open(path, "w") as record:
+        print(",".join(names), file=record)
+        for cycle, codes in trace:
+            values = [cycle] + list(codes.weights) + [codes.summer_trim, codes.threshold] \
+                + [codes.slicer_trims[name] for name in deck.SLICERS]
+            print(",".join(str(int(value)) for value in values), file=record)
 
 
-def lane_deck(corner, codes, bits, clock_rise, stop):
+def end_stops(codes):
+    """Names of the trained codes that sit at an end of their range."""
+    stops = [f"w{tap}" for tap, weight in enumerate(codes.weights)
+             if tap != CURSOR_TAP and abs(weight) == deck.WEIGHT_FULL_SCALE]
+    if abs(codes.summer_trim) == 63:
+        stops.append("summer_trim")
+    if abs(codes.threshold) == 63:
+        stops.append("threshold")
+    stops += [name for name in deck.SLICERS if abs(codes.slicer_trims[name]) == 63]
+    return stops
+
+
+def model_lines(model, prefix=""):
+    """The model's figures and trained codes as printed lines, and the names of codes at an end stop."""
+    codes = model.codes
+    stops = end_stops(codes)
+    lines = [f"{prefix}eye_height_mv = {model.height * 1e3:.3f}",
+             f"{prefix}eye_width_ui = {model.width:.4f}",
+             f"{prefix}margin_mv = {model.margin * 1e3:.3f}",
+             f"reference_eye_mv = {model.reference['height'] * 1e3:.3f}",
+             f"trained_eye_ratio = {model.ratio:.4f}",
+             f"t_m_ps = {model.instant * 1e12:.2f}"]
+    lines += [f"w{tap}_code = {weight}" for tap, weight in enumerate(codes.weights)]
+    lines += [f"summer_trim_code = {codes.summer_trim}", f"threshold_code = {codes.threshold}"]
+    lines += [f"{name}_trim_code = {codes.slicer_trims[name]}" for name in deck.SLICERS]
+    lines += [f"training_word_cycles = {model.training.word_cycles}", f"end_stops = {len(stops)}"]
+    return lines, stops
+
+
+def lane_deck(corner, codes, bits, clock_rise, stop, step=STEP):
     edge = corner["tx_edge"]
     points = prbs.nrz_pwl(bits, corner["tx_vppd"] / 2, edge, deck.UI, TX_START)
     # The line starts quiet, so the board's coupling capacitors charge to no differential offset.
@@ -71,7 +160,7 @@ def lane_deck(corner, codes, bits, clock_rise, stop):
         "* deserialiser outputs drive the logic's inputs",
         "\n".join(f"Cq{half}{bit} q{half}{bit} 0 1f\nCr{half}{bit} r{half}{bit} 0 1f"
                   for half in (0, 1) for bit in range(4)),
-        f".tran {STEP} {stop:.6e} 0 {STEP}",
+        f".tran {step} {stop:.6e} 0 {step}",
         ".control",
         "run",
         f"wrdata lane.txt v(xrx.sump)-v(xrx.sumn) v(ck2g) i(Vdd) {saved}",
@@ -94,65 +183,99 @@ def received_bits(data, vdd, start):
     return np.array(stream), edges
 
 
+def lane_figures(data, bits, corner, instant):
+    """Errors, bits compared, summer eye and energy of a finished lane run.
+
+    Received bits are taken from TX_START on, and sent bits 32 to 158 are compared at the one
+    latency that fits. Returns a dict."""
+    received, _ = received_bits(data, corner.vdd, TX_START)
+    sent = bits[:SETTLE_BITS + COMPARED_BITS]
+    errors, compared, latency = measure.compare_bits(sent, received, max_latency=len(received) - len(sent),
+                                                     min_bits=COMPARED_BITS, settle=SETTLE_BITS)
+    pattern = bits[SETTLE_BITS:SETTLE_BITS + COMPARED_BITS]
+    start = TX_START + SETTLE_BITS * deck.UI
+    eye_found = measure.waveform_eye(data["time"], data["sum"], pattern, start, deck.UI, max_latency=40,
+                                     at=TX_START + instant)
+    settled = TX_START + instant + SETTLE_BITS * deck.UI
+    energy = measure.energy_pj_per_bit(data["time"], data["idd"], corner.vdd, deck.BIT_RATE,
+                                       settled, settled + COMPARED_BITS * deck.UI)
+    return dict(errors=errors, compared=compared, latency=latency, height=eye_found["height"],
+                width=eye_found["width"], energy=energy)
+
+
+def run_name():
+    """The commit the run was made on, marked when the worktree had changes."""
+    try:
+        commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "commit unknown"
+    return f"commit {commit}" + (" with local changes" if changed else "")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", action="store_true", help="stop before the transistor deck")
     parser.add_argument("--behavioural", action="store_true", help="stand-in blocks from tests/behavioural")
+    parser.add_argument("--step", type=float, default=STEP, help="largest time step of the lane deck (s)")
     args = parser.parse_args(argv)
 
     workdir = work_dir("lane")
     corner = corner_from_env(workdir)
     prepare(corner, workdir, args.behavioural)
+    name = run_name()
 
-    total_bits = SETTLE_BITS + COMPARED_BITS + 32
-    bits = prbs.prbs7(total_bits)
+    bits = prbs.prbs7(SETTLE_BITS + COMPARED_BITS + TAIL_BITS + 8)
     pattern = bits[SETTLE_BITS:SETTLE_BITS + COMPARED_BITS]
-    offsets, response, instant, weights = choose_codes(corner, workdir, pattern)
-    height, width, margin = model_figures(offsets, response, instant, pattern)
-    with open(workdir / "lane_codes.txt", "w") as log:
-        print(f"weights {weights} instant_ps {instant * 1e12:.2f} delay_trim {corner.delay_trim}", file=log)
+    model = trained_model(corner, workdir, pattern)
+    # the lane bench prints the transistor eye under the plain names
+    lines, stops = model_lines(model, "" if args.model else "model_")
+    for stop_name in stops:
+        print(f"{stop_name} converged at an end stop", file=sys.stderr)
+    notes = workdir / "lane_codes.txt"
+    with open(notes, "w") as log:
+        print(f"run {corner.name} {name}", file=log)
+        print(f"weights {model.codes.weights} instant_ps {model.instant * 1e12:.2f} "
+              f"delay_trim {corner.delay_trim}", file=log)
     if args.model:
-        print(f"eye_height_mv = {height * 1e3:.3f}")
-        print(f"eye_width_ui = {width:.4f}")
-        print(f"margin_mv = {margin * 1e3:.3f}")
+        if corner.name == "tt":
+            from pufir import plots
+            plots.training_plot(workdir, workdir / f"training_{corner.name}.png")
+        print("\n".join(lines))
+        report_cpu(workdir)
         return 0
 
     t_ck = blocks.clock_delay(corner, workdir)
-    sample_time = TX_START + instant
+    sample_time = TX_START + model.instant
     clock_rise = sample_time - t_ck
-    stop = TX_START + total_bits * deck.UI
-    codes = deck.Codes(delay_trim=corner.delay_trim, weights=weights)
-    run(lane_deck(corner, codes, bits, clock_rise, stop), workdir, "lane")
-    columns = ["sum", "ck2g", "idd"] + [f"{kind}{half}{bit}" for half in (0, 1) for bit in range(4)
-                                       for kind in ("q", "r")]
-    data = read_wrdata(workdir / "lane.txt", columns)
+    stop = sample_time + (SETTLE_BITS + COMPARED_BITS + TAIL_BITS) * deck.UI
+    run(lane_deck(corner, model.codes, bits, clock_rise, stop, args.step), workdir, "lane")
+    data = read_wrdata(workdir / "lane.txt", LANE_COLUMNS)
+    lane = lane_figures(data, bits, corner, model.instant)
+    error_pct = 100 * abs(model.height - lane["height"]) / abs(lane["height"])
+    with open(notes, "a") as log:
+        print(f"t_ck_ps {t_ck * 1e12:.2f} latency {lane['latency']} model_height_mv {model.height * 1e3:.2f} "
+              f"model_width_ui {model.width:.3f} step_ps {args.step * 1e12:.2f}", file=log)
+    from pufir import plots
+    plots.eye_plot(workdir, workdir / f"eye_{corner.name}.png")
 
-    settle_time = sample_time + SETTLE_BITS * deck.UI
-    received, edges = received_bits(data, corner.vdd, sample_time)
-    # words loaded before the settling bits are through are left out of the compare
-    skip = 8 * int(np.count_nonzero(edges < settle_time + 4 * deck.CLOCK_PERIOD))
-    if len(received) < skip + COMPARED_BITS:
-        raise RuntimeError(f"only {len(received)} bits received, {skip + COMPARED_BITS} needed")
-    errors, compared, latency = measure.compare_bits(bits, received[:skip + COMPARED_BITS],
-                                                     max_latency=skip, min_bits=COMPARED_BITS, skip=skip)
-    start = TX_START + SETTLE_BITS * deck.UI
-    transistor = measure.waveform_eye(data["time"], data["sum"], pattern, start, deck.UI,
-                                      max_latency=40, at=TX_START + instant)
-    transistor_height, transistor_width = transistor["height"], transistor["width"]
-    window = (settle_time, settle_time + COMPARED_BITS * deck.UI)
-    energy = measure.energy_pj_per_bit(data["time"], data["idd"], corner.vdd, deck.BIT_RATE, *window)
-    error_pct = 100 * abs(height - transistor_height) / abs(transistor_height)
-    with open(workdir / "lane_codes.txt", "a") as log:
-        print(f"t_ck_ps {t_ck * 1e12:.2f} latency {latency} model_height_mv {height * 1e3:.2f} "
-              f"model_width_ui {width:.3f}", file=log)
-
-    print(f"prbs_errors = {errors}")
-    print(f"prbs_bits = {compared}")
-    print(f"eye_height_mv = {transistor_height * 1e3:.3f}")
-    print(f"eye_width_ui = {transistor_width:.4f}")
-    print(f"energy_pj_per_bit = {energy:.4f}")
+    print("\n".join(lines))
+    print(f"t_ck_ps = {t_ck * 1e12:.2f}")
+    print(f"prbs_errors = {lane['errors']}")
+    print(f"prbs_bits = {lane['compared']}")
+    print(f"eye_height_mv = {lane['height'] * 1e3:.3f}")
+    print(f"eye_width_ui = {lane['width']:.4f}")
+    print(f"energy_pj_per_bit = {lane['energy']:.4f}")
     print(f"model_eye_error_pct = {error_pct:.2f}")
+    report_cpu(workdir)
     return 0
+
+
+def report_cpu(workdir):
+    for deck_name, seconds in cpu_seconds(workdir).items():
+        print(f"cpu {deck_name} {seconds:.1f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

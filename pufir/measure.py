@@ -118,21 +118,21 @@ def waveform_eye(time, voltage, bits, start, ui=UI, max_latency=64, at=None, poi
 
 # Bit compare
 
-def compare_bits(sent, received, max_latency, min_bits=32, skip=0):
+def compare_bits(sent, received, max_latency, min_bits=32, skip=0, settle=0):
     """Compares received bits with those sent, at the one latency (0 to max_latency) that fits.
 
-    received[i] is taken as sent[i - latency]. The first `skip` received bits are left out.
-    The stream is never inverted. A stuck output and fewer than `min_bits` compared bits raise.
-    Returns (errors, bits_compared, latency)."""
+    received[i] is taken as sent[i - latency]. The first `skip` received bits and the first `settle`
+    sent bits are left out. The stream is never inverted. A stuck output and fewer than `min_bits`
+    compared bits raise. Returns (errors, bits_compared, latency)."""
     sent = _bits(sent, "sent bits")
     received = _bits(received, "received bits")
-    if max_latency < 0 or skip < 0:
-        raise ValueError("max_latency and skip must not be negative")
+    if max_latency < 0 or skip < 0 or settle < 0:
+        raise ValueError("max_latency, skip and settle must not be negative")
     if received[skip:].size and received[skip:].min() == received[skip:].max():
         raise ValueError(f"received bits are stuck at {received[skip]}")
     best = None
     for latency in range(max_latency + 1):
-        first = max(skip, latency)
+        first = max(skip, latency + settle)
         last = min(len(received), len(sent) + latency)
         compared = last - first
         if compared < min_bits:

@@ -1,4 +1,4 @@
-"""Plots for the datasheet from a lane run folder: python -m pufir.plots RUN_FOLDER OUT.png."""
+"""Plots for the datasheet from a lane or model run folder: python -m pufir.plots eye|training RUN_FOLDER OUT.png."""
 
 import argparse
 import re
@@ -11,6 +11,15 @@ from pufir.spice import read_wrdata
 
 LANE_COLUMNS = ["sum", "ck2g", "idd"] + [f"{kind}{half}{bit}" for half in (0, 1) for bit in range(4)
                                          for kind in ("q", "r")]
+
+
+def run_label(folder):
+    """Corner and commit of the run, from the first line of its lane_codes.txt."""
+    first = (Path(folder) / "lane_codes.txt").read_text().splitlines()[0]
+    match = re.match(r"run (\w+) (.+)", first)
+    if not match:
+        raise ValueError(f"{folder}: lane_codes.txt does not name its run")
+    return match.group(1), match.group(2)
 
 
 def folded(time, voltage, start, ui, spans=2, points=128):
@@ -34,29 +43,75 @@ def eye_plot(folder, out):
     data = read_wrdata(folder / "lane.txt", LANE_COLUMNS)
     notes = (folder / "lane_codes.txt").read_text()
     instant = float(re.search(r"instant_ps (\S+)", notes).group(1)) * 1e-12
-    corner = re.search(r"\* pufir lane at (\w+)", (folder / "lane.sp").read_text()).group(1)
+    corner, name = run_label(folder)
     from pufir.lane import SETTLE_BITS, TX_START
     sample = TX_START + instant
     start = sample + SETTLE_BITS * deck.UI - deck.UI
     grid, traces = folded(data["time"], data["sum"], start, deck.UI)
 
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=80)
     axes.plot((grid - deck.UI) * 1e12, traces.T * 1e3, color="tab:blue", alpha=0.25, linewidth=0.7)
     axes.axvline(0, color="tab:red", linewidth=0.8)
     axes.set_xlabel("time from the sampling instant (ps)")
     axes.set_ylabel("summer, differential (mV)")
-    axes.set_title(f"Summer eye, transistor lane at {corner}, {len(traces)} UI", fontsize=10)
+    axes.set_title(f"Summer eye, transistor lane at {corner}, {len(traces)} UI\n{name}", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
+    plt.close(figure)
+
+
+def read_trace(path):
+    """training.csv as {column: array}. A missing column or a garbled row raises."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no training trace")
+    names = lines[0].split(",")
+    if names[0] != "word_cycle":
+        raise ValueError(f"{path}: the first column is not word_cycle")
+    rows = []
+    for line in lines[1:]:
+        values = line.split(",")
+        if len(values) != len(names):
+            raise ValueError(f"{path}: row of {len(values)} values for {len(names)} columns")
+        rows.append([int(value) for value in values])
+    table = np.array(rows)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def training_plot(folder, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = Path(folder)
+    trace = read_trace(folder / "training.csv")
+    corner, name = run_label(folder)
+    cycles = trace.pop("word_cycle")
+    figure, (weights, trims) = plt.subplots(2, 1, figsize=(5, 4.4), dpi=80, sharex=True)
+    for column in [key for key in trace if key.startswith("w")]:
+        weights.step(cycles, trace[column], where="post", label=column)
+    for column in [key for key in trace if not key.startswith("w")]:
+        trims.step(cycles, trace[column], where="post", label=column.replace("_", " "))
+    weights.set_ylabel("weight code")
+    trims.set_ylabel("trim and threshold code")
+    trims.set_xlabel("word cycle")
+    for axes in (weights, trims):
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=7, ncol=4, loc="best")
+    weights.set_title(f"Training on the model at {corner}\n{name}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["eye", "training"])
     parser.add_argument("folder")
     parser.add_argument("out")
     args = parser.parse_args()
-    eye_plot(args.folder, args.out)
+    (eye_plot if args.kind == "eye" else training_plot)(args.folder, args.out)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,9 @@
 
 import os
 import re
+import resource
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -105,13 +107,32 @@ def run(deck_text, workdir, name, timeout=3600):
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=open(log, "w"),
-                            stderr=subprocess.STDOUT, timeout=timeout)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=output,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    with open(workdir / "cpu.txt", "a") as record:
+        print(f"{name} {seconds:.1f}", file=record)
+    print(f"deck {name}: {seconds:.1f} CPU seconds", file=sys.stderr)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
     if result.returncode != 0 or bad:
         raise SpiceError(f"{deck}: ngspice exit {result.returncode}: " + "; ".join(bad[:5]))
     return text
+
+
+def cpu_seconds(workdir):
+    """CPU seconds of every deck run in workdir so far, by deck name."""
+    path = Path(workdir) / "cpu.txt"
+    if not path.exists():
+        return {}
+    totals = {}
+    for line in path.read_text().splitlines():
+        name, seconds = line.split()
+        totals[name] = totals.get(name, 0.0) + float(seconds)
+    return totals
 
 
 def read_wrdata(path, columns):

@@ -89,6 +89,17 @@ def test_compare_skip_and_counts():
     assert (errors, compared, latency) == (0, 127, 3)
 
 
+def test_compare_leaves_out_settling_bits():
+    # errors in the first 32 sent bits are not counted, those after them are
+    sent = prbs.prbs7(159)
+    received = np.concatenate([np.zeros(5, dtype=int), sent, [0, 1, 1]])
+    received[5 + 20] ^= 1
+    received[5 + 40] ^= 1
+    assert measure.compare_bits(sent, received, max_latency=9, min_bits=127, settle=32) == (1, 127, 5)
+    with pytest.raises(ValueError):
+        measure.compare_bits(sent, received[:150], max_latency=9, min_bits=127, settle=32)
+
+
 def test_compare_bad_streams_raise():
     sent = prbs.prbs7(127)
     with pytest.raises(ValueError):

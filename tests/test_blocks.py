@@ -1,0 +1,71 @@
+import numpy as np
+import pytest
+
+from pufir import blocks, deck
+
+VDD = 0.7
+STEP = 0.5e-12
+
+
+def _slicer_run(trip, low=-0.02, high=0.02, delay=35e-12, invert=False):
+    """Clock, held decisions and half-ramp of an ideal slicer on the deck's ramp."""
+    period = deck.CLOCK_PERIOD
+    stop = blocks.RAMP_START + (blocks.RAMP_CYCLES + 1) * period
+    time = np.arange(0, stop, STEP)
+    phase = (time - period / 2) % period
+    clock = np.where((time > period / 2) & (phase < period / 2), VDD, 0.0)
+    ramp_end = blocks.RAMP_START + blocks.RAMP_CYCLES * period
+    ramp = np.interp(time, [0, blocks.RAMP_START, ramp_end], [low / 2, low / 2, high / 2])
+    output = np.zeros_like(time)
+    for edge in np.arange(period / 2, stop, period):
+        decision = 2 * np.interp(edge, time, ramp) > trip
+        output[time >= edge + delay] = VDD * (decision != invert)
+    return time, clock, output, ramp
+
+
+@pytest.mark.parametrize("trip", [-0.0123, 0.0041])
+def test_trip_point_known(trip):
+    time, clock, output, ramp = _slicer_run(trip)
+    found = blocks.trip_point(time, clock, output, ramp, VDD)
+    # one cycle of ramp is 2 mV, so the midpoint is within half of it
+    assert found == pytest.approx(trip, abs=1.1e-3)
+
+
+def test_trip_point_wide_ramp():
+    time, clock, output, ramp = _slicer_run(0.071, low=0.0, high=0.12)
+    assert blocks.trip_point(time, clock, output, ramp, VDD) == pytest.approx(0.071, abs=3.1e-3)
+
+
+def test_trip_point_through_dither():
+    time, clock, output, ramp = _slicer_run(0.0021)
+    edges = np.arange(deck.CLOCK_PERIOD / 2, time[-1], deck.CLOCK_PERIOD)
+    # the decision after the first one falls back for a cycle, as the transistor slicer does
+    first = next(edge for edge in edges if output[np.searchsorted(time, edge + 40e-12)] > 0)
+    output[(time >= first + deck.CLOCK_PERIOD) & (time < first + 2 * deck.CLOCK_PERIOD)] = 0.0
+    assert blocks.trip_point(time, clock, output, ramp, VDD) == pytest.approx(0.0021 + 1e-3, abs=1.1e-3)
+
+
+def test_trip_point_refuses_bad_runs():
+    time, clock, output, ramp = _slicer_run(0.05)
+    with pytest.raises(RuntimeError):
+        blocks.trip_point(time, clock, output, ramp, VDD)
+    time, clock, output, ramp = _slicer_run(0.0, invert=True)
+    with pytest.raises(RuntimeError):
+        blocks.trip_point(time, clock, output, ramp, VDD)
+    time, clock, output, ramp = _slicer_run(0.0)
+    output[len(output) * 3 // 4:-len(output) // 20] = 0.0
+    with pytest.raises(RuntimeError):
+        blocks.trip_point(time, clock, output, ramp, VDD)
+    with pytest.raises(ValueError):
+        blocks.trip_point(time, clock[:-1], output, ramp, VDD)
+
+
+def test_slicer_deck_codes():
+    class Corner:
+        header = "header.spice"
+        netlist = "cells.spice"
+    text = blocks.slicer_deck(Corner(), 0.5)
+    # the threshold instance at +16 sets only thb4, the trim instance at +63 every trim bit
+    assert "Xththreshold high low high low low low low thpthreshold" in text
+    assert "Xstrim iptrim intrim thz thz ck otrim obtrim high high high high high high high" in text
+    assert "Xsdata ipdata indata thz thz ck odata obdata high low low low low low low" in text
