@@ -81,10 +81,10 @@ def pulse_deck(corner, tap, settle, span, step=PULSE_STEP):
     ])
 
 
-def pulse_responses(corner, workdir, settle=0.15e-9, span=None, step=PULSE_STEP):
+def pulse_responses(corner, workdir, settle=0.15e-9, span=None, step=PULSE_STEP, with_baselines=False):
     """Summer pulse response of each tap at full scale, on a grid of 0.5 ps from the bit's start.
 
-    Returns (time, responses, baselines), baselines being the summer's level before the pulse arrives."""
+    Returns (time, responses), and with_baselines adds the summer's level before the pulse arrives."""
     span = channel.delay() + PULSE_SPAN if span is None else span
     responses, baselines = [], []
     for tap in range(deck.TAPS):
@@ -94,7 +94,8 @@ def pulse_responses(corner, workdir, settle=0.15e-9, span=None, step=PULSE_STEP)
         baseline = np.interp(settle * 0.9, data["time"], data["sum"])
         responses.append(np.interp(grid, data["time"], data["sum"]) - baseline)
         baselines.append(float(baseline))
-    return np.arange(len(responses[0])) * 0.5e-12, np.array(responses), np.array(baselines)
+    time = np.arange(len(responses[0])) * 0.5e-12
+    return (time, np.array(responses), np.array(baselines)) if with_baselines else (time, np.array(responses))
 
 
 SUMMER_TRIMS = (-63, 0, 63)
@@ -192,12 +193,12 @@ def transfers(corner, workdir, tap=1, amplitudes=(-0.05, -0.025, 0.0, 0.025, 0.0
     return gains, table, summer
 
 
-def clock_deck(corner, stop=1.5e-9):
+def clock_deck(corner, stop=1.0e-9):
     """The clock receiver with its loads as in the slice: four slicers and both deserialisers."""
     return "\n".join([
         "* clock path delay",
         header(corner),
-        deck.supplies(),
+        "Vdd vdd 0 {vdd}",
         deck.bench_clock(0.2e-9, stop),
         "Xclk ckp ckn ck0 ck180 vdd 0 clk_rx",
         "* slicers at the summer's common mode, deciding on a small input",
@@ -213,8 +214,8 @@ def clock_deck(corner, stop=1.5e-9):
         "Xdes1 d1 e1 ck180 q13 q12 q11 q10 r13 r12 r11 r10 ck2g low vdd 0 des_1to4",
         "\n".join(f"Cq{half}{bit} q{half}{bit} 0 1f\nCr{half}{bit} r{half}{bit} 0 1f"
                   for half in (0, 1) for bit in range(4)),
-        ".ic v(xclk.bp)=0 v(xclk.bn)={vdd} v(xclk.cp)={vdd} v(xclk.cn)=0",
-        f".tran 0.5p {stop:.6e} 0 1p",
+        ".ic v(xclk.bp)=0 v(xclk.bn)={vdd} v(xclk.cp)={vdd} v(xclk.cn)=0 v(ck0)=0 v(ck180)={vdd}",
+        f".tran 1p {stop:.6e} 0 2p",
         ".control",
         "run",
         "wrdata clock.txt v(ckp)-v(ckn) v(ck0) v(ck180)",
@@ -224,8 +225,8 @@ def clock_deck(corner, stop=1.5e-9):
 
 
 def clock_delay(corner, workdir):
-    """t_ck: from the bench clock's rising crossing to ck0 rising through vdd/2, after 1 ns of settling."""
-    stop = 1.5e-9
+    """t_ck: from the bench clock's first rising crossing after 0.8 ns to ck0 rising through vdd/2."""
+    stop = 1.0e-9
     run(clock_deck(corner, stop), workdir, "clock")
     data = read_wrdata(workdir / "clock.txt", ["bench", "ck0", "ck180"])
     bench = crossings(data["time"], data["bench"], 0.0, rising=True)

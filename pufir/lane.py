@@ -20,7 +20,7 @@ CURSOR_CODE = 21                # two thirds of full scale
 TX_START = 0.2e-9
 STEP = 2e-12
 TRAIN_SEED = 1
-TRAINED = ("done", "ok", "pass", "passed", "trained")
+TRAINED = "done"
 LANE_COLUMNS = ["sum", "ck2g", "idd"] + [f"{kind}{half}{bit}" for half in (0, 1) for bit in range(4)
                                          for kind in ("q", "r")]
 
@@ -63,7 +63,7 @@ def front_end(corner, workdir, pattern):
     Returns (front end, gains, reference eye)."""
     from pufir.frontend import FrontEnd
 
-    time, pulses, baselines = blocks.pulse_responses(corner, workdir)
+    time, pulses, baselines = blocks.pulse_responses(corner, workdir, with_baselines=True)
     # the tap bench checks linearity at five amplitudes, so two are enough for the gains here
     gains, _, summer = blocks.transfers(corner, workdir, tap=CURSOR_TAP, amplitudes=(-0.05, 0.05))
     slicer = blocks.slicer_steps(corner, workdir, summer["common_mode"])
@@ -90,8 +90,8 @@ def trained_model(corner, workdir, pattern):
 
     front, gains, reference = front_end(corner, workdir, pattern)
     result = train(front, seed=TRAIN_SEED)
-    write_trace(workdir / "training.csv", result.trace)
-    if str(result.status).lower() not in TRAINED:
+    write_trace(workdir / "training.csv", result.trace + [(result.word_cycles, result.codes)])
+    if result.status != TRAINED:
         raise RuntimeError(f"training failed: {result.status} after {result.word_cycles} word cycles")
     codes = result.codes
     codes.delay_trim = corner.delay_trim
