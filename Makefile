@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all lane lane-behavioural model test signoff channel-plot clean logic logic-synth frontend-cases
+.PHONY: all lane lane-behavioural model test signoff channel-plot plots clean logic logic-synth frontend-cases
 
 all: test
 
@@ -42,6 +42,15 @@ signoff:
 
 channel-plot:
 	$(PYTHON) -m pufir.channel --plot doc/channel.png
+
+# datasheet plots: the lane at each corner and the model's training at tt, each run in its own folder
+plots: build/.deps
+	for corner in tt ss ff; do \
+	  signoff sim signoff/pufir.toml lane --corner $$corner --out build/lane_$$corner && \
+	  $(PYTHON) -m pufir.plots eye build/lane_$$corner/spec/lane/$$corner doc/eye_$$corner.png || exit 1; \
+	done
+	signoff sim signoff/pufir.toml model --corner tt --out build/model_tt
+	$(PYTHON) -m pufir.plots training build/model_tt/spec/model/tt doc/training_tt.png
 
 clean:
 	rm -rf build

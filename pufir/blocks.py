@@ -193,7 +193,7 @@ def transfers(corner, workdir, tap=1, amplitudes=(-0.05, -0.025, 0.0, 0.025, 0.0
     return gains, table, summer
 
 
-def clock_deck(corner, stop=1.0e-9):
+def clock_deck(corner, stop=0.8e-9):
     """The clock receiver with its loads as in the slice: four slicers and both deserialisers."""
     return "\n".join([
         "* clock path delay",
@@ -224,20 +224,37 @@ def clock_deck(corner, stop=1.0e-9):
     ])
 
 
-def clock_delay(corner, workdir):
-    """t_ck: from the bench clock's first rising crossing after 0.8 ns to ck0 rising through vdd/2."""
-    stop = 1.0e-9
+def settled_delay(delays):
+    """Where a delay that settles geometrically is heading, from its last three values (Aitken's rule).
+
+    The receiver's input coupling settles with a time constant of about 0.3 ns, so the clock deck
+    stops before the delay has settled and we extrapolate instead."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or len(delays) < 3 or not np.all(np.isfinite(delays)):
+        raise ValueError("three or more finite delays are needed")
+    first, second = delays[-2] - delays[-3], delays[-1] - delays[-2]
+    if abs(second) < 0.02e-12:
+        return float(delays[-1])
+    ratio = second / first if first else np.inf
+    if not 0 < ratio < 0.9:
+        raise ValueError(f"the delay does not settle: steps of {first * 1e12:.3f} and {second * 1e12:.3f} ps")
+    return float(delays[-1] + second * ratio / (1 - ratio))
+
+
+def clock_delay(corner, workdir, stop=0.8e-9):
+    """t_ck: from the bench clock's rising crossing to the next ck0 rising edge through vdd/2, settled."""
     run(clock_deck(corner, stop), workdir, "clock")
     data = read_wrdata(workdir / "clock.txt", ["bench", "ck0", "ck180"])
     bench = crossings(data["time"], data["bench"], 0.0, rising=True)
     ck0 = crossings(data["time"], data["ck0"], corner.vdd / 2, rising=True)
-    bench = bench[bench > 0.8e-9]
-    if len(bench) == 0 or len(ck0) == 0:
-        raise RuntimeError("clock deck: no clock edges")
-    later = ck0[ck0 > bench[0]]
-    if len(later) == 0:
-        raise RuntimeError("clock deck: ck0 never rises after the bench clock")
-    return float(later[0] - bench[0])
+    delays = []
+    for edge in bench[bench > 0.4e-9]:
+        later = ck0[ck0 > edge]
+        if len(later):
+            delays.append(later[0] - edge)
+    if len(delays) < 3:
+        raise RuntimeError(f"clock deck: {len(delays)} ck0 edges after the bench clock's, 3 needed")
+    return settled_delay(delays[-3:])
 
 
 # Slicer steps

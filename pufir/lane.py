@@ -18,7 +18,7 @@ TAIL_BITS = 24                  # the deserialiser's latency and one word
 CURSOR_TAP = 1
 CURSOR_CODE = 21                # two thirds of full scale
 TX_START = 0.2e-9
-STEP = 2e-12
+STEP = 4e-12                     # within 2 % of the 1 ps eye at tt, at half the CPU time of 2 ps
 TRAIN_SEED = 1
 TRAINED = "done"
 LANE_COLUMNS = ["sum", "ck2g", "idd"] + [f"{kind}{half}{bit}" for half in (0, 1) for bit in range(4)
@@ -131,7 +131,10 @@ def model_lines(model, prefix=""):
     stops = end_stops(codes)
     lines = [f"{prefix}eye_height_mv = {model.height * 1e3:.3f}",
              f"{prefix}eye_width_ui = {model.width:.4f}",
+             # the margin is an estimate at a BER of 1e-12 under the noise and jitter printed beside it
              f"{prefix}margin_mv = {model.margin * 1e3:.3f}",
+             f"{prefix}margin_noise_mv_rms = {eye.NOISE * 1e3:.2f}",
+             f"{prefix}margin_jitter_ui_rms = {eye.JITTER:.3f}",
              f"reference_eye_mv = {model.reference['height'] * 1e3:.3f}",
              f"trained_eye_ratio = {model.ratio:.4f}",
              f"t_m_ps = {model.instant * 1e12:.2f}"]
@@ -240,9 +243,6 @@ def main(argv=None):
         print(f"weights {model.codes.weights} instant_ps {model.instant * 1e12:.2f} "
               f"delay_trim {corner.delay_trim}", file=log)
     if args.model:
-        if corner.name == "tt":
-            from pufir import plots
-            plots.training_plot(workdir, workdir / f"training_{corner.name}.png")
         print("\n".join(lines))
         report_cpu(workdir)
         return 0
@@ -258,9 +258,6 @@ def main(argv=None):
     with open(notes, "a") as log:
         print(f"t_ck_ps {t_ck * 1e12:.2f} latency {lane['latency']} model_height_mv {model.height * 1e3:.2f} "
               f"model_width_ui {model.width:.3f} step_ps {args.step * 1e12:.2f}", file=log)
-    from pufir import plots
-    plots.eye_plot(workdir, workdir / f"eye_{corner.name}.png")
-
     print("\n".join(lines))
     print(f"t_ck_ps = {t_ck * 1e12:.2f}")
     print(f"prbs_errors = {lane['errors']}")

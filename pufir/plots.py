@@ -54,7 +54,7 @@ def eye_plot(folder, out):
     axes.axvline(0, color="tab:red", linewidth=0.8)
     axes.set_xlabel("time from the sampling instant (ps)")
     axes.set_ylabel("summer, differential (mV)")
-    axes.set_title(f"Summer eye, transistor lane at {corner}, {len(traces)} UI\n{name}", fontsize=9)
+    axes.set_title(f"Summer eye, transistor lane at {corner} (schematic), {len(traces)} UI\n{name}", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)

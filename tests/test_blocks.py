@@ -69,3 +69,22 @@ def test_slicer_deck_codes():
     assert "Xththreshold high low high low low low low thpthreshold" in text
     assert "Xstrim iptrim intrim thz thz ck otrim obtrim high high high high high high high" in text
     assert "Xsdata ipdata indata thz thz ck odata obdata high low low low low low low" in text
+
+
+@pytest.mark.parametrize("final, start, ratio", [(30.7e-12, 22e-12, 0.57), (45e-12, 52e-12, 0.4)])
+def test_settled_delay_geometric(final, start, ratio):
+    delays = [final + (start - final) * ratio ** index for index in range(5)]
+    assert blocks.settled_delay(delays) == pytest.approx(final, abs=1e-15)
+    # a settled delay stays where it is
+    assert blocks.settled_delay([30e-12, 30e-12, 30e-12]) == pytest.approx(30e-12)
+
+
+def test_settled_delay_refuses_drift():
+    with pytest.raises(ValueError):
+        blocks.settled_delay([30e-12, 31e-12, 32e-12])
+    with pytest.raises(ValueError):
+        blocks.settled_delay([30e-12, 31e-12, 30.5e-12])
+    with pytest.raises(ValueError):
+        blocks.settled_delay([30e-12, 31e-12])
+    with pytest.raises(ValueError):
+        blocks.settled_delay([30e-12, np.nan, 31e-12])
