@@ -1,6 +1,4 @@
-"""cocotb tests that run pufir_logic in Icarus, with the front-end model or a given stream on its inputs.
-
-Each test reads its job from the pickle named by PUFIR_JOB and writes its result to PUFIR_RESULT."""
+"""cocotb tests of pufir_logic in Icarus, each reading its job from $PUFIR_JOB and writing to $PUFIR_RESULT."""
 
 import os
 import pickle
@@ -21,7 +19,7 @@ TRIM_RATIO, PRBS_ERRORS, PRBS_WORDS, LEVEL_POS, LEVEL_NEG, SEARCH_STEPS, WORD_CO
 
 START, SKIP_CAL, FINAL_TAPS, CHECK_RESTART, SKIP_SEARCH = 1, 2, 4, 8, 16
 PHASES = {1: "cal_summer", 2: "cal_slicers", 3: "lms", 4: "search", 5: "level_pos", 6: "level_neg",
-          7: "trim_shift", 8: "final", 9: "check"}
+          7: "trim_shift", 8: "final", 9: "check", 11: "cal_cursor"}
 
 # code_pins in the testbench, most significant field first
 PIN_FIELDS = ([("delay_trim", 4)] + [(f"w{tap}", 6) for tap in range(deck.TAPS)]
@@ -69,6 +67,7 @@ class Bench:
         self.cycle = 0
         self.stream = None
         self.codes = None
+        self.raw_pins = None
         self.trace = []
 
     async def reset(self):
@@ -85,11 +84,12 @@ class Bench:
         if self.stream is not None:
             data, error = self.stream(self.position)
         else:
-            codes = self.read_codes()
-            if codes != self.codes:
-                self.codes = codes
-                self.trace.append((self.cycle, codes))
-            data, error = self.front_end.decide(codes, self.pattern, self.position, 32)
+            raw = self.dut.code_pins.value.to_unsigned()
+            if raw != self.raw_pins:
+                self.raw_pins = raw
+                self.codes = decode_pins(raw)
+                self.trace.append((self.cycle, self.codes))
+            data, error = self.front_end.decide(self.codes, self.pattern, self.position, 32)
         self.position += 32
         self.dut.feed_data.value = pack(data)
         self.dut.feed_error.value = pack(error)
@@ -150,9 +150,10 @@ async def run_training(bench, job):
                       | (SKIP_SEARCH if job.get("skip_search") else 0))
     await bench.word()
     start_cycle = bench.cycle
+    # the state is read every eighth word, because each read through the simulator costs as much as a word
     while bench.cycle - start_cycle < job["max_words"]:
         await bench.word()
-        if int(bench.dut.train_done.value) or int(bench.dut.train_fail.value):
+        if bench.cycle % 8 == 0 and (int(bench.dut.train_done.value) or int(bench.dut.train_fail.value)):
             break
     status = await bench.read(STATUS)
     result = dict(status=status_name(status), status_word=status,
@@ -222,4 +223,6 @@ async def checker_job(dut):
     await bench.write(CTRL, CHECK_RESTART)
     for _ in range(job["words"]):
         await bench.word()
-    _finish(dict(errors=await bench.read(PRBS_ERRORS), words=await bench.read(PRBS_WORDS)))
+    # the counts keep running between the two reads, so the words are read first
+    words = await bench.read(PRBS_WORDS)
+    _finish(dict(errors=await bench.read(PRBS_ERRORS), words=words))
