@@ -36,11 +36,47 @@ Clock receiver at mid-rail in the operating point
    The lane and clock decks hold the chains at opposite rails with ``.ic``.
 
 Errors at ss behind an open eye
-   The lane at ss gets 53 of 127 bits wrong while its summer eye is open (5.0 mV, 0.90 UI), and tt
-   and ff are error-free. The likely cause, not yet shown in a run of its own, is a race: the
-   deserialiser's shift register samples the slicer outputs about 28 ps after its clock at ss, and a
-   5 mV decision reaches the slicer's output after about 35 ps. Not fixed yet. The register is to
-   sample on the other clock edge, where the slicer's output latch has held for half a cycle.
+   The first lane at ss got 53 of 127 bits wrong behind an open 5.0 mV eye, while tt and ff were
+   error-free. The deserialiser bench showed the race: its shift register clock rose 26.4 to 26.7 ps
+   after ck0, and 2 mV decisions reached the slicer output 29.9 to 37.1 ps after it. The shift
+   registers now take each decision from the held output latch, clocked seven inverters after the
+   falling edge of ck (about 90 ps after the decision at ss). With five inverters the registers
+   changed only 4 ps after the trailing half's hold register loaded.
+
+Slicer memory at ss
+   On 2 mV at ss the slicer alternated, because da and db reached only 0.58 V of 0.665 V by the next
+   clock edge and kept about 3 mV of the last decision. Six-fin reset devices, a four-fin equaliser
+   between da and db and a 64-fin tail fix it and win back the delay.
+
+Least-squares weights
+   Least squares minimises the ISI's energy, not the worst level, and gave a quarter of the eye that
+   the same pulse responses allow (7.7 against 29.8 mV at tt). The model's reference is now a linear
+   program on the inner eye, t_m is where that eye is tallest, and the logic trains the codes.
+
+Clock deck without the bias block
+   The clock deck's operating point failed, because its reference current source was left
+   floating once the bias block was taken out. The deck carries the receiver, four slicers and both
+   deserialisers, and no reference current.
+
+Transfer deck in gmin stepping
+   The weight transfer deck fell into gmin stepping at most codes. It is one nested DC sweep driven
+   by B sources, and the negative codes mirror the positive ones (code −31 is checked within 2 %).
+   At ff most code steps still step gmin, so it costs about twice as much there.
+
+Slicer trip point on a slow ramp
+   Decisions alternate near the trip point, so the first one after the ramp crosses it is not the
+   trip point. It is taken as the middle of the span from the first one to the last zero, at most six
+   cycles wide.
+
+Clock delay settling
+   t_ck settles with a time constant of about 0.3 ns behind the input coupling. The clock deck stops
+   at 0.8 ns and extrapolates from its last three edges by Aitken's rule, which gives 30.56 ps at tt
+   against 30.6 to 30.7 ps from a 1.5 ns run.
+
+Lane deck time step
+   The lane deck ran at 1 ps. At tt on the same codes, 2 ps and 4 ps gave eyes of 29.56 and 29.10 mV
+   against 29.66 mV, no errors and the same energy, for 80 % and 41 % of the CPU time, so the deck
+   runs at 4 ps.
 
 Slicer bench reading its parameters
    signoff joins a subcircuit's continuation lines before a command bench sees the netlist, so the
@@ -114,8 +150,36 @@ Taps and summer
 
 Summer gain against its pole
    The summer carries about 40 fF a side (ten quad drains, four slicers, the bleeders), so full-scale
-   tap gain is 0.81 at tt and 0.58 at ss with a 12 GHz pole, against the plan's 3.6. No fix inside the
-   block: the load is sized for a 12.4 GHz pole at ss, and the eye rows at ss stay open.
+   tap gain was 0.81 at tt and 0.58 at ss with a 12 GHz pole, against the plan's 3.6. Gain times pole
+   is about 8 GHz at ss for any sizing, and 82 % of the capacitance is drain junction. The load is
+   sized for a 15 GHz pole at ss, and the eye rows at ss stay open.
+
+Tap benches at the wrong common mode
+   The tap, summer and transfer benches fed every tap at vdd − 0.08 V, but the line sits at 0.521 V
+   at ss and 100 °C and at 0.663 V at ff. At the real level the lvt quads left the tail 0.087 V and
+   the summer pole fell to 10.5 GHz. The benches now take the level from a real stage behind the
+   termination, and the quads are slvt.
+
+Cascoded summer
+   A common-gate cascode between the quads and the load was tried five ways at ss: in each tap with
+   its gate at vdd (every device in triode, gain 0.05), with bleeders set by the summer's common mode
+   (0.62 at 11.1 GHz, 45 % of the tap current reaching the load), regulated (0.66 at 8.6 GHz),
+   carrying 40 % of the current (0.40 at 15.9 GHz), and sweeps of tail, quads, bleeders and load
+   (gain times pole 6.4 to 8.4 GHz). Only about 0.2 V may drop across the load at ss and every tap's
+   DC current passes the cascode or the bleeders, so gain times the summing node's pole stays near
+   16 GHz. The summer stays uncascoded.
+
+Tap current against gain
+   Raising the tail current lowers the tap gain, because the bleeders' output conductance grows
+   faster than the quads' gm. The tail is 90 fins.
+
+Slicer stand-in on the summer bench
+   The summer bench loaded the summer with 6 fF a side for the four slicers, more than the slicers
+   present. It now carries four real slicers with the clock high, their heavier state.
+
+Tap bench run time
+   Gmin stepping at every operating point cost 126 to 164 CPU-seconds a corner. Source stepping,
+   nodesets on the bias and freed plots bring it to 47 to 117.
 
 Quad headroom
    An slvt quad left 0.11 V across it at ss. The quad is lvt, with 0.22 V.
@@ -181,9 +245,19 @@ Mismatch decks
 
 Trim read from the first decision
    The first decision after the operating point sees the trim about 20 % weaker than the steady state,
-   so the bench reads the third. The step still spreads from 1.39 mV at ss to 1.96 mV at tt, and
-   slicer_offset stays open at ss. The trim legs return to the tail, which floats in reset, and are
-   to get their own clocked return.
+   so the bench reads the third.
+
+Trim step moving with the corner
+   The trim legs returned to the tail, which floats in reset, so the step spread from 1.39 mV at ss
+   to 1.96 mV at tt and slicer_offset missed at ss (8.75 mV). Legs returned through an inverter on ck
+   switched on about 8 ps after the tail (0.36 mV a step at tt). Legs on their own clocked footer
+   gave 1.32 to 2.5 mV a step and, at three times the current, a non-monotonic MSB. The trim is now
+   a 3/8-size input pair driven by its own thr_dac, linear at 1.74 to 2.23 mV a step. The step
+   follows the DAC's common mode, which moves with vdd while the input's does not.
+
+Slicer bench run time
+   Each trim search is one ngspice run that alters the input between steps and reads the first
+   decision, in place of one deck a step.
 
 Clock receiver and deserialisers
 --------------------------------
@@ -200,6 +274,93 @@ Hold-register load race
    With the divider on the falling edge the 0-degree hold register loaded 16 ps after the shift
    register changed at tt. The divider is on the rising edge and the load is taken from inverted dv2.
 
+Divider and deserialiser bench run time
+   The divider bench ran seventeen 3 ns runs. It runs 13 cycles at a 10 ps largest step, which
+   shows settling within 4 cycles, and a later start counts as a bad start. The deserialiser bench
+   runs 4.1 ns at a 2 ps largest step, the clock bench 1.6 ns from 1.2 ns. The operating points of
+   both need initial conditions on the slicer output latches.
+
 Halves slipping at ss
    The 180-degree half's half-cycle retiming missed at ss and the halves slipped by a bit. Its second
    retiming clock is two inverters later.
+
+Delay line offset and gain loops
+--------------------------------
+
+Offset built up along the line
+   On the worst of three mismatch seeds in4 was 311 mV off. Each stage now senses its output through
+   2 MΩ and 10 pF, amplifies it in two resistor-loaded stages of 16 and 8 one-fin units a side, and
+   feeds current back into the loads of cells 2 to 5, with the closed loop's corner at about 0.1 to
+   0.2 MHz. The worst tap input is 7.1 mV off.
+
+Error pair without headroom
+   With 100 kΩ loads the error pair's drains sat 41 mV above its source, the gain was 2.3, and one
+   stage kept 36 mV of offset. rvt units with 80 kΩ loads fix it.
+
+Cells coupled through the injector gates
+   The unloaded gate node of the injectors raised the 8 GHz loss from 1.87 to 2.16 dB. 0.25 pF a side
+   holds it quiet, while 1 pF made the loop peak 4 % near 1 MHz.
+
+Injector current squeezing the tails at ss
+   Each injector lowers its cell's common mode, which cost 4.5 % of gain at ss and 100 °C. The
+   current is spread over four cells and cell 1 gets none. PMOS return sources took the stage gain
+   down to 0.80 and were dropped.
+
+Gain loop's own systematic offset
+   About 0.25 mV of systematic offset on a 14 mV reference made 3.5 % of stage gain at ff and 100 °C.
+   The reference comes from a dummy replica cell at the chain's common mode, 28 mV at tt.
+
+Gain loop under mismatch
+   With mismatch on the gain loop's devices alone, vctl sits at a rail on several stages and stage
+   gains run from 0.058 to 3.3. A DC replica's gain error is its offset over its reference, about
+   38 mV against at most 30 mV that the cells carry linearly, and 2 % a stage would need about
+   0.6 mV. Three attempts on the line mismatch bench at tt gave line gains of 0.000 (offset loop
+   alone), 0.0020 (split error amplifier, five injectors, reference at the chain's common mode) and
+   0.10 on one seed with an operating point that failed on another (preamplifier's first pair in 16
+   units a side, 28 mV reference). line_gain_mismatch stays open. With mismatch on the cell tails
+   alone, a perfect loop would still leave stage gains of 0.78 to 1.05.
+
+Operating point with the loops
+   gmin stepping fails with the loops in place, and the transient's operating point failed at ff and
+   100 °C. The line decks set nodesets on vctl and the error amplifier's outputs, and the mismatch
+   bench reads the operating point from the transient's first sample.
+
+Logic
+-----
+
+LMS with the regressors counted from the wrong tap
+   LMS drove every tap to an end stop, because its regressors were counted from tap 1 while t_m sits
+   at tap 0's peak. A sampled-tap register now sets the origin, and that tap is left to the search.
+
+Search below the noise
+   With steps of one LSB over 8-word windows the level's change was under the noise, and the search
+   reached only 0.31 to 0.67 of the reference eye at tt. It steps two LSBs over 16-word windows, in
+   two passes.
+
+Logic simulation speed
+   Icarus ran about 100 words a second, because per-bit assignments fed always_comb blocks that
+   triggered themselves again. Whole-vector regressors and bit-parallel population counts run about
+   ten times faster.
+
+Slicer trims that only moved up
+   offset_cal compared 32 decisions with 32 in a 6-bit sum, so the balance test never went the other
+   way. It balances at 16.
+
+Cursor-tap offset closing the starting eye
+   A 6 mV offset on the cursor tap closed the eye that LMS starts from, and LMS and the search then
+   followed decision errors. offset_cal gained a step with the cursor tap alone at its code, and once
+   the PRBS7 checker's reference locks, training uses it in place of the decisions.
+
+Leakage beating the votes at ss
+   At ss LMS stayed at zero and the search settled a UI late, because leakage every 32 words beat the
+   weak votes. Leakage is every 64 words over 2048 LMS words.
+
+Check phase reading stale counts
+   The check phase read the checker's counts before its restart had arrived. It waits four words.
+
+Reset that never fired in Icarus
+   The asynchronous reset started at 0 with no edge, so it never fired. The testbench starts it
+   unknown.
+
+Trim shift on unsigned part-selects
+   The midpoint shift of the slicer trims mixed unsigned part-selects. They are cast with $signed.
