@@ -4,17 +4,13 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all lane lane-behavioural model test signoff crossed channel-plot plots clean logic logic-synth frontend-cases
+.PHONY: all lane model test signoff crossed channel-plot plots clean logic logic-synth frontend-cases
 
 all: test
 
 # lane at one corner, figures from the transistors
 lane: build/.deps
 	signoff sim signoff/pufir.toml lane --corner $(CORNER)
-
-# the same script on the stand-ins in tests/behavioural
-lane-behavioural: build/.deps
-	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m pufir.lane --behavioural
 
 model: build/.deps
 	signoff sim signoff/pufir.toml model --corner $(CORNER)

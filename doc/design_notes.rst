@@ -85,12 +85,14 @@ Slicer bench reading its parameters
 
 Divider bench over its time limit
    Seventeen 3 ns runs of the deserialiser did not finish in 15 minutes at any corner with every bench
-   running at once. The divider decks select KLU and the bench has 60 minutes; alone it takes about 15 minutes a corner.
+   running at once. The divider decks select KLU, and the runs are shorter now (see Divider and
+   deserialiser bench run time).
 
-Behavioural flip-flop sharing charge
-   The first switch-and-capacitor stand-in flop shared the master's charge with the slave, so the
-   divider stand-in never toggled. A buffer between the two capacitors fixed it. This touches only the
-   stand-ins in ``tests/behavioural``.
+Behavioural stand-ins left behind
+   The stand-ins of ideal sources and switches that first carried the lane script stopped running it
+   once the clock deck carried the slicers and deserialisers: their ideal switches left the operating
+   point without a solution, and they had no trims to measure. They were removed with the lane's
+   option for them, because every deck now runs on the transistor blocks.
 
 Channel
 -------

@@ -46,15 +46,6 @@ class Model:
         return self.height / self.reference["height"]
 
 
-def prepare(corner, workdir, behavioural=False):
-    """Sets the corner's delay trim, and in behavioural runs puts the stand-ins in place of the cells."""
-    if behavioural:
-        netlist = workdir / "behavioural.spice"
-        netlist.write_text("".join(path.read_text() + "\n" for path in
-                                   sorted((ROOT / "tests/behavioural").glob("*.sp"))
-                                   + [ROOT / "spice/bias.sp"]))
-        corner.netlist = netlist
-    corner.delay_trim = 8 if behavioural else delay.code_for(corner)
 
 
 def front_end(corner, workdir, pattern):
@@ -221,13 +212,12 @@ def run_name():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", action="store_true", help="stop before the transistor deck")
-    parser.add_argument("--behavioural", action="store_true", help="stand-in blocks from tests/behavioural")
     parser.add_argument("--step", type=float, default=STEP, help="largest time step of the lane deck (s)")
     args = parser.parse_args(argv)
 
     workdir = work_dir("lane")
     corner = corner_from_env(workdir)
-    prepare(corner, workdir, args.behavioural)
+    corner.delay_trim = delay.code_for(corner)
     name = run_name()
 
     bits = prbs.prbs7(SETTLE_BITS + COMPARED_BITS + TAIL_BITS + 8)
