@@ -1,7 +1,7 @@
 """Eyes from pulse responses: inner eye, statistical estimate, tap weights and sampling instant."""
 
 import numpy as np
-from scipy.optimize import brentq, linprog, lsq_linear
+from scipy.optimize import brentq, linprog
 from scipy.special import log_ndtr
 
 from pufir.prbs import PERIOD, UI, prbs7
@@ -160,86 +160,17 @@ def statistical_margin(time, pulse, **options):
     return statistical_eye(time, pulse, **options)["margin"]
 
 
-# Tap weights
+# Reference eye
 
-def tap_weights(samples, cursor, cursor_tap=CURSOR_TAP, cursor_weight=CURSOR_WEIGHT, full_scale=1.0,
-                level=None):
-    """Least-squares weights for tap responses sampled once a UI.
-
-    `samples` is (UI samples, taps), each column one tap's pulse response at full scale.
-    The target is `level` at row `cursor` and zero elsewhere. The cursor tap is held at
-    cursor_weight * full_scale and every other weight stays within +-full_scale. With level None
-    the level is solved as well, as the adaptation does with its error threshold.
-    Returns (weights, level)."""
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 2 or samples.shape[0] < 2 or samples.shape[1] < 2:
-        raise ValueError("samples must be (UI samples, taps), at least 2 x 2")
-    if not np.all(np.isfinite(samples)):
-        raise ValueError("samples hold NaN or inf")
-    rows, taps = samples.shape
-    if not 0 <= cursor < rows or not 0 <= cursor_tap < taps:
-        raise ValueError("cursor row or cursor tap out of range")
-    if abs(cursor_weight) > 1:
-        raise ValueError("cursor weight beyond full scale")
-    fixed = samples[:, cursor_tap] * cursor_weight * full_scale
-    others = [tap for tap in range(taps) if tap != cursor_tap]
-    matrix = samples[:, others]
-    target = -fixed
-    lower = [-full_scale] * len(others)
-    upper = [full_scale] * len(others)
-    if level is None:
-        unit = np.zeros((rows, 1))
-        unit[cursor, 0] = -1.0
-        matrix = np.hstack([matrix, unit])
-        lower.append(0.0)
-        upper.append(np.inf)
-    else:
-        target = target.copy()
-        target[cursor] += level
-    result = lsq_linear(matrix, target, bounds=(lower, upper), method="bvls")
-    weights = np.empty(taps)
-    weights[cursor_tap] = cursor_weight * full_scale
-    weights[others] = result.x[:len(others)]
-    return weights, (float(result.x[-1]) if level is None else float(level))
-
-
-def equalised_pulse(responses, weights):
-    return np.asarray(responses, dtype=float) @ np.asarray(weights, dtype=float)
-
-
-def best_instant(time, responses, ui=UI, bits=None, cursor_tap=CURSOR_TAP, cursor_weight=CURSOR_WEIGHT,
-                 full_scale=1.0, points=32):
-    """Sampling instant t_m where the equalised eye is widest, ties broken by height.
-
-    `responses` is (time, taps), each column a tap's pulse response at full scale. For each
-    candidate instant within a UI of the cursor tap's peak the weights are solved for sampling
-    there, and the eye of the equalised pulse is taken at that instant.
-    Returns dict(instant, weights, level, height, width)."""
+def _check_responses(time, responses):
     time = np.asarray(time, dtype=float)
     responses = np.asarray(responses, dtype=float)
     if responses.ndim != 2 or responses.shape[0] != len(time):
         raise ValueError("responses must be (time, taps)")
     if not np.all(np.isfinite(responses)):
         raise ValueError("responses hold NaN or inf")
-    peak = time[np.argmax(responses[:, cursor_tap])]
-    best = None
-    for instant in peak + np.arange(-points, points + 1) * ui / points:
-        columns = [_cursor_samples(time, responses[:, tap], np.array([instant]), ui) for tap in
-                   range(responses.shape[1])]
-        offsets = columns[0][0]
-        samples = np.hstack([column[1].T for column in columns])
-        cursor = int(np.nonzero(offsets == 0)[0][0])
-        weights, level = tap_weights(samples, cursor, cursor_tap, cursor_weight, full_scale)
-        pulse = equalised_pulse(responses, weights)
-        eye = inner_eye(time, pulse, bits, ui, at=instant, points=points)
-        key = (round(eye["width"] * points), eye["height"])
-        if best is None or key > best[0]:
-            best = (key, dict(instant=float(instant), weights=weights, level=level,
-                              height=eye["height"], width=eye["width"]))
-    return best[1]
+    return time, responses
 
-
-# Reference eye
 
 def best_eye(time, responses, instant, bits=None, ui=UI, cursor_tap=CURSOR_TAP, cursor_weight=CURSOR_WEIGHT,
              full_scale=1.0):
@@ -249,10 +180,7 @@ def best_eye(time, responses, instant, bits=None, ui=UI, cursor_tap=CURSOR_TAP, 
     held at cursor_weight * full_scale and every other weight stays within +-full_scale. We maximise
     a - b with every one at or above a and every zero at or below b, so the decision level
     (a + b) / 2 is free. Returns dict(height, weights, level)."""
-    time = np.asarray(time, dtype=float)
-    responses = np.asarray(responses, dtype=float)
-    if responses.ndim != 2 or responses.shape[0] != len(time):
-        raise ValueError("responses must be (time, taps)")
+    time, responses = _check_responses(time, responses)
     taps = responses.shape[1]
     if not 0 <= cursor_tap < taps or abs(cursor_weight) > 1:
         raise ValueError("cursor tap out of range or cursor weight beyond full scale")
@@ -287,12 +215,7 @@ def tallest_instant(time, responses, bits=None, ui=UI, cursor_tap=CURSOR_TAP, cu
     """Instant t_m within a UI of the cursor tap's peak where the reference eye is tallest.
 
     Returns best_eye's dict with the instant added."""
-    time = np.asarray(time, dtype=float)
-    responses = np.asarray(responses, dtype=float)
-    if responses.ndim != 2 or responses.shape[0] != len(time):
-        raise ValueError("responses must be (time, taps)")
-    if not np.all(np.isfinite(responses)):
-        raise ValueError("responses hold NaN or inf")
+    time, responses = _check_responses(time, responses)
     peak = time[np.argmax(responses[:, cursor_tap])]
     best = None
     for instant in peak + np.arange(-points, points + 1) * ui / points:

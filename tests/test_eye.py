@@ -91,74 +91,10 @@ def test_statistical_rejects_bad_settings():
         eye.statistical_eye(time, pulse, ber=0)
 
 
-def _exact_samples(cursor_tap, weights, level, rows=12, cursor=3, seed=1):
-    generator = np.random.default_rng(seed)
-    samples = generator.normal(size=(rows, len(weights)))
-    target = np.zeros(rows)
-    target[cursor] = level
-    others = [tap for tap in range(len(weights)) if tap != cursor_tap]
-    rest = samples[:, others] @ np.asarray(weights)[others]
-    samples[:, cursor_tap] = (target - rest) / weights[cursor_tap]
-    return samples, cursor
-
-
-@pytest.mark.parametrize("cursor_tap", [1, 2])
-def test_weights_exact_solution(cursor_tap):
-    weights = np.array([0.4, -0.7, 0.2, -0.1, 0.9])
-    weights[cursor_tap] = 2 / 3
-    samples, cursor = _exact_samples(cursor_tap, weights, 0.3)
-    found, level = eye.tap_weights(samples, cursor, cursor_tap=cursor_tap)
-    assert np.allclose(found, weights, atol=1e-6)
-    assert level == pytest.approx(0.3, rel=1e-6)
-    fixed, _ = eye.tap_weights(samples, cursor, cursor_tap=cursor_tap, level=0.3)
-    assert np.allclose(fixed, weights, atol=1e-6)
-
-
-def test_weights_stay_within_full_scale():
-    weights = np.array([0.4, 2 / 3, -1.6, 0.2, 0.1])
-    samples, cursor = _exact_samples(1, weights, 0.3)
-    found, _ = eye.tap_weights(samples, cursor)
-    assert found[1] == pytest.approx(2 / 3)
-    assert np.all(np.abs(found) <= 1 + 1e-9)
-    assert found[2] == pytest.approx(-1.0)
-
-
-def test_weights_bad_input_raises():
-    with pytest.raises(ValueError):
-        eye.tap_weights(np.ones(5), 0)
-    with pytest.raises(ValueError):
-        eye.tap_weights(np.full((6, 5), np.nan), 2)
-    with pytest.raises(ValueError):
-        eye.tap_weights(np.ones((6, 5)), 9)
-
-
 def _half_ui_taps(time, pulse):
     shift = int(round(UI / 2 / (time[1] - time[0])))
     return np.stack([np.concatenate([np.zeros(k * shift), pulse[:len(pulse) - k * shift]]) for k in range(5)],
                     axis=1)
-
-
-def test_best_instant_cancels_isi():
-    time, pulse = _pulse(0.05, post=0.5, pre=0.15)
-    responses = _half_ui_taps(time, pulse)
-    plain = eye.inner_eye(time, responses[:, 1] * 2 / 3)
-    result = eye.best_instant(time, responses)
-    assert result["weights"][1] == pytest.approx(2 / 3)
-    assert plain["height"] == pytest.approx(2 * 2 / 3 * 0.05 * (1 - 0.5 - 0.15), rel=1e-3)
-    assert result["height"] > 0.6 * 2 * result["level"]
-
-
-def test_best_instant_widens_channel_eye():
-    from pufir import channel
-    time, pulse = channel.pulse_response(0.2, step=0.5e-12, span=6e-9)
-    responses = _half_ui_taps(time, pulse)
-    plain = eye.inner_eye(time, responses[:, 1])
-    result = eye.best_instant(time, responses)
-    assert plain["width"] < 0.5
-    assert result["width"] > plain["width"] + 0.3
-    assert result["height"] > 0
-    assert np.all(np.abs(result["weights"]) <= 1 + 1e-9)
-    assert abs(result["instant"] - time[np.argmax(responses[:, 1])]) < UI
 
 
 def _main_and_late(post):
@@ -181,16 +117,18 @@ def test_best_eye_cancels_postcursor(post, weight, height):
     assert result["level"] == pytest.approx(0, abs=1e-9)
 
 
-def test_best_eye_beats_least_squares_on_channel():
+def test_best_eye_opens_channel_eye():
     from pufir import channel
     time, pulse = channel.pulse_response(0.2, step=0.5e-12, span=6e-9)
     responses = _half_ui_taps(time, pulse)
-    least = eye.best_instant(time, responses)
-    best = eye.best_eye(time, responses, least["instant"])
-    assert best["height"] >= least["height"] - 1e-9
+    peak = time[np.argmax(responses[:, 1])]
+    plain = eye.inner_eye(time, responses[:, 1] * 2 / 3, at=peak)
+    best = eye.best_eye(time, responses, peak)
+    assert best["height"] > plain["height"] + 0.01
     assert np.all(np.abs(best["weights"]) <= 1 + 1e-9)
     tallest = eye.tallest_instant(time, responses)
     assert tallest["height"] >= best["height"] - 1e-9
+    assert abs(tallest["instant"] - peak) <= UI
     check = eye.inner_eye(time, responses @ tallest["weights"], at=tallest["instant"])
     assert check["height"] == pytest.approx(tallest["height"], rel=1e-3)
 
