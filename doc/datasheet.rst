@@ -1,15 +1,18 @@
 pufir datasheet
 ===============
 
-pufir receives 16 Gb/s NRZ from the host side of an optical-module retimer and hands 16 bits at
-2 GHz to its logic. The equaliser is a reverse-gain distributed transversal filter carried to
+pufir receives 16 Gb/s NRZ from the host side of an optical-module retimer and hands 32-bit words at
+500 MHz to the chip. The equaliser is a reverse-gain distributed transversal filter carried to
 ASAP7: the pad is terminated at once, four active delay stages of T/2 (31.25 ps) make the line, and
 five Gilbert-cell taps at 0, 0.5, 1, 1.5 and 2 UI sum their currents into one resistive load. Two
 StrongARM slicers sample the summer on each half-rate clock phase, one for data and one for error
-against a threshold, and a 1:4 deserialiser on each half brings their decisions to 2 GHz.
+against a threshold, and a 1:4 deserialiser on each half brings their decisions to 2 GHz. The logic
+(``pufir_logic``) finishes the deserialising, trims the offsets, adapts the taps and checks PRBS7.
 
 Every figure here is from the schematic (pre-layout SPICE subcircuits on the kit's predictive
-models, estimated wire loads of 0.15 fF a net). Nothing analog is drawn on ASAP7.
+models, estimated wire loads of 0.15 fF a net) unless it says it comes from the model. Nothing
+analog is drawn on ASAP7. Unless a line says otherwise, a figure comes from the clean-clone CI run
+named in the README (``signoff run signoff/pufir.toml``, 2026-12-20, commit 7f4f222).
 
 Operating conditions
 --------------------
@@ -81,11 +84,99 @@ The serial order of one ck2g cycle, oldest first, is q00, q10, q01, q11, q02, q1
 Results
 -------
 
-The lane's figures (errors, eyes, energy and the model's agreement) are in the README's results
-table. The block figures below come from the same ``signoff run`` on 2026-12-19, on the schematic,
-except where a line says it was run by hand.
+The lane trains the logic on the model built from the corner's block decks, then runs the
+transistor slice through the channel with the trained codes and the corner's delay trim. It
+compares 127 PRBS7 bits after 32 settling bits at each corner, which proves no low error rate.
 
-.. list-table::
+.. list-table:: Lane
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - PRBS7 errors in 127 bits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - summer eye height
+     - 25.1 mV
+     - 20.4 mV
+     - 25.2 mV
+     - at least 50 mV at ss
+   * - summer eye width
+     - 0.818 UI
+     - 0.841 UI
+     - 0.758 UI
+     - at least 0.45 UI at ss
+   * - energy, clock buffers included
+     - 0.314 pJ/bit
+     - 0.336 pJ/bit
+     - 0.366 pJ/bit
+     - at most 1.6 pJ/bit at tt (stretch 1.0)
+   * - model eye height against the transistors
+     - 0.87 %
+     - 0.75 %
+     - 0.26 %
+     - at most 20 %
+   * - model eye height, noise-free (model)
+     - 24.9 mV
+     - 20.2 mV
+     - 25.1 mV
+     - at least 50 mV at ss
+   * - reference eye, linear program on the same responses (model)
+     - 26.3 mV
+     - 21.6 mV
+     - 26.0 mV
+     -
+   * - trained eye over the reference eye (model)
+     - 0.948
+     - 0.936
+     - 0.966
+     - at least 0.8 (project row)
+   * - margin at an estimated 1e-12, 1 mV rms noise and 0.02 UI rms random jitter (model)
+     - 5.9 mV
+     - 3.6 mV
+     - 5.6 mV
+     - stretch, 20 mV
+   * - sampling instant t_m on the pulse responses
+     - 397.2 ps
+     - 397.3 ps
+     - 395.3 ps
+     -
+   * - clock path delay t_ck
+     - 33.1 ps
+     - 45.6 ps
+     - 25.9 ps
+     -
+   * - trained weights w0 to w4
+     - 26, 21, −30, −8, 5
+     - 30, 21, −29, −8, 4
+     - 26, 21, −28, −12, 9
+     -
+   * - trained threshold, summer trim, slicer trims
+     - 5, 0, −1
+     - 5, 0, 0
+     - 3, 0, −1
+     -
+   * - delay trim code (from ``pufir/trim_table.csv``)
+     - 5
+     - 3
+     - 6
+     -
+
+The summer eye at ss is less than half of the specification's 50 mV, and the model agrees. The best
+eye that the five weights allow on the ss pulse responses is 21.6 mV, so better codes cannot close the
+gap: the full-scale gain from pad to summer must rise (see the gain budget). The row stays open in
+``signoff/pending``.
+
+.. image:: eye_tt.png
+.. image:: eye_ss.png
+.. image:: eye_ff.png
+
+.. list-table:: Blocks
    :header-rows: 1
 
    * - Figure
@@ -93,108 +184,333 @@ except where a line says it was run by hand.
      - ss
      - ff
      - Bench
-   * - delay trim code (of 0 to 15)
-     - 5
-     - 4
-     - 6
-     - delay, from ``pufir/trim_table.csv``
-   * - stage delay at that code
-     - 31.19 ps
-     - 31.49 ps
-     - 31.11 ps
-     - delay
-   * - delay trim step, largest (by hand, all 16 codes)
-     - 1.32 ps
-     - 1.10 ps
-     - 1.53 ps
+   * - stage delay at the corner's code
+     - 31.55 ps
+     - 30.83 ps
+     - 31.41 ps
+     - delay (limit 27.25 to 35.25 ps)
+   * - delay over the 16 trim codes (by hand)
+     - 25.0 to 44.6 ps
+     - 27.6 to 43.9 ps
+     - 22.3 to 45.0 ps
      - ``python -m pufir.trim_table``
-   * - stage gain, lowest and highest of four
-     - 0.971, 0.972
-     - 0.960, 0.970
-     - 0.980, 0.980
+   * - stage gain, lowest and highest at 0 and 100 °C
+     - 0.978, 0.984
+     - 0.953, 0.980
+     - 0.988, 0.998
      - line
-   * - stage loss at 8 GHz, worst of four
-     - 1.80 dB
-     - 1.94 dB
-     - 1.63 dB
-     - line
-   * - in0 over the pad swing
-     - 0.25
-     - 0.25
-     - 0.25
-     - line
-   * - slice input capacitance a side, pad excluded
-     - 0.38 fF
-     - 0.39 fF
-     - 0.39 fF
-     - rl
-   * - tap gain at full scale, ±50 mV in
-     - 0.81
-     - 0.58
-     - 0.91
+   * - stage loss at 8 GHz, worst
+     - 1.84 dB
+     - 1.99 dB
+     - 1.67 dB
+     - line (limit 2 dB)
+   * - compression from pad to in4 at ±200 mV on the pads
+     - 2.13 dB
+     - 1.87 dB
+     - 2.19 dB
+     - line, at 0 °C
+   * - in4 offset and worst tap-input offset, three mismatch seeds
+     - 3.78 mV, 7.11 mV
+     -
+     -
+     - line_mismatch (limit 15 mV)
+   * - line gain under mismatch, worst of three seeds
+     - 0.0002
+     -
+     -
+     - line_mismatch (limit 0.8, open)
+   * - tap gain at full scale
+     - 0.662
+     - 0.551
+     - 0.675
      - summer
-   * - summer pole
-     - 13.8 GHz
-     - 12.4 GHz
-     - 16.7 GHz
-     - summer
+   * - summer pole, four slicers as the load
+     - 18.2 GHz
+     - 15.0 GHz
+     - 22.6 GHz
+     - summer (limit 12 GHz)
    * - summer common mode, lowest with every tap swinging
-     - 0.488 V
-     - 0.462 V
-     - 0.515 V
-     - summer
-   * - tap transfer against linear, worst of three codes and two amplitudes
-     - 0.38 dB
-     - 0.25 dB
-     - 0.43 dB
-     - tap_transfer
-   * - clock path delay t_ck
-     - 30.6 ps
-     - 42.7 ps
-     - 23.2 ps
-     - clock
+     - 0.509 V
+     - 0.477 V
+     - 0.539 V
+     - summer (limit 0.45 V)
+   * - tap transfer against linear, worst of three codes, two amplitudes, 0 and 100 °C
+     - 0.49 dB
+     - 0.50 dB
+     - 0.45 dB
+     - tap_transfer (limit 1 dB)
+   * - input and output capacitance change with the sign
+     - 0.0009 %, 0 %
+     - 0.0010 %, 0.0002 %
+     - 0.0013 %, 0.0002 %
+     - tap (limit 2 %)
+   * - return loss to 8 GHz, worst of rscale 0.85 and 1.15
+     - 14.0 dB
+     - 13.0 dB
+     - 15.2 dB
+     - rl (limit 10 dB)
+   * - slicer offset after trim, 32 seeds
+     - 1.25 mV
+     - 1.75 mV
+     - 1.25 mV
+     - slicer (limit 8 mV)
+   * - slicer raw offset sigma, trim step and trim range
+     - 32.9 mV, 2.03 mV, ±125 mV
+     - 32.1 mV, 1.74 mV, ±106 mV
+     - 34.0 mV, 2.23 mV, ±137.5 mV
+     - slicer
    * - ck0 duty cycle
-     - 50.76 %
-     - 50.94 %
-     - 50.77 %
-     - clock
-   * - deserialiser pattern errors (96 bits)
+     - 51.14 %
+     - 51.22 %
+     - 51.18 %
+     - clock (limit 48 to 52 %)
+   * - deserialiser errors on a 2 mV input, 80 bits
      - 0
      - 0
      - 0
      - des
+   * - nibble delay after ck2g falls
+     - 45.2 to 49.7 ps
+     - 62.2 to 69.1 ps
+     - 34.3 to 37.6 ps
+     - des
+   * - divider settling from the worst start state
+     - 2.08 cycles
+     - 2.28 cycles
+     - 1.97 cycles
+     - divider (limit 8 cycles)
 
-Energy
-------
+Gain budget
+-----------
 
-The lane measures 0.31 pJ/bit at tt (4.9 mW at 16 Gb/s), from the supply current over the 127
-compared bits, with the bias reference drawn from the same supply. The split below is from the block
-benches at tt and adds up to the lane's figure within the rounding.
+The eye at the summer scales with the full-scale gain from pad to summer: the best eye that the five
+weights allow is about 155 mV for each unit of that gain at every corner (21.6 mV on 0.140 at ss).
+The 50 mV limit at ss therefore needs at least 0.42 with the logic's 0.8 of the best eye, and the
+slice has a third of that. The termination's quarter is kept because the line and the quads are
+already near their 1 dB range at that swing, and the summer's gain is bound by its pole: gain times
+pole is about 8 GHz at ss for any sizing, with 82 % of the summer's capacitance in drain junctions.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - Power at tt
+   * - Stage
+     - tt
+     - ss
+     - ff
      - Bench
-   * - four delay stages
-     - 2.57 mW
-     - line (0.643 mW a stage)
-   * - five taps
-     - 1.53 mW
-     - summer (305 µW a tap)
-   * - four slicers
-     - 0.26 mW
-     - slicer_func, by hand (65 µW each)
-   * - deserialisers, both halves
-     - 0.19 mW
-     - des
-   * - clock receiver and buffers
-     - 0.14 mW
-     - clock
-   * - bias, summer feedback and DACs
-     - about 0.25 mW
-     - estimated from the sizes
+   * - pad to in0 (termination ratio)
+     - 0.250
+     - 0.250
+     - 0.250
+     - summer
+   * - one delay stage, lowest
+     - 0.978
+     - 0.953
+     - 0.988
+     - line
+   * - tap at full scale, in to summer
+     - 0.662
+     - 0.551
+     - 0.675
+     - summer
+   * - pad to summer through tap 0 (stretch row pad_gain_ss, 0.42)
+     - 0.166
+     - 0.140
+     - 0.172
+     - summer
+
+Logic
+-----
+
+``pufir_logic`` (``rtl/``) finishes the deserialising and trains the slice. ``rx_gearbox`` is its
+only 2 GHz logic: it captures on the rising edge of ck2g the nibbles that ``des_1to4`` launched on the
+falling edge, interleaves the two halves into 32-bit data and error words, and divides ck2g by four
+for the word clock. Everything else runs on the word clock (500 MHz) behind one asynchronous reset.
+
+After reset the codes hold their register values. Setting CTRL bit 0 starts the sequencer, which runs
+these phases, each with its own time-out in word cycles:
+
+#. Offset calibration with every weight at zero: the summer trim from the four slicers together,
+   then each slicer's trim until its decisions balance, then all four together with the cursor tap
+   alone at its code.
+#. Sign-sign LMS on the positive level. The cursor tap is held at code 21 of 31, the tap whose pulse
+   peaks at the sampling instant is left to the search, and the others adapt on samples whose data
+   matches the threshold's sign, with one LSB of leakage every 2^L updates.
+#. The eye-opening search. The error slicers and the threshold DAC measure the lowest +1 level over
+   a 16-word window, and a step of two codes on one tap is kept only if that level rises.
+#. The positive and negative levels, and a shift of all four slicer trims by their midpoint.
+#. A short pass on the threshold, then a check of the PRBS7 checker over 64 words.
+
+STATUS names the phase that is running and, after a failure, the phase that failed. The PRBS7
+checker seeds its reference once from the stream and then runs free, so each bit error counts once,
+and a word with no ones or no zeros counts as an error.
+
+.. list-table:: Ports of pufir_logic
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ck2g
+     - in
+     - 1
+     - 2 GHz clock from ``des_1to4``
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - q0, r0, q1, r1
+     - in
+     - 4 each
+     - data and error nibbles of each half, bit 0 the oldest
+   * - ck_word
+     - out
+     - 1
+     - word clock, ck2g divided by four
+   * - rx_data, rx_error
+     - out
+     - 32 each
+     - data and error words, bit 0 the oldest, even bits from the ck0 half
+   * - reg_addr, reg_wdata, reg_wen
+     - in
+     - 6, 16, 1
+     - register bus on ck_word
+   * - reg_rdata
+     - out
+     - 16
+     - read data, one word cycle after the address
+   * - train_busy, train_done, train_fail
+     - out
+     - 1 each
+     - training state
+   * - dt
+     - out
+     - 4
+     - delay trim
+   * - w0s..w4s, w0b..w4b
+     - out
+     - 1 and 5 each
+     - weight sign (high for positive) and magnitude
+   * - st, sd0t, se0t, sd1t, se1t
+     - out
+     - 7 each
+     - summer and slicer trims, bit 6 the sign
+   * - ths, thb
+     - out
+     - 1, 6
+     - threshold sign and magnitude
+
+.. list-table:: Registers (codes are two's complement in the registers)
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Reset
+     - Function
+   * - 0x00
+     - CTRL
+     - 0
+     - bit 0 start, bit 1 skip calibration, bit 2 final pass adapts the taps, bit 3 checker
+       restart, bit 4 skip the search
+   * - 0x01
+     - STATUS
+     - 0
+     - bits 3..0 phase, 7..4 failed phase, bit 8 busy, 9 done, 10 fail
+   * - 0x02
+     - DELAY_TRIM
+     - 8
+     - delay trim, 0 to 15
+   * - 0x03 to 0x07
+     - W0 to W4
+     - 0 (W1 21)
+     - tap weights, −31 to 31
+   * - 0x08
+     - SUMMER_TRIM
+     - 0
+     - −63 to 63
+   * - 0x09
+     - THRESHOLD
+     - 0
+     - −63 to 63
+   * - 0x0A to 0x0D
+     - SD0, SE0, SD1, SE1
+     - 0
+     - slicer trims, −63 to 63
+   * - 0x0E
+     - CURSOR
+     - 0x1511
+     - bits 2..0 held tap, 6..4 sampled tap, 12..8 cursor code
+   * - 0x0F
+     - LMS
+     - 0x6451
+     - bits 2..0 step, 7..4 log2 of the tap decimation, 11..8 log2 of the level decimation, 15..12
+       leakage shift L
+   * - 0x10
+     - SEARCH
+     - 0x2210
+     - bits 7..0 window in words, 10..8 step, 14..12 passes
+   * - 0x11 to 0x17
+     - TIMEOUT_CAL, LMS_WORDS, TIMEOUT_LMS, TIMEOUT_SEARCH, TIMEOUT_LEVEL, CHECK_WORDS,
+       TIMEOUT_CHECK
+     - 1024, 2048, 4096, 16384, 1024, 64, 256
+     - phase lengths and time-outs in word cycles
+   * - 0x18
+     - TRIM_RATIO
+     - 19
+     - slicer trim codes per threshold code, in sixteenths
+   * - 0x19 to 0x1E
+     - PRBS_ERRORS, PRBS_WORDS, LEVEL_POS, LEVEL_NEG, SEARCH_STEPS, WORD_COUNT
+     - 0
+     - read only
+
+Every code register can be read and written at any time, and a write overrides what the
+sequencer last set.
+
+Training on the model takes 5,700 to 6,300 word cycles (11 to 13 µs of the slice's time) and about
+10 CPU-seconds a corner in Icarus. The trace below is from the model bench at tt in the run named
+above.
+
+.. image:: training_tt.png
+
+Energy
+------
+
+The lane measures 0.314 pJ/bit at tt (5.0 mW at 16 Gb/s), from the supply current over the 127
+compared bits, with the bias reference drawn from the same supply. That is a fifth of the
+specification's 1.6 pJ/bit and meets the 1.0 pJ/bit stretch row. The largest parts are the four delay
+stages (0.69 mW each at tt, line bench) and the five taps (289 µW each at tt, summer bench).
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI (``make crossed``, 2026-12-20) at the crossings
+that the specification's ranges allow: ss at 0 °C, ff at 100 °C and 0.665 V, ss with resistors and
+capacitors 15 % low, and ff with them 15 % high. The benches ran as each block reached its present
+design: rl, summer, tap and tap_transfer on commit 02603c7, whose delay stage and slicer are the
+earlier ones, line and delay on commit 5a291d3, and slicer_func, clock and des on commit 03747f3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - What missed
+   * - ss, 0 °C
+     - stage loss 2.07 dB against 2 dB (line). Every other row of rl, summer, tap, tap_transfer,
+       delay, clock and des is met.
+   * - ff, 100 °C, 0.665 V
+     - nothing: rl, summer, tap, tap_transfer, line, delay, clock and des meet their rows.
+   * - ss, R and C 15 % low
+     - the delay stage's gain falls to 0.23 to 0.54 and its delay to 22.8 ps at the ss code, because
+       the gain loop cannot reach unity gain with the lower load. rl, summer, tap and tap_transfer
+       meet their rows.
+   * - ff, R and C 15 % high
+     - tap delay 42.2 ps at the ff code, stage gain 1.05 and stage loss 2.96 dB, because the trim
+       table is keyed by process alone. rl, summer, tap and tap_transfer meet their rows.
+
+The slicer's own bench decided its inputs at every crossing. The clock and deserialiser benches were
+not run at the two crossings of the passives, because signoff refuses a cscale setting on a deck
+that never uses it. The line's misses stand in ``signoff/pending``.
 
 Margins with doubled wire loads
 -------------------------------
@@ -219,9 +535,9 @@ Sections II.B and III.
      - ASAP7 FinFETs, 16 Gb/s
      - the target process and rate
    * - LC artificial lines, 50 ps a stage
-     - six CML cells a stage, 31.25 ps, trimmed by a 4-bit code and held at unity gain by a replica
-       loop
-     - ASAP7 has no spiral inductors
+     - six CML cells a stage, 31.25 ps, trimmed by a 4-bit code, held at unity gain by a replica
+       loop, and each stage cancelling its own offset with a slow loop
+     - ASAP7 has no spiral inductors, and a DC-coupled line of 24 cells builds up mismatch offset
    * - seven taps
      - five taps over 0 to 2 UI
      - enough for 14 dB, at less power
@@ -232,8 +548,9 @@ Sections II.B and III.
      - data on the quad in moderate inversion, constant tail, weight and sign on the lower pair
      - output common mode and line loading stay constant at every weight
    * - weights set by hand
-     - weights from least squares on the block simulations now, and sign-sign LMS in the logic later
-     - the original left adaptation to future work
+     - sign-sign LMS with leakage for the starting codes, refined by an eye-opening search, and
+       offset trims, all in the logic
+     - the original left adaptation to future work, and LMS alone settles near zero-forcing weights
    * - laser-trimmed terminations
      - untrimmed 50 Ω
      - no trim step in production

@@ -2,13 +2,15 @@ Design review
 =============
 
 Before any design work the plan was read against the specification and the locked limits, with
-hand and numpy arithmetic and no circuit simulation. A second reading of the plan added
-three cases (S1 to S3). Each finding is listed with the case that fails, its severity, the fix in the
-design or the reason there is none, and the test or run that covers it. A finding whose part is not
-built yet stays open, and its rows stand in ``signoff/pending``.
+hand and numpy arithmetic and no circuit simulation. A second reading of the plan added three cases
+(S1 to S3), the first transistor lane added R12 to R20, and the change that answered them had one
+fresh reviewer of its own (C-R1 to C-R6). Each finding is listed with the case that fails, its
+severity, the fix in the design or the reason there is none, and the test or run that covers it.
+Unless a line says otherwise, the figures come from the sign-off run named in the README, on the
+schematic. A finding that is still open has its rows in ``signoff/pending``.
 
-Findings
---------
+Findings on the plan
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -21,93 +23,202 @@ Findings
      - Covered by, and status
    * - R1
      - serious
-     - Five constant tails through a plain resistive summer leave at most 0.215 V of drop at ss, so
-       a full-scale tap gives about 82 mV and the eye falls under 50 mV.
-     - ``ffe_load`` has PMOS bleeders under common-mode feedback carrying about 80 % of the taps'
-       current, and a 7-bit summer trim.
-     - ``benches/summer.sp`` prints the summer common mode and full-scale swing at each corner
-       (lowest common mode 0.462 V at ss with every tap swinging, one tap's full-scale swing ±29 mV at ss and ±40 mV at tt). Row summer_common_mode is met. The eye_height_ss row stays open, because the summer's gain-bandwidth falls short of the plan (see the design notes).. The eye_height_ss row stays pending.
+     - Five constant tails through a plain resistive summer leave at most 0.215 V of drop at ss, so a full-scale tap gives about 82 mV and the eye falls under 50 mV.
+     - ``ffe_load`` has PMOS bleeders under common-mode feedback carrying most of the taps' current, and a 7-bit summer trim.
+     - ``benches/summer.sp`` with four slicers as the load: lowest common mode 0.477, 0.509 and 0.539 V at ss, tt and ff with every tap swinging. Row summer_common_mode is met.
    * - R2
      - serious
-     - With data on the quad, a tap at 10 to 50 % of full scale expands by 2 to 7 dB at ±200 mV, so
-       a model with one small-signal response a code misses the transistors.
-     - The quad runs in moderate inversion and the termination divides the pad swing by four, so a
-       quad sees about ±50 mV. The model takes each code's large-signal transfer.
-     - ``benches/tap_transfer.sp``, three codes at two amplitudes (worst 0.43 dB at ff). Row tap_linearity is met, and model_agreement is met at every corner (8.8 to 14 %).. The lane's
-       model_agreement row.
+     - With data on the quad, a tap at 10 to 50 % of full scale expands by 2 to 7 dB at ±200 mV, so a model with one small-signal response a code misses the transistors.
+     - The quad runs in moderate inversion behind the termination's quarter, and the model takes each code's large-signal transfer.
+     - ``benches/tap_transfer.sp`` at three codes, ±27.5 and ±55 mV, at 0 and 100 °C: worst 0.50 dB. Rows tap_linearity and model_agreement are met.
    * - R3
      - serious
-     - With error only at the data instant, a half-UI tap's regressor adds no condition of its own,
-       so the codes drift to an end stop.
-     - Updates only where the data matches the threshold's sign, and leakage of one LSB every 2^L
-       updates.
-     - Open: the logic is not built yet. A logic-bench case from two start points is planned.
+     - With error only at the data instant, a half-UI tap's regressor adds no condition of its own, so the codes drift to an end stop.
+     - Updates only where the data matches the threshold's sign, and leakage of one LSB every 2^L updates.
+     - Logic bench case ``two_start_points``: the codes from two start points end 0 LSB apart.
    * - R4
      - serious
      - The clock edge at t_m + t_ck samples at t_m + 2 t_ck, 0.44 UI off centre at ss.
      - The bench clock edge is placed at t_m − t_ck, with t_ck from the clock deck at the corner.
-     - ``tests/test_channel.py`` holds the ladder's pulse response to the FFT of the S21 and its
-       delay within 2 ps (pulse peak within 0.3 % and delay within 0.5 ps). The lane places the clock edge at t_m − t_ck, with t_ck of 30.0, 41.3 and 23.1 ps at tt, ss and ff.. The prbs_errors rows.
+     - ``tests/test_channel.py`` holds the ladder's pulse response to the FFT of the S21 and its delay within 2 ps. The lane's prbs_errors rows are met at every corner.
    * - R5
      - serious
-     - A T/2 stage of n first-order cells loses 4.2, 3.2 and 2.5 dB at 8 GHz for n = 2, 3, 4, so tap 4
-       is down 10 to 17 dB.
+     - A T/2 stage of n first-order cells loses 4.2, 3.2 and 2.5 dB at 8 GHz for n = 2, 3, 4, so tap 4 is down 10 to 17 dB.
      - Stages of six cells, at most 2 dB a stage.
-     - The delay bench prints stage gain and loss at 8 GHz beside tap_delay (1.63 to 1.94 dB at the corners, row stage_loss met). Stage gain is held by a replica loop, see S2..
+     - The line bench: worst loss 1.99 dB at ss. Row stage_loss is met.
    * - R6
      - serious
-     - Offsets are trimmed at weight zero, but the taps' own mismatch shifts the summer by 4 to
-       5.5 mV sigma with the cursor at full scale, and nothing corrects the data slicers.
-     - The sequencer adapts both levels and shifts every slicer trim by their midpoint.
-     - Open: the logic is not built yet.
+     - Offsets are trimmed at weight zero, but the taps' own mismatch shifts the summer by 4 to 5.5 mV sigma with the cursor at full scale, and nothing corrects the data slicers.
+     - The sequencer measures both levels and shifts every slicer trim by their midpoint.
+     - Logic bench case ``tap_offset_trimmed``: the data slicers end −0.23 and +0.77 LSB off.
    * - R7
      - serious
      - A divider reset from a register can stop the clock that the logic runs on.
-     - The divide-by-4 in ``des_1to4`` is self-starting and has no reset.
-     - The divider bench from each start state at each corner (17 start states a corner, rows divider_start and divider_settling; by hand every start divided within 2.4 cycles).. The logic's reset test
-       is open with the logic.
+     - The divide-by-4 in ``des_1to4`` is self-starting and has no reset, and the logic's own divider has an asynchronous reset.
+     - The divider bench from every start state at each corner settles within 2.28 cycles (rows divider_start and divider_settling). The logic's reset test leaves 0 unknown outputs (row logic_reset).
    * - R8
      - moderate
      - With full scale equal to the cursor's weight, the best weights sit on the end stops.
      - The cursor is held at two thirds of full scale (code 21 of 31).
-     - The lane prints its codes in its run folder (``lane_codes.txt``).
+     - The model bench prints every trained code and the count at an end stop (project row trained_end_stops). The reference eye itself puts taps 0 and 2 at their stops.
    * - R9
      - moderate
      - The CPU budget left out the faults' reruns and the model bench's own decks.
      - Faults aim at the short benches, never at the lane.
-     - The README records the wall time of the CI run.
+     - The logic fault reruns the logic bench alone. The README records the CI run's wall time and CPU-minutes.
    * - R10
      - moderate
      - A 6-bit trim of 3 mV reaches ±93 mV against ±115 mV for five sigma.
      - A 7-bit signed trim of at most 2 mV a step.
-     - The slicer bench, 32 fixed seeds a corner, gives a raw sigma of 26.4 to 29.3 mV, a worst
-       raw offset of 74 mV and a trim range of ±87.5 to ±131 mV. The offset after trim is 6.25, 8.75
-       and 3.25 mV at tt, ss and ff, so slicer_offset is open at ss, where the range covers only
-       3.3 sigma.
+     - The slicer bench, 32 seeds a corner: raw sigma 32.1 to 34.0 mV, trim range ±106 to ±137.5 mV, offset after trim at most 1.75 mV. Row slicer_offset is met. The step reaches 2.23 mV at ff and the range is short of five sigma at ss (161 mV), though every seed trims.
    * - R11
      - moderate
-     - A self-synchronising PRBS7 checker passes an all-zero stream and counts each error three
-       times.
-     - A reference seeded once, then free-running, and a window with no transitions counts as an
-       error. The lane compares with the sent bits at one latency, never inverted.
-     - ``tests/test_measure.py`` covers the lane's compare. The logic checker is open.
+     - A self-synchronising PRBS7 checker passes an all-zero stream and counts each error three times.
+     - A reference seeded once, then free-running, and a window with no transitions counts as an error.
+     - Logic bench cases ``all_zero_stream_fails`` and ``one_flipped_bit_counts_once``. ``tests/test_measure.py`` covers the lane's compare.
    * - S1
      - serious
-     - Mismatch offset builds up along the DC-coupled line of 16 to 24 cells and can saturate the
-       later taps, where no trim reaches.
-     - None yet. A per-stage offset trim set by offset_cal, or AC coupling between the stages, is the next step.
-     - Still open. The line mismatch bench (three fixed seeds at tt) gives 311 mV at in4 and a line gain of 0.0025 on its worst seed, so the later cells saturate as the case says. Rows line_offset and line_gain_mismatch stand in ``signoff/pending``.
+     - Mismatch offset builds up along the DC-coupled line and can saturate the later taps.
+     - Each stage cancels its own offset with a slow loop into its cells' loads.
+     - The line mismatch bench, three seeds at tt: in4 at most 3.78 mV and every tap input at most 7.11 mV (rows line_offset and tap_offset met). The line's gain under mismatch stays open, see R19.
    * - S2
      - serious
-     - A constant I·R bias lets cell gain follow gm/I over temperature, and over 16 to 24 cells a
-       10 % change leaves tap 4 with a fifth of its signal.
-     - Each delay stage holds its gain with a replica chain and a gain loop on an extra tail, in place of a plain mirror of iref.
-     - The line bench at 0 and 100 °C at each corner gives stage gains of 0.960 to 1.007. Row stage_gain_low is met, and stage_gain_high is open at ff and 100 °C (1.007 against 1.0).
+     - A constant I·R bias lets cell gain follow gm/I over temperature, and over 24 cells tap 4 loses most of its signal.
+     - Each stage holds its gain with a replica chain and a gain loop.
+     - The line bench at 0 and 100 °C at each corner: stage gains 0.953 to 0.998 (rows stage_gain_low and stage_gain_high met).
    * - S3
      - serious
-     - The 2 GHz transfer from the deserialiser to the gearbox has no timing agreement, so hold can
-       fail at one corner while every row passes.
-     - ``des_1to4`` launches its nibbles on the falling edge of ck2g, and the gearbox captures on
-       the rising edge. The flow's input delays are to come from the deserialiser's simulated
-       output delays at the slow and fast corners.
-     - The nibbles change 35 to 64 ps after the falling edge and are set up at least 196 ps before the rising edge at every corner (deserialiser pattern bench, by hand). The flow's input delays wait for the flow, listed in ``signoff/pending``.
+     - The 2 GHz transfer from the deserialiser to the logic has no timing agreement, so hold can fail at one corner while every row passes.
+     - ``des_1to4`` launches its nibbles on the falling edge of ck2g and the gearbox captures on the rising edge.
+     - The deserialiser bench prints the nibble delay after ck2g falls: 62.2 to 69.1 ps at ss and 34.3 to 37.6 ps at ff. The flow's input delays wait for the flow (listed in ``signoff/pending``).
+
+Review after the first lane
+---------------------------
+
+The first transistor lane was read as a designer would read it at review: its netlists, the CI run's
+pulse responses, eyes and pending list. These findings come from that run's own waveforms, worked
+with numpy and a linear program.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - R12
+     - serious
+     - Least-squares weights at the widest instant give 7.7 mV at tt and 5.0 mV at ss, while a linear
+       program over the same pulse responses allows 29.8 and 23.2 mV.
+     - The model's reference weights maximise the inner eye at the instant, and the trained codes
+       must reach 0.8 of that eye.
+     - The model bench prints the trained eye over the reference eye (project row trained_eye_ratio, at least 0.8): 0.948, 0.936 and 0.966 at tt, ss and ff.
+   * - R13
+     - serious
+     - Full-scale gain from pad to summer is 0.153 at ss (a quarter from the termination, 0.61 from
+       the tap), so even the best weights give 23 mV at ss.
+     - At least 0.42 from pad to summer at ss, aimed at 0.54, with a gain budget in the datasheet.
+     - Open. The summer bench gives a full-scale gain from pad to summer of 0.166, 0.140 and 0.172 at tt, ss and ff (stretch row pad_gain_ss), and eye_height_ss and model_eye_height_ss stay pending. The datasheet's gain budget lists each stage.
+   * - R14
+     - serious
+     - At ss the lane got 53 errors in 127 bits behind an open eye: a small decision reaches the
+       slicer output about 35 ps after the clock, and the shift register sampled about 28 ps after it.
+     - The shift register takes each decision from the held output latch, half a cycle later.
+     - Fixed. The deserialiser bench decides a 2 mV input at every corner with no errors (row des_pattern), and the lane's prbs_errors is 0 at ss.
+   * - R15
+     - serious
+     - The DC-coupled line of 24 cells builds up mismatch offset: in4 311 mV off and a line gain of
+       0.0025 on the worst of three seeds.
+     - Each delay stage cancels its own offset.
+     - The line mismatch bench puts in4 at most 3.78 mV off on three seeds (row line_offset met). The line's gain under mismatch stays open, see R19.
+   * - R16
+     - serious
+     - CI took 33 minutes on 8 cores before the logic and its bench existed, about 250 CPU-minutes,
+       which a machine with 2 cores cannot finish within 120 minutes.
+     - The whole of CI costs at most 150 CPU-minutes: shorter decks, never fewer corners, seeds or
+       rows.
+     - The clean-clone CI run took 21.5 minutes on 8 cores and 117.9 CPU-minutes in all (README), so a machine with 2 cores needs about an hour. The lane costs 12.5 to 16.5 CPU-minutes a corner (33 before), and the divider, slicer, deserialiser and clock benches about 40 CPU-minutes over three corners (135 before).
+   * - R17
+     - serious
+     - Sign-sign LMS with a median level settles on zero-forcing weights, at best 0.42 of the best
+       eye in a numpy stand-in of the lane, and walks away from the best codes.
+     - LMS gives the starting codes, and an eye-opening search on the lowest +1 level refines them.
+     - The logic runs LMS and then the eye-opening search. Logic bench case ``start_at_best_codes`` keeps 0.971 of the best codes' eye, and trained_eye_ratio is met at every corner.
+   * - R18
+     - serious
+     - The summer's output conductance bounds the full-scale tap gain near 0.8 at ss at any
+       current, and a larger termination ratio compresses the quads and the line.
+     - Budget output conductance and large-signal range together. The line bench prints its
+       compression at the pad's full swing.
+     - Open. Gain times pole is about 8 GHz at ss for any sizing of the plain summer, and five cascoded summers reached a tap gain of 0.66 at most (design notes). The line bench prints the compression from pad to in4 at ±200 mV on the pads, at most 2.19 dB (at 0 °C).
+   * - R19
+     - serious
+     - The delay stage's gain loop compares a 14 mV reference with a six-cell replica whose own
+       mismatch is about 38 mV sigma, so at one sigma it sits at a rail.
+     - A gain loop insensitive to its own mismatch.
+     - Open. The gain loop still rails under its own mismatch, so line_gain_mismatch is 0.0002 on the worst seed after three recorded attempts (design notes). A stage gain trim or a chopped reference needs a new port.
+   * - R20
+     - moderate
+     - A stage trim set by watching a tap at full scale nulls the quad's offset too, so in4 ends
+       near minus the quad's offset.
+     - Read the line's offset where it matters, or trim each stage from its own comparator.
+     - Does not arise. Each stage cancels its offset with its own loop, never through a tap, and the line mismatch bench reads the offset at every tap input (project row tap_offset, 7.11 mV).
+
+Review of the change
+--------------------
+
+The change that answers R12 to R20 (a cascoded summer with the bleeders at the summing node, a
+termination ratio raised only if the line stays linear, a per-stage offset loop, a gain loop on
+averaged replicas, and the slicer, deserialiser and logic fixes) was given to one fresh reviewer
+with the specification and the plan. It was worked by reading and arithmetic with small numpy
+scripts, with no circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - C-R1
+     - serious
+     - A one-cell replica biases a stage of four to six cells, so its gain error grows about N times.
+       At 8 % a stage the line gain is 0.90 ± 14.5 % and falls under 0.8 on a quarter of seeds.
+     - Replicate a whole stage or give each cell its own loop, and take the gain from the
+       difference of the outputs at ±Vref so that offsets cancel. Aim at 2 % a stage.
+     - Open, with R19. A difference at ±Vref cancels offsets only if the same devices carry both in turn, which needs a clock.
+   * - C-R2
+     - serious
+     - If the lane started from an operating point with the first bit on the pad, the first stage's
+       offset loop would store it for the whole run.
+     - The transmitter starts at zero differential, with its first edge after the start.
+     - Holds without a change. The lane's transmitter starts at zero differential and steps to the first bit after the start, and the pads sit behind the board's 100 nF coupling capacitors. The lane does not check the pads' differential at the operating point.
+   * - C-R3
+     - moderate
+     - A cascode at 0.37 mA and 0.08 V does not shield the summer from the bleeders and quads: 0.59
+       of the tap current reaches the load.
+     - Budget the current division, cut the summing node's conductance or regulate the cascode.
+     - Confirmed by the cascode attempts (design notes, Cascoded summer). The cascode was not adopted.
+   * - C-R4
+     - moderate
+     - The quad's 1 dB range in weak inversion scales with absolute temperature, so ±50 mV at 100 °C
+       is ±37 mV at 0 °C.
+     - Size the quad's inversion level at 0 °C.
+     - Done. ``benches/tap_transfer.sp`` runs at 0 and 100 °C over ±27.5 and ±55 mV, worst 0.50 dB at 0 °C.
+   * - C-R5
+     - moderate
+     - An RC followed by one transconductor gives the offset loop a DC gain of about 9 at most, and
+       raises its high-pass corner by the same factor.
+     - An integrating error amplifier ahead of a small injector, with the closed-loop corner under
+       1 MHz.
+     - Done. A two-stage integrating error amplifier gives a DC loop gain of 12 to 31 with the closed loop's corner under 1 MHz (line bench).
+   * - C-R6
+     - minor
+     - With the quad held within 1 dB of linear, the pad-to-summer gain does not depend on the
+       termination's ratio, so a larger ratio only adds line power.
+     - Keep the ratio. Gain comes from the steered current, the load and the inversion level.
+     - Taken. The ratio stays a quarter, and the line already compresses by up to 2.19 dB at ±200 mV on the pads.

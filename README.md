@@ -14,39 +14,44 @@ pufir is a 16 Gb/s NRZ receiver slice for the host side of an optical-module ret
 
 ## Results
 
-Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads), made by the `signoff run` in `.ci/run` on a clean clone on 2026-12-19, which ended SIGNOFF OPEN after 33 minutes of wall time on 8 cores (1974 s for the whole of `.ci/run`). Runs use fixed seeds, so a rerun of the same sources gives the same figures. The lane compares 127 PRBS7 bits a corner after 32 settling bits, which proves no low error rate. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
+Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads) unless it says it comes from the model. They come from the `signoff run` in `.ci/run` on a clean clone of commit 7f4f222 on 2026-12-20, which ended SIGNOFF OPEN after 21.5 minutes (1289 s) of wall time on 8 cores, 117.9 CPU-minutes for the whole of `.ci/run`. Runs use fixed seeds, so a rerun of the same sources gives the same figures. At each corner the logic trains on the model built from that corner's block decks, and the lane then compares 127 PRBS7 bits after 32 settling bits through the transistor slice with the trained codes, which proves no low error rate. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors at the deserialiser outputs, transistor lane | 0 | 53 | 0 | 0 | lane |
+| PRBS7 errors at the deserialiser outputs, transistor lane, trained codes | 0 | 0 | 0 | 0 | lane |
 | Bits compared | 127 | 127 | 127 | at least 127 | lane |
-| Summer eye height | 7.7 mV | 5.0 mV | 8.1 mV | at least 50 mV at ss | lane |
-| Summer eye width | 0.94 UI | 0.90 UI | 0.93 UI | at least 0.45 UI at ss | lane |
-| Energy, clock buffers included | 0.31 pJ/bit | 0.33 pJ/bit | 0.36 pJ/bit | at most 1.6 pJ/bit at tt (stretch 1.0) | lane |
-| Model eye height against the transistors | 10.2 % | 8.8 % | 14.0 % | at most 20 % | lane |
-| Model eye height, noise-free | 8.4 mV | 5.5 mV | 9.2 mV | at least 50 mV at ss | model |
-| Model margin at an estimated 1e-12 (1 mV rms noise, 0.02 UI rms jitter) | −2.5 mV | −4.0 mV | −2.1 mV | stretch, 20 mV | model |
-| Tap delay at the corner's trim code | 31.19 ps | 31.49 ps | 31.11 ps | 27.25 to 35.25 ps | delay |
-| Cin and Cout change with the sign | 0.001 %, 0 % | 0.001 %, 0.0002 % | 0.002 %, 0 % | at most 2 % | tap |
+| Summer eye height | 25.1 mV | 20.4 mV | 25.2 mV | at least 50 mV at ss | lane |
+| Summer eye width | 0.82 UI | 0.84 UI | 0.76 UI | at least 0.45 UI at ss | lane |
+| Energy, clock buffers included | 0.31 pJ/bit | 0.34 pJ/bit | 0.37 pJ/bit | at most 1.6 pJ/bit at tt (stretch 1.0) | lane |
+| Model eye height against the transistors | 0.9 % | 0.8 % | 0.3 % | at most 20 % | lane |
+| Model eye height, noise-free | 24.9 mV | 20.2 mV | 25.1 mV | at least 50 mV at ss | model |
+| Trained eye over the best eye the weights allow (model) | 0.948 | 0.936 | 0.966 | at least 0.8 (project row) | model |
+| Model margin at an estimated 1e-12 (1 mV rms noise, 0.02 UI rms jitter) | 5.9 mV | 3.6 mV | 5.6 mV | stretch, 20 mV | model |
+| Tap delay at the corner's trim code | 31.55 ps | 30.83 ps | 31.41 ps | 27.25 to 35.25 ps | delay |
+| Cin and Cout change with the sign | 0.0009 %, 0 % | 0.0010 %, 0.0002 % | 0.0013 %, 0.0002 % | at most 2 % | tap |
 | Return loss to 8 GHz, worst of rscale 0.85 and 1.15 | 14.0 dB | 13.0 dB | 15.2 dB | at least 10 dB | rl |
-| Slicer offset after trim, 32 mismatch seeds | 6.25 mV | 8.75 mV | 3.25 mV | at most 8 mV | slicer |
+| Slicer offset after trim, 32 mismatch seeds | 1.25 mV | 1.75 mV | 1.25 mV | at most 8 mV | slicer |
+| Logic bench: failed cases, cases, unknown outputs after reset | 0, 9, 0 | | | 0, at least 3, 0 | logic |
 
-The lane is met at the typical corner. At ss the summer eye is open but the deserialised bits are wrong, and the eye rows at ss are far from their limit. Both are explained in `signoff/pending` and `doc/design_notes.rst`. The logic, its bench and its flow are not built yet, so the lane runs with least-squares weights from the model and the slicer trims at their nominal codes.
+The lane carries PRBS7 without errors at every corner on the codes that the logic found on the model. The summer eye at ss is 20.4 mV against the specification's 50 mV, and the best eye that the five weights allow there is 21.6 mV, so the gap is the slice's gain from pad to summer (0.140 at ss against the 0.42 it needs), not the training. That row, the line's gain under mismatch and the parts not built yet (the logic's flow, the circuit faults and the doubled wire loads) are explained in `signoff/pending`, `doc/datasheet.rst` and `doc/design_notes.rst`.
 
-![Summer eye at tt](doc/eye_tt.png)
+![Summer eye at ss](doc/eye_ss.png)
 
-Documents: `doc/datasheet.rst` (the slice's datasheet), `doc/design_review.rst` (review findings and their status) and `doc/design_notes.rst` (each design failure with its cause and fix).
+Documents: `doc/datasheet.rst` (the slice's datasheet, with ports, registers, gain budget and crossed corners), `doc/design_review.rst` (review findings and their status) and `doc/design_notes.rst` (each design failure with its cause and fix).
 
 ## Set-up and use
 
-`signoff` (the machine's sign-off command, see `signoff help`) is a tool this project needs, together with ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT` and Python 3.11. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
+`signoff` (the machine's sign-off command, see `signoff help`) is a tool this project needs, together with ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 12 or later, Yosys with read_slang and Python 3.11 (cocotb and the other Python packages come from `requirements.txt`). Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
 
 | Command | What it does |
 |---|---|
 | `make lane` | installs the Python packages, runs the lane at the typical corner on the transistors and prints its figures |
 | `make test` | installs the Python packages and runs the project's own tests |
 | `make model` | the lane script stopping before the transistor deck, printing the model's figures |
-| `make lane-behavioural` | the lane script on the behavioural stand-ins in `tests/behavioural` |
+| `make logic` | checks that `pufir_logic` synthesises in Yosys and runs the logic bench in Icarus under cocotb |
+| `make frontend-cases` | runs the block decks at each corner and writes the logic bench's front-end cases in `tests/cases/` |
+| `make plots` | the lane at each corner and the model at tt, with their eye and training plots in `doc/` |
+| `make crossed` | each block's shortest bench at the crossed corners, outside CI, logs in `build/crossed/` |
 | `make signoff` | `signoff run signoff/pufir.toml`, every bench at every corner |
 | `bash .ci/run` | what CI runs: packages, tests, then `signoff run` on each configuration in `signoff/` |
 
@@ -57,9 +62,10 @@ The corner is chosen with `CORNER=ss` (or `ff`). Run folders are under `build/`.
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the top level `pufir_rx.sp` (wiring only); `des_1to4.sp` and `thr_dac.sp` are written by `generators/` |
-| `generators/` | the scripts that write `spice/des_1to4.sp`, `spice/thr_dac.sp` and `benches/des_func.sp` |
+| `rtl/` | `pufir_logic` in SystemVerilog: gearbox, offset calibration, LMS and eye search, sequencer, PRBS7 checker, registers |
+| `generators/` | the scripts that write `spice/des_1to4.sp`, `spice/thr_dac.sp`, `benches/des_func.sp` and the front-end cases in `tests/cases/` |
 | `benches/` | plain ngspice decks for the block benches |
-| `pufir/` | channel, PRBS, eye model, measurements, block decks and the lane |
+| `pufir/` | channel, PRBS, eye model, front-end model, training, measurements, block decks, the lane and the logic bench |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `tests/` | tests of the model and measurements, `tests/cases/` (inputs written here), `tests/fixtures/`, `tests/behavioural/` |
+| `tests/` | tests of the model and measurements, `tests/cases/` (inputs written here), `tests/fixtures/`, `tests/logic/` (the logic's testbench top), `tests/faults/` (planted faults) |
 | `doc/` | datasheet, design review table, design notes and plots |
