@@ -467,6 +467,37 @@ and a word with no ones or no zeros counts as an error.
 Every code register can be read and written at any time, and a write overrides what the
 sequencer last set.
 
+The logic bench (``python -m pufir.logic_bench``, run once by signoff, on Icarus under cocotb)
+closes the logic's loops around the front-end model. Its cases read the front-end responses in
+``tests/cases/``, which come from the block decks of an earlier design of the summer, delay line and
+slicer (see that folder's README), so the codes below differ from the lane's.
+
+.. list-table:: Logic bench
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - training at tt, ss and ff
+     - done in 5,549, 6,158 and 6,588 word cycles, 0 checker errors, 0.948, 0.944 and 0.944 of
+       the reference eye
+   * - calibration that cannot succeed (200 mV on one slicer)
+     - ends as failed:cal_slicers after 410 word cycles, with that trim at 63
+   * - two start points, LMS alone
+     - the same codes, 0 LSB apart
+   * - training from the best codes
+     - keeps 0.971 of their eye
+   * - a tap offset shifting the summer by 19.5 mV at the final weights
+     - data slicers end −0.23 and +0.77 LSB off
+   * - an all-zero stream
+     - 15 errors counted over 14 words
+   * - one flipped bit
+     - counted once
+   * - reset in Icarus
+     - 0 unknown output bits of 192, during reset and after
+
+The planted logic fault (``tests/faults/lms_error_sign.patch``, the LMS error's sign inverted) is
+caught by this bench in the sign-off run.
+
 Training on the model takes 5,700 to 6,300 word cycles (11 to 13 µs of the slice's time) and about
 10 CPU-seconds a corner in Icarus. The trace below is from the model bench at tt in the run named
 above.
