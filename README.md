@@ -9,7 +9,8 @@ pufir is a 16 Gb/s NRZ receiver slice for the host side of an optical-module ret
                                                  └────────────────┴──── sump/sumn (ffe_load) ┴────────────────┴────────────────┘
                                                                               │
         ckp/ckn 8 GHz ─ clk_rx ─ ck0/ck180 ── slicer ×4 (data and error on each phase) ── des_1to4 ×2 ── 16 bits at 2 GHz
-                                   codes: wdac ×5, thr_dac, slicer trims, summer trim, delay trim
+                                                                                                              │
+                                   codes: wdac ×5, thr_dac, slicer trims, summer trim, delay trim ──── pufir_logic ── 32 bits at 500 MHz
 ```
 
 ## Results
