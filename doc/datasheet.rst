@@ -12,7 +12,7 @@ against a threshold, and a 1:4 deserialiser on each half brings their decisions 
 Every figure here is from the schematic (pre-layout SPICE subcircuits on the kit's predictive
 models, estimated wire loads of 0.15 fF a net) unless it says it comes from the model. Nothing
 analog is drawn on ASAP7. Unless a line says otherwise, a figure comes from the clean-clone CI run
-named in the README (``signoff run signoff/pufir.toml``, 2026-12-20, commit 7f4f222).
+named in the README (``signoff run signoff/pufir.toml``, 2026-12-20, commit a81d822).
 
 Operating conditions
 --------------------
@@ -171,6 +171,9 @@ The summer eye at ss is less than half of the specification's 50 mV, and the mod
 eye that the five weights allow on the ss pulse responses is 21.6 mV, so better codes cannot close the
 gap: the full-scale gain from pad to summer must rise (see the gain budget). The row stays open in
 ``signoff/pending``.
+
+The eye plots below come from ``signoff sim`` runs of the lane at each corner on commit 017f245,
+whose blocks, logic and lane figures are the same as the CI run's.
 
 .. image:: eye_tt.png
 .. image:: eye_ss.png
@@ -499,8 +502,8 @@ The planted logic fault (``tests/faults/lms_error_sign.patch``, the LMS error's 
 caught by this bench in the sign-off run.
 
 Training on the model takes 5,700 to 6,300 word cycles (11 to 13 µs of the slice's time) and about
-10 CPU-seconds a corner in Icarus. The trace below is from the model bench at tt in the run named
-above.
+10 CPU-seconds a corner in Icarus. The trace below is from a ``signoff sim`` run of the model bench
+at tt on commit 017f245, whose trained codes are the same as the CI run's.
 
 .. image:: training_tt.png
 
