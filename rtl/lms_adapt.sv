@@ -3,7 +3,9 @@
 // tap (whose pulse peaks at the sampling instant) left to the search. A regressor is the decision at the
 // tap's whole-UI offset from the sampled tap, or the shared sign of the two decisions around a half-UI
 // offset (skipped when they differ), and each adaptive tap leaks one LSB toward zero every 2^leak_shift words.
-module lms_adapt (
+module lms_adapt
+    import common_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        run_lms,
@@ -48,20 +50,6 @@ module lms_adapt (
     logic [11:0] search_we;
     logic [83:0] search_out;
     logic        search_done;
-
-    function automatic logic [5:0] ones32(input logic [31:0] bits);
-        logic [31:0] count;
-        // bit-parallel population count
-        count = bits - ((bits >> 1) & 32'h5555_5555);
-        count = (count & 32'h3333_3333) + ((count >> 2) & 32'h3333_3333);
-        count = (count + (count >> 4)) & 32'h0f0f_0f0f;
-        count = count + (count >> 8) + (count >> 16) + (count >> 24);
-        return count[5:0];
-    endfunction
-
-    function automatic logic signed [6:0] code_of(input logic [83:0] all, input int index);
-        return all[7 * index +: 7];
-    endfunction
 
     function automatic logic signed [6:0] clamp(input logic signed [8:0] value, input logic signed [8:0] low,
                                                 input logic signed [8:0] high);
@@ -222,7 +210,9 @@ endmodule
 // or two adaptive taps by search_step LSBs and is kept only if the count falls, the threshold stepping
 // up whenever the count reaches zero. A pass ends after 32 refusals in a row, and the next pass starts
 // from a fresh count, because a count that came out low by chance refuses every candidate after it.
-module eye_search (
+module eye_search
+    import common_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        run,
@@ -260,16 +250,6 @@ module eye_search (
     logic [2:0]  settle;
     logic [5:0]  word_misses;
     logic [15:0] total;
-
-    function automatic logic [5:0] ones32(input logic [31:0] bits);
-        logic [31:0] count;
-        // bit-parallel population count
-        count = bits - ((bits >> 1) & 32'h5555_5555);
-        count = (count & 32'h3333_3333) + ((count >> 2) & 32'h3333_3333);
-        count = (count + (count >> 4)) & 32'h0f0f_0f0f;
-        count = count + (count >> 8) + (count >> 16) + (count >> 24);
-        return count[5:0];
-    endfunction
 
     assign word_misses = ones32(data_word & ~error_word);
     assign total = misses + 16'(word_misses);

@@ -3,7 +3,9 @@
 // balance. Last, with the cursor tap alone at its code, all four trims move together until the data
 // decisions over a PRBS window balance, which takes out the offset that the cursor tap adds. A code is
 // settled after three reversals, and a code at an end stop that still wants to go on is a failure.
-module offset_cal (
+module offset_cal
+    import common_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        run_summer,
@@ -51,10 +53,6 @@ module offset_cal (
         masked = (half == 0) ? (word & 32'h5555_5555) : ((word >> 1) & 32'h5555_5555);
         return {masked[30], masked[28], masked[26], masked[24], masked[22], masked[20], masked[18], masked[16],
                 masked[14], masked[12], masked[10], masked[8], masked[6], masked[4], masked[2], masked[0]};
-    endfunction
-
-    function automatic logic signed [6:0] code_of(input logic [83:0] all, input int index);
-        return all[7 * index +: 7];
     endfunction
 
     assign active = run_summer || run_slicers || run_cursor;

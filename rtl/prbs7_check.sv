@@ -3,7 +3,9 @@
 // with no ones or no zeros costs one more, so an all-zero stream never passes. During training the same
 // reference, once its first eight words show at most 48 errors (a reference out of step gets half of
 // the 256 bits wrong), stands in for the data decisions, and it seeds again until then.
-module prbs7_check (
+module prbs7_check
+    import common_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        restart,
@@ -18,16 +20,6 @@ module prbs7_check (
     logic [6:0]  reference;
     logic [5:0]  wrong;
     logic        flat;
-
-    function automatic logic [5:0] ones32(input logic [31:0] bits);
-        logic [31:0] count;
-        // bit-parallel population count
-        count = bits - ((bits >> 1) & 32'h5555_5555);
-        count = (count & 32'h3333_3333) + ((count >> 2) & 32'h3333_3333);
-        count = (count + (count >> 4)) & 32'h0f0f_0f0f;
-        count = count + (count >> 8) + (count >> 16) + (count >> 24);
-        return count[5:0];
-    endfunction
 
     // next 32 bits from the last seven, b[n] = b[n-7] ^ b[n-6]
     always_comb begin
