@@ -145,3 +145,130 @@ def read_wrdata(path, columns):
     for index, column in enumerate(columns):
         out[column] = data[:, 2 * index + 1]
     return out
+
+
+# Subcircuits for mismatch
+
+def _logical_lines(text):
+    """Netlist lines with '+' continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip() if " $" in raw else raw.rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise SpiceError("continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(text):
+    """Every .subckt in a netlist as {name: (ports, default parameters, body lines)}."""
+    found = {}
+    current = None
+    for line in _logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise SpiceError(f"subcircuit {words[1]} opens inside {current[0]}")
+            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+            current = (words[1].lower(), ports, defaults, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise SpiceError(".ends with no open subcircuit")
+            found[current[0]] = tuple(current[1:])
+            current = None
+        elif current is not None:
+            current[3].append(line)
+    if current is not None:
+        raise SpiceError(f"subcircuit {current[0]} has no .ends")
+    return found
+
+
+def _with_parameters(line, values):
+    """The line with each parameter name inside a {...} expression replaced by its value."""
+    values = {name: str(value).strip().strip("{}") for name, value in values.items()}
+
+    def expression(match):
+        text = match.group(0)
+        for name, value in values.items():
+            text = re.sub(rf"(?<![\w.]){re.escape(name)}(?![\w(])", f"({value})", text)
+        return text
+    return re.sub(r"\{[^}]*\}", expression, line)
+
+
+def flatten(text, cell):
+    """The devices of subcircuit `cell` with every instance of a subcircuit of the same netlist
+    expanded in place, its inner nets and devices named after the instance (xa_net, name_xa)."""
+    cells = subcircuits(text)
+    if cell.lower() not in cells:
+        raise SpiceError(f"no subcircuit {cell} in the netlist")
+
+    def expand(name, values, nodes, suffix, depth):
+        if depth > 10:
+            raise SpiceError(f"subcircuit {name} nests more than ten deep")
+        ports, defaults, body = cells[name]
+        parameters = {**defaults, **values}
+        out = []
+        for line in body:
+            line = _with_parameters(line, parameters)
+            words = line.split()
+            if words[0][0].lower() == "x":
+                positional = [word for word in words[1:] if "=" not in word]
+                child = positional[-1].lower()
+                if child in cells:
+                    child_values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                    child_nodes = [nodes.get(node, node) for node in positional[:-1]]
+                    child_ports = cells[child][0]
+                    if len(child_nodes) != len(child_ports):
+                        raise SpiceError(f"{words[0]} gives {len(child_nodes)} nodes to {child}, "
+                                         f"which has {len(child_ports)} ports")
+                    inner = expand(child, child_values, dict(zip(child_ports, child_nodes)),
+                                   f"{suffix}_{words[0].lower()}", depth + 1)
+                    out += inner
+                    continue
+            out.append(_renamed(line, nodes, suffix))
+        return out
+
+    def _renamed(line, nodes, suffix):
+        words = line.split()
+        count = _node_count(words)
+        renamed = [words[0] + suffix]
+        for node in words[1:1 + count]:
+            renamed.append(nodes.get(node, node if node == "0" or not suffix else f"{suffix[1:]}_{node}"))
+        return " ".join(renamed + words[1 + count:])
+
+    ports = cells[cell.lower()][0]
+    return expand(cell.lower(), {}, {port: port for port in ports}, "", 0)
+
+
+def _node_count(words):
+    """How many nodes a device line carries, from its first letter."""
+    kind = words[0][0].lower()
+    if kind in "rcldvi":
+        return 2
+    if kind in "eg":
+        return 4
+    if kind == "n":
+        return 4
+    if kind == "x":
+        return len([word for word in words[1:] if "=" not in word]) - 1
+    raise SpiceError(f"device {words[0]} is of a kind that flatten does not know")
+
+
+def mismatched(text, cell, rng, sigma, name=None):
+    """A copy of subcircuit `cell`, flattened, under `name`, with a random threshold shift of
+    `sigma` V rms on each transistor drawn in netlist order."""
+    ports = subcircuits(text)[cell.lower()][0]
+    lines = []
+    for line in flatten(text, cell):
+        if line[0].lower() == "n":
+            line += f" delvtrand={rng.normal(0.0, sigma):.6f}"
+        lines.append(line)
+    name = name or f"{cell}_mm"
+    return "\n".join([f".subckt {name} {' '.join(ports)}"] + lines + [f".ends {name}"])
