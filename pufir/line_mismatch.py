@@ -1,6 +1,5 @@
 """Offset and gain of the four-stage line with threshold mismatch on every transistor: python -m pufir.line_mismatch."""
 
-import re
 import sys
 
 import numpy as np
@@ -9,7 +8,6 @@ from pufir import delay, spice
 
 SEEDS = (1, 2, 3)
 NODES = [f"in{k}" for k in range(5)]
-DEVICE = re.compile(r"^(N\S+ .*?nfin=\d+)", re.M)
 
 # Pad steps, open circuit, so in0 moves by +-50 mV. Each level is read over its last 50 ps, well
 # after the line settles and three orders of magnitude before the offset loops move.
@@ -17,18 +15,6 @@ STEP_V = 0.4
 HOLD_NS = 0.6
 EDGE_NS = 0.02
 READ_NS = 0.05
-
-
-def mismatched(body, name, rng, sigma):
-    """A copy of a subcircuit under a new name with a fixed random threshold shift on each transistor."""
-    copy = DEVICE.sub(lambda match: f"{match.group(1)} delvtrand={rng.normal(0, sigma):.6f}", body)
-    return copy.replace(f".subckt {name} ", f".subckt {name}_mm ").replace(f".ends {name}", f".ends {name}_mm")
-
-
-def subcircuit(netlist, name):
-    start = netlist.index(f".subckt {name} ")
-    end = netlist.index(f".ends {name}", start) + len(f".ends {name}")
-    return netlist[start:end]
 
 
 def step_pwl():
@@ -52,8 +38,7 @@ def deck(corner, seed, code, workdir):
     rng = np.random.default_rng(seed)
     stages = []
     for stage in range(1, 5):
-        body = mismatched(subcircuit(netlist, "dly_stage"), "dly_stage", rng, corner["vt_sigma"])
-        stages.append(body.replace("dly_stage_mm", f"dly_stage_mm{stage}"))
+        stages.append(spice.mismatched(netlist, "dly_stage", rng, corner["vt_sigma"], name=f"dly_stage_mm{stage}"))
     trims = {f"trim{bit}": (code >> bit) & 1 for bit in range(4)}
     lines = [
         f"* line with mismatch, seed {seed}",

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from pufir.line_mismatch import mismatched, operating_point, read_windows, step_gains, summarise
+from pufir import spice
+from pufir.line_mismatch import deck, operating_point, read_windows, step_gains, summarise
 
 STARTS, ENDS = read_windows()
 
@@ -118,13 +119,20 @@ def test_garbled_steps_fail(change):
         step_gains(time, nodes, starts, ends)
 
 
-def test_every_transistor_gets_its_own_fixed_shift():
-    body = (".subckt dly_stage a b\n"
-            "N1 a b 0 0 nmos_lvt l=20n nfin=2 asej=1\n"
-            "N2 a b 0 0 pmos_lvt l=20n nfin=3\n"
-            "R1 a b 1k\n.ends dly_stage")
-    first = mismatched(body, "dly_stage", np.random.default_rng(4), 0.011)
-    again = mismatched(body, "dly_stage", np.random.default_rng(4), 0.011)
-    assert first == again
-    assert first.count("delvtrand=") == 2
-    assert ".subckt dly_stage_mm " in first and ".ends dly_stage_mm" in first
+# Mismatch on every transistor
+
+def test_every_transistor_of_every_stage_gets_its_own_fixed_shift(tmp_path):
+    netlist = spice.ROOT / "spice" / "dly_stage.sp"
+    corner = spice.Corner("tt", tmp_path / "header.sp", netlist, {"vt_sigma": 0.011})
+    transistors = [line for line in spice.flatten(netlist.read_text(), "dly_stage") if line.startswith("N")]
+    first = deck(corner, 4, 0, tmp_path)
+    assert first == deck(corner, 4, 0, tmp_path)
+    draws = []
+    for stage in range(1, 5):
+        body = first.split(f".subckt dly_stage_mm{stage} ")[1].split(f".ends dly_stage_mm{stage}")[0]
+        shifted = [line for line in body.splitlines() if line.startswith("N")]
+        assert len(shifted) == len(transistors)
+        assert all("delvtrand=" in line for line in shifted)
+        assert any(line.startswith("Ninp_xc1 ") for line in shifted)
+        draws.append([line.split("delvtrand=")[1] for line in shifted])
+    assert all(draws[0] != later for later in draws[1:])
