@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all lane model test signoff crossed channel-plot plots clean logic logic-synth frontend-cases
+.PHONY: all lane model test signoff crossed wire-loads channel-plot plots clean logic logic-synth frontend-cases
 
 all: test
 
@@ -53,6 +53,13 @@ crossed:
 	    --out build/crossed/$$name > build/crossed/$$name.log 2>&1; \
 	  echo "signoff sim exit status $$?" >> build/crossed/$$name.log; \
 	done
+
+# Every corner bench at tt, ss and ff with the specification's wire loads and with them doubled,
+# outside CI, into doc/margins.csv. It takes about 40 minutes on 8 cores.
+WIRE_JOBS ?= 8
+
+wire-loads: build/.deps
+	$(PYTHON) -m pufir.wire_loads --jobs $(WIRE_JOBS)
 
 channel-plot:
 	$(PYTHON) -m pufir.channel --plot doc/channel.png

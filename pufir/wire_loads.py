@@ -1,0 +1,320 @@
+"""Every row's margin at the specification's wire loads and with every wire load doubled.
+
+The slice has no drawn analog layout, so doubled wire loads stand in for it. Both sets run at tt, ss
+and ff. signoff sim takes the doubled load on command benches, but refuses it on a deck bench whose
+own text never names cwire, though its cells do. Each deck bench is therefore rerun here from the
+deck that signoff composed for the nominal run, with only the header's cwire changed, and once more
+unchanged to show that the rerun gives signoff's figures.
+
+    python3 -m pufir.wire_loads [--jobs N] [--out build/wire_loads] [--table doc/margins.csv]
+"""
+
+import argparse
+import csv
+import datetime
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from pufir.spice import ROOT, SpiceError, run
+
+CONFIG = "signoff/pufir.toml"
+CORNERS = ("tt", "ss", "ff")
+NOMINAL = 0.15e-15
+DOUBLED = 0.3e-15
+TARGET = 0.25
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+\S.*)?$")
+CWIRE = re.compile(r"^\.param\s+cwire\s*=\s*\S+\s*$", re.M)
+
+
+# configuration
+
+def load_config(root=ROOT):
+    """Benches and rows of the configuration and of every file it includes."""
+    config = tomllib.loads((root / CONFIG).read_text())
+    parts = [config]
+    include = config.get("include")
+    for path in [include] if isinstance(include, str) else include or []:
+        parts.append(tomllib.loads((root / path).read_text()))
+    benches = {bench["name"]: bench for part in parts for bench in part.get("bench", [])}
+    rows = [row for part in parts for row in part.get("spec", [])]
+    return benches, rows
+
+
+def corner_benches(benches):
+    """Benches that run at corners, split into command benches and deck benches."""
+    commands = [name for name, bench in benches.items() if "command" in bench and "no_corners" not in bench]
+    decks = [name for name, bench in benches.items() if "deck" in bench]
+    return commands, decks
+
+
+# figures
+
+def parse_figures(text):
+    """Every 'name = number' line of a log, as {name: [values in order]}."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures
+
+
+def with_cwire(deck_text, value):
+    """The deck with every setting of its cwire parameter at value. signoff repeats the header's
+    parameters at the end of the deck it composes."""
+    found = CWIRE.findall(deck_text)
+    if not found or len(set(found)) != 1:
+        raise SpiceError(f"the deck sets cwire {len(found)} times to {len(set(found))} values, not to one")
+    return CWIRE.sub(f".param cwire={value:.4g}", deck_text)
+
+
+def worst(values, row):
+    """The value of a row's figure that lies nearest its limit (or beyond it)."""
+    if not values:
+        raise ValueError(f"no value for row {row['name']}")
+    if "min" in row and "max" in row:
+        return min(values, key=lambda value: min(value - row["min"], row["max"] - value))
+    if "min" in row:
+        return min(values)
+    if "max" in row:
+        return max(values)
+    raise ValueError(f"row {row['name']} has no limit")
+
+
+def margin(value, row):
+    """Distance inside the limit (negative outside it), and the same as a fraction of the limit
+    where the limit is not zero. A window takes its nearer side."""
+    sides = []
+    if "min" in row:
+        sides.append((value - row["min"], row["min"]))
+    if "max" in row:
+        sides.append((row["max"] - value, row["max"]))
+    if not sides:
+        raise ValueError(f"row {row['name']} has no limit")
+    distance, limit = min(sides, key=lambda side: side[0] / abs(side[1]) if side[1] else side[0])
+    return distance, (distance / abs(limit) if limit else None)
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+
+
+def read_values(path):
+    """signoff's values.csv as {row: [(where, value)]}."""
+    if not Path(path).exists():
+        raise FileNotFoundError(f"{path} is missing")
+    values = {}
+    with open(path) as table:
+        for record in csv.DictReader(table):
+            values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+    return values
+
+
+# runs
+
+def signoff_sim(benches, out, jobs, corners=CORNERS, at=None):
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "-j", str(jobs), "--out", str(out)]
+    if at:
+        command += ["--at", at]
+    with open(f"{out}.log", "w") as log:
+        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    return result.returncode
+
+
+def rerun_deck(folder, target, cwire, bench):
+    """Reruns signoff's composed deck of one run folder at cwire, with the bench's post script.
+
+    Returns ({figure: [values]}, error text or None)."""
+    if target.exists():
+        shutil.rmtree(target)
+    shutil.copytree(folder, target, ignore=shutil.ignore_patterns("run.log*", "*.txt", "*.raw"))
+    deck_text = (target / "run.sp").read_text()
+    try:
+        text = run(with_cwire(deck_text, cwire), target, "run")
+    except (SpiceError, subprocess.TimeoutExpired) as error:
+        return {}, str(error)
+    figures = parse_figures(text)
+    if "post" in bench:
+        vdd = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", deck_text, re.M)
+        environment = dict(os.environ, SIGNOFF_DIR=str(target), SIGNOFF_VDD=vdd.group(1) if vdd else "")
+        result = subprocess.run(bench["post"].split(), cwd=ROOT, env=environment, capture_output=True, text=True)
+        (target / "post.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            return figures, f"post script exit {result.returncode}"
+        for name, values in parse_figures(result.stdout).items():
+            figures.setdefault(name, []).extend(values)
+    return figures, None
+
+
+def deck_figures(nominal_spec, decks, out, jobs):
+    """Every deck bench's run folders rerun unchanged and doubled.
+
+    Returns {(bench, folder): {"same": figures, "doubled": figures, "errors": [...]}}."""
+    benches, _ = load_config()
+    jobs_list = []
+    for name in decks:
+        for folder in sorted((nominal_spec / name).iterdir()):
+            if (folder / "run.sp").exists():
+                jobs_list.append((name, folder))
+    if not jobs_list:
+        raise FileNotFoundError(f"no deck runs under {nominal_spec}")
+
+    def one(job):
+        name, folder = job
+        result = {"errors": []}
+        for label, cwire in (("same", NOMINAL), ("doubled", DOUBLED)):
+            figures, error = rerun_deck(folder, out / label / name / folder.name, cwire, benches[name])
+            result[label] = figures
+            if error:
+                result["errors"].append(f"{label}: {error}")
+        return job, result
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return {(name, folder.name): result for (name, folder), result in pool.map(one, jobs_list)}
+
+
+def folder_of(where):
+    """signoff's run folder name for a 'where' of values.csv ('tt temp=0' is tt_temp_0)."""
+    return where.replace("=", "_").replace(" ", "_")
+
+
+# table
+
+def row_table(rows, nominal, doubled, reruns):
+    """One record a row: limit, worst nominal figure and margin, worst doubled figure and margin."""
+    table = []
+    for row in rows:
+        bench, figure = row["figure"].split(".", 1)
+        if row["name"] not in nominal:
+            continue
+        where_nominal = nominal[row["name"]]
+        value = worst([value for _, value in where_nominal], row)
+        where = [where for where, found in where_nominal if found == value][0]
+        record = dict(row=row["name"], figure=row["figure"], limit=limit_text(row),
+                      stretch=bool(row.get("stretch")), nominal=value, nominal_where=where,
+                      source="signoff sim", note="")
+        record["nominal_margin"], record["nominal_fraction"] = margin(value, row)
+        if row["name"] in doubled:
+            pairs = doubled[row["name"]]
+        else:
+            pairs, notes = [], []
+            for where_name, _ in where_nominal:
+                key = (bench, folder_of(where_name))
+                if key not in reruns:
+                    notes.append(f"no rerun of {key[1]}")
+                    continue
+                rerun = reruns[key]
+                same = rerun["same"].get(figure)
+                twice = rerun["doubled"].get(figure)
+                if rerun["errors"] or not same or not twice:
+                    notes.append(f"{key[1]}: " + ("; ".join(rerun["errors"]) or f"{figure} not printed"))
+                    continue
+                check = worst(same, row)
+                nominal_here = [found for place, found in where_nominal if place == where_name][0]
+                if abs(check - nominal_here) > 0.005 * max(abs(nominal_here), 1e-9) + 1e-9:
+                    notes.append(f"{key[1]}: unchanged rerun gave {check:.6g} against {nominal_here:.6g}")
+                pairs.append((where_name, worst(twice, row)))
+            record["source"] = "deck rerun"
+            record["note"] = "; ".join(notes)
+        if pairs:
+            value = worst([found for _, found in pairs], row)
+            record["doubled"] = value
+            record["doubled_where"] = [where for where, found in pairs if found == value][0]
+            record["doubled_margin"], record["doubled_fraction"] = margin(value, row)
+        else:
+            record["doubled"] = None
+            record["note"] = record["note"] or "no doubled figure"
+        table.append(record)
+    return table
+
+
+def write_table(table, path, commit, date):
+    fields = ["row", "figure", "limit", "stretch", "nominal_where", "nominal", "nominal_margin_pct",
+              "doubled_where", "doubled", "doubled_margin_pct", "margin_moved_pct", "met_doubled",
+              "source", "note"]
+    with open(path, "w", newline="") as output:
+        output.write(f"# written by python3 -m pufir.wire_loads (make wire-loads) on {date} at commit {commit}; "
+                     f"schematic, signoff sim at tt, ss and ff, cwire {NOMINAL:g} F and {DOUBLED:g} F\n")
+        writer = csv.writer(output)
+        writer.writerow(fields)
+        for record in table:
+            def pct(fraction):
+                return "" if fraction is None else f"{fraction * 100:.1f}"
+            moved = ""
+            if record["doubled"] is not None and record["nominal_fraction"] is not None:
+                moved = f"{(record['doubled_fraction'] - record['nominal_fraction']) * 100:.1f}"
+            met = "" if record["doubled"] is None else ("yes" if record["doubled_margin"] >= 0 else "no")
+            writer.writerow([record["row"], record["figure"], record["limit"], "yes" if record["stretch"] else "",
+                             record["nominal_where"], f"{record['nominal']:.5g}",
+                             pct(record["nominal_fraction"]) or f"{record['nominal_margin']:.4g} abs",
+                             record.get("doubled_where", ""),
+                             "" if record["doubled"] is None else f"{record['doubled']:.5g}",
+                             "" if record["doubled"] is None else
+                             (pct(record["doubled_fraction"]) or f"{record['doubled_margin']:.4g} abs"),
+                             moved, met, record["source"], record["note"]])
+
+
+def commit_name():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    if result.returncode != 0:
+        raise RuntimeError("not a git checkout")
+    return result.stdout.strip() + ("+changes" if dirty else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "wire_loads")
+    parser.add_argument("--table", type=Path, default=ROOT / "doc" / "margins.csv")
+    parser.add_argument("--benches", nargs="*", help="a subset, for a trial run")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="a subset, for a trial run")
+    args = parser.parse_args(argv)
+    corners = args.corners.split(",")
+    out = args.out.resolve()
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    commit = commit_name()
+    benches, rows = load_config()
+    commands, decks = corner_benches(benches)
+    if args.benches:
+        commands = [name for name in commands if name in args.benches]
+        decks = [name for name in decks if name in args.benches]
+
+    status = {}
+    status["nominal"] = signoff_sim(commands + decks, out / "nominal", args.jobs, corners)
+    nominal = read_values(out / "nominal" / "spec" / "values.csv")
+    doubled = {}
+    if commands:
+        status["doubled"] = signoff_sim(commands, out / "doubled", args.jobs, corners, at=f"cwire={DOUBLED:g}")
+        doubled = read_values(out / "doubled" / "spec" / "values.csv")
+    # the doubled command runs are named by 'where' with the cwire setting; drop it
+    doubled = {row: [(re.sub(r"\s*cwire=\S+", "", where), value) for where, value in pairs]
+               for row, pairs in doubled.items()}
+    reruns = deck_figures(out / "nominal" / "spec", decks, out / "decks", args.jobs)
+    table = row_table(rows, nominal, doubled, reruns)
+    write_table(table, args.table, commit, datetime.date.today().isoformat())
+    for name, code in status.items():
+        print(f"signoff sim {name}: exit {code} (a missed row exits non-zero)")
+    for record in table:
+        print(f"{record['row']}: {record['nominal']:.5g} -> "
+              f"{'none' if record['doubled'] is None else format(record['doubled'], '.5g')} {record['note']}")
+    missing = [record["row"] for record in table if record["doubled"] is None]
+    if missing:
+        print("no doubled figure for " + ", ".join(missing), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
