@@ -64,14 +64,16 @@ wire-loads: build/.deps
 channel-plot:
 	$(PYTHON) -m pufir.channel --plot doc/channel.png
 
-# datasheet plots: the lane at each corner and the model's training at tt, each run in its own folder
+# datasheet plots: the lane at each corner, and the model's training at tt and margin scan at every corner
 plots: build/.deps
 	for corner in tt ss ff; do \
 	  signoff sim signoff/pufir.toml lane --corner $$corner --out build/lane_$$corner && \
 	  $(PYTHON) -m pufir.plots eye build/lane_$$corner/spec/lane/$$corner doc/eye_$$corner.png || exit 1; \
 	done
-	signoff sim signoff/pufir.toml model --corner tt --out build/model_tt
-	$(PYTHON) -m pufir.plots training build/model_tt/spec/model/tt doc/training_tt.png
+	signoff sim signoff/pufir.toml model --corner tt,ss,ff --out build/model
+	$(PYTHON) -m pufir.plots training build/model/spec/model/tt doc/training_tt.png
+	$(PYTHON) -m pufir.plots margin build/model/spec/model/tt build/model/spec/model/ss \
+	  build/model/spec/model/ff doc/margin_scan.png
 
 clean:
 	rm -rf build

@@ -155,6 +155,18 @@ def statistical_eye(time, pulse, bits=None, ui=UI, noise=NOISE, jitter=JITTER, b
     return best
 
 
+def margin_scan(time, pulse, at, bits=None, ui=UI, span=0.5, points=32, **options):
+    """Estimated margin (V) against the sampling instant, over `span` UI either side of `at`.
+
+    Returns (offsets in UI, margins). A margin below zero means the eye is shut at that instant."""
+    if not span > 0 or points < 1:
+        raise ValueError("span must be positive and points at least one")
+    offsets = np.arange(-points, points + 1) * span / points
+    margins = [statistical_eye(time, pulse, bits=bits, ui=ui, at=at + offset * ui, **options)["margin"]
+               for offset in offsets]
+    return offsets, np.array(margins)
+
+
 def statistical_margin(time, pulse, **options):
     """Estimated margin (V) at BER 1e-12 with 1 mV rms noise and 0.02 UI rms jitter by default."""
     return statistical_eye(time, pulse, **options)["margin"]

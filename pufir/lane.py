@@ -87,6 +87,8 @@ def trained_model(corner, workdir, pattern):
     codes = result.codes
     codes.delay_trim = corner.delay_trim
     response = sum(gains[code] * pulse for code, pulse in zip(codes.weights, front.pulses))
+    np.savetxt(workdir / "response.txt", np.column_stack([front.time, response]),
+               header="time (s), summer response of the trained codes to one bit (V)")
     inner = eye.inner_eye(front.time, response, pattern, deck.UI, at=reference["instant"])
     margin = eye.statistical_margin(front.time, response, bits=pattern, ui=deck.UI, at=reference["instant"])
     return Model(time=front.time, pulses=front.pulses, gains=gains, reference=reference, codes=codes,

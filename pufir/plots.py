@@ -1,4 +1,8 @@
-"""Plots for the datasheet from a lane or model run folder: python -m pufir.plots eye|training RUN_FOLDER OUT.png."""
+"""Plots for the datasheet from lane or model run folders.
+
+    python -m pufir.plots eye|training RUN_FOLDER OUT.png
+    python -m pufir.plots margin MODEL_FOLDER... OUT.png
+"""
 
 import argparse
 import re
@@ -105,13 +109,59 @@ def training_plot(folder, out):
     plt.close(figure)
 
 
+def read_response(folder):
+    """The trained response of a model run and its sampling instant."""
+    folder = Path(folder)
+    data = np.loadtxt(folder / "response.txt", ndmin=2)
+    if data.shape[1] != 2 or len(data) < 100:
+        raise ValueError(f"{folder}/response.txt is not a time and response table")
+    notes = (folder / "lane_codes.txt").read_text()
+    match = re.search(r"instant_ps (\S+)", notes)
+    if not match:
+        raise ValueError(f"{folder}/lane_codes.txt has no instant")
+    return data[:, 0], data[:, 1], float(match.group(1)) * 1e-12
+
+
+def margin_plot(folders, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from pufir import eye
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=80)
+    names = set()
+    for folder in folders:
+        corner, name = run_label(folder)
+        names.add(name)
+        time, response, instant = read_response(folder)
+        offsets, margins = eye.margin_scan(time, response, instant, ui=deck.UI)
+        axes.plot(offsets, margins * 1e3, label=corner)
+    axes.axhline(20, color="tab:red", linewidth=0.8, linestyle="--", label="stretch, 20 mV")
+    axes.axhline(0, color="black", linewidth=0.6)
+    axes.set_xlabel("sampling instant from t_m (UI)")
+    axes.set_ylabel("margin at 1e-12 (mV)")
+    axes.set_title(f"Margin scan, model, {eye.NOISE * 1e3:g} mV rms noise, {eye.JITTER:g} UI rms jitter\n"
+                   + ", ".join(sorted(names)), fontsize=9)
+    axes.set_ylim(bottom=-10)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["eye", "training"])
-    parser.add_argument("folder")
+    parser.add_argument("kind", choices=["eye", "training", "margin"])
+    parser.add_argument("folders", nargs="+")
     parser.add_argument("out")
     args = parser.parse_args()
-    (eye_plot if args.kind == "eye" else training_plot)(args.folder, args.out)
+    if args.kind == "margin":
+        margin_plot(args.folders, args.out)
+    elif len(args.folders) != 1:
+        parser.error(f"{args.kind} takes one run folder")
+    else:
+        (eye_plot if args.kind == "eye" else training_plot)(args.folders[0], args.out)
 
 
 if __name__ == "__main__":

@@ -83,6 +83,38 @@ def test_jitter_on_edge():
     assert result["margin"] < eye.statistical_eye(time, pulse, noise=1e-3, jitter=0, at=START + offset)["margin"]
 
 
+def test_margin_scan_peaks_inside_the_pulse_and_is_symmetric():
+    # a clean pulse holds its full level over the flat top, the edges at +-(UI - edge)/2 of the centre
+    amplitude, edge = 0.02, 20e-12
+    time, pulse = _pulse(amplitude, edge=edge)
+    centre = START + UI / 2
+    offsets, margins = eye.margin_scan(time, pulse, centre, noise=1e-3, jitter=0.0, span=0.5, points=8)
+    assert offsets[0] == pytest.approx(-0.5) and offsets[-1] == pytest.approx(0.5) and len(offsets) == 17
+    assert margins[8] == pytest.approx(amplitude - 7.034e-3, abs=2e-5)
+    assert margins == pytest.approx(margins[::-1], abs=1e-5)
+    # half a UI off the centre is the crossing, where the eye is shut
+    assert margins[0] < 0 and margins[-1] < 0
+    assert margins[8] == pytest.approx(eye.statistical_eye(time, pulse, noise=1e-3, jitter=0.0, at=centre)["margin"])
+
+
+def test_margin_scan_moves_with_the_pulse():
+    time, pulse = _pulse(0.02)
+    late = np.concatenate([np.zeros(40), pulse[:-40]])          # 10 ps later
+    _, early_margins = eye.margin_scan(time, pulse, START + UI / 2, noise=1e-3, points=16)
+    _, late_margins = eye.margin_scan(time, late, START + UI / 2, noise=1e-3, points=16)
+    # a later pulse keeps its margin longer on the right of the same instant
+    assert late_margins[-4] > early_margins[-4]
+    assert late_margins[3] < early_margins[3]
+
+
+def test_margin_scan_rejects_bad_settings():
+    time, pulse = _pulse(0.02)
+    with pytest.raises(ValueError):
+        eye.margin_scan(time, pulse, START + UI / 2, span=0)
+    with pytest.raises(ValueError):
+        eye.margin_scan(time, pulse[:-1], START + UI / 2)
+
+
 def test_statistical_rejects_bad_settings():
     time, pulse = _pulse(0.02)
     with pytest.raises(ValueError):
