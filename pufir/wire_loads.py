@@ -88,16 +88,17 @@ def worst(values, row):
 
 
 def margin(value, row):
-    """Distance inside the limit (negative outside it), and the same as a fraction of the limit
-    where the limit is not zero. A window takes its nearer side."""
-    sides = []
+    """Distance inside the limit (negative outside it), and the same as a fraction of the limit, or
+    of half the window for a row with both bounds. A limit of zero gives no fraction."""
+    if "min" in row and "max" in row:
+        distance = min(value - row["min"], row["max"] - value)
+        return distance, distance / ((row["max"] - row["min"]) / 2)
     if "min" in row:
-        sides.append((value - row["min"], row["min"]))
-    if "max" in row:
-        sides.append((row["max"] - value, row["max"]))
-    if not sides:
+        distance, limit = value - row["min"], row["min"]
+    elif "max" in row:
+        distance, limit = row["max"] - value, row["max"]
+    else:
         raise ValueError(f"row {row['name']} has no limit")
-    distance, limit = min(sides, key=lambda side: side[0] / abs(side[1]) if side[1] else side[0])
     return distance, (distance / abs(limit) if limit else None)
 
 

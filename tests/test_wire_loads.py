@@ -55,9 +55,11 @@ def test_margin_known_answers():
     assert margin(1.5, {"max": 2}) == pytest.approx((0.5, 0.25))
     assert margin(2.5, {"max": 2}) == pytest.approx((-0.5, -0.25))
     assert margin(0, {"max": 0}) == (0, None)
-    # a window takes its nearer side, relative to that side's limit
-    assert margin(51.0, {"min": 48, "max": 52}) == pytest.approx((1.0, 1 / 52))
-    assert margin(31.5, {"min": 27.25, "max": 35.25}) == pytest.approx((3.75, 3.75 / 35.25))
+    # a window takes its nearer side, over half its width
+    assert margin(51.0, {"min": 48, "max": 52}) == pytest.approx((1.0, 0.5))
+    assert margin(49.0, {"min": 48, "max": 52}) == pytest.approx((1.0, 0.5))
+    assert margin(30.25, {"min": 27.25, "max": 35.25}) == pytest.approx((3.0, 0.75))
+    assert margin(53.0, {"min": 48, "max": 52}) == pytest.approx((-1.0, -0.5))
 
 
 def test_folder_of_where():
