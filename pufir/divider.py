@@ -48,9 +48,9 @@ def initial_conditions(state):
     nodes = {}
     for flop in FLOPS:
         master, slave = state[f"{flop}_m"], state[f"{flop}_s"]
-        nodes[f"{flop}_m"] = master
-        nodes[f"{flop}_mb"] = 1 - master
-        nodes[f"{flop}_s"] = slave
+        nodes[f"x{flop}.m"] = master
+        nodes[f"x{flop}.mb"] = 1 - master
+        nodes[f"x{flop}.s"] = slave
         nodes[flop] = 1 - slave
     nodes["dv2b"] = state["dv2_s"]
     return " ".join(f"v(xdut.{node})={{{value}*vdd}}" for node, value in nodes.items())

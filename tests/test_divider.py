@@ -75,5 +75,5 @@ def test_every_state_once_and_consistent_partners():
     assert len(states) == 17
     assert len({tuple(sorted(s.items())) for s in states}) == 17
     text = initial_conditions({"dv1_m": 1.0, "dv1_s": 0.0, "dv2_m": 0.0, "dv2_s": 1.0})
-    assert "v(xdut.dv1_m)={1.0*vdd}" in text and "v(xdut.dv1_mb)={0.0*vdd}" in text
+    assert "v(xdut.xdv1.m)={1.0*vdd}" in text and "v(xdut.xdv1.mb)={0.0*vdd}" in text
     assert "v(xdut.dv1)={1.0*vdd}" in text and "v(xdut.dv2)={0.0*vdd}" in text
