@@ -55,7 +55,7 @@ crossed:
 	done
 
 # Every corner bench at tt, ss and ff with the specification's wire loads and with them doubled,
-# outside CI, into doc/margins.csv. It takes about 40 minutes on 8 cores.
+# outside CI, into doc/margins.rst. It takes about 40 minutes on 8 cores.
 WIRE_JOBS ?= 8
 
 wire-loads: build/.deps

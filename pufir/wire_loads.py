@@ -6,7 +6,7 @@ own text never names cwire, though its cells do. Each deck bench is therefore re
 deck that signoff composed for the nominal run, with only the header's cwire changed, and once more
 unchanged to show that the rerun gives signoff's figures.
 
-    python3 -m pufir.wire_loads [--jobs N] [--out build/wire_loads] [--table doc/margins.csv]
+    python3 -m pufir.wire_loads [--jobs N] [--out build/wire_loads] [--table doc/margins.rst]
 """
 
 import argparse
@@ -108,14 +108,16 @@ def limit_text(row):
     return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
 
 
-def read_values(path):
-    """signoff's values.csv as {row: [(where, value)]}."""
+def read_values(path, units=None):
+    """signoff's values.csv as {row: [(where, value)]}, each row's unit into `units` if given."""
     if not Path(path).exists():
         raise FileNotFoundError(f"{path} is missing")
     values = {}
     with open(path) as table:
         for record in csv.DictReader(table):
             values.setdefault(record["row"], []).append((record["where"], float(record["value"])))
+            if units is not None:
+                units[record["row"]] = record["unit"]
     return values
 
 
@@ -189,8 +191,9 @@ def folder_of(where):
 
 # table
 
-def row_table(rows, nominal, doubled, reruns):
+def row_table(rows, nominal, doubled, reruns, units=None, decks=None):
     """One record a row: limit, worst nominal figure and margin, worst doubled figure and margin."""
+    units = units or {}
     table = []
     for row in rows:
         bench, figure = row["figure"].split(".", 1)
@@ -201,10 +204,14 @@ def row_table(rows, nominal, doubled, reruns):
         where = [where for where, found in where_nominal if found == value][0]
         record = dict(row=row["name"], figure=row["figure"], limit=limit_text(row),
                       stretch=bool(row.get("stretch")), nominal=value, nominal_where=where,
+                      unit=units.get(row["name"], ""),
                       source="signoff sim", note="")
         record["nominal_margin"], record["nominal_fraction"] = margin(value, row)
         if row["name"] in doubled:
             pairs = doubled[row["name"]]
+        elif decks is not None and bench not in decks:
+            pairs = []
+            record["note"] = "signoff sim printed no figure with the loads doubled"
         else:
             pairs, notes = [], []
             for where_name, _ in where_nominal:
@@ -237,30 +244,47 @@ def row_table(rows, nominal, doubled, reruns):
     return table
 
 
-def write_table(table, path, commit, date):
-    fields = ["row", "figure", "limit", "stretch", "nominal_where", "nominal", "nominal_margin_pct",
-              "doubled_where", "doubled", "doubled_margin_pct", "margin_moved_pct", "met_doubled",
-              "source", "note"]
-    with open(path, "w", newline="") as output:
-        output.write(f"# written by python3 -m pufir.wire_loads (make wire-loads) on {date} at commit {commit}; "
-                     f"schematic, signoff sim at tt, ss and ff, cwire {NOMINAL:g} F and {DOUBLED:g} F\n")
-        writer = csv.writer(output)
-        writer.writerow(fields)
-        for record in table:
-            def pct(fraction):
-                return "" if fraction is None else f"{fraction * 100:.1f}"
+def percent(fraction):
+    return "" if fraction is None else f"{fraction * 100:.0f} %"
+
+
+def table_rst(table, commit, date, corners=CORNERS):
+    """The margins as a reStructuredText list-table with its notes."""
+    lines = [".. Written by python3 -m pufir.wire_loads (make wire-loads); do not edit.", "",
+             f"Run on {date} at commit {commit}, schematic, ``signoff sim`` at {', '.join(corners)} with cwire at "
+             f"{NOMINAL * 1e15:g} fF and at {DOUBLED * 1e15:g} fF. Each figure is the row's worst over the "
+             "corners and its own settings, with the corner named. A margin is the distance inside the limit "
+             "over the limit, or over half the window for a row with two bounds, and for a limit of zero it "
+             "is given in the row's unit.", "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    header = ["Row", "Limit", "Figure", "Margin", "Doubled wire loads", "Margin", "Moved"]
+    lines += [f"   * - {header[0]}"] + [f"     - {name}" for name in header[1:]]
+    notes = []
+    for record in table:
+        unit = f" {record['unit']}" if record.get("unit") else ""
+
+        def margin_text(distance, fraction):
+            return percent(fraction) if fraction is not None else f"{distance:.3g}{unit}"
+        name = record["row"] + (" (stretch)" if record["stretch"] else "")
+        cells = [name, record["limit"] + unit,
+                 f"{record['nominal']:.4g}{unit} at {record['nominal_where']}",
+                 margin_text(record["nominal_margin"], record["nominal_fraction"])]
+        if record["doubled"] is None:
+            cells += ["not run", "", ""]
+        else:
             moved = ""
-            if record["doubled"] is not None and record["nominal_fraction"] is not None:
-                moved = f"{(record['doubled_fraction'] - record['nominal_fraction']) * 100:.1f}"
-            met = "" if record["doubled"] is None else ("yes" if record["doubled_margin"] >= 0 else "no")
-            writer.writerow([record["row"], record["figure"], record["limit"], "yes" if record["stretch"] else "",
-                             record["nominal_where"], f"{record['nominal']:.5g}",
-                             pct(record["nominal_fraction"]) or f"{record['nominal_margin']:.4g} abs",
-                             record.get("doubled_where", ""),
-                             "" if record["doubled"] is None else f"{record['doubled']:.5g}",
-                             "" if record["doubled"] is None else
-                             (pct(record["doubled_fraction"]) or f"{record['doubled_margin']:.4g} abs"),
-                             moved, met, record["source"], record["note"]])
+            if record["nominal_fraction"] is not None:
+                moved = f"{(record['doubled_fraction'] - record['nominal_fraction']) * 100:+.1f} points"
+            else:
+                moved = f"{record['doubled_margin'] - record['nominal_margin']:+.3g}{unit}"
+            cells += [f"{record['doubled']:.4g}{unit} at {record['doubled_where']}",
+                      margin_text(record["doubled_margin"], record["doubled_fraction"]), moved]
+        if record["note"]:
+            notes.append(f"- {record['row']}: {record['note']}")
+        lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
+    if notes:
+        lines += ["", "Notes from the run:", ""] + notes
+    return "\n".join(lines) + "\n"
 
 
 def commit_name():
@@ -276,7 +300,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "wire_loads")
-    parser.add_argument("--table", type=Path, default=ROOT / "doc" / "margins.csv")
+    parser.add_argument("--table", type=Path, default=ROOT / "doc" / "margins.rst")
     parser.add_argument("--benches", nargs="*", help="a subset, for a trial run")
     parser.add_argument("--corners", default=",".join(CORNERS), help="a subset, for a trial run")
     args = parser.parse_args(argv)
@@ -294,7 +318,8 @@ def main(argv=None):
 
     status = {}
     status["nominal"] = signoff_sim(commands + decks, out / "nominal", args.jobs, corners)
-    nominal = read_values(out / "nominal" / "spec" / "values.csv")
+    units = {}
+    nominal = read_values(out / "nominal" / "spec" / "values.csv", units)
     doubled = {}
     if commands:
         status["doubled"] = signoff_sim(commands, out / "doubled", args.jobs, corners, at=f"cwire={DOUBLED:g}")
@@ -303,8 +328,8 @@ def main(argv=None):
     doubled = {row: [(re.sub(r"\s*cwire=\S+", "", where), value) for where, value in pairs]
                for row, pairs in doubled.items()}
     reruns = deck_figures(out / "nominal" / "spec", decks, out / "decks", args.jobs)
-    table = row_table(rows, nominal, doubled, reruns)
-    write_table(table, args.table, commit, datetime.date.today().isoformat())
+    table = row_table(rows, nominal, doubled, reruns, units, decks)
+    args.table.write_text(table_rst(table, commit, datetime.date.today().isoformat(), corners))
     for name, code in status.items():
         print(f"signoff sim {name}: exit {code} (a missed row exits non-zero)")
     for record in table:

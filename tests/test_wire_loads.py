@@ -1,7 +1,8 @@
 import pytest
 
 from pufir.spice import SpiceError
-from pufir.wire_loads import folder_of, margin, parse_figures, read_values, row_table, with_cwire, worst
+from pufir.wire_loads import (folder_of, margin, parse_figures, read_values, row_table, table_rst, with_cwire,
+                               worst)
 
 LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
 tap_cin_fs_ff = 2.24995
@@ -100,3 +101,18 @@ def test_row_table_notes_a_deck_that_printed_nothing():
     record = row_table(rows, {"summer_pole": [("tt", 18.2)]}, {}, reruns)[0]
     assert record["doubled"] is None
     assert "ngspice exit 1" in record["note"]
+
+
+def test_table_rst_gives_margins_and_how_far_they_moved():
+    rows = [{"name": "summer_pole", "figure": "summer.sum_pole_ghz", "min": 12},
+            {"name": "des_pattern", "figure": "des.des_errors", "max": 0},
+            {"name": "energy_stretch", "figure": "lane.energy", "max": 1.0, "stretch": True}]
+    nominal = {"summer_pole": [("ss", 15.0)], "des_pattern": [("ss", 0.0)], "energy_stretch": [("ff", 0.366)]}
+    doubled = {"summer_pole": [("ss", 14.4)], "des_pattern": [("ss", 2.0)]}
+    units = {"summer_pole": "GHz", "des_pattern": "", "energy_stretch": "pJ/bit"}
+    text = table_rst(row_table(rows, nominal, doubled, {}, units), "abc1234", "2026-12-20")
+    assert "commit abc1234" in text and "2026-12-20" in text
+    assert "     - 15 GHz at ss\n     - 25 %\n     - 14.4 GHz at ss\n     - 20 %\n     - -5.0 points" in text
+    assert "     - 0 at ss\n     - 0\n     - 2 at ss\n     - -2\n     - -2" in text
+    assert "   * - energy_stretch (stretch)" in text
+    assert "     - not run" in text
