@@ -1,6 +1,7 @@
 """Slicer offset after trim over fixed mismatch seeds.
 
-Every seed's slicer and threshold DAC get a delvtrand draw on each transistor, with the DAC at code 0.
+Every seed has its own flattened copies of the slicer (its trim DAC included) and of the threshold DAC
+at code 0, with a delvtrand draw on each transistor.
 The trip point at trim code 0 is found by bisection on the first decision of a constant input, in one
 run a search with the input altered between steps. The code that cancels it is predicted from the
 nominal trim step, and while a code misses by more than half a step, up to three more are tried from
@@ -9,11 +10,12 @@ the seed's own step, keeping the best.
 
 import re
 import sys
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from pufir.spice import SpiceError, corner_from_env, run, work_dir
+from pufir.spice import SpiceError, corner_from_env, mismatched, run, work_dir
 
 SEEDS = tuple(range(1, 33))
 TRIM_MAX = 63
@@ -28,29 +30,19 @@ RETRIES = 3
 READ_TIME = 140e-12
 
 
-# netlist and mismatch draws
+# mismatched copies
 
-def mismatch_names(netlist_text, cell):
-    """The delvtrand parameters of one subcircuit, in the order the netlist gives them."""
-    match = re.search(rf"^\.subckt\s+{cell}\b(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
-    if not match:
-        raise SpiceError(f"no subcircuit {cell} in the netlist")
-    # the parameters may sit on the .subckt line itself or on its continuation lines
-    lines = match.group(1).splitlines()
-    header = [lines[0]]
-    for line in lines[1:]:
-        if not line.startswith("+"):
-            break
-        header.append(line)
-    names = re.findall(r"\b(dvt_\w+)=", " ".join(header))
-    if not names:
-        raise SpiceError(f"subcircuit {cell} has no delvtrand parameters")
-    return names
+Cells = namedtuple("Cells", "slicer dac definitions")
+NOMINAL = Cells("slicer", "thr_dac", "")
 
 
-def draw(names, seed, sigma):
-    values = np.random.default_rng(seed).normal(0.0, sigma, len(names))
-    return dict(zip(names, values))
+def seed_cells(netlist_text, seed, sigma):
+    """The seed's own slicer and threshold DAC, drawn from fixed generators."""
+    slicer = f"slicer_s{seed}"
+    dac = f"thr_dac_s{seed}"
+    definitions = [mismatched(netlist_text, "slicer", np.random.default_rng(seed), sigma, name=slicer),
+                   mismatched(netlist_text, "thr_dac", np.random.default_rng(10_000 + seed), sigma, name=dac)]
+    return Cells(slicer, dac, "\n".join(definitions))
 
 
 # codes
@@ -101,7 +93,7 @@ class Bisection:
 
 # deck
 
-def instance(index, vdd, vin, code, slicer_mismatch, dac_mismatch):
+def instance(index, vdd, vin, code, cells):
     k = index
     junction = "asej={{{n}*1.46e-15}} adej={{{n}*1.46e-15}} psej={{{n}*1.08e-7}} pdej={{{n}*1.08e-7}}"
 
@@ -129,11 +121,9 @@ def instance(index, vdd, vin, code, slicer_mismatch, dac_mismatch):
     ]
     for bit, level in zip(range(6, -1, -1), levels):
         lines.append(f"Vt{bit}_{k} t{bit}_{k} 0 dc {level:.6g}")
-    dac = " ".join(f"{name}={value:.6g}" for name, value in dac_mismatch.items())
-    slicer = " ".join(f"{name}={value:.6g}" for name, value in slicer_mismatch.items())
     lines += [
-        f"Xthr_{k} vss vss vss vss vss vss vss thp_{k} thn_{k} vdd vss thr_dac {dac}",
-        f"Xs_{k} inp_{k} inn_{k} thp_{k} thn_{k} ck_{k} outp_{k} outn_{k} {trims} vdd vss slicer {slicer}",
+        f"Xthr_{k} vss vss vss vss vss vss vss thp_{k} thn_{k} vdd vss {cells.dac}",
+        f"Xs_{k} inp_{k} inn_{k} thp_{k} thn_{k} ck_{k} outp_{k} outn_{k} {trims} vdd vss {cells.slicer}",
         device(f"lpp", f"lp_{k}", f"outp_{k}", "vdd", "vdd", "pmos_lvt", 2),
         device(f"lpn", f"lp_{k}", f"outp_{k}", "vss", "vss", "nmos_lvt", 2),
         device(f"lnp", f"ln_{k}", f"outn_{k}", "vdd", "vdd", "pmos_lvt", 2),
@@ -144,12 +134,14 @@ def instance(index, vdd, vin, code, slicer_mismatch, dac_mismatch):
 
 
 def deck(corner, cases):
-    """Instances for one run, each case being (input, code, slicer mismatch, dac mismatch)."""
+    """Instances for one run, each case being (input, code, cells)."""
     vdd = corner.vdd
     lines = ["* slicer mismatch step", f".include {corner.header}", f".include {corner.netlist}",
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vck cks 0 PULSE(0 {vdd} 10p 15p 15p 47.5p 125p)"]
-    for index, (vin, code, slicer_mismatch, dac_mismatch) in enumerate(cases):
-        lines += instance(index, vdd, vin, code, slicer_mismatch, dac_mismatch)
+    for index, (vin, code, cells) in enumerate(cases):
+        if cells.definitions:
+            lines.append(cells.definitions)
+        lines += instance(index, vdd, vin, code, cells)
     return "\n".join(lines) + "\n"
 
 
@@ -236,17 +228,11 @@ def main():
     corner = corner_from_env()
     workdir = work_dir("slicer_bench")
     text = corner.netlist.read_text()
-    slicer_names = mismatch_names(text, "slicer")
-    dac_names = mismatch_names(text, "thr_dac")
-    sigma = corner["vt_sigma"]
-    zero_slicer = {name: 0.0 for name in slicer_names}
-    zero_dac = {name: 0.0 for name in dac_names}
-    draws = [(draw(slicer_names, seed, sigma), draw(dac_names, 10_000 + seed, sigma)) for seed in SEEDS]
+    draws = [seed_cells(text, seed, corner["vt_sigma"]) for seed in SEEDS]
 
     # raw offsets at code 0, and the nominal slicer at both ends of the trim
-    cases = [(0, *mismatch) for mismatch in draws]
-    cases += [(TRIM_MAX, zero_slicer, zero_dac), (-TRIM_MAX, zero_slicer, zero_dac),
-              (0, zero_slicer, zero_dac)]
+    cases = [(0, cells) for cells in draws]
+    cases += [(TRIM_MAX, NOMINAL), (-TRIM_MAX, NOMINAL), (0, NOMINAL)]
     searches = [Bisection(0.0, RAW_WINDOW) for _ in SEEDS]
     searches += [Bisection(0.0, NOMINAL_WINDOW) for _ in range(3)]
     trips = bisect(corner, workdir, "raw", cases, searches, RAW_STEPS)
@@ -257,7 +243,7 @@ def main():
 
     # predicted code, then corrections from the seed's own step
     first = [trim_code(offset, step) for offset in raw]
-    cases = [(code, *mismatch) for code, mismatch in zip(first, draws)]
+    cases = [(code, cells) for code, cells in zip(first, draws)]
     first_trips = bisect(corner, workdir, "trim1", cases, [Bisection(0.0, TRIM_WINDOW) for _ in cases],
                          TRIM_STEPS)
     codes, trips = list(first), list(first_trips)
@@ -266,7 +252,7 @@ def main():
         if not open_seeds:
             break
         moved = [second_code(codes[index], raw[index], trips[index], step) for index in open_seeds]
-        cases = [(code, *draws[index]) for code, index in zip(moved, open_seeds)]
+        cases = [(code, draws[index]) for code, index in zip(moved, open_seeds)]
         moved_trips = bisect(corner, workdir, f"trim{attempt + 2}", cases,
                              [Bisection(0.0, TRIM_WINDOW) for _ in cases], TRIM_STEPS)
         still_open = []

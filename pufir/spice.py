@@ -223,7 +223,7 @@ def flatten(text, cell):
                 child = positional[-1].lower()
                 if child in cells:
                     child_values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-                    child_nodes = [nodes.get(node, node) for node in positional[:-1]]
+                    child_nodes = [_net(node, nodes, suffix) for node in positional[:-1]]
                     child_ports = cells[child][0]
                     if len(child_nodes) != len(child_ports):
                         raise SpiceError(f"{words[0]} gives {len(child_nodes)} nodes to {child}, "
@@ -240,8 +240,11 @@ def flatten(text, cell):
         count = _node_count(words)
         renamed = [words[0] + suffix]
         for node in words[1:1 + count]:
-            renamed.append(nodes.get(node, node if node == "0" or not suffix else f"{suffix[1:]}_{node}"))
+            renamed.append(_net(node, nodes, suffix))
         return " ".join(renamed + words[1 + count:])
+
+    def _net(node, nodes, suffix):
+        return nodes.get(node, node if node == "0" or not suffix else f"{suffix[1:]}_{node}")
 
     ports = cells[cell.lower()][0]
     return expand(cell.lower(), {}, {port: port for port in ports}, "", 0)

@@ -1,4 +1,26 @@
 * ffe_load: summer load with bleeders, common-mode feedback and offset trim
+
+* two-input nand
+.subckt load_nand a b y vdd vss
+Npa y a vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Npb y b vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nna y a mid vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nnb mid b vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Cwmid mid vss {cwire*cscale}
+.ends load_nand
+
+* trim bit, a current source steered to outp or outn while the bit is high
+.subckt load_trim outp outn pbias bit st6 sgn vdd vss source_fins=2 switch_fins=1
+Nsrc td pbias vdd vdd pmos_lvt l=20n nfin={source_fins} asej={source_fins*1.46e-15} adej={source_fins*1.46e-15} psej={source_fins*1.08e-7} pdej={source_fins*1.08e-7}
+Nsp outp gp td vdd pmos_slvt l=20n nfin={switch_fins} asej={switch_fins*1.46e-15} adej={switch_fins*1.46e-15} psej={switch_fins*1.08e-7} pdej={switch_fins*1.08e-7}
+Nsn outn gn td vdd pmos_slvt l=20n nfin={switch_fins} asej={switch_fins*1.46e-15} adej={switch_fins*1.46e-15} psej={switch_fins*1.08e-7} pdej={switch_fins*1.08e-7}
+Xgp bit st6 gp vdd vss load_nand
+Xgn bit sgn gn vdd vss load_nand
+Cwtd td vss {cwire*cscale}
+Cwgp gp vss {cwire*cscale}
+Cwgn gn vss {cwire*cscale}
+.ends load_trim
+
 .subckt ffe_load outp outn pbias st6 st5 st4 st3 st2 st1 st0 vdd vss
 
 * load resistors. The bleeders and the quads load the summer about twice as much again,
@@ -56,72 +78,12 @@ Ntsn sgn st6 vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} p
 * the bits lose nearly the same share of their current in them. Both switches of a bit
 * are off while the bit is low, which keeps the sources' drains off the summer and the
 * two sides equally loaded at trim zero.
-Ntc0 td0 pbias vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Ntp0 outp gp0 td0 vdd pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ntn0 outn gn0 td0 vdd pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nga0 gp0 st0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngb0 gp0 st6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngc0 gp0 st0 mp0 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngd0 mp0 st6 vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nha0 gn0 st0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhb0 gn0 sgn vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhc0 gn0 st0 mn0 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhd0 mn0 sgn vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ntc1 td1 pbias vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Ntp1 outp gp1 td1 vdd pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ntn1 outn gn1 td1 vdd pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nga1 gp1 st1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngb1 gp1 st6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngc1 gp1 st1 mp1 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngd1 mp1 st6 vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nha1 gn1 st1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhb1 gn1 sgn vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhc1 gn1 st1 mn1 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhd1 mn1 sgn vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ntc2 td2 pbias vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-Ntp2 outp gp2 td2 vdd pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Ntn2 outn gn2 td2 vdd pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Nga2 gp2 st2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngb2 gp2 st6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngc2 gp2 st2 mp2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngd2 mp2 st6 vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nha2 gn2 st2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhb2 gn2 sgn vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhc2 gn2 st2 mn2 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhd2 mn2 sgn vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ntc3 td3 pbias vdd vdd pmos_lvt l=20n nfin=16 asej={16*1.46e-15} adej={16*1.46e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-Ntp3 outp gp3 td3 vdd pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Ntn3 outn gn3 td3 vdd pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Nga3 gp3 st3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngb3 gp3 st6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngc3 gp3 st3 mp3 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngd3 mp3 st6 vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nha3 gn3 st3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhb3 gn3 sgn vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhc3 gn3 st3 mn3 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhd3 mn3 sgn vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ntc4 td4 pbias vdd vdd pmos_lvt l=20n nfin=32 asej={32*1.46e-15} adej={32*1.46e-15} psej={32*1.08e-7} pdej={32*1.08e-7}
-Ntp4 outp gp4 td4 vdd pmos_slvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-Ntn4 outn gn4 td4 vdd pmos_slvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-Nga4 gp4 st4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngb4 gp4 st6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngc4 gp4 st4 mp4 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngd4 mp4 st6 vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nha4 gn4 st4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhb4 gn4 sgn vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhc4 gn4 st4 mn4 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhd4 mn4 sgn vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ntc5 td5 pbias vdd vdd pmos_lvt l=20n nfin=64 asej={64*1.46e-15} adej={64*1.46e-15} psej={64*1.08e-7} pdej={64*1.08e-7}
-Ntp5 outp gp5 td5 vdd pmos_slvt l=20n nfin=16 asej={16*1.46e-15} adej={16*1.46e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-Ntn5 outn gn5 td5 vdd pmos_slvt l=20n nfin=16 asej={16*1.46e-15} adej={16*1.46e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-Nga5 gp5 st5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngb5 gp5 st6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngc5 gp5 st5 mp5 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ngd5 mp5 st6 vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nha5 gn5 st5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhb5 gn5 sgn vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhc5 gn5 st5 mn5 vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nhd5 mn5 sgn vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Xt0 outp outn pbias st0 st6 sgn vdd vss load_trim source_fins=2 switch_fins=1
+Xt1 outp outn pbias st1 st6 sgn vdd vss load_trim source_fins=4 switch_fins=1
+Xt2 outp outn pbias st2 st6 sgn vdd vss load_trim source_fins=8 switch_fins=2
+Xt3 outp outn pbias st3 st6 sgn vdd vss load_trim source_fins=16 switch_fins=4
+Xt4 outp outn pbias st4 st6 sgn vdd vss load_trim source_fins=32 switch_fins=8
+Xt5 outp outn pbias st5 st6 sgn vdd vss load_trim source_fins=64 switch_fins=16
 
 * wire load
 Cw0 cms vss {cwire*cscale}
@@ -142,34 +104,4 @@ Cw14 nbc vss {cwire*cscale}
 Cw15 ct vss {cwire*cscale}
 Cw16 sx vss {cwire*cscale}
 Cw17 sgn vss {cwire*cscale}
-Cw18 td0 vss {cwire*cscale}
-Cw19 gp0 vss {cwire*cscale}
-Cw20 gn0 vss {cwire*cscale}
-Cw21 mp0 vss {cwire*cscale}
-Cw22 mn0 vss {cwire*cscale}
-Cw23 td1 vss {cwire*cscale}
-Cw24 gp1 vss {cwire*cscale}
-Cw25 gn1 vss {cwire*cscale}
-Cw26 mp1 vss {cwire*cscale}
-Cw27 mn1 vss {cwire*cscale}
-Cw28 td2 vss {cwire*cscale}
-Cw29 gp2 vss {cwire*cscale}
-Cw30 gn2 vss {cwire*cscale}
-Cw31 mp2 vss {cwire*cscale}
-Cw32 mn2 vss {cwire*cscale}
-Cw33 td3 vss {cwire*cscale}
-Cw34 gp3 vss {cwire*cscale}
-Cw35 gn3 vss {cwire*cscale}
-Cw36 mp3 vss {cwire*cscale}
-Cw37 mn3 vss {cwire*cscale}
-Cw38 td4 vss {cwire*cscale}
-Cw39 gp4 vss {cwire*cscale}
-Cw40 gn4 vss {cwire*cscale}
-Cw41 mp4 vss {cwire*cscale}
-Cw42 mn4 vss {cwire*cscale}
-Cw43 td5 vss {cwire*cscale}
-Cw44 gp5 vss {cwire*cscale}
-Cw45 gn5 vss {cwire*cscale}
-Cw46 mp5 vss {cwire*cscale}
-Cw47 mn5 vss {cwire*cscale}
 .ends ffe_load

@@ -1,64 +1,60 @@
 * slicer: StrongARM latch with a set-reset output latch, threshold pair and 7-bit offset trim
 * Device names start with N because the models load through OSDI. Junctions: 54 nm x 27 nm diffusion a fin.
-* Each transistor's delvtrand is a parameter, zero unless a mismatch testbench sets it.
 .subckt slicer inp inn thp thn ck outp outn trm6 trm5 trm4 trm3 trm2 trm1 trm0 vdd vss
-+ dvt_tail=0 dvt_inp=0 dvt_inn=0 dvt_thn=0 dvt_thp=0 dvt_latna=0 dvt_latnb=0 dvt_latpa=0 dvt_latpb=0 dvt_rstxa=0
-+ dvt_rstxb=0 dvt_rstda=0 dvt_rstdb=0 dvt_ixan=0 dvt_ixap=0 dvt_ixbn=0 dvt_ixbp=0 dvt_upa=0 dvt_upb=0 dvt_dna=0
-+ dvt_dnb=0 dvt_kpa=0 dvt_kna=0 dvt_kpb=0 dvt_knb=0 dvt_eqd=0 dvt_tda=0 dvt_tdb=0
 
 * clocked tail
-Ntail tail ck vss vss nmos_lvt l=20n nfin=64 asej={64*1.46e-15} adej={64*1.46e-15} psej={64*1.08e-7} pdej={64*1.08e-7} delvtrand={dvt_tail} $ 64 fins win back the delay that the full reset below costs
+Ntail tail ck vss vss nmos_lvt l=20n nfin=64 asej={64*1.46e-15} adej={64*1.46e-15} psej={64*1.08e-7} pdej={64*1.08e-7} $ 64 fins win back the delay that the full reset below costs
 
 * main pair
-Ninp da inp tail vss nmos_slvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7} delvtrand={dvt_inp} $ slvt for 5 mV in 40 ps at 0.45 V common mode, ss
-Ninn db inn tail vss nmos_slvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7} delvtrand={dvt_inn}
+Ninp da inp tail vss nmos_slvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7} $ slvt for 5 mV in 40 ps at 0.45 V common mode, ss
+Ninn db inn tail vss nmos_slvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 
 * threshold pair, crossed so that thp-thn subtracts from inp-inn
-Nthn da thn tail vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7} delvtrand={dvt_thn} $ 3/4 of the main pair, against 336 mV of thr_dac swing at tt
-Nthp db thp tail vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7} delvtrand={dvt_thp}
+Nthn da thn tail vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7} $ 3/4 of the main pair, against 336 mV of thr_dac swing at tt
+Nthp db thp tail vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
 
 * regenerative latch
-Nlatna xa xb da vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7} delvtrand={dvt_latna}
-Nlatnb xb xa db vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7} delvtrand={dvt_latnb}
-Nlatpa xa xb vdd vdd pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7} delvtrand={dvt_latpa}
-Nlatpb xb xa vdd vdd pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7} delvtrand={dvt_latpb}
+Nlatna xa xb da vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
+Nlatnb xb xa db vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
+Nlatpa xa xb vdd vdd pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
+Nlatpb xb xa vdd vdd pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 
 * reset while ck is low
-Nrstxa xa ck vdd vdd pmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7} delvtrand={dvt_rstxa}
-Nrstxb xb ck vdd vdd pmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7} delvtrand={dvt_rstxb}
-Nrstda da ck vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7} delvtrand={dvt_rstda} $ six fins, so da and db reach vdd within the low half at ss
-Nrstdb db ck vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7} delvtrand={dvt_rstdb}
+Nrstxa xa ck vdd vdd pmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
+Nrstxb xb ck vdd vdd pmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
+Nrstda da ck vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7} $ six fins, so da and db reach vdd within the low half at ss
+Nrstdb db ck vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
 
 * equaliser
 * A residue of the last decision on da and db used to outweigh a 2 mV input at ss, so the slicer
 * alternated. Full reset and the equaliser remove it.
-Neqd da ck db vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7} delvtrand={dvt_eqd}
+Neqd da ck db vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 
 * offset trim
 * A second pair beside the main pair, driven by its own threshold DAC from the trim code. trm6 high
 * lowers the trip point. The step is 1.7 mV at ss and 2.2 mV at ff, because the DAC's common mode
 * follows vdd and the input's does not.
 Xtrim trm6 trm5 trm4 trm3 trm2 trm1 trm0 tdp tdn vdd vss thr_dac
-Ntda da tdp tail vss nmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7} delvtrand={dvt_tda} $ 3/8 of the main pair
-Ntdb db tdn tail vss nmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7} delvtrand={dvt_tdb}
+Ntda da tdp tail vss nmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7} $ 3/8 of the main pair
+Ntdb db tdn tail vss nmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
 
 * set-reset latch
 * xa pulls outp up directly and, through its inverter, pulls outn down. Every gate on xa and xb is
 * in the same state after reset, so the held decision loads both sides alike and leaves no memory.
-Nixan xai xa vss vss nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7} delvtrand={dvt_ixan}
-Nixap xai xa vdd vdd pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7} delvtrand={dvt_ixap}
-Nixbn xbi xb vss vss nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7} delvtrand={dvt_ixbn}
-Nixbp xbi xb vdd vdd pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7} delvtrand={dvt_ixbp}
-Nupa outp xa vdd vdd pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7} delvtrand={dvt_upa}
-Nupb outn xb vdd vdd pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7} delvtrand={dvt_upb}
-Ndna outn xai vss vss nmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7} delvtrand={dvt_dna}
-Ndnb outp xbi vss vss nmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7} delvtrand={dvt_dnb}
+Nixan xai xa vss vss nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nixap xai xa vdd vdd pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nixbn xbi xb vss vss nmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nixbp xbi xb vdd vdd pmos_slvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nupa outp xa vdd vdd pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
+Nupb outn xb vdd vdd pmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
+Ndna outn xai vss vss nmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
+Ndnb outp xbi vss vss nmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 
 * keeper, weak against the drivers
-Nkpa outp outn vdd vdd pmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7} delvtrand={dvt_kpa} $ rvt, a quarter of a driver or less
-Nkna outp outn vss vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7} delvtrand={dvt_kna}
-Nkpb outn outp vdd vdd pmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7} delvtrand={dvt_kpb}
-Nknb outn outp vss vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7} delvtrand={dvt_knb}
+Nkpa outp outn vdd vdd pmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7} $ rvt, a quarter of a driver or less
+Nkna outp outn vss vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nkpb outn outp vdd vdd pmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nknb outn outp vss vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 
 * wire load
 Cwinp inp vss {cwire*cscale}

@@ -1,69 +1,60 @@
 * wdac: sign and 5-bit magnitude to the tap's lower-pair drive
+
+* buffer pair, bn inverted and bb buffered
+.subckt wdac_buffer in bn bb vdd vss fins=4
+Nip bn in vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*1.46e-15} adej={fins*1.46e-15} psej={fins*1.08e-7} pdej={fins*1.08e-7}
+Nin bn in vss vss nmos_lvt l=20n nfin={fins} asej={fins*1.46e-15} adej={fins*1.46e-15} psej={fins*1.08e-7} pdej={fins*1.08e-7}
+Njp bb bn vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*1.46e-15} adej={fins*1.46e-15} psej={fins*1.08e-7} pdej={fins*1.08e-7}
+Njn bb bn vss vss nmos_lvt l=20n nfin={fins} asej={fins*1.46e-15} adej={fins*1.46e-15} psej={fins*1.08e-7} pdej={fins*1.08e-7}
+.ends wdac_buffer
+
+* R-2R ladder from base, held at its output by pullup and pulldown
+.subckt wdac_ladder d0 d1 d2 d3 d4 out base vdd vss pullup=1meg pulldown=1meg
+Rt l0 base {800k*rscale}
+Rl0 l0 d0 {800k*rscale}
+Rl1 l1 d1 {800k*rscale}
+Rl2 l2 d2 {800k*rscale}
+Rl3 l3 d3 {800k*rscale}
+Rl4 out d4 {800k*rscale}
+Rs0 l0 l1 {400k*rscale}
+Rs1 l1 l2 {400k*rscale}
+Rs2 l2 l3 {400k*rscale}
+Rs3 l3 out {400k*rscale}
+Ru out vdd {pullup*rscale}
+Rd out vss {pulldown*rscale}
+Cwl0 l0 vss {cwire*cscale}
+Cwl1 l1 vss {cwire*cscale}
+Cwl2 l2 vss {cwire*cscale}
+Cwl3 l3 vss {cwire*cscale}
+.ends wdac_ladder
+
+* transmission gate
+.subckt wdac_tgate a b on off vdd vss
+Nn a on b vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Np a off b vdd pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+.ends wdac_tgate
+
 .subckt wdac s b4 b3 b2 b1 b0 wp wn vdd vss
 
 * code buffers, sized so their on-resistance is a small part of the 800k legs
-Ni0p bn0 b0 vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Ni0n bn0 b0 vss vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Nj0p bb0 bn0 vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Nj0n bb0 bn0 vss vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Ni1p bn1 b1 vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Ni1n bn1 b1 vss vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Nj1p bb1 bn1 vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Nj1n bb1 bn1 vss vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Ni2p bn2 b2 vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Ni2n bn2 b2 vss vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Nj2p bb2 bn2 vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Nj2n bb2 bn2 vss vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Ni3p bn3 b3 vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Ni3n bn3 b3 vss vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Nj3p bb3 bn3 vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Nj3n bb3 bn3 vss vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Ni4p bn4 b4 vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Ni4n bn4 b4 vss vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Nj4p bb4 bn4 vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Nj4n bb4 bn4 vss vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Nisp sn s vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nisn sn s vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Njsp sb sn vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Njsn sb sn vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Xc0 b0 bn0 bb0 vdd vss wdac_buffer fins=4
+Xc1 b1 bn1 bb1 vdd vss wdac_buffer fins=4
+Xc2 b2 bn2 bb2 vdd vss wdac_buffer fins=4
+Xc3 b3 bn3 bb3 vdd vss wdac_buffer fins=4
+Xc4 b4 bn4 bb4 vdd vss wdac_buffer fins=4
+Xcs s sn sb vdd vss wdac_buffer fins=1
 
 * rising ladder, 0.65*vdd at code 0 up by 0.28*vdd*m/32
-Rat0 la0 vss {800k*rscale}
-Ral0 la0 bb0 {800k*rscale}
-Ral1 la1 bb1 {800k*rscale}
-Ral2 la2 bb2 {800k*rscale}
-Ral3 la3 bb3 {800k*rscale}
-Ral4 la4 bb4 {800k*rscale}
-Ras0 la0 la1 {400k*rscale}
-Ras1 la1 la2 {400k*rscale}
-Ras2 la2 la3 {400k*rscale}
-Ras3 la3 la4 {400k*rscale}
-Rau la4 vdd {172.3k*rscale}
-Rad la4 vss {1.6meg*rscale}
+Xla bb0 bb1 bb2 bb3 bb4 rise vss vdd vss wdac_ladder pullup=172.3k pulldown=1.6meg
 
 * falling ladder, 0.65*vdd at code 0 down by 0.28*vdd*m/32
-Rbt0 lb0 vdd {800k*rscale}
-Rbl0 lb0 bn0 {800k*rscale}
-Rbl1 lb1 bn1 {800k*rscale}
-Rbl2 lb2 bn2 {800k*rscale}
-Rbl3 lb3 bn3 {800k*rscale}
-Rbl4 lb4 bn4 {800k*rscale}
-Rbs0 lb0 lb1 {400k*rscale}
-Rbs1 lb1 lb2 {400k*rscale}
-Rbs2 lb2 lb3 {400k*rscale}
-Rbs3 lb3 lb4 {400k*rscale}
-Rbu lb4 vdd {302.7k*rscale}
-Rbd lb4 vss {320k*rscale}
+Xlb bn0 bn1 bn2 bn3 bn4 fall vdd vdd vss wdac_ladder pullup=302.7k pulldown=320k
 
 * sign crossbar, s high for a positive weight (wp above wn)
-Nxan wp sb la4 vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nxap wp sn la4 vdd pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nxbn wn sb lb4 vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nxbp wn sn lb4 vdd pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nxcn wp sn lb4 vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nxcp wp sb lb4 vdd pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nxdn wn sn la4 vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nxdp wn sb la4 vdd pmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Xxa wp rise sb sn vdd vss wdac_tgate
+Xxb wn fall sb sn vdd vss wdac_tgate
+Xxc wp fall sn sb vdd vss wdac_tgate
+Xxd wn rise sn sb vdd vss wdac_tgate
 
 * hold the lower-pair gates against the tail's kickback
 Chp wp vss {5f*cscale}
@@ -91,14 +82,6 @@ Cw18 bb1 vss {cwire*cscale}
 Cw19 bb2 vss {cwire*cscale}
 Cw20 bb3 vss {cwire*cscale}
 Cw21 bb4 vss {cwire*cscale}
-Cw22 la0 vss {cwire*cscale}
-Cw23 la1 vss {cwire*cscale}
-Cw24 la2 vss {cwire*cscale}
-Cw25 la3 vss {cwire*cscale}
-Cw26 la4 vss {cwire*cscale}
-Cw27 lb0 vss {cwire*cscale}
-Cw28 lb1 vss {cwire*cscale}
-Cw29 lb2 vss {cwire*cscale}
-Cw30 lb3 vss {cwire*cscale}
-Cw31 lb4 vss {cwire*cscale}
+Cw22 rise vss {cwire*cscale}
+Cw23 fall vss {cwire*cscale}
 .ends wdac

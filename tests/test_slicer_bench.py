@@ -6,44 +6,39 @@ from pufir.spice import SpiceError
 
 NETLIST = """* cells
 .subckt slicer inp inn thp thn ck outp outn trm6 trm5 trm4 trm3 trm2 trm1 trm0 vdd vss
-+ dvt_tail=0 dvt_inp=0
-+ dvt_inn=0
-Ntail tail ck vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt_tail}
+Ntail tail ck vss vss nmos_lvt l=20n nfin=4
+Ninp da inp tail vss nmos_slvt l=20n nfin=8
+Xtrim trm6 trm5 trm4 trm3 trm2 trm1 trm0 tdp tdn vdd vss thr_dac
 .ends slicer
 .subckt thr_dac s b5 b4 b3 b2 b1 b0 thp thn vdd vss
 Rup thp vdd 1k
+Nsw thp s thn vss nmos_lvt l=20n nfin=2
 .ends thr_dac
 """
 
 
-# netlist and draws
+# mismatched copies
 
-def test_mismatch_names_in_order():
-    assert bench.mismatch_names(NETLIST, "slicer") == ["dvt_tail", "dvt_inp", "dvt_inn"]
-
-
-def test_mismatch_names_on_a_joined_subckt_line():
-    joined = NETLIST.replace("vdd vss\n+ dvt_tail=0 dvt_inp=0\n+ dvt_inn=0", "vdd vss dvt_tail=0 dvt_inp=0 dvt_inn=0")
-    assert "+ dvt" not in joined
-    assert bench.mismatch_names(joined, "slicer") == ["dvt_tail", "dvt_inp", "dvt_inn"]
+def shifts(text):
+    return [float(line.split("delvtrand=")[1]) for line in text.splitlines() if "delvtrand=" in line]
 
 
-def test_mismatch_names_missing_cell_fails():
-    with pytest.raises(SpiceError):
-        bench.mismatch_names(NETLIST, "nokit_cell")
+def test_seed_cells_are_fixed_by_seed():
+    cells = bench.seed_cells(NETLIST, 7, 0.011)
+    assert (cells.slicer, cells.dac) == ("slicer_s7", "thr_dac_s7")
+    assert cells == bench.seed_cells(NETLIST, 7, 0.011)
+    assert cells.definitions != bench.seed_cells(NETLIST, 8, 0.011).definitions
+    assert ".subckt slicer_s7 inp inn thp thn ck" in cells.definitions
+    assert ".subckt thr_dac_s7 s b5" in cells.definitions
 
 
-def test_mismatch_names_without_parameters_fails():
-    with pytest.raises(SpiceError):
-        bench.mismatch_names(NETLIST, "thr_dac")
-
-
-def test_draw_is_fixed_by_seed_and_scaled_by_sigma():
-    names = [f"dvt_{index}" for index in range(4000)]
-    first = bench.draw(names, 7, 0.011)
-    assert first == bench.draw(names, 7, 0.011)
-    assert first != bench.draw(names, 8, 0.011)
-    assert np.std(list(first.values())) == pytest.approx(0.011, rel=0.05)
+def test_seed_cells_draw_the_slicer_with_its_trim_dac_and_the_dac_apart():
+    cells = bench.seed_cells(NETLIST, 7, 0.011)
+    slicer, dac = cells.definitions.split(".ends slicer_s7")
+    assert shifts(slicer) == pytest.approx(np.random.default_rng(7).normal(0.0, 0.011, 3), abs=1e-6)
+    assert shifts(dac) == pytest.approx(np.random.default_rng(10_007).normal(0.0, 0.011, 1), abs=1e-6)
+    assert "Nsw_xtrim tdp trm6 tdn vss" in slicer
+    assert " thr_dac\n" not in slicer
 
 
 # codes
@@ -107,14 +102,22 @@ class FakeCorner:
 
 def test_search_deck_bisects_in_one_run():
     bracket = bench.Bisection(0.01, 0.02)
-    text = bench.search_deck(FakeCorner(), (5, {"dvt_tail": 0.001}, {"dvt_i0n": 0.0}), bracket, 6)
+    cells = bench.seed_cells(NETLIST, 3, 0.011)
+    text = bench.search_deck(FakeCorner(), (5, cells), bracket, 6)
     assert text.count("tran 2p") == 1 and text.count(".tran") == 0
     assert "let low = -0.01" in text and "let high = 0.03" in text
     assert "while step < 6" in text
     assert "alter vip_0 dc = $&vp" in text and "alter vin_0 dc = $&vn" in text
     assert "if decision > 0.35" in text
-    assert "dvt_tail=0.001" in text
+    assert text.count(".subckt slicer_s3 ") == 1 and text.count(".subckt thr_dac_s3 ") == 1
+    assert " vdd vss thr_dac_s3\n" in text and " vdd vss slicer_s3\n" in text
     assert text.rstrip().endswith(".end")
+
+
+def test_nominal_deck_uses_the_cells_as_drawn():
+    text = bench.deck(FakeCorner(), [(0.0, 63, bench.NOMINAL)])
+    assert ".subckt" not in text and "delvtrand" not in text
+    assert " vdd vss thr_dac\n" in text and " vdd vss slicer\n" in text
 
 
 def test_read_bounds():

@@ -64,3 +64,16 @@ def test_mismatched_draws_one_shift_a_transistor_in_order():
     assert text.splitlines()[0] == ".subckt amp_seed7 inp inn outp outn vdd vss"
     assert text.splitlines()[-1] == ".ends amp_seed7"
     assert "delvtrand" not in [line for line in text.splitlines() if line.startswith("R")][0]
+
+
+def test_flatten_carries_inner_nets_into_nested_instances():
+    netlist = NETLIST + """
+.subckt top in ref outp outn vdd vss
+Xa in ref outp outn vdd vss amp
+.ends top
+"""
+    lines = flatten(netlist, "top")
+    assert lines[0].startswith("Na_xa_xp outn in xa_tail vss")
+    assert lines[2] == "Cw_xa_xp xa_tail vss {cwire*cscale}"
+    assert lines[3].startswith("Ntail_xa xa_tail xa_nb vss vss")
+    assert lines[4] == "Rl_xa outp vdd {1k*rscale}"

@@ -62,9 +62,9 @@ The corner is chosen with `CORNER=ss` (or `ff`). Run folders are under `build/`.
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit a block, and the top level `pufir_rx.sp` (wiring only); `des_1to4.sp` and `thr_dac.sp` are written by `generators/` |
+| `spice/` | one file a block, with the block's repeated cells as subcircuits above it under the block's prefix (`thr_`, `wdac_`, `load_`), and the top level `pufir_rx.sp` (wiring only); `des_1to4.sp` is written by `generators/` |
 | `rtl/` | `pufir_logic` in SystemVerilog: gearbox, offset calibration, LMS and eye search, sequencer, PRBS7 checker, registers |
-| `generators/` | the scripts that write `spice/des_1to4.sp`, `spice/thr_dac.sp`, `benches/des_func.sp` and the front-end cases in `tests/cases/` |
+| `generators/` | the scripts that write `spice/des_1to4.sp`, `benches/des_func.sp` and the front-end cases in `tests/cases/` |
 | `benches/` | plain ngspice decks for the block benches |
 | `pufir/` | channel, PRBS, eye model, front-end model, training, measurements, block decks, the lane and the logic bench |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
