@@ -38,8 +38,10 @@ signoff:
 	signoff run signoff/pufir.toml
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI. A crossing
-# that misses a row still lets the others run, and its log keeps signoff's exit status.
+# that misses a row still lets the others run, and its log keeps signoff's exit status. The clock
+# and des decks take the passive crossings through pufir.crossed_decks.
 CROSSED_BENCHES = rl line delay summer tap slicer_func clock des
+PASSIVE_BENCHES = $(filter-out clock des,$(CROSSED_BENCHES))
 CROSSINGS = ss_cold:ss:temp=0 ff_hot_low:ff:temp=100:vdd=0.665 \
 	ss_low_passives:ss:rscale=0.85:cscale=0.85 ff_high_passives:ff:rscale=1.15:cscale=1.15
 JOBS ?= 4
@@ -49,10 +51,13 @@ crossed:
 	for crossing in $(CROSSINGS); do \
 	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; \
 	  at=$$(echo $${rest#*:} | tr ':' '\n' | sed 's/^/--at /' | tr '\n' ' '); \
-	  signoff sim signoff/pufir.toml $(CROSSED_BENCHES) --corner $$corner $$at -j $(JOBS) \
+	  case $$rest in *scale*) benches="$(PASSIVE_BENCHES)";; *) benches="$(CROSSED_BENCHES)";; esac; \
+	  signoff sim signoff/pufir.toml $$benches --corner $$corner $$at -j $(JOBS) \
 	    --out build/crossed/$$name > build/crossed/$$name.log 2>&1; \
 	  echo "signoff sim exit status $$?" >> build/crossed/$$name.log; \
 	done
+	$(PYTHON) -m pufir.crossed_decks --jobs $(JOBS) > build/crossed/decks.log 2>&1; \
+	  echo "crossed_decks exit status $$?" >> build/crossed/decks.log
 
 # Every corner bench at tt, ss and ff with the specification's wire loads and with them doubled,
 # outside CI, into doc/margins.rst. It takes about 40 minutes on 8 cores.

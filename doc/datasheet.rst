@@ -588,3 +588,15 @@ Sections II.B and III.
    * - laser-trimmed terminations
      - untrimmed 50 Ω
      - no trim step in production
+   * - emitter-follower buffers between the input line and each tap
+     - the quad's gates sit on the line nodes directly, at a constant tail current
+     - 0.7 V leaves no headroom for a follower, and a constant tail keeps the line's loading the same
+       at every weight
+   * - equalised output on an output line to the pads
+     - four half-rate StrongARM slicers (data and error on each phase), two 1:4 deserialisers and the
+       logic that trains the slice on a 500 MHz word clock
+     - the slice is the receiver of a retimer lane, and the error slicers give the adaptation its
+       error signs
+   * - about 40 mW at 10 Gb/s (4 pJ/bit)
+     - 5.0 mW at 16 Gb/s at tt (0.31 pJ/bit)
+     - 7 nm devices at 0.7 V, and delay cells with kilohm loads in place of 50 Ω lines

@@ -29,7 +29,6 @@ NOMINAL = 0.15e-15
 DOUBLED = 0.3e-15
 TARGET = 0.25
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+\S.*)?$")
-CWIRE = re.compile(r"^\.param\s+cwire\s*=\s*\S+\s*$", re.M)
 
 
 # configuration
@@ -65,13 +64,17 @@ def parse_figures(text):
     return figures
 
 
-def with_cwire(deck_text, value):
-    """The deck with every setting of its cwire parameter at value. signoff repeats the header's
-    parameters at the end of the deck it composes."""
-    found = CWIRE.findall(deck_text)
-    if not found or len(set(found)) != 1:
-        raise SpiceError(f"the deck sets cwire {len(found)} times to {len(set(found))} values, not to one")
-    return CWIRE.sub(f".param cwire={value:.4g}", deck_text)
+def with_params(deck_text, values):
+    """The deck with every setting of each named parameter at its new value. signoff repeats the
+    header's parameters at the end of the deck it composes, so a name may be set more than once, but
+    always to one value."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=\s*\S+\s*$", re.M)
+        found = pattern.findall(deck_text)
+        if not found or len(set(found)) != 1:
+            raise SpiceError(f"the deck sets {name} {len(found)} times to {len(set(found))} values, not to one")
+        deck_text = pattern.sub(f".param {name}={value:.4g}", deck_text)
+    return deck_text
 
 
 def worst(values, row):
@@ -132,8 +135,9 @@ def signoff_sim(benches, out, jobs, corners=CORNERS, at=None):
     return result.returncode
 
 
-def rerun_deck(folder, target, cwire, bench):
-    """Reruns signoff's composed deck of one run folder at cwire, with the bench's post script.
+def rerun_deck(folder, target, values, bench):
+    """Reruns signoff's composed deck of one run folder with parameters changed, and the bench's
+    post script.
 
     Returns ({figure: [values]}, error text or None)."""
     if target.exists():
@@ -141,7 +145,7 @@ def rerun_deck(folder, target, cwire, bench):
     shutil.copytree(folder, target, ignore=shutil.ignore_patterns("run.log*", "*.txt", "*.raw"))
     deck_text = (target / "run.sp").read_text()
     try:
-        text = run(with_cwire(deck_text, cwire), target, "run")
+        text = run(with_params(deck_text, values), target, "run")
     except (SpiceError, subprocess.TimeoutExpired) as error:
         return {}, str(error)
     figures = parse_figures(text)
@@ -174,7 +178,7 @@ def deck_figures(nominal_spec, decks, out, jobs):
         name, folder = job
         result = {"errors": []}
         for label, cwire in (("same", NOMINAL), ("doubled", DOUBLED)):
-            figures, error = rerun_deck(folder, out / label / name / folder.name, cwire, benches[name])
+            figures, error = rerun_deck(folder, out / label / name / folder.name, {"cwire": cwire}, benches[name])
             result[label] = figures
             if error:
                 result["errors"].append(f"{label}: {error}")

@@ -1,7 +1,7 @@
 import pytest
 
 from pufir.spice import SpiceError
-from pufir.wire_loads import (folder_of, margin, parse_figures, read_values, row_table, table_rst, with_cwire,
+from pufir.wire_loads import (folder_of, margin, parse_figures, read_values, row_table, table_rst, with_params,
                                worst)
 
 LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
@@ -23,17 +23,19 @@ def test_parse_figures_reads_every_value_in_order():
     assert "note" not in figures and "TEMP" not in figures
 
 
-def test_with_cwire_sets_the_one_parameter():
+def test_with_params_sets_each_parameter():
     deck = "* run\n.param cscale=1.0\n.param cwire=1.5e-16\n.param vt_sigma=0.011\n"
-    changed = with_cwire(deck, 0.3e-15)
+    changed = with_params(deck, {"cwire": 0.3e-15})
     assert ".param cwire=3e-16" in changed
     assert ".param cwire=1.5e-16" not in changed
     assert ".param vt_sigma=0.011" in changed
     with pytest.raises(SpiceError):
-        with_cwire("* run\n.param cscale=1.0\n", 0.3e-15)
-    assert with_cwire(deck + deck, 0.3e-15).count(".param cwire=3e-16") == 2
+        with_params("* run\n.param cscale=1.0\n", {"cwire": 0.3e-15})
+    assert with_params(deck + deck, {"cwire": 0.3e-15}).count(".param cwire=3e-16") == 2
+    both = with_params(deck, {"cwire": 0.3e-15, "cscale": 0.85})
+    assert ".param cscale=0.85" in both and ".param cwire=3e-16" in both
     with pytest.raises(SpiceError):
-        with_cwire(deck + ".param cwire=2e-16\n", 0.3e-15)
+        with_params(deck + ".param cwire=2e-16\n", {"cwire": 0.3e-15})
 
 
 @pytest.mark.parametrize("values", [[3.0, 5.0], [5.0, 3.0]])
@@ -116,3 +118,14 @@ def test_table_rst_gives_margins_and_how_far_they_moved():
     assert "     - 0 at ss\n     - 0\n     - 2 at ss\n     - -2\n     - -2" in text
     assert "   * - energy_stretch (stretch)" in text
     assert "     - not run" in text
+
+
+def test_crossed_judge_reads_each_row_of_its_bench():
+    from pufir.crossed_decks import judge
+    rows = [{"name": "clock_duty", "figure": "clock.duty_pct", "min": 48, "max": 52},
+            {"name": "des_pattern", "figure": "des.des_errors", "max": 0},
+            {"name": "stretchy", "figure": "clock.power_uw", "max": 1, "stretch": True}]
+    results = judge(rows, "clock", {"duty_pct": [51.0, 52.5]})
+    assert [(row["name"], value, met) for row, value, met in results] == [("clock_duty", 52.5, False)]
+    assert judge(rows, "clock", {"duty_pct": [49.0]})[0][2] is True
+    assert judge(rows, "des", {})[0][1:] == (None, False)
