@@ -282,6 +282,12 @@ Divider and deserialiser bench run time
    runs 4.1 ns at a 2 ps largest step, the clock bench 1.6 ns from 1.2 ns. The operating points of
    both need initial conditions on the slicer output latches.
 
+KLU on the divider bench
+   After the deserialiser was rewritten with its flip-flops as subcircuits, one of the seventeen
+   start states stopped at ff on a too-small time step at the clock driver, with KLU. The circuit
+   was the same device for device, so the order of the equations decided it. The divider decks use
+   the default solver, which costs about 2 s a start state.
+
 Halves slipping at ss
    The 180-degree half's half-cycle retiming missed at ss and the halves slipped by a bit. Its second
    retiming clock is two inverters later.
@@ -321,6 +327,14 @@ Gain loop under mismatch
    0.10 on one seed with an operating point that failed on another (preamplifier's first pair in 16
    units a side, 28 mV reference). line_gain_mismatch stays open. With mismatch on the cell tails
    alone, a perfect loop would still leave stage gains of 0.78 to 1.05.
+
+Tap offset at a new mismatch draw
+   When the delay stage was rewritten with its repeated cells as subcircuits, the mismatch draws
+   landed on its devices in a new order. The worst tap input went from 7.1 to 13.9 mV at tt, 7 %
+   inside its 15 mV limit, and to 24 mV at ff, where the row is not judged. The first error pair's
+   16 units a side give about 4 mV rms, so 14 mV is a 3.5 sigma draw among twelve stages. The pair
+   now has 48 units a side and the second stage 16, at the same tail currents. With the same three
+   seeds the worst tap input is 6.2 mV at tt, 10.4 mV at ss and 5.2 mV at ff.
 
 Operating point with the loops
    gmin stepping fails with the loops in place, and the transient's operating point failed at ff and

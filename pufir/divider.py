@@ -61,7 +61,8 @@ def deck(corner, state):
 .include {corner.header}
 .include {corner.netlist}
 
-.options klu
+* The default solver, because KLU stopped on a too-small time step at the clock driver from one
+* start state at ff.
 Vdd vdd 0 {{vdd}}
 Vlow low 0 0
 

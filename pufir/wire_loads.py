@@ -203,7 +203,12 @@ def row_table(rows, nominal, doubled, reruns, units=None, decks=None):
         bench, figure = row["figure"].split(".", 1)
         if row["name"] not in nominal:
             continue
-        where_nominal = nominal[row["name"]]
+        # --corner puts every row at every corner; a row is judged at its own corners only
+        corners = row.get("corners")
+        where_nominal = [(where, value) for where, value in nominal[row["name"]]
+                         if not corners or where.split()[0] in corners]
+        if not where_nominal:
+            continue
         value = worst([value for _, value in where_nominal], row)
         where = [where for where, found in where_nominal if found == value][0]
         record = dict(row=row["name"], figure=row["figure"], limit=limit_text(row),
@@ -212,7 +217,8 @@ def row_table(rows, nominal, doubled, reruns, units=None, decks=None):
                       source="signoff sim", note="")
         record["nominal_margin"], record["nominal_fraction"] = margin(value, row)
         if row["name"] in doubled:
-            pairs = doubled[row["name"]]
+            pairs = [(where, value) for where, value in doubled[row["name"]]
+                     if not corners or where.split()[0] in corners]
         elif decks is not None and bench not in decks:
             pairs = []
             record["note"] = "signoff sim printed no figure with the loads doubled"

@@ -143,9 +143,9 @@ Rsensep outp senp {2e6*rscale}
 Rsensen outn senn {2e6*rscale}
 Csense senp senn {10e-12*cscale}
 
-* first error pair, sixteen one-fin units a side so its offset averages to about 4 mV.
-* The pair runs at a third of a microamp a fin, so keep its loads at 80 kohm or the drains meet
-* the source.
+* first error pair, 48 one-fin units a side so its offset averages to about 2.3 mV. Sixteen gave
+* a 14 mV tap offset on one of three seeds at tt and 24 mV at ff. The pair runs at about a tenth
+* of a microamp a fin, so keep its loads at 80 kohm or the drains meet the source.
 Xosa1 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
 Xosa2 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
 Xosa3 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
@@ -162,11 +162,43 @@ Xosa13 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
 Xosa14 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
 Xosa15 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
 Xosa16 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa17 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa18 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa19 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa20 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa21 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa22 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa23 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa24 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa25 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa26 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa27 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa28 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa29 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa30 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa31 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa32 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa33 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa34 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa35 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa36 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa37 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa38 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa39 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa40 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa41 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa42 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa43 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa44 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa45 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa46 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa47 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
+Xosa48 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
 Nostail1 ostail1 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 Ros1p vdd oe1p {80000*rscale}
 Ros1n vdd oe1n {80000*rscale}
 
-* second error stage, eight units a side so its offset over the first stage's gain is about 1.5 mV
+* second error stage, sixteen units a side so its offset over the first stage's gain is about 1 mV
 Xosb1 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
 Xosb2 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
 Xosb3 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
@@ -175,6 +207,14 @@ Xosb5 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
 Xosb6 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
 Xosb7 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
 Xosb8 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
+Xosb9 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
+Xosb10 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
+Xosb11 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
+Xosb12 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
+Xosb13 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
+Xosb14 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
+Xosb15 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
+Xosb16 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
 Nostail2 ostail2 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
 Ros2p vdd oe2p {100000*rscale}
 Ros2n vdd oe2n {100000*rscale}

@@ -129,3 +129,12 @@ def test_crossed_judge_reads_each_row_of_its_bench():
     assert [(row["name"], value, met) for row, value, met in results] == [("clock_duty", 52.5, False)]
     assert judge(rows, "clock", {"duty_pct": [49.0]})[0][2] is True
     assert judge(rows, "des", {})[0][1:] == (None, False)
+
+
+def test_row_table_judges_a_row_at_its_own_corners_only():
+    rows = [{"name": "tap_offset", "figure": "line_mismatch.tap_offset_max_mv", "max": 15, "corners": ["tt"]}]
+    nominal = {"tap_offset": [("tt", 6.0), ("ff", 24.0)]}
+    doubled = {"tap_offset": [("ff", 30.0), ("tt", 7.0)]}
+    record = row_table(rows, nominal, doubled, {})[0]
+    assert (record["nominal"], record["nominal_where"]) == (6.0, "tt")
+    assert (record["doubled"], record["doubled_where"]) == (7.0, "tt")
