@@ -201,7 +201,7 @@ def row_table(rows, nominal, doubled, reruns, units=None, decks=None):
     table = []
     for row in rows:
         bench, figure = row["figure"].split(".", 1)
-        if row["name"] not in nominal:
+        if row["name"] not in nominal or ("min" not in row and "max" not in row):
             continue
         # --corner puts every row at every corner; a row is judged at its own corners only
         corners = row.get("corners")

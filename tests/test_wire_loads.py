@@ -138,3 +138,11 @@ def test_row_table_judges_a_row_at_its_own_corners_only():
     record = row_table(rows, nominal, doubled, {})[0]
     assert (record["nominal"], record["nominal_where"]) == (6.0, "tt")
     assert (record["doubled"], record["doubled_where"]) == (7.0, "tt")
+
+
+def test_row_table_leaves_out_a_row_without_a_limit():
+    rows = [{"name": "slicer_raw_sigma", "figure": "slicer.raw_sigma_mv", "stretch": True},
+            {"name": "slicer_offset", "figure": "slicer.offset_mv", "max": 8}]
+    values = {"slicer_raw_sigma": [("tt", 32.5)], "slicer_offset": [("tt", 1.25)]}
+    table = row_table(rows, values, values, {})
+    assert [record["row"] for record in table] == ["slicer_offset"]
