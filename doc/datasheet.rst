@@ -499,7 +499,7 @@ slicer (see that folder's README), so the codes below differ from the lane's.
      - 0 unknown output bits of 192, during reset and after
 
 The planted logic fault (``tests/faults/lms_error_sign.patch``, the LMS error's sign inverted) is
-caught by this bench in the sign-off run.
+caught by this bench in the sign-off run (see Planted faults).
 
 Training on the model takes 5,700 to 6,300 word cycles (11 to 13 µs of the slice's time) and about
 10 CPU-seconds a corner in Icarus. The trace below is from a ``signoff sim`` run of the model bench
@@ -514,6 +514,31 @@ The lane measures 0.314 pJ/bit at tt (5.0 mW at 16 Gb/s), from the supply curren
 compared bits, with the bias reference drawn from the same supply. That is a fifth of the
 specification's 1.6 pJ/bit and meets the 1.0 pJ/bit stretch row. The largest parts are the four delay
 stages (0.69 mW each at tt, line bench) and the five taps (289 µW each at tt, summer bench).
+
+Planted faults
+--------------
+
+Each planted fault is a patch that ``signoff run`` applies to a copy of the project, and each must
+turn a passing row into a failing one. Each patch's first lines say that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row that must fail
+   * - ``lms_error_sign``
+     - the sign-sign LMS update takes the error's sign inverted
+     - logic_failures (logic bench)
+   * - ``summer_load_half``
+     - the summer load resistors at 500 Ω for 1 kΩ
+     - trained_end_stops (model bench): the summer's gain and pole move and w2 trains to its end
+       stop at ss. The model's eye height, 2.2 mV lower at ss, already misses its limit and so
+       cannot catch it.
+   * - ``quad_fins``
+     - one device of the tap's quad with 48 fins where its three partners have 40
+     - tap_cin_change (tap bench): the input capacitance then changes by 3.5 % with the weight's
+       sign at tt, against 2 %
 
 Crossed corners
 ---------------

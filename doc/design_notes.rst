@@ -16,6 +16,12 @@ Sparse solver factoring the ladder and slice
    matrix factoring. KLU (``.options klu``) does the same in 5 s, so every deck that the lane writes
    selects it.
 
+Lane operating point with the wire loads doubled
+   The lane's transient operating point failed at tt with every wire load doubled (time step too
+   small at iref), after the offset loops' error pairs grew to 48 and 16 units. The lane deck now
+   starts the bias and each stage's gain and offset loops near their operating point, as the line
+   decks do.
+
 Maximum time step of 0.5 ps on the pulse decks
    ``.tran 0.5p`` sets the largest step too, and the small-signal pulse decks took 35 s a tap.
    They now let the truncation error choose steps up to 2 ps, while the lane deck holds 1 ps.
@@ -291,6 +297,25 @@ KLU on the divider bench
 Halves slipping at ss
    The 180-degree half's half-cycle retiming missed at ss and the halves slipped by a bit. Its second
    retiming clock is two inverters later.
+
+Hold-register load on the shift with the wire loads doubled
+   With every wire load doubled, the deserialiser bench got 20 of 80 bits wrong at ss, and the lane
+   32 of 127, all on one half. tt and ff were error-free. At nominal loads the hold registers
+   load 116 ps (leading half) and 121 ps (trailing half) after a shift, and the shift registers'
+   outputs move 15 to 32 ps after the next. Doubled loads slow the load path from the divider more
+   than the seven-inverter shift clock, and the loads land 18 and 6 ps after the next shift. Five
+   attempts retimed the load on the shift clock's own chain, and were run on the deserialiser bench
+   at ss with the loads nominal and doubled. Retimed on the shift clock's falling edge (cks4 and cks
+   as the flop's clock pair, the wrong way round), the loads were 0 errors at nominal loads and 20
+   doubled. Retimed two inverters earlier (cks2 and cks1), the load was 80 ps after the shift, but
+   the trailing half's retimed ck2g arrived 15 ps before the capture and both halves lost a nibble
+   alignment (20 errors at nominal loads). Retimed on cks4 and cks3, the loads were 99 and 103 ps
+   after the shift and nominal loads gave 0 errors, but doubled loads gave 19: the trailing half's
+   first retiming flop, rt1, takes ck2g 31 ps after it changes at ss, and missed its rising edge.
+   Moving rt1 to cks3 and cks2, and then to cks1 and ckd, put its output too close to the second
+   capture, with 20 and 15 errors at nominal loads. The deserialiser stays as it was. The fix needs
+   the trailing half's copy of ck2g taken at least 40 ps from both of its edges and the load taken
+   from the shift clock, checked at every corner with the loads nominal and doubled.
 
 Delay line offset and gain loops
 --------------------------------

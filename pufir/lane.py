@@ -153,6 +153,7 @@ def lane_deck(corner, codes, bits, clock_rise, stop, step=STEP):
         deck.bench_clock(clock_rise, stop),
         deck.slice_instance(codes),
         deck.clock_start(),
+        deck.loop_nodesets(),
         "* deserialiser outputs drive the logic's inputs",
         "\n".join(f"Cq{half}{bit} q{half}{bit} 0 1f\nCr{half}{bit} r{half}{bit} 0 1f"
                   for half in (0, 1) for bit in range(4)),

@@ -51,8 +51,9 @@ Documents: `doc/datasheet.rst` (the slice's datasheet, with ports, registers, ga
 | `make model` | the lane script stopping before the transistor deck, printing the model's figures |
 | `make logic` | checks that `pufir_logic` synthesises in Yosys and runs the logic bench in Icarus under cocotb |
 | `make frontend-cases` | runs the block decks at each corner and writes the logic bench's front-end cases in `tests/cases/` |
-| `make plots` | the lane at each corner and the model at tt, with their eye and training plots in `doc/` |
+| `make plots` | the lane and the model at each corner, with the eye, training and margin-scan plots in `doc/` |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, logs in `build/crossed/` |
+| `make wire-loads` | every corner bench at tt, ss and ff with the wire loads as specified and doubled, outside CI, into `doc/margins.rst` (about an hour on 8 cores) |
 | `make signoff` | `signoff run signoff/pufir.toml`, every bench at every corner |
 | `bash .ci/run` | what CI runs: packages, tests, then `signoff run` on each configuration in `signoff/` |
 
