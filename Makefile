@@ -60,11 +60,12 @@ crossed:
 	  echo "crossed_decks exit status $$?" >> build/crossed/decks.log
 
 # Every corner bench at tt, ss and ff with the specification's wire loads and with them doubled,
-# outside CI, into doc/margins.rst. It takes about 40 minutes on 8 cores.
+# outside CI, into doc/margins.rst. It takes about an hour on 8 cores. AGAIN=lane runs only the
+# named command benches again into the last run, after a change to them alone.
 WIRE_JOBS ?= 8
 
 wire-loads: build/.deps
-	$(PYTHON) -m pufir.wire_loads --jobs $(WIRE_JOBS)
+	$(PYTHON) -m pufir.wire_loads --jobs $(WIRE_JOBS) $(if $(AGAIN),--again $(AGAIN))
 
 channel-plot:
 	$(PYTHON) -m pufir.channel --plot doc/channel.png

@@ -561,21 +561,65 @@ earlier ones, line and delay on commit 5a291d3, and slicer_func, clock and des o
      - nothing: rl, summer, tap, tap_transfer, line, delay, clock and des meet their rows.
    * - ss, R and C 15 % low
      - the delay stage's gain falls to 0.23 to 0.54 and its delay to 22.8 ps at the ss code, because
-       the gain loop cannot reach unity gain with the lower load. rl, summer, tap and tap_transfer
-       meet their rows.
+       the gain loop cannot reach unity gain with the lower load. rl, summer, tap, tap_transfer,
+       clock and des meet their rows.
    * - ff, R and C 15 % high
      - tap delay 42.2 ps at the ff code, stage gain 1.05 and stage loss 2.96 dB, because the trim
-       table is keyed by process alone. rl, summer, tap and tap_transfer meet their rows.
+       table is keyed by process alone. rl, summer, tap, tap_transfer, clock and des meet their
+       rows.
 
-The slicer's own bench decided its inputs at every crossing. The clock and deserialiser benches were
-not run at the two crossings of the passives, because signoff refuses a cscale setting on a deck
-that never uses it. The line's misses stand in ``signoff/pending``.
+The slicer's own bench decided its inputs at every crossing. signoff refuses a cscale setting on the
+clock and deserialiser decks, whose own text never names it although their cells use it, so
+``pufir.crossed_decks`` (part of ``make crossed``) reruns the decks that signoff composed at ss and ff
+with resistors and capacitors 15 % low and 15 % high, on commit 0bd44e3. The clock's duty cycle is
+51.10 % and 51.39 %, and the deserialiser decides all 80 bits at both. The unchanged reruns gave
+signoff's own figures. The line's misses stand in ``signoff/pending``.
 
-Margins with doubled wire loads
--------------------------------
+Margins
+-------
 
-The specification asks how each margin moves when every wire load doubles. That run has not been
-made yet, and it stands in ``signoff/pending``.
+No analog block of the slice is drawn, so each wire load doubled stands in for the layout's
+parasitics. ``make wire-loads`` runs every corner bench at tt, ss and ff with the wire loads as
+specified (0.15 fF on every net) and again with each doubled (0.3 fF), and writes the table below.
+The logic bench has no corners and no wire loads, and is left out. ``signoff sim`` refuses a doubled
+wire load on the eight deck benches, whose own text never names it although their cells do, so those
+decks are rerun by ``pufir.wire_loads`` from the deck that signoff composed, with only the wire load
+changed. Each is also rerun unchanged, and a rerun that does not give signoff's own figure is noted
+under the table. The run is on the schematic. The design aims every binding row at 25 % margin at
+its worst corner.
+
+.. include:: margins.rst
+
+Rows under 25 % at their worst corner, with the wire loads as specified:
+
+- stage_gain_low and stage_gain_high bound one window, 0.95 to 1.0. The replica loop holds the
+  stage gain between 0.953 (ss, 100 °C) and 0.998 (ff, 100 °C), a spread of 90 % of the window,
+  so no centring leaves 25 % at both ends. A tighter window needs the gain loop to cancel its own
+  offset (see line_gain_mismatch in the design notes).
+- stage_loss is 1.99 dB at ss against 2 dB. The line bench holds trim code 5 at every corner, while
+  the slice runs ss at code 3, where the trim table gives 1.74 dB. The loss and the delay both come
+  from the cells' load capacitance, so a lower loss at the same delay needs more current.
+- summer_common_mode is 0.477 V at ss against 0.45 V. The common-mode loop's reference is 0.75 of
+  the supply, and a higher summer common mode would leave the bleeders and the quads less headroom.
+- trained_eye_ratio is 0.936 at ss against 0.8. The search's steps and passes set it, and it is a
+  ratio to the best eye, so it cannot exceed 1.
+- summer_pole is 15.0 GHz at ss against 12 GHz, 25 %.
+
+With the wire loads doubled, these rows miss:
+
+- des_pattern (20 errors at ss) and the lane's errors at ss. The hold registers of the deserialiser
+  load on the next shift. The design notes (Hold-register load on the shift with the wire loads
+  doubled) give the timing and five attempts.
+- stage_loss, 2.26 dB at ss at code 5, and trained_end_stops, w2 at its end stop at ss. The extra
+  0.15 fF on each cell's nets adds about 1.8 ps to each stage at the same trim code. A layout would
+  be trimmed again on its extracted netlist, which the trim table (``python -m pufir.trim_table``)
+  allows, and at a lower code both the loss and the tap spacing return.
+
+Every row missed here stands in ``signoff/pending``. The model's margin at an estimated 1e-12
+(1 mV rms noise and 0.02 UI rms random jitter) is scanned over the sampling instant below, from the
+model bench at each corner in the same nominal run.
+
+.. image:: margin_scan.png
 
 Changes from the original
 -------------------------

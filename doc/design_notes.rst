@@ -17,10 +17,12 @@ Sparse solver factoring the ladder and slice
    selects it.
 
 Lane operating point with the wire loads doubled
-   The lane's transient operating point failed at tt with every wire load doubled (time step too
-   small at iref), after the offset loops' error pairs grew to 48 and 16 units. The lane deck now
-   starts the bias and each stage's gain and offset loops near their operating point, as the line
-   decks do.
+   The lane's operating point failed at tt with every wire load doubled (time step too small at
+   iref, after singular-matrix warnings inside the deserialiser's transmission gates). Starting
+   values on the bias and each stage's loops found it, but then failed at ff with the loads as
+   specified, and a shunt of 1 Gohm or a larger gmin each failed at one other case. Every variant
+   that converged reached the same point (vctl equal to six digits). The lane runs from scratch
+   first and, where that fails, once more from the starting values.
 
 Maximum time step of 0.5 ps on the pulse decks
    ``.tran 0.5p`` sets the largest step too, and the small-signal pulse decks took 35 s a tap.

@@ -83,8 +83,8 @@ def clock_start():
 
 
 def loop_nodesets():
-    """Starting values for the bias and each delay stage's loops. Without them the lane's operating
-    point failed at tt with the wire loads doubled."""
+    """Starting values for the bias and each delay stage's loops, for a second try at the lane's
+    operating point."""
     lines = [".nodeset v(iref)=0.33 v(xrx.nb_dly)=0.33 v(xrx.nb_tap)=0.33 v(xrx.nb_clk)=0.33 v(xrx.pb_sum)=0.38"]
     lines += [f".nodeset v(xrx.xd{stage}.vctl)=0.4 v(xrx.xd{stage}.oe1p)=0.5 v(xrx.xd{stage}.oe1n)=0.5 "
               f"v(xrx.xd{stage}.oe2p)=0.46 v(xrx.xd{stage}.oe2n)=0.46" for stage in range(1, 5)]

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from pufir import blocks, channel, deck, delay, eye, measure, prbs
-from pufir.spice import ROOT, corner_from_env, cpu_seconds, read_wrdata, run, work_dir
+from pufir.spice import ROOT, SpiceError, corner_from_env, cpu_seconds, read_wrdata, run, work_dir
 from pufir.waveform import crossings, sample_logic
 
 SETTLE_BITS = 32
@@ -138,7 +138,7 @@ def model_lines(model, prefix=""):
     return lines, stops
 
 
-def lane_deck(corner, codes, bits, clock_rise, stop, step=STEP):
+def lane_deck(corner, codes, bits, clock_rise, stop, step=STEP, nodesets=False):
     edge = corner["tx_edge"]
     points = prbs.nrz_pwl(bits, corner["tx_vppd"] / 2, edge, deck.UI, TX_START)
     # The line starts quiet, so the board's coupling capacitors charge to no differential offset.
@@ -153,7 +153,7 @@ def lane_deck(corner, codes, bits, clock_rise, stop, step=STEP):
         deck.bench_clock(clock_rise, stop),
         deck.slice_instance(codes),
         deck.clock_start(),
-        deck.loop_nodesets(),
+        deck.loop_nodesets() if nodesets else "",
         "* deserialiser outputs drive the logic's inputs",
         "\n".join(f"Cq{half}{bit} q{half}{bit} 0 1f\nCr{half}{bit} r{half}{bit} 0 1f"
                   for half in (0, 1) for bit in range(4)),
@@ -244,13 +244,24 @@ def main(argv=None):
     sample_time = TX_START + model.instant
     clock_rise = sample_time - t_ck
     stop = sample_time + (SETTLE_BITS + COMPARED_BITS + TAIL_BITS) * deck.UI
-    run(lane_deck(corner, model.codes, bits, clock_rise, stop, args.step), workdir, "lane")
+    # The slice's operating point is found from scratch at one corner and setting and only from
+    # starting values at another, so the second try starts from them. Both reach the same point.
+    started = False
+    try:
+        run(lane_deck(corner, model.codes, bits, clock_rise, stop, args.step), workdir, "lane")
+    except SpiceError as error:
+        if "operating point" not in str(error):
+            raise
+        print(f"lane: {error}; run again from starting values on the bias and the loops", file=sys.stderr)
+        started = True
+        run(lane_deck(corner, model.codes, bits, clock_rise, stop, args.step, nodesets=True), workdir, "lane")
     data = read_wrdata(workdir / "lane.txt", LANE_COLUMNS)
     lane = lane_figures(data, bits, corner, model.instant)
     error_pct = 100 * abs(model.height - lane["height"]) / abs(lane["height"])
     with open(notes, "a") as log:
         print(f"t_ck_ps {t_ck * 1e12:.2f} latency {lane['latency']} model_height_mv {model.height * 1e3:.2f} "
-              f"model_width_ui {model.width:.3f} step_ps {args.step * 1e12:.2f}", file=log)
+              f"model_width_ui {model.width:.3f} step_ps {args.step * 1e12:.2f} "
+              f"operating_point {'from starting values' if started else 'from scratch'}", file=log)
     print("\n".join(lines))
     print(f"t_ck_ps = {t_ck * 1e12:.2f}")
     print(f"prbs_errors = {lane['errors']}")

@@ -188,6 +188,37 @@ def deck_figures(nominal_spec, decks, out, jobs):
         return {(name, folder.name): result for (name, folder), result in pool.map(one, jobs_list)}
 
 
+def read_deck_reruns(nominal_spec, decks, out):
+    """The deck reruns of an earlier run, read back from their logs, in the form deck_figures returns."""
+    reruns = {}
+    for name in decks:
+        for folder in sorted((nominal_spec / name).iterdir()):
+            if not (folder / "run.sp").exists():
+                continue
+            result = {"errors": []}
+            for label in ("same", "doubled"):
+                target = out / label / name / folder.name
+                figures = {}
+                if (target / "run.log").exists():
+                    figures = parse_figures((target / "run.log").read_text(errors="replace"))
+                    if (target / "post.log").exists():
+                        for key, values in parse_figures((target / "post.log").read_text()).items():
+                            figures.setdefault(key, []).extend(values)
+                else:
+                    result["errors"].append(f"{label}: no rerun log")
+                result[label] = figures
+            reruns[(name, folder.name)] = result
+    return reruns
+
+
+def merged(values, again, benches, rows):
+    """values with every row of the named benches taken from the second run instead."""
+    names = {row["name"] for row in rows if row["figure"].split(".", 1)[0] in benches}
+    kept = {row: pairs for row, pairs in values.items() if row not in names}
+    kept.update({row: pairs for row, pairs in again.items() if row in names})
+    return kept
+
+
 def folder_of(where):
     """signoff's run folder name for a 'where' of values.csv ('tt temp=0' is tt_temp_0)."""
     return where.replace("=", "_").replace(" ", "_")
@@ -313,33 +344,54 @@ def main(argv=None):
     parser.add_argument("--table", type=Path, default=ROOT / "doc" / "margins.rst")
     parser.add_argument("--benches", nargs="*", help="a subset, for a trial run")
     parser.add_argument("--corners", default=",".join(CORNERS), help="a subset, for a trial run")
+    parser.add_argument("--again", nargs="*", default=[],
+                        help="command benches to run again into the run in --out, after a change to them alone")
     args = parser.parse_args(argv)
     corners = args.corners.split(",")
     out = args.out.resolve()
-    if out.exists():
-        shutil.rmtree(out)
-    out.mkdir(parents=True)
     commit = commit_name()
     benches, rows = load_config()
     commands, decks = corner_benches(benches)
     if args.benches:
         commands = [name for name in commands if name in args.benches]
         decks = [name for name in decks if name in args.benches]
+    doubled_at = f"cwire={DOUBLED:g}"
 
     status = {}
-    status["nominal"] = signoff_sim(commands + decks, out / "nominal", args.jobs, corners)
+    if args.again:
+        unknown = [name for name in args.again if name not in commands]
+        if unknown or not (out / "commit.txt").exists():
+            raise SystemExit(f"--again takes command benches of an earlier run in {out}: {unknown}")
+        label = f"{(out / 'commit.txt').read_text().strip()}, {', '.join(args.again)} again at {commit}"
+        half = max(1, args.jobs // 2)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            nominal_run = pool.submit(signoff_sim, args.again, out / "nominal_again", half, corners)
+            doubled_run = pool.submit(signoff_sim, args.again, out / "doubled_again", half, corners, doubled_at)
+            status["nominal again"], status["doubled again"] = nominal_run.result(), doubled_run.result()
+    else:
+        if out.exists():
+            shutil.rmtree(out)
+        out.mkdir(parents=True)
+        (out / "commit.txt").write_text(commit + "\n")
+        label = commit
+        status["nominal"] = signoff_sim(commands + decks, out / "nominal", args.jobs, corners)
+        if commands:
+            status["doubled"] = signoff_sim(commands, out / "doubled", args.jobs, corners, at=doubled_at)
+
     units = {}
     nominal = read_values(out / "nominal" / "spec" / "values.csv", units)
-    doubled = {}
-    if commands:
-        status["doubled"] = signoff_sim(commands, out / "doubled", args.jobs, corners, at=f"cwire={DOUBLED:g}")
-        doubled = read_values(out / "doubled" / "spec" / "values.csv")
+    doubled = read_values(out / "doubled" / "spec" / "values.csv") if commands else {}
+    if args.again:
+        nominal = merged(nominal, read_values(out / "nominal_again" / "spec" / "values.csv", units), args.again, rows)
+        doubled = merged(doubled, read_values(out / "doubled_again" / "spec" / "values.csv"), args.again, rows)
+        reruns = read_deck_reruns(out / "nominal" / "spec", decks, out / "decks")
+    else:
+        reruns = deck_figures(out / "nominal" / "spec", decks, out / "decks", args.jobs)
     # the doubled command runs are named by 'where' with the cwire setting; drop it
     doubled = {row: [(re.sub(r"\s*cwire=\S+", "", where), value) for where, value in pairs]
                for row, pairs in doubled.items()}
-    reruns = deck_figures(out / "nominal" / "spec", decks, out / "decks", args.jobs)
     table = row_table(rows, nominal, doubled, reruns, units, decks)
-    args.table.write_text(table_rst(table, commit, datetime.date.today().isoformat(), corners))
+    args.table.write_text(table_rst(table, label, datetime.date.today().isoformat(), corners))
     for name, code in status.items():
         print(f"signoff sim {name}: exit {code} (a missed row exits non-zero)")
     for record in table:

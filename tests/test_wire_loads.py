@@ -1,8 +1,8 @@
 import pytest
 
 from pufir.spice import SpiceError
-from pufir.wire_loads import (folder_of, margin, parse_figures, read_values, row_table, table_rst, with_params,
-                               worst)
+from pufir.wire_loads import (folder_of, margin, merged, parse_figures, read_values, row_table, table_rst,
+                               with_params, worst)
 
 LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
 tap_cin_fs_ff = 2.24995
@@ -146,3 +146,13 @@ def test_row_table_leaves_out_a_row_without_a_limit():
     values = {"slicer_raw_sigma": [("tt", 32.5)], "slicer_offset": [("tt", 1.25)]}
     table = row_table(rows, values, values, {})
     assert [record["row"] for record in table] == ["slicer_offset"]
+
+
+def test_merged_takes_the_named_benches_rows_from_the_second_run():
+    rows = [{"name": "prbs_errors", "figure": "lane.prbs_errors", "max": 0},
+            {"name": "tap_delay", "figure": "delay.tap_delay_ps", "min": 27.25, "max": 35.25}]
+    first = {"prbs_errors": [("tt", 0.0)], "tap_delay": [("tt", 31.5)]}
+    again = {"prbs_errors": [("tt", 0.0), ("ff", 0.0)], "tap_delay": [("tt", 99.0)]}
+    result = merged(first, again, ["lane"], rows)
+    assert result["prbs_errors"] == [("tt", 0.0), ("ff", 0.0)]
+    assert result["tap_delay"] == [("tt", 31.5)]
