@@ -213,12 +213,12 @@ whose blocks, logic and lane figures are the same as the CI run's.
      - 2.19 dB
      - line, at 0 °C
    * - in4 offset and worst tap-input offset, three mismatch seeds
-     - 3.78 mV, 7.11 mV
+     - 1.12 mV, 6.23 mV
      -
      -
      - line_mismatch (limit 15 mV)
    * - line gain under mismatch, worst of three seeds
-     - 0.0002
+     - 0.0042
      -
      -
      - line_mismatch (limit 0.8, open)
@@ -243,7 +243,7 @@ whose blocks, logic and lane figures are the same as the CI run's.
      - 0.45 dB
      - tap_transfer (limit 1 dB)
    * - input and output capacitance change with the sign
-     - 0.0009 %, 0 %
+     - 0.028 %, 0.0002 %
      - 0.0010 %, 0.0002 %
      - 0.0013 %, 0.0002 %
      - tap (limit 2 %)
@@ -254,13 +254,13 @@ whose blocks, logic and lane figures are the same as the CI run's.
      - rl (limit 10 dB)
    * - slicer offset after trim, 32 seeds
      - 1.25 mV
-     - 1.75 mV
+     - 1.25 mV
      - 1.25 mV
      - slicer (limit 8 mV)
    * - slicer raw offset sigma, trim step and trim range
-     - 32.9 mV, 2.03 mV, ±125 mV
-     - 32.1 mV, 1.74 mV, ±106 mV
-     - 34.0 mV, 2.23 mV, ±137.5 mV
+     - 32.5 mV, 2.03 mV, ±125 mV
+     - 32.0 mV, 1.74 mV, ±106 mV
+     - 33.8 mV, 2.23 mV, ±137.5 mV
      - slicer
    * - ck0 duty cycle
      - 51.14 %
@@ -611,9 +611,10 @@ With the wire loads doubled, these rows miss:
   load on the next shift. The design notes (Hold-register load on the shift with the wire loads
   doubled) give the timing and five attempts.
 - stage_loss, 2.26 dB at ss at code 5, and trained_end_stops, w2 at its end stop at ss. The extra
-  0.15 fF on each cell's nets adds about 1.8 ps to each stage at the same trim code. A layout would
-  be trimmed again on its extracted netlist, which the trim table (``python -m pufir.trim_table``)
-  allows, and at a lower code both the loss and the tap spacing return.
+  0.15 fF on each cell's nets adds 1.3 to 2.3 ps to each stage at the same trim code (33.2 ps at
+  ss). A layout would be trimmed again on its extracted netlist, which the trim table
+  (``python -m pufir.trim_table``) allows. A lower code takes out trim capacitance, so it should
+  bring back both the loss and the tap spacing. That has not been run with the loads doubled.
 
 Every row missed here stands in ``signoff/pending``. The model's margin at an estimated 1e-12
 (1 mV rms noise and 0.02 UI rms random jitter) is scanned over the sampling instant below, from the

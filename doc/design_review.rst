@@ -80,7 +80,7 @@ Findings on the plan
      - serious
      - Mismatch offset builds up along the DC-coupled line and can saturate the later taps.
      - Each stage cancels its own offset with a slow loop into its cells' loads.
-     - The line mismatch bench, three seeds at tt: in4 at most 3.78 mV and every tap input at most 7.11 mV (rows line_offset and tap_offset met). The line's gain under mismatch stays open, see R19.
+     - The line mismatch bench, three seeds at tt: in4 at most 1.12 mV and every tap input at most 6.23 mV (rows line_offset and tap_offset met). The line's gain under mismatch stays open, see R19.
    * - S2
      - serious
      - A constant I·R bias lets cell gain follow gm/I over temperature, and over 24 cells tap 4 loses most of its signal.
@@ -132,7 +132,7 @@ with numpy and a linear program.
      - The DC-coupled line of 24 cells builds up mismatch offset: in4 311 mV off and a line gain of
        0.0025 on the worst of three seeds.
      - Each delay stage cancels its own offset.
-     - The line mismatch bench puts in4 at most 3.78 mV off on three seeds (row line_offset met). The line's gain under mismatch stays open, see R19.
+     - The line mismatch bench puts in4 at most 1.12 mV off on three seeds (row line_offset met). The line's gain under mismatch stays open, see R19.
    * - R16
      - serious
      - CI took 33 minutes on 8 cores before the logic and its bench existed, about 250 CPU-minutes,
@@ -164,7 +164,7 @@ with numpy and a linear program.
      - A stage trim set by watching a tap at full scale nulls the quad's offset too, so in4 ends
        near minus the quad's offset.
      - Read the line's offset where it matters, or trim each stage from its own comparator.
-     - Does not arise. Each stage cancels its offset with its own loop, never through a tap, and the line mismatch bench reads the offset at every tap input (project row tap_offset, 7.11 mV).
+     - Does not arise. Each stage cancels its offset with its own loop, never through a tap, and the line mismatch bench reads the offset at every tap input (project row tap_offset, 6.23 mV).
 
 Review of the change
 --------------------

@@ -252,7 +252,9 @@ def main(argv=None):
     except SpiceError as error:
         if "operating point" not in str(error):
             raise
-        print(f"lane: {error}; run again from starting values on the bias and the loops", file=sys.stderr)
+        # signoff reads the run's output, so the message quotes none of ngspice's own
+        print("lane: no operating point from scratch, so the deck runs again from starting values on "
+              "the bias and the loops", file=sys.stderr)
         started = True
         run(lane_deck(corner, model.codes, bits, clock_rise, stop, args.step, nodesets=True), workdir, "lane")
     data = read_wrdata(workdir / "lane.txt", LANE_COLUMNS)
