@@ -12,7 +12,7 @@ against a threshold, and a 1:4 deserialiser on each half brings their decisions 
 Every figure here is from the schematic (pre-layout SPICE subcircuits on the kit's predictive
 models, estimated wire loads of 0.15 fF a net) unless it says it comes from the model. Nothing
 analog is drawn on ASAP7. Unless a line says otherwise, a figure comes from the clean-clone CI run
-named in the README (``signoff run signoff/pufir.toml``, 2026-12-20, commit 63c43e9).
+named in the README (``signoff run signoff/pufir.toml``, 2026-12-20, commit bf86ffa).
 
 Operating conditions
 --------------------
@@ -119,7 +119,7 @@ compares 127 PRBS7 bits after 32 settling bits at each corner, which proves no l
    * - model eye height against the transistors
      - 0.87 %
      - 0.75 %
-     - 0.26 %
+     - 0.29 %
      - at most 20 %
    * - model eye height, noise-free (model)
      - 24.9 mV
@@ -173,7 +173,7 @@ gap: the full-scale gain from pad to summer must rise (see the gain budget). The
 ``signoff/pending``.
 
 The eye plots below come from ``signoff sim`` runs of the lane at each corner on commit 017f245,
-whose blocks, logic and lane figures are the same as the CI run's.
+whose lane figures agree with the CI run's to the digits given here.
 
 .. image:: eye_tt.png
 .. image:: eye_ss.png

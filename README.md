@@ -15,7 +15,7 @@ pufir is a 16 Gb/s NRZ receiver slice for the host side of an optical-module ret
 
 ## Results
 
-Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads) unless it says it comes from the model. They come from the `signoff run` in `.ci/run` on a clean clone of commit 63c43e9 on 2026-12-20, which ended SIGNOFF OPEN after 23.5 minutes (1409 s) of wall time on 8 cores and 127.0 CPU-minutes for the whole of `.ci/run` (under the 150 CPU-minutes that a 2-core machine allows within 120 minutes). Runs use fixed seeds, so a rerun of the same sources gives the same figures. At each corner the logic trains on the model built from that corner's block decks, and the lane then compares 127 PRBS7 bits after 32 settling bits through the transistor slice with the trained codes, which proves no low error rate. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
+Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads) unless it says it comes from the model. They come from the `signoff run` in `.ci/run` on a clean clone of commit bf86ffa on 2026-12-20, which ended SIGNOFF OPEN with all three planted faults caught, after 21.6 minutes (1294 s) of wall time on 8 cores and 95.0 CPU-minutes for the whole of `.ci/run` (under the 150 CPU-minutes that a 2-core machine allows within 120 minutes). Runs use fixed seeds, so a rerun of the same sources gives the same figures. At each corner the logic trains on the model built from that corner's block decks, and the lane then compares 127 PRBS7 bits after 32 settling bits through the transistor slice with the trained codes, which proves no low error rate. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -29,16 +29,16 @@ Every figure below is from the schematic (SPICE subcircuits on the kit's predict
 | Trained eye over the best eye the weights allow (model) | 0.948 | 0.936 | 0.966 | at least 0.8 (project row) | model |
 | Model margin at an estimated 1e-12 (1 mV rms noise, 0.02 UI rms jitter) | 5.9 mV | 3.6 mV | 5.6 mV | stretch, 20 mV | model |
 | Tap delay at the corner's trim code | 31.55 ps | 30.83 ps | 31.41 ps | 27.25 to 35.25 ps | delay |
-| Cin and Cout change with the sign | 0.0009 %, 0 % | 0.0010 %, 0.0002 % | 0.0013 %, 0.0002 % | at most 2 % | tap |
+| Cin and Cout change with the sign | 0.028 %, 0.0002 % | 0.0010 %, 0.0002 % | 0.0013 %, 0.0002 % | at most 2 % | tap |
 | Return loss to 8 GHz, worst of rscale 0.85 and 1.15 | 14.0 dB | 13.0 dB | 15.2 dB | at least 10 dB | rl |
-| Slicer offset after trim, 32 mismatch seeds | 1.25 mV | 1.75 mV | 1.25 mV | at most 8 mV | slicer |
+| Slicer offset after trim, 32 mismatch seeds | 1.25 mV | 1.25 mV | 1.25 mV | at most 8 mV | slicer |
 | Logic bench: failed cases, cases, unknown outputs after reset | 0, 9, 0 | | | 0, at least 3, 0 | logic |
 
-The lane carries PRBS7 without errors at every corner on the codes that the logic found on the model. The summer eye at ss is 20.4 mV against the specification's 50 mV, and the best eye that the five weights allow there is 21.6 mV, so the gap is the slice's gain from pad to summer (0.140 at ss against the 0.42 it needs), not the training. That row, the line's gain under mismatch and the parts not built yet (the logic's flow, the circuit faults and the doubled wire loads) are explained in `signoff/pending`, `doc/datasheet.rst` and `doc/design_notes.rst`.
+The lane carries PRBS7 without errors at every corner on the codes that the logic found on the model. The summer eye at ss is 20.4 mV against the specification's 50 mV, and the best eye that the five weights allow there is 21.6 mV, so the gap is the slice's gain from pad to summer (0.140 at ss against the 0.42 it needs), not the training. That row, the line's gain under mismatch and the logic's flow, not built yet, are explained in `signoff/pending`, `doc/datasheet.rst` and `doc/design_notes.rst`. With every wire load doubled in place of a layout (`make wire-loads`, outside CI), the deserialiser loses bits at ss and the delay stage's loss at ss passes 2 dB. The datasheet's margin table gives every row's margin both ways.
 
 ![Summer eye at ss](doc/eye_ss.png)
 
-Documents: `doc/datasheet.rst` (the slice's datasheet, with ports, registers, gain budget and crossed corners), `doc/design_review.rst` (review findings and their status) and `doc/design_notes.rst` (each design failure with its cause and fix).
+Documents: `doc/datasheet.rst` (the slice's datasheet, with ports, registers, gain budget, planted faults, crossed corners and margins), `doc/design_review.rst` (review findings and their status) and `doc/design_notes.rst` (each design failure with its cause and fix).
 
 ## Set-up and use
 
