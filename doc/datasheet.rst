@@ -537,8 +537,8 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
        cannot catch it.
    * - ``quad_fins``
      - one device of the tap's quad with 48 fins where its three partners have 40
-     - tap_cin_change (tap bench): the input capacitance then changes by 3.5 % with the weight's
-       sign at tt, against 2 %
+     - tap_cin_change (tap bench): the input capacitance then changes by 1.8 to 5.4 % with the
+       weight's sign over the three corners (CI run), against 2 %
 
 Crossed corners
 ---------------
