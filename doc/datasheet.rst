@@ -616,7 +616,8 @@ With the wire loads doubled, these rows miss:
   (``python -m pufir.trim_table``) allows. A lower code takes out trim capacitance, so it should
   bring back both the loss and the tap spacing. That has not been run with the loads doubled.
 
-Every row missed here stands in ``signoff/pending``. The model's margin at an estimated 1e-12
+Two more rows keep less margin with the loads doubled: trained_eye_ratio falls to 0.821 at tt (3 %)
+and the summer pole to 14.3 GHz at ss (19 %). Every row missed here stands in ``signoff/pending``. The model's margin at an estimated 1e-12
 (1 mV rms noise and 0.02 UI rms random jitter) is scanned over the sampling instant below, from the
 model bench at each corner in the same nominal run.
 

@@ -1,6 +1,6 @@
 .. Written by python3 -m pufir.wire_loads (make wire-loads); do not edit.
 
-Run on 2026-12-20 at commit 0bd44e3, lane again at f06a9a7, schematic, ``signoff sim`` at tt, ss, ff with cwire at 0.15 fF and at 0.3 fF. Each figure is the row's worst over the corners and its own settings, with the corner named. A margin is the distance inside the limit over the limit, or over half the window for a row with two bounds, and for a limit of zero it is given in the row's unit.
+Run on 2026-12-20 at commit 0bd44e3, lane again at bf86ffa, schematic, ``signoff sim`` at tt, ss, ff with cwire at 0.15 fF and at 0.3 fF. Each figure is the row's worst over the corners and its own settings, with the corner named. A margin is the distance inside the limit over the limit, or over half the window for a row with two bounds, and for a limit of zero it is given in the row's unit.
 
 .. list-table::
    :header-rows: 1
@@ -128,58 +128,58 @@ Run on 2026-12-20 at commit 0bd44e3, lane again at f06a9a7, schematic, ``signoff
      - at most 0 errors
      - 0 errors at tt
      - 0 errors
-     - not run
-     - 
-     - 
+     - 0 errors at tt
+     - 0 errors
+     - +0 errors
    * - prbs_errors
      - at most 0 errors
      - 0 errors at tt
      - 0 errors
-     - not run
-     - 
-     - 
+     - 32 errors at ss
+     - -32 errors
+     - -32 errors
    * - prbs_bits
      - at least 127 bits
      - 127 bits at tt
      - 0 %
-     - not run
-     - 
-     - 
+     - 127 bits at tt
+     - 0 %
+     - +0.0 points
    * - eye_height_ss
      - at least 50 mV
      - 20.38 mV at ss
      - -59 %
-     - not run
-     - 
-     - 
+     - 19.21 mV at ss
+     - -62 %
+     - -2.3 points
    * - eye_width_ss
      - at least 0.45 UI
      - 0.8406 UI at ss
      - 87 %
-     - not run
-     - 
-     - 
+     - 0.7647 UI at ss
+     - 70 %
+     - -16.9 points
    * - energy_tt
      - at most 1.6 pJ/bit
      - 0.314 pJ/bit at tt
      - 80 %
-     - not run
-     - 
-     - 
+     - 0.3202 pJ/bit at tt
+     - 80 %
+     - -0.4 points
    * - energy_stretch (stretch)
      - at most 1 pJ/bit
      - 0.314 pJ/bit at tt
      - 69 %
-     - not run
-     - 
-     - 
+     - 0.3202 pJ/bit at tt
+     - 68 %
+     - -0.6 points
    * - model_agreement
      - at most 20 %
      - 0.87 % at tt
      - 96 %
-     - not run
-     - 
-     - 
+     - 3.02 % at ff
+     - 85 %
+     - -10.7 points
    * - tap_delay
      - 27.25 to 35.25 ps
      - 30.84 ps at ss
@@ -243,14 +243,3 @@ Run on 2026-12-20 at commit 0bd44e3, lane again at f06a9a7, schematic, ``signoff
      - 3.019 mV at ss
      - -85 %
      - -2.8 points
-
-Notes from the run:
-
-- prbs_errors_tt: signoff sim printed no figure with the loads doubled
-- prbs_errors: signoff sim printed no figure with the loads doubled
-- prbs_bits: signoff sim printed no figure with the loads doubled
-- eye_height_ss: signoff sim printed no figure with the loads doubled
-- eye_width_ss: signoff sim printed no figure with the loads doubled
-- energy_tt: signoff sim printed no figure with the loads doubled
-- energy_stretch: signoff sim printed no figure with the loads doubled
-- model_agreement: signoff sim printed no figure with the loads doubled
