@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from pufir.spice import ROOT
-from pufir.wire_loads import limit_text, load_config, margin, read_values, rerun_deck, signoff_sim, worst
+from pufir.wire_loads import agrees, limit_text, load_config, margin, read_values, rerun_deck, signoff_sim, worst
 
 BENCHES = ("clock", "des")
 CROSSINGS = {"ss": 0.85, "ff": 1.15}
@@ -68,7 +68,7 @@ def main(argv=None):
                     failed = True
             for row, value, met in judge(rows, bench, same):
                 signoff_value = [found for where, found in nominal.get(row["name"], []) if where == corner]
-                if value is None or not signoff_value or abs(value - signoff_value[0]) > 0.005 * max(abs(value), 1e-9):
+                if value is None or not signoff_value or not agrees(value, signoff_value[0]):
                     print(f"{bench} {corner}: the unchanged rerun gave {row['name']} = {value}, signoff {signoff_value}")
                     failed = True
             for row, value, met in judge(rows, bench, crossed):

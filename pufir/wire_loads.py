@@ -27,7 +27,6 @@ CONFIG = "signoff/pufir.toml"
 CORNERS = ("tt", "ss", "ff")
 NOMINAL = 0.15e-15
 DOUBLED = 0.3e-15
-TARGET = 0.25
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+\S.*)?$")
 
 
@@ -145,20 +144,31 @@ def rerun_deck(folder, target, values, bench):
     shutil.copytree(folder, target, ignore=shutil.ignore_patterns("run.log*", "*.txt", "*.raw"))
     deck_text = (target / "run.sp").read_text()
     try:
-        text = run(with_params(deck_text, values), target, "run")
+        run(with_params(deck_text, values), target, "run")
     except (SpiceError, subprocess.TimeoutExpired) as error:
         return {}, str(error)
-    figures = parse_figures(text)
     if "post" in bench:
         vdd = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", deck_text, re.M)
         environment = dict(os.environ, SIGNOFF_DIR=str(target), SIGNOFF_VDD=vdd.group(1) if vdd else "")
         result = subprocess.run(bench["post"].split(), cwd=ROOT, env=environment, capture_output=True, text=True)
         (target / "post.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
-            return figures, f"post script exit {result.returncode}"
-        for name, values in parse_figures(result.stdout).items():
+            return read_figures(target), f"post script exit {result.returncode}"
+    return read_figures(target), None
+
+
+def read_figures(target):
+    """The figures of one rerun folder, from its deck's log and its post script's log."""
+    figures = parse_figures((target / "run.log").read_text(errors="replace"))
+    if (target / "post.log").exists():
+        for name, values in parse_figures((target / "post.log").read_text()).items():
             figures.setdefault(name, []).extend(values)
-    return figures, None
+    return figures
+
+
+def agrees(value, reference):
+    """Whether an unchanged rerun's figure is signoff's own, to half a percent."""
+    return abs(value - reference) <= 0.005 * max(abs(reference), 1e-9) + 1e-9
 
 
 def deck_figures(nominal_spec, decks, out, jobs):
@@ -198,15 +208,9 @@ def read_deck_reruns(nominal_spec, decks, out):
             result = {"errors": []}
             for label in ("same", "doubled"):
                 target = out / label / name / folder.name
-                figures = {}
-                if (target / "run.log").exists():
-                    figures = parse_figures((target / "run.log").read_text(errors="replace"))
-                    if (target / "post.log").exists():
-                        for key, values in parse_figures((target / "post.log").read_text()).items():
-                            figures.setdefault(key, []).extend(values)
-                else:
+                result[label] = read_figures(target) if (target / "run.log").exists() else {}
+                if not result[label]:
                     result["errors"].append(f"{label}: no rerun log")
-                result[label] = figures
             reruns[(name, folder.name)] = result
     return reruns
 
@@ -226,6 +230,12 @@ def folder_of(where):
 
 # table
 
+def at_own_corners(pairs, row):
+    """The (where, value) pairs at the row's own corners. --corner puts every row at every corner."""
+    corners = row.get("corners")
+    return [(where, value) for where, value in pairs if not corners or where.split()[0] in corners]
+
+
 def row_table(rows, nominal, doubled, reruns, units=None, decks=None):
     """One record a row: limit, worst nominal figure and margin, worst doubled figure and margin."""
     units = units or {}
@@ -234,22 +244,17 @@ def row_table(rows, nominal, doubled, reruns, units=None, decks=None):
         bench, figure = row["figure"].split(".", 1)
         if row["name"] not in nominal or ("min" not in row and "max" not in row):
             continue
-        # --corner puts every row at every corner; a row is judged at its own corners only
-        corners = row.get("corners")
-        where_nominal = [(where, value) for where, value in nominal[row["name"]]
-                         if not corners or where.split()[0] in corners]
+        where_nominal = at_own_corners(nominal[row["name"]], row)
         if not where_nominal:
             continue
         value = worst([value for _, value in where_nominal], row)
         where = [where for where, found in where_nominal if found == value][0]
         record = dict(row=row["name"], figure=row["figure"], limit=limit_text(row),
                       stretch=bool(row.get("stretch")), nominal=value, nominal_where=where,
-                      unit=units.get(row["name"], ""),
-                      source="signoff sim", note="")
+                      unit=units.get(row["name"], ""), note="")
         record["nominal_margin"], record["nominal_fraction"] = margin(value, row)
         if row["name"] in doubled:
-            pairs = [(where, value) for where, value in doubled[row["name"]]
-                     if not corners or where.split()[0] in corners]
+            pairs = at_own_corners(doubled[row["name"]], row)
         elif decks is not None and bench not in decks:
             pairs = []
             record["note"] = "signoff sim printed no figure with the loads doubled"
@@ -268,10 +273,9 @@ def row_table(rows, nominal, doubled, reruns, units=None, decks=None):
                     continue
                 check = worst(same, row)
                 nominal_here = [found for place, found in where_nominal if place == where_name][0]
-                if abs(check - nominal_here) > 0.005 * max(abs(nominal_here), 1e-9) + 1e-9:
+                if not agrees(check, nominal_here):
                     notes.append(f"{key[1]}: unchanged rerun gave {check:.6g} against {nominal_here:.6g}")
                 pairs.append((where_name, worst(twice, row)))
-            record["source"] = "deck rerun"
             record["note"] = "; ".join(notes)
         if pairs:
             value = worst([found for _, found in pairs], row)

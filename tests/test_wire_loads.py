@@ -156,3 +156,10 @@ def test_merged_takes_the_named_benches_rows_from_the_second_run():
     result = merged(first, again, ["lane"], rows)
     assert result["prbs_errors"] == [("tt", 0.0), ("ff", 0.0)]
     assert result["tap_delay"] == [("tt", 31.5)]
+
+
+def test_agrees_within_half_a_percent_either_way():
+    from pufir.wire_loads import agrees
+    assert agrees(100.4, 100.0) and agrees(99.6, 100.0)
+    assert not agrees(100.6, 100.0) and not agrees(99.4, 100.0)
+    assert agrees(0.0, 0.0) and not agrees(0.01, 0.0)
