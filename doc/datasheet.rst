@@ -533,8 +533,8 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
    * - ``summer_load_half``
      - the summer load resistors at 500 Ω for 1 kΩ
      - trained_end_stops (model bench): the summer's gain and pole move and w2 trains to its end
-       stop at ss. The model's eye height, 2.2 mV lower at ss, already misses its limit and so
-       cannot catch it.
+       stop at ss. The model's eye height, 2.2 mV lower at ss in a ``signoff sim`` run of the
+       patched copy of commit 3a134fd (model), already misses its limit and so cannot catch it.
    * - ``quad_fins``
      - one device of the tap's quad with 48 fins where its three partners have 40
      - tap_cin_change (tap bench): the input capacitance then changes by 1.8 to 5.4 % with the

@@ -319,6 +319,13 @@ Hold-register load on the shift with the wire loads doubled
    the trailing half's copy of ck2g taken at least 40 ps from both of its edges and the load taken
    from the shift clock, checked at every corner with the loads nominal and doubled.
 
+Stage delay and loss with the wire loads doubled
+   With every wire load doubled, each stage gained 1.3 to 2.3 ps at its corner's trim code (33.2 ps
+   at ss), the line bench's stage loss at ss rose from 1.99 to 2.26 dB at code 5, and w2 trained to
+   its end stop at ss. The 0.15 fF added to each cell's nets is a sizeable part of their load at
+   2.1 kohm. Not fixed: the trim table would be made again on the laid-out netlist, which has not
+   been run with the loads doubled.
+
 Delay line offset and gain loops
 --------------------------------
 
