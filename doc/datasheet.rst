@@ -12,7 +12,7 @@ against a threshold, and a 1:4 deserialiser on each half brings their decisions 
 Every figure here is from the schematic (pre-layout SPICE subcircuits on the kit's predictive
 models, estimated wire loads of 0.15 fF a net) unless it says it comes from the model. Nothing
 analog is drawn on ASAP7. Unless a line says otherwise, a figure comes from the clean-clone CI run
-named in the README (``signoff run signoff/pufir.toml``, 2026-12-20, commit bf86ffa).
+named in the README (``signoff run signoff/pufir.toml``, 2026-12-20, commit 9386083).
 
 Operating conditions
 --------------------

@@ -139,7 +139,7 @@ with numpy and a linear program.
        which a machine with 2 cores cannot finish within 120 minutes.
      - The whole of CI costs at most 150 CPU-minutes: shorter decks, never fewer corners, seeds or
        rows.
-     - The clean-clone CI run took 21.6 minutes on 8 cores and 95.0 CPU-minutes in all (README), so a machine with 2 cores needs about an hour. The lane costs 12.5 to 16.5 CPU-minutes a corner (33 before), and the divider, slicer, deserialiser and clock benches about 40 CPU-minutes over three corners (135 before).
+     - The clean-clone CI run took 22.4 minutes on 8 cores and 100.8 CPU-minutes in all (README), so a machine with 2 cores needs about an hour. The lane costs 12.5 to 16.5 CPU-minutes a corner (33 before), and the divider, slicer, deserialiser and clock benches about 40 CPU-minutes over three corners (135 before).
    * - R17
      - serious
      - Sign-sign LMS with a median level settles on zero-forcing weights, at best 0.42 of the best

@@ -15,7 +15,7 @@ pufir is a 16 Gb/s NRZ receiver slice for the host side of an optical-module ret
 
 ## Results
 
-Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads) unless it says it comes from the model. They come from the `signoff run` in `.ci/run` on a clean clone of commit bf86ffa on 2026-12-20, which ended SIGNOFF OPEN with all three planted faults caught, after 21.6 minutes (1294 s) of wall time on 8 cores and 95.0 CPU-minutes for the whole of `.ci/run` (under the 150 CPU-minutes that a 2-core machine allows within 120 minutes). Runs use fixed seeds, so a rerun of the same sources gives the same figures. At each corner the logic trains on the model built from that corner's block decks, and the lane then compares 127 PRBS7 bits after 32 settling bits through the transistor slice with the trained codes, which proves no low error rate. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
+Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads) unless it says it comes from the model. They come from the `signoff run` in `.ci/run` on a clean clone of commit 9386083 on 2026-12-20, which ended SIGNOFF OPEN with all three planted faults caught, after 22.4 minutes (1345 s) of wall time on 8 cores and 100.8 CPU-minutes for the whole of `.ci/run` (under the 150 CPU-minutes that a 2-core machine allows within 120 minutes). Runs use fixed seeds, so a rerun of the same sources gives the same figures. At each corner the logic trains on the model built from that corner's block decks, and the lane then compares 127 PRBS7 bits after 32 settling bits through the transistor slice with the trained codes, which proves no low error rate. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
