@@ -48,6 +48,11 @@ of pad capacitance a side. The channel is the project's own RLGC host trace of 4
 ``pufir/channel.py``, and ``tests/test_channel.py`` holds the SPICE ladder to that model. The bench clock is 8 GHz, 0.3 Vpp a side, 15 ps edges,
 behind 50 Ω a side.
 
+The plot below (``make channel-plot``) gives the channel's differential insertion loss from the
+scikit-rf model and from the 200-section SPICE ladder that the lane simulates.
+
+.. image:: channel.png
+
 Pins
 ----
 
