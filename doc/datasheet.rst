@@ -547,7 +547,7 @@ Each block's shortest bench was run once outside CI (``make crossed``, 2026-12-2
 that the specification's ranges allow: ss at 0 °C, ff at 100 °C and 0.665 V, ss with resistors and
 capacitors 15 % low, and ff with them 15 % high. The benches ran as each block reached its present
 design: rl, summer, tap and tap_transfer on commit 02603c7, whose delay stage and slicer are the
-earlier ones, line and delay on commit 5a291d3, and slicer_func, clock and des on commit 03747f3.
+earlier ones, line and delay on commit 6b49bba, and slicer_func, clock and des on commit 03747f3.
 
 .. list-table::
    :header-rows: 1
@@ -555,25 +555,30 @@ earlier ones, line and delay on commit 5a291d3, and slicer_func, clock and des o
    * - Crossing
      - What missed
    * - ss, 0 °C
-     - stage loss 2.07 dB against 2 dB (line). Every other row of rl, summer, tap, tap_transfer,
-       delay, clock and des is met.
+     - stage loss 2.07 dB against 2 dB (line, at its code 5, where the stage is 33.6 ps). At the ss
+       code the stage is 31.2 ps with 1.79 dB (delay). Every other row of rl, summer, tap,
+       tap_transfer, delay, clock and des is met.
    * - ff, 100 °C, 0.665 V
      - nothing: rl, summer, tap, tap_transfer, line, delay, clock and des meet their rows.
    * - ss, R and C 15 % low
-     - the delay stage's gain falls to 0.23 to 0.54 and its delay to 22.8 ps at the ss code, because
-       the gain loop cannot reach unity gain with the lower load. rl, summer, tap, tap_transfer,
-       clock and des meet their rows.
+     - stage gain 0.229 to 0.544, because the input pairs' gm saturates below the 1/R that the gain
+       loop asks, and tap delay 22.8 ps at the ss code, because the trim table is keyed by process
+       alone. rl, summer, tap, tap_transfer, clock and des meet their rows.
    * - ff, R and C 15 % high
-     - tap delay 42.2 ps at the ff code, stage gain 1.05 and stage loss 2.96 dB, because the trim
-       table is keyed by process alone. rl, summer, tap, tap_transfer, clock and des meet their
-       rows.
+     - tap delay 42.3 ps at the ff code and stage loss 2.96 dB at the line bench's code 5, because
+       the trim table is keyed by process alone. Codes 0 and 1 give 29.9 and 32.0 ps with 1.67 and
+       1.90 dB (delay). The stage gain is 0.979 to 0.992. rl, summer, tap, tap_transfer, clock and
+       des meet their rows.
 
 The slicer's own bench decided its inputs at every crossing. signoff refuses a cscale setting on the
 clock and deserialiser decks, whose own text never names it although their cells use it, so
 ``pufir.crossed_decks`` (part of ``make crossed``) reruns the decks that signoff composed at ss and ff
 with resistors and capacitors 15 % low and 15 % high, on commit 0bd44e3. The clock's duty cycle is
 51.10 % and 51.39 %, and the deserialiser decides all 80 bits at both. The unchanged reruns gave
-signoff's own figures. The line's misses stand in ``signoff/pending``.
+signoff's own figures. The line's misses stand in ``signoff/pending``, and the design notes give
+their causes and the attempts on them (Gain loop at its floor with R and C 15 % high, Gain loop at
+its ceiling with R and C 15 % low, Trim code at the passive crossings, Stage loss at the line
+bench's trim code).
 
 Margins
 -------
@@ -613,8 +618,9 @@ With the wire loads doubled, these rows miss:
 - stage_loss, 2.26 dB at ss at code 5, and trained_end_stops, w2 at its end stop at ss. The extra
   0.15 fF on each cell's nets adds 1.3 to 2.3 ps to each stage at the same trim code (33.2 ps at
   ss). A layout would be trimmed again on its extracted netlist, which the trim table
-  (``python -m pufir.trim_table``) allows. A lower code takes out trim capacitance, so it should
-  bring back both the loss and the tap spacing. That has not been run with the loads doubled.
+  (``python -m pufir.trim_table``) allows. With the loads doubled, ss code 1 gives 30.98 ps and
+  1.74 dB on the delay bench, and the model at ss trains with no end stop, but the line bench still
+  holds code 5.
 
 Two more rows keep less margin with the loads doubled: trained_eye_ratio falls to 0.821 at tt (3 %)
 and the summer pole to 14.3 GHz at ss (19 %). Every row missed here stands in ``signoff/pending``. The model's margin at an estimated 1e-12

@@ -155,6 +155,36 @@ Operating point of the line
    singular. The line's decks carry ``rshunt``, nodesets on the bias and the control, and KLU, without
    which the ff transient stalled within its first 25 ps.
 
+Stage loss at the line bench's trim code
+   The six cells are first-order, so a stage loses about 0.00183 dB/ps² times the square of its
+   delay at 8 GHz (1.40 dB at 27.6 ps and 1.99 dB at 33.0 ps in the ss trim table), or 1.79 dB at
+   T/2. Any code that puts a stage past 33 ps misses 2 dB. The line bench holds code 5 at every
+   corner, which at ss is 33.0 ps as specified, 33.6 ps at 0 °C and 35.3 ps with every wire load
+   doubled, so its stage loss is 1.99, 2.07 and 2.26 dB there (commits 761235a and 6b49bba alike). At
+   the slice's own ss code (3) the delay bench gives 31.2 ps and 1.79 dB at 0 °C, and 33.2 ps and
+   1.99 dB with the loads doubled. The longer stage also moves the taps off T/2, and w2 trains to its
+   end stop at ss with the loads doubled. Three attempts, none kept:
+
+   - The ss code chosen again on the netlist with the loads doubled, as a layout would be trimmed on
+     its extracted netlist (a copy of commit 761235a with the table's ss code at 1). The delay bench
+     gives 30.98 ps and 1.74 dB, and the model at ss with the loads doubled trains with no end stop
+     (w2 at −30, eye 20.2 mV, trained_eye_ratio 0.948), where the table's code 3 gives w2 at −31,
+     16.9 mV and 0.829 (commit 6b49bba). The table stays made on the netlist as specified, so this
+     is the layout's trim and not a change to the product.
+   - Trim bank cut to 2/4/8/16 fins a side (a copy of commit 6b49bba). The bank's depletion capacitance falls with it, so code 0
+     at ss drops from 27.6 to 23.9 ps, the steps to 0.73 to 1.01 ps, and the table chooses codes 11,
+     10 and 12 at tt, ss and ff. The line bench's code 5 at ss is then 27.5 ps, with 1.39 dB as
+     specified, 1.43 dB at 0 °C and 1.62 dB with the loads doubled. It meets the row only because
+     code 5 no longer sits near T/2, while at the chosen codes the loss is still 1.77 to 1.82 dB, so
+     it is no fix and was reverted.
+   - The 9-fin pairs with the smaller trim bank and a new table (the third attempt in Gain loop at its
+     ceiling with R and C 15 % low) put code 5 at ss at 32.6 ps. The line bench gives 1.96 dB as
+     specified, 2.002 dB at 0 °C and 2.23 dB with the loads doubled. Reverted with it.
+
+   Kept open. Less loss at T/2 needs more cells than the six that the delay stage allows, or cells
+   with complex poles (at the same delay a sixth-order Bessel response loses about 0.55 times as much
+   as six equal real poles), which is a change to the cell and its review.
+
 Taps and summer
 ---------------
 
@@ -323,8 +353,8 @@ Stage delay and loss with the wire loads doubled
    With every wire load doubled, each stage gained 1.3 to 2.3 ps at its corner's trim code (33.2 ps
    at ss), the line bench's stage loss at ss rose from 1.99 to 2.26 dB at code 5, and w2 trained to
    its end stop at ss. The 0.15 fF added to each cell's nets is a sizeable part of their load at
-   2.1 kohm. Not fixed: the trim table would be made again on the laid-out netlist, which has not
-   been run with the loads doubled.
+   2.1 kohm. The trim chosen again with the loads doubled, and the attempts on the loss, are in
+   Stage loss at the line bench's trim code.
 
 Delay line offset and gain loops
 --------------------------------
@@ -374,6 +404,54 @@ Operating point with the loops
    gmin stepping fails with the loops in place, and the transient's operating point failed at ff and
    100 °C. The line decks set nodesets on vctl and the error amplifier's outputs, and the mismatch
    bench reads the operating point from the transient's first sample.
+
+Gain loop at its floor with R and C 15 % high
+   At ff with resistors and capacitors 15 % high the highest stage gain was 1.001 at 0 °C and 1.052
+   at 100 °C (commit 761235a). vctl sat at 0.31 V, the output amplifier's floor set by errtail at
+   0.29 V, where the rvt auxiliary tails still carried 34 µA of a cell's 64 µA. The loop ran short of
+   range at the bottom, not at the top. With an rvt output pair (floor 0.07 V lower) the gain was
+   0.981 to 1.004. An sram output pair lowers the floor by 0.15 V and gives 0.979 to 0.992 there,
+   and at tt, ss and ff the stage gain now stays within 0.954 to 0.986 (0.953 to 0.998 before, the
+   top at ff and 100 °C, which the lower floor also brought down). Kept in commit 6b49bba. The tap
+   delay at the ff code is still 42.3 ps there (see Trim code at the passive crossings).
+
+Gain loop at its ceiling with R and C 15 % low
+   At ss with resistors and capacitors 15 % low the stage gain is 0.229 at 100 °C and 0.544 at 0 °C
+   (commits 761235a and 6b49bba). vctl sits at the supply and the cell tails are in triode at 64 mV.
+   The loop asks gm = 1/R = 0.553 mS of the input pair, but a 6-fin lvt pair saturates at about
+   0.46 mS at ss and 100 °C whatever its current (0.45 mS at 72 µA, 0.46 mS at 118 µA). Three
+   attempts, the first on a copy of commit 761235a and the others on copies of commit 6b49bba:
+
+   - Pairs of 9 fins, replica cells at a third of the scale. The crossing's gain is 0.956 to 0.966,
+     but the added capacitance lengthens each stage by 4 to 5 ps at the table's codes (35.4 to 36.0 ps,
+     tap_delay missed) and the line bench's loss to 2.15 to 2.66 dB.
+   - Pairs of 9 fins with every load 13 % lower to take the delay back. The crossing's gain falls to
+     0.825 at 100 °C, since the lower load asks more gm again, and the stage draws 1.58 mW there.
+   - Pairs of 9 fins with the trim bank cut to 2/4/8/16 fins, and the trim table made again (codes
+     6, 3 and 8 at tt, ss and ff). The crossing's gain is 0.959 to 0.968, and at tt, ss and ff every
+     row of the line, delay, rl, tap_transfer and summer benches is met: stage gain 0.968 to 0.985,
+     stage loss at most 1.96 dB, tap delay 31.03 to 31.23 ps, return loss at least 12.96 dB, and
+     the stage draws 0.56 mW at ss against 0.90 mW. The line mismatch bench at tt is unchanged
+     (in4 1.12 mV, taps 6.23 mV). But the line's common mode rises from 0.521 to 0.589 V at ss with
+     the lower current, and the summer bench's full-scale gain from pad to summer falls from 0.140 to
+     0.106 at ss, which the eye at ss, already short, cannot spare. Reverted.
+
+   Kept open. A wider pair meets the crossing's gain, and the line's common mode must then be held
+   where the taps were designed for it.
+
+Trim code at the passive crossings
+   The gain loop sets gm·R to one, so a cell's delay C/gm follows R, while the trim table is keyed
+   by process alone. With R and C 15 % low at ss the delay bench gives 22.8 ps at the ss code (3),
+   and with them 15 % high at ff 42.3 ps at the ff code (6). The delay bench was run at other codes
+   to see whether any code meets the rows there. At ff with R and C high (commit 6b49bba) codes 0 to
+   3 give 29.92, 31.98, 34.03 and 36.09 ps with 1.67, 1.90, 2.14 and 2.40 dB, so codes 0 and 1 meet
+   tap_delay and 2 dB, with no code to spare below. At ss with R and C low, with the 9-fin pairs and
+   the smaller trim bank above, codes 11 and 15 give 27.48 and 29.70 ps (1.41 and 1.64 dB), inside
+   the tap_delay limits but short of T/2. The line bench holds code 5,
+   so its loss at ff with R and C high stays 2.96 dB. Nothing that the slice measures gives its own
+   stage delay, so no code can be chosen for the crossing on chip. A replica stage locked to the 8 GHz clock,
+   whose period is four stage delays, would set the code at every corner, but it needs a new port and
+   a review of the architecture. Kept open.
 
 Logic
 -----
