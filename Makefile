@@ -4,7 +4,8 @@ PYTHON ?= python3
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all lane model test signoff crossed wire-loads channel-plot plots clean logic logic-synth frontend-cases
+.PHONY: all lane model test signoff crossed wire-loads channel-plot plots clean logic logic-synth frontend-cases \
+	flow layout-plot
 
 all: test
 
@@ -22,6 +23,16 @@ logic: build/.deps logic-synth
 logic-synth:
 	mkdir -p build
 	yosys -q -p "read_slang rtl/*.sv; synth -top pufir_logic; stat" -l build/logic_synth.log
+
+# the logic through the kit's stock flow on asap7, as the flow bench runs it, into build/flow
+flow:
+	$(PYTHON) -m pufir.flow
+
+# routed layout of the logic from a flow run: make layout-plot FLOW_RUN=/tmp/flow-run1
+FLOW_RUN ?= build/flow
+
+layout-plot:
+	klayout -zz -r generators/layout_plot.py -rd run=$(FLOW_RUN) -rd out=doc/logic_layout.png
 
 # front-end cases for the logic bench, from the block decks at tt, ss and ff (a few minutes)
 frontend-cases: build/.deps

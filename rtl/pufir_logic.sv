@@ -57,7 +57,7 @@ module pufir_logic (
     logic        run_cal_summer, run_cal_slicers, run_cal_cursor, run_lms, run_level, run_search;
     logic        level_negative, adapt_taps, hold_weights, hold_others, check_restart, acquire;
     logic        cal_done, cal_fail, adapt_done, seeded, locked;
-    logic [31:0] predicted, training_data;
+    logic [31:0] predicted, training_data, data_word, error_word;
     logic [6:0]  weight_out [5];
 
     rx_gearbox gearbox (
@@ -69,6 +69,17 @@ module pufir_logic (
         if (!rst_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
     assign word_rst_n = reset_sync[1];
+
+    // The engines take the words a word cycle late, from registers on ck_word, because the gearbox
+    // loads them only two ck2g cycles before the word clock rises.
+    always_ff @(posedge ck_word or negedge word_rst_n)
+        if (!word_rst_n) begin
+            data_word  <= '0;
+            error_word <= '0;
+        end else begin
+            data_word  <= rx_data;
+            error_word <= rx_error;
+        end
 
     // engine writes, the sequencer first
     always_comb
@@ -92,7 +103,7 @@ module pufir_logic (
     offset_cal calibration (
         .clk(ck_word), .rst_n(word_rst_n),
         .run_summer(run_cal_summer), .run_slicers(run_cal_slicers), .run_cursor(run_cal_cursor),
-        .data_word(rx_data), .error_word(rx_error), .codes,
+        .data_word, .error_word, .codes,
         .code_we(cal_we), .code_out(cal_out), .done(cal_done), .fail(cal_fail)
     );
 
@@ -101,7 +112,7 @@ module pufir_logic (
         .run_lms, .run_level, .run_search, .level_negative, .adapt_taps,
         .cursor_tap, .sampled_tap, .lms_step, .tap_decimation, .level_decimation, .leak_shift, .lms_words,
         .search_window, .search_step, .search_passes,
-        .data_word(training_data), .error_word(rx_error), .codes,
+        .data_word(training_data), .error_word, .codes,
         .code_we(adapt_we), .code_out(adapt_out), .done(adapt_done), .search_steps
     );
 
@@ -118,11 +129,11 @@ module pufir_logic (
 
     prbs7_check prbs_check (
         .clk(ck_word), .rst_n(word_rst_n), .restart(check_restart || bus_restart), .acquire,
-        .word(rx_data), .predicted, .locked, .seeded, .errors(prbs_errors), .words(prbs_words)
+        .word(data_word), .predicted, .locked, .seeded, .errors(prbs_errors), .words(prbs_words)
     );
 
     // training follows the locked PRBS reference, so data slicer errors in a half-open eye do not steer it
-    assign training_data = locked ? predicted : rx_data;
+    assign training_data = locked ? predicted : data_word;
 
     // sign and magnitude, weights at zero while calibrating (the cursor alone in its last step)
     function automatic logic [6:0] sign_magnitude(input logic signed [6:0] value);

@@ -1,7 +1,8 @@
 // The only logic on ck2g. At each rising edge it takes the eight decisions that des_1to4 launched on
 // the falling edge, oldest first, and a two-bit count packs four such bytes into a 32-bit data word
-// and a 32-bit error word (bit 0 the oldest, even bits from half 0). The count's high bit is the word
-// clock, and the words load as the count wraps, two ck2g cycles before the word clock rises.
+// and a 32-bit error word (bit 0 the oldest, even bits from half 0). The count's high bit, copied in a
+// register of its own, is the word clock, and the words load as the count wraps, two ck2g cycles
+// before the word clock rises.
 module rx_gearbox (
     input  logic        ck2g,
     input  logic        rst_n,
@@ -15,6 +16,7 @@ module rx_gearbox (
 );
     logic [1:0]  reset_sync;
     logic [1:0]  count;
+    logic        word_clock;
     logic [23:0] data_shift;
     logic [23:0] error_shift;
     logic [7:0]  data_byte;
@@ -45,5 +47,11 @@ module rx_gearbox (
             end
         end
 
-    assign ck_word = count[1];
+    // The word clock is a copy of count[1] in a register of its own, so that its net drives the clock
+    // tree and the port alone. count is 0 until it runs, so the copy needs no enable.
+    always_ff @(posedge ck2g or negedge rst_n)
+        if (!rst_n) word_clock <= 1'b0;
+        else        word_clock <= count[1] ^ count[0];
+
+    assign ck_word = word_clock;
 endmodule

@@ -1,0 +1,196 @@
+"""The logic through the kit's stock flow on asap7: route violations, and slack at the slow and fast corners with a 5% derate."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "flow" / "config.mk"
+SLACK_SCRIPT = ROOT / "flow" / "slack.tcl"
+DESIGN = "pufir_logic"
+CORNERS = ("slow", "fast")
+# an unconstrained design reports a slack of about 1e30 s
+LARGEST_SLACK = 1e-6
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# Parsers
+
+def parse_slack(text):
+    """Worst setup and hold slack in ps from the 'pufir_slack setup|hold SECONDS' lines of flow/slack.tcl."""
+    found = {}
+    for match in re.finditer(r"^pufir_slack (\w+) (\S+)\s*$", text, re.MULTILINE):
+        check, value = match.groups()
+        if check not in ("setup", "hold") or check in found:
+            raise ValueError(f"unexpected or repeated slack line for {check!r}")
+        try:
+            seconds = float(value)
+        except ValueError:
+            raise ValueError(f"slack {value!r} for {check} is not a number") from None
+        if not math.isfinite(seconds) or abs(seconds) > LARGEST_SLACK:
+            raise ValueError(f"{check} slack {value} s: no constrained path")
+        found[check] = seconds * 1e12
+    if set(found) != {"setup", "hold"}:
+        raise ValueError(f"slack report lacks {sorted({'setup', 'hold'} - set(found))}")
+    return found
+
+
+def parse_drc_report(text):
+    """Violations listed in the detailed router's DRC report, one 'violation type:' line each."""
+    count = 0
+    for line in text.splitlines():
+        if line.startswith("violation type:"):
+            count += 1
+        elif line.strip() and not line.startswith(("\t", " ", "srcs:", "bbox", "layer", "comment")):
+            raise ValueError(f"unexpected line in the DRC report: {line!r}")
+    return count
+
+
+def parse_route_metrics(text):
+    """DRC errors that the detailed router reports in its metrics after its last iteration."""
+    metrics = json.loads(text)
+    value = metrics.get("detailedroute__route__drc_errors")
+    if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+        raise ValueError(f"detailedroute__route__drc_errors is {value!r}")
+    return value
+
+
+def route_violations(metrics_text, report_text):
+    """The router's final count, which its DRC report must repeat when it writes one."""
+    count = parse_route_metrics(metrics_text)
+    if report_text is not None and parse_drc_report(report_text) != count:
+        raise ValueError(f"the DRC report lists {parse_drc_report(report_text)} violations, the metrics {count}")
+    return count
+
+
+def parse_design_size(text):
+    """Cell count and cell area (um2) of the final design from the flow's final metrics."""
+    metrics = json.loads(text)
+    count = metrics.get("finish__design__instance__count")
+    area = metrics.get("finish__design__instance__area")
+    if not isinstance(count, int) or count <= 0 or not isinstance(area, (int, float)) or area <= 0:
+        raise ValueError(f"final metrics give {count!r} cells and {area!r} um2")
+    return count, float(area)
+
+
+def parse_make_variable(text, name):
+    """Words of a variable from the flow's 'make print-NAME'."""
+    for line in text.splitlines():
+        if line.startswith(f"{name}: "):
+            words = line[len(name) + 2:].split()
+            if words:
+                return words
+    raise ValueError(f"make printed no value for {name}")
+
+
+def parse_equivalence(text):
+    """True when yosys-abc's dsec proved the two netlists equal, False when it found them different."""
+    if "Networks are equivalent" in text:
+        return True
+    if "NOT EQUIVALENT" in text:
+        return False
+    raise ValueError("dsec printed no verdict")
+
+
+# Flow
+
+def run(command, log, cwd, env=None):
+    with open(log, "w") as stream:
+        result = subprocess.run(command, cwd=cwd, env=env, stdout=stream, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise FlowError(f"{' '.join(str(part) for part in command[:3])} ... failed with {result.returncode}, see {log}")
+    return Path(log).read_text(errors="replace")
+
+
+def flow_env():
+    env = dict(os.environ, TMPDIR="/tmp")
+    env.pop("MAKEFLAGS", None)
+    env.pop("MFLAGS", None)
+    return env
+
+
+def make_command(work):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise FlowError("FLOW_HOME is not set")
+    return ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}"]
+
+
+def corner_slack(work, corner, libraries, env):
+    results = work / "results" / "asap7" / DESIGN / "base"
+    corner_env = dict(env, PUFIR_LIBRARIES=" ".join(libraries), PUFIR_ODB=str(results / "6_final.odb"),
+                      PUFIR_SDC=str(results / "6_final.sdc"), PUFIR_SPEF=str(results / "6_final.spef"))
+    for name in ("PUFIR_ODB", "PUFIR_SDC", "PUFIR_SPEF"):
+        if not Path(corner_env[name]).is_file():
+            raise FlowError(f"{corner_env[name]} is missing")
+    text = run(["openroad", "-no_init", "-no_splash", "-exit", str(SLACK_SCRIPT)], work / f"slack_{corner}.log",
+               work, corner_env)
+    return parse_slack(text)
+
+
+def aiger_script(libraries, netlist, aiger):
+    reads = "; ".join(f"read_liberty -ignore_miss_func {library}" for library in libraries)
+    # Async resets become synchronous and every register starts at zero, in both netlists alike.
+    return (f"{reads}; read_verilog {netlist}; hierarchy -top {DESIGN}; flatten; delete t:$scopeinfo; "
+            f"async2sync; dffunmap; setundef -zero -init; techmap; aigmap; opt_clean; write_aiger -zinit {aiger}")
+
+
+def equivalence(work, libraries, env):
+    """Proves with yosys-abc's dsec that the routed netlist does what the synthesised one does."""
+    results = work / "results" / "asap7" / DESIGN / "base"
+    for name, netlist in (("synthesised", results / "1_2_yosys.v"), ("routed", results / "6_final.v")):
+        if not netlist.is_file():
+            raise FlowError(f"{netlist} is missing")
+        run(["yosys", "-q", "-p", aiger_script(libraries, netlist, work / f"{name}.aig")],
+            work / f"aiger_{name}.log", work, env)
+    text = run(["yosys-abc", "-c", "dsec synthesised.aig routed.aig"], work / "dsec.log", work, env)
+    return parse_equivalence(text)
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve() / "orfs"
+    work.mkdir(parents=True, exist_ok=True)
+    env = flow_env()
+    make = make_command(work)
+
+    try:
+        run(make + ["finish"], work / "flow.log", work, env)
+        logs = work / "logs" / "asap7" / DESIGN / "base"
+        reports = work / "reports" / "asap7" / DESIGN / "base"
+        drc_report = reports / "5_route_drc.rpt"
+        violations = route_violations((logs / "5_2_route.json").read_text(),
+                                      drc_report.read_text() if drc_report.is_file() else None)
+
+        slack = {}
+        libraries = {}
+        for corner in CORNERS:
+            name = f"{corner.upper()}_LIB_FILES"
+            libraries[corner] = parse_make_variable(run(make + [f"print-{name}"], work / f"libraries_{corner}.log",
+                                                        work, env), name)
+            slack[corner] = corner_slack(work, corner, libraries[corner], env)
+
+        if not equivalence(work, libraries["slow"], env):
+            raise FlowError("the routed netlist is not equivalent to the synthesised one (dsec.log)")
+        cells, area = parse_design_size((logs / "6_report.json").read_text())
+    except (FlowError, OSError, ValueError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+
+    print(f"routed layout of {DESIGN}: {cells} cells, {area:.1f} um2 of cells, in {work}")
+    print("routed netlist proved equivalent to the synthesised netlist (yosys-abc dsec)")
+    print(f"route_violations = {violations}")
+    for corner in CORNERS:
+        print(f"setup_slack_{corner}_ps = {slack[corner]['setup']:.2f}")
+        print(f"hold_slack_{corner}_ps = {slack[corner]['hold']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

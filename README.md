@@ -50,6 +50,8 @@ Documents: `doc/datasheet.rst` (the slice's datasheet, with ports, registers, ga
 | `make test` | installs the Python packages and runs the project's own tests |
 | `make model` | the lane script stopping before the transistor deck, printing the model's figures |
 | `make logic` | checks that `pufir_logic` synthesises in Yosys and runs the logic bench in Icarus under cocotb |
+| `make flow` | runs `pufir_logic` through the kit's stock OpenROAD flow on asap7 into `build/flow/`, as the flow bench does, and prints route violations and the slack at the slow and fast corners |
+| `make layout-plot` | draws the routed logic of a flow run (`FLOW_RUN`, default `build/flow`) into `doc/logic_layout.png` |
 | `make frontend-cases` | runs the block decks at each corner and writes the logic bench's front-end cases in `tests/cases/` |
 | `make plots` | the lane and the model at each corner, with the eye, training and margin-scan plots in `doc/` |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, logs in `build/crossed/` |
@@ -65,7 +67,8 @@ The corner is chosen with `CORNER=ss` (or `ff`). Run folders are under `build/`.
 |---|---|
 | `spice/` | one hand-written file a block, with the block's repeated cells as subcircuits above it under the block's prefix (`dly_`, `des_`, `thr_`, `wdac_`, `load_`), and the top level `pufir_rx.sp` (wiring only) |
 | `rtl/` | `pufir_logic` in SystemVerilog: gearbox, offset calibration, LMS and eye search, sequencer, PRBS7 checker, registers |
-| `generators/` | the scripts that write `benches/des_func.sp` and the front-end cases in `tests/cases/` |
+| `flow/` | the stock flow's configuration for `pufir_logic` on asap7, its timing constraints, a hook before the clock tree, and the slack script of the flow bench |
+| `generators/` | the scripts that write `benches/des_func.sp`, the front-end cases in `tests/cases/` and the routed logic's picture |
 | `benches/` | plain ngspice decks for the block benches |
 | `pufir/` | channel, PRBS, eye model, front-end model, training, measurements, block decks, the lane and the logic bench |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
