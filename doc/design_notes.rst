@@ -414,3 +414,45 @@ Reset that never fired in Icarus
 
 Trim shift on unsigned part-selects
    The midpoint shift of the slicer trims mixed unsigned part-selects. They are cast with $signed.
+
+Logic layout
+------------
+
+The flow bench (``python3 -m pufir.flow``) takes ``pufir_logic`` through the kit's stock OpenROAD flow
+on asap7 with ``flow/config.mk`` and ``flow/pufir_logic.sdc``. These failures were met on the way.
+
+Adders as ripple chains
+   The platform's half- and full-adder mapping turned the population counts and the 16-bit sums of
+   the eye search into ripple chains of HAxp5 and FAx1 cells, and the worst word-clock path took
+   2.25 ns at the slow corner before placement, against 2 ns. Without that mapping (``ADDER_MAP_FILE``
+   empty) abc builds them from gates, and the same path takes 1.57 ns for 18 % more cell area.
+
+Population count on the gearbox's words
+   The gearbox loads its words on the ck2g edge where the word clock falls, so a path from them into
+   the word clock has two ck2g cycles (1,000 ps), and the eye search's population count took 1.5 ns
+   of them. The engines now take the words from registers on ck_word, a word cycle later, and the
+   gearbox's outputs reach only those registers and the rx_data and rx_error ports.
+
+Word clock used as data
+   ck_word was count[1] itself, so its net also fed the counter's next-state logic. The word clock
+   then reached data pins through that logic, and the tree builder made small trees on the counter's
+   nets. The word clock is now a register of its own, loaded with the next count[1], whose net
+   drives only the clock tree and the port.
+
+Tree builder crash on the word clock's gate
+   The generated clock sits on the inverter behind the word-clock register, because the registers
+   have only a QN output. The stock CTS step first clones clock inverters next to their loads, took
+   that inverter away and then crashed (signal 11). ``flow/pre_cts.tcl`` marks the inverter
+   don't-touch before that step.
+
+Word clock without a tree
+   The port buffer that placement puts on ck_word counted as a clock buffer, so the tree builder
+   skipped the net and left 1,041 sinks on one inverter. ``flow/pre_cts.tcl`` removes that buffer, so
+   the port hangs on the word clock's tree like any other sink.
+
+Hold on the gearbox's words
+   With the ordinary same-edge hold check, the word-clock registers behind the gearbox's words
+   missed hold by 462 ps after the clock tree (the word clock's latency through its register, its
+   inverter and its tree), and hold repair stalled at 306 ps short with 416 buffers added. The words
+   change only where the word clock falls, so the constraints now give that path two ck2g cycles
+   for hold as for setup, which is what the logic does.

@@ -18,15 +18,19 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # floorplan and placement
-export CORE_UTILIZATION ?= 45
+export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY ?= 0.60
+export PLACE_DENSITY = 0.60
 
 # repair, in ps
-export HOLD_SLACK_MARGIN ?= 20
-export SETUP_SLACK_MARGIN ?= 20
+export HOLD_SLACK_MARGIN = 20
+export SETUP_SLACK_MARGIN = 20
 export TNS_END_PERCENT = 100
+
+# Global route goes on past overflow, so that a congested floorplan ends as the detailed router's
+# violations, which the flow bench reports, rather than as a stopped flow.
+export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_step 5 -allow_congestion -verbose
 
 # Fixed seed, cores and iteration counts, so that a run repeats on any machine.
 export NUM_CORES = 2

@@ -4,15 +4,16 @@ current_design pufir_logic
 # clocks
 create_clock -name ck2g -period 500 [get_ports ck2g]
 
-# The word clock is count[1] of the gearbox. It is created on the gate that drives the ck_word net,
-# not on the register's own output, because the clock tree builder stops on a clock defined there.
+# The word clock is the gearbox's register copy of count[1]. It is created on the gate that drives
+# the ck_word net, not on the register's own output, because the clock tree builder crashes on a
+# clock defined there.
 set word_clock_pin [get_pins -of_objects [get_nets ck_word] -filter "direction == output"]
 create_generated_clock -name ck_word -source [get_ports ck2g] -divide_by 4 $word_clock_pin
 
-# Data words load on the gearbox edge where the word clock falls, two ck2g cycles before it rises,
-# so paths into the word clock get two ck2g cycles for setup. Hold keeps the ordinary same-edge check.
+# The gearbox's words load on the ck2g edge where the word clock falls, halfway between two of its
+# rising edges, so a path from them into the word clock has two ck2g cycles for setup and two for hold.
 set_multicycle_path -setup -start 2 -from [get_clocks ck2g] -to [get_clocks ck_word]
-set_multicycle_path -hold -start 1 -from [get_clocks ck2g] -to [get_clocks ck_word]
+set_multicycle_path -hold -start 3 -from [get_clocks ck2g] -to [get_clocks ck_word]
 
 # Deserialiser nibbles, launched on the falling edge of ck2g. Delays after that edge are the des
 # bench's nibble delays on the schematic: 62.2 to 69.1 ps at ss and 34.3 to 37.6 ps at ff.

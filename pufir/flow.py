@@ -91,12 +91,12 @@ def parse_make_variable(text, name):
 
 
 def parse_equivalence(text):
-    """True when yosys-abc's dsec proved the two netlists equal, False when it found them different."""
-    if "Networks are equivalent" in text:
-        return True
-    if "NOT EQUIVALENT" in text:
-        return False
-    raise ValueError("dsec printed no verdict")
+    """True when yosys-abc proved the two netlists equal, False when it found them different."""
+    equal = "Networks are equivalent" in text
+    different = re.search(r"Networks are not equivalent|NOT EQUIVALENT", text, re.IGNORECASE) is not None
+    if equal == different:
+        raise ValueError("yosys-abc printed no single verdict")
+    return equal
 
 
 # Flow
@@ -135,22 +135,26 @@ def corner_slack(work, corner, libraries, env):
     return parse_slack(text)
 
 
-def aiger_script(libraries, netlist, aiger):
+def miter_script(libraries, synthesised, routed, aiger):
     reads = "; ".join(f"read_liberty -ignore_miss_func {library}" for library in libraries)
-    # Async resets become synchronous and every register starts at zero, in both netlists alike.
-    return (f"{reads}; read_verilog {netlist}; hierarchy -top {DESIGN}; flatten; delete t:$scopeinfo; "
-            f"async2sync; dffunmap; setundef -zero -init; techmap; aigmap; opt_clean; write_aiger -zinit {aiger}")
+    # The miter pairs the ports by name, since the two netlists list them in different orders. Async
+    # resets become synchronous and every register starts at zero, in both netlists alike.
+    return (f"{reads}; read_verilog {synthesised}; rename {DESIGN} gold; read_verilog {routed}; rename {DESIGN} gate; "
+            f"flatten gold gate; delete gold/t:$scopeinfo gate/t:$scopeinfo; async2sync; dffunmap; setundef -zero -init; "
+            f"miter -equiv -flatten gold gate miter; hierarchy -top miter; techmap; aigmap; opt_clean; "
+            f"write_aiger -zinit {aiger}")
 
 
 def equivalence(work, libraries, env):
-    """Proves with yosys-abc's dsec that the routed netlist does what the synthesised one does."""
+    """Proves with yosys-abc's dprove on a miter that the routed netlist does what the synthesised one does."""
     results = work / "results" / "asap7" / DESIGN / "base"
-    for name, netlist in (("synthesised", results / "1_2_yosys.v"), ("routed", results / "6_final.v")):
+    synthesised, routed = results / "1_2_yosys.v", results / "6_final.v"
+    for netlist in (synthesised, routed):
         if not netlist.is_file():
             raise FlowError(f"{netlist} is missing")
-        run(["yosys", "-q", "-p", aiger_script(libraries, netlist, work / f"{name}.aig")],
-            work / f"aiger_{name}.log", work, env)
-    text = run(["yosys-abc", "-c", "dsec synthesised.aig routed.aig"], work / "dsec.log", work, env)
+    run(["yosys", "-q", "-p", miter_script(libraries, synthesised, routed, work / "miter.aig")],
+        work / "miter.log", work, env)
+    text = run(["yosys-abc", "-c", "read miter.aig; dprove"], work / "dprove.log", work, env)
     return parse_equivalence(text)
 
 
@@ -177,14 +181,14 @@ def main():
             slack[corner] = corner_slack(work, corner, libraries[corner], env)
 
         if not equivalence(work, libraries["slow"], env):
-            raise FlowError("the routed netlist is not equivalent to the synthesised one (dsec.log)")
+            raise FlowError("the routed netlist is not equivalent to the synthesised one (dprove.log)")
         cells, area = parse_design_size((logs / "6_report.json").read_text())
     except (FlowError, OSError, ValueError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
     print(f"routed layout of {DESIGN}: {cells} cells, {area:.1f} um2 of cells, in {work}")
-    print("routed netlist proved equivalent to the synthesised netlist (yosys-abc dsec)")
+    print("routed netlist proved equivalent to the synthesised netlist (yosys-abc dprove on a miter)")
     print(f"route_violations = {violations}")
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ps = {slack[corner]['setup']:.2f}")

@@ -78,7 +78,7 @@ def test_library_lists_by_name_in_either_order():
 
 
 def test_equivalence_verdict():
-    assert flow.parse_equivalence(case("flow_dsec_equal.txt")) is True
-    assert flow.parse_equivalence(case("flow_dsec_different.txt")) is False
+    assert flow.parse_equivalence(case("flow_dprove_equal.txt")) is True
+    assert flow.parse_equivalence(case("flow_dprove_different.txt")) is False
     with pytest.raises(ValueError):
-        flow.parse_equivalence("ABC command line: \"dsec synthesised.aig routed.aig\".\n")
+        flow.parse_equivalence("ABC command line: \"read miter.aig; dprove\".\nReached limit on the number of timeframes (20).\n")

@@ -70,7 +70,7 @@ The corner is chosen with `CORNER=ss` (or `ff`). Run folders are under `build/`.
 | `flow/` | the stock flow's configuration for `pufir_logic` on asap7, its timing constraints, a hook before the clock tree, and the slack script of the flow bench |
 | `generators/` | the scripts that write `benches/des_func.sp`, the front-end cases in `tests/cases/` and the routed logic's picture |
 | `benches/` | plain ngspice decks for the block benches |
-| `pufir/` | channel, PRBS, eye model, front-end model, training, measurements, block decks, the lane and the logic bench |
+| `pufir/` | channel, PRBS, eye model, front-end model, training, measurements, block decks, the lane, the logic bench and the flow bench |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
 | `tests/` | tests of the model and measurements, `tests/cases/` (inputs written here), `tests/fixtures/`, `tests/logic/` (the logic's testbench top), `tests/faults/` (planted faults) |
 | `doc/` | datasheet, design review table, design notes and plots |
