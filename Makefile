@@ -28,7 +28,7 @@ logic-synth:
 flow:
 	$(PYTHON) -m pufir.flow
 
-# routed layout of the logic from a flow run: make layout-plot FLOW_RUN=/tmp/flow-run1
+# routed layout of the logic from a flow run: make layout-plot FLOW_RUN=/tmp/flow-run2/spec/flow/tt
 FLOW_RUN ?= build/flow
 
 layout-plot:

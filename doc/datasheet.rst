@@ -329,6 +329,8 @@ Logic
 only 2 GHz logic: it captures on the rising edge of ck2g the nibbles that ``des_1to4`` launched on the
 falling edge, interleaves the two halves into 32-bit data and error words, and divides ck2g by four
 for the word clock. Everything else runs on the word clock (500 MHz) behind one asynchronous reset.
+The engines read the gearbox's words from registers on the word clock, one word cycle after the
+gearbox loads them.
 
 After reset the codes hold their register values. Setting CTRL bit 0 starts the sequencer, which runs
 these phases, each with its own time-out in word cycles:
@@ -507,6 +509,109 @@ at tt on commit 017f245, whose trained codes are the same as the CI run's.
 
 .. image:: training_tt.png
 
+Logic layout
+~~~~~~~~~~~~
+
+The logic is placed and routed by the kit's stock OpenROAD flow on asap7, run by the flow bench
+(``python3 -m pufir.flow``, or ``make flow``) with ``flow/config.mk`` and ``flow/pufir_logic.sdc``.
+Yosys synthesises it with its built-in slang front end on the slow corner's Liberty. Placement, the
+clock tree and timing repair see both corners at once. The bench then times the routed design, with
+the parasitics that OpenRCX extracts from it, at each corner in a session of its own, with a 5 %
+derate early and late on every cell and net.
+
+.. list-table:: Flow settings
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - die and core
+     - 68.2 by 68.2 µm die, 64.2 by 64.0 µm core (4,105 µm²)
+   * - core utilisation, placement density
+     - 45 % at the floorplan, 48 % when routed, 0.60
+   * - slow corner
+     - the kit's SS Liberty at 0.63 V and 100 °C
+   * - fast corner
+     - the kit's FF Liberty at 0.77 V and 0 °C
+   * - synthesis
+     - slow corner, no half- and full-adder mapping
+   * - hold and setup repair margins
+     - 20 ps each
+   * - run
+     - 2 cores, seed 1, at most 20 detailed-routing iterations
+
+The kit's corners are ±10 % of 0.7 V, wider than the specification's ±5 %.
+
+.. list-table:: Timing constraints
+   :header-rows: 1
+
+   * - Item
+     - Constraint
+   * - ck2g
+     - 500 ps clock at its port; only ``rx_gearbox`` runs on it
+   * - ck_word
+     - ck2g divided by 4 (2,000 ps), created on the inverter behind the gearbox's word-clock register
+   * - q0, r0, q1, r1
+     - launched on the falling edge of ck2g, 69.1 ps after it at most and 34.3 ps at least: the
+       deserialiser bench's nibble delays at ss and ff (schematic)
+   * - gearbox words into ck_word
+     - two ck2g cycles for setup and for hold, as the words load where the word clock falls
+   * - reg_addr, reg_wdata, reg_wen
+     - 800 ps at most and 0 at least after the word clock
+   * - rx_data, rx_error, reg_rdata, train_busy, train_done, train_fail
+     - 500 ps of the host's setup, 0 of its hold, on the word clock
+   * - the slice's codes
+     - no timing (DAC and trim inputs that settle over many word cycles)
+   * - rst_n
+     - no timing (asserted asynchronously, released through a synchroniser in each domain)
+   * - ports
+     - driven by a BUFx4, loaded with 2 fF
+
+.. list-table:: Routed logic (flow bench, routed layout with extracted parasitics)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - route violations after detailed routing
+     - 0
+     - 0
+   * - setup slack, slow corner
+     - 94.95 ps
+     - at least 0
+   * - hold slack, slow corner
+     - 59.47 ps
+     - at least 0
+   * - setup slack, fast corner
+     - 172.56 ps
+     - at least 0
+   * - hold slack, fast corner
+     - 24.09 ps
+     - at least 0
+   * - cells (tap and tie cells in, fillers out)
+     - 16,539
+     -
+   * - cell area
+     - 1,965 µm²
+     -
+
+The run is ``signoff sim signoff/pufir.toml flow --out /tmp/flow-run2`` on commit 0292186
+(2026-12-20), and every figure above is from its routed layout. Its cells include 713 tap cells,
+1,160 tie cells (each register's unused asynchronous set or reset), 122 clock buffers and 769 repair
+buffers. The flow took 35 minutes on 2 cores (64 CPU-minutes), most of it in the detailed
+router's first two passes (about 16 CPU-minutes each).
+
+The stock flow's ``make lvs`` stops at once on asap7, because the platform has no CDL netlists of its
+cells and no LVS deck, so the layout is not compared with a netlist. The flow bench stands in with an
+equivalence check: yosys-abc's dprove proves on a miter that the netlist written from the routed
+database does what the synthesised netlist does, and the bench fails if it is not proved. That covers
+every cell and connection that placement, the clock tree, repair and routing left in the database,
+but not the drawn shapes of the GDS. The row stands in ``signoff/pending``.
+
+.. figure:: logic_layout.png
+   :width: 50 %
+
+   The routed logic, metals M2 to M7 (``make layout-plot FLOW_RUN=/tmp/flow-run2/spec/flow/tt``).
+
 Energy
 ------
 
@@ -535,6 +640,10 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
      - trained_end_stops (model bench): the summer's gain and pole move and w2 trains to its end
        stop at ss. The model's eye height, 2.2 mV lower at ss in a ``signoff sim`` run of the
        patched copy of commit 3a134fd (model), already misses its limit and so cannot catch it.
+   * - ``logic_route_cut_short``
+     - the logic's detailed-route iteration limit cut from 20 to 1
+     - flow_violations (flow bench): 330 violations left after the router's first two passes, in a
+       ``signoff sim`` run of the patched copy (the slacks stay within 1 ps of the clean run's)
    * - ``quad_fins``
      - one device of the tap's quad with 48 fins where its three partners have 40
      - tap_cin_change (tap bench): the input capacitance then changes by 1.8 to 5.4 % with the

@@ -456,3 +456,21 @@ Hold on the gearbox's words
    inverter and its tree), and hold repair stalled at 306 ps short with 416 buffers added. The words
    change only where the word clock falls, so the constraints now give that path two ck2g cycles
    for hold as for setup, which is what the logic does.
+
+Equivalence check on port order
+   yosys-abc's dsec pairs the inputs and outputs of two AIGER files by position, and the routed
+   netlist lists its ports in another order than the synthesised one, so dsec found them different
+   in 0.01 s. The flow bench now builds a miter in Yosys, which pairs the ports by name, and proves it
+   with dprove (about 45 s). A changed gate in the routed netlist was not refuted by dprove within
+   10 minutes, so a wrong netlist fails the bench by its time-out rather than by a verdict.
+
+No LVS on asap7
+   The stock flow's ``make lvs`` stops at once with ``Error: cdl.tcl, 5 can't read
+   "::env(CDL_FILE)": no such variable``, because the platform gives no CDL netlists of its cells and
+   no LVS deck. The equivalence check above stands in, and the row stands in ``signoff/pending``.
+
+Detailed routing time
+   The detailed router's first two passes take about 16 CPU-minutes each on this logic (3,717
+   violations after the first, 330 after the second), and it is clean after the fifth. A floorplan at
+   35 % and a density of 0.45 was only 13 % faster halfway through the first pass, so the floorplan
+   stays at 45 %. The router sets the flow bench's run time.

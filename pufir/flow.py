@@ -46,9 +46,9 @@ def parse_drc_report(text):
     """Violations listed in the detailed router's DRC report, one 'violation type:' line each."""
     count = 0
     for line in text.splitlines():
-        if line.startswith("violation type:"):
+        if line.lstrip().startswith("violation type:"):
             count += 1
-        elif line.strip() and not line.startswith(("\t", " ", "srcs:", "bbox", "layer", "comment")):
+        elif line.strip() and not line.startswith(("\t", " ", "srcs:", "bbox", "layer", "comment", "congestion")):
             raise ValueError(f"unexpected line in the DRC report: {line!r}")
     return count
 
