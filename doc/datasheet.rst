@@ -483,7 +483,7 @@ slicer (see that folder's README), so the codes below differ from the lane's.
    * - Case
      - Result
    * - training at tt, ss and ff
-     - done in 5,549, 6,158 and 6,588 word cycles, 0 checker errors, 0.948, 0.944 and 0.944 of
+     - done in 5,699, 7,323 and 5,285 word cycles, 0 checker errors, 0.920, 0.904 and 0.885 of
        the reference eye
    * - calibration that cannot succeed (200 mV on one slicer)
      - ends as failed:cal_slicers after 410 word cycles, with that trim at 63
@@ -491,14 +491,18 @@ slicer (see that folder's README), so the codes below differ from the lane's.
      - the same codes, 0 LSB apart
    * - training from the best codes
      - keeps 0.971 of their eye
-   * - a tap offset shifting the summer by 19.5 mV at the final weights
-     - data slicers end −0.23 and +0.77 LSB off
+   * - a tap offset shifting the summer by 20.7 mV at the final weights
+     - data slicers end −1.65 and −0.65 LSB off
    * - an all-zero stream
      - 15 errors counted over 14 words
    * - one flipped bit
      - counted once
    * - reset in Icarus
      - 0 unknown output bits of 192, during reset and after
+
+The table is from ``python3 -m pufir.logic_bench`` on commit c7d056f (2026-12-20), after the engines
+started taking the gearbox's words a word cycle later (see Logic layout). The earlier logic trained in
+5,549, 6,158 and 6,588 word cycles to 0.948, 0.944 and 0.944 of the reference eye in the CI run.
 
 The planted logic fault (``tests/faults/lms_error_sign.patch``, the LMS error's sign inverted) is
 caught by this bench in the sign-off run (see Planted faults).

@@ -4,11 +4,7 @@ foreach library $::env(PUFIR_LIBRARIES) {
 }
 read_db $::env(PUFIR_ODB)
 read_sdc $::env(PUFIR_SDC)
-if { $::env(PUFIR_SPEF) ne "" } {
-  read_spef $::env(PUFIR_SPEF)
-} else {
-  estimate_parasitics -placement
-}
+read_spef $::env(PUFIR_SPEF)
 set_propagated_clock [all_clocks]
 
 unset_timing_derate
