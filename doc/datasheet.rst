@@ -503,6 +503,9 @@ slicer (see that folder's README), so the codes below differ from the lane's.
 The table is from ``python3 -m pufir.logic_bench`` on commit c7d056f (2026-12-20), after the engines
 started taking the gearbox's words a word cycle later (see Logic layout). The earlier logic trained in
 5,549, 6,158 and 6,588 word cycles to 0.948, 0.944 and 0.944 of the reference eye in the CI run.
+On the present logic the model bench (``signoff sim`` at tt, ss and ff, commit 1724733) trains to
+0.960, 0.936 and 0.941 of the best eye that the weights allow, with no code at an end stop, and its
+eye heights are 25.2, 20.2 and 24.5 mV. The lane has not been run again on it.
 
 The planted logic fault (``tests/faults/lms_error_sign.patch``, the LMS error's sign inverted) is
 caught by this bench in the sign-off run (see Planted faults).
