@@ -549,7 +549,7 @@ derate early and late on every cell and net.
    * - hold and setup repair margins
      - 20 ps each
    * - run
-     - 2 cores, seed 1, at most 20 detailed-routing iterations
+     - 4 threads, seed 1, at most 20 detailed-routing iterations
 
 The kit's corners are ±10 % of 0.7 V, wider than the specification's ±5 %.
 

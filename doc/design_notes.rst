@@ -548,7 +548,30 @@ No LVS on asap7
    no LVS deck. The equivalence check above stands in, and the row stands in ``signoff/pending``.
 
 Detailed routing time
-   The detailed router's first two passes take about 16 CPU-minutes each on this logic (3,717
-   violations after the first, 330 after the second), and it is clean after the fifth. A floorplan at
-   35 % and a density of 0.45 was only 13 % faster halfway through the first pass, so the floorplan
-   stays at 45 %. The router sets the flow bench's run time.
+   The flow bench takes about 64 CPU-minutes, 45 of them in the detailed router. Pin access (about
+   3.6 CPU-minutes, once for global and once for detailed routing) and the router's first two passes
+   (about 15 CPU-minutes each, with 3,717 violations left after the first and 330 after the second)
+   barely shrink with the floorplan. Three attempts, run directly with ``python3 -m pufir.flow`` on
+   two threads:
+
+   - A floorplan at 35 % with a density of 0.45 (commit 0292186) was only 13 % faster halfway
+     through the first pass.
+   - Synthesis for area (``ABC_AREA``, commit 1c960b4) gave 16,011 cells against 16,539 and slacks of
+     61.5 and 64.1 ps at the slow corner, but took 65 CPU-minutes in all, with a first pass of 14.5.
+   - Floorplans at 30 % with 0.45 and at 25 % with 0.35 (commit 1c960b4) left 593 and 666
+     violations at 30 % of the first pass, against 657 at 45 %, and reached 60 % of it no sooner.
+
+   The floorplan stays at 45 %, and the flow runs on four threads to shorten its wall time. With the
+   flow and its planted fault, CI takes more than the 150 CPU-minutes that a 2-core machine allows.
+   Most of the cells are in ``lms_adapt`` (about 7,400 of 12,500 generic cells), whose tap votes
+   take two 32-bit population counts and two shifters for each of five taps every word. Voting one
+   tap a word cycle would cut that to a fifth, at a fifth of the adaptation rate, which is a change
+   to the logic and its bench. Kept open.
+
+Router's count against a check of the routed database
+   ``drt::check_drc`` run alone on the routed database (``5_2_route.odb`` of the flow bench's run on
+   commit 0292186, 4 minutes on one thread) lists 106 marks where the router's last pass reports
+   none: 70 end-of-line keep-out, 17 metal spacing, 7 corner spacing, 7 end-of-line spacing and 5
+   minimum width, on M2 to M4. Each names a single net and covers a few nanometres. The final
+   database gives the same 106. The cause is not found. flow_violations reads the router's own
+   count, and the marks stand in ``signoff/pending``.

@@ -90,7 +90,7 @@ Findings on the plan
      - serious
      - The 2 GHz transfer from the deserialiser to the logic has no timing agreement, so hold can fail at one corner while every row passes.
      - ``des_1to4`` launches its nibbles on the falling edge of ck2g and the gearbox captures on the rising edge.
-     - The deserialiser bench prints the nibble delay after ck2g falls: 62.2 to 69.1 ps at ss and 34.3 to 37.6 ps at ff. The flow's input delays wait for the flow (listed in ``signoff/pending``).
+     - The deserialiser bench prints the nibble delay after ck2g falls: 62.2 to 69.1 ps at ss and 34.3 to 37.6 ps at ff. The flow's constraints give the gearbox inputs 69.1 ps at most and 34.3 ps at least after ck2g falls, and the routed logic meets setup and hold at the slow and fast corners with a 5 % derate (datasheet, Logic layout).
 
 Review after the first lane
 ---------------------------

@@ -33,7 +33,7 @@ export TNS_END_PERCENT = 100
 export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_step 5 -allow_congestion -verbose
 
 # Fixed seed, cores and iteration counts, so that a run repeats on any machine.
-export NUM_CORES = 2
+export NUM_CORES = 4
 export OR_SEED = 1
 export DETAILED_ROUTE_END_ITERATION = 20
 export SKIP_LAST_GASP = 1
