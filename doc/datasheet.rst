@@ -688,7 +688,7 @@ earlier ones, line and delay on commit 6b49bba, and slicer_func, clock and des o
    * - ff, R and C 15 % high
      - tap delay 42.3 ps at the ff code and stage loss 2.96 dB at the line bench's code 5, because
        the trim table is keyed by process alone. Codes 0 and 1 give 29.9 and 32.0 ps with 1.67 and
-       1.90 dB (delay). The stage gain is 0.979 to 0.992. rl, summer, tap, tap_transfer, clock and
+       1.90 dB (delay). The stage gain reaches 1.05. rl, summer, tap, tap_transfer, clock and
        des meet their rows.
 
 The slicer's own bench decided its inputs at every crossing. signoff refuses a cscale setting on the

@@ -412,8 +412,22 @@ Gain loop at its floor with R and C 15 % high
    range at the bottom, not at the top. With an rvt output pair (floor 0.07 V lower) the gain was
    0.981 to 1.004. An sram output pair lowers the floor by 0.15 V and gives 0.979 to 0.992 there,
    and at tt, ss and ff the stage gain now stays within 0.954 to 0.986 (0.953 to 0.998 before, the
-   top at ff and 100 °C, which the lower floor also brought down). Kept in commit 6b49bba. The tap
-   delay at the ff code is still 42.3 ps there (see Trim code at the passive crossings).
+   top at ff and 100 °C, which the lower floor also brought down). It was kept in commit 6b49bba
+   and taken out again, because together with the engines' retimed words it moved the trained codes
+   at tt and ss, and w2 trained to its end stop there on the model bench (clean-clone CI run of
+   commit d0bd033). With the lvt pair and the retimed words no code reaches an end stop at tt, ss or
+   ff. The crossing's gain is 1.05 again, and the tap delay at the ff code is 42.3 ps there either
+   way (see Trim code at the passive crossings). Kept open.
+
+Eye search at the end of the weights' range
+   w2 and w0 train to within one or two codes of their end stops at every corner, where the eye is
+   flat, and the eye search's last step of two codes on a 16-word window decides between 29 and 31.
+   With the sram pair in the gain loop, w2 ended at −31 at tt and ss (clean-clone CI run of commit
+   d0bd033). On copies of that commit the model bench gave, with the lvt pair, w2 at −28, −29 and
+   −30 at tt, ss and ff; with the cursor at code 20, w2 at −31 at tt still; and with the cursor at
+   19, no end stop but w0 at 30 and eyes 1.2 and 0.5 mV lower at tt and ff. The lvt pair and the cursor at 21 are
+   kept. A search that averages more words before its last step would make the end stop less a
+   matter of chance; that is a change to the logic.
 
 Gain loop at its ceiling with R and C 15 % low
    At ss with resistors and capacitors 15 % low the stage gain is 0.229 at 100 °C and 0.544 at 0 °C

@@ -128,10 +128,8 @@ Xpre3 pre2x pre2y pre3x pre3y nbias vdd vss dly_preamp
 Xpre4 pre3x pre3y pre4x pre4y nbias vdd vss dly_preamp
 
 * output amplifier, vctl rises while the chain gain is low
-* The sram pair sets errtail, and so the floor of vctl, about 0.15 V lower than lvt did. At ff
-* and 100 C with R 15 % high the lvt floor (0.31 V) left the auxiliary tails on and a gain of 1.05.
-Nerrd errm pre4y errtail vss nmos_sram l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-Nerro vctl pre4x errtail vss nmos_sram l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
+Nerrd errm pre4y errtail vss nmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
+Nerro vctl pre4x errtail vss nmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 Nerrtail errtail nbias vss vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 Nerrmd errm errm vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
 Nerrmo vctl errm vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}

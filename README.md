@@ -38,11 +38,11 @@ The lane carries PRBS7 without errors at every corner on the codes that the logi
 
 ![Summer eye at ss](doc/eye_ss.png)
 
-Documents: `doc/datasheet.rst` (the slice's datasheet, with ports, registers, gain budget, planted faults, crossed corners and margins), `doc/design_review.rst` (review findings and their status) and `doc/design_notes.rst` (each design failure with its cause and fix).
+Documents: `doc/datasheet.rst` (the slice's datasheet, with ports, registers, gain budget, the logic's layout, planted faults, crossed corners and margins), `doc/design_review.rst` (review findings and their status) and `doc/design_notes.rst` (each design failure with its cause and fix).
 
 ## Set-up and use
 
-`signoff` (the machine's sign-off command, see `signoff help`) is a tool this project needs, together with ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 12 or later, Yosys with read_slang and Python 3.11 (cocotb and the other Python packages come from `requirements.txt`). Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
+`signoff` (the machine's sign-off command, see `signoff help`) is a tool this project needs, together with ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with its asap7 platform (OpenROAD, Yosys with read_slang, yosys-abc), Icarus Verilog 12 or later and Python 3.11 (cocotb and the other Python packages come from `requirements.txt`). Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason.
 
 | Command | What it does |
 |---|---|
