@@ -12,7 +12,7 @@ against a threshold, and a 1:4 deserialiser on each half brings their decisions 
 Every figure here is from the schematic (pre-layout SPICE subcircuits on the kit's predictive
 models, estimated wire loads of 0.15 fF a net) unless it says it comes from the model. Nothing
 analog is drawn on ASAP7. Unless a line says otherwise, a figure comes from the clean-clone CI run
-named in the README (``signoff run signoff/pufir.toml``, 2026-12-20, commit 9386083).
+named in the README (``signoff run signoff/pufir.toml``, 2026-12-20, commit 401dc9e).
 
 Operating conditions
 --------------------
@@ -107,29 +107,29 @@ compares 127 PRBS7 bits after 32 settling bits at each corner, which proves no l
      - 0
      - 0
    * - summer eye height
-     - 25.1 mV
-     - 20.4 mV
-     - 25.2 mV
+     - 25.5 mV
+     - 20.3 mV
+     - 24.7 mV
      - at least 50 mV at ss
    * - summer eye width
-     - 0.818 UI
-     - 0.841 UI
-     - 0.758 UI
+     - 0.789 UI
+     - 0.842 UI
+     - 0.848 UI
      - at least 0.45 UI at ss
    * - energy, clock buffers included
-     - 0.314 pJ/bit
-     - 0.336 pJ/bit
-     - 0.366 pJ/bit
+     - 0.315 pJ/bit
+     - 0.338 pJ/bit
+     - 0.364 pJ/bit
      - at most 1.6 pJ/bit at tt (stretch 1.0)
    * - model eye height against the transistors
-     - 0.87 %
-     - 0.75 %
-     - 0.29 %
+     - 0.96 %
+     - 0.61 %
+     - 0.96 %
      - at most 20 %
    * - model eye height, noise-free (model)
-     - 24.9 mV
+     - 25.2 mV
      - 20.2 mV
-     - 25.1 mV
+     - 24.5 mV
      - at least 50 mV at ss
    * - reference eye, linear program on the same responses (model)
      - 26.3 mV
@@ -137,14 +137,14 @@ compares 127 PRBS7 bits after 32 settling bits at each corner, which proves no l
      - 26.0 mV
      -
    * - trained eye over the reference eye (model)
-     - 0.948
+     - 0.960
      - 0.936
-     - 0.966
+     - 0.941
      - at least 0.8 (project row)
    * - margin at an estimated 1e-12, 1 mV rms noise and 0.02 UI rms random jitter (model)
-     - 5.9 mV
+     - 6.1 mV
      - 3.6 mV
-     - 5.6 mV
+     - 5.8 mV
      - stretch, 20 mV
    * - sampling instant t_m on the pulse responses
      - 397.2 ps
@@ -157,14 +157,14 @@ compares 127 PRBS7 bits after 32 settling bits at each corner, which proves no l
      - 25.9 ps
      -
    * - trained weights w0 to w4
-     - 26, 21, −30, −8, 5
+     - 26, 21, −28, −10, 7
      - 30, 21, −29, −8, 4
-     - 26, 21, −28, −12, 9
+     - 28, 21, −30, −6, 3
      -
    * - trained threshold, summer trim, slicer trims
-     - 5, 0, −1
-     - 5, 0, 0
-     - 3, 0, −1
+     - 4, 0, −1
+     - 4, 0, 1
+     - 4, 0, −2
      -
    * - delay trim code (from ``pufir/trim_table.csv``)
      - 5
@@ -177,8 +177,8 @@ eye that the five weights allow on the ss pulse responses is 21.6 mV, so better 
 gap: the full-scale gain from pad to summer must rise (see the gain budget). The row stays open in
 ``signoff/pending``.
 
-The eye plots below come from ``signoff sim`` runs of the lane at each corner on commit 017f245,
-whose lane figures agree with the CI run's to the digits given here.
+The eye plots below are drawn (``python -m pufir.plots eye``) from the lane's own run folders in that
+CI run.
 
 .. image:: eye_tt.png
 .. image:: eye_ss.png
@@ -505,19 +505,16 @@ slicer (see that folder's README), so the codes below differ from the lane's.
    * - reset in Icarus
      - 0 unknown output bits of 192, during reset and after
 
-The table is from ``python3 -m pufir.logic_bench`` on commit c7d056f (2026-12-20), after the engines
-started taking the gearbox's words a word cycle later (see Logic layout). The earlier logic trained in
-5,549, 6,158 and 6,588 word cycles to 0.948, 0.944 and 0.944 of the reference eye in the CI run.
-On the present logic the model bench (``signoff sim`` at tt, ss and ff, commit 1724733) trains to
-0.960, 0.936 and 0.941 of the best eye that the weights allow, with no code at an end stop, and its
-eye heights are 25.2, 20.2 and 24.5 mV. The lane has not been run again on it.
+The table is from the logic bench in the CI run. The engines take the gearbox's words a word cycle
+after the gearbox loads them (see Logic layout). Before that change the same cases trained in 5,549,
+6,158 and 6,588 word cycles to 0.948, 0.944 and 0.944 of the reference eye.
 
 The planted logic fault (``tests/faults/lms_error_sign.patch``, the LMS error's sign inverted) is
 caught by this bench in the sign-off run (see Planted faults).
 
-Training on the model takes 5,700 to 6,300 word cycles (11 to 13 µs of the slice's time) and about
-10 CPU-seconds a corner in Icarus. The trace below is from a ``signoff sim`` run of the model bench
-at tt on commit 017f245, whose trained codes are the same as the CI run's.
+Training on the model takes 5,821 to 6,212 word cycles (11.6 to 12.4 µs of the slice's time) and
+about 10 CPU-seconds a corner in Icarus. The trace below is drawn from the model bench at tt in the
+CI run.
 
 .. image:: training_tt.png
 
@@ -606,11 +603,11 @@ The kit's corners are ±10 % of 0.7 V, wider than the specification's ±5 %.
      - 1,965 µm²
      -
 
-The run is ``signoff sim signoff/pufir.toml flow --out /tmp/flow-run2`` on commit 0292186
-(2026-12-20), and every figure above is from its routed layout. Its cells include 713 tap cells,
-1,160 tie cells (each register's unused asynchronous set or reset), 122 clock buffers and 769 repair
-buffers. The flow took 35 minutes on 2 cores (64 CPU-minutes), most of it in the detailed
-router's first two passes (about 16 CPU-minutes each).
+The figures are from the flow bench in the CI run named in the README, on the routed layout of
+commit 401dc9e. The cells include 713 tap cells, 1,160 tie cells (each register's unused
+asynchronous set or reset), 122 clock buffers and 769 repair buffers. The flow took 25.7 minutes on
+four threads there (72.5 CPU-minutes in its steps), most of it in the detailed router's pin access
+and first two passes. An earlier run on two threads (commit 0292186) gave the same figures.
 
 The stock flow's ``make lvs`` stops at once on asap7, because the platform has no CDL netlists of its
 cells and no LVS deck, so the layout is not compared with a netlist. The flow bench stands in with an
@@ -622,7 +619,8 @@ but not the drawn shapes of the GDS. The row stands in ``signoff/pending``.
 .. figure:: logic_layout.png
    :width: 50 %
 
-   The routed logic, metals M2 to M7 (``make layout-plot FLOW_RUN=/tmp/flow-run2/spec/flow/tt``).
+   The routed logic of the CI run, metals M2 to M7 (``make layout-plot FLOW_RUN=RUN``, with RUN the
+   flow bench's run folder).
 
 Energy
 ------
@@ -649,13 +647,14 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
      - logic_failures (logic bench)
    * - ``summer_load_half``
      - the summer load resistors at 500 Ω for 1 kΩ
-     - trained_end_stops (model bench): the summer's gain and pole move and w2 trains to its end
-       stop at ss. The model's eye height, 2.2 mV lower at ss in a ``signoff sim`` run of the
-       patched copy of commit 3a134fd (model), already misses its limit and so cannot catch it.
+     - trained_end_stops (model bench). Not caught in the CI run: w2 trains to −26, −27 and −23 at
+       tt, ss and ff, inside its range, since the engines take the gearbox's words a word cycle
+       later, and the model's eye falls by 1.4 to 2.4 mV (18.8 mV at ss), where
+       model_eye_height_ss already misses. It stands in ``signoff/pending``.
    * - ``logic_route_cut_short``
      - the logic's detailed-route iteration limit cut from 20 to 1
-     - flow_violations (flow bench): 330 violations left after the router's first two passes, in a
-       ``signoff sim`` run of the patched copy (the slacks stay within 1 ps of the clean run's)
+     - flow_violations (flow bench): 330 violations left after the router's first two passes in
+       the CI run
    * - ``quad_fins``
      - one device of the tap's quad with 48 fins where its three partners have 40
      - tap_cin_change (tap bench): the input capacitance then changes by 1.8 to 5.4 % with the
@@ -712,7 +711,9 @@ wire load on the eight deck benches, whose own text never names it although thei
 decks are rerun by ``pufir.wire_loads`` from the deck that signoff composed, with only the wire load
 changed. Each is also rerun unchanged, and a rerun that does not give signoff's own figure is noted
 under the table. The run is on the schematic. The design aims every binding row at 25 % margin at
-its worst corner.
+its worst corner. The table comes from the commits that it names, before the logic's engines took
+the gearbox's words a word cycle later, and was not run again after that change. The CI run's own
+figures are in Results.
 
 .. include:: margins.rst
 
@@ -746,7 +747,7 @@ With the wire loads doubled, these rows miss:
 Two more rows keep less margin with the loads doubled: trained_eye_ratio falls to 0.821 at tt (3 %)
 and the summer pole to 14.3 GHz at ss (19 %). Every row missed here stands in ``signoff/pending``. The model's margin at an estimated 1e-12
 (1 mV rms noise and 0.02 UI rms random jitter) is scanned over the sampling instant below, from the
-model bench at each corner in the same nominal run.
+model bench at each corner in the CI run named in the README.
 
 .. image:: margin_scan.png
 

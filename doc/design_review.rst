@@ -60,7 +60,7 @@ Findings on the plan
      - moderate
      - With full scale equal to the cursor's weight, the best weights sit on the end stops.
      - The cursor is held at two thirds of full scale (code 21 of 31).
-     - The model bench prints every trained code and the count at an end stop (project row trained_end_stops). The reference eye itself puts taps 0 and 2 at their stops.
+     - The model bench prints every trained code and the count at an end stop (project row trained_end_stops), met at every corner. The reference eye itself puts taps 0 and 2 at their stops, and the trained w0 and w2 end within one or two codes of them, so the eye search's last step can decide an end stop (design notes, Eye search at the end of the weights' range).
    * - R9
      - moderate
      - The CPU budget left out the faults' reruns and the model bench's own decks.
@@ -139,7 +139,7 @@ with numpy and a linear program.
        which a machine with 2 cores cannot finish within 120 minutes.
      - The whole of CI costs at most 150 CPU-minutes: shorter decks, never fewer corners, seeds or
        rows.
-     - The clean-clone CI run took 22.4 minutes on 8 cores and 100.8 CPU-minutes in all (README), so a machine with 2 cores needs about an hour. The lane costs 12.5 to 16.5 CPU-minutes a corner (33 before), and the divider, slicer, deserialiser and clock benches about 40 CPU-minutes over three corners (135 before).
+     - Not met since the logic's flow joined CI. The clean-clone CI run of commit 401dc9e took 56.1 minutes on 8 cores and 241.2 CPU-minutes in all (README), of which the flow bench and its planted fault took about 135 in their steps. Before the flow, the run of commit 9386083 took 22.4 minutes and 100.8 CPU-minutes. The detailed router sets the flow's time (design notes, Detailed routing time), and the row stands in ``signoff/pending``.
    * - R17
      - serious
      - Sign-sign LMS with a median level settles on zero-forcing weights, at best 0.42 of the best
