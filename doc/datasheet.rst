@@ -651,6 +651,14 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
        tt, ss and ff, inside its range, since the engines take the gearbox's words a word cycle
        later, and the model's eye falls by 1.4 to 2.4 mV (18.8 mV at ss), where
        model_eye_height_ss already misses. It stands in ``signoff/pending``.
+   * - ``wdac_bits_swapped``
+     - the weight DAC's code buffers of bits 2 and 4 take each other's code bit, so codes 8 to 11
+       give less weight than codes 4 to 7 (0.34 to 0.47 of full scale against 0.65 to 0.75 at ss)
+     - trained_eye_ratio (model bench): 0.637 at ss and 0.758 at tt against at least 0.8, and 0.820
+       at ff, where the CI run gives 0.936, 0.960 and 0.941 without it. Training stops w0 at 6 and
+       w2 at −6 or −7, below the drop at code 8, and the reference eye is unchanged, because codes
+       21 and 31 set both bits. From the model, on a copy of commit 50e13ff with the patch applied
+       (``signoff sim signoff/pufir.toml model --corner CORNER``)
    * - ``logic_route_cut_short``
      - the logic's detailed-route iteration limit cut from 20 to 1
      - flow_violations (flow bench): 330 violations left after the router's first two passes in

@@ -102,6 +102,22 @@ Behavioural stand-ins left behind
    point without a solution, and they had no trims to measure. They were removed with the lane's
    option for them, because every deck now runs on the transistor blocks.
 
+Planted model fault that training survives
+   With the retimed words the summer-load fault no longer drives w2 to its end stop, so another circuit
+   fault was needed that the model bench catches on a met row. A fault that closes the eye makes the
+   training fail its PRBS check, and the bench then stops with an error, which is no catch: the gain
+   loop's error taken from the sum of the replica's output and input (the line dead beyond tap 0) and
+   the weight DAC's bit order reversed both ended as failed:check. A fault that only moves the
+   responses leaves the trained eye at 0.81 to 0.95 of the reference, with the largest weights a code
+   or two short of their end stops: the threshold DAC's bit order reversed (0.888), one quad drain's
+   junction area with e-12 for e-15 (0.811), the replica's last cell at one fin for four (0.949) and
+   one replica load at 18.27 kΩ for 12.87 kΩ (0.954). A weight DAC that is not monotonic stops the
+   code-by-code steps of training, while the reference eye, which takes any weight, stays. With bits 1
+   and 3 swapped the ratio was 0.540, but its 11.7 mV eye is close to what the PRBS check passes. With
+   bits 2 and 4 swapped it was 0.637 with a 13.8 mV eye, and that swap is the planted fault
+   (``wdac_bits_swapped``). All at ss, on copies of commit 51f5c42 (``signoff sim signoff/pufir.toml
+   model --corner ss``, model).
+
 Channel
 -------
 
