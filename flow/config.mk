@@ -28,8 +28,8 @@ export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 20
 export TNS_END_PERCENT = 100
 
-# Global route goes on past overflow, so that a congested floorplan ends as the detailed router's
-# violations, which the flow bench reports, rather than as a stopped flow.
+# Global route goes on past overflow and writes its database, so that the flow bench can report the
+# overflow as a figure rather than stop on the router's error.
 export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_step 5 -allow_congestion -verbose
 
 # Fixed seed, cores and iteration counts, so that a run repeats on any machine.

@@ -1,4 +1,5 @@
-"""The logic through the kit's stock flow on asap7: route violations, and slack at the slow and fast corners with a 5% derate."""
+"""The logic through the kit's stock flow on asap7: floorplan density, global-route overflow, route violations, and slack
+at the slow and fast corners with a 5% derate."""
 
 import json
 import math
@@ -11,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 SLACK_SCRIPT = ROOT / "flow" / "slack.tcl"
+DENSITY_SCRIPT = ROOT / "flow" / "floorplan_density.tcl"
 DESIGN = "pufir_logic"
 CORNERS = ("slow", "fast")
 # an unconstrained design reports a slack of about 1e30 s
@@ -80,6 +82,55 @@ def parse_design_size(text):
     return count, float(area)
 
 
+def parse_congestion_report(text):
+    """Total overflow, in tracks, of the last congestion report that the global router printed."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.rstrip().endswith("Final congestion report:")]
+    if not starts:
+        raise ValueError("the log holds no final congestion report of the global router")
+    table = lines[starts[-1] + 1:]
+    if len(table) < 5 or "Total Overflow" not in table[0] or not re.fullmatch(r"-+", table[1].strip()):
+        raise ValueError("the congestion report lacks its header")
+    layers = 0
+    for line in table[2:]:
+        if re.fullmatch(r"-+", line.strip()):
+            break
+        if not re.fullmatch(r"\S+\s+\d+\s+\d+\s+[\d.]+%\s+\d+\s*/\s*\d+\s*/\s*\d+", line.strip()):
+            raise ValueError(f"unexpected layer line in the congestion report: {line!r}")
+        layers += 1
+    total = table[3 + layers] if len(table) > 3 + layers else ""
+    match = re.fullmatch(r"Total\s+\d+\s+\d+\s+[\d.]+%\s+\d+\s*/\s*\d+\s*/\s*(\d+)", total.strip())
+    if not layers or not match:
+        raise ValueError(f"the congestion report has {layers} layers and the total line {total!r}")
+    return int(match.group(1))
+
+
+def parse_synth_cells(text):
+    """Cell count of the top module in Yosys's stat report of the synthesised netlist."""
+    section = re.search(rf"^=== {DESIGN} ===$(.*?)(?=^=== |\Z)", text, re.MULTILINE | re.DOTALL)
+    if not section:
+        raise ValueError(f"the stat report has no section for {DESIGN}")
+    match = (re.search(r"^\s*(\d+)\s+\S+\s+cells\s*$", section.group(1), re.MULTILINE)
+             or re.search(r"^\s*Number of cells:\s+(\d+)\s*$", section.group(1), re.MULTILINE))
+    if not match or int(match.group(1)) <= 0:
+        raise ValueError(f"the stat report gives no cell count for {DESIGN}")
+    return int(match.group(1))
+
+
+def parse_floorplan_density(text):
+    """Density of the floorplan's cells spread evenly over the core's free area, from flow/floorplan_density.tcl."""
+    values = re.findall(r"^pufir_floorplan_density (\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise ValueError(f"expected one floorplan density line, found {len(values)}")
+    try:
+        density = float(values[0])
+    except ValueError:
+        raise ValueError(f"floorplan density {values[0]!r} is not a number") from None
+    if not math.isfinite(density) or density <= 0:
+        raise ValueError(f"floorplan density {values[0]}")
+    return density
+
+
 def parse_make_variable(text, name):
     """Words of a variable from the flow's 'make print-NAME'."""
     for line in text.splitlines():
@@ -123,8 +174,18 @@ def make_command(work):
     return ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}"]
 
 
+def flow_folders(work):
+    return tuple(work / kind / "asap7" / DESIGN / "base" for kind in ("results", "logs", "reports"))
+
+
+def floorplan_density(work, make, env):
+    text = run(make + ["run", f"RUN_SCRIPT={DENSITY_SCRIPT}", "RUN_LOG_NAME_STEM=floorplan_density"],
+               work / "floorplan_density.log", work, env)
+    return parse_floorplan_density(text)
+
+
 def corner_slack(work, corner, libraries, env):
-    results = work / "results" / "asap7" / DESIGN / "base"
+    results = flow_folders(work)[0]
     corner_env = dict(env, PUFIR_LIBRARIES=" ".join(libraries), PUFIR_ODB=str(results / "6_final.odb"),
                       PUFIR_SDC=str(results / "6_final.sdc"), PUFIR_SPEF=str(results / "6_final.spef"))
     for name in ("PUFIR_ODB", "PUFIR_SDC", "PUFIR_SPEF"):
@@ -147,7 +208,7 @@ def miter_script(libraries, synthesised, routed, aiger):
 
 def equivalence(work, libraries, env):
     """Proves with yosys-abc's dprove on a miter that the routed netlist does what the synthesised one does."""
-    results = work / "results" / "asap7" / DESIGN / "base"
+    results = flow_folders(work)[0]
     synthesised, routed = results / "1_2_yosys.v", results / "6_final.v"
     for netlist in (synthesised, routed):
         if not netlist.is_file():
@@ -163,11 +224,43 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     env = flow_env()
     make = make_command(work)
+    results, logs, reports = flow_folders(work)
 
+    # synthesis and floorplan
     try:
-        run(make + ["finish"], work / "flow.log", work, env)
-        logs = work / "logs" / "asap7" / DESIGN / "base"
-        reports = work / "reports" / "asap7" / DESIGN / "base"
+        run(make + ["floorplan"], work / "floorplan.log", work, env)
+        cells = parse_synth_cells((reports / "synth_stat.txt").read_text())
+        name = "PLACE_DENSITY"
+        target = float(parse_make_variable(run(make + [f"print-{name}"], work / "place_density.log", work, env),
+                                           name)[0])
+        density = round(floorplan_density(work, make, env), 3)
+    except (FlowError, OSError, ValueError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    print(f"synthesised netlist of {DESIGN}: {cells} cells")
+    print(f"synth_cells = {cells}")
+    print(f"floorplan_density = {density:.3f}", flush=True)
+    if density > target:
+        print(f"flow: the floorplan leaves the placer no room for its density of {target}, so the flow stops before "
+              "placement and the later rows get no figures")
+        return 0
+
+    # clock tree, repair and global routing
+    try:
+        run(make + ["grt"], work / "grt.log", work, env)
+        overflow = parse_congestion_report((logs / "5_1_grt.log").read_text())
+    except (FlowError, OSError, ValueError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    print(f"global_route_overflow = {overflow}", flush=True)
+    if overflow:
+        print("flow: global routing overflows, so the flow stops before detailed routing and the later rows get no "
+              "figures")
+        return 0
+
+    # detailed routing to the final layout, then its checks
+    try:
+        run(make + ["finish"], work / "finish.log", work, env)
         drc_report = reports / "5_route_drc.rpt"
         violations = route_violations((logs / "5_2_route.json").read_text(),
                                       drc_report.read_text() if drc_report.is_file() else None)
@@ -182,12 +275,12 @@ def main():
 
         if not equivalence(work, libraries["slow"], env):
             raise FlowError("the routed netlist is not equivalent to the synthesised one (dprove.log)")
-        cells, area = parse_design_size((logs / "6_report.json").read_text())
+        final_cells, area = parse_design_size((logs / "6_report.json").read_text())
     except (FlowError, OSError, ValueError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
-    print(f"routed layout of {DESIGN}: {cells} cells, {area:.1f} um2 of cells, in {work}")
+    print(f"routed layout of {DESIGN}: {final_cells} cells, {area:.1f} um2 of cells, in {work}")
     print("routed netlist proved equivalent to the synthesised netlist (yosys-abc dprove on a miter)")
     print(f"route_violations = {violations}")
     for corner in CORNERS:

@@ -82,3 +82,62 @@ def test_equivalence_verdict():
     assert flow.parse_equivalence(case("flow_dprove_different.txt")) is False
     with pytest.raises(ValueError):
         flow.parse_equivalence("ABC command line: \"read miter.aig; dprove\".\nReached limit on the number of timeframes (20).\n")
+
+
+def test_congestion_report_total_overflow():
+    assert flow.parse_congestion_report(case("flow_grt_clean.log")) == 0
+    assert flow.parse_congestion_report(case("flow_grt_overflow.log")) == 41
+
+
+def test_congestion_report_last_one_counts_in_either_order():
+    clean, overflow = case("flow_grt_clean.log"), case("flow_grt_overflow.log")
+    assert flow.parse_congestion_report(clean + overflow) == 41
+    assert flow.parse_congestion_report(overflow + clean) == 0
+
+
+@pytest.mark.parametrize("text", [
+    case("flow_grt_cut_short.log"),
+    case("flow_grt_garbled.log"),
+    case("flow_grt_clean.log").replace("Total Overflow", "Overflow"),
+    "[INFO GRT-0018] Total wirelength: 78679 um\n",
+    "",
+])
+def test_congestion_report_refuses_a_missing_garbled_or_cut_report(text):
+    with pytest.raises(ValueError):
+        flow.parse_congestion_report(text)
+
+
+def test_synthesised_cells_of_the_top_module():
+    assert flow.parse_synth_cells(case("flow_synth_stat.txt")) == 14697
+    submodule = "=== lms_adapt ===\n\n     7400 9.1E+02 cells\n\n"
+    assert flow.parse_synth_cells(submodule + case("flow_synth_stat.txt")) == 14697
+    assert flow.parse_synth_cells("=== pufir_logic ===\n\n   Number of cells:              14697\n") == 14697
+
+
+@pytest.mark.parametrize("text", [
+    case("flow_synth_stat.txt").replace("=== pufir_logic ===", "=== gearbox ==="),
+    case("flow_synth_stat.txt").replace("14697 1.86E+03 cells", "14697 1.86E+03"),
+    "=== pufir_logic ===\n\n        0 0 cells\n",
+    "",
+])
+def test_synthesised_cells_refuse_a_missing_or_garbled_report(text):
+    with pytest.raises(ValueError):
+        flow.parse_synth_cells(text)
+
+
+def test_floorplan_density():
+    assert flow.parse_floorplan_density(case("flow_floorplan_density.txt")) == pytest.approx(0.52)
+    assert flow.parse_floorplan_density("pufir_floorplan_density 0.9800000190734863\n") == pytest.approx(0.98)
+
+
+@pytest.mark.parametrize("text", [
+    "[INFO GPL-0022] Initialize gpl and calculate uniform density.\n",
+    "pufir_floorplan_density nan\n",
+    "pufir_floorplan_density 0\n",
+    "pufir_floorplan_density 0.52.1\n",
+    "pufir_floorplan_density 0.52\npufir_floorplan_density 0.98\n",
+    "",
+])
+def test_floorplan_density_refuses_a_missing_garbled_or_repeated_line(text):
+    with pytest.raises(ValueError):
+        flow.parse_floorplan_density(text)
