@@ -528,6 +528,15 @@ clock tree and timing repair see both corners at once. The bench then times the 
 the parasitics that OpenRCX extracts from it, at each corner in a session of its own, with a 5 %
 derate early and late on every cell and net.
 
+The bench runs the flow in three stages and stops at the first stage that fails, so that a bad
+floorplan costs minutes rather than the whole flow. After the floorplan it prints the synthesised
+cell count and the floorplan density, which is the density that the cells would have if spread
+evenly over the core's free area. The placer raises its own target density to that figure when the
+flow's 0.60 is lower, so a higher figure means that the floorplan is too small for the flow's
+settings, and the bench stops before placement. After global routing it prints the global router's
+overflow, and stops before detailed routing if there is any. The rows that a stopped bench leaves
+without a figure fail.
+
 .. list-table:: Flow settings
    :header-rows: 1
 
@@ -581,6 +590,12 @@ The kit's corners are ±10 % of 0.7 V, wider than the specification's ±5 %.
    * - Figure
      - Value
      - Limit
+   * - floorplan density
+     - 0.520
+     - at most 0.60
+   * - global-route overflow
+     - 0 tracks
+     - 0
    * - route violations after detailed routing
      - 0
      - 0
@@ -596,6 +611,9 @@ The kit's corners are ±10 % of 0.7 V, wider than the specification's ±5 %.
    * - hold slack, fast corner
      - 24.09 ps
      - at least 0
+   * - synthesised cells
+     - 14,697
+     - aim 8,270 (stretch)
    * - cells (tap and tie cells in, fillers out)
      - 16,539
      -
@@ -604,10 +622,35 @@ The kit's corners are ±10 % of 0.7 V, wider than the specification's ±5 %.
      -
 
 The figures are from the flow bench in the CI run named in the README, on the routed layout of
-commit 401dc9e. The cells include 713 tap cells, 1,160 tie cells (each register's unused
-asynchronous set or reset), 122 clock buffers and 769 repair buffers. The flow took 25.7 minutes on
-four threads there (72.5 CPU-minutes in its steps), most of it in the detailed router's pin access
-and first two passes. An earlier run on two threads (commit 0292186) gave the same figures.
+commit 401dc9e, except the floorplan density, the global-route overflow and the synthesised cells.
+Those come from the flow bench run on commit 7b42301 (``signoff sim signoff/pufir.toml flow --corner
+tt --out build/flow_run``), on the same logic, whose route violations, slacks and cells equal the CI run's
+to the hundredth of a picosecond. The cells include 713 tap cells, 1,160 tie cells (each register's
+unused asynchronous set or reset), 122 clock buffers and 769 repair buffers. The synthesised logic
+has 14,697 cells, against the aim of half the first layout's 16,539. The flow took 25.7 minutes on
+four threads in the CI run (72.5 CPU-minutes in its steps), most of it in the detailed router's pin
+access and first two passes. An earlier run on two threads (commit 0292186) gave the same figures.
+The run on commit 7b42301 took 33.4 minutes and 93.9 CPU-minutes in all, on a machine that other
+runs shared, and its steps split as below.
+
+.. list-table:: Flow bench stages (run on commit 7b42301)
+   :header-rows: 1
+
+   * - Stage
+     - Flow steps
+     - CPU-minutes
+   * - floorplan
+     - synthesis, floorplan
+     - 2.8
+   * - global routing
+     - placement, clock tree, repair, global routing
+     - 17.9
+   * - the rest
+     - detailed routing (67.3), fill, extraction and final report
+     - 70.4
+   * - outside the flow's steps
+     - floorplan density, slack at each corner, equivalence, the bench itself
+     - 2.8
 
 The stock flow's ``make lvs`` stops at once on asap7, because the platform has no CDL netlists of its
 cells and no LVS deck, so the layout is not compared with a netlist. The flow bench stands in with an
@@ -651,10 +694,10 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
        tt, ss and ff, inside its range, since the engines take the gearbox's words a word cycle
        later, and the model's eye falls by 1.4 to 2.4 mV (18.8 mV at ss), where
        model_eye_height_ss already misses. It stands in ``signoff/pending``.
-   * - ``logic_route_cut_short``
-     - the logic's detailed-route iteration limit cut from 20 to 1
-     - flow_violations (flow bench): 330 violations left after the router's first two passes in
-       the CI run
+   * - ``logic_floorplan_small``
+     - the logic's core utilisation typed as 75 % for 45 %
+     - flow_floorplan_density (flow bench): 0.87 against 0.60, so the bench stops before placement,
+       after 3.1 CPU-minutes (flow bench on commit 7b42301, in a patched copy)
    * - ``quad_fins``
      - one device of the tap's quad with 48 fins where its three partners have 40
      - tap_cin_change (tap bench): the input capacitance then changes by 1.8 to 5.4 % with the

@@ -589,3 +589,25 @@ Router's count against a check of the routed database
    minimum width, on M2 to M4. Each names a single net and covers a few nanometres. The final
    database gives the same 106. The cause is not found. flow_violations reads the router's own
    count, and the marks stand in ``signoff/pending``.
+
+Planted layout fault rerunning the whole flow
+   The planted layout fault cut the detailed router's iterations, so its rerun went through the
+   whole flow (62.0 CPU-minutes in the CI run of commit 401dc9e), and the flow bench with its fault
+   took about 134 of CI's 150 CPU-minutes. The bench now runs the flow in stages (floorplan, global
+   routing, the rest) and stops at the first that fails, and the planted fault is a floorplan far
+   too small, which the floorplan density catches before placement in about 3 CPU-minutes.
+
+Small floorplan unseen by the global router
+   We first aimed the fault at the global router's overflow, but on asap7 the global router finds
+   room for a floorplan that is far too small. Global routes of placed databases, made by a script
+   of our own with the flow's global-route arguments (``make ... place`` on commit 51f5c42 with the
+   setting changed in a wrapper configuration), gave no overflow at all for a core utilisation of
+   85 % (the placer raised its density from 0.60 to 0.95 by itself, GPL-0302, and M2 was 45 % used),
+   for core aspect ratios of 10 and 100, or for the present floorplan routed on M2 and M3 alone.
+   Only layer ranges far narrower than the flow's gave overflow: 10 tracks on M2 and M3 at 85 %, and
+   2,072 on M6 and M7 at 45 %. A ``MIN_ROUTING_LAYER`` of M6 in the configuration did not narrow
+   them, because the global router then starts at the clock's M4. Reaching global routing also
+   costs 23.5 CPU-minutes on this logic (7.7 of them in pin access), past the 10 that the fault
+   may take. The fault is therefore caught by the floorplan density, the figure that the placer
+   compares with its target, and the overflow row stands for congestion that the global router
+   does see.

@@ -179,6 +179,8 @@ def flow_folders(work):
 
 
 def floorplan_density(work, make, env):
+    # The flow's run target pipes OpenROAD through tee, which hides its exit status, so only the
+    # density line itself tells that the script ran.
     text = run(make + ["run", f"RUN_SCRIPT={DENSITY_SCRIPT}", "RUN_LOG_NAME_STEM=floorplan_density"],
                work / "floorplan_density.log", work, env)
     return parse_floorplan_density(text)
@@ -224,7 +226,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     env = flow_env()
     make = make_command(work)
-    results, logs, reports = flow_folders(work)
+    _, logs, reports = flow_folders(work)
 
     # synthesis and floorplan
     try:
