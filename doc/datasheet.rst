@@ -624,14 +624,14 @@ The kit's corners are ±10 % of 0.7 V, wider than the specification's ±5 %.
 The figures are from the flow bench in the CI run named in the README, on the routed layout of
 commit 401dc9e, except the floorplan density, the global-route overflow and the synthesised cells.
 Those come from the flow bench run on commit 7b42301 (``signoff sim signoff/pufir.toml flow --corner
-tt --out build/flow_run``), on the same logic, whose route violations, slacks and cells equal the CI run's
-to the hundredth of a picosecond. The cells include 713 tap cells, 1,160 tie cells (each register's
-unused asynchronous set or reset), 122 clock buffers and 769 repair buffers. The synthesised logic
-has 14,697 cells, against the aim of half the first layout's 16,539. The flow took 25.7 minutes on
-four threads in the CI run (72.5 CPU-minutes in its steps), most of it in the detailed router's pin
-access and first two passes. An earlier run on two threads (commit 0292186) gave the same figures.
-The run on commit 7b42301 took 33.4 minutes and 93.9 CPU-minutes in all, on a machine that other
-runs shared, and its steps split as below.
+tt --out build/flow_run``), on the same logic, whose route violations and cell count equal the CI
+run's and whose slacks agree with them to the hundredth of a picosecond. The cells include 713 tap
+cells, 1,160 tie cells (each register's unused asynchronous set or reset), 122 clock buffers and 769
+repair buffers. The synthesised logic has 14,697 cells, against the aim of half the first layout's
+16,539. The flow took 25.7 minutes on four threads in the CI run (72.5 CPU-minutes in its steps),
+most of it in the detailed router's pin access and first two passes. An earlier run on two threads
+(commit 0292186) gave the same figures. The run on commit 7b42301 took 33.4 minutes and 93.9
+CPU-minutes in all, on a machine that other runs shared, and its steps split as below.
 
 .. list-table:: Flow bench stages (run on commit 7b42301)
    :header-rows: 1
@@ -697,7 +697,7 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
    * - ``logic_floorplan_small``
      - the logic's core utilisation typed as 75 % for 45 %
      - flow_floorplan_density (flow bench): 0.87 against 0.60, so the bench stops before placement,
-       after 3.1 CPU-minutes (flow bench on commit 7b42301, in a patched copy)
+       after 2.7 CPU-minutes (flow bench on commit 13fc8a3, in a patched copy)
    * - ``quad_fins``
      - one device of the tap's quad with 48 fins where its three partners have 40
      - tap_cin_change (tap bench): the input capacitance then changes by 1.8 to 5.4 % with the

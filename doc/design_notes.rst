@@ -587,8 +587,19 @@ Router's count against a check of the routed database
    commit 0292186, 4 minutes on one thread) lists 106 marks where the router's last pass reports
    none: 70 end-of-line keep-out, 17 metal spacing, 7 corner spacing, 7 end-of-line spacing and 5
    minimum width, on M2 to M4. Each names a single net and covers a few nanometres. The final
-   database gives the same 106. The cause is not found. flow_violations reads the router's own
-   count, and the marks stand in ``signoff/pending``.
+   database gives the same 106, and so does the database of the flow bench run on commit 7b42301
+   (1.3 minutes on four threads there).
+
+   The marks come from the check, not from the layout. ``check_drc`` takes no layer range or rule
+   options and reads the routing layers from the database, as the router does, so the two see the
+   same settings. A check of the whole die splits it into tiles of seven gcells (3.99 µm), and every
+   one of the 106 marks lies within 36 nm of a tile edge, on the track next to it (M2 at
+   y = 3.969 µm, M3 at x = 31.941 µm and a few more). 84 of them lie on a wire that the database
+   holds, mostly a piece 33 to 36 nm long between two vias, and fall in the 2 to 8 nm between the
+   two via pads, as if the piece were missing. The same database checked in 324 boxes of one tile
+   each, shifted by half a tile, gives no mark at all (18.3 CPU-minutes in three single-thread
+   sessions).
+   flow_violations reads the router's own count.
 
 Planted layout fault rerunning the whole flow
    The planted layout fault cut the detailed router's iterations, so its rerun went through the
