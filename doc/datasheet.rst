@@ -531,9 +531,9 @@ derate early and late on every cell and net.
 The bench runs the flow in three stages and stops at the first stage that fails, so that a bad
 floorplan costs minutes rather than the whole flow. After the floorplan it prints the synthesised
 cell count and the floorplan density, which is the density that the cells would have if spread
-evenly over the core's free area. The placer raises its own target density to that figure when the
-flow's 0.60 is lower, so a higher figure means that the floorplan is too small for the flow's
-settings, and the bench stops before placement. After global routing it prints the global router's
+evenly over the core's free area. The placer sets the flow's target density of 0.60 aside when that
+figure is higher, so a higher figure means that the floorplan is too small for the flow's settings,
+and the bench stops before placement. After global routing it prints the global router's
 overflow, and stops before detailed routing if there is any. The rows that a stopped bench leaves
 without a figure fail.
 
