@@ -603,5 +603,38 @@ Router's count against a check of the routed database
    commit 0292186, 4 minutes on one thread) lists 106 marks where the router's last pass reports
    none: 70 end-of-line keep-out, 17 metal spacing, 7 corner spacing, 7 end-of-line spacing and 5
    minimum width, on M2 to M4. Each names a single net and covers a few nanometres. The final
-   database gives the same 106. The cause is not found. flow_violations reads the router's own
-   count, and the marks stand in ``signoff/pending``.
+   database gives the same 106, and so does the database of the flow bench run on commit 7b42301
+   (1.3 minutes on four threads there).
+
+   The marks come from the check, not from the layout. ``check_drc`` takes no layer range or rule
+   options and reads the routing layers from the database, as the router does, so the two see the
+   same settings. A check of the whole die splits it into tiles of seven gcells (3.99 µm), and every
+   one of the 106 marks lies within 36 nm of a tile edge, on the track next to it (M2 at
+   y = 3.969 µm, M3 at x = 31.941 µm and a few more). 84 of them lie on a wire that the database
+   holds, mostly a piece 33 to 36 nm long between two vias, and fall in the 2 to 8 nm between the
+   two via pads, as if the piece were missing. The same database checked in 324 boxes of one tile
+   each, shifted by half a tile, gives no mark at all (18.3 CPU-minutes in three single-thread
+   sessions).
+   flow_violations reads the router's own count.
+
+Planted layout fault rerunning the whole flow
+   The planted layout fault cut the detailed router's iterations, so its rerun went through the
+   whole flow (62.0 CPU-minutes in the CI run of commit 401dc9e), and the flow bench with its fault
+   took about 134 of CI's 150 CPU-minutes. The bench now runs the flow in stages (floorplan, global
+   routing, the rest) and stops at the first that fails, and the planted fault is a floorplan far
+   too small, which the floorplan density catches before placement in about 3 CPU-minutes.
+
+Small floorplan unseen by the global router
+   We first aimed the fault at the global router's overflow, but on asap7 the global router finds
+   room for a floorplan that is far too small. Global routes of placed databases, made by a script
+   of our own with the flow's global-route arguments (``make ... place`` on commit 51f5c42 with the
+   setting changed in a wrapper configuration), gave no overflow at all for a core utilisation of
+   85 % (the placer raised its density from 0.60 to 0.95 by itself, GPL-0302, and M2 was 45 % used),
+   for core aspect ratios of 10 and 100, or for the present floorplan routed on M2 and M3 alone.
+   Only layer ranges far narrower than the flow's gave overflow: 10 tracks on M2 and M3 at 85 %, and
+   2,072 on M6 and M7 at 45 %. A ``MIN_ROUTING_LAYER`` of M6 in the configuration did not narrow
+   them, because the global router then starts at the clock's M4. Reaching global routing also
+   costs 23.5 CPU-minutes on this logic (7.7 of them in pin access), past the 10 that the fault
+   may take. The fault is therefore caught by the floorplan density, the figure that the placer
+   compares with its target, and the overflow row stands for congestion that the global router
+   does see.
