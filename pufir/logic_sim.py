@@ -226,3 +226,26 @@ async def checker_job(dut):
     # the counts keep running between the two reads, so the words are read first
     words = await bench.read(PRBS_WORDS)
     _finish(dict(errors=await bench.read(PRBS_ERRORS), words=words))
+
+
+@cocotb.test()
+async def votes_job(dut):
+    """The LMS engine's subset slot and votes on random words, for each sampled tap in job['sampled']."""
+    job = _job()
+    bench = Bench(dut)
+    random = np.random.default_rng(job.get("seed", 1))
+    bench.stream = lambda position: (random.integers(0, 2, 32), random.integers(0, 2, 32))
+    await bench.reset()
+    adaptation = dut.dut.adaptation
+    records = []
+    for sampled in job["sampled"]:
+        await bench.write(CURSOR, (CURSOR_CODE << 8) | (sampled << 4) | CURSOR_TAP)
+        for _ in range(job["words"]):
+            await bench.word()
+            records.append(dict(sampled=sampled, cycle=bench.cycle,
+                                data=adaptation.data_word.value.to_unsigned(),
+                                error=adaptation.error_word.value.to_unsigned(),
+                                slot=adaptation.slot.value.to_unsigned(),
+                                level=adaptation.level_vote.value.to_signed(),
+                                taps=[adaptation.tap_vote[k].value.to_signed() for k in range(deck.TAPS)]))
+    _finish(records)

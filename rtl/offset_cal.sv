@@ -37,16 +37,6 @@ module offset_cal
     logic [8:0]  window_ones;
     logic [2:0]  window_words;
 
-    function automatic logic [5:0] ones16(input logic [15:0] bits);
-        logic [31:0] count;
-        // bit-parallel population count
-        count = 32'(bits) - ((bits >> 1) & 32'h5555_5555);
-        count = (count & 32'h3333_3333) + ((count >> 2) & 32'h3333_3333);
-        count = (count + (count >> 4)) & 32'h0f0f_0f0f;
-        count = count + (count >> 8) + (count >> 16) + (count >> 24);
-        return count[5:0];
-    endfunction
-
     // even bits come from half 0, odd bits from half 1
     function automatic logic [15:0] half_bits(input logic [31:0] word, input int half);
         logic [31:0] masked;
@@ -58,7 +48,7 @@ module offset_cal
     assign active = run_summer || run_slicers || run_cursor;
 
     always_comb begin
-        logic [5:0] data0, error0, data1, error1;
+        logic [4:0] data0, error0, data1, error1;
         data0  = ones16(half_bits(data_word, 0));
         error0 = ones16(half_bits(error_word, 0));
         data1  = ones16(half_bits(data_word, 1));
@@ -79,7 +69,6 @@ module offset_cal
             window_ones      <= '0;
             window_words     <= '0;
             code_we          <= '0;
-            code_out         <= '0;
             done             <= 1'b0;
             fail             <= 1'b0;
             was_running      <= '0;
@@ -99,15 +88,14 @@ module offset_cal
                     reversals[i] <= '0;
             end else if (was_running != {run_cursor, run_slicers, run_summer}) begin
                 // threshold to zero at the start, so the error slicers balance as the data slicers do
-                code_we[THRESHOLD]           <= 1'b1;
-                code_out[7 * THRESHOLD +: 7] <= '0;
-                wait_count                   <= '0;
-                measuring_second             <= 1'b0;
-                window_ones                  <= '0;
-                window_words                 <= '0;
-                moved                        <= '0;
-                done                         <= 1'b0;
-                fail                         <= 1'b0;
+                code_we[THRESHOLD] <= 1'b1;
+                wait_count         <= '0;
+                measuring_second   <= 1'b0;
+                window_ones        <= '0;
+                window_words       <= '0;
+                moved              <= '0;
+                done               <= 1'b0;
+                fail               <= 1'b0;
                 for (int i = 0; i < 5; i++)
                     reversals[i] <= '0;
             end else if (done || fail) begin
@@ -128,10 +116,9 @@ module offset_cal
                 else if ((down && trim == -7'sd63) || (!down && trim == 7'sd63))
                     fail <= 1'b1;
                 else begin
-                    code_we[SUMMER]           <= 1'b1;
-                    code_out[7 * SUMMER +: 7] <= down ? trim - 7'sd1 : trim + 7'sd1;
-                    moved[4]                  <= 1'b1;
-                    last_down[4]              <= down;
+                    code_we[SUMMER] <= 1'b1;
+                    moved[4]        <= 1'b1;
+                    last_down[4]    <= down;
                     if (moved[4] && down != last_down[4])
                         count = count + 2'd1;
                 end
@@ -165,12 +152,8 @@ module offset_cal
                     else if (stop)
                         fail <= 1'b1;
                     else begin
-                        for (int i = 0; i < 4; i++) begin
-                            logic signed [6:0] trim;
-                            trim = code_of(codes, FIRST_SLICER + i);
-                            code_we[FIRST_SLICER + i]             <= 1'b1;
-                            code_out[7 * (FIRST_SLICER + i) +: 7] <= down ? trim - 7'sd1 : trim + 7'sd1;
-                        end
+                        for (int i = 0; i < 4; i++)
+                            code_we[FIRST_SLICER + i] <= 1'b1;
                         moved[4]     <= 1'b1;
                         last_down[4] <= down;
                         if (moved[4] && down != last_down[4])
@@ -207,10 +190,9 @@ module offset_cal
                     else if ((down && trim == -7'sd63) || (!down && trim == 7'sd63))
                         fail <= 1'b1;
                     else begin
-                        code_we[FIRST_SLICER + i]             <= 1'b1;
-                        code_out[7 * (FIRST_SLICER + i) +: 7] <= down ? trim - 7'sd1 : trim + 7'sd1;
-                        moved[i]                              <= 1'b1;
-                        last_down[i]                          <= down;
+                        code_we[FIRST_SLICER + i] <= 1'b1;
+                        moved[i]                  <= 1'b1;
+                        last_down[i]              <= down;
                         if (moved[i] && down != last_down[i])
                             count = count + 2'd1;
                     end
@@ -223,4 +205,17 @@ module offset_cal
             end
         end
 
+    // A write goes out the cycle after its decision, one step from the code in the direction that
+    // last_down holds. The cursor step moves all four trims with the summer's direction bit, and the
+    // threshold's write at the start of a step is zero.
+    always_comb begin
+        code_out = '0;
+        code_out[7 * SUMMER +: 7] = code_of(codes, SUMMER) + (last_down[4] ? -7'sd1 : 7'sd1);
+        for (int i = 0; i < 4; i++) begin
+            logic down;
+            down = run_cursor ? last_down[4] : last_down[i];
+            code_out[7 * (FIRST_SLICER + i) +: 7] = code_of(codes, FIRST_SLICER + i)
+                                                  + (down ? -7'sd1 : 7'sd1);
+        end
+    end
 endmodule

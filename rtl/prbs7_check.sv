@@ -48,14 +48,14 @@ module prbs7_check
             seeded    <= 1'b1;
             reference <= word[31:25];
         end else begin
+            logic [16:0] sum;
             reference <= predicted[31:25];
             if (acquire && words == 16'd8 && errors <= 16'd48)
                 locked <= 1'b1;
             if (words != 16'hffff)
                 words <= words + 16'd1;
-            if (errors > 16'hffff - 16'd33)
-                errors <= 16'hffff;
-            else
-                errors <= errors + 16'(wrong) + 16'(flat);
+            // the count stops at its top
+            sum    = 17'(errors) + 17'(wrong) + 17'(flat);
+            errors <= sum[16] ? 16'hffff : sum[15:0];
         end
 endmodule

@@ -110,7 +110,7 @@ module pufir_logic (
     lms_adapt adaptation (
         .clk(ck_word), .rst_n(word_rst_n),
         .run_lms, .run_level, .run_search, .level_negative, .adapt_taps,
-        .cursor_tap, .sampled_tap, .lms_step, .tap_decimation, .level_decimation, .leak_shift, .lms_words,
+        .cursor_tap, .sampled_tap, .lms_step, .tap_decimation, .level_decimation, .leak_shift,
         .search_window, .search_step, .search_passes,
         .data_word(training_data), .error_word, .codes,
         .code_we(adapt_we), .code_out(adapt_out), .done(adapt_done), .search_steps
@@ -119,7 +119,7 @@ module pufir_logic (
     train_seq sequencer (
         .clk(ck_word), .rst_n(word_rst_n),
         .start, .skip_cal, .skip_search, .final_taps, .cursor_tap, .cursor_code, .trim_ratio,
-        .timeout_cal, .timeout_lms, .timeout_search, .timeout_level, .check_words, .timeout_check,
+        .timeout_cal, .lms_words, .timeout_lms, .timeout_search, .timeout_level, .check_words, .timeout_check,
         .codes, .cal_done, .cal_fail, .adapt_done,
         .check_seeded(seeded), .check_errors(prbs_errors), .check_count(prbs_words),
         .run_cal_summer, .run_cal_slicers, .run_cal_cursor, .run_lms, .run_level, .run_search,

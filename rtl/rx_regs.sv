@@ -58,17 +58,17 @@ module rx_regs (
     logic signed [6:0] code [12];
     logic [5:0] code_index;
 
-    function automatic logic signed [6:0] limit(input int index, input logic signed [6:0] value);
-        if (index == 0)
-            return value & 7'h0f;
-        if (index >= 1 && index <= 5) begin
-            if (value > 31)  return 7'sd31;
-            if (value < -31) return -7'sd31;
-            return value;
-        end
-        if (value < -63) return -7'sd63;
-        return value;
-    endfunction
+    logic signed [6:0] bus_code [3];
+
+    // A bus write is held to the code's range: the delay trim takes four bits, a weight stops at
+    // +-31 and a trim or the threshold at +-63. The engines keep their own writes in range.
+    always_comb begin
+        logic signed [6:0] value;
+        value = reg_wdata[6:0];
+        bus_code[0] = value & 7'h0f;
+        bus_code[1] = (value > 7'sd31) ? 7'sd31 : (value < -7'sd31) ? -7'sd31 : value;
+        bus_code[2] = (value == -7'sd64) ? -7'sd63 : value;
+    end
 
     assign code_index = reg_addr - CODE0;
 
@@ -86,10 +86,10 @@ module rx_regs (
             sampled_tap      <= 3'd1;
             cursor_code      <= 5'd21;
             lms_step         <= 3'd1;
-            tap_decimation   <= 4'd5;
+            tap_decimation   <= 4'd3;
             level_decimation <= 4'd4;
-            leak_shift       <= 4'd6;
-            search_window    <= 8'd16;
+            leak_shift       <= 4'd2;
+            search_window    <= 8'd32;
             search_step      <= 3'd2;
             search_passes    <= 3'd2;
             skip_search      <= 1'b0;
@@ -104,12 +104,16 @@ module rx_regs (
         end else begin
             start         <= 1'b0;
             check_restart <= 1'b0;
-            for (int i = 0; i < 12; i++)
-                if (code_we[i])
-                    code[i] <= limit(i, code_in[7 * i +: 7]);
+            // a bus write wins over an engine's
+            for (int i = 0; i < 12; i++) begin
+                logic bus_write;
+                bus_write = reg_wen && reg_addr == CODE0 + 6'(i);
+                if (bus_write)
+                    code[i] <= bus_code[(i == 0) ? 0 : (i <= 5) ? 1 : 2];
+                else if (code_we[i])
+                    code[i] <= code_in[7 * i +: 7];
+            end
             if (reg_wen) begin
-                if (reg_addr >= CODE0 && reg_addr < CODE0 + 6'd12)
-                    code[code_index] <= limit(int'(code_index), reg_wdata[6:0]);
                 case (reg_addr)
                     CTRL: begin
                         start         <= reg_wdata[0];

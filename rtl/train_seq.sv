@@ -14,6 +14,7 @@ module train_seq (
     input  logic [4:0]  cursor_code,
     input  logic [7:0]  trim_ratio,
     input  logic [15:0] timeout_cal,
+    input  logic [15:0] lms_words,
     input  logic [15:0] timeout_lms,
     input  logic [15:0] timeout_search,
     input  logic [15:0] timeout_level,
@@ -57,6 +58,12 @@ module train_seq (
     logic        busy;
     logic        searched;
     logic [3:0]  phase;
+    logic        write_cursor, write_negative, write_shift;
+    logic signed [16:0] product;
+    logic [3:0]  product_bits;
+    logic signed [7:0] midpoint_twice;
+    logic signed [8:0] shift;
+    logic signed [9:0] shifted [4];
 
     always_comb
         case (phase)
@@ -91,15 +98,20 @@ module train_seq (
             phase_words   <= '0;
             word_count    <= '0;
             check_restart <= 1'b0;
-            code_we       <= '0;
-            code_out      <= '0;
+            write_cursor   <= 1'b0;
+            write_negative <= 1'b0;
+            write_shift    <= 1'b0;
+            product        <= '0;
+            product_bits   <= '0;
             level_pos     <= '0;
             level_neg     <= '0;
             searched      <= 1'b0;
         end else begin
-            code_we       <= '0;
-            check_restart <= 1'b0;
-            entering      <= 1'b0;
+            write_cursor   <= 1'b0;
+            write_negative <= 1'b0;
+            write_shift    <= 1'b0;
+            check_restart  <= 1'b0;
+            entering       <= 1'b0;
             if (busy && word_count != 16'hffff)
                 word_count <= word_count + 16'd1;
             phase_words <= phase_words + 16'd1;
@@ -117,19 +129,18 @@ module train_seq (
             end else if (entering) begin
                 // the phase's own set-up, one word before its engine runs
                 case (phase)
-                    CAL_CURSOR: begin
-                        code_we[1 + cursor_tap]             <= 1'b1;
-                        code_out[7 * (1 + cursor_tap) +: 7] <= 7'(cursor_code);
-                    end
+                    CAL_CURSOR:
+                        write_cursor <= 1'b1;
                     LMS: begin
-                        code_we[1 + cursor_tap]             <= 1'b1;
-                        code_out[7 * (1 + cursor_tap) +: 7] <= 7'(cursor_code);
-                        check_restart                       <= 1'b1;
+                        write_cursor  <= 1'b1;
+                        check_restart <= 1'b1;
                     end
-                    LEVEL_NEG: begin
-                        // the threshold's sign bit turns over
-                        code_we[THRESHOLD]           <= 1'b1;
-                        code_out[7 * THRESHOLD +: 7] <= -$signed(level_pos);
+                    // the threshold's sign bit turns over
+                    LEVEL_NEG:
+                        write_negative <= 1'b1;
+                    TRIM_SHIFT: begin
+                        product      <= '0;
+                        product_bits <= '0;
                     end
                     CHECK:
                         check_restart <= 1'b1;
@@ -144,7 +155,7 @@ module train_seq (
                         end else if (cal_done)
                             next(phase == CAL_SUMMER ? CAL_SLICERS : phase == CAL_SLICERS ? CAL_CURSOR : LMS);
                     LMS:
-                        if (adapt_done) next(LEVEL_POS);
+                        if (phase_words >= lms_words) next(LEVEL_POS);
                     SEARCH:
                         if (adapt_done) begin
                             searched <= 1'b1;
@@ -160,33 +171,27 @@ module train_seq (
                             level_neg <= codes[7 * THRESHOLD +: 7];
                             next(TRIM_SHIFT);
                         end
-                    TRIM_SHIFT: begin
-                        // midpoint in threshold codes times slicer-trim codes per threshold code (in 1/16)
-                        logic signed [7:0] midpoint_twice;
-                        logic signed [16:0] product;
-                        logic signed [8:0] shift;
-                        logic overflow;
-                        midpoint_twice = 8'($signed(level_pos)) + 8'($signed(level_neg));
-                        product = 17'(midpoint_twice) * $signed({9'd0, trim_ratio});
-                        shift = 9'((product + 17'sd16) >>> 5);
-                        overflow = 1'b0;
-                        for (int i = 0; i < 4; i++) begin
-                            logic signed [9:0] moved;
-                            moved = 10'($signed(codes[7 * (FIRST_SLICER + i) +: 7])) - 10'(shift);
-                            if (moved > 10'sd63 || moved < -10'sd63)
-                                overflow = 1'b1;
-                            code_we[FIRST_SLICER + i]             <= 1'b1;
-                            code_out[7 * (FIRST_SLICER + i) +: 7] <= 7'(moved);
+                    // the product takes one ratio bit a word, most significant first, and then the trims move
+                    TRIM_SHIFT:
+                        if (product_bits != 4'd8) begin
+                            logic ratio_bit;
+                            ratio_bit     = trim_ratio[3'd7 - 3'(product_bits)];
+                            product      <= (product <<< 1) + (ratio_bit ? 17'(midpoint_twice) : 17'sd0);
+                            product_bits <= product_bits + 4'd1;
+                        end else begin
+                            logic overflow;
+                            overflow = 1'b0;
+                            for (int i = 0; i < 4; i++)
+                                if (shifted[i] > 10'sd63 || shifted[i] < -10'sd63)
+                                    overflow = 1'b1;
+                            if (overflow) begin
+                                failed <= phase;
+                                phase  <= IDLE;
+                            end else begin
+                                write_shift <= 1'b1;
+                                next(searched ? FINAL : SEARCH);
+                            end
                         end
-                        code_we[THRESHOLD]           <= 1'b1;
-                        code_out[7 * THRESHOLD +: 7] <= 7'((8'($signed(level_pos)) - 8'($signed(level_neg))) >>> 1);
-                        if (overflow) begin
-                            code_we <= '0;
-                            failed  <= phase;
-                            phase   <= IDLE;
-                        end else
-                            next(searched ? FINAL : SEARCH);
-                    end
                     FINAL:
                         if (adapt_done) next(CHECK);
                     CHECK:
@@ -201,6 +206,32 @@ module train_seq (
                     default: ;
                 endcase
         end
+
+    // Slicer-trim shift: the midpoint in threshold codes times slicer-trim codes per threshold code (in
+    // sixteenths), rounded
+    assign midpoint_twice = 8'($signed(level_pos)) + 8'($signed(level_neg));
+    assign shift = 9'((product + 17'sd16) >>> 5);
+
+    always_comb
+        for (int i = 0; i < 4; i++)
+            shifted[i] = 10'($signed(codes[7 * (FIRST_SLICER + i) +: 7])) - 10'(shift);
+
+    // writes go out the cycle after their decision
+    always_comb begin
+        code_we  = '0;
+        code_out = '0;
+        for (int k = 0; k < 5; k++) begin
+            code_we[1 + k]             = write_cursor && cursor_tap == 3'(k);
+            code_out[7 * (1 + k) +: 7] = 7'(cursor_code);
+        end
+        code_we[THRESHOLD] = write_negative || write_shift;
+        code_out[7 * THRESHOLD +: 7] = write_negative ? -$signed(level_pos)
+                                     : 7'((8'($signed(level_pos)) - 8'($signed(level_neg))) >>> 1);
+        for (int i = 0; i < 4; i++) begin
+            code_we[FIRST_SLICER + i]             = write_shift;
+            code_out[7 * (FIRST_SLICER + i) +: 7] = 7'(shifted[i]);
+        end
+    end
 
     task automatic next(input logic [3:0] following);
         phase       <= following;

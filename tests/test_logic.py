@@ -1,4 +1,4 @@
-"""The PRBS7 checker's counts in Icarus, and the testbench's code decoding."""
+"""The PRBS7 checker's counts and the LMS votes in Icarus, and the testbench's code decoding."""
 
 import numpy as np
 import pytest
@@ -49,3 +49,59 @@ def test_clean_stream_counts_nothing_and_zeros_count():
     assert simulate("checker_job", dict(kind="prbs", words=12), "prbs")["errors"] == 0
     zeros = simulate("checker_job", dict(kind="zeros", words=12), "zeros")
     assert zeros["errors"] >= zeros["words"]
+
+
+def word_bits(value):
+    return np.array([(value >> bit) & 1 for bit in range(32)])
+
+
+def reference_votes(data, error, previous_data, previous_error, slot, sampled):
+    """lms_adapt's level and tap votes on one word: eight bits from 8 * slot - 2, the first two from the
+    word before, each against its level and each tap's regressor (k - sampled) half UIs earlier."""
+    decisions = np.concatenate([word_bits(previous_data)[28:], word_bits(data)])
+    errors = np.concatenate([word_bits(previous_error)[28:], word_bits(error)])
+    voting = 4 + 8 * slot - 2 + np.arange(8)
+    eligible = decisions[voting] == 1
+    level = int(np.sum(eligible & (errors[voting] == 1)) - np.sum(eligible & (errors[voting] == 0)))
+    taps = []
+    for tap in range(deck.TAPS):
+        half = tap - sampled
+        late, early = half // 2, -((-half) // 2)
+        regressor, neighbour = decisions[voting - late], decisions[voting - early]
+        counted = eligible & (regressor == neighbour)
+        taps.append(int(np.sum(counted & (errors[voting] == regressor))
+                        - np.sum(counted & (errors[voting] != regressor))))
+    return level, taps
+
+
+def covered_positions(slots, first_word):
+    """PRBS7 positions of the voting bits of consecutive words that start at stream bit 32 * first_word."""
+    return {(32 * (first_word + index) + 8 * slot - 2 + bit) % prbs.PERIOD
+            for index, slot in enumerate(slots) for bit in range(8)}
+
+
+@pytest.fixture(scope="module")
+def votes():
+    return simulate("votes_job", dict(sampled=list(range(deck.TAPS)), words=48), "votes")
+
+
+def test_votes_match_the_reference(votes):
+    compared = 0
+    for before, record in zip(votes, votes[1:]):
+        if record["cycle"] != before["cycle"] + 1:
+            continue
+        level, taps = reference_votes(record["data"], record["error"], before["data"], before["error"],
+                                      record["slot"], record["sampled"])
+        assert (record["level"], record["taps"]) == (level, taps), record
+        compared += 1
+    assert compared >= 5 * 40
+
+
+def test_any_twenty_words_vote_on_every_prbs7_position(votes):
+    slots = [record["slot"] for record in votes if record["sampled"] == 0]
+    assert len(slots) >= 40
+    for start in range(len(slots) - 20):
+        assert len(covered_positions(slots[start:start + 20], start)) == prbs.PERIOD
+    # a plain count of four leaves most positions out
+    plain = [index % 4 for index in range(20)]
+    assert len(covered_positions(plain, 0)) < 60
