@@ -87,7 +87,7 @@ module rx_regs (
             cursor_code      <= 5'd21;
             lms_step         <= 3'd1;
             tap_decimation   <= 4'd3;
-            level_decimation <= 4'd4;
+            level_decimation <= 4'd3;
             leak_shift       <= 4'd2;
             search_window    <= 8'd32;
             search_step      <= 3'd2;
