@@ -1,10 +1,11 @@
 // Tap and level adaptation on the word clock. Sign-sign LMS moves the level (threshold) and the adaptive
 // taps on samples whose data bit matches the threshold's sign, with the cursor tap held and the sampled
-// tap (whose pulse peaks at the sampling instant) left to the search. Eight bits of each word vote, at
-// an offset that moves every word, so that any 20 words vote on every PRBS7 position and on both slicer
-// halves. A regressor is the decision at the tap's whole-UI offset from the sampled tap, or the shared
-// sign of the two decisions around a half-UI offset (skipped when they differ), and each adaptive tap
-// leaks one LSB toward zero on every 2^leak_shift-th of its own updates.
+// tap (whose pulse peaks at the sampling instant) left to the search. The taps vote on eight bits of
+// each word, at an offset that moves every word, so that any 20 words vote on every PRBS7 position and
+// on both slicer halves, and the level votes on the whole word. A regressor is the decision at the
+// tap's whole-UI offset from the sampled tap, or the shared sign of the two decisions around a half-UI
+// offset (skipped when they differ), and each adaptive tap leaks one LSB toward zero on every
+// 2^leak_shift-th of its own updates.
 module lms_adapt
     import common_pkg::*;
 (
@@ -45,7 +46,8 @@ module lms_adapt
     logic [1:0]  error_top;
     logic [SUBSET+3:0] window;
     logic [SUBSET-1:0] window_error;
-    logic signed [5:0] level_vote, level_vote_r;
+    logic [31:0] level_eligible;
+    logic signed [6:0] level_vote, level_vote_r;
     logic signed [5:0] tap_vote [5];
     logic signed [5:0] tap_vote_r [5];
     logic        vote_valid;
@@ -108,6 +110,11 @@ module lms_adapt
         window_error   = error_extended[8 * slot +: SUBSET];
     end
 
+    // The level votes on every bit of the word. It is the reference of every tap's error sign, and on
+    // eight bits a word it was either too slow to settle or too noisy for LMS at ss.
+    assign level_eligible = level_negative ? ~data_word : data_word;
+    assign level_vote = 7'(ones32(level_eligible & error_word)) - 7'(ones32(level_eligible & ~error_word));
+
     // Votes: +1 where a sample sits above its level, so the level goes up and an agreeing tap's weight
     // goes down. window[j + 2] is voting bit j. Tap k's regressor sits (k - sampled_tap) half UIs
     // before the decision. That offset splits into whole UIs of the sampled tap, shared by every tap
@@ -118,7 +125,6 @@ module lms_adapt
         logic odd;
         decision   = window[2 +: SUBSET];
         eligible   = level_negative ? ~decision : decision;
-        level_vote = 6'(ones8(eligible & window_error)) - 6'(ones8(eligible & ~window_error));
         shifted    = {1'b0, window} >> sampled_tap[2:1];
         odd        = sampled_tap[0];
         for (int k = 0; k < 5; k++) begin

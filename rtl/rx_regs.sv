@@ -87,8 +87,8 @@ module rx_regs (
             cursor_code      <= 5'd21;
             lms_step         <= 3'd1;
             tap_decimation   <= 4'd3;
-            level_decimation <= 4'd3;
-            leak_shift       <= 4'd2;
+            level_decimation <= 4'd4;
+            leak_shift       <= 4'd1;
             search_window    <= 8'd32;
             search_step      <= 3'd2;
             search_passes    <= 3'd2;

@@ -56,13 +56,15 @@ def word_bits(value):
 
 
 def reference_votes(data, error, previous_data, previous_error, slot, sampled):
-    """lms_adapt's level and tap votes on one word: eight bits from 8 * slot - 2, the first two from the
-    word before, each against its level and each tap's regressor (k - sampled) half UIs earlier."""
+    """lms_adapt's votes on one word: the level's on all 32 bits, and each tap's on eight bits from
+    8 * slot - 2 (the first two from the word before) against its regressor (k - sampled) half UIs
+    earlier."""
+    ones = word_bits(data) == 1
+    level = int(np.sum(ones & (word_bits(error) == 1)) - np.sum(ones & (word_bits(error) == 0)))
     decisions = np.concatenate([word_bits(previous_data)[28:], word_bits(data)])
     errors = np.concatenate([word_bits(previous_error)[28:], word_bits(error)])
     voting = 4 + 8 * slot - 2 + np.arange(8)
     eligible = decisions[voting] == 1
-    level = int(np.sum(eligible & (errors[voting] == 1)) - np.sum(eligible & (errors[voting] == 0)))
     taps = []
     for tap in range(deck.TAPS):
         half = tap - sampled
