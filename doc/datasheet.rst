@@ -345,15 +345,46 @@ these phases, each with its own time-out in word cycles:
    alone at its code.
 #. Sign-sign LMS on the positive level. The cursor tap is held at code 21 of 31, the tap whose pulse
    peaks at the sampling instant is left to the search, and the others adapt on samples whose data
-   matches the threshold's sign, with one LSB of leakage every 2^L updates.
+   matches the threshold's sign. The taps vote on eight bits of each word and leak one LSB toward
+   zero on every 2^L-th of their own updates (see LMS votes below).
 #. The eye-opening search. The error slicers and the threshold DAC measure the lowest +1 level over
-   a 16-word window, and a step of two codes on one tap is kept only if that level rises.
+   a 32-word window, counting every bit of each word, and a step of two codes on one or two taps is
+   kept only if that level rises.
 #. The positive and negative levels, and a shift of all four slicer trims by their midpoint.
 #. A short pass on the threshold, then a check of the PRBS7 checker over 64 words.
 
 STATUS names the phase that is running and, after a failure, the phase that failed. The PRBS7
 checker seeds its reference once from the stream and then runs free, so each bit error counts once,
 and a word with no ones or no zeros counts as an error.
+
+LMS votes
+~~~~~~~~~
+
+Each tap votes on eight bits of a word, which keeps its votes to two 8-bit population counts. The
+eight bits start at bit 8·s − 2, the first two coming from the word before, where the slot s steps
+from word to word and slips back one every fourth word (0, 1, 2, 3, 3, 0, 1, 2, 2, 3, ...). A word
+is 32 bits of the 127-bit pattern, so a plain count of four would meet the PRBS7 positions in four
+clusters drifting by one position every four words, and LMS followed those clusters round a
+508-word cycle (see the design notes). With the slip, any 20 consecutive words vote on all 127
+positions, and every eight bits hold four from each slicer half. The level votes on all 32 bits of
+each word, because every tap's error sign is read against it, and the eye-opening search counts all
+32 bits too, so that it compares its candidates on the same PRBS7 positions.
+
+A tap moves one step when its votes, agreements minus disagreements, reach 2^D, where D is the tap
+decimation in the LMS register, now counted in the taps' eight-bit votes. D = 3 gives as many words
+a step as D = 5 gave on whole words. The sums are 9 bits, so a decimation above 7 acts as 7, for
+the level too. Leakage counts each tap's own updates rather than words: on every 2^L-th update the
+weight first moves one LSB toward zero and then takes its step. Leakage counted in words would weigh
+more against the votes as fewer bits vote, and pull the weights toward zero. L runs from 0 to 7, and
+8 to 15 turn leakage off. The taps share one adder for their writes, the lowest pending tap first,
+and a tap whose write waits goes on adding votes.
+
+The stock flow's synthesis alone (``TMPDIR=/tmp make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/synth synth``) maps ``pufir_logic`` at commit
+e2f9c39 to 9,060 cells with 920 registers and 1,193 µm², against 14,697 cells, 1,158 registers and
+1,857 µm² at commit 51f5c42. The longest word-clock path of the synthesised netlist at the slow
+corner, with ideal clocks and no wires, arrives at 1,347 ps against 1,506 ps, and the gearbox's at
+373 ps in both.
 
 .. list-table:: Ports of pufir_logic
    :header-rows: 1
@@ -453,12 +484,13 @@ and a word with no ones or no zeros counts as an error.
      - bits 2..0 held tap, 6..4 sampled tap, 12..8 cursor code
    * - 0x0F
      - LMS
-     - 0x6451
-     - bits 2..0 step, 7..4 log2 of the tap decimation, 11..8 log2 of the level decimation, 15..12
-       leakage shift L
+     - 0x1431
+     - bits 2..0 step, 7..4 log2 of the tap decimation in eight-bit votes, 11..8 log2 of the level
+       decimation in word votes (each 0 to 7, more acts as 7), 15..12 leakage shift L (a leak every
+       2^L updates of a tap, 8 and more for none)
    * - 0x10
      - SEARCH
-     - 0x2210
+     - 0x2220
      - bits 7..0 window in words, 10..8 step, 14..12 passes
    * - 0x11 to 0x17
      - TIMEOUT_CAL, LMS_WORDS, TIMEOUT_LMS, TIMEOUT_SEARCH, TIMEOUT_LEVEL, CHECK_WORDS,
@@ -488,16 +520,16 @@ slicer (see that folder's README), so the codes below differ from the lane's.
    * - Case
      - Result
    * - training at tt, ss and ff
-     - done in 5,699, 7,323 and 5,285 word cycles, 0 checker errors, 0.920, 0.904 and 0.885 of
+     - done in 7,518, 7,293 and 7,860 word cycles, 0 checker errors, 0.941, 0.942 and 0.972 of
        the reference eye
    * - calibration that cannot succeed (200 mV on one slicer)
      - ends as failed:cal_slicers after 410 word cycles, with that trim at 63
    * - two start points, LMS alone
-     - the same codes, 0 LSB apart
+     - codes 1 LSB apart
    * - training from the best codes
-     - keeps 0.971 of their eye
+     - keeps 0.991 of their eye
    * - a tap offset shifting the summer by 20.7 mV at the final weights
-     - data slicers end −1.65 and −0.65 LSB off
+     - data slicers end −1.66 and −0.66 LSB off
    * - an all-zero stream
      - 15 errors counted over 14 words
    * - one flipped bit
@@ -505,16 +537,23 @@ slicer (see that folder's README), so the codes below differ from the lane's.
    * - reset in Icarus
      - 0 unknown output bits of 192, during reset and after
 
-The table is from the logic bench in the CI run. The engines take the gearbox's words a word cycle
-after the gearbox loads them (see Logic layout). Before that change the same cases trained in 5,549,
-6,158 and 6,588 word cycles to 0.948, 0.944 and 0.944 of the reference eye.
+The table is from the logic bench on the model at commit e2f9c39 (``signoff sim signoff/pufir.toml
+logic``, 155 CPU-seconds). In the CI run, before the taps voted on eight bits a word, the same cases
+trained in 5,699, 7,323 and 5,285 word cycles to 0.920, 0.904 and 0.885 of the reference eye, LMS
+from the two start points ended 0 LSB apart, and training from the best codes kept 0.971 of their
+eye. The engines take the gearbox's words a word cycle after the gearbox loads them (see Logic
+layout).
 
 The planted logic fault (``tests/faults/lms_error_sign.patch``, the LMS error's sign inverted) is
-caught by this bench in the sign-off run (see Planted faults).
+caught by this bench in the sign-off run (see Planted faults). At commit e2f9c39 five of the nine
+cases fail with it (``python3 -m pufir.logic_bench`` on a patched copy).
 
-Training on the model takes 5,821 to 6,212 word cycles (11.6 to 12.4 µs of the slice's time) and
-about 10 CPU-seconds a corner in Icarus. The trace below is drawn from the model bench at tt in the
-CI run.
+On the model bench at commit e2f9c39 (``signoff sim signoff/pufir.toml model --corner CORNER``) the
+logic trains to 0.933, 0.975 and 0.985 of the reference eye at tt, ss and ff, with no code at an end
+stop, against 0.960, 0.936 and 0.941 in the CI run. Training takes 7,782, 8,903 and 9,688 word
+cycles (15.6 to 19.4 µs of the slice's time), and the bench spends 28 to 34 CPU-seconds a corner
+beyond its block decks, most of it training in Icarus. The trace below is drawn from the model bench
+at tt in the CI run, before the taps voted on eight bits a word.
 
 .. image:: training_tt.png
 

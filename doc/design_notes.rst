@@ -507,6 +507,51 @@ Reset that never fired in Icarus
 Trim shift on unsigned part-selects
    The midpoint shift of the slicer trims mixed unsigned part-selects. They are cast with $signed.
 
+LMS on a subset that circled the pattern
+   With the taps voting on eight bits a word at offsets 0, 8, 16 and 24 in turn, the voting bits met
+   the 127-bit PRBS7 in four clusters that drifted by one position every four words. LMS, updating
+   every eight votes, followed each cluster's own statistics round the 508-word cycle: at ss w2 swung
+   between 0 and −9 with that period and the search then settled a UI late, at an eye ratio of −1.4 in
+   the logic bench's ss case (``python3 -m pufir.logic_bench`` on the work before commit 197b5e4). The
+   slot now slips back one every fourth word, so that any 20 words vote on all 127 positions, and in
+   the same case LMS at ss reached w2 = −19 within about 500 words at noise seeds 1 to 3.
+
+Level on eight bits a word
+   With the level also voting on eight bits a word, a decimation of 2^3 votes made it too noisy at ss,
+   where the +1 level is about two threshold codes: LMS stayed near w2 = −3 and the search settled a UI
+   late again (eye ratio −1.56 in the ss case, logic bench at commit 556d944). At 2^4 votes its
+   reversals came four times slower than before, and a level phase ran out of its 1,024 words in
+   training from the best codes at seed 2 (commit 197b5e4), and out of 4,096 words after LMS from the
+   second start point at seed 1. The level votes on the whole word again, at 2^4 votes as before, which
+   adds about 190 cells to ``lms_adapt`` in synthesis.
+
+Leakage counted in updates
+   Leakage now comes on every 2^L-th update of a tap rather than every 2^L words, so that fewer voting
+   bits do not let it pull the weights toward zero. At L = 2 the two start points ended 3 to 7 LSB
+   apart at noise seeds 1 to 3 (w3 and w4 from the second start), and at L = 1 they end 0 to 2 LSB
+   apart at seeds 1 to 5 (logic bench cases on the work before commit e2f9c39). L is 1 after reset.
+
+Population counts with array locals in Icarus
+   An always_comb block that called a population count built on unpacked-array locals never left time
+   zero in Icarus, which makes such a block sensitive to every bit of arrays that the call itself
+   writes. The counts add masked vector fields or loop on a scalar.
+
+Search count on the longest word-clock path
+   With the fewer cells, synthesis mapped the search's path from the checker's reference through the
+   32-bit miss count to its baseline at 1,534 ps, against 1,506 ps for the longest word-clock path of
+   commit 51f5c42 (the trim shift's product), both timed by OpenSTA on the synthesised netlist at the
+   slow corner with ideal clocks and no wires. The search now registers each word's miss count and adds
+   it a word later. Its writes reach the slice a word earlier than before, so the counted words still
+   follow the four settling words.
+
+Search window
+   Over tt, ss and ff and noise seeds 1 to 3 on the model bench's front ends (the model, from block
+   decks that this work leaves as they were), the logic's trained eye came to 0.916 of the reference
+   eye on average at 16-word windows (0.861 at worst) and 0.950 at 32-word windows (0.924 at worst),
+   with leakage every fourth update, and the old logic to 0.930 (0.858 at worst). The window is 32
+   words after reset, which makes training about 30 % longer. With leakage every second update, as
+   after reset, the average is 0.952 (0.893 at worst).
+
 Logic layout
 ------------
 
@@ -578,9 +623,10 @@ Detailed routing time
    The floorplan stays at 45 %, and the flow runs on four threads to shorten its wall time. With the
    flow and its planted fault, CI takes more than the 150 CPU-minutes that a 2-core machine allows.
    Most of the cells are in ``lms_adapt`` (about 7,400 of 12,500 generic cells), whose tap votes
-   take two 32-bit population counts and two shifters for each of five taps every word. Voting one
-   tap a word cycle would cut that to a fifth, at a fifth of the adaptation rate, which is a change
-   to the logic and its bench. Kept open.
+   take two 32-bit population counts and two shifters for each of five taps every word. The taps
+   now vote on eight bits a word (see Logic), and the stock flow's synthesis maps the logic to
+   9,060 cells against 14,697 (commits e2f9c39 and 51f5c42). The flow has not been run again on
+   the smaller logic.
 
 Router's count against a check of the routed database
    ``drt::check_drc`` run alone on the routed database (``5_2_route.odb`` of the flow bench's run on
