@@ -641,8 +641,15 @@ Detailed routing time
    Most of the cells are in ``lms_adapt`` (about 7,400 of 12,500 generic cells), whose tap votes
    take two 32-bit population counts and two shifters for each of five taps every word. The taps
    now vote on eight bits a word (see Logic), and the stock flow's synthesis maps the logic to
-   9,060 cells against 14,697 (commits e2f9c39 and 51f5c42). The flow has not been run again on
-   the smaller logic.
+   9,060 cells against 14,697 (commits e2f9c39 and 51f5c42).
+
+   The smaller logic did not shorten the router. The flow bench on an earlier cut of it (8,704
+   cells from synthesis, on a trial merge of commit 556d944, while other benches shared the machine)
+   routed clean with slack met at both corners, but took 92 CPU-minutes and 33 minutes on four
+   threads. The router's first two passes took 22.6 and 22.0 CPU-minutes with 2,304 and 226
+   violations left, and pin access 6.3, so each pass costs about as much as on the larger logic.
+   The router's time is set by something other than the cell count, which we have not found, and
+   the whole of CI stays over its budget (``signoff/pending``, flow_run_time).
 
 Router's count against a check of the routed database
    ``drt::check_drc`` run alone on the routed database (``5_2_route.odb`` of the flow bench's run on

@@ -222,3 +222,86 @@ scripts, with no circuit simulation.
        termination's ratio, so a larger ratio only adds line power.
      - Keep the ratio. Gain comes from the steered current, the load and the inversion level.
      - Taken. The ratio stays a quarter, and the line already compresses by up to 2.19 dB at ±200 mV on the pads.
+
+Review at the third landing
+---------------------------
+
+The slice with its logic, flow and doubled-wire-load margins was read again at the third landing:
+its netlists, benches and logic, and the clean-clone CI run of commit 51f5c42. Most of what it found
+is still to be built, and those findings are listed here as open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - R21
+     - serious
+     - The slicer bench bisects the trimmed trip point within ±8 mV, so it prints at most 7.75 mV and
+       cannot fail, and it reads offsets at a 0.53 V common mode where the summer sits at 0.477 V at ss.
+     - A search window at least three times the limit, a bracket at the window's edge fails, seeds
+       counted from results, and the common mode from the summer's own operating point.
+     - Open. slicer_offset is still printed from the ±8 mV bisection.
+   * - R22
+     - serious
+     - The 50 mV eye at ss was called out of reach from equal tails and a junction estimate that gives
+       every fin its own drain.
+     - Tails sized to the weights, shared diffusions, a cross-coupled pair at most 0.6 of the summer's
+       conductance, and the termination at 0.30 to 0.33.
+     - Open. eye_height_ss and model_eye_height_ss stand in ``signoff/pending``.
+   * - R23
+     - serious
+     - The weight-transfer deck drives tap 1 from E sources with no source impedance.
+     - Drive each tap through a real stage behind the termination.
+     - Open.
+   * - R24
+     - serious
+     - The line mismatch bench runs at tt only, so the offset loops never meet the supply and
+       temperature ends under mismatch.
+     - Run it at tt, ss and ff.
+     - Open. line_offset, line_gain_mismatch and tap_offset are held at tt only.
+   * - R25
+     - serious
+     - No loop holds the line's gain under mismatch, because each cell's own tail instances move its
+       gain by 2 to 10 %.
+     - One loop for process and temperature, and a gain trim for each stage set by the sequencer.
+     - Open. line_gain_mismatch stands in ``signoff/pending``.
+   * - R26
+     - serious
+     - A subset vote compares the search's candidates on different PRBS7 positions, a leak counted in
+       words pulls the weights toward zero, and the layout fault reruns the whole flow.
+     - The taps vote on a subset whose offset rotates word by word, the search keeps its 32-bit counts,
+       the leak counts updates, and the layout fault fails before detailed routing.
+     - Done in the logic and the flow bench. The taps vote on eight bits a word, at an offset that
+       reaches all 127 PRBS7 positions in any 20 words, and the level still votes on whole words. The
+       stock flow's synthesis gives 9,060 cells against 14,697. The logic bench's cases, trained_eye_ratio
+       and the planted floorplan fault (flow_floorplan_density) cover it. CI's CPU time is still over
+       its budget, because the detailed router's time did not fall with the cells (design notes,
+       Detailed routing time).
+   * - R27
+     - serious
+     - A fixed 40 ps retiming margin in the deserialiser cannot hold at ss with the wire loads doubled
+       and at ff with them nominal.
+     - A margin scaled by the flop's own clock-to-output, or the trailing half's select a cycle earlier.
+     - Open. wire_loads_des_ss stands in ``signoff/pending``.
+   * - R28
+     - moderate
+     - The transmitter's 800 mVppd is read open circuit, and the field often reads it into a matched
+       load, which doubles the swing on the pads.
+     - Keep the locked reading and report the lane's input swing range.
+     - Open.
+   * - R29
+     - moderate
+     - The tap's tail keeps 0.1 V at ss only with the weight DAC at midscale, and the summer bench reads
+       headroom with every DAC at full scale.
+     - Print the tail's headroom at midscale at ss.
+     - Open.
+   * - R30
+     - moderate
+     - The delay line's trim capacitors tie the NMOS body to the trim bit, which a bulk FinFET cannot do.
+     - Body at vss, and the trim table made again.
+     - Open.
