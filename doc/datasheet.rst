@@ -12,7 +12,7 @@ against a threshold, and a 1:4 deserialiser on each half brings their decisions 
 Every figure here is from the schematic (pre-layout SPICE subcircuits on the kit's predictive
 models, estimated wire loads of 0.15 fF a net) unless it says it comes from the model. Nothing
 analog is drawn on ASAP7. Unless a line says otherwise, a figure comes from the clean-clone CI run
-named in the README (``signoff run signoff/pufir.toml``, 2026-12-20, commit 401dc9e).
+named in the README (``signoff run signoff/pufir.toml``, 2026-12-21, commit a07d2fe).
 
 Operating conditions
 --------------------
@@ -107,29 +107,29 @@ compares 127 PRBS7 bits after 32 settling bits at each corner, which proves no l
      - 0
      - 0
    * - summer eye height
-     - 25.5 mV
-     - 20.3 mV
      - 24.7 mV
+     - 21.2 mV
+     - 25.6 mV
      - at least 50 mV at ss
    * - summer eye width
-     - 0.789 UI
-     - 0.842 UI
-     - 0.848 UI
+     - 0.787 UI
+     - 0.780 UI
+     - 0.805 UI
      - at least 0.45 UI at ss
    * - energy, clock buffers included
-     - 0.315 pJ/bit
-     - 0.338 pJ/bit
-     - 0.364 pJ/bit
+     - 0.314 pJ/bit
+     - 0.339 pJ/bit
+     - 0.365 pJ/bit
      - at most 1.6 pJ/bit at tt (stretch 1.0)
    * - model eye height against the transistors
-     - 0.96 %
-     - 0.61 %
-     - 0.96 %
+     - 0.74 %
+     - 0.89 %
+     - 0.25 %
      - at most 20 %
    * - model eye height, noise-free (model)
-     - 25.2 mV
-     - 20.2 mV
      - 24.5 mV
+     - 21.1 mV
+     - 25.6 mV
      - at least 50 mV at ss
    * - reference eye, linear program on the same responses (model)
      - 26.3 mV
@@ -137,14 +137,14 @@ compares 127 PRBS7 bits after 32 settling bits at each corner, which proves no l
      - 26.0 mV
      -
    * - trained eye over the reference eye (model)
-     - 0.960
-     - 0.936
-     - 0.941
+     - 0.933
+     - 0.975
+     - 0.985
      - at least 0.8 (project row)
    * - margin at an estimated 1e-12, 1 mV rms noise and 0.02 UI rms random jitter (model)
-     - 6.1 mV
-     - 3.6 mV
-     - 5.8 mV
+     - 5.7 mV
+     - 3.9 mV
+     - 6.0 mV
      - stretch, 20 mV
    * - sampling instant t_m on the pulse responses
      - 397.2 ps
@@ -157,14 +157,14 @@ compares 127 PRBS7 bits after 32 settling bits at each corner, which proves no l
      - 25.9 ps
      -
    * - trained weights w0 to w4
-     - 26, 21, −28, −10, 7
-     - 30, 21, −29, −8, 4
-     - 28, 21, −30, −6, 3
+     - 26, 21, −26, −9, 7
+     - 30, 21, −29, −14, 10
+     - 26, 21, −30, −10, 6
      -
    * - trained threshold, summer trim, slicer trims
+     - 5, 0, −1
+     - 3, 0, 0
      - 4, 0, −1
-     - 4, 0, 1
-     - 4, 0, −2
      -
    * - delay trim code (from ``pufir/trim_table.csv``)
      - 5
@@ -538,7 +538,7 @@ slicer (see that folder's README), so the codes below differ from the lane's.
      - 0 unknown output bits of 192, during reset and after
 
 The table is from the logic bench on the model at commit e2f9c39 (``signoff sim signoff/pufir.toml
-logic``, 155 CPU-seconds). In the CI run, before the taps voted on eight bits a word, the same cases
+logic``, 155 CPU-seconds). In the CI run of commit 401dc9e, before the taps voted on eight bits a word, the same cases
 trained in 5,699, 7,323 and 5,285 word cycles to 0.920, 0.904 and 0.885 of the reference eye, LMS
 from the two start points ended 0 LSB apart, and training from the best codes kept 0.971 of their
 eye. The engines take the gearbox's words a word cycle after the gearbox loads them (see Logic
@@ -548,12 +548,12 @@ The planted logic fault (``tests/faults/lms_error_sign.patch``, the LMS error's 
 caught by this bench in the sign-off run (see Planted faults). At commit e2f9c39 five of the nine
 cases fail with it (``python3 -m pufir.logic_bench`` on a patched copy).
 
-On the model bench at commit e2f9c39 (``signoff sim signoff/pufir.toml model --corner CORNER``) the
-logic trains to 0.933, 0.975 and 0.985 of the reference eye at tt, ss and ff, with no code at an end
-stop, against 0.960, 0.936 and 0.941 in the CI run. Training takes 7,782, 8,903 and 9,688 word
+On the model bench in the CI run the logic trains to 0.933, 0.975 and 0.985 of the reference eye at
+tt, ss and ff, with no code at an end stop, against 0.960, 0.936 and 0.941 in the CI run of commit
+401dc9e, before the taps voted on eight bits a word. Training takes 7,782, 8,903 and 9,688 word
 cycles (15.6 to 19.4 µs of the slice's time), and the bench spends 28 to 34 CPU-seconds a corner
-beyond its block decks, most of it training in Icarus. The trace below is drawn from the model bench
-at tt in the CI run, before the taps voted on eight bits a word.
+beyond its block decks (commit e2f9c39), most of it training in Icarus. The trace below is drawn
+from the model bench at tt in the CI run.
 
 .. image:: training_tt.png
 
@@ -582,9 +582,9 @@ without a figure fail.
    * - Setting
      - Value
    * - die and core
-     - 68.2 by 68.2 µm die, 64.2 by 64.0 µm core (4,105 µm²)
+     - 55.5 by 55.5 µm die, 51.4 by 51.3 µm core (2,637 µm²)
    * - core utilisation, placement density
-     - 45 % at the floorplan, 48 % when routed, 0.60
+     - 45 % at the floorplan, 49 % when routed, 0.60
    * - slow corner
      - the kit's SS Liberty at 0.63 V and 100 °C
    * - fast corner
@@ -639,57 +639,52 @@ The kit's corners are ±10 % of 0.7 V, wider than the specification's ±5 %.
      - 0
      - 0
    * - setup slack, slow corner
-     - 94.95 ps
+     - 87.66 ps
      - at least 0
    * - hold slack, slow corner
-     - 59.47 ps
+     - 63.80 ps
      - at least 0
    * - setup slack, fast corner
-     - 172.56 ps
+     - 174.26 ps
      - at least 0
    * - hold slack, fast corner
-     - 24.09 ps
+     - 25.74 ps
      - at least 0
    * - synthesised cells
-     - 14,697
+     - 9,060
      - aim 8,270 (stretch)
    * - cells (tap and tie cells in, fillers out)
-     - 16,539
+     - 10,721
      -
    * - cell area
-     - 1,965 µm²
+     - 1,289 µm²
      -
 
-The figures are from the flow bench in the CI run named in the README, on the routed layout of
-commit 401dc9e, except the floorplan density, the global-route overflow and the synthesised cells.
-Those come from the flow bench run on commit 7b42301 (``signoff sim signoff/pufir.toml flow --corner
-tt --out build/flow_run``), on the same logic, whose route violations and cell count equal the CI
-run's and whose slacks agree with them to the hundredth of a picosecond. The cells include 713 tap
-cells, 1,160 tie cells (each register's unused asynchronous set or reset), 122 clock buffers and 769
-repair buffers. The synthesised logic has 14,697 cells, against the aim of half the first layout's
-16,539. The flow took 25.7 minutes on four threads in the CI run (72.5 CPU-minutes in its steps),
-most of it in the detailed router's pin access and first two passes. An earlier run on two threads
-(commit 0292186) gave the same figures. The run on commit 7b42301 took 33.4 minutes and 93.9
-CPU-minutes in all, on a machine that other runs shared, and its steps split as below.
+The figures are from the flow bench in the CI run named in the README, on the routed layout. The
+cells include 572 tap cells, 922 tie cells (each register's unused asynchronous set or reset), 85
+clock buffers and 593 repair buffers. The first layout, before the taps voted on eight bits a word,
+had 16,539 cells from 14,697 synthesised, with slacks of 94.95 and 59.47 ps at the slow corner (CI
+run of commit 401dc9e). The synthesised logic is still above the aim of half that first layout.
 
-.. list-table:: Flow bench stages (run on commit 7b42301)
+The flow took 86.8 CPU-minutes in its steps in the CI run, on four threads, and its detailed router
+65 of them. The router's first two passes took 20.8 and 21.2 CPU-minutes with 2,302 and 288
+violations left, about as long as on the first layout (design notes, Detailed routing time).
+
+.. list-table:: Flow steps (CI run)
    :header-rows: 1
 
    * - Stage
      - Flow steps
      - CPU-minutes
    * - floorplan
-     - synthesis, floorplan
-     - 2.8
+     - synthesis, floorplan, taps, power grid
+     - 2.4
    * - global routing
      - placement, clock tree, repair, global routing
-     - 17.9
+     - 16.8
    * - the rest
-     - detailed routing (67.3), fill, extraction and final report
-     - 70.4
-   * - outside the flow's steps
-     - floorplan density, slack at each corner, equivalence, the bench itself
-     - 2.8
+     - detailed routing (64.8), fill, final report
+     - 67.6
 
 The stock flow's ``make lvs`` stops at once on asap7, because the platform has no CDL netlists of its
 cells and no LVS deck, so the layout is not compared with a netlist. The flow bench stands in with an
@@ -726,25 +721,25 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
      - Row that must fail
    * - ``lms_error_sign``
      - the sign-sign LMS update takes the error's sign inverted
-     - logic_failures (logic bench)
+     - logic_failures (logic bench): five of the nine cases fail in the CI run
    * - ``summer_load_half``
      - the summer load resistors at 500 Ω for 1 kΩ
-     - trained_end_stops (model bench). Not caught in the CI run: w2 trains to −26, −27 and −23 at
-       tt, ss and ff, inside its range, since the engines take the gearbox's words a word cycle
-       later, and the model's eye falls by 1.4 to 2.4 mV (18.8 mV at ss), where
-       model_eye_height_ss already misses. It stands in ``signoff/pending``.
+     - trained_end_stops (model bench). Not caught in the CI run: w2 trains to −18, −24 and −23 at
+       tt, ss and ff, inside its range. The model's eye falls to 23.3, 18.5 and 23.0 mV, where
+       model_eye_height_ss already misses (model bench on a patched copy of commit cd8afd0). It
+       stands in ``signoff/pending``.
    * - ``wdac_bits_swapped``
      - the weight DAC's code buffers of bits 2 and 4 take each other's code bit, so codes 8 to 11
        give less weight than codes 4 to 7 (0.34 to 0.47 of full scale against 0.65 to 0.75 at ss)
-     - trained_eye_ratio (model bench): 0.637 at ss and 0.758 at tt against at least 0.8, and 0.820
-       at ff, where the CI run gives 0.936, 0.960 and 0.941 without it. Training stops w0 at 6 and
-       w2 at −6 or −7, below the drop at code 8, and the reference eye is unchanged, because codes
-       21 and 31 set both bits. From the model, on a copy of commit 50e13ff with the patch applied
-       (``signoff sim signoff/pufir.toml model --corner CORNER``)
+     - trained_eye_ratio (model bench): 0.777, 0.664 and 0.800 at tt, ss and ff in the CI run,
+       against at least 0.8, where the clean run gives 0.933, 0.975 and 0.985. Training stops w0 at 6
+       and w2 at −6 or −7, below the drop at code 8, and the reference eye is unchanged, because
+       codes 21 and 31 set both bits. Before the taps voted on eight bits a word it gave 0.758, 0.637
+       and 0.820 (model bench on a patched copy of commit 50e13ff)
    * - ``logic_floorplan_small``
      - the logic's core utilisation typed as 75 % for 45 %
-     - flow_floorplan_density (flow bench): 0.87 against 0.60, so the bench stops before placement,
-       after 2.7 CPU-minutes (flow bench on commit 13fc8a3, in a patched copy)
+     - flow_floorplan_density (flow bench): 0.87 against 0.60 in the CI run, so the bench stops
+       before placement, after 2.7 CPU-minutes (flow bench on a patched copy of commit 13fc8a3)
    * - ``quad_fins``
      - one device of the tap's quad with 48 fins where its three partners have 40
      - tap_cin_change (tap bench): the input capacitance then changes by 1.8 to 5.4 % with the
@@ -802,7 +797,8 @@ decks are rerun by ``pufir.wire_loads`` from the deck that signoff composed, wit
 changed. Each is also rerun unchanged, and a rerun that does not give signoff's own figure is noted
 under the table. The run is on the schematic. The design aims every binding row at 25 % margin at
 its worst corner. The table comes from the commits that it names, before the logic's engines took
-the gearbox's words a word cycle later, and was not run again after that change. The CI run's own
+the gearbox's words a word cycle later and before its taps voted on eight bits a word, and was not
+run again after those changes. The CI run's own
 figures are in Results.
 
 .. include:: margins.rst

@@ -139,7 +139,7 @@ with numpy and a linear program.
        which a machine with 2 cores cannot finish within 120 minutes.
      - The whole of CI costs at most 150 CPU-minutes: shorter decks, never fewer corners, seeds or
        rows.
-     - Not met since the logic's flow joined CI. The clean-clone CI run of commit 401dc9e took 56.1 minutes on 8 cores and 241.2 CPU-minutes in all (README), of which the flow bench and its planted fault took about 135 in their steps. Before the flow, the run of commit 9386083 took 22.4 minutes and 100.8 CPU-minutes. The detailed router sets the flow's time (design notes, Detailed routing time), and the row stands in ``signoff/pending``.
+     - Not met since the logic's flow joined CI. The clean-clone CI run of commit a07d2fe took 57.0 minutes on 8 cores and 264.8 CPU-minutes in all (README), of which the flow bench took 86.8 in its steps and the three transistor lanes about 51 in their decks. Its planted layout fault now stops before placement in about 3 CPU-minutes, against 62 in the run of commit 401dc9e. Before the flow, the run of commit 9386083 took 22.4 minutes and 100.8 CPU-minutes. The detailed router sets the flow's time (design notes, Detailed routing time), and the row stands in ``signoff/pending``.
    * - R17
      - serious
      - Sign-sign LMS with a median level settles on zero-forcing weights, at best 0.42 of the best
