@@ -1,5 +1,6 @@
 """Offset and gain of the four-stage line with threshold mismatch on every transistor: python -m pufir.line_mismatch."""
 
+import resource
 import sys
 
 import numpy as np
@@ -9,20 +10,31 @@ from pufir import delay, spice
 SEEDS = (1, 2, 3)
 NODES = [f"in{k}" for k in range(5)]
 
-# Pad steps, open circuit, so in0 moves by +-50 mV. Each level is read over its last 50 ps, well
-# after the line settles and three orders of magnitude before the offset loops move.
-STEP_V = 0.4
+# in0 steps by +-50 mV at every corner. Each level is read over its last 50 ps, more than twice the
+# line's settling time at ss after the edge, and three orders of magnitude before the offset loops
+# move. The ripple is read over the last 300 ps of each hold, most of a period of the gain loops'
+# oscillation at ff.
+IN0_STEP = 0.05
 HOLD_NS = 0.6
 EDGE_NS = 0.02
 READ_NS = 0.05
+RIPPLE_NS = 0.3
 
 
-def step_pwl():
-    """Quiet at the operating point, then -STEP_V, then +STEP_V."""
+def pad_step(rscale):
+    """Open-circuit step across the pads that moves in0 by IN0_STEP, behind 50 ohm a side into the
+    termination's 50*rscale, which taps a quarter."""
+    if not rscale > 0:
+        raise ValueError(f"rscale must be positive, not {rscale}")
+    return 4 * IN0_STEP * (1 + 1 / rscale)
+
+
+def step_pwl(step):
+    """Quiet at the operating point, then -step, then +step."""
     first = EDGE_NS
     second = first + EDGE_NS + HOLD_NS
-    points = [(0, 0), (first, 0), (first + EDGE_NS, -STEP_V), (second, -STEP_V), (second + EDGE_NS, STEP_V),
-              (second + EDGE_NS + HOLD_NS, STEP_V)]
+    points = [(0, 0), (first, 0), (first + EDGE_NS, -step), (second, -step), (second + EDGE_NS, step),
+              (second + EDGE_NS + HOLD_NS, step)]
     return " ".join(f"{when * 1e-9:.4g} {level:.4g}" for when, level in points)
 
 
@@ -53,7 +65,7 @@ def deck(corner, seed, code, workdir):
         ".nodeset v(iref)=0.33 v(nb_dly)=0.33 v(nb_tap)=0.33 v(nb_clk)=0.33 v(pb_sum)=0.38",
         "",
         "* pads driven around vtt through 50 ohm a side",
-        f"Vdif dif 0 pwl({step_pwl()})",
+        f"Vdif dif 0 pwl({step_pwl(pad_step(corner['rscale']))})",
         "Ep sp vtt dif 0 0.5",
         "En sn vtt dif 0 -0.5",
         "Rsp sp padp 50",
@@ -71,16 +83,17 @@ def deck(corner, seed, code, workdir):
         lines.append(f"Xt{tap} in{tap}p in{tap}n wz wz sump sumn nb_tap vdd 0 ffe_tap")
 
     lines += ["", "* the loops' operating point is hard to find from scratch, so start them near it"]
+    control = delay.CONTROL_GUESS[corner.name]
     for stage in range(1, 5):
-        lines.append(f".nodeset v(xs{stage}.vctl)=0.4 v(xs{stage}.oe1p)=0.5 v(xs{stage}.oe1n)=0.5 "
+        lines.append(f".nodeset v(xs{stage}.vctl)={control} v(xs{stage}.oe1p)=0.5 v(xs{stage}.oe1n)=0.5 "
                      f"v(xs{stage}.oe2p)=0.46 v(xs{stage}.oe2n)=0.46")
 
     # The transient starts from the operating point, which is read from its first sample.
     stop = read_windows()[1][-1]
     vectors = [f"v({node}p)-v({node}n)" for node in NODES] + [f"v(xs{stage}.vctl)" for stage in range(1, 5)]
-    control = [".control", f"tran 1p {stop:.4e} 0 2p",
-               f"wrdata {workdir}/line_mm{seed}.txt " + " ".join(vectors), ".endc", ".end"]
-    return "\n".join(lines + control)
+    commands = [".control", f"tran 1p {stop:.4e} 0 2p",
+                f"wrdata {workdir}/line_mm{seed}.txt " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines + commands)
 
 
 def operating_point(columns, stages=4):
@@ -121,6 +134,24 @@ def step_gains(time, nodes, starts, ends):
     return stages, swings[-1] / swings[0], swings[0]
 
 
+def ripple(time, nodes, ends, span=RIPPLE_NS * 1e-9):
+    """Largest peak-to-peak of any node over the last span of each hold, with the index of that node."""
+    time = np.asarray(time, dtype=float)
+    nodes = [np.asarray(node, dtype=float) for node in nodes]
+    if not nodes or any(node.shape != time.shape for node in nodes):
+        raise ValueError("need a time axis and line nodes of equal length")
+    if not all(np.all(np.isfinite(node)) for node in [time] + nodes):
+        raise ValueError("line nodes hold NaN or inf")
+    worst = (-1.0, -1)
+    for end in ends:
+        window = (time >= end - span) & (time <= end)
+        if window.sum() < 2:
+            raise ValueError(f"no samples in the {span:.3g} s before {end:.3g} s")
+        for index, node in enumerate(nodes):
+            worst = max(worst, (float(np.ptp(node[window])), index))
+    return worst
+
+
 def summarise(seeds):
     """The worst figures over the seeds, each seed given as (offsets in0..in4, stage gains, line gain)."""
     if not seeds:
@@ -139,19 +170,30 @@ def main():
     workdir = spice.work_dir("line_mismatch")
     code = delay.code_for(corner)
     starts, ends = read_windows()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     seeds = []
+    ripples = []
     for seed in SEEDS:
         spice.run(deck(corner, seed, code, workdir), workdir, f"line_mm{seed}")
         data = spice.read_wrdata(workdir / f"line_mm{seed}.txt", NODES + [f"vctl{stage}" for stage in range(1, 5)])
         controls, offsets = operating_point(data)
         stages, line_gain, swing = step_gains(data["time"], [data[node] for node in NODES], starts, ends)
+        if abs(swing - 2 * IN0_STEP) > 0.02 * 2 * IN0_STEP:
+            raise ValueError(f"seed {seed}: in0 steps by {swing * 1e3:.1f} mV, not {2 * IN0_STEP * 1e3:.0f} mV")
+        wobble, node = ripple(data["time"], [data[name] for name in NODES], ends)
         seeds.append((offsets, stages, line_gain))
+        ripples.append(wobble)
         print(f"seed {seed}: vctl " + " ".join(f"{value:.3f}" for value in controls)
               + " V, offset in0..in4 " + " ".join(f"{value * 1e3:.1f}" for value in offsets)
               + " mV, stage gain " + " ".join(f"{value:.3f}" for value in stages)
-              + f", line gain {line_gain:.3f} over {swing * 1e3:.1f} mV at in0", file=sys.stderr)
+              + f", line gain {line_gain:.3f} over {swing * 1e3:.1f} mV at in0"
+              + f", ripple {wobble * 1e3:.2f} mV p-p at {NODES[node]}", file=sys.stderr)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"line_mismatch at {corner.name}: {seconds:.1f} CPU seconds over {len(SEEDS)} decks", file=sys.stderr)
     for name, value in summarise(seeds).items():
         print(f"{name} = {value:.4f}")
+    print(f"line_ripple_max_mv = {max(ripples) * 1e3:.4f}")
     print(f"seeds = {len(SEEDS)}")
     return 0
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from pufir import spice
-from pufir.line_mismatch import deck, operating_point, read_windows, step_gains, summarise
+from pufir.line_mismatch import deck, operating_point, pad_step, read_windows, ripple, step_gains, summarise
 
 STARTS, ENDS = read_windows()
 
@@ -52,6 +52,73 @@ def test_swapped_windows_are_refused():
     time, nodes = line([1.0] * 4)
     with pytest.raises(ValueError, match="in0"):
         step_gains(time, nodes, STARTS[::-1], ENDS[::-1])
+
+
+# Pad step and ripple
+
+@pytest.mark.parametrize("rscale", [0.85, 1.0, 1.15])
+def test_pad_step_moves_in0_by_50_mv(rscale):
+    source, termination = 100.0, 100.0 * rscale
+    in0 = pad_step(rscale) * termination / (source + termination) * 12.5 / 50
+    assert in0 == pytest.approx(0.05, rel=1e-12)
+
+
+def test_pad_step_is_larger_where_the_termination_is_lower():
+    assert pad_step(1.0) == pytest.approx(0.4)
+    assert pad_step(0.85) > pad_step(1.0) > pad_step(1.15)
+
+
+@pytest.mark.parametrize("rscale", [0.0, -1.0, float("nan")])
+def test_pad_step_refuses_a_bad_rscale(rscale):
+    with pytest.raises(ValueError):
+        pad_step(rscale)
+
+
+def test_ripple_of_an_oscillating_node():
+    time, nodes = line([1.0] * 4)
+    nodes[2] = nodes[2] + 0.003 * np.sin(2 * np.pi * 10e9 * time)
+    wobble, index = ripple(time, nodes, ENDS)
+    assert wobble == pytest.approx(0.006, rel=0.01)
+    assert index == 2
+
+
+def test_settled_line_has_no_ripple():
+    time, nodes = line([0.97, 0.5, 1.0, 0.9], offset=0.012)
+    wobble, _ = ripple(time, nodes, ENDS)
+    assert wobble == pytest.approx(0.0, abs=1e-12)
+
+
+def test_ripple_picks_the_worst_node_in_either_order():
+    time, nodes = line([1.0] * 4)
+    nodes[1] = nodes[1] + 0.001 * np.sin(2 * np.pi * 10e9 * time)
+    nodes[3] = nodes[3] + 0.004 * np.sin(2 * np.pi * 10e9 * time)
+    assert ripple(time, nodes, ENDS) == (pytest.approx(0.008, rel=0.01), 3)
+    assert ripple(time, nodes[::-1], ENDS) == (pytest.approx(0.008, rel=0.01), 1)
+
+
+def test_ripple_sees_a_level_still_moving():
+    time, nodes = line([1.0] * 4)
+    nodes[4] = nodes[4] + np.where(time > ENDS[0] - 0.1e-9, 0.002, 0.0)
+    wobble, index = ripple(time, nodes, ENDS)
+    assert wobble == pytest.approx(0.002)
+    assert index == 4
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "no nodes", "no window"])
+def test_garbled_ripple_fails(change):
+    time, nodes = line([1.0] * 4)
+    ends = ENDS
+    if change == "short":
+        nodes[1] = nodes[1][:-1]
+    elif change == "nan":
+        nodes[4] = nodes[4].copy()
+        nodes[4][-1] = np.nan
+    elif change == "no nodes":
+        nodes = []
+    else:
+        ends = [t + 1e-9 for t in ENDS]
+    with pytest.raises(ValueError):
+        ripple(time, nodes, ends)
 
 
 # Worst of the seeds
@@ -123,7 +190,7 @@ def test_garbled_steps_fail(change):
 
 def test_every_transistor_of_every_stage_gets_its_own_fixed_shift(tmp_path):
     netlist = spice.ROOT / "spice" / "dly_stage.sp"
-    corner = spice.Corner("tt", tmp_path / "header.sp", netlist, {"vt_sigma": 0.011})
+    corner = spice.Corner("tt", tmp_path / "header.sp", netlist, {"vt_sigma": 0.011, "rscale": 1.0})
     transistors = [line for line in spice.flatten(netlist.read_text(), "dly_stage") if line.startswith("N")]
     first = deck(corner, 4, 0, tmp_path)
     assert first == deck(corner, 4, 0, tmp_path)
@@ -136,3 +203,20 @@ def test_every_transistor_of_every_stage_gets_its_own_fixed_shift(tmp_path):
         assert any(line.startswith("Ninp_xc1 ") for line in shifted)
         draws.append([line.split("delvtrand=")[1] for line in shifted])
     assert all(draws[0] != later for later in draws[1:])
+
+
+# Corner settings in the deck
+
+def test_deck_takes_the_corner_guess_and_step(tmp_path):
+    netlist = spice.ROOT / "spice" / "dly_stage.sp"
+    corner = spice.Corner("ss", tmp_path / "header.sp", netlist, {"vt_sigma": 0.011, "rscale": 1.15})
+    text = deck(corner, 1, 3, tmp_path)
+    assert all(f"v(xs{stage}.vctl)=0.46 " in text for stage in range(1, 5))
+    assert f"{-pad_step(1.15):.4g}" in text.split("Vdif dif 0 pwl(")[1].split(")")[0]
+
+
+def test_deck_without_rscale_fails(tmp_path):
+    netlist = spice.ROOT / "spice" / "dly_stage.sp"
+    corner = spice.Corner("ss", tmp_path / "header.sp", netlist, {"vt_sigma": 0.011})
+    with pytest.raises(KeyError):
+        deck(corner, 1, 3, tmp_path)
