@@ -219,14 +219,19 @@ CI run.
      - line, at 0 °C
    * - in4 offset and worst tap-input offset, three mismatch seeds
      - 1.12 mV, 6.23 mV
-     -
-     -
+     - 2.75 mV, 10.45 mV
+     - 1.02 mV, 5.15 mV
      - line_mismatch (limit 15 mV)
    * - line gain under mismatch, worst of three seeds
      - 0.0042
-     -
-     -
+     - 0.0002
+     - 0.0111
      - line_mismatch (limit 0.8, open)
+   * - line ripple at the end of a hold, worst node and seed
+     - 0.67 mV
+     - 0.0004 mV
+     - 19.9 mV
+     - line_mismatch
    * - tap gain at full scale
      - 0.662
      - 0.551
@@ -287,6 +292,12 @@ CI run.
      - 2.28 cycles
      - 1.97 cycles
      - divider (limit 8 cycles)
+
+The line mismatch figures at ss and ff, and the ripple at every corner, come from ``signoff sim
+signoff/pufir.toml line_mismatch`` at each corner on commit 484df04, after the CI run. The bench
+steps in0 by ±50 mV and reads each level over the last 50 ps of a 600 ps hold. At ff the gain loops
+of seven of the twelve stages oscillate, so the levels read there move by up to 19.9 mV (see Gain
+loop oscillating at ff in the design notes).
 
 Gain budget
 -----------

@@ -483,6 +483,33 @@ Trim code at the passive crossings
    whose period is four stage delays, would set the code at every corner, but it needs a new port and
    a review of the architecture. Kept open.
 
+Line mismatch bench at ss and ff
+   The bench stepped the pads by a fixed 0.4 V open circuit, so in0 moved by ±53.5 mV at ss and
+   ±46.0 mV at ff, where the termination is 15 % off its nominal 50 Ω. The step now follows rscale,
+   and the bench fails when in0's step is more than 2 % off 100 mV. The line settles within about
+   250 ps of an edge at ss, so the 50 ps read at the end of each 600 ps hold is kept.
+
+Gain loop oscillating at ff
+   At ff the line mismatch bench's holds do not settle on two of its three seeds. in2 moves by 19.9
+   and 15.5 mV peak to peak over the last 300 ps of a hold, and vctl swings by 3.9 to 5.9 mV at 2.2
+   to 2.5 GHz in six of the twelve stages and by 1.2 mV in a seventh (commit 484df04, ``signoff sim
+   signoff/pufir.toml line_mismatch --corner ff``). In a quiet run of seed 1's deck, with no step
+   on the pads, the first stage leaves its operating point after about 0.5 ns. Its preamplifier
+   output then swings by ±0.28 V, and vctl ramps between 372 and 377 mV as the output amplifier
+   slews its tail current into the 1 pF on vctl. Gear integration gives the same cycle, and with
+   10 pF on vctl the same run stays at its operating point for 3 ns. The loop's crossover is
+   therefore too close to the delay through the replica chain and the four preamplifiers. Mismatch
+   raises the loop's gain, which grows with the replica chain's output (79 mV in that stage,
+   against 20 mV on nominal devices). Without mismatch a step at ff leaves vctl ringing at about
+   2.2 GHz with 25 µV peak to peak, and the ring does not decay over 2 ns. At tt the worst hold
+   ripples by 0.67 mV, and at ss every hold is still.
+
+   line_offset and tap_offset are read at the operating point, which these stages leave, but in the
+   quiet run in2 stays within 0.4 mV of it. The bench prints the worst ripple (line_ripple_max_mv),
+   which no row holds yet. The fix belongs with the gain loop of review R25: a crossover well below
+   the replica chain's delay, from a larger vctl capacitor or a weaker output stage, checked with a
+   step at ff with and without mismatch. Kept open.
+
 Logic
 -----
 

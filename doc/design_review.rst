@@ -263,7 +263,11 @@ is still to be built, and those findings are listed here as open.
      - The line mismatch bench runs at tt only, so the offset loops never meet the supply and
        temperature ends under mismatch.
      - Run it at tt, ss and ff.
-     - Open. line_offset, line_gain_mismatch and tap_offset are held at tt only.
+     - Done. The bench runs at tt, ss and ff (``signoff sim signoff/pufir.toml line_mismatch
+       --corner tt``, then ss and ff, commit 484df04). in4 is 1.12, 2.75 and 1.02 mV off and the
+       worst tap input 6.22, 10.45 and 5.15 mV, so line_offset and tap_offset are met at every
+       corner. line_gain_mismatch stays in ``signoff/pending``, and at ff the gain loops of seven
+       stages oscillate (design notes, Gain loop oscillating at ff).
    * - R25
      - serious
      - No loop holds the line's gain under mismatch, because each cell's own tail instances move its
