@@ -2,7 +2,7 @@
 
 import numpy as np
 from scipy.optimize import brentq, linprog
-from scipy.special import log_ndtr
+from scipy.special import gammaincinv, log_ndtr, logsumexp
 
 from pufir.prbs import PERIOD, UI, prbs7
 
@@ -11,6 +11,9 @@ JITTER = 0.02           # UI rms, random
 BER = 1e-12
 CURSOR_TAP = 1
 CURSOR_WEIGHT = 2 / 3   # of full scale
+LONG_BITS = 1_000_000
+LONG_SEED = 1
+CONFIDENCE = 0.95
 
 
 def _check_pulse(time, pulse):
@@ -106,6 +109,17 @@ def q_factor(ber=BER):
     return brentq(lambda q: log_ndtr(-q) - np.log(ber), 0.0, 40.0)
 
 
+def _spread_levels(time, pulse, instants, bits, ui, noise, jitter, delta):
+    """Pattern levels and their spread: sigma^2 = noise^2 + (jitter * ui * dy/ds)^2, the slope over delta.
+
+    Returns (bits, levels, sigma), the last two shaped (instants, bits)."""
+    bits, levels = pattern_levels(time, pulse, instants, bits, ui)
+    _, early = pattern_levels(time, pulse, instants - delta / 2, bits, ui)
+    _, late = pattern_levels(time, pulse, instants + delta / 2, bits, ui)
+    slope = (late - early) / delta
+    return bits, levels, np.sqrt(noise ** 2 + (jitter * ui * slope) ** 2)
+
+
 def _contours(levels, sigma, ones, ber):
     """Lowest level the ones reach and highest level the zeros reach at probability `ber`."""
     target = np.log(ber)
@@ -133,12 +147,7 @@ def statistical_eye(time, pulse, bits=None, ui=UI, noise=NOISE, jitter=JITTER, b
     if noise <= 0 or jitter < 0 or not 0 < ber < 0.5:
         raise ValueError("noise must be positive, jitter not negative and ber within (0, 0.5)")
     instants = scan_instants(time, pulse, ui, center if at is None else at, points)
-    delta = ui / points
-    bits, levels = pattern_levels(time, pulse, instants, bits, ui)
-    _, early = pattern_levels(time, pulse, instants - delta / 2, bits, ui)
-    _, late = pattern_levels(time, pulse, instants + delta / 2, bits, ui)
-    slope = (late - early) / delta
-    sigma = np.sqrt(noise ** 2 + (jitter * ui * slope) ** 2)
+    bits, levels, sigma = _spread_levels(time, pulse, instants, bits, ui, noise, jitter, ui / points)
     ones = bits == 1
     rough = _opening(bits, levels)
     if at is not None:
@@ -170,6 +179,100 @@ def margin_scan(time, pulse, at, bits=None, ui=UI, span=0.5, points=32, **option
 def statistical_margin(time, pulse, **options):
     """Estimated margin (V) at BER 1e-12 with 1 mV rms noise and 0.02 UI rms jitter by default."""
     return statistical_eye(time, pulse, **options)["margin"]
+
+
+# Error ratio
+
+def _thresholds(threshold):
+    thresholds = np.atleast_1d(np.asarray(threshold, dtype=float))
+    if thresholds.ndim != 1 or len(thresholds) not in (1, 2) or not np.all(np.isfinite(thresholds)):
+        raise ValueError("threshold must be one finite value, or two for the even and odd bits")
+    return thresholds
+
+
+def _error_ratios(time, pulse, instants, bits, ui, noise, jitter, threshold):
+    if noise <= 0 or jitter < 0:
+        raise ValueError("noise must be positive and jitter not negative")
+    thresholds = _thresholds(threshold)
+    time, pulse = _check_pulse(time, pulse)
+    # the slope over the statistical eye's own scan step
+    bits, levels, sigma = _spread_levels(time, pulse, instants, bits, ui, noise, jitter, ui / 64)
+    signs = np.where(bits == 1, 1.0, -1.0)
+    ratios = []
+    for trip in thresholds:
+        chances = log_ndtr(-signs * (levels - trip) / sigma)
+        ratios.append(np.exp(logsumexp(chances, axis=1) - np.log(len(bits))))
+    return np.mean(ratios, axis=0)
+
+
+def error_ratio(time, pulse, at, bits=None, ui=UI, noise=NOISE, jitter=JITTER, threshold=0.0):
+    """Estimated bit error ratio at instant `at`, each pattern level Gaussian as in statistical_eye.
+
+    A one errs with probability Phi((threshold - y) / sigma) and a zero with Phi((y - threshold) / sigma),
+    and the ratio is the mean over the cyclic pattern. `threshold` is in volts, or a pair for the
+    even and odd bits, which an odd pattern such as PRBS7 meets equally, so the pair's ratios are
+    averaged."""
+    instants = np.array([at], dtype=float)
+    return float(_error_ratios(time, pulse, instants, bits, ui, noise, jitter, threshold)[0])
+
+
+def bathtub(time, pulse, at, bits=None, ui=UI, span=0.5, points=32, noise=NOISE, jitter=JITTER, threshold=0.0):
+    """Estimated error ratio against the sampling instant, over `span` UI either side of `at`.
+
+    Returns (offsets in UI, ratios)."""
+    if not span > 0 or points < 1:
+        raise ValueError("span must be positive and points at least one")
+    offsets = np.arange(-points, points + 1) * span / points
+    return offsets, _error_ratios(time, pulse, at + offsets * ui, bits, ui, noise, jitter, threshold)
+
+
+# Bit by bit
+
+def bit_by_bit(time, pulse, at, count=LONG_BITS, ui=UI, noise=NOISE, jitter=JITTER, threshold=0.0,
+               seed=LONG_SEED):
+    """PRBS7 decided one bit at a time on the pulse response, with seeded Gaussian noise and jitter.
+
+    Bit n is sampled at s_n = at + t_n, with t_n of `jitter` UI rms, and is decided a one where
+    y_n = sum_j a_(n-j) p(s_n + j*ui) + v_n lies above the threshold, with a = +-1 and v_n of
+    `noise` V rms. `threshold` is in volts, or a pair for the even and odd bits. Every decided bit
+    has a full record of bits before and after it. Returns (sent, decided) as arrays of 0 and 1."""
+    time, pulse = _check_pulse(time, pulse)
+    if int(count) != count or count < 1:
+        raise ValueError("count must be a whole number of bits, at least one")
+    if noise < 0 or jitter < 0:
+        raise ValueError("noise and jitter must not be negative")
+    thresholds = _thresholds(threshold)
+    count = int(count)
+
+    # cursors j that reach the record, later bits at negative j
+    later = int(np.ceil((at - time[0]) / ui)) + 1
+    earlier = int(np.ceil((time[-1] - at) / ui)) + 1
+    stream = prbs7(count + later + earlier)
+    symbols = np.where(stream == 1, 1.0, -1.0)
+
+    random = np.random.default_rng(seed)
+    sampled = at + jitter * ui * random.standard_normal(count)
+    level = noise * random.standard_normal(count)
+    for cursor in range(-later, earlier + 1):
+        start = earlier - cursor
+        level += symbols[start:start + count] * np.interp(sampled + cursor * ui, time, pulse, left=0.0, right=0.0)
+
+    trips = thresholds[np.arange(count) % len(thresholds)]
+    return stream[earlier:earlier + count], (level > trips).astype(np.int8)
+
+
+def rate_bound(errors, bits, confidence=CONFIDENCE):
+    """Upper bound on the error ratio at `confidence` after `errors` in `bits` (Poisson), 3.0/bits for none."""
+    if int(errors) != errors or not 0 <= errors <= bits or bits < 1 or not 0 < confidence < 1:
+        raise ValueError("errors must be whole, from 0 to bits, and confidence within (0, 1)")
+    return float(gammaincinv(errors + 1, confidence) / bits)
+
+
+def long_run(time, pulse, at, count=LONG_BITS, **options):
+    """Errors counted by bit_by_bit. Returns dict(errors, bits, ratio, bound)."""
+    sent, decided = bit_by_bit(time, pulse, at, count, **options)
+    errors = int(np.count_nonzero(sent != decided))
+    return dict(errors=errors, bits=len(sent), ratio=errors / len(sent), bound=rate_bound(errors, len(sent)))
 
 
 # Reference eye

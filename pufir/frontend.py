@@ -135,6 +135,16 @@ class FrontEnd:
         error = level + self.noise * self.random.standard_normal(count) > error_trip
         return data.astype(np.int8), error.astype(np.int8)
 
+    def data_thresholds(self, codes):
+        """Trip points of sd0 and sd1 referred to the pulse responses' summed level (V).
+
+        The summer's own offset, its trim and the taps' offsets at these weights come off each trip,
+        so a data bit is a one where the weighted responses lie above it."""
+        gains = np.array([self.gains[int(code)] for code in codes.weights])
+        shift = (gains @ np.asarray(self.tap_offsets, dtype=float) + self.summer_offset
+                 + codes.summer_trim * self.summer_trim_step)
+        return np.array([self._trip("sd0", codes), self._trip("sd1", codes)]) - shift
+
     def _trip(self, name, codes):
         # a positive trim lowers the trip point
         return self.slicer_offsets[name] - codes.slicer_trims[name] * self.slicer_trim_step

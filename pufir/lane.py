@@ -5,6 +5,7 @@ import json
 import subprocess
 import sys
 from dataclasses import dataclass
+from time import process_time
 
 import numpy as np
 
@@ -36,6 +37,8 @@ class Model:
     height: float
     width: float
     margin: float
+    thresholds: np.ndarray
+    long: dict
 
     @property
     def instant(self):
@@ -91,8 +94,13 @@ def trained_model(corner, workdir, pattern):
                header="time (s), summer response of the trained codes to one bit (V)")
     inner = eye.inner_eye(front.time, response, pattern, deck.UI, at=reference["instant"])
     margin = eye.statistical_margin(front.time, response, bits=pattern, ui=deck.UI, at=reference["instant"])
+    thresholds = front.data_thresholds(codes)
+    started = process_time()
+    long = eye.long_run(front.time, response, reference["instant"], ui=deck.UI, threshold=thresholds)
+    long["cpu_seconds"] = process_time() - started
     return Model(time=front.time, pulses=front.pulses, gains=gains, reference=reference, codes=codes,
-                 training=result, height=inner["height"], width=inner["width"], margin=margin)
+                 training=result, height=inner["height"], width=inner["width"], margin=margin,
+                 thresholds=thresholds, long=long)
 
 
 def write_trace(path, trace):
@@ -128,6 +136,10 @@ def model_lines(model, prefix=""):
              f"{prefix}margin_mv = {model.margin * 1e3:.3f}",
              f"{prefix}margin_noise_mv_rms = {eye.NOISE * 1e3:.2f}",
              f"{prefix}margin_jitter_ui_rms = {eye.JITTER:.3f}",
+             # PRBS7 bit by bit under the same noise and jitter, at the data slicers' trained trip points
+             f"{prefix}long_errors = {model.long['errors']}",
+             f"{prefix}long_bits = {model.long['bits']}",
+             f"{prefix}long_rate_bound = {model.long['bound']:.1e}",
              f"reference_eye_mv = {model.reference['height'] * 1e3:.3f}",
              f"trained_eye_ratio = {model.ratio:.4f}",
              f"t_m_ps = {model.instant * 1e12:.2f}"]
@@ -235,6 +247,9 @@ def main(argv=None):
         print(f"run {corner.name} {name}", file=log)
         print(f"weights {model.codes.weights} instant_ps {model.instant * 1e12:.2f} "
               f"delay_trim {corner.delay_trim}", file=log)
+        print(f"data_thresholds_mv {model.thresholds[0] * 1e3:.4f} {model.thresholds[1] * 1e3:.4f} "
+              f"long_errors {model.long['errors']} long_bits {model.long['bits']}", file=log)
+    print(f"cpu long run {model.long['cpu_seconds']:.1f} s", file=sys.stderr)
     if args.model:
         print("\n".join(lines))
         report_cpu(workdir)

@@ -1,7 +1,7 @@
 """Plots for the datasheet from lane or model run folders.
 
     python -m pufir.plots eye|training RUN_FOLDER OUT.png
-    python -m pufir.plots margin MODEL_FOLDER... OUT.png
+    python -m pufir.plots margin|bathtub MODEL_FOLDER... OUT.png
 """
 
 import argparse
@@ -13,6 +13,8 @@ import numpy as np
 from pufir import deck
 from pufir.spice import read_wrdata
 
+RAISED_NOISE = 6e-3        # V rms, where 2e5 bits count errors across the UI
+COUNTED_BITS = 200_000
 LANE_COLUMNS = ["sum", "ck2g", "idd"] + [f"{kind}{half}{bit}" for half in (0, 1) for bit in range(4)
                                          for kind in ("q", "r")]
 
@@ -150,14 +152,76 @@ def margin_plot(folders, out):
     plt.close(figure)
 
 
+def read_long_run(folder):
+    """The data slicers' trained thresholds (V) and the long run's errors and bits, from lane_codes.txt."""
+    notes = (Path(folder) / "lane_codes.txt").read_text()
+    match = re.search(r"data_thresholds_mv (\S+) (\S+) long_errors (\d+) long_bits (\d+)", notes)
+    if not match:
+        raise ValueError(f"{folder}/lane_codes.txt has no long run")
+    thresholds = np.array([float(match.group(1)), float(match.group(2))]) * 1e-3
+    if not np.all(np.isfinite(thresholds)):
+        raise ValueError(f"{folder}/lane_codes.txt: thresholds not finite")
+    return dict(thresholds=thresholds, errors=int(match.group(3)), bits=int(match.group(4)))
+
+
+def bathtub_plot(folders, out, counted_bits=COUNTED_BITS):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from pufir import eye
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=80)
+    names = set()
+    for index, folder in enumerate(folders):
+        corner, name = run_label(folder)
+        names.add(name)
+        color = f"C{index}"
+        time, response, instant = read_response(folder)
+        long = read_long_run(folder)
+        options = dict(ui=deck.UI, threshold=long["thresholds"])
+        offsets, ratios = eye.bathtub(time, response, instant, **options)
+        axes.semilogy(offsets, ratios, color=color, label=f"{corner}, estimate")
+
+        # the long run at t_m, as its bound when it counted nothing
+        if long["errors"]:
+            axes.semilogy([0], [long["errors"] / long["bits"]], "o", color=color)
+        else:
+            axes.semilogy([0], [eye.rate_bound(0, long["bits"])], "v", color=color,
+                          label=f"{corner}, no error in {long['bits']:.0e} bits")
+
+        # raised noise, estimated and counted
+        _, raised = eye.bathtub(time, response, instant, noise=RAISED_NOISE, **options)
+        axes.semilogy(offsets, raised, color=color, linestyle=":", linewidth=1)
+        points = offsets[::4]
+        counted = np.array([eye.long_run(time, response, instant + offset * deck.UI, count=counted_bits,
+                                         noise=RAISED_NOISE, **options)["ratio"] for offset in points])
+        shown = counted > 0
+        axes.semilogy(points[shown], counted[shown], "x", color=color, markersize=5,
+                      label=f"{corner}, {RAISED_NOISE * 1e3:g} mV rms, estimate and {counted_bits:.0e} bits counted")
+
+    axes.axhline(eye.BER, color="tab:red", linewidth=0.8, linestyle="--")
+    axes.set_ylim(1e-18, 1)
+    axes.set_xlabel("sampling instant from t_m (UI)")
+    axes.set_ylabel("bit error ratio")
+    axes.set_title(f"Bathtub, model, {eye.NOISE * 1e3:g} mV rms noise, {eye.JITTER:g} UI rms jitter\n"
+                   + ", ".join(sorted(names)), fontsize=9)
+    axes.grid(alpha=0.3, which="major")
+    axes.legend(fontsize=6, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["eye", "training", "margin"])
+    parser.add_argument("kind", choices=["eye", "training", "margin", "bathtub"])
     parser.add_argument("folders", nargs="+")
     parser.add_argument("out")
     args = parser.parse_args()
     if args.kind == "margin":
         margin_plot(args.folders, args.out)
+    elif args.kind == "bathtub":
+        bathtub_plot(args.folders, args.out)
     elif len(args.folders) != 1:
         parser.error(f"{args.kind} takes one run folder")
     else:

@@ -69,6 +69,24 @@ def test_slicer_offset_is_the_trip_point():
     assert list(data[0::2]) == list(PATTERN[0::2])
 
 
+def test_data_thresholds_take_the_offsets_off_the_trips():
+    # sd0 trips at +1 mV and sd1 at -8 - 2 mV, the summer sits 3 + 2 - 1 mV up
+    offsets = {name: 0.0 for name in deck.SLICERS}
+    offsets["sd0"], offsets["sd1"] = 0.001, -0.008
+    trims = {name: 0 for name in deck.SLICERS}
+    trims["sd1"] = 1
+    end = front_end(tap_offsets=(0.0, 0.003, 0.0, 0.0, 0.0), summer_offset=0.002, slicer_offsets=offsets)
+    trained = codes(summer_trim=-1, slicer_trims=trims)
+    thresholds = end.data_thresholds(trained)
+    assert thresholds == pytest.approx([-0.003, -0.014])
+
+    # the odd zeros at -10 mV now read as ones, in the model's own decisions too
+    data, _ = end.decide(trained, PATTERN, 0, 8)
+    level = np.where(PATTERN == 1, 0.010, -0.010)
+    assert list(data) == list((level > thresholds[np.arange(8) % 2]).astype(int))
+    assert list(data[1::2]) == [1, 1, 1, 1]
+
+
 def test_eye_of_a_flat_pulse():
     assert front_end().eye_height([0, 31, 0, 0, 0], PATTERN) == pytest.approx(0.020)
     assert front_end().sampled_tap() == 1

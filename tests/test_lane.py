@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from pufir import deck, lane, plots
@@ -35,3 +36,37 @@ def test_trace_garbled_raises(tmp_path):
         plots.read_trace(path)
     with pytest.raises(FileNotFoundError):
         plots.read_trace(tmp_path / "missing.csv")
+
+
+def _model(errors, bits):
+    training = type("Training", (), {"word_cycles": 7000})()
+    return lane.Model(time=None, pulses=None, gains={}, reference={"instant": 397e-12, "height": 0.026},
+                      codes=deck.Codes(weights=[26, 21, -26, -9, 7]), training=training, height=0.0245,
+                      width=0.79, margin=0.0057, thresholds=np.array([0.4e-3, -0.2e-3]),
+                      long=dict(errors=errors, bits=bits, bound=3.0 / bits))
+
+
+def test_model_lines_print_the_long_run():
+    lines, _ = lane.model_lines(_model(0, 1_000_000), "model_")
+    assert "model_long_errors = 0" in lines
+    assert "model_long_bits = 1000000" in lines
+    assert "model_long_rate_bound = 3.0e-06" in lines
+    lines, _ = lane.model_lines(_model(2, 400_000))
+    assert "long_errors = 2" in lines and "long_bits = 400000" in lines
+
+
+def test_long_run_notes_read_back(tmp_path):
+    notes = tmp_path / "lane_codes.txt"
+    notes.write_text("run tt commit abc\nweights [26] instant_ps 397.20 delay_trim 5\n"
+                     "data_thresholds_mv 0.4000 -0.2500 long_errors 3 long_bits 1000000\n")
+    long = plots.read_long_run(tmp_path)
+    assert long["thresholds"] == pytest.approx([0.4e-3, -0.25e-3])
+    assert long["errors"] == 3 and long["bits"] == 1_000_000
+    notes.write_text("run tt commit abc\ndata_thresholds_mv 0.4 long_errors 3 long_bits 1000000\n")
+    with pytest.raises(ValueError):
+        plots.read_long_run(tmp_path)
+    notes.write_text("run tt commit abc\ndata_thresholds_mv nan 0.1 long_errors 0 long_bits 10\n")
+    with pytest.raises(ValueError):
+        plots.read_long_run(tmp_path)
+    with pytest.raises(FileNotFoundError):
+        plots.read_long_run(tmp_path / "missing")
