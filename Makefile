@@ -81,7 +81,7 @@ wire-loads: build/.deps
 channel-plot:
 	$(PYTHON) -m pufir.channel --plot doc/channel.png
 
-# datasheet plots: the lane at each corner, and the model's training at tt and margin scan at every corner
+# datasheet plots: the lane at each corner, and the model's training at tt, margin scan and bathtub at every corner
 plots: build/.deps
 	for corner in tt ss ff; do \
 	  signoff sim signoff/pufir.toml lane --corner $$corner --out build/lane_$$corner && \
@@ -91,6 +91,8 @@ plots: build/.deps
 	$(PYTHON) -m pufir.plots training build/model/spec/model/tt doc/training_tt.png
 	$(PYTHON) -m pufir.plots margin build/model/spec/model/tt build/model/spec/model/ss \
 	  build/model/spec/model/ff doc/margin_scan.png
+	$(PYTHON) -m pufir.plots bathtub build/model/spec/model/tt build/model/spec/model/ss \
+	  build/model/spec/model/ff doc/bathtub.png
 
 clean:
 	rm -rf build

@@ -91,7 +91,8 @@ Results
 
 The lane trains the logic on the model built from the corner's block decks, then runs the
 transistor slice through the channel with the trained codes and the corner's delay trim. It
-compares 127 PRBS7 bits after 32 settling bits at each corner, which proves no low error rate.
+compares 127 PRBS7 bits after 32 settling bits at each corner, which proves no low error rate. The
+model decides 10^6 bits of its own (see Error ratio under Margins).
 
 .. list-table:: Lane
    :header-rows: 1
@@ -836,6 +837,64 @@ and the summer pole to 14.3 GHz at ss (19 %). Every row missed here stands in ``
 model bench at each corner in the CI run named in the README.
 
 .. image:: margin_scan.png
+
+Error ratio
+~~~~~~~~~~~
+
+Besides the statistical eye, the model bench decides 10^6 PRBS7 bits one at a time on the trained
+summer response. Each bit is sampled at t_m with its own Gaussian jitter of 0.02 UI rms (1.25 ps)
+and carries its own Gaussian noise of 1 mV rms at the summer, which are the noise and jitter that the
+margin assumes, both drawn from fixed seeds. It is decided against its data slicer's trip point as
+trained, referred to the summer, so the slicers' and the summer's offsets and trims and the taps'
+offsets at the trained weights all count. The bench prints the errors counted (``long_errors``), the
+bits (``long_bits``) and the upper bound on the error ratio at 95 % confidence that the count allows
+(``long_rate_bound``). No row of the specification asks for these figures. No error in 10^6 bits
+bounds the ratio only below 3.0e-6, so every ratio below that is an estimate.
+
+.. list-table:: Bit by bit (model, 1 mV rms noise, 0.02 UI rms random jitter)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - errors counted in 1,000,000 bits
+     - 0
+     - 0
+     - 0
+   * - bound on the error ratio at 95 % confidence
+     - 3.0e-6
+     - 3.0e-6
+     - 3.0e-6
+   * - data slicers' trained trip point referred to the summer
+     - 0.47 mV
+     - 0.77 mV
+     - 0.55 mV
+   * - estimated error ratio at t_m
+     - 2e-31
+     - 7e-23
+     - 1e-33
+   * - sampling instants with an estimated ratio under 1e-12, on a grid of 1/64 UI
+     - −0.17 to 0.17 UI
+     - −0.13 to 0.14 UI
+     - −0.19 to 0.17 UI
+
+The figures come from the model bench at commit f9a1487 (``signoff sim signoff/pufir.toml model
+--corner tt --out build/model_tt``, and the same at ss and ff), whose eyes, margins and codes are
+those of the CI run. The bit-by-bit run takes 2.0 to 2.2 CPU-seconds a corner, and the lane bench,
+which trains the same model, runs it too.
+
+The bathtub below gives the estimated error ratio against the sampling instant at the trained trip
+points, drawn (``python -m pufir.plots bathtub``) from those three runs. The estimate takes each
+pattern level as Gaussian, with the jitter entering through the level's local slope, as the margin
+does. To hold it against a count, the plot also runs each response at 6 mV rms of noise, where
+2×10^5 bits count errors at every instant. At tt and ss the counted ratio is 0.95 to 1.01 of the
+estimate at each of the 17 instants. The slope's linear term falls short where the jitter alone
+reaches the tails: at three times the assumed jitter (0.06 UI rms), 0.2 UI before and after t_m,
+the count on the tt response was 3.9 and 1.8 times the estimate (12 and 11 errors in 2×10^5 bits,
+``pufir.eye.long_run`` against ``pufir.eye.error_ratio`` on that run's ``response.txt``).
+
+.. image:: bathtub.png
 
 Changes from the original
 -------------------------

@@ -239,8 +239,8 @@ def bit_by_bit(time, pulse, at, count=LONG_BITS, ui=UI, noise=NOISE, jitter=JITT
     time, pulse = _check_pulse(time, pulse)
     if int(count) != count or count < 1:
         raise ValueError("count must be a whole number of bits, at least one")
-    if noise < 0 or jitter < 0:
-        raise ValueError("noise and jitter must not be negative")
+    if noise < 0 or jitter < 0 or not np.isfinite(at):
+        raise ValueError("noise and jitter must not be negative, and the instant must be finite")
     thresholds = _thresholds(threshold)
     count = int(count)
 

@@ -168,26 +168,28 @@ def bathtub_plot(folders, out, counted_bits=COUNTED_BITS):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.lines import Line2D
 
     from pufir import eye
-    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=80)
+    figure, axes = plt.subplots(figsize=(5, 4), dpi=80)
     names = set()
+    corners = []
+    bits = set()
     for index, folder in enumerate(folders):
         corner, name = run_label(folder)
         names.add(name)
         color = f"C{index}"
+        corners.append(Line2D([], [], color=color, label=corner))
         time, response, instant = read_response(folder)
         long = read_long_run(folder)
+        bits.add(long["bits"])
         options = dict(ui=deck.UI, threshold=long["thresholds"])
         offsets, ratios = eye.bathtub(time, response, instant, **options)
-        axes.semilogy(offsets, ratios, color=color, label=f"{corner}, estimate")
+        axes.semilogy(offsets, ratios, color=color)
 
         # the long run at t_m, as its bound when it counted nothing
-        if long["errors"]:
-            axes.semilogy([0], [long["errors"] / long["bits"]], "o", color=color)
-        else:
-            axes.semilogy([0], [eye.rate_bound(0, long["bits"])], "v", color=color,
-                          label=f"{corner}, no error in {long['bits']:.0e} bits")
+        counted = long["errors"] / long["bits"] if long["errors"] else eye.rate_bound(0, long["bits"])
+        axes.semilogy([0], [counted], "o" if long["errors"] else "v", color=color)
 
         # raised noise, estimated and counted
         _, raised = eye.bathtub(time, response, instant, noise=RAISED_NOISE, **options)
@@ -196,9 +198,13 @@ def bathtub_plot(folders, out, counted_bits=COUNTED_BITS):
         counted = np.array([eye.long_run(time, response, instant + offset * deck.UI, count=counted_bits,
                                          noise=RAISED_NOISE, **options)["ratio"] for offset in points])
         shown = counted > 0
-        axes.semilogy(points[shown], counted[shown], "x", color=color, markersize=5,
-                      label=f"{corner}, {RAISED_NOISE * 1e3:g} mV rms, estimate and {counted_bits:.0e} bits counted")
+        axes.semilogy(points[shown], counted[shown], "x", color=color, markersize=5)
 
+    styles = [Line2D([], [], color="black", label="estimate"),
+              Line2D([], [], color="black", linestyle=":", marker="x", markersize=5, linewidth=1,
+                     label=f"{RAISED_NOISE * 1e3:g} mV rms, estimate and {counted_bits:.0e} bits counted"),
+              Line2D([], [], color="black", marker="v", linestyle="",
+                     label="bound after no error in " + ", ".join(f"{count:.0e}" for count in sorted(bits)) + " bits")]
     axes.axhline(eye.BER, color="tab:red", linewidth=0.8, linestyle="--")
     axes.set_ylim(1e-18, 1)
     axes.set_xlabel("sampling instant from t_m (UI)")
@@ -206,7 +212,7 @@ def bathtub_plot(folders, out, counted_bits=COUNTED_BITS):
     axes.set_title(f"Bathtub, model, {eye.NOISE * 1e3:g} mV rms noise, {eye.JITTER:g} UI rms jitter\n"
                    + ", ".join(sorted(names)), fontsize=9)
     axes.grid(alpha=0.3, which="major")
-    axes.legend(fontsize=6, loc="lower right")
+    axes.legend(handles=corners + styles, fontsize=6, ncol=2, loc="upper center", bbox_to_anchor=(0.5, -0.17))
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)

@@ -317,6 +317,8 @@ def test_bit_by_bit_bad_input_raises():
         with pytest.raises(ValueError):
             eye.long_run(time, pulse, CENTRE, **{"count": 100, **options})
     with pytest.raises(ValueError):
+        eye.long_run(time, pulse, np.nan, count=100)
+    with pytest.raises(ValueError):
         eye.error_ratio(time, pulse, CENTRE, noise=0)
 
 

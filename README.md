@@ -63,7 +63,7 @@ Documents: `doc/datasheet.rst` (the slice's datasheet, with ports, registers, ga
 | `make flow` | runs `pufir_logic` through the kit's stock OpenROAD flow on asap7 into `build/flow/`, as the flow bench does, and prints route violations and the slack at the slow and fast corners |
 | `make layout-plot` | draws the routed logic of a flow run (`FLOW_RUN`, default `build/flow`) into `doc/logic_layout.png` |
 | `make frontend-cases` | runs the block decks at each corner and writes the logic bench's front-end cases in `tests/cases/` |
-| `make plots` | the lane and the model at each corner, with the eye, training and margin-scan plots in `doc/` |
+| `make plots` | the lane and the model at each corner, with the eye, training, margin-scan and bathtub plots in `doc/` |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, logs in `build/crossed/` |
 | `make wire-loads` | every corner bench at tt, ss and ff with the wire loads as specified and doubled, outside CI, into `doc/margins.rst` (about an hour on 8 cores) |
 | `make signoff` | `signoff run signoff/pufir.toml`, every bench at every corner |
