@@ -1,33 +1,46 @@
-"""Slicer offset after trim over fixed mismatch seeds.
+"""Slicer offset after trim over fixed mismatch seeds, at the summer's own common mode.
 
 Every seed has its own flattened copies of the slicer (its trim DAC included) and of the threshold DAC
-at code 0, with a delvtrand draw on each transistor.
-The trip point at trim code 0 is found by bisection on the first decision of a constant input, in one
-run a search with the input altered between steps. The code that cancels it is predicted from the
-nominal trim step, and while a code misses by more than half a step, up to three more are tried from
-the seed's own step, keeping the best.
+at code 0, with a delvtrand draw on each transistor. The input common mode is read from an operating
+point of the summer as it stands in the slice. The trip point at trim code 0 is found by bisection on
+the first decision of a constant input, in one run a search with the input altered between steps. The
+code that cancels it is predicted from the nominal trim step and its trip point is bisected in ±24 mV.
+While a code misses by more than half a step, the next one is moved by the measured residual, keeping
+the best. A bracket that ends at its window's edge gives no figure, so a seed without one is not
+counted and the printed offset is at least the trim window's edge.
 """
 
 import re
+import resource
 import sys
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from pufir import delay
 from pufir.spice import SpiceError, corner_from_env, mismatched, run, work_dir
 
 SEEDS = tuple(range(1, 33))
 TRIM_MAX = 63
-COMMON_MODE = 0.53
 SOURCE_OHMS = 1e3
-RAW_WINDOW = 0.12
+READ_TIME = 140e-12
+
+# The raw window is wider than the trim range at every corner (137.5 mV at ff), so a seed at its edge
+# cannot be trimmed. Its 5 mV cells only have to predict a code inside the trim window.
+RAW_WINDOW = 0.16
 RAW_STEPS = 6
 NOMINAL_WINDOW = 0.2
-TRIM_WINDOW = 0.008
-TRIM_STEPS = 5
+NOMINAL_STEPS = 6
+
+# The first try at a seed's code is bisected in three times the 8 mV limit. A later try only looks
+# for a better code than one whose figure is already known, so it searches a quarter of that window
+# in cells of the same size, and a bracket at its edge leaves the known figure standing.
+TRIM_WINDOW = 0.024
+TRIM_STEPS = 8
+RETRY_WINDOW = 0.006
+RETRY_STEPS = 6
 RETRIES = 3
-READ_TIME = 140e-12
 
 
 # mismatched copies
@@ -43,6 +56,75 @@ def seed_cells(netlist_text, seed, sigma):
     definitions = [mismatched(netlist_text, "slicer", np.random.default_rng(seed), sigma, name=slicer),
                    mismatched(netlist_text, "thr_dac", np.random.default_rng(10_000 + seed), sigma, name=dac)]
     return Cells(slicer, dac, "\n".join(definitions))
+
+
+# summer operating point
+
+def summer_deck(corner, delay_trim):
+    """The summer with its bias, line, taps, load and four slicers, wired as in pufir_rx."""
+    # Every weight sits at code 0, the signed DAC's midscale, because offset calibration sets the
+    # slicer trims there. A tap's tail current does not depend on its weight, so the trained codes
+    # move the common mode by less than a millivolt (0.8 mV at ss).
+    lines = [
+        "* summer operating point, the slicers' input common mode",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        "* Some corners miss the operating point without a shunt, 1 Tohm on every node.",
+        ".option rshunt=1e12",
+        "* The default solver fails its gmin and source stepping here, KLU does not.",
+        ".options klu",
+        "",
+        "Vdd vdd 0 {vdd}",
+        "Iref vdd iref {20u/rscale}",
+        "Xbias iref nb_dly nb_tap nb_clk pb_sum vdd 0 bias",
+        ".nodeset v(iref)=0.33 v(nb_dly)=0.33 v(nb_tap)=0.33 v(nb_clk)=0.33 v(pb_sum)=0.38",
+        "",
+        "* pads open behind the board's coupling capacitors, line at the corner's delay trim",
+        "Xterm padp padn in0p in0n vtt vdd 0 rx_term",
+    ]
+    for bit in range(3, -1, -1):
+        lines.append(f"Vdt{bit} dt{bit} 0 {{{(delay_trim >> bit) & 1}*vdd}}")
+    for stage in range(1, 5):
+        lines.append(f"Xd{stage} in{stage - 1}p in{stage - 1}n in{stage}p in{stage}n dt3 dt2 dt1 dt0 "
+                     f"nb_dly vdd 0 dly_stage")
+        lines.append(f".nodeset v(xd{stage}.vctl)=0.4 v(xd{stage}.oe1p)=0.5 v(xd{stage}.oe1n)=0.5 "
+                     f"v(xd{stage}.oe2p)=0.46 v(xd{stage}.oe2n)=0.46")
+
+    lines += ["", "* taps at weight code 0 into the load, summer trim at 0"]
+    for tap in range(5):
+        lines.append(f"Xw{tap} 0 0 0 0 0 0 w{tap}p w{tap}n vdd 0 wdac")
+        lines.append(f"Xt{tap} in{tap}p in{tap}n w{tap}p w{tap}n sump sumn nb_tap vdd 0 ffe_tap")
+    lines.append("Xload sump sumn pb_sum 0 0 0 0 0 0 0 vdd 0 ffe_load")
+
+    lines += ["", "* slicers in reset, threshold and trims at code 0",
+              "Xthr 0 0 0 0 0 0 0 thp thn vdd 0 thr_dac",
+              "Xthz vdd 0 0 0 0 0 0 thz thz vdd 0 thr_dac"]
+    trims = " ".join(["0"] * 7)
+    for name, threshold in (("sd0", "thz thz"), ("se0", "thp thn"), ("sd1", "thz thz"), ("se1", "thp thn")):
+        lines.append(f"X{name} sump sumn {threshold} 0 {name}p {name}n {trims} vdd 0 slicer")
+
+    lines += ["", ".control", "op", "let common = (v(sump)+v(sumn))/2", 'echo "input_cm = $&common"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_common_mode(log, vdd):
+    """The summer's common mode that the operating point printed. A missing or garbled value fails."""
+    match = re.search(r"^input_cm\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise SpiceError("the operating point printed no common mode")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        raise SpiceError(f"garbled common mode: {match.group(0)}") from None
+    if not 0 < value < vdd:
+        raise SpiceError(f"common mode {value} V lies outside the supply")
+    return value
+
+
+def summer_common_mode(corner, workdir):
+    log = run(summer_deck(corner, delay.code_for(corner)), workdir / "summer", "summer_op")
+    return read_common_mode(log, corner.vdd)
 
 
 # codes
@@ -63,25 +145,52 @@ def trim_levels(code, vdd):
     return [vdd if code < 0 else 0.0] + [vdd * bit for bit in bits]
 
 
-def second_code(code, offset, trip, nominal_step):
-    """The neighbouring code on the other side of zero, from the seed's own step where it has one."""
-    step = (trip - offset) / code if code else nominal_step
+def next_code(code, trip, step):
+    """The code that moves a trip point of `trip` at `code` to zero, at least one count away."""
     if not step > 0:
-        step = nominal_step
+        raise ValueError(f"trim step {step} is not positive")
+    if trip == 0:
+        return code
     move = max(1, int(np.rint(abs(trip) / step)))
-    return int(np.clip(code - np.sign(trip) * move, -TRIM_MAX, TRIM_MAX)) if trip else code
+    return int(np.clip(code - np.sign(trip) * move, -TRIM_MAX, TRIM_MAX))
+
+
+def own_step(tried, nominal_step):
+    """The seed's step from its two latest codes with a figure, or the nominal step."""
+    measured = [(code, trip.value) for code, trip in tried if trip.inside]
+    if len(measured) >= 2:
+        (code_a, trip_a), (code_b, trip_b) = measured[-2:]
+        if code_a != code_b:
+            step = (trip_b - trip_a) / (code_b - code_a)
+            if step > 0:
+                return step
+    return nominal_step
+
+
+def best(tried):
+    """The try with a figure and the smallest trip point, or None when no try has a figure."""
+    measured = [(code, trip) for code, trip in tried if trip.inside]
+    return min(measured, key=lambda entry: abs(entry[1].value)) if measured else None
 
 
 # bisection
 
+Trip = namedtuple("Trip", "value inside")
+
+
 class Bisection:
-    def __init__(self, centre, half_width):
-        self.low = centre - half_width
-        self.high = centre + half_width
+    def __init__(self, centre, half_width, steps):
+        self.edges = (centre - half_width, centre + half_width)
+        self.low, self.high = self.edges
+        self.steps = steps
 
     @property
     def middle(self):
         return (self.low + self.high) / 2
+
+    @property
+    def cell(self):
+        return (self.edges[1] - self.edges[0]) / 2 ** self.steps
 
     def update(self, outp_high):
         """outp high at the middle means the trip point is below it."""
@@ -90,10 +199,25 @@ class Bisection:
         else:
             self.low = self.middle
 
+    def settle(self, low, high):
+        """Takes the bracket a search run ended with, which must be one cell of this window."""
+        tolerance = self.cell / 4
+        if not (self.edges[0] - tolerance <= low <= high <= self.edges[1] + tolerance
+                and abs(high - low - self.cell) < tolerance):
+            raise SpiceError(f"bracket {low:.6g} to {high:.6g} is not one cell of {self.edges}")
+        self.low, self.high = low, high
+
+    def result(self):
+        """The middle of the bracket, inside only where the bracket does not touch the window's edge,
+        because the trip point may then lie anywhere beyond it."""
+        tolerance = self.cell / 4
+        inside = self.low - self.edges[0] > tolerance and self.edges[1] - self.high > tolerance
+        return Trip(self.middle, inside)
+
 
 # deck
 
-def instance(index, vdd, vin, code, cells):
+def instance(index, vdd, vin, code, cells, common_mode):
     k = index
     junction = "asej={{{n}*1.46e-15}} adej={{{n}*1.46e-15}} psej={{{n}*1.08e-7}} pdej={{{n}*1.08e-7}}"
 
@@ -114,8 +238,8 @@ def instance(index, vdd, vin, code, cells):
         device(f"c4p", f"ck_{k}", f"c3_{k}", "vdd", "vdd", "pmos_lvt", 16),
         device(f"c4n", f"ck_{k}", f"c3_{k}", "vss", "vss", "nmos_lvt", 12),
         f"Cck_{k} ck_{k} vss {{6f*cscale}}",
-        f"Vip_{k} ip_{k} 0 dc {COMMON_MODE + vin / 2:.9g}",
-        f"Vin_{k} in_{k} 0 dc {COMMON_MODE - vin / 2:.9g}",
+        f"Vip_{k} ip_{k} 0 dc {common_mode + vin / 2:.9g}",
+        f"Vin_{k} in_{k} 0 dc {common_mode - vin / 2:.9g}",
         f"Rip_{k} ip_{k} inp_{k} {{{SOURCE_OHMS:g}*rscale}}",
         f"Rin_{k} in_{k} inn_{k} {{{SOURCE_OHMS:g}*rscale}}",
     ]
@@ -133,7 +257,7 @@ def instance(index, vdd, vin, code, cells):
     return lines
 
 
-def deck(corner, cases):
+def deck(corner, common_mode, cases):
     """Instances for one run, each case being (input, code, cells)."""
     vdd = corner.vdd
     lines = ["* slicer mismatch step", f".include {corner.header}", f".include {corner.netlist}",
@@ -141,37 +265,51 @@ def deck(corner, cases):
     for index, (vin, code, cells) in enumerate(cases):
         if cells.definitions:
             lines.append(cells.definitions)
-        lines += instance(index, vdd, vin, code, cells)
+        lines += instance(index, vdd, vin, code, cells, common_mode)
     return "\n".join(lines) + "\n"
 
 
 # statistics
 
-def summarize(raw, residual):
-    """Worst residual, raw sigma and worst raw offset, all in volts."""
-    raw = np.asarray(raw, dtype=float)
-    residual = np.asarray(residual, dtype=float)
-    if raw.size < 2 or raw.size != residual.size or not np.all(np.isfinite(raw)) \
-            or not np.all(np.isfinite(residual)):
-        raise ValueError("offsets are missing or not finite")
-    return dict(offset=float(np.max(np.abs(residual))), raw_sigma=float(np.std(raw, ddof=1)),
-                raw_worst=float(np.max(np.abs(raw))))
+def summarize(raw, trimmed):
+    """Figures in volts from each seed's raw Trip and its best trimmed Trip (None where it has none).
+
+    A seed with no trimmed figure is not counted and holds the offset at the trim window's edge or
+    above, and one with no raw figure holds the worst raw offset at the raw window's edge or above.
+    """
+    if len(raw) != len(trimmed) or not raw:
+        raise ValueError("raw and trimmed offsets do not match seed for seed")
+    raw_values = np.array([trip.value for trip in raw if trip.inside], dtype=float)
+    trimmed_values = np.array([abs(trip.value) for trip in trimmed if trip is not None and trip.inside],
+                              dtype=float)
+    if raw_values.size < 2:
+        raise ValueError("fewer than two seeds have a raw offset")
+    if not np.all(np.isfinite(raw_values)) or not np.all(np.isfinite(trimmed_values)):
+        raise ValueError("offsets are not finite")
+    offset = max(trimmed_values, default=0.0)
+    if trimmed_values.size < len(trimmed):
+        offset = max(offset, TRIM_WINDOW)
+    raw_worst = float(np.max(np.abs(raw_values)))
+    if raw_values.size < len(raw):
+        raw_worst = max(raw_worst, RAW_WINDOW)
+    return dict(offset=float(offset), seeds=int(trimmed_values.size),
+                raw_sigma=float(np.std(raw_values, ddof=1)), raw_worst=raw_worst)
 
 
 # search
 
-def search_deck(corner, case, search, steps):
+def search_deck(corner, common_mode, case, search):
     """One run that bisects the trip point of one instance, tran by tran, and prints it."""
-    lines = deck(corner, [(search.middle, *case)]).splitlines()
+    lines = deck(corner, common_mode, [(search.middle, *case)]).splitlines()
     half = corner.vdd / 2
     lines += [".control",
               f"let low = {search.low:.9g}",
               f"let high = {search.high:.9g}",
               "let step = 0",
-              f"while step < {steps}",
+              f"while step < {search.steps}",
               "  let middle = (low + high)/2",
-              f"  let vp = {COMMON_MODE} + middle/2",
-              f"  let vn = {COMMON_MODE} - middle/2",
+              f"  let vp = {common_mode:.9g} + middle/2",
+              f"  let vn = {common_mode:.9g} - middle/2",
               "  alter vip_0 dc = $&vp",
               "  alter vin_0 dc = $&vn",
               f"  tran 2p {READ_TIME + 5e-12:.6g}",
@@ -206,72 +344,122 @@ def read_bounds(log):
     return found["low"], found["high"]
 
 
-def search(corner, workdir, name, case, bracket, steps):
-    log = run(search_deck(corner, case, bracket, steps), workdir, name)
-    bracket.low, bracket.high = read_bounds(log)
-    return bracket.middle
+def search(corner, workdir, name, common_mode, case, bracket):
+    log = run(search_deck(corner, common_mode, case, bracket), workdir, name)
+    bracket.settle(*read_bounds(log))
+    return bracket.result()
 
 
-def bisect(corner, workdir, name, cases, searches, steps):
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def bisect(corner, workdir, name, common_mode, cases, searches):
     # One instance a run, two runs at a time: a deck of many instances solves its operating point far
     # more slowly than the same instances one by one. Each run does all its steps with alter, so that
     # ngspice starts and reads the models once a search.
+    before = children_cpu()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(search, corner, workdir / f"i{index}", name, case, bracket, steps)
+        jobs = [pool.submit(search, corner, workdir / f"i{index}", name, common_mode, case, bracket)
                 for index, (bracket, case) in enumerate(zip(searches, cases))]
         trips = [job.result() for job in jobs]
-    print(f"{name}: {len(trips)} searches of {steps} steps", file=sys.stderr)
+    steps = sum(bracket.steps for bracket in searches)
+    print(f"{name}: {len(trips)} searches, {steps} steps, {children_cpu() - before:.1f} CPU seconds",
+          file=sys.stderr)
     return trips
 
 
+# trim
+
+def trim_seeds(measure, raw, nominal_step):
+    """Every try of each seed as (code, Trip), the seeds with no raw figure left untried.
+
+    measure(name, requests) takes (seed index, code, window, steps) and returns one Trip a request.
+    """
+    cell = 2 * TRIM_WINDOW / 2 ** TRIM_STEPS
+    tried = {index: [] for index, trip in enumerate(raw) if trip.inside}
+    requests = [(index, trim_code(raw[index].value, nominal_step), TRIM_WINDOW, TRIM_STEPS) for index in tried]
+    for attempt in range(1 + RETRIES):
+        if not requests:
+            break
+        for (index, code, _, _), trip in zip(requests, measure(f"trim{attempt + 1}", requests)):
+            tried[index].append((code, trip))
+
+        # Move from the best figure, or from the last try while none has one. A code tried before
+        # gives nothing new, which also stops a seed whose neighbouring codes straddle zero.
+        requests = []
+        for index, tries in tried.items():
+            found = best(tries)
+            if found and abs(found[1].value) <= nominal_step / 2 + cell / 2:
+                continue
+            code, trip = found or tries[-1]
+            moved = next_code(code, trip.value, own_step(tries, nominal_step))
+            if moved not in [code for code, _ in tries]:
+                window = (RETRY_WINDOW, RETRY_STEPS) if found else (TRIM_WINDOW, TRIM_STEPS)
+                requests.append((index, moved, *window))
+    return tried
+
+
 def main():
+    start = children_cpu()
     corner = corner_from_env()
     workdir = work_dir("slicer_bench")
+    common_mode = summer_common_mode(corner, workdir)
+    print(f"summer common mode {common_mode:.4f} V", file=sys.stderr)
     text = corner.netlist.read_text()
     draws = [seed_cells(text, seed, corner["vt_sigma"]) for seed in SEEDS]
 
     # raw offsets at code 0, and the nominal slicer at both ends of the trim
     cases = [(0, cells) for cells in draws]
     cases += [(TRIM_MAX, NOMINAL), (-TRIM_MAX, NOMINAL), (0, NOMINAL)]
-    searches = [Bisection(0.0, RAW_WINDOW) for _ in SEEDS]
-    searches += [Bisection(0.0, NOMINAL_WINDOW) for _ in range(3)]
-    trips = bisect(corner, workdir, "raw", cases, searches, RAW_STEPS)
+    searches = [Bisection(0.0, RAW_WINDOW, RAW_STEPS) for _ in SEEDS]
+    searches += [Bisection(0.0, NOMINAL_WINDOW, NOMINAL_STEPS) for _ in range(3)]
+    trips = bisect(corner, workdir, "raw", common_mode, cases, searches)
     raw = trips[:len(SEEDS)]
-    top, bottom, nominal = trips[len(SEEDS):]
+    ends = trips[len(SEEDS):]
+    if not all(trip.inside for trip in ends):
+        raise SpiceError(f"the nominal slicer's trip point lies at the search window's edge: {ends}")
+    top, bottom, nominal = (trip.value for trip in ends)
     step = (top - bottom) / (2 * TRIM_MAX)
     trim_range = min(top - nominal, nominal - bottom)
 
-    # predicted code, then corrections from the seed's own step
-    first = [trim_code(offset, step) for offset in raw]
-    cases = [(code, cells) for code, cells in zip(first, draws)]
-    first_trips = bisect(corner, workdir, "trim1", cases, [Bisection(0.0, TRIM_WINDOW) for _ in cases],
-                         TRIM_STEPS)
-    codes, trips = list(first), list(first_trips)
-    open_seeds = [index for index, trip in enumerate(trips) if abs(trip) > step / 2]
-    for attempt in range(RETRIES):
-        if not open_seeds:
-            break
-        moved = [second_code(codes[index], raw[index], trips[index], step) for index in open_seeds]
-        cases = [(code, draws[index]) for code, index in zip(moved, open_seeds)]
-        moved_trips = bisect(corner, workdir, f"trim{attempt + 2}", cases,
-                             [Bisection(0.0, TRIM_WINDOW) for _ in cases], TRIM_STEPS)
-        still_open = []
-        for index, code, trip in zip(open_seeds, moved, moved_trips):
-            if abs(trip) < abs(trips[index]):
-                codes[index], trips[index] = code, trip
-                if abs(trip) > step / 2:
-                    still_open.append(index)
-        open_seeds = still_open
-    residual = [abs(trip) for trip in trips]
+    def measure(name, requests):
+        cases = [(code, draws[index]) for index, code, _, _ in requests]
+        searches = [Bisection(0.0, window, steps) for _, _, window, steps in requests]
+        return bisect(corner, workdir, name, common_mode, cases, searches)
 
-    figures = summarize(raw, residual)
+    tried = trim_seeds(measure, raw, step)
+    trimmed = [None] * len(SEEDS)
+    for index, tries in tried.items():
+        found = best(tries)
+        trimmed[index] = found[1] if found else None
+    for index, seed in enumerate(SEEDS):
+        if not raw[index].inside:
+            print(f"seed {seed}: raw offset at the {RAW_WINDOW * 1e3:g} mV window's edge, no figure",
+                  file=sys.stderr)
+            continue
+        tries = ", ".join(f"{code} {trip.value * 1e3:.3f}" + ("" if trip.inside else " (edge)")
+                          for code, trip in tried[index])
+        result = "no figure" if trimmed[index] is None else f"{trimmed[index].value * 1e3:.3f} mV"
+        print(f"seed {seed}: raw {raw[index].value * 1e3:.2f} mV, code and mV {tries}, trimmed {result}",
+              file=sys.stderr)
+
+    figures = summarize(raw, trimmed)
     print(f"offset_mv = {figures['offset'] * 1e3:.3f}")
-    print(f"seeds = {len(SEEDS)}")
+    print(f"seeds = {figures['seeds']}")
     print(f"raw_sigma_mv = {figures['raw_sigma'] * 1e3:.3f}")
     print(f"raw_worst_mv = {figures['raw_worst'] * 1e3:.3f}")
     print(f"trim_range_mv = {trim_range * 1e3:.3f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
+    print(f"input_cm_v = {common_mode:.4f}")
+    print(f"cpu slicer_bench {children_cpu() - start:.1f} s", file=sys.stderr)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        sys.exit(main())
+    except (SpiceError, ValueError, KeyError, OSError) as error:
+        print(f"slicer_bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -66,30 +68,80 @@ def test_trim_levels_sign_and_bits():
         bench.trim_levels(64, 0.7)
 
 
-def test_second_code_crosses_zero():
-    # step (0.0015 - 0.010) / -5 = 1.7 mV, so 1.5 mV left over is one more count down
-    assert bench.second_code(-5, 0.010, 0.0015, 0.002) == -6
-    assert bench.second_code(-5, 0.010, -0.0015, 0.002) == -4
-    assert bench.second_code(-5, 0.010, 0.0036, 0.002) == -8
-    assert bench.second_code(0, 0.0004, 0.0004, 0.002) == -1
-    assert bench.second_code(-63, 0.2, 0.01, 0.002) == -63
+def test_next_code_moves_by_the_residual():
+    assert bench.next_code(-5, 0.0015, 0.002) == -6
+    assert bench.next_code(-5, -0.0015, 0.002) == -4
+    assert bench.next_code(-5, 0.0036, 0.002) == -7
+    assert bench.next_code(-5, 0.0036, 0.0012) == -8
+    assert bench.next_code(0, 0.0004, 0.002) == -1
+    assert bench.next_code(-63, 0.01, 0.002) == -63
+    assert bench.next_code(7, 0.0, 0.002) == 7
+    with pytest.raises(ValueError):
+        bench.next_code(7, 0.001, 0.0)
+
+
+def inside(value):
+    return bench.Trip(value, True)
+
+
+def test_own_step_from_the_two_latest_figures():
+    tried = [(-5, inside(0.0030)), (-7, inside(-0.0012))]
+    assert bench.own_step(tried, 0.002) == pytest.approx(0.0021)
+    assert bench.own_step(tried[::-1], 0.002) == pytest.approx(0.0021)
+    assert bench.own_step(tried[:1], 0.002) == 0.002
+    assert bench.own_step([(-5, inside(0.003)), (-7, bench.Trip(0.02, False))], 0.002) == 0.002
+    assert bench.own_step([(-5, inside(0.003)), (-7, inside(0.004))], 0.002) == 0.002
+
+
+def test_best_ignores_tries_at_the_edge():
+    tried = [(3, bench.Trip(0.0001, False)), (5, inside(-0.0009)), (6, inside(0.0011))]
+    assert bench.best(tried) == (5, inside(-0.0009))
+    assert bench.best(tried[::-1]) == (5, inside(-0.0009))
+    assert bench.best(tried[:1]) is None
 
 
 # bisection
 
 @pytest.mark.parametrize("threshold", [0.0123, -0.0871])
 def test_bisection_finds_the_trip(threshold):
-    search = bench.Bisection(0.0, 0.2)
-    for _ in range(12):
+    search = bench.Bisection(0.0, 0.2, 12)
+    for _ in range(search.steps):
         search.update(search.middle > threshold)
-    assert search.middle == pytest.approx(threshold, abs=0.4 / 2 ** 12)
+    assert search.middle == pytest.approx(threshold, abs=search.cell / 2)
+    assert search.result() == (search.middle, True)
 
 
 def test_bisection_with_swapped_decision_goes_wrong_way():
-    search = bench.Bisection(0.0, 0.2)
-    for _ in range(12):
+    search = bench.Bisection(0.0, 0.2, 12)
+    for _ in range(search.steps):
         search.update(search.middle < 0.05)
     assert search.middle != pytest.approx(0.05, abs=0.01)
+    assert not search.result().inside
+
+
+def test_trim_window_and_resolution():
+    search = bench.Bisection(0.0, bench.TRIM_WINDOW, bench.TRIM_STEPS)
+    assert search.edges[1] >= 3 * 0.008 and search.edges[0] <= -3 * 0.008
+    assert search.cell <= 0.25e-3
+
+
+@pytest.mark.parametrize("threshold", [0.03, -0.03, 0.0239])
+def test_bisection_at_the_window_edge_has_no_figure(threshold):
+    search = bench.Bisection(0.0, 0.024, 8)
+    for _ in range(search.steps):
+        search.update(search.middle > threshold)
+    assert not search.result().inside
+    assert abs(search.result().value) > 0.023
+
+
+def test_settle_refuses_a_bracket_that_is_not_one_cell():
+    search = bench.Bisection(0.0, 0.024, 8)
+    with pytest.raises(SpiceError):
+        search.settle(0.0, 0.0015)
+    with pytest.raises(SpiceError):
+        search.settle(0.03, 0.03 + search.cell)
+    search.settle(0.001, 0.001 + search.cell)
+    assert search.result() == (pytest.approx(0.001 + search.cell / 2), True)
 
 
 # search runs
@@ -101,13 +153,15 @@ class FakeCorner:
 
 
 def test_search_deck_bisects_in_one_run():
-    bracket = bench.Bisection(0.01, 0.02)
+    bracket = bench.Bisection(0.01, 0.02, 6)
     cells = bench.seed_cells(NETLIST, 3, 0.011)
-    text = bench.search_deck(FakeCorner(), (5, cells), bracket, 6)
+    text = bench.search_deck(FakeCorner(), 0.485, (5, cells), bracket)
     assert text.count("tran 2p") == 1 and text.count(".tran") == 0
     assert "let low = -0.01" in text and "let high = 0.03" in text
     assert "while step < 6" in text
+    assert "let vp = 0.485 + middle/2" in text and "let vn = 0.485 - middle/2" in text
     assert "alter vip_0 dc = $&vp" in text and "alter vin_0 dc = $&vn" in text
+    assert "Vip_0 ip_0 0 dc 0.49" in text and "Vin_0 in_0 0 dc 0.48" in text
     assert "if decision > 0.35" in text
     assert text.count(".subckt slicer_s3 ") == 1 and text.count(".subckt thr_dac_s3 ") == 1
     assert " vdd vss thr_dac_s3\n" in text and " vdd vss slicer_s3\n" in text
@@ -115,9 +169,45 @@ def test_search_deck_bisects_in_one_run():
 
 
 def test_nominal_deck_uses_the_cells_as_drawn():
-    text = bench.deck(FakeCorner(), [(0.0, 63, bench.NOMINAL)])
+    text = bench.deck(FakeCorner(), 0.5, [(0.0, 63, bench.NOMINAL)])
     assert ".subckt" not in text and "delvtrand" not in text
     assert " vdd vss thr_dac\n" in text and " vdd vss slicer\n" in text
+
+
+def fake_run(trip):
+    """Stands in for ngspice on a search deck: outp is high wherever the input is above trip."""
+    def run(text, workdir, name):
+        bracket = bench.Bisection(0.0, 1.0, int(re.search(r"while step < (\d+)", text).group(1)))
+        bracket.low = float(re.search(r"let low = (\S+)", text).group(1))
+        bracket.high = float(re.search(r"let high = (\S+)", text).group(1))
+        for _ in range(bracket.steps):
+            bracket.update(bracket.middle > trip)
+        return f"decision = 0.7\nlow = {bracket.low:.10g}\nhigh = {bracket.high:.10g}\n"
+    return run
+
+
+@pytest.mark.parametrize("trip", [0.00337, -0.0071, 0.0199])
+def test_search_returns_a_known_offset_within_one_step(monkeypatch, tmp_path, trip):
+    monkeypatch.setattr(bench, "run", fake_run(trip))
+    bracket = bench.Bisection(0.0, bench.TRIM_WINDOW, bench.TRIM_STEPS)
+    found = bench.search(FakeCorner(), tmp_path, "trim1", 0.5, (0, bench.NOMINAL), bracket)
+    assert found.inside
+    assert found.value == pytest.approx(trip, abs=bracket.cell)
+
+
+@pytest.mark.parametrize("trip", [0.0251, -0.04])
+def test_search_outside_the_window_has_no_figure(monkeypatch, tmp_path, trip):
+    monkeypatch.setattr(bench, "run", fake_run(trip))
+    bracket = bench.Bisection(0.0, bench.TRIM_WINDOW, bench.TRIM_STEPS)
+    found = bench.search(FakeCorner(), tmp_path, "trim1", 0.5, (0, bench.NOMINAL), bracket)
+    assert not found.inside
+
+
+def test_search_with_steps_missing_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "run", lambda text, workdir, name: "low = 0.0\nhigh = 0.003\n")
+    bracket = bench.Bisection(0.0, bench.TRIM_WINDOW, bench.TRIM_STEPS)
+    with pytest.raises(SpiceError):
+        bench.search(FakeCorner(), tmp_path, "trim1", 0.5, (0, bench.NOMINAL), bracket)
 
 
 def test_read_bounds():
@@ -130,23 +220,152 @@ def test_read_bounds_missing_garbled_or_crossed_fails(log):
         bench.read_bounds(log)
 
 
+# summer operating point
+
+def test_summer_deck_uses_the_slice_cells():
+    text = bench.summer_deck(FakeCorner(), 5)
+    assert text.count(" ffe_tap\n") == 5 and text.count(" wdac\n") == 5 and text.count(" dly_stage\n") == 4
+    assert text.count(" slicer\n") == 4 and text.count(" thr_dac\n") == 2
+    assert "Xload sump sumn pb_sum 0 0 0 0 0 0 0 vdd 0 ffe_load" in text
+    assert "Xbias iref nb_dly nb_tap nb_clk pb_sum vdd 0 bias" in text
+    assert "Xterm padp padn in0p in0n vtt vdd 0 rx_term" in text
+    assert "Xw3 0 0 0 0 0 0 w3p w3n vdd 0 wdac" in text
+    assert "Vdt2 dt2 0 {1*vdd}" in text and "Vdt1 dt1 0 {0*vdd}" in text
+    assert not re.search(r"^[EGV]\w* (sump|sumn|in\dp|in\dn) ", text, re.M)
+    assert "\nop\n" in text and 'echo "input_cm = $&common"' in text
+
+
+OP_LOG = """Circuit: * summer operating point, the slicers' input common mode
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+input_cm = 0.485284
+Note: Simulation executed from .control section
+"""
+
+
+def test_read_common_mode_known_output():
+    assert bench.read_common_mode(OP_LOG, 0.665) == pytest.approx(0.485284)
+
+
+@pytest.mark.parametrize("log", [OP_LOG.replace("input_cm = 0.485284\n", ""), OP_LOG.replace("0.485284", "nan"),
+                                 OP_LOG.replace("0.485284", "0.48.5"), OP_LOG.replace("0.485284", "1.2"),
+                                 OP_LOG.replace("0.485284", "-0.1"), ""])
+def test_read_common_mode_missing_garbled_or_off_supply_fails(log):
+    with pytest.raises(SpiceError):
+        bench.read_common_mode(log, 0.665)
+
+
+# trim
+
+def stand_in_measure(raw, steps, log):
+    """Trimmed trip points of seeds with a known raw offset and trim step, bisected in the trim window."""
+    def measure(name, requests):
+        trips = []
+        for index, code, window, count in requests:
+            log.append((name, index, code, window))
+            trip = raw[index] + code * steps[index]
+            search = bench.Bisection(0.0, window, count)
+            for _ in range(search.steps):
+                search.update(search.middle > trip)
+            trips.append(search.result())
+        return trips
+    return measure
+
+
+def test_trim_reaches_the_best_code_within_one_cell():
+    raw = [0.0312, -0.0547, 0.0049, -0.0011, 0.0903]
+    steps = [0.0021, 0.0019, 0.00205, 0.0020, 0.0023]
+    nominal = 0.0020
+    log = []
+    tried = bench.trim_seeds(stand_in_measure(raw, steps, log),
+                             [bench.Trip(value + 0.002, True) for value in raw], nominal)
+    cell = 2 * bench.TRIM_WINDOW / 2 ** bench.TRIM_STEPS
+    for index in range(len(raw)):
+        ideal = min(abs(raw[index] + code * steps[index]) for code in range(-63, 64))
+        code, trip = bench.best(tried[index])
+        assert abs(trip.value) == pytest.approx(ideal, abs=cell)
+        assert len(tried[index]) <= 3
+        assert all(window == bench.RETRY_WINDOW for name, seed, _, window in log if seed == index and name != "trim1")
+    assert len({(index, code) for _, index, code, _ in log}) == len(log)
+    assert all(window == bench.TRIM_WINDOW for name, _, _, window in log if name == "trim1")
+
+
+def test_trim_beyond_its_range_fails_the_row():
+    raw = [0.150, 0.010]
+    steps = [0.0020, 0.0020]
+    tried = bench.trim_seeds(stand_in_measure(raw, steps, []), [bench.Trip(value, True) for value in raw], 0.002)
+    figures = bench.summarize([bench.Trip(value, True) for value in raw],
+                              [bench.best(tried[index])[1] if bench.best(tried[index]) else None
+                               for index in range(2)])
+    assert tried[0][0][0] == -63 and len(tried[0]) == 1
+    assert figures["offset"] > 0.008
+    assert figures["offset"] == pytest.approx(0.150 - 63 * 0.002, abs=0.0002)
+
+
+def test_trim_leaves_seeds_without_a_raw_figure_untried():
+    log = []
+    raw = [bench.Trip(0.155, False), bench.Trip(0.004, True)]
+    tried = bench.trim_seeds(stand_in_measure([0.2, 0.004], [0.002, 0.002], log), raw, 0.002)
+    assert 0 not in tried and all(index == 1 for _, index, _, _ in log)
+
+
+def test_trim_seed_at_the_edge_moves_back_into_the_window():
+    # The predicted code misses by 30 mV, as a trim pair with the wrong gain would, so the first try
+    # ends at the window's edge and the next is moved from the edge.
+    raw = [0.060]
+    log = []
+    tried = bench.trim_seeds(stand_in_measure(raw, [0.0010], log), [bench.Trip(0.060, True)], 0.002)
+    assert not tried[0][0][1].inside
+    assert bench.best(tried[0]) is not None
+    assert log[1][3] == bench.TRIM_WINDOW
+
+
+def test_retry_past_its_window_leaves_the_first_figure():
+    # a trim pair four times as strong as nominal, so the moved code overshoots by 30 mV
+    log = []
+    tried = bench.trim_seeds(stand_in_measure([0.0035], [0.008], log), [bench.Trip(0.0035, True)], 0.002)
+    assert [entry[3] for entry in log] == [bench.TRIM_WINDOW, bench.RETRY_WINDOW]
+    assert not tried[0][1][1].inside
+    assert bench.best(tried[0])[1].value == pytest.approx(0.0035 - 2 * 0.008, abs=0.0002)
+
+
 # statistics
 
 def test_summarize_known_answer_both_orders():
-    raw = [0.001, -0.003, 0.002]
-    residual = [0.0005, -0.002, 0.001]
-    figures = bench.summarize(raw, residual)
+    raw = [inside(0.001), inside(-0.003), inside(0.002)]
+    trimmed = [inside(0.0005), inside(-0.002), inside(0.001)]
+    figures = bench.summarize(raw, trimmed)
     assert figures["offset"] == pytest.approx(0.002)
+    assert figures["seeds"] == 3
     assert figures["raw_worst"] == pytest.approx(0.003)
-    assert figures["raw_sigma"] == pytest.approx(np.std(raw, ddof=1))
-    flipped = bench.summarize(raw[::-1], residual[::-1])
+    assert figures["raw_sigma"] == pytest.approx(np.std([0.001, -0.003, 0.002], ddof=1))
+    flipped = bench.summarize(raw[::-1], trimmed[::-1])
     assert flipped == figures
+
+
+def test_summarize_seed_without_figure_is_not_counted_and_fails_the_limit():
+    raw = [inside(0.001), inside(-0.003), inside(0.002)]
+    for trimmed in ([inside(0.0005), None, inside(0.001)], [inside(0.0005), bench.Trip(0.0239, False), inside(0.001)]):
+        figures = bench.summarize(raw, trimmed)
+        assert figures["seeds"] == 2
+        assert figures["offset"] >= bench.TRIM_WINDOW
+        assert figures["offset"] > 0.008
+
+
+def test_summarize_raw_at_the_edge_is_not_a_figure():
+    raw = [inside(0.001), bench.Trip(0.159, False), inside(0.002), inside(-0.004)]
+    figures = bench.summarize(raw, [inside(0.0005), None, inside(0.001), inside(0.0002)])
+    assert figures["raw_worst"] >= bench.RAW_WINDOW
+    assert figures["raw_sigma"] == pytest.approx(np.std([0.001, 0.002, -0.004], ddof=1))
+    assert figures["seeds"] == 3 and figures["offset"] >= bench.TRIM_WINDOW
 
 
 def test_summarize_rejects_bad_input():
     with pytest.raises(ValueError):
-        bench.summarize([0.001], [0.001])
+        bench.summarize([inside(0.001)], [inside(0.001)])
     with pytest.raises(ValueError):
-        bench.summarize([0.001, 0.002], [0.001])
+        bench.summarize([inside(0.001), inside(0.002)], [inside(0.001)])
     with pytest.raises(ValueError):
-        bench.summarize([0.001, float("nan")], [0.001, 0.0])
+        bench.summarize([inside(0.001), inside(float("nan"))], [inside(0.001), inside(0.0)])
+    with pytest.raises(ValueError):
+        bench.summarize([inside(0.001), bench.Trip(0.2, False)], [inside(0.001), None])
