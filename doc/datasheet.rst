@@ -257,15 +257,15 @@ CI run.
      - 13.0 dB
      - 15.2 dB
      - rl (limit 10 dB)
-   * - slicer offset after trim, 32 seeds
-     - 1.25 mV
-     - 1.25 mV
-     - 1.25 mV
+   * - slicer offset after trim, 32 seeds (see below)
+     - 1.22 mV
+     - 1.22 mV
+     - 1.59 mV
      - slicer (limit 8 mV)
    * - slicer raw offset sigma, trim step and trim range
-     - 32.5 mV, 2.03 mV, ±125 mV
-     - 32.0 mV, 1.74 mV, ±106 mV
-     - 33.8 mV, 2.23 mV, ±137.5 mV
+     - 32.7 mV, 2.03 mV, ±125 mV
+     - 31.9 mV, 1.93 mV, ±119 mV
+     - 34.2 mV, 2.13 mV, ±131 mV
      - slicer
    * - ck0 duty cycle
      - 51.14 %
@@ -287,6 +287,18 @@ CI run.
      - 2.28 cycles
      - 1.97 cycles
      - divider (limit 8 cycles)
+
+The slicer rows come from the schematic in their own runs, ``signoff sim signoff/pufir.toml slicer
+--corner tt`` (then ss and ff) at commit b3b52ec, not from the CI run. Each of 32 fixed seeds has its
+own slicer and threshold DAC with a threshold shift on every transistor. The input sits at the
+summer's own common mode, which the bench reads from an operating point of the summer as it is
+wired in the slice, with every weight at code 0 where offset calibration sets the trims: 0.518 V at
+tt, 0.485 V at ss and 0.546 V at ff. We predict each
+seed's trim code from its raw offset, bisect the trimmed trip point within ±24 mV to 0.19 mV, and
+move the code while it misses by more than half a step. A seed whose trip point stays at the edge of
+that window has no figure and is not counted in the seeds, and the bench then prints an offset of
+at least 24 mV, so the row fails. The raw search covers ±160 mV, beyond the trim range, under the
+same rule.
 
 Gain budget
 -----------

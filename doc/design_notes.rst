@@ -313,7 +313,26 @@ Trim step moving with the corner
 
 Slicer bench run time
    Each trim search is one ngspice run that alters the input between steps and reads the first
-   decision, in place of one deck a step.
+   decision, in place of one deck a step. Every step is an operating point and a 145 ps transient,
+   about 0.6 CPU seconds at tt and 0.8 at ff.
+
+Offset bench that could not fail
+   The trimmed trip point was bisected within ±8 mV for five steps, so the bench printed at most
+   7.75 mV, and a seed beyond the trim range clipped at code ±63 and still passed. The search now
+   covers ±24 mV in 0.19 mV cells, and a bracket that ends at the window's edge gives no figure, so
+   such a seed is not counted and the offset is printed as 24 mV or more. The wider search takes
+   eight steps where five were enough, and the bench went from about 275 CPU seconds at tt (commit
+   10cff13) to 354 (379 at ss and 500 at ff, commit b3b52ec). Retries only look for a better code
+   than one already measured, so they search ±6 mV in six steps. The raw search keeps six steps over
+   ±160 mV, because a coarser prediction would send more seeds to a retry of six steps.
+
+Input common mode
+   The bench drove the slicers at a fixed 0.53 V, 45 mV above the summer at ss. It now reads the
+   summer's common mode from an operating point of the summer as wired in the slice (0.518, 0.485
+   and 0.546 V at tt, ss and ff). At ss the lower common mode weakens the main pair against the trim
+   pair, so the trim step rose from 1.74 to 1.93 mV and the range from ±106 to ±119 mV. The default
+   sparse solver failed both gmin and source stepping on that operating point, and its transient
+   start ran for ten minutes without an answer. KLU finds it in 4 to 5 CPU seconds.
 
 Clock receiver and deserialisers
 --------------------------------

@@ -245,7 +245,11 @@ is still to be built, and those findings are listed here as open.
        cannot fail, and it reads offsets at a 0.53 V common mode where the summer sits at 0.477 V at ss.
      - A search window at least three times the limit, a bracket at the window's edge fails, seeds
        counted from results, and the common mode from the summer's own operating point.
-     - Open. slicer_offset is still printed from the ±8 mV bisection.
+     - Done at commit b3b52ec. The slicer bench bisects the trimmed trip point within ±24 mV to
+       0.19 mV at the summer's operating-point common mode (0.518, 0.485 and 0.546 V), and a seed
+       at the window's edge is not counted and holds the offset at 24 mV or more. ``signoff sim
+       signoff/pufir.toml slicer`` at tt, ss and ff gives 1.22, 1.22 and 1.59 mV over 32 seeds.
+       ``tests/test_slicer_bench.py`` fails a trip point outside the window.
    * - R22
      - serious
      - The 50 mV eye at ss was called out of reach from equal tails and a junction estimate that gives

@@ -26,7 +26,7 @@ TRIM_MAX = 63
 SOURCE_OHMS = 1e3
 READ_TIME = 140e-12
 
-# The raw window is wider than the trim range at every corner (137.5 mV at ff), so a seed at its edge
+# The raw window is wider than the trim range at every corner (131 mV at ff), so a seed at its edge
 # cannot be trimmed. Its 5 mV cells only have to predict a code inside the trim window.
 RAW_WINDOW = 0.16
 RAW_STEPS = 6
