@@ -1,5 +1,8 @@
 """Block decks at the corner: tap pulse responses, weight and trim transfers, slicer steps and the clock delay."""
 
+import copy
+from pathlib import Path
+
 import numpy as np
 
 from pufir import channel, deck, prbs
@@ -9,6 +12,25 @@ from pufir.spice import ROOT, read_wrdata, run
 SLICER_LOAD = "\n".join(
     f"Xs{index} sump sumn thp thn ckoff s{index}p s{index}n t6 t0 t0 t0 t0 t0 t0 vdd 0 slicer"
     for index in range(4))
+
+
+def shared_corner(corner, workdir):
+    """The corner with a copy of its netlist that drops a first comment line, for decks in a store.
+
+    signoff's netlist begins with a comment that names the bench, and without it the lane and model
+    benches' block decks read the same bytes, so they share one entry of the run's store."""
+    text = corner.netlist.read_text()
+    if text.startswith("*"):
+        text = text.split("\n", 1)[1] if "\n" in text else ""
+    path = Path(workdir) / "block_cells.spice"
+    path.write_text(text)
+    shared = copy.copy(corner)
+    shared.netlist = path
+    return shared
+
+
+def _run(deck_text, workdir, name, store):
+    return store.run(deck_text, workdir, name) if store else run(deck_text, workdir, name)
 
 
 def header(corner):
@@ -81,14 +103,16 @@ def pulse_deck(corner, tap, settle, span, step=PULSE_STEP):
     ])
 
 
-def pulse_responses(corner, workdir, settle=0.15e-9, span=None, step=PULSE_STEP, with_baselines=False):
+def pulse_responses(corner, workdir, settle=0.15e-9, span=None, step=PULSE_STEP, with_baselines=False,
+                    store=None):
     """Summer pulse response of each tap at full scale, on a grid of 0.5 ps from the bit's start.
 
-    Returns (time, responses), and with_baselines adds the summer's level before the pulse arrives."""
+    Returns (time, responses), and with_baselines adds the summer's level before the pulse arrives.
+    With a DeckStore, a deck already simulated in this run is taken from it."""
     span = channel.delay() + PULSE_SPAN if span is None else span
     responses, baselines = [], []
     for tap in range(deck.TAPS):
-        run(pulse_deck(corner, tap, settle, span, step), workdir, f"pulse{tap}")
+        _run(pulse_deck(corner, tap, settle, span, step), workdir, f"pulse{tap}", store)
         data = read_wrdata(workdir / f"pulse{tap}.txt", ["sum", "line", "pad"])
         grid = np.arange(settle, settle + span - 0.2e-9, 0.5e-12)
         baseline = np.interp(settle * 0.9, data["time"], data["sum"])
@@ -154,12 +178,12 @@ def weight_transfer(corner, workdir, tap=1, amplitudes=(-0.05, -0.025, 0.0, 0.02
     return gains, table
 
 
-def transfers(corner, workdir, tap=1, amplitudes=(-0.05, -0.025, 0.0, 0.025, 0.05)):
+def transfers(corner, workdir, tap=1, amplitudes=(-0.05, -0.025, 0.0, 0.025, 0.05), store=None):
     """weight_transfer's gains and table, and the summer with every weight at zero:
     dict(offset, trim_step, common_mode), offset and common mode at trim 0 and the step in V a code."""
     for name in (f"transfer{tap}.txt", f"negative{tap}.txt", f"summer{tap}.txt"):
         (workdir / name).unlink(missing_ok=True)
-    run(transfer_deck(corner, tap, amplitudes), workdir, f"transfer{tap}")
+    _run(transfer_deck(corner, tap, amplitudes), workdir, f"transfer{tap}", store)
     data = read_wrdata(workdir / f"transfer{tap}.txt", ["sump", "sumn", "code"])
     count = deck.WEIGHT_FULL_SCALE + 1
     if len(data["time"]) != count * len(amplitudes):
@@ -352,12 +376,12 @@ def trip_point(time, clock, output, ramp, vdd, start=RAMP_START, spread=6):
     return float((inputs[first - 1] + inputs[first] + inputs[last] + inputs[last + 1]) / 4)
 
 
-def slicer_steps(corner, workdir, common_mode):
+def slicer_steps(corner, workdir, common_mode, store=None):
     """Threshold and trim steps referred to the summer (V a code) and the offsets at code 0.
 
     Returns dict(threshold_step, trim_step, data_offset, error_offset). A positive threshold code
     raises the error slicer's trip point and a positive trim code lowers the data slicer's."""
-    run(slicer_deck(corner, common_mode), workdir, "slicer")
+    _run(slicer_deck(corner, common_mode), workdir, "slicer", store)
     columns = ["ck"] + [f"{kind}_{name}" for name in SLICER_RAMPS for kind in ("out", "ramp")]
     data = read_wrdata(workdir / "slicer.txt", columns)
     trips = {name: trip_point(data["time"], data["ck"], data[f"out_{name}"], data[f"ramp_{name}"], corner.vdd)

@@ -1,10 +1,16 @@
 """Running ngspice decks at a sign-off corner."""
 
+import fcntl
+import functools
+import hashlib
+import json
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -97,13 +103,15 @@ FATAL = re.compile(r"(?i)(timestep too small|singular matrix|error:|error on lin
                    r"unknown subckt|could not find|no such|aborted|cannot open|fatal)")
 
 
+def spiceinit():
+    return f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {OSDI}\n"
+
+
 def run(deck_text, workdir, name, timeout=3600):
     """Runs one deck in batch mode with one thread, and fails on any sign of an aborted run."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-        f"osdi {OSDI}\n")
+    (workdir / ".spiceinit").write_text(spiceinit())
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     deck.write_text(deck_text)
@@ -124,15 +132,198 @@ def run(deck_text, workdir, name, timeout=3600):
 
 
 def cpu_seconds(workdir):
-    """CPU seconds of every deck run in workdir so far, by deck name."""
+    """CPU seconds of every deck run in workdir so far, by deck name, and None for a deck that was
+    only taken from the run's store."""
     path = Path(workdir) / "cpu.txt"
     if not path.exists():
         return {}
     totals = {}
     for line in path.read_text().splitlines():
-        name, seconds = line.split()
-        totals[name] = totals.get(name, 0.0) + float(seconds)
+        words = line.split()
+        if len(words) != 2:
+            raise SpiceError(f"{path}: garbled line {line!r}")
+        name, value = words
+        if value == TAKEN:
+            totals.setdefault(name, None)
+            continue
+        try:
+            seconds = float(value)
+        except ValueError:
+            raise SpiceError(f"{path}: garbled line {line!r}") from None
+        totals[name] = (totals.get(name) or 0.0) + seconds
     return totals
+
+
+# Store of block deck results shared by the benches of one run
+
+STORE = "block_store"
+TAKEN = "taken"
+MANIFEST = "manifest.json"
+INCLUDE = re.compile(r"(?i)^\s*\.(include|inc|lib)\s+(\"[^\"]*\"|'[^']*'|\S+)(?:\s+(\S+))?\s*$")
+# anything else through which a deck could read a file, which the key would not see
+UNKEYED = re.compile(r"(?i)(\bfile\s*=|^\s*\.?(source|osdi|pre_osdi|codemodel|incdir)\b|d_cosim)")
+WRDATA = re.compile(r"(?i)^\s*wrdata\s+(\S+)")
+
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version():
+    """ngspice's banner from -v, whose version line is part of every store key."""
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SpiceError(f"ngspice -v: {error}") from None
+    if result.returncode != 0 or not re.search(r"ngspice-\S+", result.stdout):
+        raise SpiceError(f"ngspice -v gave no version line (exit {result.returncode})")
+    return result.stdout
+
+
+def wrdata_files(deck_text):
+    """Names of the files that the deck's wrdata commands write, in order."""
+    names = [match.group(1) for match in map(WRDATA.match, deck_text.splitlines()) if match]
+    for name in names:
+        if Path(name).name != name:
+            raise SpiceError(f"wrdata file {name} is not a plain name in the run folder")
+    return names
+
+
+def expanded(text, folder, workdir=None, depth=0):
+    """The deck's text with every .include and .lib file put in place by its content, recursively.
+    A relative path is looked for beside the file that names it, then in the run folder.
+
+    The text is latin-1, so that every byte of every file maps to one character and back."""
+    workdir = Path(workdir or folder)
+    if depth > 20:
+        raise SpiceError("includes nest more than twenty deep")
+    lines = []
+    for line in text.split("\n"):
+        match = INCLUDE.match(line)
+        # a .lib with one word opens a section inside a library file
+        if not match or (match.group(1).lower() == "lib" and match.group(3) is None):
+            if UNKEYED.search(line) and not line.lstrip().startswith("*"):
+                raise SpiceError(f"the store cannot key a deck line that may read a file: {line.strip()}")
+            lines.append(line)
+            continue
+        path = include_path(match.group(2).strip("'\""), folder, workdir)
+        content = path.read_bytes().decode("latin-1")
+        lines += [f"*<{match.group(1).lower()} {match.group(3) or ''} {len(content)}>",
+                  expanded(content, path.parent, workdir, depth + 1), "*</include>"]
+    return "\n".join(lines)
+
+
+def include_path(name, folder, workdir):
+    path = Path(os.path.expanduser(name))
+    candidates = [path] if path.is_absolute() else [Path(folder) / path, Path(workdir) / path]
+    for candidate in candidates:
+        if candidate.is_file():
+            return candidate
+    raise SpiceError(f"included file {name} not found from {folder}")
+
+
+def deck_key(deck_text, workdir, name):
+    """SHA-256 of all that decides a deck's results: ngspice's version, the .spiceinit and the
+    model library it loads, the deck's name and output files, and its text with every include."""
+    digest = hashlib.sha256()
+
+    def add(label, data):
+        digest.update(f"{label} {len(data)}\n".encode())
+        digest.update(data)
+
+    add("format", b"1")
+    add("ngspice", ngspice_version().encode())
+    add("spiceinit", spiceinit().encode())
+    add("osdi", OSDI.read_bytes())
+    add("name", name.encode())
+    add("outputs", "\n".join(wrdata_files(deck_text)).encode())
+    add("deck", expanded(deck_text.encode().decode("latin-1"), Path(workdir)).encode("latin-1"))
+    return digest.hexdigest()
+
+
+def store_dir(workdir):
+    """The run's store, beside the bench folders of a signoff run (RUN/spec/BENCH/CORNER, with
+    signoff's .signoff mark in RUN), or beside the work folder outside signoff."""
+    workdir = Path(workdir).resolve()
+    if not os.environ.get("SIGNOFF_DIR"):
+        return workdir.parent / STORE
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    benches = workdir.parent.parent
+    if (workdir != Path(os.environ["SIGNOFF_DIR"]).resolve() or benches.name != "spec"
+            or not (benches.parent / ".signoff").is_file() or not corner
+            or not (workdir.name == corner or workdir.name.startswith(corner + "_"))):
+        raise SpiceError(f"{workdir} is not the corner folder of a signoff run (RUN/spec/BENCH/"
+                         f"{corner or 'CORNER'} with RUN/.signoff), so the run's store has no place")
+    return benches / STORE
+
+
+def _sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+class DeckStore:
+    """ngspice results of decks that several benches of one run simulate alike, each computed once.
+
+    An entry holds the deck's wrdata files and its log under the deck's key. A bench that finds
+    the entry copies the files into its own folder, so every bench folder holds what it reads."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    def run(self, deck_text, workdir, name, timeout=3600):
+        """As spice.run, but a deck that this run's store holds is copied rather than simulated."""
+        workdir = Path(workdir)
+        workdir.mkdir(parents=True, exist_ok=True)
+        outputs = wrdata_files(deck_text)
+        key = deck_key(deck_text, workdir, name)
+        entry = self.folder / key
+
+        # a second bench asking for the same deck waits here until the first has stored it
+        with open(self.folder / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if entry.exists():
+                return self._take(entry, deck_text, workdir, name, outputs)
+            for output in outputs:
+                (workdir / output).unlink(missing_ok=True)
+            text = run(deck_text, workdir, name, timeout)
+            self._keep(entry, workdir, outputs + [f"{name}.log"])
+            return text
+
+    def _keep(self, entry, workdir, files):
+        partial = Path(tempfile.mkdtemp(prefix=f".{entry.name}.", dir=self.folder))
+        try:
+            digests = {}
+            for file_name in files:
+                if not (workdir / file_name).is_file():
+                    raise SpiceError(f"{workdir / file_name}: the deck ran but wrote no such file")
+                shutil.copyfile(workdir / file_name, partial / file_name)
+                digests[file_name] = _sha256(partial / file_name)
+            (partial / MANIFEST).write_text(json.dumps(digests, indent=1))
+            os.rename(partial, entry)
+        except BaseException:
+            shutil.rmtree(partial, ignore_errors=True)
+            raise
+
+    def _take(self, entry, deck_text, workdir, name, outputs):
+        try:
+            digests = json.loads((entry / MANIFEST).read_text())
+        except (OSError, ValueError) as error:
+            raise SpiceError(f"store entry {entry} has no readable manifest: {error}") from None
+        files = outputs + [f"{name}.log"]
+        if not isinstance(digests, dict) or sorted(digests) != sorted(files):
+            raise SpiceError(f"store entry {entry} does not list exactly {', '.join(files)}")
+        (workdir / ".spiceinit").write_text(spiceinit())
+        (workdir / f"{name}.sp").write_text(deck_text)
+        for file_name in files:
+            target = workdir / file_name
+            target.unlink(missing_ok=True)
+            if not (entry / file_name).is_file():
+                raise SpiceError(f"store entry {entry} has lost {file_name}")
+            shutil.copyfile(entry / file_name, target)
+            if _sha256(target) != digests[file_name]:
+                raise SpiceError(f"store entry {entry}: {file_name} differs from what was stored")
+        with open(workdir / "cpu.txt", "a") as record:
+            print(f"{name} {TAKEN}", file=record)
+        print(f"deck {name}: taken from the run's store", file=sys.stderr)
+        return (workdir / f"{name}.log").read_text(errors="replace")
 
 
 def read_wrdata(path, columns):

@@ -77,3 +77,214 @@ Xa in ref outp outn vdd vss amp
     assert lines[2] == "Cw_xa_xp xa_tail vss {cwire*cscale}"
     assert lines[3].startswith("Ntail_xa xa_tail xa_nb vss vss")
     assert lines[4] == "Rl_xa outp vdd {1k*rscale}"
+
+
+# Store of block deck results
+
+import threading
+import time
+
+from pufir import spice
+from pufir.spice import DeckStore, cpu_seconds, deck_key, store_dir
+
+DECK = """* stored deck
+.include {header}
+R1 a 0 1k
+.tran 1p 10p
+.control
+run
+wrdata out.txt v(a)
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def stand_in(monkeypatch):
+    """ngspice replaced by a stand-in that writes the deck's output and log and counts its runs."""
+    calls = []
+    lock = threading.Lock()
+
+    def fake_run(deck_text, workdir, name, timeout=3600):
+        with lock:
+            calls.append(name)
+        time.sleep(0.2)
+        (workdir / f"{name}.sp").write_text(deck_text)
+        (workdir / "out.txt").write_text("0 1.5\n1e-12 2.5\n")
+        (workdir / f"{name}.log").write_text("stand-in log\n")
+        with open(workdir / "cpu.txt", "a") as record:
+            print(f"{name} 3.0", file=record)
+        return "stand-in log\n"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(spice, "ngspice_version", lambda: "** ngspice-45 : stand-in\n")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    return calls
+
+
+def _bench(tmp_path, bench, header_text="* tt\n.param vdd=0.7\n"):
+    folder = tmp_path / bench
+    folder.mkdir()
+    (folder / "header.spice").write_text(header_text)
+    return folder, DECK.format(header=folder / "header.spice")
+
+
+def test_key_follows_included_content_not_path(tmp_path, stand_in):
+    lane, lane_deck = _bench(tmp_path, "lane")
+    model, model_deck = _bench(tmp_path, "model")
+    assert lane_deck != model_deck
+    assert deck_key(lane_deck, lane, "d") == deck_key(model_deck, model, "d")
+    assert deck_key(lane_deck, lane, "d") != deck_key(lane_deck, lane, "e")
+
+
+def test_key_changes_with_one_byte_of_a_nested_include(tmp_path, stand_in):
+    folder, text = _bench(tmp_path, "lane", "* tt\n.include inner.spice\n")
+    (folder / "inner.spice").write_text(".param vdd=0.7\n")
+    before = deck_key(text, folder, "d")
+    (folder / "inner.spice").write_text(".param vdd=0.8\n")
+    assert deck_key(text, folder, "d") != before
+    (folder / "inner.spice").write_text(".param vdd=0.7\n")
+    assert deck_key(text, folder, "d") == before
+
+
+def test_key_refuses_missing_include_and_unkeyed_reads(tmp_path, stand_in):
+    folder, text = _bench(tmp_path, "lane", "* tt\n.include nowhere.spice\n")
+    with pytest.raises(SpiceError):
+        deck_key(text, folder, "d")
+    folder, text = _bench(tmp_path, "model")
+    with pytest.raises(SpiceError):
+        deck_key(text.replace("R1 a 0 1k", "Vin a 0 pwl file=wave.txt"), folder, "d")
+
+
+def test_same_deck_twice_runs_once_and_copies(tmp_path, stand_in):
+    store = DeckStore(tmp_path / "store")
+    lane, lane_deck = _bench(tmp_path, "lane")
+    model, model_deck = _bench(tmp_path, "model")
+    store.run(model_deck, model, "d")
+    log = store.run(lane_deck, lane, "d")
+    assert stand_in == ["d"]
+    assert log == "stand-in log\n"
+    assert (lane / "out.txt").read_text() == "0 1.5\n1e-12 2.5\n"
+    assert (lane / "d.sp").read_text() == lane_deck
+    assert cpu_seconds(model) == {"d": 3.0}
+    assert cpu_seconds(lane) == {"d": None}
+
+
+def test_changed_header_runs_again(tmp_path, stand_in):
+    store = DeckStore(tmp_path / "store")
+    lane, lane_deck = _bench(tmp_path, "lane")
+    model, model_deck = _bench(tmp_path, "model", "* tt\n.param vdd=0.71\n")
+    store.run(lane_deck, lane, "d")
+    store.run(model_deck, model, "d")
+    assert stand_in == ["d", "d"]
+
+
+@pytest.mark.parametrize("damage", ["missing", "changed", "manifest"])
+def test_damaged_entry_fails_the_reader(tmp_path, stand_in, damage):
+    store = DeckStore(tmp_path / "store")
+    lane, lane_deck = _bench(tmp_path, "lane")
+    model, model_deck = _bench(tmp_path, "model")
+    store.run(lane_deck, lane, "d")
+    entry = store.folder / deck_key(lane_deck, lane, "d")
+    if damage == "missing":
+        (entry / "out.txt").unlink()
+    elif damage == "changed":
+        (entry / "out.txt").write_text("0 1.5\n1e-12 2.6\n")
+    else:
+        (entry / "manifest.json").write_text("{garbled")
+    with pytest.raises(SpiceError):
+        store.run(model_deck, model, "d")
+    assert stand_in == ["d"]
+
+
+def test_failed_deck_is_not_stored(tmp_path, stand_in, monkeypatch):
+    store = DeckStore(tmp_path / "store")
+    lane, lane_deck = _bench(tmp_path, "lane")
+
+    def failing(deck_text, workdir, name, timeout=3600):
+        stand_in.append(name)
+        raise SpiceError("aborted")
+
+    monkeypatch.setattr(spice, "run", failing)
+    with pytest.raises(SpiceError):
+        store.run(lane_deck, lane, "d")
+    assert not (store.folder / deck_key(lane_deck, lane, "d")).exists()
+    with pytest.raises(SpiceError):
+        store.run(lane_deck, lane, "d")
+    assert stand_in == ["d", "d"]
+
+
+def test_deck_without_its_output_is_not_stored(tmp_path, stand_in, monkeypatch):
+    store = DeckStore(tmp_path / "store")
+    lane, lane_deck = _bench(tmp_path, "lane")
+    (lane / "out.txt").write_text("stale\n")
+
+    def silent(deck_text, workdir, name, timeout=3600):
+        (workdir / f"{name}.log").write_text("no output\n")
+        return "no output\n"
+
+    monkeypatch.setattr(spice, "run", silent)
+    with pytest.raises(SpiceError):
+        store.run(lane_deck, lane, "d")
+    assert not any(path.is_dir() for path in store.folder.iterdir())
+
+
+def test_two_threads_on_one_key_run_it_once(tmp_path, stand_in):
+    store = DeckStore(tmp_path / "store")
+    benches = [_bench(tmp_path, name) for name in ("lane", "model")]
+    start = threading.Barrier(2)
+    errors = []
+
+    def bench(folder, text):
+        try:
+            start.wait()
+            DeckStore(tmp_path / "store").run(text, folder, "d")
+        except Exception as error:
+            errors.append(error)
+
+    threads = [threading.Thread(target=bench, args=pair) for pair in benches]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert not errors
+    assert stand_in == ["d"]
+    for folder, _ in benches:
+        assert (folder / "out.txt").read_text() == "0 1.5\n1e-12 2.5\n"
+    assert sorted(cpu_seconds(folder)["d"] is None for folder, _ in benches) == [False, True]
+    assert store.folder.is_dir()
+
+
+def test_store_dir_in_a_signoff_run_and_outside(tmp_path, monkeypatch):
+    run_folder = tmp_path / "run"
+    corner = run_folder / "spec" / "model" / "tt"
+    corner.mkdir(parents=True)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert store_dir(corner) == corner.parent / "block_store"
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(corner))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(SpiceError):
+        store_dir(corner)
+    (run_folder / ".signoff").write_text("")
+    assert store_dir(corner) == run_folder / "spec" / "block_store"
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    with pytest.raises(SpiceError):
+        store_dir(corner)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    other = run_folder / "elsewhere" / "model" / "tt"
+    other.mkdir(parents=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(other))
+    with pytest.raises(SpiceError):
+        store_dir(other)
+
+
+def test_cpu_seconds_sums_runs_and_marks_taken_decks(tmp_path):
+    (tmp_path / "cpu.txt").write_text("pulse0 26.6\nslicer taken\npulse0 1.4\n")
+    assert cpu_seconds(tmp_path) == {"pulse0": 28.0, "slicer": None}
+    (tmp_path / "cpu.txt").write_text("pulse0 26.6\nslicer\n")
+    with pytest.raises(SpiceError):
+        cpu_seconds(tmp_path)
+    (tmp_path / "cpu.txt").write_text("pulse0 fast\n")
+    with pytest.raises(SpiceError):
+        cpu_seconds(tmp_path)
