@@ -184,6 +184,18 @@ CI run.
 .. image:: eye_ss.png
 .. image:: eye_ff.png
 
+The lane and model benches build the model from the same seven block decks at a corner (five pulse
+decks, the transfer deck and the slicer deck). In a sign-off run the first bench to reach one of them
+simulates it, and the other waits and copies its results from the run's store (``spec/block_store``
+in the run folder), which is keyed by a SHA-256 over everything the deck reads. The bench's log then
+reads ``cpu pulse0 taken from the run's store`` in place of the deck's CPU time. At tt on commit
+87fd59f, the model bench took 314 CPU-seconds with an empty store and 29 with the lane's decks in
+it, and the lane bench 942 and 769 (``signoff sim signoff/pufir.toml model --corner tt`` and the
+same for the lane, with the second bench of each pair run by hand in the first one's run folder and
+environment, because ``signoff sim`` empties its folder). Every figure of both benches was the same
+either way, and equal to the CI run's. The store saves one set of block decks at each corner, which
+took 231 to 286 CPU-seconds in these runs.
+
 .. list-table:: Blocks
    :header-rows: 1
 

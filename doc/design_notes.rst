@@ -28,6 +28,14 @@ Maximum time step of 0.5 ps on the pulse decks
    ``.tran 0.5p`` sets the largest step too, and the small-signal pulse decks took 35 s a tap.
    They now let the truncation error choose steps up to 2 ps, while the lane deck holds 1 ps.
 
+Block decks keyed apart by the bench's name
+   The store keys of the lane's and model's block decks from the CI run of commit a07d2fe differed,
+   so each bench would still have simulated every block deck. signoff's netlist for a command bench
+   begins with a comment that names the bench (``* The cells of bench lane``), and the key covers
+   every byte that a deck reads. The block decks now include a copy of the netlist without that first comment line
+   (``block_cells.spice`` in the bench folder). ngspice reads no title from an included file, so the
+   decks simulate exactly as before.
+
 Operating point at every weight code
    The weight transfer first ran an operating point for each of 315 code and amplitude pairs, about
    19 minutes. Each code is now a DC sweep of the input, on the front end without the slicers,

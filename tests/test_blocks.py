@@ -88,3 +88,20 @@ def test_settled_delay_refuses_drift():
         blocks.settled_delay([30e-12, 31e-12])
     with pytest.raises(ValueError):
         blocks.settled_delay([30e-12, np.nan, 31e-12])
+
+
+def test_shared_corner_drops_only_a_first_comment(tmp_path):
+    from pufir.spice import Corner
+    cells = "* The cells of bench lane\n* bias\n.subckt bias a b\nR1 a b 1k\n.ends bias\n"
+    (tmp_path / "lane.spice").write_text(cells)
+    corner = Corner("tt", tmp_path / "header.spice", tmp_path / "lane.spice", {"vdd": 0.7})
+    corner.delay_trim = 3
+    shared = blocks.shared_corner(corner, tmp_path)
+    assert shared.netlist.read_text() == cells.split("\n", 1)[1]
+    assert shared.delay_trim == 3 and shared.header == corner.header
+    assert corner.netlist == tmp_path / "lane.spice"
+    assert f".include {shared.netlist}" in blocks.header(shared)
+
+    (tmp_path / "plain.spice").write_text(".subckt bias a b\nR1 a b 1k\n.ends bias\n")
+    corner.netlist = tmp_path / "plain.spice"
+    assert blocks.shared_corner(corner, tmp_path).netlist.read_text() == (tmp_path / "plain.spice").read_text()
