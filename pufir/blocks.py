@@ -7,7 +7,7 @@ import numpy as np
 
 from pufir import channel, deck, prbs
 from pufir.waveform import crossings
-from pufir.spice import ROOT, read_wrdata, run
+from pufir.spice import ROOT, merged_units, read_wrdata, run
 
 SLICER_LOAD = "\n".join(
     f"Xs{index} sump sumn thp thn ckoff s{index}p s{index}n t6 t0 t0 t0 t0 t0 t0 vdd 0 slicer"
@@ -15,13 +15,16 @@ SLICER_LOAD = "\n".join(
 
 
 def shared_corner(corner, workdir):
-    """The corner with a copy of its netlist that drops a first comment line, for decks in a store.
+    """The corner with a copy of its netlist for nominal decks, which drops a first comment line and
+    merges parallel units.
 
     signoff's netlist begins with a comment that names the bench, and without it the lane and model
-    benches' block decks read the same bytes, so they share one entry of the run's store."""
+    benches' block decks read the same bytes, so they share one entry of the run's store. These decks
+    draw no mismatch, so each group of parallel units can be one device of the summed fins."""
     text = corner.netlist.read_text()
     if text.startswith("*"):
         text = text.split("\n", 1)[1] if "\n" in text else ""
+    text = merged_units(text)
     path = Path(workdir) / "block_cells.spice"
     path.write_text(text)
     shared = copy.copy(corner)

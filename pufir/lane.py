@@ -259,7 +259,9 @@ def main(argv=None):
         report_cpu(workdir)
         return 0
 
-    t_ck = blocks.clock_delay(corner, workdir)
+    # the same nominal netlist as the block decks, its parallel units merged
+    nominal = blocks.shared_corner(corner, workdir)
+    t_ck = blocks.clock_delay(nominal, workdir)
     sample_time = TX_START + model.instant
     clock_rise = sample_time - t_ck
     stop = sample_time + (SETTLE_BITS + COMPARED_BITS + TAIL_BITS) * deck.UI
@@ -267,7 +269,7 @@ def main(argv=None):
     # starting values at another, so the second try starts from them. Both reach the same point.
     started = False
     try:
-        run(lane_deck(corner, model.codes, bits, clock_rise, stop, args.step), workdir, "lane")
+        run(lane_deck(nominal, model.codes, bits, clock_rise, stop, args.step), workdir, "lane")
     except SpiceError as error:
         if "operating point" not in str(error):
             raise
@@ -275,7 +277,7 @@ def main(argv=None):
         print("lane: no operating point from scratch, so the deck runs again from starting values on "
               "the bias and the loops", file=sys.stderr)
         started = True
-        run(lane_deck(corner, model.codes, bits, clock_rise, stop, args.step, nodesets=True), workdir, "lane")
+        run(lane_deck(nominal, model.codes, bits, clock_rise, stop, args.step, nodesets=True), workdir, "lane")
     data = read_wrdata(workdir / "lane.txt", LANE_COLUMNS)
     lane = lane_figures(data, bits, corner, model.instant)
     error_pct = 100 * abs(model.height - lane["height"]) / abs(lane["height"])

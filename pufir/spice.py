@@ -466,3 +466,89 @@ def mismatched(text, cell, rng, sigma, name=None):
         lines.append(line)
     name = name or f"{cell}_mm"
     return "\n".join([f".subckt {name} {' '.join(ports)}"] + lines + [f".ends {name}"])
+
+
+# parallel units
+
+JUNCTIONS = ("asej", "adej", "psej", "pdej")
+
+
+def _scaled_device(line, count):
+    """A transistor line with its fins and junction areas and perimeters times count."""
+    words = line.split()
+    fins = [index for index, word in enumerate(words) if word.lower().startswith("nfin=")]
+    if len(fins) != 1 or any(word.lower().startswith(("m=", "delvtrand=")) for word in words):
+        return None
+    value = words[fins[0]].split("=", 1)[1].strip("{}")
+    words[fins[0]] = f"nfin={{{count}*({value})}}"
+    for index, word in enumerate(words):
+        key = word.split("=", 1)[0].lower()
+        if key in JUNCTIONS:
+            words[index] = f"{key}={{{count}*({word.split('=', 1)[1].strip('{}')})}}"
+    return " ".join(words)
+
+
+def merged_units(text):
+    """The netlist with each group of identical parallel units drawn as one device or instance of n times
+    the fins.
+
+    A group is either transistor lines of one subcircuit that differ only in their names, or instances
+    of one subcircuit with the same nodes and no parameters, whose body holds only transistors. Parallel
+    units and one device of the summed fins and junctions solve the same equations, and the simulator
+    then evaluates the model once instead of n times. Decks that shift each transistor's threshold keep
+    every unit, because the units average their own mismatch."""
+    lines = text.split("\n")
+    cells = subcircuits(text)
+    if any(line.startswith("+") for line in lines):
+        raise SpiceError("merged_units reads one line a device, and the netlist has continuation lines")
+
+    def unit_body(name):
+        if name not in cells or cells[name][1]:
+            return None
+        body = cells[name][2]
+        scaled = [line for line in body if line[0].lower() == "n"]
+        return body if body and len(scaled) == len(body) else None
+
+    # A netlist may define a subcircuit twice (ngspice keeps the first), so groups are kept within
+    # one definition.
+    groups = {}
+    current = None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = (words[1].lower(), number)
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword[0] in "nx":
+            if keyword[0] == "x" and ("=" in line or unit_body(words[-1].lower()) is None):
+                continue
+            if keyword[0] == "n" and _scaled_device(line, 2) is None:
+                continue
+            groups.setdefault((current, keyword[0], " ".join(words[1:]).lower()), []).append(number)
+
+    copies = {}
+    dropped = set()
+    for (cell, kind, _), numbers in groups.items():
+        count = len(numbers)
+        if count < 2:
+            continue
+        first = lines[numbers[0]].split()
+        if kind == "n":
+            lines[numbers[0]] = _scaled_device(lines[numbers[0]], count)
+        else:
+            child = first[-1].lower()
+            copy_name = f"{child}_x{count}"
+            if copy_name not in copies:
+                ports = " ".join(cells[child][0])
+                body = [_scaled_device(line, count) for line in unit_body(child)]
+                copies[copy_name] = "\n".join([f".subckt {copy_name} {ports}"] + body + [f".ends {copy_name}"])
+            lines[numbers[0]] = " ".join(first[:-1] + [copy_name])
+        dropped.update(numbers[1:])
+
+    kept = [line for number, line in enumerate(lines) if number not in dropped]
+    if copies:
+        kept += ["", "* units merged for nominal decks"] + list(copies.values()) + [""]
+    return "\n".join(kept)

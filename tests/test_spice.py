@@ -1,3 +1,4 @@
+import re
 import numpy as np
 import pytest
 
@@ -288,3 +289,82 @@ def test_cpu_seconds_sums_runs_and_marks_taken_decks(tmp_path):
     (tmp_path / "cpu.txt").write_text("pulse0 fast\n")
     with pytest.raises(SpiceError):
         cpu_seconds(tmp_path)
+
+
+# parallel units
+
+from pufir.spice import merged_units, run, write_header
+
+UNITS = """* units
+.subckt unit a b t vss
+Np a b t vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+.ends unit
+.subckt loaded a b t vss
+Np a b t vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Cw t vss 1f
+.ends loaded
+.subckt top a b c t vss
+Xu1 a b t vss unit
+Xu2 a b t vss unit
+Xu3 a b t vss unit
+Xv1 a c t vss unit
+Xl1 a b t vss loaded
+Xl2 a b t vss loaded
+Nb1 a b vss vss pmos_lvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nb2 a b vss vss pmos_lvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nm1 a c vss vss nmos_lvt l=20n nfin=2 delvtrand=0.01
+Nm2 a c vss vss nmos_lvt l=20n nfin=2 delvtrand=0.01
+.ends top
+"""
+
+
+def test_merged_units_joins_identical_parallel_instances():
+    text = merged_units(UNITS)
+    top = subcircuits(text)["top"][2]
+    assert "Xu1 a b t vss unit_x3" in top
+    assert not any(line.startswith(("Xu2", "Xu3")) for line in top)
+    assert "Xv1 a c t vss unit" in top
+    ports, _, body = subcircuits(text)["unit_x3"]
+    assert ports == ["a", "b", "t", "vss"]
+    assert body == ["Np a b t vss nmos_lvt l=20n nfin={3*(1)} asej={3*(1*1.46e-15)} adej={3*(1*1.46e-15)} "
+                    "psej={3*(1*1.08e-7)} pdej={3*(1*1.08e-7)}"]
+
+
+def test_merged_units_joins_identical_transistors_and_keeps_the_rest():
+    top = subcircuits(merged_units(UNITS))["top"][2]
+    assert "Nb1 a b vss vss pmos_lvt l=20n nfin={2*(12)} asej={2*(12*1.46e-15)} adej={2*(12*1.46e-15)} " \
+           "psej={2*(12*1.08e-7)} pdej={2*(12*1.08e-7)}" in top
+    assert not any(line.startswith("Nb2") for line in top)
+    # a unit with more than transistors inside, and transistors with their own mismatch, stay apart
+    assert sum(line.startswith(("Xl1", "Xl2")) for line in top) == 2
+    assert sum(line.startswith(("Nm1", "Nm2")) for line in top) == 2
+
+
+def test_merged_units_refuses_continuation_lines():
+    with pytest.raises(SpiceError):
+        merged_units(UNITS.replace("pdej={12*1.08e-7}\nNb2", "\n+ pdej={12*1.08e-7}\nNb2", 1))
+
+
+def test_merged_units_draw_the_same_current(tmp_path):
+    header = tmp_path / "header.spice"
+    write_header(header, "tt")
+    units = ".subckt pair d g s vss\n" \
+            "Nn d g s vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}\n" \
+            ".ends pair\n.subckt bank d g s vss\n" + "".join(f"Xu{k} d g s vss pair\n" for k in range(6)) + \
+            ".ends bank\n"
+    currents = []
+    for name, text in (("units", units), ("merged", merged_units(units))):
+        deck = "\n".join([f"* {name}", f".include {header}", text, "Vd d 0 0.5", "Vg g 0 0.45",
+                          "Xb d g 0 0 bank", ".control", "op", "print -i(Vd)", ".endc", ".end"])
+        log = run(deck, tmp_path / name, name)
+        currents.append(float(re.search(r"-i\(vd\)\s*=\s*(\S+)", log, re.I).group(1)))
+    assert currents[0] > 1e-6
+    assert abs(currents[1] - currents[0]) < 1e-6 * currents[0]
+
+
+def test_merged_units_keeps_a_second_definition_apart():
+    text = UNITS + UNITS.split("\n", 1)[1].replace("Xu2", "Xw2").replace("Xu3", "Xw3")
+    merged = merged_units(text)
+    tops = [line for line in merged.splitlines() if line.startswith(("Xu", "Xw"))]
+    assert tops == ["Xu1 a b t vss unit_x3", "Xu1 a b t vss unit_x3"]
+    assert sum(line.startswith("Xv1 a c t vss unit") for line in merged.splitlines()) == 2
