@@ -313,3 +313,95 @@ is still to be built, and those findings are listed here as open.
      - The delay line's trim capacitors tie the NMOS body to the trim bit, which a bulk FinFET cannot do.
      - Body at vss, and the trim table made again.
      - Open.
+
+Review of the summer gain route
+-------------------------------
+
+The route that answers R22 (the termination ratio raised toward 0.30 to 0.33, tap tails sized to
+their weights, junction areas as drawn with shared diffusions, and a cross-coupled pair across the
+summer that cancels at most 0.6 of its conductance) was given to one fresh reviewer with the
+specification and the plan, before any circuit work. The reviewer worked it by hand arithmetic and
+small ngspice decks of generic stand-in circuits on the kit's models (an ideal common-mode loop and
+ideal current sinks), not on the slice's netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - V1
+     - serious
+     - The cross-coupled pair on a fixed tail latches at ff and 0 °C. Its gm per ampere there is 1.43
+       to 1.66 times that at ss and 100 °C, and the bleeders' output conductance falls from 1.39 to
+       0.62 mS, so a pair sized for 0.45 of the summer's conductance at ss and 100 °C reaches 0.75 at
+       tt and 1.06 at ff, 0.735 V, 0 °C in a stand-in summer, whose forced differential current then
+       falls with voltage. Near such a ratio the summer's offset also grows by 1/(1 − ratio), past
+       the summer trim's range.
+     - Bias the pair's tail from a replica that holds its conductance ratio over corner and
+       temperature, or size it for the ff, 0 °C end (about 0.26 at ss, 100 °C, for a gain boost of
+       1.35 instead of 1.85).
+     - Open. The summer bench is to print the ratio at every corner at 0 and 100 °C and on the
+       mismatch seeds, and a forced differential sweep whose current must rise monotonically.
+   * - V2
+     - serious
+     - The worked numbers break the tap's gain-bandwidth product gm/(2πC), which a negative
+       conductance cannot raise. Today's 0.66 at 8.6 GHz on 35.4 fF means 1.26 mS of full-scale gm,
+       and 1.33 at 12 GHz on 18 fF needs 1.80 mS, while the tails shrink. At 18 fF and a 12 GHz pole
+       the tap gain is at most 0.93 (unit tail) and 0.70 (cursor), and pad to summer 0.28 to 0.31
+       at a ratio of 0.30 to 0.33, against the 0.42 that the 50 mV eye at ss needs.
+     - Budget the gain from gm/(2πC) with the pole held at 12 GHz. More gain needs more tap gm or
+       less capacitance; the pair only lets the summer's resistance reach 1/(2π · 12 GHz · C). If
+       that stays short of 0.42, the row is out of reach on this route.
+     - Open. The summer and tap benches are to print low-frequency tap gain, pole and capacitance
+       together, the product within 10 % of gm/(2πC).
+   * - V3
+     - serious
+     - The cursor held at two thirds of a 0.75 tail is 0.50 of today's tail, against 0.677 now, and
+       the trained eye scales with it, so the trained eye falls to about 0.72 of the best eye, under
+       the 0.8 that trained_eye_ratio holds. Keeping the cursor's current instead leaves taps 0 and 2
+       3 and 6 % to spare on their tails, not 20 %.
+     - Hold the cursor at the current the budget assumes (a unit tail at code 21), size taps 0 and 2
+       to about 1.16 and 1.13 of today's tail, and state the eye budget per unit of cursor gain.
+     - Open. A model run at ss with the new tails, trained_eye_ratio at least 0.8 and every code at
+       most 0.83 of its full scale at every corner.
+   * - V4
+     - minor
+     - The low end of the worked range misses the plan's own bound: 1.33 × 0.30 gives 0.40, under
+       0.42.
+     - Take the ratio's lower end from 0.42 over the tap gain.
+     - Open. The model eye at ss at the lowest ratio taken.
+   * - V5
+     - moderate
+     - The 1 dB test is applied to each delay cell alone, but in4 sits 16 to 24 cells after in0 and
+       compression accumulates along the line. A stand-in slvt pair that just meets 1 dB at ±66 mV
+       (ratio 0.33) leaves in4 6.7 dB compressed after 16 cells. The test amplitude of 1.1 × ±50 mV is
+       also below the ±60 to ±66 mV that the line carries at 0.30 to 0.33.
+     - Hold the large-signal gain from in0 to in4 within 1 dB of its small-signal gain at 1.1 × the
+       ratio × ±200 mV, and drive tap k through k stages in the weight-transfer deck.
+     - Open. The line bench at ff, 0 °C and ss, 100 °C with a step and PRBS7 at in0 at the chosen
+       ratio; model_agreement at ff.
+   * - V6
+     - moderate
+     - The summer with the pair compresses by 1.0 and 2.2 dB at 100 and 150 mV differential at ss and
+       100 °C, and 2.4 and 4.8 dB at ff and 0 °C, where the pair's ratio is higher. The swing depends
+       on all five taps at once, which the one-tap decks never drive, so the linear model misses it.
+     - A summer linearity limit of 1 dB at the largest PRBS7 swing, and pulse responses taken with
+       every tap at its trained code, or the summer's V(I) in the model.
+     - Open. The summer bench with a forced-current sweep at ss, 100 °C and ff, 0 °C.
+   * - V7
+     - moderate
+     - The tail's headroom printed at ss and midscale misses the worst cases. The tail node is 81 mV at
+       ss and 100 °C but 76 mV at ss and 0 °C, and at full-scale steering the lower pair's drain-source
+       voltage is 66 mV below its midscale value. Taps 0 and 2 train near full scale.
+     - Print the tail's headroom at midscale and the lower pair's at full scale of either sign, at
+       0 and 100 °C, and raise the DAC's midscale or widen the lower pair until 0.08 V holds at ss and
+       0 °C.
+     - Open. The summer or tap bench at ss, 0 and 100 °C, codes 0 and ±31.
+
+Two cases were worked without a fault. The return loss stays near 11 dB at 8 GHz whatever the
+ratio, because the line's load reaches the pad scaled by the square of the ratio. The stand-in quads
+stay within 1 dB at ±66 mV at every corner.
