@@ -630,7 +630,8 @@ without a figure fail.
    * - hold and setup repair margins
      - 20 ps each
    * - run
-     - 4 threads, seed 1, at most 20 detailed-routing iterations
+     - one thread up to global routing and 2 in the detailed router, seed 1, at most 20
+       detailed-routing iterations, one free site each side of every cell in detailed placement
 
 The kit's corners are ±10 % of 0.7 V, wider than the specification's ±5 %.
 

@@ -110,6 +110,19 @@ Behavioural stand-ins left behind
    point without a solution, and they had no trims to measure. They were removed with the lane's
    option for them, because every deck now runs on the transistor blocks.
 
+Parallel units in nominal decks
+   The delay stages' offset error pairs are 48 and 16 one-fin units a side, so that the mismatch
+   bench averages their threshold shifts, and the summer's bleeders are eight 12-fin devices a side.
+   In the nominal lane they were a third of the line's devices, and the simulator evaluates each one.
+   The lane and block decks now read a copy of the netlist in which each group of identical parallel
+   units is one device of the summed fins and junctions (pufir.spice.merged_units). On the ASAP7 models
+   both forms solve to within 0.1 µV on every pulse response, and the lane at tt gives the same eye,
+   energy and agreement (0.74 %), with the pulse decks taking 15 to 16 against 26 to 27 CPU-seconds
+   (``signoff sim signoff/pufir.toml lane --corner tt``, commit 5b8c7b4). The mismatch benches keep
+   every unit. A first cut merged lines of a subcircuit that the netlist defines twice as if they were
+   parallel, which doubled the threshold DAC's gates and left the clock deck with no operating point;
+   groups are now kept within one definition.
+
 Planted model fault that training survives
    With the retimed words the summer-load fault no longer drives w2 to its end stop, so another circuit
    fault was needed that the model bench catches on a met row. A fault that closes the eye makes the
@@ -704,6 +717,32 @@ Detailed routing time
    violations left, and pin access 6.3, so each pass costs about as much as on the larger logic.
    The router's time is set by something other than the cell count, which we have not found, and
    the whole of CI stays over its budget (``signoff/pending``, flow_run_time).
+
+   Four more trials ran the stock flow by hand on commit 10cff13 (``make -f $FLOW_HOME/Makefile
+   DESIGN_CONFIG=flow/config.mk route`` with the settings named, one run folder each, other work
+   sharing the machine):
+
+   - One free site each side of every cell in detailed placement cut pin access from 5.5 to 0.6
+     CPU-minutes, in global and again in detailed routing, because abutted cells make the router
+     search their pins as clusters. One site in global placement as well gave the same, but its
+     padded density of 0.63 is over the placer's 0.60, so only detailed placement is padded.
+   - One, two and four threads gave the same router time within 10 % (first pass 19.8, 21.9 and
+     20.8 CPU-minutes), while global routing took 3.2 CPU-minutes on one thread and 8.5 on four, and
+     placement and the clock tree also less. The flow bench now runs everything before detailed
+     routing on one thread and the router on two. A check of the padded flow through the flow bench
+     (``signoff sim signoff/pufir.toml flow``, commit 508bda2 with the router on four threads while
+     other benches shared the machine) routed with no violation and slacks of 89.22 and 63.34 ps at
+     the slow corner and 172.73 and 25.92 ps at the fast one, in 82 CPU-minutes, 64 of them in the
+     router.
+   - A global-route layer adjustment of 0.5 for the platform's 0.25 left the first pass's pace
+     unchanged (447 violations at 40 % after 7 minutes, against 447 at 50 % after 7.6).
+   - Two sites of padding left the first pass no faster than one.
+
+   With padding the router still takes about 57 CPU-minutes, about 22 in each of its first two
+   passes, and leaves about 2,300 violations after the first, most of them M2 end-of-line keep-out
+   (855) and rechecks (422) at the cells' M2 pin access. The global route is not congested (M2 34 %,
+   M3 27 % of their resources), so the passes' time comes from the cells' pin shapes under the kit's
+   M2 rules, which no flow setting we tried changes.
 
 Router's count against a check of the routed database
    ``drt::check_drc`` run alone on the routed database (``5_2_route.odb`` of the flow bench's run on

@@ -22,6 +22,9 @@ export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
+# One free site each side of every cell in detailed placement. Abutted cells leave the detailed router
+# about 5.5 CPU-minutes of pin access twice (global and detailed routing), spaced ones under one.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # repair, in ps
 export HOLD_SLACK_MARGIN = 20
@@ -32,8 +35,10 @@ export TNS_END_PERCENT = 100
 # overflow as a figure rather than stop on the router's error.
 export GLOBAL_ROUTE_ARGS = -congestion_iterations 30 -congestion_report_iter_step 5 -allow_congestion -verbose
 
-# Fixed seed, cores and iteration counts, so that a run repeats on any machine.
-export NUM_CORES = 4
+# Fixed seed, cores and iteration counts, so that a run repeats on any machine. Two threads keep the
+# detailed router within 10 % of its one-thread CPU time and halve its wall time, and a 2-core
+# machine runs them without sharing.
+export NUM_CORES = 2
 export OR_SEED = 1
 export DETAILED_ROUTE_END_ITERATION = 20
 export SKIP_LAST_GASP = 1

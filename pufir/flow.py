@@ -226,11 +226,14 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     env = flow_env()
     make = make_command(work)
+    # Placement, the clock tree and global routing gain little from threads and spend more CPU time
+    # with them, so only the detailed router gets the configuration's two.
+    early = make + ["NUM_CORES=1"]
     _, logs, reports = flow_folders(work)
 
     # synthesis and floorplan
     try:
-        run(make + ["floorplan"], work / "floorplan.log", work, env)
+        run(early + ["floorplan"], work / "floorplan.log", work, env)
         cells = parse_synth_cells((reports / "synth_stat.txt").read_text())
         name = "PLACE_DENSITY"
         target = float(parse_make_variable(run(make + [f"print-{name}"], work / "place_density.log", work, env),
@@ -249,7 +252,7 @@ def main():
 
     # clock tree, repair and global routing
     try:
-        run(make + ["grt"], work / "grt.log", work, env)
+        run(early + ["grt"], work / "grt.log", work, env)
         overflow = parse_congestion_report((logs / "5_1_grt.log").read_text())
     except (FlowError, OSError, ValueError) as error:
         print(f"flow: {error}", file=sys.stderr)
