@@ -14,6 +14,7 @@ PERIOD = 125e-12
 CYCLES = 13
 TOLERANCE = 0.3
 GOOD_PERIODS = 2
+# 15 and 20 ps stop on a too-small time step at the clock driver
 MAX_STEP = "10p"
 FLOPS = ("dv1", "dv2")
 
