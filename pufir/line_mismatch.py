@@ -45,12 +45,16 @@ def read_windows():
     return [(end - READ_NS) * 1e-9 for end in (low_end, high_end)], [end * 1e-9 for end in (low_end, high_end)]
 
 
-def deck(corner, seed, code, workdir):
+def deck(corner, seed, code, workdir, sigma=None, edit=None, commands=None):
+    """The line with seed's draws on its four stages. sigma overrides the corner's vt_sigma, edit
+    rewrites each stage's subcircuit text, and commands replace the transient's control block."""
     netlist = corner.netlist.read_text()
     rng = np.random.default_rng(seed)
+    sigma = corner["vt_sigma"] if sigma is None else sigma
     stages = []
     for stage in range(1, 5):
-        stages.append(spice.mismatched(netlist, "dly_stage", rng, corner["vt_sigma"], name=f"dly_stage_mm{stage}"))
+        text = spice.mismatched(netlist, "dly_stage", rng, sigma, name=f"dly_stage_mm{stage}")
+        stages.append(edit(text) if edit else text)
     trims = {f"trim{bit}": (code >> bit) & 1 for bit in range(4)}
     lines = [
         f"* line with mismatch, seed {seed}",
@@ -89,10 +93,11 @@ def deck(corner, seed, code, workdir):
                      f"v(xs{stage}.oe2p)=0.46 v(xs{stage}.oe2n)=0.46")
 
     # The transient starts from the operating point, which is read from its first sample.
-    stop = read_windows()[1][-1]
-    vectors = [f"v({node}p)-v({node}n)" for node in NODES] + [f"v(xs{stage}.vctl)" for stage in range(1, 5)]
-    commands = [".control", f"tran 1p {stop:.4e} 0 2p",
-                f"wrdata {workdir}/line_mm{seed}.txt " + " ".join(vectors), ".endc", ".end"]
+    if commands is None:
+        stop = read_windows()[1][-1]
+        vectors = [f"v({node}p)-v({node}n)" for node in NODES] + [f"v(xs{stage}.vctl)" for stage in range(1, 5)]
+        commands = [".control", f"tran 1p {stop:.4e} 0 2p",
+                    f"wrdata {workdir}/line_mm{seed}.txt " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines + commands)
 
 

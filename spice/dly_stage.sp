@@ -128,13 +128,19 @@ Xpre3 pre2x pre2y pre3x pre3y nbias vdd vss dly_preamp
 Xpre4 pre3x pre3y pre4x pre4y nbias vdd vss dly_preamp
 
 * output amplifier, vctl rises while the chain gain is low
-Nerrd errm pre4y errtail vss nmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-Nerro vctl pre4x errtail vss nmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-Nerrtail errtail nbias vss vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Nerrmd errm errm vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-Nerrmo vctl errm vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
+* A quarter of its first size (8-fin pairs, 4-fin tail) at the same current density, so vctl and
+* the loop's DC gain are unchanged while its transconductance, and the loop's crossover, fall by four.
+Nerrd errm pre4y errtail vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nerro vctl pre4x errtail vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nerrtail errtail nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nerrmd errm errm vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nerrmo vctl errm vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
 * dominant pole of the loop
-Cctl vctl vss {1e-12*cscale}
+* 1 pF with the full-size amplifier crossed over at 2.4 GHz at ff with no phase margin, and the loop
+* rang. With 6 pF the crossover is at most 0.7 GHz with at least 65 degrees of margin on every
+* mismatch seed at tt, ss and ff, where the replica chain and preamplifiers (about 0.1 ns of lag)
+* cost 25 degrees.
+Cctl vctl vss {6e-12*cscale}
 
 * offset loop
 * The output is sensed through an RC at 4 kHz and the correction goes into the loads of cells

@@ -220,3 +220,17 @@ def test_deck_without_rscale_fails(tmp_path):
     corner = spice.Corner("ss", tmp_path / "header.sp", netlist, {"vt_sigma": 0.011})
     with pytest.raises(KeyError):
         deck(corner, 1, 3, tmp_path)
+
+
+def test_deck_keeps_its_draws_under_an_edit_and_its_own_commands(tmp_path):
+    netlist = spice.ROOT / "spice" / "dly_stage.sp"
+    corner = spice.Corner("tt", tmp_path / "header.sp", netlist, {"vt_sigma": 0.011, "rscale": 1.0})
+    plain = deck(corner, 2, 0, tmp_path)
+    edited = deck(corner, 2, 0, tmp_path, edit=lambda text: text.replace("Cctl ", "Cctlx "),
+                  commands=[".control", "op", ".endc", ".end"])
+    assert "Cctlx " in edited and "Cctl " not in edited
+    assert plain.split(".control")[0].replace("Cctl ", "Cctlx ") == edited.split(".control")[0]
+    assert "tran " not in edited
+    quiet = deck(corner, 2, 0, tmp_path, sigma=0.0)
+    shifts = {line.split("delvtrand=")[1] for line in quiet.splitlines() if "delvtrand=" in line}
+    assert shifts == {"0.000000"}
