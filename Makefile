@@ -5,7 +5,7 @@ CORNER ?= tt
 export TMPDIR ?= /tmp
 
 .PHONY: all lane model test signoff crossed wire-loads channel-plot plots clean logic logic-synth frontend-cases \
-	flow layout-plot
+	flow layout-plot gain-loop
 
 all: test
 
@@ -37,6 +37,10 @@ layout-plot:
 # front-end cases for the logic bench, from the block decks at tt, ss and ff (a few minutes)
 frontend-cases: build/.deps
 	$(PYTHON) generators/frontend_cases.py
+
+# margins of each delay stage's gain loop on the line mismatch bench's line, outside CI
+gain-loop: build/.deps
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m pufir.gain_loop
 
 test: build/.deps
 	$(PYTHON) -m pytest -q tests

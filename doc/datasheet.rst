@@ -226,13 +226,28 @@ CI run.
    * - line gain under mismatch, worst of three seeds
      - 0.0042
      - 0.0002
-     - 0.0111
+     - 0.0151
      - line_mismatch (limit 0.8, open)
    * - line ripple at the end of a hold, worst node and seed
-     - 0.67 mV
+     - 0.032 mV
      - 0.0004 mV
-     - 19.9 mV
-     - line_mismatch
+     - 0.046 mV
+     - line_mismatch (limit 0.5 mV, project row)
+   * - gain loop crossover and phase margin without mismatch
+     - 58 MHz, 88°
+     - 2.7 MHz, 92°
+     - 128 MHz, 86°
+     - ``python -m pufir.gain_loop``
+   * - gain loop, highest crossover over three seeds and its margin
+     - 184 MHz, 82°
+     - 6.8 MHz, 90°
+     - 687 MHz, 65°
+     - ``python -m pufir.gain_loop``
+   * - gain loop from vctl at 0 V to within 1 mV, without mismatch and worst stage of seed 1
+     - 284 ns, 382 ns
+     - 688 ns, 1.54 µs
+     - 163 ns, 218 ns
+     - ``python -m pufir.gain_loop --start``
    * - tap gain at full scale
      - 0.662
      - 0.551
@@ -294,11 +309,13 @@ CI run.
      - 1.97 cycles
      - divider (limit 8 cycles)
 
-The line mismatch figures at ss and ff, and the ripple at every corner, come from ``signoff sim
-signoff/pufir.toml line_mismatch`` at each corner on commit 484df04, after the CI run. The bench
-steps in0 by ±50 mV and reads each level over the last 50 ps of a 600 ps hold. At ff the gain loops
-of seven of the twelve stages oscillate, so the levels read there move by up to 19.9 mV (see Gain
-loop oscillating at ff in the design notes).
+The line mismatch figures come from ``signoff sim signoff/pufir.toml line_mismatch`` at each corner
+on commit 47220b6, after the CI run. The bench steps in0 by ±50 mV and reads each level over the
+last 50 ps of a 600 ps hold. The gain loop figures come from ``SIGNOFF_CORNER=tt python -m
+pufir.gain_loop`` (then ss and ff) on the same commit, outside CI, on the bench's line with its three
+seeds and without mismatch. Stages whose loop sits at a rail under mismatch have no crossover and
+are left out. The start from 0 V is the time the sequencer must wait after power-up, 2 µs with some
+margin (see Gain loop crossover against the chain's lag in the design notes).
 
 The slicer rows come from the schematic in their own runs, ``signoff sim signoff/pufir.toml slicer
 --corner tt`` (then ss and ff) at commit b3b52ec, not from the CI run. Each of 32 fixed seeds has its

@@ -524,10 +524,67 @@ Gain loop oscillating at ff
    ripples by 0.67 mV, and at ss every hold is still.
 
    line_offset and tap_offset are read at the operating point, which these stages leave, but in the
-   quiet run in2 stays within 0.4 mV of it. The bench prints the worst ripple (line_ripple_max_mv),
-   which no row holds yet. The fix belongs with the gain loop of review R25: a crossover well below
-   the replica chain's delay, from a larger vctl capacitor or a weaker output stage, checked with a
-   step at ff with and without mismatch. Kept open.
+   quiet run in2 stays within 0.4 mV of it. Fixed by an output amplifier at a quarter of its size
+   and 6 pF on vctl (see Gain loop crossover against the chain's lag). The worst ripple is now
+   0.05 mV at ff, and the project's row line_ripple holds it at every corner.
+
+Gain loop crossover against the chain's lag
+   An AC analysis of each stage's opened gain loop shows the cause. A 0 V source in series with vctl,
+   between the output amplifier and the gates it drives, injects the signal, and the loop gain is
+   the amplifier's own node over the gates' (``SIGNOFF_CORNER=ff python3 -m pufir.gain_loop``, on the
+   line mismatch bench's line with its three seeds and without mismatch). With 1 pF on vctl and the
+   8-fin amplifier (the netlist of commit 3ff4f25, with the script of commit 47220b6) the loop
+   crossed over as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Without mismatch
+        - Seeds 1 to 3, stages in control
+      * - tt
+        - 1.26 GHz, 33°
+        - nine, 0.08 to 2.89 GHz, −31 to 118°
+      * - ss
+        - 65 MHz, 89°
+        - three, 28 to 162 MHz, 83 to 108°
+      * - ff
+        - 2.39 GHz, −1°
+        - eight, 2.80 to 6.09 GHz, −109 to −12°
+
+   The other stages of each seed sit at a rail, where the loop has less than unit gain. The replica
+   chain, the four preamplifiers and the amplifier's mirror lag by about 0.1 ns (38° at 1 GHz), so
+   no crossover past 1 GHz can keep its margin. Mismatch raised the low-frequency loop gain from 135
+   to as much as 3960 at ff, and the crossover up to 2.5 times, mostly through the larger output of
+   the replica chain. A 1 mV step injected at ff without mismatch overshot by 87 % and rang at
+   2.35 GHz, still 1.0 mV peak to peak 8 to 10 ns later.
+
+   The output amplifier is now a quarter of its size at the same current density (2-fin pairs and
+   mirror, 1-fin tail), so vctl and the DC loop gain are unchanged while the crossover falls by four,
+   and vctl carries 6 pF. No transistor was added, so the mismatch draws land on the same devices.
+   On commit 47220b6 the loop crosses over at 58 MHz with 88° at tt, 2.7 MHz with 92° at ss and
+   128 MHz with 86° at ff without mismatch. Over the seeds it crosses at most at 184 MHz (82°),
+   6.8 MHz (90°) and 687 MHz (65°). The same step at ff settles within 2 % in 4.7 ns with no
+   overshoot, and in 0.9 to 1.7 ns with at most 0.5 % on seed 1 (``SIGNOFF_CORNER=ff python3 -m
+   pufir.gain_loop --step --stop 30 --seeds 0 1``). At tt it settles in 10.4 ns without mismatch. Two smaller changes fell short on copies of commit 3ff4f25 at ff. The
+   quarter-size amplifier alone crossed over at 0.74 GHz with 63° without mismatch but at 3.06 GHz
+   with −16° on seed 1. A 1-fin tail under the 8-fin pairs crossed at 1.0 GHz with 50°, and the
+   pairs' lower current raised errtail from 0.304 to 0.339 V, which left the output device 16 mV
+   across it in place of 51 mV and the DC loop gain at 53 in place of 135.
+
+   The four stages carry 24 pF on vctl between them, against 40 pF in the offset loops' sense
+   capacitors. From power-up with vctl at 0 V, the loop comes within 1 mV of its operating point in
+   163 ns at ff, 284 ns at tt and 688 ns at ss, slewing on the amplifier's tail current into 6 pF
+   (``SIGNOFF_CORNER=ss python3 -m pufir.gain_loop --start --stop 3000 --seeds 0 1``, then tt and
+   ff). On seed 1 it takes at most 218 ns at ff and 382 ns at tt, and up to 1.54 µs at ss for a stage
+   that ends at the supply, so the sequencer's start must wait at least 2 µs after power-up. The benches start from the operating point and see only the loop's DC,
+   which is unchanged. The line bench's stage gains and loss are the same to every printed digit,
+   and the delay bench's tap delay moves by 1 fs at most (31.408 against 31.407 ps at ff, 31.548 ps
+   at tt either way), so the trim table stands. On the line mismatch bench the worst ripple is now
+   0.032, 0.0004 and 0.046 mV at tt, ss and ff (0.67, 0.0004 and 19.9 mV before), and the offsets
+   are as they were. The line gain at ff rises from 0.0111 to 0.0151, because seed 3's fourth stage,
+   which rang, now holds a gain of 1.96 in place of 1.45 (``signoff sim signoff/pufir.toml
+   line_mismatch --corner ff``, then tt and ss, commit 47220b6).
 
 Logic
 -----

@@ -270,8 +270,9 @@ is still to be built, and those findings are listed here as open.
      - Done. The bench runs at tt, ss and ff (``signoff sim signoff/pufir.toml line_mismatch
        --corner tt``, then ss and ff, commit 484df04). in4 is 1.12, 2.75 and 1.02 mV off and the
        worst tap input 6.22, 10.45 and 5.15 mV, so line_offset and tap_offset are met at every
-       corner. line_gain_mismatch stays in ``signoff/pending``, and at ff the gain loops of seven
-       stages oscillate (design notes, Gain loop oscillating at ff).
+       corner. line_gain_mismatch stays in ``signoff/pending``. The gain loops that oscillated at ff
+       are stable at every corner and seed since commit 47220b6, and the project's row line_ripple
+       holds them (design notes, Gain loop crossover against the chain's lag).
    * - R25
      - serious
      - No loop holds the line's gain under mismatch, because each cell's own tail instances move its
