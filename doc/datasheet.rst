@@ -219,7 +219,7 @@ CI run.
      - 2.19 dB
      - line, at 0 °C
    * - in4 offset and worst tap-input offset, three mismatch seeds
-     - 1.12 mV, 6.23 mV
+     - 1.12 mV, 6.22 mV
      - 2.75 mV, 10.45 mV
      - 1.02 mV, 5.15 mV
      - line_mismatch (limit 15 mV)

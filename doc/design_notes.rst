@@ -529,12 +529,12 @@ Gain loop oscillating at ff
    0.05 mV at ff, and the project's row line_ripple holds it at every corner.
 
 Gain loop crossover against the chain's lag
-   An AC analysis of each stage's opened gain loop shows the cause. A 0 V source in series with vctl,
-   between the output amplifier and the gates it drives, injects the signal, and the loop gain is
-   the amplifier's own node over the gates' (``SIGNOFF_CORNER=ff python3 -m pufir.gain_loop``, on the
-   line mismatch bench's line with its three seeds and without mismatch). With 1 pF on vctl and the
-   8-fin amplifier (the netlist of commit 3ff4f25, with the script of commit 47220b6) the loop
-   crossed over as follows.
+   An AC analysis of each stage's opened gain loop on the schematic shows the cause. A 0 V source in
+   series with vctl, between the output amplifier and the gates it drives, injects the signal, and
+   the loop gain is the amplifier's own node over the gates' (``SIGNOFF_CORNER=ff python3 -m
+   pufir.gain_loop``, on the line mismatch bench's line with its three seeds and without mismatch).
+   With 1 pF on vctl and the 8-fin amplifier (the netlist of commit 3ff4f25, with the script of
+   commit 47220b6) the loop crossed over as follows.
 
    .. list-table::
       :header-rows: 1
@@ -585,6 +585,9 @@ Gain loop crossover against the chain's lag
    are as they were. The line gain at ff rises from 0.0111 to 0.0151, because seed 3's fourth stage,
    which rang, now holds a gain of 1.96 in place of 1.45 (``signoff sim signoff/pufir.toml
    line_mismatch --corner ff``, then tt and ss, commit 47220b6).
+
+   The row line_ripple (at most 0.5 mV) holds the fix. With the row added it is met on commit
+   f67ffc5 (0.046 mV at ff) and missed on a copy of commit 3ff4f25 (0.665 mV at tt).
 
 Logic
 -----
