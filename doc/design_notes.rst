@@ -352,8 +352,9 @@ Hold-register load race
 Divider and deserialiser bench run time
    The divider bench ran seventeen 3 ns runs. It runs 13 cycles at a 10 ps largest step, which
    shows settling within 4 cycles, and a later start counts as a bad start. The deserialiser bench
-   runs 4.1 ns at a 2 ps largest step, the clock bench 1.6 ns from 1.2 ns. The operating points of
-   both need initial conditions on the slicer output latches.
+   runs 4.1 ns, the clock bench 1.6 ns from 1.2 ns (their largest steps are in Largest time step of
+   the clock and deserialiser benches). The operating points of both need initial conditions on the
+   slicer output latches.
 
 KLU on the divider bench
    After the deserialiser was rewritten with its flip-flops as subcircuits, one of the seventeen
@@ -390,6 +391,131 @@ Stage delay and loss with the wire loads doubled
    its end stop at ss. The 0.15 fF added to each cell's nets is a sizeable part of their load at
    2.1 kohm. The trim chosen again with the loads doubled, and the attempts on the loss, are in
    Stage loss at the line bench's trim code.
+
+Largest time step of the clock and deserialiser benches
+   CI was over its CPU budget, so we ran the clock, deserialiser and divider benches at larger
+   steps at tt, ss and ff. Each bench keeps the largest step whose printed figures all stay within
+   these tolerances of its figures at 2 ps: errors, bits compared and first bit identical, nibble
+   delays, t_ck and skew within 0.2 ps, duty cycle within 0.05 points and power within 1 %. The
+   clock bench now runs at 2.5 ps and the deserialiser bench at 3 ps. For scale, the clock bench at
+   1 ps gives 33.30 ps and 51.20 % at tt (a copy of commit 3ff4f25), 0.16 ps and 0.065 points from
+   its 2 ps figures, so the tolerances are about the size of the 2 ps step's own error.
+
+   The 2 ps figures are from commit 3ff4f25 and the others from commit 89fed75, each by ``signoff
+   sim signoff/pufir.toml clock --corner tt --out build/...`` (and des, ss and ff) on the schematic.
+   CPU time of one run varied by up to 20 % on the shared machine, so the table gives ngspice's own
+   count of Newton iterations (operating point included, ``rusage all``) with the CPU seconds of the
+   decks that signoff composed, run again one after another on one core.
+
+   .. list-table:: Clock bench
+      :header-rows: 1
+
+      * - Corner, step
+        - t_ck
+        - Duty cycle
+        - Skew
+        - Power
+        - Iterations
+        - CPU
+      * - tt, 2 ps
+        - 33.458 ps
+        - 51.135 %
+        - 1.346 ps
+        - 175.58 µW
+        - 4,327
+        - 84.6 s
+      * - tt, 2.5 ps
+        - 33.495 ps
+        - 51.147 %
+        - 1.372 ps
+        - 175.87 µW
+        - 3,793
+        - 65.6 s
+      * - ss, 2 ps
+        - 46.186 ps
+        - 51.220 %
+        - 1.145 ps
+        - 143.48 µW
+        - 3,681
+        - 53.2 s
+      * - ss, 2.5 ps
+        - 46.202 ps
+        - 51.231 %
+        - 1.147 ps
+        - 143.62 µW
+        - 3,414
+        - 57.4 s
+      * - ff, 2 ps
+        - 25.872 ps
+        - 51.186 %
+        - 1.475 ps
+        - 223.28 µW
+        - 5,130
+        - 77.6 s
+      * - ff, 2.5 ps
+        - 25.953 ps
+        - 51.194 %
+        - 1.487 ps
+        - 223.58 µW
+        - 4,610
+        - 64.9 s
+
+   .. list-table:: Deserialiser bench (0 errors in 80 bits from bit 5 in every run)
+      :header-rows: 1
+
+      * - Corner, step
+        - Nibble delays
+        - Power
+        - Iterations
+        - CPU
+      * - tt, 2 ps
+        - 45.15 to 49.73 ps
+        - 225.32 µW
+        - 11,094
+        - 199.6 s
+      * - tt, 3 ps
+        - 45.20 to 49.78 ps
+        - 225.48 µW
+        - 8,854
+        - 162.0 s
+      * - ss, 2 ps
+        - 62.20 to 69.14 ps
+        - 202.33 µW
+        - 9,112
+        - 155.4 s
+      * - ss, 3 ps
+        - 62.19 to 69.11 ps
+        - 202.48 µW
+        - 7,545
+        - 125.9 s
+      * - ff, 2 ps
+        - 34.27 to 37.63 ps
+        - 257.84 µW
+        - 11,056
+        - 195.3 s
+      * - ff, 3 ps
+        - 34.36 to 37.69 ps
+        - 258.27 µW
+        - 8,869
+        - 159.6 s
+
+   The two benches together fall from 766 to 635 CPU seconds over the three corners. The error does
+   not grow steadily with the step, so a step counts only where it holds at all three corners. These
+   missed (copies of commit 3ff4f25 with only the step changed):
+
+   - Deserialiser at 5 ps. It held at tt (45.11 to 49.70 ps) and ss (62.20 to 69.05 ps), but at ff
+     the nibble delays moved by 0.34 and 0.44 ps (34.61 to 38.07 ps), and by 0.19 and 0.23 ps at
+     4 ps. At 7 ps tt got 4 errors, and at 10 ps the run stopped at 1.43 ns on a too-small time step
+     at ckp.
+   - Clock at 3 ps, with a duty cycle of 51.077 % at tt (0.058 points off). At 4 ps t_ck was
+     33.77 ps at tt (0.31 ps off), at 5 ps it was 34.27 ps with 50.93 %, and at 10 ps the run stopped
+     at 30 ps on a too-small time step at ckp.
+   - Divider at 15 and 20 ps. At each, a start state stopped at tt on a too-small time step at the
+     clock driver, so the divider stays at 10 ps (about 240 CPU seconds at tt).
+
+   The model's own clock deck extrapolates t_ck from three edges, which magnifies the step error. At
+   tt it gives 33.12 ps at 2 ps, 33.57 ps at 2.5 ps and 33.34 ps at 3 ps (``pufir.blocks.clock_delay``
+   run by hand on commit 89fed75 with only its step changed), so it stays at 2 ps.
 
 Delay line offset and gain loops
 --------------------------------
