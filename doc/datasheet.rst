@@ -12,7 +12,7 @@ against a threshold, and a 1:4 deserialiser on each half brings their decisions 
 Every figure here is from the schematic (pre-layout SPICE subcircuits on the kit's predictive
 models, estimated wire loads of 0.15 fF a net) unless it says it comes from the model. Nothing
 analog is drawn on ASAP7. Unless a line says otherwise, a figure comes from the clean-clone CI run
-named in the README (``signoff run signoff/pufir.toml``, 2026-12-21, commit a07d2fe).
+named in the README (``signoff run signoff/pufir.toml``, 2026-12-21, commit ceb9ef4).
 
 Operating conditions
 --------------------
@@ -110,27 +110,27 @@ model decides 10^6 bits of its own (see Error ratio under Margins).
    * - summer eye height
      - 24.7 mV
      - 21.2 mV
-     - 25.6 mV
+     - 20.8 mV
      - at least 50 mV at ss
    * - summer eye width
      - 0.787 UI
      - 0.780 UI
-     - 0.805 UI
+     - 0.744 UI
      - at least 0.45 UI at ss
    * - energy, clock buffers included
-     - 0.314 pJ/bit
-     - 0.339 pJ/bit
-     - 0.365 pJ/bit
+     - 0.312 pJ/bit
+     - 0.337 pJ/bit
+     - 0.361 pJ/bit
      - at most 1.6 pJ/bit at tt (stretch 1.0)
    * - model eye height against the transistors
      - 0.74 %
      - 0.89 %
-     - 0.25 %
+     - 4.86 %
      - at most 20 %
    * - model eye height, noise-free (model)
      - 24.5 mV
      - 21.1 mV
-     - 25.6 mV
+     - 21.8 mV
      - at least 50 mV at ss
    * - reference eye, linear program on the same responses (model)
      - 26.3 mV
@@ -140,12 +140,12 @@ model decides 10^6 bits of its own (see Error ratio under Margins).
    * - trained eye over the reference eye (model)
      - 0.933
      - 0.975
-     - 0.985
+     - 0.838
      - at least 0.8 (project row)
    * - margin at an estimated 1e-12, 1 mV rms noise and 0.02 UI rms random jitter (model)
      - 5.7 mV
      - 3.9 mV
-     - 6.0 mV
+     - 4.3 mV
      - stretch, 20 mV
    * - sampling instant t_m on the pulse responses
      - 397.2 ps
@@ -160,7 +160,7 @@ model decides 10^6 bits of its own (see Error ratio under Margins).
    * - trained weights w0 to w4
      - 26, 21, −26, −9, 7
      - 30, 21, −29, −14, 10
-     - 26, 21, −30, −10, 6
+     - 28, 21, −23, −9, 9
      -
    * - trained threshold, summer trim, slicer trims
      - 5, 0, −1
@@ -173,7 +173,9 @@ model decides 10^6 bits of its own (see Error ratio under Margins).
      - 6
      -
 
-The summer eye at ss is less than half of the specification's 50 mV, and the model agrees. The best
+The summer eye at ss is less than half of the specification's 50 mV, and the model agrees. At ff
+the training ended at 0.84 of the reference eye, against 0.985 in the run before the delay stage's
+gain loop was compensated (design notes, Training at ff after the loop's compensation). The best
 eye that the five weights allow on the ss pulse responses is 21.6 mV, so better codes cannot close the
 gap: the full-scale gain from pad to summer must rise (see the gain budget). The row stays open in
 ``signoff/pending``.
@@ -301,9 +303,9 @@ took 231 to 286 CPU-seconds in these runs.
      - 34.2 mV, 2.13 mV, ±131 mV
      - slicer
    * - ck0 duty cycle
-     - 51.14 %
-     - 51.22 %
-     - 51.18 %
+     - 51.15 %
+     - 51.23 %
+     - 51.19 %
      - clock (limit 48 to 52 %)
    * - deserialiser errors on a 2 mV input, 80 bits
      - 0
@@ -311,9 +313,9 @@ took 231 to 286 CPU-seconds in these runs.
      - 0
      - des
    * - nibble delay after ck2g falls
-     - 45.2 to 49.7 ps
+     - 45.2 to 49.8 ps
      - 62.2 to 69.1 ps
-     - 34.3 to 37.6 ps
+     - 34.4 to 37.7 ps
      - des
    * - divider settling from the worst start state
      - 2.08 cycles
@@ -322,7 +324,7 @@ took 231 to 286 CPU-seconds in these runs.
      - divider (limit 8 cycles)
 
 The line mismatch figures come from ``signoff sim signoff/pufir.toml line_mismatch`` at each corner
-on commit 47220b6, after the CI run. The bench steps in0 by ±50 mV and reads each level over the
+on commit 47220b6, and the CI run gave the same. The bench steps in0 by ±50 mV and reads each level over the
 last 50 ps of a 600 ps hold. The gain loop figures come from ``SIGNOFF_CORNER=tt python -m
 pufir.gain_loop`` (then ss and ff) on the same commit, outside CI, on the bench's line with its three
 seeds and without mismatch. Stages whose loop sits at a rail under mismatch have no crossover and
@@ -601,8 +603,8 @@ The planted logic fault (``tests/faults/lms_error_sign.patch``, the LMS error's 
 caught by this bench in the sign-off run (see Planted faults). At commit e2f9c39 five of the nine
 cases fail with it (``python3 -m pufir.logic_bench`` on a patched copy).
 
-On the model bench in the CI run the logic trains to 0.933, 0.975 and 0.985 of the reference eye at
-tt, ss and ff, with no code at an end stop, against 0.960, 0.936 and 0.941 in the CI run of commit
+On the model bench in the CI run the logic trains to 0.933, 0.975 and 0.838 of the reference eye at
+tt, ss and ff, with no code at an end stop (0.985 at ff in the run of commit a07d2fe), against 0.960, 0.936 and 0.941 in the CI run of commit
 401dc9e, before the taps voted on eight bits a word. Training takes 7,782, 8,903 and 9,688 word
 cycles (15.6 to 19.4 µs of the slice's time), and the bench spends 28 to 34 CPU-seconds a corner
 beyond its block decks (commit e2f9c39), most of it training in Icarus. The trace below is drawn
@@ -693,36 +695,39 @@ The kit's corners are ±10 % of 0.7 V, wider than the specification's ±5 %.
      - 0
      - 0
    * - setup slack, slow corner
-     - 87.66 ps
+     - 89.22 ps
      - at least 0
    * - hold slack, slow corner
-     - 63.80 ps
+     - 63.34 ps
      - at least 0
    * - setup slack, fast corner
-     - 174.26 ps
+     - 172.73 ps
      - at least 0
    * - hold slack, fast corner
-     - 25.74 ps
+     - 25.92 ps
      - at least 0
    * - synthesised cells
      - 9,060
      - aim 8,270 (stretch)
    * - cells (tap and tie cells in, fillers out)
-     - 10,721
+     - 10,716
      -
    * - cell area
      - 1,289 µm²
      -
 
 The figures are from the flow bench in the CI run named in the README, on the routed layout. The
-cells include 572 tap cells, 922 tie cells (each register's unused asynchronous set or reset), 85
-clock buffers and 593 repair buffers. The first layout, before the taps voted on eight bits a word,
+cells include tap cells, tie cells (each register's unused asynchronous set or reset), clock buffers
+and repair buffers, which were 572, 922, 85 and 593 in the CI run of commit a07d2fe, before cells
+were spaced in detailed placement. The first layout, before the taps voted on eight bits a word,
 had 16,539 cells from 14,697 synthesised, with slacks of 94.95 and 59.47 ps at the slow corner (CI
 run of commit 401dc9e). The synthesised logic is still above the aim of half that first layout.
 
-The flow took 86.8 CPU-minutes in its steps in the CI run, on four threads, and its detailed router
-65 of them. The router's first two passes took 20.8 and 21.2 CPU-minutes with 2,302 and 288
-violations left, about as long as on the first layout (design notes, Detailed routing time).
+The flow took 70.3 CPU-minutes in its steps in the CI run, and its detailed router 56.7 of them on
+two threads (28 minutes). The router's first two passes took 19.3 and 21.7 CPU-minutes with 2,315
+and 197 violations left, about as long as on the first layout. A free site each side of every cell
+in detailed placement cut its pin access from 5.5 to 0.5 CPU-minutes, and one thread up to global
+routing cut that stage from 16.8 to 8.0 (design notes, Detailed routing time).
 
 .. list-table:: Flow steps (CI run)
    :header-rows: 1
@@ -732,13 +737,13 @@ violations left, about as long as on the first layout (design notes, Detailed ro
      - CPU-minutes
    * - floorplan
      - synthesis, floorplan, taps, power grid
-     - 2.4
+     - 1.9
    * - global routing
      - placement, clock tree, repair, global routing
-     - 16.8
+     - 8.0
    * - the rest
-     - detailed routing (64.8), fill, final report
-     - 67.6
+     - detailed routing (56.7), fill, final report
+     - 60.4
 
 The stock flow's ``make lvs`` stops at once on asap7, because the platform has no CDL netlists of its
 cells and no LVS deck, so the layout is not compared with a netlist. The flow bench stands in with an
@@ -756,7 +761,7 @@ but not the drawn shapes of the GDS. The row stands in ``signoff/pending``.
 Energy
 ------
 
-The lane measures 0.314 pJ/bit at tt (5.0 mW at 16 Gb/s), from the supply current over the 127
+The lane measures 0.312 pJ/bit at tt (5.0 mW at 16 Gb/s), from the supply current over the 127
 compared bits, with the bias reference drawn from the same supply. That is a fifth of the
 specification's 1.6 pJ/bit and meets the 1.0 pJ/bit stretch row. The largest parts are the four delay
 stages (0.69 mW each at tt, line bench) and the five taps (289 µW each at tt, summer bench).

@@ -123,6 +123,17 @@ Parallel units in nominal decks
    parallel, which doubled the threshold DAC's gates and left the clock deck with no operating point;
    groups are now kept within one definition.
 
+Training at ff after the loop's compensation
+   In the clean-clone CI run of commit ceb9ef4 the logic trained at ff to w0 to w4 of 28, 21, −23,
+   −9 and 9, a model eye of 21.8 mV against the 26.0 mV that the weights allow (trained_eye_ratio
+   0.838), and the lane's eye at ff fell to 20.8 mV. In the run of commit a07d2fe, before the delay
+   stage's gain loop was compensated, the same training gave 26, 21, −30, −10 and 6 and 0.985. The
+   reference eye and t_m at ff did not move (26.0 mV, 395.25 ps), so the pulse responses changed by
+   little, and the sign-sign LMS and the eye search, which start from the same codes, ended at another
+   point: w2 stops at −23 where the best eye wants −30. The row (at least 0.8) holds, and the model
+   still agrees with the transistors within 4.9 %. Not yet investigated; the training trace is in the
+   lane's run folder at ff (training.csv).
+
 Planted model fault that training survives
    With the retimed words the summer-load fault no longer drives w2 to its end stop, so another circuit
    fault was needed that the model bench catches on a met row. A fault that closes the eye makes the

@@ -139,7 +139,7 @@ with numpy and a linear program.
        which a machine with 2 cores cannot finish within 120 minutes.
      - The whole of CI costs at most 150 CPU-minutes: shorter decks, never fewer corners, seeds or
        rows.
-     - Not met since the logic's flow joined CI. The clean-clone CI run of commit a07d2fe took 57.0 minutes on 8 cores and 264.8 CPU-minutes in all (README), of which the flow bench took 86.8 in its steps and the three transistor lanes about 51 in their decks. Its planted layout fault now stops before placement in about 3 CPU-minutes, against 62 in the run of commit 401dc9e. Before the flow, the run of commit 9386083 took 22.4 minutes and 100.8 CPU-minutes. The detailed router sets the flow's time (design notes, Detailed routing time), and the row stands in ``signoff/pending``.
+     - Not met since the logic's flow joined CI. The clean-clone CI run of commit ceb9ef4 took 64.8 minutes on 8 cores and 210.4 CPU-minutes in all (README), of which the flow bench took 70.3 in its steps (56.7 in the detailed router) and the three lane benches 36 with the model's block decks, against 264.8, 86.8 and about 65 in the run of commit a07d2fe. Its planted layout fault now stops before placement in about 3 CPU-minutes, against 62 in the run of commit 401dc9e. Before the flow, the run of commit 9386083 took 22.4 minutes and 100.8 CPU-minutes. The detailed router sets the flow's time (design notes, Detailed routing time), and the row stands in ``signoff/pending``.
    * - R17
      - serious
      - Sign-sign LMS with a median level settles on zero-forcing weights, at best 0.42 of the best
@@ -256,7 +256,9 @@ is still to be built, and those findings are listed here as open.
        every fin its own drain.
      - Tails sized to the weights, shared diffusions, a cross-coupled pair at most 0.6 of the summer's
        conductance, and the termination at 0.30 to 0.33.
-     - Open. eye_height_ss and model_eye_height_ss stand in ``signoff/pending``.
+     - Open. eye_height_ss and model_eye_height_ss stand in ``signoff/pending``. The route's own
+       review (V1 to V7 below) finds that gain-bandwidth holds it to 0.28 to 0.31 from pad to summer
+       at ss with a 12 GHz pole, short of the 0.42 that the row needs.
    * - R23
      - serious
      - The weight-transfer deck drives tap 1 from E sources with no source impedance.
