@@ -58,7 +58,8 @@ def front_end(corner, workdir, pattern):
     Returns (front end, gains, reference eye)."""
     from pufir.frontend import FrontEnd
 
-    # the lane and model benches run these decks alike, so the first to reach one stores it for the other
+    # The lane and model benches run these decks alike, so the first to reach one stores it for the other.
+    # A fault run takes from the same store every deck that its patch does not reach.
     store = DeckStore(store_dir(workdir))
     shared = blocks.shared_corner(corner, workdir)
     time, pulses, baselines = blocks.pulse_responses(shared, workdir, with_baselines=True, store=store)

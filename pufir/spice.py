@@ -154,7 +154,7 @@ def cpu_seconds(workdir):
     return totals
 
 
-# Store of block deck results shared by the benches of one run
+# Store of block deck results shared by the benches of one run and its fault runs
 
 STORE = "block_store"
 TAKEN = "taken"
@@ -205,9 +205,103 @@ def expanded(text, folder, workdir=None, depth=0):
             continue
         path = include_path(match.group(2).strip("'\""), folder, workdir)
         content = path.read_bytes().decode("latin-1")
-        lines += [f"*<{match.group(1).lower()} {match.group(3) or ''} {len(content)}>",
+        # the marks carry no length, because the key keeps only part of a netlist's text
+        lines += [f"*<{match.group(1).lower()} {match.group(3) or ''}>",
                   expanded(content, path.parent, workdir, depth + 1), "*</include>"]
     return "\n".join(lines)
+
+
+def _statements(lines):
+    """(first line, last line, text) of each statement, with its '+' continuations joined, skipping
+    comments and the title line."""
+    statements = []
+    for number, line in enumerate(lines[1:], start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not statements:
+                raise SpiceError(f"continuation line with nothing to continue: {stripped}")
+            statements[-1][1] = number
+            statements[-1][2] += " " + stripped[1:]
+        else:
+            statements.append([number, number, stripped])
+    return statements
+
+
+def _called(statement):
+    """The subcircuit that an instance line names, its last word that is no parameter."""
+    statement = re.sub(r"(\s[$;]|//).*$", "", statement)
+    statement = re.sub(r"\{[^}]*\}|'[^']*'|\"[^\"]*\"", "value", statement)
+    words = re.sub(r"\s*=\s*", "=", statement).split()
+    positional = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+    if not positional:
+        raise SpiceError(f"instance names no subcircuit: {statement}")
+    return positional[-1].lower()
+
+
+def reachable(text):
+    """The deck's expanded text with only what its instances can reach.
+
+    A subcircuit definition stays whole where an instance at the top level reaches it, directly
+    or through other subcircuits. ngspice uses the first definition of a name and ignores the
+    others with a warning. Every line outside a definition stays. Of a definition that nothing
+    reaches, or a repeated one, only the dot lines stay (.subckt, .param, .model, .option, .ends).
+    ngspice ignored such lines in the cases we tried, but we keep them so that no setting can
+    slip past the key."""
+    lines = text.split("\n")
+    definitions = []
+    top = []
+    current = None
+    control = False
+    for first, last, statement in _statements(lines):
+        keyword = statement.split()[0].lower()
+        if control:
+            control = keyword != ".endc"
+        elif keyword == ".control":
+            control = True
+        elif keyword == ".subckt":
+            if current is not None:
+                raise SpiceError(f"subcircuit {statement.split()[1]} is defined inside {current[0]}")
+            if len(statement.split()) < 2:
+                raise SpiceError(".subckt with no name")
+            current = [statement.split()[1].lower(), first, []]
+        elif keyword == ".ends":
+            if current is None:
+                raise SpiceError(".ends with no open subcircuit")
+            definitions.append((current[0], current[1], last, current[2]))
+            current = None
+        elif keyword in (".lib", ".endl"):
+            raise SpiceError(f"the store cannot tell which library sections a deck reads: {statement}")
+        elif keyword.startswith("x"):
+            (top if current is None else current[2]).append(_called(statement))
+    if current is not None:
+        raise SpiceError(f"subcircuit {current[0]} has no .ends")
+    if control:
+        raise SpiceError(".control with no .endc")
+
+    first_definitions = {}
+    for definition in definitions:
+        first_definitions.setdefault(definition[0], definition)
+    reached = set()
+    pending = list(top)
+    while pending:
+        name = pending.pop()
+        if name in reached:
+            continue
+        if name not in first_definitions:
+            raise SpiceError(f"an instance calls subcircuit {name}, which the deck does not define")
+        reached.add(name)
+        pending += first_definitions[name][3]
+
+    kept = [first_definitions[name] for name in reached]
+    dropped = set()
+    for definition in definitions:
+        if definition not in kept:
+            _, first, last, _ = definition
+            dropped.update(number for number in range(first, last + 1)
+                           if not lines[number].lstrip().startswith("."))
+    return "\n".join(line for number, line in enumerate(lines) if number not in dropped)
 
 
 def include_path(name, folder, workdir):
@@ -221,36 +315,55 @@ def include_path(name, folder, workdir):
 
 def deck_key(deck_text, workdir, name):
     """SHA-256 of all that decides a deck's results: ngspice's version, the .spiceinit and the
-    model library it loads, the deck's name and output files, and its text with every include."""
+    model library it loads, the deck's name and output files, and its text with every include,
+    less the subcircuits that it cannot reach.
+
+    We prune the key rather than write each deck a netlist of only what it reaches, because then
+    ngspice reads exactly the decks it read before and no result can move. The hazard of a pruned
+    key is an instance that the pruning misreads, whose subcircuit would then be left out of the
+    key, so any instance that names no defined subcircuit fails the deck."""
     digest = hashlib.sha256()
 
     def add(label, data):
         digest.update(f"{label} {len(data)}\n".encode())
         digest.update(data)
 
-    add("format", b"1")
+    add("format", b"2")
     add("ngspice", ngspice_version().encode())
     add("spiceinit", spiceinit().encode())
     add("osdi", OSDI.read_bytes())
     add("name", name.encode())
     add("outputs", "\n".join(wrdata_files(deck_text)).encode())
-    add("deck", expanded(deck_text.encode().decode("latin-1"), Path(workdir)).encode("latin-1"))
+    add("deck", reachable(expanded(deck_text.encode().decode("latin-1"), Path(workdir))).encode("latin-1"))
     return digest.hexdigest()
 
 
 def store_dir(workdir):
     """The run's store, beside the bench folders of a signoff run (RUN/spec/BENCH/CORNER, with
-    signoff's .signoff mark in RUN), or beside the work folder outside signoff."""
+    signoff's .signoff mark in RUN), or beside the work folder outside signoff.
+
+    A fault run (RUN/faults/NAME/run, a signoff run of its own) uses the store of the run that
+    holds it, whose entries for the decks that its patch leaves unchanged have the same keys."""
     workdir = Path(workdir).resolve()
     if not os.environ.get("SIGNOFF_DIR"):
         return workdir.parent / STORE
     corner = os.environ.get("SIGNOFF_CORNER", "")
     benches = workdir.parent.parent
+    run_folder = benches.parent
     if (workdir != Path(os.environ["SIGNOFF_DIR"]).resolve() or benches.name != "spec"
-            or not (benches.parent / ".signoff").is_file() or not corner
+            or not (run_folder / ".signoff").is_file() or not corner
             or not (workdir.name == corner or workdir.name.startswith(corner + "_"))):
         raise SpiceError(f"{workdir} is not the corner folder of a signoff run (RUN/spec/BENCH/"
                          f"{corner or 'CORNER'} with RUN/.signoff), so the run's store has no place")
+
+    # fault run
+    if "faults" in (run_folder.parent.name, run_folder.parent.parent.name):
+        main = run_folder.parent.parent.parent
+        if (run_folder.name != "run" or run_folder.parent.parent.name != "faults"
+                or not (main / ".signoff").is_file()):
+            raise SpiceError(f"{run_folder} lies in a faults folder but is not the run of a fault "
+                             f"(RUN/faults/NAME/run with RUN/.signoff), so the run's store has no place")
+        return main / "spec" / STORE
     return benches / STORE
 
 
@@ -259,7 +372,8 @@ def _sha256(path):
 
 
 class DeckStore:
-    """ngspice results of decks that several benches of one run simulate alike, each computed once.
+    """ngspice results of decks that several benches of one run, and its fault runs, simulate alike,
+    each computed once.
 
     An entry holds the deck's wrdata files and its log under the deck's key. A bench that finds
     the entry copies the files into its own folder, so every bench folder holds what it reads."""

@@ -157,6 +157,69 @@ def test_key_refuses_missing_include_and_unkeyed_reads(tmp_path, stand_in):
         deck_key(text.replace("R1 a 0 1k", "Vin a 0 pwl file=wave.txt"), folder, "d")
 
 
+CELLS = """* cells
+.param wide=2
+.subckt leaf a b
+R1 a b 1k
+.ends leaf
+.subckt mid a b
+Xl a b
++ leaf
+.ends mid
+.subckt outer a b fins=1
+Xm a b mid params: fins = {2*fins}
+.ends outer
+.subckt other a b
+.param half=0.5
+R1 a b {half*1k}
+.ends other
+.subckt leaf a b
+R1 a b 3k
+.ends leaf
+"""
+
+
+def _cells_deck(tmp_path, bench, cell, cells=CELLS):
+    folder = tmp_path / bench
+    folder.mkdir(exist_ok=True)
+    (folder / "cells.spice").write_text(cells)
+    return folder, f"* {cell} deck\n.include cells.spice\nX1 a 0 {cell} $ the cell\n" + DECK.split("\n", 2)[2]
+
+
+def test_key_follows_a_patched_subcircuit_two_levels_down(tmp_path, stand_in):
+    reaching, reaching_deck = _cells_deck(tmp_path, "outer", "outer")
+    apart, apart_deck = _cells_deck(tmp_path, "other", "other")
+    keys = deck_key(reaching_deck, reaching, "d"), deck_key(apart_deck, apart, "d")
+    patched = CELLS.replace("R1 a b 1k", "R1 a b 0.5k")
+    _cells_deck(tmp_path, "outer", "outer", patched)
+    _cells_deck(tmp_path, "other", "other", patched)
+    assert deck_key(reaching_deck, reaching, "d") != keys[0]
+    assert deck_key(apart_deck, apart, "d") == keys[1]
+
+
+def test_key_keeps_the_first_of_two_definitions(tmp_path, stand_in):
+    folder, text = _cells_deck(tmp_path, "outer", "outer")
+    before = deck_key(text, folder, "d")
+    _cells_deck(tmp_path, "outer", "outer", CELLS.replace("R1 a b 3k", "R1 a b 6k"))
+    assert deck_key(text, folder, "d") == before
+    _cells_deck(tmp_path, "outer", "outer", CELLS.replace("R1 a b 1k", "R1 a b 6k"))
+    assert deck_key(text, folder, "d") != before
+
+
+def test_key_keeps_every_setting_and_refuses_a_missing_subcircuit(tmp_path, stand_in):
+    folder, text = _cells_deck(tmp_path, "outer", "outer")
+    before = deck_key(text, folder, "d")
+    for change in (("wide=2", "wide=3"), ("half=0.5", "half=0.6")):
+        _cells_deck(tmp_path, "outer", "outer", CELLS.replace(*change))
+        assert deck_key(text, folder, "d") != before
+    _cells_deck(tmp_path, "outer", "outer", CELLS.replace("+ leaf", "+ leaves"))
+    with pytest.raises(SpiceError, match="leaves"):
+        deck_key(text, folder, "d")
+    _cells_deck(tmp_path, "outer", "outer", CELLS.replace(".ends mid\n", ""))
+    with pytest.raises(SpiceError):
+        deck_key(text, folder, "d")
+
+
 def test_same_deck_twice_runs_once_and_copies(tmp_path, stand_in):
     store = DeckStore(tmp_path / "store")
     lane, lane_deck = _bench(tmp_path, "lane")
@@ -278,6 +341,28 @@ def test_store_dir_in_a_signoff_run_and_outside(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(other))
     with pytest.raises(SpiceError):
         store_dir(other)
+
+
+def test_store_dir_of_a_fault_run_is_the_main_run_store(tmp_path, monkeypatch):
+    main = tmp_path / "pufir"
+    fault = main / "faults" / "summer_load_half" / "run"
+    corner = fault / "spec" / "model" / "tt"
+    corner.mkdir(parents=True)
+    (fault / ".signoff").write_text("")
+    monkeypatch.setenv("SIGNOFF_DIR", str(corner))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(SpiceError):
+        store_dir(corner)
+    (main / ".signoff").write_text("")
+    assert store_dir(corner) == main / "spec" / "block_store"
+
+    for wrong in (main / "faults" / "summer_load_half" / "rerun", main / "faults" / "run"):
+        corner = wrong / "spec" / "model" / "tt"
+        corner.mkdir(parents=True)
+        (wrong / ".signoff").write_text("")
+        monkeypatch.setenv("SIGNOFF_DIR", str(corner))
+        with pytest.raises(SpiceError):
+            store_dir(corner)
 
 
 def test_cpu_seconds_sums_runs_and_marks_taken_decks(tmp_path):
