@@ -199,6 +199,15 @@ environment, because ``signoff sim`` empties its folder). Every figure of both b
 either way, and equal to the CI run's. The store saves one set of block decks at each corner, which
 took 231 to 286 CPU-seconds in these runs.
 
+The planted faults' runs (``faults/NAME/run`` in the run folder) use the same store. A deck's key
+covers only the subcircuits that its instances reach, so a patch to one block gives new keys to the
+decks that instantiate it, and the fault run takes every other deck from the store. The slicer deck
+reaches neither the weight DAC nor the summer load, but it is driven at the summer's common mode
+from the transfer deck. Under wdac_bits_swapped it is taken at every corner. Under
+summer_load_half the common mode moves, so the deck's own text changes and it runs again (design
+notes, Fault runs simulating every block deck again). The clock deck, which only the lane bench
+runs, keeps its key under both faults.
+
 .. list-table:: Blocks
    :header-rows: 1
 

@@ -150,6 +150,24 @@ Planted model fault that training survives
    (``wdac_bits_swapped``). All at ss, on copies of commit 51f5c42 (``signoff sim signoff/pufir.toml
    model --corner ss``, model).
 
+Fault runs simulating every block deck again
+   The two circuit faults rerun the model bench at three corners on a patched copy, about 10.8
+   CPU-minutes each in the CI run of commit ceb9ef4, and each simulated all seven block decks again.
+   Every block deck includes the corner's whole netlist, so a patch to the summer load or the weight
+   DAC changed the store key of every deck, and a fault run had a store of its own anyway. The key
+   now covers only the subcircuits that the deck's instances reach, taking the first definition of
+   each name as ngspice does, and a fault run uses the store of the run that holds it. Under
+   wdac_bits_swapped the slicer deck is taken from the store at each corner, which saves the 145.6
+   CPU-seconds it took in that CI run (53.9, 48.2 and 43.5 s at tt, ss and ff). Under
+   summer_load_half every deck still runs, because the slicer deck is driven at the summer's common
+   mode from the transfer deck, and the halved load moves it from 0.5179 to 0.4853 V at tt. We checked
+   both at tt on commit 9ad1189 with ``signoff sim signoff/pufir.toml model --corner tt``, run once on
+   the nominal netlist and then from a clone with each patch applied, its ``--out`` in the nominal
+   run's ``faults/NAME/run`` (schematic). The wdac_bits_swapped bench took 156 CPU-seconds with the
+   slicer deck taken, the summer_load_half bench 197 with all seven run. The decks themselves are
+   unchanged, and the nominal run's and both patched runs' wrdata files equal the CI run's byte for
+   byte.
+
 Channel
 -------
 

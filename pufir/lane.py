@@ -59,7 +59,7 @@ def front_end(corner, workdir, pattern):
     from pufir.frontend import FrontEnd
 
     # The lane and model benches run these decks alike, so the first to reach one stores it for the other.
-    # A fault run takes from the same store every deck that its patch does not reach.
+    # A fault run takes from the same store every deck that its patch leaves unchanged.
     store = DeckStore(store_dir(workdir))
     shared = blocks.shared_corner(corner, workdir)
     time, pulses, baselines = blocks.pulse_responses(shared, workdir, with_baselines=True, store=store)
