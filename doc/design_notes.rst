@@ -160,7 +160,7 @@ Fault runs simulating every block deck again
    wdac_bits_swapped the slicer deck is taken from the store at each corner, which saves the 145.6
    CPU-seconds it took in that CI run (53.9, 48.2 and 43.5 s at tt, ss and ff). Under
    summer_load_half every deck still runs, because the slicer deck is driven at the summer's common
-   mode from the transfer deck, and the halved load moves it from 0.5179 to 0.4853 V at tt. We checked
+   mode from the transfer deck, and the halved load moves it from 0.5179 to 0.5220 V at tt. We checked
    both at tt on commit 9ad1189 with ``signoff sim signoff/pufir.toml model --corner tt``, run once on
    the nominal netlist and then from a clone with each patch applied, its ``--out`` in the nominal
    run's ``faults/NAME/run`` (schematic). The wdac_bits_swapped bench took 156 CPU-seconds with the
