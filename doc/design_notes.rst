@@ -930,8 +930,9 @@ Detailed routing time
    routed clean with slack met at both corners, but took 92 CPU-minutes and 33 minutes on four
    threads. The router's first two passes took 22.6 and 22.0 CPU-minutes with 2,304 and 226
    violations left, and pin access 6.3, so each pass costs about as much as on the larger logic.
-   The router's time is set by something other than the cell count, which we have not found, and
-   the whole of CI stays over its budget (``signoff/pending``, flow_run_time).
+   Later trials (below) show that the router's time does follow the cell count; this one ran while
+   other benches shared the machine. The whole of CI stays over its budget (``signoff/pending``,
+   flow_run_time).
 
    Four more trials ran the stock flow by hand on commit 10cff13 (``make -f $FLOW_HOME/Makefile
    DESIGN_CONFIG=flow/config.mk route`` with the settings named, one run folder each, other work
@@ -958,6 +959,26 @@ Detailed routing time
    (855) and rechecks (422) at the cells' M2 pin access. The global route is not congested (M2 34 %,
    M3 27 % of their resources), so the passes' time comes from the cells' pin shapes under the kit's
    M2 rules, which no flow setting we tried changes.
+
+   Three more trials on the database of the clean-clone CI run of commit ceb9ef4 (router on two
+   threads, other work sharing the machine) settle what sets the passes' time:
+
+   - Signal layers up to M5, and up to M4 (``set_routing_layers`` written into the clock tree's
+     database, then global and detailed routing again): the first pass reached 50 % after 4.4
+     minutes in both, against 3.8 in the CI run. The upper layers cost the router nothing.
+   - Synchronous resets in every engine on the word clock (commit 2c7ea1e with ``or negedge
+     rst_n`` taken out of their ``always_ff`` lines), so that the flops map to the smaller
+     DFFHQNx1: 9,482 cells from synthesis, the first pass at 50 % after 3.9 minutes. No faster.
+   - The same logic with ``lms_adapt`` replaced by a stub that drives its outputs to zero, a trial
+     that is not product logic: 4,542 cells, a 72 by 72 global-routing grid against 97 by 97, and
+     first and second passes of 10.7 and 11.5 CPU-minutes against 19.3 and 21.7, with 947 and 68
+     violations left. The router's time follows the cell count after all; the earlier trial on
+     8,704 cells ran while other benches loaded the machine.
+
+   The budget therefore needs a smaller logic. ``lms_adapt`` is half of it, because each of five
+   taps votes in parallel every word; voting one tap a word would cut its vote logic to about a
+   fifth, at five times the word cycles of training. That is a change of the logic's
+   architecture, not made here.
 
 Router's count against a check of the routed database
    ``drt::check_drc`` run alone on the routed database (``5_2_route.odb`` of the flow bench's run on
