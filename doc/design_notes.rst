@@ -976,7 +976,7 @@ Detailed routing time
      8,704 cells ran while other benches loaded the machine.
 
    The budget therefore needs a smaller logic. ``lms_adapt`` is half of it, because each of five
-   taps votes in parallel every word; voting one tap a word would cut its vote logic to about a
+   taps votes in parallel every word; voting one tap a word might cut its vote logic to near a
    fifth, at five times the word cycles of training. That is a change of the logic's
    architecture, not made here.
 
