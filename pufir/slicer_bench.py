@@ -3,11 +3,12 @@
 Every seed has its own flattened copies of the slicer (its trim DAC included) and of the threshold DAC
 at code 0, with a delvtrand draw on each transistor. The input common mode is read from an operating
 point of the summer as it stands in the slice. The trip point at trim code 0 is found by bisection on
-the first decision of a constant input, in one run a search with the input altered between steps. The
-code that cancels it is predicted from the nominal trim step and its trip point is bisected in ±24 mV.
-While a code misses by more than half a step, the next one is moved by the measured residual, keeping
-the best. A bracket that ends at its window's edge gives no figure, so a seed without one is not
-counted and the printed offset is at least the trim window's edge.
+the first decision of a constant input, in one run a search with the input altered between steps,
+and each decision is read as soon as the latch has settled. The code that cancels it is predicted
+from the nominal trim step and its trip point is bisected in ±24 mV. While a code misses by more than
+half a step, the next one is moved by the measured residual, keeping the best. A bracket that ends
+at its window's edge gives no figure, so a seed without one is not counted and the printed offset is
+at least the trim window's edge.
 """
 
 import re
@@ -24,7 +25,21 @@ from pufir.spice import SpiceError, corner_from_env, mismatched, run, work_dir
 SEEDS = tuple(range(1, 33))
 TRIM_MAX = 63
 SOURCE_OHMS = 1e3
-READ_TIME = 140e-12
+
+# A transient stops once the latch has decided, that is once xa and xb and the outputs all stand at
+# least 0.9 vdd apart and agree, and outp is read there. A decision that is not made before ck falls
+# is read from outp at 130 ps, 22 ps after ck falls at the slicer at ss, and counted as open if the
+# outputs are less than 0.9 vdd apart even there.
+READ_TIME = 130e-12
+SETTLED = 0.9
+
+# the StrongARM's regenerating nodes inside the slicer cell
+LATCH = ("xa", "xb")
+
+# Every step's operating point starts from the one at the window's centre with outp and outn tied,
+# and its output latch must stay undecided, because a held decision moves the trip point by about
+# 0.9 mV at tt. Gmin stepping alone lands on a held decision now and then.
+UNDECIDED = 0.1
 
 # The raw window is wider than the trim range at every corner (131 mV at ff), so a seed at its edge
 # cannot be trimmed. Its 5 mV cells only have to predict a code inside the trim window.
@@ -252,20 +267,22 @@ def instance(index, vdd, vin, code, cells, common_mode):
         device(f"lpn", f"lp_{k}", f"outp_{k}", "vss", "vss", "nmos_lvt", 2),
         device(f"lnp", f"ln_{k}", f"outn_{k}", "vdd", "vdd", "pmos_lvt", 2),
         device(f"lnn", f"ln_{k}", f"outn_{k}", "vss", "vss", "nmos_lvt", 2),
-        f".nodeset v(outp_{k})=0 v(outn_{k})={vdd:.6g}",
     ]
     return lines
 
 
-def deck(corner, common_mode, cases):
-    """Instances for one run, each case being (input, code, cells)."""
+def deck(corner, common_mode, cases, nodesets=None):
+    """Instances for one run, each case being (input, code, cells), with starting values where given."""
     vdd = corner.vdd
     lines = ["* slicer mismatch step", f".include {corner.header}", f".include {corner.netlist}",
-             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vck cks 0 PULSE(0 {vdd} 10p 15p 15p 47.5p 125p)"]
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vck cks 0 PULSE(0 {vdd} 0 15p 15p 47.5p 125p)"]
     for index, (vin, code, cells) in enumerate(cases):
         if cells.definitions:
             lines.append(cells.definitions)
         lines += instance(index, vdd, vin, code, cells, common_mode)
+    if nodesets:
+        items = [f"v({name})={value:.10g}" for name, value in nodesets.items()]
+        lines += [".nodeset " + " ".join(items[start:start + 6]) for start in range(0, len(items), 6)]
     return "\n".join(lines) + "\n"
 
 
@@ -296,36 +313,118 @@ def summarize(raw, trimmed):
                 raw_sigma=float(np.std(raw_values, ddof=1)), raw_worst=raw_worst)
 
 
+# operating point
+
+# nodes held by sources, which take no nodeset
+DRIVEN = {"vdd", "vss", "cks", "ip_0", "in_0"} | {f"t{bit}_0" for bit in range(7)}
+
+
+def op_deck(corner, common_mode, case, vin):
+    """The instance's operating point at one input with its outputs tied, every node printed between
+    two marks."""
+    lines = deck(corner, common_mode, [(vin, *case)]).splitlines()
+    lines += ["Rtie_0 outp_0 outn_0 1", ".control", "op", 'echo "nodes begin"', "print all",
+              'echo "nodes end"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_nodesets(log, vdd):
+    """The node voltages an operating point run printed, less the devices' inner nodes (named with #)
+    and the nodes held by sources. A missing, empty or garbled listing fails, and so does an output
+    latch that holds a decision."""
+    match = re.search(r"^nodes begin\s*$(.*?)^nodes end\s*$", log, re.M | re.S)
+    if not match:
+        raise SpiceError("the operating point printed no node voltages")
+    nodesets = {}
+    for line in match.group(1).splitlines():
+        if not line.strip():
+            continue
+        found = re.fullmatch(r"(\S+)\s*=\s*(\S+)", line.strip())
+        if not found:
+            raise SpiceError(f"garbled node voltage: {line.strip()}")
+        name, text = found.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise SpiceError(f"garbled node voltage: {line.strip()}") from None
+        if not np.isfinite(value):
+            raise SpiceError(f"node voltage is not finite: {line.strip()}")
+        if "#" not in name and name.lower() not in DRIVEN:
+            nodesets[name.lower()] = value
+    for name in ("outp_0", "outn_0"):
+        if name not in nodesets:
+            raise SpiceError(f"the operating point printed no {name}")
+    if abs(nodesets["outp_0"] - nodesets["outn_0"]) > UNDECIDED * vdd:
+        raise SpiceError(f"the output latch holds a decision at the operating point: outp "
+                         f"{nodesets['outp_0']:.4f} V, outn {nodesets['outn_0']:.4f} V")
+    return nodesets
+
+
 # search
 
-def search_deck(corner, common_mode, case, search):
+def search_deck(corner, common_mode, case, search, nodesets):
     """One run that bisects the trip point of one instance, tran by tran, and prints it."""
-    lines = deck(corner, common_mode, [(search.middle, *case)]).splitlines()
-    half = corner.vdd / 2
-    lines += [".control",
-              f"let low = {search.low:.9g}",
-              f"let high = {search.high:.9g}",
-              "let step = 0",
-              f"while step < {search.steps}",
-              "  let middle = (low + high)/2",
-              f"  let vp = {common_mode:.9g} + middle/2",
-              f"  let vn = {common_mode:.9g} - middle/2",
-              "  alter vip_0 dc = $&vp",
-              "  alter vin_0 dc = $&vn",
-              f"  tran 2p {READ_TIME + 5e-12:.6g}",
-              f"  meas tran decision find v(outp_0) at={READ_TIME:.6g}",
-              f"  if decision > {half:.6g}",
-              "    let high = middle",
-              "  else",
-              "    let low = middle",
-              "  end",
-              "  destroy all",
-              "  let step = step + 1",
-              "end",
-              'echo "low = $&low"',
-              'echo "high = $&high"',
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    lines = deck(corner, common_mode, [(search.middle, *case)], nodesets).splitlines()
+    return "\n".join(lines + search_control(common_mode, search, corner.vdd)) + "\n"
+
+
+def search_control(common_mode, search, vdd):
+    """The settling detector and the bisection of instance 0, which print the bracket, the counts of
+    decisions read at READ_TIME and of those still open there, the latest settling time and the
+    widest output split at the start of a step."""
+    a, b = (f"v(xs_0.{node})" for node in LATCH)
+    threshold = f"{SETTLED * vdd:.6g}"
+    settle = f"max(min({b}-{a}, v(outp_0)-v(outn_0)), min({a}-{b}, v(outn_0)-v(outp_0)))"
+    return [f"Bsettle_0 settle_0 0 v={settle}",
+            ".control",
+            f"stop when v(settle_0) > {threshold}",
+            f"let low = {search.low:.9g}",
+            f"let high = {search.high:.9g}",
+            "let step = 0",
+            "let late = 0",
+            "let open = 0",
+            "let latest = 0",
+            "let start = 0",
+            f"while step < {search.steps}",
+            "  let middle = (low + high)/2",
+            f"  let vp = {common_mode:.9g} + middle/2",
+            f"  let vn = {common_mode:.9g} - middle/2",
+            "  alter vip_0 dc = $&vp",
+            "  alter vin_0 dc = $&vn",
+            f"  tran 2p {READ_TIME:.6g}",
+            "  let last = length(time) - 1",
+            "  let split = abs(v(outp_0)[0] - v(outn_0)[0])",
+            "  if split > start",
+            "    let start = split",
+            "  end",
+            "  let settled = v(settle_0)[last]",
+            "  let decision = v(outp_0)[last]",
+            "  let apart = abs(v(outp_0)[last] - v(outn_0)[last])",
+            f"  if settled > {threshold}",
+            "    if time[last] > latest",
+            "      let latest = time[last]",
+            "    end",
+            "  else",
+            "    let late = late + 1",
+            f"    if apart < {threshold}",
+            "      let open = open + 1",
+            "    end",
+            "  end",
+            f"  if decision > {vdd / 2:.6g}",
+            "    let high = middle",
+            "  else",
+            "    let low = middle",
+            "  end",
+            "  destroy all",
+            "  let step = step + 1",
+            "end",
+            'echo "low = $&low"',
+            'echo "high = $&high"',
+            'echo "late = $&late"',
+            'echo "open = $&open"',
+            'echo "latest = $&latest"',
+            'echo "start = $&start"',
+            ".endc", ".end"]
 
 
 def read_bounds(log):
@@ -344,10 +443,48 @@ def read_bounds(log):
     return found["low"], found["high"]
 
 
+Reads = namedtuple("Reads", "decisions late open latest start")
+
+STOPPED = re.compile(r"condition met: stop\s+when v\(settle_0\)")
+INTERRUPTED = re.compile(r".*\btran simulation interrupted")
+
+
+def read_reads(log, steps, vdd):
+    """How the search run read its decisions. Every interruption must be the settling stop, and every
+    step must start with the output latch undecided. A missing or garbled value fails."""
+    found = {}
+    for name in ("late", "open", "latest", "start"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+        if not match:
+            raise SpiceError(f"the search printed no {name}")
+        try:
+            found[name] = float(match.group(1))
+        except ValueError:
+            raise SpiceError(f"garbled {name}: {match.group(0)}") from None
+    stops = len(STOPPED.findall(log))
+    interruptions = len(re.findall(r"tran simulation interrupted", log))
+    if stops != interruptions or stops > steps:
+        raise SpiceError(f"{interruptions} interrupted transients for {stops} settling stops in {steps} "
+                         f"steps")
+    late, still_open = found["late"], found["open"]
+    if late != int(late) or still_open != int(still_open) or not 0 <= still_open <= late <= steps:
+        raise SpiceError(f"{late} decisions read at {READ_TIME * 1e12:.0f} ps and {still_open} open "
+                         f"in {steps} steps")
+    if not 0 <= found["latest"] <= READ_TIME * (1 + 1e-6):
+        raise SpiceError(f"settling time {found['latest']} s lies outside the transient")
+    if not 0 <= found["start"] <= UNDECIDED * vdd:
+        raise SpiceError(f"the output latch started a step {found['start']:.4f} V apart")
+    return Reads(steps, int(late), int(still_open), found["latest"], found["start"])
+
+
 def search(corner, workdir, name, common_mode, case, bracket):
-    log = run(search_deck(corner, common_mode, case, bracket), workdir, name)
+    log = run(op_deck(corner, common_mode, case, bracket.middle), workdir, f"{name}_op")
+    nodesets = read_nodesets(log, corner.vdd)
+    log = run(search_deck(corner, common_mode, case, bracket, nodesets), workdir, name,
+              allowed=INTERRUPTED)
+    reads = read_reads(log, bracket.steps, corner.vdd)
     bracket.settle(*read_bounds(log))
-    return bracket.result()
+    return bracket.result(), reads
 
 
 def children_cpu():
@@ -358,14 +495,21 @@ def children_cpu():
 def bisect(corner, workdir, name, common_mode, cases, searches):
     # One instance a run, two runs at a time: a deck of many instances solves its operating point far
     # more slowly than the same instances one by one. Each run does all its steps with alter, so that
-    # ngspice starts and reads the models once a search.
+    # ngspice starts and reads the models once a search, and every step's operating point starts from
+    # nodesets, which takes 5 to 8 Newton iterations where gmin stepping took about 160 to 370.
     before = children_cpu()
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(search, corner, workdir / f"i{index}", name, common_mode, case, bracket)
                 for index, (bracket, case) in enumerate(zip(searches, cases))]
-        trips = [job.result() for job in jobs]
+        results = [job.result() for job in jobs]
+    trips = [trip for trip, _ in results]
+    reads = [entry for _, entry in results]
     steps = sum(bracket.steps for bracket in searches)
-    print(f"{name}: {len(trips)} searches, {steps} steps, {children_cpu() - before:.1f} CPU seconds",
+    print(f"{name}: {len(trips)} searches, {steps} steps, {children_cpu() - before:.1f} CPU seconds, "
+          f"{sum(entry.late for entry in reads)} decisions read at {READ_TIME * 1e12:.0f} ps "
+          f"({sum(entry.open for entry in reads)} open), "
+          f"latest settling {max(entry.latest for entry in reads) * 1e12:.1f} ps, "
+          f"outputs at most {max(entry.start for entry in reads) * 1e3:.1f} mV apart at the start",
           file=sys.stderr)
     return trips
 

@@ -107,8 +107,11 @@ def spiceinit():
     return f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {OSDI}\n"
 
 
-def run(deck_text, workdir, name, timeout=3600):
-    """Runs one deck in batch mode with one thread, and fails on any sign of an aborted run."""
+def run(deck_text, workdir, name, timeout=3600, allowed=None):
+    """Runs one deck in batch mode with one thread, and fails on any sign of an aborted run.
+
+    A line that matches `allowed` exactly, such as the notice of a deck's own stop condition, is not
+    taken as a sign; the caller must then check those lines itself."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(spiceinit())
@@ -125,7 +128,8 @@ def run(deck_text, workdir, name, timeout=3600):
         print(f"{name} {seconds:.1f}", file=record)
     print(f"deck {name}: {seconds:.1f} CPU seconds", file=sys.stderr)
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
+    bad = [line for line in text.splitlines() if FATAL.search(line) and "warning" not in line.lower()
+           and not (allowed and allowed.fullmatch(line.strip()))]
     if result.returncode != 0 or bad:
         raise SpiceError(f"{deck}: ngspice exit {result.returncode}: " + "; ".join(bad[:5]))
     return text

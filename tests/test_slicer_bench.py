@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from pufir import slicer_bench as bench
-from pufir.spice import SpiceError
+from pufir.spice import SpiceError, run
 
 NETLIST = """* cells
 .subckt slicer inp inn thp thn ck outp outn trm6 trm5 trm4 trm3 trm2 trm1 trm0 vdd vss
@@ -152,10 +152,13 @@ class FakeCorner:
     netlist = "cells.spice"
 
 
+NODESETS = {"outp_0": 0.346, "outn_0": 0.343, "xs_0.tail": 0.551}
+
+
 def test_search_deck_bisects_in_one_run():
     bracket = bench.Bisection(0.01, 0.02, 6)
     cells = bench.seed_cells(NETLIST, 3, 0.011)
-    text = bench.search_deck(FakeCorner(), 0.485, (5, cells), bracket)
+    text = bench.search_deck(FakeCorner(), 0.485, (5, cells), bracket, NODESETS)
     assert text.count("tran 2p") == 1 and text.count(".tran") == 0
     assert "let low = -0.01" in text and "let high = 0.03" in text
     assert "while step < 6" in text
@@ -174,15 +177,51 @@ def test_nominal_deck_uses_the_cells_as_drawn():
     assert " vdd vss thr_dac\n" in text and " vdd vss slicer\n" in text
 
 
+def test_operating_point_ties_the_outputs_and_the_search_starts_from_it():
+    bracket = bench.Bisection(0.0, 0.024, 8)
+    text = bench.op_deck(FakeCorner(), 0.5, (0, bench.NOMINAL), 0.0)
+    assert "\nRtie_0 outp_0 outn_0 1\n" in text and ".nodeset" not in text
+    assert "\nop\n" in text and "\nprint all\n" in text and "tran" not in text
+    text = bench.search_deck(FakeCorner(), 0.5, (0, bench.NOMINAL), bracket, NODESETS)
+    assert text.count(".nodeset") == 1 and "Rtie" not in text
+    assert ".nodeset v(outp_0)=0.346 v(outn_0)=0.343 v(xs_0.tail)=0.551\n" in text
+
+
+def test_search_deck_reads_each_decision_where_the_latch_settles():
+    text = bench.search_deck(FakeCorner(), 0.5, (0, bench.NOMINAL), bench.Bisection(0.0, 0.024, 8), NODESETS)
+    assert "Bsettle_0 settle_0 0 v=max(min(v(xs_0.xb)-v(xs_0.xa), v(outp_0)-v(outn_0)), " \
+           "min(v(xs_0.xa)-v(xs_0.xb), v(outn_0)-v(outp_0)))" in text
+    assert "stop when v(settle_0) > 0.63" in text and "if settled > 0.63" in text
+    assert "tran 2p 1.3e-10" in text and "let decision = v(outp_0)[last]" in text
+
+
+OP_NODES = """nodes begin
+c0_0 = 1.7685411217e-10
+ip_0 = 5.1785199960e-01
+n.xs_0.ndna#di = 1.3274249618e-13
+outn_0 = 3.4336303739e-01
+outp_0 = 3.4618822425e-01
+t3_0 = 7.0000000000e-01
+vdd#branch = -3.4331e-05
+xs_0.tail = 5.5135936646e-01
+nodes end
+"""
+
+SETTLING = "late = 2\nopen = 1\nlatest = 8.4e-11\nstart = 0.0028\n"
+
+
 def fake_run(trip):
-    """Stands in for ngspice on a search deck: outp is high wherever the input is above trip."""
-    def run(text, workdir, name):
+    """Stands in for ngspice: the operating point prints its nodes, and on a search deck outp is high
+    wherever the input is above trip."""
+    def run(text, workdir, name, **options):
+        if "while step" not in text:
+            return OP_NODES
         bracket = bench.Bisection(0.0, 1.0, int(re.search(r"while step < (\d+)", text).group(1)))
         bracket.low = float(re.search(r"let low = (\S+)", text).group(1))
         bracket.high = float(re.search(r"let high = (\S+)", text).group(1))
         for _ in range(bracket.steps):
             bracket.update(bracket.middle > trip)
-        return f"decision = 0.7\nlow = {bracket.low:.10g}\nhigh = {bracket.high:.10g}\n"
+        return f"decision = 0.7\nlow = {bracket.low:.10g}\nhigh = {bracket.high:.10g}\n" + SETTLING
     return run
 
 
@@ -190,21 +229,23 @@ def fake_run(trip):
 def test_search_returns_a_known_offset_within_one_step(monkeypatch, tmp_path, trip):
     monkeypatch.setattr(bench, "run", fake_run(trip))
     bracket = bench.Bisection(0.0, bench.TRIM_WINDOW, bench.TRIM_STEPS)
-    found = bench.search(FakeCorner(), tmp_path, "trim1", 0.5, (0, bench.NOMINAL), bracket)
+    found, reads = bench.search(FakeCorner(), tmp_path, "trim1", 0.5, (0, bench.NOMINAL), bracket)
     assert found.inside
     assert found.value == pytest.approx(trip, abs=bracket.cell)
+    assert reads == (8, 2, 1, 8.4e-11, 0.0028)
 
 
 @pytest.mark.parametrize("trip", [0.0251, -0.04])
 def test_search_outside_the_window_has_no_figure(monkeypatch, tmp_path, trip):
     monkeypatch.setattr(bench, "run", fake_run(trip))
     bracket = bench.Bisection(0.0, bench.TRIM_WINDOW, bench.TRIM_STEPS)
-    found = bench.search(FakeCorner(), tmp_path, "trim1", 0.5, (0, bench.NOMINAL), bracket)
+    found, _ = bench.search(FakeCorner(), tmp_path, "trim1", 0.5, (0, bench.NOMINAL), bracket)
     assert not found.inside
 
 
 def test_search_with_steps_missing_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(bench, "run", lambda text, workdir, name: "low = 0.0\nhigh = 0.003\n")
+    monkeypatch.setattr(bench, "run", lambda text, workdir, name, **options:
+                        "low = 0.0\nhigh = 0.003\n" + SETTLING if "while step" in text else OP_NODES)
     bracket = bench.Bisection(0.0, bench.TRIM_WINDOW, bench.TRIM_STEPS)
     with pytest.raises(SpiceError):
         bench.search(FakeCorner(), tmp_path, "trim1", 0.5, (0, bench.NOMINAL), bracket)
@@ -218,6 +259,99 @@ def test_read_bounds():
 def test_read_bounds_missing_garbled_or_crossed_fails(log):
     with pytest.raises(SpiceError):
         bench.read_bounds(log)
+
+
+# operating point and settling
+
+def test_read_nodesets_keeps_the_free_nodes():
+    nodesets = bench.read_nodesets(OP_NODES, 0.7)
+    assert nodesets == {"c0_0": pytest.approx(1.7685411217e-10), "outn_0": pytest.approx(0.34336303739),
+                        "outp_0": pytest.approx(0.34618822425), "xs_0.tail": pytest.approx(0.55135936646)}
+
+
+@pytest.mark.parametrize("log", [OP_NODES.replace("nodes end\n", ""), OP_NODES.replace("nodes begin\n", ""),
+                                 OP_NODES.replace("5.5135936646e-01", "nan"),
+                                 OP_NODES.replace("5.5135936646e-01", "0.55.1"),
+                                 OP_NODES.replace("xs_0.tail = ", "xs_0.tail "),
+                                 OP_NODES.replace("outp_0 = 3.4618822425e-01\n", ""), ""])
+def test_read_nodesets_missing_or_garbled_fails(log):
+    with pytest.raises(SpiceError):
+        bench.read_nodesets(log, 0.7)
+
+
+@pytest.mark.parametrize("outp, outn", [("6.9995e-01", "2.8e-05"), ("2.8e-05", "6.9995e-01")])
+def test_read_nodesets_refuses_a_held_decision(outp, outn):
+    log = OP_NODES.replace("3.4618822425e-01", outp).replace("3.4336303739e-01", outn)
+    with pytest.raises(SpiceError):
+        bench.read_nodesets(log, 0.7)
+
+
+STOPS = "1 : condition met: stop  when v(settle_0) > 0.63\ntran simulation interrupted\n"
+
+
+def test_read_reads_known_values():
+    log = STOPS * 3 + "low = 0.001\nhigh = 0.0012\n" + SETTLING
+    assert bench.read_reads(log, 4, 0.7) == (4, 2, 1, pytest.approx(8.4e-11), pytest.approx(0.0028))
+
+
+@pytest.mark.parametrize("log", [
+    STOPS * 2 + "tran simulation interrupted\n" + SETTLING,
+    STOPS * 5 + SETTLING,
+    STOPS + SETTLING.replace("late = 2", "late = 5"),
+    STOPS + SETTLING.replace("late = 2", "late = 1.5"),
+    STOPS + SETTLING.replace("open = 1", "open = 3"),
+    STOPS + SETTLING.replace("open = 1\n", ""),
+    STOPS + SETTLING.replace("latest = 8.4e-11", "latest = 1.4e-10"),
+    STOPS + SETTLING.replace("start = 0.0028", "start = 0.35"),
+    STOPS + SETTLING.replace("start = 0.0028", "start = x"),
+    STOPS + SETTLING.replace("latest = 8.4e-11\n", ""),
+    ""])
+def test_read_reads_bad_stops_missing_or_garbled_fails(log):
+    with pytest.raises(SpiceError):
+        bench.read_reads(log, 4, 0.7)
+
+
+STAND_IN = """* stand-in latch for the search control
+.param vdd=0.7
+.subckt latch ip in outp outn
+* xb-xa and outp-outn grow as tanh(gain*(input-trip)*(t-30p)), so a 1 mV input settles 20 ps after 30 ps,
+* and xa and xb reset at 80 ps while the outputs hold
+Bs s 0 v={tanh(7.3612e13*(v(ip)-v(in)-3.37e-3)*max(time-30e-12, 0))}
+Bxa xa 0 v={0.35*(1-v(s)*u(80e-12-time))}
+Bxb xb 0 v={0.35*(1+v(s)*u(80e-12-time))}
+Bop outp 0 v={0.35*(1+v(s))}
+Bon outn 0 v={0.35*(1-v(s))}
+Rs s 0 1k
+Ra xa 0 1k
+Rb xb 0 1k
+Rp outp 0 1k
+Rn outn 0 1k
+.ends latch
+Vip_0 ip_0 0 dc 0.5
+Vin_0 in_0 0 dc 0.5
+Xs_0 ip_0 in_0 outp_0 outn_0 latch
+"""
+
+
+def test_search_control_on_a_stand_in_latch(tmp_path):
+    # Steps land 3.37, 8.63, 2.63, 0.37, 1.13, 0.38, 0.005 and 0.18 mV from the trip point. The latest
+    # to settle before the reset is 1.13 mV at 30 + 20/1.13 ps, the steps at 0.37 and 0.38 mV settle
+    # only after the reset, and the two last are still open at 130 ps.
+    bracket = bench.Bisection(0.0, 0.024, 8)
+    log = run(STAND_IN + "\n".join(bench.search_control(0.5, bracket, 0.7)) + "\n", tmp_path, "stand_in",
+              allowed=bench.INTERRUPTED)
+    bracket.settle(*bench.read_bounds(log))
+    assert bracket.result() == (pytest.approx(3.28125e-3), True)
+    reads = bench.read_reads(log, 8, 0.7)
+    assert (reads.late, reads.open) == (4, 2)
+    assert 47.7e-12 <= reads.latest <= 49.7e-12
+    assert reads.start < 1e-6
+
+
+def test_a_stop_fails_a_run_that_does_not_allow_it(tmp_path):
+    bracket = bench.Bisection(0.0, 0.024, 2)
+    with pytest.raises(SpiceError):
+        run(STAND_IN + "\n".join(bench.search_control(0.5, bracket, 0.7)) + "\n", tmp_path, "stand_in")
 
 
 # summer operating point
