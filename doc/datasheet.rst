@@ -294,13 +294,13 @@ took 231 to 286 CPU-seconds in these runs.
      - rl (limit 10 dB)
    * - slicer offset after trim, 32 seeds (see below)
      - 1.22 mV
-     - 1.22 mV
-     - 1.59 mV
+     - 1.03 mV
+     - 1.41 mV
      - slicer (limit 8 mV)
    * - slicer raw offset sigma, trim step and trim range
      - 32.7 mV, 2.03 mV, ±125 mV
-     - 31.9 mV, 1.93 mV, ±119 mV
-     - 34.2 mV, 2.13 mV, ±131 mV
+     - 31.7 mV, 1.93 mV, ±119 mV
+     - 34.3 mV, 2.13 mV, ±131 mV
      - slicer
    * - ck0 duty cycle
      - 51.15 %
@@ -332,7 +332,7 @@ are left out. The start from 0 V is the time the sequencer must wait after power
 margin (see Gain loop crossover against the chain's lag in the design notes).
 
 The slicer rows come from the schematic in their own runs, ``signoff sim signoff/pufir.toml slicer
---corner tt`` (then ss and ff) at commit b3b52ec, not from the CI run. Each of 32 fixed seeds has its
+--corner tt`` (then ss and ff) at commit 55a306b, not from the CI run. Each of 32 fixed seeds has its
 own slicer and threshold DAC with a threshold shift on every transistor. The input sits at the
 summer's own common mode, which the bench reads from an operating point of the summer as it is
 wired in the slice, with every weight at code 0 where offset calibration sets the trims: 0.518 V at
@@ -341,7 +341,9 @@ seed's trim code from its raw offset, bisect the trimmed trip point within ±24 
 move the code while it misses by more than half a step. A seed whose trip point stays at the edge of
 that window has no figure and is not counted in the seeds, and the bench then prints an offset of
 at least 24 mV, so the row fails. The raw search covers ±160 mV, beyond the trim range, under the
-same rule.
+same rule. Every decision starts from an undecided output latch and is read once the latch has
+settled. A held decision moves the next trip point away from itself by about 0.9 mV (1.1 mV at ss),
+which these rows leave out (see Output latch memory in the design notes).
 
 Gain budget
 -----------

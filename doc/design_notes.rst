@@ -366,6 +366,104 @@ Input common mode
    sparse solver failed both gmin and source stepping on that operating point, and its transient
    start ran for ten minutes without an answer. KLU finds it in 4 to 5 CPU seconds.
 
+Output latch memory
+   The output latch holds its decision through reset, and a held decision moves the next trip point
+   away from itself by about 0.9 mV at tt and ff and 1.1 mV at ss, so the slicer leans toward
+   alternating decisions. Seed 1 at code −1 trips at −1.34 mV from an undecided latch, at −0.49 mV
+   after a one and at −2.26 mV after a zero at tt (−0.42, +0.66 and −1.60 mV at ss, −1.32, −0.44 and
+   −2.26 mV at ff). We have not traced the path. The held outputs reach xa and xb only through the
+   drivers and inverters that those nodes gate. The offset bench met the memory because every step
+   solved its own operating point, and gmin stepping, or source stepping where gmin stepping failed,
+   left the latch holding a decision in 18 of the 586 steps at tt, 58 at ss and 83 at ff. Such a
+   step could move its search by several cells. The bench now starts every step from the undecided
+   latch and fails if the outputs start more than 0.1 vdd apart, so slicer_offset leaves the memory
+   out. The memory itself is still in the slicer. The figures above are bisected to 4 µV on the
+   bench's own deck of commit 55a306b, run outside signoff with the header and netlist of the runs
+   below (schematic).
+
+Slicer bench CPU time
+   CI was over its CPU budget, and the slicer bench took 375, 389 and 469 CPU seconds at tt, ss and
+   ff, all of it in ngspice. Every step solved its operating point by gmin stepping (about 160 to
+   370 Newton iterations, and about 2,500 where source stepping took over) and ran a 145 ps
+   transient at 2 ps steps (about 300 more). A largest step of 4 or 5 ps is no way out, because a
+   trial search then ended at its window's edge. Three changes to the bench, none to the slicer, cut
+   the time by half or more at every corner:
+
+   - Each search first solves the instance's operating point at the window's centre with outp and
+     outn tied by 1 Ω, and every step starts from its node voltages as nodesets. Newton then
+     converges in 5 to 8 iterations to the undecided latch, which the bench checks at every step.
+     The outputs start at most 20 mV apart.
+   - The clock starts rising at 0 ps instead of 10 ps, from the same operating point.
+   - A stop condition ends each transient once xa and xb and the outputs all stand at least 0.9 vdd
+     apart and agree, and outp is read there. A decision that is not made before ck falls at the
+     slicer is read at 130 ps, where the bench used to read every decision (140 ps with the clock
+     10 ps later).
+
+   At ss, ck reaches the slicer at 46.9 ps and falls there at 107.8 ps, and seed 1 at code −1
+   settles as follows on the bench's own deck, run like the figures in Output latch memory.
+
+   .. list-table:: Settling at ss, seed 1 at code −1 (trip point −0.42 mV)
+      :header-rows: 1
+
+      * - Input from the trip point
+        - Settled
+      * - ±1 mV
+        - 96.5 ps
+      * - ±0.1 mV
+        - 106.5 ps
+      * - ±10 µV and −1 µV
+        - after ck falls, read at 130 ps
+      * - +1 µV
+        - still open at 130 ps
+
+   Within about 10 µV of the trip point the decision is made after reset and can go either way (it
+   came out low at +10 µV), as it did when the bench read every decision at that time. In the whole
+   run at ss, 28 of the 580 decisions were read at 130 ps and one of them was still open there. The
+   latest decision to settle did so at 110.5 ps. At tt and ff every decision settled before ck fell,
+   the latest at 90.5 and 77.5 ps.
+
+   .. list-table:: Slicer bench before (commit 2c7ea1e) and after (commit 55a306b)
+      :header-rows: 1
+
+      * - Corner
+        - CPU
+        - slicer_offset
+        - raw_sigma
+        - Seeds
+      * - tt
+        - 375.4 s, 155.6 s
+        - 1.219 mV, 1.219 mV
+        - 32.650 mV, 32.650 mV
+        - 32, 32
+      * - ss
+        - 388.5 s, 193.7 s
+        - 1.219 mV, 1.031 mV
+        - 31.854 mV, 31.744 mV
+        - 32, 32
+      * - ff
+        - 468.6 s, 165.7 s
+        - 1.594 mV, 1.406 mV
+        - 34.172 mV, 34.254 mV
+        - 32, 32
+
+   The CPU time is the bench's own count of its ngspice runs. It varied with the load on the shared
+   machine, and two more runs of the same decks took 136.5 and 154.8 s at tt, 147.9 and 178.9 s at
+   ss, and 132.6 and 173.9 s at ff. For seed 1 the raw and first trimmed searches took 10,430, 7,348
+   and 8,970 Newton iterations at tt, ss and ff before and 2,792, 3,320 and 3,432 after (``rusage``,
+   rerun one after another), which the load does not change.
+
+   At tt every seed's raw trip point is the same and its trimmed one is within one cell. Seed 21
+   moved from 0.281 to 0.094 mV, and the last step of its retry started from a held latch in the
+   earlier run. At ss and ff the offset fell by one cell to 1.031 and 1.406 mV. There, and for seed
+   24's first try at tt, every try that moved by more than a cell and both raw trip points that
+   moved came from searches with steps that started from a held latch (Output latch memory). A copy
+   of commit 55a306b with only the clock, the transient and the read put back gave the same three
+   figures at every corner, with every try within one cell of this bench's, so the figures moved
+   with the starting point alone.
+
+   The figures come from ``signoff sim signoff/pufir.toml slicer --corner tt --out build/...`` (then
+   ss and ff) on commits 2c7ea1e and 55a306b, on the schematic.
+
 Clock receiver and deserialisers
 --------------------------------
 
