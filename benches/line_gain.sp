@@ -11,10 +11,12 @@ Iref vdd iref {20u/rscale}
 Xbias iref nb_dly nb_tap nb_clk pb_sum vdd 0 bias
 .nodeset v(iref)=0.33 v(nb_dly)=0.33 v(nb_tap)=0.33 v(nb_clk)=0.33 v(pb_sum)=0.38
 
-* transmitter behind 50 ohm a side, board coupling, pad capacitance. The steps to -200 and +200 mV
-* at the pads last 0.6 ns each, so the offset loops, with corners under 1 MHz, hold their state.
-Vtxp txp 0 dc 0 ac 0.5 pwl(0 0 20p 0 40p -0.2 620p -0.2 640p 0.2 1.22n 0.2)
-Vtxn txn 0 dc 0 ac 0.5 180 pwl(0 0 20p 0 40p 0.2 620p 0.2 640p -0.2 1.22n -0.2)
+* transmitter behind 50 ohm a side, board coupling, pad capacitance. The steps to -220 and +220 mV
+* at the pads, 1.1 times their +-200 mV whatever the termination's spread, last 0.6 ns each, so the
+* offset loops, with corners under 1 MHz, hold their state.
+.param txstep = {0.11*(1+1/rscale)}
+Vtxp txp 0 dc 0 ac 0.5 pwl(0 0 20p 0 40p {-txstep} 620p {-txstep} 640p {txstep} 1.22n {txstep})
+Vtxn txn 0 dc 0 ac 0.5 180 pwl(0 0 20p 0 40p {txstep} 620p {txstep} 640p {-txstep} 1.22n {-txstep})
 Rtxp txp srcp 50
 Rtxn txn srcn 50
 Cacp srcp padp 100n
@@ -103,20 +105,24 @@ echo stage_loss_8g_db_max = $&loss_worst
 echo line_gain = $&mline
 echo in0_over_pad = $&m0lo
 
-* compression from the pads to in4 at the pads' full swing, against the small-signal gain
-let aswing = abs(d4 / pad)
-meas ac msmall find aswing at=1e8
+* compression of the line from in0 to in4 at 1.1 times the share of the pads' swing that the
+* termination passes, against the small-signal gain
 tran 1p 1.22n 0 2p
+let td0 = v(in0p) - v(in0n)
 let td4 = v(in4p) - v(in4n)
 let tpad = v(padp) - v(padn)
+meas tran lowin0 avg td0 from=0.57n to=0.62n
+meas tran highin0 avg td0 from=1.17n to=1.22n
 meas tran lowin4 avg td4 from=0.57n to=0.62n
 meas tran highin4 avg td4 from=1.17n to=1.22n
 meas tran lowpad avg tpad from=0.57n to=0.62n
 meas tran highpad avg tpad from=1.17n to=1.22n
-let large = (highin4 - lowin4) / (highpad - lowpad)
-let compression = 20 * log10(ac1.msmall / large)
+let large = (highin4 - lowin4) / (highin0 - lowin0)
+let compression = 20 * log10(ac1.mline / large)
 let padswing = (highpad - lowpad) / 2 * 1e3
+let in0swing = (highin0 - lowin0) / 2 * 1e3
 echo pad_swing_mv = $&padswing
+echo in0_swing_mv = $&in0swing
 echo line_compression_db = $&compression
 .endc
 .end

@@ -27,7 +27,7 @@ Xs2 sump sumn thp thn ck s2p s2n tsign lo lo lo lo lo lo vdd 0 slicer
 Xs3 sump sumn thp thn ck s3p s3n tsign lo lo lo lo lo lo vdd 0 slicer
 
 * transmitter behind 50 ohm a side and the board's coupling, pad capacitance
-* Window 1.5 to 2.5 ns steps the pads by +-200 mV, so in0 moves as much as the other taps' inputs.
+* Window 1.5 to 2.5 ns steps the pads by +-200 mV.
 Vtxp txp 0 dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.2 2n 0.2 2.02n -0.2 2.5n -0.2 2.52n 0)
 Vtxn txn 0 dc 0 ac 0 PWL(0 0 1.5n 0 1.52n -0.2 2n -0.2 2.02n 0.2 2.5n 0.2 2.52n 0)
 Rtxp txp srcp 50
@@ -49,36 +49,36 @@ Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd vs0 ffe_tap
 Vss0 vs0 0 0
 
 * taps 1 to 4 at the line's common mode, 50 ohm a side
-* Window 0.5 to 1.5 ns steps tap 1 alone by +-50 mV differential, window 1.5 to 2.5 ns every tap.
+* Window 0.5 to 1.5 ns steps tap 1 alone by +-50 mV differential. From 1.49 ns every tap follows in0,
+* so each carries the share of the pad swing that the termination passes to the line. The follower is
+* zero at the operating point, so it adds nothing to the AC runs.
 Ecm cm 0 vol='(v(linep)+v(linen))/2'
-Vdp1 sp1 cm dc 0 ac 0.5 PWL(0 0 0.5n 0 0.52n 0.025 1n 0.025 1.02n -0.025 1.5n -0.025 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
-Vdn1 cm sn1 dc 0 ac 0.5 PWL(0 0 0.5n 0 0.52n 0.025 1n 0.025 1.02n -0.025 1.5n -0.025 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
+Vall all 0 PWL(0 0 1.48n 0 1.49n 1)
+Bfp fp cm v=v(all)*(v(in0p)-v(in0n))/2
+Bfn fn cm v=-v(all)*(v(in0p)-v(in0n))/2
+
+Vdp1 sp1 fp dc 0 ac 0.5 PWL(0 0 0.5n 0 0.52n 0.025 1n 0.025 1.02n -0.025 1.5n -0.025 1.52n 0)
+Vdn1 fn sn1 dc 0 ac 0.5 PWL(0 0 0.5n 0 0.52n 0.025 1n 0.025 1.02n -0.025 1.5n -0.025 1.52n 0)
 Rsp1 sp1 in1p 50
 Rsn1 sn1 in1n 50
 Vss1 vs1 0 0
 Xw1 hi hi hi hi hi hi wp1 wn1 vdd 0 wdac
 Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd vs1 ffe_tap
 
-Vdp2 sp2 cm dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
-Vdn2 cm sn2 dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
-Rsp2 sp2 in2p 50
-Rsn2 sn2 in2n 50
+Rsp2 fp in2p 50
+Rsn2 fn in2n 50
 Vss2 vs2 0 0
 Xw2 hi hi hi hi hi hi wp2 wn2 vdd 0 wdac
 Xtap2 in2p in2n wp2 wn2 sump sumn nb_tap vdd vs2 ffe_tap
 
-Vdp3 sp3 cm dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
-Vdn3 cm sn3 dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
-Rsp3 sp3 in3p 50
-Rsn3 sn3 in3n 50
+Rsp3 fp in3p 50
+Rsn3 fn in3n 50
 Vss3 vs3 0 0
 Xw3 hi hi hi hi hi hi wp3 wn3 vdd 0 wdac
 Xtap3 in3p in3n wp3 wn3 sump sumn nb_tap vdd vs3 ffe_tap
 
-Vdp4 sp4 cm dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
-Vdn4 cm sn4 dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
-Rsp4 sp4 in4p 50
-Rsn4 sn4 in4n 50
+Rsp4 fp in4p 50
+Rsn4 fn in4n 50
 Vss4 vs4 0 0
 Xw4 hi hi hi hi hi hi wp4 wn4 vdd 0 wdac
 Xtap4 in4p in4n wp4 wn4 sump sumn nb_tap vdd vs4 ffe_tap

@@ -19,7 +19,9 @@ Cslp sump 0 {6f*cscale}
 Csln sumn 0 {6f*cscale}
 
 * termination with floating pads and one delay stage at trim code 5, for the line's own common mode
+* and its ratio (a test current across the pads, AC only)
 Xterm padp padn in0p in0n vtt vdd 0 rx_term
+Ipad padn padp dc 0 ac 1m
 Vtrim3 trim3 0 0
 Vtrim2 trim2 0 {vdd}
 Vtrim1 trim1 0 0
@@ -70,6 +72,23 @@ set noaskquit
 op
 let supply = v(vdd)
 set vsup = "$&supply"
+
+* the line carries the termination's ratio of the pads' +-200 mV, so the transfer is read at 1.1
+* times that and at half of it
+ac lin 1 1meg 1meg
+let ratio = mag(v(in0p)-v(in0n))/mag(v(padp)-v(padn))
+let full = 1.1*ratio*0.2
+let half = full/2
+let sweep = 1.2*full
+let step = sweep/150
+echo tr_term_ratio = $&ratio
+let amplitude = full*1000
+echo tr_amplitude_mv = $&amplitude
+set afull = "$&full"
+set ahalf = "$&half"
+set asweep = "$&sweep"
+set astep = "$&step"
+
 set worst = 0
 set valid = 0
 foreach code 3 16 31
@@ -78,21 +97,20 @@ foreach code 3 16 31
     let level = $vsup*weight
     alter Vb$bit dc = level
   end
-  * the line carries up to +-50 mV, so the transfer is read at 1.1 times that and at half of it
-  dc Vx -0.066 0.066 0.0005
+  dc Vx -$asweep $asweep $astep
   let dif = v(sump)-v(sumn)
   meas dc vsp find dif at=0.001
   meas dc vsm find dif at=-0.001
-  meas dc vhp find dif at=0.0275
-  meas dc vhm find dif at=-0.0275
-  meas dc vfp find dif at=0.055
-  meas dc vfm find dif at=-0.055
+  meas dc vhp find dif at=$ahalf
+  meas dc vhm find dif at=-$ahalf
+  meas dc vfp find dif at=$afull
+  meas dc vfm find dif at=-$afull
   let small = (vsp-vsm)/0.002
-  let devhalf = 20*log10((vhp-vhm)/0.055/small)
-  let devfull = 20*log10((vfp-vfm)/0.11/small)
+  let devhalf = 20*log10((vhp-vhm)/(2*$ahalf)/small)
+  let devfull = 20*log10((vfp-vfm)/(2*$afull)/small)
   echo tr_m{$code}_gain = $&small
-  echo tr_m{$code}_a28_db = $&devhalf
-  echo tr_m{$code}_a55_db = $&devfull
+  echo tr_m{$code}_half_db = $&devhalf
+  echo tr_m{$code}_full_db = $&devfull
   let mag = max(abs(devhalf), abs(devfull))
   if mag > $worst
     set worst = "$&mag"

@@ -21,12 +21,37 @@ READ_NS = 0.05
 RIPPLE_NS = 0.3
 
 
-def pad_step(rscale):
+def termination_ratio(netlist):
+    """Share of the pad swing that rx_term passes to in0, from its resistors padp-inp and inp-vtt."""
+    cells = spice.subcircuits(netlist)
+    if "rx_term" not in cells:
+        raise ValueError("no rx_term in the netlist")
+    ports, _, body = cells["rx_term"]
+    pad, tap, vtt = ports[0], ports[2], ports[4]
+    top = bottom = None
+    for line in body:
+        words = line.split()
+        if words[0][0].lower() != "r" or len(words) < 4:
+            continue
+        nodes = {words[1], words[2]}
+        value = float(eval(words[3].strip("{}"), {"__builtins__": {}}, {"rscale": 1.0}))
+        if nodes == {pad, tap}:
+            top = value
+        elif nodes == {tap, vtt}:
+            bottom = value
+    if top is None or bottom is None or not top > 0 or not bottom > 0:
+        raise ValueError("rx_term lacks a resistor from the pad to the tap or from the tap to vtt")
+    return bottom / (top + bottom)
+
+
+def pad_step(rscale, ratio):
     """Open-circuit step across the pads that moves in0 by IN0_STEP, behind 50 ohm a side into the
-    termination's 50*rscale, which taps a quarter."""
+    termination's 50*rscale, which passes `ratio` of the pad swing to in0."""
     if not rscale > 0:
         raise ValueError(f"rscale must be positive, not {rscale}")
-    return 4 * IN0_STEP * (1 + 1 / rscale)
+    if not 0 < ratio < 1:
+        raise ValueError(f"the termination's ratio must lie between 0 and 1, not {ratio}")
+    return IN0_STEP / ratio * (1 + 1 / rscale)
 
 
 def step_pwl(step):
@@ -69,7 +94,7 @@ def deck(corner, seed, code, workdir, sigma=None, edit=None, commands=None):
         ".nodeset v(iref)=0.33 v(nb_dly)=0.33 v(nb_tap)=0.33 v(nb_clk)=0.33 v(pb_sum)=0.38",
         "",
         "* pads driven around vtt through 50 ohm a side",
-        f"Vdif dif 0 pwl({step_pwl(pad_step(corner['rscale']))})",
+        f"Vdif dif 0 pwl({step_pwl(pad_step(corner['rscale'], termination_ratio(netlist)))})",
         "Ep sp vtt dif 0 0.5",
         "En sn vtt dif 0 -0.5",
         "Rsp sp padp 50",

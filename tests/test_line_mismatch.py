@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from pufir import spice
-from pufir.line_mismatch import deck, operating_point, pad_step, read_windows, ripple, step_gains, summarise
+from pufir.line_mismatch import (deck, operating_point, pad_step, read_windows, ripple, step_gains, summarise,
+                                 termination_ratio)
 
 STARTS, ENDS = read_windows()
 
@@ -54,24 +55,70 @@ def test_swapped_windows_are_refused():
         step_gains(time, nodes, STARTS[::-1], ENDS[::-1])
 
 
+def line_netlist(folder):
+    """The delay stage and the termination in one netlist, as the bench's own netlist holds them."""
+    path = folder / "line.spice"
+    path.write_text("".join((spice.ROOT / "spice" / name).read_text() for name in ("dly_stage.sp", "rx_term.sp")))
+    return path
+
+
 # Pad step and ripple
 
 @pytest.mark.parametrize("rscale", [0.85, 1.0, 1.15])
-def test_pad_step_moves_in0_by_50_mv(rscale):
+@pytest.mark.parametrize("ratio", [0.25, 1 / 3])
+def test_pad_step_moves_in0_by_50_mv(rscale, ratio):
     source, termination = 100.0, 100.0 * rscale
-    in0 = pad_step(rscale) * termination / (source + termination) * 12.5 / 50
+    in0 = pad_step(rscale, ratio) * termination / (source + termination) * ratio
     assert in0 == pytest.approx(0.05, rel=1e-12)
 
 
 def test_pad_step_is_larger_where_the_termination_is_lower():
-    assert pad_step(1.0) == pytest.approx(0.4)
-    assert pad_step(0.85) > pad_step(1.0) > pad_step(1.15)
+    assert pad_step(1.0, 0.25) == pytest.approx(0.4)
+    assert pad_step(1.0, 0.5) == pytest.approx(0.2)
+    assert pad_step(0.85, 0.25) > pad_step(1.0, 0.25) > pad_step(1.15, 0.25)
 
 
 @pytest.mark.parametrize("rscale", [0.0, -1.0, float("nan")])
 def test_pad_step_refuses_a_bad_rscale(rscale):
     with pytest.raises(ValueError):
-        pad_step(rscale)
+        pad_step(rscale, 0.25)
+
+
+@pytest.mark.parametrize("ratio", [0.0, 1.0, float("nan")])
+def test_pad_step_refuses_a_bad_ratio(ratio):
+    with pytest.raises(ValueError):
+        pad_step(1.0, ratio)
+
+
+# Termination ratio from the netlist
+
+def termination(top, bottom):
+    return f"""* rx_term
+.subckt rx_term padp padn inp inn vtt vdd vss
+Rtopp padp inp {{{top}*rscale}}
+Rbotp inp vtt {{{bottom}*rscale}}
+Rtopn padn inn {{{top}*rscale}}
+Rbotn inn vtt {{{bottom}*rscale}}
+Rvtthi vdd vtt {{1400*rscale}}
+Rvttlo vtt vss {{8600*rscale}}
+.ends rx_term
+"""
+
+
+@pytest.mark.parametrize("top, bottom, ratio", [(37.5, 12.5, 0.25), (12.5, 37.5, 0.75), (35, 15, 0.3)])
+def test_termination_ratio_reads_the_divider(top, bottom, ratio):
+    assert termination_ratio(termination(top, bottom)) == pytest.approx(ratio, rel=1e-12)
+
+
+def test_termination_ratio_of_the_cell_lies_in_range():
+    assert 0 < termination_ratio((spice.ROOT / "spice" / "rx_term.sp").read_text()) < 1
+
+
+@pytest.mark.parametrize("text", ["", termination(37.5, 12.5).replace("Rbotp inp vtt", "Rbotp inp vss"),
+                                  termination(37.5, 12.5).replace("Rtopp padp inp", "Rtopp padp inn")])
+def test_termination_ratio_without_the_divider_fails(text):
+    with pytest.raises(ValueError):
+        termination_ratio(text)
 
 
 def test_ripple_of_an_oscillating_node():
@@ -189,7 +236,7 @@ def test_garbled_steps_fail(change):
 # Mismatch on every transistor
 
 def test_every_transistor_of_every_stage_gets_its_own_fixed_shift(tmp_path):
-    netlist = spice.ROOT / "spice" / "dly_stage.sp"
+    netlist = line_netlist(tmp_path)
     corner = spice.Corner("tt", tmp_path / "header.sp", netlist, {"vt_sigma": 0.011, "rscale": 1.0})
     transistors = [line for line in spice.flatten(netlist.read_text(), "dly_stage") if line.startswith("N")]
     first = deck(corner, 4, 0, tmp_path)
@@ -208,22 +255,23 @@ def test_every_transistor_of_every_stage_gets_its_own_fixed_shift(tmp_path):
 # Corner settings in the deck
 
 def test_deck_takes_the_corner_guess_and_step(tmp_path):
-    netlist = spice.ROOT / "spice" / "dly_stage.sp"
+    netlist = line_netlist(tmp_path)
     corner = spice.Corner("ss", tmp_path / "header.sp", netlist, {"vt_sigma": 0.011, "rscale": 1.15})
     text = deck(corner, 1, 3, tmp_path)
     assert all(f"v(xs{stage}.vctl)=0.46 " in text for stage in range(1, 5))
-    assert f"{-pad_step(1.15):.4g}" in text.split("Vdif dif 0 pwl(")[1].split(")")[0]
+    ratio = termination_ratio((spice.ROOT / "spice" / "rx_term.sp").read_text())
+    assert f"{-pad_step(1.15, ratio):.4g}" in text.split("Vdif dif 0 pwl(")[1].split(")")[0]
 
 
 def test_deck_without_rscale_fails(tmp_path):
-    netlist = spice.ROOT / "spice" / "dly_stage.sp"
+    netlist = line_netlist(tmp_path)
     corner = spice.Corner("ss", tmp_path / "header.sp", netlist, {"vt_sigma": 0.011})
     with pytest.raises(KeyError):
         deck(corner, 1, 3, tmp_path)
 
 
 def test_deck_keeps_its_draws_under_an_edit_and_its_own_commands(tmp_path):
-    netlist = spice.ROOT / "spice" / "dly_stage.sp"
+    netlist = line_netlist(tmp_path)
     corner = spice.Corner("tt", tmp_path / "header.sp", netlist, {"vt_sigma": 0.011, "rscale": 1.0})
     plain = deck(corner, 2, 0, tmp_path)
     edited = deck(corner, 2, 0, tmp_path, edit=lambda text: text.replace("Cctl ", "Cctlx "),

@@ -50,6 +50,10 @@ Vn outn vss 0.55
 
 FRONT = TERM + LINE
 
+# the same with a third of the pad swing at inp/inn
+TERM_THIRD = TERM.replace("padp inp 37.5", "padp inp 33.333333").replace("inp vtt 12.5", "inp vtt 16.666667").replace(
+    "padn inn 37.5", "padn inn 33.333333").replace("inn vtt 12.5", "inn vtt 16.666667")
+
 # four slicers at 1.5 fF an input make the summer's 6 fF a side
 SLICERS = """
 .subckt slicer inp inn thp thn ck outp outn trm6 trm5 trm4 trm3 trm2 trm1 trm0 vdd vss
@@ -199,14 +203,12 @@ def test_summer_known_answers(tmp_path):
 
 
 def test_summer_reads_the_termination_ratio(tmp_path):
-    third = TERM.replace("Rtp padp inp 37.5", "Rtp padp inp 33.333333").replace(
-        "Rbp inp vtt 12.5", "Rbp inp vtt 16.666667").replace(
-        "Rtn padn inn 37.5", "Rtn padn inn 33.333333").replace("Rbn inn vtt 12.5", "Rbn inn vtt 16.666667")
-    figures = run_bench(tmp_path, "summer.sp", third + LINE + SLICERS + BIAS + WDAC + LOAD + transfer_tap(0))
+    figures = run_bench(tmp_path, "summer.sp", TERM_THIRD + LINE + SLICERS + BIAS + WDAC + LOAD + transfer_tap(0))
     assert figures["term_ratio"] == pytest.approx(1 / 3, rel=1e-3)
     assert figures["pad_gain_fs"] == pytest.approx(1 / 3, rel=1e-3)
-    # tap 0 then carries a third more than the others in the window with every tap
-    assert figures["sum_swing_all_mv"] == pytest.approx(200 + 200 / 3, rel=1e-3)
+    # every tap follows in0 in the window with every tap, so each carries a third of the pad swing
+    assert figures["sum_swing_all_mv"] == pytest.approx(5 * 200 / 3, rel=1e-3)
+    assert figures["sum_swing_fs_mv"] == pytest.approx(50, rel=1e-3)
 
 
 def test_summer_inverted_tap_reads_negative(tmp_path):
@@ -242,17 +244,29 @@ def test_transfer_linear_reads_zero(tmp_path):
 def test_transfer_worst_at_small_code(tmp_path, cubic):
     figures = run_bench(tmp_path, "tap_transfer.sp", FRONT + BIAS + WDAC + LOAD + transfer_tap(cubic))
     for code in (3, 16, 31):
-        for name, amplitude in (("a28", 0.0275), ("a55", 0.055)):
+        for name, amplitude in (("half", 0.0275), ("full", 0.055)):
             expected = expected_deviation(code / 31, cubic, amplitude)
             assert figures[f"tr_m{code}_{name}_db"] == pytest.approx(expected, abs=2e-4)
     assert figures["tr_dev_worst_db"] == pytest.approx(abs(expected_deviation(3 / 31, cubic, 0.055)), abs=2e-4)
+
+
+@pytest.mark.parametrize("cubic", [2.0, -2.0])
+def test_transfer_amplitude_follows_the_termination(tmp_path, cubic):
+    figures = run_bench(tmp_path, "tap_transfer.sp", TERM_THIRD + LINE + BIAS + WDAC + LOAD + transfer_tap(cubic))
+    full = 1.1 * 0.2 / 3
+    assert figures["tr_term_ratio"] == pytest.approx(1 / 3, rel=1e-3)
+    assert figures["tr_amplitude_mv"] == pytest.approx(full * 1e3, rel=1e-3)
+    for code in (3, 16, 31):
+        assert figures[f"tr_m{code}_full_db"] == pytest.approx(expected_deviation(code / 31, cubic, full), abs=2e-4)
+        assert figures[f"tr_m{code}_half_db"] == pytest.approx(expected_deviation(code / 31, cubic, full / 2), abs=2e-4)
+    assert figures["tr_dev_worst_db"] == pytest.approx(abs(expected_deviation(3 / 31, cubic, full)), abs=2e-4)
 
 
 def test_transfer_worst_at_full_scale(tmp_path):
     # a cubic term growing as w^3 makes full scale the worst code
     figures = run_bench(tmp_path, "tap_transfer.sp", FRONT + BIAS + WDAC + LOAD + transfer_tap("4*v(w)*v(w)*v(w)"))
     assert figures["tr_dev_worst_db"] == pytest.approx(expected_deviation(1.0, 4.0, 0.055), abs=2e-4)
-    assert figures["tr_m3_a55_db"] < figures["tr_m31_a55_db"]
+    assert figures["tr_m3_full_db"] < figures["tr_m31_full_db"]
 
 
 def test_transfer_missing_line_fails(tmp_path):
