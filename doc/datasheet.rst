@@ -236,10 +236,10 @@ runs, keeps its key under both faults.
      - 1.99 dB
      - 1.67 dB
      - line (limit 2 dB)
-   * - compression from pad to in4 at ±200 mV on the pads
-     - 2.13 dB
-     - 1.87 dB
-     - 2.19 dB
+   * - compression from in0 to in4 at 1.1 times a quarter of ±200 mV on the pads
+     - 2.48 dB
+     - 1.96 dB
+     - 2.90 dB
      - line, at 0 °C
    * - in4 offset and worst tap-input offset, three mismatch seeds
      - 1.12 mV, 6.22 mV
@@ -283,7 +283,7 @@ runs, keeps its key under both faults.
      - summer (limit 12 GHz)
    * - summer common mode, lowest with every tap swinging
      - 0.509 V
-     - 0.477 V
+     - 0.476 V
      - 0.539 V
      - summer (limit 0.45 V)
    * - tap transfer against linear, worst of three codes, two amplitudes, 0 and 100 °C
@@ -332,6 +332,12 @@ runs, keeps its key under both faults.
      - 1.97 cycles
      - divider (limit 8 cycles)
 
+The line's compression and the summer's lowest common mode come from ``signoff sim
+signoff/pufir.toml line --corner tt`` (then ss and ff, and the same for the summer bench) on commit
+9241a20, whose benches drive the line and every tap with the termination's share of the pads'
+swing. The line stays within 1 dB of its small-signal gain only at ss and 100 °C (0.78 dB), and
+at the corners' own temperatures it compresses by 2.04 dB at tt and 2.90 dB at ff.
+
 The line mismatch figures come from ``signoff sim signoff/pufir.toml line_mismatch`` at each corner
 on commit 47220b6, and the CI run gave the same. The bench steps in0 by ±50 mV and reads each level over the
 last 50 ps of a 600 ps hold. The gain loop figures come from ``SIGNOFF_CORNER=tt python -m
@@ -358,9 +364,11 @@ Gain budget
 The eye at the summer scales with the full-scale gain from pad to summer: the best eye that the five
 weights allow is about 155 mV for each unit of that gain at every corner (21.6 mV on 0.140 at ss).
 The 50 mV limit at ss therefore needs at least 0.42 with the logic's 0.8 of the best eye, and the
-slice has a third of that. The termination's quarter is kept because the line and the quads are
-already near their 1 dB range at that swing, and the summer's gain is bound by its pole: gain times
-pole is about 8 GHz at ss for any sizing, with 82 % of the summer's capacitance in drain junctions.
+slice has a third of that. The termination's quarter is kept because the delay line is already past
+its 1 dB range at that swing at ff and 0 °C (2.90 dB from in0 to in4), and a ratio of 0.30 takes it
+past 1 dB at ss and 100 °C too (design notes, Termination ratio against the line's range). The
+summer's gain is bound by its pole: gain times pole is about 8 GHz at ss for any sizing, with 82 %
+of the summer's capacitance in drain junctions.
 
 .. list-table::
    :header-rows: 1

@@ -251,6 +251,102 @@ Stage loss at the line bench's trim code
    with complex poles (at the same delay a sixth-order Bessel response loses about 0.55 times as much
    as six equal real poles), which is a change to the cell and its review.
 
+Benches at the quarter's swing
+   The tap transfer bench read its compression at 1.1 times ±50 mV, the summer bench stepped taps 1
+   to 4 by ±50 mV, and the line mismatch bench sized its pad step for a quarter, so with any other
+   termination ratio they tested the wrong swing, and the mismatch bench stopped on its own check of
+   in0's step. The line bench read its compression from the pads. Now the transfer bench takes the
+   ratio from a test current across its floating pads and reads 1.1 times and half of the ratio's
+   share of ±200 mV, the summer bench's taps all follow in0 while the pads step, the mismatch bench
+   reads the ratio from rx_term's resistors, and the line bench steps the pads by 1.1 times ±200 mV
+   at every corner and reads the compression from in0 to in4. At the quarter the transfer, stage
+   and mismatch figures are as before. The summer's lowest common mode moves from 0.477 to 0.476 V
+   at ss, because every tap now carries in0's ±53.5 mV there.
+
+Termination ratio against the line's range
+   The termination gives in0 a quarter of the pad swing (37.5 + 12.5 Ω a side). To raise the
+   gain from pad to summer we swept the ratio upward with 50 Ω a side kept, with only rx_term
+   changed, on copies of commit dcf9cf8 for the model eye and the pad gain at 0.30 to 0.50
+   (neither depends on the benches changed since) and of commit 9241a20 for the rest, and at the
+   quarter on commit 9241a20 itself. Every figure is from
+   the schematic, by ``signoff sim signoff/pufir.toml BENCH --corner CORNER`` with the summer,
+   model, line and tap_transfer benches. The line's compression is its large-signal gain from in0 to
+   in4 at 1.1 times the ratio of the pads' ±200 mV against its small-signal gain (review finding
+   V5), and the transfer figure is the tap_linearity row's worst of ss and ff.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ratio (top + bottom)
+        - Pad to summer, ss
+        - Model eye, ss
+        - w2 at ss, end stops
+        - Line compression, ss and 100 °C
+        - Line compression, ff and 0 °C
+        - Tap transfer
+      * - 0.25 (37.5 + 12.5 Ω)
+        - 0.140
+        - 21.1 mV
+        - −29, none
+        - 0.78 dB
+        - 2.90 dB
+        - 0.50 dB
+      * - 0.30 (35 + 15 Ω)
+        - 0.167
+        - 24.9 mV
+        - −30, none
+        - 1.08 dB
+        - 3.76 dB
+        - 0.67 dB
+      * - 0.33 (33.5 + 16.5 Ω)
+        - 0.184
+        - 27.3 mV
+        - −30, none
+        - 1.28 dB
+        - 4.28 dB
+        - 0.78 dB
+      * - 0.40 (30 + 20 Ω)
+        - 0.223
+        - 33.2 mV
+        - −31, w2
+        - 1.78 dB
+        - 5.44 dB
+        - 0.98 dB
+      * - 0.50 (25 + 25 Ω)
+        - 0.279
+        - 39.9 mV
+        - −31, w2
+        - 2.56 dB
+        - 6.96 dB
+        - 1.17 dB
+
+   The eye grows nearly in proportion to the ratio, and trained_eye_ratio stays at 0.94 to 0.98.
+   The delay line is what stops the sweep. Its compression exceeds 1 dB at ss and 100 °C from 0.30
+   on, and at ff and 0 °C
+   the quarter itself is 2.90 dB short of linear (2.04 dB at tt and 25 °C, 1.96 dB at ss and 0 °C).
+   The same ff deck reads 0.05 dB with a tenth of the step and 0.91 dB with half of it, so this is
+   the cells' own compression and not the bench, and the line holds 1 dB there only up to about
+   ±29 mV at in0. The quads stay within 1 dB up to 0.40, and the return loss at ss, worst of the
+   termination's spread, is 12.93 to 12.96 dB at every ratio. vtt and the line's common mode do
+   not move (0.572 and 0.521 V at ss at both 0.25 and 0.33), because the pads are AC coupled and
+   no DC flows in the divider. The divider's resistance seen by stage 1 grows only from about 11 to
+   14 Ω, and the tap delay at ss moves from 30.84 to 30.80 ps at 0.33 (delay bench). From 0.40 up
+   w2 trains to its end stop at ss.
+
+   At 0.33 we also ran the lane at ss and ff (``signoff sim signoff/pufir.toml lane --corner
+   ss``, then ff) to see whether the line's compression reaches the eye through PRBS7. The
+   transistor eye is 27.8 mV at ss and 31.5 mV at ff with no PRBS7 errors, against 21.2 and 20.8
+   mV at the quarter in the CI run of commit ceb9ef4, and the model agrees within 1.81 % and 1.96 %.
+   At tt, ss and ff every row of the summer, tap_transfer, line, rl, delay and model benches that
+   holds today also holds at 0.33 (summer's lowest common mode 0.506, 0.472 and 0.537 V, tap delay
+   31.48, 30.80 and 31.33 ps, trained_eye_ratio 0.965, 0.962 and 0.943 with no end stop). So the
+   compression that the step shows does not show in the lane's eye at 0.33, though the step test
+   itself is missed. Whether the step or the lane's eye should decide is for the review of V5.
+
+   Not kept, because from 0.30 up the line misses the 1 dB test at ss and 100 °C, so the ratio
+   stays a quarter. Passing the test at 0.33 needs delay cells that stay linear to about ±73 mV at
+   ff and 0 °C, which is a change to the cell. The quarter itself misses the test at ff and 0 °C.
+
 Taps and summer
 ---------------
 

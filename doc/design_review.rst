@@ -385,8 +385,11 @@ ideal current sinks), not on the slice's netlists.
        also below the ±60 to ±66 mV that the line carries at 0.30 to 0.33.
      - Hold the large-signal gain from in0 to in4 within 1 dB of its small-signal gain at 1.1 × the
        ratio × ±200 mV, and drive tap k through k stages in the weight-transfer deck.
-     - Open. The line bench at ff, 0 °C and ss, 100 °C with a step and PRBS7 at in0 at the chosen
-       ratio; model_agreement at ff.
+     - Open. The line bench now steps the pads by 1.1 × ±200 mV and reads the compression from in0
+       to in4. With the quarter it is 0.78 dB at ss, 100 °C and 2.90 dB at ff, 0 °C, and from a
+       ratio of 0.30 on it exceeds 1 dB at ss, 100 °C too (commit 9241a20), so the ratio stays a
+       quarter. At 0.33 the lane's PRBS7 eye agrees with the model within 2 % at ss and ff (design
+       notes, Termination ratio against the line's range).
    * - V6
      - moderate
      - The summer with the pair compresses by 1.0 and 2.2 dB at 100 and 150 mV differential at ss and
