@@ -366,9 +366,14 @@ Gain budget
 The eye at the summer scales with the full-scale gain from pad to summer: the best eye that the five
 weights allow is about 155 mV for each unit of that gain at every corner (21.6 mV on 0.140 at ss).
 The 50 mV limit at ss therefore needs at least 0.42 with the logic's 0.8 of the best eye, and the
-slice has a third of that. The termination's quarter is kept because the delay line is already past
-its 1 dB range at that swing at ff and 0 °C (2.90 dB from in0 to in4), and a ratio of 0.30 takes it
-past 1 dB at ss and 100 °C too (design notes, Termination ratio against the line's range). The
+slice has less than half of that. The termination gives in0 0.33 of the pad swing, up from a
+quarter: the eye grows with the ratio, and above 0.33 the second tap trains to its end stop at ss.
+The price is the delay line's range. Its large-signal gain from in0 to in4 at 1.1 times the full
+pad swing is 1.28 dB short of its small-signal gain at ss and 100 °C and 4.28 dB at ff and 0 °C
+(against 0.78 and 2.90 dB at the quarter), while each tap's quads stay within 0.78 dB and the
+transistor lane at ss and ff carries PRBS7 with no error and a wider eye (design notes, Termination
+ratio against the line's range). The plan asks 1 dB of the line from in0 to in4 (review finding
+V5), which the quarter already missed at ff and 0 °C and 0.33 misses at ss and 100 °C too. The
 summer's gain is bound by its pole: gain times pole is about 8 GHz at ss for any sizing, with 82 %
 of the summer's capacitance in drain junctions.
 

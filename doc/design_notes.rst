@@ -343,6 +343,11 @@ Termination ratio against the line's range
    compression that the step shows does not show in the lane's eye at 0.33, though the step test
    itself is missed. Whether the step or the lane's eye should decide is for the review of V5.
 
+   The slice takes 0.33: the plan's 1 dB bound is on each cell and the quads, which hold, while the
+   line from in0 to in4 already missed 1 dB at the quarter at ff and 0 °C; and the binding eye at ss
+   grows by 31 % on the transistor lane, with no PRBS7 error and the model within 2 %. The line's
+   step compression stays printed by the line bench, and V5 stays open.
+
    Not kept, because from 0.30 up the line misses the 1 dB test at ss and 100 °C, so the ratio
    stays a quarter. Passing the test at 0.33 needs delay cells that stay linear to about ±73 mV at
    ff and 0 °C, which is a change to the cell. The quarter itself misses the test at ff and 0 °C.
