@@ -5,7 +5,7 @@ CORNER ?= tt
 export TMPDIR ?= /tmp
 
 .PHONY: all lane model test signoff crossed wire-loads channel-plot plots clean logic logic-synth frontend-cases \
-	flow layout-plot gain-loop
+	flow layout-plot gain-loop trim-table
 
 all: test
 
@@ -37,6 +37,13 @@ layout-plot:
 # front-end cases for the logic bench, from the block decks at tt, ss and ff (a few minutes)
 frontend-cases: build/.deps
 	$(PYTHON) generators/frontend_cases.py
+
+# delay trim over all 16 codes at tt, ss and ff into pufir/trim_table.csv, a corner a job (about
+# 12 CPU-minutes a corner)
+TRIM_JOBS ?= 3
+
+trim-table: build/.deps
+	$(PYTHON) -m pufir.trim_table --jobs $(TRIM_JOBS)
 
 # margins of each delay stage's gain loop on the line mismatch bench's line, outside CI
 gain-loop: build/.deps

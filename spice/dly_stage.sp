@@ -19,16 +19,17 @@ Cw0 tail vss {cwire*cscale}
 
 * trim capacitors of one cell
 * Trim MOS capacitors of 3/6/12/24 fins a side have the gate on the output and the inverted
-* trim bit on the channel.
-.subckt dly_trim outp outn trimb3 trimb2 trimb1 trimb0
-Ncapp0 trimb0 outp trimb0 trimb0 nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-Ncapp1 trimb1 outp trimb1 trimb1 nmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-Ncapp2 trimb2 outp trimb2 trimb2 nmos_lvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Ncapp3 trimb3 outp trimb3 trimb3 nmos_lvt l=20n nfin=24 asej={24*1.46e-15} adej={24*1.46e-15} psej={24*1.08e-7} pdej={24*1.08e-7}
-Ncapn0 trimb0 outn trimb0 trimb0 nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-Ncapn1 trimb1 outn trimb1 trimb1 nmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-Ncapn2 trimb2 outn trimb2 trimb2 nmos_lvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Ncapn3 trimb3 outn trimb3 trimb3 nmos_lvt l=20n nfin=24 asej={24*1.46e-15} adej={24*1.46e-15} psej={24*1.08e-7} pdej={24*1.08e-7}
+* trim bit on source and drain. The body stays at vss, because the body of a bulk FinFET is the
+* substrate and cannot follow the trim bit.
+.subckt dly_trim outp outn trimb3 trimb2 trimb1 trimb0 vss
+Ncapp0 trimb0 outp trimb0 vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
+Ncapp1 trimb1 outp trimb1 vss nmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
+Ncapp2 trimb2 outp trimb2 vss nmos_lvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Ncapp3 trimb3 outp trimb3 vss nmos_lvt l=20n nfin=24 asej={24*1.46e-15} adej={24*1.46e-15} psej={24*1.08e-7} pdej={24*1.08e-7}
+Ncapn0 trimb0 outn trimb0 vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
+Ncapn1 trimb1 outn trimb1 vss nmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
+Ncapn2 trimb2 outn trimb2 vss nmos_lvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Ncapn3 trimb3 outn trimb3 vss nmos_lvt l=20n nfin=24 asej={24*1.46e-15} adej={24*1.46e-15} psej={24*1.08e-7} pdej={24*1.08e-7}
 .ends dly_trim
 
 * pre-amplifier stage of the gain error
@@ -85,11 +86,11 @@ Xc2 c1p c1n c2p c2n nbias vctl vdd vss dly_cell fins=6 rload=2128.0
 Xc3 c2p c2n c3p c3n nbias vctl vdd vss dly_cell fins=6 rload=2128.0
 Xc4 c3p c3n c4p c4n nbias vctl vdd vss dly_cell fins=6 rload=2128.0
 Xc5 c4p c4n c5p c5n nbias vctl vdd vss dly_cell fins=6 rload=2128.0
-Xtrim_c1 c1p c1n trimb3 trimb2 trimb1 trimb0 dly_trim
-Xtrim_c2 c2p c2n trimb3 trimb2 trimb1 trimb0 dly_trim
-Xtrim_c3 c3p c3n trimb3 trimb2 trimb1 trimb0 dly_trim
-Xtrim_c4 c4p c4n trimb3 trimb2 trimb1 trimb0 dly_trim
-Xtrim_c5 c5p c5n trimb3 trimb2 trimb1 trimb0 dly_trim
+Xtrim_c1 c1p c1n trimb3 trimb2 trimb1 trimb0 vss dly_trim
+Xtrim_c2 c2p c2n trimb3 trimb2 trimb1 trimb0 vss dly_trim
+Xtrim_c3 c3p c3n trimb3 trimb2 trimb1 trimb0 vss dly_trim
+Xtrim_c4 c4p c4n trimb3 trimb2 trimb1 trimb0 vss dly_trim
+Xtrim_c5 c5p c5n trimb3 trimb2 trimb1 trimb0 vss dly_trim
 * Four times the width at a quarter of R, because this cell drives a tap and the next stage.
 Xc6 c5p c5n outp outn nbias vctl vdd vss dly_cell fins=24 rload=532.0
 

@@ -67,6 +67,7 @@ Documents: `doc/datasheet.rst` (the slice's datasheet, with ports, registers, ga
 | `make layout-plot` | draws the routed logic of a flow run (`FLOW_RUN`, default `build/flow`) into `doc/logic_layout.png` |
 | `make frontend-cases` | runs the block decks at each corner and writes the logic bench's front-end cases in `tests/cases/` |
 | `make plots` | the lane and the model at each corner, with the eye, training, margin-scan and bathtub plots in `doc/` |
+| `make trim-table` | sweeps the delay trim over its 16 codes at tt, ss and ff and writes `pufir/trim_table.csv` with each corner's chosen code |
 | `make gain-loop` | the crossover and phase margin of each delay stage's gain loop at the corner, with and without mismatch, outside CI |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, logs in `build/crossed/` |
 | `make wire-loads` | every corner bench at tt, ss and ff with the wire loads as specified and doubled, outside CI, into `doc/margins.rst` (about an hour on 8 cores) |
