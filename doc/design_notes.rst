@@ -221,6 +221,20 @@ Operating point of the line
    singular. The line's decks carry ``rshunt``, nodesets on the bias and the control, and KLU, without
    which the ff transient stalled within its first 25 ps.
 
+Trim capacitors' body on the trim bit
+   The delay trim's MOS capacitors had source, drain and body all on the inverted trim bit. The
+   kit's FinFETs are bulk devices (bulkmod 1), so the body is the substrate and cannot follow a
+   signal. The body now sits at vss, with source and drain still on the inverted bit. The capacitance
+   that the trim switches is the gate's to its channel, which source and drain set, and the junctions
+   now hang between the bit and vss, reverse biased when the bit is high, where the trim driver
+   carries them. The table made again (``make trim-table``, 34 CPU-minutes) moves
+   every code by at most 0.013 ps and 0.002 dB at tt, ss and ff, with the same steps (1.31, 1.09 and
+   1.51 ps) and the same chosen codes (5, 3 and 6). At those codes the delay bench gives 31.55,
+   30.83 and 31.41 ps, and the line bench stage losses of 1.84, 1.99 and 1.67 dB and stage gains of
+   0.978 to 0.984, 0.953 to 0.980 and 0.988 to 0.998 at 0 and 100 °C, each as before to the
+   printed digit (``signoff sim signoff/pufir.toml delay --corner tt``, then ss and ff, and the same
+   for ``line``, on commit d330907).
+
 Stage loss at the line bench's trim code
    The six cells are first-order, so a stage loses about 0.00183 dB/ps² times the square of its
    delay at 8 GHz (1.40 dB at 27.6 ps and 1.99 dB at 33.0 ps in the ss trim table), or 1.79 dB at

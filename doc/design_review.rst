@@ -315,7 +315,12 @@ is still to be built, and those findings are listed here as open.
      - moderate
      - The delay line's trim capacitors tie the NMOS body to the trim bit, which a bulk FinFET cannot do.
      - Body at vss, and the trim table made again.
-     - Open.
+     - Done at commit d330907. The trim capacitors keep source and drain on the inverted trim bit
+       with the body at vss, and the table made again (``make trim-table``) moves every code by at
+       most 0.013 ps, with the same codes chosen (5, 3 and 6). ``signoff sim signoff/pufir.toml delay`` and ``line`` at
+       tt, ss and ff give tap_delay 31.55, 30.83 and 31.41 ps, stage_loss 1.84, 1.99 and 1.67 dB and
+       stage gains 0.978 to 0.984, 0.953 to 0.980 and 0.988 to 0.998, as before (design notes,
+       Trim capacitors' body on the trim bit).
 
 Review of the summer gain route
 -------------------------------
