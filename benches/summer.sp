@@ -155,5 +155,48 @@ let termratio = mag(v(in0p)-v(in0n))/pad
 let padgainfs = mag(v(sump)-v(sumn))/pad
 echo term_ratio = $&termratio
 echo pad_gain_fs = $&padgainfs
+
+* tail headroom with every weight DAC at midscale
+* At code 0 both lower-pair gates sit at 0.65*vdd and share the current, so the tail is lowest there.
+alter Vone dc = 0
+op
+let tailmid = v(vdd)
+let wspread = 0
+if v(xtap0.tail) < tailmid
+  let tailmid = v(xtap0.tail)
+end
+if abs(v(wp0)-v(wn0)) > wspread
+  let wspread = abs(v(wp0)-v(wn0))
+end
+if v(xtap1.tail) < tailmid
+  let tailmid = v(xtap1.tail)
+end
+if abs(v(wp1)-v(wn1)) > wspread
+  let wspread = abs(v(wp1)-v(wn1))
+end
+if v(xtap2.tail) < tailmid
+  let tailmid = v(xtap2.tail)
+end
+if abs(v(wp2)-v(wn2)) > wspread
+  let wspread = abs(v(wp2)-v(wn2))
+end
+if v(xtap3.tail) < tailmid
+  let tailmid = v(xtap3.tail)
+end
+if abs(v(wp3)-v(wn3)) > wspread
+  let wspread = abs(v(wp3)-v(wn3))
+end
+if v(xtap4.tail) < tailmid
+  let tailmid = v(xtap4.tail)
+end
+if abs(v(wp4)-v(wn4)) > wspread
+  let wspread = abs(v(wp4)-v(wn4))
+end
+* The figure is left out unless every DAC reached midscale, so a failed alter fails the row.
+if wspread < 1e-3
+  echo head_tail_mid_v = $&tailmid
+else
+  echo weight DACs not at midscale, wp-wn up to $&wspread V
+end
 .endc
 .end

@@ -97,7 +97,7 @@ def switched(port, farads, name, control_plus, control_minus, threshold):
             f"C{name} {port} x{name} {farads}\n")
 
 
-def transfer_tap(cubic, sign=1):
+def transfer_tap(cubic, sign=1, tail="0.1"):
     """Differential output w*v + cubic*v^3 volts into the 1 kohm stand-in load, w the weight over full scale."""
     return f"""
 .subckt ffe_tap inp inn wp wn outp outn nbias vdd vss
@@ -105,7 +105,7 @@ Bw w vss v=(v(wp)-v(wn))/0.2
 Bg g vss v={sign}*(v(w)*(v(inp)-v(inn))+({cubic})*(v(inp)-v(inn))*(v(inp)-v(inn))*(v(inp)-v(inn)))
 Bp outp vss i=50u-0.5m*v(g)
 Bn outn vss i=50u+0.5m*v(g)
-Btail tail vss v=0.1
+Btail tail vss v={tail}
 Bca ca vss v=0.25
 Bcb cb vss v=0.3
 .ends ffe_tap
@@ -196,6 +196,27 @@ def test_summer_known_answers(tmp_path):
     # tap 0 at full scale from the pads, through a quarter
     assert figures["term_ratio"] == pytest.approx(0.25, rel=1e-3)
     assert figures["pad_gain_fs"] == pytest.approx(0.25, rel=1e-3)
+
+
+# The stand-in tail sits 0.3 V under the higher lower-pair gate, so 0.1 V at midscale and 0.2 V at
+# full scale, and moves with the tap's input common mode, which is 0.05 V higher at tap 0.
+HEADROOM_TAIL = "max(v(wp),v(wn))-0.3+{slope}*((v(inp)+v(inn))/2-0.55)"
+
+
+@pytest.mark.parametrize("slope, lowest", [(1.0, 0.1), (-1.0, 0.05)])
+def test_summer_tail_headroom_at_midscale(tmp_path, slope, lowest):
+    tap = transfer_tap(0, tail=HEADROOM_TAIL.format(slope=slope))
+    figures = run_bench(tmp_path, "summer.sp", FRONT + SLICERS + BIAS + WDAC + LOAD + tap)
+    assert figures["head_tail_v"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["head_tail_mid_v"] == pytest.approx(lowest, abs=1e-4)
+
+
+def test_summer_tail_headroom_needs_midscale(tmp_path):
+    offset = WDAC.replace("v=0.4+0.1*v(m)", "v=0.4025+0.1*v(m)").replace("v=0.4-0.1*v(m)", "v=0.3975-0.1*v(m)")
+    tap = transfer_tap(0, tail=HEADROOM_TAIL.format(slope=0))
+    figures = run_bench(tmp_path, "summer.sp", FRONT + SLICERS + BIAS + offset + LOAD + tap)
+    assert "head_tail_mid_v" not in figures
+    assert figures["head_tail_v"] == pytest.approx(0.2025, abs=1e-4)
 
 
 def test_summer_reads_the_termination_ratio(tmp_path):
