@@ -286,6 +286,11 @@ runs, keeps its key under both faults.
      - 0.477 V
      - 0.539 V
      - summer (limit 0.45 V)
+   * - tap tail voltage, lowest of the five taps, every weight DAC at midscale
+     - 0.136 V
+     - 0.113 V
+     - 0.160 V
+     - summer (limit 0.08 V, project row)
    * - tap transfer against linear, worst of three codes, two amplitudes, 0 and 100 °C
      - 0.49 dB
      - 0.50 dB
@@ -351,6 +356,11 @@ move the code while it misses by more than half a step. A seed whose trip point 
 that window has no figure and is not counted in the seeds, and the bench then prints an offset of
 at least 24 mV, so the row fails. The raw search covers ±160 mV, beyond the trim range, under the
 same rule.
+
+The tap tail row comes from ``signoff sim signoff/pufir.toml summer`` at each corner on commit
+0ad3fbc, not from the CI run. The bench ends with an operating point at code 0 on every weight DAC,
+where both lower-pair gates sit at 0.65 of the supply and the tail is at its lowest, and at ss and
+0 °C the tail is 0.106 V.
 
 Gain budget
 -----------

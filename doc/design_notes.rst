@@ -304,6 +304,18 @@ Tap bench run time
 Quad headroom
    An slvt quad left 0.11 V across it at ss. The quad is lvt, with 0.22 V.
 
+Tail headroom at midscale
+   The summer bench read the tail's headroom with every weight DAC at full scale, where the
+   conducting lower-pair gate sits at 0.93 of the supply. At midscale both gates sit at 0.65 of the
+   supply and share the current, which leaves the tail at its lowest. The bench now ends with an
+   operating point at code 0 on every DAC and prints the lowest tail of the five taps
+   (head_tail_mid_v), and the project row tap_tail_headroom holds it to the 0.08 V that the
+   architecture gives the tail at ss. It leaves the figure out, and so fails the row, unless every
+   DAC's outputs are within 1 mV of each other. The tail is 0.136, 0.113 and 0.160 V at tt, ss and
+   ff at midscale, against 0.179, 0.121 and 0.221 V at full scale, and 0.106 V at ss and 0 °C
+   (``signoff sim signoff/pufir.toml summer --corner tt``, then ss and ff, and ss with ``--at
+   temp=0``, on commit 0ad3fbc). The row runs at each corner's own temperature.
+
 Trim switch capacitance on one side
    The trim sources' drains loaded outp only and moved Cin by 1.3 % with the sign through Miller
    coupling. NAND gating switches both sides off when a bit is low, for 0.001 %.

@@ -310,7 +310,10 @@ is still to be built, and those findings are listed here as open.
      - The tap's tail keeps 0.1 V at ss only with the weight DAC at midscale, and the summer bench reads
        headroom with every DAC at full scale.
      - Print the tail's headroom at midscale at ss.
-     - Open.
+     - Done at commit 0ad3fbc. The summer bench prints the lowest tail of the five taps with every
+       weight DAC at midscale (head_tail_mid_v), and the project row tap_tail_headroom holds it to
+       0.08 V at every corner: 0.136, 0.113 and 0.160 V at tt, ss and ff, and 0.106 V at ss and
+       0 °C. The lower pair at full scale of either sign (V7) is not printed yet.
    * - R30
      - moderate
      - The delay line's trim capacitors tie the NMOS body to the trim bit, which a bulk FinFET cannot do.
