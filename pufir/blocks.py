@@ -140,10 +140,18 @@ def code_drivers(pins, sign, bits, sweep):
     return lines
 
 
+# Open-circuit drive at the pads for a given amplitude at in0: half is lost in the 50 ohm source,
+# and the termination passes a quarter of the rest.
+PAD_DRIVE = 8
+
+
 def transfer_deck(corner, tap, amplitudes):
     """DC transfer of one tap at every signed code, into the summer with the other taps at zero,
-    then the summer alone at three trim codes with every weight at zero."""
-    # the pads float at vtt, as behind the board's coupling capacitors
+    then the summer alone at three trim codes with every weight at zero.
+
+    The tap sits on its own line node, driven from the pads through the termination and the stages
+    before it, so it sees their source impedance, common mode and compression. The amplitudes are
+    aimed at in0, and the deck writes what reaches the tap."""
     lines = [f"* weight transfer of tap {tap}", header(corner), ".option itl2=200", deck.supplies()]
     codes = deck.Codes(delay_trim=corner.delay_trim, weights=[0] * deck.TAPS)
     weight_pins = [f"c_w{tap}b{bit}" for bit in range(4, -1, -1)]
@@ -151,24 +159,34 @@ def transfer_deck(corner, tap, amplitudes):
     swept = set(weight_pins + trim_pins + [f"c_w{tap}s", "c_st6"])
     text = "\n".join(line for line in front_end(codes, slicers=False).splitlines()
                      if not (line.startswith("Vc_") and line.split()[1] in swept))
-    # drive the tap around the common mode of its own line node, which stays loaded by nothing else
-    text = text.replace(f"Xt{tap} in{tap}p in{tap}n", f"Xt{tap} drvp drvn")
+    # The drive reaches every line node, so each other tap takes its node's common mode alone, or its
+    # leak at code 0 (about 0.1 % of full scale) would count in this tap's gains.
+    for other in range(deck.TAPS):
+        if other != tap:
+            text = text.replace(f"Xt{other} in{other}p in{other}n", f"Xt{other} cm{other} cm{other}")
+            text += f"\nEcm{other} cm{other} 0 vol='(v(in{other}p)+v(in{other}n))/2'"
     lines.append(text)
     lines += code_drivers(weight_pins, f"c_w{tap}s", weight_pins, "wcode")
     lines += code_drivers(trim_pins, "c_st6", trim_pins, "stcode")
     lines += ["Vwcode wcode 0 0", "Vstcode stcode 0 0",
-              f"Ecm cm 0 vol='(v(in{tap}p)+v(in{tap}n))/2'",
-              "Evp drvp cm vin 0 0.5", "Evn drvn cm vin 0 -0.5", "Vin vin 0 0"]
-    low, high = min(amplitudes), max(amplitudes)
+              "* transmitter behind 50 ohm a side around the termination's own level, as behind the",
+              "* board's coupling capacitors",
+              "Evp txp vtt vin 0 0.5", "Evn txn vtt vin 0 -0.5", "Rtxp txp padp 50", "Rtxn txn padn 50",
+              "Vin vin 0 0"]
+    # A DC sweep would let each stage's offset loop cancel the drive, so a 0 V source across the
+    # loop's sense capacitor holds it at its zero-input state, as the capacitor does at signal rates.
+    lines += [f"Vhold{stage} xd{stage}.senp xd{stage}.senn 0" for stage in range(1, 5)]
+    low, high = PAD_DRIVE * min(amplitudes), PAD_DRIVE * max(amplitudes)
     increment = (high - low) / (len(amplitudes) - 1)
     full = deck.WEIGHT_FULL_SCALE
+    vectors = f"v(sump) v(sumn) v(wcode) v(in{tap}p)-v(in{tap}n)"
     # The sign swaps the quad's halves, so the negative codes mirror the positive ones and only
     # full scale is run at both signs to check it. Each code step costs about a second.
     control = [".control",
                f"dc Vin {low:.4f} {high:.4f} {increment:.4f} Vwcode 0 {full} 1",
-               f"wrdata transfer{tap}.txt v(sump) v(sumn) v(wcode)",
+               f"wrdata transfer{tap}.txt {vectors}",
                f"dc Vin {low:.4f} {high:.4f} {increment:.4f} Vwcode {-full} {-full} 1",
-               f"wrdata negative{tap}.txt v(sump) v(sumn) v(wcode)",
+               f"wrdata negative{tap}.txt {vectors}",
                f"dc Vstcode {SUMMER_TRIMS[0]} {SUMMER_TRIMS[-1]} {SUMMER_TRIMS[-1]}",
                f"wrdata summer{tap}.txt v(sump) v(sumn)",
                ".endc", ".end"]
@@ -187,18 +205,21 @@ def transfers(corner, workdir, tap=1, amplitudes=(-0.05, -0.025, 0.0, 0.025, 0.0
     for name in (f"transfer{tap}.txt", f"negative{tap}.txt", f"summer{tap}.txt"):
         (workdir / name).unlink(missing_ok=True)
     _run(transfer_deck(corner, tap, amplitudes), workdir, f"transfer{tap}", store)
-    data = read_wrdata(workdir / f"transfer{tap}.txt", ["sump", "sumn", "code"])
+    data = read_wrdata(workdir / f"transfer{tap}.txt", ["sump", "sumn", "code", "input"])
     count = deck.WEIGHT_FULL_SCALE + 1
     if len(data["time"]) != count * len(amplitudes):
         raise RuntimeError(f"transfer deck: {len(data['time'])} points for {count} codes")
+    reached = np.ptp(data["input"]) / (max(amplitudes) - min(amplitudes))
+    if not 0.5 < reached < 1.5:
+        raise RuntimeError(f"transfer deck: tap {tap} gets {reached:.3f} of the drive aimed at in0")
     table = {}
     for index in range(count):
         rows = slice(index * len(amplitudes), (index + 1) * len(amplitudes))
         weight = int(round(data["code"][rows][0]))
         if weight != index or np.ptp(data["code"][rows]) > 1e-6:
             raise RuntimeError(f"transfer deck: rows out of order at code {weight}")
-        table[weight] = (data["time"][rows], data["sump"][rows] - data["sumn"][rows])
-    negative = read_wrdata(workdir / f"negative{tap}.txt", ["sump", "sumn", "code"])
+        table[weight] = (data["input"][rows], data["sump"][rows] - data["sumn"][rows])
+    negative = read_wrdata(workdir / f"negative{tap}.txt", ["sump", "sumn", "code", "input"])
     if len(negative["time"]) != len(amplitudes):
         raise RuntimeError(f"transfer deck: {len(negative['time'])} points at code -31")
     mirrored = negative["sump"] - negative["sumn"]

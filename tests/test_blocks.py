@@ -105,3 +105,86 @@ def test_shared_corner_drops_only_a_first_comment(tmp_path):
     (tmp_path / "plain.spice").write_text(".subckt bias a b\nR1 a b 1k\n.ends bias\n")
     corner.netlist = tmp_path / "plain.spice"
     assert blocks.shared_corner(corner, tmp_path).netlist.read_text() == (tmp_path / "plain.spice").read_text()
+
+
+# weight transfer through the line
+
+class TransferStore:
+    """Writes the transfer deck's three files as a tap of gain code/31 behind a line of the given gain would."""
+
+    def __init__(self, line_gain=0.97, bend=0.0, negative_sign=-1):
+        self.line_gain, self.bend, self.negative_sign = line_gain, bend, negative_sign
+        self.decks = []
+
+    def run(self, deck_text, workdir, name):
+        self.decks.append(deck_text)
+        sweep = np.array([-0.4, 0.4])
+        tap_input = self.line_gain * sweep / blocks.PAD_DRIVE
+        rows = []
+        for code in range(deck.WEIGHT_FULL_SCALE + 1):
+            # a bend lowers the gain of the small codes only
+            gain = code / 31 * (1 - self.bend * (31 - code) / 31)
+            for drive, level in zip(sweep, tap_input):
+                rows.append([drive, 0.5 + gain * level / 2, drive, 0.5 - gain * level / 2, drive, code, drive, level])
+        np.savetxt(workdir / "transfer1.txt", rows)
+        negative = [[drive, 0.5 + self.negative_sign * level / 2, drive, 0.5 - self.negative_sign * level / 2,
+                     drive, -31, drive, level] for drive, level in zip(sweep, tap_input)]
+        np.savetxt(workdir / "negative1.txt", negative)
+        trims = [[code, 0.5 + 1e-3 * code / 2, code, 0.5 - 1e-3 * code / 2] for code in blocks.SUMMER_TRIMS]
+        np.savetxt(workdir / "summer1.txt", trims)
+
+
+def transfer_corner(tmp_path):
+    from pufir.spice import Corner
+    corner = Corner("tt", tmp_path / "header.spice", tmp_path / "cells.spice", {"vdd": 0.7})
+    corner.delay_trim = 5
+    return corner
+
+
+def test_transfer_gains_known(tmp_path):
+    store = TransferStore()
+    gains, table, summer = blocks.transfers(transfer_corner(tmp_path), tmp_path, tap=1,
+                                            amplitudes=(-0.05, 0.05), store=store)
+    assert gains[31] == pytest.approx(1.0)
+    assert gains[16] == pytest.approx(16 / 31, rel=1e-6)
+    assert gains[-8] == pytest.approx(-8 / 31, rel=1e-6)
+    # the table carries the swing that reached the tap, not the drive
+    assert table[31][0] == pytest.approx([-0.0485, 0.0485])
+    assert summer["trim_step"] == pytest.approx(1e-3)
+
+    bent, _, _ = blocks.transfers(transfer_corner(tmp_path), tmp_path, tap=1, amplitudes=(-0.05, 0.05),
+                                  store=TransferStore(bend=0.5))
+    assert bent[16] == pytest.approx(16 / 31 * (1 - 0.5 * 15 / 31), rel=1e-6)
+
+
+def test_transfer_deck_drives_through_the_line(tmp_path):
+    text = blocks.transfer_deck(transfer_corner(tmp_path), 2, (-0.05, 0.05))
+    # the tap stays on its line node and the pads carry the drive
+    assert "Xt2 in2p in2n w2p w2n sump sumn" in text
+    assert "drvp" not in text
+    # the other taps sit at their own nodes' common mode, with no signal
+    for other in (0, 1, 3, 4):
+        assert f"Xt{other} cm{other} cm{other} w{other}p w{other}n sump sumn" in text
+        assert f"Ecm{other} cm{other} 0 vol='(v(in{other}p)+v(in{other}n))/2'" in text
+    assert "Ecm2" not in text
+    assert "Rtxp txp padp 50" in text and "Evp txp vtt vin 0 0.5" in text
+    assert "dc Vin -0.4000 0.4000 0.8000" in text
+    for stage in range(1, 5):
+        assert f"Vhold{stage} xd{stage}.senp xd{stage}.senn 0" in text
+    assert "v(in2p)-v(in2n)" in text
+
+
+@pytest.mark.parametrize("line_gain", [0.01, 2.0])
+def test_transfer_refuses_a_drive_that_missed_the_tap(tmp_path, line_gain):
+    with pytest.raises(RuntimeError):
+        blocks.transfers(transfer_corner(tmp_path), tmp_path, tap=1, amplitudes=(-0.05, 0.05),
+                         store=TransferStore(line_gain=line_gain))
+
+
+def test_transfer_refuses_a_sign_that_does_not_mirror(tmp_path):
+    with pytest.raises(RuntimeError):
+        blocks.transfers(transfer_corner(tmp_path), tmp_path, tap=1, amplitudes=(-0.05, 0.05),
+                         store=TransferStore(negative_sign=1))
+    with pytest.raises((OSError, ValueError)):
+        blocks.transfers(transfer_corner(tmp_path), tmp_path, tap=1, amplitudes=(-0.05, 0.05),
+                         store=type("Empty", (), {"run": lambda self, *args: None})())
