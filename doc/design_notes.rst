@@ -168,6 +168,63 @@ Fault runs simulating every block deck again
    unchanged, and the nominal run's and both patched runs' wrdata files equal the CI run's byte for
    byte.
 
+Weight transfer from an ideal source
+   The transfer deck that gives the model its code gains cut tap 1 off the line and drove it from E
+   sources around its node's common mode, an ideal amplifier in place of a delay stage. It now drives
+   the pads from 50 Ω a side and reaches tap k through the termination and the k stages before it,
+   so the tap sees their source impedance, common mode and compression. A DC sweep would let each
+   stage's offset loop cancel the drive, so a 0 V source across each loop's sense capacitor holds
+   the loop at its zero-input state, as the 10 pF capacitor does at signal rates. The first try left
+   the other taps on their nodes at code 0, and the drive then reached them too: code 0 read 0.0048
+   of full scale at tt against 0.0010, which is the DAC's own 0.25 mV at code 0, and w2 trained to
+   its end stop. Each other tap now takes its node's common mode alone. With ±50 mV aimed at in0,
+   tap 1 gets ±46.3, ±49.7 and ±42.0 mV at tt, ss and ff, and the code gains move by at most 0.0035,
+   0.0003 and 0.0087 of full scale.
+
+   The lane at each corner before (commit 0ad3fbc) and after (commit 2bdb213), ``signoff sim
+   signoff/pufir.toml lane --corner tt`` and then ss and ff, model figures from the same bench:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - model_agreement
+        - 0.74 %, 0.68 %
+        - 0.89 %, 1.54 %
+        - 4.86 %, 0.36 %
+      * - summer eye, transistors
+        - 24.72, 24.46 mV
+        - 21.25, 20.21 mV
+        - 20.79, 23.93 mV
+      * - model eye
+        - 24.54, 24.63 mV
+        - 21.06, 19.90 mV
+        - 21.80, 23.84 mV
+      * - trained_eye_ratio
+        - 0.933, 0.937
+        - 0.975, 0.921
+        - 0.838, 0.917
+      * - trained weights w0 to w4
+        - 26, 21, −26, −9, 7 and 24, 21, −26, −7, 3
+        - 30, 21, −29, −14, 10 and 28, 21, −28, −10, 7
+        - 28, 21, −23, −9, 9 and 26, 21, −14, −14, 7
+
+   Every row that held still holds, with no end stop and no error at any corner, and energy within
+   0.0005 pJ/bit. The reference eye moves by at most 0.02 mV, so the eyes moved through the training
+   alone. At ss a change of 0.0003 in the gains ended the sign-sign search on other codes, with a
+   model eye 1.2 mV lower, and at ff 2.0 mV higher, so the trained codes depend on the search's path
+   as much as on the circuit. The ss eye that eye_height_ss records is 20.2 mV on this commit.
+
+   The model still takes one table, from the cursor tap, for all five taps. The same deck for each
+   tap at ss (``pufir.blocks.transfers`` for taps 0 to 4 on the corner's own netlist, outside the
+   benches, commit 2bdb213) puts taps 1 to 4 within 0.004 of each other at codes 10 and 21, but tap
+   0, which sits at the termination's higher common mode, 0.028 above tap 1 at code 21 (0.839
+   against 0.811) and 0.030 at most. A table for each tap would cost four more transfer decks a
+   corner, about 40 CPU-seconds each.
+
 Channel
 -------
 

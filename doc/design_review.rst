@@ -263,7 +263,13 @@ is still to be built, and those findings are listed here as open.
      - serious
      - The weight-transfer deck drives tap 1 from E sources with no source impedance.
      - Drive each tap through a real stage behind the termination.
-     - Open.
+     - Done at commit 2bdb213. The deck drives the pads from 50 Ω a side and reaches tap k through
+       the termination and k stages, each offset loop held at its zero-input state and the other
+       taps at their nodes' common mode. model_agreement on the lane bench goes from 0.74, 0.89 and
+       4.86 % to 0.68, 1.54 and 0.36 % at tt, ss and ff, and every row that held still holds. The
+       trained codes moved, and with them the ss eye, from 21.2 to 20.2 mV. The model still applies
+       the cursor tap's table to every tap, and tap 0's differs by up to 0.030 of full scale at ss
+       (design notes, Weight transfer from an ideal source).
    * - R24
      - serious
      - The line mismatch bench runs at tt only, so the offset loops never meet the supply and
