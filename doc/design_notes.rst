@@ -218,6 +218,11 @@ Weight transfer from an ideal source
    model eye 1.2 mV lower, and at ff 2.0 mV higher, so the trained codes depend on the search's path
    as much as on the circuit. The ss eye that eye_height_ss records is 20.2 mV on this commit.
 
+   The model faults behave as before on patched copies of commit 2bdb213 (``signoff sim
+   signoff/pufir.toml model`` at tt, ss and ff). Under wdac_bits_swapped trained_eye_ratio is 0.717,
+   0.664 and 0.782, so the fault is caught. Under summer_load_half training ends with no code at an
+   end stop (w2 at −28, −18 and −26), so that fault is still missed.
+
    The model still takes one table, from the cursor tap, for all five taps. The same deck for each
    tap at ss (``pufir.blocks.transfers`` for taps 0 to 4 on the corner's own netlist, outside the
    benches, commit 2bdb213) puts taps 1 to 4 within 0.004 of each other at codes 10 and 21, but tap
