@@ -295,7 +295,8 @@ Trim capacitors' body on the trim bit
    30.83 and 31.41 ps, and the line bench stage losses of 1.84, 1.99 and 1.67 dB and stage gains of
    0.978 to 0.984, 0.953 to 0.980 and 0.988 to 0.998 at 0 and 100 °C, each as before to the
    printed digit (``signoff sim signoff/pufir.toml delay --corner tt``, then ss and ff, and the same
-   for ``line``, on commit d330907).
+   for ``line``, on commit d330907). The rl, tap_transfer and line_mismatch benches, whose decks hold
+   delay stages, give their former figures at every corner on commit d3f9d5b.
 
 Stage loss at the line bench's trim code
    The six cells are first-order, so a stage loses about 0.00183 dB/ps² times the square of its
