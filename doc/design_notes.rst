@@ -182,7 +182,8 @@ Weight transfer from an ideal source
    0.0003 and 0.0087 of full scale.
 
    The lane at each corner before (commit 0ad3fbc) and after (commit 2bdb213), ``signoff sim
-   signoff/pufir.toml lane --corner tt`` and then ss and ff, model figures from the same bench:
+   signoff/pufir.toml lane --corner tt`` and then ss and ff, with the model figures from the same
+   bench. Each cell gives the figure before and then after.
 
    .. list-table::
       :header-rows: 1
