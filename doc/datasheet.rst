@@ -286,6 +286,11 @@ runs, keeps its key under both faults.
      - 0.476 V
      - 0.539 V
      - summer (limit 0.45 V)
+   * - tap tail voltage, lowest of the five taps, every weight DAC at midscale
+     - 0.136 V
+     - 0.113 V
+     - 0.160 V
+     - summer (limit 0.08 V, project row)
    * - tap transfer against linear, worst of three codes, two amplitudes, 0 and 100 °C
      - 0.49 dB
      - 0.50 dB
@@ -359,6 +364,11 @@ at least 24 mV, so the row fails. The raw search covers ±160 mV, beyond the tri
 same rule. Every decision starts from an undecided output latch and is read once the latch has
 settled. A held decision moves the next trip point away from itself by about 0.9 mV (1.1 mV at ss),
 which these rows leave out (see Output latch memory in the design notes).
+
+The tap tail row comes from ``signoff sim signoff/pufir.toml summer`` at each corner on commit
+0ad3fbc, not from the CI run. The bench ends with an operating point at code 0 on every weight DAC,
+where both lower-pair gates sit at 0.65 of the supply and the tail is at its lowest, and at ss and
+0 °C the tail is 0.106 V.
 
 Gain budget
 -----------

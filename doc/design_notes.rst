@@ -168,6 +168,69 @@ Fault runs simulating every block deck again
    unchanged, and the nominal run's and both patched runs' wrdata files equal the CI run's byte for
    byte.
 
+Weight transfer from an ideal source
+   The transfer deck that gives the model its code gains cut tap 1 off the line and drove it from E
+   sources around its node's common mode, an ideal amplifier in place of a delay stage. It now drives
+   the pads from 50 Ω a side and reaches tap k through the termination and the k stages before it,
+   so the tap sees their source impedance, common mode and compression. A DC sweep would let each
+   stage's offset loop cancel the drive, so a 0 V source across each loop's sense capacitor holds
+   the loop at its zero-input state, as the 10 pF capacitor does at signal rates. The first try left
+   the other taps on their nodes at code 0, and the drive then reached them too: code 0 read 0.0048
+   of full scale at tt against 0.0010, which is the DAC's own 0.25 mV at code 0, and w2 trained to
+   its end stop. Each other tap now takes its node's common mode alone. With ±50 mV aimed at in0,
+   tap 1 gets ±46.3, ±49.7 and ±42.0 mV at tt, ss and ff, and the code gains move by at most 0.0035,
+   0.0003 and 0.0087 of full scale.
+
+   The lane at each corner before (commit 0ad3fbc) and after (commit 2bdb213), ``signoff sim
+   signoff/pufir.toml lane --corner tt`` and then ss and ff, with the model figures from the same
+   bench. Each cell gives the figure before and then after.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - model_agreement
+        - 0.74 %, 0.68 %
+        - 0.89 %, 1.54 %
+        - 4.86 %, 0.36 %
+      * - summer eye, transistors
+        - 24.72, 24.46 mV
+        - 21.25, 20.21 mV
+        - 20.79, 23.93 mV
+      * - model eye
+        - 24.54, 24.63 mV
+        - 21.06, 19.90 mV
+        - 21.80, 23.84 mV
+      * - trained_eye_ratio
+        - 0.933, 0.937
+        - 0.975, 0.921
+        - 0.838, 0.917
+      * - trained weights w0 to w4
+        - 26, 21, −26, −9, 7 and 24, 21, −26, −7, 3
+        - 30, 21, −29, −14, 10 and 28, 21, −28, −10, 7
+        - 28, 21, −23, −9, 9 and 26, 21, −14, −14, 7
+
+   Every row that held still holds, with no end stop and no error at any corner, and energy within
+   0.0005 pJ/bit. The reference eye moves by at most 0.02 mV, so the eyes moved through the training
+   alone. At ss a change of 0.0003 in the gains ended the sign-sign search on other codes, with a
+   model eye 1.2 mV lower, and at ff 2.0 mV higher, so the trained codes depend on the search's path
+   as much as on the circuit. The ss eye that eye_height_ss records is 20.2 mV on this commit.
+
+   The model faults behave as before on patched copies of commit 2bdb213 (``signoff sim
+   signoff/pufir.toml model`` at tt, ss and ff). Under wdac_bits_swapped trained_eye_ratio is 0.717,
+   0.664 and 0.782, so the fault is caught. Under summer_load_half training ends with no code at an
+   end stop (w2 at −28, −18 and −26), so that fault is still missed.
+
+   The model still takes one table, from the cursor tap, for all five taps. The same deck for each
+   tap at ss (``pufir.blocks.transfers`` for taps 0 to 4 on the corner's own netlist, outside the
+   benches, commit 2bdb213) puts taps 1 to 4 within 0.004 of each other at codes 10 and 21, but tap
+   0, which sits at the termination's higher common mode, 0.028 above tap 1 at code 21 (0.839
+   against 0.811) and 0.030 at most. A table for each tap would cost four more transfer decks a
+   corner, about 40 CPU-seconds each.
+
 Channel
 -------
 
@@ -220,6 +283,21 @@ Operating point of the line
    The operating point failed now and then in gmin stepping, with the MOS capacitors' inner nodes going
    singular. The line's decks carry ``rshunt``, nodesets on the bias and the control, and KLU, without
    which the ff transient stalled within its first 25 ps.
+
+Trim capacitors' body on the trim bit
+   The delay trim's MOS capacitors had source, drain and body all on the inverted trim bit. The
+   kit's FinFETs are bulk devices (bulkmod 1), so the body is the substrate and cannot follow a
+   signal. The body now sits at vss, with source and drain still on the inverted bit. The capacitance
+   that the trim switches is the gate's to its channel, which source and drain set, and the junctions
+   now hang between the bit and vss, reverse biased when the bit is high, where the trim driver
+   carries them. The table made again (``make trim-table``, 34 CPU-minutes) moves
+   every code by at most 0.013 ps and 0.002 dB at tt, ss and ff, with the same steps (1.31, 1.09 and
+   1.51 ps) and the same chosen codes (5, 3 and 6). At those codes the delay bench gives 31.55,
+   30.83 and 31.41 ps, and the line bench stage losses of 1.84, 1.99 and 1.67 dB and stage gains of
+   0.978 to 0.984, 0.953 to 0.980 and 0.988 to 0.998 at 0 and 100 °C, each as before to the
+   printed digit (``signoff sim signoff/pufir.toml delay --corner tt``, then ss and ff, and the same
+   for ``line``, on commit d330907). The rl, tap_transfer and line_mismatch benches, whose decks hold
+   delay stages, give their former figures at every corner on commit d3f9d5b.
 
 Stage loss at the line bench's trim code
    The six cells are first-order, so a stage loses about 0.00183 dB/ps² times the square of its
@@ -390,6 +468,18 @@ Tap bench run time
 
 Quad headroom
    An slvt quad left 0.11 V across it at ss. The quad is lvt, with 0.22 V.
+
+Tail headroom at midscale
+   The summer bench read the tail's headroom with every weight DAC at full scale, where the
+   conducting lower-pair gate sits at 0.93 of the supply. At midscale both gates sit at 0.65 of the
+   supply and share the current, which leaves the tail at its lowest. The bench now ends with an
+   operating point at code 0 on every DAC and prints the lowest tail of the five taps
+   (head_tail_mid_v), and the project row tap_tail_headroom holds it to the 0.08 V that the
+   architecture gives the tail at ss. It leaves the figure out, and so fails the row, unless every
+   DAC's outputs are within 1 mV of each other. The tail is 0.136, 0.113 and 0.160 V at tt, ss and
+   ff at midscale, against 0.179, 0.121 and 0.221 V at full scale, and 0.106 V at ss and 0 °C
+   (``signoff sim signoff/pufir.toml summer --corner tt``, then ss and ff, and ss with ``--at
+   temp=0``, on commit 0ad3fbc). The row runs at each corner's own temperature.
 
 Trim switch capacitance on one side
    The trim sources' drains loaded outp only and moved Cin by 1.3 % with the sign through Miller

@@ -263,7 +263,13 @@ is still to be built, and those findings are listed here as open.
      - serious
      - The weight-transfer deck drives tap 1 from E sources with no source impedance.
      - Drive each tap through a real stage behind the termination.
-     - Open.
+     - Done at commit 2bdb213. The deck drives the pads from 50 Ω a side and reaches tap k through
+       the termination and k stages, each offset loop held at its zero-input state and the other
+       taps at their nodes' common mode. model_agreement on the lane bench goes from 0.74, 0.89 and
+       4.86 % to 0.68, 1.54 and 0.36 % at tt, ss and ff, and every row that held still holds. The
+       trained codes moved, and with them the ss eye, from 21.2 to 20.2 mV. The model still applies
+       the cursor tap's table to every tap, and tap 0's differs by up to 0.030 of full scale at ss
+       (design notes, Weight transfer from an ideal source).
    * - R24
      - serious
      - The line mismatch bench runs at tt only, so the offset loops never meet the supply and
@@ -310,12 +316,20 @@ is still to be built, and those findings are listed here as open.
      - The tap's tail keeps 0.1 V at ss only with the weight DAC at midscale, and the summer bench reads
        headroom with every DAC at full scale.
      - Print the tail's headroom at midscale at ss.
-     - Open.
+     - Done at commit 0ad3fbc. The summer bench prints the lowest tail of the five taps with every
+       weight DAC at midscale (head_tail_mid_v), and the project row tap_tail_headroom holds it to
+       0.08 V at every corner: 0.136, 0.113 and 0.160 V at tt, ss and ff, and 0.106 V at ss and
+       0 °C. The lower pair at full scale of either sign (V7) is not printed yet.
    * - R30
      - moderate
      - The delay line's trim capacitors tie the NMOS body to the trim bit, which a bulk FinFET cannot do.
      - Body at vss, and the trim table made again.
-     - Open.
+     - Done at commit d330907. The trim capacitors keep source and drain on the inverted trim bit
+       with the body at vss, and the table made again (``make trim-table``) moves every code by at
+       most 0.013 ps, with the same codes chosen (5, 3 and 6). ``signoff sim signoff/pufir.toml delay`` and ``line`` at
+       tt, ss and ff give tap_delay 31.55, 30.83 and 31.41 ps, stage_loss 1.84, 1.99 and 1.67 dB and
+       stage gains 0.978 to 0.984, 0.953 to 0.980 and 0.988 to 0.998, as before (design notes,
+       Trim capacitors' body on the trim bit).
 
 Review of the summer gain route
 -------------------------------
