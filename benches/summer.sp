@@ -45,7 +45,7 @@ Vtrim1 trim1 0 0
 Vtrim0 trim0 0 {vdd}
 Xline in0p in0n linep linen trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage
 Xw0 hi hi hi hi hi hi wp0 wn0 vdd 0 wdac
-Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd vs0 ffe_tap
+Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd vs0 ffe_tap tail_fins=117 pair_fins=31 quad_fins=52
 Vss0 vs0 0 0
 
 * taps 1 to 4 at the line's common mode, 50 ohm a side
@@ -57,7 +57,7 @@ Rsp1 sp1 in1p 50
 Rsn1 sn1 in1n 50
 Vss1 vs1 0 0
 Xw1 hi hi hi hi hi hi wp1 wn1 vdd 0 wdac
-Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd vs1 ffe_tap
+Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd vs1 ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
 
 Vdp2 sp2 cm dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
 Vdn2 cm sn2 dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
@@ -65,7 +65,7 @@ Rsp2 sp2 in2p 50
 Rsn2 sn2 in2n 50
 Vss2 vs2 0 0
 Xw2 hi hi hi hi hi hi wp2 wn2 vdd 0 wdac
-Xtap2 in2p in2n wp2 wn2 sump sumn nb_tap vdd vs2 ffe_tap
+Xtap2 in2p in2n wp2 wn2 sump sumn nb_tap vdd vs2 ffe_tap tail_fins=108 pair_fins=29 quad_fins=48
 
 Vdp3 sp3 cm dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
 Vdn3 cm sn3 dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
@@ -73,7 +73,7 @@ Rsp3 sp3 in3p 50
 Rsn3 sn3 in3n 50
 Vss3 vs3 0 0
 Xw3 hi hi hi hi hi hi wp3 wn3 vdd 0 wdac
-Xtap3 in3p in3n wp3 wn3 sump sumn nb_tap vdd vs3 ffe_tap
+Xtap3 in3p in3n wp3 wn3 sump sumn nb_tap vdd vs3 ffe_tap tail_fins=54 pair_fins=14 quad_fins=24
 
 Vdp4 sp4 cm dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
 Vdn4 cm sn4 dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
@@ -81,7 +81,7 @@ Rsp4 sp4 in4p 50
 Rsn4 sn4 in4n 50
 Vss4 vs4 0 0
 Xw4 hi hi hi hi hi hi wp4 wn4 vdd 0 wdac
-Xtap4 in4p in4n wp4 wn4 sump sumn nb_tap vdd vs4 ffe_tap
+Xtap4 in4p in4n wp4 wn4 sump sumn nb_tap vdd vs4 ffe_tap tail_fins=40 pair_fins=11 quad_fins=18
 
 .control
 set noaskquit

@@ -47,22 +47,22 @@ Rb1 cb1 kb1 100
 Vb0 cb0 0 dc 0
 Rb0 cb0 kb0 100
 Xw1 ks kb4 kb3 kb2 kb1 kb0 wp1 wn1 vdd 0 wdac
-Xtap1 in1p in1n wp1 wn1 out1p out1n nb_tap vdd 0 ffe_tap
+Xtap1 in1p in1n wp1 wn1 out1p out1n nb_tap vdd 0 ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
 
 * the other four taps share one wdac at weight zero
 Xwz lo lo lo lo lo lo wpz wnz vdd 0 wdac
 Rsp0 cm in0p 50
 Rsn0 cm in0n 50
-Xtap0 in0p in0n wpz wnz sump sumn nb_tap vdd 0 ffe_tap
+Xtap0 in0p in0n wpz wnz sump sumn nb_tap vdd 0 ffe_tap tail_fins=117 pair_fins=31 quad_fins=52
 Rsp2 cm in2p 50
 Rsn2 cm in2n 50
-Xtap2 in2p in2n wpz wnz sump sumn nb_tap vdd 0 ffe_tap
+Xtap2 in2p in2n wpz wnz sump sumn nb_tap vdd 0 ffe_tap tail_fins=108 pair_fins=29 quad_fins=48
 Rsp3 cm in3p 50
 Rsn3 cm in3n 50
-Xtap3 in3p in3n wpz wnz sump sumn nb_tap vdd 0 ffe_tap
+Xtap3 in3p in3n wpz wnz sump sumn nb_tap vdd 0 ffe_tap tail_fins=54 pair_fins=14 quad_fins=24
 Rsp4 cm in4p 50
 Rsn4 cm in4n 50
-Xtap4 in4p in4n wpz wnz sump sumn nb_tap vdd 0 ffe_tap
+Xtap4 in4p in4n wpz wnz sump sumn nb_tap vdd 0 ffe_tap tail_fins=40 pair_fins=11 quad_fins=18
 
 .control
 set noaskquit

@@ -48,22 +48,22 @@ Rb1 cb1 kb1 100
 Vb0 cb0 0 dc 0
 Rb0 cb0 kb0 100
 Xw1 ks kb4 kb3 kb2 kb1 kb0 wp1 wn1 vdd 0 wdac
-Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd 0 ffe_tap
+Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd 0 ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
 
 Xw0 lo lo lo lo lo lo wp0 wn0 vdd 0 wdac
-Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd 0 ffe_tap
+Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd 0 ffe_tap tail_fins=117 pair_fins=31 quad_fins=52
 Rsp2 cm in2p 50
 Rsn2 cm in2n 50
 Xw2 lo lo lo lo lo lo wp2 wn2 vdd 0 wdac
-Xtap2 in2p in2n wp2 wn2 sump sumn nb_tap vdd 0 ffe_tap
+Xtap2 in2p in2n wp2 wn2 sump sumn nb_tap vdd 0 ffe_tap tail_fins=108 pair_fins=29 quad_fins=48
 Rsp3 cm in3p 50
 Rsn3 cm in3n 50
 Xw3 lo lo lo lo lo lo wp3 wn3 vdd 0 wdac
-Xtap3 in3p in3n wp3 wn3 sump sumn nb_tap vdd 0 ffe_tap
+Xtap3 in3p in3n wp3 wn3 sump sumn nb_tap vdd 0 ffe_tap tail_fins=54 pair_fins=14 quad_fins=24
 Rsp4 cm in4p 50
 Rsn4 cm in4n 50
 Xw4 lo lo lo lo lo lo wp4 wn4 vdd 0 wdac
-Xtap4 in4p in4n wp4 wn4 sump sumn nb_tap vdd 0 ffe_tap
+Xtap4 in4p in4n wp4 wn4 sump sumn nb_tap vdd 0 ffe_tap tail_fins=40 pair_fins=11 quad_fins=18
 
 .control
 set noaskquit

@@ -11,6 +11,10 @@ CLOCK_PERIOD = 2 * UI
 TAPS = 5
 WEIGHT_BITS = 5
 WEIGHT_FULL_SCALE = 2 ** WEIGHT_BITS - 1
+
+# Fins of each tap's tail, lower pair and quad, as instanced in pufir_rx. The pair and quad follow
+# the tail, so every tap steers alike at a given code and the cursor's transfer serves all five.
+TAP_FINS = ((117, 31, 52), (90, 24, 40), (108, 29, 48), (54, 14, 24), (40, 11, 18))
 SLICERS = ("sd0", "se0", "sd1", "se1")
 
 
@@ -43,6 +47,12 @@ class Codes:
             levels.update(signed_bits(name, self.slicer_trims[name], 6,
                                       sign_name=f"{name}t6", bit_name=name + "t{}"))
         return levels
+
+
+def tap_size(tap):
+    """The ffe_tap instance parameters of one tap."""
+    tail, pair, quad = TAP_FINS[tap]
+    return f"tail_fins={tail} pair_fins={pair} quad_fins={quad}"
 
 
 def signed_bits(prefix, value, magnitude_bits, sign_name, bit_name):

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from pufir import spice
+from pufir.deck import tap_size
 from pufir.waveform import signed_crossings
 
 TABLE = Path(__file__).resolve().parent / "trim_table.csv"
@@ -146,7 +147,7 @@ def deck(corner, code, workdir):
         "Rsumn vdd sumn 200",
     ]
     for tap in range(4):
-        lines.append(f"Xtap{tap} in{tap}p in{tap}n wz wz sump sumn nb_tap vdd 0 ffe_tap")
+        lines.append(f"Xtap{tap} in{tap}p in{tap}n wz wz sump sumn nb_tap vdd 0 ffe_tap {tap_size(tap)}")
     lines += ["", "* trim code"]
     for bit in range(4):
         lines.append(f"Vtrim{bit} trim{bit} 0 {corner.vdd if code >> bit & 1 else 0.0}")

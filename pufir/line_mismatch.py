@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from pufir import delay, spice
+from pufir.deck import tap_size
 
 SEEDS = (1, 2, 3)
 NODES = [f"in{k}" for k in range(5)]
@@ -84,7 +85,7 @@ def deck(corner, seed, code, workdir, sigma=None, edit=None, commands=None):
     lines += ["", "* taps at weight zero as the line's load", "Vw wz 0 {0.65*vdd}",
               "Rsp1 vdd sump 1k", "Rsn1 vdd sumn 1k"]
     for tap in range(5):
-        lines.append(f"Xt{tap} in{tap}p in{tap}n wz wz sump sumn nb_tap vdd 0 ffe_tap")
+        lines.append(f"Xt{tap} in{tap}p in{tap}n wz wz sump sumn nb_tap vdd 0 ffe_tap {tap_size(tap)}")
 
     lines += ["", "* the loops' operating point is hard to find from scratch, so start them near it"]
     control = delay.CONTROL_GUESS[corner.name]

@@ -224,7 +224,7 @@ def test_read_bounds_missing_garbled_or_crossed_fails(log):
 
 def test_summer_deck_uses_the_slice_cells():
     text = bench.summer_deck(FakeCorner(), 5)
-    assert text.count(" ffe_tap\n") == 5 and text.count(" wdac\n") == 5 and text.count(" dly_stage\n") == 4
+    assert text.count(" ffe_tap ") == 5 and text.count(" wdac\n") == 5 and text.count(" dly_stage\n") == 4
     assert text.count(" slicer\n") == 4 and text.count(" thr_dac\n") == 2
     assert "Xload sump sumn pb_sum 0 0 0 0 0 0 0 vdd 0 ffe_load" in text
     assert "Xbias iref nb_dly nb_tap nb_clk pb_sum vdd 0 bias" in text

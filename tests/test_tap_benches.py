@@ -77,7 +77,7 @@ Cn outn vss 20f
 def capacitance_tap(extra=""):
     """2 fF at each input and 5 fF at each output, plus switched capacitors that follow the weight."""
     return f"""
-.subckt ffe_tap inp inn wp wn outp outn nbias vdd vss
+.subckt ffe_tap inp inn wp wn outp outn nbias vdd vss tail_fins=90 pair_fins=24 quad_fins=40
 Cip inp vss 2f
 Cin inn vss 2f
 Cop outp vss 5f
@@ -100,7 +100,7 @@ def switched(port, farads, name, control_plus, control_minus, threshold):
 def transfer_tap(cubic, sign=1):
     """Differential output w*v + cubic*v^3 volts into the 1 kohm stand-in load, w the weight over full scale."""
     return f"""
-.subckt ffe_tap inp inn wp wn outp outn nbias vdd vss
+.subckt ffe_tap inp inn wp wn outp outn nbias vdd vss tail_fins=90 pair_fins=24 quad_fins=40
 Bw w vss v=(v(wp)-v(wn))/0.2
 Bg g vss v={sign}*(v(w)*(v(inp)-v(inn))+({cubic})*(v(inp)-v(inn))*(v(inp)-v(inn))*(v(inp)-v(inn)))
 Bp outp vss i=50u-0.5m*v(g)

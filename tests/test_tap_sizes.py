@@ -1,0 +1,63 @@
+"""Each tap's size, the same in the slice, the benches and the generated decks."""
+
+import re
+
+import pytest
+
+from pufir import blocks, deck, delay, line_mismatch, slicer_bench, spice
+
+INSTANCE = re.compile(r"^X\w+ in(\d)p in\1n .* ffe_tap(.*)$")
+DECKS = ["spice/pufir_rx.sp", "benches/summer.sp", "benches/tap.sp", "benches/tap_transfer.sp", "benches/rl.sp",
+         "benches/line_gain.sp"]
+
+
+def sizes(text):
+    """Tap index to the parameters of each ffe_tap instance on a line node."""
+    found = {}
+    for line in text.splitlines():
+        if " ffe_tap" not in line or line.startswith((".", "*")):
+            continue
+        match = INSTANCE.match(line)
+        assert match, f"ffe_tap instance off a line node: {line}"
+        tap = int(match.group(1))
+        assert tap not in found, f"tap {tap} twice"
+        found[tap] = match.group(2).strip()
+    return found
+
+
+def corner(tmp_path, name="tt"):
+    params = {"vdd": 0.7, "vt_sigma": 0.011, "rscale": 1.0, "tx_vppd": 0.8, "tx_edge": 20e-12}
+    return spice.Corner(name, tmp_path / "header.sp", spice.ROOT / "spice" / "dly_stage.sp", params)
+
+
+@pytest.mark.parametrize("path", DECKS)
+def test_slice_and_benches_carry_each_taps_size(path):
+    found = sizes((spice.ROOT / path).read_text())
+    assert set(found) >= {0, 2, 3, 4}
+    for tap, parameters in found.items():
+        assert parameters == deck.tap_size(tap)
+
+
+def test_generated_decks_carry_each_taps_size(tmp_path):
+    texts = [blocks.front_end(deck.Codes()), slicer_bench.summer_deck(corner(tmp_path), 5),
+             line_mismatch.deck(corner(tmp_path), 1, 5, tmp_path)]
+    for text in texts:
+        assert sizes(text) == {tap: deck.tap_size(tap) for tap in range(deck.TAPS)}
+    assert sizes(delay.deck(corner(tmp_path), 5, tmp_path)) == {tap: deck.tap_size(tap) for tap in range(4)}
+
+
+def test_pair_and_quad_follow_the_tail():
+    # the cursor is the unit of the first cut, and every tap keeps its current densities within half a fin
+    assert deck.TAP_FINS[1] == (90, 24, 40)
+    for tail, pair, quad in deck.TAP_FINS:
+        assert abs(pair - tail * 24 / 90) <= 0.5
+        assert abs(quad - tail * 40 / 90) <= 0.5
+
+
+def test_a_tap_at_the_wrong_size_is_seen():
+    good = "Xt3 in3p in3n w3p w3n sump sumn nb_tap vdd vss ffe_tap " + deck.tap_size(3)
+    assert sizes(good) == {3: deck.tap_size(3)}
+    assert sizes(good.replace(deck.tap_size(3), deck.tap_size(4)))[3] != deck.tap_size(3)
+    assert sizes(good.replace(" " + deck.tap_size(3), ""))[3] == ""
+    with pytest.raises(AssertionError):
+        sizes(good + "\n" + good)
