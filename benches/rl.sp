@@ -42,7 +42,7 @@ Rsump vdd sump 200
 Rsumn vdd sumn 200
 Xtap0 in0p in0n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=117 pair_fins=31 quad_fins=52
 Xtap1 in1p in1n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
-Xtap2 in2p in2n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=108 pair_fins=29 quad_fins=48
+Xtap2 in2p in2n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
 Xtap3 in3p in3n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=54 pair_fins=14 quad_fins=24
 Xtap4 in4p in4n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=40 pair_fins=11 quad_fins=18
 

@@ -65,7 +65,7 @@ Rsp2 sp2 in2p 50
 Rsn2 sn2 in2n 50
 Vss2 vs2 0 0
 Xw2 hi hi hi hi hi hi wp2 wn2 vdd 0 wdac
-Xtap2 in2p in2n wp2 wn2 sump sumn nb_tap vdd vs2 ffe_tap tail_fins=108 pair_fins=29 quad_fins=48
+Xtap2 in2p in2n wp2 wn2 sump sumn nb_tap vdd vs2 ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
 
 Vdp3 sp3 cm dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)
 Vdn3 cm sn3 dc 0 ac 0 PWL(0 0 1.5n 0 1.52n 0.025 2n 0.025 2.02n -0.025 2.5n -0.025 2.52n 0)

@@ -56,7 +56,7 @@ Rsn0 cm in0n 50
 Xtap0 in0p in0n wpz wnz sump sumn nb_tap vdd 0 ffe_tap tail_fins=117 pair_fins=31 quad_fins=52
 Rsp2 cm in2p 50
 Rsn2 cm in2n 50
-Xtap2 in2p in2n wpz wnz sump sumn nb_tap vdd 0 ffe_tap tail_fins=108 pair_fins=29 quad_fins=48
+Xtap2 in2p in2n wpz wnz sump sumn nb_tap vdd 0 ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
 Rsp3 cm in3p 50
 Rsn3 cm in3n 50
 Xtap3 in3p in3n wpz wnz sump sumn nb_tap vdd 0 ffe_tap tail_fins=54 pair_fins=14 quad_fins=24

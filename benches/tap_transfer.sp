@@ -55,7 +55,7 @@ Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd 0 ffe_tap tail_fins=117 pair_fins=3
 Rsp2 cm in2p 50
 Rsn2 cm in2n 50
 Xw2 lo lo lo lo lo lo wp2 wn2 vdd 0 wdac
-Xtap2 in2p in2n wp2 wn2 sump sumn nb_tap vdd 0 ffe_tap tail_fins=108 pair_fins=29 quad_fins=48
+Xtap2 in2p in2n wp2 wn2 sump sumn nb_tap vdd 0 ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
 Rsp3 cm in3p 50
 Rsn3 cm in3n 50
 Xw3 lo lo lo lo lo lo wp3 wn3 vdd 0 wdac

@@ -32,15 +32,16 @@ Xw1 w1s w1b4 w1b3 w1b2 w1b1 w1b0 w1p w1n vdd vss wdac
 Xw2 w2s w2b4 w2b3 w2b2 w2b1 w2b0 w2p w2n vdd vss wdac
 Xw3 w3s w3b4 w3b3 w3b2 w3b1 w3b0 w3p w3n vdd vss wdac
 Xw4 w4s w4b4 w4b3 w4b2 w4b1 w4b0 w4p w4n vdd vss wdac
-* tap 0 trains at 26 to 30 of 31 on 1.3 of the unit and the eye still grows with it
+* tap 0 trains at 24 to 30 of 31 on 1.3 of the unit, and the eye still grows with it
 Xt0 in0p in0n w0p w0n sump sumn nb_tap vdd vss ffe_tap tail_fins=117 pair_fins=31 quad_fins=52
 * cursor, the unit tail at code 21 that the gain budget assumes
 Xt1 in1p in1n w1p w1n sump sumn nb_tap vdd vss ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
-* tap 2 trains at 25 to 30 of 31 on 1.2 of the unit
-Xt2 in2p in2n w2p w2n sump sumn nb_tap vdd vss ffe_tap tail_fins=108 pair_fins=29 quad_fins=48
-* tap 3 needs at most 0.43 of the unit (code 18 on 0.6)
+* tap 2 trains at 26 to 30 of 31 and stays at the unit, because at 1.2 of it the second delay
+* stage lost 2.01 dB at 8 GHz at ss
+Xt2 in2p in2n w2p w2n sump sumn nb_tap vdd vss ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
+* tap 3 needs at most 0.5 of the unit (code 22 on 0.6)
 Xt3 in3p in3n w3p w3n sump sumn nb_tap vdd vss ffe_tap tail_fins=54 pair_fins=14 quad_fins=24
-* tap 4 needs at most 0.31 of the unit (code 17 on 0.44)
+* tap 4 needs at most 0.31 of the unit (code 17 on 0.44 in the first sizing)
 Xt4 in4p in4n w4p w4n sump sumn nb_tap vdd vss ffe_tap tail_fins=40 pair_fins=11 quad_fins=18
 Xload sump sumn pb_sum st6 st5 st4 st3 st2 st1 st0 vdd vss ffe_load
 
