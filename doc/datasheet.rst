@@ -108,49 +108,49 @@ model decides 10^6 bits of its own (see Error ratio under Margins).
      - 0
      - 0
    * - summer eye height
-     - 24.7 mV
-     - 21.2 mV
-     - 20.8 mV
+     - 33.2 mV
+     - 26.1 mV
+     - 35.1 mV
      - at least 50 mV at ss
    * - summer eye width
-     - 0.787 UI
-     - 0.780 UI
-     - 0.744 UI
+     - 0.850 UI
+     - 0.854 UI
+     - 0.829 UI
      - at least 0.45 UI at ss
    * - energy, clock buffers included
-     - 0.312 pJ/bit
-     - 0.337 pJ/bit
-     - 0.361 pJ/bit
+     - 0.302 pJ/bit
+     - 0.327 pJ/bit
+     - 0.347 pJ/bit
      - at most 1.6 pJ/bit at tt (stretch 1.0)
    * - model eye height against the transistors
-     - 0.74 %
-     - 0.89 %
-     - 4.86 %
+     - 0.45 %
+     - 1.13 %
+     - 1.83 %
      - at most 20 %
    * - model eye height, noise-free (model)
-     - 24.5 mV
-     - 21.1 mV
-     - 21.8 mV
+     - 33.4 mV
+     - 26.4 mV
+     - 34.4 mV
      - at least 50 mV at ss
    * - reference eye, linear program on the same responses (model)
-     - 26.3 mV
-     - 21.6 mV
-     - 26.0 mV
+     - 35.6 mV
+     - 28.8 mV
+     - 35.6 mV
      -
    * - trained eye over the reference eye (model)
-     - 0.933
-     - 0.975
-     - 0.838
+     - 0.939
+     - 0.918
+     - 0.967
      - at least 0.8 (project row)
    * - margin at an estimated 1e-12, 1 mV rms noise and 0.02 UI rms random jitter (model)
-     - 5.7 mV
-     - 3.9 mV
-     - 4.3 mV
+     - 10.3 mV
+     - 6.8 mV
+     - 10.8 mV
      - stretch, 20 mV
    * - sampling instant t_m on the pulse responses
+     - 399.7 ps
+     - 401.2 ps
      - 397.2 ps
-     - 397.3 ps
-     - 395.3 ps
      -
    * - clock path delay t_ck
      - 33.1 ps
@@ -158,14 +158,14 @@ model decides 10^6 bits of its own (see Error ratio under Margins).
      - 25.9 ps
      -
    * - trained weights w0 to w4
-     - 26, 21, −26, −9, 7
-     - 30, 21, −29, −14, 10
-     - 28, 21, −23, −9, 9
+     - 24, 21, −30, −15, 7
+     - 30, 21, −29, −14, 1
+     - 30, 21, −26, −22, 13
      -
    * - trained threshold, summer trim, slicer trims
-     - 5, 0, −1
-     - 3, 0, 0
-     - 4, 0, −1
+     - 6, 0, −1
+     - 6, 0, 1
+     - 7, 0, 0
      -
    * - delay trim code (from ``pufir/trim_table.csv``)
      - 5
@@ -173,15 +173,17 @@ model decides 10^6 bits of its own (see Error ratio under Margins).
      - 6
      -
 
-The summer eye at ss is less than half of the specification's 50 mV, and the model agrees. At ff
-the training ended at 0.84 of the reference eye, against 0.985 in the run before the delay stage's
-gain loop was compensated (design notes, Training at ff after the loop's compensation). The best
-eye that the five weights allow on the ss pulse responses is 21.6 mV, so better codes cannot close the
-gap: the full-scale gain from pad to summer must rise (see the gain budget). The row stays open in
-``signoff/pending``.
+The lane figures come from ``signoff sim signoff/pufir.toml lane --corner tt`` (then ss and ff) on
+commit 39f1e58, after the taps' tails were sized by their weights, and not from the CI run, where
+the five equal taps gave 24.7, 21.2 and 20.8 mV of eye at tt, ss and ff. The summer eye at ss is
+about half of the specification's 50 mV, and the model agrees. The best eye that the five weights
+allow on the ss pulse responses is 28.8 mV, so better codes cannot close the gap: the full-scale gain
+from pad to summer must rise (see the gain budget). The row stays open in ``signoff/pending``. At ff
+the training now ends at 0.97 of the reference eye, against 0.84 with equal taps in the CI run
+(design notes, Training at ff after the loop's compensation).
 
-The eye plots below are drawn (``python -m pufir.plots eye``) from the lane's own run folders in that
-CI run.
+The eye plots below are drawn (``python -m pufir.plots eye``) from the lane's own run folders in the
+CI run, with five equal taps.
 
 .. image:: eye_tt.png
 .. image:: eye_ss.png
@@ -271,30 +273,30 @@ runs, keeps its key under both faults.
      - 688 ns, 1.54 µs
      - 163 ns, 218 ns
      - ``python -m pufir.gain_loop --start``
-   * - tap gain at full scale
-     - 0.662
-     - 0.551
-     - 0.675
+   * - cursor tap gain at full scale
+     - 0.782
+     - 0.624
+     - 0.811
      - summer
    * - summer pole, four slicers as the load
-     - 18.2 GHz
-     - 15.0 GHz
-     - 22.6 GHz
+     - 17.0 GHz
+     - 14.6 GHz
+     - 20.7 GHz
      - summer (limit 12 GHz)
    * - summer common mode, lowest with every tap swinging
-     - 0.509 V
-     - 0.477 V
-     - 0.539 V
+     - 0.513 V
+     - 0.483 V
+     - 0.542 V
      - summer (limit 0.45 V)
    * - tap transfer against linear, worst of three codes, two amplitudes, 0 and 100 °C
-     - 0.49 dB
      - 0.50 dB
-     - 0.45 dB
+     - 0.50 dB
+     - 0.46 dB
      - tap_transfer (limit 1 dB)
    * - input and output capacitance change with the sign
-     - 0.028 %, 0.0002 %
-     - 0.0010 %, 0.0002 %
-     - 0.0013 %, 0.0002 %
+     - 0.012 %, 0.0056 %
+     - 0.0010 %, 0 %
+     - 0.0021 %, 0.0002 %
      - tap (limit 2 %)
    * - return loss to 8 GHz, worst of rscale 0.85 and 1.15
      - 14.0 dB
@@ -333,7 +335,10 @@ runs, keeps its key under both faults.
      - divider (limit 8 cycles)
 
 The line mismatch figures come from ``signoff sim signoff/pufir.toml line_mismatch`` at each corner
-on commit 47220b6, and the CI run gave the same. The bench steps in0 by ±50 mV and reads each level over the
+on commit 47220b6, and the CI run gave the same, as did the same bench on commit 39f1e58 with the taps
+sized by weight. The summer, tap and tap_transfer rows come from ``signoff sim signoff/pufir.toml
+summer --corner tt`` (then ss and ff, and likewise for the other two benches) on commit 39f1e58,
+where the delay, line and rl benches gave the figures above from the CI run within their last digit. The bench steps in0 by ±50 mV and reads each level over the
 last 50 ps of a 600 ps hold. The gain loop figures come from ``SIGNOFF_CORNER=tt python -m
 pufir.gain_loop`` (then ss and ff) on the same commit, outside CI, on the bench's line with its three
 seeds and without mismatch. Stages whose loop sits at a rail under mismatch have no crossover and
@@ -355,12 +360,18 @@ same rule.
 Gain budget
 -----------
 
-The eye at the summer scales with the full-scale gain from pad to summer: the best eye that the five
-weights allow is about 155 mV for each unit of that gain at every corner (21.6 mV on 0.140 at ss).
-The 50 mV limit at ss therefore needs at least 0.42 with the logic's 0.8 of the best eye, and the
-slice has a third of that. The termination's quarter is kept because the line and the quads are
-already near their 1 dB range at that swing, and the summer's gain is bound by its pole: gain times
-pole is about 8 GHz at ss for any sizing, with 82 % of the summer's capacitance in drain junctions.
+The eye at the summer scales with the full-scale gain from pad to summer. With five equal taps the
+best eye that the weights allow was about 155 mV for each unit of that gain through tap 0 at every
+corner (21.6 mV on 0.140 at ss), so the 50 mV limit at ss needs at least 0.42 with the logic's 0.8
+of the best eye. The taps are now sized by the weights they carry (tap 0 at 1.3 of the cursor's
+tail, taps 3 and 4 at 0.6 and 0.44), which lowers the summer's DC current, raises the cursor's gain
+and lets tap 0 carry more of the eye. The best eye at ss is then 28.8 mV, 140 mV for each unit of
+the gain through tap 0 (0.206) and 185 mV for each unit through the cursor (0.156), and the slice
+has about half of the gain it needs. The termination's quarter is kept because the line and the
+quads are already near their 1 dB range at that swing, and the summer's gain is bound by its pole:
+gain times pole was about 8 GHz at ss for every summer sizing tried, with 82 % of the summer's
+capacitance in drain junctions, and is 9.1 GHz with the taps sized by weight (design notes, Tap
+tails by weight). The gain rows below come from the summer bench at each corner on commit 39f1e58.
 
 .. list-table::
    :header-rows: 1
@@ -380,15 +391,15 @@ pole is about 8 GHz at ss for any sizing, with 82 % of the summer's capacitance 
      - 0.953
      - 0.988
      - line
-   * - tap at full scale, in to summer
-     - 0.662
-     - 0.551
-     - 0.675
+   * - cursor tap at full scale, in to summer
+     - 0.782
+     - 0.624
+     - 0.811
      - summer
-   * - pad to summer through tap 0 (stretch row pad_gain_ss, 0.42)
-     - 0.166
-     - 0.140
-     - 0.172
+   * - pad to summer through tap 0 at 1.3 of the cursor's tail (stretch row pad_gain_ss, 0.42)
+     - 0.255
+     - 0.206
+     - 0.269
      - summer
 
 Logic
@@ -792,10 +803,10 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
      - logic_failures (logic bench): five of the nine cases fail in the CI run
    * - ``summer_load_half``
      - the summer load resistors at 500 Ω for 1 kΩ
-     - trained_end_stops (model bench). Not caught in the CI run: w2 trains to −18, −24 and −23 at
-       tt, ss and ff, inside its range. The model's eye falls to 23.3, 18.5 and 23.0 mV, where
-       model_eye_height_ss already misses (model bench on a patched copy of commit cd8afd0). It
-       stands in ``signoff/pending``.
+     - trained_end_stops (model bench): w2 trains to −31 at tt and ss and to −23 at ff, where the
+       clean slice gives −30, −29 and −26, and the model's eye falls to 31.1, 23.6 and 30.0 mV
+       (model bench on a patched copy of commit 39f1e58). With five equal taps it was not caught
+       (w2 at −18, −24 and −23 in the CI run)
    * - ``wdac_bits_swapped``
      - the weight DAC's code buffers of bits 2 and 4 take each other's code bit, so codes 8 to 11
        give less weight than codes 4 to 7 (0.34 to 0.47 of full scale against 0.65 to 0.75 at ss)
@@ -803,7 +814,8 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
        against at least 0.8, where the clean run gives 0.933, 0.975 and 0.985. Training stops w0 at 6
        and w2 at −6 or −7, below the drop at code 8, and the reference eye is unchanged, because
        codes 21 and 31 set both bits. Before the taps voted on eight bits a word it gave 0.758, 0.637
-       and 0.820 (model bench on a patched copy of commit 50e13ff)
+       and 0.820 (model bench on a patched copy of commit 50e13ff), and with the taps sized by weight
+       0.780 and 0.712 at tt and ss (the same on commit 39f1e58)
    * - ``logic_floorplan_small``
      - the logic's core utilisation typed as 75 % for 45 %
      - flow_floorplan_density (flow bench): 0.87 against 0.60 in the CI run, so the bench stops
@@ -811,7 +823,8 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
    * - ``quad_fins``
      - one device of the tap's quad with 48 fins where its three partners have 40
      - tap_cin_change (tap bench): the input capacitance then changes by 1.8 to 5.4 % with the
-       weight's sign over the three corners (CI run), against 2 %
+       weight's sign over the three corners (CI run), against 2 %, and by 4.15, 1.73 and 6.66 % at
+       tt, ss and ff with the taps sized by weight (tap bench on a patched copy of commit 39f1e58)
 
 Crossed corners
 ---------------

@@ -277,7 +277,133 @@ Cascoded summer
 
 Tap current against gain
    Raising the tail current lowers the tap gain, because the bleeders' output conductance grows
-   faster than the quads' gm. The tail is 90 fins.
+   faster than the quads' gm. The cursor's tail is 90 fins, and the other taps are sized by their
+   weights (Tap tails by weight).
+
+Tap tails by weight
+   Every tap had the cursor's 90-fin tail, while the trained codes at ss were 30, 21, −29, −14 and
+   10 (tt 26, 21, −26, −9, 7 and ff 28, 21, −23, −9, 9), so the summer carried the DC current of
+   five full taps for two small ones. Less current in the summer lowers the bleeders' conductance and
+   drain capacitance, and the tap gain rises. The taps are now sized by the weight each one carries,
+   with the lower pair and the quad in proportion to the tail, so every tap steers alike at a code and
+   the cursor's transfer serves all five in the model. Note that the weight DAC compresses toward full
+   scale (code 21 gives 0.81 of it, code 25 0.91 and code 30 0.99 at ss), so a code near the top
+   means more weight than its share of 31.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Tap
+        - Tail, pair, quad fins
+        - Of the unit
+        - Trained codes tt, ss, ff
+      * - 0
+        - 117, 31, 52
+        - 1.3
+        - 24, 30, 30
+      * - 1 (cursor, code 21)
+        - 90, 24, 40
+        - 1
+        - 21, 21, 21
+      * - 2
+        - 90, 24, 40
+        - 1
+        - −30, −29, −26
+      * - 3
+        - 54, 14, 24
+        - 0.6
+        - −15, −14, −22
+      * - 4
+        - 40, 11, 18
+        - 0.44
+        - 7, 1, 13
+
+   The summer now carries 0.87 of the first cut's tap current. Its tap gain at full scale rose from
+   0.551 to 0.624 at ss (0.662 to 0.782 at tt, 0.675 to 0.811 at ff), the pole fell from 15.0 to 14.6
+   GHz at ss, and the lowest common mode rose from 0.477 to 0.483 V. Pad to summer through tap 0 went
+   from 0.140 to 0.206 at ss, of which 1.3 is tap 0's own size, so the eye budget is better read per
+   unit of the cursor's gain: the reference eye at ss is 28.8 mV on 0.156 from pad to summer through
+   the cursor, 185 mV a unit (157 before). The model eye at ss rose from 21.1 to 26.4 mV, at tt from
+   24.5 to 33.4 mV and at ff from 21.8 to 34.4 mV, with the trained eye at 0.94, 0.92 and 0.97 of the
+   reference (0.93, 0.97 and 0.84 before). On the transistors the eye at ss rose from 21.2 to 26.1 mV,
+   at tt from 24.7 to 33.2 mV and at ff from 20.8 to 35.1 mV, with no PRBS7 error and the model within
+   1.9 %. Every other row of the summer, tap, tap_transfer, line, delay, rl and line_mismatch benches
+   holds at tt, ss and ff. The delay, line, rl and line_mismatch figures moved by less than their last
+   printed digit, because the delay stages that set the worst figures still drive unit taps. The
+   figures come from ``signoff sim signoff/pufir.toml summer`` (and the other benches, and ``lane``,
+   which prints the model's figures too) at each corner on commit 39f1e58, against the model bench at
+   each corner and the summer bench at ss on commit dcf9cf8 and the CI run of commit ceb9ef4 for the
+   rest, all on the schematic.
+
+   The fault summer_load_half is now caught. With the load resistors at 500 ohm, w2 trains to its
+   end stop at tt and ss (−31, where the clean slice gives −30 and −29) and to −23 at ff (model
+   bench on a patched copy of commit 39f1e58). wdac_bits_swapped still gives 0.780 and 0.712 of the
+   reference eye at tt and ss, and quad_fins moves the cursor tap's input capacitance by 4.15, 1.73
+   and 6.66 % at tt, ss and ff (tap bench on patched copies of the same commit).
+
+   Taps 0 and 2 train at 24 to 30 of 31 at every size that trained, as they did with equal taps,
+   against the 0.83 of full scale (code 25) that we aimed at. The eye-opening search moves them up
+   while the eye still grows, and the linear program of the reference eye puts both at full scale for
+   every sizing up to 1.5 and 1.3 of the unit, so a tap 0 large enough to stop near code 25 would be
+   larger than 1.5, where the training failed (attempt B below). Taps 3 and 4 stay within 0.83 at every
+   corner. No code reached an end stop.
+
+   Attempts at ss, in units of the cursor's tail for taps 0 to 4, model bench (``signoff sim
+   signoff/pufir.toml model --corner ss``) and summer bench on commit dcf9cf8 with the fins changed
+   in the netlists, schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sizes
+        - Tap gain, pole
+        - Model eye, reference
+        - Codes
+        - Outcome
+      * - 1, 1, 1, 1, 1 (first cut)
+        - 0.551, 15.0 GHz
+        - 21.1, 21.6 mV
+        - 30, 21, −29, −14, 10
+        -
+      * - A: 1.2, 1, 1.16, 0.7, 0.5
+        - 0.597, 14.8 GHz
+        - 24.0, 26.8 mV
+        - 30, 21, −23, −17, 19
+        - taps 3 and 4 larger than they need, not kept
+      * - B: 1.5, 1, 1.3, 0.6, 0.5
+        - 0.550, 15.2 GHz
+        - −27.6, 29.3 mV
+        - −10, 21, 28, −23, −17
+        - training settled on inverted taps 0 and 2 (LMS left w2 near zero, then the search went the
+          wrong way), not kept
+      * - C: 1.3, 1, 1.2, 0.6, 0.44
+        - 0.597, 14.8 GHz
+        - 26.8, 28.3 mV
+        - 30, 21, −30, −13, 12
+        - tt and ff trained well (33.4 and 33.8 mV), but the second delay stage, which drives tap 2,
+          lost 2.01 dB at 8 GHz at ss against 2 dB (line bench), not kept
+      * - D: 1.16, 1, 1.13, 0.6, 0.44
+        - not run
+        - 25.4, 27.3 mV
+        - 30, 21, −31, −7, 4
+        - w2 at its end stop, not kept
+      * - C with tap 2's quad at 40 fins
+        - not run
+        - 26.2, 28.2 mV
+        - 28, 21, −30, −16, 10
+        - meets the stage loss, but tap 2's quad then runs at 1.2 times the cursor's current
+          density, so the cursor's transfer, which the model applies to every tap, no longer holds
+          for it, not kept
+      * - 1.3, 1, 1, 0.6, 0.44
+        - 0.624, 14.6 GHz
+        - 26.4, 28.8 mV
+        - 30, 21, −29, −14, 1
+        - kept (commit 39f1e58)
+
+   The bleeders stay at 12 fins. At 10 fins, about their old current density at the lower current,
+   they sit nearer triode and the tap gain fell to 0.583 at 15.5 GHz at ss (sizes C). At 14 fins it
+   rose to 0.612 at 14.0 GHz, which only trades pole for gain, and the training on that slice
+   settled on inverted taps as in B (model eye −34.3 mV).
 
 Slicer stand-in on the summer bench
    The summer bench loaded the summer with 6 fF a side for the four slicers, more than the slicers

@@ -15,7 +15,7 @@ pufir is a 16 Gb/s NRZ receiver slice for the host side of an optical-module ret
 
 ## Results
 
-Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads) unless it says it comes from the model. They come from the `signoff run` in `.ci/run` on a clean clone of commit ceb9ef4 on 2026-12-21, which took 64.8 minutes (3886 s) of wall time on 8 cores and 210.4 CPU-minutes for the whole of `.ci/run`. That is still over the 150 CPU-minutes that a 2-core machine allows within 120 minutes (`signoff/pending`, flow_run_time): the flow bench took 70.3 CPU-minutes in its steps, 56.7 of them in the detailed router, and the lane benches 36 CPU-minutes at the three corners with the model's block decks, which the model bench then takes from the run's store. The wall time, about twice the 30 minutes that CI aims at, is set by the flow, whose detailed router runs on two threads for 28 minutes. The run ended SIGNOFF OPEN: every row was met or stood in `signoff/pending`, and four of the five planted faults were caught (the logic, the layout and both circuit faults that the specification asks for). The first model fault, summer_load_half, was not caught and stands in `signoff/pending` as a listed miss. Runs use fixed seeds, so a rerun of the same sources gives the same figures. At each corner the logic trains on the model built from that corner's block decks, and the lane then compares 127 PRBS7 bits after 32 settling bits through the transistor slice with the trained codes, which proves no low error rate; the model decides 10^6 bits of its own at each corner. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
+Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads) unless it says it comes from the model. They come from the `signoff run` in `.ci/run` on a clean clone of commit ceb9ef4 on 2026-12-21, which took 64.8 minutes (3886 s) of wall time on 8 cores and 210.4 CPU-minutes for the whole of `.ci/run`. That is still over the 150 CPU-minutes that a 2-core machine allows within 120 minutes (`signoff/pending`, flow_run_time): the flow bench took 70.3 CPU-minutes in its steps, 56.7 of them in the detailed router, and the lane benches 36 CPU-minutes at the three corners with the model's block decks, which the model bench then takes from the run's store. The wall time, about twice the 30 minutes that CI aims at, is set by the flow, whose detailed router runs on two threads for 28 minutes. The run ended SIGNOFF OPEN: every row was met or stood in `signoff/pending`, and four of the five planted faults were caught (the logic, the layout and both circuit faults that the specification asks for). The first model fault, summer_load_half, was not caught in that run. With the taps sized by their weights (commit 39f1e58, outside CI) it drives w2 to its end stop at tt and ss and is caught, so it no longer stands in `signoff/pending`. Runs use fixed seeds, so a rerun of the same sources gives the same figures. At each corner the logic trains on the model built from that corner's block decks, and the lane then compares 127 PRBS7 bits after 32 settling bits through the transistor slice with the trained codes, which proves no low error rate; the model decides 10^6 bits of its own at each corner. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The logic is placed and routed by the kit's stock OpenROAD flow on asap7 (the fl
 | Setup and hold slack, fast corner (FF, 0.77 V, 0 °C) | 172.73 ps, 25.92 ps | at least 0 each |
 | Cells and cell area | 10,716 cells (9,060 from synthesis), 1,289 µm² on a 55.5 µm square die | |
 
-The lane carries PRBS7 without errors at every corner on the codes that the logic found on the model. The summer eye at ss is 21.2 mV against the specification's 50 mV, and the best eye that the five weights allow there is 21.6 mV, so the gap is the slice's gain from pad to summer (0.140 at ss against the 0.42 it needs), not the training. That row and the line's gain under mismatch are explained in `signoff/pending`, `doc/datasheet.rst` and `doc/design_notes.rst`. The adaptation's taps vote on eight bits a word, which brought the synthesised logic from 14,697 cells to 9,060, but the detailed router's time did not fall with it. At ff the trained codes give 0.84 of the best eye that the weights allow, against 0.985 in the run before the delay stage's gain loop was compensated; the project row (0.8) holds, and the cause is not yet found (`doc/design_notes.rst`, Training at ff after the loop's compensation). The flow's `make lvs` cannot run on asap7, so an equivalence proof of the routed netlist stands in for it (`signoff/pending`). With every wire load doubled in place of a layout (`make wire-loads`, outside CI, before the present logic), the deserialiser loses bits at ss and the delay stage's loss at ss passes 2 dB. The datasheet's margin table gives every row's margin both ways.
+The lane carries PRBS7 without errors at every corner on the codes that the logic found on the model. The summer eye at ss is 21.2 mV against the specification's 50 mV, and the best eye that the five weights allow there is 21.6 mV, so the gap is the slice's gain from pad to summer (0.140 at ss against the 0.42 it needs), not the training. With the taps' tails sized by the weights they carry (commit 39f1e58, `signoff sim` outside CI) the eye at ss is 26.1 mV on the transistors and 26.4 mV in the model, against a best eye of 28.8 mV, and the gain through tap 0 is 0.206. That row and the line's gain under mismatch are explained in `signoff/pending`, `doc/datasheet.rst` and `doc/design_notes.rst`. The adaptation's taps vote on eight bits a word, which brought the synthesised logic from 14,697 cells to 9,060, but the detailed router's time did not fall with it. At ff the trained codes give 0.84 of the best eye that the weights allow, against 0.985 in the run before the delay stage's gain loop was compensated; the project row (0.8) holds, and the cause is not yet found (`doc/design_notes.rst`, Training at ff after the loop's compensation). The flow's `make lvs` cannot run on asap7, so an equivalence proof of the routed netlist stands in for it (`signoff/pending`). With every wire load doubled in place of a layout (`make wire-loads`, outside CI, before the present logic), the deserialiser loses bits at ss and the delay stage's loss at ss passes 2 dB. The datasheet's margin table gives every row's margin both ways.
 
 ![Summer eye at ss](doc/eye_ss.png)
 
