@@ -369,8 +369,11 @@ ideal current sinks), not on the slice's netlists.
        3 and 6 % to spare on their tails, not 20 %.
      - Hold the cursor at the current the budget assumes (a unit tail at code 21), size taps 0 and 2
        to about 1.16 and 1.13 of today's tail, and state the eye budget per unit of cursor gain.
-     - Open. A model run at ss with the new tails, trained_eye_ratio at least 0.8 and every code at
-       most 0.83 of its full scale at every corner.
+     - Partly met (commit 39f1e58). The cursor keeps its tail at code 21, tap 0 has 1.3 of it, tap 2
+       the unit and taps 3 and 4 0.6 and 0.44. trained_eye_ratio is 0.939, 0.918 and 0.967 at tt,
+       ss and ff, and taps 3 and 4 train within 0.83 of full scale, but taps 0 and 2 still train at 24
+       to 30 of 31, because the eye grows with them at every size that trained (design notes, Tap
+       tails by weight).
    * - V4
      - minor
      - The low end of the worked range misses the plan's own bound: 1.33 × 0.30 gives 0.40, under
