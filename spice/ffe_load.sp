@@ -31,6 +31,8 @@ Rln vdd outn {1k*rscale}
 
 * bleeders, driven by the common-mode feedback, carry about four fifths of the taps' current.
 * Eight a side so their mismatch averages.
+* They keep 12 fins under the taps' lower current, because at 10 they sit nearer triode and
+* cost more gain than their junctions give back.
 Nbp0 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
 Nbp1 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
 Nbp2 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
