@@ -329,11 +329,12 @@ Tap tails by weight
    at tt from 24.7 to 33.2 mV and at ff from 20.8 to 35.1 mV, with no PRBS7 error and the model within
    1.9 %. Every other row of the summer, tap, tap_transfer, line, delay, rl and line_mismatch benches
    holds at tt, ss and ff. The delay, line, rl and line_mismatch figures moved by less than their last
-   printed digit, because the delay stages that set the worst figures still drive unit taps. The
-   figures come from ``signoff sim signoff/pufir.toml summer`` (and the other benches, and ``lane``,
-   which prints the model's figures too) at each corner on commit 39f1e58, against the model bench at
-   each corner and the summer bench at ss on commit dcf9cf8 and the CI run of commit ceb9ef4 for the
-   rest, all on the schematic.
+   printed digit, because the delay stages that set the worst figures still drive unit taps. The slicer
+   bench, run at ss only on the same netlists, gives 1.03 mV after trim on 32 seeds at the summer's new
+   0.491 V (1.22 mV at 0.485 V before). The figures come from ``signoff sim signoff/pufir.toml summer``
+   (and the other benches, and ``lane``, which prints the model's figures too) at each corner on commit
+   39f1e58, against the model bench at each corner and the summer bench at ss on commit dcf9cf8 and the
+   CI run of commit ceb9ef4 for the rest, all on the schematic.
 
    The fault summer_load_half is now caught. With the load resistors at 500 ohm, w2 trains to its
    end stop at tt and ss (−31, where the clean slice gives −30 and −29) and to −23 at ff (model
@@ -350,7 +351,7 @@ Tap tails by weight
 
    Attempts at ss, in units of the cursor's tail for taps 0 to 4, model bench (``signoff sim
    signoff/pufir.toml model --corner ss``) and summer bench on commit dcf9cf8 with the fins changed
-   in the netlists, schematic:
+   in the netlists (I and J on copies of commit 20fd404), schematic:
 
    .. list-table::
       :header-rows: 1
@@ -399,6 +400,18 @@ Tap tails by weight
         - 26.4, 28.8 mV
         - 30, 21, −29, −14, 1
         - kept (commit 39f1e58)
+      * - I: 1.5, 1, 1, 0.6, 0.44
+        - not run
+        - 28.2, 29.3 mV
+        - 30, 21, −30, −24, 10
+        - trains at tt and ff too (35.3 and 34.3 mV, no end stop), but w3 reaches −27 at tt, so tap
+          3 would need about 0.7; not yet run through the other benches and the lane
+      * - J: 1.3, 1, 1, 0.5, 0.36
+        - not run
+        - 27.9, 29.3 mV
+        - 30, 21, −28, −22, 8
+        - tap 3 near code 25 at ss, where the kept sizing gives −14 at ss and −22 at ff, not checked
+          further
 
    The bleeders stay at 12 fins. At 10 fins, about their old current density at the lower current,
    they sit nearer triode and the tap gain fell to 0.583 at 15.5 GHz at ss (sizes C). At 14 fins it

@@ -39,9 +39,9 @@ Xt1 in1p in1n w1p w1n sump sumn nb_tap vdd vss ffe_tap tail_fins=90 pair_fins=24
 * tap 2 trains at 26 to 30 of 31 and stays at the unit, because at 1.2 of it the second delay
 * stage lost 2.01 dB at 8 GHz at ss
 Xt2 in2p in2n w2p w2n sump sumn nb_tap vdd vss ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
-* tap 3 needs at most 0.5 of the unit (code 22 on 0.6)
+* tap 3 trains at 14 to 22 of 31 on 0.6 of the unit, at most half of the unit's weight
 Xt3 in3p in3n w3p w3n sump sumn nb_tap vdd vss ffe_tap tail_fins=54 pair_fins=14 quad_fins=24
-* tap 4 needs at most 0.31 of the unit (code 17 on 0.44 in the first sizing)
+* tap 4 trains at 1 to 13 of 31 on 0.44 of the unit, at most a quarter of the unit's weight
 Xt4 in4p in4n w4p w4n sump sumn nb_tap vdd vss ffe_tap tail_fins=40 pair_fins=11 quad_fins=18
 Xload sump sumn pb_sum st6 st5 st4 st3 st2 st1 st0 vdd vss ffe_load
 
