@@ -305,13 +305,13 @@ runs, keeps its key under both faults.
      - rl (limit 10 dB)
    * - slicer offset after trim, 32 seeds (see below)
      - 1.22 mV
-     - 1.22 mV
+     - 1.03 mV
      - 1.59 mV
      - slicer (limit 8 mV)
    * - slicer raw offset sigma, trim step and trim range
-     - 32.7 mV, 2.03 mV, ±125 mV
-     - 31.9 mV, 1.93 mV, ±119 mV
-     - 34.2 mV, 2.13 mV, ±131 mV
+     - 33.0 mV, 2.03 mV, ±125 mV
+     - 31.7 mV, 1.88 mV, ±119 mV
+     - 34.3 mV, 2.13 mV, ±131 mV
      - slicer
    * - ck0 duty cycle
      - 51.15 %
@@ -346,11 +346,12 @@ are left out. The start from 0 V is the time the sequencer must wait after power
 margin (see Gain loop crossover against the chain's lag in the design notes).
 
 The slicer rows come from the schematic in their own runs, ``signoff sim signoff/pufir.toml slicer
---corner tt`` (then ss and ff) at commit b3b52ec, not from the CI run. Each of 32 fixed seeds has its
+--corner tt`` (then ss and ff) with the taps sized by weight, on commits 528c7c3 and 0ddd07b (ss),
+whose netlists differ from 39f1e58's only in comments, not from the CI run. Each of 32 fixed seeds has its
 own slicer and threshold DAC with a threshold shift on every transistor. The input sits at the
 summer's own common mode, which the bench reads from an operating point of the summer as it is
-wired in the slice, with every weight at code 0 where offset calibration sets the trims: 0.518 V at
-tt, 0.485 V at ss and 0.546 V at ff. We predict each
+wired in the slice, with every weight at code 0 where offset calibration sets the trims: 0.521 V at
+tt, 0.491 V at ss and 0.548 V at ff (0.518, 0.485 and 0.546 V with five equal taps). We predict each
 seed's trim code from its raw offset, bisect the trimmed trip point within ±24 mV to 0.19 mV, and
 move the code while it misses by more than half a step. A seed whose trip point stays at the edge of
 that window has no figure and is not counted in the seeds, and the bench then prints an offset of

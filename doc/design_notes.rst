@@ -330,11 +330,12 @@ Tap tails by weight
    1.9 %. Every other row of the summer, tap, tap_transfer, line, delay, rl and line_mismatch benches
    holds at tt, ss and ff. The delay, line, rl and line_mismatch figures moved by less than their last
    printed digit, because the delay stages that set the worst figures still drive unit taps. The slicer
-   bench, run at ss only on the same netlists, gives 1.03 mV after trim on 32 seeds at the summer's new
-   0.491 V (1.22 mV at 0.485 V before). The figures come from ``signoff sim signoff/pufir.toml summer``
-   (and the other benches, and ``lane``, which prints the model's figures too) at each corner on commit
-   39f1e58, against the model bench at each corner and the summer bench at ss on commit dcf9cf8 and the
-   CI run of commit ceb9ef4 for the rest, all on the schematic.
+   bench on the same netlists gives 1.22, 1.03 and 1.59 mV after trim at tt, ss and ff on 32 seeds, at
+   the summer's new 0.521, 0.491 and 0.548 V (1.22, 1.22 and 1.59 mV before). The figures come from
+   ``signoff sim signoff/pufir.toml summer`` (and the other benches, and ``lane``, which prints the
+   model's figures too) at each corner on commit 39f1e58, against the model bench at each corner and
+   the summer bench at ss on commit dcf9cf8 and the CI run of commit ceb9ef4 for the rest, all on the
+   schematic.
 
    The fault summer_load_half is now caught. With the load resistors at 500 ohm, w2 trains to its
    end stop at tt and ss (−31, where the clean slice gives −30 and −29) and to −23 at ff (model
