@@ -15,6 +15,7 @@ WEIGHT_FULL_SCALE = 2 ** WEIGHT_BITS - 1
 # Fins of each tap's tail, lower pair and quad, as instanced in pufir_rx. The pair and quad follow
 # the tail, so every tap steers alike at a given code and the cursor's transfer serves all five.
 TAP_FINS = ((117, 31, 52), (90, 24, 40), (90, 24, 40), (54, 14, 24), (40, 11, 18))
+
 SLICERS = ("sd0", "se0", "sd1", "se1")
 
 
