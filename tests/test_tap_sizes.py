@@ -27,7 +27,10 @@ def sizes(text):
 
 def corner(tmp_path, name="tt"):
     params = {"vdd": 0.7, "vt_sigma": 0.011, "rscale": 1.0, "tx_vppd": 0.8, "tx_edge": 20e-12}
-    return spice.Corner(name, tmp_path / "header.sp", spice.ROOT / "spice" / "dly_stage.sp", params)
+    # the line mismatch deck reads the termination's ratio from rx_term, the others need only the stage
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("".join((spice.ROOT / "spice" / f"{cell}.sp").read_text() for cell in ("rx_term", "dly_stage")))
+    return spice.Corner(name, tmp_path / "header.sp", netlist, params)
 
 
 @pytest.mark.parametrize("path", DECKS)
