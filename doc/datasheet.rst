@@ -381,26 +381,23 @@ Gain budget
 The eye at the summer scales with the full-scale gain from pad to summer. With five equal taps the
 best eye that the weights allow was about 155 mV for each unit of that gain through tap 0 at every
 corner (21.6 mV on 0.140 at ss), so the 50 mV limit at ss needs at least 0.42 with the logic's 0.8
-of the best eye. Two changes raise the gain, and the slice still has about half of what it needs.
+of the best eye, and the slice has about half of it.
 
 The taps are sized by the weights they carry (tap 0 at 1.3 of the cursor's tail, taps 3 and 4 at
 0.6 and 0.44), which lowers the summer's DC current, raises the cursor's gain and lets tap 0 carry
-more of the eye. With the termination's quarter the best eye at ss is then 28.8 mV, 140 mV for each
-unit of the gain through tap 0 (0.206) and 185 mV for each unit through the cursor (0.156). The
-summer's gain is bound by its pole: gain times pole was about 8 GHz at ss for every summer sizing
-tried, with 82 % of the summer's capacitance in drain junctions, and is 9.1 GHz with the taps sized
-by weight (design notes, Tap tails by weight).
+more of the eye. The best eye at ss is then 28.8 mV, 140 mV for each unit of the gain through tap 0
+(0.206) and 185 mV for each unit through the cursor (0.156). The summer's gain is bound by its pole:
+gain times pole was about 8 GHz at ss for every summer sizing tried, with 82 % of the summer's
+capacitance in drain junctions, and is 9.1 GHz with the taps sized by weight (design notes, Tap
+tails by weight). The gain rows below come from the summer bench at each corner on commit 39f1e58.
 
-The termination then gives in0 0.33 of the pad swing, up from a quarter: the eye grows with the
-ratio, and above 0.33 the second tap trains to its end stop at ss. The price is the delay line's
-range. Its large-signal gain from in0 to in4 at 1.1 times the full pad swing is 1.28 dB short of its
-small-signal gain at ss and 100 °C and 4.28 dB at ff and 0 °C (against 0.78 and 2.90 dB at the
-quarter), while each tap's quads stay within 0.78 dB and the transistor lane at ss and ff carries
-PRBS7 with no error and a wider eye (design notes, Termination ratio against the line's range). The
-plan asks 1 dB of the line from in0 to in4 (review finding V5), which the quarter already missed at
-ff and 0 °C and 0.33 misses at ss and 100 °C too. The two changes were each measured on their own;
-the gain rows below come from the summer bench at each corner on commit 39f1e58, with the taps
-sized by weight and the quarter.
+The termination's quarter is kept. A larger share of the pad swing raises the eye, but the delay
+line compresses it on the way to the later taps: from in0 to in4 at 1.1 times the full pad swing
+the line is 0.78 dB short of its small-signal gain at ss and 100 °C and 2.90 dB at ff and 0 °C at
+the quarter, and 1.28 and 4.28 dB at 0.33. With the taps sized by weight, 0.33 and 0.30 train the
+second tap to its end stop (−31) at ss, also with that tap at 1.1 of the cursor's tail and with
+the cursor at code 19, where the quarter leaves it at −28 (design notes, Termination ratio against
+the line's range).
 
 .. list-table::
    :header-rows: 1

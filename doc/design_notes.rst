@@ -421,10 +421,44 @@ Termination ratio against the line's range
    compression that the step shows does not show in the lane's eye at 0.33, though the step test
    itself is missed. Whether the step or the lane's eye should decide is for the review of V5.
 
-   The slice takes 0.33: the plan's 1 dB bound is on each cell and the quads, which hold, while the
-   line from in0 to in4 already missed 1 dB at the quarter at ff and 0 °C; and the binding eye at ss
-   grows by 31 % on the transistor lane, with no PRBS7 error and the model within 2 %. The line's
-   step compression stays printed by the line bench, and V5 stays open.
+   The slice took 0.33 for an hour, on the grounds that the plan's 1 dB bound is on each cell and
+   the quads. With the taps sized by weight and the weight transfer driven through the line (commit
+   8f106dd), the model bench (``signoff sim signoff/pufir.toml model --corner C``, schematic) then
+   trained the second tap to its end stop at ss and tt, and a copy of that commit was run with each
+   way out:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trial on 8f106dd
+        - Model eye at ss
+        - w0 to w4 at ss
+        - End stops at ss, tt, ff
+      * - 0.33
+        - 35.6 mV
+        - 30, 21, −31, −18, 9
+        - 1, 1, 0
+      * - 0.33, tap 2 at 1.1 of the cursor's tail
+        - 34.8 mV
+        - 30, 21, −31, −11, 6
+        - 1, 0, not run
+      * - 0.33, cursor at code 19
+        - 34.0 mV
+        - 30, 19, −31, −10, 3
+        - 1, 0, 0
+      * - 0.30
+        - 33.5 mV
+        - 30, 21, −31, −23, 10
+        - 1, 0, not run
+      * - quarter
+        - 25.1 mV
+        - 30, 21, −28, −7, −2
+        - 0, 0, 0
+
+   At 0.33 the reference eye at ss is 37.5 mV with the cursor at 19 and 37.7 mV at 21, so the second
+   tap's range, not the cursor, sets it: the compressed line brings less to the later taps than to
+   in1, and the weights that cancel the tail then lie past the second tap's end stop. The quarter
+   stays, and the 1 dB test from in0 to in4 is the bound it was meant to be.
 
    Not kept, because from 0.30 up the line misses the 1 dB test at ss and 100 °C, so the ratio
    stays a quarter. Passing the test at 0.33 needs delay cells that stay linear to about ±73 mV at

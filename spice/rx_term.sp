@@ -1,13 +1,11 @@
-* rx_term: 50 ohm pad termination with a third-swing tap for the delay line
+* rx_term: 50 ohm pad termination with a quarter-swing tap for the delay line
 .subckt rx_term padp padn inp inn vtt vdd vss
 
-* 33.5 + 16.5 ohm a side, so inp/inn carry 0.33 of the pad swing. The eye at ss grows with the
-* ratio; above 0.33 the second tap trains to its end stop at ss, and the line's compression from
-* in0 to in4 at full swing grows past 1.28 dB at ss and 100 C (design notes, Termination ratio).
-Rtopp padp inp {33.5*rscale}
-Rbotp inp vtt {16.5*rscale}
-Rtopn padn inn {33.5*rscale}
-Rbotn inn vtt {16.5*rscale}
+* 37.5 + 12.5 ohm a side, so inp/inn carry a quarter of the pad swing
+Rtopp padp inp {37.5*rscale}
+Rbotp inp vtt {12.5*rscale}
+Rtopn padn inn {37.5*rscale}
+Rbotn inn vtt {12.5*rscale}
 
 * termination voltage at 0.86 vdd, near the delay stages' output common mode
 Rvtthi vdd vtt {1400*rscale}
