@@ -405,8 +405,10 @@ ideal current sinks), not on the slice's netlists.
      - Open. The line bench now steps the pads by 1.1 × ±200 mV and reads the compression from in0
        to in4. With the quarter it is 0.78 dB at ss, 100 °C and 2.90 dB at ff, 0 °C, and from a
        ratio of 0.30 on it exceeds 1 dB at ss, 100 °C too (commit 9241a20), so the ratio stays a
-       quarter. At 0.33 the lane's PRBS7 eye agrees with the model within 2 % at ss and ff (design
-       notes, Termination ratio against the line's range).
+       quarter. At 0.33 the lane's PRBS7 eye agrees with the model within 2 % at ss and ff, but with
+       the taps sized by weight and the weight transfer driven through the stages (commit 8f106dd)
+       0.30 and 0.33 train the second tap to its end stop at ss (design notes, Termination ratio
+       against the line's range). The quarter still misses the test at ff, 0 °C.
    * - V6
      - moderate
      - The summer with the pair compresses by 1.0 and 2.2 dB at 100 and 150 mV differential at ss and
