@@ -12,7 +12,7 @@ against a threshold, and a 1:4 deserialiser on each half brings their decisions 
 Every figure here is from the schematic (pre-layout SPICE subcircuits on the kit's predictive
 models, estimated wire loads of 0.15 fF a net) unless it says it comes from the model. Nothing
 analog is drawn on ASAP7. Unless a line says otherwise, a figure comes from the clean-clone CI run
-named in the README (``signoff run signoff/pufir.toml``, 2026-12-21, commit ceb9ef4).
+named in the README (``signoff run signoff/pufir.toml``, 2026-12-21, commit 6180cb4).
 
 Operating conditions
 --------------------
@@ -108,29 +108,29 @@ model decides 10^6 bits of its own (see Error ratio under Margins).
      - 0
      - 0
    * - summer eye height
-     - 33.2 mV
-     - 26.1 mV
-     - 35.1 mV
+     - 33.1 mV
+     - 24.9 mV
+     - 35.3 mV
      - at least 50 mV at ss
    * - summer eye width
-     - 0.850 UI
-     - 0.854 UI
-     - 0.829 UI
+     - 0.870 UI
+     - 0.900 UI
+     - 0.845 UI
      - at least 0.45 UI at ss
    * - energy, clock buffers included
-     - 0.302 pJ/bit
+     - 0.301 pJ/bit
      - 0.327 pJ/bit
      - 0.347 pJ/bit
      - at most 1.6 pJ/bit at tt (stretch 1.0)
    * - model eye height against the transistors
-     - 0.45 %
-     - 1.13 %
-     - 1.83 %
+     - 0.12 %
+     - 0.55 %
+     - 1.45 %
      - at most 20 %
    * - model eye height, noise-free (model)
-     - 33.4 mV
-     - 26.4 mV
-     - 34.4 mV
+     - 33.0 mV
+     - 25.1 mV
+     - 34.8 mV
      - at least 50 mV at ss
    * - reference eye, linear program on the same responses (model)
      - 35.6 mV
@@ -138,14 +138,14 @@ model decides 10^6 bits of its own (see Error ratio under Margins).
      - 35.6 mV
      -
    * - trained eye over the reference eye (model)
-     - 0.939
-     - 0.918
-     - 0.967
+     - 0.929
+     - 0.871
+     - 0.977
      - at least 0.8 (project row)
    * - margin at an estimated 1e-12, 1 mV rms noise and 0.02 UI rms random jitter (model)
-     - 10.3 mV
-     - 6.8 mV
-     - 10.8 mV
+     - 10.1 mV
+     - 6.1 mV
+     - 10.9 mV
      - stretch, 20 mV
    * - sampling instant t_m on the pulse responses
      - 399.7 ps
@@ -158,14 +158,14 @@ model decides 10^6 bits of its own (see Error ratio under Margins).
      - 25.9 ps
      -
    * - trained weights w0 to w4
-     - 24, 21, −30, −15, 7
-     - 30, 21, −29, −14, 1
-     - 30, 21, −26, −22, 13
+     - 30, 21, −25, −13, 5
+     - 30, 21, −28, −7, −2
+     - 30, 21, −28, −20, 10
      -
    * - trained threshold, summer trim, slicer trims
-     - 6, 0, −1
-     - 6, 0, 1
-     - 7, 0, 0
+     - 7, 0, −1
+     - 6, 0, 0
+     - 6, 0, 0
      -
    * - delay trim code (from ``pufir/trim_table.csv``)
      - 5
@@ -173,17 +173,16 @@ model decides 10^6 bits of its own (see Error ratio under Margins).
      - 6
      -
 
-The lane figures come from ``signoff sim signoff/pufir.toml lane --corner tt`` (then ss and ff) on
-commit 39f1e58, after the taps' tails were sized by their weights, and not from the CI run, where
-the five equal taps gave 24.7, 21.2 and 20.8 mV of eye at tt, ss and ff. The summer eye at ss is
-about half of the specification's 50 mV, and the model agrees. The best eye that the five weights
-allow on the ss pulse responses is 28.8 mV, so better codes cannot close the gap: the full-scale gain
-from pad to summer must rise (see the gain budget). The row stays open in ``signoff/pending``. At ff
-the training now ends at 0.97 of the reference eye, against 0.84 with equal taps in the CI run
-(design notes, Training at ff after the loop's compensation).
+The lane figures come from the CI run, with the taps sized by their weights and the weight transfer
+driven through the line. The summer eye at ss is about half of the specification's 50 mV, and the
+model agrees. The best eye that the five weights allow on the ss pulse responses is 28.8 mV, so better
+codes cannot close the gap: the full-scale gain from pad to summer must rise (see the gain budget).
+The row stays open in ``signoff/pending``. With five equal taps the CI run of commit ceb9ef4 gave
+24.7, 21.2 and 20.8 mV, and the training at ff ended at 0.84 of the reference eye; it now ends at
+0.98 (design notes, Training at ff after the loop's compensation).
 
 The eye plots below are drawn (``python -m pufir.plots eye``) from the lane's own run folders in the
-CI run, with five equal taps.
+CI run.
 
 .. image:: eye_tt.png
 .. image:: eye_ss.png
@@ -285,13 +284,13 @@ runs, keeps its key under both faults.
      - summer (limit 12 GHz)
    * - summer common mode, lowest with every tap swinging
      - 0.513 V
-     - 0.483 V
+     - 0.482 V
      - 0.542 V
      - summer (limit 0.45 V)
    * - tap tail voltage, lowest of the five taps, every weight DAC at midscale
-     - 0.136 V
-     - 0.113 V
-     - 0.160 V
+     - 0.134 V
+     - 0.111 V
+     - 0.159 V
      - summer (limit 0.08 V, project row)
    * - tap transfer against linear, worst of three codes, two amplitudes, 0 and 100 °C
      - 0.50 dB
@@ -309,13 +308,13 @@ runs, keeps its key under both faults.
      - 15.2 dB
      - rl (limit 10 dB)
    * - slicer offset after trim, 32 seeds (see below)
-     - 1.22 mV
+     - 1.03 mV
      - 1.03 mV
      - 1.41 mV
      - slicer (limit 8 mV)
    * - slicer raw offset sigma, trim step and trim range
      - 32.7 mV, 2.03 mV, ±125 mV
-     - 31.7 mV, 1.93 mV, ±119 mV
+     - 31.7 mV, 1.88 mV, ±119 mV
      - 34.3 mV, 2.13 mV, ±131 mV
      - slicer
    * - ck0 duty cycle
@@ -357,7 +356,8 @@ are left out. The start from 0 V is the time the sequencer must wait after power
 margin (see Gain loop crossover against the chain's lag in the design notes).
 
 The slicer rows come from the schematic in their own runs, ``signoff sim signoff/pufir.toml slicer
---corner tt`` (then ss and ff) at commit 55a306b, not from the CI run. Each of 32 fixed seeds has its
+--corner tt`` (then ss and ff) at commit 55a306b, and the CI run gave the same with the taps sized
+by weight, except 1.03 mV at tt (1.22 with five equal taps). Each of 32 fixed seeds has its
 own slicer and threshold DAC with a threshold shift on every transistor. The input sits at the
 summer's own common mode, which the bench reads from an operating point of the summer as it is
 wired in the slice, with every weight at code 0 where offset calibration sets the trims: 0.521 V at
@@ -370,8 +370,8 @@ same rule. Every decision starts from an undecided output latch and is read once
 settled. A held decision moves the next trip point away from itself by about 0.9 mV (1.1 mV at ss),
 which these rows leave out (see Output latch memory in the design notes).
 
-The tap tail row comes from ``signoff sim signoff/pufir.toml summer`` at each corner on commit
-0ad3fbc, not from the CI run. The bench ends with an operating point at code 0 on every weight DAC,
+The tap tail row comes from the CI run (0.136, 0.113 and 0.160 V with five equal taps, ``signoff sim
+signoff/pufir.toml summer`` at each corner on commit 0ad3fbc). The bench ends with an operating point at code 0 on every weight DAC,
 where both lower-pair gates sit at 0.65 of the supply and the tail is at its lowest, and at ss and
 0 °C the tail is 0.106 V.
 

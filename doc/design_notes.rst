@@ -134,6 +134,12 @@ Training at ff after the loop's compensation
    still agrees with the transistors within 4.9 %. Not yet investigated; the training trace is in the
    lane's run folder at ff (training.csv).
 
+   In the clean-clone CI run of commit 6180cb4, with the taps sized by weight and the weight transfer
+   driven through the line, the training at ff ends at 0.977 of the reference eye (w2 at −28) and the
+   model agrees within 1.45 %. The cause of the 0.838 was not found; the fit of the transfer table at
+   ff (4.86 % of model error before, 0.36 % with the transfer through the line on five equal taps)
+   points at the old deck's stand-in stage.
+
 Planted model fault that training survives
    With the retimed words the summer-load fault no longer drives w2 to its end stop, so another circuit
    fault was needed that the model bench catches on a met row. A fault that closes the eye makes the
