@@ -124,15 +124,20 @@ def summer_deck(corner, delay_trim):
     return "\n".join(lines) + "\n"
 
 
+def printed(log, name, what=None):
+    """The number that a run printed as `name = value`. A missing or garbled value fails."""
+    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    if not match:
+        raise SpiceError(f"the run printed no {what or name}")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise SpiceError(f"garbled {what or name}: {match.group(0)}") from None
+
+
 def read_common_mode(log, vdd):
     """The summer's common mode that the operating point printed. A missing or garbled value fails."""
-    match = re.search(r"^input_cm\s*=\s*(\S+)", log, re.M)
-    if not match:
-        raise SpiceError("the operating point printed no common mode")
-    try:
-        value = float(match.group(1))
-    except ValueError:
-        raise SpiceError(f"garbled common mode: {match.group(0)}") from None
+    value = printed(log, "input_cm", "common mode")
     if not 0 < value < vdd:
         raise SpiceError(f"common mode {value} V lies outside the supply")
     return value
@@ -430,15 +435,7 @@ def search_control(common_mode, search, vdd):
 
 def read_bounds(log):
     """The last bracket that a search run printed. A missing or garbled value fails."""
-    found = {}
-    for name in ("low", "high"):
-        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-        if not match:
-            raise SpiceError(f"the search printed no {name} bound")
-        try:
-            found[name] = float(match.group(1))
-        except ValueError:
-            raise SpiceError(f"garbled bound: {match.group(0)}") from None
+    found = {name: printed(log, name, f"{name} bound") for name in ("low", "high")}
     if not found["low"] <= found["high"]:
         raise SpiceError(f"bounds out of order: {found}")
     return found["low"], found["high"]
@@ -453,15 +450,7 @@ INTERRUPTED = re.compile(r".*\btran simulation interrupted")
 def read_reads(log, steps, vdd):
     """How the search run read its decisions. Every interruption must be the settling stop, and every
     step must start with the output latch undecided. A missing or garbled value fails."""
-    found = {}
-    for name in ("late", "open", "latest", "start"):
-        match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-        if not match:
-            raise SpiceError(f"the search printed no {name}")
-        try:
-            found[name] = float(match.group(1))
-        except ValueError:
-            raise SpiceError(f"garbled {name}: {match.group(0)}") from None
+    found = {name: printed(log, name) for name in ("late", "open", "latest", "start")}
     stops = len(STOPPED.findall(log))
     interruptions = len(re.findall(r"tran simulation interrupted", log))
     if stops != interruptions or stops > steps:
