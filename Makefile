@@ -5,7 +5,7 @@ CORNER ?= tt
 export TMPDIR ?= /tmp
 
 .PHONY: all lane model test signoff crossed wire-loads channel-plot plots clean logic logic-synth frontend-cases \
-	flow layout-plot gain-loop trim-table
+	flow layout-plot gain-loop trim-table merged-check
 
 all: test
 
@@ -48,6 +48,19 @@ trim-table: build/.deps
 # margins of each delay stage's gain loop on the line mismatch bench's line, outside CI
 gain-loop: build/.deps
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m pufir.gain_loop
+
+# The five taps' pulse decks on the netlist as signoff composes it and on its copy with the parallel
+# units merged, outside CI. A model bench run composes the corner's header and netlist, and it exits
+# non-zero while a model row is open, so its status is ignored here. MODEL_RUN=build/x/spec/model/ss
+# takes the two files from an earlier model run at that corner instead.
+MODEL_RUN ?=
+
+merged-check: build/.deps
+ifeq ($(MODEL_RUN),)
+	-signoff sim signoff/pufir.toml model --corner $(CORNER) --out build/merged_check/$(CORNER)/model
+endif
+	$(PYTHON) -m pufir.merged_check --corner $(CORNER) \
+	  --inputs $(or $(MODEL_RUN),build/merged_check/$(CORNER)/model/spec/model/$(CORNER))
 
 test: build/.deps
 	$(PYTHON) -m pytest -q tests
