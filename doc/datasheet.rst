@@ -237,11 +237,16 @@ runs, keeps its key under both faults.
      - 1.99 dB
      - 1.67 dB
      - line (limit 2 dB)
-   * - compression from in0 to in4 at 1.1 times a quarter of ±200 mV on the pads
+   * - line compression from in0 to in4 at 1.1 times a quarter of ±200 mV on the pads, 0 °C
      - 2.48 dB
      - 1.96 dB
      - 2.90 dB
-     - line, at 0 °C
+     - line
+   * - the same at 100 °C
+     - 1.13 dB
+     - 0.78 dB
+     - 1.44 dB
+     - line
    * - in4 offset and worst tap-input offset, three mismatch seeds
      - 1.12 mV, 6.22 mV
      - 2.75 mV, 10.45 mV
@@ -338,11 +343,16 @@ runs, keeps its key under both faults.
      - 1.97 cycles
      - divider (limit 8 cycles)
 
-The line's compression and the summer's lowest common mode come from ``signoff sim
-signoff/pufir.toml line --corner tt`` (then ss and ff, and the same for the summer bench) on commit
-9241a20, whose benches drive the line and every tap with the termination's share of the pads'
-swing. The line stays within 1 dB of its small-signal gain only at ss and 100 °C (0.78 dB), and
-at the corners' own temperatures it compresses by 2.04 dB at tt and 2.90 dB at ff.
+The line's compression comes from one run of ``signoff sim signoff/pufir.toml line --corner tt``
+(then ss and ff) on commit 63c8fe5, which runs the line bench at each corner's own temperature and
+at 0 and 100 °C. The pads step by 1.1 times ±200 mV, so in0 swings by ±55 mV, and the bench compares
+the line's gain from in0 to in4 over that step with its small-signal gain at 100 MHz. At 25 °C the
+line compresses by 2.04 dB at tt. It stays within 1 dB of its small-signal gain only at ss and
+100 °C, and it compresses most at ff and 0 °C.
+
+The summer's lowest common mode comes from ``signoff sim signoff/pufir.toml summer --corner tt``
+(then ss and ff) on commit 9241a20, whose bench drives every tap with the termination's share of the
+pads' swing.
 
 The line mismatch figures come from ``signoff sim signoff/pufir.toml line_mismatch`` at each corner
 on commit 47220b6, and the CI run gave the same, as did the same bench on commit 39f1e58 with the taps
@@ -392,12 +402,11 @@ capacitance in drain junctions, and is 9.1 GHz with the taps sized by weight (de
 tails by weight). The gain rows below come from the summer bench at each corner on commit 39f1e58.
 
 The termination's quarter is kept. A larger share of the pad swing raises the eye, but the delay
-line compresses it on the way to the later taps: from in0 to in4 at 1.1 times the full pad swing
-the line is 0.78 dB short of its small-signal gain at ss and 100 °C and 2.90 dB at ff and 0 °C at
-the quarter, and 1.28 and 4.28 dB at 0.33. With the taps sized by weight, 0.33 and 0.30 train the
-second tap to its end stop (−31) at ss, also with that tap at 1.1 of the cursor's tail and with
-the cursor at code 19, where the quarter leaves it at −28 (design notes, Termination ratio against
-the line's range).
+line compresses it on the way to the later taps. At the quarter the line holds 1 dB only at ss and
+100 °C (line compression in the blocks table), and a larger share compresses it further. With the
+taps sized by weight, 0.33 and 0.30 train the second tap to its end stop (−31) at ss, also with that
+tap at 1.1 of the cursor's tail and with the cursor at code 19, where the quarter leaves it at −28
+(design notes, Termination ratio against the line's range).
 
 .. list-table::
    :header-rows: 1

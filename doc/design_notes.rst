@@ -123,6 +123,43 @@ Parallel units in nominal decks
    parallel, which doubled the threshold DAC's gates and left the clock deck with no operating point;
    groups are now kept within one definition.
 
+   The comparison was made again at every corner. ``python3 -m pufir.merged_check --corner tt``
+   (then ss and ff) copies the header and netlist that signoff composes for the model bench and runs
+   the five taps' pulse decks once on that netlist and once on its merged copy. ``make merged-check``
+   runs the model bench for those two files first. Each figure below is the largest difference
+   between the two responses as a fraction of the tap's peak, over the whole response, at the peak,
+   and at the sampling instant where the reference eye of the unmerged responses is tallest with the
+   cursor at two thirds of full scale (within 4 ps of the model's t_m). The figures are from the
+   schematic, on commit c461b28, with the inputs from ``signoff sim signoff/pufir.toml model
+   --corner tt,ss,ff`` on commit 63c8fe5. The check allows 0.5 %.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Whole response, worst tap
+        - Peak
+        - Sampling instant
+        - CPU-seconds of the five decks, unmerged and merged
+      * - tt, 25 °C
+        - 0.0007 % (tap 2)
+        - 0.0003 %
+        - 0.0003 %
+        - 86, 66
+      * - ss, 100 °C
+        - 0.0008 % (tap 4)
+        - 0.0004 %
+        - 0.0002 %
+        - 96, 73
+      * - ff, 0 °C
+        - 0.0066 % (tap 3)
+        - 0.0019 %
+        - 0.0018 %
+        - 88, 60
+
+   The largest, tap 3 at ff, is 0.48 µV on its 7.3 mV peak, so the nominal decks keep the merged
+   netlist at every corner.
+
 Training at ff after the loop's compensation
    In the clean-clone CI run of commit ceb9ef4 the logic trained at ff to w0 to w4 of 28, 21, −23,
    −9 and 9, a model eye of 21.8 mV against the 26.0 mV that the weights allow (trained_eye_ratio

@@ -430,3 +430,39 @@ ideal current sinks), not on the slice's netlists.
 Two cases were worked without a fault. The return loss stays near 11 dB at 8 GHz whatever the
 ratio, because the line's load reaches the pad scaled by the square of the ratio. The stand-in quads
 stay within 1 dB at ±66 mV at every corner.
+
+Review at the fourth landing
+----------------------------
+
+The slice at commit 63c8fe5 was read again at the fourth landing, with the clean-clone CI run of
+that commit. Its findings are listed here as they are answered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - R39
+     - moderate
+     - The lane's and the model's block decks run on a netlist whose parallel units are merged into
+       single devices, compared with the unmerged netlist at tt only.
+     - Show that the pulse responses of both netlists agree within 0.5 % at ss and ff too, in a run
+       that can be repeated.
+     - Done at commit c461b28. ``make merged-check CORNER=ss`` (``python3 -m pufir.merged_check``)
+       runs the five taps' pulse decks on the netlist that signoff composes and on its merged copy,
+       and fails beyond 0.5 %. The worst difference over a whole response is 0.0007, 0.0008 and
+       0.0066 % of the tap's peak at tt, ss and ff, on the schematic (design notes, Parallel units
+       in nominal decks). ``tests/test_merged_check.py`` tests the comparison.
+   * - R40
+     - minor
+     - The datasheet gives three different figures for the line's compression, from different runs
+       and temperatures.
+     - One run, with its temperature stated.
+     - Done. The blocks table gives the compression at 0 and 100 °C at each corner from one run of
+       ``signoff sim signoff/pufir.toml line`` at tt, ss and ff on commit 63c8fe5 (2.48, 1.96 and
+       2.90 dB at 0 °C, 1.13, 0.78 and 1.44 dB at 100 °C, 2.04 dB at tt and 25 °C), and the gain
+       budget refers to it.
