@@ -158,7 +158,8 @@ Parallel units in nominal decks
         - 88, 60
 
    The largest, tap 3 at ff, is 0.48 µV on its 7.3 mV peak, so the nominal decks keep the merged
-   netlist at every corner.
+   netlist at every corner. ``make merged-check CORNER=ff`` on commit c461b28, with a model bench run
+   of its own, gave the same ff figures to the last digit in 327 CPU-seconds.
 
 Training at ff after the loop's compensation
    In the clean-clone CI run of commit ceb9ef4 the logic trained at ff to w0 to w4 of 28, 21, −23,
