@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from pufir import blocks, deck, delay, eye, prbs
-from pufir.spice import CORNERS, ROOT, Corner, SpiceError, corner_from_env
+from pufir.spice import CORNERS, ROOT, SpiceError, corner_from_env
 
 LIMIT = 0.005
 # signoff's names for the composed files in a command bench's run folder
