@@ -1,14 +1,16 @@
 * tap: input and output capacitance of one tap against its weight sign, at every magnitude
 
-* every analysis here starts from scratch, and the plain Newton attempt never converges.
-* Source stepping alone reaches the same point a quarter faster than gmin stepping.
-.option noopiter gminsteps=0
+* Every analysis here starts from scratch. Source stepping took 9 s an operating point with the delay
+* stage in the deck, and gmin stepping under KLU from the nodesets below takes 0.5 s.
+.option rshunt=1e12
+.options klu
 
 * supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref {20u/rscale}
 Xbias iref nb_dly nb_tap nb_clk pb_sum vdd 0 bias
 .nodeset v(iref)=0.33 v(nb_dly)=0.33 v(nb_tap)=0.33 v(nb_clk)=0.33 v(pb_sum)=0.38 v(sump)=0.5 v(sumn)=0.5
+.nodeset v(xline.vctl)=0.4 v(xline.oe1p)=0.5 v(xline.oe1n)=0.5 v(xline.oe2p)=0.46 v(xline.oe2n)=0.46
 
 * summer with four more taps at weight zero, slicers as 1.5 fF a side each
 Vone one 0 {vdd}
@@ -20,8 +22,18 @@ Csln sumn 0 {6f*cscale}
 Iop 0 sump dc 0 ac 0
 Ion 0 sumn dc 0 ac 0
 
-* line common mode of the delay stages (vdd-0.08), 50 ohm a side
-Vcm cm 0 {vdd-0.08}
+* termination with floating pads and one delay stage at trim code 5, for the line's own common mode
+Xterm padp padn in0p in0n vtt vdd 0 rx_term
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 {vdd}
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 {vdd}
+Xline in0p in0n linep linen trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage
+
+* tap under test at the line's common mode, 50 ohm a side
+* Vcm is set to the stage's output level after the first operating point, so the AC runs see no
+* signal coming back through the line.
+Vcm cm 0 dc 0
 Vap ap cm dc 0 ac 0
 Van an cm dc 0 ac 0
 Rsp1 ap rp 50
@@ -49,10 +61,8 @@ Rb0 cb0 kb0 100
 Xw1 ks kb4 kb3 kb2 kb1 kb0 wp1 wn1 vdd 0 wdac
 Xtap1 in1p in1n wp1 wn1 out1p out1n nb_tap vdd 0 ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
 
-* the other four taps share one wdac at weight zero
+* the other four taps share one wdac at weight zero, tap 0 on the termination
 Xwz lo lo lo lo lo lo wpz wnz vdd 0 wdac
-Rsp0 cm in0p 50
-Rsn0 cm in0n 50
 Xtap0 in0p in0n wpz wnz sump sumn nb_tap vdd 0 ffe_tap tail_fins=117 pair_fins=31 quad_fins=52
 Rsp2 cm in2p 50
 Rsn2 cm in2n 50
@@ -69,6 +79,9 @@ set noaskquit
 op
 let supply = v(vdd)
 set vsup = "$&supply"
+let level = (v(linep)+v(linen))/2
+alter Vcm dc = level
+echo tap_line_cm_v = $&level
 set cinworst = 0
 set coutworst = 0
 set valid = 0
@@ -83,22 +96,32 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     alter Vs dc = level
 
     * one port driven at a time, the others held by their own sources
+    * Each result starts at 1e30 with the plots cleared, so a run that fails leaves a figure that the
+    * count below refuses, not the last run's.
     alter @Vap[acmag] = 1
+    destroy all
+    let cap = 1e30
     ac lin 1 8g 8g
     let cap = imag(i(Vsip)/v(in1p))/(2*pi*8e9)
     set cinp$sign = "$&cap"
     alter @Vap[acmag] = 0
     alter @Van[acmag] = 1
+    destroy all
+    let cap = 1e30
     ac lin 1 8g 8g
     let cap = imag(i(Vsin)/v(in1n))/(2*pi*8e9)
     set cinn$sign = "$&cap"
     alter @Van[acmag] = 0
     alter @Iop[acmag] = 1
+    destroy all
+    let cap = 1e30
     ac lin 1 8g 8g
     let cap = imag(i(Vsop)/v(out1p))/(2*pi*8e9)
     set coutp$sign = "$&cap"
     alter @Iop[acmag] = 0
     alter @Ion[acmag] = 1
+    destroy all
+    let cap = 1e30
     ac lin 1 8g 8g
     let cap = imag(i(Vson)/v(out1n))/(2*pi*8e9)
     set coutn$sign = "$&cap"
@@ -106,20 +129,32 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     destroy all
   end
 
-  let change = 200*abs($cinp0 - $cinp1)/($cinp0 + $cinp1)
-  let other = 200*abs($cinn0 - $cinn1)/($cinn0 + $cinn1)
-  let change = max(change, other)
-  if change > $cinworst
-    set cinworst = "$&change"
+  * a capacitance counts when it is finite and under 1 nF, which NaN, INF and the 1e30 fail
+  set found = 0
+  foreach value $cinp0 $cinn0 $coutp0 $coutn0 $cinp1 $cinn1 $coutp1 $coutn1
+    if abs($value) < 1e-9
+      let counted = $found + 1
+      set found = "$&counted"
+    end
   end
-  let change = 200*abs($coutp0 - $coutp1)/($coutp0 + $coutp1)
-  let other = 200*abs($coutn0 - $coutn1)/($coutn0 + $coutn1)
-  let change = max(change, other)
-  if change > $coutworst
-    set coutworst = "$&change"
+  if $found = 8
+    let change = 200*abs($cinp0 - $cinp1)/($cinp0 + $cinp1)
+    let other = 200*abs($cinn0 - $cinn1)/($cinn0 + $cinn1)
+    let change = max(change, other)
+    if change > $cinworst
+      set cinworst = "$&change"
+    end
+    let change = 200*abs($coutp0 - $coutp1)/($coutp0 + $coutp1)
+    let other = 200*abs($coutn0 - $coutn1)/($coutn0 + $coutn1)
+    let change = max(change, other)
+    if change > $coutworst
+      set coutworst = "$&change"
+    end
+    let counted = $valid + 1
+    set valid = "$&counted"
+  else
+    echo code $code: $found of 8 capacitances measured
   end
-  let counted = $valid + 1
-  set valid = "$&counted"
   if $code = 31
     let cin = 1e15*$cinp0
     let cout = 1e15*$coutp0
@@ -134,12 +169,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   end
 end
 
-* a magnitude that failed to run leaves the count short, and the worst then reads as a miss
-if $valid < 32
-  set cinworst = 99
-  set coutworst = 99
+* The changes are printed only when every magnitude gave all eight capacitances, so a failed run
+* leaves the rows without a figure.
+if $valid = 32
+  echo cin_change_pct = $cinworst
+  echo cout_change_pct = $coutworst
+else
+  echo only $valid of 32 magnitudes measured
 end
-echo cin_change_pct = $cinworst
-echo cout_change_pct = $coutworst
 .endc
 .end

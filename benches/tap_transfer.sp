@@ -99,6 +99,18 @@ foreach code 3 16 31
   end
   dc Vx -$asweep $asweep $astep
   let dif = v(sump)-v(sumn)
+
+  * A failed meas or let keeps the value it had, so each result starts at 1e30, which the count
+  * below refuses.
+  let small = 1e30
+  let devhalf = 1e30
+  let devfull = 1e30
+  let vsp = 1e30
+  let vsm = 1e30
+  let vhp = 1e30
+  let vhm = 1e30
+  let vfp = 1e30
+  let vfm = 1e30
   meas dc vsp find dif at=0.001
   meas dc vsm find dif at=-0.001
   meas dc vhp find dif at=$ahalf
@@ -108,20 +120,36 @@ foreach code 3 16 31
   let small = (vsp-vsm)/0.002
   let devhalf = 20*log10((vhp-vhm)/(2*$ahalf)/small)
   let devfull = 20*log10((vfp-vfm)/(2*$afull)/small)
-  echo tr_m{$code}_gain = $&small
-  echo tr_m{$code}_half_db = $&devhalf
-  echo tr_m{$code}_full_db = $&devfull
-  let mag = max(abs(devhalf), abs(devfull))
-  if mag > $worst
-    set worst = "$&mag"
+
+  * a code counts when all eight results are finite and under 1e3, which NaN, INF and the 1e30 fail
+  set found = 0
+  foreach value $&vsp $&vsm $&vhp $&vhm $&vfp $&vfm $&devhalf $&devfull
+    if abs($value) < 1e3
+      let counted = $found + 1
+      set found = "$&counted"
+    end
   end
-  let counted = $valid + 2
-  set valid = "$&counted"
+  if $found = 8
+    echo tr_m{$code}_gain = $&small
+    echo tr_m{$code}_half_db = $&devhalf
+    echo tr_m{$code}_full_db = $&devfull
+    let mag = max(abs(devhalf), abs(devfull))
+    if mag > $worst
+      set worst = "$&mag"
+    end
+    let counted = $valid + 1
+    set valid = "$&counted"
+  else
+    echo code $code: $found of 8 results measured
+  end
 end
-* a failed measurement leaves the count short, and the worst then reads as a miss
-if $valid < 6
-  set worst = 99
+
+* The worst is printed only when every code gave all its results, so a failed run leaves the row
+* without a figure.
+if $valid = 3
+  echo tr_dev_worst_db = $worst
+else
+  echo only $valid of 3 codes measured
 end
-echo tr_dev_worst_db = $worst
 .endc
 .end

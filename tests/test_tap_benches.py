@@ -2,6 +2,7 @@
 
 import math
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -116,13 +117,18 @@ Bcb cb vss v=0.3
 """
 
 
-def run_bench(tmp_path, bench, cells):
-    """Runs a bench at tt on the given cells and returns its figures."""
+def bench_deck(tmp_path, bench, cells, edit=None):
     spice.write_header(tmp_path / "header.spice", "tt")
     (tmp_path / "cells.spice").write_text(cells)
     title, body = (BENCHES / bench).read_text().split("\n", 1)
-    deck = f"{title}\n.include {tmp_path}/header.spice\n.include {tmp_path}/cells.spice\n{body}"
-    log = spice.run(deck, tmp_path, bench.removesuffix(".sp"))
+    if edit:
+        old, new = edit
+        assert old in body
+        body = body.replace(old, new)
+    return f"{title}\n.include {tmp_path}/header.spice\n.include {tmp_path}/cells.spice\n{body}"
+
+
+def figures_of(log):
     figures = {}
     for line in log.splitlines():
         match = re.match(r"^(\w+) = (\S+)$", line.strip())
@@ -131,10 +137,27 @@ def run_bench(tmp_path, bench, cells):
     return figures
 
 
+def run_bench(tmp_path, bench, cells):
+    """Runs a bench at tt on the given cells and returns its figures."""
+    log = spice.run(bench_deck(tmp_path, bench, cells), tmp_path, bench.removesuffix(".sp"))
+    return figures_of(log)
+
+
+def run_unchecked(tmp_path, bench, cells, edit=None):
+    """Runs a bench at tt as signoff would, keeping whatever it prints after a failed analysis or
+    measurement, and returns its figures and its log."""
+    (tmp_path / ".spiceinit").write_text(spice.spiceinit())
+    (tmp_path / "run.sp").write_text(bench_deck(tmp_path, bench, cells, edit))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=600)
+    log = result.stdout + result.stderr
+    return figures_of(log), log
+
+
 # tap bench: capacitance change with sign
 
 def test_tap_symmetric_reads_zero(tmp_path):
-    figures = run_bench(tmp_path, "tap.sp", BIAS + WDAC + LOAD + capacitance_tap())
+    figures = run_bench(tmp_path, "tap.sp", FRONT + BIAS + WDAC + LOAD + capacitance_tap())
     assert figures["cin_change_pct"] == pytest.approx(0, abs=1e-3)
     assert figures["cout_change_pct"] == pytest.approx(0, abs=1e-3)
     assert figures["tap_cin_fs_ff"] == pytest.approx(2.0, rel=1e-3)
@@ -147,7 +170,7 @@ def test_tap_symmetric_reads_zero(tmp_path):
 def test_tap_one_sided_capacitance(tmp_path, port, figure, base, positive):
     plus, minus = ("wp", "wn") if positive else ("wn", "wp")
     extra = switched(port, "0.1f", "a", plus, minus, 0.001)
-    figures = run_bench(tmp_path, "tap.sp", BIAS + WDAC + LOAD + capacitance_tap(extra))
+    figures = run_bench(tmp_path, "tap.sp", FRONT + BIAS + WDAC + LOAD + capacitance_tap(extra))
     assert figures[figure] == pytest.approx(100 * 0.1 / (base + 0.05), rel=1e-3)
 
 
@@ -162,7 +185,7 @@ def window(port, farads, name, low, high):
 def test_tap_worst_over_magnitudes(tmp_path, low, high):
     # one capacitor for magnitudes 1 to 15, the other for 16 to 31 (wp-wn above 0.1 V)
     extra = window("inp", f"{low}f", "a", 0.001, 0.1) + window("inp", f"{high}f", "b", 0.1, 1.0)
-    figures = run_bench(tmp_path, "tap.sp", BIAS + WDAC + LOAD + capacitance_tap(extra))
+    figures = run_bench(tmp_path, "tap.sp", FRONT + BIAS + WDAC + LOAD + capacitance_tap(extra))
     step = max(low, high)
     assert figures["cin_change_pct"] == pytest.approx(100 * step / (2 + step / 2), rel=1e-3)
 
@@ -170,13 +193,43 @@ def test_tap_worst_over_magnitudes(tmp_path, low, high):
 @pytest.mark.parametrize("first, second", [("inp", "inn"), ("inn", "inp")])
 def test_tap_worst_over_ports(tmp_path, first, second):
     extra = switched(first, "0.3f", "a", "wp", "wn", 0.001) + switched(second, "0.1f", "b", "wp", "wn", 0.001)
-    figures = run_bench(tmp_path, "tap.sp", BIAS + WDAC + LOAD + capacitance_tap(extra))
+    figures = run_bench(tmp_path, "tap.sp", FRONT + BIAS + WDAC + LOAD + capacitance_tap(extra))
     assert figures["cin_change_pct"] == pytest.approx(100 * 0.3 / 2.15, rel=1e-3)
+
+
+def level_tap(low, high):
+    """The capacitance tap with 0.1 fF more on inp while its input common mode lies between low and high."""
+    inside = f"(((v(inp)+v(inn))/2)>{low})*(((v(inp)+v(inn))/2)<{high})"
+    return capacitance_tap(f"Bl xl vss v=(1-{inside})*v(inp)\nCl inp xl 0.1f\n")
+
+
+@pytest.mark.parametrize("level, counted", [(0.55, True), (0.62, False)])
+def test_tap_sits_at_the_line_level(tmp_path, level, counted):
+    # 0.62 V is vdd - 0.08 at tt, the fixed level that the bench once used
+    line = LINE.replace("0.55", f"{level}")
+    figures = run_bench(tmp_path, "tap.sp", TERM + line + BIAS + WDAC + LOAD + level_tap(0.53, 0.57))
+    assert figures["tap_line_cm_v"] == pytest.approx(level, abs=1e-6)
+    assert figures["tap_cin_fs_ff"] == pytest.approx(2.1 if counted else 2.0, rel=1e-3)
+    assert figures["cin_change_pct"] == pytest.approx(0, abs=1e-3)
+
+
+# The internal node's logarithm has no value at magnitude 17 of either sign (wp-wn = +-0.1097 V),
+# so the operating point and the AC runs fail there and nowhere else.
+FAILING_STEP = "Bf xf vss v=ln(1-2*(abs(abs(v(wp)-v(wn))-0.1097)<0.002))\nRf xf vss 1k\n"
+
+
+def test_tap_step_that_fails_leaves_no_figure(tmp_path):
+    figures, log = run_unchecked(tmp_path, "tap.sp", FRONT + BIAS + WDAC + LOAD + capacitance_tap(FAILING_STEP))
+    assert re.search(r"code 17: [0-7] of 8 capacitances measured", log)
+    assert "only 31 of 32 magnitudes measured" in log
+    assert "cin_change_pct" not in figures
+    assert "cout_change_pct" not in figures
+    assert figures["tap_cin_fs_ff"] == pytest.approx(2.0, rel=1e-3)
 
 
 def test_tap_missing_cell_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
-        run_bench(tmp_path, "tap.sp", BIAS + LOAD + capacitance_tap())
+        run_bench(tmp_path, "tap.sp", FRONT + BIAS + LOAD + capacitance_tap())
 
 
 # summer bench: common mode, swing, pole
@@ -288,6 +341,22 @@ def test_transfer_worst_at_full_scale(tmp_path):
     figures = run_bench(tmp_path, "tap_transfer.sp", FRONT + BIAS + WDAC + LOAD + transfer_tap("4*v(w)*v(w)*v(w)"))
     assert figures["tr_dev_worst_db"] == pytest.approx(expected_deviation(1.0, 4.0, 0.055), abs=2e-4)
     assert figures["tr_m3_full_db"] < figures["tr_m31_full_db"]
+
+
+def test_transfer_read_outside_the_sweep_leaves_no_figure(tmp_path):
+    # the sweep ends short of the full amplitude, so the reads at +-full fail on every code
+    short = ("let sweep = 1.2*full", "let sweep = 0.9*full")
+    figures, log = run_unchecked(tmp_path, "tap_transfer.sp", FRONT + BIAS + WDAC + LOAD + transfer_tap(2.0), short)
+    assert "failed" in log
+    assert re.search(r"code 16: [0-7] of 8 results measured", log)
+    assert "only 0 of 3 codes measured" in log
+    assert "tr_dev_worst_db" not in figures
+    assert "tr_m16_full_db" not in figures
+
+
+def test_transfer_as_run_unchecked_gives_the_figure(tmp_path):
+    figures, _ = run_unchecked(tmp_path, "tap_transfer.sp", FRONT + BIAS + WDAC + LOAD + transfer_tap(2.0))
+    assert figures["tr_dev_worst_db"] == pytest.approx(abs(expected_deviation(3 / 31, 2.0, 0.055)), abs=2e-4)
 
 
 def test_transfer_missing_line_fails(tmp_path):
