@@ -7,10 +7,9 @@ import sys
 
 import numpy as np
 
-from pufir import delay, line_mismatch, spice
+from pufir import delay, spice
 
 NODE = "vctl"
-SEEDS = (0,) + line_mismatch.SEEDS
 START_HZ = 1e3
 STOP_HZ = 1e11
 STEP_MV = 1.0
@@ -18,6 +17,11 @@ STEP_AT_NS = 0.2
 STEP_STOP_NS = 60.0
 SETTLE_BAND = 0.02
 START_BAND_MV = 1.0
+
+# An output device with less than about kT/q across it has left saturation. The amplifier's node
+# then sits 5 to 11 mV above its tail on the stages that have lost their loop gain, against 50 to
+# 240 mV on those in control.
+RAIL_V = 0.025
 
 
 # Deck
@@ -165,6 +169,39 @@ def margins(frequency, loop):
     return gain, crossover, float(margin)
 
 
+def rail(solution, stage, node=NODE):
+    """"supply" or "floor" where the output amplifier's node of a stage leaves less than RAIL_V across
+    its PMOS (to vdd) or its NMOS (to errtail) output device in the closed loop's solution, else None."""
+    names = ["vdd", f"xs{stage}.{node}", f"xs{stage}.errtail"]
+    missing = [name for name in names if name not in solution]
+    if missing:
+        raise ValueError(f"the solution lacks {', '.join(missing)}")
+    supply, control, tail = (float(solution[name]) for name in names)
+    if not all(np.isfinite([supply, control, tail])):
+        raise ValueError(f"stage {stage}: the solution holds NaN or inf")
+    if supply - control < RAIL_V:
+        return "supply"
+    if control - tail < RAIL_V:
+        return "floor"
+    return None
+
+
+def judge(loops):
+    """Worst phase margin over every loop that crosses over, those at a rail included, and the count
+    of loops at a rail. Each loop is (crossover, margin, rail). The worst is None, which leaves the
+    row without a figure, when a loop away from its rails has no crossover or when none crosses over."""
+    if not loops:
+        raise ValueError("no loops to judge")
+    margins_seen = [margin for crossover, margin, _ in loops if crossover is not None]
+    railed = sum(1 for _, _, where in loops if where is not None)
+    lost = [index for index, (crossover, _, where) in enumerate(loops) if crossover is None and where is None]
+    if any(margin is None or not np.isfinite(margin) for margin in margins_seen):
+        raise ValueError("a loop crosses over without a finite phase margin")
+    if lost or not margins_seen:
+        return None, railed
+    return min(margins_seen), railed
+
+
 def settling_time(time, value, band, final):
     """First time after which the waveform stays within band of final, or inf where the record ends outside."""
     time = np.asarray(time, dtype=float)
@@ -223,12 +260,27 @@ def start_up(time, value, band=START_BAND_MV * 1e-3):
 
 # Runs
 
-def run_corner(corner, workdir, mode, stop_ns, seeds=SEEDS):
+def read_loops(workdir, seed, solution):
+    """Each stage's row from the AC run of ac_commands: seed, stage, control, low-frequency gain,
+    crossover, phase margin and rail."""
+    rows = []
+    for stage in range(1, 5):
+        data = spice.read_wrdata(workdir / f"loop_{seed}_{stage}.txt", ["real", "imaginary"])
+        gain, crossover, margin = margins(data["time"], data["real"] + 1j * data["imaginary"])
+        rows.append((seed, stage, solution[f"xs{stage}.{NODE}"], gain, crossover, margin,
+                     rail(solution, stage)))
+    return rows
+
+
+def run_corner(corner, workdir, mode, stop_ns, seeds):
     """Figures of every stage for the nominal line (seed 0) and each mismatch seed: the open loop's
     margins, the closed loop's step, or its start from an empty capacitor."""
+    # The line mismatch bench measures its loops with this module, so it is imported here.
+    from pufir import line_mismatch
+
     code = delay.code_for(corner)
     rows = []
-    for seed in seeds:
+    for seed in seeds or (0,) + line_mismatch.SEEDS:
         # The opened loops miss the operating point where the bench's closed ones find it, so the
         # bench's own deck is solved first and its solution starts the opened one.
         sigma = 0.0 if seed == 0 else None
@@ -260,10 +312,7 @@ def run_corner(corner, workdir, mode, stop_ns, seeds=SEEDS):
                 step, overshoot, settle = step_response(data["time"], data[f"drive{stage}"], STEP_AT_NS * 1e-9)
                 rows.append((seed, stage, controls[stage - 1], step / (STEP_MV * 1e-3), overshoot, settle))
             continue
-        for stage in range(1, 5):
-            data = spice.read_wrdata(workdir / f"loop_{seed}_{stage}.txt", ["real", "imaginary"])
-            gain, crossover, margin = margins(data["time"], data["real"] + 1j * data["imaginary"])
-            rows.append((seed, stage, controls[stage - 1], gain, crossover, margin))
+        rows += read_loops(workdir, seed, solution)
     return rows
 
 
@@ -282,7 +331,8 @@ def describe(mode, row):
         final, settle = row[3:]
         settled = "not settled" if settle == float("inf") else f"within {START_BAND_MV:g} mV after {settle * 1e9:.0f} ns"
         return text + f"from 0 V ends at {final:.3f} V, {settled}"
-    gain, crossover, margin = row[3:]
+    gain, crossover, margin, where = row[3:]
+    text += f"at its {where} rail, " if where else ""
     if crossover is None:
         return text + f"no crossover, |T| {gain:.3g} at {START_HZ:g} Hz"
     return text + f"T {gain:.3g} at {START_HZ:g} Hz, crossover {crossover / 1e6:.1f} MHz, phase margin {margin:.1f} deg"
@@ -293,7 +343,7 @@ def main():
     parser.add_argument("--step", action="store_true", help="closed-loop step of the control in place of AC")
     parser.add_argument("--start", action="store_true", help="closed-loop start with the control at 0 V")
     parser.add_argument("--stop", type=float, default=STEP_STOP_NS, help="length of the transient in ns")
-    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="0 for the line without mismatch")
+    parser.add_argument("--seeds", type=int, nargs="+", help="0 for the line without mismatch, default 0 and the bench's seeds")
     parser.add_argument("--temp", type=float, help="temperature in place of the corner's own, outside signoff only")
     args = parser.parse_args()
     mode = "step" if args.step else "start" if args.start else "ac"

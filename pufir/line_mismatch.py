@@ -1,11 +1,12 @@
-"""Offset and gain of the four-stage line with threshold mismatch on every transistor: python -m pufir.line_mismatch."""
+"""Offset, gain and gain-loop margins of the four-stage line with threshold mismatch on every transistor:
+python -m pufir.line_mismatch."""
 
 import resource
 import sys
 
 import numpy as np
 
-from pufir import delay, spice
+from pufir import delay, gain_loop, spice
 from pufir.deck import tap_size
 
 SEEDS = (1, 2, 3)
@@ -107,10 +108,14 @@ def deck(corner, seed, code, workdir, sigma=None, edit=None, commands=None):
     for stage in range(1, 5):
         lines.append(f"Xs{stage} in{stage - 1}p in{stage - 1}n in{stage}p in{stage}n trim3 trim2 trim1 trim0 "
                      f"nb_dly vdd 0 dly_stage_mm{stage}")
-    lines += ["", "* taps at weight zero as the line's load", "Vw wz 0 {0.65*vdd}",
-              "Rsp1 vdd sump 1k", "Rsn1 vdd sumn 1k"]
+    lines += ["", "* taps at weight zero into the summer, trim at zero", "Vw wz 0 {0.65*vdd}",
+              "Rzero lo 0 100", "Xload sump sumn pb_sum lo lo lo lo lo lo lo vdd 0 ffe_load"]
     for tap in range(5):
         lines.append(f"Xt{tap} in{tap}p in{tap}n wz wz sump sumn nb_tap vdd 0 ffe_tap {tap_size(tap)}")
+    lines += ["", "* four slicers as the summer's load, clock high as on the summer bench",
+              "Vck ck 0 {vdd}", "Vtsign tsign 0 {vdd}", "Xthr lo lo lo lo lo lo lo thp thn vdd 0 thr_dac"]
+    for slicer in range(4):
+        lines.append(f"Xsl{slicer} sump sumn thp thn ck sl{slicer}p sl{slicer}n tsign lo lo lo lo lo lo vdd 0 slicer")
 
     lines += ["", "* the loops' operating point is hard to find from scratch, so start them near it"]
     control = delay.CONTROL_GUESS[corner.name]
@@ -196,6 +201,16 @@ def summarise(seeds):
     }
 
 
+def loop_rows(corner, seed, code, workdir, solution):
+    """Every stage's gain loop opened at its control and swept, from the closed loop's solution. Seed 0
+    is the line without mismatch."""
+    sigma = 0.0 if seed == 0 else None
+    text = deck(corner, max(seed, 1), code, workdir, sigma=sigma, edit=gain_loop.open_loop,
+                commands=gain_loop.nodesets(solution) + gain_loop.ac_commands(workdir, seed))
+    spice.run(text, workdir, f"loop_{seed}")
+    return gain_loop.read_loops(workdir, seed, solution)
+
+
 def main():
     corner = spice.corner_from_env()
     workdir = spice.work_dir("line_mismatch")
@@ -204,8 +219,16 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     seeds = []
     ripples = []
+
+    # The nominal line's loops start from its own closed solution, and each seed's from the first
+    # step of its transient.
+    closed = deck(corner, 1, code, workdir, sigma=0.0, commands=[".control", "tran 1p 2p", ".endc", ".end"])
+    solution = gain_loop.initial_solution(spice.run(closed, workdir, "closed_0"))
+    loops = loop_rows(corner, 0, code, workdir, solution)
+
     for seed in SEEDS:
-        spice.run(deck(corner, seed, code, workdir), workdir, f"line_mm{seed}")
+        log = spice.run(deck(corner, seed, code, workdir), workdir, f"line_mm{seed}")
+        loops += loop_rows(corner, seed, code, workdir, gain_loop.initial_solution(log))
         data = spice.read_wrdata(workdir / f"line_mm{seed}.txt", NODES + [f"vctl{stage}" for stage in range(1, 5)])
         controls, offsets = operating_point(data)
         stages, line_gain, swing = step_gains(data["time"], [data[node] for node in NODES], starts, ends)
@@ -219,13 +242,24 @@ def main():
               + " mV, stage gain " + " ".join(f"{value:.3f}" for value in stages)
               + f", line gain {line_gain:.3f} over {swing * 1e3:.1f} mV at in0"
               + f", ripple {wobble * 1e3:.2f} mV p-p at {NODES[node]}", file=sys.stderr)
+    for row in loops:
+        print(gain_loop.describe("ac", row), file=sys.stderr)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    print(f"line_mismatch at {corner.name}: {seconds:.1f} CPU seconds over {len(SEEDS)} decks", file=sys.stderr)
+    print(f"line_mismatch at {corner.name}: {seconds:.1f} CPU seconds", file=sys.stderr)
+
     for name, value in summarise(seeds).items():
         print(f"{name} = {value:.4f}")
     print(f"line_ripple_max_mv = {max(ripples) * 1e3:.4f}")
     print(f"seeds = {len(SEEDS)}")
+    worst, railed = gain_loop.judge([row[4:] for row in loops])
+    print(f"loops = {len(loops)}")
+    print(f"loops_railed = {railed}")
+    if worst is None:
+        print("a gain loop away from its rails has no crossover, or none crosses over, so no margin is given",
+              file=sys.stderr)
+    else:
+        print(f"loop_margin_min_deg = {worst:.2f}")
     return 0
 
 

@@ -1,7 +1,10 @@
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
-from pufir.gain_loop import initial_solution, margins, nodesets, open_loop, start_up, step_response
+from pufir import spice
+from pufir.gain_loop import (RAIL_V, initial_solution, judge, margins, nodesets, open_loop, rail, read_loops,
+                             start_up, step_response)
 
 FREQUENCY = np.logspace(3, 11, 161)
 
@@ -39,6 +42,28 @@ def test_second_pole_at_crossover_leaves_45_degrees():
     expected = 180 - 90 - np.degrees(np.arctan(crossover / second))
     assert margin == pytest.approx(expected, abs=0.5)
     assert 40 < margin < 60
+
+
+@pytest.mark.parametrize("gain", [5e4, 1e5, 2e5])
+def test_two_pole_loop_against_its_exact_crossover(gain):
+    first, second = 1e3, 1e8
+
+    def log_magnitude(frequency):
+        return np.log(abs(two_pole(gain, first, second, np.array([frequency]))[0]))
+
+    crossover = brentq(log_magnitude, 1e4, 1e10)
+    margin = 180 - np.degrees(np.arctan(crossover / first) + np.arctan(crossover / second))
+    _, found, found_margin = margins(FREQUENCY, two_pole(gain, first, second))
+    assert found == pytest.approx(crossover, rel=0.01)
+    assert found_margin == pytest.approx(margin, abs=0.3)
+
+
+def test_two_pole_margins_at_known_gains():
+    # 52 deg at 1e5 and 38.7 deg at twice the gain, so a factor of 2 moves the figure past 10 deg
+    _, _, low = margins(FREQUENCY, two_pole(1e5, 1e3, 1e8))
+    _, _, high = margins(FREQUENCY, two_pole(2e5, 1e3, 1e8))
+    assert low == pytest.approx(51.8, abs=0.5)
+    assert high == pytest.approx(38.7, abs=0.5)
 
 
 def test_twice_the_gain_doubles_the_crossover():
@@ -247,3 +272,104 @@ def test_nodesets_give_both_sides_of_the_opened_control():
 def test_missing_or_garbled_solutions_are_refused(log):
     with pytest.raises(ValueError):
         initial_solution(log)
+
+
+# Rails of the output amplifier
+
+def solution(control, tail, supply=0.7, stage=3):
+    return {"vdd": supply, f"xs{stage}.vctl": control, f"xs{stage}.errtail": tail}
+
+
+def test_in_control_is_no_rail():
+    assert rail(solution(0.377, 0.282), 3) is None
+
+
+def test_floor_and_supply():
+    assert rail(solution(0.118, 0.113), 3) == "floor"
+    assert rail(solution(0.69, 0.3), 3) == "supply"
+
+
+@pytest.mark.parametrize("headroom, railed", [(RAIL_V * 0.5, True), (RAIL_V * 1.2, False), (0.03, False),
+                                              (0.012, True)])
+def test_rail_threshold_at_both_ends(headroom, railed):
+    assert (rail(solution(0.3 + headroom, 0.3), 3) == "floor") == railed
+    assert (rail(solution(0.7 - headroom, 0.3), 3) == "supply") == railed
+
+
+def test_rail_reads_its_own_stage():
+    both = {"vdd": 0.7, "xs1.vctl": 0.118, "xs1.errtail": 0.113, "xs2.vctl": 0.377, "xs2.errtail": 0.282}
+    assert rail(both, 1) == "floor"
+    assert rail(both, 2) is None
+
+
+@pytest.mark.parametrize("broken", ["vdd", "xs3.vctl", "xs3.errtail"])
+def test_rail_without_its_nodes_fails(broken):
+    missing = solution(0.377, 0.282)
+    del missing[broken]
+    with pytest.raises(ValueError):
+        rail(missing, 3)
+    garbled = solution(0.377, 0.282)
+    garbled[broken] = float("nan")
+    with pytest.raises(ValueError):
+        rail(garbled, 3)
+
+
+# Worst of the loops
+
+def test_worst_margin_includes_a_railed_loop_that_crosses_over():
+    loops = [(58e6, 87.7, None), (3.2e6, 40.0, "floor"), (120e6, 84.9, None)]
+    assert judge(loops) == (40.0, 1)
+    assert judge(loops[::-1]) == (40.0, 1)
+
+
+def test_railed_loop_without_crossover_is_counted():
+    loops = [(58e6, 87.7, None), (None, None, "floor"), (None, None, "supply"), (180e6, 82.3, None)]
+    assert judge(loops) == (82.3, 2)
+    assert judge(loops[::-1]) == (82.3, 2)
+
+
+def test_loop_in_range_without_crossover_leaves_no_figure():
+    assert judge([(58e6, 87.7, None), (None, None, None)]) == (None, 0)
+    assert judge([(None, None, "floor"), (None, None, "floor")]) == (None, 2)
+
+
+def test_garbled_loops_fail():
+    with pytest.raises(ValueError):
+        judge([])
+    with pytest.raises(ValueError):
+        judge([(58e6, float("nan"), None)])
+    with pytest.raises(ValueError):
+        judge([(58e6, None, None)])
+
+
+# Reading the sweeps
+
+def write_sweeps(folder, seed, loops):
+    for stage, loop in enumerate(loops, start=1):
+        columns = np.column_stack([FREQUENCY, loop.real, FREQUENCY, loop.imag])
+        np.savetxt(folder / f"loop_{seed}_{stage}.txt", columns)
+
+
+def test_read_loops_in_stage_order(tmp_path):
+    gains = [1e4, 2e4, 4e4, 8e4]
+    write_sweeps(tmp_path, 2, [two_pole(gain, 1e3, 1e15) for gain in gains])
+    state = {"vdd": 0.7}
+    for stage, tail in zip(range(1, 5), (0.30, 0.25, 0.25, 0.25)):
+        state[f"xs{stage}.vctl"] = 0.3 + 0.01 * stage
+        state[f"xs{stage}.errtail"] = tail
+    rows = read_loops(tmp_path, 2, state)
+    assert [row[:2] for row in rows] == [(2, 1), (2, 2), (2, 3), (2, 4)]
+    assert [row[2] for row in rows] == pytest.approx([0.31, 0.32, 0.33, 0.34])
+    assert [row[4] for row in rows] == pytest.approx([1e7, 2e7, 4e7, 8e7], rel=0.01)
+    assert [row[6] for row in rows] == ["floor", None, None, None]
+
+
+def test_read_loops_refuses_a_garbled_or_missing_sweep(tmp_path):
+    state = {"vdd": 0.7, **{f"xs{stage}.vctl": 0.38 for stage in range(1, 5)},
+             **{f"xs{stage}.errtail": 0.28 for stage in range(1, 5)}}
+    write_sweeps(tmp_path, 1, [two_pole(1e4, 1e3, 1e15)] * 3)
+    with pytest.raises(OSError):
+        read_loops(tmp_path, 1, state)
+    np.savetxt(tmp_path / "loop_1_4.txt", np.column_stack([FREQUENCY, FREQUENCY, FREQUENCY]))
+    with pytest.raises(spice.SpiceError):
+        read_loops(tmp_path, 1, state)

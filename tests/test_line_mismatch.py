@@ -282,3 +282,19 @@ def test_deck_keeps_its_draws_under_an_edit_and_its_own_commands(tmp_path):
     quiet = deck(corner, 2, 0, tmp_path, sigma=0.0)
     shifts = {line.split("delvtrand=")[1] for line in quiet.splitlines() if "delvtrand=" in line}
     assert shifts == {"0.000000"}
+
+
+# The slice's own load on the taps
+
+def test_taps_drive_the_summer_and_its_slicers(tmp_path):
+    netlist = line_netlist(tmp_path)
+    corner = spice.Corner("tt", tmp_path / "header.sp", netlist, {"vt_sigma": 0.011, "rscale": 1.0})
+    text = deck(corner, 1, 0, tmp_path)
+    lines = [line.split() for line in text.splitlines() if line and not line.startswith(("*", "."))]
+    loads = [words for words in lines if words[-1] == "ffe_load"]
+    assert len(loads) == 1 and loads[0][1:4] == ["sump", "sumn", "pb_sum"]
+    slicers = [words for words in lines if words[-1] == "slicer"]
+    assert len(slicers) == 4 and all(words[1:3] == ["sump", "sumn"] for words in slicers)
+    taps = [words for words in lines if "ffe_tap" in words]
+    assert len(taps) == 5 and all(words[5:7] == ["sump", "sumn"] for words in taps)
+    assert not [words for words in lines if words[0].startswith("R") and {"sump", "sumn"} & set(words[1:3])]
