@@ -112,8 +112,11 @@ def deck(corner, seed, code, workdir, sigma=None, edit=None, commands=None):
               "Rzero lo 0 100", "Xload sump sumn pb_sum lo lo lo lo lo lo lo vdd 0 ffe_load"]
     for tap in range(5):
         lines.append(f"Xt{tap} in{tap}p in{tap}n wz wz sump sumn nb_tap vdd 0 ffe_tap {tap_size(tap)}")
-    lines += ["", "* four slicers as the summer's load, clock high as on the summer bench",
-              "Vck ck 0 {vdd}", "Vtsign tsign 0 {vdd}", "Xthr lo lo lo lo lo lo lo thp thn vdd 0 thr_dac"]
+    # With the taps at weight zero the summer's outputs are equal, and at a threshold of zero the
+    # four latches are balanced exactly, where the operating point of seed 2 failed at ff.
+    lines += ["", "* four slicers as the summer's load, clock high as on the summer bench, threshold at half scale",
+              "Vck ck 0 {vdd}", "Vtsign tsign 0 {vdd}", "Vone one 0 {vdd}", "Rone one hi 100",
+              "Xthr lo hi lo lo lo lo lo thp thn vdd 0 thr_dac"]
     for slicer in range(4):
         lines.append(f"Xsl{slicer} sump sumn thp thn ck sl{slicer}p sl{slicer}n tsign lo lo lo lo lo lo vdd 0 slicer")
 
