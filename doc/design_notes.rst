@@ -482,8 +482,40 @@ Summer gain against its pole
 Tap benches at the wrong common mode
    The tap, summer and transfer benches fed every tap at vdd − 0.08 V, but the line sits at 0.521 V
    at ss and 100 °C and at 0.663 V at ff. At the real level the lvt quads left the tail 0.087 V and
-   the summer pole fell to 10.5 GHz. The benches now take the level from a real stage behind the
-   termination, and the quads are slvt.
+   the summer pole fell to 10.5 GHz. The summer and transfer benches then took the level from a
+   real stage behind the termination, and the quads are slvt, but the tap bench kept vdd − 0.08 V
+   (0.585 V at ss) until commit 13bbd9d. It now carries the termination and one delay stage at trim
+   code 5 as the other two benches do, with tap 0 on the termination. The first operating point reads
+   the stage's output common mode, and a source holds taps 1 to 4 there, so the AC runs see no signal
+   coming back through the line. The level is 0.612, 0.522 and 0.662 V at tt, ss and ff, against
+   0.620, 0.585 and 0.655 V before.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - tap_cin_change
+        - tap_cout_change
+        - CPU-seconds
+      * - tt
+        - 0.0121 → 0.00094 %
+        - 0.0056 → 0 %
+        - 91 → 127
+      * - ss
+        - 0.00097 → 0.0010 %
+        - 0 → 0.00020 %
+        - 40 → 141
+      * - ff
+        - 0.0021 → 0.0020 %
+        - 0.00020 → 0 %
+        - 103 → 225
+
+   Both figures sit at the solver's resolution. On two codes at tt the same deck gave 0.00045 or
+   0.0018 % for the input, depending only on how the operating point was found. The figures come
+   from ``signoff sim signoff/pufir.toml tap --corner tt`` (then ss and ff) on the schematic, before
+   on commit 63c8fe5 and after on commit 13bbd9d. The planted fault quad_fins still fails
+   tap_cin_change, with 4.50 % at tt (4.15 % at the old level), on a patched copy of commit 4e07ca4,
+   and its patch applies as it was.
 
 Cascoded summer
    A common-gate cascode between the quads and the load was tried five ways at ss: in each tap with
@@ -645,6 +677,23 @@ Slicer stand-in on the summer bench
 Tap bench run time
    Gmin stepping at every operating point cost 126 to 164 CPU-seconds a corner. Source stepping,
    nodesets on the bias and freed plots bring it to 47 to 117.
+
+   With the delay stage in the deck, source stepping took about 9 s an operating point at tt, and
+   some fell back to a transient operating point. The bench now runs under KLU with a 1 Tohm shunt
+   as the summer bench does, with nodesets on the stage's loops, so dynamic gmin stepping finds each
+   point in about 0.5 s at tt and 0.9 s at ff. That is 127, 141 and 225 CPU-seconds at tt, ss and ff
+   for its 257 operating points. Powering the stage down after the first point was slower, because
+   gmin stepping then has to settle the stage's floating nodes.
+
+Steps counted whatever they gave
+   The tap and transfer benches added every magnitude and code to their count of measured steps
+   whatever the step gave, so the guard that fails a short count could never fire. A failed AC run or
+   ``meas`` would have left the value of the step before it in the worst. Each result now starts at
+   1e30 with the plots cleared, a step counts only when every result is finite and under a bound
+   that the 1e30 fails, and the changes and the worst deviation are printed only when every step
+   counted. A failed step therefore leaves its rows without a figure. The tests run each bench on
+   stand-ins with one step that fails (an operating point that has no solution at magnitude 17 on
+   the tap bench, and the transfer read beyond a shortened sweep) and find no figure.
 
 Quad headroom
    An slvt quad left 0.11 V across it at ss. The quad is lvt, with 0.22 V.
@@ -1231,8 +1280,104 @@ Gain loop crossover against the chain's lag
    which rang, now holds a gain of 1.96 in place of 1.45 (``signoff sim signoff/pufir.toml
    line_mismatch --corner ff``, then tt and ss, commit 47220b6).
 
-   The row line_ripple (at most 0.5 mV) holds the fix. With the row added it is met on commit
-   f67ffc5 (0.046 mV at ff) and missed on a copy of commit 3ff4f25 (0.665 mV at tt).
+   The row line_ripple (at most 0.5 mV) was added for the fix. With the row added it is met on
+   commit f67ffc5 (0.046 mV at ff) and missed on a copy of commit 3ff4f25 (0.665 mV at tt). It sees
+   a ring as fast as that one, but not the loops as they now are (Gain loop margin in CI).
+
+Taps loaded by a resistor to vdd
+   The line mismatch deck loaded the five taps with 1 kΩ to vdd a side, which the five tails pulled
+   down to 0.114 V at tt, 10 mV above the quads' sources, with the tails at 0.058 V. Every quad sat
+   in triode, and the line drove a load that the slice never has. The deck now loads the taps with
+   ffe_load, its trim at zero, and four slicers with their clock high, as on the summer bench. The
+   summer then sits at 0.521 V, tap 1's quad sources at 0.353 V and its tail at 0.135 V (seed 1 at
+   tt, read from the transient's first solution). The figures barely move, because the taps present mostly gate capacitance to the line either way
+   (``signoff sim signoff/pufir.toml line_mismatch --corner tt``, then ss and ff, schematic, before on
+   commit 63c8fe5 and after on commit 4e07ca4, which also measures the gain loops):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - line_offset
+        - tap_offset
+        - line_gain_mismatch
+        - line_ripple
+        - CPU-seconds
+      * - tt
+        - 1.1213 → 1.1214 mV
+        - 6.225 → 6.2249 mV
+        - 0.0042 → 0.0042
+        - 0.0319 → 0.0314 mV
+        - 93 → 91
+      * - ss
+        - 2.7538 → 2.7537 mV
+        - 10.446 → 10.446 mV
+        - 0.0002 → 0.0002
+        - 0.0004 → 0.0003 mV
+        - 57 → 60
+      * - ff
+        - 1.0179 → 1.0176 mV
+        - 5.1546 → 5.1546 mV
+        - 0.0151 → 0.0151
+        - 0.0458 → 0.044 mV
+        - 103 → 111
+
+   line_gain_mismatch stays open, as before. The CPU-seconds vary by about 15 % between runs of the
+   same deck on the shared machine.
+
+Slicers balanced at the operating point
+   With the slicers' threshold at zero and every tap at weight zero, the summer's outputs are equal
+   and each latch is balanced exactly. The operating point of seed 2 then failed at ff (time step too
+   small at iref after gmin and source stepping), and without the slicers it was found. The threshold
+   DAC is now at half scale, and every seed and corner finds its point. The latches still settle at
+   their balanced point in the operating point, so the slicers load the summer as on the summer bench.
+
+Gain loop margin in CI
+   line_ripple was read as holding each stage's gain loop stable, but its window is the last 300 ps
+   of a 600 ps hold, while the loops cross over at 1.2 to 687 MHz (periods of 1.5 to 830 ns), and the
+   pad step never disturbs the replica that the loop regulates. It sees the line settled over the
+   window and a ring with a period under the window, not a loop that rings at these rates. The line
+   mismatch bench now opens each stage's loop at vctl after each seed's transient, as ``python -m
+   pufir.gain_loop`` does by hand, starting from the transient's first solution, and sweeps it from
+   1 kHz to 100 GHz. The line without mismatch gets its own short closed run first. The row
+   gain_loop_phase_margin holds the worst phase margin to 45° at least.
+
+   A loop is at a rail when its output amplifier leaves less than 25 mV, about kT/q, across its PMOS
+   or its NMOS output device. On the railed stages vctl sits 0 to 15 mV from the supply or the
+   amplifier's tail, against 31 to 240 mV on the stages in control. Railed loops are counted
+   (loops_railed), and one that still crosses over enters the worst with the others. A loop away from
+   its rails without a crossover leaves the row without a figure. The margins are as follows, on the
+   schematic, from ``signoff sim signoff/pufir.toml line_mismatch --corner tt`` (then ss and ff) on
+   commit 4e07ca4.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Without mismatch
+        - Seeds 1 to 3, stages that cross over
+        - Railed (of 16)
+        - Worst margin
+      * - tt
+        - 57.8 MHz, 87.7°
+        - nine, 3.2 to 184 MHz, 82.3 to 120.5°
+        - 4
+        - 82.3°
+      * - ss
+        - 2.7 MHz, 91.6°
+        - three, 1.2 to 6.8 MHz, 90.4 to 109.5°
+        - 9
+        - 90.4°
+      * - ff
+        - 128 MHz, 85.7°
+        - eight, 160 to 687 MHz, 65.2 to 84.6°
+        - 4
+        - 65.2°
+
+   At tt, one railed loop (seed 1, stage 3, 13 mV above its tail) still has a loop gain of 1.96 and
+   crosses over at 3.2 MHz with 120.5°, and it enters the worst. Every other railed loop has a loop
+   gain under 1. The loop part costs about 11 CPU-seconds a corner (a 3 s closed run and four AC runs
+   of about 2 s).
 
 Logic
 -----

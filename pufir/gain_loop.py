@@ -18,9 +18,9 @@ STEP_STOP_NS = 60.0
 SETTLE_BAND = 0.02
 START_BAND_MV = 1.0
 
-# An output device with less than about kT/q across it has left saturation. The amplifier's node
-# then sits 5 to 11 mV above its tail on the stages that have lost their loop gain, against 50 to
-# 240 mV on those in control.
+# An output device with less than about kT/q across it has left saturation. On the line mismatch
+# bench the amplifier's node sits 0 to 15 mV from a rail on the stages that have lost their loop
+# gain, against 31 to 240 mV on those in control.
 RAIL_V = 0.025
 
 
@@ -170,8 +170,9 @@ def margins(frequency, loop):
 
 
 def rail(solution, stage, node=NODE):
-    """"supply" or "floor" where the output amplifier's node of a stage leaves less than RAIL_V across
-    its PMOS (to vdd) or its NMOS (to errtail) output device in the closed loop's solution, else None."""
+    """The rail that a stage's output amplifier sits at in the closed loop's solution: supply where it
+    leaves less than RAIL_V across its PMOS output device (to vdd), floor where it leaves less across
+    its NMOS output device (to errtail), and None between."""
     names = ["vdd", f"xs{stage}.{node}", f"xs{stage}.errtail"]
     missing = [name for name in names if name not in solution]
     if missing:
