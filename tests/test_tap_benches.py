@@ -227,6 +227,11 @@ def test_tap_step_that_fails_leaves_no_figure(tmp_path):
     assert figures["tap_cin_fs_ff"] == pytest.approx(2.0, rel=1e-3)
 
 
+def test_tap_missing_line_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_bench(tmp_path, "tap.sp", TERM + BIAS + WDAC + LOAD + capacitance_tap())
+
+
 def test_tap_missing_cell_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         run_bench(tmp_path, "tap.sp", FRONT + BIAS + LOAD + capacitance_tap())
