@@ -15,25 +15,15 @@ SLICER_LOAD = "\n".join(
 
 
 def shared_corner(corner, workdir):
-    """The corner with a copy of its netlist for nominal decks, which drops a first comment line and
-    merges parallel units.
+    """The corner with a copy of its netlist for nominal decks, its parallel units merged.
 
-    signoff's netlist begins with a comment that names the bench, and without it the lane and model
-    benches' block decks read the same bytes, so they share one entry of the run's store. These decks
-    draw no mismatch, so each group of parallel units can be one device of the summed fins."""
-    text = corner.netlist.read_text()
-    if text.startswith("*"):
-        text = text.split("\n", 1)[1] if "\n" in text else ""
-    text = merged_units(text)
+    These decks draw no mismatch, so each group of parallel units can be one device of the summed fins."""
+    text = merged_units(corner.netlist.read_text())
     path = Path(workdir) / "block_cells.spice"
     path.write_text(text)
     shared = copy.copy(corner)
     shared.netlist = path
     return shared
-
-
-def _run(deck_text, workdir, name, store):
-    return store.run(deck_text, workdir, name) if store else run(deck_text, workdir, name)
 
 
 def header(corner):
@@ -106,16 +96,14 @@ def pulse_deck(corner, tap, settle, span, step=PULSE_STEP):
     ])
 
 
-def pulse_responses(corner, workdir, settle=0.15e-9, span=None, step=PULSE_STEP, with_baselines=False,
-                    store=None):
+def pulse_responses(corner, workdir, settle=0.15e-9, span=None, step=PULSE_STEP, with_baselines=False):
     """Summer pulse response of each tap at full scale, on a grid of 0.5 ps from the bit's start.
 
-    Returns (time, responses), and with_baselines adds the summer's level before the pulse arrives.
-    With a DeckStore, a deck already simulated in this run is taken from it."""
+    Returns (time, responses), and with_baselines adds the summer's level before the pulse arrives."""
     span = channel.delay() + PULSE_SPAN if span is None else span
     responses, baselines = [], []
     for tap in range(deck.TAPS):
-        _run(pulse_deck(corner, tap, settle, span, step), workdir, f"pulse{tap}", store)
+        run(pulse_deck(corner, tap, settle, span, step), workdir, f"pulse{tap}")
         data = read_wrdata(workdir / f"pulse{tap}.txt", ["sum", "line", "pad"])
         grid = np.arange(settle, settle + span - 0.2e-9, 0.5e-12)
         baseline = np.interp(settle * 0.9, data["time"], data["sum"])
@@ -199,12 +187,12 @@ def weight_transfer(corner, workdir, tap=1, amplitudes=(-0.05, -0.025, 0.0, 0.02
     return gains, table
 
 
-def transfers(corner, workdir, tap=1, amplitudes=(-0.05, -0.025, 0.0, 0.025, 0.05), store=None):
+def transfers(corner, workdir, tap=1, amplitudes=(-0.05, -0.025, 0.0, 0.025, 0.05)):
     """weight_transfer's gains and table, and the summer with every weight at zero:
     dict(offset, trim_step, common_mode), offset and common mode at trim 0 and the step in V a code."""
     for name in (f"transfer{tap}.txt", f"negative{tap}.txt", f"summer{tap}.txt"):
         (workdir / name).unlink(missing_ok=True)
-    _run(transfer_deck(corner, tap, amplitudes), workdir, f"transfer{tap}", store)
+    run(transfer_deck(corner, tap, amplitudes), workdir, f"transfer{tap}")
     data = read_wrdata(workdir / f"transfer{tap}.txt", ["sump", "sumn", "code", "input"])
     count = deck.WEIGHT_FULL_SCALE + 1
     if len(data["time"]) != count * len(amplitudes):
@@ -400,12 +388,12 @@ def trip_point(time, clock, output, ramp, vdd, start=RAMP_START, spread=6):
     return float((inputs[first - 1] + inputs[first] + inputs[last] + inputs[last + 1]) / 4)
 
 
-def slicer_steps(corner, workdir, common_mode, store=None):
+def slicer_steps(corner, workdir, common_mode):
     """Threshold and trim steps referred to the summer (V a code) and the offsets at code 0.
 
     Returns dict(threshold_step, trim_step, data_offset, error_offset). A positive threshold code
     raises the error slicer's trip point and a positive trim code lowers the data slicer's."""
-    _run(slicer_deck(corner, common_mode), workdir, "slicer", store)
+    run(slicer_deck(corner, common_mode), workdir, "slicer")
     columns = ["ck"] + [f"{kind}_{name}" for name in SLICER_RAMPS for kind in ("out", "ramp")]
     data = read_wrdata(workdir / "slicer.txt", columns)
     trips = {name: trip_point(data["time"], data["ck"], data[f"out_{name}"], data[f"ramp_{name}"], corner.vdd)

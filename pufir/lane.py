@@ -10,8 +10,7 @@ from time import process_time
 import numpy as np
 
 from pufir import blocks, channel, deck, delay, eye, measure, prbs
-from pufir.spice import (ROOT, DeckStore, SpiceError, corner_from_env, cpu_seconds, read_wrdata, run, store_dir,
-                         work_dir)
+from pufir.spice import ROOT, SpiceError, corner_from_env, cpu_seconds, read_wrdata, run, work_dir
 from pufir.waveform import crossings, sample_logic
 
 SETTLE_BITS = 32
@@ -58,14 +57,11 @@ def front_end(corner, workdir, pattern):
     Returns (front end, gains, reference eye)."""
     from pufir.frontend import FrontEnd
 
-    # The lane and model benches run these decks alike, so the first to reach one stores it for the other.
-    # A fault run takes from the same store every deck that its patch leaves unchanged.
-    store = DeckStore(store_dir(workdir))
     shared = blocks.shared_corner(corner, workdir)
-    time, pulses, baselines = blocks.pulse_responses(shared, workdir, with_baselines=True, store=store)
+    time, pulses, baselines = blocks.pulse_responses(shared, workdir, with_baselines=True)
     # the tap bench checks linearity at five amplitudes, so two are enough for the gains here
-    gains, _, summer = blocks.transfers(shared, workdir, tap=CURSOR_TAP, amplitudes=(-0.05, 0.05), store=store)
-    slicer = blocks.slicer_steps(shared, workdir, summer["common_mode"], store=store)
+    gains, _, summer = blocks.transfers(shared, workdir, tap=CURSOR_TAP, amplitudes=(-0.05, 0.05))
+    slicer = blocks.slicer_steps(shared, workdir, summer["common_mode"])
     if pulses[CURSOR_TAP].max() <= -pulses[CURSOR_TAP].min():
         raise RuntimeError("the cursor tap's path inverts at full scale")
     reference = eye.tallest_instant(time, pulses.T, pattern, deck.UI, CURSOR_TAP, gains[CURSOR_CODE])
@@ -300,10 +296,7 @@ def main(argv=None):
 
 def report_cpu(workdir):
     for deck_name, seconds in cpu_seconds(workdir).items():
-        if seconds is None:
-            print(f"cpu {deck_name} taken from the run's store", file=sys.stderr)
-        else:
-            print(f"cpu {deck_name} {seconds:.1f} s", file=sys.stderr)
+        print(f"cpu {deck_name} {seconds:.1f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

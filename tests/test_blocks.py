@@ -90,33 +90,35 @@ def test_settled_delay_refuses_drift():
         blocks.settled_delay([30e-12, np.nan, 31e-12])
 
 
-def test_shared_corner_drops_only_a_first_comment(tmp_path):
+def test_shared_corner_merges_units_in_a_copy(tmp_path):
     from pufir.spice import Corner
-    cells = "* The cells of bench lane\n* bias\n.subckt bias a b\nR1 a b 1k\n.ends bias\n"
+    device = "nmos_lvt l=20n nfin=2 asej=2.92e-15 adej=2.92e-15 psej=2.16e-7 pdej=2.16e-7"
+    cells = f"* The cells of bench lane\n.subckt bias a b vss\nN1 a b vss vss {device}\nN2 a b vss vss {device}\n.ends bias\n"
     (tmp_path / "lane.spice").write_text(cells)
     corner = Corner("tt", tmp_path / "header.spice", tmp_path / "lane.spice", {"vdd": 0.7})
     corner.delay_trim = 3
     shared = blocks.shared_corner(corner, tmp_path)
-    assert shared.netlist.read_text() == cells.split("\n", 1)[1]
+    text = shared.netlist.read_text()
+    assert text.startswith("* The cells of bench lane\n")
+    assert "N1 a b vss vss nmos_lvt l=20n nfin={2*(2)} asej={2*(2.92e-15)}" in text
+    assert "N2 " not in text
     assert shared.delay_trim == 3 and shared.header == corner.header
     assert corner.netlist == tmp_path / "lane.spice"
+    assert (tmp_path / "lane.spice").read_text() == cells
     assert f".include {shared.netlist}" in blocks.header(shared)
-
-    (tmp_path / "plain.spice").write_text(".subckt bias a b\nR1 a b 1k\n.ends bias\n")
-    corner.netlist = tmp_path / "plain.spice"
-    assert blocks.shared_corner(corner, tmp_path).netlist.read_text() == (tmp_path / "plain.spice").read_text()
 
 
 # weight transfer through the line
 
-class TransferStore:
-    """Writes the transfer deck's three files as a tap of gain code/31 behind a line of the given gain would."""
+class TransferRun:
+    """Stands in for ngspice on the transfer deck, writing its three files as a tap of gain code/31 behind
+    a line of the given gain would."""
 
     def __init__(self, line_gain=0.97, bend=0.0, negative_sign=-1):
         self.line_gain, self.bend, self.negative_sign = line_gain, bend, negative_sign
         self.decks = []
 
-    def run(self, deck_text, workdir, name):
+    def __call__(self, deck_text, workdir, name):
         self.decks.append(deck_text)
         sweep = np.array([-0.4, 0.4])
         tap_input = self.line_gain * sweep / blocks.PAD_DRIVE
@@ -141,10 +143,9 @@ def transfer_corner(tmp_path):
     return corner
 
 
-def test_transfer_gains_known(tmp_path):
-    store = TransferStore()
-    gains, table, summer = blocks.transfers(transfer_corner(tmp_path), tmp_path, tap=1,
-                                            amplitudes=(-0.05, 0.05), store=store)
+def test_transfer_gains_known(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "run", TransferRun())
+    gains, table, summer = blocks.transfers(transfer_corner(tmp_path), tmp_path, tap=1, amplitudes=(-0.05, 0.05))
     assert gains[31] == pytest.approx(1.0)
     assert gains[16] == pytest.approx(16 / 31, rel=1e-6)
     assert gains[-8] == pytest.approx(-8 / 31, rel=1e-6)
@@ -152,8 +153,8 @@ def test_transfer_gains_known(tmp_path):
     assert table[31][0] == pytest.approx([-0.0485, 0.0485])
     assert summer["trim_step"] == pytest.approx(1e-3)
 
-    bent, _, _ = blocks.transfers(transfer_corner(tmp_path), tmp_path, tap=1, amplitudes=(-0.05, 0.05),
-                                  store=TransferStore(bend=0.5))
+    monkeypatch.setattr(blocks, "run", TransferRun(bend=0.5))
+    bent, _, _ = blocks.transfers(transfer_corner(tmp_path), tmp_path, tap=1, amplitudes=(-0.05, 0.05))
     assert bent[16] == pytest.approx(16 / 31 * (1 - 0.5 * 15 / 31), rel=1e-6)
 
 
@@ -175,16 +176,19 @@ def test_transfer_deck_drives_through_the_line(tmp_path):
 
 
 @pytest.mark.parametrize("line_gain", [0.01, 2.0])
-def test_transfer_refuses_a_drive_that_missed_the_tap(tmp_path, line_gain):
+def test_transfer_refuses_a_drive_that_missed_the_tap(tmp_path, monkeypatch, line_gain):
+    monkeypatch.setattr(blocks, "run", TransferRun(line_gain=line_gain))
     with pytest.raises(RuntimeError):
-        blocks.transfers(transfer_corner(tmp_path), tmp_path, tap=1, amplitudes=(-0.05, 0.05),
-                         store=TransferStore(line_gain=line_gain))
+        blocks.transfers(transfer_corner(tmp_path), tmp_path, tap=1, amplitudes=(-0.05, 0.05))
 
 
-def test_transfer_refuses_a_sign_that_does_not_mirror(tmp_path):
+def test_transfer_refuses_a_sign_that_does_not_mirror(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "run", TransferRun(negative_sign=1))
     with pytest.raises(RuntimeError):
-        blocks.transfers(transfer_corner(tmp_path), tmp_path, tap=1, amplitudes=(-0.05, 0.05),
-                         store=TransferStore(negative_sign=1))
+        blocks.transfers(transfer_corner(tmp_path), tmp_path, tap=1, amplitudes=(-0.05, 0.05))
+
+
+def test_transfer_refuses_a_deck_that_wrote_nothing(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "run", lambda *args: None)
     with pytest.raises((OSError, ValueError)):
-        blocks.transfers(transfer_corner(tmp_path), tmp_path, tap=1, amplitudes=(-0.05, 0.05),
-                         store=type("Empty", (), {"run": lambda self, *args: None})())
+        blocks.transfers(transfer_corner(tmp_path), tmp_path, tap=1, amplitudes=(-0.05, 0.05))
