@@ -110,14 +110,20 @@ def supplies():
     ])
 
 
-def transmitter(points):
+def transmitter(points, breakpoints=True):
     """Bench transmitter: open-circuit differential PWL behind 50 ohm a side, pads, board AC coupling.
 
     points is the open-circuit differential voltage in time; each side carries half of it around 0.
+    Without breakpoints the sources are behavioural, which trace the same corners but leave the time
+    steps to the simulator.
     """
+    if breakpoints:
+        source = prbs.differential_pwl_text("tx", "txsp", "txsn", points).rstrip()
+    else:
+        source = "\n".join([behavioural_pwl("txp", "txsp", points, 0.5), behavioural_pwl("txn", "txsn", points, -0.5)])
     lines = [
         "* bench transmitter, 50 ohm a side, pad capacitance at the far end",
-        prbs.differential_pwl_text("tx", "txsp", "txsn", points).rstrip(),
+        source,
         "Rtxp txsp txp 50",
         "Rtxn txsn txn 50",
         "Ctxp txp 0 {pad_cap}",
@@ -134,10 +140,24 @@ def transmitter(points):
     return "\n".join(lines)
 
 
-def bench_clock(first_rise, stop):
+def behavioural_pwl(name, node, points, scale, per_line=4):
+    """A B source to ground following the PWL points times scale."""
+    times = [time for time, _ in points]
+    if len(points) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("a PWL needs two or more points at increasing times")
+    pairs = [f"{time:.6e}, {value * scale:.9g}" for time, value in points]
+    lines = [f"B{name} {node} 0 V=pwl(time,"]
+    for index in range(0, len(pairs), per_line):
+        last = index + per_line >= len(pairs)
+        lines.append("+ " + ", ".join(pairs[index:index + per_line]) + (")" if last else ","))
+    return "\n".join(lines)
+
+
+def bench_clock(first_rise, stop, breakpoints=True):
     """Complementary 8 GHz clocks, 0.3 Vpp a side, 15 ps edges, behind 50 ohm a side.
 
-    first_rise is when ckp first crosses ckn going up, which sets the sampling phase.
+    first_rise is when ckp first crosses ckn going up, which sets the sampling phase. Without
+    breakpoints the same trapezoids come from behavioural sources.
     """
     edge = 15e-12
     high = CLOCK_PERIOD / 2 - edge
@@ -145,10 +165,15 @@ def bench_clock(first_rise, stop):
     while delay < 0:
         delay += CLOCK_PERIOD
     low, top = "{vdd/2-0.15}", "{vdd/2+0.15}"
-    return "\n".join([
-        "* bench clock",
-        f"Vckp cksp 0 PULSE({low} {top} {delay:.6e} {edge:.3e} {edge:.3e} {high:.6e} {CLOCK_PERIOD:.6e})",
-        f"Vckn cksn 0 PULSE({top} {low} {delay:.6e} {edge:.3e} {edge:.3e} {high:.6e} {CLOCK_PERIOD:.6e})",
-        "Rckp cksp ckp 50",
-        "Rckn cksn ckn 50",
-    ])
+    if breakpoints:
+        sources = [
+            f"Vckp cksp 0 PULSE({low} {top} {delay:.6e} {edge:.3e} {edge:.3e} {high:.6e} {CLOCK_PERIOD:.6e})",
+            f"Vckn cksn 0 PULSE({top} {low} {delay:.6e} {edge:.3e} {edge:.3e} {high:.6e} {CLOCK_PERIOD:.6e})",
+        ]
+    else:
+        # a PULSE sets four breakpoints a cycle, after each of which the simulator cuts its step tenfold
+        phase = f"(time-{delay:.6e}-{CLOCK_PERIOD:.6e}*floor((time-{delay:.6e})/{CLOCK_PERIOD:.6e}))"
+        level = (f"(time < {delay:.6e} ? 0 : max(0, min(1, min({phase}/{edge:.3e}, "
+                 f"({2 * edge + high:.6e}-{phase})/{edge:.3e}))))")
+        sources = [f"Bckp cksp 0 V={low} + 0.3*{level}", f"Bckn cksn 0 V={top} - 0.3*{level}"]
+    return "\n".join(["* bench clock"] + sources + ["Rckp cksp ckp 50", "Rckn cksn ckn 50"])

@@ -70,3 +70,54 @@ def test_long_run_notes_read_back(tmp_path):
         plots.read_long_run(tmp_path)
     with pytest.raises(FileNotFoundError):
         plots.read_long_run(tmp_path / "missing")
+
+
+# bench sources without breakpoints
+
+def _source_run(tmp_path, name, lines, vectors):
+    from pufir.spice import read_wrdata, run
+    deck_text = "\n".join([f"* {name}", ".param vdd=0.7", *lines, ".tran 1p 1.2n", ".control", "run",
+                           f"wrdata {name}.txt " + " ".join(f"v({vector})" for vector in vectors),
+                           ".endc", ".end"])
+    run(deck_text, tmp_path / name, name)
+    return read_wrdata(tmp_path / name / f"{name}.txt", vectors)
+
+
+def _trapezoids(time, first_rise):
+    edge, period = 15e-12, deck.CLOCK_PERIOD
+    start = first_rise - edge / 2
+    phase = (time - start) % period
+    level = np.clip(np.minimum(phase / edge, (period / 2 + edge - phase) / edge), 0, 1)
+    return np.where(time < start, 0.0, level)
+
+
+@pytest.mark.parametrize("breakpoints", [True, False])
+def test_bench_clock_trapezoids(tmp_path, breakpoints):
+    first_rise = 0.5665e-9
+    lines = deck.bench_clock(first_rise, 1.2e-9, breakpoints=breakpoints).splitlines()
+    assert any(line.startswith("Bckp") for line in lines) != breakpoints
+    data = _source_run(tmp_path, "clock", lines, ["cksp", "cksn"])
+    expected = _trapezoids(data["time"], first_rise)
+    assert np.abs(data["cksp"] - (0.2 + 0.3 * expected)).max() < 1e-6
+    assert np.abs(data["cksn"] - (0.5 - 0.3 * expected)).max() < 1e-6
+    assert data["cksp"].max() == pytest.approx(0.5) and data["cksp"].min() == pytest.approx(0.2)
+
+
+def test_bench_clock_trapezoid_known():
+    time = np.array([0.0, 0.5590e-9, 0.5665e-9, 0.574e-9, 0.6e-9, 0.629e-9, 0.6365e-9, 0.66e-9, 0.6915e-9])
+    assert _trapezoids(time, 0.5665e-9) == pytest.approx([0, 0, 0.5, 1, 1, 0.5, 0, 0, 0.5])
+
+
+def test_behavioural_transmitter_follows_the_points(tmp_path):
+    points = [(0.0, 0.0), (0.19e-9, 0.0), (0.21e-9, 0.4), (0.4475e-9, 0.4), (0.4675e-9, -0.4),
+              (0.6e-9, -0.4), (0.62e-9, 0.4), (1.0e-9, 0.4)]
+    text = deck.transmitter(points, breakpoints=False)
+    lines = text.split("\n")
+    sources = lines[1:lines.index("Rtxp txsp txp 50")]
+    assert sources[0] == "Btxp txsp 0 V=pwl(time,"
+    data = _source_run(tmp_path, "tx", sources, ["txsp", "txsn"])
+    times, values = zip(*points)
+    assert np.abs(data["txsp"] - 0.5 * np.interp(data["time"], times, values)).max() < 1e-6
+    assert np.abs(data["txsn"] + 0.5 * np.interp(data["time"], times, values)).max() < 1e-6
+    with pytest.raises(ValueError):
+        deck.transmitter(points[::-1], breakpoints=False)
