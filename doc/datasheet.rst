@@ -189,25 +189,14 @@ CI run.
 .. image:: eye_ff.png
 
 The lane and model benches build the model from the same seven block decks at a corner (five pulse
-decks, the transfer deck and the slicer deck). In a sign-off run the first bench to reach one of them
-simulates it, and the other waits and copies its results from the run's store (``spec/block_store``
-in the run folder), which is keyed by a SHA-256 over everything the deck reads. The bench's log then
-reads ``cpu pulse0 taken from the run's store`` in place of the deck's CPU time. At tt on commit
-87fd59f, the model bench took 314 CPU-seconds with an empty store and 29 with the lane's decks in
-it, and the lane bench 942 and 769 (``signoff sim signoff/pufir.toml model --corner tt`` and the
-same for the lane, with the second bench of each pair run by hand in the first one's run folder and
-environment, because ``signoff sim`` empties its folder). Every figure of both benches was the same
-either way, and equal to the CI run's. The store saves one set of block decks at each corner, which
-took 231 to 286 CPU-seconds in these runs.
-
-The planted faults' runs (``faults/NAME/run`` in the run folder) use the same store. A deck's key
-covers only the subcircuits that its instances reach, so a patch to one block gives new keys to the
-decks that instantiate it, and the fault run takes every other deck from the store. The slicer deck
-reaches neither the weight DAC nor the summer load, but it is driven at the summer's common mode
-from the transfer deck. Under wdac_bits_swapped it is taken at every corner. Under
-summer_load_half the common mode moves, so the deck's own text changes and it runs again (design
-notes, Fault runs simulating every block deck again). The clock deck, which only the lane bench
-runs, keeps its key under both faults.
+decks, the transfer deck and the slicer deck), and each bench simulates all seven in its own run
+folder. The planted faults' runs (``faults/NAME/run`` in the run folder) do the same on their patched
+copies and read nothing of the main run. A store through which the second bench copied the first
+one's results, and the fault runs took every deck that their patch left unchanged, was removed because
+benches may share no results. At tt the model bench took 121 CPU-seconds on commit b5d112f
+(``signoff sim signoff/pufir.toml model --corner tt``, 101 of them in the seven decks), against
+20 on commit 63c8fe5 with every deck taken from the lane's store (run by hand in the lane bench's run
+folder and environment, because ``signoff sim`` empties its folder). The figures were the same.
 
 .. list-table:: Blocks
    :header-rows: 1

@@ -34,7 +34,11 @@ Block decks keyed apart by the bench's name
    begins with a comment that names the bench (``* The cells of bench lane``), and the key covers
    every byte that a deck reads. The block decks now include a copy of the netlist without that first comment line
    (``block_cells.spice`` in the bench folder). ngspice reads no title from an included file, so the
-   decks simulate exactly as before.
+   decks simulate exactly as before. The store was later removed because benches may share no
+   results, and the copy keeps the comment line again. The model bench at tt now simulates its own
+   seven block decks and took 121 CPU-seconds in all on commit b5d112f (``signoff sim
+   signoff/pufir.toml model --corner tt``, schematic), against 20 on commit 63c8fe5 with the lane's
+   decks taken from the store (run by hand in the lane bench's run folder).
 
 Operating point at every weight code
    The weight transfer first ran an operating point for each of 315 code and amplitude pairs, about
@@ -172,7 +176,9 @@ Fault runs simulating every block deck again
    run's ``faults/NAME/run`` (schematic). The wdac_bits_swapped bench took 156 CPU-seconds with the
    slicer deck taken, the summer_load_half bench 197 with all seven run. The decks themselves are
    unchanged, and the nominal run's and both patched runs' wrdata files equal the CI run's byte for
-   byte.
+   byte. The store was later removed because benches may share no results, so each fault run again
+   simulates all seven block decks at every corner, as the model bench does (101 CPU-seconds
+   for the seven at tt on commit b5d112f).
 
 Weight transfer from an ideal source
    The transfer deck that gives the model its code gains cut tap 1 off the line and drove it from E
@@ -236,6 +242,111 @@ Weight transfer from an ideal source
    0, which sits at the termination's higher common mode, 0.028 above tap 1 at code 21 (0.839
    against 0.811) and 0.030 at most. A table for each tap would cost four more transfer decks a
    corner, about 40 CPU-seconds each.
+
+Lane deck cost a bit
+   The lane deck at tt took 436 CPU-seconds for its 193 simulated bits in the bench run on commit
+   63c8fe5 (``signoff sim signoff/pufir.toml lane --corner tt``), about 2.3 a bit against the one a
+   bit that a lane usually costs here. Run again alone with ``rusage all`` it took 385, because the
+   machine's load moves CPU times by 10 to 15 %, so the table also gives ngspice's own counts. It took
+   4738 time points with 18,055 Newton iterations (3.8 a point, none rejected), spent 85 % of its time
+   loading the devices and 3 % factoring, and 22 s (6 %) in the operating point. The ladder and
+   transmitter alone take 2.9 CPU-seconds over the same 12 ns. The two deserialisers hold 1008 of the
+   2171 transistors of the merged netlist, and with a stub of capacitors and resistors in their place
+   the kept deck below took 149 against 240 CPU-seconds, so they cost about 38 % and the rest of the
+   slice about 60 %. They also cost most of the operating point, 1055 iterations with them and 150
+   without.
+
+   A 4 ps step over 12.04 ns is 3010 points, and the other 1728 followed breakpoints. A PULSE or PWL
+   source sets one at each corner, and after each the simulator restarts at a tenth of the step and
+   doubles it back up. The clock's four corners a cycle cost about 1160 points and the transmitter's
+   two an edge about 560. The lane deck now draws the same trapezoids and the same PWL with
+   behavioural sources on ``time``, which set no breakpoints, and takes 3018 points. The clock deck
+   that measures t_ck keeps its PULSE source, whose 1 ps step makes the breakpoints cheap.
+
+   Each attempt below was run at tt on the lane deck of the bench run above, with its codes and
+   instant (ss for the kept deck, on the ss bench run of the same commit).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - CPU-seconds
+        - Time points, iterations
+        - Eye height
+        - Eye width
+        - Energy
+        - Errors
+      * - As it stood: PULSE clock, PWL transmitter, 4 ps maximum step
+        - 385 (ss 387 in the bench run)
+        - 4738, 18,055
+        - 33.088 mV (ss 24.943)
+        - 0.8697 UI (ss 0.8998)
+        - 0.3012 pJ/bit (ss 0.3270)
+        - 0 (ss 0)
+      * - reltol 3e-3 in place of 1e-3
+        - 413
+        - 4737, 17,501
+        - 33.075 mV
+        - 0.8693 UI
+        - 0.3012 pJ/bit
+        - 0
+      * - 8 ps maximum step
+        - 93, failed at 1.61 ns
+        - time step too small at iref
+        -
+        -
+        -
+        -
+      * - behavioural clock
+        - 277
+        - 3574, 14,513
+        - 33.024 mV
+        - 0.8681 UI
+        - 0.3012 pJ/bit
+        - 0
+      * - behavioural clock and transmitter, kept
+        - 240 (ss 225)
+        - 3018, 12,893
+        - 33.008 mV (ss 24.797)
+        - 0.8669 UI (ss 0.8980)
+        - 0.3011 pJ/bit (ss 0.3270)
+        - 0 (ss 0)
+      * - kept deck with Gear integration
+        - 266
+        - 3021, 13,716
+        - 30.113 mV
+        - 0.8357 UI
+        - 0.3010 pJ/bit
+        - 0
+      * - kept deck with 16 tail bits in place of 24
+        - 270
+        - 2893, 12,344
+        - 33.008 mV
+        - 0.8669 UI
+        - 0.3011 pJ/bit
+        - 0
+
+   The kept deck moves the eye by 0.08 mV at tt and 0.15 mV at ss, its width by 0.003 UI at most,
+   and the energy by 0.0001 pJ/bit. The model's agreement is 0.13 % at tt and 1.14 % at ss against
+   0.11 % and 0.55 %, and every run compared 127 bits. It costs 1.25 CPU-seconds a simulated bit at
+   tt and 1.17 at ss. The lane bench on commit b5d112f (``signoff sim signoff/pufir.toml lane`` at
+   tt, ss and ff, schematic) gives the same figures at tt and ss, and at ff 34.959 mV, 0.8429 UI,
+   0.3474 pJ/bit, no errors and 0.5 % agreement against 35.3 mV, 0.84 UI, 0.35 pJ/bit and 1.5 % in
+   the CI run of commit 6180cb4. Its lane deck took 3018, 3018 and 3017 points and 301, 252 and 307
+   CPU-seconds at tt, ss and ff, under a heavier load than the runs in the table.
+
+   The attempts that were not kept each failed for a reason of its own. A looser reltol left the
+   Newton iterations where they were, so the deck's accuracy is not what sets them. With an 8 ps
+   maximum step the run stopped 1.61 ns in with a time step too small at iref. We did not chase it,
+   because 4 ps already costs the eye 1.9 % against 1 ps (Lane deck time step). Gear integration took
+   more iterations and lowered the eye by 9 %, because at a 4 ps step it damps the summer's fastest
+   edges, as trapezoidal integration does not. Sixteen tail bits saved 4 % of the points, but the
+   stream then holds 176 received bits against the 173 that a latency of 14 bits needs. The latency
+   moved to 12 in one run, so it depends on how the deserialiser starts, and the word of margin stays.
+   The ladder is about 1 % of the deck, so its 200 sections stay. The 127 compared bits are the
+   specification's and stay, as do the 32 settling bits ahead of them. The quiet line before the
+   first bit (TX_START, 0.2 ns) is 1.7 % of the run and the operating point 6 %, and neither was
+   cut. The deck already reads the netlist with its parallel units merged.
 
 Channel
 -------
