@@ -23,10 +23,10 @@ Vin vin 0 {vdd-0.17}
 Rinp vip sip 1k
 Rinn vin sin 1k
 Xthz vdes low low low low low low thz thz vdes 0 thr_dac
-Xsl0a sip sin thz thz ck0 o0a p0a low low low low low low low vdes 0 slicer
-Xsl0b sip sin thz thz ck0 o0b p0b low low low low low low low vdes 0 slicer
-Xsl1a sip sin thz thz ck180 o1a p1a low low low low low low low vdes 0 slicer
-Xsl1b sip sin thz thz ck180 o1b p1b low low low low low low low vdes 0 slicer
+Xsl0a sip sin thz thz ck0 o0a p0a low low low low low low low low vdes 0 slicer
+Xsl0b sip sin thz thz ck0 o0b p0b low low low low low low low low vdes 0 slicer
+Xsl1a sip sin thz thz ck180 o1a p1a low low low low low low low low vdes 0 slicer
+Xsl1b sip sin thz thz ck180 o1b p1b low low low low low low low low vdes 0 slicer
 * The slicers' output latches start held, because without them the operating point fails at tt.
 .ic v(o0a)=0 v(p0a)={vdd} v(o0b)=0 v(p0b)={vdd} v(o1a)=0 v(p1a)={vdd} v(o1b)=0 v(p1b)={vdd}
 Xdes0 low low ck0 q3 q2 q1 q0 r3 r2 r1 r0 ck2g vdes vdes 0 des_1to4

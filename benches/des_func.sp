@@ -37,10 +37,10 @@ Rebn sebn iebn {1k*rscale}
 
 * slicers, threshold from a DAC at code 0 as in the slice
 Xthz vsl low low low low low low thz thz vsl 0 thr_dac
-Xslda idap idan thz thz ck0 da dab low low low low low low low vsl 0 slicer
-Xsldb idbp idbn thz thz ck180 db dbb low low low low low low low vsl 0 slicer
-Xslea ieap iean thz thz ck0 ea eab low low low low low low low vsl 0 slicer
-Xsleb iebp iebn thz thz ck180 eb ebb low low low low low low low vsl 0 slicer
+Xslda idap idan thz thz ck0 da dab low low low low low low low low vsl 0 slicer
+Xsldb idbp idbn thz thz ck180 db dbb low low low low low low low low vsl 0 slicer
+Xslea ieap iean thz thz ck0 ea eab low low low low low low low low vsl 0 slicer
+Xsleb iebp iebn thz thz ck180 eb ebb low low low low low low low low vsl 0 slicer
 * The output latches start held as well, because without them the operating point fails at tt.
 .ic v(da)=0 v(dab)={vdd} v(db)=0 v(dbb)={vdd} v(ea)=0 v(eab)={vdd} v(eb)=0 v(ebb)={vdd}
 

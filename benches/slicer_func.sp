@@ -38,6 +38,7 @@ Vb0 b0 0 0
 Xthr s b5 b4 b3 b2 b1 b0 thp thn vdd vss thr_dac
 
 * trim code
+Vt7 trm7 0 0
 Vt6 trm6 0 0
 Vt5 trm5 0 0
 Vt4 trm4 0 0
@@ -46,7 +47,7 @@ Vt2 trm2 0 0
 Vt1 trm1 0 0
 Vt0 trm0 0 0
 
-Xs inp inn thp thn ck outp outn trm6 trm5 trm4 trm3 trm2 trm1 trm0 vds vss slicer
+Xs inp inn thp thn ck outp outn trm7 trm6 trm5 trm4 trm3 trm2 trm1 trm0 vds vss slicer
 
 * deserialiser flop inputs
 Nlpp lp outp vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
@@ -175,14 +176,17 @@ end
 * 20 % weaker than in steady clocking, so it is not used.
 alter @vap[pulse] = [ 0 0 20p 5p 5p 120p 250p ]
 alter @van[pulse] = [ 0 0 20p 5p 5p 120p 250p ]
-compose tmag values 0 1 1 31 32 63 63 0 0 0
+compose tmag values 0 1 1 63 64 127 127 0 0 0
 compose tsgn values 0 0 1 0 0 0 1 0 0 0
 compose hmag values 0 0 0 0 0 0 0 63 63 1
 compose hsgn values 0 0 0 0 0 0 0 1 0 1
 let c = 0
 while c < 10
   let mag = tmag[c]
-  let v6 = vsup*tsgn[c]
+  let v7 = vsup*tsgn[c]
+  alter vt7 dc = $&v7
+  let v6 = vsup*floor(mag/64)
+  let mag = mag - 64*floor(mag/64)
   alter vt6 dc = $&v6
   let v5 = vsup*floor(mag/32)
   let mag = mag - 32*floor(mag/32)
@@ -253,7 +257,7 @@ let min_input_mv = minin/1m
 let trim_offset0_mv = trip[0]/1m
 let trim_lsb_mv = (trip[1] - trip[2])/2m
 let trim_msb_step_mv = (trip[4] - trip[3])/1m
-let trim_step_mv = (trip[5] - trip[6])/126m
+let trim_step_mv = (trip[5] - trip[6])/254m
 let trim_range_mv = min(trip[5] - trip[0], trip[0] - trip[6])/1m
 let thr_full_scale_mv = min(trip[7] - trip[0], trip[0] - trip[8])/1m
 let thr_step_mv = (trip[9] - trip[0])/1m

@@ -21,10 +21,10 @@ Xload sump sumn pb_sum lo lo lo lo lo lo lo vdd 0 ffe_load
 Vck ck 0 {vdd}
 Vtsign tsign 0 {vdd}
 Xthr lo lo lo lo lo lo lo thp thn vdd 0 thr_dac
-Xs0 sump sumn thp thn ck s0p s0n tsign lo lo lo lo lo lo vdd 0 slicer
-Xs1 sump sumn thp thn ck s1p s1n tsign lo lo lo lo lo lo vdd 0 slicer
-Xs2 sump sumn thp thn ck s2p s2n tsign lo lo lo lo lo lo vdd 0 slicer
-Xs3 sump sumn thp thn ck s3p s3n tsign lo lo lo lo lo lo vdd 0 slicer
+Xs0 sump sumn thp thn ck s0p s0n tsign lo lo lo lo lo lo lo vdd 0 slicer
+Xs1 sump sumn thp thn ck s1p s1n tsign lo lo lo lo lo lo lo vdd 0 slicer
+Xs2 sump sumn thp thn ck s2p s2n tsign lo lo lo lo lo lo lo vdd 0 slicer
+Xs3 sump sumn thp thn ck s3p s3n tsign lo lo lo lo lo lo lo vdd 0 slicer
 
 * transmitter behind 50 ohm a side and the board's coupling, pad capacitance
 * Window 1.5 to 2.5 ns steps the pads by +-200 mV.

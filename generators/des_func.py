@@ -63,7 +63,7 @@ for name, bits in streams.items():
 L += ["", "* slicers, threshold from a DAC at code 0 as in the slice",
       "Xthz vsl low low low low low low thz thz vsl 0 thr_dac"]
 for name in streams:
-    L.append(f"Xsl{name} i{name}p i{name}n thz thz {phase[name]} {name} {name}b low low low low low low low vsl 0 slicer")
+    L.append(f"Xsl{name} i{name}p i{name}n thz thz {phase[name]} {name} {name}b low low low low low low low low vsl 0 slicer")
 L.append("* The output latches start held as well, because without them the operating point fails at tt.")
 L.append(".ic " + " ".join(f"v({name})=0 v({name}b)={{vdd}}" for name in streams))
 L.append("")

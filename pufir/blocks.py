@@ -10,7 +10,7 @@ from pufir.waveform import crossings
 from pufir.spice import ROOT, merged_units, read_wrdata, run
 
 SLICER_LOAD = "\n".join(
-    f"Xs{index} sump sumn thp thn ckoff s{index}p s{index}n t6 t0 t0 t0 t0 t0 t0 vdd 0 slicer"
+    f"Xs{index} sump sumn thp thn ckoff s{index}p s{index}n t7 t0 t0 t0 t0 t0 t0 t0 vdd 0 slicer"
     for index in range(4))
 
 
@@ -69,7 +69,7 @@ def front_end(codes, slicers=True):
     lines += [
         "* slicer inputs as the summer's load, clock held low",
         "Vckoff ckoff 0 0",
-        "Vt6 t6 0 {vdd}",
+        "Vt7 t7 0 {vdd}",
         "Vt0 t0 0 0",
         "Xthr c_ths c_thb5 c_thb4 c_thb3 c_thb2 c_thb1 c_thb0 thp thn vdd 0 thr_dac",
         SLICER_LOAD,
@@ -254,10 +254,10 @@ def clock_deck(corner, stop=0.8e-9):
         "Vsp sp 0 {vdd-0.14}",
         "Vsn sn 0 {vdd-0.16}",
         "Vlow low 0 0",
-        "Xsd0 sp sn cm cm ck0 d0 d0b low low low low low low low vdd 0 slicer",
-        "Xse0 sp sn cm cm ck0 e0 e0b low low low low low low low vdd 0 slicer",
-        "Xsd1 sp sn cm cm ck180 d1 d1b low low low low low low low vdd 0 slicer",
-        "Xse1 sp sn cm cm ck180 e1 e1b low low low low low low low vdd 0 slicer",
+        "Xsd0 sp sn cm cm ck0 d0 d0b low low low low low low low low vdd 0 slicer",
+        "Xse0 sp sn cm cm ck0 e0 e0b low low low low low low low low vdd 0 slicer",
+        "Xsd1 sp sn cm cm ck180 d1 d1b low low low low low low low low vdd 0 slicer",
+        "Xse1 sp sn cm cm ck180 e1 e1b low low low low low low low low vdd 0 slicer",
         "Xdes0 d0 e0 ck0 q03 q02 q01 q00 r03 r02 r01 r00 ck2g vdd vdd 0 des_1to4",
         "Xdes1 d1 e1 ck180 q13 q12 q11 q10 r13 r12 r11 r10 ck2g low vdd 0 des_1to4",
         "\n".join(f"Cq{half}{bit} q{half}{bit} 0 1f\nCr{half}{bit} r{half}{bit} 0 1f"
@@ -365,8 +365,8 @@ def slicer_deck(corner, common_mode):
                             for pin in ["ths"] + [f"thb{bit}" for bit in range(5, -1, -1)])
             lines.append(f"Xth{name} {pins} thp{name} thn{name} vdd 0 thr_dac")
             thp, thn = f"thp{name}", f"thn{name}"
-        levels = deck.signed_bits("t", trim, 6, sign_name="t6", bit_name="t{}")
-        trims = " ".join("high" if levels[f"t{bit}"] else "low" for bit in range(6, -1, -1))
+        levels = deck.signed_bits("t", trim, deck.SLICER_TRIM_BITS, sign_name="t7", bit_name="t{}")
+        trims = " ".join("high" if levels[f"t{bit}"] else "low" for bit in range(7, -1, -1))
         lines += [f"Xs{name} ip{name} in{name} {thp} {thn} ck o{name} ob{name} {trims} vdd 0 slicer",
                   "* deserialiser flop inputs",
                   _fins(f"lp{name}", f"l{name}", f"o{name}", "vdd", "vdd", "pmos_lvt", 2),

@@ -17,6 +17,7 @@ WEIGHT_FULL_SCALE = 2 ** WEIGHT_BITS - 1
 TAP_FINS = ((117, 31, 52), (90, 24, 40), (90, 24, 40), (54, 14, 24), (40, 11, 18))
 
 SLICERS = ("sd0", "se0", "sd1", "se1")
+SLICER_TRIM_BITS = 7     # magnitude bits of a slicer trim, behind its sign
 
 
 @dataclass
@@ -45,8 +46,8 @@ class Codes:
         for bit in range(5, -1, -1):
             levels[f"thb{bit}"] = (abs(self.threshold) >> bit) & 1
         for name in SLICERS:
-            levels.update(signed_bits(name, self.slicer_trims[name], 6,
-                                      sign_name=f"{name}t6", bit_name=name + "t{}"))
+            levels.update(signed_bits(name, self.slicer_trims[name], SLICER_TRIM_BITS,
+                                      sign_name=f"{name}t7", bit_name=name + "t{}"))
         return levels
 
 

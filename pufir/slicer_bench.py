@@ -1,15 +1,4 @@
-"""Slicer offset after trim over fixed mismatch seeds, at the summer's own common mode.
-
-Every seed has its own flattened copies of the slicer (its trim DAC included) and of the threshold DAC
-at code 0, with a delvtrand draw on each transistor. The input common mode is read from an operating
-point of the summer as it stands in the slice. The trip point at trim code 0 is found by bisection on
-the first decision of a constant input, in one run a search with the input altered between steps,
-and each decision is read as soon as the latch has settled. The code that cancels it is predicted
-from the nominal trim step and its trip point is bisected in ±24 mV. While a code misses by more than
-half a step, the next one is moved by the measured residual, keeping the best. A bracket that ends
-at its window's edge gives no figure, so a seed without one is not counted and the printed offset is
-at least the trim window's edge.
-"""
+"""Slicer offset after trim over fixed mismatch seeds, and the trim's reach against the raw sigma."""
 
 import re
 import resource
@@ -24,7 +13,7 @@ from pufir.deck import tap_size
 from pufir.spice import SpiceError, corner_from_env, mismatched, run, work_dir
 
 SEEDS = tuple(range(1, 33))
-TRIM_MAX = 63
+TRIM_MAX = 127
 SOURCE_OHMS = 1e3
 
 # A transient stops once the latch has decided, that is once xa and xb and the outputs all stand at
@@ -42,12 +31,13 @@ LATCH = ("xa", "xb")
 # 0.9 mV at tt. Gmin stepping alone lands on a held decision now and then.
 UNDECIDED = 0.1
 
-# The raw window is wider than the trim range at every corner (131 mV at ff), so a seed at its edge
-# cannot be trimmed. Its 5 mV cells only have to predict a code inside the trim window.
-RAW_WINDOW = 0.16
-RAW_STEPS = 6
-NOMINAL_WINDOW = 0.2
-NOMINAL_STEPS = 6
+# The raw window reaches past the trim at every corner (284 mV at ff), and a seed at its edge fails
+# the bench, because leaving it out would read the sigma low. Its 5 mV cells only have to predict a
+# code inside the trim window.
+RAW_WINDOW = 0.32
+RAW_STEPS = 7
+NOMINAL_WINDOW = 0.4
+NOMINAL_STEPS = 8
 
 # The first try at a seed's code is bisected in three times the 8 mV limit. A later try only looks
 # for a better code than one whose figure is already known, so it searches a quarter of that window
@@ -115,7 +105,7 @@ def summer_deck(corner, delay_trim):
     lines += ["", "* slicers in reset, threshold and trims at code 0",
               "Xthr 0 0 0 0 0 0 0 thp thn vdd 0 thr_dac",
               "Xthz vdd 0 0 0 0 0 0 thz thz vdd 0 thr_dac"]
-    trims = " ".join(["0"] * 7)
+    trims = " ".join(["0"] * 8)
     for name, threshold in (("sd0", "thz thz"), ("se0", "thp thn"), ("sd1", "thz thz"), ("se1", "thp thn")):
         lines.append(f"X{name} sump sumn {threshold} 0 {name}p {name}n {trims} vdd 0 slicer")
 
@@ -158,11 +148,11 @@ def trim_code(offset, step):
 
 
 def trim_levels(code, vdd):
-    """Levels of trm6..trm0 for a signed code: trm6 high lowers the trip point."""
+    """Levels of trm7..trm0 for a signed code: trm7 high lowers the trip point."""
     if abs(code) > TRIM_MAX or code != int(code):
         raise ValueError(f"trim code {code} out of range")
     magnitude = abs(int(code))
-    bits = [(magnitude >> bit) & 1 for bit in range(5, -1, -1)]
+    bits = [(magnitude >> bit) & 1 for bit in range(6, -1, -1)]
     return [vdd if code < 0 else 0.0] + [vdd * bit for bit in bits]
 
 
@@ -246,7 +236,7 @@ def instance(index, vdd, vin, code, cells, common_mode):
         return f"N{name}_{k} {d} {g} {s} {b} {model} l=20n nfin={n} " + junction.format(n=n)
 
     levels = trim_levels(code, vdd)
-    trims = " ".join(f"t{bit}_{k}" for bit in range(6, -1, -1))
+    trims = " ".join(f"t{bit}_{k}" for bit in range(7, -1, -1))
     lines = [
         f"* seed instance {k}",
         f"Rck_{k} cks c0_{k} 200",
@@ -264,7 +254,7 @@ def instance(index, vdd, vin, code, cells, common_mode):
         f"Rip_{k} ip_{k} inp_{k} {{{SOURCE_OHMS:g}*rscale}}",
         f"Rin_{k} in_{k} inn_{k} {{{SOURCE_OHMS:g}*rscale}}",
     ]
-    for bit, level in zip(range(6, -1, -1), levels):
+    for bit, level in zip(range(7, -1, -1), levels):
         lines.append(f"Vt{bit}_{k} t{bit}_{k} 0 dc {level:.6g}")
     lines += [
         f"Xthr_{k} vss vss vss vss vss vss vss thp_{k} thn_{k} vdd vss {cells.dac}",
@@ -294,35 +284,57 @@ def deck(corner, common_mode, cases, nodesets=None):
 
 # statistics
 
-def summarize(raw, trimmed):
-    """Figures in volts from each seed's raw Trip and its best trimmed Trip (None where it has none).
+def raw_figures(raw):
+    """Sigma and worst of the raw offsets in volts, every seed counted. A seed whose bracket ends at the
+    raw window's edge fails, because its offset is unknown and leaving it out reads the sigma low."""
+    if len(raw) < 2:
+        raise ValueError("fewer than two seeds have a raw offset")
+    edge = [index for index, trip in enumerate(raw) if not trip.inside]
+    if edge:
+        raise ValueError(f"raw offset at the ±{RAW_WINDOW * 1e3:g} mV window's edge for seed indices {edge}")
+    values = np.array([trip.value for trip in raw], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("raw offsets are not finite")
+    return float(np.std(values, ddof=1)), float(np.max(np.abs(values)))
+
+
+def trim_reach(top, bottom, nominal):
+    """The smaller trip-point shift of the nominal slicer from code 0 to code +TRIM_MAX (which raises
+    it) and to -TRIM_MAX (which lowers it), in volts. A swapped sign gives a negative reach."""
+    ends = (top, bottom, nominal)
+    if any(trip is None or not trip.inside for trip in ends):
+        raise ValueError(f"the nominal slicer's trip point lies at the search window's edge: {ends}")
+    if not all(np.isfinite(trip.value) for trip in ends):
+        raise ValueError(f"the nominal slicer's trip points are not finite: {ends}")
+    return float(min(top.value - nominal.value, nominal.value - bottom.value))
+
+
+def summarize(raw, trimmed, ends):
+    """Figures in volts from each seed's raw Trip, its best trimmed Trip (None where it has none) and
+    the nominal slicer's Trips at codes +TRIM_MAX, -TRIM_MAX and 0.
 
     A seed with no trimmed figure is not counted and holds the offset at the trim window's edge or
-    above, and one with no raw figure holds the worst raw offset at the raw window's edge or above.
+    above. The reach ratio is the trim's reach over the raw sigma.
     """
     if len(raw) != len(trimmed) or not raw:
         raise ValueError("raw and trimmed offsets do not match seed for seed")
-    raw_values = np.array([trip.value for trip in raw if trip.inside], dtype=float)
+    raw_sigma, raw_worst = raw_figures(raw)
+    reach = trim_reach(*ends)
     trimmed_values = np.array([abs(trip.value) for trip in trimmed if trip is not None and trip.inside],
                               dtype=float)
-    if raw_values.size < 2:
-        raise ValueError("fewer than two seeds have a raw offset")
-    if not np.all(np.isfinite(raw_values)) or not np.all(np.isfinite(trimmed_values)):
+    if not np.all(np.isfinite(trimmed_values)):
         raise ValueError("offsets are not finite")
     offset = max(trimmed_values, default=0.0)
     if trimmed_values.size < len(trimmed):
         offset = max(offset, TRIM_WINDOW)
-    raw_worst = float(np.max(np.abs(raw_values)))
-    if raw_values.size < len(raw):
-        raw_worst = max(raw_worst, RAW_WINDOW)
-    return dict(offset=float(offset), seeds=int(trimmed_values.size),
-                raw_sigma=float(np.std(raw_values, ddof=1)), raw_worst=raw_worst)
+    return dict(offset=float(offset), seeds=int(trimmed_values.size), raw_sigma=raw_sigma,
+                raw_worst=raw_worst, reach=reach, reach_ratio=reach / raw_sigma)
 
 
 # operating point
 
 # nodes held by sources, which take no nodeset
-DRIVEN = {"vdd", "vss", "cks", "ip_0", "in_0"} | {f"t{bit}_0" for bit in range(7)}
+DRIVEN = {"vdd", "vss", "cks", "ip_0", "in_0"} | {f"t{bit}_0" for bit in range(8)}
 
 
 def op_deck(corner, common_mode, case, vin):
@@ -552,11 +564,12 @@ def main():
     trips = bisect(corner, workdir, "raw", common_mode, cases, searches)
     raw = trips[:len(SEEDS)]
     ends = trips[len(SEEDS):]
-    if not all(trip.inside for trip in ends):
-        raise SpiceError(f"the nominal slicer's trip point lies at the search window's edge: {ends}")
-    top, bottom, nominal = (trip.value for trip in ends)
-    step = (top - bottom) / (2 * TRIM_MAX)
-    trim_range = min(top - nominal, nominal - bottom)
+    for seed, trip in zip(SEEDS, raw):
+        if not trip.inside:
+            print(f"seed {seed}: raw offset at the {RAW_WINDOW * 1e3:g} mV window's edge", file=sys.stderr)
+    raw_figures(raw)
+    trim_reach(*ends)
+    step = (ends[0].value - ends[1].value) / (2 * TRIM_MAX)
 
     def measure(name, requests):
         cases = [(code, draws[index]) for index, code, _, _ in requests]
@@ -569,22 +582,19 @@ def main():
         found = best(tries)
         trimmed[index] = found[1] if found else None
     for index, seed in enumerate(SEEDS):
-        if not raw[index].inside:
-            print(f"seed {seed}: raw offset at the {RAW_WINDOW * 1e3:g} mV window's edge, no figure",
-                  file=sys.stderr)
-            continue
         tries = ", ".join(f"{code} {trip.value * 1e3:.3f}" + ("" if trip.inside else " (edge)")
                           for code, trip in tried[index])
         result = "no figure" if trimmed[index] is None else f"{trimmed[index].value * 1e3:.3f} mV"
         print(f"seed {seed}: raw {raw[index].value * 1e3:.2f} mV, code and mV {tries}, trimmed {result}",
               file=sys.stderr)
 
-    figures = summarize(raw, trimmed)
+    figures = summarize(raw, trimmed, ends)
     print(f"offset_mv = {figures['offset'] * 1e3:.3f}")
     print(f"seeds = {figures['seeds']}")
     print(f"raw_sigma_mv = {figures['raw_sigma'] * 1e3:.3f}")
     print(f"raw_worst_mv = {figures['raw_worst'] * 1e3:.3f}")
-    print(f"trim_range_mv = {trim_range * 1e3:.3f}")
+    print(f"trim_reach_mv = {figures['reach'] * 1e3:.3f}")
+    print(f"trim_reach_ratio = {figures['reach_ratio']:.3f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
     print(f"input_cm_v = {common_mode:.4f}")
     print(f"cpu slicer_bench {children_cpu() - start:.1f} s", file=sys.stderr)

@@ -8,10 +8,10 @@
 + w4s w4b4 w4b3 w4b2 w4b1 w4b0
 + st6 st5 st4 st3 st2 st1 st0
 + ths thb5 thb4 thb3 thb2 thb1 thb0
-+ sd0t6 sd0t5 sd0t4 sd0t3 sd0t2 sd0t1 sd0t0
-+ se0t6 se0t5 se0t4 se0t3 se0t2 se0t1 se0t0
-+ sd1t6 sd1t5 sd1t4 sd1t3 sd1t2 sd1t1 sd1t0
-+ se1t6 se1t5 se1t4 se1t3 se1t2 se1t1 se1t0
++ sd0t7 sd0t6 sd0t5 sd0t4 sd0t3 sd0t2 sd0t1 sd0t0
++ se0t7 se0t6 se0t5 se0t4 se0t3 se0t2 se0t1 se0t0
++ sd1t7 sd1t6 sd1t5 sd1t4 sd1t3 sd1t2 sd1t1 sd1t0
++ se1t7 se1t6 se1t5 se1t4 se1t3 se1t2 se1t1 se1t0
 + q03 q02 q01 q00 r03 r02 r01 r00
 + q13 q12 q11 q10 r13 r12 r11 r10
 + ck2g vdd vss
@@ -51,10 +51,10 @@ Xclk ckp ckn ck0 ck180 vdd vss clk_rx
 * slicers, data with the threshold inputs tied to a second DAC held at code 0
 Xthr ths thb5 thb4 thb3 thb2 thb1 thb0 thp thn vdd vss thr_dac
 Xthz vdd vss vss vss vss vss vss thz thz vdd vss thr_dac
-Xsd0 sump sumn thz thz ck0 d0 d0b sd0t6 sd0t5 sd0t4 sd0t3 sd0t2 sd0t1 sd0t0 vdd vss slicer
-Xse0 sump sumn thp thn ck0 e0 e0b se0t6 se0t5 se0t4 se0t3 se0t2 se0t1 se0t0 vdd vss slicer
-Xsd1 sump sumn thz thz ck180 d1 d1b sd1t6 sd1t5 sd1t4 sd1t3 sd1t2 sd1t1 sd1t0 vdd vss slicer
-Xse1 sump sumn thp thn ck180 e1 e1b se1t6 se1t5 se1t4 se1t3 se1t2 se1t1 se1t0 vdd vss slicer
+Xsd0 sump sumn thz thz ck0 d0 d0b sd0t7 sd0t6 sd0t5 sd0t4 sd0t3 sd0t2 sd0t1 sd0t0 vdd vss slicer
+Xse0 sump sumn thp thn ck0 e0 e0b se0t7 se0t6 se0t5 se0t4 se0t3 se0t2 se0t1 se0t0 vdd vss slicer
+Xsd1 sump sumn thz thz ck180 d1 d1b sd1t7 sd1t6 sd1t5 sd1t4 sd1t3 sd1t2 sd1t1 sd1t0 vdd vss slicer
+Xse1 sump sumn thp thn ck180 e1 e1b se1t7 se1t6 se1t5 se1t4 se1t3 se1t2 se1t1 se1t0 vdd vss slicer
 
 * deserialisers, the 0-degree half drives ck2g and the 180-degree half retimes onto it
 Xdes0 d0 e0 ck0 q03 q02 q01 q00 r03 r02 r01 r00 ck2g vdd vdd vss des_1to4

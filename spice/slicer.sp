@@ -1,6 +1,6 @@
-* slicer: StrongARM latch with a set-reset output latch, threshold pair and 7-bit offset trim
+* slicer: StrongARM latch with a set-reset output latch, threshold pair and 8-bit offset trim
 * Device names start with N because the models load through OSDI. Junctions: 54 nm x 27 nm diffusion a fin.
-.subckt slicer inp inn thp thn ck outp outn trm6 trm5 trm4 trm3 trm2 trm1 trm0 vdd vss
+.subckt slicer inp inn thp thn ck outp outn trm7 trm6 trm5 trm4 trm3 trm2 trm1 trm0 vdd vss
 
 * clocked tail
 Ntail tail ck vss vss nmos_lvt l=20n nfin=64 asej={64*1.46e-15} adej={64*1.46e-15} psej={64*1.08e-7} pdej={64*1.08e-7} $ 64 fins win back the delay that the full reset below costs
@@ -31,12 +31,12 @@ Nrstdb db ck vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} p
 Neqd da ck db vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
 
 * offset trim
-* A second pair beside the main pair, driven by its own threshold DAC from the trim code. trm6 high
-* lowers the trip point. The step is 1.7 mV at ss and 2.2 mV at ff, because the DAC's common mode
-* follows vdd and the input's does not.
-Xtrim trm6 trm5 trm4 trm3 trm2 trm1 trm0 tdp tdn vdd vss thr_dac
-Ntda da tdp tail vss nmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7} $ 3/8 of the main pair
-Ntdb db tdn tail vss nmos_slvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
+* A second pair beside the main pair, driven by its own DAC from the trim code. trm7 high lowers
+* the trip point. The step is 1.7 mV at ss and 2.2 mV at ff, because the DAC's common mode follows
+* vdd and the input's does not.
+Xtrim trm7 trm6 trm5 trm4 trm3 trm2 trm1 trm0 tdp tdn vdd vss trim_dac
+Ntda da tdp tail vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7} $ 3/4 of the main pair against trim_dac's half-size step
+Ntdb db tdn tail vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
 
 * set-reset latch
 * xa pulls outp up directly and, through its inverter, pulls outn down. Every gate on xa and xb is
@@ -78,6 +78,7 @@ Cwtrm3 trm3 vss {cwire*cscale}
 Cwtrm4 trm4 vss {cwire*cscale}
 Cwtrm5 trm5 vss {cwire*cscale}
 Cwtrm6 trm6 vss {cwire*cscale}
+Cwtrm7 trm7 vss {cwire*cscale}
 Cwtdp tdp vss {cwire*cscale}
 Cwtdn tdn vss {cwire*cscale}
 .ends slicer

@@ -65,10 +65,10 @@ def test_slicer_deck_codes():
         header = "header.spice"
         netlist = "cells.spice"
     text = blocks.slicer_deck(Corner(), 0.5)
-    # the threshold instance at +16 sets only thb4, the trim instance at +63 every trim bit
+    # the threshold instance at +16 sets only thb4, the trim instance at +63 every bit under the trim's MSB
     assert "Xththreshold high low high low low low low thpthreshold" in text
-    assert "Xstrim iptrim intrim thz thz ck otrim obtrim high high high high high high high" in text
-    assert "Xsdata ipdata indata thz thz ck odata obdata high low low low low low low" in text
+    assert "Xstrim iptrim intrim thz thz ck otrim obtrim high low high high high high high high vdd" in text
+    assert "Xsdata ipdata indata thz thz ck odata obdata high low low low low low low low vdd" in text
 
 
 @pytest.mark.parametrize("final, start, ratio", [(30.7e-12, 22e-12, 0.57), (45e-12, 52e-12, 0.4)])

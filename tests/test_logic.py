@@ -9,13 +9,15 @@ from pufir.train import simulate
 
 
 def pins(codes):
-    """code_pins as the testbench concatenates them, from pufir.deck.Codes.pins."""
+    """code_pins as the testbench concatenates them, from pufir.deck.Codes.pins. The logic's slicer
+    trims carry the slice's sign and the low six of its seven magnitude bits."""
     levels = codes.pins()
     order = ([f"dt{bit}" for bit in range(3, -1, -1)]
              + [name for tap in range(deck.TAPS) for name in [f"w{tap}s"] + [f"w{tap}b{bit}" for bit in range(4, -1, -1)]]
              + ["st6"] + [f"st{bit}" for bit in range(5, -1, -1)]
              + ["ths"] + [f"thb{bit}" for bit in range(5, -1, -1)]
-             + [f"{name}t{bit}" for name in deck.SLICERS for bit in range(6, -1, -1)])
+             + [pin for name in deck.SLICERS
+                for pin in [f"{name}t7"] + [f"{name}t{bit}" for bit in range(5, -1, -1)]])
     value = 0
     for name in order:
         value = (value << 1) | levels[name]

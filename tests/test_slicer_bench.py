@@ -7,11 +7,15 @@ from pufir import slicer_bench as bench
 from pufir.spice import SpiceError, run
 
 NETLIST = """* cells
-.subckt slicer inp inn thp thn ck outp outn trm6 trm5 trm4 trm3 trm2 trm1 trm0 vdd vss
+.subckt slicer inp inn thp thn ck outp outn trm7 trm6 trm5 trm4 trm3 trm2 trm1 trm0 vdd vss
 Ntail tail ck vss vss nmos_lvt l=20n nfin=4
 Ninp da inp tail vss nmos_slvt l=20n nfin=8
-Xtrim trm6 trm5 trm4 trm3 trm2 trm1 trm0 tdp tdn vdd vss thr_dac
+Xtrim trm7 trm6 trm5 trm4 trm3 trm2 trm1 trm0 tdp tdn vdd vss trim_dac
 .ends slicer
+.subckt trim_dac s b6 b5 b4 b3 b2 b1 b0 tdp tdn vdd vss
+Rup tdp vdd 1k
+Nsw tdp s tdn vss nmos_lvt l=20n nfin=2
+.ends trim_dac
 .subckt thr_dac s b5 b4 b3 b2 b1 b0 thp thn vdd vss
 Rup thp vdd 1k
 Nsw thp s thn vss nmos_lvt l=20n nfin=2
@@ -39,8 +43,8 @@ def test_seed_cells_draw_the_slicer_with_its_trim_dac_and_the_dac_apart():
     slicer, dac = cells.definitions.split(".ends slicer_s7")
     assert shifts(slicer) == pytest.approx(np.random.default_rng(7).normal(0.0, 0.011, 3), abs=1e-6)
     assert shifts(dac) == pytest.approx(np.random.default_rng(10_007).normal(0.0, 0.011, 1), abs=1e-6)
-    assert "Nsw_xtrim tdp trm6 tdn vss" in slicer
-    assert " thr_dac\n" not in slicer
+    assert "Nsw_xtrim tdp trm7 tdn vss" in slicer
+    assert " trim_dac\n" not in slicer and " thr_dac\n" not in slicer
 
 
 # codes
@@ -52,8 +56,9 @@ def test_trim_code_cancels_offset():
 
 
 def test_trim_code_clamps_and_rejects_bad_step():
-    assert bench.trim_code(0.5, 0.002) == -63
-    assert bench.trim_code(-0.5, 0.002) == 63
+    assert bench.trim_code(0.5, 0.002) == -127
+    assert bench.trim_code(-0.5, 0.002) == 127
+    assert bench.trim_code(0.2, 0.002) == -100
     with pytest.raises(ValueError):
         bench.trim_code(0.01, 0.0)
     with pytest.raises(ValueError):
@@ -61,11 +66,16 @@ def test_trim_code_clamps_and_rejects_bad_step():
 
 
 def test_trim_levels_sign_and_bits():
-    assert bench.trim_levels(-5, 0.7) == [0.7, 0, 0, 0, 0.7, 0, 0.7]
-    assert bench.trim_levels(5, 0.7) == [0.0, 0, 0, 0, 0.7, 0, 0.7]
-    assert bench.trim_levels(40, 0.7) == [0.0, 0.7, 0, 0.7, 0, 0, 0]
+    assert bench.trim_levels(-5, 0.7) == [0.7, 0, 0, 0, 0, 0.7, 0, 0.7]
+    assert bench.trim_levels(5, 0.7) == [0.0, 0, 0, 0, 0, 0.7, 0, 0.7]
+    assert bench.trim_levels(40, 0.7) == [0.0, 0, 0.7, 0, 0.7, 0, 0, 0]
+    assert bench.trim_levels(63, 0.7) == [0.0, 0] + [0.7] * 6
+    assert bench.trim_levels(-64, 0.7) == [0.7, 0.7] + [0] * 6
+    assert bench.trim_levels(127, 0.7) == [0.0] + [0.7] * 7
     with pytest.raises(ValueError):
-        bench.trim_levels(64, 0.7)
+        bench.trim_levels(128, 0.7)
+    with pytest.raises(ValueError):
+        bench.trim_levels(-128, 0.7)
 
 
 def test_next_code_moves_by_the_residual():
@@ -74,7 +84,8 @@ def test_next_code_moves_by_the_residual():
     assert bench.next_code(-5, 0.0036, 0.002) == -7
     assert bench.next_code(-5, 0.0036, 0.0012) == -8
     assert bench.next_code(0, 0.0004, 0.002) == -1
-    assert bench.next_code(-63, 0.01, 0.002) == -63
+    assert bench.next_code(-127, 0.01, 0.002) == -127
+    assert bench.next_code(-63, 0.01, 0.002) == -68
     assert bench.next_code(7, 0.0, 0.002) == 7
     with pytest.raises(ValueError):
         bench.next_code(7, 0.001, 0.0)
@@ -415,7 +426,7 @@ def test_trim_reaches_the_best_code_within_one_cell():
                              [bench.Trip(value + 0.002, True) for value in raw], nominal)
     cell = 2 * bench.TRIM_WINDOW / 2 ** bench.TRIM_STEPS
     for index in range(len(raw)):
-        ideal = min(abs(raw[index] + code * steps[index]) for code in range(-63, 64))
+        ideal = min(abs(raw[index] + code * steps[index]) for code in range(-127, 128))
         code, trip = bench.best(tried[index])
         assert abs(trip.value) == pytest.approx(ideal, abs=cell)
         assert len(tried[index]) <= 3
@@ -424,16 +435,27 @@ def test_trim_reaches_the_best_code_within_one_cell():
     assert all(window == bench.TRIM_WINDOW for name, _, _, window in log if name == "trim1")
 
 
+ENDS = (inside(0.254), inside(-0.254), inside(0.0))
+
+
 def test_trim_beyond_its_range_fails_the_row():
-    raw = [0.150, 0.010]
+    raw = [0.270, 0.010]
     steps = [0.0020, 0.0020]
     tried = bench.trim_seeds(stand_in_measure(raw, steps, []), [bench.Trip(value, True) for value in raw], 0.002)
     figures = bench.summarize([bench.Trip(value, True) for value in raw],
                               [bench.best(tried[index])[1] if bench.best(tried[index]) else None
-                               for index in range(2)])
-    assert tried[0][0][0] == -63 and len(tried[0]) == 1
+                               for index in range(2)], ENDS)
+    assert tried[0][0][0] == -127 and len(tried[0]) == 1
     assert figures["offset"] > 0.008
-    assert figures["offset"] == pytest.approx(0.150 - 63 * 0.002, abs=0.0002)
+    assert figures["offset"] == pytest.approx(0.270 - 127 * 0.002, abs=0.0002)
+
+
+def test_trim_walks_past_the_old_end_stop():
+    # 100 codes out, beyond the 63 that a 6-bit magnitude reached
+    raw = [0.2013]
+    tried = bench.trim_seeds(stand_in_measure(raw, [0.0020], []), [inside(0.2013)], 0.002)
+    code, trip = bench.best(tried[0])
+    assert code == -101 and abs(trip.value) < 0.001
 
 
 def test_trim_leaves_seeds_without_a_raw_figure_untried():
@@ -468,38 +490,114 @@ def test_retry_past_its_window_leaves_the_first_figure():
 def test_summarize_known_answer_both_orders():
     raw = [inside(0.001), inside(-0.003), inside(0.002)]
     trimmed = [inside(0.0005), inside(-0.002), inside(0.001)]
-    figures = bench.summarize(raw, trimmed)
+    figures = bench.summarize(raw, trimmed, ENDS)
+    sigma = np.std([0.001, -0.003, 0.002], ddof=1)
     assert figures["offset"] == pytest.approx(0.002)
     assert figures["seeds"] == 3
     assert figures["raw_worst"] == pytest.approx(0.003)
-    assert figures["raw_sigma"] == pytest.approx(np.std([0.001, -0.003, 0.002], ddof=1))
-    flipped = bench.summarize(raw[::-1], trimmed[::-1])
+    assert figures["raw_sigma"] == pytest.approx(sigma)
+    assert figures["reach"] == pytest.approx(0.254)
+    assert figures["reach_ratio"] == pytest.approx(0.254 / sigma)
+    flipped = bench.summarize(raw[::-1], trimmed[::-1], ENDS)
     assert flipped == figures
 
 
 def test_summarize_seed_without_figure_is_not_counted_and_fails_the_limit():
     raw = [inside(0.001), inside(-0.003), inside(0.002)]
     for trimmed in ([inside(0.0005), None, inside(0.001)], [inside(0.0005), bench.Trip(0.0239, False), inside(0.001)]):
-        figures = bench.summarize(raw, trimmed)
+        figures = bench.summarize(raw, trimmed, ENDS)
         assert figures["seeds"] == 2
         assert figures["offset"] >= bench.TRIM_WINDOW
         assert figures["offset"] > 0.008
 
 
-def test_summarize_raw_at_the_edge_is_not_a_figure():
-    raw = [inside(0.001), bench.Trip(0.159, False), inside(0.002), inside(-0.004)]
-    figures = bench.summarize(raw, [inside(0.0005), None, inside(0.001), inside(0.0002)])
-    assert figures["raw_worst"] >= bench.RAW_WINDOW
-    assert figures["raw_sigma"] == pytest.approx(np.std([0.001, 0.002, -0.004], ddof=1))
-    assert figures["seeds"] == 3 and figures["offset"] >= bench.TRIM_WINDOW
+# raw sigma and the trim's reach
+
+def test_raw_sigma_counts_every_seed():
+    values = [0.040, -0.020, 0.010, -0.030]
+    sigma, worst = bench.raw_figures([inside(value) for value in values])
+    assert sigma == pytest.approx(np.std(values, ddof=1))
+    assert sigma == pytest.approx(0.0316228, abs=1e-6)
+    assert worst == pytest.approx(0.040)
+
+
+@pytest.mark.parametrize("edge", [0.3175, -0.3175])
+def test_raw_seed_at_the_window_edge_fails(edge):
+    # as the bisection leaves a trip point beyond the window
+    search = bench.Bisection(0.0, bench.RAW_WINDOW, bench.RAW_STEPS)
+    for _ in range(search.steps):
+        search.update(search.middle > 2 * edge)
+    assert not search.result().inside
+    raw = [inside(0.001), search.result(), inside(0.002), inside(-0.004)]
+    with pytest.raises(ValueError):
+        bench.raw_figures(raw)
+    with pytest.raises(ValueError):
+        bench.summarize(raw, [inside(0.0005), None, inside(0.001), inside(0.0002)], ENDS)
+
+
+def test_raw_window_reaches_past_the_trim_at_ss():
+    assert bench.RAW_WINDOW >= 0.25
+    assert 2 * bench.RAW_WINDOW / 2 ** bench.RAW_STEPS <= 0.005
+    assert bench.NOMINAL_WINDOW > 127 * 0.0023
+
+
+def test_reach_known_answer_and_the_smaller_of_two_in_both_orders():
+    assert bench.trim_reach(inside(0.2154), inside(-0.2150), inside(0.0002)) == pytest.approx(0.2152)
+    assert bench.trim_reach(inside(0.2200), inside(-0.2000), inside(0.0)) == pytest.approx(0.2000)
+    assert bench.trim_reach(inside(0.2000), inside(-0.2200), inside(0.0)) == pytest.approx(0.2000)
+
+
+def test_reach_ratio_known_answer_and_a_factor_of_two():
+    raw = [inside(value) for value in (0.040, -0.040, 0.040, -0.040)]
+    sigma = np.std([0.040, -0.040, 0.040, -0.040], ddof=1)
+    figures = bench.summarize(raw, [inside(0.001)] * 4, (inside(0.230), inside(-0.230), inside(0.0)))
+    assert figures["reach_ratio"] == pytest.approx(0.230 / sigma)
+    assert figures["reach_ratio"] == pytest.approx(4.98, abs=0.01)
+    halved = bench.summarize(raw, [inside(0.001)] * 4, (inside(0.115), inside(-0.115), inside(0.0)))
+    assert halved["reach_ratio"] == pytest.approx(figures["reach_ratio"] / 2)
+    doubled = bench.summarize([inside(2 * trip.value) for trip in raw], [inside(0.001)] * 4,
+                              (inside(0.230), inside(-0.230), inside(0.0)))
+    assert doubled["reach_ratio"] == pytest.approx(figures["reach_ratio"] / 2)
+
+
+def test_reach_with_a_swapped_sign_is_negative():
+    reach = bench.trim_reach(inside(-0.215), inside(0.215), inside(0.0))
+    assert reach == pytest.approx(-0.215)
+    raw = [inside(0.001), inside(-0.003), inside(0.002)]
+    figures = bench.summarize(raw, raw, (inside(-0.215), inside(0.215), inside(0.0)))
+    assert figures["reach_ratio"] < 0
+
+
+@pytest.mark.parametrize("ends", [
+    (bench.Trip(0.4, False), inside(-0.215), inside(0.0)),
+    (inside(0.215), bench.Trip(-0.4, False), inside(0.0)),
+    (inside(0.215), inside(-0.215), None),
+    (inside(float("nan")), inside(-0.215), inside(0.0)),
+    (inside(0.215), inside(-0.215), inside(float("inf")))])
+def test_reach_missing_at_the_edge_or_garbled_fails(ends):
+    with pytest.raises(ValueError):
+        bench.trim_reach(*ends)
+    with pytest.raises(ValueError):
+        bench.summarize([inside(0.001), inside(0.002)], [inside(0.0), inside(0.0)], ends)
+
+
+def test_reach_of_the_printed_bench_output():
+    log = "offset_mv = 1.030\ntrim_reach_mv = 215.400\ntrim_reach_ratio = 6.795\n"
+    assert bench.printed(log, "trim_reach_ratio") == pytest.approx(6.795)
+    with pytest.raises(SpiceError):
+        bench.printed(log.replace("6.795", "6.7.95"), "trim_reach_ratio")
+    with pytest.raises(SpiceError):
+        bench.printed(log.replace("trim_reach_ratio", "trim_ratio"), "trim_reach_ratio")
 
 
 def test_summarize_rejects_bad_input():
     with pytest.raises(ValueError):
-        bench.summarize([inside(0.001)], [inside(0.001)])
+        bench.summarize([inside(0.001)], [inside(0.001)], ENDS)
     with pytest.raises(ValueError):
-        bench.summarize([inside(0.001), inside(0.002)], [inside(0.001)])
+        bench.summarize([inside(0.001), inside(0.002)], [inside(0.001)], ENDS)
     with pytest.raises(ValueError):
-        bench.summarize([inside(0.001), inside(float("nan"))], [inside(0.001), inside(0.0)])
+        bench.summarize([inside(0.001), inside(float("nan"))], [inside(0.001), inside(0.0)], ENDS)
     with pytest.raises(ValueError):
-        bench.summarize([inside(0.001), bench.Trip(0.2, False)], [inside(0.001), None])
+        bench.summarize([inside(0.001), bench.Trip(0.2, False)], [inside(0.001), None], ENDS)
+    with pytest.raises(ValueError):
+        bench.summarize([], [], ENDS)

@@ -56,7 +56,7 @@ TERM_THIRD = TERM.replace("padp inp 37.5", "padp inp 33.333333").replace("inp vt
 
 # four slicers at 1.5 fF an input make the summer's 6 fF a side
 SLICERS = """
-.subckt slicer inp inn thp thn ck outp outn trm6 trm5 trm4 trm3 trm2 trm1 trm0 vdd vss
+.subckt slicer inp inn thp thn ck outp outn trm7 trm6 trm5 trm4 trm3 trm2 trm1 trm0 vdd vss
 Cp inp vss 1.5f
 Cn inn vss 1.5f
 Rp outp vss 1k
