@@ -1,5 +1,76 @@
 * slicer: StrongARM latch with a set-reset output latch, threshold pair and 8-bit offset trim
 * Device names start with N because the models load through OSDI. Junctions: 54 nm x 27 nm diffusion a fin.
+
+* magnitude bit, buffered, with its conductance to up and its inverse to dn
+.subckt slicer_trim_bit b up dn vdd vss fins=1 ohms=1meg
+Nin nb b vss vss nmos_lvt l=20n nfin={fins} asej={fins*1.46e-15} adej={fins*1.46e-15} psej={fins*1.08e-7} pdej={fins*1.08e-7}
+Nip nb b vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*1.46e-15} adej={fins*1.46e-15} psej={fins*1.08e-7} pdej={fins*1.08e-7}
+Njn bb nb vss vss nmos_lvt l=20n nfin={fins} asej={fins*1.46e-15} adej={fins*1.46e-15} psej={fins*1.08e-7} pdej={fins*1.08e-7}
+Njp bb nb vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*1.46e-15} adej={fins*1.46e-15} psej={fins*1.08e-7} pdej={fins*1.08e-7}
+Ru up bb {ohms*rscale}
+Rd dn nb {ohms*rscale}
+Cwnb nb vss {cwire*cscale}
+Cwbb bb vss {cwire*cscale}
+.ends slicer_trim_bit
+
+* transmission gate
+.subckt slicer_trim_tgate a b on off vdd vss
+Nn a on b vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Np a off b vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+.ends slicer_trim_tgate
+
+.subckt slicer_trim_dac s b6 b5 b4 b3 b2 b1 b0 tdp tdn vdd vss
+
+* thr_dac's network with a seventh bit. The seven bits share the same 0.24 of the source
+* conductance, so the full-scale swing is thr_dac's and the step half of it. The trim pair is twice
+* as wide to keep the trip-point step. A full step on the 3-fin pair would need nearly rail-to-rail
+* gates around a lower common mode, where the pair's gain halves.
+
+* magnitude bits, bit 0 being 0.24/127 of the 50k source conductance
+Xb0 b0 up dn vdd vss slicer_trim_bit fins=1 ohms=26.46meg
+Xb1 b1 up dn vdd vss slicer_trim_bit fins=1 ohms=13.23meg
+Xb2 b2 up dn vdd vss slicer_trim_bit fins=1 ohms=6.615meg
+Xb3 b3 up dn vdd vss slicer_trim_bit fins=1 ohms=3.307meg
+* From bit 4 up the buffers' fins follow the conductance, so every upper bit loses the same share
+* to its buffer's resistance and the carry from 63 to 64 keeps its step.
+Xb4 b4 up dn vdd vss slicer_trim_bit fins=2 ohms=1.654meg
+Xb5 b5 up dn vdd vss slicer_trim_bit fins=4 ohms=826.8k
+Xb6 b6 up dn vdd vss slicer_trim_bit fins=8 ohms=413.4k
+
+* common mode, 0.73*vdd with 50k on each side
+Ruu up vdd {68.49k*rscale}
+Rud up vss {1.667meg*rscale}
+Rdu dn vdd {102k*rscale}
+Rdd dn vss {185.2k*rscale}
+
+* sign, s high puts up on tdp
+Nisn sb s vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nisp sb s vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Xpu tdp up s sb vdd vss slicer_trim_tgate
+Xnd tdn dn s sb vdd vss slicer_trim_tgate
+Xpd tdp dn sb s vdd vss slicer_trim_tgate
+Xnu tdn up sb s vdd vss slicer_trim_tgate
+
+* decoupling against the kickback of the trim pair
+Cdp tdp vss {400f*cscale} $ twice thr_dac's, for a pair twice as wide
+Cdn tdn vss {400f*cscale}
+
+* wire load
+Cws s vss {cwire*cscale}
+Cwsb sb vss {cwire*cscale}
+Cwtdp tdp vss {cwire*cscale}
+Cwtdn tdn vss {cwire*cscale}
+Cwup up vss {cwire*cscale}
+Cwdn dn vss {cwire*cscale}
+Cwb0 b0 vss {cwire*cscale}
+Cwb1 b1 vss {cwire*cscale}
+Cwb2 b2 vss {cwire*cscale}
+Cwb3 b3 vss {cwire*cscale}
+Cwb4 b4 vss {cwire*cscale}
+Cwb5 b5 vss {cwire*cscale}
+Cwb6 b6 vss {cwire*cscale}
+.ends slicer_trim_dac
+
 .subckt slicer inp inn thp thn ck outp outn trm7 trm6 trm5 trm4 trm3 trm2 trm1 trm0 vdd vss
 
 * clocked tail
@@ -34,8 +105,8 @@ Neqd da ck db vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej
 * A second pair beside the main pair, driven by its own DAC from the trim code. trm7 high lowers
 * the trip point. The step is 1.7 mV at ss and 2.2 mV at ff, because the DAC's common mode follows
 * vdd and the input's does not.
-Xtrim trm7 trm6 trm5 trm4 trm3 trm2 trm1 trm0 tdp tdn vdd vss trim_dac
-Ntda da tdp tail vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7} $ 3/4 of the main pair against trim_dac's half-size step
+Xtrim trm7 trm6 trm5 trm4 trm3 trm2 trm1 trm0 tdp tdn vdd vss slicer_trim_dac
+Ntda da tdp tail vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7} $ 3/4 of the main pair against the DAC's half-size step
 Ntdb db tdn tail vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
 
 * set-reset latch

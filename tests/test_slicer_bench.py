@@ -10,12 +10,12 @@ NETLIST = """* cells
 .subckt slicer inp inn thp thn ck outp outn trm7 trm6 trm5 trm4 trm3 trm2 trm1 trm0 vdd vss
 Ntail tail ck vss vss nmos_lvt l=20n nfin=4
 Ninp da inp tail vss nmos_slvt l=20n nfin=8
-Xtrim trm7 trm6 trm5 trm4 trm3 trm2 trm1 trm0 tdp tdn vdd vss trim_dac
+Xtrim trm7 trm6 trm5 trm4 trm3 trm2 trm1 trm0 tdp tdn vdd vss slicer_trim_dac
 .ends slicer
-.subckt trim_dac s b6 b5 b4 b3 b2 b1 b0 tdp tdn vdd vss
+.subckt slicer_trim_dac s b6 b5 b4 b3 b2 b1 b0 tdp tdn vdd vss
 Rup tdp vdd 1k
 Nsw tdp s tdn vss nmos_lvt l=20n nfin=2
-.ends trim_dac
+.ends slicer_trim_dac
 .subckt thr_dac s b5 b4 b3 b2 b1 b0 thp thn vdd vss
 Rup thp vdd 1k
 Nsw thp s thn vss nmos_lvt l=20n nfin=2
@@ -44,7 +44,7 @@ def test_seed_cells_draw_the_slicer_with_its_trim_dac_and_the_dac_apart():
     assert shifts(slicer) == pytest.approx(np.random.default_rng(7).normal(0.0, 0.011, 3), abs=1e-6)
     assert shifts(dac) == pytest.approx(np.random.default_rng(10_007).normal(0.0, 0.011, 1), abs=1e-6)
     assert "Nsw_xtrim tdp trm7 tdn vss" in slicer
-    assert " trim_dac\n" not in slicer and " thr_dac\n" not in slicer
+    assert " slicer_trim_dac\n" not in slicer and " thr_dac\n" not in slicer
 
 
 # codes
