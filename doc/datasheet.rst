@@ -75,8 +75,8 @@ Pins
      - summer offset trim, st6 the sign
    * - ths, thb5..thb0
      - error threshold, sign and magnitude
-   * - sd0t, se0t, sd1t, se1t (6..0 each)
-     - offset trims of the data and error slicers on ck0 and ck180
+   * - sd0t, se0t, sd1t, se1t (7..0 each)
+     - offset trims of the data and error slicers on ck0 and ck180, bit 7 the sign
    * - q03..q00, r03..r00
      - data and error nibble of the ck0 half, q0 the oldest
    * - q13..q10, r13..r10
@@ -309,14 +309,19 @@ runs, keeps its key under both faults.
      - rl (limit 10 dB)
    * - slicer offset after trim, 32 seeds (see below)
      - 1.03 mV
-     - 1.03 mV
-     - 1.41 mV
+     - 0.84 mV
+     - 1.22 mV
      - slicer (limit 8 mV)
-   * - slicer raw offset sigma, trim step and trim range
-     - 32.7 mV, 2.03 mV, ±125 mV
-     - 31.7 mV, 1.88 mV, ±119 mV
-     - 34.3 mV, 2.13 mV, ±131 mV
+   * - slicer raw offset sigma, trim step and trim reach
+     - 38.2 mV, 2.08 mV, ±263 mV
+     - 36.3 mV, 1.93 mV, ±244 mV
+     - 39.6 mV, 2.25 mV, ±284 mV
      - slicer
+   * - slicer trim reach over raw sigma
+     - 6.87
+     - 6.72
+     - 7.18
+     - slicer (project row, at least 5)
    * - ck0 duty cycle
      - 51.15 %
      - 51.23 %
@@ -356,19 +361,25 @@ are left out. The start from 0 V is the time the sequencer must wait after power
 margin (see Gain loop crossover against the chain's lag in the design notes).
 
 The slicer rows come from the schematic in their own runs, ``signoff sim signoff/pufir.toml slicer
---corner tt`` (then ss and ff) at commit 55a306b, and the CI run gave the same with the taps sized
-by weight, except 1.03 mV at tt (1.22 with five equal taps). Each of 32 fixed seeds has its
-own slicer and threshold DAC with a threshold shift on every transistor. The input sits at the
-summer's own common mode, which the bench reads from an operating point of the summer as it is
-wired in the slice, with every weight at code 0 where offset calibration sets the trims: 0.521 V at
-tt, 0.491 V at ss and 0.548 V at ff (0.518, 0.485 and 0.546 V with five equal taps). We predict each
-seed's trim code from its raw offset, bisect the trimmed trip point within ±24 mV to 0.19 mV, and
-move the code while it misses by more than half a step. A seed whose trip point stays at the edge of
-that window has no figure and is not counted in the seeds, and the bench then prints an offset of
-at least 24 mV, so the row fails. The raw search covers ±160 mV, beyond the trim range, under the
-same rule. Every decision starts from an undecided output latch and is read once the latch has
-settled. A held decision moves the next trip point away from itself by about 0.9 mV (1.1 mV at ss),
-which these rows leave out (see Output latch memory in the design notes).
+--corner tt`` (then ss and ff) at commit 81d292f, with the 8-bit trim. Each of 32 fixed seeds has
+its own slicer (its trim DAC included) and threshold DAC with a threshold shift on every transistor.
+The input sits at the summer's own common mode, which the bench reads from an operating point of the
+summer as it is wired in the slice, with every weight at code 0 where offset calibration sets the
+trims: 0.521 V at tt, 0.491 V at ss and 0.548 V at ff. We bisect each seed's raw trip point at code 0
+within ±320 mV to 5 mV, and a seed at the edge of that window fails the bench, so every seed counts
+in the raw sigma. We then predict each seed's trim code, bisect the trimmed trip point within ±24 mV
+to 0.19 mV, and move the code while it misses by more than half a step. A seed whose trip point
+stays at the edge of that window has no figure and is not counted in the seeds, and the bench then
+prints an offset of at least 24 mV, so the row fails. The trim's reach is the smaller shift of the
+nominal slicer's trip point from code 0 to +127 and to −127, each bisected within ±400 mV to 3.1 mV,
+and the trim step is the mean over the 254 codes between them. Every decision starts from an
+undecided output latch and is read once the latch has settled. A held decision moves the next trip
+point away from itself by about 0.9 mV (1.1 mV at ss), which these rows leave out (see Output latch
+memory in the design notes).
+
+The trim is a sign and a 7-bit magnitude. The carry from code 63 to 64 steps 2.05, 1.71 and 2.39 mV
+at tt, ss and ff, against a mean step of 2.01, 1.67 and 2.36 mV, on the functional bench with its
+input at 0.53 V (``signoff sim signoff/pufir.toml slicer_func`` at each corner, commit 81d292f).
 
 The tap tail row comes from the CI run (0.136, 0.113 and 0.160 V with five equal taps, ``signoff sim
 signoff/pufir.toml summer`` at each corner on commit 0ad3fbc). The bench ends with an operating point at code 0 on every weight DAC,

@@ -853,6 +853,76 @@ Slicer bench CPU time
    The figures come from ``signoff sim signoff/pufir.toml slicer --corner tt --out build/...`` (then
    ss and ff) on commits 2c7ea1e and 55a306b, on the schematic.
 
+Trim reach against the raw sigma
+   The trim, a sign and 6-bit magnitude on a 3-fin pair, reached ±119 mV at ss against a raw sigma
+   of 31.7 mV, which is 3.75 sigma where the plan asks for 5. A seventh magnitude bit at the same step
+   needs the trim pair's gates twice as far apart, 0.97 vdd at full scale, and thr_dac's network at a
+   common mode of 0.73 vdd has room for half of that. We tried a seven-bit DAC centred at 0.5 vdd
+   whose gates swing almost rail to rail on the 3-fin pair. It stepped 1.0 mV at ss and reached
+   ±136 mV, because the pair's gain halves at the lower common mode (nominal slicer at ss, trip
+   points bisected to 0.44 mV on the bench's own deck outside signoff, on a copy of commit 9f77ebb
+   with the DAC so changed, schematic).
+
+   The trim pair now has 6 fins, and its DAC, a cell of the slicer's file, has a seventh bit that
+   shares thr_dac's full-scale swing, so each code moves the gates half as far and the step stays as
+   it was. The reach doubles to ±244 mV at ss. The pair's gates see the same swing as before, which
+   kept the trim linear. The wider pair's own mismatch and a different draw (the DAC has more
+   devices) raised the raw sigma at ss from 31.7 to 36.3 mV. The reach is still 6.7 sigma or more at
+   every corner.
+
+   .. list-table:: Slicer bench before (commit 63c8fe5) and after (commit 81d292f)
+      :header-rows: 1
+
+      * - Corner
+        - Raw sigma
+        - Trim step
+        - Reach
+        - Reach over sigma
+        - slicer_offset
+      * - tt
+        - 32.65, 38.21 mV
+        - 2.03, 2.08 mV
+        - ±125, ±263 mV
+        - 3.83, 6.87
+        - 1.031, 1.031 mV
+      * - ss
+        - 31.74, 36.29 mV
+        - 1.88, 1.93 mV
+        - ±119, ±244 mV
+        - 3.74, 6.72
+        - 1.031, 0.844 mV
+      * - ff
+        - 34.34, 39.63 mV
+        - 2.13, 2.25 mV
+        - ±131, ±284 mV
+        - 3.82, 7.18
+        - 1.406, 1.219 mV
+
+   The carry from code 63 to 64 steps 2.05, 1.71 and 2.39 mV at tt, ss and ff, against mean steps of
+   2.01, 1.67 and 2.36 mV over the whole range, on the functional bench (``signoff sim
+   signoff/pufir.toml slicer_func --corner tt``, then ss and ff, commit 81d292f, its input at
+   0.53 V). The buffers of the upper bits have fins in proportion to their conductance, so every
+   upper bit loses the same share to its buffer and the carry keeps its step. The figures before
+   come from ``signoff sim signoff/pufir.toml slicer --corner tt`` (then ss and ff) on commit
+   63c8fe5, whose bench leaves the seeds at its window's edge out (none was there), and those after
+   from the same command on commit 81d292f, on the schematic.
+
+Trim DAC in a file of its own
+   The seven-bit DAC first stood in its own file, listed with the cells of every slicer bench, and
+   signoff refused the slicer_func deck because a deck must instantiate every cell that its bench
+   lists, while the trim DAC sits inside the slicer. It is now a cell of the slicer's own file, as the
+   bit and gate cells of thr_dac are of thr_dac's.
+
+Raw sigma without the seeds at the window's edge
+   The raw search covered ±160 mV and left a seed whose trip point lay at the window's edge out of
+   the sigma, which then reads low, and out of the trimmed seeds. It now covers ±320 mV, past the
+   trim's reach at every corner, in 5 mV cells (seven steps instead of six), and a seed at its edge
+   fails the bench. The nominal slicer's ends at codes ±127 are bisected in ±400 mV in eight steps.
+   The raw and nominal searches take 248 steps where they took 210. The bench took 116.7, 106.3
+   and 91.8 CPU seconds at tt, ss and ff (commit 81d292f) against 118.7, 129.9 and 128.9 before
+   (commit 63c8fe5), which is within the spread that the load on the shared machine gives. An
+   earlier run of the same decks at ss took 139.5 CPU seconds.
+
 Clock receiver and deserialisers
 --------------------------------
 
