@@ -564,9 +564,11 @@ def main():
     trips = bisect(corner, workdir, "raw", common_mode, cases, searches)
     raw = trips[:len(SEEDS)]
     ends = trips[len(SEEDS):]
+
+    # stop before trimming on a seed at the raw window's edge or a nominal end without a figure
     for seed, trip in zip(SEEDS, raw):
         if not trip.inside:
-            print(f"seed {seed}: raw offset at the {RAW_WINDOW * 1e3:g} mV window's edge", file=sys.stderr)
+            print(f"seed {seed}: raw offset at the ±{RAW_WINDOW * 1e3:g} mV window's edge", file=sys.stderr)
     raw_figures(raw)
     trim_reach(*ends)
     step = (ends[0].value - ends[1].value) / (2 * TRIM_MAX)
