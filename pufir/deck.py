@@ -66,10 +66,10 @@ def signed_bits(prefix, value, magnitude_bits, sign_name, bit_name):
     return levels
 
 
-RX_PORTS_HEAD = ["padp", "padn", "ckp", "ckn", "iref"]
+RX_PORTS_HEAD = ["padp", "padn", "ckp", "ckn", "iref", "vdd", "vss"]
 RX_PORTS_TAIL = ([f"q0{bit}" for bit in range(3, -1, -1)] + [f"r0{bit}" for bit in range(3, -1, -1)]
                  + [f"q1{bit}" for bit in range(3, -1, -1)] + [f"r1{bit}" for bit in range(3, -1, -1)]
-                 + ["ck2g", "vdd", "vss"])
+                 + ["ck2g"])
 
 
 def slice_instance(codes):
@@ -78,8 +78,8 @@ def slice_instance(codes):
     lines = ["* code pins"]
     for pin, level in pins.items():
         lines.append(f"Vc_{pin} c_{pin} 0 {{{level}*vdd}}")
-    nodes = RX_PORTS_HEAD + [f"c_{pin}" for pin in pins] + RX_PORTS_TAIL
-    nodes[-1] = "0"
+    nodes = [("0" if port == "vss" else port) for port in RX_PORTS_HEAD]
+    nodes += [f"c_{pin}" for pin in pins] + RX_PORTS_TAIL
     lines.append("* slice")
     body = " ".join(nodes)
     lines.append(f"Xrx {body} pufir_rx")

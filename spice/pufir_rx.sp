@@ -1,5 +1,7 @@
 * pufir_rx: receiver slice top level, wiring only
-.subckt pufir_rx padp padn ckp ckn iref
+* The supplies come first. From an instance's 100th node on, ngspice 45 renames a node that shares
+* a parameter's name (vdd) to {vdd}, which leaves it open, and the slice has 104 ports.
+.subckt pufir_rx padp padn ckp ckn iref vdd vss
 + dt3 dt2 dt1 dt0
 + w0s w0b4 w0b3 w0b2 w0b1 w0b0
 + w1s w1b4 w1b3 w1b2 w1b1 w1b0
@@ -14,7 +16,7 @@
 + se1t7 se1t6 se1t5 se1t4 se1t3 se1t2 se1t1 se1t0
 + q03 q02 q01 q00 r03 r02 r01 r00
 + q13 q12 q11 q10 r13 r12 r11 r10
-+ ck2g vdd vss
++ ck2g
 
 * bias
 Xbias iref nb_dly nb_tap nb_clk pb_sum vdd vss bias

@@ -1,7 +1,10 @@
+import re
+
 import numpy as np
 import pytest
 
 from pufir import deck, lane, plots
+from pufir.spice import ROOT
 
 
 def test_end_stops_named():
@@ -70,3 +73,23 @@ def test_long_run_notes_read_back(tmp_path):
         plots.read_long_run(tmp_path)
     with pytest.raises(FileNotFoundError):
         plots.read_long_run(tmp_path / "missing")
+
+
+def test_slice_instance_matches_the_ports():
+    text = (ROOT / "spice/pufir_rx.sp").read_text()
+    header = re.search(r"^\.subckt pufir_rx (.*?)$((?:\n\+.*$)*)", text, re.M)
+    ports = (header.group(1) + header.group(2).replace("\n+", " ")).split()
+    codes = deck.Codes(slicer_trims={"sd0": 127, "se0": -100, "sd1": 64, "se1": -1})
+    line = deck.slice_instance(codes).splitlines()[-1].split()
+    nodes = line[1:-1]
+    assert line[-1] == "pufir_rx" and len(nodes) == len(ports) == 104
+    for port, node in zip(ports, nodes):
+        assert node == {"vss": "0"}.get(port, port) or node == f"c_{port}"
+    # ngspice 45 renames a node named like a parameter from the 100th on
+    assert not {"vdd", "vss", "0"} & set(nodes[99:])
+    levels = codes.pins()
+    assert [levels[f"sd0t{bit}"] for bit in range(7, -1, -1)] == [1, 1, 1, 1, 1, 1, 1, 1]
+    assert [levels[f"se0t{bit}"] for bit in range(7, -1, -1)] == [0, 1, 1, 0, 0, 1, 0, 0]
+    assert [levels[f"sd1t{bit}"] for bit in range(7, -1, -1)] == [1, 1, 0, 0, 0, 0, 0, 0]
+    with pytest.raises(ValueError):
+        deck.Codes(slicer_trims={"sd0": 128, "se0": 0, "sd1": 0, "se1": 0}).pins()
