@@ -855,13 +855,13 @@ Slicer bench CPU time
 
 Trim reach against the raw sigma
    The trim, a sign and 6-bit magnitude on a 3-fin pair, reached ±119 mV at ss against a raw sigma
-   of 31.7 mV, which is 3.75 sigma where the plan asks for 5. A seventh magnitude bit at the same step
-   needs the trim pair's gates twice as far apart, 0.97 vdd at full scale, and thr_dac's network at a
-   common mode of 0.73 vdd has room for half of that. We tried a seven-bit DAC centred at 0.5 vdd
-   whose gates swing almost rail to rail on the 3-fin pair. It stepped 1.0 mV at ss and reached
-   ±136 mV, because the pair's gain halves at the lower common mode (nominal slicer at ss, trip
-   points bisected to 0.44 mV on the bench's own deck outside signoff, on a copy of commit 9f77ebb
-   with the DAC so changed, schematic).
+   of 31.7 mV, 3.75 sigma against the 5 sigma that the trim must reach. A seventh magnitude bit at
+   the same step needs the trim pair's gates twice as far apart, 0.97 vdd at full scale, and
+   thr_dac's network at a common mode of 0.73 vdd has room for half of that. We tried a seven-bit
+   DAC centred at 0.5 vdd whose gates swing almost rail to rail on the 3-fin pair. It stepped 1.0 mV
+   at ss and reached ±136 mV, because the pair's gain halves at the lower common mode (nominal
+   slicer at ss, trip points bisected to 0.44 mV on the bench's own deck outside signoff, on a copy
+   of commit 9f77ebb with the DAC so changed, schematic).
 
    The trim pair now has 6 fins, and its DAC, a cell of the slicer's file, has a seventh bit that
    shares thr_dac's full-scale swing, so each code moves the gates half as far and the step stays as
@@ -922,6 +922,15 @@ Raw sigma without the seeds at the window's edge
    and 91.8 CPU seconds at tt, ss and ff (commit 81d292f) against 118.7, 129.9 and 128.9 before
    (commit 63c8fe5), which is within the spread that the load on the shared machine gives. An
    earlier run of the same decks at ss took 139.5 CPU seconds.
+
+Slice instance past its 100th node
+   With the 8-bit trims the slice has 104 ports, and the lane's first run at tt found the slice
+   unpowered: ck2g never toggled and the supply carried only the 20 µA reference. From an
+   instance's 100th node on, ngspice 45 renames a node that shares a parameter's name to that name
+   in braces, so the slice's vdd, its 103rd node, became a net of its own called {vdd}. A small deck
+   of 104 ports shows it with vdd at the 100th position and not at the 99th. The supplies now come
+   right after iref in the ports of pufir_rx, and a test holds the lane's instance to those ports with
+   no supply from the 100th node on.
 
 Clock receiver and deserialisers
 --------------------------------
