@@ -361,7 +361,7 @@ are left out. The start from 0 V is the time the sequencer must wait after power
 margin (see Gain loop crossover against the chain's lag in the design notes).
 
 The slicer rows come from the schematic in their own runs, ``signoff sim signoff/pufir.toml slicer
---corner tt`` (then ss and ff) at commit 81d292f, with the 8-bit trim. Each of 32 fixed seeds has
+--corner tt`` (then ss and ff) at commit 4bd2580, with the 8-bit trim. Each of 32 fixed seeds has
 its own slicer (its trim DAC included) and threshold DAC with a threshold shift on every transistor.
 The input sits at the summer's own common mode, which the bench reads from an operating point of the
 summer as it is wired in the slice, with every weight at code 0 where offset calibration sets the
@@ -379,7 +379,8 @@ memory in the design notes).
 
 The trim is a sign and a 7-bit magnitude. The carry from code 63 to 64 steps 2.05, 1.71 and 2.39 mV
 at tt, ss and ff, against a mean step of 2.01, 1.67 and 2.36 mV, on the functional bench with its
-input at 0.53 V (``signoff sim signoff/pufir.toml slicer_func`` at each corner, commit 81d292f).
+input at 0.53 V (``signoff sim signoff/pufir.toml slicer_func`` at each corner, commit 81d292f,
+and the same at tt on commit 4bd2580).
 
 The tap tail row comes from the CI run (0.136, 0.113 and 0.160 V with five equal taps, ``signoff sim
 signoff/pufir.toml summer`` at each corner on commit 0ad3fbc). The bench ends with an operating point at code 0 on every weight DAC,

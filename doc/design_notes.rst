@@ -870,7 +870,7 @@ Trim reach against the raw sigma
    devices) raised the raw sigma at ss from 31.7 to 36.3 mV. The reach is still 6.7 sigma or more at
    every corner.
 
-   .. list-table:: Slicer bench before (commit 63c8fe5) and after (commit 81d292f)
+   .. list-table:: Slicer bench before (commit 63c8fe5) and after (commit 4bd2580)
       :header-rows: 1
 
       * - Corner
@@ -901,11 +901,12 @@ Trim reach against the raw sigma
    The carry from code 63 to 64 steps 2.05, 1.71 and 2.39 mV at tt, ss and ff, against mean steps of
    2.01, 1.67 and 2.36 mV over the whole range, on the functional bench (``signoff sim
    signoff/pufir.toml slicer_func --corner tt``, then ss and ff, commit 81d292f, its input at
-   0.53 V). The buffers of the upper bits have fins in proportion to their conductance, so every
-   upper bit loses the same share to its buffer and the carry keeps its step. The figures before
-   come from ``signoff sim signoff/pufir.toml slicer --corner tt`` (then ss and ff) on commit
-   63c8fe5, whose bench leaves the seeds at its window's edge out (none was there), and those after
-   from the same command on commit 81d292f, on the schematic.
+   0.53 V, and the same at tt on commit 4bd2580). The buffers of the upper bits have fins in
+   proportion to their conductance, so every upper bit loses the same share to its buffer and the
+   carry keeps its step. The figures before come from ``signoff sim signoff/pufir.toml slicer
+   --corner tt`` (then ss and ff) on commit 63c8fe5, whose bench leaves the seeds at its window's
+   edge out (none was there), and those after from the same command on commits 81d292f and
+   4bd2580, which gave the same figures, on the schematic.
 
 Trim DAC in a file of its own
    The seven-bit DAC first stood in its own file, listed with the cells of every slicer bench, and
@@ -918,10 +919,11 @@ Raw sigma without the seeds at the window's edge
    the sigma, which then reads low, and out of the trimmed seeds. It now covers ±320 mV, past the
    trim's reach at every corner, in 5 mV cells (seven steps instead of six), and a seed at its edge
    fails the bench. The nominal slicer's ends at codes ±127 are bisected in ±400 mV in eight steps.
-   The raw and nominal searches take 248 steps where they took 210. The bench took 116.7, 106.3
-   and 91.8 CPU seconds at tt, ss and ff (commit 81d292f) against 118.7, 129.9 and 128.9 before
-   (commit 63c8fe5), which is within the spread that the load on the shared machine gives. An
-   earlier run of the same decks at ss took 139.5 CPU seconds.
+   The raw and nominal searches take 248 steps where they took 210, and the whole bench 606, 636
+   and 588 steps at tt, ss and ff against 592, 604 and 646. It took 115.4, 142.7 and 124.0 CPU
+   seconds (commit 4bd2580) against 118.7, 129.9 and 128.9 before (commit 63c8fe5). An earlier run
+   of the same decks on commit 81d292f took 116.7, 106.3 and 91.8, so most of the spread is the load
+   on the shared machine.
 
 Slice instance past its 100th node
    With the 8-bit trims the slice has 104 ports, and the lane's first run at tt found the slice
@@ -931,6 +933,9 @@ Slice instance past its 100th node
    of 104 ports shows it with vdd at the 100th position and not at the 99th. The supplies now come
    right after iref in the ports of pufir_rx, and a test holds the lane's instance to those ports with
    no supply from the 100th node on.
+   The lane at tt then compared 127 bits without an error, with a summer eye of 33.98 mV, 0.84 UI
+   and 1.08 % between the model's eye and the transistors' (``signoff sim signoff/pufir.toml lane
+   --corner tt`` on commit 490a24c, schematic, the logic still driving 7-bit trims, all at −1).
 
 Clock receiver and deserialisers
 --------------------------------

@@ -456,7 +456,7 @@ slicer's trim range had a fresh review of its own, whose W6 is listed here besid
        1.93 mV at ss and the reach ±244 mV.
      - Row slicer_trim_reach (project row, reach over raw sigma at least 5) is met: 6.87, 6.72 and
        7.18 at tt, ss and ff, with raw sigmas of 38.2, 36.3 and 39.6 mV over every seed and
-       slicer_offset at 1.03, 0.84 and 1.22 mV (slicer bench, commit 81d292f). The carry from 63 to
+       slicer_offset at 1.03, 0.84 and 1.22 mV (slicer bench, commit 4bd2580). The carry from 63 to
        64 is monotonic at every corner (slicer_func). The logic's trim registers and outputs are
        still 7 bits wide in this commit, so it uses codes up to ±63 only.
    * - W6
