@@ -17,6 +17,7 @@ WEIGHT_FULL_SCALE = 2 ** WEIGHT_BITS - 1
 TAP_FINS = ((117, 31, 52), (90, 24, 40), (90, 24, 40), (54, 14, 24), (40, 11, 18))
 
 SLICERS = ("sd0", "se0", "sd1", "se1")
+SLICER_TRIM_BITS = 7     # magnitude bits of a slicer trim, behind its sign
 
 
 @dataclass
@@ -45,8 +46,8 @@ class Codes:
         for bit in range(5, -1, -1):
             levels[f"thb{bit}"] = (abs(self.threshold) >> bit) & 1
         for name in SLICERS:
-            levels.update(signed_bits(name, self.slicer_trims[name], 6,
-                                      sign_name=f"{name}t6", bit_name=name + "t{}"))
+            levels.update(signed_bits(name, self.slicer_trims[name], SLICER_TRIM_BITS,
+                                      sign_name=f"{name}t7", bit_name=name + "t{}"))
         return levels
 
 
@@ -65,10 +66,10 @@ def signed_bits(prefix, value, magnitude_bits, sign_name, bit_name):
     return levels
 
 
-RX_PORTS_HEAD = ["padp", "padn", "ckp", "ckn", "iref"]
+RX_PORTS_HEAD = ["padp", "padn", "ckp", "ckn", "iref", "vdd", "vss"]
 RX_PORTS_TAIL = ([f"q0{bit}" for bit in range(3, -1, -1)] + [f"r0{bit}" for bit in range(3, -1, -1)]
                  + [f"q1{bit}" for bit in range(3, -1, -1)] + [f"r1{bit}" for bit in range(3, -1, -1)]
-                 + ["ck2g", "vdd", "vss"])
+                 + ["ck2g"])
 
 
 def slice_instance(codes):
@@ -77,8 +78,8 @@ def slice_instance(codes):
     lines = ["* code pins"]
     for pin, level in pins.items():
         lines.append(f"Vc_{pin} c_{pin} 0 {{{level}*vdd}}")
-    nodes = RX_PORTS_HEAD + [f"c_{pin}" for pin in pins] + RX_PORTS_TAIL
-    nodes[-1] = "0"
+    nodes = [("0" if port == "vss" else port) for port in RX_PORTS_HEAD]
+    nodes += [f"c_{pin}" for pin in pins] + RX_PORTS_TAIL
     lines.append("* slice")
     body = " ".join(nodes)
     lines.append(f"Xrx {body} pufir_rx")
