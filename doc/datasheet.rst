@@ -255,12 +255,17 @@ folder and environment, because ``signoff sim`` empties its folder). The figures
      - 58 MHz, 88°
      - 2.7 MHz, 92°
      - 128 MHz, 86°
-     - ``python -m pufir.gain_loop``
-   * - gain loop, highest crossover over three seeds and its margin
-     - 184 MHz, 82°
-     - 6.8 MHz, 90°
-     - 687 MHz, 65°
-     - ``python -m pufir.gain_loop``
+     - line_mismatch
+   * - gain loop phase margin, worst loop that crosses over, without mismatch and on three seeds
+     - 82.3°
+     - 90.4°
+     - 65.2°
+     - line_mismatch (limit 45°, project row)
+   * - gain loops at a rail, of 16 (four stages, without mismatch and on three seeds)
+     - 4
+     - 9
+     - 4
+     - line_mismatch (limit 0, project row, open)
    * - gain loop from vctl at 0 V to within 1 mV, without mismatch and worst stage of seed 1
      - 284 ns, 382 ns
      - 688 ns, 1.54 µs
@@ -353,10 +358,12 @@ on commit 47220b6, and the CI run gave the same, as did the same bench on commit
 sized by weight. The summer, tap and tap_transfer rows come from ``signoff sim signoff/pufir.toml
 summer --corner tt`` (then ss and ff, and likewise for the other two benches) on commit 39f1e58,
 where the delay, line and rl benches gave the figures above from the CI run within their last digit. The bench steps in0 by ±50 mV and reads each level over the
-last 50 ps of a 600 ps hold. The gain loop figures come from ``SIGNOFF_CORNER=tt python -m
-pufir.gain_loop`` (then ss and ff) on the same commit, outside CI, on the bench's line with its three
-seeds and without mismatch. Stages whose loop sits at a rail under mismatch have no crossover and
-are left out. The start from 0 V is the time the sequencer must wait after power-up, 2 µs with some
+last 50 ps of a 600 ps hold. The gain loop figures come from the line mismatch bench itself
+(``signoff sim signoff/pufir.toml line_mismatch`` at each corner on commit 4e07ca4, in CI since then),
+which opens each stage's loop at vctl in an AC run of its own, on its line without mismatch and on
+each of its three seeds, with the taps loaded by the summer and four slicers. A loop whose output
+amplifier sits within 25 mV of a rail is counted as railed, and every railed loop is on a mismatch
+seed. The start from 0 V is the time the sequencer must wait after power-up, 2 µs with some
 margin (see Gain loop crossover against the chain's lag in the design notes).
 
 The slicer rows come from the schematic in their own runs, ``signoff sim signoff/pufir.toml slicer
