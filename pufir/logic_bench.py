@@ -15,12 +15,47 @@ AGREEMENT = 2            # LSB between the codes from two start points
 RESIDUAL = 2             # slicer trim LSBs left on a data slicer
 OUT_OF_RANGE = 0.2       # V of slicer offset, past the trim's reach
 CAL_TIMEOUT = 1024       # word cycles a calibration phase, as reset
+END_STOP_REACH = 80      # threshold steps to the lowest +1 level in the end-stop case
+LEVEL_END_STOP = 63      # threshold code at its end stop
+WATCHED_LMS = {0x12: 512}  # a shorter LMS phase for the watched run, which reads the logic every word
 OFFSETS = dict(slicer_offsets={"sd0": 0.020, "se0": -0.015, "sd1": 0.006, "se1": 0.030}, summer_offset=0.010,
                tap_offsets=(0.003, 0.007, -0.002, 0.001, 0.001))
 
 
 def eye_ratio(front_end, codes):
     return front_end.eye_height(codes.weights) / front_end.reference()["height"]
+
+
+def weights_at(result, cycle):
+    """Weights on the slice's pins at a word cycle counted from the start of training."""
+    weights = None
+    for when, codes in result.trace:
+        if when - result.details["start_cycle"] > cycle:
+            break
+        weights = codes.weights
+    return weights
+
+
+def words_per_lsb(result):
+    """Each adaptive tap's words per LSB in the LMS phase: the words it took to cover the first half of its
+    travel over the LSBs in that half, for taps that travelled 4 LSB or more."""
+    phases = result.details["phases"]
+    entries = [index for index, (_, name) in enumerate(phases) if name == "lms"]
+    if not entries or entries[0] + 1 >= len(phases):
+        return {}
+    begin, end = phases[entries[0]][0], phases[entries[0] + 1][0]
+    first, last = weights_at(result, begin), weights_at(result, end)
+    rates = {}
+    for tap in range(deck.TAPS):
+        travel = abs(last[tap] - first[tap])
+        if travel < 4:
+            continue
+        for when, codes in result.trace:
+            cycle = when - result.details["start_cycle"]
+            if begin <= cycle <= end and 2 * abs(codes.weights[tap] - first[tap]) >= travel:
+                rates[tap] = (cycle - begin) / abs(codes.weights[tap] - first[tap])
+                break
+    return rates
 
 
 def case_training(corner):
@@ -31,9 +66,29 @@ def case_training(corner):
     passed = result.status == "done" and errors == 0 and ratio >= EYE_RATIO
     codes = result.codes
     trims = " ".join(f"{name} {codes.slicer_trims[name]}" for name in deck.SLICERS)
+    rates = " ".join(f"w{tap} {rate:.1f}" for tap, rate in words_per_lsb(result).items()) or "none"
     return passed, (f"status {result.status}, {result.word_cycles} word cycles, checker errors {errors}, "
                     f"eye ratio {ratio:.3f}, weights {codes.weights}, summer trim {codes.summer_trim}, "
-                    f"threshold {codes.threshold}, trims {trims}")
+                    f"threshold {codes.threshold}, trims {trims}, LMS words per LSB {rates}")
+
+
+def case_level_end_stop():
+    # A threshold step that puts every +1 sample above the threshold's end stop, so that the level phases
+    # and the search all start or end there. The run is watched for a threshold write from the
+    # adaptation in the word the sequencer captures the level, and the trace for a wrap from the end stop.
+    tt = FrontEnd.from_case("tt")
+    front_end = FrontEnd.from_case("tt", threshold_step=tt.reference()["height"] / 2 / END_STOP_REACH)
+    result = train(front_end, registers=WATCHED_LMS, watch_level=True)
+    thresholds = [codes.threshold for _, codes in result.trace]
+    wraps = sum(1 for before, after in zip(thresholds, thresholds[1:])
+                if before == LEVEL_END_STOP and after not in (before, before - 1, -before))
+    late = result.details["late_writes"]
+    levels = (result.details["level_pos"], result.details["level_neg"])
+    passed = (not late and wraps == 0 and levels == (LEVEL_END_STOP, -LEVEL_END_STOP)
+              and result.status == "done")
+    return passed, (f"status {result.status} after {result.word_cycles} word cycles, levels {levels[0]} and "
+                    f"{levels[1]}, final threshold {result.codes.threshold}, {wraps} wraps from the end stop, "
+                    f"{len(late)} level writes as the level is captured or outside its phase {late[:4]}")
 
 
 def case_calibration_out_of_range():
@@ -102,7 +157,8 @@ CASES = ([(f"training_{corner}", lambda corner=corner: case_training(corner)) fo
             ("start_at_best_codes", case_start_at_best),
             ("tap_offset_trimmed", case_tap_offset),
             ("all_zero_stream_fails", case_all_zero_stream),
-            ("one_flipped_bit_counts_once", case_one_flipped_bit)])
+            ("one_flipped_bit_counts_once", case_one_flipped_bit),
+            ("level_at_its_end_stop", case_level_end_stop)])
 
 
 def main():

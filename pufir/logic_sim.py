@@ -150,11 +150,25 @@ async def run_training(bench, job):
                       | (SKIP_SEARCH if job.get("skip_search") else 0))
     await bench.word()
     start_cycle = bench.cycle
-    # the state is read every eighth word, because each read through the simulator costs as much as a word
+    logic = bench.dut.dut
+    phases = []
+    late_writes = []
+    # The state is read every eighth word, because each read through the simulator costs as much as a
+    # word. A watched run also reads the threshold's writes every word, to find any that lands as the
+    # sequencer captures the level (in a word with done high) or outside a phase that adapts.
     while bench.cycle - start_cycle < job["max_words"]:
         await bench.word()
-        if bench.cycle % 8 == 0 and (int(bench.dut.train_done.value) or int(bench.dut.train_fail.value)):
-            break
+        if job.get("watch_level"):
+            written = (logic.adapt_we.value.to_unsigned() >> 7) & 1
+            if written and not int(logic.run_search.value) and (
+                    int(logic.adapt_done.value) or not (int(logic.run_level.value) or int(logic.run_lms.value))):
+                late_writes.append((bench.cycle - start_cycle, logic.status.value.to_unsigned() & 0xF))
+        if bench.cycle % 8 == 0:
+            phase = logic.status.value.to_unsigned() & 0xF
+            if not phases or phases[-1][1] != phase:
+                phases.append((bench.cycle - start_cycle, phase))
+            if int(bench.dut.train_done.value) or int(bench.dut.train_fail.value):
+                break
     status = await bench.read(STATUS)
     result = dict(status=status_name(status), status_word=status,
                   codes=await bench.read_codes_by_bus(),
@@ -164,7 +178,9 @@ async def run_training(bench, job):
                   level_pos=signed16(await bench.read(LEVEL_POS)),
                   level_neg=signed16(await bench.read(LEVEL_NEG)),
                   search_steps=await bench.read(SEARCH_STEPS),
-                  trace=bench.trace)
+                  trace=bench.trace, start_cycle=start_cycle,
+                  phases=[(cycle, PHASES.get(phase, "idle")) for cycle, phase in phases],
+                  late_writes=late_writes)
     return result
 
 
@@ -230,7 +246,7 @@ async def checker_job(dut):
 
 @cocotb.test()
 async def votes_job(dut):
-    """The LMS engine's subset slot and votes on random words, for each sampled tap in job['sampled']."""
+    """The LMS engine's turns and votes on random words, for each (cursor, sampled) pair in job['taps']."""
     job = _job()
     bench = Bench(dut)
     random = np.random.default_rng(job.get("seed", 1))
@@ -238,14 +254,17 @@ async def votes_job(dut):
     await bench.reset()
     adaptation = dut.dut.adaptation
     records = []
-    for sampled in job["sampled"]:
-        await bench.write(CURSOR, (CURSOR_CODE << 8) | (sampled << 4) | CURSOR_TAP)
+    for cursor, sampled in job["taps"]:
+        await bench.write(CURSOR, (CURSOR_CODE << 8) | (sampled << 4) | cursor)
         for _ in range(job["words"]):
             await bench.word()
-            records.append(dict(sampled=sampled, cycle=bench.cycle,
+            records.append(dict(cursor=cursor, sampled=sampled, cycle=bench.cycle,
                                 data=adaptation.data_word.value.to_unsigned(),
                                 error=adaptation.error_word.value.to_unsigned(),
-                                slot=adaptation.slot.value.to_unsigned(),
-                                level=adaptation.level_vote.value.to_signed(),
-                                taps=[adaptation.tap_vote[k].value.to_signed() for k in range(deck.TAPS)]))
+                                turn=adaptation.turn.value.to_unsigned(),
+                                serving=int(adaptation.serving.value),
+                                tap=adaptation.served_tap.value.to_unsigned(),
+                                level=(adaptation.level_agree.value.to_unsigned()
+                                       - adaptation.level_disagree.value.to_unsigned()),
+                                vote=adaptation.tap_vote.value.to_signed()))
     _finish(records)

@@ -51,14 +51,15 @@ def simulate(test, job, name="job"):
             return pickle.load(source)
 
 
-def train(front_end, start=None, seed=1, registers=None, skip_cal=False, skip_search=False, max_words=MAX_WORDS):
+def train(front_end, start=None, seed=1, registers=None, skip_cal=False, skip_search=False, max_words=MAX_WORDS,
+          watch_level=False):
     """Trains the logic on the front end (PRBS7 at its inputs) and returns the codes read from the
     registers when training ended, with the sequencer's status."""
     model = copy.copy(front_end)
     model.seed = seed
     model.__post_init__()
     job = dict(front_end=model, start=start, seed=seed, registers=registers or {}, skip_cal=skip_cal,
-               skip_search=skip_search, max_words=max_words)
+               skip_search=skip_search, max_words=max_words, watch_level=watch_level)
     result = simulate("train_job", job, "train")
     details = {key: value for key, value in result.items() if key not in ("codes", "status", "word_cycles", "trace")}
     return TrainResult(codes=result["codes"], status=result["status"], word_cycles=result["word_cycles"],

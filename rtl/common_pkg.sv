@@ -1,6 +1,11 @@
 // Helpers shared by the word-clock modules
 package common_pkg;
 
+    // width of one signed code on the packed code bus, and the codes on it
+    localparam int CODE_BITS = 7;
+    localparam int CODE_COUNT = 12;
+    localparam int CODE_BUS = CODE_BITS * CODE_COUNT;
+
     // population counts; the 32-bit one is an adder tree whose fields are masked so that no carry
     // crosses into the next field
     function automatic logic [5:0] ones32(input logic [31:0] bits);
@@ -29,8 +34,8 @@ package common_pkg;
     endfunction
 
     // one signed 7-bit code of the packed code bus
-    function automatic logic signed [6:0] code_of(input logic [83:0] all, input int index);
-        return all[7 * index +: 7];
+    function automatic logic signed [CODE_BITS-1:0] code_of(input logic [CODE_BUS-1:0] all, input int index);
+        return all[CODE_BITS * index +: CODE_BITS];
     endfunction
 
 endpackage

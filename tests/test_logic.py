@@ -55,55 +55,78 @@ def word_bits(value):
     return np.array([(value >> bit) & 1 for bit in range(32)])
 
 
-def reference_votes(data, error, previous_data, previous_error, slot, sampled):
-    """lms_adapt's votes on one word: the level's on all 32 bits, and each tap's on eight bits from
-    8 * slot - 2 (the first two from the word before) against its regressor (k - sampled) half UIs
-    earlier."""
+def served_taps(cursor, sampled):
+    return [tap for tap in range(deck.TAPS) if tap not in (cursor, sampled)]
+
+
+def reference_tap_vote(older, voted, newer, tap, sampled):
+    """lms_adapt's vote for a tap on the word `voted` (data, error), with its regressor (tap - sampled)
+    half UIs earlier, from the two last data bits of `older` and the two first of `newer`."""
+    decisions = np.concatenate([word_bits(older[0])[30:], word_bits(voted[0]), word_bits(newer[0])[:2]])
+    errors = word_bits(voted[1])
+    voting = 2 + np.arange(32)
+    half = tap - sampled
+    late, early = half // 2, -((-half) // 2)
+    regressor, neighbour = decisions[voting - late], decisions[voting - early]
+    counted = (decisions[voting] == 1) & (regressor == neighbour)
+    return int(np.sum(counted & (errors == regressor)) - np.sum(counted & (errors != regressor)))
+
+
+def reference_level_vote(data, error):
     ones = word_bits(data) == 1
-    level = int(np.sum(ones & (word_bits(error) == 1)) - np.sum(ones & (word_bits(error) == 0)))
-    decisions = np.concatenate([word_bits(previous_data)[28:], word_bits(data)])
-    errors = np.concatenate([word_bits(previous_error)[28:], word_bits(error)])
-    voting = 4 + 8 * slot - 2 + np.arange(8)
-    eligible = decisions[voting] == 1
-    taps = []
-    for tap in range(deck.TAPS):
-        half = tap - sampled
-        late, early = half // 2, -((-half) // 2)
-        regressor, neighbour = decisions[voting - late], decisions[voting - early]
-        counted = eligible & (regressor == neighbour)
-        taps.append(int(np.sum(counted & (errors[voting] == regressor))
-                        - np.sum(counted & (errors[voting] != regressor))))
-    return level, taps
-
-
-def covered_positions(slots, first_word):
-    """PRBS7 positions of the voting bits of consecutive words that start at stream bit 32 * first_word."""
-    return {(32 * (first_word + index) + 8 * slot - 2 + bit) % prbs.PERIOD
-            for index, slot in enumerate(slots) for bit in range(8)}
+    return int(np.sum(ones & (word_bits(error) == 1)) - np.sum(ones & (word_bits(error) == 0)))
 
 
 @pytest.fixture(scope="module")
 def votes():
-    return simulate("votes_job", dict(sampled=list(range(deck.TAPS)), words=48), "votes")
+    pairs = [(1, 1), (1, 0), (0, 2), (3, 3), (4, 1)]
+    return simulate("votes_job", dict(taps=pairs, words=40), "votes")
+
+
+def runs(votes):
+    """Consecutive records of each (cursor, sampled) pair."""
+    groups = {}
+    for record in votes:
+        groups.setdefault((record["cursor"], record["sampled"]), []).append(record)
+    return groups
 
 
 def test_votes_match_the_reference(votes):
     compared = 0
-    for before, record in zip(votes, votes[1:]):
-        if record["cycle"] != before["cycle"] + 1:
-            continue
-        level, taps = reference_votes(record["data"], record["error"], before["data"], before["error"],
-                                      record["slot"], record["sampled"])
-        assert (record["level"], record["taps"]) == (level, taps), record
-        compared += 1
-    assert compared >= 5 * 40
+    for (cursor, sampled), records in runs(votes).items():
+        for older, voted, newer in zip(records, records[1:], records[2:]):
+            if newer["cycle"] != older["cycle"] + 2:
+                continue
+            assert newer["level"] == reference_level_vote(newer["data"], newer["error"]), newer
+            if newer["serving"]:
+                expected = reference_tap_vote((older["data"], older["error"]), (voted["data"], voted["error"]),
+                                              (newer["data"], newer["error"]), newer["tap"], sampled)
+                assert newer["vote"] == expected, newer
+                compared += 1
+    assert compared >= 100
 
 
-def test_any_twenty_words_vote_on_every_prbs7_position(votes):
-    slots = [record["slot"] for record in votes if record["sampled"] == 0]
-    assert len(slots) >= 40
-    for start in range(len(slots) - 20):
-        assert len(covered_positions(slots[start:start + 20], start)) == prbs.PERIOD
-    # a plain count of four leaves most positions out
-    plain = [index % 4 for index in range(20)]
-    assert len(covered_positions(plain, 0)) < 60
+@pytest.mark.parametrize("taps, cycle", [((1, 1), 5), ((3, 3), 5), ((1, 0), 3), ((0, 2), 3), ((4, 1), 3)])
+def test_turns_serve_each_adaptive_tap_once_a_cycle(votes, taps, cycle):
+    records = runs(votes)[taps][4:]
+    served = [record["tap"] if record["serving"] else None for record in records]
+    expected = served_taps(*taps) + ([None] if cycle == 5 else [])
+    assert len(expected) == cycle
+    first = served.index(expected[0])
+    assert served[first:first + 3 * cycle] == expected * 3
+
+
+def covered_positions(services):
+    """PRBS7 positions of a tap's 32 voting bits when it is served on these word indices."""
+    return {(32 * word + bit) % prbs.PERIOD for word in services for bit in range(32)}
+
+
+def test_a_served_tap_tiles_the_pattern():
+    # one tap in a five-word cycle sees every position within seven turns, where a four-word cycle
+    # slides its window one bit a turn
+    five = [5 * turn for turn in range(7)]
+    assert len(covered_positions(five)) == prbs.PERIOD
+    four = [4 * turn for turn in range(15)]
+    assert len(covered_positions(four)) < prbs.PERIOD
+    three = [3 * turn for turn in range(7)]
+    assert len(covered_positions(three)) == prbs.PERIOD
