@@ -445,9 +445,9 @@ these phases, each with its own time-out in word cycles:
    then each slicer's trim until its decisions balance, then all four together with the cursor tap
    alone at its code.
 #. Sign-sign LMS on the positive level. The cursor tap is held at code 21 of 31, the tap whose pulse
-   peaks at the sampling instant is left to the search, and the others adapt on samples whose data
-   matches the threshold's sign. The taps vote on eight bits of each word and leak one LSB toward
-   zero on every 2^L-th of their own updates (see LMS votes below).
+   peaks at the sampling instant is left to the search, and the others adapt one a word in turn on
+   samples whose data matches the threshold's sign. Each leaks one LSB toward zero on every 2^L-th
+   of its own updates (see LMS votes below).
 #. The eye-opening search. The error slicers and the threshold DAC measure the lowest +1 level over
    a 32-word window, counting every bit of each word, and a step of two codes on one or two taps is
    kept only if that level rises.
@@ -461,31 +461,98 @@ and a word with no ones or no zeros counts as an error.
 LMS votes
 ~~~~~~~~~
 
-Each tap votes on eight bits of a word, which keeps its votes to two 8-bit population counts. The
-eight bits start at bit 8·s − 2, the first two coming from the word before, where the slot s steps
-from word to word and slips back one every fourth word (0, 1, 2, 3, 3, 0, 1, 2, 2, 3, ...). A word
-is 32 bits of the 127-bit pattern, so a plain count of four would meet the PRBS7 positions in four
-clusters drifting by one position every four words, and LMS followed those clusters round a
-508-word cycle (see the design notes). With the slip, any 20 consecutive words vote on all 127
-positions, and every eight bits hold four from each slicer half. The level votes on all 32 bits of
-each word, because every tap's error sign is read against it, and the eye-opening search counts all
-32 bits too, so that it compares its candidates on the same PRBS7 positions.
+One vote datapath serves the adaptive taps one word each in turn, and votes on all 32 bits of that
+word. The served taps are the five less the cursor and the sampled tap, both set in CURSOR. When
+they are the same tap (tap 1 after reset), four taps are served in a five-word cycle whose fifth
+word is idle, and when they differ three taps are served in a three-word cycle. A tap's windows
+then start 160 bits (33 mod 127) or 96 bits (−31 mod 127) apart on the PRBS7 pattern, so that seven
+of its turns cover all 127 positions. A four-word cycle would be 128 bits, 1 mod 127, and would
+slide each tap's window by one bit a turn, locking its votes to the pattern for about 500 words.
 
-A tap moves one step when its votes, agreements minus disagreements, reach 2^D, where D is the tap
-decimation in the LMS register, now counted in the taps' eight-bit votes. D = 3 gives as many words
-a step as D = 5 gave on whole words. The sums are 9 bits, so a decimation above 7 acts as 7, for
-the level too. Leakage counts each tap's own updates rather than words: on every 2^L-th update the
-weight first moves one LSB toward zero and then takes its step. Leakage counted in words would weigh
-more against the votes as fewer bits vote, and pull the weights toward zero. L runs from 0 to 7, and
-8 to 15 turn leakage off. The taps share one adder for their writes, the lowest pending tap first,
-and a tap whose write waits goes on adding votes.
+A tap votes on the word before the current one, so that the two bits after the word are there for a
+pre-cursor regressor, and the two bits before it come from the word before that. The regressor is
+the decision (k − s) half UIs before the voting bit, where k is the tap and s the sampled tap, or
+the shared sign of the two decisions around a half-UI offset, and a bit whose two decisions differ
+does not vote. Each served tap keeps its own 9-bit running vote sum and 7-bit update count between
+its turns, and moves one step when its sum reaches 2^D, where D is the tap decimation in the LMS
+register. On every 2^L-th update the weight first moves one LSB toward zero. The sums are 9 bits, so
+a decimation above 7 acts as 7, for the level too. L runs from 0 to 7, and 8 to 15 turn leakage off.
 
-The stock flow's synthesis alone (``TMPDIR=/tmp make -f $FLOW_HOME/Makefile
-DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/synth synth``) maps ``pufir_logic`` at commit
-e2f9c39 to 9,060 cells with 920 registers and 1,193 µm², against 14,697 cells, 1,158 registers and
-1,857 µm² at commit 51f5c42. The longest word-clock path of the synthesised netlist at the slow
-corner, with ideal clocks and no wires, arrives at 1,347 ps against 1,506 ps, and the gearbox's at
-373 ps in both.
+The level votes on all 32 bits of every word, because every tap's error sign is read against it. Its
+count of +1 samples under the threshold is also the eye-opening search's count of misses, since the
+search runs with the level positive. A level phase ends with no threshold write in flight, because
+the sequencer captures the level in the word after the phase's done, and no write of the
+adaptation reaches a code outside the phases that adapt. A level pushing against its far end stop
+(63, or −63 for the negative level) counts that push as a reversal, so that a level beyond the
+threshold's reach ends its phase at the end stop, and the search's step never takes the threshold
+past 63.
+
+The search counts at most 127 words a window, which counts every PRBS7 position exactly 32 times, and
+its counts are 12 bits. Its compare is fair only when the window is a multiple of 127 words, because
+a window of W words counts the 32W mod 127 positions that follow its start once more than the rest.
+The window after reset is 32 words, which counts 8 of the 127 positions nine times and the rest
+eight times, so two candidates measured from different start positions can differ by the misses at
+those 8 positions. The window is left at 32 words here.
+
+A tap served every fifth word votes on 6.4 bits a word, 0.8 of the eight bits a word of the subset
+votes that it replaces. The LMS phase length is derived from that. A half-UI tap nets about 0.25
+votes a bit, so 2^3 votes take about 5 words, and with a leak every second update a tap moving away
+from zero nets half an LSB an update, so 31 LSB take about 310 words. Twice that is 620 words, under
+the 2,048 words of LMS_WORDS, which stays as it was with TIMEOUT_LMS at twice it. The logic bench
+prints each tap's measured words per LSB over the first half of its travel in the LMS phase (22.1
+and 31.8 words for w2 at tt and ff, commit f4c9945), which includes the slowing as the tap nears
+its end point.
+
+The synthesised cells of each module, each synthesised alone as the top by the stock flow's own
+synthesis on asap7 (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/config.mk
+DESIGN_NAME=MODULE synth``), are in the table below. A module alone keeps logic that the whole
+design's flattened synthesis shares or removes, so the column sums to more than the whole.
+
+.. list-table:: Synthesised cells a module (stock flow, asap7, slow corner)
+   :header-rows: 1
+
+   * - Module
+     - Cells, commit 63c8fe5
+     - Registers, commit 63c8fe5
+     - Cells, commit f4c9945
+   * - rx_gearbox
+     - 454
+     - 117
+     - unchanged
+   * - offset_cal
+     - 1,434
+     - 67
+     - unchanged
+   * - lms_adapt, with eye_search
+     - 4,793
+     - 289
+     - 4,499
+   * - eye_search alone
+     - 1,820
+     - 127
+     - not run
+   * - train_seq
+     - 1,405
+     - 78
+     - unchanged
+   * - prbs7_check
+     - 626
+     - 41
+     - unchanged
+   * - rx_regs
+     - 1,688
+     - 265
+     - unchanged
+   * - pufir_logic, flattened
+     - 9,060
+     -
+     - 9,461
+
+The whole logic rose from 9,060 to 9,461 cells in the flow's synthesis (``python3 -m pufir.flow``
+stages up to synthesis, run as ``make ... synth`` on commits 63c8fe5 and f4c9945). One datapath on
+32 bits needs two 32-bit population counts and a 33-bit five-way select of the regressors, which
+is more than the five taps' eight-bit counts it replaces, so serving the taps in turn does not cut
+the cells by itself.
 
 .. list-table:: Ports of pufir_logic
    :header-rows: 1
@@ -586,13 +653,13 @@ corner, with ideal clocks and no wires, arrives at 1,347 ps against 1,506 ps, an
    * - 0x0F
      - LMS
      - 0x1431
-     - bits 2..0 step, 7..4 log2 of the tap decimation in eight-bit votes, 11..8 log2 of the level
+     - bits 2..0 step, 7..4 log2 of the tap decimation in votes, 11..8 log2 of the level
        decimation in word votes (each 0 to 7, more acts as 7), 15..12 leakage shift L (a leak every
        2^L updates of a tap, 8 and more for none)
    * - 0x10
      - SEARCH
      - 0x2220
-     - bits 7..0 window in words, 10..8 step, 14..12 passes
+     - bits 7..0 window in words (more than 127 acts as 127), 10..8 step, 14..12 passes
    * - 0x11 to 0x17
      - TIMEOUT_CAL, LMS_WORDS, TIMEOUT_LMS, TIMEOUT_SEARCH, TIMEOUT_LEVEL, CHECK_WORDS,
        TIMEOUT_CHECK
@@ -621,25 +688,34 @@ slicer (see that folder's README), so the codes below differ from the lane's.
    * - Case
      - Result
    * - training at tt, ss and ff
-     - done in 7,518, 7,293 and 7,860 word cycles, 0 checker errors, 0.941, 0.942 and 0.972 of
-       the reference eye
+     - tt and ff done in 10,185 and 8,914 word cycles, 0 checker errors, 0.970 and 0.956 of the
+       reference eye; ss fails (failed:level_pos after 3,180 word cycles, see the design notes,
+       PRBS checker locked a bit late at ss)
    * - calibration that cannot succeed (200 mV on one slicer)
      - ends as failed:cal_slicers after 410 word cycles, with that trim at 63
    * - two start points, LMS alone
-     - codes 1 LSB apart
+     - codes 2 LSB apart
    * - training from the best codes
-     - keeps 0.991 of their eye
+     - keeps 0.966 of their eye
    * - a tap offset shifting the summer by 20.7 mV at the final weights
      - data slicers end −1.66 and −0.66 LSB off
    * - an all-zero stream
      - 15 errors counted over 14 words
    * - one flipped bit
      - counted once
+   * - the level beyond the threshold's reach (a threshold step of 1/80 of the lowest +1 level)
+     - done, levels 63 and −63, no wrap from the end stop, no threshold write as a level is
+       captured or outside a phase that adapts
    * - reset in Icarus
      - 0 unknown output bits of 192, during reset and after
 
-The table is from the logic bench on the model at commit e2f9c39 (``signoff sim signoff/pufir.toml
-logic``, 155 CPU-seconds). In the CI run of commit 401dc9e, before the taps voted on eight bits a word, the same cases
+The table is from the logic bench on the model at commit f4c9945 (``signoff sim signoff/pufir.toml
+logic``), with one failed case of ten, so the row logic_failures is missed on this commit. Before
+the taps were served in turn (commit e2f9c39) every case passed, training took 7,518, 7,293 and
+7,860 word cycles to 0.941, 0.942 and 0.972 of the reference eye, LMS from the two start points
+ended 1 LSB apart, and training from the best codes kept 0.991 of their eye.
+
+In the CI run of commit 401dc9e, before the taps voted on eight bits a word, the same cases
 trained in 5,699, 7,323 and 5,285 word cycles to 0.920, 0.904 and 0.885 of the reference eye, LMS
 from the two start points ended 0 LSB apart, and training from the best codes kept 0.971 of their
 eye. The engines take the gearbox's words a word cycle after the gearbox loads them (see Logic

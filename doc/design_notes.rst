@@ -1319,6 +1319,24 @@ Search window
    words after reset, which makes training about 30 % longer. With leakage every second update, as
    after reset, the average is 0.952 (0.893 at worst).
 
+LMS served in turn, and the checker locked a bit late at ss
+   With one tap served a word on all 32 bits (commit f4c9945), the logic bench's ss case failed:
+   LMS left w2 near 0 and the level phase timed out (failed:level_pos after 3,180 word cycles). A
+   record of the adaptation's words in the LMS phase showed the error bits agreeing with the next
+   data bit, where the front end's own decisions agree with the bit before. The PRBS7 checker had
+   locked onto the pattern one bit late within the first eight words of LMS, which its 48-error
+   test allows when the cursor alone leaves the decisions halfway between two bits, so every
+   regressor sat one UI off and w2's regressor carried no correlation. The subset votes of commit
+   e2f9c39 met the same lock test unlocked in those words and trained on the raw decisions. Not
+   fixed here. The lock needs a test that a pattern a bit early or late would fail, in
+   ``prbs7_check``.
+
+Cells of the served taps
+   One vote datapath on 32 bits takes two 32-bit population counts and a 33-bit five-way select
+   of the regressors. ``lms_adapt`` synthesised alone fell from 4,793 to 4,499 cells, but the whole
+   logic rose from 9,060 to 9,461 cells in the flow's synthesis (commits 63c8fe5 and f4c9945), so
+   serving the taps in turn does not reach the cell count that the router's time needs.
+
 Logic layout
 ------------
 

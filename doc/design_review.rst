@@ -430,3 +430,60 @@ ideal current sinks), not on the slice's netlists.
 Two cases were worked without a fault. The return loss stays near 11 dB at 8 GHz whatever the
 ratio, because the line's load reaches the pad scaled by the square of the ratio. The stand-in quads
 stay within 1 dB at ±66 mV at every corner.
+
+Review at the fourth landing
+----------------------------
+
+The adaptation served one tap a word in turn was read by one fresh reviewer before it was built.
+The rows below are that review's findings on the logic, with R38 from the review of commit 63c8fe5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - R38
+     - moderate
+     - A level write decided as a level phase ends lands after ``train_seq`` captures the level, and
+       the search's step from 63 wraps the threshold to −64.
+     - A level phase ends with no write in flight and no adaptation write outside a phase that
+       adapts. The search's step stops at 63, and a push against the far end stop counts as a
+       reversal, so a level out of reach ends its phase there.
+     - Met on the logic bench at commit f4c9945 (level_at_its_end_stop, watched every word).
+   * - W1
+     - serious
+     - With no LMS at all the logic is 4,542 cells, so cutting LMS alone leaves the router near 32
+       CPU-minutes and CI over 150. The logic must reach about 2,300 to 2,800 cells.
+     - Set a cell target for the whole logic and cut the non-LMS logic too.
+     - Open. The whole logic is 9,461 cells at commit f4c9945, against 9,060 before.
+   * - W2
+     - serious
+     - A four-word service cycle is 128 bits, 1 mod 127, so each tap's window slides one bit a turn
+       and its votes lock to the pattern.
+     - A five-word cycle with one idle word for four taps (160 bits, 33 mod 127), or three words
+       for three taps (96 bits).
+     - Met in ``lms_adapt`` at commit f4c9945. The turn order and the tiling are tested in
+       ``tests/test_logic.py``.
+   * - W3
+     - serious
+     - A vote sum cleared at each change of tap freezes the half-UI taps at decimations of 16 and
+       more, and their leak with them.
+     - A running vote sum for each served tap.
+     - Met at commit f4c9945 (four 9-bit sums and four update counts).
+   * - W4
+     - minor
+     - A five-fold time-out is not derived, since each tap's vote rate is nearly unchanged.
+     - Set each time-out from the LSB distance and the words per LSB, and log the measured words
+       per LSB.
+     - Met. The derivation is beside the reset values and in the datasheet, LMS_WORDS and
+       TIMEOUT_LMS stay at 2,048 and 4,096, and the logic bench prints the words per LSB.
+   * - W5
+     - minor
+     - A pre-cursor regressor needs bits of the next word.
+     - Vote one word late, with two bits on each side.
+     - Met at commit f4c9945, tested against a reference in ``tests/test_logic.py``.
+
