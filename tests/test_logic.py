@@ -59,17 +59,19 @@ def served_taps(cursor, sampled):
     return [tap for tap in range(deck.TAPS) if tap not in (cursor, sampled)]
 
 
-def reference_tap_vote(older, voted, newer, tap, sampled):
-    """lms_adapt's vote for a tap on the word `voted` (data, error), with its regressor (tap - sampled)
-    half UIs earlier, from the two last data bits of `older` and the two first of `newer`."""
-    decisions = np.concatenate([word_bits(older[0])[30:], word_bits(voted[0]), word_bits(newer[0])[:2]])
-    errors = word_bits(voted[1])
-    voting = 2 + np.arange(32)
+VOTE_FIRST, VOTE_BITS = 8, 16
+
+
+def reference_tap_vote(data, error, tap, sampled):
+    """lms_adapt's vote for a tap on bits 8 to 23 of a word (data, error), with its regressor
+    (tap - sampled) half UIs earlier."""
+    decisions, errors = word_bits(data), word_bits(error)
+    voting = VOTE_FIRST + np.arange(VOTE_BITS)
     half = tap - sampled
     late, early = half // 2, -((-half) // 2)
     regressor, neighbour = decisions[voting - late], decisions[voting - early]
     counted = (decisions[voting] == 1) & (regressor == neighbour)
-    return int(np.sum(counted & (errors == regressor)) - np.sum(counted & (errors != regressor)))
+    return int(np.sum(counted & (errors[voting] == regressor)) - np.sum(counted & (errors[voting] != regressor)))
 
 
 def reference_level_vote(data, error):
@@ -94,14 +96,12 @@ def runs(votes):
 def test_votes_match_the_reference(votes):
     compared = 0
     for (cursor, sampled), records in runs(votes).items():
-        for older, voted, newer in zip(records, records[1:], records[2:]):
-            if newer["cycle"] != older["cycle"] + 2:
-                continue
-            assert newer["level"] == reference_level_vote(newer["data"], newer["error"]), newer
-            if newer["serving"]:
-                expected = reference_tap_vote((older["data"], older["error"]), (voted["data"], voted["error"]),
-                                              (newer["data"], newer["error"]), newer["tap"], sampled)
-                assert newer["vote"] == expected, newer
+        # the register write reaches the engine a word after the bench's write
+        for record in records[2:]:
+            assert record["level"] == reference_level_vote(record["data"], record["error"]), record
+            if record["serving"]:
+                expected = reference_tap_vote(record["data"], record["error"], record["tap"], sampled)
+                assert record["vote"] == expected, record
                 compared += 1
     assert compared >= 100
 
@@ -117,16 +117,42 @@ def test_turns_serve_each_adaptive_tap_once_a_cycle(votes, taps, cycle):
 
 
 def covered_positions(services):
-    """PRBS7 positions of a tap's 32 voting bits when it is served on these word indices."""
-    return {(32 * word + bit) % prbs.PERIOD for word in services for bit in range(32)}
+    """PRBS7 positions of a tap's voting bits when it is served on these word indices."""
+    return {(32 * word + VOTE_FIRST + bit) % prbs.PERIOD for word in services for bit in range(VOTE_BITS)}
 
 
-def test_a_served_tap_tiles_the_pattern():
-    # one tap in a five-word cycle sees every position within seven turns, where a four-word cycle
-    # slides its window one bit a turn
-    five = [5 * turn for turn in range(7)]
-    assert len(covered_positions(five)) == prbs.PERIOD
-    four = [4 * turn for turn in range(15)]
-    assert len(covered_positions(four)) < prbs.PERIOD
-    three = [3 * turn for turn in range(7)]
-    assert len(covered_positions(three)) == prbs.PERIOD
+@pytest.mark.parametrize("cycle, services", [(3, 25), (5, 19)])
+def test_a_served_tap_covers_the_pattern(cycle, services):
+    # one tap in a three- or five-word cycle sees every position within 25 or 19 turns
+    assert len(covered_positions([cycle * turn for turn in range(services)])) == prbs.PERIOD
+    assert len(covered_positions([cycle * turn for turn in range(services - 1)])) < prbs.PERIOD
+
+
+def test_a_four_word_cycle_slides_slowly():
+    # 128 bits are 1 mod 127, so a four-word cycle needs 112 turns, and consecutive windows overlap
+    assert len(covered_positions([4 * turn for turn in range(111)])) < prbs.PERIOD
+    assert len(covered_positions([0]) & covered_positions([4])) == VOTE_BITS - 1
+
+
+def search_positions(first_word, words):
+    """PRBS7 positions that the search counts over a window, dropping the last bit of every fourth word."""
+    counts = np.zeros(prbs.PERIOD, dtype=int)
+    for index in range(words):
+        bits = 31 if index % 4 == 3 else 32
+        for bit in range(bits):
+            counts[(32 * (first_word + index) + bit) % prbs.PERIOD] += 1
+    return counts
+
+
+@pytest.mark.parametrize("first_word", [0, 5, 126])
+def test_search_window_counts_every_position_equally(first_word):
+    assert np.all(search_positions(first_word, 32) == 8)
+    assert np.all(search_positions(first_word, 4) == 1)
+
+
+def test_whole_words_would_not_count_equally():
+    counts = np.zeros(prbs.PERIOD, dtype=int)
+    for index in range(32):
+        for bit in range(32):
+            counts[(32 * index + bit) % prbs.PERIOD] += 1
+    assert counts.max() - counts.min() == 1
