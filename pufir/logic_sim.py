@@ -264,7 +264,6 @@ async def votes_job(dut):
                                 turn=adaptation.turn.value.to_unsigned(),
                                 serving=int(adaptation.serving.value),
                                 tap=adaptation.served_tap.value.to_unsigned(),
-                                level=(adaptation.level_agree.value.to_unsigned()
-                                       - adaptation.level_disagree.value.to_unsigned()),
+                                hits=adaptation.level_hits.value.to_unsigned(),
                                 vote=adaptation.tap_vote.value.to_signed()))
     _finish(records)

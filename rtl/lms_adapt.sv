@@ -2,7 +2,7 @@
 // and one adaptive tap a word in turn, on samples whose data bit matches the threshold's sign. The cursor
 // tap is held and the sampled tap is left to the search, so four taps are served in a five-word cycle
 // with one idle word when the two are the same tap, and three in a three-word cycle when they differ.
-// A served tap votes on the sixteen middle bits of its word and keeps its own running vote sum and
+// A served tap votes on the eight middle bits of its word and keeps its own running vote sum and
 // update count between its turns, leaking one LSB toward zero on every 2^leak_shift-th update.
 module lms_adapt
     import common_pkg::*;
@@ -39,15 +39,15 @@ module lms_adapt
     localparam int SERVED = 4;
     localparam int LEAK_BITS = 3;
     localparam int DECIMATION_MAX = 7;
-    localparam int VOTE_BITS = 16;
-    localparam int VOTE_FIRST = 8;
+    localparam int VOTE_BITS = 8;
+    localparam int VOTE_FIRST = 12;
 
     logic [2:0]  turn, turn_voted;
     logic [2:0]  low_tap, high_tap;
     logic        four_served;
     logic [2:0]  served_tap, voted_tap;
     logic        serving, voted;
-    logic [5:0]  level_agree, level_disagree, level_agree_r, level_disagree_r;
+    logic [5:0]  level_hits, level_hits_r;
     logic signed [5:0] tap_vote, tap_vote_r;
     logic        vote_valid;
     logic signed [8:0] level_sum;
@@ -87,7 +87,7 @@ module lms_adapt
         else
             turn <= (turn == (four_served ? 3'd4 : 3'd2)) ? 3'd0 : turn + 3'd1;
 
-    // The vote takes bits 8 to 23 of the word, so that the regressors two UIs either side of them are
+    // The vote takes bits 12 to 19 of the word, so that the regressors two UIs either side of them are
     // in the same word and no word has to be held. Tap k's regressor sits (k - sampled_tap) half UIs
     // before the decision: the decision that many whole UIs back, or the shared sign of the two around
     // a half-UI offset, skipped when they differ.
@@ -108,17 +108,18 @@ module lms_adapt
         eligible  = level_negative ? ~window[2 +: VOTE_BITS] : window[2 +: VOTE_BITS];
         agree     = eligible & ~(regressor ^ neighbour) & ~(errors ^ regressor);
         disagree  = eligible & ~(regressor ^ neighbour) & (errors ^ regressor);
-        tap_vote  = 6'(ones16(agree)) - 6'(ones16(disagree));
+        tap_vote  = 6'(ones8(agree)) - 6'(ones8(disagree));
     end
 
-    // The level votes on every bit of every word. It is the reference of every tap's error sign. Its
-    // count of +1 samples under the threshold is also the search's count of misses, which runs with the
-    // level positive and drops the last bit of every fourth word it counts.
+    // The level votes on every bit of every word, and it is the reference of every tap's error sign. It
+    // counts only the samples of the threshold's sign that land beyond it, and takes a word's vote as
+    // twice that count less 16, the mean number of such samples in a word. One population count then
+    // serves the level and the search. It costs the level half again the variance of a vote with the
+    // word's own count, and moves its median by 0.4 %, because PRBS7 carries 64 ones in 127 bits.
     always_comb begin
         logic [31:0] eligible;
-        eligible       = level_negative ? ~data_word : data_word;
-        level_agree    = ones32(eligible & error_word);
-        level_disagree = ones32(eligible & ~error_word & ~{drop_last, 31'd0});
+        eligible   = level_negative ? ~data_word : data_word;
+        level_hits = ones32(eligible & error_word & ~{drop_last, 31'd0});
     end
 
     assign adapting = run_lms || run_level;
@@ -131,8 +132,7 @@ module lms_adapt
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            level_agree_r    <= '0;
-            level_disagree_r <= '0;
+            level_hits_r     <= '0;
             tap_vote_r       <= '0;
             turn_voted       <= '0;
             voted_tap        <= '0;
@@ -158,8 +158,7 @@ module lms_adapt
         end else begin
             logic tap_due;
             was_adapting     <= adapting;
-            level_agree_r    <= level_agree;
-            level_disagree_r <= level_disagree;
+            level_hits_r     <= level_hits;
             tap_vote_r       <= tap_vote;
             turn_voted       <= turn;
             voted_tap        <= served_tap;
@@ -205,7 +204,7 @@ module lms_adapt
                         tap_sum[turn_voted[1:0]] <= tap_next;
                 end
 
-                level_next = level_sum + $signed({3'b000, level_agree_r}) - $signed({3'b000, level_disagree_r});
+                level_next = level_sum + $signed({2'b00, level_hits_r, 1'b0}) - 9'sd16;
                 if (level_words != 7'(LEVEL_MIN_WORDS))
                     level_words <= level_words + 7'd1;
 
@@ -262,7 +261,7 @@ module lms_adapt
             tap      = written_tap;
             down     = level_write ? !level_up : tap_lower;
             step     = level_write ? 3'd1 : lms_step;
-            leak     = tap_leak;
+            leak     = !level_write && tap_leak;
         end
         case (to_level ? 3'd7 : tap)
             3'd0:    code = code_of(codes, 1);
@@ -293,7 +292,7 @@ module lms_adapt
 
     eye_search search (
         .clk, .rst_n, .run(run_search), .cursor_tap, .search_window, .search_passes,
-        .word_misses(level_disagree_r), .level(code_of(codes, THRESHOLD)), .refused,
+        .word_hits(level_hits_r), .level(code_of(codes, THRESHOLD)), .refused,
         .move(search_move), .move_level(search_to_level), .move_tap(search_tap), .move_down(search_down),
         .drop_last, .done(search_done), .steps(search_steps)
     );
@@ -313,7 +312,7 @@ module eye_search (
     input  logic [2:0]  cursor_tap,
     input  logic [7:0]  search_window,
     input  logic [2:0]  search_passes,
-    input  logic [5:0]  word_misses,
+    input  logic [5:0]  word_hits,
     input  logic signed [6:0] level,
     input  logic        refused,
     output logic        move,
@@ -342,18 +341,23 @@ module eye_search (
     logic        second, undo, second_moved;
     logic        pair, first_down, second_down;
     logic [2:0]  first_tap, second_tap;
-    logic [COUNT_BITS-1:0] baseline, misses, total;
+    logic [COUNT_BITS-1:0] baseline, hits, total, expected;
+    logic        clean;
     logic [5:0]  window, window_last;
     logic [2:0]  settle;
     logic [STEP_BITS-1:0] kept;
 
-    // A word's misses come counted from the level's population count, registered, and are added a word
-    // after the word arrives. The window is a whole number of four-word groups, 4 to 64 words, and the
-    // last bit of each group is dropped, so that a group counts 127 bits in a row and every window
-    // counts each PRBS7 position equally often. 64 words count at most 16 x 127 misses, in 11 bits.
+    // A word's +1 samples above the threshold come counted from the level's population count,
+    // registered, and are added a word after the word arrives. The window is a whole number of four-word
+    // groups, 4 to 64 words, and the last bit of each group is dropped, so that a group counts 127 bits
+    // in a row. Every window then counts each PRBS7 position equally often, and its +1 samples are
+    // exactly 64 a group, so fewer misses are more hits, and none is a count that reaches 64 a group.
+    // 64 words hold 1,024 +1 samples, in 11 bits.
     assign window_last = (search_window >= 8'(WINDOW_MAX)) ? 6'(WINDOW_MAX - 1)
                        : (search_window < 8'd4) ? 6'd3 : {4'(search_window[5:2] - 4'd1), 2'b11};
-    assign total     = misses + COUNT_BITS'(word_misses);
+    assign expected  = {7'(window_last) + 7'd1, 4'd0};
+    assign total     = hits + COUNT_BITS'(word_hits);
+    assign clean     = total >= expected;
     assign drop_last = state == MEASURE && window[1:0] == 2'd2;
     assign steps     = 16'(kept);
 
@@ -396,7 +400,7 @@ module eye_search (
             undo         <= 1'b0;
             second_moved <= 1'b0;
             baseline     <= '0;
-            misses       <= '0;
+            hits         <= '0;
             window       <= '0;
             settle       <= '0;
             kept         <= '0;
@@ -454,21 +458,21 @@ module eye_search (
                         end
                     SETTLE:
                         if (settle == 3'(SETTLE_WORDS)) begin
-                            misses <= '0;
+                            hits   <= '0;
                             window <= '0;
                             state  <= MEASURE;
                         end else
                             settle <= settle + 3'd1;
                     MEASURE:
                         if (window != window_last) begin
-                            misses <= total;
+                            hits   <= hits + COUNT_BITS'(word_hits);
                             window <= window + 6'd1;
                         end else begin
                             settle <= '0;
                             state  <= SETTLE;
                             case (purpose)
                                 FIND:
-                                    if (total != 0 && level > 0)
+                                    if (!clean && level > 0)
                                         step_level(1'b1);
                                     else begin
                                         // one step above the lowest +1 level, which may be the end stop
@@ -477,7 +481,7 @@ module eye_search (
                                             step_level(1'b0);
                                     end
                                 BASE:
-                                    if (total == 0 && level < 7'sd63)
+                                    if (clean && level < 7'sd63)
                                         step_level(1'b0);
                                     else begin
                                         baseline <= total;
@@ -485,12 +489,12 @@ module eye_search (
                                         try_candidate();
                                     end
                                 default:
-                                    if (total < baseline) begin
+                                    if (total > baseline) begin
                                         baseline <= total;
                                         refusals <= '0;
                                         if (kept != '1)
                                             kept <= kept + 1'b1;
-                                        if (total == 0 && level < 7'sd63) begin
+                                        if (clean && level < 7'sd63) begin
                                             purpose <= BASE;
                                             step_level(1'b0);
                                         end else

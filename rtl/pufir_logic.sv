@@ -118,7 +118,7 @@ module pufir_logic (
 
     train_seq sequencer (
         .clk(ck_word), .rst_n(word_rst_n),
-        .start, .skip_cal, .skip_search, .final_taps, .cursor_tap, .cursor_code, .trim_ratio,
+        .start, .skip_cal, .skip_search, .final_taps, .cursor_tap, .sampled_tap, .cursor_code, .trim_ratio,
         .timeout_cal, .lms_words, .timeout_lms, .timeout_search, .timeout_level, .check_words, .timeout_check,
         .codes, .cal_done, .cal_fail, .adapt_done,
         .check_seeded(seeded), .check_errors(prbs_errors), .check_count(prbs_words),

@@ -11,6 +11,7 @@ module train_seq (
     input  logic        skip_search,
     input  logic        final_taps,
     input  logic [2:0]  cursor_tap,
+    input  logic [2:0]  sampled_tap,
     input  logic [4:0]  cursor_code,
     input  logic [7:0]  trim_ratio,
     input  logic [15:0] timeout_cal,
@@ -58,7 +59,8 @@ module train_seq (
     logic        busy;
     logic        searched;
     logic [3:0]  phase;
-    logic        write_cursor, write_negative, write_shift;
+    logic        write_cursor, write_sampled, write_negative, write_shift;
+    logic signed [6:0] sampled_code;
     logic signed [16:0] product;
     logic [3:0]  product_bits;
     logic signed [7:0] midpoint_twice;
@@ -99,6 +101,7 @@ module train_seq (
             word_count    <= '0;
             check_restart <= 1'b0;
             write_cursor   <= 1'b0;
+            write_sampled  <= 1'b0;
             write_negative <= 1'b0;
             write_shift    <= 1'b0;
             product        <= '0;
@@ -108,6 +111,7 @@ module train_seq (
             searched      <= 1'b0;
         end else begin
             write_cursor   <= 1'b0;
+            write_sampled  <= 1'b0;
             write_negative <= 1'b0;
             write_shift    <= 1'b0;
             check_restart  <= 1'b0;
@@ -131,8 +135,12 @@ module train_seq (
                 case (phase)
                     CAL_CURSOR:
                         write_cursor <= 1'b1;
+                    // With the cursor alone the decisions fall halfway between two bits when the sampled
+                    // tap is another, and the checker can lock onto the pattern a bit off. A sampled
+                    // tap at zero starts at the cursor's code.
                     LMS: begin
                         write_cursor  <= 1'b1;
+                        write_sampled <= sampled_tap != cursor_tap && sampled_code == 7'sd0;
                         check_restart <= 1'b1;
                     end
                     // the threshold's sign bit turns over
@@ -216,12 +224,22 @@ module train_seq (
         for (int i = 0; i < 4; i++)
             shifted[i] = 10'($signed(codes[7 * (FIRST_SLICER + i) +: 7])) - 10'(shift);
 
+    always_comb
+        case (sampled_tap)
+            3'd0:    sampled_code = codes[7 +: 7];
+            3'd1:    sampled_code = codes[14 +: 7];
+            3'd2:    sampled_code = codes[21 +: 7];
+            3'd3:    sampled_code = codes[28 +: 7];
+            default: sampled_code = codes[35 +: 7];
+        endcase
+
     // writes go out the cycle after their decision
     always_comb begin
         code_we  = '0;
         code_out = '0;
         for (int k = 0; k < 5; k++) begin
-            code_we[1 + k]             = write_cursor && cursor_tap == 3'(k);
+            code_we[1 + k]             = (write_cursor && cursor_tap == 3'(k))
+                                       || (write_sampled && sampled_tap == 3'(k));
             code_out[7 * (1 + k) +: 7] = 7'(cursor_code);
         end
         code_we[THRESHOLD] = write_negative || write_shift;

@@ -59,11 +59,11 @@ def served_taps(cursor, sampled):
     return [tap for tap in range(deck.TAPS) if tap not in (cursor, sampled)]
 
 
-VOTE_FIRST, VOTE_BITS = 8, 16
+VOTE_FIRST, VOTE_BITS = 12, 8
 
 
 def reference_tap_vote(data, error, tap, sampled):
-    """lms_adapt's vote for a tap on bits 8 to 23 of a word (data, error), with its regressor
+    """lms_adapt's vote for a tap on bits 12 to 19 of a word (data, error), with its regressor
     (tap - sampled) half UIs earlier."""
     decisions, errors = word_bits(data), word_bits(error)
     voting = VOTE_FIRST + np.arange(VOTE_BITS)
@@ -74,9 +74,9 @@ def reference_tap_vote(data, error, tap, sampled):
     return int(np.sum(counted & (errors[voting] == regressor)) - np.sum(counted & (errors[voting] != regressor)))
 
 
-def reference_level_vote(data, error):
+def reference_level_hits(data, error):
     ones = word_bits(data) == 1
-    return int(np.sum(ones & (word_bits(error) == 1)) - np.sum(ones & (word_bits(error) == 0)))
+    return int(np.sum(ones & (word_bits(error) == 1)))
 
 
 @pytest.fixture(scope="module")
@@ -98,7 +98,7 @@ def test_votes_match_the_reference(votes):
     for (cursor, sampled), records in runs(votes).items():
         # the register write reaches the engine a word after the bench's write
         for record in records[2:]:
-            assert record["level"] == reference_level_vote(record["data"], record["error"]), record
+            assert record["hits"] == reference_level_hits(record["data"], record["error"]), record
             if record["serving"]:
                 expected = reference_tap_vote(record["data"], record["error"], record["tap"], sampled)
                 assert record["vote"] == expected, record
@@ -121,16 +121,16 @@ def covered_positions(services):
     return {(32 * word + VOTE_FIRST + bit) % prbs.PERIOD for word in services for bit in range(VOTE_BITS)}
 
 
-@pytest.mark.parametrize("cycle, services", [(3, 25), (5, 19)])
+@pytest.mark.parametrize("cycle, services", [(3, 37), (5, 23)])
 def test_a_served_tap_covers_the_pattern(cycle, services):
-    # one tap in a three- or five-word cycle sees every position within 25 or 19 turns
+    # one tap in a three- or five-word cycle sees every position within 37 or 23 turns
     assert len(covered_positions([cycle * turn for turn in range(services)])) == prbs.PERIOD
     assert len(covered_positions([cycle * turn for turn in range(services - 1)])) < prbs.PERIOD
 
 
 def test_a_four_word_cycle_slides_slowly():
-    # 128 bits are 1 mod 127, so a four-word cycle needs 112 turns, and consecutive windows overlap
-    assert len(covered_positions([4 * turn for turn in range(111)])) < prbs.PERIOD
+    # 128 bits are 1 mod 127, so a four-word cycle needs 120 turns, and consecutive windows overlap
+    assert len(covered_positions([4 * turn for turn in range(119)])) < prbs.PERIOD
     assert len(covered_positions([0]) & covered_positions([4])) == VOTE_BITS - 1
 
 
