@@ -77,15 +77,17 @@ module lms_adapt
         tap = turn + ((turn >= low_tap) ? 3'd1 : 3'd0);
         if (!four_served && tap >= high_tap)
             tap = tap + 3'd1;
-        served_tap = tap;
-        serving    = four_served ? turn != 3'd4 : 1'b1;
+        serving    = four_served ? turn != 3'd4 : turn <= 3'd2;
+        // An idle turn, or one past a cycle that the cursor register has just shortened, points at the
+        // sampled tap, to keep the regressor select inside the word.
+        served_tap = serving ? tap : sampled_tap;
     end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             turn <= '0;
         else
-            turn <= (turn == (four_served ? 3'd4 : 3'd2)) ? 3'd0 : turn + 3'd1;
+            turn <= (turn >= (four_served ? 3'd4 : 3'd2)) ? 3'd0 : turn + 3'd1;
 
     // The vote takes bits 12 to 19 of the word, so that the regressors two UIs either side of them are
     // in the same word and no word has to be held. Tap k's regressor sits (k - sampled_tap) half UIs

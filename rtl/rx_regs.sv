@@ -94,10 +94,10 @@ module rx_regs (
             search_passes    <= 3'd2;
             skip_search      <= 1'b0;
             timeout_cal      <= 16'd1024;
-            // A served tap votes on 32 bits every fifth word, 6.4 bits a word, at about 0.25 net votes a
-            // bit on a half-UI tap, so 2^3 votes take about 5 words. With a leak every second update a
-            // tap moving away from zero nets half an LSB an update, so full scale (31 LSB) takes about
-            // 310 words, and twice that is 620. lms_words stays at 2048 and its time-out at twice that.
+            // A served tap votes on 8 bits every third word (every fifth with four taps served). The
+            // logic bench measured 16 to 28 words per LSB on the taps that travel (w2, w3) at tt, ss
+            // and ff, so full scale (31 LSB) takes at most about 870 words, and twice that is 1,740.
+            // lms_words stays at 2048 and its time-out at twice that.
             lms_words        <= 16'd2048;
             timeout_lms      <= 16'd4096;
             timeout_search   <= 16'd16384;
