@@ -449,8 +449,8 @@ these phases, each with its own time-out in word cycles:
    samples whose data matches the threshold's sign. Each leaks one LSB toward zero on every 2^L-th
    of its own updates (see LMS votes below).
 #. The eye-opening search. The error slicers and the threshold DAC measure the lowest +1 level over
-   a 32-word window, counting every bit of each word, and a step of two codes on one or two taps is
-   kept only if that level rises.
+   a 32-word window, counting 127 bits of every 128, and a step of two codes on one or two taps is
+   kept only if the count of +1 samples under the threshold falls.
 #. The positive and negative levels, and a shift of all four slicer trims by their midpoint.
 #. A short pass on the threshold, then a check of the PRBS7 checker over 64 words.
 
@@ -461,47 +461,48 @@ and a word with no ones or no zeros counts as an error.
 LMS votes
 ~~~~~~~~~
 
-One vote datapath serves the adaptive taps one word each in turn, and votes on all 32 bits of that
-word. The served taps are the five less the cursor and the sampled tap, both set in CURSOR. When
-they are the same tap (tap 1 after reset), four taps are served in a five-word cycle whose fifth
-word is idle, and when they differ three taps are served in a three-word cycle. A tap's windows
-then start 160 bits (33 mod 127) or 96 bits (−31 mod 127) apart on the PRBS7 pattern, so that seven
-of its turns cover all 127 positions. A four-word cycle would be 128 bits, 1 mod 127, and would
-slide each tap's window by one bit a turn, locking its votes to the pattern for about 500 words.
+One vote datapath serves the adaptive taps one word each in turn, and votes on the eight middle bits
+(12 to 19) of that word. The served taps are the five less the cursor and the sampled tap, both set
+in CURSOR. When they are the same tap (tap 1 after reset), four taps are served in a five-word cycle
+whose fifth word is idle, and when they differ three taps are served in a three-word cycle. A tap's
+windows then start 160 bits (33 mod 127) or 96 bits (−31 mod 127) apart on the PRBS7 pattern, so that
+23 or 37 of its turns cover all 127 positions and consecutive turns never overlap. A four-word cycle
+would be 128 bits, 1 mod 127, and would need 120 turns.
 
-A tap votes on the word before the current one, so that the two bits after the word are there for a
-pre-cursor regressor, and the two bits before it come from the word before that. The regressor is
-the decision (k − s) half UIs before the voting bit, where k is the tap and s the sampled tap, or
-the shared sign of the two decisions around a half-UI offset, and a bit whose two decisions differ
-does not vote. Each served tap keeps its own 9-bit running vote sum and 7-bit update count between
-its turns, and moves one step when its sum reaches 2^D, where D is the tap decimation in the LMS
-register. On every 2^L-th update the weight first moves one LSB toward zero. The sums are 9 bits, so
-a decimation above 7 acts as 7, for the level too. L runs from 0 to 7, and 8 to 15 turn leakage off.
+The regressor is the decision (k − s) half UIs before the voting bit, where k is the tap and s the
+sampled tap, or the shared sign of the two decisions around a half-UI offset, and a bit whose two
+decisions differ does not vote. Both lie at most two UIs from the voting bits, so they are in the
+same word. Each served tap keeps its own 9-bit running vote sum and 3-bit update count between its
+turns, and moves one step when its sum reaches 2^D, where D is the tap decimation in the LMS
+register. On every 2^L-th update the weight first moves one LSB toward zero. A decimation above 7
+acts as 7, for the level too. L runs from 0 to 3, and 4 to 15 turn leakage off.
 
-The level votes on all 32 bits of every word, because every tap's error sign is read against it. Its
-count of +1 samples under the threshold is also the eye-opening search's count of misses, since the
-search runs with the level positive. A level phase ends with no threshold write in flight, because
-the sequencer captures the level in the word after the phase's done, and no write of the
-adaptation reaches a code outside the phases that adapt. A level pushing against its far end stop
-(63, or −63 for the negative level) counts that push as a reversal, so that a level beyond the
-threshold's reach ends its phase at the end stop, and the search's step never takes the threshold
-past 63.
+As LMS starts, the sequencer writes a sampled tap that it finds at zero to the cursor's code. With
+the cursor alone the decisions would sit halfway between two bits whenever the sampled tap is
+another tap, and the checker could lock onto the pattern a bit off.
 
-The search counts at most 127 words a window, which counts every PRBS7 position exactly 32 times, and
-its counts are 12 bits. Its compare is fair only when the window is a multiple of 127 words, because
-a window of W words counts the 32W mod 127 positions that follow its start once more than the rest.
-The window after reset is 32 words, which counts 8 of the 127 positions nine times and the rest
-eight times, so two candidates measured from different start positions can differ by the misses at
-those 8 positions. The window is left at 32 words here.
+The level votes on every bit of every word, because every tap's error sign is read against it. It
+counts the samples of the threshold's sign that land beyond the threshold and takes twice that count
+less 16 as its vote, so one population count serves the level and the search. Its median moves by
+0.4 %, because PRBS7 carries 64 ones in 127 bits. A level phase ends with no threshold write in
+flight, because the sequencer captures the level in the word after the phase's done, and no write of
+the adaptation reaches a code outside the phases that adapt. A level pushing against its far end
+stop (63, or −63 for the negative level) counts that push as a reversal, and the search's step never
+takes the threshold past 63. One code is written a cycle, so a level update due in the same word as
+a tap's waits a word in its sum.
 
-A tap served every fifth word votes on 6.4 bits a word, 0.8 of the eight bits a word of the subset
-votes that it replaces. The LMS phase length is derived from that. A half-UI tap nets about 0.25
-votes a bit, so 2^3 votes take about 5 words, and with a leak every second update a tap moving away
-from zero nets half an LSB an update, so 31 LSB take about 310 words. Twice that is 620 words, under
-the 2,048 words of LMS_WORDS, which stays as it was with TIMEOUT_LMS at twice it. The logic bench
-prints each tap's measured words per LSB over the first half of its travel in the LMS phase (22.1
-and 31.8 words for w2 at tt and ff, commit f4c9945), which includes the slowing as the tap nears
-its end point.
+The search window is a whole number of four-word groups from 4 to 64 words (32 after reset), and the
+last bit of each group is dropped. A group then counts 127 bits in a row, one PRBS7 period, so every
+window counts each position equally often and holds exactly 64 +1 samples a group. The search counts
+the +1 samples above the threshold in 11 bits, a candidate is kept when that count rises, and no
+misses is a count of 64 a group. A candidate moves its one or two taps one write a word, and a
+refused one is moved back the same way.
+
+The LMS phase stays at 2,048 words with TIMEOUT_LMS at twice it. The logic bench prints each tap's
+measured words per LSB over the first half of its travel in the LMS phase: 16.6 and 27.7 words for
+w2 and w3 at tt, 15.9 for w2 at ss, and 16.4 and 26.2 at ff (commit dbd4d2f), so full scale (31 LSB)
+takes at most about 870 words, under half of LMS_WORDS. w4 moves only 4 to 6 LSB and reads 91 to 164
+words per LSB.
 
 The synthesised cells of each module, each synthesised alone as the top by the stock flow's own
 synthesis on asap7 (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/config.mk
@@ -515,44 +516,47 @@ design's flattened synthesis shares or removes, so the column sums to more than 
      - Cells, commit 63c8fe5
      - Registers, commit 63c8fe5
      - Cells, commit f4c9945
+     - Cells, commit dbd4d2f
    * - rx_gearbox
      - 454
      - 117
+     - unchanged
      - unchanged
    * - offset_cal
      - 1,434
      - 67
      - unchanged
+     - unchanged
    * - lms_adapt, with eye_search
      - 4,793
      - 289
      - 4,499
+     - 2,260
    * - eye_search alone
      - 1,820
      - 127
-     - not run
+     - 1,612
+     - 816
    * - train_seq
      - 1,405
      - 78
      - unchanged
+     - 1,386 (commit bb91562)
    * - prbs7_check
      - 626
      - 41
+     - unchanged
      - unchanged
    * - rx_regs
      - 1,688
      - 265
      - unchanged
+     - unchanged
    * - pufir_logic, flattened
      - 9,060
      -
      - 9,461
-
-The whole logic rose from 9,060 to 9,461 cells in the flow's synthesis (``python3 -m pufir.flow``
-stages up to synthesis, run as ``make ... synth`` on commits 63c8fe5 and f4c9945). One datapath on
-32 bits needs two 32-bit population counts and a 33-bit five-way select of the regressors, which
-is more than the five taps' eight-bit counts it replaces, so serving the taps in turn does not cut
-the cells by itself.
+     - 7,222
 
 .. list-table:: Ports of pufir_logic
    :header-rows: 1

@@ -1327,15 +1327,78 @@ LMS served in turn, and the checker locked a bit late at ss
    locked onto the pattern one bit late within the first eight words of LMS, which its 48-error
    test allows when the cursor alone leaves the decisions halfway between two bits, so every
    regressor sat one UI off and w2's regressor carried no correlation. The subset votes of commit
-   e2f9c39 met the same lock test unlocked in those words and trained on the raw decisions. Not
-   fixed here. The lock needs a test that a pattern a bit early or late would fail, in
-   ``prbs7_check``.
+   e2f9c39 met the same lock test unlocked in those words and trained on the raw decisions. See
+   Sampled tap started at the cursor's code for the fix.
 
 Cells of the served taps
    One vote datapath on 32 bits takes two 32-bit population counts and a 33-bit five-way select
    of the regressors. ``lms_adapt`` synthesised alone fell from 4,793 to 4,499 cells, but the whole
    logic rose from 9,060 to 9,461 cells in the flow's synthesis (commits 63c8fe5 and f4c9945), so
    serving the taps in turn does not reach the cell count that the router's time needs.
+
+Where the adaptation's cells went
+   Each trial below synthesised ``lms_adapt`` (with ``eye_search`` inside it) alone through the
+   flow's own synthesis (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... DESIGN_NAME=lms_adapt
+   synth``) with one piece removed, on commit 7f5b3ed. The 32-bit served-tap vote cost about 1,250
+   cells (its two 32-bit population counts, the 33-bit five-way regressor select and the 66 bits of
+   the word held for the late vote), one 32-bit population count about 220, the level's two counts
+   about 870 together with what the search then loses, and the search about 1,030 in place (1,612
+   alone). The write-back rebuilt the whole 84-bit code bus from five adders and clamps. Flops were
+   307 of the 4,499 cells, and about 260 cells were buffers.
+
+   .. list-table:: Cells of lms_adapt with a piece removed (commit 7f5b3ed)
+      :header-rows: 1
+
+      * - Trial
+        - Cells
+      * - as committed
+        - 4,499
+      * - no eye search
+        - 3,468
+      * - no tap vote
+        - 3,249
+      * - one of the tap vote's two counts
+        - 4,281
+      * - no level counts
+        - 3,632
+
+Adaptation at a half of its cells
+   The engine now votes on the eight middle bits (12 to 19) of the served tap's word, so that the
+   regressors two UIs either side are in the same word and no word is held. The level and the
+   search share one 32-bit count of the samples beyond the threshold: the level takes twice that
+   less 16 as its vote, and the search counts hits over whole PRBS7 periods, where the +1 samples
+   are exactly 64 a period. One code is written a cycle through one adder and clamp, and the search
+   moves and moves back one tap a word instead of holding the five codes. ``lms_adapt`` with
+   ``eye_search`` came to 2,260 cells (173 flops) against 4,499, and ``eye_search`` alone to 816,
+   on commit dbd4d2f. A 16-bit vote came to 2,982 cells with two level counts, and 2,689 with one.
+
+Stale leak on the level's writes
+   With one adder for every write, the level's writes took the leak flag of the last tap update,
+   which moved the threshold one LSB toward zero on each step, so a level step of one went nowhere
+   and the level phase at ss ran out of its 1,024 words (``train`` at ss on the work before commit
+   bb91562). A level write now carries no leak.
+
+Turn counter past a shortened cycle
+   A cursor register write that shortens the LMS cycle from five turns to three left the turn at 3 or
+   4, which counted on through 7 and pointed the regressor select outside the word, so the vote read
+   unknown in Icarus (``votes_job``, before commit dbd4d2f). The turn now wraps from any turn past
+   its cycle, and such a turn serves no tap.
+
+Sampled tap started at the cursor's code
+   The sampled tap is 0 at every corner and the cursor 1, so with the cursor alone the decisions
+   sit halfway between two bits, and the PRBS7 checker's 48-error lock test passes a reference a
+   bit off. At ss that trained w2 on the wrong bit (weights [−14, 21, 30, −7, −14], eye ratio −1.08
+   in ``train`` at ss with the start write disabled, on commit bb91562). The sequencer now writes a
+   sampled tap found at zero to the cursor's code as LMS starts, and the same run trains to an eye
+   ratio of 0.936 at ss in 7,466 word cycles (logic bench, commit dbd4d2f). Half the cursor's code
+   gave 0.760 at ss.
+
+Two start points with the sampled tap started
+   With the sampled tap at 21 in LMS, LMS alone from the logic bench's two start points ends at
+   [21, 21, −31, −8, 8] and [21, 21, −21, −18, 14], 10 LSB apart with w2 at its end stop (logic
+   bench, commit dbd4d2f), and at 4,096 LMS words still 7 LSB apart. The case fails and is open.
+   With the sampled tap at 21 the LMS solution puts w2 at its end stop, which the case reads as a
+   runaway, and w3 and w4 move along a slow direction of the eight-bit votes.
 
 Logic layout
 ------------

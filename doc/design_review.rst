@@ -460,30 +460,37 @@ The rows below are that review's findings on the logic, with R38 from the review
        CPU-minutes and CI over 150. The logic must reach about 2,300 to 2,800 cells.
      - Set a cell target for the whole logic and cut the non-LMS logic too.
      - Open. The whole logic is 9,461 cells at commit f4c9945, against 9,060 before.
+       ``lms_adapt`` with ``eye_search`` falls from 4,499 to 2,260 cells at commit dbd4d2f, and the
+       whole logic to 7,222 in the flow's synthesis (module alone as the top, commit dbd4d2f).
    * - W2
      - serious
      - A four-word service cycle is 128 bits, 1 mod 127, so each tap's window slides one bit a turn
        and its votes lock to the pattern.
      - A five-word cycle with one idle word for four taps (160 bits, 33 mod 127), or three words
        for three taps (96 bits).
-     - Met in ``lms_adapt`` at commit f4c9945. The turn order and the tiling are tested in
+     - Met in ``lms_adapt`` at commit f4c9945 and kept with the eight-bit votes of commit dbd4d2f,
+       whose consecutive turns never overlap. The turn order and the coverage are tested in
        ``tests/test_logic.py``.
    * - W3
      - serious
      - A vote sum cleared at each change of tap freezes the half-UI taps at decimations of 16 and
        more, and their leak with them.
      - A running vote sum for each served tap.
-     - Met at commit f4c9945 (four 9-bit sums and four update counts).
+     - Met at commit f4c9945 (four 9-bit sums and four update counts), kept at commit dbd4d2f with
+       3-bit update counts.
    * - W4
      - minor
      - A five-fold time-out is not derived, since each tap's vote rate is nearly unchanged.
      - Set each time-out from the LSB distance and the words per LSB, and log the measured words
        per LSB.
-     - Met. The derivation is beside the reset values and in the datasheet, LMS_WORDS and
-       TIMEOUT_LMS stay at 2,048 and 4,096, and the logic bench prints the words per LSB.
+     - Met. The derivation from the measured 16 to 28 words per LSB of the eight-bit votes (commit
+       dbd4d2f) is beside the reset values and in the datasheet, LMS_WORDS and TIMEOUT_LMS stay at
+       2,048 and 4,096, and the logic bench prints the words per LSB.
    * - W5
      - minor
      - A pre-cursor regressor needs bits of the next word.
      - Vote one word late, with two bits on each side.
-     - Met at commit f4c9945, tested against a reference in ``tests/test_logic.py``.
+     - Met at commit f4c9945. From commit dbd4d2f the vote takes bits 12 to 19 of the word, so both
+       regressors lie inside the word and no word is held, tested against a reference in
+       ``tests/test_logic.py``.
 
