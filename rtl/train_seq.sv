@@ -137,7 +137,8 @@ module train_seq (
                         write_cursor <= 1'b1;
                     // With the cursor alone the decisions fall halfway between two bits when the sampled
                     // tap is another, and the checker can lock onto the pattern a bit off. A sampled
-                    // tap at zero starts at the cursor's code.
+                    // tap at zero starts at the cursor's code made even, so that the search's steps of
+                    // two stop short of the end stop.
                     LMS: begin
                         write_cursor  <= 1'b1;
                         write_sampled <= sampled_tap != cursor_tap && sampled_code == 7'sd0;
@@ -240,7 +241,8 @@ module train_seq (
         for (int k = 0; k < 5; k++) begin
             code_we[1 + k]             = (write_cursor && cursor_tap == 3'(k))
                                        || (write_sampled && sampled_tap == 3'(k));
-            code_out[7 * (1 + k) +: 7] = 7'(cursor_code);
+            code_out[7 * (1 + k) +: 7] = (write_sampled && sampled_tap == 3'(k)) ? 7'({cursor_code[4:1], 1'b0})
+                                                                                 : 7'(cursor_code);
         end
         code_we[THRESHOLD] = write_negative || write_shift;
         code_out[7 * THRESHOLD +: 7] = write_negative ? -$signed(level_pos)
