@@ -477,7 +477,8 @@ turns, and moves one step when its sum reaches 2^D, where D is the tap decimatio
 register. On every 2^L-th update the weight first moves one LSB toward zero. A decimation above 7
 acts as 7, for the level too. L runs from 0 to 3, and 4 to 15 turn leakage off.
 
-As LMS starts, the sequencer writes a sampled tap that it finds at zero to the cursor's code. With
+As LMS starts, the sequencer writes a sampled tap that it finds at zero to the cursor's code made
+even (20 after reset), so that the search's steps of two stop at 30. With
 the cursor alone the decisions would sit halfway between two bits whenever the sampled tap is
 another tap, and the checker could lock onto the pattern a bit off.
 

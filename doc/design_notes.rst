@@ -1391,12 +1391,17 @@ Sampled tap started at the cursor's code
    in ``train`` at ss with the start write disabled, on commit bb91562). The sequencer now writes a
    sampled tap found at zero to the cursor's code as LMS starts, and the same run trains to an eye
    ratio of 0.936 at ss in 7,466 word cycles (logic bench, commit dbd4d2f). Half the cursor's code
-   gave 0.760 at ss.
+   gave 0.760 at ss. From the odd code 21 the search's steps of two took w0 to its end stop of 31 in
+   the model bench at tt and ss (``signoff sim signoff/pufir.toml model``, commits bb91562 and
+   dbd4d2f), so the start is the cursor's code made even (20), and the logic bench then trains to
+   0.960, 0.880 and 0.975 at tt, ss and ff (commit 4ad1e9f).
 
 Two start points with the sampled tap started
    With the sampled tap at 21 in LMS, LMS alone from the logic bench's two start points ends at
    [21, 21, −31, −8, 8] and [21, 21, −21, −18, 14], 10 LSB apart with w2 at its end stop (logic
-   bench, commit dbd4d2f), and at 4,096 LMS words still 7 LSB apart. The case fails and is open.
+   bench, commit dbd4d2f), at 4,096 LMS words still 7 LSB apart, and from the even start 8 LSB apart
+   (commit 4ad1e9f). The case fails and is open. The model bench at tt also ends with w2 at −31
+   (trained_end_stops 1, commit 4ad1e9f), against 0 at ss and ff.
    With the sampled tap at 21 the LMS solution puts w2 at its end stop, which the case reads as a
    runaway, and w3 and w4 move along a slow direction of the eight-bit votes.
 
