@@ -13,8 +13,11 @@ EYE_RATIO = 0.8          # of the reference eye, at the same instant
 KEPT_RATIO = 0.95        # of the eye that the best codes give, when training starts there
 AGREEMENT = 2            # LSB between the codes from two start points
 RESIDUAL = 2             # slicer trim LSBs left on a data slicer
-OUT_OF_RANGE = 0.2       # V of slicer offset, past the trim's reach
-CAL_TIMEOUT = 1024       # word cycles a calibration phase, as reset
+OUT_OF_RANGE = 0.3       # V of slicer offset, past the trim's reach of 127 steps of 2 mV
+CAL_TIMEOUT = 4096       # word cycles a calibration phase, as reset
+SS_TRIM_STEP = 1.7e-3    # V, the slicer trim's step at ss
+REACHED = 0.210          # V of slicer offset, 124 steps at ss
+PAST_REACH = -0.230      # V, 135 steps at ss
 OFFSETS = dict(slicer_offsets={"sd0": 0.020, "se0": -0.015, "sd1": 0.006, "se1": 0.030}, summer_offset=0.010,
                tap_offsets=(0.003, 0.007, -0.002, 0.001, 0.001))
 
@@ -36,11 +39,43 @@ def case_training(corner):
                     f"threshold {codes.threshold}, trims {trims}")
 
 
+def data_slicer_residuals(front_end, codes):
+    """Each data slicer's trip point against the summer's level with no signal, in trim LSBs."""
+    gains = np.array([front_end.gains[code] for code in codes.weights])
+    rest = (gains @ np.array(front_end.tap_offsets) + front_end.summer_offset
+            + codes.summer_trim * front_end.summer_trim_step)
+    residuals = [(rest - (front_end.slicer_offsets[name] - codes.slicer_trims[name] * front_end.slicer_trim_step))
+                 / front_end.slicer_trim_step for name in ("sd0", "sd1")]
+    return residuals, rest
+
+
 def case_calibration_out_of_range():
     offsets = dict(FrontEnd.from_case("tt").slicer_offsets, sd0=OUT_OF_RANGE)
     result = train(FrontEnd.from_case("tt", slicer_offsets=offsets))
-    passed = result.status == "failed:cal_slicers" and result.word_cycles <= 2 * CAL_TIMEOUT
+    passed = result.status == "failed:cal_slicers:end_stop" and result.word_cycles <= 2 * CAL_TIMEOUT
     return passed, f"status {result.status} after {result.word_cycles} word cycles, sd0 trim {result.codes.slicer_trims['sd0']}"
+
+
+def case_slicer_offset_reached():
+    offsets = dict(FrontEnd.from_case("ss").slicer_offsets, sd0=REACHED)
+    front_end = FrontEnd.from_case("ss", slicer_offsets=offsets, slicer_trim_step=SS_TRIM_STEP)
+    result = train(front_end)
+    ratio = eye_ratio(front_end, result.codes)
+    errors = result.details["prbs_errors"]
+    residuals, _ = data_slicer_residuals(front_end, result.codes)
+    passed = (result.status == "done" and errors == 0 and ratio >= EYE_RATIO
+              and max(abs(value) for value in residuals) <= RESIDUAL)
+    return passed, (f"status {result.status}, {result.word_cycles} word cycles, checker errors {errors}, "
+                    f"eye ratio {ratio:.3f}, sd0 trim {result.codes.slicer_trims['sd0']}, "
+                    f"data slicer residuals {residuals[0]:+.2f} and {residuals[1]:+.2f} LSB")
+
+
+def case_slicer_offset_past_reach():
+    offsets = dict(FrontEnd.from_case("ss").slicer_offsets, se1=PAST_REACH)
+    result = train(FrontEnd.from_case("ss", slicer_offsets=offsets, slicer_trim_step=SS_TRIM_STEP))
+    trim = result.codes.slicer_trims["se1"]
+    passed = result.status == "failed:cal_slicers:end_stop" and trim == -127
+    return passed, f"status {result.status} after {result.word_cycles} word cycles, se1 trim {trim}"
 
 
 def case_two_start_points():
@@ -72,13 +107,7 @@ def case_start_at_best():
 def case_tap_offset():
     front_end = FrontEnd.from_case("tt", **OFFSETS)
     result = train(front_end)
-    codes = result.codes
-    gains = np.array([front_end.gains[code] for code in codes.weights])
-    # the summer's level with no signal, against each data slicer's trip point
-    rest = (gains @ np.array(front_end.tap_offsets) + front_end.summer_offset
-            + codes.summer_trim * front_end.summer_trim_step)
-    residuals = [(rest - (front_end.slicer_offsets[name] - codes.slicer_trims[name] * front_end.slicer_trim_step))
-                 / front_end.slicer_trim_step for name in ("sd0", "sd1")]
+    residuals, rest = data_slicer_residuals(front_end, result.codes)
     passed = result.status == "done" and max(abs(value) for value in residuals) <= RESIDUAL
     return passed, (f"status {result.status}, data slicer residuals {residuals[0]:+.2f} and {residuals[1]:+.2f} LSB, "
                     f"summer shift at the final weights {rest * 1e3:+.2f} mV")
@@ -98,6 +127,8 @@ def case_one_flipped_bit():
 
 CASES = ([(f"training_{corner}", lambda corner=corner: case_training(corner)) for corner in CORNERS]
          + [("calibration_out_of_range", case_calibration_out_of_range),
+            ("slicer_offset_210mV_reached_at_ss", case_slicer_offset_reached),
+            ("slicer_offset_230mV_stops_at_end_at_ss", case_slicer_offset_past_reach),
             ("two_start_points", case_two_start_points),
             ("start_at_best_codes", case_start_at_best),
             ("tap_offset_trimmed", case_tap_offset),

@@ -23,7 +23,7 @@ PHASES = {1: "cal_summer", 2: "cal_slicers", 3: "lms", 4: "search", 5: "level_po
 
 # code_pins in the testbench, most significant field first
 PIN_FIELDS = ([("delay_trim", 4)] + [(f"w{tap}", 6) for tap in range(deck.TAPS)]
-              + [("summer_trim", 7), ("threshold", 7)] + [(name, 7) for name in deck.SLICERS])
+              + [("summer_trim", 7), ("threshold", 7)] + [(name, 8) for name in deck.SLICERS])
 
 
 def decode_pins(value):
@@ -132,7 +132,9 @@ def status_name(status):
     if status & (1 << 9):
         return "done"
     if status & (1 << 10):
-        return "failed:" + PHASES.get((status >> 4) & 0xF, "unknown")
+        # bit 11: offset calibration stopped at an end stop, not at its phase's time-out
+        stop = ":end_stop" if status & (1 << 11) else ""
+        return "failed:" + PHASES.get((status >> 4) & 0xF, "unknown") + stop
     return "running:" + PHASES.get(status & 0xF, "idle")
 
 

@@ -1,8 +1,9 @@
 // Helpers shared by the word-clock modules
 package common_pkg;
 
-    // population counts; the 32-bit one is an adder tree whose fields are masked so that no carry
-    // crosses into the next field
+    // Population counts. The 32- and 16-bit ones are adder trees whose fields are masked so that no carry
+    // crosses into the next field, which synthesis maps to about two thirds of the cells of a chain of
+    // increments. The 8-bit one is smaller as a chain where the LMS engine uses it.
     function automatic logic [5:0] ones32(input logic [31:0] bits);
         logic [31:0] count;
         count = (bits & 32'h5555_5555) + ((bits >> 1) & 32'h5555_5555);
@@ -13,11 +14,11 @@ package common_pkg;
     endfunction
 
     function automatic logic [4:0] ones16(input logic [15:0] bits);
-        logic [4:0] count;
-        count = '0;
-        for (int i = 0; i < 16; i++)
-            count = count + 5'(bits[i]);
-        return count;
+        logic [15:0] count;
+        count = (bits & 16'h5555) + ((bits >> 1) & 16'h5555);
+        count = (count & 16'h3333) + ((count >> 2) & 16'h3333);
+        count = (count & 16'h0f0f) + ((count >> 4) & 16'h0f0f);
+        return 5'((count & 16'h00ff) + (count >> 8));
     endfunction
 
     function automatic logic [3:0] ones8(input logic [7:0] bits);
@@ -28,9 +29,17 @@ package common_pkg;
         return count;
     endfunction
 
-    // one signed 7-bit code of the packed code bus
-    function automatic logic signed [6:0] code_of(input logic [83:0] all, input int index);
-        return all[7 * index +: 7];
+    // Packed code bus: code i of the slice sits at bits CODE_BITS * i and up, two's complement. The
+    // widest code, a slicer trim, sets the field width, and narrower codes are sign-extended.
+    localparam int CODES = 12;
+    localparam int CODE_BITS = 8;
+    localparam int CODE_BUS = CODES * CODE_BITS;
+
+    // code numbers
+    localparam int DELAY_TRIM = 0, FIRST_WEIGHT = 1, SUMMER = 6, THRESHOLD = 7, FIRST_SLICER = 8;
+
+    function automatic logic signed [CODE_BITS-1:0] code_of(input logic [CODE_BUS-1:0] all, input int index);
+        return all[CODE_BITS * index +: CODE_BITS];
     endfunction
 
 endpackage

@@ -27,9 +27,9 @@ module lms_adapt
     input  logic [2:0]  search_passes,
     input  logic [31:0] data_word,
     input  logic [31:0] error_word,
-    input  logic [83:0] codes,
-    output logic [11:0] code_we,
-    output logic [83:0] code_out,
+    input  logic [CODE_BUS-1:0] codes,
+    output logic [CODES-1:0]    code_we,
+    output logic [CODE_BUS-1:0] code_out,
     output logic        done,
     output logic [15:0] search_steps
 );
@@ -62,8 +62,8 @@ module lms_adapt
     logic        level_write, level_up;
     logic [4:0]  tap_pending, tap_lower, tap_leak;
     logic [2:0]  served;
-    logic [11:0] lms_we, search_we;
-    logic [83:0] lms_out, search_out;
+    logic [CODES-1:0]    lms_we, search_we;
+    logic [CODE_BUS-1:0] lms_out, search_out;
     logic        search_done;
 
     function automatic logic signed [6:0] clamp(input logic signed [8:0] value, input logic signed [8:0] low,
@@ -255,10 +255,10 @@ module lms_adapt
         lms_out = '0;
         for (int k = 0; k < 5; k++) begin
             lms_we[1 + k]             = tap_pending[k] && served == 3'(k);
-            lms_out[7 * (1 + k) +: 7] = clamp(weight, -9'sd31, 9'sd31);
+            lms_out[CODE_BITS * (1 + k) +: CODE_BITS] = clamp(weight, -9'sd31, 9'sd31);
         end
         lms_we[THRESHOLD] = level_write;
-        lms_out[7 * THRESHOLD +: 7] = level_negative ? clamp(level_moved, -9'sd63, 9'sd0)
+        lms_out[CODE_BITS * THRESHOLD +: CODE_BITS] = level_negative ? clamp(level_moved, -9'sd63, 9'sd0)
                                                      : clamp(level_moved, 9'sd0, 9'sd63);
     end
 
@@ -291,9 +291,9 @@ module eye_search
     input  logic [2:0]  search_passes,
     input  logic [31:0] data_word,
     input  logic [31:0] error_word,
-    input  logic [83:0] codes,
-    output logic [11:0] code_we,
-    output logic [83:0] code_out,
+    input  logic [CODE_BUS-1:0] codes,
+    output logic [CODES-1:0]    code_we,
+    output logic [CODE_BUS-1:0] code_out,
     output logic        done,
     output logic [15:0] steps
 );
@@ -399,8 +399,8 @@ module eye_search
                 done  <= 1'b0;
             end else if (!was_run) begin
                 for (int k = 0; k < 5; k++)
-                    base[k] <= codes[7 * (1 + k) +: 7];
-                level     <= codes[7 * THRESHOLD +: 7];
+                    base[k] <= 7'(code_of(codes, 1 + k));
+                level     <= 7'(code_of(codes, THRESHOLD));
                 purpose   <= FIND;
                 candidate <= '0;
                 refusals  <= '0;
@@ -493,8 +493,8 @@ module eye_search
     always_comb begin
         code_out = '0;
         for (int k = 0; k < 5; k++)
-            code_out[7 * (1 + k) +: 7] = write_base ? base[k] : trial[k];
-        code_out[7 * THRESHOLD +: 7] = level;
+            code_out[CODE_BITS * (1 + k) +: CODE_BITS] = write_base ? base[k] : trial[k];
+        code_out[CODE_BITS * THRESHOLD +: CODE_BITS] = level;
     end
 
     // a new pass re-measures the count on the kept codes, which the settle puts back

@@ -2,7 +2,9 @@
 // everything else runs on the word clock: the register block that drives every code of the slice,
 // offset calibration, LMS and the eye-opening search, the training sequencer and the PRBS7 checker.
 // Codes leave as sign and magnitude with the sign bit high for a positive value (zero included).
-module pufir_logic (
+module pufir_logic
+    import common_pkg::*;
+(
     input  logic        ck2g,
     input  logic        rst_n,
 
@@ -35,16 +37,15 @@ module pufir_logic (
     output logic [6:0]  st,
     output logic        ths,
     output logic [5:0]  thb,
-    output logic [6:0]  sd0t,
-    output logic [6:0]  se0t,
-    output logic [6:0]  sd1t,
-    output logic [6:0]  se1t
+    output logic [7:0]  sd0t,
+    output logic [7:0]  se0t,
+    output logic [7:0]  sd1t,
+    output logic [7:0]  se1t
 );
     logic [1:0]  reset_sync;
     logic        word_rst_n;
-    logic [83:0] codes, code_in;
-    logic [11:0] code_we, cal_we, adapt_we, seq_we;
-    logic [83:0] cal_out, adapt_out, seq_out;
+    logic [CODE_BUS-1:0] codes, code_in, cal_out, adapt_out, seq_out;
+    logic [CODES-1:0]    code_we, cal_we, adapt_we, seq_we;
     logic        start, skip_cal, skip_search, final_taps, bus_restart;
     logic [2:0]  cursor_tap, sampled_tap, lms_step, search_step, search_passes;
     logic [4:0]  cursor_code;
@@ -52,13 +53,14 @@ module pufir_logic (
     logic [7:0]  search_window, trim_ratio;
     logic [15:0] timeout_cal, lms_words, timeout_lms, timeout_search, timeout_level;
     logic [15:0] check_words, timeout_check;
-    logic [15:0] status, prbs_errors, prbs_words, search_steps, word_count;
+    logic [15:0] status, sequence_status, prbs_errors, prbs_words, search_steps, word_count;
     logic [6:0]  level_pos, level_neg;
     logic        run_cal_summer, run_cal_slicers, run_cal_cursor, run_lms, run_level, run_search;
     logic        level_negative, adapt_taps, hold_weights, hold_others, check_restart, acquire;
-    logic        cal_done, cal_fail, adapt_done, seeded, locked;
+    logic        cal_done, cal_fail, end_stop, adapt_done, seeded, locked;
     logic [31:0] predicted, training_data, data_word, error_word;
-    logic [6:0]  weight_out [5];
+    logic [CODE_BITS-1:0] weight_out [5];
+    logic [CODE_BITS-1:0] summer_out, threshold_out;
 
     rx_gearbox gearbox (
         .ck2g, .rst_n, .q0, .r0, .q1, .r1, .ck_word, .data_word(rx_data), .error_word(rx_error)
@@ -83,9 +85,10 @@ module pufir_logic (
 
     // engine writes, the sequencer first
     always_comb
-        for (int i = 0; i < 12; i++)
-            code_in[7 * i +: 7] = seq_we[i] ? seq_out[7 * i +: 7]
-                                : cal_we[i] ? cal_out[7 * i +: 7] : adapt_out[7 * i +: 7];
+        for (int i = 0; i < CODES; i++)
+            code_in[CODE_BITS * i +: CODE_BITS] = seq_we[i] ? seq_out[CODE_BITS * i +: CODE_BITS]
+                                                : cal_we[i] ? cal_out[CODE_BITS * i +: CODE_BITS]
+                                                : adapt_out[CODE_BITS * i +: CODE_BITS];
     assign code_we = seq_we | cal_we | adapt_we;
 
     rx_regs regs (
@@ -124,8 +127,15 @@ module pufir_logic (
         .check_seeded(seeded), .check_errors(prbs_errors), .check_count(prbs_words),
         .run_cal_summer, .run_cal_slicers, .run_cal_cursor, .run_lms, .run_level, .run_search,
         .level_negative, .adapt_taps, .hold_weights, .hold_others, .check_restart, .acquire,
-        .code_we(seq_we), .code_out(seq_out), .status, .level_pos, .level_neg, .word_count
+        .code_we(seq_we), .code_out(seq_out), .status(sequence_status), .level_pos, .level_neg, .word_count
     );
+
+    // STATUS bit 11: offset calibration stopped at an end stop, as against a time-out of its phase
+    always_ff @(posedge ck_word or negedge word_rst_n)
+        if (!word_rst_n) end_stop <= 1'b0;
+        else if (start)  end_stop <= 1'b0;
+        else if (cal_fail) end_stop <= 1'b1;
+    assign status = sequence_status | {4'd0, end_stop, 11'd0};
 
     prbs7_check prbs_check (
         .clk(ck_word), .rst_n(word_rst_n), .restart(check_restart || bus_restart), .acquire,
@@ -136,27 +146,30 @@ module pufir_logic (
     assign training_data = locked ? predicted : data_word;
 
     // sign and magnitude, weights at zero while calibrating (the cursor alone in its last step)
-    function automatic logic [6:0] sign_magnitude(input logic signed [6:0] value);
-        return value < 0 ? {1'b0, 6'(-value)} : {1'b1, value[5:0]};
+    // the sign in bit 7 and the magnitude below it, which the narrower codes take in part
+    function automatic logic [CODE_BITS-1:0] sign_magnitude(input logic signed [CODE_BITS-1:0] value);
+        return value < 0 ? {1'b0, 7'(-value)} : {1'b1, value[6:0]};
     endfunction
 
     always_comb
         for (int k = 0; k < 5; k++)
-            weight_out[k] = (hold_weights || (hold_others && k != int'(cursor_tap))) ? 7'b1000000
-                          : sign_magnitude(codes[7 * (1 + k) +: 7]);
+            weight_out[k] = (hold_weights || (hold_others && k != int'(cursor_tap))) ? 8'h80
+                          : sign_magnitude(code_of(codes, FIRST_WEIGHT + k));
 
     assign dt = codes[3:0];
-    assign {w0s, w0b} = {weight_out[0][6], weight_out[0][4:0]};
-    assign {w1s, w1b} = {weight_out[1][6], weight_out[1][4:0]};
-    assign {w2s, w2b} = {weight_out[2][6], weight_out[2][4:0]};
-    assign {w3s, w3b} = {weight_out[3][6], weight_out[3][4:0]};
-    assign {w4s, w4b} = {weight_out[4][6], weight_out[4][4:0]};
-    assign st   = sign_magnitude(codes[7 * 6 +: 7]);
-    assign {ths, thb} = sign_magnitude(codes[7 * 7 +: 7]);
-    assign sd0t = sign_magnitude(codes[7 * 8 +: 7]);
-    assign se0t = sign_magnitude(codes[7 * 9 +: 7]);
-    assign sd1t = sign_magnitude(codes[7 * 10 +: 7]);
-    assign se1t = sign_magnitude(codes[7 * 11 +: 7]);
+    assign {w0s, w0b} = {weight_out[0][7], weight_out[0][4:0]};
+    assign {w1s, w1b} = {weight_out[1][7], weight_out[1][4:0]};
+    assign {w2s, w2b} = {weight_out[2][7], weight_out[2][4:0]};
+    assign {w3s, w3b} = {weight_out[3][7], weight_out[3][4:0]};
+    assign {w4s, w4b} = {weight_out[4][7], weight_out[4][4:0]};
+    assign summer_out    = sign_magnitude(code_of(codes, SUMMER));
+    assign threshold_out = sign_magnitude(code_of(codes, THRESHOLD));
+    assign st         = {summer_out[7], summer_out[5:0]};
+    assign {ths, thb} = {threshold_out[7], threshold_out[5:0]};
+    assign sd0t = sign_magnitude(code_of(codes, FIRST_SLICER));
+    assign se0t = sign_magnitude(code_of(codes, FIRST_SLICER + 1));
+    assign sd1t = sign_magnitude(code_of(codes, FIRST_SLICER + 2));
+    assign se1t = sign_magnitude(code_of(codes, FIRST_SLICER + 3));
 
     assign train_busy = status[8];
     assign train_done = status[9];

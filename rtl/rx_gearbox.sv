@@ -30,17 +30,20 @@ module rx_gearbox (
         if (!rst_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
 
+    // The shift registers run free and need no reset, because three bytes fill them before the first
+    // word loads.
+    always_ff @(posedge ck2g) begin
+        data_shift  <= {data_byte, data_shift[23:8]};
+        error_shift <= {error_byte, error_shift[23:8]};
+    end
+
     always_ff @(posedge ck2g or negedge rst_n)
         if (!rst_n) begin
             count       <= 2'd0;
-            data_shift  <= '0;
-            error_shift <= '0;
             data_word   <= '0;
             error_word  <= '0;
         end else if (reset_sync[1]) begin
-            count       <= count + 2'd1;
-            data_shift  <= {data_byte, data_shift[23:8]};
-            error_shift <= {error_byte, error_shift[23:8]};
+            count <= count + 2'd1;
             if (count == 2'd3) begin
                 data_word  <= {data_byte, data_shift};
                 error_word <= {error_byte, error_shift};

@@ -1,7 +1,10 @@
 // Register block on the word clock. Every code of the slice is a register here: the engines write
 // it through code_we while they train, a bus write overrides any code at any time, and a read returns
-// what the slice is driven with. Codes are signed (two's complement), sign-extended on reads.
-module rx_regs (
+// what the slice is driven with. Each code is kept at its own width and goes out sign-extended on the
+// code bus and on reads. A phase length or time-out is kept as its log2.
+module rx_regs
+    import common_pkg::*;
+(
     input  logic         clk,
     input  logic         rst_n,
 
@@ -12,9 +15,9 @@ module rx_regs (
     output logic [15:0]  reg_rdata,
 
     // codes: 0 delay trim, 1..5 weights, 6 summer trim, 7 threshold, 8..11 sd0 se0 sd1 se1
-    input  logic [11:0]  code_we,
-    input  logic [83:0]  code_in,
-    output logic [83:0]  codes,
+    input  logic [CODES-1:0]    code_we,
+    input  logic [CODE_BUS-1:0] code_in,
+    output logic [CODE_BUS-1:0] codes,
 
     // control
     output logic         start,
@@ -51,33 +54,38 @@ module rx_regs (
     input  logic [15:0]  word_count
 );
     localparam logic [5:0] CTRL = 6'h00, STATUS = 6'h01, CODE0 = 6'h02, CURSOR = 6'h0e, LMS = 6'h0f,
-        SEARCH = 6'h10, T_CAL = 6'h11, L_WORDS = 6'h12, T_LMS = 6'h13, T_SEARCH = 6'h14,
-        T_LEVEL = 6'h15, C_WORDS = 6'h16, T_CHECK = 6'h17, RATIO = 6'h18, ERRORS = 6'h19,
+        SEARCH = 6'h10, T_CAL = 6'h11, T_CHECK = 6'h17, RATIO = 6'h18, ERRORS = 6'h19,
         WORDS = 6'h1a, LEVEL_P = 6'h1b, LEVEL_N = 6'h1c, STEPS = 6'h1d, CYCLES = 6'h1e;
+    localparam int LENGTHS = 7;
 
-    logic signed [6:0] code [12];
-    logic [5:0] code_index;
+    logic [3:0]        delay_trim;
+    logic signed [5:0] weight [5];
+    logic signed [6:0] summer_trim, threshold;
+    logic signed [7:0] slicer_trim [4];
+    logic [3:0]        length_log2 [LENGTHS];
+    logic signed [7:0] bus_value, bus_weight, bus_middle, bus_slicer;
+    logic [5:0]        code_index, length_index;
 
-    logic signed [6:0] bus_code [3];
+    // A bus write is held to the code's range: a weight stops at +-31, the summer trim and the
+    // threshold at +-63 and a slicer trim at +-127. The engines keep their own writes in range.
+    assign bus_value  = reg_wdata[7:0];
+    assign bus_weight = (bus_value > 8'sd31) ? 8'sd31 : (bus_value < -8'sd31) ? -8'sd31 : bus_value;
+    assign bus_middle = (bus_value > 8'sd63) ? 8'sd63 : (bus_value < -8'sd63) ? -8'sd63 : bus_value;
+    assign bus_slicer = (bus_value == -8'sd128) ? -8'sd127 : bus_value;
 
-    // A bus write is held to the code's range: the delay trim takes four bits, a weight stops at
-    // +-31 and a trim or the threshold at +-63. The engines keep their own writes in range.
-    always_comb begin
-        logic signed [6:0] value;
-        value = reg_wdata[6:0];
-        bus_code[0] = value & 7'h0f;
-        bus_code[1] = (value > 7'sd31) ? 7'sd31 : (value < -7'sd31) ? -7'sd31 : value;
-        bus_code[2] = (value == -7'sd64) ? -7'sd63 : value;
-    end
-
-    assign code_index = reg_addr - CODE0;
+    assign code_index   = reg_addr - CODE0;
+    assign length_index = reg_addr - T_CAL;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            for (int i = 0; i < 12; i++)
-                code[i] <= '0;
-            code[0]          <= 7'sd8;
-            code[2]          <= 7'sd21;
+            delay_trim  <= 4'd8;
+            for (int k = 0; k < 5; k++)
+                weight[k] <= '0;
+            weight[1]   <= 6'sd21;
+            summer_trim <= '0;
+            threshold   <= '0;
+            for (int i = 0; i < 4; i++)
+                slicer_trim[i] <= '0;
             start            <= 1'b0;
             check_restart    <= 1'b0;
             skip_cal         <= 1'b0;
@@ -93,35 +101,56 @@ module rx_regs (
             search_step      <= 3'd2;
             search_passes    <= 3'd2;
             skip_search      <= 1'b0;
-            timeout_cal      <= 16'd1024;
-            lms_words        <= 16'd2048;
-            timeout_lms      <= 16'd4096;
-            timeout_search   <= 16'd16384;
-            timeout_level    <= 16'd1024;
-            check_words      <= 16'd64;
-            timeout_check    <= 16'd256;
             trim_ratio       <= 8'd19;
+            // Offset calibration walks the four slicers in turn, each up to 127 steps of six words
+            // (four to settle, two to measure) and a few more to settle its reversals, about 3,100
+            // words, so its time-out is 2^12.
+            length_log2[0] <= 4'd12;
+            length_log2[1] <= 4'd11;
+            length_log2[2] <= 4'd12;
+            length_log2[3] <= 4'd14;
+            length_log2[4] <= 4'd10;
+            length_log2[5] <= 4'd6;
+            length_log2[6] <= 4'd8;
         end else begin
             start         <= 1'b0;
             check_restart <= 1'b0;
-            // a bus write wins over an engine's
-            for (int i = 0; i < 12; i++) begin
-                logic bus_write;
-                bus_write = reg_wen && reg_addr == CODE0 + 6'(i);
-                if (bus_write)
-                    code[i] <= bus_code[(i == 0) ? 0 : (i <= 5) ? 1 : 2];
-                else if (code_we[i])
-                    code[i] <= code_in[7 * i +: 7];
-            end
-            if (reg_wen) begin
+
+            // engine writes, then a bus write over them
+            if (code_we[DELAY_TRIM])
+                delay_trim <= code_in[CODE_BITS * DELAY_TRIM +: 4];
+            for (int k = 0; k < 5; k++)
+                if (code_we[FIRST_WEIGHT + k])
+                    weight[k] <= code_in[CODE_BITS * (FIRST_WEIGHT + k) +: 6];
+            if (code_we[SUMMER])
+                summer_trim <= code_in[CODE_BITS * SUMMER +: 7];
+            if (code_we[THRESHOLD])
+                threshold <= code_in[CODE_BITS * THRESHOLD +: 7];
+            for (int i = 0; i < 4; i++)
+                if (code_we[FIRST_SLICER + i])
+                    slicer_trim[i] <= code_in[CODE_BITS * (FIRST_SLICER + i) +: 8];
+
+            if (reg_wen)
                 case (reg_addr)
                     CTRL: begin
                         start         <= reg_wdata[0];
-                        check_restart <= reg_wdata[3];
-                        skip_cal   <= reg_wdata[1];
+                        skip_cal      <= reg_wdata[1];
                         final_taps    <= reg_wdata[2];
+                        check_restart <= reg_wdata[3];
                         skip_search   <= reg_wdata[4];
                     end
+                    CODE0 + 6'(DELAY_TRIM):     delay_trim     <= reg_wdata[3:0];
+                    CODE0 + 6'(FIRST_WEIGHT):   weight[0]      <= 6'(bus_weight);
+                    CODE0 + 6'(FIRST_WEIGHT + 1): weight[1]    <= 6'(bus_weight);
+                    CODE0 + 6'(FIRST_WEIGHT + 2): weight[2]    <= 6'(bus_weight);
+                    CODE0 + 6'(FIRST_WEIGHT + 3): weight[3]    <= 6'(bus_weight);
+                    CODE0 + 6'(FIRST_WEIGHT + 4): weight[4]    <= 6'(bus_weight);
+                    CODE0 + 6'(SUMMER):         summer_trim    <= 7'(bus_middle);
+                    CODE0 + 6'(THRESHOLD):      threshold      <= 7'(bus_middle);
+                    CODE0 + 6'(FIRST_SLICER):     slicer_trim[0] <= bus_slicer;
+                    CODE0 + 6'(FIRST_SLICER + 1): slicer_trim[1] <= bus_slicer;
+                    CODE0 + 6'(FIRST_SLICER + 2): slicer_trim[2] <= bus_slicer;
+                    CODE0 + 6'(FIRST_SLICER + 3): slicer_trim[3] <= bus_slicer;
                     CURSOR: begin
                         cursor_tap  <= (reg_wdata[2:0] > 3'd4) ? 3'd4 : reg_wdata[2:0];
                         sampled_tap <= (reg_wdata[6:4] > 3'd4) ? 3'd4 : reg_wdata[6:4];
@@ -138,49 +167,54 @@ module rx_regs (
                         search_step   <= reg_wdata[10:8];
                         search_passes <= reg_wdata[14:12];
                     end
-                    T_CAL:    timeout_cal    <= reg_wdata;
-                    L_WORDS:  lms_words      <= reg_wdata;
-                    T_LMS:    timeout_lms    <= reg_wdata;
-                    T_SEARCH: timeout_search <= reg_wdata;
-                    T_LEVEL:  timeout_level  <= reg_wdata;
-                    C_WORDS:  check_words    <= reg_wdata;
-                    T_CHECK:  timeout_check  <= reg_wdata;
-                    RATIO:    trim_ratio     <= reg_wdata[7:0];
-                    default: ;
+                    RATIO: trim_ratio <= reg_wdata[7:0];
+                    default:
+                        if (reg_addr >= T_CAL && reg_addr <= T_CHECK)
+                            length_log2[length_index] <= reg_wdata[3:0];
                 endcase
-            end
         end
 
-    always_comb
-        for (int i = 0; i < 12; i++)
-            codes[7 * i +: 7] = code[i];
+    // code bus
+    always_comb begin
+        codes = '0;
+        codes[CODE_BITS * DELAY_TRIM +: CODE_BITS] = CODE_BITS'(delay_trim);
+        for (int k = 0; k < 5; k++)
+            codes[CODE_BITS * (FIRST_WEIGHT + k) +: CODE_BITS] = CODE_BITS'(weight[k]);
+        codes[CODE_BITS * SUMMER +: CODE_BITS]    = CODE_BITS'(summer_trim);
+        codes[CODE_BITS * THRESHOLD +: CODE_BITS] = CODE_BITS'(threshold);
+        for (int i = 0; i < 4; i++)
+            codes[CODE_BITS * (FIRST_SLICER + i) +: CODE_BITS] = CODE_BITS'(slicer_trim[i]);
+    end
+
+    assign timeout_cal    = 16'd1 << length_log2[0];
+    assign lms_words      = 16'd1 << length_log2[1];
+    assign timeout_lms    = 16'd1 << length_log2[2];
+    assign timeout_search = 16'd1 << length_log2[3];
+    assign timeout_level  = 16'd1 << length_log2[4];
+    assign check_words    = 16'd1 << length_log2[5];
+    assign timeout_check  = 16'd1 << length_log2[6];
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             reg_rdata <= '0;
-        else if (reg_addr >= CODE0 && reg_addr < CODE0 + 6'd12)
-            reg_rdata <= {{9{code[code_index][6]}}, code[code_index]};
+        else if (reg_addr >= CODE0 && reg_addr < CODE0 + 6'(CODES))
+            reg_rdata <= 16'(code_of(codes, int'(code_index)));
+        else if (reg_addr >= T_CAL && reg_addr <= T_CHECK)
+            reg_rdata <= {12'd0, length_log2[length_index]};
         else
             case (reg_addr)
-                CTRL:     reg_rdata <= {11'd0, skip_search, 1'b0, final_taps, skip_cal, 1'b0};
-                STATUS:   reg_rdata <= status;
-                CURSOR:   reg_rdata <= {3'd0, cursor_code, 1'b0, sampled_tap, 1'b0, cursor_tap};
-                LMS:      reg_rdata <= {leak_shift, level_decimation, tap_decimation, 1'b0, lms_step};
-                SEARCH:   reg_rdata <= {1'b0, search_passes, 1'b0, search_step, search_window};
-                T_CAL:    reg_rdata <= timeout_cal;
-                L_WORDS:  reg_rdata <= lms_words;
-                T_LMS:    reg_rdata <= timeout_lms;
-                T_SEARCH: reg_rdata <= timeout_search;
-                T_LEVEL:  reg_rdata <= timeout_level;
-                C_WORDS:  reg_rdata <= check_words;
-                T_CHECK:  reg_rdata <= timeout_check;
-                RATIO:    reg_rdata <= {8'd0, trim_ratio};
-                ERRORS:   reg_rdata <= prbs_errors;
-                WORDS:    reg_rdata <= prbs_words;
-                LEVEL_P:  reg_rdata <= {{9{level_pos[6]}}, level_pos};
-                LEVEL_N:  reg_rdata <= {{9{level_neg[6]}}, level_neg};
-                STEPS:    reg_rdata <= search_steps;
-                CYCLES:   reg_rdata <= word_count;
-                default:  reg_rdata <= 16'h0000;
+                CTRL:    reg_rdata <= {11'd0, skip_search, 1'b0, final_taps, skip_cal, 1'b0};
+                STATUS:  reg_rdata <= status;
+                CURSOR:  reg_rdata <= {3'd0, cursor_code, 1'b0, sampled_tap, 1'b0, cursor_tap};
+                LMS:     reg_rdata <= {leak_shift, level_decimation, tap_decimation, 1'b0, lms_step};
+                SEARCH:  reg_rdata <= {1'b0, search_passes, 1'b0, search_step, search_window};
+                RATIO:   reg_rdata <= {8'd0, trim_ratio};
+                ERRORS:  reg_rdata <= prbs_errors;
+                WORDS:   reg_rdata <= prbs_words;
+                LEVEL_P: reg_rdata <= 16'($signed(level_pos));
+                LEVEL_N: reg_rdata <= 16'($signed(level_neg));
+                STEPS:   reg_rdata <= search_steps;
+                CYCLES:  reg_rdata <= word_count;
+                default: reg_rdata <= 16'h0000;
             endcase
 endmodule

@@ -3,7 +3,9 @@
 // levels with a shift of all four slicer trims by their midpoint, the eye-opening search, the levels and
 // shift again, a short level pass and a PRBS check. Each phase has a time-out in word cycles, and a
 // failure stops the sequence with that phase named in the status.
-module train_seq (
+module train_seq
+    import common_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
@@ -20,7 +22,7 @@ module train_seq (
     input  logic [15:0] timeout_level,
     input  logic [15:0] check_words,
     input  logic [15:0] timeout_check,
-    input  logic [83:0] codes,
+    input  logic [CODE_BUS-1:0] codes,
     input  logic        cal_done,
     input  logic        cal_fail,
     input  logic        adapt_done,
@@ -39,8 +41,8 @@ module train_seq (
     output logic        hold_others,
     output logic        check_restart,
     output logic        acquire,
-    output logic [11:0] code_we,
-    output logic [83:0] code_out,
+    output logic [CODES-1:0]    code_we,
+    output logic [CODE_BUS-1:0] code_out,
     output logic [15:0] status,
     output logic [6:0]  level_pos,
     output logic [6:0]  level_neg,
@@ -49,7 +51,6 @@ module train_seq (
     localparam logic [3:0] IDLE = 4'd0, CAL_SUMMER = 4'd1, CAL_SLICERS = 4'd2, LMS = 4'd3, SEARCH = 4'd4,
         LEVEL_POS = 4'd5, LEVEL_NEG = 4'd6, TRIM_SHIFT = 4'd7, FINAL = 4'd8, CHECK = 4'd9, DONE = 4'd10,
         CAL_CURSOR = 4'd11;
-    localparam int THRESHOLD = 7, FIRST_SLICER = 8;
 
     logic [15:0] phase_words;
     logic [15:0] limit;
@@ -163,12 +164,12 @@ module train_seq (
                         end
                     LEVEL_POS:
                         if (adapt_done) begin
-                            level_pos <= codes[7 * THRESHOLD +: 7];
+                            level_pos <= 7'(code_of(codes, THRESHOLD));
                             next(LEVEL_NEG);
                         end
                     LEVEL_NEG:
                         if (adapt_done) begin
-                            level_neg <= codes[7 * THRESHOLD +: 7];
+                            level_neg <= 7'(code_of(codes, THRESHOLD));
                             next(TRIM_SHIFT);
                         end
                     // the product takes one ratio bit a word, most significant first, and then the trims move
@@ -182,7 +183,7 @@ module train_seq (
                             logic overflow;
                             overflow = 1'b0;
                             for (int i = 0; i < 4; i++)
-                                if (shifted[i] > 10'sd63 || shifted[i] < -10'sd63)
+                                if (shifted[i] > 10'sd127 || shifted[i] < -10'sd127)
                                     overflow = 1'b1;
                             if (overflow) begin
                                 failed <= phase;
@@ -214,7 +215,7 @@ module train_seq (
 
     always_comb
         for (int i = 0; i < 4; i++)
-            shifted[i] = 10'($signed(codes[7 * (FIRST_SLICER + i) +: 7])) - 10'(shift);
+            shifted[i] = 10'(code_of(codes, FIRST_SLICER + i)) - 10'(shift);
 
     // writes go out the cycle after their decision
     always_comb begin
@@ -222,14 +223,14 @@ module train_seq (
         code_out = '0;
         for (int k = 0; k < 5; k++) begin
             code_we[1 + k]             = write_cursor && cursor_tap == 3'(k);
-            code_out[7 * (1 + k) +: 7] = 7'(cursor_code);
+            code_out[CODE_BITS * (1 + k) +: CODE_BITS] = CODE_BITS'(cursor_code);
         end
         code_we[THRESHOLD] = write_negative || write_shift;
-        code_out[7 * THRESHOLD +: 7] = write_negative ? -$signed(level_pos)
-                                     : 7'((8'($signed(level_pos)) - 8'($signed(level_neg))) >>> 1);
+        code_out[CODE_BITS * THRESHOLD +: CODE_BITS] = write_negative ? CODE_BITS'(-$signed(level_pos))
+                                     : CODE_BITS'(7'((8'($signed(level_pos)) - 8'($signed(level_neg))) >>> 1));
         for (int i = 0; i < 4; i++) begin
             code_we[FIRST_SLICER + i]             = write_shift;
-            code_out[7 * (FIRST_SLICER + i) +: 7] = 7'(shifted[i]);
+            code_out[CODE_BITS * (FIRST_SLICER + i) +: CODE_BITS] = CODE_BITS'(shifted[i]);
         end
     end
 

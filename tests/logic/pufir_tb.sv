@@ -21,10 +21,11 @@ module pufir_tb;
     logic [3:0]  dt;
     logic        w0s, w1s, w2s, w3s, w4s;
     logic [4:0]  w0b, w1b, w2b, w3b, w4b;
-    logic [6:0]  st, sd0t, se0t, sd1t, se1t;
+    logic [6:0]  st;
+    logic [7:0]  sd0t, se0t, sd1t, se1t;
     logic        ths;
     logic [5:0]  thb;
-    logic [75:0] code_pins;
+    logic [79:0] code_pins;
     logic [191:0] outputs;
 
     always #250 ck2g = ~ck2g;
@@ -55,5 +56,5 @@ module pufir_tb;
 
     assign code_pins = {dt, w0s, w0b, w1s, w1b, w2s, w2b, w3s, w3b, w4s, w4b, st, ths, thb, sd0t, se0t, sd1t, se1t};
     assign outputs = {ck_word, rx_data, rx_error, reg_rdata, train_busy, train_done, train_fail, code_pins,
-                      12'd0};
+                      8'd0};
 endmodule
