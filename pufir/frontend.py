@@ -10,6 +10,7 @@ from pufir import deck, eye, prbs
 
 CURSOR_TAP = 1
 CURSOR_CODE = 21
+SLICER_TRIM_FULL_SCALE = 127
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
 
 
@@ -147,7 +148,10 @@ class FrontEnd:
 
     def _trip(self, name, codes):
         # a positive trim lowers the trip point
-        return self.slicer_offsets[name] - codes.slicer_trims[name] * self.slicer_trim_step
+        trim = codes.slicer_trims[name]
+        if abs(trim) > SLICER_TRIM_FULL_SCALE:
+            raise ValueError(f"{name} trim {trim} is out of range")
+        return self.slicer_offsets[name] - trim * self.slicer_trim_step
 
     def sampled_tap(self):
         """The tap whose pulse peaks nearest the sampling instant, the reference of the LMS regressors."""

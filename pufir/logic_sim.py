@@ -251,3 +251,15 @@ async def votes_job(dut):
                                 level=adaptation.level_vote.value.to_signed(),
                                 taps=[adaptation.tap_vote[k].value.to_signed() for k in range(deck.TAPS)]))
     _finish(records)
+
+
+@cocotb.test()
+async def codes_job(dut):
+    """Codes written on the bus, as the pins and the bus then give them back."""
+    job = _job()
+    bench = Bench(dut)
+    bench.stream = lambda position: (np.zeros(32), np.zeros(32))
+    await bench.reset()
+    await bench.write_codes(job["codes"])
+    await bench.word()
+    _finish(dict(pins=bench.read_codes(), bus=await bench.read_codes_by_bus()))

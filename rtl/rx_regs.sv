@@ -197,17 +197,32 @@ module rx_regs
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             reg_rdata <= '0;
-        else if (reg_addr >= CODE0 && reg_addr < CODE0 + 6'(CODES))
-            reg_rdata <= 16'(code_of(codes, int'(code_index)));
-        else if (reg_addr >= T_CAL && reg_addr <= T_CHECK)
-            reg_rdata <= {12'd0, length_log2[length_index]};
         else
             case (reg_addr)
                 CTRL:    reg_rdata <= {11'd0, skip_search, 1'b0, final_taps, skip_cal, 1'b0};
                 STATUS:  reg_rdata <= status;
+                CODE0 + 6'(DELAY_TRIM):       reg_rdata <= {12'd0, delay_trim};
+                CODE0 + 6'(FIRST_WEIGHT):     reg_rdata <= 16'(weight[0]);
+                CODE0 + 6'(FIRST_WEIGHT + 1): reg_rdata <= 16'(weight[1]);
+                CODE0 + 6'(FIRST_WEIGHT + 2): reg_rdata <= 16'(weight[2]);
+                CODE0 + 6'(FIRST_WEIGHT + 3): reg_rdata <= 16'(weight[3]);
+                CODE0 + 6'(FIRST_WEIGHT + 4): reg_rdata <= 16'(weight[4]);
+                CODE0 + 6'(SUMMER):           reg_rdata <= 16'(summer_trim);
+                CODE0 + 6'(THRESHOLD):        reg_rdata <= 16'(threshold);
+                CODE0 + 6'(FIRST_SLICER):     reg_rdata <= 16'(slicer_trim[0]);
+                CODE0 + 6'(FIRST_SLICER + 1): reg_rdata <= 16'(slicer_trim[1]);
+                CODE0 + 6'(FIRST_SLICER + 2): reg_rdata <= 16'(slicer_trim[2]);
+                CODE0 + 6'(FIRST_SLICER + 3): reg_rdata <= 16'(slicer_trim[3]);
                 CURSOR:  reg_rdata <= {3'd0, cursor_code, 1'b0, sampled_tap, 1'b0, cursor_tap};
                 LMS:     reg_rdata <= {leak_shift, level_decimation, tap_decimation, 1'b0, lms_step};
                 SEARCH:  reg_rdata <= {1'b0, search_passes, 1'b0, search_step, search_window};
+                T_CAL:       reg_rdata <= {12'd0, length_log2[0]};
+                T_CAL + 6'd1: reg_rdata <= {12'd0, length_log2[1]};
+                T_CAL + 6'd2: reg_rdata <= {12'd0, length_log2[2]};
+                T_CAL + 6'd3: reg_rdata <= {12'd0, length_log2[3]};
+                T_CAL + 6'd4: reg_rdata <= {12'd0, length_log2[4]};
+                T_CAL + 6'd5: reg_rdata <= {12'd0, length_log2[5]};
+                T_CHECK:      reg_rdata <= {12'd0, length_log2[6]};
                 RATIO:   reg_rdata <= {8'd0, trim_ratio};
                 ERRORS:  reg_rdata <= prbs_errors;
                 WORDS:   reg_rdata <= prbs_words;

@@ -59,12 +59,12 @@ module train_seq
     logic        busy;
     logic        searched;
     logic [3:0]  phase;
-    logic        write_cursor, write_negative, write_shift;
+    logic        write_cursor, write_negative, write_shift, write_trim;
     logic signed [16:0] product;
-    logic [3:0]  product_bits;
+    logic [4:0]  product_bits;
     logic signed [7:0] midpoint_twice;
     logic signed [8:0] shift;
-    logic signed [9:0] shifted [4];
+    logic signed [9:0] shifted;
 
     always_comb
         case (phase)
@@ -102,6 +102,7 @@ module train_seq
             write_cursor   <= 1'b0;
             write_negative <= 1'b0;
             write_shift    <= 1'b0;
+            write_trim     <= 1'b0;
             product        <= '0;
             product_bits   <= '0;
             level_pos     <= '0;
@@ -111,6 +112,7 @@ module train_seq
             write_cursor   <= 1'b0;
             write_negative <= 1'b0;
             write_shift    <= 1'b0;
+            write_trim     <= 1'b0;
             check_restart  <= 1'b0;
             entering       <= 1'b0;
             if (busy && word_count != 16'hffff)
@@ -172,26 +174,26 @@ module train_seq
                             level_neg <= 7'(code_of(codes, THRESHOLD));
                             next(TRIM_SHIFT);
                         end
-                    // the product takes one ratio bit a word, most significant first, and then the trims move
+                    // The product takes one ratio bit a word, most significant first. Then the trims move one
+                    // every other word, and a trim that would pass its end stop fails the phase, whatever
+                    // the trims before it did.
                     TRIM_SHIFT:
-                        if (product_bits != 4'd8) begin
+                        if (product_bits < 5'd8) begin
                             logic ratio_bit;
                             ratio_bit     = trim_ratio[3'd7 - 3'(product_bits)];
                             product      <= (product <<< 1) + (ratio_bit ? 17'(midpoint_twice) : 17'sd0);
-                            product_bits <= product_bits + 4'd1;
-                        end else begin
-                            logic overflow;
-                            overflow = 1'b0;
-                            for (int i = 0; i < 4; i++)
-                                if (shifted[i] > 10'sd127 || shifted[i] < -10'sd127)
-                                    overflow = 1'b1;
-                            if (overflow) begin
+                            product_bits <= product_bits + 5'd1;
+                        end else if (product_bits < 5'd16) begin
+                            if (!product_bits[0] && (shifted > 10'sd127 || shifted < -10'sd127)) begin
                                 failed <= phase;
                                 phase  <= IDLE;
                             end else begin
-                                write_shift <= 1'b1;
-                                next(searched ? FINAL : SEARCH);
+                                write_trim   <= !product_bits[0];
+                                product_bits <= product_bits + 5'd1;
                             end
+                        end else begin
+                            write_shift <= 1'b1;
+                            next(searched ? FINAL : SEARCH);
                         end
                     FINAL:
                         if (adapt_done) next(CHECK);
@@ -213,9 +215,16 @@ module train_seq
     assign midpoint_twice = 8'($signed(level_pos)) + 8'($signed(level_neg));
     assign shift = 9'((product + 17'sd16) >>> 5);
 
-    always_comb
-        for (int i = 0; i < 4; i++)
-            shifted[i] = 10'(code_of(codes, FIRST_SLICER + i)) - 10'(shift);
+    always_comb begin
+        logic signed [CODE_BITS-1:0] trim;
+        case (product_bits[2:1])
+            2'd0:    trim = code_of(codes, FIRST_SLICER);
+            2'd1:    trim = code_of(codes, FIRST_SLICER + 1);
+            2'd2:    trim = code_of(codes, FIRST_SLICER + 2);
+            default: trim = code_of(codes, FIRST_SLICER + 3);
+        endcase
+        shifted = 10'(trim) - 10'(shift);
+    end
 
     // writes go out the cycle after their decision
     always_comb begin
@@ -229,8 +238,8 @@ module train_seq
         code_out[CODE_BITS * THRESHOLD +: CODE_BITS] = write_negative ? CODE_BITS'(-$signed(level_pos))
                                      : CODE_BITS'(7'((8'($signed(level_pos)) - 8'($signed(level_neg))) >>> 1));
         for (int i = 0; i < 4; i++) begin
-            code_we[FIRST_SLICER + i]             = write_shift;
-            code_out[CODE_BITS * (FIRST_SLICER + i) +: CODE_BITS] = CODE_BITS'(shifted[i]);
+            code_we[FIRST_SLICER + i] = write_trim && product_bits[2:1] == 2'(i);
+            code_out[CODE_BITS * (FIRST_SLICER + i) +: CODE_BITS] = CODE_BITS'(shifted);
         end
     end
 

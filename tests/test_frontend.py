@@ -61,6 +61,23 @@ def test_offsets_and_summer_trim_move_the_level():
     assert end.summer(codes(weights=[0, 0, 0, 0, 0], summer_trim=0), PATTERN)[0] == pytest.approx(0.001)
 
 
+def test_trim_reaches_127_steps_and_no_further():
+    # sd0 at +200 mV is trimmed to -54 mV by the full +127, so the +-10 mV bits all read one
+    offsets = {name: 0.0 for name in deck.SLICERS}
+    offsets["sd0"] = 0.200
+    trims = {name: 0 for name in deck.SLICERS}
+    trims["sd0"] = 127
+    data, _ = front_end(slicer_offsets=offsets).decide(codes(slicer_trims=trims), PATTERN, 0, 8)
+    assert list(data[0::2]) == [1, 1, 1, 1]
+    trims["sd0"] = -127
+    data, _ = front_end().decide(codes(slicer_trims=trims), PATTERN, 0, 8)
+    assert list(data[0::2]) == [0, 0, 0, 0]
+    for code in (128, -128):
+        trims["sd0"] = code
+        with pytest.raises(ValueError):
+            front_end().decide(codes(slicer_trims=trims), PATTERN, 0, 8)
+
+
 def test_slicer_offset_is_the_trip_point():
     offsets = {name: 0.0 for name in deck.SLICERS}
     offsets["sd1"] = 0.015

@@ -4,28 +4,37 @@ import numpy as np
 import pytest
 
 from pufir import deck, prbs
-from pufir.logic_sim import decode_pins, pack
+from pufir.logic_sim import decode_pins, pack, status_name
 from pufir.train import simulate
 
 
+def sign_magnitude(value, magnitude_bits):
+    return ((value >= 0) << magnitude_bits) | abs(value)
+
+
 def pins(codes):
-    """code_pins as the testbench concatenates them, from pufir.deck.Codes.pins."""
-    levels = codes.pins()
-    order = ([f"dt{bit}" for bit in range(3, -1, -1)]
-             + [name for tap in range(deck.TAPS) for name in [f"w{tap}s"] + [f"w{tap}b{bit}" for bit in range(4, -1, -1)]]
-             + ["st6"] + [f"st{bit}" for bit in range(5, -1, -1)]
-             + ["ths"] + [f"thb{bit}" for bit in range(5, -1, -1)]
-             + [f"{name}t{bit}" for name in deck.SLICERS for bit in range(6, -1, -1)])
+    """code_pins as the testbench concatenates them, each field sign and magnitude (sign high for a
+    positive value), the slicer trims with seven magnitude bits."""
+    fields = ([(codes.delay_trim, 4)] + [(sign_magnitude(weight, 5), 6) for weight in codes.weights]
+              + [(sign_magnitude(codes.summer_trim, 6), 7), (sign_magnitude(codes.threshold, 6), 7)]
+              + [(sign_magnitude(codes.slicer_trims[name], 7), 8) for name in deck.SLICERS])
     value = 0
-    for name in order:
-        value = (value << 1) | levels[name]
+    for field, width in fields:
+        value = (value << width) | field
     return value
 
 
 def test_decode_matches_the_slice_pins():
     codes = deck.Codes(delay_trim=5, weights=[-3, 21, 0, -31, 7], summer_trim=-12, threshold=-9,
-                       slicer_trims={"sd0": 4, "se0": -63, "sd1": 0, "se1": 17})
+                       slicer_trims={"sd0": 127, "se0": -63, "sd1": 0, "se1": -127})
     assert decode_pins(pins(codes)) == codes
+
+
+def test_status_names_the_end_stop_apart_from_a_time_out():
+    failed_slicers = (1 << 10) | (2 << 4)
+    assert status_name(failed_slicers) == "failed:cal_slicers"
+    assert status_name(failed_slicers | (1 << 11)) == "failed:cal_slicers:end_stop"
+    assert status_name(1 << 9) == "done"
 
 
 def test_pack_puts_the_oldest_bit_first():
@@ -107,3 +116,13 @@ def test_any_twenty_words_vote_on_every_prbs7_position(votes):
     # a plain count of four leaves most positions out
     plain = [index % 4 for index in range(20)]
     assert len(covered_positions(plain, 0)) < 60
+
+
+def test_bus_writes_reach_the_pins_and_hold_their_range():
+    written = deck.Codes(delay_trim=21, weights=[-40, 31, -31, 7, 100], summer_trim=-70, threshold=64,
+                         slicer_trims={"sd0": 127, "se0": -128, "sd1": -1, "se1": 100})
+    result = simulate("codes_job", dict(codes=written), "codes")
+    held = deck.Codes(delay_trim=5, weights=[-31, 31, -31, 7, 31], summer_trim=-63, threshold=63,
+                      slicer_trims={"sd0": 127, "se0": -127, "sd1": -1, "se1": 100})
+    assert result["pins"] == held
+    assert result["bus"] == held
