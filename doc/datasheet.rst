@@ -442,8 +442,9 @@ After reset the codes hold their register values. Setting CTRL bit 0 starts the 
 these phases, each with its own time-out in word cycles:
 
 #. Offset calibration with every weight at zero: the summer trim from the four slicers together,
-   then each slicer's trim until its decisions balance, then all four together with the cursor tap
-   alone at its code.
+   then each slicer's trim in turn until its decisions balance, then all four together with the
+   cursor tap alone at its code. One 16-bit population count serves every step, on one slicer's
+   half of a word at a time.
 #. Sign-sign LMS on the positive level. The cursor tap is held at code 21 of 31, the tap whose pulse
    peaks at the sampling instant is left to the search, and the others adapt on samples whose data
    matches the threshold's sign. The taps vote on eight bits of each word and leak one LSB toward
@@ -451,11 +452,15 @@ these phases, each with its own time-out in word cycles:
 #. The eye-opening search. The error slicers and the threshold DAC measure the lowest +1 level over
    a 32-word window, counting every bit of each word, and a step of two codes on one or two taps is
    kept only if that level rises.
-#. The positive and negative levels, and a shift of all four slicer trims by their midpoint.
+#. The positive and negative levels, and a shift of all four slicer trims by their midpoint, one
+   trim every other word.
 #. A short pass on the threshold, then a check of the PRBS7 checker over 64 words.
 
-STATUS names the phase that is running and, after a failure, the phase that failed. The PRBS7
-checker seeds its reference once from the stream and then runs free, so each bit error counts once,
+STATUS names the phase that is running and, after a failure, the phase that failed. When offset
+calibration stops because a code would pass its end stop, bit 11 is set as well, which tells it apart
+from the phase's time-out. A slicer trim reaches ±127 steps. The calibration time-out of 4,096
+words covers the four slicers walked in turn, each up to 127 steps of six words (four to settle and
+two to measure) and a few more for its reversals. The PRBS7 checker seeds its reference once from the stream and then runs free, so each bit error counts once,
 and a word with no ones or no zeros counts as an error.
 
 LMS votes
@@ -482,10 +487,53 @@ and a tap whose write waits goes on adding votes.
 
 The stock flow's synthesis alone (``TMPDIR=/tmp make -f $FLOW_HOME/Makefile
 DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/synth synth``) maps ``pufir_logic`` at commit
-e2f9c39 to 9,060 cells with 920 registers and 1,193 µm², against 14,697 cells, 1,158 registers and
-1,857 µm² at commit 51f5c42. The longest word-clock path of the synthesised netlist at the slow
-corner, with ideal clocks and no wires, arrives at 1,347 ps against 1,506 ps, and the gearbox's at
-373 ps in both.
+ba234fb to 8,075 cells with 761 registers and 1,048 µm², against 9,060 cells, 920 registers and
+1,193 µm² at commit 63c8fe5 and 14,697 cells at commit 51f5c42. With ``lms_adapt`` replaced by a
+module that drives nothing, the rest maps to 3,530 cells against 4,542. The table below gives each
+module's cells from the same synthesis with the hierarchy kept (``SYNTH_HIERARCHICAL=1
+SYNTH_MINIMUM_KEEP_SIZE=0``), so that a module is not merged with its neighbours. The longest
+word-clock path of the synthesised netlist, timed by OpenSTA at the slow corner with ideal clocks and
+no wires, arrives at 1,366 ps (the checker's error count) against 1,347 ps at commit 63c8fe5, and the
+gearbox's at 372 ps in both.
+
+.. list-table:: Synthesised cells by module, hierarchy kept
+   :header-rows: 1
+
+   * - Module
+     - 63c8fe5
+     - ba234fb
+   * - rx_gearbox
+     - 454
+     - 345
+   * - rx_regs
+     - 1,694
+     - 1,390
+   * - offset_cal
+     - 1,309
+     - 880
+   * - train_seq
+     - 1,388
+     - 1,304
+   * - prbs7_check
+     - 618
+     - 618
+   * - lms_adapt without eye_search
+     - 2,906
+     - 3,043
+   * - eye_search
+     - 1,801
+     - 1,794
+   * - pufir_logic's own logic
+     - 804
+     - 893
+   * - all, hierarchy kept
+     - 10,974
+     - 10,267
+
+In ``rx_gearbox`` the shift registers run free without a reset. In ``rx_regs`` each code is kept at
+its own width and the phase lengths and time-outs as log2. ``offset_cal`` walks one code at a time
+on one population count and one adder, and ``train_seq`` shifts the slicer trims one at a time on
+one subtractor. The 8-bit slicer trims add to ``pufir_logic``'s own sign-and-magnitude outputs.
 
 .. list-table:: Ports of pufir_logic
    :header-rows: 1
@@ -534,10 +582,14 @@ corner, with ideal clocks and no wires, arrives at 1,347 ps against 1,506 ps, an
      - out
      - 1 and 5 each
      - weight sign (high for positive) and magnitude
-   * - st, sd0t, se0t, sd1t, se1t
+   * - st
      - out
-     - 7 each
-     - summer and slicer trims, bit 6 the sign
+     - 7
+     - summer trim, bit 6 the sign
+   * - sd0t, se0t, sd1t, se1t
+     - out
+     - 8 each
+     - slicer trims, bit 7 the sign and bits 6..0 the magnitude
    * - ths, thb
      - out
      - 1, 6
@@ -558,7 +610,8 @@ corner, with ideal clocks and no wires, arrives at 1,347 ps against 1,506 ps, an
    * - 0x01
      - STATUS
      - 0
-     - bits 3..0 phase, 7..4 failed phase, bit 8 busy, 9 done, 10 fail
+     - bits 3..0 phase, 7..4 failed phase, bit 8 busy, 9 done, 10 fail, 11 offset calibration
+       stopped at an end stop
    * - 0x02
      - DELAY_TRIM
      - 8
@@ -578,7 +631,7 @@ corner, with ideal clocks and no wires, arrives at 1,347 ps against 1,506 ps, an
    * - 0x0A to 0x0D
      - SD0, SE0, SD1, SE1
      - 0
-     - slicer trims, −63 to 63
+     - slicer trims, −127 to 127
    * - 0x0E
      - CURSOR
      - 0x1511
@@ -596,8 +649,9 @@ corner, with ideal clocks and no wires, arrives at 1,347 ps against 1,506 ps, an
    * - 0x11 to 0x17
      - TIMEOUT_CAL, LMS_WORDS, TIMEOUT_LMS, TIMEOUT_SEARCH, TIMEOUT_LEVEL, CHECK_WORDS,
        TIMEOUT_CHECK
-     - 1024, 2048, 4096, 16384, 1024, 64, 256
-     - phase lengths and time-outs in word cycles
+     - 12, 11, 12, 14, 10, 6, 8
+     - bits 3..0 log2 of the phase length or time-out in word cycles (4,096, 2,048, 4,096,
+       16,384, 1,024, 64 and 256 after reset)
    * - 0x18
      - TRIM_RATIO
      - 19
@@ -608,7 +662,8 @@ corner, with ideal clocks and no wires, arrives at 1,347 ps against 1,506 ps, an
      - read only
 
 Every code register can be read and written at any time, and a write overrides what the
-sequencer last set.
+sequencer last set. A write past a code's range is held at its end (the delay trim takes the low
+four bits).
 
 The logic bench (``python -m pufir.logic_bench``, run once by signoff, on Icarus under cocotb)
 closes the logic's loops around the front-end model. Its cases read the front-end responses in
@@ -621,16 +676,21 @@ slicer (see that folder's README), so the codes below differ from the lane's.
    * - Case
      - Result
    * - training at tt, ss and ff
-     - done in 7,518, 7,293 and 7,860 word cycles, 0 checker errors, 0.941, 0.942 and 0.972 of
+     - done in 7,665, 9,494 and 8,642 word cycles, 0 checker errors, 0.908, 0.955 and 0.958 of
        the reference eye
-   * - calibration that cannot succeed (200 mV on one slicer)
-     - ends as failed:cal_slicers after 410 word cycles, with that trim at 63
+   * - calibration that cannot succeed (300 mV on sd0 at tt, 2 mV steps)
+     - ends as failed:cal_slicers:end_stop after 806 word cycles, with that trim at 127
+   * - 210 mV on sd0 at ss, 1.7 mV steps
+     - done in 9,735 word cycles, 0.923 of the reference eye, sd0 trim at 123, data slicers
+       −0.53 and −1.00 LSB off
+   * - −230 mV on se1 at ss, 1.7 mV steps
+     - ends as failed:cal_slicers:end_stop after 884 word cycles, with that trim at −127
    * - two start points, LMS alone
      - codes 1 LSB apart
    * - training from the best codes
-     - keeps 0.991 of their eye
+     - keeps 0.967 of their eye
    * - a tap offset shifting the summer by 20.7 mV at the final weights
-     - data slicers end −1.66 and −0.66 LSB off
+     - data slicers end −0.66 and +0.34 LSB off
    * - an all-zero stream
      - 15 errors counted over 14 words
    * - one flipped bit
@@ -638,16 +698,18 @@ slicer (see that folder's README), so the codes below differ from the lane's.
    * - reset in Icarus
      - 0 unknown output bits of 192, during reset and after
 
-The table is from the logic bench on the model at commit e2f9c39 (``signoff sim signoff/pufir.toml
-logic``, 155 CPU-seconds). In the CI run of commit 401dc9e, before the taps voted on eight bits a word, the same cases
+The table is from the logic bench on the model at commit ba234fb (``signoff sim signoff/pufir.toml
+logic``, 104 CPU-seconds). The two slicer-offset cases at ss take a trim step of 1.7 mV, which puts
+127 steps at 216 mV, so the first offset must be trimmed and the second must stop at the end stop
+before its phase times out. In the CI run of commit 401dc9e, before the taps voted on eight bits a word, the same cases
 trained in 5,699, 7,323 and 5,285 word cycles to 0.920, 0.904 and 0.885 of the reference eye, LMS
 from the two start points ended 0 LSB apart, and training from the best codes kept 0.971 of their
 eye. The engines take the gearbox's words a word cycle after the gearbox loads them (see Logic
 layout).
 
 The planted logic fault (``tests/faults/lms_error_sign.patch``, the LMS error's sign inverted) is
-caught by this bench in the sign-off run (see Planted faults). At commit e2f9c39 five of the nine
-cases fail with it (``python3 -m pufir.logic_bench`` on a patched copy).
+caught by this bench in the sign-off run (see Planted faults). At commit ba234fb seven of the
+eleven cases fail with it (``python3 -m pufir.logic_bench`` on a patched copy).
 
 On the model bench in the CI run the logic trains to 0.933, 0.975 and 0.838 of the reference eye at
 tt, ss and ff, with no code at an end stop (0.985 at ff in the run of commit a07d2fe), against 0.960, 0.936 and 0.941 in the CI run of commit

@@ -1319,6 +1319,39 @@ Search window
    words after reset, which makes training about 30 % longer. With leakage every second update, as
    after reset, the average is 0.952 (0.893 at worst).
 
+Offset calibration on one count of a masked word
+   With the slicers walked in turn, offset calibration first counted a 32-bit word chosen between the
+   data and error words, shifted by the slicer's half and masked to its bits. The flow's synthesis
+   (``make -f $FLOW_HOME/Makefile synth`` with ``flow/config.mk`` and the module as
+   ``DESIGN_NAME``, on the work before commit 5c10e21) mapped ``offset_cal`` alone to 1,090 cells, and
+   to 718 with the count taken on the data word directly, so the select and mask in front of the adder
+   tree cost about 370 cells. The count now takes the 16 bits of one slicer's half, chosen by a
+   four-way select, and ``offset_cal`` maps to 844 cells.
+
+Cursor step counting the halves word by word
+   The first single-count cursor step took sd0's bits and sd1's bits from alternate words. Those 256
+   decisions met some PRBS7 positions four times and others not at all, so the pattern alone put the
+   count anywhere from 126 to 133 against a balance of 128, and the step walked on the pattern. Training
+   at ss in the logic bench failed at noise seed 1 (eye ratio −1.53, the search a UI late) and at seeds
+   5 and 7 (level_pos time-out with LMS left near zero), where the logic before this change trained at
+   seeds 1 to 8. The step now counts eight words of sd0's bits and then eight of sd1's, which meet every
+   position twice and two more, as 256 consecutive bits do, and seeds 1 and 5 train. Seeds 7 and 9 of
+   10 still end at the level_pos time-out with LMS near zero, and the logic before this change fails
+   seed 9 the same way, so LMS at ss from the cursor alone stays fragile (``pufir.train`` at ss with
+   seeds 1 to 10 on both).
+
+Population counts of eight bits as masked trees
+   A masked adder tree maps a lone 8-bit count to 23 cells against 32 for a chain of increments, but
+   with it in the LMS votes the flow's synthesis of the whole logic grew from 8,148 to 8,372 cells
+   (commit 5c10e21 and that commit with the tree). The 8-bit count stays a chain, and the 16- and
+   32-bit counts are masked trees (58 and 128 cells alone, against 89 and 200).
+
+Time-outs compared in log2
+   With the time-out registers held as log2, passing the sequencer the exponents and comparing
+   ``phase_words >> n`` with zero gave 8,176 cells against 7,985 with the registers decoding 2^n and
+   the sequencer comparing as before (the flow's synthesis of commit f79e768 and of that commit with
+   the exponents), so the registers decode.
+
 Logic layout
 ------------
 
