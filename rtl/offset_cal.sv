@@ -42,14 +42,10 @@ module offset_cal
 
     assign active = run_summer || run_slicers || run_cursor;
 
-    // One slicer's 16 decisions are counted a word: a slicer's own over two words, each slicer's in turn
-    // over four words for the summer, and sd0's over eight words and then sd1's over eight for the
-    // cursor step. The half is numbered as the slicer is (sd0, se0, sd1, se1).
-    //
-    // The cursor step counts PRBS7 data, so its 256 decisions must meet every pattern position equally
-    // often. Eight words of even bits and then eight of odd bits meet each position twice and two more,
-    // as 256 consecutive bits do. Taking the halves in turn word by word met some positions four times
-    // and others none, so the pattern alone set the count anywhere from 126 to 133.
+    // A word counts one slicer's 16 decisions: a slicer's own over two words, each slicer in turn over
+    // four words for the summer, and sd0 then sd1 over eight words each for the cursor step. The cursor
+    // step takes its halves in blocks because alternate words meet some PRBS7 positions four times and
+    // others never, which moved its count of 256 by up to five on the pattern alone.
     assign half = run_slicers ? slicer : run_summer ? window_words[1:0] : {window_words[3], 1'b0};
 
     always_comb begin
