@@ -145,8 +145,8 @@ module pufir_logic
     // training follows the locked PRBS reference, so data slicer errors in a half-open eye do not steer it
     assign training_data = locked ? predicted : data_word;
 
-    // sign and magnitude, weights at zero while calibrating (the cursor alone in its last step)
-    // the sign in bit 7 and the magnitude below it, which the narrower codes take in part
+    // sign and magnitude with the sign in bit 7, weights at zero while calibrating (the cursor alone in
+    // its last step)
     function automatic logic [CODE_BITS-1:0] sign_magnitude(input logic signed [CODE_BITS-1:0] value);
         return value < 0 ? {1'b0, 7'(-value)} : {1'b1, value[6:0]};
     endfunction
