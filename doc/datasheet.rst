@@ -442,8 +442,9 @@ After reset the codes hold their register values. Setting CTRL bit 0 starts the 
 these phases, each with its own time-out in word cycles:
 
 #. Offset calibration with every weight at zero: the summer trim from the four slicers together,
-   then each slicer's trim until its decisions balance, then all four together with the cursor tap
-   alone at its code.
+   then each slicer's trim in turn until its decisions balance, then all four together with the
+   cursor tap alone at its code. One 16-bit population count serves every step, on one slicer's
+   half of a word at a time.
 #. Sign-sign LMS on the positive level. The cursor tap is held at code 21 of 31, the tap whose pulse
    peaks at the sampling instant is left to the search, and the others adapt one a word in turn on
    samples whose data matches the threshold's sign. Each leaks one LSB toward zero on every 2^L-th
@@ -451,11 +452,15 @@ these phases, each with its own time-out in word cycles:
 #. The eye-opening search. The error slicers and the threshold DAC measure the lowest +1 level over
    a 32-word window, counting 127 bits of every 128, and a step of two codes on one or two taps is
    kept only if the count of +1 samples under the threshold falls.
-#. The positive and negative levels, and a shift of all four slicer trims by their midpoint.
+#. The positive and negative levels, and a shift of all four slicer trims by their midpoint, one
+   trim every other word.
 #. A short pass on the threshold, then a check of the PRBS7 checker over 64 words.
 
-STATUS names the phase that is running and, after a failure, the phase that failed. The PRBS7
-checker seeds its reference once from the stream and then runs free, so each bit error counts once,
+STATUS names the phase that is running and, after a failure, the phase that failed. When offset
+calibration stops because a code would pass its end stop, bit 11 is set as well, which tells it apart
+from the phase's time-out. A slicer trim reaches ±127 steps. The calibration time-out of 4,096
+words covers the four slicers walked in turn, each up to 127 steps of six words (four to settle and
+two to measure) and a few more for its reversals. The PRBS7 checker seeds its reference once from the stream and then runs free, so each bit error counts once,
 and a word with no ones or no zeros counts as an error.
 
 LMS votes
@@ -505,59 +510,66 @@ w2 and w3 at tt, 15.9 for w2 at ss, and 16.4 and 26.2 at ff (commit dbd4d2f), so
 takes at most about 870 words, under half of LMS_WORDS. w4 moves only 4 to 6 LSB and reads 91 to 164
 words per LSB.
 
-The synthesised cells of each module, each synthesised alone as the top by the stock flow's own
-synthesis on asap7 (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/flow/config.mk
-DESIGN_NAME=MODULE synth``), are in the table below. A module alone keeps logic that the whole
-design's flattened synthesis shares or removes, so the column sums to more than the whole.
+The stock flow's synthesis with the hierarchy kept (``TMPDIR=/tmp make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/synth SYNTH_HIERARCHICAL=1
+SYNTH_MINIMUM_KEEP_SIZE=0 synth``) gives each module's cells in the table below, so that a module is
+not merged with its neighbours. The flattened count is the flow bench's own synthesis. At commit
+63c8fe5 ``lms_adapt`` and ``eye_search`` took 4,707 of the 10,974 cells. The adaptation now serves
+one tap a word on eight bits and shares one population count with the search, and the other modules
+keep each code at its own width, keep the time-outs as log2 and walk the slicers one at a time.
 
-.. list-table:: Synthesised cells a module (stock flow, asap7, slow corner)
+.. list-table:: Synthesised cells by module, hierarchy kept
    :header-rows: 1
 
    * - Module
-     - Cells, commit 63c8fe5
-     - Registers, commit 63c8fe5
-     - Cells, commit f4c9945
-     - Cells, commit dbd4d2f
+     - 63c8fe5
+     - ba234fb
+     - MERGED
    * - rx_gearbox
      - 454
-     - 117
-     - unchanged
-     - unchanged
-   * - offset_cal
-     - 1,434
-     - 67
-     - unchanged
-     - unchanged
-   * - lms_adapt, with eye_search
-     - 4,793
-     - 289
-     - 4,499
-     - 2,260
-   * - eye_search alone
-     - 1,820
-     - 127
-     - 1,612
-     - 816
-   * - train_seq
-     - 1,405
-     - 78
-     - unchanged
-     - 1,386 (commit bb91562)
-   * - prbs7_check
-     - 626
-     - 41
-     - unchanged
-     - unchanged
+     - 345
+     - 345
    * - rx_regs
-     - 1,688
-     - 265
-     - unchanged
-     - unchanged
-   * - pufir_logic, flattened
+     - 1,694
+     - 1,390
+     - 1,381
+   * - offset_cal
+     - 1,309
+     - 880
+     - 855
+   * - train_seq
+     - 1,388
+     - 1,304
+     - 1,350
+   * - prbs7_check
+     - 618
+     - 618
+     - 618
+   * - lms_adapt without eye_search
+     - 2,906
+     - 3,043
+     - 1,604
+   * - eye_search
+     - 1,801
+     - 1,794
+     - 693
+   * - pufir_logic's own logic
+     - 804
+     - 893
+     - 893
+   * - all, hierarchy kept
+     - 10,974
+     - 10,267
+     - 7,739
+   * - pufir_logic, flattened (flow bench)
      - 9,060
-     -
-     - 9,461
-     - 7,222
+     - 8,075
+     - FLAT
+
+In ``rx_gearbox`` the shift registers run free without a reset. In ``rx_regs`` each code is kept at
+its own width and the phase lengths and time-outs as log2. ``offset_cal`` walks one code at a time
+on one population count and one adder, and ``train_seq`` shifts the slicer trims one at a time on
+one subtractor. The 8-bit slicer trims add to ``pufir_logic``'s own sign-and-magnitude outputs.
 
 .. list-table:: Ports of pufir_logic
    :header-rows: 1
@@ -606,10 +618,14 @@ design's flattened synthesis shares or removes, so the column sums to more than 
      - out
      - 1 and 5 each
      - weight sign (high for positive) and magnitude
-   * - st, sd0t, se0t, sd1t, se1t
+   * - st
      - out
-     - 7 each
-     - summer and slicer trims, bit 6 the sign
+     - 7
+     - summer trim, bit 6 the sign
+   * - sd0t, se0t, sd1t, se1t
+     - out
+     - 8 each
+     - slicer trims, bit 7 the sign and bits 6..0 the magnitude
    * - ths, thb
      - out
      - 1, 6
@@ -630,7 +646,8 @@ design's flattened synthesis shares or removes, so the column sums to more than 
    * - 0x01
      - STATUS
      - 0
-     - bits 3..0 phase, 7..4 failed phase, bit 8 busy, 9 done, 10 fail
+     - bits 3..0 phase, 7..4 failed phase, bit 8 busy, 9 done, 10 fail, 11 offset calibration
+       stopped at an end stop
    * - 0x02
      - DELAY_TRIM
      - 8
@@ -650,7 +667,7 @@ design's flattened synthesis shares or removes, so the column sums to more than 
    * - 0x0A to 0x0D
      - SD0, SE0, SD1, SE1
      - 0
-     - slicer trims, −63 to 63
+     - slicer trims, −127 to 127
    * - 0x0E
      - CURSOR
      - 0x1511
@@ -668,8 +685,9 @@ design's flattened synthesis shares or removes, so the column sums to more than 
    * - 0x11 to 0x17
      - TIMEOUT_CAL, LMS_WORDS, TIMEOUT_LMS, TIMEOUT_SEARCH, TIMEOUT_LEVEL, CHECK_WORDS,
        TIMEOUT_CHECK
-     - 1024, 2048, 4096, 16384, 1024, 64, 256
-     - phase lengths and time-outs in word cycles
+     - 12, 11, 12, 14, 10, 6, 8
+     - bits 3..0 log2 of the phase length or time-out in word cycles (4,096, 2,048, 4,096,
+       16,384, 1,024, 64 and 256 after reset)
    * - 0x18
      - TRIM_RATIO
      - 19
@@ -680,7 +698,8 @@ design's flattened synthesis shares or removes, so the column sums to more than 
      - read only
 
 Every code register can be read and written at any time, and a write overrides what the
-sequencer last set.
+sequencer last set. A write past a code's range is held at its end (the delay trim takes the low
+four bits).
 
 The logic bench (``python -m pufir.logic_bench``, run once by signoff, on Icarus under cocotb)
 closes the logic's loops around the front-end model. Its cases read the front-end responses in
@@ -693,17 +712,21 @@ slicer (see that folder's README), so the codes below differ from the lane's.
    * - Case
      - Result
    * - training at tt, ss and ff
-     - tt and ff done in 10,185 and 8,914 word cycles, 0 checker errors, 0.970 and 0.956 of the
-       reference eye; ss fails (failed:level_pos after 3,180 word cycles, see the design notes,
-       PRBS checker locked a bit late at ss)
-   * - calibration that cannot succeed (200 mV on one slicer)
-     - ends as failed:cal_slicers after 410 word cycles, with that trim at 63
+     - done in 6,860, 5,856 and 7,162 word cycles, 0 checker errors, 0.916, 0.890 and 0.974 of
+       the reference eye
+   * - calibration that cannot succeed (300 mV on sd0 at tt, 2 mV steps)
+     - ends as failed:cal_slicers:end_stop after 806 word cycles, with that trim at 127
+   * - 210 mV on sd0 at ss, 1.7 mV steps
+     - done in 6,278 word cycles, 0.948 of the reference eye, sd0 trim at 123, data slicers
+       −0.53 and −1.00 LSB off
+   * - −230 mV on se1 at ss, 1.7 mV steps
+     - ends as failed:cal_slicers:end_stop after 884 word cycles, with that trim at −127
    * - two start points, LMS alone
-     - codes 2 LSB apart
+     - fails, codes 1 LSB apart but w2 at its end stop of −31 from both
    * - training from the best codes
-     - keeps 0.966 of their eye
+     - keeps 0.975 of their eye
    * - a tap offset shifting the summer by 20.7 mV at the final weights
-     - data slicers end −1.66 and −0.66 LSB off
+     - data slicers end −0.66 and +0.34 LSB off
    * - an all-zero stream
      - 15 errors counted over 14 words
    * - one flipped bit
@@ -714,10 +737,12 @@ slicer (see that folder's README), so the codes below differ from the lane's.
    * - reset in Icarus
      - 0 unknown output bits of 192, during reset and after
 
-The table is from the logic bench on the model at commit f4c9945 (``signoff sim signoff/pufir.toml
-logic``), with one failed case of ten, so the row logic_failures is missed on this commit. Before
-the taps were served in turn (commit e2f9c39) every case passed, training took 7,518, 7,293 and
-7,860 word cycles to 0.941, 0.942 and 0.972 of the reference eye, LMS from the two start points
+The table is from the logic bench on the model at the commit that joins the slicer trims of sign
+and 7-bit magnitude with the taps served in turn (``signoff sim signoff/pufir.toml logic``, 99
+CPU-seconds). The two slicer-offset cases at ss take a trim step of 1.7 mV, which puts 127 steps at
+216 mV, so the first offset must be trimmed and the second must stop at the end stop before its
+phase times out. Before the taps were served in turn (commit e2f9c39) training took 7,518, 7,293
+and 7,860 word cycles to 0.941, 0.942 and 0.972 of the reference eye, LMS from the two start points
 ended 1 LSB apart, and training from the best codes kept 0.991 of their eye.
 
 In the CI run of commit 401dc9e, before the taps voted on eight bits a word, the same cases
@@ -727,8 +752,8 @@ eye. The engines take the gearbox's words a word cycle after the gearbox loads t
 layout).
 
 The planted logic fault (``tests/faults/lms_error_sign.patch``, the LMS error's sign inverted) is
-caught by this bench in the sign-off run (see Planted faults). At commit e2f9c39 five of the nine
-cases fail with it (``python3 -m pufir.logic_bench`` on a patched copy).
+caught by this bench in the sign-off run (see Planted faults). At commit ba234fb seven of the
+eleven cases fail with it (``python3 -m pufir.logic_bench`` on a patched copy).
 
 On the model bench in the CI run the logic trains to 0.933, 0.975 and 0.838 of the reference eye at
 tt, ss and ff, with no code at an end stop (0.985 at ff in the run of commit a07d2fe), against 0.960, 0.936 and 0.941 in the CI run of commit

@@ -23,7 +23,7 @@ PHASES = {1: "cal_summer", 2: "cal_slicers", 3: "lms", 4: "search", 5: "level_po
 
 # code_pins in the testbench, most significant field first
 PIN_FIELDS = ([("delay_trim", 4)] + [(f"w{tap}", 6) for tap in range(deck.TAPS)]
-              + [("summer_trim", 7), ("threshold", 7)] + [(name, 7) for name in deck.SLICERS])
+              + [("summer_trim", 7), ("threshold", 7)] + [(name, 8) for name in deck.SLICERS])
 
 
 def decode_pins(value):
@@ -132,7 +132,9 @@ def status_name(status):
     if status & (1 << 9):
         return "done"
     if status & (1 << 10):
-        return "failed:" + PHASES.get((status >> 4) & 0xF, "unknown")
+        # bit 11: offset calibration stopped at an end stop, not at its phase's time-out
+        stop = ":end_stop" if status & (1 << 11) else ""
+        return "failed:" + PHASES.get((status >> 4) & 0xF, "unknown") + stop
     return "running:" + PHASES.get(status & 0xF, "idle")
 
 
@@ -267,3 +269,15 @@ async def votes_job(dut):
                                 hits=adaptation.level_hits.value.to_unsigned(),
                                 vote=adaptation.tap_vote.value.to_signed()))
     _finish(records)
+
+
+@cocotb.test()
+async def codes_job(dut):
+    """Codes written on the bus, as the pins and the bus then give them back."""
+    job = _job()
+    bench = Bench(dut)
+    bench.stream = lambda position: (np.zeros(32), np.zeros(32))
+    await bench.reset()
+    await bench.write_codes(job["codes"])
+    await bench.word()
+    _finish(dict(pins=bench.read_codes(), bus=await bench.read_codes_by_bus()))

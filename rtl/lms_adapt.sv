@@ -25,13 +25,12 @@ module lms_adapt
     input  logic [2:0]  search_passes,
     input  logic [31:0] data_word,
     input  logic [31:0] error_word,
-    input  logic [CODE_BUS-1:0]   codes,
-    output logic [CODE_COUNT-1:0] code_we,
-    output logic [CODE_BUS-1:0]   code_out,
+    input  logic [CODE_BUS-1:0] codes,
+    output logic [CODES-1:0]    code_we,
+    output logic [CODE_BUS-1:0] code_out,
     output logic        done,
     output logic [15:0] search_steps
 );
-    localparam int THRESHOLD = 7;
     localparam int LEVEL_TOP = 63;
     localparam int WEIGHT_TOP = 31;
     localparam int LEVEL_REVERSALS = 8;
@@ -289,12 +288,12 @@ module lms_adapt
         for (int k = 0; k < 5; k++)
             code_we[1 + k] = write && !to_level && tap == 3'(k) && !(run_search && outside);
         code_we[THRESHOLD] = write && to_level;
-        code_out = {CODE_COUNT{value}};
+        code_out = {CODES{value}};
     end
 
     eye_search search (
         .clk, .rst_n, .run(run_search), .cursor_tap, .search_window, .search_passes,
-        .word_hits(level_hits_r), .level(code_of(codes, THRESHOLD)), .refused,
+        .word_hits(level_hits_r), .level(7'(code_of(codes, THRESHOLD))), .refused,
         .move(search_move), .move_level(search_to_level), .move_tap(search_tap), .move_down(search_down),
         .drop_last, .done(search_done), .steps(search_steps)
     );

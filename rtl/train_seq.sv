@@ -3,7 +3,9 @@
 // levels with a shift of all four slicer trims by their midpoint, the eye-opening search, the levels and
 // shift again, a short level pass and a PRBS check. Each phase has a time-out in word cycles, and a
 // failure stops the sequence with that phase named in the status.
-module train_seq (
+module train_seq
+    import common_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
@@ -21,7 +23,7 @@ module train_seq (
     input  logic [15:0] timeout_level,
     input  logic [15:0] check_words,
     input  logic [15:0] timeout_check,
-    input  logic [83:0] codes,
+    input  logic [CODE_BUS-1:0] codes,
     input  logic        cal_done,
     input  logic        cal_fail,
     input  logic        adapt_done,
@@ -40,8 +42,8 @@ module train_seq (
     output logic        hold_others,
     output logic        check_restart,
     output logic        acquire,
-    output logic [11:0] code_we,
-    output logic [83:0] code_out,
+    output logic [CODES-1:0]    code_we,
+    output logic [CODE_BUS-1:0] code_out,
     output logic [15:0] status,
     output logic [6:0]  level_pos,
     output logic [6:0]  level_neg,
@@ -50,7 +52,6 @@ module train_seq (
     localparam logic [3:0] IDLE = 4'd0, CAL_SUMMER = 4'd1, CAL_SLICERS = 4'd2, LMS = 4'd3, SEARCH = 4'd4,
         LEVEL_POS = 4'd5, LEVEL_NEG = 4'd6, TRIM_SHIFT = 4'd7, FINAL = 4'd8, CHECK = 4'd9, DONE = 4'd10,
         CAL_CURSOR = 4'd11;
-    localparam int THRESHOLD = 7, FIRST_SLICER = 8;
 
     logic [15:0] phase_words;
     logic [15:0] limit;
@@ -59,13 +60,13 @@ module train_seq (
     logic        busy;
     logic        searched;
     logic [3:0]  phase;
-    logic        write_cursor, write_sampled, write_negative, write_shift;
-    logic signed [6:0] sampled_code;
+    logic        write_cursor, write_sampled, write_negative, write_shift, write_trim;
+    logic signed [CODE_BITS-1:0] sampled_code;
     logic signed [16:0] product;
-    logic [3:0]  product_bits;
+    logic [4:0]  product_bits;
     logic signed [7:0] midpoint_twice;
     logic signed [8:0] shift;
-    logic signed [9:0] shifted [4];
+    logic signed [9:0] shifted;
 
     always_comb
         case (phase)
@@ -104,6 +105,7 @@ module train_seq (
             write_sampled  <= 1'b0;
             write_negative <= 1'b0;
             write_shift    <= 1'b0;
+            write_trim     <= 1'b0;
             product        <= '0;
             product_bits   <= '0;
             level_pos     <= '0;
@@ -114,6 +116,7 @@ module train_seq (
             write_sampled  <= 1'b0;
             write_negative <= 1'b0;
             write_shift    <= 1'b0;
+            write_trim     <= 1'b0;
             check_restart  <= 1'b0;
             entering       <= 1'b0;
             if (busy && word_count != 16'hffff)
@@ -141,7 +144,7 @@ module train_seq (
                     // two stop short of the end stop.
                     LMS: begin
                         write_cursor  <= 1'b1;
-                        write_sampled <= sampled_tap != cursor_tap && sampled_code == 7'sd0;
+                        write_sampled <= sampled_tap != cursor_tap && sampled_code == '0;
                         check_restart <= 1'b1;
                     end
                     // the threshold's sign bit turns over
@@ -172,34 +175,34 @@ module train_seq (
                         end
                     LEVEL_POS:
                         if (adapt_done) begin
-                            level_pos <= codes[7 * THRESHOLD +: 7];
+                            level_pos <= 7'(code_of(codes, THRESHOLD));
                             next(LEVEL_NEG);
                         end
                     LEVEL_NEG:
                         if (adapt_done) begin
-                            level_neg <= codes[7 * THRESHOLD +: 7];
+                            level_neg <= 7'(code_of(codes, THRESHOLD));
                             next(TRIM_SHIFT);
                         end
-                    // the product takes one ratio bit a word, most significant first, and then the trims move
+                    // The product takes one ratio bit a word, most significant first. Then the trims move one
+                    // every other word, and a trim that would pass its end stop fails the phase, whatever
+                    // the trims before it did.
                     TRIM_SHIFT:
-                        if (product_bits != 4'd8) begin
+                        if (product_bits < 5'd8) begin
                             logic ratio_bit;
                             ratio_bit     = trim_ratio[3'd7 - 3'(product_bits)];
                             product      <= (product <<< 1) + (ratio_bit ? 17'(midpoint_twice) : 17'sd0);
-                            product_bits <= product_bits + 4'd1;
-                        end else begin
-                            logic overflow;
-                            overflow = 1'b0;
-                            for (int i = 0; i < 4; i++)
-                                if (shifted[i] > 10'sd63 || shifted[i] < -10'sd63)
-                                    overflow = 1'b1;
-                            if (overflow) begin
+                            product_bits <= product_bits + 5'd1;
+                        end else if (product_bits < 5'd16) begin
+                            if (!product_bits[0] && (shifted > 10'sd127 || shifted < -10'sd127)) begin
                                 failed <= phase;
                                 phase  <= IDLE;
                             end else begin
-                                write_shift <= 1'b1;
-                                next(searched ? FINAL : SEARCH);
+                                write_trim   <= !product_bits[0];
+                                product_bits <= product_bits + 5'd1;
                             end
+                        end else begin
+                            write_shift <= 1'b1;
+                            next(searched ? FINAL : SEARCH);
                         end
                     FINAL:
                         if (adapt_done) next(CHECK);
@@ -221,17 +224,24 @@ module train_seq (
     assign midpoint_twice = 8'($signed(level_pos)) + 8'($signed(level_neg));
     assign shift = 9'((product + 17'sd16) >>> 5);
 
-    always_comb
-        for (int i = 0; i < 4; i++)
-            shifted[i] = 10'($signed(codes[7 * (FIRST_SLICER + i) +: 7])) - 10'(shift);
+    always_comb begin
+        logic signed [CODE_BITS-1:0] trim;
+        case (product_bits[2:1])
+            2'd0:    trim = code_of(codes, FIRST_SLICER);
+            2'd1:    trim = code_of(codes, FIRST_SLICER + 1);
+            2'd2:    trim = code_of(codes, FIRST_SLICER + 2);
+            default: trim = code_of(codes, FIRST_SLICER + 3);
+        endcase
+        shifted = 10'(trim) - 10'(shift);
+    end
 
     always_comb
         case (sampled_tap)
-            3'd0:    sampled_code = codes[7 +: 7];
-            3'd1:    sampled_code = codes[14 +: 7];
-            3'd2:    sampled_code = codes[21 +: 7];
-            3'd3:    sampled_code = codes[28 +: 7];
-            default: sampled_code = codes[35 +: 7];
+            3'd0:    sampled_code = code_of(codes, FIRST_WEIGHT);
+            3'd1:    sampled_code = code_of(codes, FIRST_WEIGHT + 1);
+            3'd2:    sampled_code = code_of(codes, FIRST_WEIGHT + 2);
+            3'd3:    sampled_code = code_of(codes, FIRST_WEIGHT + 3);
+            default: sampled_code = code_of(codes, FIRST_WEIGHT + 4);
         endcase
 
     // writes go out the cycle after their decision
@@ -239,17 +249,17 @@ module train_seq (
         code_we  = '0;
         code_out = '0;
         for (int k = 0; k < 5; k++) begin
-            code_we[1 + k]             = (write_cursor && cursor_tap == 3'(k))
-                                       || (write_sampled && sampled_tap == 3'(k));
-            code_out[7 * (1 + k) +: 7] = (write_sampled && sampled_tap == 3'(k)) ? 7'({cursor_code[4:1], 1'b0})
-                                                                                 : 7'(cursor_code);
+            code_we[1 + k] = (write_cursor && cursor_tap == 3'(k)) || (write_sampled && sampled_tap == 3'(k));
+            code_out[CODE_BITS * (1 + k) +: CODE_BITS] = (write_sampled && sampled_tap == 3'(k))
+                                                       ? CODE_BITS'({cursor_code[4:1], 1'b0})
+                                                       : CODE_BITS'(cursor_code);
         end
         code_we[THRESHOLD] = write_negative || write_shift;
-        code_out[7 * THRESHOLD +: 7] = write_negative ? -$signed(level_pos)
-                                     : 7'((8'($signed(level_pos)) - 8'($signed(level_neg))) >>> 1);
+        code_out[CODE_BITS * THRESHOLD +: CODE_BITS] = write_negative ? CODE_BITS'(-$signed(level_pos))
+                                     : CODE_BITS'(7'((8'($signed(level_pos)) - 8'($signed(level_neg))) >>> 1));
         for (int i = 0; i < 4; i++) begin
-            code_we[FIRST_SLICER + i]             = write_shift;
-            code_out[7 * (FIRST_SLICER + i) +: 7] = 7'(shifted[i]);
+            code_we[FIRST_SLICER + i] = write_trim && product_bits[2:1] == 2'(i);
+            code_out[CODE_BITS * (FIRST_SLICER + i) +: CODE_BITS] = CODE_BITS'(shifted);
         end
     end
 
