@@ -94,12 +94,16 @@ module rx_regs
             sampled_tap      <= 3'd1;
             cursor_code      <= 5'd21;
             lms_step         <= 3'd1;
-            tap_decimation   <= 4'd3;
+            // Votes of 2^2 let the sign leak settle the three adaptive taps within the LMS phase.
+            // Half-UI taps leave LMS a valley of equal solutions, and at 2^3 the leak crossed it too
+            // slowly for two start points to meet.
+            tap_decimation   <= 4'd2;
             level_decimation <= 4'd4;
             leak_shift       <= 4'd1;
             search_window    <= 8'd32;
             search_step      <= 3'd2;
-            search_passes    <= 3'd2;
+            // three passes, because the search raises the sampled tap from half the cursor's code
+            search_passes    <= 3'd3;
             skip_search      <= 1'b0;
             trim_ratio       <= 8'd19;
             // Offset calibration walks the four slicers in turn, each up to 127 steps of six words
@@ -107,8 +111,8 @@ module rx_regs
             // words, so its time-out is 2^12.
             length_log2[0] <= 4'd12;
             // A served tap votes on 8 bits every third word (every fifth with four taps served). The
-            // logic bench measured 16 to 28 words per LSB on the taps that travel (w2, w3) at tt, ss
-            // and ff, so full scale (31 LSB) takes at most about 870 words, and twice that is 1,740.
+            // logic bench measured 9.4 to 18.4 words per LSB on w2, the tap that travels, at tt, ss
+            // and ff, so full scale (31 LSB) takes at most about 570 words, and twice that is 1,140.
             // The LMS phase is 2^11 words and its time-out twice that.
             length_log2[1] <= 4'd11;
             length_log2[2] <= 4'd12;

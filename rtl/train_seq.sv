@@ -140,8 +140,9 @@ module train_seq
                         write_cursor <= 1'b1;
                     // With the cursor alone the decisions fall halfway between two bits when the sampled
                     // tap is another, and the checker can lock onto the pattern a bit off. A sampled
-                    // tap at zero starts at the cursor's code made even, so that the search's steps of
-                    // two stop short of the end stop.
+                    // tap at zero starts at half the cursor's code made even. At the cursor's own code
+                    // the post-cursor that LMS cancels needs w2 past its end stop, and the even start
+                    // keeps the search's steps of two short of the end stop.
                     LMS: begin
                         write_cursor  <= 1'b1;
                         write_sampled <= sampled_tap != cursor_tap && sampled_code == '0;
@@ -251,7 +252,7 @@ module train_seq
         for (int k = 0; k < 5; k++) begin
             code_we[1 + k] = (write_cursor && cursor_tap == 3'(k)) || (write_sampled && sampled_tap == 3'(k));
             code_out[CODE_BITS * (1 + k) +: CODE_BITS] = (write_sampled && sampled_tap == 3'(k))
-                                                       ? CODE_BITS'({cursor_code[4:1], 1'b0})
+                                                       ? CODE_BITS'({cursor_code[4:2], 1'b0})
                                                        : CODE_BITS'(cursor_code);
         end
         code_we[THRESHOLD] = write_negative || write_shift;
