@@ -479,13 +479,17 @@ sampled tap, or the shared sign of the two decisions around a half-UI offset, an
 decisions differ does not vote. Both lie at most two UIs from the voting bits, so they are in the
 same word. Each served tap keeps its own 9-bit running vote sum and 3-bit update count between its
 turns, and moves one step when its sum reaches 2^D, where D is the tap decimation in the LMS
-register. On every 2^L-th update the weight first moves one LSB toward zero. A decimation above 7
-acts as 7, for the level too. L runs from 0 to 3, and 4 to 15 turn leakage off.
+register (2 after reset). On every 2^L-th update the weight first moves one LSB toward zero. A
+decimation above 7 acts as 7, for the level too. L runs from 0 to 3, and 4 to 15 turn leakage off.
 
-As LMS starts, the sequencer writes a sampled tap that it finds at zero to the cursor's code made
-even (20 after reset), so that the search's steps of two stop at 30. With
-the cursor alone the decisions would sit halfway between two bits whenever the sampled tap is
-another tap, and the checker could lock onto the pattern a bit off.
+As LMS starts, the sequencer writes a sampled tap that it finds at zero to half the cursor's code
+made even (10 after reset). With the cursor alone the decisions would sit halfway between two bits
+whenever the sampled tap is another tap, and the checker could lock onto the pattern a bit off. The
+taps at half-UI spacing leave LMS a valley of solutions that all cancel the same post-cursor, and
+the leak settles it where the weights' magnitudes sum lowest, which puts most of the correction on
+w2. From the cursor's own code (20) that needs w2 past −31, so LMS would end on its end stop. From
+10 it ends at −23 from either start point. The search then raises the sampled tap in steps of two,
+so it stops at 30, and it takes three passes to do so.
 
 The level votes on every bit of every word, because every tap's error sign is read against it. It
 counts the samples of the threshold's sign that land beyond the threshold and takes twice that count
@@ -505,10 +509,10 @@ misses is a count of 64 a group. A candidate moves its one or two taps one write
 refused one is moved back the same way.
 
 The LMS phase stays at 2,048 words with TIMEOUT_LMS at twice it. The logic bench prints each tap's
-measured words per LSB over the first half of its travel in the LMS phase: 16.6 and 27.7 words for
-w2 and w3 at tt, 15.9 for w2 at ss, and 16.4 and 26.2 at ff (commit dbd4d2f), so full scale (31 LSB)
-takes at most about 870 words, under half of LMS_WORDS. w4 moves only 4 to 6 LSB and reads 91 to 164
-words per LSB.
+measured words per LSB over the first half of its travel in the LMS phase, for taps that travel 4 LSB
+or more: 9.4, 18.4 and 9.6 words for w2 at tt, ss and ff (commit d0714cb), so full scale (31 LSB)
+takes at most about 570 words, under a third of LMS_WORDS. w3 and w4 move less than 4 LSB in the
+LMS phase.
 
 The stock flow's synthesis with the hierarchy kept (``TMPDIR=/tmp make -f $FLOW_HOME/Makefile
 DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/synth SYNTH_HIERARCHICAL=1
@@ -524,7 +528,7 @@ keep each code at its own width, keep the time-outs as log2 and walk the slicers
    * - Module
      - 63c8fe5
      - ba234fb
-     - MERGED
+     - a1f2b2f
    * - rx_gearbox
      - 454
      - 345
@@ -564,7 +568,7 @@ keep each code at its own width, keep the time-outs as log2 and walk the slicers
    * - pufir_logic, flattened (flow bench)
      - 9,060
      - 8,075
-     - FLAT
+     - 6,271
 
 In ``rx_gearbox`` the shift registers run free without a reset. In ``rx_regs`` each code is kept at
 its own width and the phase lengths and time-outs as log2. ``offset_cal`` walks one code at a time
@@ -674,13 +678,13 @@ one subtractor. The 8-bit slicer trims add to ``pufir_logic``'s own sign-and-mag
      - bits 2..0 held tap, 6..4 sampled tap, 12..8 cursor code
    * - 0x0F
      - LMS
-     - 0x1431
+     - 0x1421
      - bits 2..0 step, 7..4 log2 of the tap decimation in votes, 11..8 log2 of the level
        decimation in word votes (each 0 to 7, more acts as 7), 15..12 leakage shift L (a leak every
        2^L updates of a tap, 8 and more for none)
    * - 0x10
      - SEARCH
-     - 0x2220
+     - 0x3220
      - bits 7..0 window in words (more than 127 acts as 127), 10..8 step, 14..12 passes
    * - 0x11 to 0x17
      - TIMEOUT_CAL, LMS_WORDS, TIMEOUT_LMS, TIMEOUT_SEARCH, TIMEOUT_LEVEL, CHECK_WORDS,
@@ -712,21 +716,21 @@ slicer (see that folder's README), so the codes below differ from the lane's.
    * - Case
      - Result
    * - training at tt, ss and ff
-     - done in 6,860, 5,856 and 7,162 word cycles, 0 checker errors, 0.916, 0.890 and 0.974 of
+     - done in 10,524, 12,541 and 9,726 word cycles, 0 checker errors, 0.960, 0.946 and 0.906 of
        the reference eye
    * - calibration that cannot succeed (300 mV on sd0 at tt, 2 mV steps)
      - ends as failed:cal_slicers:end_stop after 806 word cycles, with that trim at 127
    * - 210 mV on sd0 at ss, 1.7 mV steps
-     - done in 6,278 word cycles, 0.948 of the reference eye, sd0 trim at 123, data slicers
+     - done in 11,210 word cycles, 0.894 of the reference eye, sd0 trim at 123, data slicers
        −0.53 and −1.00 LSB off
    * - −230 mV on se1 at ss, 1.7 mV steps
      - ends as failed:cal_slicers:end_stop after 884 word cycles, with that trim at −127
    * - two start points, LMS alone
-     - fails, codes 1 LSB apart but w2 at its end stop of −31 from both
+     - codes 1 LSB apart, w2 at −23 from both
    * - training from the best codes
-     - keeps 0.975 of their eye
+     - keeps 0.995 of their eye
    * - a tap offset shifting the summer by 20.7 mV at the final weights
-     - data slicers end −0.66 and +0.34 LSB off
+     - data slicers end −0.63 and +0.37 LSB off
    * - an all-zero stream
      - 15 errors counted over 14 words
    * - one flipped bit
@@ -737,9 +741,8 @@ slicer (see that folder's README), so the codes below differ from the lane's.
    * - reset in Icarus
      - 0 unknown output bits of 192, during reset and after
 
-The table is from the logic bench on the model at the commit that joins the slicer trims of sign
-and 7-bit magnitude with the taps served in turn (``signoff sim signoff/pufir.toml logic``, 99
-CPU-seconds). The two slicer-offset cases at ss take a trim step of 1.7 mV, which puts 127 steps at
+The table is from the logic bench on the model at commit d0714cb (``signoff sim signoff/pufir.toml
+logic``, 111 CPU-seconds). The two slicer-offset cases at ss take a trim step of 1.7 mV, which puts 127 steps at
 216 mV, so the first offset must be trimmed and the second must stop at the end stop before its
 phase times out. Before the taps were served in turn (commit e2f9c39) training took 7,518, 7,293
 and 7,860 word cycles to 0.941, 0.942 and 0.972 of the reference eye, LMS from the two start points
@@ -752,8 +755,13 @@ eye. The engines take the gearbox's words a word cycle after the gearbox loads t
 layout).
 
 The planted logic fault (``tests/faults/lms_error_sign.patch``, the LMS error's sign inverted) is
-caught by this bench in the sign-off run (see Planted faults). At commit ba234fb seven of the
-eleven cases fail with it (``python3 -m pufir.logic_bench`` on a patched copy).
+caught by this bench in the sign-off run (see Planted faults). At commit d0714cb six of the
+twelve cases fail with it (``signoff sim signoff/pufir.toml logic`` on a patched copy).
+
+On the model bench at commit d0714cb (``signoff sim signoff/pufir.toml model --corner C``) the logic
+trains to 0.968, 0.964 and 0.970 of the reference eye at tt, ss and ff in 11,644, 8,646 and 9,515
+word cycles, with no code at an end stop (w2 at −29, −30 and −28), and the model's eye is 34.4, 27.8
+and 34.5 mV. The bench took 145, 140 and 190 CPU-seconds a corner with its block decks.
 
 On the model bench in the CI run the logic trains to 0.933, 0.975 and 0.838 of the reference eye at
 tt, ss and ff, with no code at an end stop (0.985 at ff in the run of commit a07d2fe), against 0.960, 0.936 and 0.941 in the CI run of commit
@@ -897,6 +905,15 @@ routing cut that stage from 16.8 to 8.0 (design notes, Detailed routing time).
      - detailed routing (56.7), fill, final report
      - 60.4
 
+The flow bench on commit a1f2b2f (``signoff sim signoff/pufir.toml flow``), the joined logic before
+its reset values changed, synthesised 6,271 cells and routed 7,502 cells of 894 µm² at a floorplan
+density of 0.53, with no global-route overflow and no route violations. Its slacks were 120.94 and
+54.58 ps (setup and hold) at the slow corner and 173.68 and 23.37 ps at the fast corner, and the
+routed netlist was proved equivalent to the synthesised one. Its steps took 30.7 CPU-minutes, 24.7 of
+them in the detailed router on two threads (12.8 minutes), 1.3 in global routing, 0.9 in the clock
+tree, 1.2 in the final report and the rest under a minute each, and the bench ran for about 20
+minutes.
+
 The stock flow's ``make lvs`` stops at once on asap7, because the platform has no CDL netlists of its
 cells and no LVS deck, so the layout is not compared with a netlist. The flow bench stands in with an
 equivalence check: yosys-abc's dprove proves on a miter that the netlist written from the routed
@@ -932,7 +949,8 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
      - Row that must fail
    * - ``lms_error_sign``
      - the sign-sign LMS update takes the error's sign inverted
-     - logic_failures (logic bench): five of the nine cases fail in the CI run
+     - logic_failures (logic bench): five of the nine cases fail in the CI run, and six of the
+       twelve on a patched copy of commit d0714cb
    * - ``summer_load_half``
      - the summer load resistors at 500 Ω for 1 kΩ
      - trained_end_stops (model bench): w2 trains to −31 at tt and ss and to −23 at ff, where the
@@ -947,7 +965,9 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
        and w2 at −6 or −7, below the drop at code 8, and the reference eye is unchanged, because
        codes 21 and 31 set both bits. Before the taps voted on eight bits a word it gave 0.758, 0.637
        and 0.820 (model bench on a patched copy of commit 50e13ff), and with the taps sized by weight
-       0.780 and 0.712 at tt and ss (the same on commit 39f1e58)
+       0.780 and 0.712 at tt and ss (the same on commit 39f1e58). Not caught since the sequencer
+       starts the sampled tap: 0.932 and 0.873 at tt and ss on a patched copy of commit d0714cb
+       (design notes, Swapped weight DAC bits no longer caught)
    * - ``logic_floorplan_small``
      - the logic's core utilisation typed as 75 % for 45 %
      - flow_floorplan_density (flow bench): 0.87 against 0.60 in the CI run, so the bench stops

@@ -1400,10 +1400,41 @@ Two start points with the sampled tap started
    With the sampled tap at 21 in LMS, LMS alone from the logic bench's two start points ends at
    [21, 21, −31, −8, 8] and [21, 21, −21, −18, 14], 10 LSB apart with w2 at its end stop (logic
    bench, commit dbd4d2f), at 4,096 LMS words still 7 LSB apart, and from the even start 8 LSB apart
-   (commit 4ad1e9f). The case fails and is open. The model bench at tt also ends with w2 at −31
+   (commit 4ad1e9f). The case failed. The model bench at tt also ended with w2 at −31
    (trained_end_stops 1, commit 4ad1e9f), against 0 at ss and ff.
    With the sampled tap at 21 the LMS solution puts w2 at its end stop, which the case reads as a
    runaway, and w3 and w4 move along a slow direction of the eight-bit votes.
+
+LMS on the valley of the half-UI taps
+   On the logic bench's front end at tt (``pufir.train`` with the search skipped, commit a1f2b2f),
+   LMS alone reached about [20, 21, −23, −10, 6] within 700 words from a zero start and then crept
+   about 1 LSB every 100 words toward [20, 21, −31, −7, 7], with w3 moving toward zero as w2 moved
+   out. The taps 2, 3 and 4 sit half a UI apart and the slicers sample once a UI, so many weight sets
+   cancel the same post-cursor, and the leak of one LSB a 2^L updates moves along that valley to the
+   set whose magnitudes sum lowest, which loads w2. With leakage off the two start points ended at
+   [20, 21, −31, −10, 9] and [20, 21, −18, −26, 18]. The model bench at tt showed the same creep
+   (w2 at −31 by word 1,900 of LMS). At votes of 2^2 the leak crossed the valley within 1,000 words,
+   but from the cursor's code (20) it ended at −31 and w3 near zero from both starts.
+   A leak in proportion to the weight (the weight's magnitude over 2^(5+L) accumulated each
+   update) kept w2 inside, but with almost no force along the valley the weights wandered ±4 LSB
+   over thousands of words, and the two starts ended 4 to 9 LSB apart at L = 0 and 1, with an LMS
+   phase of 2,048 to 8,192 words. A sampled tap started at three quarters of the cursor's code (16)
+   still crept to −29. Started at half (10), at votes of 2^2, both starts end at [10, 21, −23, 0, 1]
+   within 1,500 words. The search then has further to raise the sampled tap, and with two passes
+   the 210 mV case at ss trained to 0.792 of the reference eye, so the search makes three passes
+   (0.894 in that case, commit d0714cb). The model bench then trains with no code at an end stop at
+   tt, ss and ff.
+
+Swapped weight DAC bits no longer caught
+   With the sampled tap started by the sequencer, training on the model with bits 2 and 4 of the
+   weight DAC swapped no longer stops below code 8. From the cursor's code made even (20) the search
+   stops w0 at 22, and LMS takes w2 through the weak codes 8 to 11 to −15, which the swap makes
+   about code 27, so the trained eye is 0.847 of the reference at ss (model bench on a patched copy
+   of commit a1f2b2f). From half the cursor's code the search takes w0 to 14, about code 26 with
+   the swap, and the trained eye is 0.873 at ss and 0.932 at tt (commit d0714cb), so
+   trained_eye_ratio at 0.8 does not catch the fault. Starting the search at the cursor's code made
+   even after LMS at half of it gave 0.843 at ss. The fault was caught while the sampled tap
+   started at zero, where the search stopped w0 at 6.
 =======
 Offset calibration on one count of a masked word
    With the slicers walked in turn, offset calibration first counted a 32-bit word chosen between the

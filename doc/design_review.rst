@@ -460,8 +460,10 @@ The rows below are that review's findings on the logic, with R38 from the review
        CPU-minutes and CI over 150. The logic must reach about 2,300 to 2,800 cells.
      - Set a cell target for the whole logic and cut the non-LMS logic too.
      - Open. The whole logic is 9,461 cells at commit f4c9945, against 9,060 before.
-       ``lms_adapt`` with ``eye_search`` falls from 4,499 to 2,260 cells at commit dbd4d2f, and the
-       whole logic to 7,222 in the flow's synthesis (module alone as the top, commit dbd4d2f).
+       ``lms_adapt`` with ``eye_search`` falls from 4,499 to 2,260 cells at commit dbd4d2f (module
+       alone as the top). With the cuts outside the LMS engine and the 8-bit slicer trims joined,
+       the flow bench synthesises 6,271 cells and its detailed router takes 24.7 CPU-minutes
+       (commit a1f2b2f), still above the target.
    * - W2
      - serious
      - A four-word service cycle is 128 bits, 1 mod 127, so each tap's window slides one bit a turn
@@ -483,9 +485,9 @@ The rows below are that review's findings on the logic, with R38 from the review
      - A five-fold time-out is not derived, since each tap's vote rate is nearly unchanged.
      - Set each time-out from the LSB distance and the words per LSB, and log the measured words
        per LSB.
-     - Met. The derivation from the measured 16 to 28 words per LSB of the eight-bit votes (commit
-       dbd4d2f) is beside the reset values and in the datasheet, LMS_WORDS and TIMEOUT_LMS stay at
-       2,048 and 4,096, and the logic bench prints the words per LSB.
+     - Met. The derivation from the measured 9.4 to 18.4 words per LSB of w2 at votes of 2^2
+       (commit d0714cb) is beside the reset values and in the datasheet, LMS_WORDS and TIMEOUT_LMS
+       stay at 2,048 and 4,096, and the logic bench prints the words per LSB.
    * - W5
      - minor
      - A pre-cursor regressor needs bits of the next word.
