@@ -459,50 +459,138 @@ After reset the codes hold their register values. Setting CTRL bit 0 starts the 
 these phases, each with its own time-out in word cycles:
 
 #. Offset calibration with every weight at zero: the summer trim from the four slicers together,
-   then each slicer's trim until its decisions balance, then all four together with the cursor tap
-   alone at its code.
+   then each slicer's trim in turn until its decisions balance, then all four together with the
+   cursor tap alone at its code. One 16-bit population count serves every step, on one slicer's
+   half of a word at a time.
 #. Sign-sign LMS on the positive level. The cursor tap is held at code 21 of 31, the tap whose pulse
-   peaks at the sampling instant is left to the search, and the others adapt on samples whose data
-   matches the threshold's sign. The taps vote on eight bits of each word and leak one LSB toward
-   zero on every 2^L-th of their own updates (see LMS votes below).
+   peaks at the sampling instant is left to the search, and the others adapt one a word in turn on
+   samples whose data matches the threshold's sign. Each leaks one LSB toward zero on every 2^L-th
+   of its own updates (see LMS votes below).
 #. The eye-opening search. The error slicers and the threshold DAC measure the lowest +1 level over
-   a 32-word window, counting every bit of each word, and a step of two codes on one or two taps is
-   kept only if that level rises.
-#. The positive and negative levels, and a shift of all four slicer trims by their midpoint.
+   a 32-word window, counting 127 bits of every 128, and a step of two codes on one or two taps is
+   kept only if the count of +1 samples under the threshold falls.
+#. The positive and negative levels, and a shift of all four slicer trims by their midpoint, one
+   trim every other word.
 #. A short pass on the threshold, then a check of the PRBS7 checker over 64 words.
 
-STATUS names the phase that is running and, after a failure, the phase that failed. The PRBS7
-checker seeds its reference once from the stream and then runs free, so each bit error counts once,
+STATUS names the phase that is running and, after a failure, the phase that failed. When offset
+calibration stops because a code would pass its end stop, bit 11 is set as well, which tells it apart
+from the phase's time-out. A slicer trim reaches ±127 steps. The calibration time-out of 4,096
+words covers the four slicers walked in turn, each up to 127 steps of six words (four to settle and
+two to measure) and a few more for its reversals. The PRBS7 checker seeds its reference once from the stream and then runs free, so each bit error counts once,
 and a word with no ones or no zeros counts as an error.
 
 LMS votes
 ~~~~~~~~~
 
-Each tap votes on eight bits of a word, which keeps its votes to two 8-bit population counts. The
-eight bits start at bit 8·s − 2, the first two coming from the word before, where the slot s steps
-from word to word and slips back one every fourth word (0, 1, 2, 3, 3, 0, 1, 2, 2, 3, ...). A word
-is 32 bits of the 127-bit pattern, so a plain count of four would meet the PRBS7 positions in four
-clusters drifting by one position every four words, and LMS followed those clusters round a
-508-word cycle (see the design notes). With the slip, any 20 consecutive words vote on all 127
-positions, and every eight bits hold four from each slicer half. The level votes on all 32 bits of
-each word, because every tap's error sign is read against it, and the eye-opening search counts all
-32 bits too, so that it compares its candidates on the same PRBS7 positions.
+One vote datapath serves the adaptive taps one word each in turn, and votes on the eight middle bits
+(12 to 19) of that word. The served taps are the five less the cursor and the sampled tap, both set
+in CURSOR. When they are the same tap (tap 1 after reset), four taps are served in a five-word cycle
+whose fifth word is idle, and when they differ three taps are served in a three-word cycle. A tap's
+windows then start 160 bits (33 mod 127) or 96 bits (−31 mod 127) apart on the PRBS7 pattern, so that
+23 or 37 of its turns cover all 127 positions and consecutive turns never overlap. A four-word cycle
+would be 128 bits, 1 mod 127, and would need 120 turns.
 
-A tap moves one step when its votes, agreements minus disagreements, reach 2^D, where D is the tap
-decimation in the LMS register, now counted in the taps' eight-bit votes. D = 3 gives as many words
-a step as D = 5 gave on whole words. The sums are 9 bits, so a decimation above 7 acts as 7, for
-the level too. Leakage counts each tap's own updates rather than words: on every 2^L-th update the
-weight first moves one LSB toward zero and then takes its step. Leakage counted in words would weigh
-more against the votes as fewer bits vote, and pull the weights toward zero. L runs from 0 to 7, and
-8 to 15 turn leakage off. The taps share one adder for their writes, the lowest pending tap first,
-and a tap whose write waits goes on adding votes.
+The regressor is the decision (k − s) half UIs before the voting bit, where k is the tap and s the
+sampled tap, or the shared sign of the two decisions around a half-UI offset, and a bit whose two
+decisions differ does not vote. Both lie at most two UIs from the voting bits, so they are in the
+same word. Each served tap keeps its own 9-bit running vote sum and 3-bit update count between its
+turns, and moves one step when its sum reaches 2^D, where D is the tap decimation in the LMS
+register (2 after reset). On every 2^L-th update the weight first moves one LSB toward zero. A
+decimation above 7 acts as 7, for the level too. L runs from 0 to 3, and 4 to 15 turn leakage off.
 
-The stock flow's synthesis alone (``TMPDIR=/tmp make -f $FLOW_HOME/Makefile
-DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/synth synth``) maps ``pufir_logic`` at commit
-e2f9c39 to 9,060 cells with 920 registers and 1,193 µm², against 14,697 cells, 1,158 registers and
-1,857 µm² at commit 51f5c42. The longest word-clock path of the synthesised netlist at the slow
-corner, with ideal clocks and no wires, arrives at 1,347 ps against 1,506 ps, and the gearbox's at
-373 ps in both.
+As LMS starts, the sequencer writes a sampled tap that it finds at zero to half the cursor's code
+made even (10 after reset). With the cursor alone the decisions would sit halfway between two bits
+whenever the sampled tap is another tap, and the checker could lock onto the pattern a bit off. The
+taps at half-UI spacing leave LMS a valley of solutions that all cancel the same post-cursor, and
+the leak settles it where the weights' magnitudes sum lowest, which puts most of the correction on
+w2. From the cursor's own code (20) that needs w2 past −31, so LMS would end on its end stop. From
+10 it ends at −23 from either start point. The search then raises the sampled tap in steps of two,
+so it stops at 30, and it takes three passes to do so.
+
+The level votes on every bit of every word, because every tap's error sign is read against it. It
+counts the samples of the threshold's sign that land beyond the threshold and takes twice that count
+less 16 as its vote, so one population count serves the level and the search. Its median moves by
+0.4 %, because PRBS7 carries 64 ones in 127 bits. A level phase ends with no threshold write in
+flight, because the sequencer captures the level in the word after the phase's done, and no write of
+the adaptation reaches a code outside the phases that adapt. A level pushing against its far end
+stop (63, or −63 for the negative level) counts that push as a reversal, and the search's step never
+takes the threshold past 63. One code is written a cycle, so a level update due in the same word as
+a tap's waits a word in its sum.
+
+The search window is a whole number of four-word groups from 4 to 64 words (32 after reset), and the
+last bit of each group is dropped. A group then counts 127 bits in a row, one PRBS7 period, so every
+window counts each position equally often and holds exactly 64 +1 samples a group. The search counts
+the +1 samples above the threshold in 11 bits, a candidate is kept when that count rises, and no
+misses is a count of 64 a group. A candidate moves its one or two taps one write a word, and a
+refused one is moved back the same way.
+
+The LMS phase stays at 2,048 words with TIMEOUT_LMS at twice it. The logic bench prints each tap's
+measured words per LSB over the first half of its travel in the LMS phase, for taps that travel 4 LSB
+or more: 9.4, 18.4 and 9.6 words for w2 at tt, ss and ff (commit d0714cb), so full scale (31 LSB)
+takes at most about 570 words, under a third of LMS_WORDS. w3 and w4 move less than 4 LSB in the
+LMS phase.
+
+The stock flow's synthesis with the hierarchy kept (``TMPDIR=/tmp make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=$PWD/flow/config.mk WORK_HOME=$PWD/build/synth SYNTH_HIERARCHICAL=1
+SYNTH_MINIMUM_KEEP_SIZE=0 synth``) gives each module's cells in the table below, so that a module is
+not merged with its neighbours. The flattened count is the flow bench's own synthesis. At commit
+63c8fe5 ``lms_adapt`` and ``eye_search`` took 4,707 of the 10,974 cells. The adaptation now serves
+one tap a word on eight bits and shares one population count with the search, and the other modules
+keep each code at its own width, keep the time-outs as log2 and walk the slicers one at a time.
+
+.. list-table:: Synthesised cells by module, hierarchy kept
+   :header-rows: 1
+
+   * - Module
+     - 63c8fe5
+     - ba234fb
+     - a1f2b2f
+   * - rx_gearbox
+     - 454
+     - 345
+     - 345
+   * - rx_regs
+     - 1,694
+     - 1,390
+     - 1,381
+   * - offset_cal
+     - 1,309
+     - 880
+     - 855
+   * - train_seq
+     - 1,388
+     - 1,304
+     - 1,350
+   * - prbs7_check
+     - 618
+     - 618
+     - 618
+   * - lms_adapt without eye_search
+     - 2,906
+     - 3,043
+     - 1,604
+   * - eye_search
+     - 1,801
+     - 1,794
+     - 693
+   * - pufir_logic's own logic
+     - 804
+     - 893
+     - 893
+   * - all, hierarchy kept
+     - 10,974
+     - 10,267
+     - 7,739
+   * - pufir_logic, flattened (flow bench)
+     - 9,060
+     - 8,075
+     - 6,271
+
+In ``rx_gearbox`` the shift registers run free without a reset. In ``rx_regs`` each code is kept at
+its own width and the phase lengths and time-outs as log2. ``offset_cal`` walks one code at a time
+on one population count and one adder, and ``train_seq`` shifts the slicer trims one at a time on
+one subtractor. The 8-bit slicer trims add to ``pufir_logic``'s own sign-and-magnitude outputs.
 
 .. list-table:: Ports of pufir_logic
    :header-rows: 1
@@ -551,10 +639,14 @@ corner, with ideal clocks and no wires, arrives at 1,347 ps against 1,506 ps, an
      - out
      - 1 and 5 each
      - weight sign (high for positive) and magnitude
-   * - st, sd0t, se0t, sd1t, se1t
+   * - st
      - out
-     - 7 each
-     - summer and slicer trims, bit 6 the sign
+     - 7
+     - summer trim, bit 6 the sign
+   * - sd0t, se0t, sd1t, se1t
+     - out
+     - 8 each
+     - slicer trims, bit 7 the sign and bits 6..0 the magnitude
    * - ths, thb
      - out
      - 1, 6
@@ -575,7 +667,8 @@ corner, with ideal clocks and no wires, arrives at 1,347 ps against 1,506 ps, an
    * - 0x01
      - STATUS
      - 0
-     - bits 3..0 phase, 7..4 failed phase, bit 8 busy, 9 done, 10 fail
+     - bits 3..0 phase, 7..4 failed phase, bit 8 busy, 9 done, 10 fail, 11 offset calibration
+       stopped at an end stop
    * - 0x02
      - DELAY_TRIM
      - 8
@@ -595,26 +688,27 @@ corner, with ideal clocks and no wires, arrives at 1,347 ps against 1,506 ps, an
    * - 0x0A to 0x0D
      - SD0, SE0, SD1, SE1
      - 0
-     - slicer trims, −63 to 63
+     - slicer trims, −127 to 127
    * - 0x0E
      - CURSOR
      - 0x1511
      - bits 2..0 held tap, 6..4 sampled tap, 12..8 cursor code
    * - 0x0F
      - LMS
-     - 0x1431
-     - bits 2..0 step, 7..4 log2 of the tap decimation in eight-bit votes, 11..8 log2 of the level
+     - 0x1421
+     - bits 2..0 step, 7..4 log2 of the tap decimation in votes, 11..8 log2 of the level
        decimation in word votes (each 0 to 7, more acts as 7), 15..12 leakage shift L (a leak every
        2^L updates of a tap, 8 and more for none)
    * - 0x10
      - SEARCH
-     - 0x2220
-     - bits 7..0 window in words, 10..8 step, 14..12 passes
+     - 0x3220
+     - bits 7..0 window in words (more than 127 acts as 127), 10..8 step, 14..12 passes
    * - 0x11 to 0x17
      - TIMEOUT_CAL, LMS_WORDS, TIMEOUT_LMS, TIMEOUT_SEARCH, TIMEOUT_LEVEL, CHECK_WORDS,
        TIMEOUT_CHECK
-     - 1024, 2048, 4096, 16384, 1024, 64, 256
-     - phase lengths and time-outs in word cycles
+     - 12, 11, 12, 14, 10, 6, 8
+     - bits 3..0 log2 of the phase length or time-out in word cycles (4,096, 2,048, 4,096,
+       16,384, 1,024, 64 and 256 after reset)
    * - 0x18
      - TRIM_RATIO
      - 19
@@ -625,7 +719,8 @@ corner, with ideal clocks and no wires, arrives at 1,347 ps against 1,506 ps, an
      - read only
 
 Every code register can be read and written at any time, and a write overrides what the
-sequencer last set.
+sequencer last set. A write past a code's range is held at its end (the delay trim takes the low
+four bits).
 
 The logic bench (``python -m pufir.logic_bench``, run once by signoff, on Icarus under cocotb)
 closes the logic's loops around the front-end model. Its cases read the front-end responses in
@@ -638,33 +733,52 @@ slicer (see that folder's README), so the codes below differ from the lane's.
    * - Case
      - Result
    * - training at tt, ss and ff
-     - done in 7,518, 7,293 and 7,860 word cycles, 0 checker errors, 0.941, 0.942 and 0.972 of
+     - done in 10,524, 12,541 and 9,726 word cycles, 0 checker errors, 0.960, 0.946 and 0.906 of
        the reference eye
-   * - calibration that cannot succeed (200 mV on one slicer)
-     - ends as failed:cal_slicers after 410 word cycles, with that trim at 63
+   * - calibration that cannot succeed (300 mV on sd0 at tt, 2 mV steps)
+     - ends as failed:cal_slicers:end_stop after 806 word cycles, with that trim at 127
+   * - 210 mV on sd0 at ss, 1.7 mV steps
+     - done in 11,210 word cycles, 0.894 of the reference eye, sd0 trim at 123, data slicers
+       −0.53 and −1.00 LSB off
+   * - −230 mV on se1 at ss, 1.7 mV steps
+     - ends as failed:cal_slicers:end_stop after 884 word cycles, with that trim at −127
    * - two start points, LMS alone
-     - codes 1 LSB apart
+     - codes 1 LSB apart, w2 at −23 from both
    * - training from the best codes
-     - keeps 0.991 of their eye
+     - keeps 0.995 of their eye
    * - a tap offset shifting the summer by 20.7 mV at the final weights
-     - data slicers end −1.66 and −0.66 LSB off
+     - data slicers end −0.63 and +0.37 LSB off
    * - an all-zero stream
      - 15 errors counted over 14 words
    * - one flipped bit
      - counted once
+   * - the level beyond the threshold's reach (a threshold step of 1/80 of the lowest +1 level)
+     - done, levels 63 and −63, no wrap from the end stop, no threshold write as a level is
+       captured or outside a phase that adapts
    * - reset in Icarus
      - 0 unknown output bits of 192, during reset and after
 
-The table is from the logic bench on the model at commit e2f9c39 (``signoff sim signoff/pufir.toml
-logic``, 155 CPU-seconds). In the CI run of commit 401dc9e, before the taps voted on eight bits a word, the same cases
+The table is from the logic bench on the model at commit d0714cb (``signoff sim signoff/pufir.toml
+logic``, 111 CPU-seconds). The two slicer-offset cases at ss take a trim step of 1.7 mV, which puts 127 steps at
+216 mV, so the first offset must be trimmed and the second must stop at the end stop before its
+phase times out. Before the taps were served in turn (commit e2f9c39) training took 7,518, 7,293
+and 7,860 word cycles to 0.941, 0.942 and 0.972 of the reference eye, LMS from the two start points
+ended 1 LSB apart, and training from the best codes kept 0.991 of their eye.
+
+In the CI run of commit 401dc9e, before the taps voted on eight bits a word, the same cases
 trained in 5,699, 7,323 and 5,285 word cycles to 0.920, 0.904 and 0.885 of the reference eye, LMS
 from the two start points ended 0 LSB apart, and training from the best codes kept 0.971 of their
 eye. The engines take the gearbox's words a word cycle after the gearbox loads them (see Logic
 layout).
 
 The planted logic fault (``tests/faults/lms_error_sign.patch``, the LMS error's sign inverted) is
-caught by this bench in the sign-off run (see Planted faults). At commit e2f9c39 five of the nine
-cases fail with it (``python3 -m pufir.logic_bench`` on a patched copy).
+caught by this bench in the sign-off run (see Planted faults). At commit d0714cb six of the
+twelve cases fail with it (``signoff sim signoff/pufir.toml logic`` on a patched copy).
+
+On the model bench at commit d0714cb (``signoff sim signoff/pufir.toml model --corner C``) the logic
+trains to 0.968, 0.964 and 0.970 of the reference eye at tt, ss and ff in 11,644, 8,646 and 9,515
+word cycles, with no code at an end stop (w2 at −29, −30 and −28), and the model's eye is 34.4, 27.8
+and 34.5 mV. The bench took 145, 140 and 190 CPU-seconds a corner with its block decks.
 
 On the model bench in the CI run the logic trains to 0.933, 0.975 and 0.838 of the reference eye at
 tt, ss and ff, with no code at an end stop (0.985 at ff in the run of commit a07d2fe), against 0.960, 0.936 and 0.941 in the CI run of commit
@@ -808,6 +922,15 @@ routing cut that stage from 16.8 to 8.0 (design notes, Detailed routing time).
      - detailed routing (56.7), fill, final report
      - 60.4
 
+The flow bench on commit a1f2b2f (``signoff sim signoff/pufir.toml flow``), the joined logic before
+its reset values changed, synthesised 6,271 cells and routed 7,502 cells of 894 µm² at a floorplan
+density of 0.53, with no global-route overflow and no route violations. Its slacks were 120.94 and
+54.58 ps (setup and hold) at the slow corner and 173.68 and 23.37 ps at the fast corner, and the
+routed netlist was proved equivalent to the synthesised one. Its steps took 30.7 CPU-minutes, 24.7 of
+them in the detailed router on two threads (12.8 minutes), 1.3 in global routing, 0.9 in the clock
+tree, 1.2 in the final report and the rest under a minute each, and the bench ran for about 20
+minutes.
+
 The stock flow's ``make lvs`` stops at once on asap7, because the platform has no CDL netlists of its
 cells and no LVS deck, so the layout is not compared with a netlist. The flow bench stands in with an
 equivalence check: yosys-abc's dprove proves on a miter that the netlist written from the routed
@@ -843,7 +966,8 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
      - Row that must fail
    * - ``lms_error_sign``
      - the sign-sign LMS update takes the error's sign inverted
-     - logic_failures (logic bench): five of the nine cases fail in the CI run
+     - logic_failures (logic bench): five of the nine cases fail in the CI run, and six of the
+       twelve on a patched copy of commit d0714cb
    * - ``summer_load_half``
      - the summer load resistors at 500 Ω for 1 kΩ
      - trained_end_stops (model bench): w2 trains to −31 at tt and ss and to −23 at ff, where the
@@ -858,7 +982,9 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
        and w2 at −6 or −7, below the drop at code 8, and the reference eye is unchanged, because
        codes 21 and 31 set both bits. Before the taps voted on eight bits a word it gave 0.758, 0.637
        and 0.820 (model bench on a patched copy of commit 50e13ff), and with the taps sized by weight
-       0.780 and 0.712 at tt and ss (the same on commit 39f1e58)
+       0.780 and 0.712 at tt and ss (the same on commit 39f1e58). Not caught since the sequencer
+       starts the sampled tap: 0.932 and 0.873 at tt and ss on a patched copy of commit d0714cb
+       (design notes, Swapped weight DAC bits no longer caught)
    * - ``logic_floorplan_small``
      - the logic's core utilisation typed as 75 % for 45 %
      - flow_floorplan_density (flow bench): 0.87 against 0.60 in the CI run, so the bench stops

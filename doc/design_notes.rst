@@ -1,5 +1,5 @@
 Design notes
-============
+=====
 
 Each failure met while building the slice, with its cause and the fix, in the order they were met.
 
@@ -1696,6 +1696,156 @@ Search window
    with leakage every fourth update, and the old logic to 0.930 (0.858 at worst). The window is 32
    words after reset, which makes training about 30 % longer. With leakage every second update, as
    after reset, the average is 0.952 (0.893 at worst).
+
+LMS served in turn, and the checker locked a bit late at ss
+   With one tap served a word on all 32 bits (commit f4c9945), the logic bench's ss case failed:
+   LMS left w2 near 0 and the level phase timed out (failed:level_pos after 3,180 word cycles). A
+   record of the adaptation's words in the LMS phase showed the error bits agreeing with the next
+   data bit, where the front end's own decisions agree with the bit before. The PRBS7 checker had
+   locked onto the pattern one bit late within the first eight words of LMS, which its 48-error
+   test allows when the cursor alone leaves the decisions halfway between two bits, so every
+   regressor sat one UI off and w2's regressor carried no correlation. The subset votes of commit
+   e2f9c39 met the same lock test unlocked in those words and trained on the raw decisions. See
+   Sampled tap started at the cursor's code for the fix.
+
+Cells of the served taps
+   One vote datapath on 32 bits takes two 32-bit population counts and a 33-bit five-way select
+   of the regressors. ``lms_adapt`` synthesised alone fell from 4,793 to 4,499 cells, but the whole
+   logic rose from 9,060 to 9,461 cells in the flow's synthesis (commits 63c8fe5 and f4c9945), so
+   serving the taps in turn does not reach the cell count that the router's time needs.
+
+Where the adaptation's cells went
+   Each trial below synthesised ``lms_adapt`` (with ``eye_search`` inside it) alone through the
+   flow's own synthesis (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... DESIGN_NAME=lms_adapt
+   synth``) with one piece removed, on commit 7f5b3ed. The 32-bit served-tap vote cost about 1,250
+   cells (its two 32-bit population counts, the 33-bit five-way regressor select and the 66 bits of
+   the word held for the late vote), one 32-bit population count about 220, the level's two counts
+   about 870 together with what the search then loses, and the search about 1,030 in place (1,612
+   alone). The write-back rebuilt the whole 84-bit code bus from five adders and clamps. Flops were
+   307 of the 4,499 cells, and about 260 cells were buffers.
+
+   .. list-table:: Cells of lms_adapt with a piece removed (commit 7f5b3ed)
+      :header-rows: 1
+
+      * - Trial
+        - Cells
+      * - as committed
+        - 4,499
+      * - no eye search
+        - 3,468
+      * - no tap vote
+        - 3,249
+      * - one of the tap vote's two counts
+        - 4,281
+      * - no level counts
+        - 3,632
+
+Adaptation at a half of its cells
+   The engine now votes on the eight middle bits (12 to 19) of the served tap's word, so that the
+   regressors two UIs either side are in the same word and no word is held. The level and the
+   search share one 32-bit count of the samples beyond the threshold: the level takes twice that
+   less 16 as its vote, and the search counts hits over whole PRBS7 periods, where the +1 samples
+   are exactly 64 a period. One code is written a cycle through one adder and clamp, and the search
+   moves and moves back one tap a word instead of holding the five codes. ``lms_adapt`` with
+   ``eye_search`` came to 2,260 cells (173 flops) against 4,499, and ``eye_search`` alone to 816,
+   on commit dbd4d2f. A 16-bit vote came to 2,982 cells with two level counts, and 2,689 with one.
+
+Stale leak on the level's writes
+   With one adder for every write, the level's writes took the leak flag of the last tap update,
+   which moved the threshold one LSB toward zero on each step, so a level step of one went nowhere
+   and the level phase at ss ran out of its 1,024 words (``train`` at ss on the work before commit
+   bb91562). A level write now carries no leak.
+
+Turn counter past a shortened cycle
+   A cursor register write that shortens the LMS cycle from five turns to three left the turn at 3 or
+   4, which counted on through 7 and pointed the regressor select outside the word, so the vote read
+   unknown in Icarus (``votes_job``, before commit dbd4d2f). The turn now wraps from any turn past
+   its cycle, and such a turn serves no tap.
+
+Sampled tap started at the cursor's code
+   The sampled tap is 0 at every corner and the cursor 1, so with the cursor alone the decisions
+   sit halfway between two bits, and the PRBS7 checker's 48-error lock test passes a reference a
+   bit off. At ss that trained w2 on the wrong bit (weights [−14, 21, 30, −7, −14], eye ratio −1.08
+   in ``train`` at ss with the start write disabled, on commit bb91562). The sequencer now writes a
+   sampled tap found at zero to the cursor's code as LMS starts, and the same run trains to an eye
+   ratio of 0.936 at ss in 7,466 word cycles (logic bench, commit dbd4d2f). Half the cursor's code
+   gave 0.760 at ss. From the odd code 21 the search's steps of two took w0 to its end stop of 31 in
+   the model bench at tt and ss (``signoff sim signoff/pufir.toml model``, commits bb91562 and
+   dbd4d2f), so the start is the cursor's code made even (20), and the logic bench then trains to
+   0.960, 0.880 and 0.975 at tt, ss and ff (commit 4ad1e9f).
+
+Two start points with the sampled tap started
+   With the sampled tap at 21 in LMS, LMS alone from the logic bench's two start points ends at
+   [21, 21, −31, −8, 8] and [21, 21, −21, −18, 14], 10 LSB apart with w2 at its end stop (logic
+   bench, commit dbd4d2f), at 4,096 LMS words still 7 LSB apart, and from the even start 8 LSB apart
+   (commit 4ad1e9f). The case failed. The model bench at tt also ended with w2 at −31
+   (trained_end_stops 1, commit 4ad1e9f), against 0 at ss and ff.
+   With the sampled tap at 21 the LMS solution puts w2 at its end stop, which the case reads as a
+   runaway, and w3 and w4 move along a slow direction of the eight-bit votes.
+
+LMS on the valley of the half-UI taps
+   On the logic bench's front end at tt (``pufir.train`` with the search skipped, commit a1f2b2f),
+   LMS alone reached about [20, 21, −23, −10, 6] within 700 words from a zero start and then crept
+   about 1 LSB every 100 words toward [20, 21, −31, −7, 7], with w3 moving toward zero as w2 moved
+   out. The taps 2, 3 and 4 sit half a UI apart and the slicers sample once a UI, so many weight sets
+   cancel the same post-cursor, and the leak of one LSB a 2^L updates moves along that valley to the
+   set whose magnitudes sum lowest, which loads w2. With leakage off the two start points ended at
+   [20, 21, −31, −10, 9] and [20, 21, −18, −26, 18]. The model bench at tt showed the same creep
+   (w2 at −31 by word 1,900 of LMS). At votes of 2^2 the leak crossed the valley within 1,000 words,
+   but from the cursor's code (20) it ended at −31 and w3 near zero from both starts.
+   A leak in proportion to the weight (the weight's magnitude over 2^(5+L) accumulated each
+   update) kept w2 inside, but with almost no force along the valley the weights wandered ±4 LSB
+   over thousands of words, and the two starts ended 4 to 9 LSB apart at L = 0 and 1, with an LMS
+   phase of 2,048 to 8,192 words. A sampled tap started at three quarters of the cursor's code (16)
+   still crept to −29. Started at half (10), at votes of 2^2, both starts end at [10, 21, −23, 0, 1]
+   within 1,500 words. The search then has further to raise the sampled tap, and with two passes
+   the 210 mV case at ss trained to 0.792 of the reference eye, so the search makes three passes
+   (0.894 in that case, commit d0714cb). The model bench then trains with no code at an end stop at
+   tt, ss and ff.
+
+Swapped weight DAC bits no longer caught
+   With the sampled tap started by the sequencer, training on the model with bits 2 and 4 of the
+   weight DAC swapped no longer stops below code 8. From the cursor's code made even (20) the search
+   stops w0 at 22, and LMS takes w2 through the weak codes 8 to 11 to −15, which the swap makes
+   about code 27, so the trained eye is 0.847 of the reference at ss (model bench on a patched copy
+   of commit a1f2b2f). From half the cursor's code the search takes w0 to 14, about code 26 with
+   the swap, and the trained eye is 0.873 at ss and 0.932 at tt (commit d0714cb), so
+   trained_eye_ratio at 0.8 does not catch the fault. Starting the search at the cursor's code made
+   even after LMS at half of it gave 0.843 at ss. The fault was caught while the sampled tap
+   started at zero, where the search stopped w0 at 6.
+=======
+Offset calibration on one count of a masked word
+   With the slicers walked in turn, offset calibration first counted a 32-bit word chosen between the
+   data and error words, shifted by the slicer's half and masked to its bits. The flow's synthesis
+   (``make -f $FLOW_HOME/Makefile synth`` with ``flow/config.mk`` and the module as
+   ``DESIGN_NAME``, on the work before commit 5c10e21) mapped ``offset_cal`` alone to 1,090 cells, and
+   to 718 with the count taken on the data word directly, so the select and mask in front of the adder
+   tree cost about 370 cells. The count now takes the 16 bits of one slicer's half, chosen by a
+   four-way select, and ``offset_cal`` maps to 844 cells.
+
+Cursor step counting the halves word by word
+   The first single-count cursor step took sd0's bits and sd1's bits from alternate words. Those 256
+   decisions met some PRBS7 positions four times and others not at all, so the pattern alone put the
+   count anywhere from 126 to 133 against a balance of 128, and the step walked on the pattern. Training
+   at ss in the logic bench failed at noise seed 1 (eye ratio −1.53, the search a UI late) and at seeds
+   5 and 7 (level_pos time-out with LMS left near zero), where the logic before this change trained at
+   seeds 1 to 8. The step now counts eight words of sd0's bits and then eight of sd1's, which meet every
+   position twice and two more, as 256 consecutive bits do, and seeds 1 and 5 train. Seeds 7 and 9 of
+   10 still end at the level_pos time-out with LMS near zero, and the logic before this change fails
+   seed 9 the same way, so LMS at ss from the cursor alone stays fragile (``pufir.train`` at ss with
+   seeds 1 to 10 on both).
+
+Population counts of eight bits as masked trees
+   A masked adder tree maps a lone 8-bit count to 23 cells against 32 for a chain of increments, but
+   with it in the LMS votes the flow's synthesis of the whole logic grew from 8,148 to 8,372 cells
+   (commit 5c10e21 and that commit with the tree). The 8-bit count stays a chain, and the 16- and
+   32-bit counts are masked trees (58 and 128 cells alone, against 89 and 200).
+
+Time-outs compared in log2
+   With the time-out registers held as log2, passing the sequencer the exponents and comparing
+   ``phase_words >> n`` with zero gave 8,176 cells against 7,985 with the registers decoding 2^n and
+   the sequencer comparing as before (the flow's synthesis of commit f79e768 and of that commit with
+   the exponents), so the registers decode.
 
 Logic layout
 ------------

@@ -492,3 +492,53 @@ a fresh review of their own (W1 to W7), whose findings are listed beside the one
        ``signoff sim signoff/pufir.toml line`` at tt, ss and ff on commit 63c8fe5 (2.48, 1.96 and
        2.90 dB at 0 °C, 1.13, 0.78 and 1.44 dB at 100 °C, 2.04 dB at tt and 25 °C), and the gain
        budget refers to it.
+   * - R38
+     - moderate
+     - A level write decided as a level phase ends lands after ``train_seq`` captures the level, and
+       the search's step from 63 wraps the threshold to −64.
+     - A level phase ends with no write in flight and no adaptation write outside a phase that
+       adapts. The search's step stops at 63, and a push against the far end stop counts as a
+       reversal, so a level out of reach ends its phase there.
+     - Met on the logic bench at commit f4c9945 (level_at_its_end_stop, watched every word).
+   * - W1
+     - serious
+     - With no LMS at all the logic is 4,542 cells, so cutting LMS alone leaves the router near 32
+       CPU-minutes and CI over 150. The logic must reach about 2,300 to 2,800 cells.
+     - Set a cell target for the whole logic and cut the non-LMS logic too.
+     - Open. The whole logic is 9,461 cells at commit f4c9945, against 9,060 before.
+       ``lms_adapt`` with ``eye_search`` falls from 4,499 to 2,260 cells at commit dbd4d2f (module
+       alone as the top). With the cuts outside the LMS engine and the 8-bit slicer trims joined,
+       the flow bench synthesises 6,271 cells and its detailed router takes 24.7 CPU-minutes
+       (commit a1f2b2f), still above the target.
+   * - W2
+     - serious
+     - A four-word service cycle is 128 bits, 1 mod 127, so each tap's window slides one bit a turn
+       and its votes lock to the pattern.
+     - A five-word cycle with one idle word for four taps (160 bits, 33 mod 127), or three words
+       for three taps (96 bits).
+     - Met in ``lms_adapt`` at commit f4c9945 and kept with the eight-bit votes of commit dbd4d2f,
+       whose consecutive turns never overlap. The turn order and the coverage are tested in
+       ``tests/test_logic.py``.
+   * - W3
+     - serious
+     - A vote sum cleared at each change of tap freezes the half-UI taps at decimations of 16 and
+       more, and their leak with them.
+     - A running vote sum for each served tap.
+     - Met at commit f4c9945 (four 9-bit sums and four update counts), kept at commit dbd4d2f with
+       3-bit update counts.
+   * - W4
+     - minor
+     - A five-fold time-out is not derived, since each tap's vote rate is nearly unchanged.
+     - Set each time-out from the LSB distance and the words per LSB, and log the measured words
+       per LSB.
+     - Met. The derivation from the measured 9.4 to 18.4 words per LSB of w2 at votes of 2^2
+       (commit d0714cb) is beside the reset values and in the datasheet, LMS_WORDS and TIMEOUT_LMS
+       stay at 2,048 and 4,096, and the logic bench prints the words per LSB.
+   * - W5
+     - minor
+     - A pre-cursor regressor needs bits of the next word.
+     - Vote one word late, with two bits on each side.
+     - Met at commit f4c9945. From commit dbd4d2f the vote takes bits 12 to 19 of the word, so both
+       regressors lie inside the word and no word is held, tested against a reference in
+       ``tests/test_logic.py``.
+

@@ -18,6 +18,7 @@ COMPARED_BITS = 127
 TAIL_BITS = 24                  # the deserialiser's latency and one word
 CURSOR_TAP = 1
 CURSOR_CODE = 21                # two thirds of full scale
+SLICER_TRIM_FULL_SCALE = 2 ** deck.SLICER_TRIM_BITS - 1
 TX_START = 0.2e-9
 STEP = 4e-12                     # within 2 % of the 1 ps eye at tt, at half the CPU time of 2 ps
 TRAIN_SEED = 1
@@ -123,7 +124,7 @@ def end_stops(codes):
         stops.append("summer_trim")
     if abs(codes.threshold) == 63:
         stops.append("threshold")
-    stops += [name for name in deck.SLICERS if abs(codes.slicer_trims[name]) == 63]
+    stops += [name for name in deck.SLICERS if abs(codes.slicer_trims[name]) == SLICER_TRIM_FULL_SCALE]
     return stops
 
 

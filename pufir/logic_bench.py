@@ -13,14 +13,52 @@ EYE_RATIO = 0.8          # of the reference eye, at the same instant
 KEPT_RATIO = 0.95        # of the eye that the best codes give, when training starts there
 AGREEMENT = 2            # LSB between the codes from two start points
 RESIDUAL = 2             # slicer trim LSBs left on a data slicer
-OUT_OF_RANGE = 0.2       # V of slicer offset, past the trim's reach
-CAL_TIMEOUT = 1024       # word cycles a calibration phase, as reset
+OUT_OF_RANGE = 0.3       # V of slicer offset, past the trim's reach of 127 steps of 2 mV
+CAL_TIMEOUT = 4096       # word cycles a calibration phase, as reset
+SS_TRIM_STEP = 1.7e-3    # V, the slicer trim's step at ss
+REACHED = 0.210          # V of slicer offset, 124 steps at ss
+PAST_REACH = -0.230      # V, 135 steps at ss
+END_STOP_REACH = 80      # threshold steps to the lowest +1 level in the end-stop case
+LEVEL_END_STOP = 63      # threshold code at its end stop
+WATCHED_LMS = {0x12: 9}   # log2 of a shorter LMS phase for the watched run, which reads the logic every word
 OFFSETS = dict(slicer_offsets={"sd0": 0.020, "se0": -0.015, "sd1": 0.006, "se1": 0.030}, summer_offset=0.010,
                tap_offsets=(0.003, 0.007, -0.002, 0.001, 0.001))
 
 
 def eye_ratio(front_end, codes):
     return front_end.eye_height(codes.weights) / front_end.reference()["height"]
+
+
+def weights_at(result, cycle):
+    """Weights on the slice's pins at a word cycle counted from the start of training."""
+    weights = None
+    for when, codes in result.trace:
+        if when - result.details["start_cycle"] > cycle:
+            break
+        weights = codes.weights
+    return weights
+
+
+def words_per_lsb(result):
+    """Each adaptive tap's words per LSB in the LMS phase: the words it took to cover the first half of its
+    travel over the LSBs in that half, for taps that travelled 4 LSB or more."""
+    phases = result.details["phases"]
+    entries = [index for index, (_, name) in enumerate(phases) if name == "lms"]
+    if not entries or entries[0] + 1 >= len(phases):
+        return {}
+    begin, end = phases[entries[0]][0], phases[entries[0] + 1][0]
+    first, last = weights_at(result, begin), weights_at(result, end)
+    rates = {}
+    for tap in range(deck.TAPS):
+        travel = abs(last[tap] - first[tap])
+        if travel < 4:
+            continue
+        for when, codes in result.trace:
+            cycle = when - result.details["start_cycle"]
+            if begin <= cycle <= end and 2 * abs(codes.weights[tap] - first[tap]) >= travel:
+                rates[tap] = (cycle - begin) / abs(codes.weights[tap] - first[tap])
+                break
+    return rates
 
 
 def case_training(corner):
@@ -31,16 +69,68 @@ def case_training(corner):
     passed = result.status == "done" and errors == 0 and ratio >= EYE_RATIO
     codes = result.codes
     trims = " ".join(f"{name} {codes.slicer_trims[name]}" for name in deck.SLICERS)
+    rates = " ".join(f"w{tap} {rate:.1f}" for tap, rate in words_per_lsb(result).items()) or "none"
     return passed, (f"status {result.status}, {result.word_cycles} word cycles, checker errors {errors}, "
                     f"eye ratio {ratio:.3f}, weights {codes.weights}, summer trim {codes.summer_trim}, "
-                    f"threshold {codes.threshold}, trims {trims}")
+                    f"threshold {codes.threshold}, trims {trims}, LMS words per LSB {rates}")
+
+
+def case_level_end_stop():
+    # A threshold step that puts every +1 sample above the threshold's end stop, so that the level phases
+    # and the search all start or end there. The run is watched for a threshold write from the
+    # adaptation in the word the sequencer captures the level, and the trace for a wrap from the end stop.
+    tt = FrontEnd.from_case("tt")
+    front_end = FrontEnd.from_case("tt", threshold_step=tt.reference()["height"] / 2 / END_STOP_REACH)
+    result = train(front_end, registers=WATCHED_LMS, watch_level=True)
+    thresholds = [codes.threshold for _, codes in result.trace]
+    wraps = sum(1 for before, after in zip(thresholds, thresholds[1:])
+                if before == LEVEL_END_STOP and after not in (before, before - 1, -before))
+    late = result.details["late_writes"]
+    levels = (result.details["level_pos"], result.details["level_neg"])
+    passed = (not late and wraps == 0 and levels == (LEVEL_END_STOP, -LEVEL_END_STOP)
+              and result.status == "done")
+    return passed, (f"status {result.status} after {result.word_cycles} word cycles, levels {levels[0]} and "
+                    f"{levels[1]}, final threshold {result.codes.threshold}, {wraps} wraps from the end stop, "
+                    f"{len(late)} level writes as the level is captured or outside its phase {late[:4]}")
+
+
+def data_slicer_residuals(front_end, codes):
+    """Each data slicer's trip point against the summer's level with no signal, in trim LSBs."""
+    gains = np.array([front_end.gains[code] for code in codes.weights])
+    rest = (gains @ np.array(front_end.tap_offsets) + front_end.summer_offset
+            + codes.summer_trim * front_end.summer_trim_step)
+    residuals = [(rest - (front_end.slicer_offsets[name] - codes.slicer_trims[name] * front_end.slicer_trim_step))
+                 / front_end.slicer_trim_step for name in ("sd0", "sd1")]
+    return residuals, rest
 
 
 def case_calibration_out_of_range():
     offsets = dict(FrontEnd.from_case("tt").slicer_offsets, sd0=OUT_OF_RANGE)
     result = train(FrontEnd.from_case("tt", slicer_offsets=offsets))
-    passed = result.status == "failed:cal_slicers" and result.word_cycles <= 2 * CAL_TIMEOUT
+    passed = result.status == "failed:cal_slicers:end_stop" and result.word_cycles <= 2 * CAL_TIMEOUT
     return passed, f"status {result.status} after {result.word_cycles} word cycles, sd0 trim {result.codes.slicer_trims['sd0']}"
+
+
+def case_slicer_offset_reached():
+    offsets = dict(FrontEnd.from_case("ss").slicer_offsets, sd0=REACHED)
+    front_end = FrontEnd.from_case("ss", slicer_offsets=offsets, slicer_trim_step=SS_TRIM_STEP)
+    result = train(front_end)
+    ratio = eye_ratio(front_end, result.codes)
+    errors = result.details["prbs_errors"]
+    residuals, _ = data_slicer_residuals(front_end, result.codes)
+    passed = (result.status == "done" and errors == 0 and ratio >= EYE_RATIO
+              and max(abs(value) for value in residuals) <= RESIDUAL)
+    return passed, (f"status {result.status}, {result.word_cycles} word cycles, checker errors {errors}, "
+                    f"eye ratio {ratio:.3f}, sd0 trim {result.codes.slicer_trims['sd0']}, "
+                    f"data slicer residuals {residuals[0]:+.2f} and {residuals[1]:+.2f} LSB")
+
+
+def case_slicer_offset_past_reach():
+    offsets = dict(FrontEnd.from_case("ss").slicer_offsets, se1=PAST_REACH)
+    result = train(FrontEnd.from_case("ss", slicer_offsets=offsets, slicer_trim_step=SS_TRIM_STEP))
+    trim = result.codes.slicer_trims["se1"]
+    passed = result.status == "failed:cal_slicers:end_stop" and trim == -127
+    return passed, f"status {result.status} after {result.word_cycles} word cycles, se1 trim {trim}"
 
 
 def case_two_start_points():
@@ -72,13 +162,7 @@ def case_start_at_best():
 def case_tap_offset():
     front_end = FrontEnd.from_case("tt", **OFFSETS)
     result = train(front_end)
-    codes = result.codes
-    gains = np.array([front_end.gains[code] for code in codes.weights])
-    # the summer's level with no signal, against each data slicer's trip point
-    rest = (gains @ np.array(front_end.tap_offsets) + front_end.summer_offset
-            + codes.summer_trim * front_end.summer_trim_step)
-    residuals = [(rest - (front_end.slicer_offsets[name] - codes.slicer_trims[name] * front_end.slicer_trim_step))
-                 / front_end.slicer_trim_step for name in ("sd0", "sd1")]
+    residuals, rest = data_slicer_residuals(front_end, result.codes)
     passed = result.status == "done" and max(abs(value) for value in residuals) <= RESIDUAL
     return passed, (f"status {result.status}, data slicer residuals {residuals[0]:+.2f} and {residuals[1]:+.2f} LSB, "
                     f"summer shift at the final weights {rest * 1e3:+.2f} mV")
@@ -98,11 +182,14 @@ def case_one_flipped_bit():
 
 CASES = ([(f"training_{corner}", lambda corner=corner: case_training(corner)) for corner in CORNERS]
          + [("calibration_out_of_range", case_calibration_out_of_range),
+            ("slicer_offset_210mV_reached_at_ss", case_slicer_offset_reached),
+            ("slicer_offset_230mV_stops_at_end_at_ss", case_slicer_offset_past_reach),
             ("two_start_points", case_two_start_points),
             ("start_at_best_codes", case_start_at_best),
             ("tap_offset_trimmed", case_tap_offset),
             ("all_zero_stream_fails", case_all_zero_stream),
-            ("one_flipped_bit_counts_once", case_one_flipped_bit)])
+            ("one_flipped_bit_counts_once", case_one_flipped_bit),
+            ("level_at_its_end_stop", case_level_end_stop)])
 
 
 def main():

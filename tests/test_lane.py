@@ -9,9 +9,9 @@ from pufir.spice import ROOT
 
 def test_end_stops_named():
     codes = deck.Codes(weights=[31, 31, -31, 30, 0], summer_trim=-63, threshold=62,
-                       slicer_trims={"sd0": 63, "se0": 0, "sd1": -62, "se1": 1})
-    # the cursor tap is held, so its code is no end stop
-    assert lane.end_stops(codes) == ["w0", "w2", "summer_trim", "sd0"]
+                       slicer_trims={"sd0": 127, "se0": 63, "sd1": -126, "se1": -127})
+    # the cursor tap is held, so its code is no end stop, and a slicer trim stops at 127, not 63
+    assert lane.end_stops(codes) == ["w0", "w2", "summer_trim", "sd0", "se1"]
     assert lane.end_stops(deck.Codes(weights=[-30, 21, 5, -2, 0])) == []
 
 
