@@ -492,6 +492,60 @@ a fresh review of their own (W1 to W7), whose findings are listed beside the one
        ``signoff sim signoff/pufir.toml line`` at tt, ss and ff on commit 63c8fe5 (2.48, 1.96 and
        2.90 dB at 0 °C, 1.13, 0.78 and 1.44 dB at 100 °C, 2.04 dB at tt and 25 °C), and the gain
        budget refers to it.
+   * - R31
+     - serious
+     - A run-wide store of deck results let the model bench copy the lane bench's seven block decks at
+       each corner, and let fault runs read and write the main run's store.
+     - The store and its plumbing are deleted. Every bench simulates the decks it reads in its own
+       folder, and a fault run reads nothing of the main run.
+     - Met at commit 85eac6a. No ``*.py`` file names the store, and the model bench at tt simulates
+       its own seven decks (121 CPU-seconds at commit b5d112f). The CI run named in the README gives
+       the whole cost with every bench simulating its own decks.
+   * - R32
+     - serious
+     - The tap bench drove the tap at vdd − 0.08 V, 0.585 V at ss, where the line sits at 0.521 V.
+     - The tap bench takes its input level from a real delay stage behind the termination, read in
+       its first operating point.
+     - Met at commit 13bbd9d. The level is 0.612, 0.522 and 0.662 V at tt, ss and ff, and
+       tap_cin_change and tap_cout_change stay at the solver's resolution (0.0009 to 0.002 %).
+       quad_fins is still caught (4.50 % at tt on a patched copy of commit 4e07ca4).
+   * - R33
+     - serious
+     - line_ripple's 300 ps window cannot see loops that cross over at 1.2 to 687 MHz, and the pad
+       step never disturbs the replica, so a ringing loop would pass.
+     - Each stage's gain loop is opened at vctl in an AC run of its own on the line mismatch bench,
+       without mismatch and on each seed, and its phase margin is held by gain_loop_phase_margin
+       (at least 45°). line_ripple's text says what its window sees.
+     - Met at commit 4e07ca4: worst margins of 82.3°, 90.4° and 65.2° at tt, ss and ff over the
+       loops that cross over. The loops at a rail are counted by gain_loops_railed (see W7).
+   * - W7
+     - moderate
+     - A phase-margin row can pass with every mismatch seed at a rail, where a loop has no crossover.
+     - A loop at a rail is counted by a row of its own, and a loop away from its rails with no
+       crossover leaves gain_loop_phase_margin without a figure.
+     - Open. gain_loops_railed counts 4, 9 and 4 of 16 loops at tt, ss and ff, every one on a
+       mismatch seed, for the cause of line_gain_mismatch, and stands in ``signoff/pending``.
+   * - R35
+     - moderate
+     - The tap and tap_transfer benches counted a step as valid whatever its measurement gave.
+     - A step counts only when each of its figures exists and is finite, and the benches print no
+       figure otherwise.
+     - Met at commit 13bbd9d, with short tests in ``tests/test_tap_benches.py`` that give the decks a
+       step outside the sweep and a failing operating point, which must leave the rows without a
+       figure.
+   * - R36
+     - moderate
+     - The line mismatch deck loaded the taps with 1 kΩ to vdd, which put every quad in triode.
+     - The deck loads the taps with ``ffe_load`` and four slicers, as the summer bench does.
+     - Met at commit 326ee16. The summer nodes sit at 0.521 V against 0.114 V, and line_offset,
+       tap_offset and line_ripple move by less than a tenth of their last digit.
+   * - R37
+     - moderate
+     - The layout fault is caught by the project's own floorplan-density figure, so the post-route
+       rows carry no planted fault.
+     - Said plainly in ``signoff/pending`` (flow_post_route_fault), where the density stop is named
+       as the project's own gate.
+     - ``signoff/pending``.
    * - R38
      - moderate
      - A level write decided as a level phase ends lands after ``train_seq`` captures the level, and
