@@ -458,8 +458,8 @@ a fresh review of their own (W1 to W7), whose findings are listed beside the one
      - Row slicer_trim_reach (project row, reach over raw sigma at least 5) is met: 6.87, 6.72 and
        7.18 at tt, ss and ff, with raw sigmas of 38.2, 36.3 and 39.6 mV over every seed and
        slicer_offset at 1.03, 0.84 and 1.22 mV (slicer bench, commit 4bd2580). The carry from 63 to
-       64 is monotonic at every corner (slicer_func). The logic's trim registers and outputs are
-       still 7 bits wide in this commit, so it uses codes up to ±63 only.
+       64 is monotonic at every corner (slicer_func). The logic's trim registers and outputs carry
+       the eight bits from commit 5c10e21.
    * - W6
      - moderate
      - Counting the seeds at the window's edge at the edge still reads sigma low (a sigma of 40 mV
@@ -471,7 +471,9 @@ a fresh review of their own (W1 to W7), whose findings are listed beside the one
        at the end stop).
      - The slicer bench's part is met: the raw window covers ±320 mV at every corner and a seed at
        its edge fails the bench (short tests in ``tests/test_slicer_bench.py``), and the worst raw
-       offset is 97.5 mV. The time-out and the logic-bench cases are open in this commit.
+       offset is 97.5 mV. The calibration's time-out is 4,096 words (four slicers in turn, 127 steps
+       of six words), and the logic-bench cases at 210 mV and −230 mV on a 1.7 mV step pass, the
+       first trained and the second ended as failed:cal_slicers:end_stop (commit ba234fb).
    * - R39
      - moderate
      - The lane's and the model's block decks run on a netlist whose parallel units are merged into
@@ -595,4 +597,12 @@ a fresh review of their own (W1 to W7), whose findings are listed beside the one
      - Met at commit f4c9945. From commit dbd4d2f the vote takes bits 12 to 19 of the word, so both
        regressors lie inside the word and no word is held, tested against a reference in
        ``tests/test_logic.py``.
-
+   * - R41
+     - serious
+     - The plan's summer pole of at least 12 GHz holds the eye down. On the ss pulse responses an
+       8 GHz pole at the summer's gain-bandwidth gives a best eye of 41.4 mV against 28.8, and the
+       taps' ranges bind too.
+     - The pole chosen by the trained eye at ss, junctions as drawn, and tap sizes by their end stops.
+     - Open. Not begun in this revision. The ss training now reaches the end stop of w2, where the
+       reference weights put taps 0, 2 and 3 at full scale, so trained_end_stops stands in
+       ``signoff/pending`` with eye_height_ss and model_eye_height_ss.
