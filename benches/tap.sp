@@ -1,16 +1,19 @@
 * tap: input and output capacitance of one tap against its weight sign, at every magnitude
 
-* Every analysis here starts from scratch. Source stepping took 9 s an operating point with the delay
-* stage in the deck, and gmin stepping under KLU from the nodesets below takes 0.5 s.
-.option rshunt=1e12
+* Every analysis here starts from scratch, and each operating point ends in gmin stepping under
+* KLU from the nodesets below, so noopiter skips the Newton attempt that always fails before it.
+* The delay stage is in the deck for the first operating point only (line_stage), which reads its
+* output level into line_cm.
+.option rshunt=1e12 noopiter
 .options klu
+.param line_stage=1
+.param line_cm=0
 
 * supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref {20u/rscale}
 Xbias iref nb_dly nb_tap nb_clk pb_sum vdd 0 bias
 .nodeset v(iref)=0.33 v(nb_dly)=0.33 v(nb_tap)=0.33 v(nb_clk)=0.33 v(pb_sum)=0.38 v(sump)=0.5 v(sumn)=0.5
-.nodeset v(xline.vctl)=0.4 v(xline.oe1p)=0.5 v(xline.oe1n)=0.5 v(xline.oe2p)=0.46 v(xline.oe2n)=0.46
 
 * summer with four more taps at weight zero, slicers as 1.5 fF a side each
 Vone one 0 {vdd}
@@ -24,16 +27,17 @@ Ion 0 sumn dc 0 ac 0
 
 * termination with floating pads and one delay stage at trim code 5, for the line's own common mode
 Xterm padp padn in0p in0n vtt vdd 0 rx_term
+.if (line_stage == 1)
 Vtrim3 trim3 0 0
 Vtrim2 trim2 0 {vdd}
 Vtrim1 trim1 0 0
 Vtrim0 trim0 0 {vdd}
 Xline in0p in0n linep linen trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage
+.nodeset v(xline.vctl)=0.4 v(xline.oe1p)=0.5 v(xline.oe1n)=0.5 v(xline.oe2p)=0.46 v(xline.oe2n)=0.46
+.endif
 
 * tap under test at the line's common mode, 50 ohm a side
-* Vcm is set to the stage's output level after the first operating point, so the AC runs see no
-* signal coming back through the line.
-Vcm cm 0 dc 0
+Vcm cm 0 dc {line_cm}
 Vap ap cm dc 0 ac 0
 Van an cm dc 0 ac 0
 Rsp1 ap rp 50
@@ -80,8 +84,13 @@ op
 let supply = v(vdd)
 set vsup = "$&supply"
 let level = (v(linep)+v(linen))/2
-alter Vcm dc = level
 echo tap_line_cm_v = $&level
+
+* The AC points run without the stage, at its level, because the stage's loops and floating trim
+* nodes cost most of each operating point.
+alterparam line_cm = $&level
+alterparam line_stage = 0
+reset
 set cinworst = 0
 set coutworst = 0
 set valid = 0
