@@ -12,6 +12,9 @@ PERIOD = 125e-12
 # Thirteen cycles show settling within four, with two whole periods of ck2g after it. A state that
 # settles later reads as a bad start, so the short run can fail a good divider but never pass a bad one.
 CYCLES = 13
+# Every state runs 11 cycles first, which show settling within three (2.28 at worst), and only a
+# state that shows none there runs the whole 13. The first 11 cycles of both runs are the same.
+FIRST_CYCLES = 11
 TOLERANCE = 0.3
 GOOD_PERIODS = 2
 # 15 and 20 ps stop on a too-small time step at the clock driver
@@ -57,7 +60,7 @@ def initial_conditions(state):
     return " ".join(f"v(xdut.{node})={{{value}*vdd}}" for node, value in nodes.items())
 
 
-def deck(corner, state):
+def deck(corner, state, cycles=CYCLES):
     return f"""* divider start-up
 .include {corner.header}
 .include {corner.netlist}
@@ -81,11 +84,21 @@ Cck2g ck2g 0 3f
 Cq q0 0 1f
 
 .control
-tran 1p {CYCLES * PERIOD * 1e9:.3f}n 0 {MAX_STEP}
+tran 1p {cycles * PERIOD * 1e9:.3f}n 0 {MAX_STEP}
 wrdata divider.txt v(ck) v(ck2g)
 .endc
 .end
 """
+
+
+def settle_with_rerun(simulate, vdd):
+    """Settling of one state from a run of FIRST_CYCLES, or of CYCLES where the first shows none.
+
+    simulate(cycles) returns the run's time and ck2g."""
+    cycles = settle_cycles(*simulate(FIRST_CYCLES), vdd)
+    if cycles is None:
+        cycles = settle_cycles(*simulate(CYCLES), vdd)
+    return cycles
 
 
 def main():
@@ -94,11 +107,15 @@ def main():
     bad, worst = 0, 0.0
     with open(workdir / "divider_states.txt", "w") as table:
         for number, state in enumerate(start_states()):
-            name = f"divider{number}"
-            spice.run(deck(corner, state), workdir, name)
-            (workdir / "divider.txt").rename(workdir / f"{name}.txt")
-            wave = spice.read_wrdata(workdir / f"{name}.txt", ["ck", "ck2g"])
-            cycles = settle_cycles(wave["time"], wave["ck2g"], corner.vdd)
+
+            def simulate(cycles, number=number, state=state):
+                name = f"divider{number}_{cycles}"
+                spice.run(deck(corner, state, cycles), workdir, name)
+                (workdir / "divider.txt").rename(workdir / f"{name}.txt")
+                wave = spice.read_wrdata(workdir / f"{name}.txt", ["ck", "ck2g"])
+                return wave["time"], wave["ck2g"]
+
+            cycles = settle_with_rerun(simulate, corner.vdd)
             if cycles is None or cycles > 8:
                 bad += 1
             worst = max(worst, CYCLES if cycles is None else cycles)

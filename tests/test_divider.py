@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from pufir.divider import CYCLES, PERIOD, initial_conditions, settle_cycles, start_states
+from pufir.divider import (CYCLES, FIRST_CYCLES, PERIOD, initial_conditions, settle_cycles, settle_with_rerun,
+                           start_states)
 from pufir.waveform import crossings
 
 VDD = 0.7
@@ -51,6 +52,42 @@ def test_settling_at_four_cycles_is_seen_within_the_run():
     time = np.arange(0, CYCLES * PERIOD, 0.5e-12)
     assert settle_cycles(time, square(time, 4 * PERIOD, 2 * PERIOD), VDD) == pytest.approx(4, abs=0.01)
     assert settle_cycles(time, square(time, 5 * PERIOD, 2 * PERIOD), VDD) is None
+
+
+def test_first_run_shows_the_worst_start_seen():
+    time = np.arange(0, FIRST_CYCLES * PERIOD, 0.5e-12)
+    assert settle_cycles(time, square(time, 2.3 * PERIOD, 2 * PERIOD), VDD) == pytest.approx(2.3, abs=0.01)
+    assert settle_cycles(time, square(time, 3.2 * PERIOD, 2 * PERIOD), VDD) is None
+
+
+def fake_divider(start, half_period=2 * PERIOD):
+    """A simulate() whose ck2g starts toggling at start, recording the lengths it was asked for."""
+    asked = []
+
+    def simulate(cycles):
+        asked.append(cycles)
+        time = np.arange(0, cycles * PERIOD, 0.5e-12)
+        return time, square(time, start, half_period)
+
+    return simulate, asked
+
+
+def test_early_settling_runs_once():
+    simulate, asked = fake_divider(2 * PERIOD)
+    assert settle_with_rerun(simulate, VDD) == pytest.approx(2, abs=0.01)
+    assert asked == [FIRST_CYCLES]
+
+
+def test_later_settling_is_found_in_the_long_run():
+    simulate, asked = fake_divider(4 * PERIOD)
+    assert settle_with_rerun(simulate, VDD) == pytest.approx(4, abs=0.01)
+    assert asked == [FIRST_CYCLES, CYCLES]
+
+
+def test_divider_that_never_settles_reads_none_after_both_runs():
+    simulate, asked = fake_divider(PERIOD, half_period=PERIOD)
+    assert settle_with_rerun(simulate, VDD) is None
+    assert asked == [FIRST_CYCLES, CYCLES]
 
 
 def test_level_is_half_supply():
