@@ -139,6 +139,9 @@ while i < 2
 end
 
 * smallest alternating input decided within the deadline, by bisection in log scale
+* The bisection's lowest answer is tried first, because the slicer decides below the window at tt
+* and ff, and a pass there is the answer that all nine steps would give. Each run stops just
+* after its second decision is read.
 let i = 0
 while i < 2
   let vc = cms[i]
@@ -147,6 +150,23 @@ while i < 2
   let lo = ln(0.05m)
   let hi = ln(20m)
   let k = 0
+  let bottom = lo + (hi - lo)/2^9
+  let amp = exp(bottom)/2
+  let namp = -amp
+  alter @vap[pulse] = [ $&namp $&amp 20p 5p 5p 120p 250p ]
+  alter @van[pulse] = [ $&amp $&namp 20p 5p 5p 120p 250p ]
+  let tp = t5 + deadline
+  let tn = t6 + deadline
+  let tend = tn + 10p
+  tran 1p $&tend
+  meas tran dp find v(outp) at=$&tp
+  meas tran dn find v(outp) at=$&tn
+  let good = (dp gt vh) and (dn lt vh)
+  if good > 0.5
+    let hi = bottom
+    let k = 9
+  end
+  destroy all
   while k < 9
     let mid = (lo + hi)/2
     let amp = exp(mid)/2
@@ -155,7 +175,8 @@ while i < 2
     alter @van[pulse] = [ $&amp $&namp 20p 5p 5p 120p 250p ]
     let tp = t5 + deadline
     let tn = t6 + deadline
-    tran 1p $&tstop
+    let tend = tn + 10p
+    tran 1p $&tend
     meas tran dp find v(outp) at=$&tp
     meas tran dn find v(outp) at=$&tn
     let good = (dp gt vh) and (dn lt vh)
@@ -174,8 +195,13 @@ end
 * trip point by bisection on the third decision of a constant input, trim codes, then threshold
 * codes, at mid common mode. The first decision after the operating point sees the trim legs about
 * 20 % weaker than in steady clocking, so it is not used.
+* Each search after the first starts in the cell of the full search's grid (depth 3 to 6 of its
+* 12 halvings) that holds an estimate from the codes before it, and so gives the full search's
+* answer in fewer runs. A search that ends on its cell's edge tries the edge, and moves to the next
+* cell when the trip point lies beyond it.
 alter @vap[pulse] = [ 0 0 20p 5p 5p 120p 250p ]
 alter @van[pulse] = [ 0 0 20p 5p 5p 120p 250p ]
+compose depth values 0 6 6 3 6 5 5 0 5 6
 compose tmag values 0 1 1 63 64 127 127 0 0 0
 compose tsgn values 0 0 1 0 0 0 1 0 0 0
 compose hmag values 0 0 0 0 0 0 0 63 63 1
@@ -225,24 +251,104 @@ while c < 10
   alter vb1 dc = $&v1
   let v0 = vsup*mag
   alter vb0 dc = $&v0
-  let lo = -0.35
-  let hi = 0.35
+
+  * estimate and starting cell
+  * Code 1 starts from a 2 mV step, and code 127 from the sum of codes 63 and 64.
+  let estimate = trip[0]
+  if c eq 1
+    let estimate = trip[0] + 2m
+  end
+  if c eq 2
+    let estimate = 2*trip[0] - trip[1]
+  end
+  if c eq 3
+    let estimate = trip[0] + 63*(trip[1] - trip[2])/2
+  end
+  if c eq 4
+    let estimate = trip[3] + (trip[1] - trip[2])/2
+  end
+  if c eq 5
+    let estimate = trip[3] + trip[4] - trip[0]
+  end
+  if c eq 6
+    let estimate = 2*trip[0] - trip[5]
+  end
+  if c eq 8
+    let estimate = 2*trip[0] - trip[7]
+  end
+  if c eq 9
+    let estimate = trip[0] + (trip[7] - trip[0])/63
+  end
+  let cells = 2^depth[c]
+  let width = 0.7/cells
+  let cell = floor((estimate + 0.35)/width)
+  let cell = max(0, min(cells - 1, cell))
+  let lo = -0.35 + cell*width
+  let hi = lo + width
+  let steps = 12 - depth[c]
+
+  * bisection, then the cell's edges where the search never left them
   let k = 0
-  while k < 12
-    let mid = (lo + hi)/2
-    let vp = 0.53 + mid/2
-    let vn = 0.53 - mid/2
-    alter vip dc = $&vp
-    alter vin dc = $&vn
-    tran 2p $&tdec
-    meas tran dec find v(outp) at=$&tdec
-    if dec > vh
-      let hi = mid
+  let rose = 0
+  let fell = 0
+  let busy = 1
+  while busy > 0.5
+    let probe = 0
+    if k < steps
+      let mid = (lo + hi)/2
     else
-      let lo = mid
+      if rose < 0.5 and lo > -0.349
+        let mid = lo
+        let probe = 1
+      else
+        if fell < 0.5 and hi < 0.349
+          let mid = hi
+          let probe = 2
+        else
+          let busy = 0
+        end
+      end
     end
-    destroy all
-    let k = k + 1
+    if busy > 0.5
+      let vp = 0.53 + mid/2
+      let vn = 0.53 - mid/2
+      alter vip dc = $&vp
+      alter vin dc = $&vn
+      tran 2p $&tdec
+      meas tran dec find v(outp) at=$&tdec
+      let high = dec gt vh
+      if probe eq 0
+        if high > 0.5
+          let hi = mid
+          let fell = 1
+        else
+          let lo = mid
+          let rose = 1
+        end
+        let k = k + 1
+      end
+      if probe eq 1
+        let rose = 1
+        if high > 0.5
+          let hi = lo
+          let lo = lo - width
+          let k = 0
+          let rose = 0
+          let fell = 1
+        end
+      end
+      if probe eq 2
+        let fell = 1
+        if high < 0.5
+          let lo = hi
+          let hi = hi + width
+          let k = 0
+          let rose = 1
+          let fell = 0
+        end
+      end
+      destroy all
+    end
   end
   let trip[c] = (lo + hi)/2
   let c = c + 1
