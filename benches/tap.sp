@@ -86,8 +86,8 @@ set vsup = "$&supply"
 let level = (v(linep)+v(linen))/2
 echo tap_line_cm_v = $&level
 
-* The AC points run without the stage, at its level, because the stage's loops and floating trim
-* nodes cost most of each operating point.
+* The AC points run without the stage, at its level, so that no operating point after the first
+* settles the stage's loops again.
 alterparam line_cm = $&level
 alterparam line_stage = 0
 reset
