@@ -834,6 +834,54 @@ Tap bench run time
    for its 257 operating points. Powering the stage down after the first point was slower, because
    gmin stepping then has to settle the stage's floating nodes.
 
+   CI was still over its CPU budget, and the planted fault quad_fins runs this bench again at every
+   corner. The stage now leaves the deck after the first operating point, which reads its output
+   level. ``alterparam`` puts the level into line_cm, the parameter of the tap's common-mode source,
+   and a ``reset`` rebuilds the circuit without the stage (an ``.if`` on line_stage), so the 256 AC
+   points solve the taps, DACs and load alone. Every operating point also went to gmin stepping only
+   after a Newton attempt that never converged, and ``noopiter`` now skips that attempt. Each point
+   still takes about 245 Newton iterations, and ngspice's AC solves its own operating point, so the
+   bench pays four points for every magnitude and sign where one would do.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Cin change, Cout change, before
+        - After
+        - CPU before
+        - CPU after
+      * - tt
+        - 0.00094015 %, 0 %
+        - the same
+        - 108.6 s
+        - 112.9 s
+      * - ss
+        - 0.0010243 %, 0.00019618 %
+        - 0.0010243 %, 0.00019628 %
+        - 176.8 s
+        - 70.4 s
+      * - ff
+        - 0.0020265 %, 0 %
+        - 0.0021201 %, 0.0013441 %
+        - 278.5 s
+        - 82.1 s
+
+   The figures come from ``signoff sim signoff/pufir.toml tap --corner tt`` (then ss and ff) on
+   commit 15576fa before and on commits 22c4f1c (tt, ss) and 3edd848 (ff, a comment apart) after,
+   on the schematic. Every figure the bench prints is the same as before to its printed digit,
+   except the three changes in the table and the full-scale Cout at ff (5.2080 against 5.2081 fF),
+   all below 1e-4 of the capacitance. At tt the time did not fall (the spread between runs on the
+   shared machine is 10 to 20 %), because each operating point there took about 0.5 s with the
+   stage and still takes about 0.4 s without it. The planted fault quad_fins still fails
+   tap_cin_change at tt, at 4.50 % (a scratch clone of commit 3edd848 with the patch applied, 98.1
+   CPU-seconds).
+
+   These were tried on a copy of the new deck that measures code 0 alone (nine operating points,
+   4.0 CPU-seconds at tt) and not kept. A gmin factor of 100 or 1000 took 3.9 and 4.6 s. The default
+   solver took 4.1 s, and 5.6 s with the Newton attempt. With gmin stepping off (gminsteps=0) source
+   stepping took 80 s and read 1.94 fF for Cin at code 0 against 2.20 fF.
+
 Steps counted whatever they gave
    The tap and transfer benches added every magnitude and code to their count of measured steps
    whatever the step gave, so the guard that fails a short count could never fire. A failed AC run or
@@ -1123,6 +1171,45 @@ Raw sigma without the seeds at the window's edge
    of the same decks on commit 81d292f took 116.7, 106.3 and 91.8, so most of the spread is the load
    on the shared machine.
 
+Slicer function bench run time
+   The functional bench ran 141 transients at every corner: 120 trip-point steps (12 for each of ten
+   codes over ±0.35 V), 18 steps of the minimum-input search, and three more. Each trip search after
+   the first now starts in the cell of the full search's grid that holds an estimate from the codes
+   before it (code 1 from a 2 mV step, code 127 from codes 63 and 64), and takes 6 to 9 steps
+   instead of 12. A search that ends on its cell's edge tries the edge and moves to the next cell if
+   the trip point lies beyond it, so every search gives the full search's answer. The minimum-input
+   search first tries its lowest answer, which passes at tt and ff (0.0506 mV, the window's
+   bottom), and each of its runs stops 10 ps after its second decision. The bench now runs 83
+   transients at tt and ff and 101 at ss, where the minimum input is 0.641 mV. A test runs the
+   bench on an ideal comparator, with a 30 mV carry at code 64 and with a negative trim step, which
+   send the searches to the next cells. Every figure the bench prints is the same as before to its
+   printed digit at tt, ss and ff (``signoff sim signoff/pufir.toml slicer_func --corner tt``, then
+   ss and ff, on commit 15576fa before and 0957b1d after, schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Transients before
+        - After
+        - CPU before
+        - CPU after
+      * - tt
+        - 141
+        - 83
+        - 139.0 s
+        - 87.2 s
+      * - ss
+        - 141
+        - 101
+        - 206.7 s
+        - 118.8 s
+      * - ff
+        - 141
+        - 83
+        - 185.8 s
+        - 92.5 s
+
 Slice instance past its 100th node
    With the 8-bit trims the slice has 104 ports, and the lane's first run at tt found the slice
    unpowered: ck2g never toggled and the supply carried only the 20 µA reference. From an
@@ -1156,6 +1243,61 @@ Divider and deserialiser bench run time
    runs 4.1 ns, the clock bench 1.6 ns from 1.2 ns (their largest steps are in Largest time step of
    the clock and deserialiser benches). The operating points of both need initial conditions on the
    slicer output latches.
+
+   The divider's runs cost about 8.6 CPU-seconds a start state at tt, of which the operating point
+   is 251 Newton iterations and the 13 cycles 1,621 more at 321 time points. Every start state now
+   runs 11 cycles first, which show settling within three cycles, and a state that shows none there
+   runs the whole 13, so the bench reaches as far as before and still asks for two whole periods of
+   ck2g after the settling edge. The first 11 cycles of the two runs are the same: one state at tt
+   settled at 1.0823 cycles in both, with ck2g within 4 nV, and took 1,631 iterations against
+   1,872. KLU (1,796 iterations, 8.8 against 8.6 CPU-seconds), reltol 2e-3 (1,851) and vntol 5 µV
+   with abstol 5 pA (1,899) saved nothing. The time goes into the devices of the whole
+   deserialiser, at about five iterations a time point. Every state settled as before to all its
+   digits at tt, ss and ff, and none needed the long run (``signoff sim signoff/pufir.toml divider
+   --corner tt``, then ss and ff, on commit 15576fa before and 0957b1d after, schematic). The CPU
+   time at ss rose with the load on the shared machine, while the time points fell by 15 %.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Worst settling
+        - Time points before
+        - After
+        - CPU before
+        - CPU after
+      * - tt
+        - 2.08 cycles
+        - 5,457
+        - 4,641
+        - 129.0 s
+        - 102.1 s
+      * - ss
+        - 2.28 cycles
+        - 5,457
+        - 4,641
+        - 90.7 s
+        - 99.4 s
+      * - ff
+        - 1.97 cycles
+        - 5,457
+        - 4,641
+        - 155.9 s
+        - 104.0 s
+
+   The deserialiser bench failed its operating point at ff on commit 15576fa. The default solver
+   failed dynamic and true gmin stepping, source stepping and the transient start, after 74
+   CPU-seconds, so the row des_pattern had no figure there. Under KLU the point was found, and at ff
+   the bench printed 0 errors in 80 bits from bit 5, nibble delays of 34.36 to 37.69 ps and
+   258.26 µW (107.5 CPU-seconds), within 0.01 µW of the 3 ps run in Largest time step of the clock
+   and deserialiser benches. At tt, though, the first bit moved from 5 to 6, the power from 225.48 to
+   225.53 µW and the latest nibble delay from 49.78 to 49.63 ps (125.5 against 122.3 CPU-seconds),
+   and at ss every figure was the same (98.2 against 107.5). KLU's operating point at tt puts the
+   first compared bit one later, so KLU was not kept and the failure at ff stays open (``signoff sim
+   signoff/pufir.toml des --corner tt``, then ss and ff, on commit 50ad3f8, schematic). The bench's
+   run time is unchanged. Its first 1.5 ns let the clock receiver's input coupling settle (Input
+   coupling settling), its step is already 3 ps, and the tolerance changes above, on a deck that
+   carries the same deserialiser, gave no fewer iterations, so they were not run on it.
 
 KLU on the divider bench
    After the deserialiser was rewritten with its flip-flops as subcircuits, one of the seventeen
