@@ -1,6 +1,9 @@
 * deserialiser function: both halves at 8 GHz behind slicers deciding on 2 mV
 * Written by generators/des_func.py, so edit that and run it again.
 
+* The default solver fails every operating-point method at ff, and KLU finds the point.
+.options klu
+
 * supplies, the deserialisers on their own for power
 Vclk vclk 0 {vdd}
 Vdes vdes 0 {vdd}

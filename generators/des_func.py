@@ -44,6 +44,8 @@ def pwl(name, bits, t0, sign):
 
 L = ["* deserialiser function: both halves at 8 GHz behind slicers deciding on 2 mV",
      "* Written by generators/des_func.py, so edit that and run it again.", ""]
+L += ["* The default solver fails every operating-point method at ff, and KLU finds the point.",
+      ".options klu", ""]
 L += ["* supplies, the deserialisers on their own for power",
       "Vclk vclk 0 {vdd}", "Vdes vdes 0 {vdd}", "Vsl vsl 0 {vdd}", "Vlow low 0 0", ""]
 L += ["* 8 GHz source, 0.3 Vpp a side behind 50 ohm",
