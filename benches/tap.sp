@@ -94,6 +94,8 @@ reset
 set cinworst = 0
 set coutworst = 0
 set valid = 0
+set steps_down = 0
+set weight_last = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   foreach bit 4 3 2 1 0
     let weight = floor($code/2^$bit) - 2*floor($code/2^($bit+1))
@@ -113,6 +115,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     ac lin 1 8g 8g
     let cap = imag(i(Vsip)/v(in1p))/(2*pi*8e9)
     set cinp$sign = "$&cap"
+    let gain = 1e30
+    let gain = real(i(Vsop)/v(in1p))
+    set gainp$sign = "$&gain"
     alter @Vap[acmag] = 0
     alter @Van[acmag] = 1
     destroy all
@@ -164,6 +169,30 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   else
     echo code $code: $found of 8 capacitances measured
   end
+
+  * The weight is half the change of the tap's transconductance into outp with the sign. Every
+  * magnitude must give more weight than the one below it, which a swapped DAC bit breaks.
+  if abs($gainp0) < 1 & abs($gainp1) < 1
+    let weight = abs($gainp1 - $gainp0)/2
+    if $code > 0
+      if weight <= $weight_last
+        let counted = $steps_down + 1
+        set steps_down = "$&counted"
+        echo code $code: weight not above the code below
+      end
+    end
+    set weight_last = "$&weight"
+    if $code = 31
+      let siemens = 1e6*weight
+      echo tap_weight_fs_us = $&siemens
+    end
+  else
+    echo code $code: no transconductance measured
+    if $found = 8
+      let counted = $valid - 1
+      set valid = "$&counted"
+    end
+  end
   if $code = 31
     let cin = 1e15*$cinp0
     let cout = 1e15*$coutp0
@@ -183,6 +212,7 @@ end
 if $valid = 32
   echo cin_change_pct = $cinworst
   echo cout_change_pct = $coutworst
+  echo weight_steps_down = $steps_down
 else
   echo only $valid of 32 magnitudes measured
 end

@@ -1292,10 +1292,12 @@ Divider and deserialiser bench run time
    258.26 µW (107.5 CPU-seconds), within 0.01 µW of the 3 ps run in Largest time step of the clock
    and deserialiser benches. At tt, though, the first bit moved from 5 to 6, the power from 225.48 to
    225.53 µW and the latest nibble delay from 49.78 to 49.63 ps (125.5 against 122.3 CPU-seconds),
-   and at ss every figure was the same (98.2 against 107.5). KLU's operating point at tt puts the
-   first compared bit one later, so KLU was not kept and the failure at ff stays open (``signoff sim
-   signoff/pufir.toml des --corner tt``, then ss and ff, on commit 50ad3f8, schematic). The bench's
-   run time is unchanged. Its first 1.5 ns let the clock receiver's input coupling settle (Input
+   and at ss every figure was the same (98.2 against 107.5). KLU's operating point at tt only puts
+   the first compared bit one later, which the bench finds by itself, so the deck now runs under KLU
+   at every corner (``signoff sim signoff/pufir.toml des --corner tt,ss,ff``, schematic, 0 errors in
+   80 bits at each). The failure came in with the slicers' 8-bit trims, whose extra DAC bit and
+   wider trim pair the deck's slicers carry, because the bench ran at ff on the commit before. The
+   bench's run time is unchanged. Its first 1.5 ns let the clock receiver's input coupling settle (Input
    coupling settling), its step is already 3 ps, and the tolerance changes above, on a deck that
    carries the same deserialiser, gave no fewer iterations, so they were not run on it.
 

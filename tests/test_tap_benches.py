@@ -237,6 +237,53 @@ def test_tap_missing_cell_fails(tmp_path):
         run_bench(tmp_path, "tap.sp", FRONT + BIAS + LOAD + capacitance_tap())
 
 
+# tap bench: weight against magnitude
+
+def gain_tap(sign=1):
+    """The capacitance tap with sign * 1 mS * w of differential transconductance, half of it into each
+    output, w the weight over full scale."""
+    return capacitance_tap(
+        f"Gop outp vss value={{{sign}*0.5m*(v(wp)-v(wn))/0.2*(v(inp)-v(inn))}}\n"
+        f"Gon outn vss value={{-{sign}*0.5m*(v(wp)-v(wn))/0.2*(v(inp)-v(inn))}}\n")
+
+
+# bits 2 and 4 of the stand-in DAC take each other's place
+WDAC_SWAPPED = WDAC.replace("(v(b4)>v(vdd)/2)*16", "(v(b4)>v(vdd)/2)*4").replace(
+    "(v(b2)>v(vdd)/2)*4", "(v(b2)>v(vdd)/2)*16", 1)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tap_weight_monotonic(tmp_path, sign):
+    figures = run_bench(tmp_path, "tap.sp", FRONT + BIAS + WDAC + LOAD + gain_tap(sign))
+    assert figures["weight_steps_down"] == 0
+    # 0.5 mS into outp at full scale, whatever the sign of the tap. The stand-in summer's pole sits
+    # near 8 GHz, so a part of the current returns through the tap's own 5 fF and the real part
+    # reads about 9 % low.
+    assert figures["tap_weight_fs_us"] == pytest.approx(457.5, rel=0.01)
+
+
+def test_tap_weight_swapped_bits_step_down(tmp_path):
+    # the swap gives 19 at code 7 and 8 at code 8, 27 and 4 at 15 and 16, 23 and 12 at 23 and 24
+    assert "(v(b4)>v(vdd)/2)*4+" in WDAC_SWAPPED and "(v(b2)>v(vdd)/2)*16" in WDAC_SWAPPED
+    figures, log = run_unchecked(tmp_path, "tap.sp", FRONT + BIAS + WDAC_SWAPPED + LOAD + gain_tap())
+    assert figures["weight_steps_down"] == 3
+    assert [int(code) for code in re.findall(r"code (\d+): weight not above", log)] == [8, 16, 24]
+
+
+def test_tap_weight_flat_counts_every_step(tmp_path):
+    # a tap whose output does not follow the weight gives no step up at all
+    figures = run_bench(tmp_path, "tap.sp", FRONT + BIAS + WDAC + LOAD + capacitance_tap())
+    assert figures["weight_steps_down"] == 31
+
+
+def test_tap_weight_failing_step_leaves_no_figure(tmp_path):
+    figures, log = run_unchecked(tmp_path, "tap.sp", FRONT + BIAS + WDAC + LOAD + gain_tap())
+    assert "weight_steps_down" in figures
+    cells = FRONT + BIAS + WDAC + LOAD + capacitance_tap(FAILING_STEP)
+    figures, log = run_unchecked(tmp_path, "tap.sp", cells)
+    assert "weight_steps_down" not in figures
+
+
 # summer bench: common mode, swing, pole
 
 def test_summer_known_answers(tmp_path):
