@@ -67,7 +67,7 @@ def front_end(codes, slicers=True):
     return "\n".join(lines)
 
 
-PULSE_SPAN = 1.0e-9          # after the channel's delay, 16 UI of tail
+PULSE_SPAN = 0.8e-9          # after the channel's delay, 12.8 UI of tail
 PULSE_STEP = 4e-12
 
 
@@ -78,7 +78,8 @@ def pulse_deck(corner, tap, settle, span, step=PULSE_STEP):
     codes = deck.Codes(delay_trim=corner.delay_trim, weights=weights)
     amplitude = corner["tx_vppd"] / 2
     points = prbs.pulse_pwl(amplitude, corner["tx_edge"], deck.UI, settle)
-    stop = settle + span
+    # the response is read up to settle + span, and the stop one step beyond keeps its last point
+    stop = settle + span + step
     return "\n".join([
         f"* pulse response of tap {tap}",
         header(corner),
@@ -96,7 +97,7 @@ def pulse_deck(corner, tap, settle, span, step=PULSE_STEP):
     ])
 
 
-def pulse_responses(corner, workdir, settle=0.15e-9, span=None, step=PULSE_STEP, with_baselines=False):
+def pulse_responses(corner, workdir, settle=0.05e-9, span=None, step=PULSE_STEP, with_baselines=False):
     """Summer pulse response of each tap at full scale, on a grid of 0.5 ps from the bit's start.
 
     Returns (time, responses), and with_baselines adds the summer's level before the pulse arrives."""
@@ -105,7 +106,7 @@ def pulse_responses(corner, workdir, settle=0.15e-9, span=None, step=PULSE_STEP,
     for tap in range(deck.TAPS):
         run(pulse_deck(corner, tap, settle, span, step), workdir, f"pulse{tap}")
         data = read_wrdata(workdir / f"pulse{tap}.txt", ["sum", "line", "pad"])
-        grid = np.arange(settle, settle + span - 0.2e-9, 0.5e-12)
+        grid = np.arange(settle, settle + span, 0.5e-12)
         baseline = np.interp(settle * 0.9, data["time"], data["sum"])
         responses.append(np.interp(grid, data["time"], data["sum"]) - baseline)
         baselines.append(float(baseline))
@@ -304,8 +305,8 @@ SLICER_RAMPS = {
     "threshold": (THRESHOLD_CODE, 0, 0.0, 0.12),
     "trim": (None, TRIM_CODE, -0.2, 0.0),
     "data": (None, 0, -0.02, 0.02),
-    "error": (0, 0, -0.02, 0.02),
 }
+SLICER_STEP = 2e-12             # trip points within 0.01 % of a 1 ps step, at 54 % of its time points
 
 
 def _fins(name, drain, gate, source, body, model, fins):
@@ -315,8 +316,11 @@ def _fins(name, drain, gate, source, body, model, fins):
 
 
 def slicer_deck(corner, common_mode):
-    """Four slicers clocked at 8 GHz on slow input ramps: an error slicer at a threshold code, a data
-    slicer at a trim code, and a data and an error slicer at code 0."""
+    """Three slicers clocked at 8 GHz on slow input ramps: an error slicer at a threshold code, a data
+    slicer at a trim code, and a data slicer at code 0.
+
+    An error slicer at threshold code 0 is the data slicer at code 0 on its own DAC, and gave the same
+    trip point to the last digit, so the code-0 slicer serves both."""
     stop = RAMP_START + (RAMP_CYCLES + 1) * deck.CLOCK_PERIOD
     lines = [
         "* slicer threshold and trim steps",
@@ -363,7 +367,7 @@ def slicer_deck(corner, common_mode):
                   _fins(f"mn{name}", f"m{name}", f"ob{name}", "0", "0", "nmos_lvt", 2),
                   f".nodeset v(o{name})=0 v(ob{name})={{vdd}}"]
     saved = " ".join(f"v(o{name}) v(r{name})" for name in SLICER_RAMPS)
-    lines += [f".tran 1p {stop:.4e}", ".control", "run", f"wrdata slicer.txt v(ck) {saved}", ".endc", ".end"]
+    lines += [f".tran {SLICER_STEP:g} {stop:.4e}", ".control", "run", f"wrdata slicer.txt v(ck) {saved}", ".endc", ".end"]
     return "\n".join(lines)
 
 
@@ -398,6 +402,6 @@ def slicer_steps(corner, workdir, common_mode):
     data = read_wrdata(workdir / "slicer.txt", columns)
     trips = {name: trip_point(data["time"], data["ck"], data[f"out_{name}"], data[f"ramp_{name}"], corner.vdd)
              for name in SLICER_RAMPS}
-    return dict(threshold_step=(trips["threshold"] - trips["error"]) / THRESHOLD_CODE,
+    return dict(threshold_step=(trips["threshold"] - trips["data"]) / THRESHOLD_CODE,
                 trim_step=(trips["data"] - trips["trim"]) / TRIM_CODE,
-                data_offset=trips["data"], error_offset=trips["error"])
+                data_offset=trips["data"], error_offset=trips["data"])

@@ -71,6 +71,38 @@ def test_slicer_deck_codes():
     assert "Xsdata ipdata indata thz thz ck odata obdata high low low low low low low low vdd" in text
 
 
+def _slicer_file(workdir, trips):
+    """slicer.txt as ngspice writes it, with an ideal slicer on each ramp of the deck."""
+    columns = []
+    for name, (_, _, low, high) in blocks.SLICER_RAMPS.items():
+        time, clock, output, ramp = _slicer_run(trips[name], low=low, high=high)
+        columns += [output, ramp]
+    np.savetxt(workdir / "slicer.txt", np.column_stack([value for column in [clock] + columns
+                                                         for value in (time, column)]))
+
+
+@pytest.mark.parametrize("threshold, trim, data", [(0.0651, -0.1233, 0.0021), (0.0212, -0.0601, -0.0047)])
+def test_slicer_steps_known(tmp_path, monkeypatch, threshold, trim, data):
+    trips = dict(threshold=threshold, trim=trim, data=data)
+    monkeypatch.setattr(blocks, "run", lambda text, workdir, name: _slicer_file(workdir, trips))
+    corner = transfer_corner(tmp_path)
+    steps = blocks.slicer_steps(corner, tmp_path, 0.5)
+    # each trip point is found within half a ramp cycle (6 mV on the threshold ramp)
+    assert steps["threshold_step"] == pytest.approx((threshold - data) / blocks.THRESHOLD_CODE, abs=0.4e-3)
+    assert steps["trim_step"] == pytest.approx((data - trim) / blocks.TRIM_CODE, abs=0.1e-3)
+    assert steps["data_offset"] == pytest.approx(data, abs=1.1e-3)
+    assert steps["error_offset"] == steps["data_offset"]
+
+
+def test_slicer_steps_refuse_a_missing_column(tmp_path, monkeypatch):
+    def short(text, workdir, name):
+        _slicer_file(workdir, dict(threshold=0.06, trim=-0.1, data=0.0))
+        np.savetxt(workdir / "slicer.txt", np.loadtxt(workdir / "slicer.txt")[:, :-2])
+    monkeypatch.setattr(blocks, "run", short)
+    with pytest.raises(RuntimeError):
+        blocks.slicer_steps(transfer_corner(tmp_path), tmp_path, 0.5)
+
+
 @pytest.mark.parametrize("final, start, ratio", [(30.7e-12, 22e-12, 0.57), (45e-12, 52e-12, 0.4)])
 def test_settled_delay_geometric(final, start, ratio):
     delays = [final + (start - final) * ratio ** index for index in range(5)]
