@@ -305,8 +305,9 @@ SLICER_RAMPS = {
     "threshold": (THRESHOLD_CODE, 0, 0.0, 0.12),
     "trim": (None, TRIM_CODE, -0.2, 0.0),
     "data": (None, 0, -0.02, 0.02),
+    "error": (0, 0, -0.02, 0.02),
 }
-SLICER_STEP = 2e-12             # trip points within 0.01 % of a 1 ps step, at 54 % of its time points
+SLICER_STEP = 2e-12             # trip points within 0.002 mV of a 1 ps step, on 54 % of its time points
 
 
 def _fins(name, drain, gate, source, body, model, fins):
@@ -315,12 +316,20 @@ def _fins(name, drain, gate, source, body, model, fins):
             f"asej={area:.4g} adej={area:.4g} psej={perimeter:.4g} pdej={perimeter:.4g}")
 
 
-def slicer_deck(corner, common_mode):
-    """Three slicers clocked at 8 GHz on slow input ramps: an error slicer at a threshold code, a data
-    slicer at a trim code, and a data slicer at code 0.
+def slicer_clock():
+    """The deck's 8 GHz trapezoid (15 ps edges) from a behavioural source on time.
 
-    An error slicer at threshold code 0 is the data slicer at code 0 on its own DAC, and gave the same
-    trip point to the last digit, so the code-0 slicer serves both."""
+    A PULSE source would set four breakpoints a cycle, each restarting the step at a tenth."""
+    period, delay, edge, high = deck.CLOCK_PERIOD, deck.CLOCK_PERIOD / 2, 15e-12, 47.5e-12
+    phase = f"(time-{delay:.6e}-{period:.6e}*floor((time-{delay:.6e})/{period:.6e}))"
+    level = (f"(time < {delay:.6e} ? 0 : max(0, min(1, min({phase}/{edge:.3e}, "
+             f"({2 * edge + high:.6e}-{phase})/{edge:.3e}))))")
+    return f"Bck cks 0 V={{vdd}}*{level}"
+
+
+def slicer_deck(corner, common_mode):
+    """Four slicers clocked at 8 GHz on slow input ramps: an error slicer at a threshold code, a data
+    slicer at a trim code, and a data and an error slicer at code 0."""
     stop = RAMP_START + (RAMP_CYCLES + 1) * deck.CLOCK_PERIOD
     lines = [
         "* slicer threshold and trim steps",
@@ -329,7 +338,7 @@ def slicer_deck(corner, common_mode):
         "Vlow low 0 0",
         "Vhigh high 0 {vdd}",
         "* 8 GHz clock through an inverter chain, as the clock buffers drive the slicers",
-        f"Vck cks 0 PULSE(0 {{vdd}} {deck.CLOCK_PERIOD / 2:.4e} 15p 15p 47.5p {deck.CLOCK_PERIOD:.4e})",
+        slicer_clock(),
         "Rck cks ck1 200",
     ]
     for stage, (fins_n, fins_p) in enumerate(((1, 2), (3, 4), (6, 8)), start=1):
@@ -402,6 +411,6 @@ def slicer_steps(corner, workdir, common_mode):
     data = read_wrdata(workdir / "slicer.txt", columns)
     trips = {name: trip_point(data["time"], data["ck"], data[f"out_{name}"], data[f"ramp_{name}"], corner.vdd)
              for name in SLICER_RAMPS}
-    return dict(threshold_step=(trips["threshold"] - trips["data"]) / THRESHOLD_CODE,
+    return dict(threshold_step=(trips["threshold"] - trips["error"]) / THRESHOLD_CODE,
                 trim_step=(trips["data"] - trips["trim"]) / TRIM_CODE,
-                data_offset=trips["data"], error_offset=trips["data"])
+                data_offset=trips["data"], error_offset=trips["error"])

@@ -81,22 +81,23 @@ def _slicer_file(workdir, trips):
                                                          for value in (time, column)]))
 
 
-@pytest.mark.parametrize("threshold, trim, data", [(0.0651, -0.1233, 0.0021), (0.0212, -0.0601, -0.0047)])
-def test_slicer_steps_known(tmp_path, monkeypatch, threshold, trim, data):
-    trips = dict(threshold=threshold, trim=trim, data=data)
+@pytest.mark.parametrize("threshold, trim, data, error", [(0.0651, -0.1233, 0.0021, -0.0032),
+                                                         (0.0212, -0.0601, -0.0047, 0.0053)])
+def test_slicer_steps_known(tmp_path, monkeypatch, threshold, trim, data, error):
+    trips = dict(threshold=threshold, trim=trim, data=data, error=error)
     monkeypatch.setattr(blocks, "run", lambda text, workdir, name: _slicer_file(workdir, trips))
     corner = transfer_corner(tmp_path)
     steps = blocks.slicer_steps(corner, tmp_path, 0.5)
     # each trip point is found within half a ramp cycle (6 mV on the threshold ramp)
-    assert steps["threshold_step"] == pytest.approx((threshold - data) / blocks.THRESHOLD_CODE, abs=0.4e-3)
+    assert steps["threshold_step"] == pytest.approx((threshold - error) / blocks.THRESHOLD_CODE, abs=0.4e-3)
     assert steps["trim_step"] == pytest.approx((data - trim) / blocks.TRIM_CODE, abs=0.1e-3)
     assert steps["data_offset"] == pytest.approx(data, abs=1.1e-3)
-    assert steps["error_offset"] == steps["data_offset"]
+    assert steps["error_offset"] == pytest.approx(error, abs=1.1e-3)
 
 
 def test_slicer_steps_refuse_a_missing_column(tmp_path, monkeypatch):
     def short(text, workdir, name):
-        _slicer_file(workdir, dict(threshold=0.06, trim=-0.1, data=0.0))
+        _slicer_file(workdir, dict(threshold=0.06, trim=-0.1, data=0.0, error=0.001))
         np.savetxt(workdir / "slicer.txt", np.loadtxt(workdir / "slicer.txt")[:, :-2])
     monkeypatch.setattr(blocks, "run", short)
     with pytest.raises(RuntimeError):
