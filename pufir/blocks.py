@@ -307,7 +307,6 @@ SLICER_RAMPS = {
     "data": (None, 0, -0.02, 0.02),
     "error": (0, 0, -0.02, 0.02),
 }
-SLICER_STEP = 2e-12             # trip points within 0.002 mV of a 1 ps step, on 54 % of its time points
 
 
 def _fins(name, drain, gate, source, body, model, fins):
@@ -376,7 +375,8 @@ def slicer_deck(corner, common_mode):
                   _fins(f"mn{name}", f"m{name}", f"ob{name}", "0", "0", "nmos_lvt", 2),
                   f".nodeset v(o{name})=0 v(ob{name})={{vdd}}"]
     saved = " ".join(f"v(o{name}) v(r{name})" for name in SLICER_RAMPS)
-    lines += [f".tran {SLICER_STEP:g} {stop:.4e}", ".control", "run", f"wrdata slicer.txt v(ck) {saved}", ".endc", ".end"]
+    # A 2 ps step moved the offsets by 3 uV, which is enough to end training on other codes at ff.
+    lines += [f".tran 1p {stop:.4e}", ".control", "run", f"wrdata slicer.txt v(ck) {saved}", ".endc", ".end"]
     return "\n".join(lines)
 
 
