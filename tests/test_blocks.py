@@ -225,3 +225,44 @@ def test_transfer_refuses_a_deck_that_wrote_nothing(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "run", lambda *args: None)
     with pytest.raises((OSError, ValueError)):
         blocks.transfers(transfer_corner(tmp_path), tmp_path, tap=1, amplitudes=(-0.05, 0.05))
+
+
+# pulse responses
+
+def _pulse_files(workdir, settle, peaks, arrivals, level=0.002):
+    """pulse{tap}.txt with a 40 ps triangle on a constant summer level, on the deck's own time steps."""
+    time = np.concatenate([np.arange(0, 1.6e-9, 4e-12), [1.6e-9]])
+    for tap, (peak, arrival) in enumerate(zip(peaks, arrivals)):
+        centre = settle + arrival
+        summer = level + peak * np.clip(1 - np.abs(time - centre) / 20e-12, 0, None)
+        np.savetxt(workdir / f"pulse{tap}.txt", np.column_stack([time, summer, time, summer, time, summer]))
+
+
+def pulse_corner(tmp_path):
+    corner = transfer_corner(tmp_path)
+    corner.params.update(tx_vppd=0.8, tx_edge=20e-12)
+    return corner
+
+
+def test_pulse_responses_known(tmp_path, monkeypatch):
+    peaks = [0.020, 0.014, 0.013, 0.007, 0.005]
+    arrivals = [402e-12, 462e-12, 522e-12, 582e-12, 642e-12]     # peaks on the 4 ps steps
+    settle = 0.05e-9
+    monkeypatch.setattr(blocks, "run", lambda text, workdir, name: _pulse_files(workdir, settle, peaks, arrivals))
+    time, responses, baselines = blocks.pulse_responses(pulse_corner(tmp_path), tmp_path, with_baselines=True)
+    assert time[1] - time[0] == pytest.approx(0.5e-12)
+    assert time[-1] == pytest.approx(blocks.channel.delay() + blocks.PULSE_SPAN, abs=1e-12)
+    assert baselines == pytest.approx([0.002] * 5)
+    for tap in range(5):
+        # the level before the pulse is taken off, and the peak lands at its time from the bit's start
+        assert responses[tap].max() == pytest.approx(peaks[tap], rel=1e-3)
+        assert time[np.argmax(responses[tap])] == pytest.approx(arrivals[tap], abs=1e-12)
+        assert responses[tap][0] == pytest.approx(0, abs=1e-9)
+
+
+def test_pulse_responses_refuse_a_missing_deck(tmp_path, monkeypatch):
+    def three(text, workdir, name):
+        _pulse_files(workdir, 0.05e-9, [0.02] * 3, [4e-10] * 3)
+    monkeypatch.setattr(blocks, "run", three)
+    with pytest.raises(OSError):
+        blocks.pulse_responses(pulse_corner(tmp_path), tmp_path)
