@@ -386,6 +386,163 @@ Lane deck cost a bit
    first bit (TX_START, 0.2 ns) is 1.7 % of the run and the operating point 6 %, and neither was
    cut. The deck already reads the netlist with its parallel units merged.
 
+Block deck cost
+   The model bench builds the model from seven block decks at each corner, and the lane bench and the
+   two planted circuit faults build it again, so CI runs each deck twelve times. On commit 1327452 the
+   seven took 130, 95 and 167 CPU-seconds at tt, ss and ff (``signoff sim signoff/pufir.toml model``,
+   schematic). Copies of the tt decks run alone with ``rusage all`` spent 86 to 94 % of their time
+   loading the devices, so the cost follows the Newton iterations. A pulse deck took 10 s for 408
+   time points and 1049 iterations, 121 of them in the operating point. It ran 0.2 ns past the last
+   point that the model reads and held the line quiet for 0.15 ns before the pulse. The slicer deck
+   took 22 s for 3131 points at its 1 ps step and 9482 iterations, and its PULSE clock set 256 of the
+   points at breakpoints. The transfer deck took 23 s for 69 DC points and 4095 iterations, 3624 of
+   them in the 64 points of the main sweep. After a change of weight code the sweep often cannot go
+   on from the last solution and falls back to gmin stepping, 18 times at tt, 8 at ss and 33 at ff,
+   which is why the deck costs 77 CPU-seconds at ff.
+
+   The pulse decks now stop one step after the last point that the model reads and send the pulse
+   50 ps after the start, which leaves 334 points. The responses move by at most 0.0008 % of a tap's
+   peak at tt and ss. The slicer deck draws its clock with a behavioural source on ``time``, as the
+   lane deck does, and takes 2889 points with the same trip points to 0.2 µV.
+
+   The trained codes are the tightest check. They follow the slicer's offsets to a few microvolts,
+   so every slicer cut that moved the decisions in time was dropped, although the steps held within
+   1 %. Each attempt below was run at tt on the header and netlist of the commit 1327452 run, unless
+   it names another corner. For the slicer attempts the training was repeated in Python on the stored
+   responses and gains with the attempt's slicer figures, so only the slicer deck was simulated again.
+   CPU-seconds vary by 10 to 30 % with the machine's load, so the table gives ngspice's counts too.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Points, iterations
+        - CPU-seconds
+        - Result
+      * - pulse decks stopped at the last point read
+        - 359, not counted
+        - 9.3 to 11.2 a deck
+        - responses unchanged, kept
+      * - pulse decks also started 50 ps in, not 150 ps
+        - 334, not counted
+        - 8.6 to 13.0 a deck
+        - within 0.0008 % of peak, kept
+      * - pulse decks at an 8 ps maximum step
+        - 190, 569
+        - 7.0 to 8.9 a deck
+        - responses off by up to 3.4 % of peak
+      * - node sets on the bias and loops in a pulse deck
+        - 408, 1052 (123 in the operating point)
+        - 7.2
+        - no gain
+      * - slicer deck with one slicer at code 0, serving data and error
+        - 3131, 745 equations against 1012
+        - 21.4
+        - offsets 36 µV lower, training on other codes (model eye 33.83 against 34.34 mV)
+      * - slicer deck at a 2 ps step
+        - 1704, 5766
+        - 20.8
+        - codes held at tt, but at ff offsets 3 µV higher gave w2 −30 and w3 −20 for −29 and −16
+          (model eye 34.82 against 33.92 mV)
+      * - slicer deck at 4 ps with the behavioural clock
+        - 733, 2995
+        - 5.0
+        - offsets 12 µV higher, training on other codes (model eye 33.88 mV)
+      * - slicer deck with the behavioural clock at 1 ps
+        - 2889 (ff), 9285
+        - 29.9 (ff)
+        - offsets within 0.2 µV at ff, same codes, kept
+      * - transfer deck with the code swept inside the drive
+        - 69, not counted
+        - 60.3
+        - 26 fallbacks to gmin stepping
+      * - transfer deck with the code pins moving linearly through half and quarter codes
+        - 126 and 250, 9296 and 11,470
+        - 61.1 and 80.6
+        - 33 and 58 fallbacks
+      * - transfer deck with itl2 at 30 or 500 in place of 200
+        - 69, 3847 and 4689
+        - 20.2 and 37.2
+        - no gain
+      * - transfer deck with rshunt=1e12, or gmin=1e-11
+        - 69, 4254 and 3755
+        - 32.8 and 25.1
+        - gmin=1e-11 still fell back 33 times at ff (10,507 iterations), not kept
+      * - transfer deck on the default sparse solver
+        - 15 of 69 points
+        - 94, stopped
+        - far slower than KLU
+
+   The attempts that were dropped failed for reasons of their own. At 8 ps the model's 0.5 ps grid
+   is read across points up to 8 ps apart, and we did not separate that from the simulator's own
+   error. Taking away one slicer lightens the clock chain, so its edges came 2.25 ps earlier and the
+   ramps were read at other levels. The transfer deck's fallbacks follow the weight code and not the
+   drive, because sweeping the code alone fell back more often, and no option we tried let Newton
+   step from one code to the next. A table from fewer codes was not tried, because the weight DAC is
+   binary and the planted fault that swaps its bits must still show.
+
+   The model bench on commit 25e2c82 (``signoff sim signoff/pufir.toml model`` at tt, ss and ff,
+   schematic) trains to the same codes as on commit 1327452 at every corner. The reference eye, t_m,
+   the code gains, the summer's figures and the slicer's steps are unchanged to the digits printed,
+   the slicer offsets move by at most 0.2 µV, and the pulse responses by at most 0.0015 % of a
+   tap's peak (tap 4 at ff). Each cell gives the figure on commit 1327452 and then on commit 25e2c82.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - pulse decks, CPU-seconds each
+        - 12.8 to 16.3, 9.8 to 10.6
+        - 11.0 to 13.1, 10.2 to 12.8
+        - 10.1 to 13.8, 7.4 to 9.4
+      * - pulse deck time points
+        - 408, 334
+        - 408, 334
+        - 359, 334
+      * - transfer deck, CPU-seconds
+        - 31.9, 29.5
+        - 13.7, 17.2
+        - 76.9, 55.0
+      * - slicer deck, CPU-seconds and time points
+        - 26.0 and 3131, 27.8 and 2889
+        - 21.7 and 3131, 26.3 and 2889
+        - 31.1 and 3131, 24.8 and 2889
+      * - seven decks, CPU-seconds
+        - 130.1, 107.7
+        - 94.8, 103.6
+        - 166.6, 119.6
+      * - model eye, noise-free
+        - 34.344 mV, same
+        - 26.626 mV, same
+        - 33.917 mV, same
+      * - reference eye and t_m
+        - 35.578 mV and 399.66 ps, same
+        - 28.784 mV and 401.20 ps, same
+        - 35.594 mV and 397.20 ps, same
+      * - trained_eye_ratio, end stops
+        - 0.9653 and 0, same
+        - 0.925 and 0, same
+        - 0.9529 and 0, same
+      * - w0 to w4
+        - 28, 21, −26, −18, 7, same
+        - 30, 21, −30, −14, 4, same
+        - 30, 21, −29, −16, 10, same
+      * - margin at 1e-12
+        - 10.681 mV, same
+        - 6.85, 6.849 mV
+        - 10.517 mV, same
+
+   The transfer deck ran the same sweep with the same 18, 8 and 33 fallbacks in both runs, so its
+   change in CPU-seconds is the machine's load alone. The kept cuts save 18 % of the pulse decks' time
+   points (7 % at ff) and 8 % of the slicer deck's. From the counts that is about 13 CPU-seconds a
+   corner at tt and ss and 6 at ff, which is far short of half. Every other model figure printed
+   (eye width, long-run errors, trims and threshold code) is the same. The transfer deck at ff and
+   the slicer deck are the largest left, and a further saving would have to come from a cheaper step
+   from one weight code to the next.
+
 Channel
 -------
 
