@@ -170,10 +170,20 @@ def transfer_deck(corner, tap, amplitudes):
     full = deck.WEIGHT_FULL_SCALE
     vectors = f"v(sump) v(sumn) v(wcode) v(in{tap}p)-v(in{tap}n)"
     # The sign swaps the quad's halves, so the negative codes mirror the positive ones and only
-    # full scale is run at both signs to check it. Each code step costs about a second.
+    # full scale is run at both signs to check it. Each code gets a sweep of its own from a fresh
+    # operating point, because a sweep stepping the code fell back to gmin stepping at most codes at ff.
     control = [".control",
-               f"dc Vin {low:.4f} {high:.4f} {increment:.4f} Vwcode 0 {full} 1",
+               "set appendwrite",
+               "let code = 0",
+               f"while code < {full + 0.5}",
+               "alter Vwcode = code",
+               f"dc Vin {low:.4f} {high:.4f} {increment:.4f}",
                f"wrdata transfer{tap}.txt {vectors}",
+               "destroy all",
+               "let code = code + 1",
+               "end",
+               "unset appendwrite",
+               "alter Vwcode = 0",
                f"dc Vin {low:.4f} {high:.4f} {increment:.4f} Vwcode {-full} {-full} 1",
                f"wrdata negative{tap}.txt {vectors}",
                f"dc Vstcode {SUMMER_TRIMS[0]} {SUMMER_TRIMS[-1]} {SUMMER_TRIMS[-1]}",
