@@ -403,7 +403,12 @@ Block deck cost
    The pulse decks now stop one step after the last point that the model reads and send the pulse
    50 ps after the start, which leaves 334 points. The responses move by at most 0.0008 % of a tap's
    peak at tt and ss. The slicer deck draws its clock with a behavioural source on ``time``, as the
-   lane deck does, and takes 2889 points with the same trip points to 0.2 µV.
+   lane deck does, and takes 2889 points with the same trip points to 0.2 µV. The transfer deck
+   runs one sweep of the drive for each weight code, each from a fresh operating point, with the
+   same gains and summer figures to the digits printed. That takes 4395, 4747 and 4956 iterations at
+   tt, ss and ff against 4095, 2416 and 10,519, because a fresh operating point costs about 150
+   iterations and a fallback at ff about 300, while at ss the old sweep seldom fell back. Summed
+   over the three corners it saves 17 % of the deck's iterations.
 
    The trained codes are the tightest check. They follow the slicer's offsets to a few microvolts,
    so every slicer cut that moved the decisions in time was dropped, although the steps held within
@@ -472,20 +477,24 @@ Block deck cost
         - 15 of 69 points
         - 94, stopped
         - far slower than KLU
+      * - transfer deck with a sweep of the drive for each code from a fresh operating point
+        - 69, 4395 (ss 4747, ff 4956)
+        - 29.5 (ss 40.4, ff 38.9)
+        - same gains at every corner, kept
 
    The attempts that were dropped failed for reasons of their own. At 8 ps the model's 0.5 ps grid
    is read across points up to 8 ps apart, and we did not separate that from the simulator's own
    error. Taking away one slicer lightens the clock chain, so its edges came 2.25 ps earlier and the
    ramps were read at other levels. The transfer deck's fallbacks follow the weight code and not the
    drive, because sweeping the code alone fell back more often, and no option we tried let Newton
-   step from one code to the next. A table from fewer codes was not tried, because the weight DAC is
-   binary and the planted fault that swaps its bits must still show.
+   step from one code to the next, so each code now starts afresh. A table from fewer codes was not
+   tried, because the weight DAC is binary and the planted fault that swaps its bits must still show.
 
-   The model bench on commit 25e2c82 (``signoff sim signoff/pufir.toml model`` at tt, ss and ff,
+   The model bench on commit 2d752e5 (``signoff sim signoff/pufir.toml model`` at tt, ss and ff,
    schematic) trains to the same codes as on commit 1327452 at every corner. The reference eye, t_m,
    the code gains, the summer's figures and the slicer's steps are unchanged to the digits printed,
    the slicer offsets move by at most 0.2 µV, and the pulse responses by at most 0.0015 % of a
-   tap's peak (tap 4 at ff). Each cell gives the figure on commit 1327452 and then on commit 25e2c82.
+   tap's peak (tap 4 at ff). Each cell gives the figure on commit 1327452 and then on commit 2d752e5.
 
    .. list-table::
       :header-rows: 1
@@ -495,25 +504,29 @@ Block deck cost
         - ss
         - ff
       * - pulse decks, CPU-seconds each
-        - 12.8 to 16.3, 9.8 to 10.6
-        - 11.0 to 13.1, 10.2 to 12.8
-        - 10.1 to 13.8, 7.4 to 9.4
+        - 12.8 to 16.3, 11.4 to 13.8
+        - 11.0 to 13.1, 9.1 to 14.0
+        - 10.1 to 13.8, 9.6 to 13.1
       * - pulse deck time points
         - 408, 334
         - 408, 334
         - 359, 334
       * - transfer deck, CPU-seconds
-        - 31.9, 29.5
-        - 13.7, 17.2
-        - 76.9, 55.0
+        - 31.9, 32.8
+        - 13.7, 33.9
+        - 76.9, 36.2
       * - slicer deck, CPU-seconds and time points
-        - 26.0 and 3131, 27.8 and 2889
-        - 21.7 and 3131, 26.3 and 2889
-        - 31.1 and 3131, 24.8 and 2889
+        - 26.0 and 3131, 25.3 and 2889
+        - 21.7 and 3131, 31.9 and 2889
+        - 31.1 and 3131, 34.4 and 2889
       * - seven decks, CPU-seconds
-        - 130.1, 107.7
-        - 94.8, 103.6
-        - 166.6, 119.6
+        - 130.1, 119.7
+        - 94.8, 122.6
+        - 166.6, 126.6
+      * - model bench, CPU-seconds (user and system)
+        - 144.6, 136.1
+        - 110.6, 142.0
+        - 185.9, 146.3
       * - model eye, noise-free
         - 34.344 mV, same
         - 26.626 mV, same
@@ -535,10 +548,11 @@ Block deck cost
         - 6.85, 6.849 mV
         - 10.517 mV, same
 
-   The transfer deck ran the same sweep with the same 18, 8 and 33 fallbacks in both runs, so its
-   change in CPU-seconds is the machine's load alone. The kept cuts save 18 % of the pulse decks' time
-   points (7 % at ff) and 8 % of the slicer deck's. From the counts that is about 13 CPU-seconds a
-   corner at tt and ss and 6 at ff, which is far short of half. Every other model figure printed
+   The second run was under a heavier load (the slicer deck took more CPU-seconds on fewer points),
+   so the counts are the better measure. The kept cuts save 18 % of the pulse decks' time points (7 %
+   at ff), 8 % of the slicer deck's and 17 % of the transfer deck's iterations over the three
+   corners. From the counts that is about 11 CPU-seconds at tt, a loss of about 2 at ss and a saving
+   of about 47 at ff, some 55 of the 390 for the three corners, which is far short of half. Every other model figure printed
    (eye width, long-run errors, trims and threshold code) is the same. The transfer deck at ff and
    the slicer deck are the largest left, and a further saving would have to come from a cheaper step
    from one weight code to the next.
