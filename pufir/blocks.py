@@ -172,6 +172,7 @@ def transfer_deck(corner, tap, amplitudes):
     # The sign swaps the quad's halves, so the negative codes mirror the positive ones and only
     # full scale is run at both signs to check it. Each code gets a sweep of its own from a fresh
     # operating point, because a sweep stepping the code fell back to gmin stepping at most codes at ff.
+    # wrdata then appends each code's rows, so transfers() must remove the files of an earlier run.
     control = [".control",
                "set appendwrite",
                "let code = 0",
