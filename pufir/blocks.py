@@ -67,7 +67,7 @@ def front_end(codes, slicers=True):
     return "\n".join(lines)
 
 
-PULSE_SPAN = 1.0e-9          # after the channel's delay, 16 UI of tail
+PULSE_SPAN = 0.8e-9          # after the channel's delay, 12.8 UI of tail
 PULSE_STEP = 4e-12
 
 
@@ -78,7 +78,8 @@ def pulse_deck(corner, tap, settle, span, step=PULSE_STEP):
     codes = deck.Codes(delay_trim=corner.delay_trim, weights=weights)
     amplitude = corner["tx_vppd"] / 2
     points = prbs.pulse_pwl(amplitude, corner["tx_edge"], deck.UI, settle)
-    stop = settle + span
+    # the response is read up to settle + span, and the stop one step beyond keeps its last point
+    stop = settle + span + step
     return "\n".join([
         f"* pulse response of tap {tap}",
         header(corner),
@@ -96,7 +97,7 @@ def pulse_deck(corner, tap, settle, span, step=PULSE_STEP):
     ])
 
 
-def pulse_responses(corner, workdir, settle=0.15e-9, span=None, step=PULSE_STEP, with_baselines=False):
+def pulse_responses(corner, workdir, settle=0.05e-9, span=None, step=PULSE_STEP, with_baselines=False):
     """Summer pulse response of each tap at full scale, on a grid of 0.5 ps from the bit's start.
 
     Returns (time, responses), and with_baselines adds the summer's level before the pulse arrives."""
@@ -105,7 +106,7 @@ def pulse_responses(corner, workdir, settle=0.15e-9, span=None, step=PULSE_STEP,
     for tap in range(deck.TAPS):
         run(pulse_deck(corner, tap, settle, span, step), workdir, f"pulse{tap}")
         data = read_wrdata(workdir / f"pulse{tap}.txt", ["sum", "line", "pad"])
-        grid = np.arange(settle, settle + span - 0.2e-9, 0.5e-12)
+        grid = np.arange(settle, settle + span, 0.5e-12)
         baseline = np.interp(settle * 0.9, data["time"], data["sum"])
         responses.append(np.interp(grid, data["time"], data["sum"]) - baseline)
         baselines.append(float(baseline))
@@ -169,10 +170,21 @@ def transfer_deck(corner, tap, amplitudes):
     full = deck.WEIGHT_FULL_SCALE
     vectors = f"v(sump) v(sumn) v(wcode) v(in{tap}p)-v(in{tap}n)"
     # The sign swaps the quad's halves, so the negative codes mirror the positive ones and only
-    # full scale is run at both signs to check it. Each code step costs about a second.
+    # full scale is run at both signs to check it. Each code gets a sweep of its own from a fresh
+    # operating point, because a sweep stepping the code fell back to gmin stepping at most codes at ff.
+    # wrdata then appends each code's rows, so transfers() must remove the files of an earlier run.
     control = [".control",
-               f"dc Vin {low:.4f} {high:.4f} {increment:.4f} Vwcode 0 {full} 1",
+               "set appendwrite",
+               "let code = 0",
+               f"while code < {full + 0.5}",
+               "alter Vwcode = code",
+               f"dc Vin {low:.4f} {high:.4f} {increment:.4f}",
                f"wrdata transfer{tap}.txt {vectors}",
+               "destroy all",
+               "let code = code + 1",
+               "end",
+               "unset appendwrite",
+               "alter Vwcode = 0",
                f"dc Vin {low:.4f} {high:.4f} {increment:.4f} Vwcode {-full} {-full} 1",
                f"wrdata negative{tap}.txt {vectors}",
                f"dc Vstcode {SUMMER_TRIMS[0]} {SUMMER_TRIMS[-1]} {SUMMER_TRIMS[-1]}",
@@ -314,6 +326,17 @@ def _fins(name, drain, gate, source, body, model, fins):
             f"asej={area:.4g} adej={area:.4g} psej={perimeter:.4g} pdej={perimeter:.4g}")
 
 
+def slicer_clock():
+    """The deck's 8 GHz trapezoid (15 ps edges) from a behavioural source on time.
+
+    A PULSE source would set four breakpoints a cycle, each restarting the step at a tenth."""
+    period, delay, edge, high = deck.CLOCK_PERIOD, deck.CLOCK_PERIOD / 2, 15e-12, 47.5e-12
+    phase = f"(time-{delay:.6e}-{period:.6e}*floor((time-{delay:.6e})/{period:.6e}))"
+    level = (f"(time < {delay:.6e} ? 0 : max(0, min(1, min({phase}/{edge:.3e}, "
+             f"({2 * edge + high:.6e}-{phase})/{edge:.3e}))))")
+    return f"Bck cks 0 V={{vdd}}*{level}"
+
+
 def slicer_deck(corner, common_mode):
     """Four slicers clocked at 8 GHz on slow input ramps: an error slicer at a threshold code, a data
     slicer at a trim code, and a data and an error slicer at code 0."""
@@ -325,7 +348,7 @@ def slicer_deck(corner, common_mode):
         "Vlow low 0 0",
         "Vhigh high 0 {vdd}",
         "* 8 GHz clock through an inverter chain, as the clock buffers drive the slicers",
-        f"Vck cks 0 PULSE(0 {{vdd}} {deck.CLOCK_PERIOD / 2:.4e} 15p 15p 47.5p {deck.CLOCK_PERIOD:.4e})",
+        slicer_clock(),
         "Rck cks ck1 200",
     ]
     for stage, (fins_n, fins_p) in enumerate(((1, 2), (3, 4), (6, 8)), start=1):
@@ -363,6 +386,7 @@ def slicer_deck(corner, common_mode):
                   _fins(f"mn{name}", f"m{name}", f"ob{name}", "0", "0", "nmos_lvt", 2),
                   f".nodeset v(o{name})=0 v(ob{name})={{vdd}}"]
     saved = " ".join(f"v(o{name}) v(r{name})" for name in SLICER_RAMPS)
+    # A 2 ps step moved the offsets by 3 uV, which is enough to end training on other codes at ff.
     lines += [f".tran 1p {stop:.4e}", ".control", "run", f"wrdata slicer.txt v(ck) {saved}", ".endc", ".end"]
     return "\n".join(lines)
 

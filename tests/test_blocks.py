@@ -71,6 +71,39 @@ def test_slicer_deck_codes():
     assert "Xsdata ipdata indata thz thz ck odata obdata high low low low low low low low vdd" in text
 
 
+def _slicer_file(workdir, trips):
+    """slicer.txt as ngspice writes it, with an ideal slicer on each ramp of the deck."""
+    columns = []
+    for name, (_, _, low, high) in blocks.SLICER_RAMPS.items():
+        time, clock, output, ramp = _slicer_run(trips[name], low=low, high=high)
+        columns += [output, ramp]
+    np.savetxt(workdir / "slicer.txt", np.column_stack([value for column in [clock] + columns
+                                                         for value in (time, column)]))
+
+
+@pytest.mark.parametrize("threshold, trim, data, error", [(0.0651, -0.1233, 0.0021, -0.0032),
+                                                         (0.0212, -0.0601, -0.0047, 0.0053)])
+def test_slicer_steps_known(tmp_path, monkeypatch, threshold, trim, data, error):
+    trips = dict(threshold=threshold, trim=trim, data=data, error=error)
+    monkeypatch.setattr(blocks, "run", lambda text, workdir, name: _slicer_file(workdir, trips))
+    corner = transfer_corner(tmp_path)
+    steps = blocks.slicer_steps(corner, tmp_path, 0.5)
+    # each trip point is found within half a ramp cycle (6 mV on the threshold ramp)
+    assert steps["threshold_step"] == pytest.approx((threshold - error) / blocks.THRESHOLD_CODE, abs=0.4e-3)
+    assert steps["trim_step"] == pytest.approx((data - trim) / blocks.TRIM_CODE, abs=0.1e-3)
+    assert steps["data_offset"] == pytest.approx(data, abs=1.1e-3)
+    assert steps["error_offset"] == pytest.approx(error, abs=1.1e-3)
+
+
+def test_slicer_steps_refuse_a_missing_column(tmp_path, monkeypatch):
+    def short(text, workdir, name):
+        _slicer_file(workdir, dict(threshold=0.06, trim=-0.1, data=0.0, error=0.001))
+        np.savetxt(workdir / "slicer.txt", np.loadtxt(workdir / "slicer.txt")[:, :-2])
+    monkeypatch.setattr(blocks, "run", short)
+    with pytest.raises(RuntimeError):
+        blocks.slicer_steps(transfer_corner(tmp_path), tmp_path, 0.5)
+
+
 @pytest.mark.parametrize("final, start, ratio", [(30.7e-12, 22e-12, 0.57), (45e-12, 52e-12, 0.4)])
 def test_settled_delay_geometric(final, start, ratio):
     delays = [final + (start - final) * ratio ** index for index in range(5)]
@@ -192,3 +225,44 @@ def test_transfer_refuses_a_deck_that_wrote_nothing(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "run", lambda *args: None)
     with pytest.raises((OSError, ValueError)):
         blocks.transfers(transfer_corner(tmp_path), tmp_path, tap=1, amplitudes=(-0.05, 0.05))
+
+
+# pulse responses
+
+def _pulse_files(workdir, settle, peaks, arrivals, level=0.002):
+    """pulse{tap}.txt with a 40 ps triangle on a constant summer level, on the deck's own time steps."""
+    time = np.concatenate([np.arange(0, 1.6e-9, 4e-12), [1.6e-9]])
+    for tap, (peak, arrival) in enumerate(zip(peaks, arrivals)):
+        centre = settle + arrival
+        summer = level + peak * np.clip(1 - np.abs(time - centre) / 20e-12, 0, None)
+        np.savetxt(workdir / f"pulse{tap}.txt", np.column_stack([time, summer, time, summer, time, summer]))
+
+
+def pulse_corner(tmp_path):
+    corner = transfer_corner(tmp_path)
+    corner.params.update(tx_vppd=0.8, tx_edge=20e-12)
+    return corner
+
+
+def test_pulse_responses_known(tmp_path, monkeypatch):
+    peaks = [0.020, 0.014, 0.013, 0.007, 0.005]
+    arrivals = [402e-12, 462e-12, 522e-12, 582e-12, 642e-12]     # peaks on the 4 ps steps
+    settle = 0.05e-9
+    monkeypatch.setattr(blocks, "run", lambda text, workdir, name: _pulse_files(workdir, settle, peaks, arrivals))
+    time, responses, baselines = blocks.pulse_responses(pulse_corner(tmp_path), tmp_path, with_baselines=True)
+    assert time[1] - time[0] == pytest.approx(0.5e-12)
+    assert time[-1] == pytest.approx(blocks.channel.delay() + blocks.PULSE_SPAN, abs=1e-12)
+    assert baselines == pytest.approx([0.002] * 5)
+    for tap in range(5):
+        # the level before the pulse is taken off, and the peak lands at its time from the bit's start
+        assert responses[tap].max() == pytest.approx(peaks[tap], rel=1e-3)
+        assert time[np.argmax(responses[tap])] == pytest.approx(arrivals[tap], abs=1e-12)
+        assert responses[tap][0] == pytest.approx(0, abs=1e-9)
+
+
+def test_pulse_responses_refuse_a_missing_deck(tmp_path, monkeypatch):
+    def three(text, workdir, name):
+        _pulse_files(workdir, 0.05e-9, [0.02] * 3, [4e-10] * 3)
+    monkeypatch.setattr(blocks, "run", three)
+    with pytest.raises(OSError):
+        blocks.pulse_responses(pulse_corner(tmp_path), tmp_path)
