@@ -977,14 +977,11 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
    * - ``wdac_bits_swapped``
      - the weight DAC's code buffers of bits 2 and 4 take each other's code bit, so codes 8 to 11
        give less weight than codes 4 to 7 (0.34 to 0.47 of full scale against 0.65 to 0.75 at ss)
-     - trained_eye_ratio (model bench): 0.777, 0.664 and 0.800 at tt, ss and ff in the CI run,
-       against at least 0.8, where the clean run gives 0.933, 0.975 and 0.985. Training stops w0 at 6
-       and w2 at −6 or −7, below the drop at code 8, and the reference eye is unchanged, because
-       codes 21 and 31 set both bits. Before the taps voted on eight bits a word it gave 0.758, 0.637
-       and 0.820 (model bench on a patched copy of commit 50e13ff), and with the taps sized by weight
-       0.780 and 0.712 at tt and ss (the same on commit 39f1e58). Not caught since the sequencer
-       starts the sampled tap: 0.932 and 0.873 at tt and ss on a patched copy of commit d0714cb
-       (design notes, Swapped weight DAC bits no longer caught)
+     - tap_weight_monotonic (tap bench): the tap's weight steps down at codes 8, 16 and 24, 3
+       magnitudes against 0 (tap bench on a patched copy of commit 767fc20 at tt). It was caught by
+       trained_eye_ratio until the sequencer started the sampled tap at half the cursor's code,
+       after which training passed the weak codes (0.873 at ss, design notes, Weight-DAC fault
+       passed by the sampled tap's start)
    * - ``logic_floorplan_small``
      - the logic's core utilisation typed as 75 % for 45 %
      - flow_floorplan_density (flow bench): 0.87 against 0.60 in the CI run, so the bench stops

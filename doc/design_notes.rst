@@ -198,6 +198,18 @@ Planted model fault that training survives
    (``wdac_bits_swapped``). All at ss, on copies of commit 51f5c42 (``signoff sim signoff/pufir.toml
    model --corner ss``, model).
 
+Weight-DAC fault passed by the sampled tap's start
+   Once the sequencer started LMS with the sampled tap at half the cursor's code, training stepped
+   over the weak codes 8 to 11 of the swapped weight DAC (``wdac_bits_swapped``), and
+   trained_eye_ratio stayed at 0.873 at ss and 0.932 at tt on a patched copy of commit d0714cb
+   (model bench), so the fault was no longer caught. The architecture asks the weight DAC to be
+   monotonic, and no row held it. The tap bench, which already sweeps every weight magnitude of
+   both signs, now also reads the tap's transconductance into the summer at each of them and
+   counts the magnitudes whose weight is not above the one below (row tap_weight_monotonic). The
+   clean tap gives 0 at tt and the patched copy 3, at codes 8, 16 and 24 (``signoff sim
+   signoff/pufir.toml tap --corner tt`` on commit 767fc20 and on a patched copy, schematic), so the
+   fault is aimed at that row and reruns the tap bench in place of the model bench.
+
 Fault runs simulating every block deck again
    The two circuit faults rerun the model bench at three corners on a patched copy, about 10.8
    CPU-minutes each in the CI run of commit ceb9ef4, and each simulated all seven block decks again.
