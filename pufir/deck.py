@@ -18,6 +18,7 @@ TAP_FINS = ((117, 31, 52), (90, 24, 40), (90, 24, 40), (54, 14, 24), (40, 11, 18
 
 SLICERS = ("sd0", "se0", "sd1", "se1")
 SLICER_TRIM_BITS = 7     # magnitude bits of a slicer trim, behind its sign
+SUMMER_TRIM_BITS = 6
 
 
 @dataclass
@@ -41,7 +42,8 @@ class Codes:
             levels[f"w{tap}s"] = int(weight >= 0)
             for bit in range(4, -1, -1):
                 levels[f"w{tap}b{bit}"] = (abs(weight) >> bit) & 1
-        levels.update(signed_bits("st", self.summer_trim, 6, sign_name="st6", bit_name="st{}"))
+        levels.update(signed_bits("st", self.summer_trim, SUMMER_TRIM_BITS, sign_name="st6",
+                                  bit_name="st{}"))
         levels["ths"] = int(self.threshold >= 0)
         for bit in range(5, -1, -1):
             levels[f"thb{bit}"] = (abs(self.threshold) >> bit) & 1
@@ -101,6 +103,18 @@ def loop_nodesets():
     lines += [f".nodeset v(xrx.xd{stage}.vctl)=0.4 v(xrx.xd{stage}.oe1p)=0.5 v(xrx.xd{stage}.oe1n)=0.5 "
               f"v(xrx.xd{stage}.oe2p)=0.46 v(xrx.xd{stage}.oe2n)=0.46" for stage in range(1, 5)]
     return "\n".join(lines)
+
+
+def idle_trim_nodesets(codes):
+    """Starting values at vdd for the source drains of the summer trim's low bits.
+
+    Both switches of a low bit are off and leave its drain (td) to leakage alone. At summer trim 0
+    the lane's operating point at ff failed without these, so each idle drain starts where it settles."""
+    magnitude = abs(codes.summer_trim)
+    idle = [bit for bit in range(SUMMER_TRIM_BITS) if not (magnitude >> bit) & 1]
+    if not idle:
+        return ""
+    return ".nodeset " + " ".join(f"v(xrx.xload.xt{bit}.td)={{vdd}}" for bit in idle)
 
 
 def supplies():

@@ -167,6 +167,7 @@ def lane_deck(corner, codes, bits, clock_rise, stop, step=STEP, nodesets=False):
         deck.bench_clock(clock_rise, stop, breakpoints=False),
         deck.slice_instance(codes),
         deck.clock_start(),
+        deck.idle_trim_nodesets(codes),
         deck.loop_nodesets() if nodesets else "",
         "* deserialiser outputs drive the logic's inputs",
         "\n".join(f"Cq{half}{bit} q{half}{bit} 0 1f\nCr{half}{bit} r{half}{bit} 0 1f"
@@ -263,8 +264,9 @@ def main(argv=None):
     sample_time = TX_START + model.instant
     clock_rise = sample_time - t_ck
     stop = sample_time + (SETTLE_BITS + COMPARED_BITS + TAIL_BITS) * deck.UI
-    # The slice's operating point is found from scratch at one corner and setting and only from
-    # starting values at another, so the second try starts from them. Both reach the same point.
+    # The slice's operating point is found with the idle trim drains' starting values alone at one
+    # corner and setting and only with the loops' as well at another, so the second try adds them.
+    # Both reach the same point.
     started = False
     try:
         run(lane_deck(nominal, model.codes, bits, clock_rise, stop, args.step), workdir, "lane")
@@ -272,8 +274,8 @@ def main(argv=None):
         if "operating point" not in str(error):
             raise
         # signoff reads the run's output, so the message quotes none of ngspice's own
-        print("lane: no operating point from scratch, so the deck runs again from starting values on "
-              "the bias and the loops", file=sys.stderr)
+        print("lane: no operating point from the idle trim drains' starting values, so the deck runs again "
+              "with starting values on the bias and the loops as well", file=sys.stderr)
         started = True
         run(lane_deck(nominal, model.codes, bits, clock_rise, stop, args.step, nodesets=True), workdir, "lane")
     data = read_wrdata(workdir / "lane.txt", LANE_COLUMNS)
@@ -282,7 +284,7 @@ def main(argv=None):
     with open(notes, "a") as log:
         print(f"t_ck_ps {t_ck * 1e12:.2f} latency {lane['latency']} model_height_mv {model.height * 1e3:.2f} "
               f"model_width_ui {model.width:.3f} step_ps {args.step * 1e12:.2f} "
-              f"operating_point {'from starting values' if started else 'from scratch'}", file=log)
+              f"operating_point {'with the loops' if started else 'with the trim drains'}", file=log)
     print("\n".join(lines))
     print(f"t_ck_ps = {t_ck * 1e12:.2f}")
     print(f"prbs_errors = {lane['errors']}")
