@@ -144,3 +144,24 @@ def test_slice_instance_matches_the_ports():
     assert [levels[f"sd1t{bit}"] for bit in range(7, -1, -1)] == [1, 1, 0, 0, 0, 0, 0, 0]
     with pytest.raises(ValueError):
         deck.Codes(slicer_trims={"sd0": 128, "se0": 0, "sd1": 0, "se1": 0}).pins()
+
+
+def test_idle_trim_drains_start_at_the_supply():
+    def drains(text):
+        assert text == "" or text.startswith(".nodeset ")
+        return [int(bit) for bit in re.findall(r"v\(xrx\.xload\.xt(\d)\.td\)=\{vdd\}", text)]
+
+    assert drains(deck.idle_trim_nodesets(deck.Codes())) == [0, 1, 2, 3, 4, 5]
+    # -37 is 100101, so bits 1, 3 and 4 are idle whatever the sign
+    assert drains(deck.idle_trim_nodesets(deck.Codes(summer_trim=-37))) == [1, 3, 4]
+    assert drains(deck.idle_trim_nodesets(deck.Codes(summer_trim=26))) == [0, 2, 5]
+    assert deck.idle_trim_nodesets(deck.Codes(summer_trim=63)) == ""
+
+    # the names must reach each bit's source drain through pufir_rx and ffe_load
+    rx = (ROOT / "spice/pufir_rx.sp").read_text()
+    assert re.search(r"^Xload .* ffe_load\s*$", rx, re.M)
+    load = (ROOT / "spice/ffe_load.sp").read_text()
+    for bit in range(deck.SUMMER_TRIM_BITS):
+        assert re.search(rf"^Xt{bit} outp outn pbias st{bit} st6 sgn vdd vss load_trim ", load, re.M)
+    assert re.search(r"^Nsrc td pbias vdd vdd ", load, re.M)
+    assert re.search(r"^Nsp outp gp td vdd ", load, re.M) and re.search(r"^Nsn outn gn td vdd ", load, re.M)
