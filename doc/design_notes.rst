@@ -21,7 +21,7 @@ Lane operating point with the wire loads doubled
    iref, after singular-matrix warnings inside the deserialiser's transmission gates). Starting
    values on the bias and each stage's loops found it, but then failed at ff with the loads as
    specified, and a shunt of 1 Gohm or a larger gmin each failed at one other case. Every variant
-   that converged reached the same point (vctl equal to six digits). The lane runs from scratch
+   that converged reached the same point (vctl equal to six digits). The lane runs without them
    first and, where that fails, once more from the starting values.
 
 Maximum time step of 0.5 ps on the pulse decks
@@ -385,6 +385,21 @@ Lane deck cost a bit
    specification's and stay, as do the 32 settling bits ahead of them. The quiet line before the
    first bit (TX_START, 0.2 ns) is 1.7 % of the run and the operating point 6 %, and neither was
    cut. The deck already reads the netlist with its parallel units merged.
+
+Lane operating point at summer trim 0
+   After the new LMS engine the training at ff ended with the summer trim at 0, and the lane's
+   operating point at ff failed both from scratch and from the loops' starting values (time step too
+   small at iref, every node NaN). With every trim bit low, both switches of each bit are off, so
+   the six trim sources' drains (td in ffe_load) are held by leakage alone. The lane deck of the
+   failing run, run again by hand with one change at a time, found its operating point with the ss
+   run's codes, and with the ff codes and only the summer trim set to the ss run's +2. With the ss
+   run's slicer trims or delay trim alone it still failed. The lane deck now gives every low trim
+   bit's drain a starting value at vdd, where it settles, in both tries. The deck with that line found
+   its operating point both without and with the loops' starting values. The bench on commit ca579f6
+   (``signoff sim signoff/pufir.toml lane`` at ff and tt, schematic) compared 127 bits without an
+   error at both corners, with the summer trim at 0 at both. At ff the eye was 34.623 mV and
+   0.8497 UI, 0.3488 pJ/bit and 0.26 % from the model, and at tt 33.197 mV, 0.8556 UI,
+   0.3028 pJ/bit and 0.40 %. Both found the operating point on the first try.
 
 Channel
 -------
