@@ -981,7 +981,7 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
        magnitudes against 0 (tap bench on a patched copy of commit 767fc20 at tt). It was caught by
        trained_eye_ratio until the sequencer started the sampled tap at half the cursor's code,
        after which training passed the weak codes (0.873 at ss, design notes, Weight-DAC fault
-       passed by the sampled tap's start)
+       Swapped weight DAC bits no longer caught)
    * - ``logic_floorplan_small``
      - the logic's core utilisation typed as 75 % for 45 %
      - flow_floorplan_density (flow bench): 0.87 against 0.60 in the CI run, so the bench stops

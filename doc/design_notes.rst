@@ -21,7 +21,7 @@ Lane operating point with the wire loads doubled
    iref, after singular-matrix warnings inside the deserialiser's transmission gates). Starting
    values on the bias and each stage's loops found it, but then failed at ff with the loads as
    specified, and a shunt of 1 Gohm or a larger gmin each failed at one other case. Every variant
-   that converged reached the same point (vctl equal to six digits). The lane runs from scratch
+   that converged reached the same point (vctl equal to six digits). The lane runs without them
    first and, where that fails, once more from the starting values.
 
 Maximum time step of 0.5 ps on the pulse decks
@@ -197,18 +197,6 @@ Planted model fault that training survives
    bits 2 and 4 swapped it was 0.637 with a 13.8 mV eye, and that swap is the planted fault
    (``wdac_bits_swapped``). All at ss, on copies of commit 51f5c42 (``signoff sim signoff/pufir.toml
    model --corner ss``, model).
-
-Weight-DAC fault passed by the sampled tap's start
-   Once the sequencer started LMS with the sampled tap at half the cursor's code, training stepped
-   over the weak codes 8 to 11 of the swapped weight DAC (``wdac_bits_swapped``), and
-   trained_eye_ratio stayed at 0.873 at ss and 0.932 at tt on a patched copy of commit d0714cb
-   (model bench), so the fault was no longer caught. The architecture asks the weight DAC to be
-   monotonic, and no row held it. The tap bench, which already sweeps every weight magnitude of
-   both signs, now also reads the tap's transconductance into the summer at each of them and
-   counts the magnitudes whose weight is not above the one below (row tap_weight_monotonic). The
-   clean tap gives 0 at tt and the patched copy 3, at codes 8, 16 and 24 (``signoff sim
-   signoff/pufir.toml tap --corner tt`` on commit 767fc20 and on a patched copy, schematic), so the
-   fault is aimed at that row and reruns the tap bench in place of the model bench.
 
 Fault runs simulating every block deck again
    The two circuit faults rerun the model bench at three corners on a patched copy, about 10.8
@@ -568,6 +556,21 @@ Block deck cost
    (eye width, long-run errors, trims and threshold code) is the same. The transfer deck at ff and
    the slicer deck are the largest left, and a further saving would have to come from a cheaper step
    from one weight code to the next.
+
+Lane operating point at summer trim 0
+   After the new LMS engine the training at ff ended with the summer trim at 0, and the lane's
+   operating point at ff failed both from scratch and from the loops' starting values (time step too
+   small at iref, every node NaN). With every trim bit low, both switches of each bit are off, so
+   the six trim sources' drains (td in ffe_load) are held by leakage alone. The lane deck of the
+   failing run, run again by hand with one change at a time, found its operating point with the ss
+   run's codes, and with the ff codes and only the summer trim set to the ss run's +2. With the ss
+   run's slicer trims or delay trim alone it still failed. The lane deck now gives every low trim
+   bit's drain a starting value at vdd, where it settles, in both tries. The deck with that line found
+   its operating point both without and with the loops' starting values. The bench on commit ca579f6
+   (``signoff sim signoff/pufir.toml lane`` at ff and tt, schematic) compared 127 bits without an
+   error at both corners, with the summer trim at 0 at both. At ff the eye was 34.623 mV and
+   0.8497 UI, 0.3488 pJ/bit and 0.26 % from the model, and at tt 33.197 mV, 0.8556 UI,
+   0.3028 pJ/bit and 0.40 %. Both found the operating point on the first try.
 
 Channel
 -------
@@ -2140,7 +2143,15 @@ Swapped weight DAC bits no longer caught
    trained_eye_ratio at 0.8 does not catch the fault. Starting the search at the cursor's code made
    even after LMS at half of it gave 0.843 at ss. The fault was caught while the sampled tap
    started at zero, where the search stopped w0 at 6.
-=======
+
+   The architecture asks the weight DAC to be monotonic, and no row held it. The tap bench, which
+   already sweeps every weight magnitude of both signs, now also reads the tap's transconductance
+   into the summer at each of them and counts the magnitudes whose weight is not above the one
+   below (row tap_weight_monotonic). The clean tap gives 0 at tt and the patched copy 3, at codes
+   8, 16 and 24 (``signoff sim signoff/pufir.toml tap --corner tt`` on commit 767fc20 and on a
+   patched copy, schematic), so the fault is aimed at that row and reruns the tap bench in place
+   of the model bench.
+
 Offset calibration on one count of a masked word
    With the slicers walked in turn, offset calibration first counted a 32-bit word chosen between the
    data and error words, shifted by the slicer's half and masked to its bits. The flow's synthesis
