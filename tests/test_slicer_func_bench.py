@@ -1,11 +1,9 @@
 """Slicer function bench, run on an ideal comparator whose trip points are known."""
 
-import re
-
 import pytest
 
+import test_tap_benches as tap_benches
 from pufir import spice
-from pufir.spice import ROOT
 
 # The trip searches' cell, in mV. Trip points of the stand-ins sit a quarter or half cell off the
 # searches' grid, so that no step lands within the comparator's own 10 uV.
@@ -42,17 +40,7 @@ Cxa xa vss 1f
 
 
 def run_bench(tmp_path, cells):
-    spice.write_header(tmp_path / "header.spice", "tt")
-    (tmp_path / "cells.spice").write_text(cells)
-    title, body = (ROOT / "benches/slicer_func.sp").read_text().split("\n", 1)
-    deck = f"{title}\n.include {tmp_path}/header.spice\n.include {tmp_path}/cells.spice\n{body}"
-    log = spice.run(deck, tmp_path, "slicer_func")
-    figures = {}
-    for line in log.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return tap_benches.run_bench(tmp_path, "slicer_func.sp", cells)
 
 
 def test_linear_trim_and_threshold(tmp_path):
