@@ -1,5 +1,8 @@
 * clock receiver: delay, duty cycle and skew at 8 GHz
 
+* The default solver finds no operating point at ff with the slicers' 8-bit trims, and KLU does.
+.options klu
+
 * supplies, the receiver on its own for power
 Vclk vclk 0 {vdd}
 Vdes vdes 0 {vdd}
