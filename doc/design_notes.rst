@@ -1483,6 +1483,9 @@ Divider and deserialiser bench run time
    at every corner (``signoff sim signoff/pufir.toml des --corner tt,ss,ff``, schematic, 0 errors in
    80 bits at each). The failure came in with the slicers' 8-bit trims, whose extra DAC bit and
    wider trim pair the deck's slicers carry, because the bench ran at ff on the commit before. The
+   clock bench, whose deck carries the same four slicers, met the same failure at ff and runs
+   under KLU too, with ck0's duty cycle at 51.16, 51.27 and 51.21 % at tt, ss and ff (``signoff
+   sim signoff/pufir.toml clock --corner tt,ss,ff`` on commit 0828713, schematic). The
    bench's run time is unchanged. Its first 1.5 ns let the clock receiver's input coupling settle (Input
    coupling settling), its step is already 3 ps, and the tolerance changes above, on a deck that
    carries the same deserialiser, gave no fewer iterations, so they were not run on it.
