@@ -118,7 +118,7 @@ def deck(corner, seed, code, workdir, sigma=None, edit=None, commands=None):
               "Vck ck 0 {vdd}", "Vtsign tsign 0 {vdd}", "Vone one 0 {vdd}", "Rone one hi 100",
               "Xthr lo hi lo lo lo lo lo thp thn vdd 0 thr_dac"]
     for slicer in range(4):
-        lines.append(f"Xsl{slicer} sump sumn thp thn ck sl{slicer}p sl{slicer}n tsign lo lo lo lo lo lo vdd 0 slicer")
+        lines.append(f"Xsl{slicer} sump sumn thp thn ck sl{slicer}p sl{slicer}n tsign lo lo lo lo lo lo lo vdd 0 slicer")
 
     lines += ["", "* the loops' operating point is hard to find from scratch, so start them near it"]
     control = delay.CONTROL_GUESS[corner.name]
