@@ -1408,6 +1408,15 @@ Slice instance past its 100th node
    and 1.08 % between the model's eye and the transistors' (``signoff sim signoff/pufir.toml lane
    --corner tt`` on commit 490a24c, schematic, the logic still driving 7-bit trims, all at −1).
 
+Line mismatch deck with seven trim pins
+   The line mismatch deck gained four slicers as the summer's load while the slicers' trims went
+   from seven to eight pins, and the deck kept seven, so its first whole sign-off run after both
+   (clean-clone CI run of commit c8968c8) found no netlist in it at any corner ("incomplete or
+   empty netlist") and its six rows had no figure. The deck's slicers now take the eight pins. The
+   bench at tt then gave its figures as before (line_offset 1.12 mV, tap_offset 6.23 mV,
+   line_ripple 0.031 mV, a worst loop margin of 82.3° and 4 loops at a rail, ``signoff sim
+   signoff/pufir.toml line_mismatch --corner tt`` on commit af65046, schematic).
+
 Clock receiver and deserialisers
 --------------------------------
 
