@@ -2197,6 +2197,16 @@ Time-outs compared in log2
    the sequencer comparing as before (the flow's synthesis of commit f79e768 and of that commit with
    the exponents), so the registers decode.
 
+Second tap at its end stop at ss
+   On the merged slice (the adaptation served in turn with the slicers' 8-bit trims and the block
+   decks' cuts) the model bench at ss trained w2 to −31, with w0 at 30, w3 at −22 and w4 at 13, and
+   0.956 of the reference eye (``signoff sim signoff/pufir.toml model --corner tt,ss,ff`` on commit
+   44e4bef, schematic). At tt and ff w2 stays at −28. The reference weights at ss put taps 0, 2 and 3
+   at full scale (1.0, −0.999 and −1.0 of it), so a training that comes near the best eye meets the
+   end stop. The logic before the adaptation was served in turn stopped at 0.871 of the same eye with
+   w2 at −28. The range of the taps is what binds, and the row trained_end_stops stands in
+   ``signoff/pending`` until the taps' sizes follow their end stops.
+
 Logic layout
 ------------
 
