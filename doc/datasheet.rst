@@ -12,7 +12,7 @@ against a threshold, and a 1:4 deserialiser on each half brings their decisions 
 Every figure here is from the schematic (pre-layout SPICE subcircuits on the kit's predictive
 models, estimated wire loads of 0.15 fF a net) unless it says it comes from the model. Nothing
 analog is drawn on ASAP7. Unless a line says otherwise, a figure comes from the clean-clone CI run
-named in the README (``signoff run signoff/pufir.toml``, 2026-12-21, commit 6180cb4).
+named in the README (``signoff run signoff/pufir.toml``, 2026-12-21, commit af65046).
 
 Operating conditions
 --------------------
@@ -108,29 +108,29 @@ model decides 10^6 bits of its own (see Error ratio under Margins).
      - 0
      - 0
    * - summer eye height
-     - 33.1 mV
-     - 24.9 mV
-     - 35.3 mV
+     - 33.2 mV
+     - 27.5 mV
+     - 34.6 mV
      - at least 50 mV at ss
    * - summer eye width
-     - 0.870 UI
-     - 0.900 UI
-     - 0.845 UI
+     - 0.856 UI
+     - 0.843 UI
+     - 0.850 UI
      - at least 0.45 UI at ss
    * - energy, clock buffers included
-     - 0.301 pJ/bit
-     - 0.327 pJ/bit
-     - 0.347 pJ/bit
+     - 0.303 pJ/bit
+     - 0.329 pJ/bit
+     - 0.349 pJ/bit
      - at most 1.6 pJ/bit at tt (stretch 1.0)
    * - model eye height against the transistors
-     - 0.12 %
-     - 0.55 %
-     - 1.45 %
+     - 0.40 %
+     - 0.09 %
+     - 0.26 %
      - at most 20 %
    * - model eye height, noise-free (model)
-     - 33.0 mV
-     - 25.1 mV
-     - 34.8 mV
+     - 33.3 mV
+     - 27.5 mV
+     - 34.5 mV
      - at least 50 mV at ss
    * - reference eye, linear program on the same responses (model)
      - 35.6 mV
@@ -138,14 +138,14 @@ model decides 10^6 bits of its own (see Error ratio under Margins).
      - 35.6 mV
      -
    * - trained eye over the reference eye (model)
-     - 0.929
-     - 0.871
-     - 0.977
+     - 0.937
+     - 0.956
+     - 0.970
      - at least 0.8 (project row)
    * - margin at an estimated 1e-12, 1 mV rms noise and 0.02 UI rms random jitter (model)
-     - 10.1 mV
-     - 6.1 mV
-     - 10.9 mV
+     - 10.2 mV
+     - 7.3 mV
+     - 10.8 mV
      - stretch, 20 mV
    * - sampling instant t_m on the pulse responses
      - 399.7 ps
@@ -155,17 +155,17 @@ model decides 10^6 bits of its own (see Error ratio under Margins).
    * - clock path delay t_ck
      - 33.1 ps
      - 45.6 ps
-     - 25.9 ps
+     - 25.8 ps
      -
    * - trained weights w0 to w4
-     - 30, 21, −25, −13, 5
-     - 30, 21, −28, −7, −2
-     - 30, 21, −28, −20, 10
+     - 26, 21, −28, −14, 6
+     - 30, 21, −31, −22, 13
+     - 30, 21, −28, −17, 8
      -
    * - trained threshold, summer trim, slicer trims
-     - 7, 0, −1
-     - 6, 0, 0
-     - 6, 0, 0
+     - 6, 0, 1
+     - 4, 2, 2 (3 on sd1t)
+     - 4, 0, 0
      -
    * - delay trim code (from ``pufir/trim_table.csv``)
      - 5
@@ -173,13 +173,13 @@ model decides 10^6 bits of its own (see Error ratio under Margins).
      - 6
      -
 
-The lane figures come from the CI run, with the taps sized by their weights and the weight transfer
+The lane figures come from the CI run of commit af65046, with the taps sized by their weights and the weight transfer
 driven through the line. The summer eye at ss is about half of the specification's 50 mV, and the
 model agrees. The best eye that the five weights allow on the ss pulse responses is 28.8 mV, so better
 codes cannot close the gap: the full-scale gain from pad to summer must rise (see the gain budget).
 The row stays open in ``signoff/pending``. With five equal taps the CI run of commit ceb9ef4 gave
 24.7, 21.2 and 20.8 mV, and the training at ff ended at 0.84 of the reference eye; it now ends at
-0.98 (design notes, Training at ff after the loop's compensation).
+0.97 (design notes, Training at ff after the loop's compensation).
 
 The eye plots below are drawn (``python -m pufir.plots eye``) from the lane's own run folders in the
 CI run.
@@ -209,7 +209,7 @@ folder and environment, because ``signoff sim`` empties its folder). The figures
    * - stage delay at the corner's code
      - 31.55 ps
      - 30.83 ps
-     - 31.41 ps
+     - 31.40 ps
      - delay (limit 27.25 to 35.25 ps)
    * - delay over the 16 trim codes (by hand)
      - 25.0 to 44.6 ps
@@ -247,9 +247,9 @@ folder and environment, because ``signoff sim`` empties its folder). The figures
      - 0.0151
      - line_mismatch (limit 0.8, open)
    * - line ripple at the end of a hold, worst node and seed
-     - 0.032 mV
-     - 0.0004 mV
-     - 0.046 mV
+     - 0.031 mV
+     - 0.0003 mV
+     - 0.043 mV
      - line_mismatch (limit 0.5 mV, project row)
    * - gain loop crossover and phase margin without mismatch
      - 58 MHz, 88°
@@ -297,9 +297,9 @@ folder and environment, because ``signoff sim`` empties its folder). The figures
      - 0.46 dB
      - tap_transfer (limit 1 dB)
    * - input and output capacitance change with the sign
-     - 0.012 %, 0.0056 %
-     - 0.0010 %, 0 %
-     - 0.0021 %, 0.0002 %
+     - 0.00094 %, 0 %
+     - 0.0010 %, 0.0002 %
+     - 0.0021 %, 0.0013 %
      - tap (limit 2 %)
    * - return loss to 8 GHz, worst of rscale 0.85 and 1.15
      - 14.0 dB
@@ -322,9 +322,9 @@ folder and environment, because ``signoff sim`` empties its folder). The figures
      - 7.18
      - slicer (project row, at least 5)
    * - ck0 duty cycle
-     - 51.15 %
-     - 51.23 %
-     - 51.19 %
+     - 51.16 %
+     - 51.27 %
+     - 51.21 %
      - clock (limit 48 to 52 %)
    * - deserialiser errors on a 2 mV input, 80 bits
      - 0
@@ -353,11 +353,12 @@ The summer's lowest common mode comes from ``signoff sim signoff/pufir.toml summ
 (then ss and ff) on commit 9241a20, whose bench drives every tap with the termination's share of the
 pads' swing.
 
-The line mismatch figures come from ``signoff sim signoff/pufir.toml line_mismatch`` at each corner
-on commit 47220b6, and the CI run gave the same, as did the same bench on commit 39f1e58 with the taps
-sized by weight. The summer, tap and tap_transfer rows come from ``signoff sim signoff/pufir.toml
-summer --corner tt`` (then ss and ff, and likewise for the other two benches) on commit 39f1e58,
-where the delay, line and rl benches gave the figures above from the CI run within their last digit. The bench steps in0 by ±50 mV and reads each level over the
+The line mismatch figures come from the CI run of commit af65046. ``signoff sim signoff/pufir.toml
+line_mismatch`` at each corner on commit 47220b6 gave the same but for the line ripple (0.032, 0.0004
+and 0.046 mV), as did the same bench on commit 39f1e58 with the taps sized by weight. The summer, tap
+and tap_transfer rows come from the CI run of commit af65046 (on commit 39f1e58, ``signoff sim
+signoff/pufir.toml tap --corner tt`` and the same at ss and ff gave a capacitance change of 0.012 %
+and 0.0056 % at tt, 0 % for the output at ss and 0.0002 % at ff). The bench steps in0 by ±50 mV and reads each level over the
 last 50 ps of a 600 ps hold. The gain loop figures come from the line mismatch bench itself
 (``signoff sim signoff/pufir.toml line_mismatch`` at each corner on commit 4e07ca4, in CI since then),
 which opens each stage's loop at vctl in an AC run of its own, on its line without mismatch and on
@@ -366,8 +367,9 @@ amplifier sits within 25 mV of a rail is counted as railed, and every railed loo
 seed. The start from 0 V is the time the sequencer must wait after power-up, 2 µs with some
 margin (see Gain loop crossover against the chain's lag in the design notes).
 
-The slicer rows come from the schematic in their own runs, ``signoff sim signoff/pufir.toml slicer
---corner tt`` (then ss and ff) at commit 4bd2580, with the 8-bit trim. Each of 32 fixed seeds has
+The slicer rows come from the schematic in the CI run of commit af65046, as they did in their own
+runs, ``signoff sim signoff/pufir.toml slicer --corner tt`` (then ss and ff) at commit 4bd2580, with
+the 8-bit trim. Each of 32 fixed seeds has
 its own slicer (its trim DAC included) and threshold DAC with a threshold shift on every transistor.
 The input sits at the summer's own common mode, which the bench reads from an operating point of the
 summer as it is wired in the slice, with every weight at code 0 where offset calibration sets the
@@ -388,7 +390,7 @@ at tt, ss and ff, against a mean step of 2.01, 1.67 and 2.36 mV, on the function
 input at 0.53 V (``signoff sim signoff/pufir.toml slicer_func`` at each corner, commit 81d292f,
 and the same at tt on commit 4bd2580).
 
-The tap tail row comes from the CI run (0.136, 0.113 and 0.160 V with five equal taps, ``signoff sim
+The tap tail row comes from the CI run of commit af65046 (0.136, 0.113 and 0.160 V with five equal taps, ``signoff sim
 signoff/pufir.toml summer`` at each corner on commit 0ad3fbc). The bench ends with an operating point at code 0 on every weight DAC,
 where both lower-pair gates sit at 0.65 of the supply and the tail is at its lowest, and at ss and
 0 °C the tail is 0.106 V.
@@ -413,8 +415,9 @@ The termination's quarter is kept. A larger share of the pad swing raises the ey
 line compresses it on the way to the later taps. At the quarter the line holds 1 dB only at ss and
 100 °C (line compression in the blocks table), and a larger share compresses it further. With the
 taps sized by weight, 0.33 and 0.30 train the second tap to its end stop (−31) at ss, also with that
-tap at 1.1 of the cursor's tail and with the cursor at code 19, where the quarter leaves it at −28
-(design notes, Termination ratio against the line's range).
+tap at 1.1 of the cursor's tail and with the cursor at code 19, where the quarter left it at −28
+with the logic of that time (design notes, Termination ratio against the line's range). The present
+adaptation trains it to −31 at ss at the quarter too (see Results).
 
 .. list-table::
    :header-rows: 1
@@ -780,10 +783,11 @@ trains to 0.968, 0.964 and 0.970 of the reference eye at tt, ss and ff in 11,644
 word cycles, with no code at an end stop (w2 at −29, −30 and −28), and the model's eye is 34.4, 27.8
 and 34.5 mV. The bench took 145, 140 and 190 CPU-seconds a corner with its block decks.
 
-On the model bench in the CI run the logic trains to 0.933, 0.975 and 0.838 of the reference eye at
-tt, ss and ff, with no code at an end stop (0.985 at ff in the run of commit a07d2fe), against 0.960, 0.936 and 0.941 in the CI run of commit
-401dc9e, before the taps voted on eight bits a word. Training takes 7,782, 8,903 and 9,688 word
-cycles (15.6 to 19.4 µs of the slice's time), and the bench spends 28 to 34 CPU-seconds a corner
+On the model bench in the CI run the logic trains to 0.937, 0.956 and 0.970 of the reference eye at
+tt, ss and ff (0.985 at ff in the run of commit a07d2fe), against 0.960, 0.936 and 0.941 in the CI run of commit
+401dc9e, before the taps voted on eight bits a word. At ss w2 ends at its end stop (−31), and no
+other code ends at one. Training takes 9,700, 12,189 and 9,515 word
+cycles (19.0 to 24.4 µs of the slice's time), and the bench spends 28 to 34 CPU-seconds a corner
 beyond its block decks (commit e2f9c39), most of it training in Icarus. The trace below is drawn
 from the model bench at tt in the CI run.
 
@@ -863,7 +867,7 @@ The kit's corners are ±10 % of 0.7 V, wider than the specification's ±5 %.
      - Value
      - Limit
    * - floorplan density
-     - 0.520
+     - 0.530
      - at most 0.60
    * - global-route overflow
      - 0 tracks
@@ -872,37 +876,32 @@ The kit's corners are ±10 % of 0.7 V, wider than the specification's ±5 %.
      - 0
      - 0
    * - setup slack, slow corner
-     - 89.22 ps
+     - 109.14 ps
      - at least 0
    * - hold slack, slow corner
-     - 63.34 ps
+     - 54.54 ps
      - at least 0
    * - setup slack, fast corner
-     - 172.73 ps
+     - 179.21 ps
      - at least 0
    * - hold slack, fast corner
-     - 25.92 ps
+     - 24.27 ps
      - at least 0
    * - synthesised cells
-     - 9,060
+     - 6,320
      - aim 8,270 (stretch)
-   * - cells (tap and tie cells in, fillers out)
-     - 10,716
-     -
-   * - cell area
-     - 1,289 µm²
-     -
 
 The figures are from the flow bench in the CI run named in the README, on the routed layout. The
 cells include tap cells, tie cells (each register's unused asynchronous set or reset), clock buffers
 and repair buffers, which were 572, 922, 85 and 593 in the CI run of commit a07d2fe, before cells
 were spaced in detailed placement. The first layout, before the taps voted on eight bits a word,
 had 16,539 cells from 14,697 synthesised, with slacks of 94.95 and 59.47 ps at the slow corner (CI
-run of commit 401dc9e). The synthesised logic is still above the aim of half that first layout.
+run of commit 401dc9e). With the adaptation served one tap a word in turn and the cuts outside it,
+the synthesised logic is 6,320 cells, under the aim of half that first layout.
 
-The flow took 70.3 CPU-minutes in its steps in the CI run, and its detailed router 56.7 of them on
-two threads (28 minutes). The router's first two passes took 19.3 and 21.7 CPU-minutes with 2,315
-and 197 violations left, about as long as on the first layout. A free site each side of every cell
+The flow took 31.1 CPU-minutes in its steps in the CI run, and its detailed router 24.9 of them on
+two threads (13.0 minutes), against 70.3 and 56.7 for the 9,060 synthesised cells of the CI run of
+commit ceb9ef4, whose router's first two passes took 19.3 and 21.7 CPU-minutes. A free site each side of every cell
 in detailed placement cut its pin access from 5.5 to 0.5 CPU-minutes, and one thread up to global
 routing cut that stage from 16.8 to 8.0 (design notes, Detailed routing time).
 
@@ -947,7 +946,7 @@ but not the drawn shapes of the GDS. The row stands in ``signoff/pending``.
 Energy
 ------
 
-The lane measures 0.312 pJ/bit at tt (5.0 mW at 16 Gb/s), from the supply current over the 127
+The lane measures 0.303 pJ/bit at tt (4.8 mW at 16 Gb/s), from the supply current over the 127
 compared bits, with the bias reference drawn from the same supply. That is a fifth of the
 specification's 1.6 pJ/bit and meets the 1.0 pJ/bit stretch row. The largest parts are the four delay
 stages (0.69 mW each at tt, line bench) and the five taps (289 µW each at tt, summer bench).
@@ -1126,12 +1125,14 @@ bounds the ratio only below 3.0e-6, so every ratio below that is an estimate.
      - −0.19 to 0.17 UI
 
 The figures come from the model bench at commit f9a1487 (``signoff sim signoff/pufir.toml model
---corner tt --out build/model_tt``, and the same at ss and ff), whose eyes, margins and codes are
-those of the CI run. The bit-by-bit run takes 2.0 to 2.2 CPU-seconds a corner, and the lane bench,
+--corner tt --out build/model_tt``, and the same at ss and ff), whose eyes, margins and codes were
+those of the CI run of commit 6180cb4, before the adaptation was served in turn. They were not run
+again on the present logic, whose trained codes differ (see Results). The bit-by-bit run takes 2.0 to 2.2 CPU-seconds a corner, and the lane bench,
 which trains the same model, runs it too.
 
 The bathtub below gives the estimated error ratio against the sampling instant at the trained trip
-points, drawn (``python -m pufir.plots bathtub``) from those three runs. The estimate takes each
+points, drawn (``python -m pufir.plots bathtub``) from the model bench's three runs in the CI run
+named in the README, so its codes are the present logic's and not those of the table above. The estimate takes each
 pattern level as Gaussian, with the jitter entering through the level's local slope, as the margin
 does. To hold it against a count, the plot also runs each response at 6 mV rms of noise, where
 2×10^5 bits count errors at every instant. At tt and ss the counted ratio is 0.95 to 1.01 of the

@@ -15,39 +15,43 @@ pufir is a 16 Gb/s NRZ receiver slice for the host side of an optical-module ret
 
 ## Results
 
-Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads) unless it says it comes from the model. They come from the `signoff run` in `.ci/run` on a clean clone of commit 6180cb4 on 2026-12-21, which took 57.8 minutes (3467 s) of wall time on 8 cores and 181.1 CPU-minutes for the whole of `.ci/run`. That is still over the 150 CPU-minutes that a 2-core machine allows within 120 minutes (`signoff/pending`, flow_run_time): the flow bench took 71.5 CPU-minutes in its steps, 59.9 of them in the detailed router, and the lane benches 32 CPU-minutes at the three corners with the model's block decks, which the model bench and the fault runs then take from the run's store where the deck is unchanged. The router's time follows the logic's cell count (design notes, Detailed routing time), so the budget needs a smaller logic. The wall time, about twice the 30 minutes that CI aims at, is set by the flow, whose detailed router ran on two threads for 31 minutes. The run ended SIGNOFF OPEN: every row was met or stood in `signoff/pending`, and all five planted faults were caught (the logic, the layout and three circuit faults). Runs use fixed seeds, so a rerun of the same sources gives the same figures. At each corner the logic trains on the model built from that corner's block decks, and the lane then compares 127 PRBS7 bits after 32 settling bits through the transistor slice with the trained codes, which proves no low error rate; the model decides 10^6 bits of its own at each corner. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
+Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads) unless it says it comes from the model. They come from the `signoff run` in `.ci/run` on a clean clone of commit af65046 on 2026-12-21, which took 31.8 minutes (1910 s) of wall time on 8 cores and 123.1 CPU-minutes for the whole of `.ci/run`, within the 150 CPU-minutes that a 2-core machine allows in CI's 120 minutes. Every bench simulates the decks it reads in its own folder, and the fault runs read nothing of the main run. The flow bench took 31.1 CPU-minutes in its steps, 24.9 of them in the detailed router, for a logic of 6,320 synthesised cells. The wall time is set by the flow, whose detailed router ran on two threads for 13.0 minutes. The run ended SIGNOFF OPEN: every row was met or stood in `signoff/pending`, and four of the five planted faults were caught (the logic, the layout, the weight DAC and the tap's quad); the summer-load fault is the listed miss, because the row that caught it, trained_end_stops, now misses at ss on the clean slice. Runs use fixed seeds, so a rerun of the same sources gives the same figures. At each corner the logic trains on the model built from that corner's block decks, and the lane then compares 127 PRBS7 bits after 32 settling bits through the transistor slice with the trained codes, which proves no low error rate; the model decides 10^6 bits of its own at each corner. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | PRBS7 errors at the deserialiser outputs, transistor lane, trained codes | 0 | 0 | 0 | 0 | lane |
 | Bits compared | 127 | 127 | 127 | at least 127 | lane |
-| Summer eye height | 33.1 mV | 24.9 mV | 35.3 mV | at least 50 mV at ss | lane |
-| Summer eye width | 0.87 UI | 0.90 UI | 0.84 UI | at least 0.45 UI at ss | lane |
+| Summer eye height | 33.2 mV | 27.5 mV | 34.6 mV | at least 50 mV at ss | lane |
+| Summer eye width | 0.86 UI | 0.84 UI | 0.85 UI | at least 0.45 UI at ss | lane |
 | Energy, clock buffers included | 0.30 pJ/bit | 0.33 pJ/bit | 0.35 pJ/bit | at most 1.6 pJ/bit at tt (stretch 1.0) | lane |
-| Model eye height against the transistors | 0.1 % | 0.6 % | 1.5 % | at most 20 % | lane |
-| Model eye height, noise-free | 33.0 mV | 25.1 mV | 34.8 mV | at least 50 mV at ss | model |
-| Trained eye over the best eye the weights allow (model) | 0.929 | 0.871 | 0.977 | at least 0.8 (project row) | model |
-| Model margin at an estimated 1e-12 (1 mV rms noise, 0.02 UI rms jitter) | 10.1 mV | 6.1 mV | 10.9 mV | stretch, 20 mV | model |
+| Model eye height against the transistors | 0.40 % | 0.09 % | 0.26 % | at most 20 % | lane |
+| Model eye height, noise-free | 33.3 mV | 27.5 mV | 34.5 mV | at least 50 mV at ss | model |
+| Trained eye over the best eye the weights allow (model) | 0.937 | 0.956 | 0.970 | at least 0.8 (project row) | model |
+| Trained codes at an end stop (model) | 0 | 1 (w2 at −31) | 0 | 0 (project row) | model |
+| Model margin at an estimated 1e-12 (1 mV rms noise, 0.02 UI rms jitter) | 10.2 mV | 7.3 mV | 10.8 mV | stretch, 20 mV | model |
 | Model bit-by-bit run, same noise and jitter: errors in 10^6 PRBS7 bits | 0 | 0 | 0 | printed, rate under 3e-6 at 95 % | model |
-| Tap delay at the corner's trim code | 31.55 ps | 30.83 ps | 31.41 ps | 27.25 to 35.25 ps | delay |
-| Cin and Cout change with the sign | 0.012 %, 0.0056 % | 0.0010 %, 0 % | 0.0021 %, 0.0002 % | at most 2 % | tap |
+| Tap delay at the corner's trim code | 31.55 ps | 30.83 ps | 31.40 ps | 27.25 to 35.25 ps | delay |
+| Cin and Cout change with the sign, level from a real delay stage | 0.0009 %, 0 % | 0.0010 %, 0.0002 % | 0.0021 %, 0.0013 % | at most 2 % | tap |
+| Weight magnitudes not above the one below | 0 | 0 | 0 | 0 (project row) | tap |
 | Return loss to 8 GHz, worst of rscale 0.85 and 1.15 | 14.0 dB | 13.0 dB | 15.2 dB | at least 10 dB | rl |
-| Slicer offset after trim, 32 mismatch seeds, searched within ±24 mV | 1.03 mV | 1.03 mV | 1.41 mV | at most 8 mV | slicer |
+| Slicer offset after trim, 32 mismatch seeds, searched within ±24 mV | 1.03 mV | 0.84 mV | 1.22 mV | at most 8 mV | slicer |
+| Slicer trim reach over raw offset sigma (every seed counted) | 6.87 | 6.72 | 7.18 | at least 5 (project row) | slicer |
 | Line offset at in4 and worst tap input, 3 mismatch seeds | 1.1, 6.2 mV | 2.8, 10.4 mV | 1.0, 5.2 mV | at most 15 mV each | line_mismatch |
 | Line gain in0 to in4, worst of 3 mismatch seeds | 0.0042 | 0.0002 | 0.0151 | at least 0.8 | line_mismatch |
-| Logic bench: failed cases, cases, unknown outputs after reset | 0, 9, 0 | | | 0, at least 3, 0 | logic |
+| Gain loops: worst phase margin, loops at a rail of 16 | 82.3°, 4 | 90.4°, 9 | 65.2°, 4 | at least 45°, 0 (project rows) | line_mismatch |
+| Logic bench: failed cases, cases, unknown outputs after reset | 0, 12, 0 | | | 0, at least 3, 0 | logic |
 
 The logic is placed and routed by the kit's stock OpenROAD flow on asap7 (the flow bench, `python3 -m pufir.flow`), and its figures come from the routed layout with the parasitics extracted from it, timed at each corner of the kit's Liberty with a 5 % derate early and late.
 
 | Routed logic | Figure | Limit |
 |---|---|---|
-| Floorplan density, global-route overflow | 0.52, 0 tracks | at most 0.60, 0 |
+| Floorplan density, global-route overflow | 0.53, 0 tracks | at most 0.60, 0 |
 | Route violations after detailed routing | 0 | 0 |
-| Setup and hold slack, slow corner (SS, 0.63 V, 100 °C) | 89.22 ps, 63.34 ps | at least 0 each |
-| Setup and hold slack, fast corner (FF, 0.77 V, 0 °C) | 172.73 ps, 25.92 ps | at least 0 each |
-| Cells and cell area | 10,716 cells (9,060 from synthesis), 1,289 µm² on a 55.5 µm square die | |
+| Setup and hold slack, slow corner (SS, 0.63 V, 100 °C) | 109.14 ps, 54.54 ps | at least 0 each |
+| Setup and hold slack, fast corner (FF, 0.77 V, 0 °C) | 179.21 ps, 24.27 ps | at least 0 each |
+| Cells from synthesis | 6,320 | aim 8,270 (stretch) |
 
-The lane carries PRBS7 without errors at every corner on the codes that the logic found on the model. The summer eye at ss is 24.9 mV against the specification's 50 mV, and the best eye that the five weights allow there is 28.8 mV, so the gap is the slice's gain from pad to summer (0.206 at ss through tap 0 against the 0.42 it needs), not the training. The taps' tails are now sized by the weights they carry, which raised the eye at ss from 21.2 mV, and the weight transfer that the model is built from drives each tap through the termination and its stages. A larger share of the pad swing for the delay line (0.30 and 0.33 against the quarter) raised the eye further, but trained the second tap to its end stop at ss, because the line compresses what reaches the later taps; the quarter stays. That row and the line's gain under mismatch are explained in `signoff/pending`, `doc/datasheet.rst` and `doc/design_notes.rst`. The flow's `make lvs` cannot run on asap7, so an equivalence proof of the routed netlist stands in for it (`signoff/pending`). With every wire load doubled in place of a layout (`make wire-loads`, outside CI, before the present taps and logic), the deserialiser loses bits at ss and the delay stage's loss at ss passes 2 dB. The datasheet's margin table gives every row's margin both ways.
+The lane carries PRBS7 without errors at every corner on the codes that the logic found on the model. The adaptation now serves one tap a word in turn, which cut the logic from 9,060 to 6,320 synthesised cells and the detailed router from 59.9 to 24.9 CPU-minutes, and it trains nearer the best eye that the weights allow (0.956 of it at ss against 0.871 before). The summer eye at ss is 27.5 mV against the specification's 50 mV, and the best eye there is 28.8 mV, so the gap is the slice's gain from pad to summer (0.206 at ss through tap 0 against the 0.42 it needs), not the training. At ss the best weights put taps 0, 2 and 3 at full scale, so the training now takes w2 to its end stop there, and the summer-load fault, which that row caught, is listed as a miss until the taps' sizes follow their end stops. The line's gain under mismatch stays open, with 4 to 9 of the 16 gain loops at a rail on the mismatch seeds. These are explained in `signoff/pending`, `doc/datasheet.rst` and `doc/design_notes.rst`. The flow's `make lvs` cannot run on asap7, so an equivalence proof of the routed netlist stands in for it (`signoff/pending`). With every wire load doubled in place of a layout (`make wire-loads`, outside CI, before the present taps and logic), the deserialiser loses bits at ss and the delay stage's loss at ss passes 2 dB. The datasheet's margin table gives every row's margin both ways.
 
 ![Summer eye at ss](doc/eye_ss.png)
 
