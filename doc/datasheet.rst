@@ -1135,8 +1135,9 @@ points, drawn (``python -m pufir.plots bathtub``) from the model bench's three r
 named in the README, so its codes are the present logic's and not those of the table above. The estimate takes each
 pattern level as Gaussian, with the jitter entering through the level's local slope, as the margin
 does. To hold it against a count, the plot also runs each response at 6 mV rms of noise, where
-2×10^5 bits count errors at every instant. At tt and ss the counted ratio is 0.95 to 1.01 of the
-estimate at each of the 17 instants. The slope's linear term falls short where the jitter alone
+2×10^5 bits count errors at every instant. On the model runs of commit f9a1487 the counted ratio
+at tt and ss was 0.95 to 1.01 of the estimate at each of the 17 instants, and it was not read out
+again for the present plot. The slope's linear term falls short where the jitter alone
 reaches the tails: at three times the assumed jitter (0.06 UI rms), 0.2 UI before and after t_m,
 the count on the tt response was 3.9 and 1.8 times the estimate (12 and 11 errors in 2×10^5 bits,
 ``pufir.eye.long_run`` against ``pufir.eye.error_ratio`` on that run's ``response.txt``).
