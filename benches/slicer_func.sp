@@ -8,14 +8,14 @@ Vss vss 0 0
 * 8 GHz clock, a real CMOS edge from an inverter chain
 Vck cks 0 PULSE(0 {vdd} 50p 15p 15p 47.5p 125p)
 Rck cks ck0 200
-Nc1p ck1 ck0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Nc1n ck1 ck0 vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nc2p ck2 ck1 vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Nc2n ck2 ck1 vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-Nc3p ck3 ck2 vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-Nc3n ck3 ck2 vss vss nmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-Nc4p ck ck3 vdd vdd pmos_lvt l=20n nfin=16 asej={16*1.46e-15} adej={16*1.46e-15} psej={16*1.08e-7} pdej={16*1.08e-7}
-Nc4n ck ck3 vss vss nmos_lvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nc1p ck1 ck0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
+Nc1n ck1 ck0 vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Nc2p ck2 ck1 vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={2*1.46e-15} psej={4*1.08e-07} pdej={2*1.08e-07}
+Nc2n ck2 ck1 vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
+Nc3p ck3 ck2 vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={4*1.46e-15} psej={8*1.08e-07} pdej={4*1.08e-07}
+Nc3n ck3 ck2 vss vss nmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={3*1.46e-15} psej={6*1.08e-07} pdej={3*1.08e-07}
+Nc4p ck ck3 vdd vdd pmos_lvt l=20n nfin=16 asej={16*1.46e-15} adej={8*1.46e-15} psej={16*1.08e-07} pdej={8*1.08e-07}
+Nc4n ck ck3 vss vss nmos_lvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
 * the other slicer and the deserialiser on the same clock buffer
 Cckload ck vss {6f*cscale}
 
@@ -50,10 +50,10 @@ Vt0 trm0 0 0
 Xs inp inn thp thn ck outp outn trm7 trm6 trm5 trm4 trm3 trm2 trm1 trm0 vds vss slicer
 
 * deserialiser flop inputs
-Nlpp lp outp vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Nlpn lp outp vss vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Nlnp ln outn vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Nlnn ln outn vss vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nlpp lp outp vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
+Nlpn lp outp vss vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
+Nlnp ln outn vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
+Nlnn ln outn vss vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
 Clp outp vss {0.15f*cscale}
 Cln outn vss {0.15f*cscale}
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pufir import channel, deck, prbs
+from pufir import channel, deck, junctions, prbs
 from pufir.waveform import crossings
 from pufir.spice import ROOT, merged_units, read_wrdata, run
 
@@ -321,9 +321,8 @@ SLICER_RAMPS = {
 
 
 def _fins(name, drain, gate, source, body, model, fins):
-    area, perimeter = 1.46e-15 * fins, 1.08e-7 * fins
     return (f"N{name} {drain} {gate} {source} {body} {model} l=20n nfin={fins} "
-            f"asej={area:.4g} adej={area:.4g} psej={perimeter:.4g} pdej={perimeter:.4g}")
+            + junctions.junction_text(fins))
 
 
 def slicer_clock():

@@ -5,8 +5,10 @@ import sys
 
 import numpy as np
 
-from pufir import spice
+from pufir import junctions, spice
 from pufir.waveform import crossings
+
+DRIVER_JUNCTIONS = junctions.junction_text(4)
 
 PERIOD = 125e-12
 # Thirteen cycles show settling within four, with two whole periods of ck2g after it. A state that
@@ -73,8 +75,8 @@ Vlow low 0 0
 * 8 GHz clock behind 50 ohm and a CMOS driver
 Vck src 0 PULSE(0 {{vdd}} 0 15p 15p 47.5p 125p)
 Rck src drive 50
-Nnck ck drive 0 0 nmos_lvt l=20n nfin=4 asej={{4*1.46e-15}} adej={{4*1.46e-15}} psej={{4*1.08e-7}} pdej={{4*1.08e-7}}
-Npck ck drive vdd vdd pmos_lvt l=20n nfin=4 asej={{4*1.46e-15}} adej={{4*1.46e-15}} psej={{4*1.08e-7}} pdej={{4*1.08e-7}}
+Nnck ck drive 0 0 nmos_lvt l=20n nfin=4 {DRIVER_JUNCTIONS}
+Npck ck drive vdd vdd pmos_lvt l=20n nfin=4 {DRIVER_JUNCTIONS}
 
 Xdut low low ck q3 q2 q1 q0 r3 r2 r1 r0 ck2g vdd vdd 0 des_1to4
 .ic {initial_conditions(state)}

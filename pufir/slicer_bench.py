@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from pufir import delay
+from pufir import delay, junctions
 from pufir.deck import tap_size
 from pufir.spice import SpiceError, corner_from_env, mismatched, run, work_dir
 
@@ -230,10 +230,8 @@ class Bisection:
 
 def instance(index, vdd, vin, code, cells, common_mode):
     k = index
-    junction = "asej={{{n}*1.46e-15}} adej={{{n}*1.46e-15}} psej={{{n}*1.08e-7}} pdej={{{n}*1.08e-7}}"
-
     def device(name, d, g, s, b, model, n):
-        return f"N{name}_{k} {d} {g} {s} {b} {model} l=20n nfin={n} " + junction.format(n=n)
+        return f"N{name}_{k} {d} {g} {s} {b} {model} l=20n nfin={n} " + junctions.junction_text(n)
 
     levels = trim_levels(code, vdd)
     trims = " ".join(f"t{bit}_{k}" for bit in range(7, -1, -1))

@@ -2,14 +2,14 @@
 
 * inverter
 .subckt des_inv i o vdd vss fins=1
-Nn o i vss vss nmos_lvt l=20n nfin={fins} asej={fins*1.46e-15} adej={fins*1.46e-15} psej={fins*1.08e-7} pdej={fins*1.08e-7}
-Np o i vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*1.46e-15} adej={fins*1.46e-15} psej={fins*1.08e-7} pdej={fins*1.08e-7}
+Nn o i vss vss nmos_lvt l=20n nfin={fins} asej={(fins/2+fins/(2*ceil(fins/16)))*1.46e-15} adej={max(fins/2,1)*1.46e-15} psej={(fins/2+fins/(2*ceil(fins/16)))*1.08e-07} pdej={max(fins/2,1)*1.08e-07}
+Np o i vdd vdd pmos_lvt l=20n nfin={fins} asej={(fins/2+fins/(2*ceil(fins/16)))*1.46e-15} adej={max(fins/2,1)*1.46e-15} psej={(fins/2+fins/(2*ceil(fins/16)))*1.08e-07} pdej={max(fins/2,1)*1.08e-07}
 .ends des_inv
 
 * transmission gate
 .subckt des_tgate a b gn gp vdd vss
-Nn b gn a vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Np b gp a vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nn b gn a vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Np b gp a vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
 .ends des_tgate
 
 * static latch, transparent while g is high
@@ -18,10 +18,10 @@ Xt d x g gb vdd vss des_tgate
 Xi x q vdd vss des_inv
 
 * keeper, a clocked inverter that drives only while gb is high
-Npka p q vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Npkb x g p vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nnkb x gb n vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nnka n q vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Npka p q vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Npkb x g p vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Nnkb x gb n vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Nnka n q vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
 
 Cw_p p vss {cwire*cscale}
 Cw_n n vss {cwire*cscale}
@@ -87,10 +87,10 @@ Xdv2b dv2 dv2b vdd vss des_inv
 
 * ck2g driver, enabled on the leading half, six fins a device for both halves' clock loads
 Xdvb dv1 dv1b vdd vss des_inv fins=2
-Nptri1 tri_p leadb vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-Nptri2 ck2g dv1b tri_p vdd pmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-Nntri2 ck2g dv1b tri_n vss nmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-Nntri1 tri_n lead vss vss nmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
+Nptri1 tri_p leadb vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={3*1.46e-15} psej={6*1.08e-07} pdej={3*1.08e-07}
+Nptri2 ck2g dv1b tri_p vdd pmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={3*1.46e-15} psej={6*1.08e-07} pdej={3*1.08e-07}
+Nntri2 ck2g dv1b tri_n vss nmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={3*1.46e-15} psej={6*1.08e-07} pdej={3*1.08e-07}
+Nntri1 tri_n lead vss vss nmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={3*1.46e-15} psej={6*1.08e-07} pdej={3*1.08e-07}
 
 * ck2g retimed on the trailing half
 * ck2g changes a flop and a driver delay after the leading half's rising edge, which is our falling edge,

@@ -2,16 +2,16 @@
 
 * trim driver
 .subckt dly_trim_driver in out vdd vss
-Nn out in vss vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Np out in vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nn out in vss vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
+Np out in vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
 .ends dly_trim_driver
 
 * CML delay cell
 .subckt dly_cell inp inn outp outn nbias vctl vdd vss params: fins=6 rload=2128.0
-Ninp outn inp tail vss nmos_lvt l=20n nfin={fins} asej={fins*1.46e-15} adej={fins*1.46e-15} psej={fins*1.08e-7} pdej={fins*1.08e-7}
-Ninn outp inn tail vss nmos_lvt l=20n nfin={fins} asej={fins*1.46e-15} adej={fins*1.46e-15} psej={fins*1.08e-7} pdej={fins*1.08e-7}
-Ntail tail nbias vss vss nmos_lvt l=20n nfin={fins} asej={fins*1.46e-15} adej={fins*1.46e-15} psej={fins*1.08e-7} pdej={fins*1.08e-7}
-Naux tail vctl vss vss nmos_rvt l=20n nfin={3*fins} asej={3*fins*1.46e-15} adej={3*fins*1.46e-15} psej={3*fins*1.08e-7} pdej={3*fins*1.08e-7}
+Ninp outn inp tail vss nmos_lvt l=20n nfin={fins} asej={(fins/2+fins/(2*ceil(fins/16)))*1.46e-15} adej={max(fins/2,1)*1.46e-15} psej={(fins/2+fins/(2*ceil(fins/16)))*1.08e-07} pdej={max(fins/2,1)*1.08e-07}
+Ninn outp inn tail vss nmos_lvt l=20n nfin={fins} asej={(fins/2+fins/(2*ceil(fins/16)))*1.46e-15} adej={max(fins/2,1)*1.46e-15} psej={(fins/2+fins/(2*ceil(fins/16)))*1.08e-07} pdej={max(fins/2,1)*1.08e-07}
+Ntail tail nbias vss vss nmos_lvt l=20n nfin={fins} asej={(fins/2+fins/(2*ceil(fins/16)))*1.46e-15} adej={max(fins/2,1)*1.46e-15} psej={(fins/2+fins/(2*ceil(fins/16)))*1.08e-07} pdej={max(fins/2,1)*1.08e-07}
+Naux tail vctl vss vss nmos_rvt l=20n nfin={3*fins} asej={((3*fins)/2+(3*fins)/(2*ceil((3*fins)/16)))*1.46e-15} adej={max((3*fins)/2,1)*1.46e-15} psej={((3*fins)/2+(3*fins)/(2*ceil((3*fins)/16)))*1.08e-07} pdej={max((3*fins)/2,1)*1.08e-07}
 Rloadp vdd outp {rload*rscale}
 Rloadn vdd outn {rload*rscale}
 Cw0 tail vss {cwire*cscale}
@@ -22,21 +22,21 @@ Cw0 tail vss {cwire*cscale}
 * trim bit on source and drain. The body stays at vss, because the body of a bulk FinFET is the
 * substrate and cannot follow the trim bit.
 .subckt dly_trim outp outn trimb3 trimb2 trimb1 trimb0 vss
-Ncapp0 trimb0 outp trimb0 vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-Ncapp1 trimb1 outp trimb1 vss nmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-Ncapp2 trimb2 outp trimb2 vss nmos_lvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Ncapp3 trimb3 outp trimb3 vss nmos_lvt l=20n nfin=24 asej={24*1.46e-15} adej={24*1.46e-15} psej={24*1.08e-7} pdej={24*1.08e-7}
-Ncapn0 trimb0 outn trimb0 vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
-Ncapn1 trimb1 outn trimb1 vss nmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={6*1.46e-15} psej={6*1.08e-7} pdej={6*1.08e-7}
-Ncapn2 trimb2 outn trimb2 vss nmos_lvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Ncapn3 trimb3 outn trimb3 vss nmos_lvt l=20n nfin=24 asej={24*1.46e-15} adej={24*1.46e-15} psej={24*1.08e-7} pdej={24*1.08e-7}
+Ncapp0 trimb0 outp trimb0 vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
+Ncapp1 trimb1 outp trimb1 vss nmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={3*1.46e-15} psej={6*1.08e-07} pdej={3*1.08e-07}
+Ncapp2 trimb2 outp trimb2 vss nmos_lvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
+Ncapp3 trimb3 outp trimb3 vss nmos_lvt l=20n nfin=24 asej={18*1.46e-15} adej={12*1.46e-15} psej={18*1.08e-07} pdej={12*1.08e-07}
+Ncapn0 trimb0 outn trimb0 vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
+Ncapn1 trimb1 outn trimb1 vss nmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={3*1.46e-15} psej={6*1.08e-07} pdej={3*1.08e-07}
+Ncapn2 trimb2 outn trimb2 vss nmos_lvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
+Ncapn3 trimb3 outn trimb3 vss nmos_lvt l=20n nfin=24 asej={18*1.46e-15} adej={12*1.46e-15} psej={18*1.08e-07} pdej={12*1.08e-07}
 .ends dly_trim
 
 * pre-amplifier stage of the gain error
 .subckt dly_preamp inp inn outp outn nbias vdd vss
-Np outn inp tail vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Nn outp inn tail vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Ntail tail nbias vss vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Np outn inp tail vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={2*1.46e-15} psej={4*1.08e-07} pdej={2*1.08e-07}
+Nn outp inn tail vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={2*1.46e-15} psej={4*1.08e-07} pdej={2*1.08e-07}
+Ntail tail nbias vss vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
 Rp vdd outp {30000*rscale}
 Rn vdd outn {30000*rscale}
 Cw0 tail vss {cwire*cscale}
@@ -46,21 +46,21 @@ Cw0 tail vss {cwire*cscale}
 * rvt keeps the pair's source low enough for 0.1 V across it at ff, where the line common mode
 * is highest.
 .subckt dly_offset1_unit inp inn outp outn tail vss
-Np outn inp tail vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nn outp inn tail vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Np outn inp tail vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Nn outp inn tail vss nmos_rvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
 .ends dly_offset1_unit
 
 * unit of the second offset error pair
 .subckt dly_offset2_unit inp inn outp outn tail vss
-Np outn inp tail vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nn outp inn tail vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Np outn inp tail vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Nn outp inn tail vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
 .ends dly_offset2_unit
 
 * offset injector, slvt for tail headroom at ss
 .subckt dly_injector outp outn inp inn nbias vss
-Np outp inp tail vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nn outn inn tail vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ntail tail nbias vss vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Np outp inp tail vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Nn outn inn tail vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Ntail tail nbias vss vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
 Cw0 tail vss {cwire*cscale}
 .ends dly_injector
 
@@ -97,10 +97,10 @@ Xc6 c5p c5n outp outn nbias vctl vdd vss dly_cell fins=24 rload=532.0
 * replica input from a dummy replica cell with its loads 16 % apart, so the reference sits at the
 * chain's own common mode at every corner and is 28 mV at tt. The loop's systematic offset is a
 * quarter of a millivolt at ff and 100 C, which a 14 mV reference turned into 3.5 % of stage gain.
-Nrefa refp refcm tailref vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nrefb refn refcm tailref vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ntailref tailref nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nauxref tailref vctl vss vss nmos_rvt l=20n nfin=3 asej={3*1.46e-15} adej={3*1.46e-15} psej={3*1.08e-7} pdej={3*1.08e-7}
+Nrefa refp refcm tailref vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Nrefb refn refcm tailref vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Ntailref tailref nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Nauxref tailref vctl vss vss nmos_rvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
 Rrefp vdd refp {10810.0*rscale}
 Rrefn vdd refn {14927.0*rscale}
 Rrefcmp refp refcm {1e6*rscale}
@@ -131,11 +131,11 @@ Xpre4 pre3x pre3y pre4x pre4y nbias vdd vss dly_preamp
 * output amplifier, vctl rises while the chain gain is low
 * A quarter of its first size (8-fin pairs, 4-fin tail) at the same current density, so vctl and
 * the loop's DC gain are unchanged while its transconductance, and the loop's crossover, fall by four.
-Nerrd errm pre4y errtail vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Nerro vctl pre4x errtail vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Nerrtail errtail nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nerrmd errm errm vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Nerrmo vctl errm vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nerrd errm pre4y errtail vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
+Nerro vctl pre4x errtail vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
+Nerrtail errtail nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Nerrmd errm errm vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
+Nerrmo vctl errm vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
 * dominant pole of the loop
 * 1 pF with the full-size amplifier crossed over at 2.4 GHz at ff with no phase margin, and the loop
 * rang. With 6 pF the crossover is at most 0.7 GHz with at least 65 degrees of margin on every
@@ -201,7 +201,7 @@ Xosa45 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
 Xosa46 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
 Xosa47 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
 Xosa48 senp senn oe1p oe1n ostail1 vss dly_offset1_unit
-Nostail1 ostail1 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nostail1 ostail1 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
 Ros1p vdd oe1p {80000*rscale}
 Ros1n vdd oe1n {80000*rscale}
 
@@ -222,7 +222,7 @@ Xosb13 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
 Xosb14 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
 Xosb15 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
 Xosb16 oe1p oe1n oe2p oe2n ostail2 vss dly_offset2_unit
-Nostail2 ostail2 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nostail2 ostail2 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
 Ros2p vdd oe2p {100000*rscale}
 Ros2n vdd oe2n {100000*rscale}
 * holds the injector gates quiet, or Cgd couples the cells to each other through them

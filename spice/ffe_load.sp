@@ -2,18 +2,18 @@
 
 * two-input nand
 .subckt load_nand a b y vdd vss
-Npa y a vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Npb y b vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nna y a mid vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nnb mid b vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Npa y a vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Npb y b vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Nna y a mid vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Nnb mid b vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
 Cwmid mid vss {cwire*cscale}
 .ends load_nand
 
 * trim bit, a current source steered to outp or outn while the bit is high
 .subckt load_trim outp outn pbias bit st6 sgn vdd vss source_fins=2 switch_fins=1
-Nsrc td pbias vdd vdd pmos_lvt l=20n nfin={source_fins} asej={source_fins*1.46e-15} adej={source_fins*1.46e-15} psej={source_fins*1.08e-7} pdej={source_fins*1.08e-7}
-Nsp outp gp td vdd pmos_slvt l=20n nfin={switch_fins} asej={switch_fins*1.46e-15} adej={switch_fins*1.46e-15} psej={switch_fins*1.08e-7} pdej={switch_fins*1.08e-7}
-Nsn outn gn td vdd pmos_slvt l=20n nfin={switch_fins} asej={switch_fins*1.46e-15} adej={switch_fins*1.46e-15} psej={switch_fins*1.08e-7} pdej={switch_fins*1.08e-7}
+Nsrc td pbias vdd vdd pmos_lvt l=20n nfin={source_fins} asej={(source_fins/2+source_fins/(2*ceil(source_fins/16)))*1.46e-15} adej={max(source_fins/2,1)*1.46e-15} psej={(source_fins/2+source_fins/(2*ceil(source_fins/16)))*1.08e-07} pdej={max(source_fins/2,1)*1.08e-07}
+Nsp outp gp td vdd pmos_slvt l=20n nfin={switch_fins} asej={(switch_fins/2+switch_fins/(2*ceil(switch_fins/16)))*1.46e-15} adej={max(switch_fins/2,1)*1.46e-15} psej={(switch_fins/2+switch_fins/(2*ceil(switch_fins/16)))*1.08e-07} pdej={max(switch_fins/2,1)*1.08e-07}
+Nsn outn gn td vdd pmos_slvt l=20n nfin={switch_fins} asej={(switch_fins/2+switch_fins/(2*ceil(switch_fins/16)))*1.46e-15} adej={max(switch_fins/2,1)*1.46e-15} psej={(switch_fins/2+switch_fins/(2*ceil(switch_fins/16)))*1.08e-07} pdej={max(switch_fins/2,1)*1.08e-07}
 Xgp bit st6 gp vdd vss load_nand
 Xgn bit sgn gn vdd vss load_nand
 Cwtd td vss {cwire*cscale}
@@ -33,31 +33,31 @@ Rln vdd outn {1k*rscale}
 * Eight a side so their mismatch averages.
 * They keep 12 fins under the taps' lower current, because at 10 they sit nearer triode and
 * cost more gain than their junctions give back.
-Nbp0 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Nbp1 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Nbp2 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Nbp3 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Nbp4 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Nbp5 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Nbp6 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Nbp7 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Nbn0 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Nbn1 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Nbn2 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Nbn3 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Nbn4 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Nbn5 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Nbn6 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
-Nbn7 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={12*1.46e-15} psej={12*1.08e-7} pdej={12*1.08e-7}
+Nbp0 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
+Nbp1 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
+Nbp2 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
+Nbp3 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
+Nbp4 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
+Nbp5 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
+Nbp6 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
+Nbp7 outp cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
+Nbn0 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
+Nbn1 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
+Nbn2 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
+Nbn3 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
+Nbn4 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
+Nbn5 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
+Nbn6 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
+Nbn7 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-15} psej={12*1.08e-07} pdej={6*1.08e-07}
 
 * common-mode reference, 0.75*vdd, which leaves the summer about 25 mV above 0.45 V at ss
 Rr1 vdd vref {25k*rscale}
 Rr2 vref vss {75k*rscale}
 
 * feedback amplifier tail from pb_sum
-Nab nbc pbias vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Nad nbc nbc vss vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-7} pdej={4*1.08e-7}
-Nat ct nbc vss vss nmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
+Nab nbc pbias vdd vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={2*1.46e-15} psej={4*1.08e-07} pdej={2*1.08e-07}
+Nad nbc nbc vss vss nmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={2*1.46e-15} psej={4*1.08e-07} pdej={2*1.08e-07}
+Nat ct nbc vss vss nmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={4*1.46e-15} psej={8*1.08e-07} pdej={4*1.08e-07}
 
 * common mode sensed by resistors, because a split input pair reads a large differential
 * swing as a common-mode rise and pulls the summer down
@@ -65,15 +65,15 @@ Rcp outp cms {40k*rscale}
 Rcn outn cms {40k*rscale}
 
 * feedback amplifier, output rises with the summer common mode
-Nsp sx cms ct vss nmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-Nsr cmfb vref ct vss nmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-Nlx sx sx vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
-Nly cmfb sx vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={8*1.46e-15} psej={8*1.08e-7} pdej={8*1.08e-7}
+Nsp sx cms ct vss nmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={4*1.46e-15} psej={8*1.08e-07} pdej={4*1.08e-07}
+Nsr cmfb vref ct vss nmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={4*1.46e-15} psej={8*1.08e-07} pdej={4*1.08e-07}
+Nlx sx sx vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={4*1.46e-15} psej={8*1.08e-07} pdej={4*1.08e-07}
+Nly cmfb sx vdd vdd pmos_lvt l=20n nfin=8 asej={8*1.46e-15} adej={4*1.46e-15} psej={8*1.08e-07} pdej={4*1.08e-07}
 Ccm cmfb vdd {20f*cscale}
 
 * trim sign
-Ntsp sgn st6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Ntsn sgn st6 vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Ntsp sgn st6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Ntsn sgn st6 vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
 
 * trim current, binary from pb_sum in units of 2 fins, into outp when st6 is high
 * (raises outp-outn). Each slvt switch is a quarter of its source (half for bit 0), so

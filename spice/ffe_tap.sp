@@ -4,19 +4,19 @@
 * tail, 400 uA at tt from nb_tap on the cursor's 90 fins. More current lowers the summer's gain,
 * because the bleeders' conductance grows with it faster than the quads' gm. Each instance sets its
 * own fins, and the pair and quad follow the tail so every tap steers alike at a given code.
-Ntail tail nbias vss vss nmos_lvt l=20n nfin={tail_fins} asej={tail_fins*1.46e-15} adej={tail_fins*1.46e-15} psej={tail_fins*1.08e-7} pdej={tail_fins*1.08e-7}
+Ntail tail nbias vss vss nmos_lvt l=20n nfin={tail_fins} asej={(tail_fins/2+tail_fins/(2*ceil(tail_fins/16)))*1.46e-15} adej={max(tail_fins/2,1)*1.46e-15} psej={(tail_fins/2+tail_fins/(2*ceil(tail_fins/16)))*1.08e-07} pdej={max(tail_fins/2,1)*1.08e-07}
 
 * lower pair, slvt so the tail keeps 0.1 V at ss under the wdac's 0.65*vdd midscale
-Nwa ca wp tail vss nmos_slvt l=20n nfin={pair_fins} asej={pair_fins*1.46e-15} adej={pair_fins*1.46e-15} psej={pair_fins*1.08e-7} pdej={pair_fins*1.08e-7}
-Nwb cb wn tail vss nmos_slvt l=20n nfin={pair_fins} asej={pair_fins*1.46e-15} adej={pair_fins*1.46e-15} psej={pair_fins*1.08e-7} pdej={pair_fins*1.08e-7}
+Nwa ca wp tail vss nmos_slvt l=20n nfin={pair_fins} asej={(pair_fins/2+pair_fins/(2*ceil(pair_fins/16)))*1.46e-15} adej={max(pair_fins/2,1)*1.46e-15} psej={(pair_fins/2+pair_fins/(2*ceil(pair_fins/16)))*1.08e-07} pdej={max(pair_fins/2,1)*1.08e-07}
+Nwb cb wn tail vss nmos_slvt l=20n nfin={pair_fins} asej={(pair_fins/2+pair_fins/(2*ceil(pair_fins/16)))*1.46e-15} adej={max(pair_fins/2,1)*1.46e-15} psej={(pair_fins/2+pair_fins/(2*ceil(pair_fins/16)))*1.08e-07} pdej={max(pair_fins/2,1)*1.08e-07}
 
 * quad in moderate inversion, 4 to 6.5 uA a fin at full scale. Half A (ca) crosses the data to the
 * summer and half B does not, so wp above wn gives a positive weight. slvt, because the line
 * sits at 0.52 V at ss and 100 C, where lvt left the tail 0.087 V and a 10.5 GHz summer pole.
-Nqa1 outn inp ca vss nmos_slvt l=20n nfin={quad_fins} asej={quad_fins*1.46e-15} adej={quad_fins*1.46e-15} psej={quad_fins*1.08e-7} pdej={quad_fins*1.08e-7}
-Nqa2 outp inn ca vss nmos_slvt l=20n nfin={quad_fins} asej={quad_fins*1.46e-15} adej={quad_fins*1.46e-15} psej={quad_fins*1.08e-7} pdej={quad_fins*1.08e-7}
-Nqb1 outp inp cb vss nmos_slvt l=20n nfin={quad_fins} asej={quad_fins*1.46e-15} adej={quad_fins*1.46e-15} psej={quad_fins*1.08e-7} pdej={quad_fins*1.08e-7}
-Nqb2 outn inn cb vss nmos_slvt l=20n nfin={quad_fins} asej={quad_fins*1.46e-15} adej={quad_fins*1.46e-15} psej={quad_fins*1.08e-7} pdej={quad_fins*1.08e-7}
+Nqa1 outn inp ca vss nmos_slvt l=20n nfin={quad_fins} asej={(quad_fins/2+quad_fins/(2*ceil(quad_fins/16)))*1.46e-15} adej={max(quad_fins/2,1)*1.46e-15} psej={(quad_fins/2+quad_fins/(2*ceil(quad_fins/16)))*1.08e-07} pdej={max(quad_fins/2,1)*1.08e-07}
+Nqa2 outp inn ca vss nmos_slvt l=20n nfin={quad_fins} asej={(quad_fins/2+quad_fins/(2*ceil(quad_fins/16)))*1.46e-15} adej={max(quad_fins/2,1)*1.46e-15} psej={(quad_fins/2+quad_fins/(2*ceil(quad_fins/16)))*1.08e-07} pdej={max(quad_fins/2,1)*1.08e-07}
+Nqb1 outp inp cb vss nmos_slvt l=20n nfin={quad_fins} asej={(quad_fins/2+quad_fins/(2*ceil(quad_fins/16)))*1.46e-15} adej={max(quad_fins/2,1)*1.46e-15} psej={(quad_fins/2+quad_fins/(2*ceil(quad_fins/16)))*1.08e-07} pdej={max(quad_fins/2,1)*1.08e-07}
+Nqb2 outn inn cb vss nmos_slvt l=20n nfin={quad_fins} asej={(quad_fins/2+quad_fins/(2*ceil(quad_fins/16)))*1.46e-15} adej={max(quad_fins/2,1)*1.46e-15} psej={(quad_fins/2+quad_fins/(2*ceil(quad_fins/16)))*1.08e-07} pdej={max(quad_fins/2,1)*1.08e-07}
 
 * wire load
 Cw1 inp vss {cwire*cscale}

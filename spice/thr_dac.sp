@@ -3,10 +3,10 @@
 
 * magnitude bit, buffered, with its conductance to up and its inverse to dn
 .subckt thr_bit b up dn vdd vss fins=1 ohms=1meg
-Nin nb b vss vss nmos_lvt l=20n nfin={fins} asej={fins*1.46e-15} adej={fins*1.46e-15} psej={fins*1.08e-7} pdej={fins*1.08e-7}
-Nip nb b vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*1.46e-15} adej={fins*1.46e-15} psej={fins*1.08e-7} pdej={fins*1.08e-7}
-Njn bb nb vss vss nmos_lvt l=20n nfin={fins} asej={fins*1.46e-15} adej={fins*1.46e-15} psej={fins*1.08e-7} pdej={fins*1.08e-7}
-Njp bb nb vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*1.46e-15} adej={fins*1.46e-15} psej={fins*1.08e-7} pdej={fins*1.08e-7}
+Nin nb b vss vss nmos_lvt l=20n nfin={fins} asej={(fins/2+fins/(2*ceil(fins/16)))*1.46e-15} adej={max(fins/2,1)*1.46e-15} psej={(fins/2+fins/(2*ceil(fins/16)))*1.08e-07} pdej={max(fins/2,1)*1.08e-07}
+Nip nb b vdd vdd pmos_lvt l=20n nfin={fins} asej={(fins/2+fins/(2*ceil(fins/16)))*1.46e-15} adej={max(fins/2,1)*1.46e-15} psej={(fins/2+fins/(2*ceil(fins/16)))*1.08e-07} pdej={max(fins/2,1)*1.08e-07}
+Njn bb nb vss vss nmos_lvt l=20n nfin={fins} asej={(fins/2+fins/(2*ceil(fins/16)))*1.46e-15} adej={max(fins/2,1)*1.46e-15} psej={(fins/2+fins/(2*ceil(fins/16)))*1.08e-07} pdej={max(fins/2,1)*1.08e-07}
+Njp bb nb vdd vdd pmos_lvt l=20n nfin={fins} asej={(fins/2+fins/(2*ceil(fins/16)))*1.46e-15} adej={max(fins/2,1)*1.46e-15} psej={(fins/2+fins/(2*ceil(fins/16)))*1.08e-07} pdej={max(fins/2,1)*1.08e-07}
 Ru up bb {ohms*rscale}
 Rd dn nb {ohms*rscale}
 Cwnb nb vss {cwire*cscale}
@@ -15,8 +15,8 @@ Cwbb bb vss {cwire*cscale}
 
 * transmission gate
 .subckt thr_tgate a b on off vdd vss
-Nn a on b vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
-Np a off b vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={2*1.46e-15} psej={2*1.08e-7} pdej={2*1.08e-7}
+Nn a on b vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
+Np a off b vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
 .ends thr_tgate
 
 .subckt thr_dac s b5 b4 b3 b2 b1 b0 thp thn vdd vss
@@ -40,8 +40,8 @@ Rdu dn vdd {102k*rscale}
 Rdd dn vss {185.2k*rscale}
 
 * sign, s high puts up on thp (a positive threshold)
-Nisn sb s vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
-Nisp sb s vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-7} pdej={1*1.08e-7}
+Nisn sb s vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Nisp sb s vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
 Xpu thp up s sb vdd vss thr_tgate
 Xnd thn dn s sb vdd vss thr_tgate
 Xpd thp dn sb s vdd vss thr_tgate
