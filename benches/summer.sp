@@ -83,6 +83,9 @@ Vss4 vs4 0 0
 Xw4 hi hi hi hi hi hi wp4 wn4 vdd 0 wdac
 Xtap4 in4p in4n wp4 wn4 sump sumn nb_tap vdd vs4 ffe_tap tail_fins=40 pair_fins=11 quad_fins=18
 
+* test current into sump and out of sumn, zero except in its own AC run
+Isum sumn sump dc 0 ac 0
+
 .control
 set noaskquit
 tran 2p 2.7n
@@ -140,8 +143,10 @@ let gdc = gain[0]
 let gcut = gdc/sqrt(2)
 meas ac fpole when gain=gcut fall=1
 let polegh = fpole/1e9
+let gbw = gdc*polegh
 echo tap_gain_fs = $&gdc
 echo sum_pole_ghz = $&polegh
+echo sum_gbw_ghz = $&gbw
 
 * tap 0 from the pads, through the termination
 alter @Vdp1[acmag] = 0
@@ -155,6 +160,19 @@ let termratio = mag(v(in0p)-v(in0n))/pad
 let padgainfs = mag(v(sump)-v(sumn))/pad
 echo term_ratio = $&termratio
 echo pad_gain_fs = $&padgainfs
+
+* capacitance a side at 1 GHz, from the summer's admittance to a differential test current
+* Each side sees twice the differential admittance.
+alter @Vtxp[acmag] = 0
+alter @Vtxn[acmag] = 0
+alter @Isum[acmag] = 1
+ac lin 1 1g 1g
+let yside = 2/(v(sump)-v(sumn))
+let capff = 1e15*imag(yside)/(2*pi*1e9)
+let rside = 1/real(yside)
+echo sum_cap_ff = $&capff
+echo sum_res_ohm = $&rside
+alter @Isum[acmag] = 0
 
 * tail headroom with every weight DAC at midscale
 * At code 0 both lower-pair gates sit at 0.65*vdd and share the current, so the tail is lowest there.
