@@ -76,6 +76,7 @@ let t7 = 0
 let t8 = 0
 let tf5 = 0
 let tdec = 0
+let tdecstop = 0
 let tstop = 0
 let ck_edge = 0
 let resolve = 0
@@ -107,6 +108,8 @@ let t7 = ckr7
 let t8 = ckr8
 let tf5 = ckf5
 let tdec = ckf3 + 25p
+* The searches' runs stop a step past the instant they read, which a run may otherwise end just short of.
+let tdecstop = tdec + 2p
 let tstop = ckr8 + 10p
 let ck_edge = ckrise
 destroy all
@@ -314,7 +317,7 @@ while c < 10
       let vn = 0.53 - mid/2
       alter vip dc = $&vp
       alter vin dc = $&vn
-      tran 2p $&tdec
+      tran 2p $&tdecstop
       meas tran dec find v(outp) at=$&tdec
       let high = dec gt vh
       if probe eq 0

@@ -1408,6 +1408,12 @@ Slice instance past its 100th node
    and 1.08 % between the model's eye and the transistors' (``signoff sim signoff/pufir.toml lane
    --corner tt`` on commit 490a24c, schematic, the logic still driving 7-bit trims, all at −1).
 
+Trip search read at its run's last instant
+   With the junctions drawn as shared diffusions, the functional bench's test on an ideal
+   comparator stopped with "find(AT) : out of interval": each trip search's transient ended exactly
+   at the instant it read, and a run can end a hair before that instant when the clock edges move.
+   Each search's run now stops one time step after the instant it reads.
+
 Line mismatch deck with seven trim pins
    The line mismatch deck gained four slicers as the summer's load while the slicers' trims went
    from seven to eight pins, and the deck kept seven, so its first whole sign-off run after both
