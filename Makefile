@@ -5,7 +5,7 @@ CORNER ?= tt
 export TMPDIR ?= /tmp
 
 .PHONY: all lane model test signoff crossed wire-loads channel-plot plots clean logic logic-synth frontend-cases \
-	flow layout-plot gain-loop trim-table merged-check
+	flow layout-plot gain-loop trim-table merged-check pole-sweep
 
 all: test
 
@@ -61,6 +61,20 @@ ifeq ($(MODEL_RUN),)
 endif
 	$(PYTHON) -m pufir.merged_check --corner $(CORNER) \
 	  --inputs $(or $(MODEL_RUN),build/merged_check/$(CORNER)/model/spec/model/$(CORNER))
+
+# The model's eye against the summer's pole at a fixed gain-bandwidth, outside CI, at ss unless
+# CORNER is given. GBW (GHz) replaces the measured g0*p0 and gets a folder of its own, and
+# MODEL_RUN reuses a model run's composed files as merged-check does.
+GBW ?=
+POLE_CORNER = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
+POLE_OUT = build/pole_sweep/$(POLE_CORNER)$(if $(GBW),/gbw_$(GBW))
+
+pole-sweep: build/.deps
+ifeq ($(MODEL_RUN),)
+	-signoff sim signoff/pufir.toml model --corner $(POLE_CORNER) --out build/pole_sweep/$(POLE_CORNER)/model
+endif
+	$(PYTHON) -m pufir.pole_sweep --corner $(POLE_CORNER) --out $(POLE_OUT) $(if $(GBW),--gbw $(GBW)) \
+	  --inputs $(or $(MODEL_RUN),build/pole_sweep/$(POLE_CORNER)/model/spec/model/$(POLE_CORNER))
 
 test: build/.deps
 	$(PYTHON) -m pytest -q tests

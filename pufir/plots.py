@@ -2,6 +2,7 @@
 
     python -m pufir.plots eye|training RUN_FOLDER OUT.png
     python -m pufir.plots margin|bathtub MODEL_FOLDER... OUT.png
+    python -m pufir.plots pole-sweep SWEEP_FOLDER OUT.png
 """
 
 import argparse
@@ -218,9 +219,64 @@ def bathtub_plot(folders, out, counted_bits=COUNTED_BITS):
     plt.close(figure)
 
 
+def read_pole_sweep(folder):
+    """pole_sweep.csv as {column: array} of the numbers, and the run's notes from pole_sweep.txt."""
+    folder = Path(folder)
+    lines = (folder / "pole_sweep.csv").read_text().splitlines()
+    if len(lines) < 2:
+        raise ValueError(f"{folder}/pole_sweep.csv has no rows")
+    names = lines[0].split(",")
+    numeric = ["pole_ghz", "reference_eye_mv", "trained_eye_mv"]
+    if any(name not in names for name in numeric):
+        raise ValueError(f"{folder}/pole_sweep.csv lacks one of {numeric}")
+    rows = []
+    for line in lines[1:]:
+        values = line.split(",")
+        if len(values) != len(names):
+            raise ValueError(f"{folder}/pole_sweep.csv: row of {len(values)} values for {len(names)} columns")
+        rows.append([float(values[names.index(name)]) for name in numeric])
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{folder}/pole_sweep.csv holds values that are not finite")
+    notes = (folder / "pole_sweep.txt").read_text()
+    match = re.search(r"run (\w+) (.+)\ng0 (\S+) p0_ghz (\S+) gbw_ghz (\S+)", notes)
+    if not match:
+        raise ValueError(f"{folder}/pole_sweep.txt does not name its run and pole")
+    run = dict(corner=match.group(1), name=match.group(2), pole_ghz=float(match.group(4)),
+               gbw_ghz=float(match.group(5)))
+    return {name: table[:, index] for index, name in enumerate(numeric)}, run
+
+
+def pole_sweep_plot(folder, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    table, run = read_pole_sweep(folder)
+    order = np.argsort(table["pole_ghz"])
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=80)
+    axes.plot(table["pole_ghz"][order], table["reference_eye_mv"][order], "o-", markersize=3,
+              label="best eye the weights allow")
+    axes.plot(table["pole_ghz"][order], table["trained_eye_mv"][order], "s-", markersize=3,
+              label="trained eye")
+    axes.axvline(run["pole_ghz"], color="tab:gray", linewidth=0.8, linestyle=":",
+                 label=f"measured pole, {run['pole_ghz']:.2f} GHz")
+    axes.axhline(50, color="tab:red", linewidth=0.8, linestyle="--", label="specification, 50 mV")
+    axes.set_xlabel("summer pole (GHz)")
+    axes.set_ylabel("eye height (mV)")
+    axes.set_title(f"Model eye against the summer pole at {run['corner']}, {run['gbw_ghz']:.2f} GHz "
+                   f"gain-bandwidth\n{run['name']}", fontsize=9)
+    axes.set_ylim(bottom=0)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["eye", "training", "margin", "bathtub"])
+    parser.add_argument("kind", choices=["eye", "training", "margin", "bathtub", "pole-sweep"])
     parser.add_argument("folders", nargs="+")
     parser.add_argument("out")
     args = parser.parse_args()
@@ -230,6 +286,8 @@ def main():
         bathtub_plot(args.folders, args.out)
     elif len(args.folders) != 1:
         parser.error(f"{args.kind} takes one run folder")
+    elif args.kind == "pole-sweep":
+        pole_sweep_plot(args.folders[0], args.out)
     else:
         (eye_plot if args.kind == "eye" else training_plot)(args.folders[0], args.out)
 
