@@ -113,3 +113,47 @@ def test_single_pole_refuses_bad_responses(change):
         frequency = frequency[::-1]
     with pytest.raises(ValueError):
         single_pole(frequency, gain)
+
+
+def test_the_ac_deck_cuts_the_first_stage_and_drives_in1(tmp_path):
+    from pufir import pole_sweep
+    from pufir.spice import Corner
+
+    corner = Corner("ss", tmp_path / "header.spice", tmp_path / "cells.spice", {"vdd": 0.665})
+    corner.delay_trim = 5
+    text = pole_sweep.ac_deck(corner)
+    assert "Xd1 in0p in0n d1p d1n " in text and "Xd1 in0p in0n in1p in1n" not in text
+    assert "Xd2 in1p in1n in2p in2n" in text
+    assert "Rsp sp in1p 50" in text and "Rsn sn in1n 50" in text
+    # tap 1 alone at +31
+    assert "Vc_w1s c_w1s 0 {1*vdd}" in text
+    assert all(f"Vc_w1b{bit} c_w1b{bit} 0 {{1*vdd}}" in text for bit in range(5))
+    assert all(f"Vc_w{tap}b{bit} c_w{tap}b{bit} 0 {{0*vdd}}" in text for tap in (0, 2, 3, 4) for bit in range(5))
+
+
+def write_sweep(folder, rows, notes="run ss commit abc1234\ng0 0.636 p0_ghz 14.73 gbw_ghz 9.37 measured_gbw_ghz 9.37\n"):
+    from pufir.pole_sweep import COLUMNS
+    (folder / "pole_sweep.csv").write_text("\n".join([",".join(COLUMNS)] + rows) + "\n")
+    (folder / "pole_sweep.txt").write_text(notes)
+
+
+def test_the_plot_reads_the_table_and_refuses_garbled_ones(tmp_path):
+    from pufir.plots import read_pole_sweep
+
+    write_sweep(tmp_path, ["20.0,0.47,22.39,21.04,0.833,0.94,30 21 -28 -22 13,none,done",
+                           "6.0,1.56,46.16,43.93,0.861,0.95,30 21 -31 -26 17,w2,done"])
+    table, run = read_pole_sweep(tmp_path)
+    assert list(table["pole_ghz"]) == [20.0, 6.0]
+    assert list(table["trained_eye_mv"]) == [21.04, 43.93]
+    assert list(table["reference_eye_mv"]) == [22.39, 46.16]
+    assert run["pole_ghz"] == 14.73 and run["corner"] == "ss"
+
+    write_sweep(tmp_path, ["20.0,0.47,22.39,21.04,0.833"])
+    with pytest.raises(ValueError):
+        read_pole_sweep(tmp_path)
+    write_sweep(tmp_path, ["20.0,0.47,nan,21.04,0.833,0.94,30,none,done"])
+    with pytest.raises(ValueError):
+        read_pole_sweep(tmp_path)
+    write_sweep(tmp_path, ["20.0,0.47,22.39,21.04,0.833,0.94,30,none,done"], notes="run ss\n")
+    with pytest.raises(ValueError):
+        read_pole_sweep(tmp_path)
