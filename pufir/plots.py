@@ -266,9 +266,9 @@ def pole_sweep_plot(folder, out):
     axes.set_ylabel("eye height (mV)")
     axes.set_title(f"Model eye against the summer pole at {run['corner']}, {run['gbw_ghz']:.2f} GHz "
                    f"gain-bandwidth\n{run['name']}", fontsize=9)
-    axes.set_ylim(bottom=0)
+    axes.set_ylim(0, max(60, 1.1 * table["reference_eye_mv"].max()))
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
