@@ -5,7 +5,7 @@ CORNER ?= tt
 export TMPDIR ?= /tmp
 
 .PHONY: all lane model test signoff crossed wire-loads channel-plot plots clean logic logic-synth frontend-cases \
-	flow layout-plot gain-loop trim-table merged-check pole-sweep
+	flow layout-plot gain-loop trim-table merged-check pole-sweep tap-sizes
 
 all: test
 
@@ -75,6 +75,14 @@ ifeq ($(MODEL_RUN),)
 endif
 	$(PYTHON) -m pufir.pole_sweep --corner $(POLE_CORNER) --out $(POLE_OUT) $(if $(GBW),--gbw $(GBW)) \
 	  --inputs $(or $(MODEL_RUN),build/pole_sweep/$(POLE_CORNER)/model/spec/model/$(POLE_CORNER))
+
+# tap tails chosen by the reference eye at moved summer poles, outside CI
+tap-sizes: build/.deps
+ifeq ($(MODEL_RUN),)
+	-signoff sim signoff/pufir.toml model --corner $(POLE_CORNER) --out build/tap_sizes/$(POLE_CORNER)/model
+endif
+	$(PYTHON) -m pufir.tap_sizes --corner $(POLE_CORNER) $(if $(GBW),--gbw $(GBW)) \
+	  --inputs $(or $(MODEL_RUN),build/tap_sizes/$(POLE_CORNER)/model/spec/model/$(POLE_CORNER))
 
 test: build/.deps
 	$(PYTHON) -m pytest -q tests
