@@ -606,3 +606,111 @@ a fresh review of their own (W1 to W7), whose findings are listed beside the one
      - Open. Not begun in this revision. The ss training now reaches the end stop of w2, where the
        reference weights put taps 0, 2 and 3 at full scale, so trained_end_stops stands in
        ``signoff/pending`` with eye_height_ss and model_eye_height_ss.
+
+Review of the second summer-gain change
+---------------------------------------
+
+The change that answers R41 (junction areas as drawn on every device, the summer judged by its
+gain-bandwidth, its pole chosen by the trained eye at ss and lowered by weaker bleeders or a
+cross-coupled pair, and tap sizes moved toward the taps whose reference weights sit at full scale)
+was given to one fresh reviewer with the specification and the plan, before any circuit work. The
+reviewer worked by hand arithmetic and small ngspice decks of stand-in circuits on the kit's models,
+not on the slice's netlists, so every figure in the failing cases below is a stand-in figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - X1
+     - serious
+     - The trained eye scales with the summer's gain-bandwidth at a given pole. The proposed pair
+       (10.9 GHz at a 10 GHz pole) gives about 42 mV at ss and weaker bleeders about 34 mV. For
+       50 mV the summer needs at least 14.3, 13.1, 11.4 or 10.2 GHz at poles of 12, 10, 8 or 6 GHz.
+     - Set the gain-bandwidth budget first (at least 13 GHz at ss for a 10 GHz pole) on the redrawn
+       netlist, keep 12-fin bleeders and a small pair.
+     - Open.
+   * - X2
+     - serious
+     - A pair on a fixed tail has a ratio 1.41 times higher at 0 °C than at 100 °C, and a tail
+       mirrored from one device pair moves by about 28 % for one sigma, so a 2-sigma seed nears 0.85.
+     - Tail and reference from unit instances, a tail current that rises with temperature, and
+       0.45 to 0.5 at ss and 100 °C so that the worst corner on a 3-sigma seed stays under 0.6.
+     - Open.
+   * - X3
+     - serious
+     - The pair compresses the summer by 1 dB at about 60 mV differential at the cold corners, and
+       the linear model built from one-tap responses cannot see a compression of the sum.
+     - A resistor between the pair's two sources, and the compression swept at 0 and 100 °C at ss
+       and ff.
+     - Open.
+   * - X4
+     - moderate
+     - A gain-bandwidth row of 9.1 GHz on the cursor's gain would pass a summer that gives 40 mV,
+       and moves when fins leave the cursor.
+     - Hold the summer to its capacitance a side (transresistance times pole), and say that
+       summer_pole is retired.
+     - Open.
+   * - X5
+     - moderate
+     - The summer's offset current grows with the pair and stronger bleeders, from about 18 to
+       44 µA sigma at ss and 0 °C, past the trim's reach.
+     - Size the summer trim for 5 sigma of the new offset current at the coldest corner.
+     - Open.
+   * - X6
+     - moderate
+     - The junction rule speeds the delay cells, perhaps past the trim's two spare codes, and unequal
+       taps load the four stages unequally under one code.
+     - Recentre the cell, equalise the line nodes' load with dummy fins, and make the trim table
+       once after the tap sizes.
+     - Open. The delay bench at commit 285fd04 (junction rule, old trim table) gives 28.82 ps at ss
+       and 29.95 ps at ff at the table's codes, 2.0 and 1.5 ps faster than before, so the cell needs
+       no recentring.
+   * - X7
+     - moderate
+     - The quad's drain-source voltage at the summer's lowest excursion and the bleeder's at its
+       highest are not checked at the larger swing.
+     - Add both at the largest PRBS7 swing.
+     - Open.
+   * - X8
+     - moderate
+     - Sizing taps by trial on transistors wastes runs, and a code just off its end stop leaves no
+       room for dithering.
+     - The reference program with the tails as variables at the same total current, at most 0.6 mW
+       a tap, codes at most 28 of 31 at ss.
+     - Open. ``make tap-sizes`` (``pufir.tap_sizes``) runs the program with the tails as variables.
+   * - X9
+     - minor
+     - The junction rule does not fix the number of fingers, and odd fin counts cannot split evenly.
+     - Fix fins per finger, and check every instance against the rule with a tested netlist check.
+     - Met. A device of F fins is drawn as 2·ceil(F/16) fingers of at most eight fins (one finger
+       for a one-fin device), fingers differing by one fin where F does not divide. The rule is in
+       ``pufir.junctions``, and ``tests/test_junctions.py`` checks every device of the slice and
+       its benches against it.
+   * - X10
+     - moderate
+     - The taps' own output conductance is about a third of the summer's conductance and costs no
+       capacitance to lower.
+     - Measure the tap's output conductance against the quad's drain-source voltage, and move
+       headroom from the lower pair or tail if either has more than 0.08 V.
+     - Open.
+   * - X11
+     - minor
+     - Stronger bleeders move the common-mode loop, whose phase margin is not printed.
+     - Print it, or keep the 12-fin bleeders.
+     - Open.
+   * - X12
+     - minor
+     - The forced-current sweep cannot fail while the ratio stays under 0.6 at the operating point.
+     - Sweep on the worst mismatch seed with the common-mode loop closed, with a supply-ramp start at
+       ss and 0 °C on that seed.
+     - Open.
+
+Points worked and found holding: the bleeder figures, the gains (0.624 is the cursor's), the
+termination at a quarter, the pair's tail headroom (0.25 to 0.31 V), no lasting latch below a ratio
+of 1, about 30 fF of pad capacitance left before the return loss reaches 10 dB, so tap 0 may grow,
+and the interdigitated quad's symmetry under a sign change.
