@@ -14,6 +14,14 @@ models, estimated wire loads of 0.15 fF a net) unless it says it comes from the 
 analog is drawn on ASAP7. Unless a line says otherwise, a figure comes from the clean-clone CI run
 named in the README (``signoff run signoff/pufir.toml``, 2026-12-21, commit af65046).
 
+The junction areas of every device are those of its drawn arrangement. A device of F fins is drawn
+as 2·ceil(F/16) fingers of at most eight fins (a one-fin device as one finger), with shared source
+and drain diffusions, the drains on the inner ones. Each drain diffusion serves two fingers, so the
+drain carries F/2 fins' worth of area and perimeter (1.46e-15 m² and 1.08e-7 m a fin), and the source
+F/2 + F/m fins' worth for m fingers. The two quad devices of a tap that meet at a summer node are
+interdigitated on one shared drain. ``pufir.junctions`` writes the rule, and a test holds every device
+of the slice and its benches to it.
+
 Operating conditions
 --------------------
 
