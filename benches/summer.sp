@@ -86,6 +86,14 @@ Xtap4 in4p in4n wp4 wn4 sump sumn nb_tap vdd vs4 ffe_tap tail_fins=40 pair_fins=
 * test current into sump and out of sumn, zero except in its own AC run
 Isum sumn sump dc 0 ac 0
 
+* forced differential voltage for the large-signal sweep
+* Gforce drives into sump the current that holds sump-sumn at v(vset). Its gain is zero except in
+* the sweep, and Vforce reads the current.
+Vset vset 0 dc 0
+Edif vdm 0 sump sumn 1
+Gforce sumn fx vset vdm 0
+Vforce fx sump 0
+
 .control
 set noaskquit
 tran 2p 2.7n
@@ -126,6 +134,19 @@ let hpair = vsource - vtail
 echo sum_cm_v = $&cm0
 echo sum_swing_fs_mv = $&swing
 echo sum_swing_all_mv = $&swingall
+* largest swing the summer carries, 1.1 times that of every tap at full scale
+let vpeak = 1.1*(dpa-dma)/2
+let vsweep = 0.3
+if vpeak + 0.02 > vsweep
+  let vsweep = vpeak + 0.02
+end
+let vsweepneg = -vsweep
+let vpeakneg = -vpeak
+set vpk = "$&vpeak"
+set vsupply = "$&vsup"
+set vpkneg = "$&vpeakneg"
+set vsw = "$&vsweep"
+set vswneg = "$&vsweepneg"
 echo sum_cm_min_v = $&cmlo
 echo sum_offset_mv = $&offset
 echo tap_tail_ua = $&tailua
@@ -174,6 +195,16 @@ echo sum_cap_ff = $&capff
 echo sum_res_ohm = $&rside
 alter @Isum[acmag] = 0
 
+* the pair's share of the positive conductance a side, which reaches 1 where the summer latches
+set rs = "$&rside"
+op
+let ccgm = @n.xload.ncca[gm]
+if @n.xload.nccb[gm] > ccgm
+  let ccgm = @n.xload.nccb[gm]
+end
+let ccratio = ccgm/(ccgm + 1/$rs)
+echo cc_ratio = $&ccratio
+
 * tail headroom with every weight DAC at midscale
 * At code 0 both lower-pair gates sit at 0.65*vdd and share the current, so the tail is lowest there.
 alter Vone dc = 0
@@ -216,5 +247,179 @@ if wspread < 1e-3
 else
   echo weight DACs not at midscale, wp-wn up to $&wspread V
 end
+
+* large signal, taps at weight zero and the common-mode loop closed
+* The summer is held at each differential voltage in turn, and the current that holds it must rise
+* all the way. The gain at the largest swing is the secant against the slope at zero.
+alter @Gforce[gain] = 10
+dc Vset $vswneg $vsw 0.004
+let iforce = i(Vforce)
+let last = length(iforce) - 1
+let rise = iforce[1,last] - iforce[0,last-1]
+let track = vecmax(abs(v(vdm) - v(vset)))
+let mono = 0
+if vecmin(rise) > 0
+  if track < 1e-3
+    let mono = 1
+  end
+end
+meas dc ipos find i(Vforce) at=$vpk
+meas dc ineg find i(Vforce) at=$vpkneg
+meas dc ismall find i(Vforce) at=0.004
+meas dc ismallneg find i(Vforce) at=-0.004
+let slope = (ismall - ismallneg)/0.008
+let secant = ipos/$vpk
+if ineg/$vpkneg < secant
+  let secant = ineg/$vpkneg
+end
+let drop = abs(20*log10(secant/slope))
+set monohere = "$&mono"
+set drophere = "$&drop"
+alter @Gforce[gain] = 0
+
+* headroom at the largest swing: the quads' drains at the low side, the bleeders' at the high side
+* Both quad halves share the current at weight zero, so their sources sit higher than at full scale.
+alter @Gforce[gain] = 10
+alter Vset dc = $vpk
+op
+let vhigh = v(sump)
+if v(sumn) > vhigh
+  let vhigh = v(sumn)
+end
+let vlow = v(sump)
+if v(sumn) < vlow
+  let vlow = v(sumn)
+end
+let qsource = v(xtap0.ca)
+if v(xtap0.ca) > qsource
+  let qsource = v(xtap0.ca)
+end
+if v(xtap0.cb) > qsource
+  let qsource = v(xtap0.cb)
+end
+if v(xtap1.ca) > qsource
+  let qsource = v(xtap1.ca)
+end
+if v(xtap1.cb) > qsource
+  let qsource = v(xtap1.cb)
+end
+if v(xtap2.ca) > qsource
+  let qsource = v(xtap2.ca)
+end
+if v(xtap2.cb) > qsource
+  let qsource = v(xtap2.cb)
+end
+if v(xtap3.ca) > qsource
+  let qsource = v(xtap3.ca)
+end
+if v(xtap3.cb) > qsource
+  let qsource = v(xtap3.cb)
+end
+if v(xtap4.ca) > qsource
+  let qsource = v(xtap4.ca)
+end
+if v(xtap4.cb) > qsource
+  let qsource = v(xtap4.cb)
+end
+let headquad = vlow - qsource
+let headbleed = v(vdd) - vhigh
+echo head_quad_low_v = $&headquad
+echo head_bleeder_high_v = $&headbleed
+alter Vset dc = 0
+alter @Gforce[gain] = 0
+
+* both ends of the temperature range
+option temp=0
+alter @Gforce[gain] = 10
+dc Vset $vswneg $vsw 0.004
+let iforce = i(Vforce)
+let last = length(iforce) - 1
+let rise = iforce[1,last] - iforce[0,last-1]
+let track = vecmax(abs(v(vdm) - v(vset)))
+let mono = 0
+if vecmin(rise) > 0
+  if track < 1e-3
+    let mono = 1
+  end
+end
+meas dc ipos find i(Vforce) at=$vpk
+meas dc ineg find i(Vforce) at=$vpkneg
+meas dc ismall find i(Vforce) at=0.004
+meas dc ismallneg find i(Vforce) at=-0.004
+let slope = (ismall - ismallneg)/0.008
+let secant = ipos/$vpk
+if ineg/$vpkneg < secant
+  let secant = ineg/$vpkneg
+end
+let drop = abs(20*log10(secant/slope))
+set monocold = "$&mono"
+set dropcold = "$&drop"
+alter @Gforce[gain] = 0
+alter Vone dc = $vsupply
+alter @Isum[acmag] = 1
+ac lin 1 1g 1g
+let rside = 1/real(2/(v(sump)-v(sumn)))
+set rs = "$&rside"
+alter @Isum[acmag] = 0
+op
+let ccgm = @n.xload.ncca[gm]
+if @n.xload.nccb[gm] > ccgm
+  let ccgm = @n.xload.nccb[gm]
+end
+let ccratio = ccgm/(ccgm + 1/$rs)
+echo cc_ratio_cold = $&ccratio
+alter Vone dc = 0
+
+option temp=100
+alter @Gforce[gain] = 10
+dc Vset $vswneg $vsw 0.004
+let iforce = i(Vforce)
+let last = length(iforce) - 1
+let rise = iforce[1,last] - iforce[0,last-1]
+let track = vecmax(abs(v(vdm) - v(vset)))
+let mono = 0
+if vecmin(rise) > 0
+  if track < 1e-3
+    let mono = 1
+  end
+end
+meas dc ipos find i(Vforce) at=$vpk
+meas dc ineg find i(Vforce) at=$vpkneg
+meas dc ismall find i(Vforce) at=0.004
+meas dc ismallneg find i(Vforce) at=-0.004
+let slope = (ismall - ismallneg)/0.008
+let secant = ipos/$vpk
+if ineg/$vpkneg < secant
+  let secant = ineg/$vpkneg
+end
+let drop = abs(20*log10(secant/slope))
+set monohot = "$&mono"
+set drophot = "$&drop"
+alter @Gforce[gain] = 0
+alter Vone dc = $vsupply
+alter @Isum[acmag] = 1
+ac lin 1 1g 1g
+let rside = 1/real(2/(v(sump)-v(sumn)))
+set rs = "$&rside"
+alter @Isum[acmag] = 0
+op
+let ccgm = @n.xload.ncca[gm]
+if @n.xload.nccb[gm] > ccgm
+  let ccgm = @n.xload.nccb[gm]
+end
+let ccratio = ccgm/(ccgm + 1/$rs)
+echo cc_ratio_hot = $&ccratio
+alter Vone dc = 0
+
+let drop = $drophere
+if $dropcold > drop
+  let drop = $dropcold
+end
+if $drophot > drop
+  let drop = $drophot
+end
+let mono = $monohere*$monocold*$monohot
+echo sum_gain_db_drop = $&drop
+echo cc_sweep_monotonic = $&mono
 .endc
 .end
