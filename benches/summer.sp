@@ -272,7 +272,13 @@ let secant = ipos/$vpk
 if ineg/$vpkneg < secant
   let secant = ineg/$vpkneg
 end
-let drop = abs(20*log10(secant/slope))
+* A latched summer has no slope to read against, and leaves the figure out.
+let drop = -1
+if slope > 0
+  if secant > 0
+    let drop = abs(20*log10(secant/slope))
+  end
+end
 set monohere = "$&mono"
 set drophere = "$&drop"
 alter @Gforce[gain] = 0
@@ -351,7 +357,12 @@ let secant = ipos/$vpk
 if ineg/$vpkneg < secant
   let secant = ineg/$vpkneg
 end
-let drop = abs(20*log10(secant/slope))
+let drop = -1
+if slope > 0
+  if secant > 0
+    let drop = abs(20*log10(secant/slope))
+  end
+end
 set monocold = "$&mono"
 set dropcold = "$&drop"
 alter @Gforce[gain] = 0
@@ -392,7 +403,12 @@ let secant = ipos/$vpk
 if ineg/$vpkneg < secant
   let secant = ineg/$vpkneg
 end
-let drop = abs(20*log10(secant/slope))
+let drop = -1
+if slope > 0
+  if secant > 0
+    let drop = abs(20*log10(secant/slope))
+  end
+end
 set monohot = "$&mono"
 set drophot = "$&drop"
 alter @Gforce[gain] = 0
@@ -419,7 +435,19 @@ if $drophot > drop
   let drop = $drophot
 end
 let mono = $monohere*$monocold*$monohot
-echo sum_gain_db_drop = $&drop
+let latched = 0
+if $drophere < 0
+  let latched = 1
+end
+if $dropcold < 0
+  let latched = 1
+end
+if $drophot < 0
+  let latched = 1
+end
+if latched = 0
+  echo sum_gain_db_drop = $&drop
+end
 echo cc_sweep_monotonic = $&mono
 .endc
 .end

@@ -5,6 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from pufir import spice
@@ -69,14 +70,26 @@ Rn thn vss 1k
 .ends thr_dac
 """
 
-LOAD = """
+# The stand-in's cross-coupled pair is held off, so it reads a ratio of zero.
+PAIR_OFF = """
+Ncca outp vss vss vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Nccb outn vss vss vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+"""
+
+
+def load(extra=PAIR_OFF):
+    return f"""
 .subckt ffe_load outp outn pbias st6 st5 st4 st3 st2 st1 st0 vdd vss
 Rp vdd outp 1k
 Rn vdd outn 1k
 Cp outp vss 20f
 Cn outn vss 20f
+{extra}
 .ends ffe_load
 """
+
+
+LOAD = load()
 
 
 def capacitance_tap(extra=""):
@@ -340,6 +353,58 @@ def test_summer_reads_the_termination_ratio(tmp_path):
 def test_summer_inverted_tap_reads_negative(tmp_path):
     figures = run_bench(tmp_path, "summer.sp", FRONT + SLICERS + BIAS + WDAC + LOAD + transfer_tap(0, sign=-1))
     assert figures["sum_swing_fs_mv"] == pytest.approx(-50, rel=1e-3)
+
+
+# summer bench: cross-coupled pair and large signal
+
+def test_summer_linear_load_keeps_its_gain(tmp_path):
+    figures = run_bench(tmp_path, "summer.sp", FRONT + SLICERS + BIAS + WDAC + LOAD + transfer_tap(0))
+    assert figures["cc_ratio"] == pytest.approx(0, abs=1e-3)
+    assert figures["cc_ratio_cold"] == pytest.approx(0, abs=1e-3)
+    assert figures["cc_ratio_hot"] == pytest.approx(0, abs=1e-3)
+    assert figures["sum_gain_db_drop"] == pytest.approx(0, abs=0.01)
+    assert figures["cc_sweep_monotonic"] == 1
+    # 1.1 times 250 mV across 1 kohm a side around 0.45 V, the stand-in quads' sources at 0.3 V
+    assert figures["head_bleeder_high_v"] == pytest.approx(0.70 - 0.45 - 0.1375, abs=1e-3)
+    assert figures["head_quad_low_v"] == pytest.approx(0.45 - 0.1375 - 0.3, abs=1e-3)
+
+
+def test_summer_cubic_load_compresses(tmp_path):
+    # 0.5 mS across the summer plus k*v^3. The five taps' 125 uA then swing it less than 250 mV,
+    # and the secant at 1.1 times that swing is read against 0.5 mS.
+    k = 1.7124e-3
+    cubic = f"Bcubic outp outn i={k}*(v(outp)-v(outn))*(v(outp)-v(outn))*(v(outp)-v(outn))"
+    swing = min(root.real for root in np.roots([k, 0, 0.5e-3, -125e-6]) if abs(root.imag) < 1e-12)
+    expected = 20 * math.log10(1 + k * (1.1 * swing) ** 2 / 0.5e-3)
+    figures = run_bench(tmp_path, "summer.sp", FRONT + SLICERS + BIAS + WDAC + load(PAIR_OFF + cubic) + transfer_tap(0))
+    assert figures["sum_swing_all_mv"] == pytest.approx(swing * 1e3, rel=2e-3)
+    assert figures["sum_gain_db_drop"] == pytest.approx(expected, abs=0.02)
+    assert expected > 1.2
+    assert figures["cc_sweep_monotonic"] == 1
+
+
+@pytest.mark.parametrize("amplitude, monotonic", [(20e-6, 1), (40e-6, 0)])
+def test_summer_negative_slope_is_not_monotonic(tmp_path, amplitude, monotonic):
+    # a saturating negative conductance of amplitude/50 mV against the 0.5 mS of the load
+    negative = f"Bneg outp outn i=-{amplitude}*tanh((v(outp)-v(outn))/0.05)"
+    figures, log = run_unchecked(tmp_path, "summer.sp", FRONT + SLICERS + BIAS + WDAC + load(PAIR_OFF + negative) + transfer_tap(0))
+    assert figures["cc_sweep_monotonic"] == monotonic
+    # a latched summer has no slope at zero to hold its gain against
+    assert ("sum_gain_db_drop" in figures) == bool(monotonic)
+
+
+def test_summer_pair_gm_against_the_net_conductance(tmp_path):
+    # one pair device conducting; the ratio must follow its gm against 0.5 mS a side less that gm
+    pair = PAIR_OFF.replace("Ncca outp vss vss vss", "Ncca outp outn vss vss")
+    figures, log = run_unchecked(tmp_path, "summer.sp", FRONT + SLICERS + BIAS + WDAC + load(pair) + transfer_tap(0))
+    assert 0.05 < figures["cc_ratio"] < 1
+
+
+def test_summer_missing_pair_leaves_no_ratio(tmp_path):
+    figures, log = run_unchecked(tmp_path, "summer.sp", FRONT + SLICERS + BIAS + WDAC + load("") + transfer_tap(0))
+    assert "cc_ratio" not in figures
+    assert "cc_ratio_cold" not in figures
+    assert "cc_ratio_hot" not in figures
 
 
 def test_summer_missing_slicer_fails(tmp_path):
