@@ -13,6 +13,8 @@ Xbias iref nb_dly nb_tap nb_clk pb_sum vdd 0 bias
 * code levels, weights at positive full scale (s high), summer trim at zero
 Vone one 0 {vdd}
 Rone one hi 100
+Vsign sign 0 {vdd}
+Rsign sign sgn 100
 Rzero lo 0 100
 Xload sump sumn pb_sum lo lo lo lo lo lo lo vdd 0 ffe_load
 
@@ -44,7 +46,7 @@ Vtrim2 trim2 0 {vdd}
 Vtrim1 trim1 0 0
 Vtrim0 trim0 0 {vdd}
 Xline in0p in0n linep linen trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage
-Xw0 hi hi hi hi hi hi wp0 wn0 vdd 0 wdac
+Xw0 sgn hi hi hi hi hi wp0 wn0 vdd 0 wdac
 Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd vs0 ffe_tap tail_fins=117 pair_fins=31 quad_fins=52
 Vss0 vs0 0 0
 
@@ -62,25 +64,25 @@ Vdn1 fn sn1 dc 0 ac 0.5 PWL(0 0 0.5n 0 0.52n 0.025 1n 0.025 1.02n -0.025 1.5n -0
 Rsp1 sp1 in1p 50
 Rsn1 sn1 in1n 50
 Vss1 vs1 0 0
-Xw1 hi hi hi hi hi hi wp1 wn1 vdd 0 wdac
+Xw1 sgn hi hi hi hi hi wp1 wn1 vdd 0 wdac
 Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd vs1 ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
 
 Rsp2 fp in2p 50
 Rsn2 fn in2n 50
 Vss2 vs2 0 0
-Xw2 hi hi hi hi hi hi wp2 wn2 vdd 0 wdac
+Xw2 sgn hi hi hi hi hi wp2 wn2 vdd 0 wdac
 Xtap2 in2p in2n wp2 wn2 sump sumn nb_tap vdd vs2 ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
 
 Rsp3 fp in3p 50
 Rsn3 fn in3n 50
 Vss3 vs3 0 0
-Xw3 hi hi hi hi hi hi wp3 wn3 vdd 0 wdac
+Xw3 sgn hi hi hi hi hi wp3 wn3 vdd 0 wdac
 Xtap3 in3p in3n wp3 wn3 sump sumn nb_tap vdd vs3 ffe_tap tail_fins=54 pair_fins=14 quad_fins=24
 
 Rsp4 fp in4p 50
 Rsn4 fn in4n 50
 Vss4 vs4 0 0
-Xw4 hi hi hi hi hi hi wp4 wn4 vdd 0 wdac
+Xw4 sgn hi hi hi hi hi wp4 wn4 vdd 0 wdac
 Xtap4 in4p in4n wp4 wn4 sump sumn nb_tap vdd vs4 ffe_tap tail_fins=40 pair_fins=11 quad_fins=18
 
 * test current into sump and out of sumn, zero except in its own AC run
@@ -379,7 +381,103 @@ if @n.xload.nccb[gm] > ccgm
 end
 let ccratio = ccgm/(ccgm + 1/$rs)
 echo cc_ratio_cold = $&ccratio
+* tails at midscale and lower pairs at full scale of either sign, at 0 C
+let pairlow = 1
+let conducting = v(xtap0.ca)
+if v(xtap0.cb) < conducting
+  let conducting = v(xtap0.cb)
+end
+if conducting - v(xtap0.tail) < pairlow
+  let pairlow = conducting - v(xtap0.tail)
+end
+let conducting = v(xtap1.ca)
+if v(xtap1.cb) < conducting
+  let conducting = v(xtap1.cb)
+end
+if conducting - v(xtap1.tail) < pairlow
+  let pairlow = conducting - v(xtap1.tail)
+end
+let conducting = v(xtap2.ca)
+if v(xtap2.cb) < conducting
+  let conducting = v(xtap2.cb)
+end
+if conducting - v(xtap2.tail) < pairlow
+  let pairlow = conducting - v(xtap2.tail)
+end
+let conducting = v(xtap3.ca)
+if v(xtap3.cb) < conducting
+  let conducting = v(xtap3.cb)
+end
+if conducting - v(xtap3.tail) < pairlow
+  let pairlow = conducting - v(xtap3.tail)
+end
+let conducting = v(xtap4.ca)
+if v(xtap4.cb) < conducting
+  let conducting = v(xtap4.cb)
+end
+if conducting - v(xtap4.tail) < pairlow
+  let pairlow = conducting - v(xtap4.tail)
+end
+set pairpositive = "$&pairlow"
+alter Vsign dc = 0
+op
+let pairlow = $pairpositive
+let conducting = v(xtap0.ca)
+if v(xtap0.cb) < conducting
+  let conducting = v(xtap0.cb)
+end
+if conducting - v(xtap0.tail) < pairlow
+  let pairlow = conducting - v(xtap0.tail)
+end
+let conducting = v(xtap1.ca)
+if v(xtap1.cb) < conducting
+  let conducting = v(xtap1.cb)
+end
+if conducting - v(xtap1.tail) < pairlow
+  let pairlow = conducting - v(xtap1.tail)
+end
+let conducting = v(xtap2.ca)
+if v(xtap2.cb) < conducting
+  let conducting = v(xtap2.cb)
+end
+if conducting - v(xtap2.tail) < pairlow
+  let pairlow = conducting - v(xtap2.tail)
+end
+let conducting = v(xtap3.ca)
+if v(xtap3.cb) < conducting
+  let conducting = v(xtap3.cb)
+end
+if conducting - v(xtap3.tail) < pairlow
+  let pairlow = conducting - v(xtap3.tail)
+end
+let conducting = v(xtap4.ca)
+if v(xtap4.cb) < conducting
+  let conducting = v(xtap4.cb)
+end
+if conducting - v(xtap4.tail) < pairlow
+  let pairlow = conducting - v(xtap4.tail)
+end
+alter Vsign dc = $vsupply
+echo head_pair_fs_cold_v = $&pairlow
 alter Vone dc = 0
+op
+let taillow = v(vdd)
+if v(xtap0.tail) < taillow
+  let taillow = v(xtap0.tail)
+end
+if v(xtap1.tail) < taillow
+  let taillow = v(xtap1.tail)
+end
+if v(xtap2.tail) < taillow
+  let taillow = v(xtap2.tail)
+end
+if v(xtap3.tail) < taillow
+  let taillow = v(xtap3.tail)
+end
+if v(xtap4.tail) < taillow
+  let taillow = v(xtap4.tail)
+end
+echo head_tail_mid_cold_v = $&taillow
 
 option temp=100
 alter @Gforce[gain] = 10
@@ -425,7 +523,103 @@ if @n.xload.nccb[gm] > ccgm
 end
 let ccratio = ccgm/(ccgm + 1/$rs)
 echo cc_ratio_hot = $&ccratio
+* tails at midscale and lower pairs at full scale of either sign, at 100 C
+let pairlow = 1
+let conducting = v(xtap0.ca)
+if v(xtap0.cb) < conducting
+  let conducting = v(xtap0.cb)
+end
+if conducting - v(xtap0.tail) < pairlow
+  let pairlow = conducting - v(xtap0.tail)
+end
+let conducting = v(xtap1.ca)
+if v(xtap1.cb) < conducting
+  let conducting = v(xtap1.cb)
+end
+if conducting - v(xtap1.tail) < pairlow
+  let pairlow = conducting - v(xtap1.tail)
+end
+let conducting = v(xtap2.ca)
+if v(xtap2.cb) < conducting
+  let conducting = v(xtap2.cb)
+end
+if conducting - v(xtap2.tail) < pairlow
+  let pairlow = conducting - v(xtap2.tail)
+end
+let conducting = v(xtap3.ca)
+if v(xtap3.cb) < conducting
+  let conducting = v(xtap3.cb)
+end
+if conducting - v(xtap3.tail) < pairlow
+  let pairlow = conducting - v(xtap3.tail)
+end
+let conducting = v(xtap4.ca)
+if v(xtap4.cb) < conducting
+  let conducting = v(xtap4.cb)
+end
+if conducting - v(xtap4.tail) < pairlow
+  let pairlow = conducting - v(xtap4.tail)
+end
+set pairpositive = "$&pairlow"
+alter Vsign dc = 0
+op
+let pairlow = $pairpositive
+let conducting = v(xtap0.ca)
+if v(xtap0.cb) < conducting
+  let conducting = v(xtap0.cb)
+end
+if conducting - v(xtap0.tail) < pairlow
+  let pairlow = conducting - v(xtap0.tail)
+end
+let conducting = v(xtap1.ca)
+if v(xtap1.cb) < conducting
+  let conducting = v(xtap1.cb)
+end
+if conducting - v(xtap1.tail) < pairlow
+  let pairlow = conducting - v(xtap1.tail)
+end
+let conducting = v(xtap2.ca)
+if v(xtap2.cb) < conducting
+  let conducting = v(xtap2.cb)
+end
+if conducting - v(xtap2.tail) < pairlow
+  let pairlow = conducting - v(xtap2.tail)
+end
+let conducting = v(xtap3.ca)
+if v(xtap3.cb) < conducting
+  let conducting = v(xtap3.cb)
+end
+if conducting - v(xtap3.tail) < pairlow
+  let pairlow = conducting - v(xtap3.tail)
+end
+let conducting = v(xtap4.ca)
+if v(xtap4.cb) < conducting
+  let conducting = v(xtap4.cb)
+end
+if conducting - v(xtap4.tail) < pairlow
+  let pairlow = conducting - v(xtap4.tail)
+end
+alter Vsign dc = $vsupply
+echo head_pair_fs_hot_v = $&pairlow
 alter Vone dc = 0
+op
+let taillow = v(vdd)
+if v(xtap0.tail) < taillow
+  let taillow = v(xtap0.tail)
+end
+if v(xtap1.tail) < taillow
+  let taillow = v(xtap1.tail)
+end
+if v(xtap2.tail) < taillow
+  let taillow = v(xtap2.tail)
+end
+if v(xtap3.tail) < taillow
+  let taillow = v(xtap3.tail)
+end
+if v(xtap4.tail) < taillow
+  let taillow = v(xtap4.tail)
+end
+echo head_tail_mid_hot_v = $&taillow
 
 let drop = $drophere
 if $dropcold > drop
