@@ -45,11 +45,11 @@ Vweight wmid 0 {0.65*vdd}
 Rweight wmid wz 1k
 Rsump vdd sump 200
 Rsumn vdd sumn 200
-Xtap0 in0p in0n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=117 pair_fins=31 quad_fins=52
-Xtap1 in1p in1n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
-Xtap2 in2p in2n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
-Xtap3 in3p in3n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=54 pair_fins=14 quad_fins=24
-Xtap4 in4p in4n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=40 pair_fins=11 quad_fins=18
+Xtap0 in0p in0n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=192 pair_fins=51 quad_fins=85
+Xtap1 in1p in1n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=32 pair_fins=9 quad_fins=14
+Xtap2 in2p in2n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=152 pair_fins=41 quad_fins=68
+Xtap3 in3p in3n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=8 pair_fins=2 quad_fins=4
+Xtap4 in4p in4n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=8 pair_fins=2 quad_fins=4
 
 .control
 op

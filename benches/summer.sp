@@ -45,7 +45,7 @@ Vtrim1 trim1 0 0
 Vtrim0 trim0 0 {vdd}
 Xline in0p in0n linep linen trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage
 Xw0 hi hi hi hi hi hi wp0 wn0 vdd 0 wdac
-Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd vs0 ffe_tap tail_fins=117 pair_fins=31 quad_fins=52
+Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd vs0 ffe_tap tail_fins=192 pair_fins=51 quad_fins=85
 Vss0 vs0 0 0
 
 * taps 1 to 4 at the line's common mode, 50 ohm a side
@@ -63,25 +63,25 @@ Rsp1 sp1 in1p 50
 Rsn1 sn1 in1n 50
 Vss1 vs1 0 0
 Xw1 hi hi hi hi hi hi wp1 wn1 vdd 0 wdac
-Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd vs1 ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
+Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd vs1 ffe_tap tail_fins=32 pair_fins=9 quad_fins=14
 
 Rsp2 fp in2p 50
 Rsn2 fn in2n 50
 Vss2 vs2 0 0
 Xw2 hi hi hi hi hi hi wp2 wn2 vdd 0 wdac
-Xtap2 in2p in2n wp2 wn2 sump sumn nb_tap vdd vs2 ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
+Xtap2 in2p in2n wp2 wn2 sump sumn nb_tap vdd vs2 ffe_tap tail_fins=152 pair_fins=41 quad_fins=68
 
 Rsp3 fp in3p 50
 Rsn3 fn in3n 50
 Vss3 vs3 0 0
 Xw3 hi hi hi hi hi hi wp3 wn3 vdd 0 wdac
-Xtap3 in3p in3n wp3 wn3 sump sumn nb_tap vdd vs3 ffe_tap tail_fins=54 pair_fins=14 quad_fins=24
+Xtap3 in3p in3n wp3 wn3 sump sumn nb_tap vdd vs3 ffe_tap tail_fins=8 pair_fins=2 quad_fins=4
 
 Rsp4 fp in4p 50
 Rsn4 fn in4n 50
 Vss4 vs4 0 0
 Xw4 hi hi hi hi hi hi wp4 wn4 vdd 0 wdac
-Xtap4 in4p in4n wp4 wn4 sump sumn nb_tap vdd vs4 ffe_tap tail_fins=40 pair_fins=11 quad_fins=18
+Xtap4 in4p in4n wp4 wn4 sump sumn nb_tap vdd vs4 ffe_tap tail_fins=8 pair_fins=2 quad_fins=4
 
 * test current into sump and out of sumn, zero except in its own AC run
 Isum sumn sump dc 0 ac 0

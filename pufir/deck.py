@@ -12,9 +12,13 @@ TAPS = 5
 WEIGHT_BITS = 5
 WEIGHT_FULL_SCALE = 2 ** WEIGHT_BITS - 1
 
-# Fins of each tap's tail, lower pair and quad, as instanced in pufir_rx. The pair and quad follow
-# the tail, so every tap steers alike at a given code and the cursor's transfer serves all five.
-TAP_FINS = ((117, 31, 52), (90, 24, 40), (90, 24, 40), (54, 14, 24), (40, 11, 18))
+# Fins of each tap's tail, lower pair and quad, as instanced in pufir_rx. The tails were chosen by
+# the reference eye with the sizes as variables at ss, taps 3 and 4 at the least size allowed. The
+# pair and quad keep the first cut's proportion to the tail (24 and 40 fins on 90), so every tap
+# steers alike at a given code and the cursor's transfer serves all five.
+TAP_FINS = ((192, 51, 85), (32, 9, 14), (152, 41, 68), (8, 2, 4), (8, 2, 4))
+PAIR_PER_TAIL = 24 / 90
+QUAD_PER_TAIL = 40 / 90
 
 SLICERS = ("sd0", "se0", "sd1", "se1")
 SLICER_TRIM_BITS = 7     # magnitude bits of a slicer trim, behind its sign

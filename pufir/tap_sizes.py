@@ -106,9 +106,8 @@ def rounded(tails, total, step=FIN_STEP):
 
 
 def instance_fins(tail):
-    """(tail, lower pair, quad) with the pair and quad in the cursor's proportion to its tail."""
-    cursor_tail, cursor_pair, cursor_quad = deck.TAP_FINS[lane.CURSOR_TAP]
-    return (int(tail), max(1, round(tail * cursor_pair / cursor_tail)), max(1, round(tail * cursor_quad / cursor_tail)))
+    """(tail, lower pair, quad) with the pair and quad in the first cut's proportion to the tail."""
+    return (int(tail), max(1, round(tail * deck.PAIR_PER_TAIL)), max(1, round(tail * deck.QUAD_PER_TAIL)))
 
 
 def main(argv=None):

@@ -1,7 +1,7 @@
 * ffe_tap: Gilbert-cell FIR tap, data on the quad, weight on the lower pair
 .subckt ffe_tap inp inn wp wn outp outn nbias vdd vss tail_fins=90 pair_fins=24 quad_fins=40
 
-* tail, 400 uA at tt from nb_tap on the cursor's 90 fins. More current lowers the summer's gain,
+* tail, 400 uA at tt from nb_tap on 90 fins (4.4 uA a fin). More current lowers the summer's gain,
 * because the bleeders' conductance grows with it faster than the quads' gm. Each instance sets its
 * own fins, and the pair and quad follow the tail so every tap steers alike at a given code.
 Ntail tail nbias vss vss nmos_lvt l=20n nfin={tail_fins} asej={(tail_fins/2+tail_fins/(2*ceil(tail_fins/16)))*1.46e-15} adej={max(tail_fins/2,1)*1.46e-15} psej={(tail_fins/2+tail_fins/(2*ceil(tail_fins/16)))*1.08e-07} pdej={max(tail_fins/2,1)*1.08e-07}

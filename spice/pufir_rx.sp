@@ -34,17 +34,14 @@ Xw1 w1s w1b4 w1b3 w1b2 w1b1 w1b0 w1p w1n vdd vss wdac
 Xw2 w2s w2b4 w2b3 w2b2 w2b1 w2b0 w2p w2n vdd vss wdac
 Xw3 w3s w3b4 w3b3 w3b2 w3b1 w3b0 w3p w3n vdd vss wdac
 Xw4 w4s w4b4 w4b3 w4b2 w4b1 w4b0 w4p w4n vdd vss wdac
-* tap 0 trains at 24 to 30 of 31 on 1.3 of the unit, and the eye still grows with it
-Xt0 in0p in0n w0p w0n sump sumn nb_tap vdd vss ffe_tap tail_fins=117 pair_fins=31 quad_fins=52
-* cursor, the unit tail at code 21 that the gain budget assumes
-Xt1 in1p in1n w1p w1n sump sumn nb_tap vdd vss ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
-* tap 2 trains at 26 to 30 of 31 and stays at the unit, because at 1.2 of it the second delay
-* stage lost 2.01 dB at 8 GHz at ss
-Xt2 in2p in2n w2p w2n sump sumn nb_tap vdd vss ffe_tap tail_fins=90 pair_fins=24 quad_fins=40
-* tap 3 trains at 14 to 22 of 31 on 0.6 of the unit, at most half of the unit's weight
-Xt3 in3p in3n w3p w3n sump sumn nb_tap vdd vss ffe_tap tail_fins=54 pair_fins=14 quad_fins=24
-* tap 4 trains at 1 to 13 of 31 on 0.44 of the unit, at most a quarter of the unit's weight
-Xt4 in4p in4n w4p w4n sump sumn nb_tap vdd vss ffe_tap tail_fins=40 pair_fins=11 quad_fins=18
+* Tails chosen by the reference eye with the sizes as variables at ss, at the same total tail
+* current as before (392 fins against 391). Taps 3 and 4 sit at the least size allowed.
+Xt0 in0p in0n w0p w0n sump sumn nb_tap vdd vss ffe_tap tail_fins=192 pair_fins=51 quad_fins=85
+* cursor, trained at code 21
+Xt1 in1p in1n w1p w1n sump sumn nb_tap vdd vss ffe_tap tail_fins=32 pair_fins=9 quad_fins=14
+Xt2 in2p in2n w2p w2n sump sumn nb_tap vdd vss ffe_tap tail_fins=152 pair_fins=41 quad_fins=68
+Xt3 in3p in3n w3p w3n sump sumn nb_tap vdd vss ffe_tap tail_fins=8 pair_fins=2 quad_fins=4
+Xt4 in4p in4n w4p w4n sump sumn nb_tap vdd vss ffe_tap tail_fins=8 pair_fins=2 quad_fins=4
 Xload sump sumn pb_sum st6 st5 st4 st3 st2 st1 st0 vdd vss ffe_load
 
 * clocks

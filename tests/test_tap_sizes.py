@@ -50,8 +50,8 @@ def test_generated_decks_carry_each_taps_size(tmp_path):
 
 
 def test_pair_and_quad_follow_the_tail():
-    # the cursor is the unit of the first cut, and every tap keeps its current densities within half a fin
-    assert deck.TAP_FINS[1] == (90, 24, 40)
+    # every tap keeps the first cut's current densities (24 and 40 fins on a 90-fin tail) within half a fin
+    assert (deck.PAIR_PER_TAIL, deck.QUAD_PER_TAIL) == (24 / 90, 40 / 90)
     for tail, pair, quad in deck.TAP_FINS:
         assert abs(pair - tail * 24 / 90) <= 0.5
         assert abs(quad - tail * 40 / 90) <= 0.5
@@ -60,7 +60,7 @@ def test_pair_and_quad_follow_the_tail():
 def test_a_tap_at_the_wrong_size_is_seen():
     good = "Xt3 in3p in3n w3p w3n sump sumn nb_tap vdd vss ffe_tap " + deck.tap_size(3)
     assert sizes(good) == {3: deck.tap_size(3)}
-    assert sizes(good.replace(deck.tap_size(3), deck.tap_size(4)))[3] != deck.tap_size(3)
+    assert sizes(good.replace(deck.tap_size(3), deck.tap_size(2)))[3] != deck.tap_size(3)
     assert sizes(good.replace(" " + deck.tap_size(3), ""))[3] == ""
     with pytest.raises(AssertionError):
         sizes(good + "\n" + good)
