@@ -52,6 +52,7 @@ def front_end(codes, slicers=True):
         bits = " ".join(f"c_w{tap}b{bit}" for bit in range(4, -1, -1))
         lines.append(f"Xw{tap} c_w{tap}s {bits} w{tap}p w{tap}n vdd 0 wdac")
         lines.append(f"Xt{tap} in{tap}p in{tap}n w{tap}p w{tap}n sump sumn nb_tap vdd 0 ffe_tap {deck.tap_size(tap)}")
+        lines += deck.tap_dummy(tap, f"in{tap}p", f"in{tap}n")
     trims = " ".join(f"c_st{bit}" for bit in range(6, -1, -1))
     lines.append(f"Xload sump sumn pb_sum {trims} vdd 0 ffe_load")
     if not slicers:

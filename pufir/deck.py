@@ -20,6 +20,11 @@ TAP_FINS = ((192, 51, 85), (32, 9, 14), (152, 41, 68), (8, 2, 4), (8, 2, 4))
 PAIR_PER_TAIL = 24 / 90
 QUAD_PER_TAIL = 40 / 90
 
+# Dummy gate fins beside the lighter taps on stage outputs, so that every stage of the line carries
+# tap 2's quad gate load and one trim code serves all four. A dummy fin carries about 1.7 times the
+# gate capacitance of a quad fin. Tap 0 sits on the termination, not on a stage.
+TAP_DUMMY_FINS = (0, 60, 0, 72, 72)
+
 SLICERS = ("sd0", "se0", "sd1", "se1")
 SLICER_TRIM_BITS = 7     # magnitude bits of a slicer trim, behind its sign
 SUMMER_TRIM_BITS = 6
@@ -61,6 +66,12 @@ def tap_size(tap):
     """The ffe_tap instance parameters of one tap."""
     tail, pair, quad = TAP_FINS[tap]
     return f"tail_fins={tail} pair_fins={pair} quad_fins={quad}"
+
+
+def tap_dummy(tap, plus, minus, ground="0"):
+    """The tap_dummy instance beside one tap, as a list of no lines or one."""
+    fins = TAP_DUMMY_FINS[tap]
+    return [f"Xtd{tap} {plus} {minus} {ground} tap_dummy dummy_fins={fins}"] if fins else []
 
 
 def signed_bits(prefix, value, magnitude_bits, sign_name, bit_name):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from pufir import spice
-from pufir.deck import tap_size
+from pufir.deck import tap_dummy, tap_size
 from pufir.waveform import signed_crossings
 
 TABLE = Path(__file__).resolve().parent / "trim_table.csv"
@@ -148,6 +148,7 @@ def deck(corner, code, workdir):
     ]
     for tap in range(4):
         lines.append(f"Xtap{tap} in{tap}p in{tap}n wz wz sump sumn nb_tap vdd 0 ffe_tap {tap_size(tap)}")
+        lines += tap_dummy(tap, f"in{tap}p", f"in{tap}n")
     lines += ["", "* trim code"]
     for bit in range(4):
         lines.append(f"Vtrim{bit} trim{bit} 0 {corner.vdd if code >> bit & 1 else 0.0}")

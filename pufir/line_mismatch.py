@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from pufir import delay, gain_loop, spice
-from pufir.deck import tap_size
+from pufir.deck import tap_dummy, tap_size
 
 SEEDS = (1, 2, 3)
 NODES = [f"in{k}" for k in range(5)]
@@ -112,6 +112,7 @@ def deck(corner, seed, code, workdir, sigma=None, edit=None, commands=None):
               "Rzero lo 0 100", "Xload sump sumn pb_sum lo lo lo lo lo lo lo vdd 0 ffe_load"]
     for tap in range(5):
         lines.append(f"Xt{tap} in{tap}p in{tap}n wz wz sump sumn nb_tap vdd 0 ffe_tap {tap_size(tap)}")
+        lines += tap_dummy(tap, f"in{tap}p", f"in{tap}n")
     # With the taps at weight zero the summer's outputs are equal, and at a threshold of zero the
     # four latches are balanced exactly, where the operating point of seed 2 failed at ff.
     lines += ["", "* four slicers as the summer's load, clock high as on the summer bench, threshold at half scale",

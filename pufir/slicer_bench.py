@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from pufir import delay, junctions
-from pufir.deck import tap_size
+from pufir.deck import tap_dummy, tap_size
 from pufir.spice import SpiceError, corner_from_env, mismatched, run, work_dir
 
 SEEDS = tuple(range(1, 33))
@@ -100,6 +100,7 @@ def summer_deck(corner, delay_trim):
     for tap in range(5):
         lines.append(f"Xw{tap} 0 0 0 0 0 0 w{tap}p w{tap}n vdd 0 wdac")
         lines.append(f"Xt{tap} in{tap}p in{tap}n w{tap}p w{tap}n sump sumn nb_tap vdd 0 ffe_tap {tap_size(tap)}")
+        lines += tap_dummy(tap, f"in{tap}p", f"in{tap}n")
     lines.append("Xload sump sumn pb_sum 0 0 0 0 0 0 0 vdd 0 ffe_load")
 
     lines += ["", "* slicers in reset, threshold and trims at code 0",

@@ -1,4 +1,13 @@
 * ffe_tap: Gilbert-cell FIR tap, data on the quad, weight on the lower pair
+
+* gate load of the quad fins that a lighter tap lacks, so every stage output carries the same load.
+* Source and drain sit on vss, so the channel is inverted and a fin carries about 1.7 times the
+* gate capacitance of a quad fin (60 dummy fins stand for 54 quad fins a device pair at tt).
+.subckt tap_dummy inp inn vss dummy_fins=8
+Ndp vss inp vss vss nmos_slvt l=20n nfin={dummy_fins} asej={(dummy_fins/2+dummy_fins/(2*ceil(dummy_fins/16)))*1.46e-15} adej={max(dummy_fins/2,1)*1.46e-15} psej={(dummy_fins/2+dummy_fins/(2*ceil(dummy_fins/16)))*1.08e-07} pdej={max(dummy_fins/2,1)*1.08e-07}
+Ndn vss inn vss vss nmos_slvt l=20n nfin={dummy_fins} asej={(dummy_fins/2+dummy_fins/(2*ceil(dummy_fins/16)))*1.46e-15} adej={max(dummy_fins/2,1)*1.46e-15} psej={(dummy_fins/2+dummy_fins/(2*ceil(dummy_fins/16)))*1.08e-07} pdej={max(dummy_fins/2,1)*1.08e-07}
+.ends tap_dummy
+
 .subckt ffe_tap inp inn wp wn outp outn nbias vdd vss tail_fins=90 pair_fins=24 quad_fins=40
 
 * tail, 400 uA at tt from nb_tap on 90 fins (4.4 uA a fin). More current lowers the summer's gain,

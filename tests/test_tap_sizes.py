@@ -25,6 +25,21 @@ def sizes(text):
     return found
 
 
+def dummies(text):
+    """Tap index to the parameters of each tap_dummy instance, named after the tap it sits beside."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^Xtd(\d) \S+ \S+ \S+ tap_dummy (.*)$", line)
+        if match:
+            assert int(match.group(1)) not in found, f"dummy of tap {match.group(1)} twice"
+            found[int(match.group(1))] = match.group(2).strip()
+    return found
+
+
+def expected_dummies(taps):
+    return {tap: f"dummy_fins={deck.TAP_DUMMY_FINS[tap]}" for tap in taps if deck.TAP_DUMMY_FINS[tap]}
+
+
 def corner(tmp_path, name="tt"):
     params = {"vdd": 0.7, "vt_sigma": 0.011, "rscale": 1.0, "tx_vppd": 0.8, "tx_edge": 20e-12}
     # the line mismatch deck reads the termination's ratio from rx_term, the others need only the stage
@@ -39,6 +54,7 @@ def test_slice_and_benches_carry_each_taps_size(path):
     assert set(found) >= {0, 2, 3, 4}
     for tap, parameters in found.items():
         assert parameters == deck.tap_size(tap)
+    assert dummies((spice.ROOT / path).read_text()) == expected_dummies(found)
 
 
 def test_generated_decks_carry_each_taps_size(tmp_path):
@@ -46,7 +62,21 @@ def test_generated_decks_carry_each_taps_size(tmp_path):
              line_mismatch.deck(corner(tmp_path), 1, 5, tmp_path)]
     for text in texts:
         assert sizes(text) == {tap: deck.tap_size(tap) for tap in range(deck.TAPS)}
-    assert sizes(delay.deck(corner(tmp_path), 5, tmp_path)) == {tap: deck.tap_size(tap) for tap in range(4)}
+        assert dummies(text) == expected_dummies(range(deck.TAPS))
+    text = delay.deck(corner(tmp_path), 5, tmp_path)
+    assert sizes(text) == {tap: deck.tap_size(tap) for tap in range(4)}
+    assert dummies(text) == expected_dummies(range(4))
+
+
+def test_dummies_make_up_the_quad_gate_load_of_the_lighter_taps():
+    # 60 dummy fins stand for 54 quad fins a device pair, from the input capacitance at tt
+    heaviest = max(quad for _, _, quad in deck.TAP_FINS[1:])
+    assert deck.TAP_FINS[2][2] == heaviest and deck.TAP_DUMMY_FINS[0] == deck.TAP_DUMMY_FINS[2] == 0
+    for tap in (1, 3, 4):
+        missing = heaviest - deck.TAP_FINS[tap][2]
+        assert deck.TAP_DUMMY_FINS[tap] == pytest.approx(missing * 60 / 54, abs=4)
+    assert deck.tap_dummy(2, "in2p", "in2n") == []
+    assert dummies("\n".join(deck.tap_dummy(3, "in3p", "in3n"))) == {3: "dummy_fins=72"}
 
 
 def test_pair_and_quad_follow_the_tail():
