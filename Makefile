@@ -5,7 +5,7 @@ CORNER ?= tt
 export TMPDIR ?= /tmp
 
 .PHONY: all lane model test signoff crossed wire-loads channel-plot plots clean logic logic-synth frontend-cases \
-	flow layout-plot gain-loop trim-table merged-check pole-sweep tap-sizes
+	flow layout-plot gain-loop trim-table stage-delays merged-check pole-sweep tap-sizes
 
 all: test
 
@@ -44,6 +44,10 @@ TRIM_JOBS ?= 3
 
 trim-table: build/.deps
 	$(PYTHON) -m pufir.trim_table --jobs $(TRIM_JOBS)
+
+# each stage's delay on the whole line at the corner's trim code, outside CI
+stage-delays: build/.deps
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) -m pufir.delay --stages
 
 # margins of each delay stage's gain loop on the line mismatch bench's line, outside CI
 gain-loop: build/.deps

@@ -1,4 +1,5 @@
-"""Delay of one dly_stage at the corner's trim code: python -m pufir.delay prints tap_delay_ps, stage_gain, stage_loss_8g_db."""
+"""Delay of one dly_stage at the corner's trim code: python -m pufir.delay prints tap_delay_ps, stage_gain,
+stage_loss_8g_db, and with --stages each stage's delay on the whole line."""
 
 import csv
 import math
@@ -16,6 +17,7 @@ SETTLE_NS = 0.15
 EDGES_NS = (0.4, 0.9, 1.4)
 STOP_NS = 1.8
 PROBES = ("in1p", "in1n", "in2p", "in2n")
+LINE_PROBES = tuple(f"in{node}{side}" for node in range(5) for side in "pn")
 
 # Gain-loop control voltage of a stage at each corner, a starting guess for the operating point only
 CONTROL_GUESS = {"tt": 0.37, "ss": 0.46, "ff": 0.35}
@@ -96,11 +98,14 @@ def code_for(corner, table=TABLE):
 
 # Deck
 
-def deck(corner, code, workdir):
+def deck(corner, code, workdir, whole_line=False):
     """The stage under test (in1 to in2) driven by a stage behind the termination and loaded by the next
-    stage, with a tap on every line node."""
+    stage, with a tap on every line node. The whole line adds the fourth stage and tap 4, and runs the
+    transient alone."""
+    stages = ["xdrive", "xdut", "xload"] + (["xlast"] if whole_line else [])
     lines = [
-        "* delay: one dly_stage between its neighbours, a tap on every line node",
+        "* delay: " + ("the whole line" if whole_line else "one dly_stage between its neighbours")
+        + ", a tap on every line node",
         f".include {corner.header}",
         f".include {corner.netlist}",
         "",
@@ -130,15 +135,19 @@ def deck(corner, code, workdir):
         "Cpadn padn 0 {pad_cap*cscale}",
         "Xterm padp padn in0p in0n vtt vdd 0 rx_term",
         "",
-        "* line: driver stage, stage under test, load stage",
+        "* line: driver stage, stage under test, load stage" + (", last stage" if whole_line else ""),
         "Xdrive in0p in0n in1p in1n trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage",
         "Xdut in1p in1n in2p in2n trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage",
         "Xload in2p in2n in3p in3n trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage",
+    ]
+    if whole_line:
+        lines.append("Xlast in3p in3n in4p in4n trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage")
+    lines += [
         "",
         "* The loops' operating point is hard to find from scratch, so start them near it.",
         ".nodeset " + " ".join(f"v({stage}.vctl)={CONTROL_GUESS.get(corner.name, 0.4)} "
                                f"v({stage}.oe1p)=0.5 v({stage}.oe1n)=0.5 v({stage}.oe2p)=0.46 v({stage}.oe2n)=0.46"
-                               for stage in ("xdrive", "xdut", "xload")),
+                               for stage in stages),
         "",
         "* taps at weight zero into a resistive stand-in for the summer",
         "Vweight wmid 0 {0.65*vdd}",
@@ -146,12 +155,17 @@ def deck(corner, code, workdir):
         "Rsump vdd sump 200",
         "Rsumn vdd sumn 200",
     ]
-    for tap in range(4):
+    for tap in range(len(stages) + 1):
         lines.append(f"Xtap{tap} in{tap}p in{tap}n wz wz sump sumn nb_tap vdd 0 ffe_tap {tap_size(tap)}")
         lines += tap_dummy(tap, f"in{tap}p", f"in{tap}n")
     lines += ["", "* trim code"]
     for bit in range(4):
         lines.append(f"Vtrim{bit} trim{bit} 0 {corner.vdd if code >> bit & 1 else 0.0}")
+    if whole_line:
+        vectors = " ".join(f"v({probe})" for probe in LINE_PROBES)
+        lines += ["", ".control", f"tran 0.5p {STOP_NS}n 0 1p", f"wrdata {workdir}/line_{code}.txt {vectors}",
+                  ".endc", ".end", ""]
+        return "\n".join(lines)
     vectors = " ".join(f"v({probe})" for probe in PROBES)
     lines += [
         "",
@@ -208,10 +222,37 @@ def measure(corner, codes, workdir, name="delay"):
     return results
 
 
+def stage_delays(time, line):
+    """Delay of each stage from one line node's differential waveform to the next, in order."""
+    nodes = sorted(line)
+    if nodes != list(range(len(nodes))) or len(nodes) < 2:
+        raise ValueError(f"line nodes {nodes} are not in0 onwards without a gap")
+    return [stage_delay(time, line[node], line[node + 1], start=(EDGES_NS[0] - 0.1) * 1e-9)[0]
+            for node in nodes[:-1]]
+
+
+def measure_line(corner, code, workdir):
+    """Each stage's delay in ps on the whole line at one code."""
+    workdir = Path(workdir)
+    spice.run(deck(corner, code, workdir, whole_line=True), workdir, f"line_{code}")
+    data = spice.read_wrdata(workdir / f"line_{code}.txt", list(LINE_PROBES))
+    line = {node: data[f"in{node}p"] - data[f"in{node}n"] for node in range(5)}
+    return [value * 1e12 for value in stage_delays(data["time"], line)]
+
+
 def main():
     corner = spice.corner_from_env()
     workdir = spice.work_dir("delay")
     code = code_for(corner)
+    if sys.argv[1:] == ["--stages"]:
+        delays = measure_line(corner, code, workdir)
+        for stage, value in enumerate(delays, 1):
+            print(f"stage{stage}_delay_ps = {value:.3f}")
+        print(f"stage_delay_spread_ps = {max(delays) - min(delays):.3f}")
+        print(f"trim code {code} at corner {corner.name}", file=sys.stderr)
+        return
+    if sys.argv[1:]:
+        raise ValueError(f"unknown arguments {sys.argv[1:]}, only --stages")
     delay, gain, loss = measure(corner, [code], workdir)[code]
     print(f"tap_delay_ps = {delay:.3f}")
     print(f"stage_gain = {gain:.4f}")

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from pufir import delay, trim_table
+from pufir import delay, spice, trim_table
 
 
 def edges(time, starts, width=8e-12, swing=0.05, first=-1):
@@ -97,6 +97,46 @@ def test_garbled_input_fails(garble):
         time, source, sink = np.array([]), np.array([]), np.array([])
     with pytest.raises(ValueError):
         delay.stage_delay(time, source, sink, start=0.3e-9)
+
+
+# Every stage on the whole line
+
+def line_waves(delays):
+    starts, line = list(STARTS), {0: edges(TIME, STARTS)}
+    for node, late in enumerate(delays, 1):
+        starts = [start + late for start in starts]
+        line[node] = edges(TIME, starts, swing=0.05 * 0.95 ** node)
+    return line
+
+
+def test_each_stage_reads_its_own_delay_in_order():
+    for delays in ([20e-12, 30e-12, 25e-12, 35e-12], [35e-12, 25e-12, 30e-12, 20e-12]):
+        measured = delay.stage_delays(TIME, line_waves(delays))
+        assert measured == pytest.approx(delays, abs=0.05e-12)
+
+
+def test_line_with_swapped_or_missing_nodes_fails():
+    line = line_waves([20e-12, 30e-12, 25e-12, 35e-12])
+    swapped = dict(line)
+    swapped[1], swapped[2] = line[2], line[1]
+    with pytest.raises(ValueError):
+        delay.stage_delays(TIME, swapped)
+    del line[2]
+    with pytest.raises(ValueError, match="gap"):
+        delay.stage_delays(TIME, line)
+    with pytest.raises(ValueError):
+        delay.stage_delays(TIME, {0: line[0]})
+
+
+def test_whole_line_deck_loads_every_node(tmp_path):
+    params = {"vdd": 0.7, "tx_vppd": 0.8, "tx_edge": 20e-12}
+    corner = spice.Corner("tt", tmp_path / "header.sp", tmp_path / "cells.sp", params)
+    text = delay.deck(corner, 5, tmp_path, whole_line=True)
+    assert text.count(" dly_stage\n") == 4 and text.count(" ffe_tap ") == 5
+    assert "Xlast in3p in3n in4p in4n" in text and "ac dec" not in text
+    assert all(f"v({probe})" in text for probe in delay.LINE_PROBES)
+    bench = delay.deck(corner, 5, tmp_path)
+    assert bench.count(" dly_stage\n") == 3 and bench.count(" ffe_tap ") == 4 and "ac dec" in bench
 
 
 # Trim table

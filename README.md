@@ -75,6 +75,7 @@ Documents: `doc/datasheet.rst` (the slice's datasheet, with ports, registers, ga
 | `make merged-check` | the five taps' pulse decks at the corner on the netlist as signoff composes it and on its merged copy, outside CI, failing beyond 0.5 % (`MODEL_RUN` reuses a model run's folder) |
 | `make pole-sweep` | the model's reference and trained eye with the summer's pole moved at a fixed gain-bandwidth (measured, or `GBW` in GHz), at ss unless `CORNER` is given, outside CI, into `build/pole_sweep/` |
 | `make tap-sizes` | tap tails chosen by the reference eye's linear program with the sizes as variables, at the same total tail current, at moved summer poles (`GBW` in GHz), at ss unless `CORNER` is given, outside CI, into `build/tap_sizes/` |
+| `make stage-delays` | each of the four stages' delay on the whole line, every node loaded by its tap and dummy fins, at the corner's trim code, outside CI, into `build/work/delay/` |
 | `make gain-loop` | each delay stage's gain loop at the corner, with and without mismatch, with its step and start from 0 V (`--step`, `--start`), outside CI; the phase margin itself is a row of the line mismatch bench |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, logs in `build/crossed/` |
 | `make wire-loads` | every corner bench at tt, ss and ff with the wire loads as specified and doubled, outside CI, into `doc/margins.rst` (about an hour on 8 cores) |
