@@ -64,7 +64,6 @@ Rsn1 sn1 in1n 50
 Vss1 vs1 0 0
 Xw1 hi hi hi hi hi hi wp1 wn1 vdd 0 wdac
 Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd vs1 ffe_tap tail_fins=32 pair_fins=9 quad_fins=14
-Xtd1 in1p in1n 0 tap_dummy dummy_fins=60
 
 Rsp2 fp in2p 50
 Rsn2 fn in2n 50
@@ -77,14 +76,12 @@ Rsn3 fn in3n 50
 Vss3 vs3 0 0
 Xw3 hi hi hi hi hi hi wp3 wn3 vdd 0 wdac
 Xtap3 in3p in3n wp3 wn3 sump sumn nb_tap vdd vs3 ffe_tap tail_fins=8 pair_fins=2 quad_fins=4
-Xtd3 in3p in3n 0 tap_dummy dummy_fins=72
 
 Rsp4 fp in4p 50
 Rsn4 fn in4n 50
 Vss4 vs4 0 0
 Xw4 hi hi hi hi hi hi wp4 wn4 vdd 0 wdac
 Xtap4 in4p in4n wp4 wn4 sump sumn nb_tap vdd vs4 ffe_tap tail_fins=8 pair_fins=2 quad_fins=4
-Xtd4 in4p in4n 0 tap_dummy dummy_fins=72
 
 * test current into sump and out of sumn, zero except in its own AC run
 Isum sumn sump dc 0 ac 0

@@ -64,8 +64,6 @@ Vb0 cb0 0 dc 0
 Rb0 cb0 kb0 100
 Xw1 ks kb4 kb3 kb2 kb1 kb0 wp1 wn1 vdd 0 wdac
 Xtap1 in1p in1n wp1 wn1 out1p out1n nb_tap vdd 0 ffe_tap tail_fins=32 pair_fins=9 quad_fins=14
-* its dummy fins sit outside the sense sources, which carry the tap's own currents only
-Xtd1 rp rn 0 tap_dummy dummy_fins=60
 
 * the other four taps share one wdac at weight zero, tap 0 on the termination
 Xwz lo lo lo lo lo lo wpz wnz vdd 0 wdac
@@ -76,11 +74,9 @@ Xtap2 in2p in2n wpz wnz sump sumn nb_tap vdd 0 ffe_tap tail_fins=152 pair_fins=4
 Rsp3 cm in3p 50
 Rsn3 cm in3n 50
 Xtap3 in3p in3n wpz wnz sump sumn nb_tap vdd 0 ffe_tap tail_fins=8 pair_fins=2 quad_fins=4
-Xtd3 in3p in3n 0 tap_dummy dummy_fins=72
 Rsp4 cm in4p 50
 Rsn4 cm in4n 50
 Xtap4 in4p in4n wpz wnz sump sumn nb_tap vdd 0 ffe_tap tail_fins=8 pair_fins=2 quad_fins=4
-Xtd4 in4p in4n 0 tap_dummy dummy_fins=72
 
 .control
 set noaskquit

@@ -51,7 +51,6 @@ Vb0 cb0 0 dc 0
 Rb0 cb0 kb0 100
 Xw1 ks kb4 kb3 kb2 kb1 kb0 wp1 wn1 vdd 0 wdac
 Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd 0 ffe_tap tail_fins=32 pair_fins=9 quad_fins=14
-Xtd1 in1p in1n 0 tap_dummy dummy_fins=60
 
 Xw0 lo lo lo lo lo lo wp0 wn0 vdd 0 wdac
 Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd 0 ffe_tap tail_fins=192 pair_fins=51 quad_fins=85
@@ -63,12 +62,10 @@ Rsp3 cm in3p 50
 Rsn3 cm in3n 50
 Xw3 lo lo lo lo lo lo wp3 wn3 vdd 0 wdac
 Xtap3 in3p in3n wp3 wn3 sump sumn nb_tap vdd 0 ffe_tap tail_fins=8 pair_fins=2 quad_fins=4
-Xtd3 in3p in3n 0 tap_dummy dummy_fins=72
 Rsp4 cm in4p 50
 Rsn4 cm in4n 50
 Xw4 lo lo lo lo lo lo wp4 wn4 vdd 0 wdac
 Xtap4 in4p in4n wp4 wn4 sump sumn nb_tap vdd 0 ffe_tap tail_fins=8 pair_fins=2 quad_fins=4
-Xtd4 in4p in4n 0 tap_dummy dummy_fins=72
 
 .control
 set noaskquit

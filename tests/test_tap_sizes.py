@@ -9,6 +9,7 @@ from pufir import blocks, deck, delay, line_mismatch, slicer_bench, spice
 INSTANCE = re.compile(r"^X\w+ in(\d)p in\1n .* ffe_tap(.*)$")
 DECKS = ["spice/pufir_rx.sp", "benches/summer.sp", "benches/tap.sp", "benches/tap_transfer.sp", "benches/rl.sp",
          "benches/line_gain.sp"]
+LINE_DECKS = ["spice/pufir_rx.sp", "benches/rl.sp", "benches/line_gain.sp"]
 
 
 def sizes(text):
@@ -54,7 +55,9 @@ def test_slice_and_benches_carry_each_taps_size(path):
     assert set(found) >= {0, 2, 3, 4}
     for tap, parameters in found.items():
         assert parameters == deck.tap_size(tap)
-    assert dummies((spice.ROOT / path).read_text()) == expected_dummies(found)
+    # dummies sit only where delay stages drive the line's nodes, not on a bench's own sources
+    line = path in LINE_DECKS
+    assert dummies((spice.ROOT / path).read_text()) == (expected_dummies(found) if line else {})
 
 
 def test_generated_decks_carry_each_taps_size(tmp_path):
