@@ -3,8 +3,9 @@
 * Every analysis here starts from scratch, and each operating point ends in gmin stepping under
 * KLU from the nodesets below, so noopiter skips the Newton attempt that always fails before it.
 * The delay stage is in the deck for the first operating point only (line_stage), which reads its
-* output level into line_cm.
-.option rshunt=1e12 noopiter
+* output level into line_cm. Gmin steps a third of the default size (gminfactor) find the points
+* that the default steps missed at one sign of code 22 with the quad fault planted.
+.option rshunt=1e12 noopiter gminfactor=3
 .options klu
 .param line_stage=1
 .param line_cm=0
