@@ -986,10 +986,11 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
      - flow_floorplan_density (flow bench): 0.87 against 0.60 in the CI run, so the bench stops
        before placement, after 2.7 CPU-minutes (flow bench on a patched copy of commit 13fc8a3)
    * - ``quad_fins``
-     - one device of the tap's quad with 48 fins where its three partners have 40
-     - tap_cin_change (tap bench): the input capacitance then changes by 1.8 to 5.4 % with the
-       weight's sign over the three corners (CI run), against 2 %, and by 4.15, 1.73 and 6.66 % at
-       tt, ss and ff with the taps sized by weight (tap bench on a patched copy of commit 39f1e58)
+     - one device of every tap's quad with 8 fins more than its three partners (22 against 14 in
+       the cursor, which the tap bench measures)
+     - tap_cin_change (tap bench): the input capacitance then changes by 4.10, 3.47 and 4.46 % with
+       the weight's sign at tt, ss and ff, against 2 % (tap bench on a patched copy of commit
+       16b8ce0, with the taps sized by the reference eye)
 
 Crossed corners
 ---------------

@@ -670,6 +670,33 @@ Stage loss at the line bench's trim code
    with complex poles (at the same delay a sixth-order Bessel response loses about 0.55 times as much
    as six equal real poles), which is a change to the cell and its review.
 
+Stage delays with unequal taps
+   With the taps' quads at 85, 14, 68, 4 and 4 fins, the four stages no longer carry the same load,
+   and one trim code serves them all. On the whole line (the deck that ``make stage-delays`` runs,
+   here without dummies, on commit ba8b77d at the old codes 3 and 6) the stages took 26.79, 29.84,
+   27.63 and 27.39 ps at ss and 27.81, 31.05, 28.76 and 28.60 ps at ff, a spread of 3.06 and
+   3.23 ps. An AC deck of each tap alone at 8 GHz and the line's common mode (outside the
+   repository, same commit) puts tap 2's input at 5.12 fF a side at tt against 1.18 fF for tap 1
+   and 0.44 fF for taps 3 and 4.
+
+   The lighter taps now sit beside dummy gate fins (``tap_dummy``, slvt devices with the gate on the
+   line node and source and drain on vss), 60 fins a side beside tap 1 and 72 beside taps 3 and 4.
+   Their channel is inverted, so a dummy fin carries 0.054, 0.066 and 0.083 fF at ss, tt and ff,
+   1.7 to 1.9 times a quad device's fin. We sized them at tt, which leaves them 0.2 fF short at ss
+   and 0.3 to 0.4 fF over at ff. At the new table's codes the spread is 1.33, 1.34 and 1.42 ps at
+   ss, tt and ff (``make stage-delays CORNER=ss``, then tt and ff, on commit 16b8ce0). Stage 1 is
+   still the quickest by about 1.2 ps, we think because the termination drives it with sharper edges
+   than a stage does (not checked). The table made again (``make trim-table``, 14.4 CPU-minutes for
+   the three corners, on commit 54770c2) moves the ss code from 3 to 4, with tt at 5 and ff at 6 as
+   before, and the delay bench gives 30.89, 30.96 and 31.06 ps at tt, ss and ff on commit 16b8ce0.
+
+   The first fault run with the dummies stopped on an unknown subcircuit, because signoff builds a
+   bench's netlist from the cells it lists and the subcircuits they call, and no cell calls
+   ``tap_dummy``. It is now a library cell of its own, drawn in the tap's file, and the benches whose
+   line nodes are driven by delay stages list it (lane, model, delay, line, line_mismatch, rl and
+   slicer). The tap, tap_transfer and summer benches drive in1 to in4 from their own sources and
+   carry no dummies.
+
 Benches at the quarter's swing
    The tap transfer bench read its compression at 1.1 times ±50 mV, the summer bench stepped taps 1
    to 4 by ±50 mV, and the line mismatch bench sized its pad step for a quarter, so with any other
@@ -1111,6 +1138,17 @@ Weight DAC at code 0
 
 Weight DAC over-steering
    Codes 24 to 31 moved the steering by under 0.5 %. A smaller full scale keeps 96 % steered at ss.
+
+Quad fault without an operating point
+   With the taps resized, the quad fault puts 22 fins against 14 on one device of the cursor's quad.
+   On the patched copy the tap bench found no operating point at one sign of code 22 at tt (dynamic
+   gmin, true gmin and source stepping all failed, then the transient operating point), so its rows
+   had no figure and the fault counted as a crash, not a catch. Gmin steps a third of the default
+   size (``gminfactor=3``) find that point, and the clean bench gives the same figures to the printed
+   digit at tt (0.000602 % and 0 %, 468.21 µS at full scale). Two other tries failed: 30 spice3 gmin
+   steps lost the first operating point, and dropping ``noopiter`` lost two to three points. The
+   patched copy now misses tap_cin_change by 4.10, 3.47 and 4.46 % at tt, ss and ff (``signoff sim
+   signoff/pufir.toml tap`` on a patched copy of commit 16b8ce0).
 
 Summer trim steps
    Half-size single-fin trim switches gave steps from 0.12 to 1.23 mV. Quarter-size slvt switches on

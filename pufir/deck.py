@@ -21,8 +21,8 @@ PAIR_PER_TAIL = 24 / 90
 QUAD_PER_TAIL = 40 / 90
 
 # Dummy gate fins beside the lighter taps on stage outputs, so that every stage of the line carries
-# tap 2's quad gate load and one trim code serves all four. A dummy fin carries about 1.7 times the
-# gate capacitance of a quad fin. Tap 0 sits on the termination, not on a stage.
+# tap 2's quad gate load and one trim code serves all four. Tap 0 sits on the termination, not on a
+# stage.
 TAP_DUMMY_FINS = (0, 60, 0, 72, 72)
 
 SLICERS = ("sd0", "se0", "sd1", "se1")

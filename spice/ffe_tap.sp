@@ -1,8 +1,8 @@
 * ffe_tap: Gilbert-cell FIR tap, data on the quad, weight on the lower pair
 
 * gate load of the quad fins that a lighter tap lacks, so every stage output carries the same load.
-* Source and drain sit on vss, so the channel is inverted and a fin carries about 1.7 times the
-* gate capacitance of a quad fin (60 dummy fins stand for 54 quad fins a device pair at tt).
+* Source and drain sit on vss, so the channel is inverted and a dummy fin carries 1.7 to 1.9 times
+* the gate capacitance of a quad device's fin. 60 fins a side stand for 54 on each of two devices.
 .subckt tap_dummy inp inn vss dummy_fins=8
 Ndp vss inp vss vss nmos_slvt l=20n nfin={dummy_fins} asej={(dummy_fins/2+dummy_fins/(2*ceil(dummy_fins/16)))*1.46e-15} adej={max(dummy_fins/2,1)*1.46e-15} psej={(dummy_fins/2+dummy_fins/(2*ceil(dummy_fins/16)))*1.08e-07} pdej={max(dummy_fins/2,1)*1.08e-07}
 Ndn vss inn vss vss nmos_slvt l=20n nfin={dummy_fins} asej={(dummy_fins/2+dummy_fins/(2*ceil(dummy_fins/16)))*1.46e-15} adej={max(dummy_fins/2,1)*1.46e-15} psej={(dummy_fins/2+dummy_fins/(2*ceil(dummy_fins/16)))*1.08e-07} pdej={max(dummy_fins/2,1)*1.08e-07}

@@ -30,8 +30,17 @@ def line_output(level, gain, cubic, stages=4):
     return level
 
 
+# dummy gate fins as a plain capacitance on each line node
+DUMMY = """
+.subckt tap_dummy inp inn vss dummy_fins=8
+Cp inp vss 1f
+Cn inn vss 1f
+.ends tap_dummy
+"""
+
+
 def cells(gain, cubic, term=TERM):
-    return term + stage(gain, cubic) + BIAS + capacitance_tap()
+    return term + stage(gain, cubic) + BIAS + capacitance_tap() + DUMMY
 
 
 def test_linear_line_reads_no_compression(tmp_path):
@@ -63,4 +72,4 @@ def test_line_compression_follows_the_termination(tmp_path):
 
 def test_line_missing_stage_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
-        run_bench(tmp_path, "line_gain.sp", TERM + BIAS + capacitance_tap())
+        run_bench(tmp_path, "line_gain.sp", TERM + BIAS + capacitance_tap() + DUMMY)
