@@ -12,9 +12,18 @@ TAPS = 5
 WEIGHT_BITS = 5
 WEIGHT_FULL_SCALE = 2 ** WEIGHT_BITS - 1
 
-# Fins of each tap's tail, lower pair and quad, as instanced in pufir_rx. The pair and quad follow
-# the tail, so every tap steers alike at a given code and the cursor's transfer serves all five.
-TAP_FINS = ((117, 31, 52), (90, 24, 40), (90, 24, 40), (54, 14, 24), (40, 11, 18))
+# Fins of each tap's tail, lower pair and quad, as instanced in pufir_rx. The tails were chosen by
+# the reference eye with the sizes as variables at ss, taps 3 and 4 at the least size allowed. The
+# pair and quad keep the first cut's proportion to the tail (24 and 40 fins on 90), so every tap
+# steers alike at a given code and the cursor's transfer serves all five.
+TAP_FINS = ((192, 51, 85), (32, 9, 14), (152, 41, 68), (8, 2, 4), (8, 2, 4))
+PAIR_PER_TAIL = 24 / 90
+QUAD_PER_TAIL = 40 / 90
+
+# Dummy gate fins beside the lighter taps on stage outputs, so that every stage of the line carries
+# tap 2's quad gate load and one trim code serves all four. Tap 0 sits on the termination, not on a
+# stage.
+TAP_DUMMY_FINS = (0, 60, 0, 72, 72)
 
 SLICERS = ("sd0", "se0", "sd1", "se1")
 SLICER_TRIM_BITS = 7     # magnitude bits of a slicer trim, behind its sign
@@ -57,6 +66,12 @@ def tap_size(tap):
     """The ffe_tap instance parameters of one tap."""
     tail, pair, quad = TAP_FINS[tap]
     return f"tail_fins={tail} pair_fins={pair} quad_fins={quad}"
+
+
+def tap_dummy(tap, plus, minus, ground="0"):
+    """The tap_dummy instance beside one tap, as a list of no lines or one."""
+    fins = TAP_DUMMY_FINS[tap]
+    return [f"Xtd{tap} {plus} {minus} {ground} tap_dummy dummy_fins={fins}"] if fins else []
 
 
 def signed_bits(prefix, value, magnitude_bits, sign_name, bit_name):
