@@ -45,14 +45,14 @@ Vweight wmid 0 {0.65*vdd}
 Rweight wmid wz 1k
 Rsump vdd sump 200
 Rsumn vdd sumn 200
-Xtap0 in0p in0n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=192 pair_fins=51 quad_fins=85
-Xtap1 in1p in1n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=32 pair_fins=9 quad_fins=14
-Xtd1 in1p in1n 0 tap_dummy dummy_fins=60
-Xtap2 in2p in2n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=152 pair_fins=41 quad_fins=68
+Xtap0 in0p in0n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=208 pair_fins=55 quad_fins=92
+Xtap1 in1p in1n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=24 pair_fins=6 quad_fins=12
+Xtd1 in1p in1n 0 tap_dummy dummy_fins=59
+Xtap2 in2p in2n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=144 pair_fins=38 quad_fins=64
 Xtap3 in3p in3n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=8 pair_fins=2 quad_fins=4
-Xtd3 in3p in3n 0 tap_dummy dummy_fins=72
+Xtd3 in3p in3n 0 tap_dummy dummy_fins=67
 Xtap4 in4p in4n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=8 pair_fins=2 quad_fins=4
-Xtd4 in4p in4n 0 tap_dummy dummy_fins=72
+Xtd4 in4p in4n 0 tap_dummy dummy_fins=67
 
 .control
 op

@@ -47,7 +47,7 @@ Vtrim1 trim1 0 0
 Vtrim0 trim0 0 {vdd}
 Xline in0p in0n linep linen trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage
 Xw0 sgn hi hi hi hi hi wp0 wn0 vdd 0 wdac
-Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd vs0 ffe_tap tail_fins=192 pair_fins=51 quad_fins=85
+Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd vs0 ffe_tap tail_fins=208 pair_fins=55 quad_fins=92
 Vss0 vs0 0 0
 
 * taps 1 to 4 at the line's common mode, 50 ohm a side
@@ -65,13 +65,13 @@ Rsp1 sp1 in1p 50
 Rsn1 sn1 in1n 50
 Vss1 vs1 0 0
 Xw1 sgn hi hi hi hi hi wp1 wn1 vdd 0 wdac
-Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd vs1 ffe_tap tail_fins=32 pair_fins=9 quad_fins=14
+Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd vs1 ffe_tap tail_fins=24 pair_fins=6 quad_fins=12
 
 Rsp2 fp in2p 50
 Rsn2 fn in2n 50
 Vss2 vs2 0 0
 Xw2 sgn hi hi hi hi hi wp2 wn2 vdd 0 wdac
-Xtap2 in2p in2n wp2 wn2 sump sumn nb_tap vdd vs2 ffe_tap tail_fins=152 pair_fins=41 quad_fins=68
+Xtap2 in2p in2n wp2 wn2 sump sumn nb_tap vdd vs2 ffe_tap tail_fins=144 pair_fins=38 quad_fins=64
 
 Rsp3 fp in3p 50
 Rsn3 fn in3n 50
@@ -99,7 +99,7 @@ Vforce fx sump 0
 .control
 set noaskquit
 * tail fins of tap 1, as instanced above
-let cursor_tail_fins = 32
+let cursor_tail_fins = 24
 tran 2p 2.7n
 let cmv = (v(sump)+v(sumn))/2
 let dif = v(sump)-v(sumn)

@@ -106,8 +106,9 @@ def rounded(tails, total, step=FIN_STEP):
 
 
 def instance_fins(tail):
-    """(tail, lower pair, quad) with the pair and quad in the first cut's proportion to the tail."""
-    return (int(tail), max(1, round(tail * deck.PAIR_PER_TAIL)), max(1, round(tail * deck.QUAD_PER_TAIL)))
+    """(tail, lower pair, quad) with the pair and quad in the first cut's proportion to the tail, the
+    quad on a multiple of four fins for its four units a device."""
+    return (int(tail), max(1, round(tail * deck.PAIR_PER_TAIL)), max(4, 4 * round(tail * deck.QUAD_PER_TAIL / 4)))
 
 
 def main(argv=None):

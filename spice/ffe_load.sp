@@ -58,9 +58,9 @@ Ncca outp outn ccsa vss nmos_slvt l=20n nfin=24 asej={18*1.46e-15} adej={12*1.46
 Nccb outn outp ccsb vss nmos_slvt l=20n nfin=24 asej={18*1.46e-15} adej={12*1.46e-15} psej={18*1.08e-07} pdej={12*1.08e-07}
 
 * source resistor between the split tails, for the pair's linear range
-Rccs ccsa ccsb {200*rscale}
+Rccs ccsa ccsb {100*rscale}
 
-* tails, 16 units a side so threshold mismatch averages, about 180 uA a side at ss
+* tails, 18 units a side so threshold mismatch averages, about 200 uA a side at ss
 Ntaila0 ccsa ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
 Ntaila1 ccsa ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
 Ntaila2 ccsa ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
@@ -77,6 +77,8 @@ Ntaila12 ccsa ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.
 Ntaila13 ccsa ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
 Ntaila14 ccsa ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
 Ntaila15 ccsa ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
+Ntaila16 ccsa ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
+Ntaila17 ccsa ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
 Ntailb0 ccsb ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
 Ntailb1 ccsb ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
 Ntailb2 ccsb ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
@@ -93,6 +95,8 @@ Ntailb12 ccsb ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.
 Ntailb13 ccsb ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
 Ntailb14 ccsb ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
 Ntailb15 ccsb ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
+Ntailb16 ccsb ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
+Ntailb17 ccsb ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
 
 * tails' reference, 80 uA from pb_sum into 16 unit diodes
 Nmsrc0 ccref pbias vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}

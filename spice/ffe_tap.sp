@@ -22,10 +22,24 @@ Nwb cb wn tail vss nmos_slvt l=20n nfin={pair_fins} asej={(pair_fins/2+pair_fins
 * quad in moderate inversion, 4 to 6.5 uA a fin at full scale. Half A (ca) crosses the data to the
 * summer and half B does not, so wp above wn gives a positive weight. slvt, because the line
 * sits at 0.52 V at ss and 100 C, where lvt left the tail 0.087 V and a 10.5 GHz summer pole.
-Nqa1 outn inp ca vss nmos_slvt l=20n nfin={quad_fins} asej={(quad_fins/2+quad_fins/(2*ceil(quad_fins/16)))*1.46e-15} adej={max(quad_fins/2,1)*1.46e-15} psej={(quad_fins/2+quad_fins/(2*ceil(quad_fins/16)))*1.08e-07} pdej={max(quad_fins/2,1)*1.08e-07}
-Nqa2 outp inn ca vss nmos_slvt l=20n nfin={quad_fins} asej={(quad_fins/2+quad_fins/(2*ceil(quad_fins/16)))*1.46e-15} adej={max(quad_fins/2,1)*1.46e-15} psej={(quad_fins/2+quad_fins/(2*ceil(quad_fins/16)))*1.08e-07} pdej={max(quad_fins/2,1)*1.08e-07}
-Nqb1 outp inp cb vss nmos_slvt l=20n nfin={quad_fins} asej={(quad_fins/2+quad_fins/(2*ceil(quad_fins/16)))*1.46e-15} adej={max(quad_fins/2,1)*1.46e-15} psej={(quad_fins/2+quad_fins/(2*ceil(quad_fins/16)))*1.08e-07} pdej={max(quad_fins/2,1)*1.08e-07}
-Nqb2 outn inn cb vss nmos_slvt l=20n nfin={quad_fins} asej={(quad_fins/2+quad_fins/(2*ceil(quad_fins/16)))*1.46e-15} adej={max(quad_fins/2,1)*1.46e-15} psej={(quad_fins/2+quad_fins/(2*ceil(quad_fins/16)))*1.08e-07} pdej={max(quad_fins/2,1)*1.08e-07}
+* Each device is four units, so threshold mismatch averages, because the quads set most of the
+* summer's offset. quad_fins must be a multiple of four.
+Nqa1u0 outn inp ca vss nmos_slvt l=20n nfin={quad_fins/4} asej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.46e-15} adej={max((quad_fins/4)/2,1)*1.46e-15} psej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.08e-07} pdej={max((quad_fins/4)/2,1)*1.08e-07}
+Nqa1u1 outn inp ca vss nmos_slvt l=20n nfin={quad_fins/4} asej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.46e-15} adej={max((quad_fins/4)/2,1)*1.46e-15} psej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.08e-07} pdej={max((quad_fins/4)/2,1)*1.08e-07}
+Nqa1u2 outn inp ca vss nmos_slvt l=20n nfin={quad_fins/4} asej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.46e-15} adej={max((quad_fins/4)/2,1)*1.46e-15} psej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.08e-07} pdej={max((quad_fins/4)/2,1)*1.08e-07}
+Nqa1u3 outn inp ca vss nmos_slvt l=20n nfin={quad_fins/4} asej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.46e-15} adej={max((quad_fins/4)/2,1)*1.46e-15} psej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.08e-07} pdej={max((quad_fins/4)/2,1)*1.08e-07}
+Nqa2u0 outp inn ca vss nmos_slvt l=20n nfin={quad_fins/4} asej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.46e-15} adej={max((quad_fins/4)/2,1)*1.46e-15} psej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.08e-07} pdej={max((quad_fins/4)/2,1)*1.08e-07}
+Nqa2u1 outp inn ca vss nmos_slvt l=20n nfin={quad_fins/4} asej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.46e-15} adej={max((quad_fins/4)/2,1)*1.46e-15} psej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.08e-07} pdej={max((quad_fins/4)/2,1)*1.08e-07}
+Nqa2u2 outp inn ca vss nmos_slvt l=20n nfin={quad_fins/4} asej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.46e-15} adej={max((quad_fins/4)/2,1)*1.46e-15} psej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.08e-07} pdej={max((quad_fins/4)/2,1)*1.08e-07}
+Nqa2u3 outp inn ca vss nmos_slvt l=20n nfin={quad_fins/4} asej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.46e-15} adej={max((quad_fins/4)/2,1)*1.46e-15} psej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.08e-07} pdej={max((quad_fins/4)/2,1)*1.08e-07}
+Nqb1u0 outp inp cb vss nmos_slvt l=20n nfin={quad_fins/4} asej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.46e-15} adej={max((quad_fins/4)/2,1)*1.46e-15} psej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.08e-07} pdej={max((quad_fins/4)/2,1)*1.08e-07}
+Nqb1u1 outp inp cb vss nmos_slvt l=20n nfin={quad_fins/4} asej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.46e-15} adej={max((quad_fins/4)/2,1)*1.46e-15} psej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.08e-07} pdej={max((quad_fins/4)/2,1)*1.08e-07}
+Nqb1u2 outp inp cb vss nmos_slvt l=20n nfin={quad_fins/4} asej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.46e-15} adej={max((quad_fins/4)/2,1)*1.46e-15} psej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.08e-07} pdej={max((quad_fins/4)/2,1)*1.08e-07}
+Nqb1u3 outp inp cb vss nmos_slvt l=20n nfin={quad_fins/4} asej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.46e-15} adej={max((quad_fins/4)/2,1)*1.46e-15} psej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.08e-07} pdej={max((quad_fins/4)/2,1)*1.08e-07}
+Nqb2u0 outn inn cb vss nmos_slvt l=20n nfin={quad_fins/4} asej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.46e-15} adej={max((quad_fins/4)/2,1)*1.46e-15} psej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.08e-07} pdej={max((quad_fins/4)/2,1)*1.08e-07}
+Nqb2u1 outn inn cb vss nmos_slvt l=20n nfin={quad_fins/4} asej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.46e-15} adej={max((quad_fins/4)/2,1)*1.46e-15} psej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.08e-07} pdej={max((quad_fins/4)/2,1)*1.08e-07}
+Nqb2u2 outn inn cb vss nmos_slvt l=20n nfin={quad_fins/4} asej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.46e-15} adej={max((quad_fins/4)/2,1)*1.46e-15} psej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.08e-07} pdej={max((quad_fins/4)/2,1)*1.08e-07}
+Nqb2u3 outn inn cb vss nmos_slvt l=20n nfin={quad_fins/4} asej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.46e-15} adej={max((quad_fins/4)/2,1)*1.46e-15} psej={((quad_fins/4)/2+(quad_fins/4)/(2*ceil((quad_fins/4)/16)))*1.08e-07} pdej={max((quad_fins/4)/2,1)*1.08e-07}
 
 * wire load
 Cw1 inp vss {cwire*cscale}

@@ -79,15 +79,16 @@ def test_dummies_make_up_the_quad_gate_load_of_the_lighter_taps():
         missing = heaviest - deck.TAP_FINS[tap][2]
         assert deck.TAP_DUMMY_FINS[tap] == pytest.approx(missing * 60 / 54, abs=4)
     assert deck.tap_dummy(2, "in2p", "in2n") == []
-    assert dummies("\n".join(deck.tap_dummy(3, "in3p", "in3n"))) == {3: "dummy_fins=72"}
+    assert dummies("\n".join(deck.tap_dummy(3, "in3p", "in3n"))) == {3: f"dummy_fins={deck.TAP_DUMMY_FINS[3]}"}
 
 
 def test_pair_and_quad_follow_the_tail():
-    # every tap keeps the first cut's current densities (24 and 40 fins on a 90-fin tail) within half a fin
+    # every tap keeps the first cut's current densities (24 and 40 fins on a 90-fin tail), the pair
+    # within half a fin and the quad, four units a device, within two
     assert (deck.PAIR_PER_TAIL, deck.QUAD_PER_TAIL) == (24 / 90, 40 / 90)
     for tail, pair, quad in deck.TAP_FINS:
         assert abs(pair - tail * 24 / 90) <= 0.5
-        assert abs(quad - tail * 40 / 90) <= 0.5
+        assert quad % 4 == 0 and abs(quad - tail * 40 / 90) <= 2
 
 
 def test_a_tap_at_the_wrong_size_is_seen():
