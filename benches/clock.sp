@@ -2,6 +2,9 @@
 
 * The default solver finds no operating point at ff with the slicers' 8-bit trims, and KLU does.
 .options klu
+* The transient's first point failed at ff without 1 Gohm on every node, a nanosiemens that moves
+* no figure here.
+.option rshunt=1e9
 
 * supplies, the receiver on its own for power
 Vclk vclk 0 {vdd}

@@ -3,6 +3,9 @@
 
 * The default solver fails every operating-point method at ff, and KLU finds the point.
 .options klu
+* The transient's first point failed at ff without 1 Gohm on every node, a nanosiemens that moves
+* no figure here.
+.option rshunt=1e9
 
 * supplies, the deserialisers on their own for power
 Vclk vclk 0 {vdd}

@@ -45,9 +45,9 @@ Vweight wmid 0 {0.65*vdd}
 Rweight wmid wz 1k
 Rsump vdd sump 200
 Rsumn vdd sumn 200
-Xtap0 in0p in0n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=208 pair_fins=55 quad_fins=92
-Xtap1 in1p in1n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=24 pair_fins=6 quad_fins=12
-Xtd1 in1p in1n 0 tap_dummy dummy_fins=59
+Xtap0 in0p in0n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=216 pair_fins=58 quad_fins=96
+Xtap1 in1p in1n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=16 pair_fins=4 quad_fins=8
+Xtd1 in1p in1n 0 tap_dummy dummy_fins=62
 Xtap2 in2p in2n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=144 pair_fins=38 quad_fins=64
 Xtap3 in3p in3n wz wz sump sumn nb_tap vdd 0 ffe_tap tail_fins=8 pair_fins=2 quad_fins=4
 Xtd3 in3p in3n 0 tap_dummy dummy_fins=67

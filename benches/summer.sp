@@ -47,7 +47,7 @@ Vtrim1 trim1 0 0
 Vtrim0 trim0 0 {vdd}
 Xline in0p in0n linep linen trim3 trim2 trim1 trim0 nb_dly vdd 0 dly_stage
 Xw0 sgn hi hi hi hi hi wp0 wn0 vdd 0 wdac
-Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd vs0 ffe_tap tail_fins=208 pair_fins=55 quad_fins=92
+Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd vs0 ffe_tap tail_fins=216 pair_fins=58 quad_fins=96
 Vss0 vs0 0 0
 
 * taps 1 to 4 at the line's common mode, 50 ohm a side
@@ -65,7 +65,7 @@ Rsp1 sp1 in1p 50
 Rsn1 sn1 in1n 50
 Vss1 vs1 0 0
 Xw1 sgn hi hi hi hi hi wp1 wn1 vdd 0 wdac
-Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd vs1 ffe_tap tail_fins=24 pair_fins=6 quad_fins=12
+Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd vs1 ffe_tap tail_fins=16 pair_fins=4 quad_fins=8
 
 Rsp2 fp in2p 50
 Rsn2 fn in2n 50
@@ -99,7 +99,7 @@ Vforce fx sump 0
 .control
 set noaskquit
 * tail fins of tap 1, as instanced above
-let cursor_tail_fins = 24
+let cursor_tail_fins = 16
 tran 2p 2.7n
 let cmv = (v(sump)+v(sumn))/2
 let dif = v(sump)-v(sumn)
@@ -203,9 +203,9 @@ alter @Isum[acmag] = 0
 * the pair's share of the positive conductance a side, which reaches 1 where the summer latches
 set rs = "$&rside"
 op
-let ccgm = @n.xload.ncca[gm]
-if @n.xload.nccb[gm] > ccgm
-  let ccgm = @n.xload.nccb[gm]
+let ccgm = @n.xload.ncca0[gm]+@n.xload.ncca1[gm]+@n.xload.ncca2[gm]+@n.xload.ncca3[gm]
+if @n.xload.nccb0[gm]+@n.xload.nccb1[gm]+@n.xload.nccb2[gm]+@n.xload.nccb3[gm] > ccgm
+  let ccgm = @n.xload.nccb0[gm]+@n.xload.nccb1[gm]+@n.xload.nccb2[gm]+@n.xload.nccb3[gm]
 end
 let ccratio = ccgm/(ccgm + 1/$rs)
 echo cc_ratio = $&ccratio
@@ -378,9 +378,9 @@ let rside = 1/real(2/(v(sump)-v(sumn)))
 set rs = "$&rside"
 alter @Isum[acmag] = 0
 op
-let ccgm = @n.xload.ncca[gm]
-if @n.xload.nccb[gm] > ccgm
-  let ccgm = @n.xload.nccb[gm]
+let ccgm = @n.xload.ncca0[gm]+@n.xload.ncca1[gm]+@n.xload.ncca2[gm]+@n.xload.ncca3[gm]
+if @n.xload.nccb0[gm]+@n.xload.nccb1[gm]+@n.xload.nccb2[gm]+@n.xload.nccb3[gm] > ccgm
+  let ccgm = @n.xload.nccb0[gm]+@n.xload.nccb1[gm]+@n.xload.nccb2[gm]+@n.xload.nccb3[gm]
 end
 let ccratio = ccgm/(ccgm + 1/$rs)
 echo cc_ratio_cold = $&ccratio
@@ -520,9 +520,9 @@ let rside = 1/real(2/(v(sump)-v(sumn)))
 set rs = "$&rside"
 alter @Isum[acmag] = 0
 op
-let ccgm = @n.xload.ncca[gm]
-if @n.xload.nccb[gm] > ccgm
-  let ccgm = @n.xload.nccb[gm]
+let ccgm = @n.xload.ncca0[gm]+@n.xload.ncca1[gm]+@n.xload.ncca2[gm]+@n.xload.ncca3[gm]
+if @n.xload.nccb0[gm]+@n.xload.nccb1[gm]+@n.xload.nccb2[gm]+@n.xload.nccb3[gm] > ccgm
+  let ccgm = @n.xload.nccb0[gm]+@n.xload.nccb1[gm]+@n.xload.nccb2[gm]+@n.xload.nccb3[gm]
 end
 let ccratio = ccgm/(ccgm + 1/$rs)
 echo cc_ratio_hot = $&ccratio

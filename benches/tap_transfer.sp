@@ -50,10 +50,10 @@ Rb1 cb1 kb1 100
 Vb0 cb0 0 dc 0
 Rb0 cb0 kb0 100
 Xw1 ks kb4 kb3 kb2 kb1 kb0 wp1 wn1 vdd 0 wdac
-Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd 0 ffe_tap tail_fins=24 pair_fins=6 quad_fins=12
+Xtap1 in1p in1n wp1 wn1 sump sumn nb_tap vdd 0 ffe_tap tail_fins=16 pair_fins=4 quad_fins=8
 
 Xw0 lo lo lo lo lo lo wp0 wn0 vdd 0 wdac
-Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd 0 ffe_tap tail_fins=208 pair_fins=55 quad_fins=92
+Xtap0 in0p in0n wp0 wn0 sump sumn nb_tap vdd 0 ffe_tap tail_fins=216 pair_fins=58 quad_fins=96
 Rsp2 cm in2p 50
 Rsn2 cm in2n 50
 Xw2 lo lo lo lo lo lo wp2 wn2 vdd 0 wdac

@@ -1153,6 +1153,26 @@ Summer compression at the largest swing
    pair's tails and 16 fins gave 2.0 dB at a ratio of 0.30. The loss is set by the summer's common
    mode against the larger swing, not by the pair alone, and summer_compression stays open.
 
+Summer gain-bandwidth on the cursor's gain
+   The summer_gbw_ss row read the cursor's full-scale gain times the summer's pole, which fell from
+   9.1 to 5.0 GHz when the cursor's tail went from 90 to 32 fins, with no change in the summer. The
+   bench now gives the product for a tap of 90 tail fins, the cursor's gain scaled by 90 over its
+   tail fins, so that moving fins between taps leaves it alone.
+
+Summer offset past its trim
+   On 30 mismatch seeds at ss the summer's offset at weight code 0 had a sigma of 34 mV with the
+   pair and the first tap sizes, and 42 mV with the taps sized by the reference eye, against a trim
+   reach of 102 mV, 2.3 sigma (``signoff sim signoff/pufir.toml summer_mismatch --corner ss`` on
+   commits 6ca81af and 1666732). Each quad device was one transistor, so it carried the whole 11 mV
+   of threshold mismatch. Four units a device took the sigma to 35 mV, still 2.8 sigma, and the trim
+   sources now have twice the fins, for twice the reach, with the switches unchanged.
+
+Pair ratio on a seed past 0.6
+   With 18 unit tails a side and 100 ohm between the pair's sources the nominal ratio at ss and
+   0 °C, read with the pair's gates held, was 0.51, and one of 30 mismatch seeds reached 0.601
+   (summer_mismatch at ss). The worst seeds are those with the largest untrimmed offset, which
+   unbalances the pair. 130 ohm between the sources keeps the worst seed under 0.6.
+
 Weight DAC at code 0
    The ladder drivers' on-resistance left 1.2 mV at code 0. Doubled ladder resistors and 4-fin
    drivers leave 0.25 mV.

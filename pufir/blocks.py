@@ -247,6 +247,8 @@ def clock_deck(corner, stop=0.8e-9):
     return "\n".join([
         "* clock path delay",
         header(corner),
+        # the transient's first point failed at ff without a shunt on every node
+        ".option rshunt=1e12",
         "Vdd vdd 0 {vdd}",
         deck.bench_clock(0.2e-9, stop),
         "Xclk ckp ckn ck0 ck180 vdd 0 clk_rx",

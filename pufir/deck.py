@@ -13,17 +13,18 @@ WEIGHT_BITS = 5
 WEIGHT_FULL_SCALE = 2 ** WEIGHT_BITS - 1
 
 # Fins of each tap's tail, lower pair and quad, as instanced in pufir_rx. The tails were chosen by
-# the reference eye with the sizes as variables at ss, taps 3 and 4 at the least size allowed. The
+# the reference eye with the sizes as variables at ss and by training on the model, taps 3 and 4 at
+# the least size allowed. The
 # pair and quad keep the first cut's proportion to the tail (24 and 40 fins on 90), so every tap
 # steers alike at a given code and the cursor's transfer serves all five.
-TAP_FINS = ((208, 55, 92), (24, 6, 12), (144, 38, 64), (8, 2, 4), (8, 2, 4))
+TAP_FINS = ((216, 58, 96), (16, 4, 8), (144, 38, 64), (8, 2, 4), (8, 2, 4))
 PAIR_PER_TAIL = 24 / 90
 QUAD_PER_TAIL = 40 / 90
 
 # Dummy gate fins beside the lighter taps on stage outputs, so that every stage of the line carries
 # tap 2's quad gate load and one trim code serves all four. Tap 0 sits on the termination, not on a
 # stage.
-TAP_DUMMY_FINS = (0, 59, 0, 67, 67)
+TAP_DUMMY_FINS = (0, 62, 0, 67, 67)
 
 SLICERS = ("sd0", "se0", "sd1", "se1")
 SLICER_TRIM_BITS = 7     # magnitude bits of a slicer trim, behind its sign

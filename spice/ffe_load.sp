@@ -52,13 +52,21 @@ Nbn7 outn cmfb vdd vdd pmos_slvt l=20n nfin=12 asej={12*1.46e-15} adej={6*1.46e-
 * cross-coupled pair across the summer
 * Its negative conductance cancels about 0.4 of the summer's conductance at ss and 100 C, which
 * raises the gain at the cost of the pair's capacitance. 0 C is the worst temperature at every
-* corner, where it stays under half (ss), so a 3 sigma die is still well short of a latch.
-* 24 slvt fins reach that at the tails' current with about 2.3 fF a side.
-Ncca outp outn ccsa vss nmos_slvt l=20n nfin=24 asej={18*1.46e-15} adej={12*1.46e-15} psej={18*1.08e-07} pdej={12*1.08e-07}
-Nccb outn outp ccsb vss nmos_slvt l=20n nfin=24 asej={18*1.46e-15} adej={12*1.46e-15} psej={18*1.08e-07} pdej={12*1.08e-07}
+* corner, where it is about half at ss, and the worst of 30 mismatch seeds stays under 0.6.
+* 24 slvt fins reach that at the tails' current with about 2.3 fF a side, drawn as four units, so
+* their threshold mismatch averages and adds less to the summer's offset.
+Ncca0 outp outn ccsa vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={3*1.46e-15} psej={6*1.08e-07} pdej={3*1.08e-07}
+Ncca1 outp outn ccsa vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={3*1.46e-15} psej={6*1.08e-07} pdej={3*1.08e-07}
+Ncca2 outp outn ccsa vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={3*1.46e-15} psej={6*1.08e-07} pdej={3*1.08e-07}
+Ncca3 outp outn ccsa vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={3*1.46e-15} psej={6*1.08e-07} pdej={3*1.08e-07}
+Nccb0 outn outp ccsb vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={3*1.46e-15} psej={6*1.08e-07} pdej={3*1.08e-07}
+Nccb1 outn outp ccsb vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={3*1.46e-15} psej={6*1.08e-07} pdej={3*1.08e-07}
+Nccb2 outn outp ccsb vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={3*1.46e-15} psej={6*1.08e-07} pdej={3*1.08e-07}
+Nccb3 outn outp ccsb vss nmos_slvt l=20n nfin=6 asej={6*1.46e-15} adej={3*1.46e-15} psej={6*1.08e-07} pdej={3*1.08e-07}
 
-* source resistor between the split tails, for the pair's linear range
-Rccs ccsa ccsb {100*rscale}
+* source resistor between the split tails, for the pair's linear range. 100 ohm took a mismatch
+* seed past 0.6 at ss and 0 C.
+Rccs ccsa ccsb {130*rscale}
 
 * tails, 18 units a side so threshold mismatch averages, about 200 uA a side at ss
 Ntaila0 ccsa ccref vss vss nmos_lvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
@@ -157,17 +165,19 @@ Ccm cmfb vdd {20f*cscale}
 Ntsp sgn st6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
 Ntsn sgn st6 vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
 
-* trim current, binary from pb_sum in units of 2 fins, into outp when st6 is high
-* (raises outp-outn). Each slvt switch is a quarter of its source (half for bit 0), so
-* the bits lose nearly the same share of their current in them. Both switches of a bit
+* trim current, binary from pb_sum in units of 4 fins, into outp when st6 is high
+* (raises outp-outn). Its reach is five times the summer's offset sigma over the mismatch seeds,
+* where the quads and the pair make the offset larger than the switches' first sizing assumed.
+* Each slvt switch is an eighth of its source (a quarter for bit 0), so the bits lose nearly the
+* same share of their current in them. Both switches of a bit
 * are off while the bit is low, which keeps the sources' drains off the summer and the
 * two sides equally loaded at trim zero.
-Xt0 outp outn pbias st0 st6 sgn vdd vss load_trim source_fins=2 switch_fins=1
-Xt1 outp outn pbias st1 st6 sgn vdd vss load_trim source_fins=4 switch_fins=1
-Xt2 outp outn pbias st2 st6 sgn vdd vss load_trim source_fins=8 switch_fins=2
-Xt3 outp outn pbias st3 st6 sgn vdd vss load_trim source_fins=16 switch_fins=4
-Xt4 outp outn pbias st4 st6 sgn vdd vss load_trim source_fins=32 switch_fins=8
-Xt5 outp outn pbias st5 st6 sgn vdd vss load_trim source_fins=64 switch_fins=16
+Xt0 outp outn pbias st0 st6 sgn vdd vss load_trim source_fins=4 switch_fins=1
+Xt1 outp outn pbias st1 st6 sgn vdd vss load_trim source_fins=8 switch_fins=1
+Xt2 outp outn pbias st2 st6 sgn vdd vss load_trim source_fins=16 switch_fins=2
+Xt3 outp outn pbias st3 st6 sgn vdd vss load_trim source_fins=32 switch_fins=4
+Xt4 outp outn pbias st4 st6 sgn vdd vss load_trim source_fins=64 switch_fins=8
+Xt5 outp outn pbias st5 st6 sgn vdd vss load_trim source_fins=128 switch_fins=16
 
 * wire load
 Cw0 cms vss {cwire*cscale}

@@ -34,13 +34,14 @@ Xw1 w1s w1b4 w1b3 w1b2 w1b1 w1b0 w1p w1n vdd vss wdac
 Xw2 w2s w2b4 w2b3 w2b2 w2b1 w2b0 w2p w2n vdd vss wdac
 Xw3 w3s w3b4 w3b3 w3b2 w3b1 w3b0 w3p w3n vdd vss wdac
 Xw4 w4s w4b4 w4b3 w4b2 w4b1 w4b0 w4p w4n vdd vss wdac
-* Tails chosen by the reference eye with the sizes as variables at ss, at the same total tail
-* current as before (392 fins against 391). Taps 3 and 4 sit at the least size allowed.
-Xt0 in0p in0n w0p w0n sump sumn nb_tap vdd vss ffe_tap tail_fins=208 pair_fins=55 quad_fins=92
+* Tails chosen by the reference eye with the sizes as variables at ss, then by training the logic on
+* the model with each tap's response scaled to its tail, at the same total tail current as before
+* (392 fins against 391). Taps 3 and 4 sit at the least size allowed.
+Xt0 in0p in0n w0p w0n sump sumn nb_tap vdd vss ffe_tap tail_fins=216 pair_fins=58 quad_fins=96
 * cursor, trained at code 21
-Xt1 in1p in1n w1p w1n sump sumn nb_tap vdd vss ffe_tap tail_fins=24 pair_fins=6 quad_fins=12
+Xt1 in1p in1n w1p w1n sump sumn nb_tap vdd vss ffe_tap tail_fins=16 pair_fins=4 quad_fins=8
 * dummy gate fins beside the lighter taps, so every stage output carries tap 2's quad gate load
-Xtd1 in1p in1n vss tap_dummy dummy_fins=59
+Xtd1 in1p in1n vss tap_dummy dummy_fins=62
 Xt2 in2p in2n w2p w2n sump sumn nb_tap vdd vss ffe_tap tail_fins=144 pair_fins=38 quad_fins=64
 Xt3 in3p in3n w3p w3n sump sumn nb_tap vdd vss ffe_tap tail_fins=8 pair_fins=2 quad_fins=4
 Xtd3 in3p in3n vss tap_dummy dummy_fins=67

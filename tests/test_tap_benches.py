@@ -70,11 +70,12 @@ Rn thn vss 1k
 .ends thr_dac
 """
 
-# The stand-in's cross-coupled pair is held off, so it reads a ratio of zero.
-PAIR_OFF = """
-Ncca outp vss vss vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
-Nccb outn vss vss vss nmos_slvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
-"""
+# The stand-in's cross-coupled pair, four units a side as in the load, is held off, so it reads a
+# ratio of zero.
+PAIR_OFF = "".join(
+    f"\nNcc{side}{unit} {drain} vss vss vss nmos_slvt l=20n nfin=1 asej={{1*1.46e-15}} adej={{1*1.46e-15}} "
+    "psej={1*1.08e-07} pdej={1*1.08e-07}"
+    for side, drain in (("a", "outp"), ("b", "outn")) for unit in range(4)) + "\n"
 
 
 def load(extra=PAIR_OFF):
@@ -361,7 +362,8 @@ def test_summer_linear_load_keeps_its_gain(tmp_path):
     figures = run_bench(tmp_path, "summer.sp", FRONT + SLICERS + BIAS + WDAC + LOAD + transfer_tap(0))
     assert figures["cc_ratio"] == pytest.approx(0, abs=1e-3)
     assert figures["cc_ratio_cold"] == pytest.approx(0, abs=1e-3)
-    assert figures["cc_ratio_hot"] == pytest.approx(0, abs=1e-3)
+    # eight held-off units leak a little more at 100 C
+    assert figures["cc_ratio_hot"] == pytest.approx(0, abs=2e-3)
     assert figures["sum_gain_db_drop"] == pytest.approx(0, abs=0.01)
     assert figures["cc_sweep_monotonic"] == 1
     # 1.1 times 250 mV across 1 kohm a side around 0.45 V, the stand-in quads' sources at 0.3 V
@@ -395,7 +397,7 @@ def test_summer_negative_slope_is_not_monotonic(tmp_path, amplitude, monotonic):
 
 def test_summer_pair_gm_against_the_net_conductance(tmp_path):
     # one pair device conducting; the ratio must follow its gm against 0.5 mS a side less that gm
-    pair = PAIR_OFF.replace("Ncca outp vss vss vss", "Ncca outp outn vss vss")
+    pair = PAIR_OFF.replace("Ncca0 outp vss vss vss", "Ncca0 outp outn vss vss")
     figures, log = run_unchecked(tmp_path, "summer.sp", FRONT + SLICERS + BIAS + WDAC + load(pair) + transfer_tap(0))
     assert 0.05 < figures["cc_ratio"] < 1
 
