@@ -19,7 +19,8 @@ as 2·ceil(F/16) fingers of at most eight fins (a one-fin device as one finger),
 and drain diffusions, the drains on the inner ones. Each drain diffusion serves two fingers, so the
 drain carries F/2 fins' worth of area and perimeter (1.46e-15 m² and 1.08e-7 m a fin), and the source
 F/2 + F/m fins' worth for m fingers. The two quad devices of a tap that meet at a summer node are
-interdigitated on one shared drain. ``pufir.junctions`` writes the rule, and a test holds every device
+interdigitated on one shared drain. A switch between the two sides of a differential node (the
+slicer's equaliser) is drawn as one finger, so both sides carry the same diffusion. ``pufir.junctions`` writes the rule, and a test holds every device
 of the slice and its benches to it.
 
 Operating conditions

@@ -1493,6 +1493,14 @@ Trip search read at its run's last instant
    at the instant it read, and a run can end a hair before that instant when the clock edges move.
    Each search's run now stops one time step after the instant it reads.
 
+Slicer equaliser with unequal diffusions
+   With the junctions drawn by the rule, the slicer's equaliser (a 4-fin PMOS from da to db) carried
+   two fins' worth of drain on da and four of source on db. The functional bench then needed
+   19.3 mV to decide, against 0.05 mV before, and the deserialiser bench's slicers, deciding on
+   2 mV, never changed state (``signoff sim signoff/pufir.toml slicer_func --corner tt`` and ``des``
+   at every corner, commit 4ef6ea9). The equaliser is now drawn as one finger, with equal diffusions
+   on both sides, and the bench needs 0.05 mV again.
+
 Line mismatch deck with seven trim pins
    The line mismatch deck gained four slicers as the summer's load while the slicers' trims went
    from seven to eight pins, and the deck kept seven, so its first whole sign-off run after both

@@ -112,10 +112,15 @@ def clock_start():
     return ".ic v(xrx.xclk.bp)=0 v(xrx.xclk.bn)={vdd} v(xrx.xclk.cp)={vdd} v(xrx.xclk.cn)=0"
 
 
-def loop_nodesets():
+# Starting value of the bias reference. At ff the lane found no operating point from 0.33 V.
+IREF_GUESS = {"tt": 0.33, "ss": 0.33, "ff": 0.36}
+
+
+def loop_nodesets(corner_name="tt"):
     """Starting values for the bias and each delay stage's loops, for a second try at the lane's
     operating point."""
-    lines = [".nodeset v(iref)=0.33 v(xrx.nb_dly)=0.33 v(xrx.nb_tap)=0.33 v(xrx.nb_clk)=0.33 v(xrx.pb_sum)=0.38"]
+    lines = [f".nodeset v(iref)={IREF_GUESS[corner_name]} v(xrx.nb_dly)=0.33 v(xrx.nb_tap)=0.33 "
+             "v(xrx.nb_clk)=0.33 v(xrx.pb_sum)=0.38"]
     lines += [f".nodeset v(xrx.xd{stage}.vctl)=0.4 v(xrx.xd{stage}.oe1p)=0.5 v(xrx.xd{stage}.oe1n)=0.5 "
               f"v(xrx.xd{stage}.oe2p)=0.46 v(xrx.xd{stage}.oe2n)=0.46" for stage in range(1, 5)]
     return "\n".join(lines)

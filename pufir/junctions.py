@@ -57,6 +57,18 @@ def junction_text(fins):
             f"psej={{{source}*{FIN_PERIMETER}}} pdej={{{drain}*{FIN_PERIMETER}}}")
 
 
+def one_finger_text(fins):
+    """Junctions of a device drawn as a single finger: a whole diffusion on either side, the form of
+    a switch between the two sides of a differential node, where both must carry the same."""
+    if isinstance(fins, (int, float)):
+        _positive(fins)
+        value = _number(fins)
+    else:
+        value = fins.strip().strip("{}")
+    return (f"asej={{{value}*{FIN_AREA}}} adej={{{value}*{FIN_AREA}}} "
+            f"psej={{{value}*{FIN_PERIMETER}}} pdej={{{value}*{FIN_PERIMETER}}}")
+
+
 def fins_of(line):
     """A device line's fin count (int) or expression (str)."""
     found = re.search(r"\bnfin=(\{[^}]*\}|\S+)", line, re.IGNORECASE)
@@ -64,6 +76,12 @@ def fins_of(line):
         raise ValueError(f"no nfin on the device line: {line}")
     value = found.group(1).strip("{}")
     return int(value) if value.isdigit() else value
+
+
+def follows_rule(line):
+    """True if the device line carries the rule's junctions or those of a single finger."""
+    one = redrawn(line).replace(junction_text(fins_of(line)), one_finger_text(fins_of(line)))
+    return line == redrawn(line) or line == one
 
 
 def redrawn(line):

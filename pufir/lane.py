@@ -168,7 +168,7 @@ def lane_deck(corner, codes, bits, clock_rise, stop, step=STEP, nodesets=False):
         deck.slice_instance(codes),
         deck.clock_start(),
         deck.idle_trim_nodesets(codes),
-        deck.loop_nodesets() if nodesets else "",
+        deck.loop_nodesets(corner.name) if nodesets else "",
         "* deserialiser outputs drive the logic's inputs",
         "\n".join(f"Cq{half}{bit} q{half}{bit} 0 1f\nCr{half}{bit} r{half}{bit} 0 1f"
                   for half in (0, 1) for bit in range(4)),

@@ -99,7 +99,8 @@ Nrstdb db ck vdd vdd pmos_lvt l=20n nfin=6 asej={6*1.46e-15} adej={3*1.46e-15} p
 * equaliser
 * A residue of the last decision on da and db used to outweigh a 2 mV input at ss, so the slicer
 * alternated. Full reset and the equaliser remove it.
-Neqd da ck db vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={2*1.46e-15} psej={4*1.08e-07} pdej={2*1.08e-07}
+* one finger, so da and db carry equal diffusions
+Neqd da ck db vdd pmos_lvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-07} pdej={4*1.08e-07}
 
 * offset trim
 * A second pair beside the main pair, driven by its own DAC from the trim code. trm7 high lowers

@@ -52,6 +52,16 @@ def test_redrawn_keeps_the_rest_of_the_line():
     assert redrawn(line) == ("Nq out in s vss nmos_slvt l=20n nfin=12 " + junction_text(12) + " delvtrand=0.01")
 
 
+def test_a_single_finger_is_allowed_and_nothing_else():
+    rule = "Nq a g b vss nmos_slvt l=20n nfin=4 " + junction_text(4)
+    single = "Nq a g b vss nmos_slvt l=20n nfin=4 asej={4*1.46e-15} adej={4*1.46e-15} psej={4*1.08e-07} pdej={4*1.08e-07}"
+    assert junctions.follows_rule(rule) and junctions.follows_rule(single)
+    # every fin on its own drain, the estimate before the rule, and a swapped source and drain fail
+    assert not junctions.follows_rule(single.replace("asej={4*", "asej={8*").replace("adej={4*", "adej={8*"))
+    swapped = "Nq a g b vss nmos_slvt l=20n nfin=4 asej={2*1.46e-15} adej={4*1.46e-15} psej={2*1.08e-07} pdej={4*1.08e-07}"
+    assert not junctions.follows_rule(swapped)
+
+
 def test_bad_lines_fail():
     with pytest.raises(ValueError):
         redrawn("Nq out in s vss nmos_slvt l=20n nfin=12 asej=1 adej=1 psej=1")
@@ -72,6 +82,6 @@ def test_every_device_of_the_slice_and_its_benches_is_drawn_by_the_rule():
         for line in path.read_text().splitlines():
             if line[:1] in "Nn" and "nfin=" in line:
                 body = line.partition(" $ ")[0]
-                assert body == redrawn(body), f"{path.name}: {line}"
+                assert junctions.follows_rule(body), f"{path.name}: {line}"
                 devices += 1
     assert devices > 150
