@@ -21,6 +21,8 @@ CURSOR_CODE = 21                # two thirds of full scale
 SLICER_TRIM_FULL_SCALE = 2 ** deck.SLICER_TRIM_BITS - 1
 TX_START = 0.2e-9
 STEP = 4e-12                     # within 2 % of the 1 ps eye at tt, at half the CPU time of 2 ps
+# At ff the transient stopped at 3.9 ns with too small a step at 4 ps, and runs at 2 ps.
+CORNER_STEPS = {"ff": 2e-12}
 TRAIN_SEED = 1
 TRAINED = "done"
 LANE_COLUMNS = ["sum", "ck2g", "idd"] + [f"{kind}{half}{bit}" for half in (0, 1) for bit in range(4)
@@ -230,13 +232,14 @@ def run_name():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", action="store_true", help="stop before the transistor deck")
-    parser.add_argument("--step", type=float, default=STEP, help="largest time step of the lane deck (s)")
+    parser.add_argument("--step", type=float, help="largest time step of the lane deck (s), by corner if not given")
     args = parser.parse_args(argv)
 
     workdir = work_dir("lane")
     corner = corner_from_env(workdir)
     corner.delay_trim = delay.code_for(corner)
     name = run_name()
+    step = args.step or CORNER_STEPS.get(corner.name, STEP)
 
     bits = prbs.prbs7(SETTLE_BITS + COMPARED_BITS + TAIL_BITS + 8)
     pattern = bits[SETTLE_BITS:SETTLE_BITS + COMPARED_BITS]
@@ -269,7 +272,7 @@ def main(argv=None):
     # Both reach the same point.
     started = False
     try:
-        run(lane_deck(nominal, model.codes, bits, clock_rise, stop, args.step), workdir, "lane")
+        run(lane_deck(nominal, model.codes, bits, clock_rise, stop, step), workdir, "lane")
     except SpiceError as error:
         if "operating point" not in str(error):
             raise
@@ -277,13 +280,13 @@ def main(argv=None):
         print("lane: no operating point from the idle trim drains' starting values, so the deck runs again "
               "with starting values on the bias and the loops as well", file=sys.stderr)
         started = True
-        run(lane_deck(nominal, model.codes, bits, clock_rise, stop, args.step, nodesets=True), workdir, "lane")
+        run(lane_deck(nominal, model.codes, bits, clock_rise, stop, step, nodesets=True), workdir, "lane")
     data = read_wrdata(workdir / "lane.txt", LANE_COLUMNS)
     lane = lane_figures(data, bits, corner, model.instant)
     error_pct = 100 * abs(model.height - lane["height"]) / abs(lane["height"])
     with open(notes, "a") as log:
         print(f"t_ck_ps {t_ck * 1e12:.2f} latency {lane['latency']} model_height_mv {model.height * 1e3:.2f} "
-              f"model_width_ui {model.width:.3f} step_ps {args.step * 1e12:.2f} "
+              f"model_width_ui {model.width:.3f} step_ps {step * 1e12:.2f} "
               f"operating_point {'with the loops' if started else 'with the trim drains'}", file=log)
     print("\n".join(lines))
     print(f"t_ck_ps = {t_ck * 1e12:.2f}")

@@ -279,7 +279,9 @@ def test_counted_ratio_agrees_on_a_trained_response():
     from pufir.frontend import FrontEnd
     front = FrontEnd.from_case("tt")
     response = front.pulse(front.best_codes())
-    counted, estimated = _counted_and_estimated(front.time, response, front.instant, 6e-3)
+    # noise at 0.18 of the case's own eye, so errors come in 2e5 bits whatever the case's eye
+    height = eye.inner_eye(front.time, response, at=front.instant)["height"]
+    counted, estimated = _counted_and_estimated(front.time, response, front.instant, 0.18 * height)
     assert counted["errors"] > 50
     assert estimated / 3 < counted["ratio"] < estimated * 3
 
