@@ -407,26 +407,23 @@ where both lower-pair gates sit at 0.65 of the supply and the tail is at its low
 Gain budget
 -----------
 
-The eye at the summer scales with the full-scale gain from pad to summer. With five equal taps the
-best eye that the weights allow was about 155 mV for each unit of that gain through tap 0 at every
-corner (21.6 mV on 0.140 at ss), so the 50 mV limit at ss needs at least 0.42 with the logic's 0.8
-of the best eye, and the slice has about half of it.
+The summer's gain-bandwidth sets the eye at ss. Each side carries about 24 fF, most of it the
+quads' drains, and a tap's gain times the summer's pole grows with the tap's tail, so the bench
+gives the product for a tap of 90 tail fins. Three changes took the eye at ss from 27.5 to 50.5 mV on
+the lane: junction areas as drawn (the summer's pole from 14.6 to 22.8 GHz at the same gain), a
+cross-coupled pair across the summer that cancels 0.39 of its positive conductance at ss and 100 °C
+(0.51 at 0 °C, and at most 0.58 on 30 mismatch seeds), and the taps' tails chosen by the reference
+eye with the sizes as variables, then by training on the model with each tap's response scaled to
+its tail (216, 16, 144, 8 and 8 fins at the same total current). Tap 0 sits on the termination and
+carries most of the eye, so the cursor is small and runs at code 21 as before.
 
-The taps are sized by the weights they carry (tap 0 at 1.3 of the cursor's tail, taps 3 and 4 at
-0.6 and 0.44), which lowers the summer's DC current, raises the cursor's gain and lets tap 0 carry
-more of the eye. The best eye at ss is then 28.8 mV, 140 mV for each unit of the gain through tap 0
-(0.206) and 185 mV for each unit through the cursor (0.156). The summer's gain is bound by its pole:
-gain times pole was about 8 GHz at ss for every summer sizing tried, with 82 % of the summer's
-capacitance in drain junctions, and is 9.1 GHz with the taps sized by weight (design notes, Tap
-tails by weight). The gain rows below come from the summer bench at each corner on commit 39f1e58.
+The pair lowers the pole at a cost of about 3 fF a side. Its ratio is highest at 0 °C at every
+corner, so it is held there, with mismatch, and ss at 100 °C gets what is left. The summer loses
+more than 1 dB at the swing of every tap at full scale in phase (summer_compression, in
+``signoff/pending``), but the lane's PRBS7 eye agrees with the linear model within 1.2 to 3.7 %.
 
-The termination's quarter is kept. A larger share of the pad swing raises the eye, but the delay
-line compresses it on the way to the later taps. At the quarter the line holds 1 dB only at ss and
-100 °C (line compression in the blocks table), and a larger share compresses it further. With the
-taps sized by weight, 0.33 and 0.30 train the second tap to its end stop (−31) at ss, also with that
-tap at 1.1 of the cursor's tail and with the cursor at code 19, where the quarter left it at −28
-with the logic of that time (design notes, Termination ratio against the line's range). The present
-adaptation trains it to −31 at ss at the quarter too (see Results).
+The termination's quarter is kept, because the delay line compresses a larger share on the way to
+the later taps (design notes, Termination ratio against the line's range).
 
 .. list-table::
    :header-rows: 1
@@ -446,16 +443,59 @@ adaptation trains it to −31 at ss at the quarter too (see Results).
      - 0.953
      - 0.988
      - line
-   * - cursor tap at full scale, in to summer
-     - 0.782
-     - 0.624
-     - 0.811
+   * - summer capacitance a side (fF)
+     - 24.2
+     - 23.7
+     - 25.0
      - summer
-   * - pad to summer through tap 0 at 1.3 of the cursor's tail (stretch row pad_gain_ss, 0.42)
-     - 0.255
-     - 0.206
-     - 0.269
+   * - summer resistance a side, pair included (ohm)
+     - 407
+     - 410
+     - 352
      - summer
+   * - summer pole (GHz)
+     - 16.2
+     - 16.4
+     - 18.0
+     - summer
+   * - gain-bandwidth for a tap of 90 tail fins (GHz, row summer_gbw_ss at ss, 9.1)
+     - 18.9
+     - 13.0
+     - 23.5
+     - summer
+   * - cursor (16 tail fins) at full scale, in to summer
+     - 0.208
+     - 0.141
+     - 0.232
+     - summer
+   * - pad to summer through tap 0 (216 tail fins; stretch row pad_gain_ss, 0.42)
+     - 0.663
+     - 0.454
+     - 0.750
+     - summer
+   * - pair's ratio at the corner's temperature
+     - 0.47
+     - 0.39
+     - 0.50
+     - summer
+
+The figures are from the summer bench at each corner on commit 508f8a2 (``signoff sim
+signoff/pufir.toml summer``), and the CI run named in the README runs the same deck on the same
+netlist.
+
+Eye against the summer's pole
+-----------------------------
+
+The plot below moves the summer's pole on the model at ss with its gain-bandwidth held at what the
+summer reaches (``make pole-sweep CORNER=ss`` on commit 48d008b, model, the ss block decks, each pole
+trained by the logic). The trained eye is 51.2 mV at the summer's own 16.1 GHz, and 58.3, 65.6, 73.6
+and 83.0 mV at 14, 12, 10 and 8 GHz, so the eye would choose a pole near 8 to 10 GHz, where the
+extra ISI still falls inside the taps' span. The pair cannot take the summer there: its ratio is
+held at 0 °C, with mismatch, under 0.6, and at ss and 100 °C that leaves 0.39. A ratio held flat over
+temperature would let the pole follow the eye. The model is linear and leaves out the summer's
+compression.
+
+.. image:: pole_sweep.png
 
 Logic
 -----

@@ -603,9 +603,10 @@ a fresh review of their own (W1 to W7), whose findings are listed beside the one
        8 GHz pole at the summer's gain-bandwidth gives a best eye of 41.4 mV against 28.8, and the
        taps' ranges bind too.
      - The pole chosen by the trained eye at ss, junctions as drawn, and tap sizes by their end stops.
-     - Open. Not begun in this revision. The ss training now reaches the end stop of w2, where the
-       reference weights put taps 0, 2 and 3 at full scale, so trained_end_stops stands in
-       ``signoff/pending`` with eye_height_ss and model_eye_height_ss.
+     - Met on the route of the second summer-gain change (findings X1 to X12 below): junctions as
+       drawn, a cross-coupled pair, and tap sizes by the reference eye. The lane's eye at ss is
+       50.5 mV and the model's 51.2 mV, with no trained code at an end stop at any corner (lane
+       benches on commit 508f8a2 and the CI run named in the README).
 
 Review of the second summer-gain change
 ---------------------------------------
@@ -633,82 +634,110 @@ not on the slice's netlists, so every figure in the failing cases below is a sta
        50 mV the summer needs at least 14.3, 13.1, 11.4 or 10.2 GHz at poles of 12, 10, 8 or 6 GHz.
      - Set the gain-bandwidth budget first (at least 13 GHz at ss for a 10 GHz pole) on the redrawn
        netlist, keep 12-fin bleeders and a small pair.
-     - Open.
+     - Answered differently. The 12-fin bleeders are kept and the pair is small, and the taps'
+       tails were moved by the reference eye with the sizes as variables, which raised the eye more
+       than the pole did. The summer's gain-bandwidth for a tap of 90 tail fins is 13.0 GHz at ss
+       (23.7 fF and a 16.4 GHz pole), and the lane's eye at ss is 50.5 mV against 50 (summer and lane
+       benches, commit 508f8a2 and the CI run named in the README). The 62 mV aim is not reached.
    * - X2
      - serious
      - A pair on a fixed tail has a ratio 1.41 times higher at 0 °C than at 100 °C, and a tail
        mirrored from one device pair moves by about 28 % for one sigma, so a 2-sigma seed nears 0.85.
      - Tail and reference from unit instances, a tail current that rises with temperature, and
        0.45 to 0.5 at ss and 100 °C so that the worst corner on a 3-sigma seed stays under 0.6.
-     - Open.
+     - Partly met. The tails are 18 unit devices a side and the pair four units a device, from one
+       mirror with 130 ohm between the pair's sources. The ratio, read with the pair's gates free and
+       held at their operating point, is at most 0.58, 0.54 and 0.53 over 30 seeds at 0 and 100 °C at
+       ss, tt and ff (summer_mismatch, row summer_cc_ratio_seeds). A tail rising with temperature was
+       tried and dropped (design notes, Pair tail rising with temperature), so the ratio at ss and
+       100 °C is 0.39, not 0.45.
    * - X3
      - serious
      - The pair compresses the summer by 1 dB at about 60 mV differential at the cold corners, and
        the linear model built from one-tap responses cannot see a compression of the sum.
      - A resistor between the pair's two sources, and the compression swept at 0 and 100 °C at ss
        and ff.
-     - Open.
+     - Open. 130 ohm between the pair's sources. summer_compression misses (2.7, 4.1 and 4.4 dB at
+       ss, tt and ff at 1.1 times every tap's full-scale swing in phase) and stands in
+       ``signoff/pending``; the lane's PRBS7 eye agrees with the linear model within 1.2 to 3.7 %.
    * - X4
      - moderate
      - A gain-bandwidth row of 9.1 GHz on the cursor's gain would pass a summer that gives 40 mV,
        and moves when fins leave the cursor.
      - Hold the summer to its capacitance a side (transresistance times pole), and say that
        summer_pole is retired.
-     - Open.
+     - Met. summer_gbw_ss gives the product for a tap of 90 tail fins (the cursor's gain scaled by
+       90 over its tail), so moving fins between taps leaves it alone, and the bench prints the
+       capacitance and resistance a side. summer_pole is retired, because the plan's 12 GHz was a
+       budget and the pole is chosen by the eye.
    * - X5
      - moderate
      - The summer's offset current grows with the pair and stronger bleeders, from about 18 to
        44 µA sigma at ss and 0 °C, past the trim's reach.
      - Size the summer trim for 5 sigma of the new offset current at the coldest corner.
-     - Open.
+     - Open. The trim sources have twice the fins, and the quads and the pair are units, but the
+       reach is 3.8 to 4.2 times the offset sigma over 30 seeds (row summer_trim_reach, in
+       ``signoff/pending``, with the switch sizes that would reach 4.9 and what they cost).
    * - X6
      - moderate
      - The junction rule speeds the delay cells, perhaps past the trim's two spare codes, and unequal
        taps load the four stages unequally under one code.
      - Recentre the cell, equalise the line nodes' load with dummy fins, and make the trim table
        once after the tap sizes.
-     - Open. The delay bench at commit 285fd04 (junction rule, old trim table) gives 28.82 ps at ss
-       and 29.95 ps at ff at the table's codes, 2.0 and 1.5 ps faster than before, so the cell needs
-       no recentring.
+     - Met. The cell needed no recentring (28.8 ps at ss with the rule and the old table). Dummy gate
+       fins beside taps 1, 3 and 4 (``tap_dummy``) left the four stages within 1.4 ps (``make
+       stage-delays`` on commit 16b8ce0, tails of 192, 32 and 152 fins, not run again on the final
+       tails), and the trim table was made again on the final taps (codes 5, 4 and 6 at tt, ss and ff).
    * - X7
      - moderate
      - The quad's drain-source voltage at the summer's lowest excursion and the bleeder's at its
        highest are not checked at the larger swing.
      - Add both at the largest PRBS7 swing.
-     - Open.
+     - Met as a print. The summer bench gives the quads' drain-source voltage at the low side and the
+       bleeders' at the high side at the largest swing (0.05 and 0.11 V at ss), and both feed
+       summer_compression.
    * - X8
      - moderate
      - Sizing taps by trial on transistors wastes runs, and a code just off its end stop leaves no
        room for dithering.
      - The reference program with the tails as variables at the same total current, at most 0.6 mW
        a tap, codes at most 28 of 31 at ss.
-     - Open. ``make tap-sizes`` (``pufir.tap_sizes``) runs the program with the tails as variables.
+     - Met. ``make tap-sizes`` runs the program with the tails as variables, and training on the
+       model with each tap's response scaled to its tail chose tails of 216, 16, 144, 8 and 8 fins at
+       the same total current. The trained codes at ss are 30, 21, -25, -3 and 5 (no end stop at any
+       corner). Tap 0 draws about 0.67 mW at tt, past the 0.6 mW the review suggested, which the
+       program showed worth about 4 % of eye.
    * - X9
      - minor
      - The junction rule does not fix the number of fingers, and odd fin counts cannot split evenly.
      - Fix fins per finger, and check every instance against the rule with a tested netlist check.
      - Met. A device of F fins is drawn as 2·ceil(F/16) fingers of at most eight fins (one finger
-       for a one-fin device), fingers differing by one fin where F does not divide. The rule is in
-       ``pufir.junctions``, and ``tests/test_junctions.py`` checks every device of the slice and
-       its benches against it.
+       for a one-fin device), fingers differing by one fin where F does not divide. A switch between
+       the two sides of a differential node may be one finger, with equal diffusions (the slicer's
+       equaliser). The rule is in ``pufir.junctions``, and ``tests/test_junctions.py`` checks every
+       device of the slice and its benches against it.
    * - X10
      - moderate
      - The taps' own output conductance is about a third of the summer's conductance and costs no
        capacitance to lower.
      - Measure the tap's output conductance against the quad's drain-source voltage, and move
        headroom from the lower pair or tail if either has more than 0.08 V.
-     - Open.
+     - Measured, not changed. At ss the taps load each side with about 0.46 to 0.49 mS against the
+       summer's 3.1 mS, so the lever is small, and the lower pair and tail keep only 0.045 to 0.07 V
+       above their 0.08 V.
    * - X11
      - minor
      - Stronger bleeders move the common-mode loop, whose phase margin is not printed.
      - Print it, or keep the 12-fin bleeders.
-     - Open.
+     - Met by keeping the 12-fin bleeders. The common-mode loop's phase margin is not printed.
    * - X12
      - minor
      - The forced-current sweep cannot fail while the ratio stays under 0.6 at the operating point.
      - Sweep on the worst mismatch seed with the common-mode loop closed, with a supply-ramp start at
        ss and 0 °C on that seed.
-     - Open.
+     - Partly met. The summer_mismatch bench reads the ratio on every seed at 0 and 100 °C with the
+       common-mode loop closed. The forced sweep runs on the nominal summer only, and no supply-ramp
+       start was run.
 
 Points worked and found holding: the bleeder figures, the gains (0.624 is the cursor's), the
 termination at a quarter, the pair's tail headroom (0.25 to 0.31 V), no lasting latch below a ratio
