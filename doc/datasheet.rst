@@ -487,8 +487,9 @@ Eye against the summer's pole
 -----------------------------
 
 The plot below moves the summer's pole on the model at ss with its gain-bandwidth held at what the
-summer reaches (``make pole-sweep CORNER=ss`` on commit 48d008b, model, the ss block decks, each pole
-trained by the logic). The trained eye is 51.2 mV at the summer's own 16.1 GHz, and 58.3, 65.6, 73.6
+summer reaches (``make pole-sweep CORNER=ss`` on commit 8ac2cdc, model, the ss block decks, each pole
+trained by the logic). The plot's 2.38 GHz is the product through the 16-fin cursor, 13.0 GHz for a
+tap of 90 tail fins. The trained eye is 51.2 mV at the summer's own 16.1 GHz, and 58.3, 65.6, 73.6
 and 83.0 mV at 14, 12, 10 and 8 GHz, so the eye would choose a pole near 8 to 10 GHz, where the
 extra ISI still falls inside the taps' span. The pair cannot take the summer there: its ratio is
 held at 0 °C, with mismatch, under 0.6, and at ss and 100 °C that leaves 0.39. A ratio held flat over
