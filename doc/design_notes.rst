@@ -557,6 +557,15 @@ Block deck cost
    the slicer deck are the largest left, and a further saving would have to come from a cheaper step
    from one weight code to the next.
 
+Lane at ff after the junction rule
+   With the junctions drawn by the rule the lane at ff found no operating point from either set of
+   starting values (trouble at iref), and with a starting value of 0.36 V on iref it stopped at
+   3.9 ns on too small a step at its 4 ps largest step, also with a 100 fF capacitor on iref, the
+   gear method or a smaller gmin (scratch runs of the lane deck at ff, commit 4ef6ea9). The second
+   try now starts iref at 0.36 V at ff, and the lane deck runs ff at a 2 ps largest step, which
+   reaches the end. The clock and deserialiser benches lost their first transient point at ff in the
+   same way and run with 1 Gohm on every node, and the lane's clock deck with 1 Tohm.
+
 Lane operating point at summer trim 0
    After the new LMS engine the training at ff ended with the summer trim at 0, and the lane's
    operating point at ff failed both from scratch and from the loops' starting values (time step too
@@ -1172,6 +1181,13 @@ Pair ratio on a seed past 0.6
    0 °C, read with the pair's gates held, was 0.51, and one of 30 mismatch seeds reached 0.601
    (summer_mismatch at ss). The worst seeds are those with the largest untrimmed offset, which
    unbalances the pair. 130 ohm between the sources keeps the worst seed under 0.6.
+
+Tap tails at the end stop
+   With the tails at 224, 16, 136, 8 and 8 fins the model at ss gave 52.7 mV but trained w2 to its
+   end stop (-31), and with 192, 32, 152, 8 and 8 it gave 45.9 mV (model bench at ss, commits
+   1666732 and a tree between 3207e11 and 4ef6ea9). The sign-sign training wanders by a few codes
+   from one sizing to the next, so tap 2 keeps a few codes of room: 216, 16, 144, 8 and 8 fins give
+   51.7 mV with w2 at -27, and the lane then trains w2 to -25.
 
 Weight DAC at code 0
    The ladder drivers' on-resistance left 1.2 mV at code 0. Doubled ladder resistors and 4-fin
