@@ -1176,6 +1176,12 @@ Summer offset past its trim
    of threshold mismatch. Four units a device took the sigma to 35 mV, still 2.8 sigma, and the trim
    sources now have twice the fins, for twice the reach, with the switches unchanged.
 
+Summer mismatch seed without an operating point
+   In the clean-clone CI run of commit 8ac2cdc one seed of the summer mismatch bench found no
+   operating point at ss and 0 °C (trouble at iref), though the same deck had run by hand. The deck
+   now carries 1 Gohm on every node, and a seed without an operating point runs again from iref at
+   0.36 V. The figures move in the fifth digit.
+
 Pair ratio on a seed past 0.6
    With 18 unit tails a side and 100 ohm between the pair's sources the nominal ratio at ss and
    0 °C, read with the pair's gates held, was 0.51, and one of 30 mismatch seeds reached 0.601

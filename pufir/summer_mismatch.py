@@ -63,7 +63,7 @@ def trim_levels(code):
     return levels
 
 
-def deck(corner, seed, sigma=None, trim=0):
+def deck(corner, seed, sigma=None, trim=0, iref_guess=0.33):
     """The summer with seed's draws on its load and taps (none for seed 0), every weight at code 0,
     four slicers as its load, and the line's common mode from the termination and one stage."""
     netlist = corner.netlist.read_text()
@@ -86,12 +86,13 @@ def deck(corner, seed, sigma=None, trim=0):
         load.replace(".subckt ffe_load_mm " + " ".join(load_ports),
                      ".subckt ffe_load_mm " + " ".join(load_ports + held), 1),
         "\n".join(taps),
-        ".option rshunt=1e12",
+        # 1 Gohm on every node: with 1 Tohm one seed at ss found no operating point at 0 C
+        ".option rshunt=1e9",
         ".options klu",
         "Vdd vdd 0 {vdd}",
         "Iref vdd iref {20u/rscale}",
         "Xbias iref nb_dly nb_tap nb_clk pb_sum vdd 0 bias",
-        ".nodeset v(iref)=0.33 v(nb_dly)=0.33 v(nb_tap)=0.33 v(nb_clk)=0.33 v(pb_sum)=0.38",
+        f".nodeset v(iref)={iref_guess} v(nb_dly)=0.33 v(nb_tap)=0.33 v(nb_clk)=0.33 v(pb_sum)=0.38",
         "",
         "* termination and one stage at trim code 5 for the line's common mode",
         "Xterm padp padn in0p in0n vtt vdd 0 rx_term",
@@ -222,7 +223,12 @@ def main():
     workdir = spice.work_dir(f"summer_mismatch_{corner.name}")
     seeds = {}
     for seed in SEEDS:
-        log = spice.run(deck(corner, seed), workdir, f"seed{seed}")
+        try:
+            log = spice.run(deck(corner, seed), workdir, f"seed{seed}")
+        except spice.SpiceError:
+            # the same deck from another starting value of the bias reference
+            print(f"seed {seed}: no operating point, run again from iref at 0.36 V", file=sys.stderr)
+            log = spice.run(deck(corner, seed, iref_guess=0.36), workdir, f"seed{seed}_again")
         seeds[seed] = seed_figures(figures(log))
         print(f"seed {seed}: " + "  ".join(f"{temperature} C ratio {values['ratio']:.3f} offset "
                                            f"{values['offset'] * 1e3:.2f} mV" for temperature, values in seeds[seed].items()),
