@@ -1177,7 +1177,7 @@ Summer offset past its trim
    sources now have twice the fins, for twice the reach, with the switches unchanged.
 
 Summer mismatch seed without an operating point
-   In the clean-clone CI run of commit 8ac2cdc one seed of the summer mismatch bench found no
+   In the clean-clone CI run of commit 48d008b one seed of the summer mismatch bench found no
    operating point at ss and 0 °C (trouble at iref), though the same deck had run by hand. The deck
    now carries 1 Gohm on every node, and a seed without an operating point runs again from iref at
    0.36 V. The figures move in the fifth digit.
