@@ -12,7 +12,7 @@ against a threshold, and a 1:4 deserialiser on each half brings their decisions 
 Every figure here is from the schematic (pre-layout SPICE subcircuits on the kit's predictive
 models, estimated wire loads of 0.15 fF a net) unless it says it comes from the model. Nothing
 analog is drawn on ASAP7. Unless a line says otherwise, a figure comes from the clean-clone CI run
-named in the README (``signoff run signoff/pufir.toml``, 2026-12-21, commit af65046).
+named in the README (``signoff run signoff/pufir.toml``, 2026-12-22, commit 923e65c).
 
 The junction areas of every device are those of its drawn arrangement. A device of F fins is drawn
 as 2·ceil(F/16) fingers of at most eight fins (a one-fin device as one finger), with shared source
@@ -117,78 +117,76 @@ model decides 10^6 bits of its own (see Error ratio under Margins).
      - 0
      - 0
    * - summer eye height
-     - 33.2 mV
-     - 27.5 mV
-     - 34.6 mV
+     - 72.4 mV
+     - 50.5 mV
+     - 78.1 mV
      - at least 50 mV at ss
    * - summer eye width
-     - 0.856 UI
-     - 0.843 UI
-     - 0.850 UI
+     - 0.848 UI
+     - 0.879 UI
+     - 0.872 UI
      - at least 0.45 UI at ss
    * - energy, clock buffers included
-     - 0.303 pJ/bit
-     - 0.329 pJ/bit
-     - 0.349 pJ/bit
+     - 0.325 pJ/bit
+     - 0.344 pJ/bit
+     - 0.378 pJ/bit
      - at most 1.6 pJ/bit at tt (stretch 1.0)
    * - model eye height against the transistors
-     - 0.40 %
-     - 0.09 %
-     - 0.26 %
+     - 1.35 %
+     - 1.22 %
+     - 3.74 %
      - at most 20 %
    * - model eye height, noise-free (model)
-     - 33.3 mV
-     - 27.5 mV
-     - 34.5 mV
+     - 73.4 mV
+     - 51.2 mV
+     - 75.1 mV
      - at least 50 mV at ss
    * - reference eye, linear program on the same responses (model)
-     - 35.6 mV
-     - 28.8 mV
-     - 35.6 mV
+     - 73.9 mV
+     - 53.6 mV
+     - 77.0 mV
      -
    * - trained eye over the reference eye (model)
-     - 0.937
-     - 0.956
-     - 0.970
+     - 0.993
+     - 0.955
+     - 0.976
      - at least 0.8 (project row)
    * - margin at an estimated 1e-12, 1 mV rms noise and 0.02 UI rms random jitter (model)
-     - 10.2 mV
-     - 7.3 mV
-     - 10.8 mV
+     - 28.2 mV
+     - 19.0 mV
+     - 30.7 mV
      - stretch, 20 mV
    * - sampling instant t_m on the pulse responses
-     - 399.7 ps
-     - 401.2 ps
-     - 397.2 ps
+     - 389.4 ps
+     - 391.4 ps
+     - 387.4 ps
      -
    * - clock path delay t_ck
-     - 33.1 ps
-     - 45.6 ps
-     - 25.8 ps
+     - 28.9 ps
+     - 39.4 ps
+     - 22.7 ps
      -
    * - trained weights w0 to w4
-     - 26, 21, −28, −14, 6
-     - 30, 21, −31, −22, 13
-     - 30, 21, −28, −17, 8
+     - 30, 21, −30, −1, 11
+     - 30, 21, −25, −3, 5
+     - 30, 21, −29, 12, 17
      -
    * - trained threshold, summer trim, slicer trims
-     - 6, 0, 1
-     - 4, 2, 2 (3 on sd1t)
-     - 4, 0, 0
+     - 11, 0, −1
+     - 8, 0, −1
+     - 11, 0, 0
      -
    * - delay trim code (from ``pufir/trim_table.csv``)
      - 5
-     - 3
+     - 4
      - 6
      -
 
-The lane figures come from the CI run of commit af65046, with the taps sized by their weights and the weight transfer
-driven through the line. The summer eye at ss is about half of the specification's 50 mV, and the
-model agrees. The best eye that the five weights allow on the ss pulse responses is 28.8 mV, so better
-codes cannot close the gap: the full-scale gain from pad to summer must rise (see the gain budget).
-The row stays open in ``signoff/pending``. With five equal taps the CI run of commit ceb9ef4 gave
-24.7, 21.2 and 20.8 mV, and the training at ff ended at 0.84 of the reference eye; it now ends at
-0.97 (design notes, Training at ff after the loop's compensation).
+The lane figures come from the CI run of commit 923e65c. The summer eye at ss meets the
+specification's 50 mV by 1.1 %, short of the 25 % that the design aims at, and the model agrees
+within 1.2 %. The gain budget gives the three changes that raised it from 27.5 mV, and the eye
+against the summer's pole shows what a lower pole would give. Every trained code is off its end
+stop at every corner, and the training ends at 0.955 to 0.993 of the reference eye.
 
 The eye plots below are drawn (``python -m pufir.plots eye``) from the lane's own run folders in the
 CI run.
@@ -216,14 +214,14 @@ folder and environment, because ``signoff sim`` empties its folder). The figures
      - ff
      - Bench
    * - stage delay at the corner's code
-     - 31.55 ps
-     - 30.83 ps
-     - 31.40 ps
+     - 30.74 ps
+     - 30.81 ps
+     - 30.91 ps
      - delay (limit 27.25 to 35.25 ps)
    * - delay over the 16 trim codes (by hand)
-     - 25.0 to 44.6 ps
-     - 27.6 to 43.9 ps
-     - 22.3 to 45.0 ps
+     - 24.2 to 43.8 ps
+     - 26.4 to 42.8 ps
+     - 21.8 to 44.5 ps
      - ``python -m pufir.trim_table``
    * - stage gain, lowest and highest at 0 and 100 °C
      - 0.978, 0.984
@@ -231,9 +229,9 @@ folder and environment, because ``signoff sim`` empties its folder). The figures
      - 0.988, 0.998
      - line
    * - stage loss at 8 GHz, worst
+     - 1.72 dB
      - 1.84 dB
-     - 1.99 dB
-     - 1.67 dB
+     - 1.59 dB
      - line (limit 2 dB)
    * - line compression from in0 to in4 at 1.1 times a quarter of ±200 mV on the pads, 0 °C
      - 2.48 dB
@@ -256,9 +254,9 @@ folder and environment, because ``signoff sim`` empties its folder). The figures
      - 0.0151
      - line_mismatch (limit 0.8, open)
    * - line ripple at the end of a hold, worst node and seed
-     - 0.031 mV
+     - 0.030 mV
      - 0.0003 mV
-     - 0.043 mV
+     - 0.041 mV
      - line_mismatch (limit 0.5 mV, project row)
    * - gain loop crossover and phase margin without mismatch
      - 58 MHz, 88°
@@ -266,9 +264,9 @@ folder and environment, because ``signoff sim`` empties its folder). The figures
      - 128 MHz, 86°
      - line_mismatch
    * - gain loop phase margin, worst loop that crosses over, without mismatch and on three seeds
-     - 82.3°
-     - 90.4°
-     - 65.2°
+     - 83.1°
+     - 90.5°
+     - 67.6°
      - line_mismatch (limit 45°, project row)
    * - gain loops at a rail, of 16 (four stages, without mismatch and on three seeds)
      - 4
@@ -280,35 +278,65 @@ folder and environment, because ``signoff sim`` empties its folder). The figures
      - 688 ns, 1.54 µs
      - 163 ns, 218 ns
      - ``python -m pufir.gain_loop --start``
-   * - cursor tap gain at full scale
-     - 0.782
-     - 0.624
-     - 0.811
+   * - cursor tap (16 tail fins) gain at full scale
+     - 0.208
+     - 0.141
+     - 0.232
      - summer
    * - summer pole, four slicers as the load
-     - 17.0 GHz
-     - 14.6 GHz
-     - 20.7 GHz
-     - summer (limit 12 GHz)
+     - 16.2 GHz
+     - 16.4 GHz
+     - 18.0 GHz
+     - summer
+   * - summer gain-bandwidth for a tap of 90 tail fins, capacitance a side
+     - 18.9 GHz, 24.2 fF
+     - 13.0 GHz, 23.7 fF
+     - 23.5 GHz, 25.0 fF
+     - summer (limit 9.1 GHz at ss, project row)
+   * - cross-coupled pair's ratio at 0 and 100 °C, nominal
+     - 0.51, 0.37
+     - 0.51, 0.39
+     - 0.50, 0.34
+     - summer (limit 0.6, project rows)
+   * - the pair's ratio, worst of 30 mismatch seeds at 0 and 100 °C
+     - 0.54
+     - 0.58
+     - 0.53
+     - summer_mismatch (limit 0.6, project row)
+   * - summer offset sigma over 30 seeds, trim reach and their ratio
+     - 29.2 mV, 117 mV, 4.00
+     - 30.7 mV, 118 mV, 3.83
+     - 27.6 mV, 116 mV, 4.19
+     - summer_mismatch (ratio at least 5, project row, open)
+   * - summer compression at the swing of every tap at full scale in phase
+     - 4.07 dB
+     - 2.67 dB
+     - 4.39 dB
+     - summer (limit 1 dB, project row, open)
+   * - tail at midscale and lower pair at full scale, lowest at 0 and 100 °C
+     - 0.130 V, 0.140 V
+     - 0.103 V, 0.134 V
+     - 0.156 V, 0.143 V
+     - summer (limit 0.08 V each, project rows)
    * - summer common mode, lowest with every tap swinging
-     - 0.513 V
-     - 0.482 V
-     - 0.542 V
+     - 0.502 V
+     - 0.468 V
+     - 0.533 V
      - summer (limit 0.45 V)
    * - tap tail voltage, lowest of the five taps, every weight DAC at midscale
-     - 0.134 V
-     - 0.111 V
-     - 0.159 V
+     - 0.131 V
+     - 0.109 V
+     - 0.156 V
      - summer (limit 0.08 V, project row)
    * - tap transfer against linear, worst of three codes, two amplitudes, 0 and 100 °C
-     - 0.50 dB
-     - 0.50 dB
-     - 0.46 dB
+     - 0.43 dB
+     - 0.42 dB
+     - 0.40 dB
      - tap_transfer (limit 1 dB)
    * - input and output capacitance change with the sign
-     - 0.00094 %, 0 %
-     - 0.0010 %, 0.0002 %
-     - 0.0021 %, 0.0013 %
+     - 0.00019 %, 0 %
+     - 0.00019 %, 0.00014 %
+     - 0.00035 %, 0.00016 %
      - tap (limit 2 %)
    * - return loss to 8 GHz, worst of rscale 0.85 and 1.15
      - 14.0 dB
@@ -317,23 +345,23 @@ folder and environment, because ``signoff sim`` empties its folder). The figures
      - rl (limit 10 dB)
    * - slicer offset after trim, 32 seeds (see below)
      - 1.03 mV
-     - 0.84 mV
+     - 1.03 mV
      - 1.22 mV
      - slicer (limit 8 mV)
    * - slicer raw offset sigma, trim step and trim reach
-     - 38.2 mV, 2.08 mV, ±263 mV
-     - 36.3 mV, 1.93 mV, ±244 mV
-     - 39.6 mV, 2.25 mV, ±284 mV
+     - 39.0 mV, 2.18 mV, ±275 mV
+     - 38.2 mV, 2.07 mV, ±263 mV
+     - 44.7 mV, 2.30 mV, ±291 mV
      - slicer
    * - slicer trim reach over raw sigma
+     - 7.04
      - 6.87
-     - 6.72
-     - 7.18
+     - 6.50
      - slicer (project row, at least 5)
    * - ck0 duty cycle
-     - 51.16 %
-     - 51.27 %
-     - 51.21 %
+     - 51.06 %
+     - 50.99 %
+     - 51.07 %
      - clock (limit 48 to 52 %)
    * - deserialiser errors on a 2 mV input, 80 bits
      - 0
@@ -341,14 +369,14 @@ folder and environment, because ``signoff sim`` empties its folder). The figures
      - 0
      - des
    * - nibble delay after ck2g falls
-     - 45.2 to 49.8 ps
-     - 62.2 to 69.1 ps
-     - 34.4 to 37.7 ps
+     - 42.5 to 46.6 ps
+     - 58.8 to 65.0 ps
+     - 32.5 to 35.5 ps
      - des
    * - divider settling from the worst start state
-     - 2.08 cycles
-     - 2.28 cycles
-     - 1.97 cycles
+     - 2.06 cycles
+     - 2.23 cycles
+     - 1.95 cycles
      - divider (limit 8 cycles)
 
 The line's compression comes from one run of ``signoff sim signoff/pufir.toml line --corner tt``
@@ -358,16 +386,12 @@ the line's gain from in0 to in4 over that step with its small-signal gain at 100
 line compresses by 2.04 dB at tt. It stays within 1 dB of its small-signal gain only at ss and
 100 °C, and it compresses most at ff and 0 °C.
 
-The summer's lowest common mode comes from ``signoff sim signoff/pufir.toml summer --corner tt``
-(then ss and ff) on commit 9241a20, whose bench drives every tap with the termination's share of the
-pads' swing.
+The summer rows come from the CI run of commit 923e65c, whose summer bench drives every tap with the
+termination's share of the pads' swing, and the pair's seeds and the summer's offset from the summer
+mismatch bench in the same run (30 seeds at 0 and 100 °C, each seed's ratio read from the summer's
+admittance with the pair's gates free and held at their operating point).
 
-The line mismatch figures come from the CI run of commit af65046. ``signoff sim signoff/pufir.toml
-line_mismatch`` at each corner on commit 47220b6 gave the same but for the line ripple (0.032, 0.0004
-and 0.046 mV), as did the same bench on commit 39f1e58 with the taps sized by weight. The summer, tap
-and tap_transfer rows come from the CI run of commit af65046 (on commit 39f1e58, ``signoff sim
-signoff/pufir.toml tap --corner tt`` and the same at ss and ff gave a capacitance change of 0.012 %
-and 0.0056 % at tt, 0 % for the output at ss and 0.0002 % at ff). The bench steps in0 by ±50 mV and reads each level over the
+The line, line mismatch, tap and tap_transfer rows come from the CI run of commit 923e65c. The bench steps in0 by ±50 mV and reads each level over the
 last 50 ps of a 600 ps hold. The gain loop figures come from the line mismatch bench itself
 (``signoff sim signoff/pufir.toml line_mismatch`` at each corner on commit 4e07ca4, in CI since then),
 which opens each stage's loop at vctl in an AC run of its own, on its line without mismatch and on
@@ -376,9 +400,7 @@ amplifier sits within 25 mV of a rail is counted as railed, and every railed loo
 seed. The start from 0 V is the time the sequencer must wait after power-up, 2 µs with some
 margin (see Gain loop crossover against the chain's lag in the design notes).
 
-The slicer rows come from the schematic in the CI run of commit af65046, as they did in their own
-runs, ``signoff sim signoff/pufir.toml slicer --corner tt`` (then ss and ff) at commit 4bd2580, with
-the 8-bit trim. Each of 32 fixed seeds has
+The slicer rows come from the schematic in the CI run of commit 923e65c, with the 8-bit trim. Each of 32 fixed seeds has
 its own slicer (its trim DAC included) and threshold DAC with a threshold shift on every transistor.
 The input sits at the summer's own common mode, which the bench reads from an operating point of the
 summer as it is wired in the slice, with every weight at code 0 where offset calibration sets the
@@ -399,10 +421,10 @@ at tt, ss and ff, against a mean step of 2.01, 1.67 and 2.36 mV, on the function
 input at 0.53 V (``signoff sim signoff/pufir.toml slicer_func`` at each corner, commit 81d292f,
 and the same at tt on commit 4bd2580).
 
-The tap tail row comes from the CI run of commit af65046 (0.136, 0.113 and 0.160 V with five equal taps, ``signoff sim
-signoff/pufir.toml summer`` at each corner on commit 0ad3fbc). The bench ends with an operating point at code 0 on every weight DAC,
-where both lower-pair gates sit at 0.65 of the supply and the tail is at its lowest, and at ss and
-0 °C the tail is 0.106 V.
+The tap tail rows come from the CI run of commit 923e65c. The bench ends with operating points at
+code 0 on every weight DAC, where both lower-pair gates sit at 0.65 of the supply and the tail is at
+its lowest, at the corner's temperature and at 0 and 100 °C, and at full scale of either sign for the
+lower pairs.
 
 Gain budget
 -----------
@@ -996,10 +1018,12 @@ but not the drawn shapes of the GDS. The row stands in ``signoff/pending``.
 Energy
 ------
 
-The lane measures 0.303 pJ/bit at tt (4.8 mW at 16 Gb/s), from the supply current over the 127
+The lane measures 0.325 pJ/bit at tt (5.2 mW at 16 Gb/s), from the supply current over the 127
 compared bits, with the bias reference drawn from the same supply. That is a fifth of the
 specification's 1.6 pJ/bit and meets the 1.0 pJ/bit stretch row. The largest parts are the four delay
-stages (0.69 mW each at tt, line bench) and the five taps (289 µW each at tt, summer bench).
+stages (0.69 mW each at tt, line bench) and the five taps, whose tails add up to 392 fins at about
+3.2 µW a fin at tt (51 µW in the 16-fin cursor, summer bench), 1.25 mW together. The cross-coupled
+pair draws about 0.2 mW a side at ss.
 
 Planted faults
 --------------
@@ -1015,32 +1039,29 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
      - Row that must fail
    * - ``lms_error_sign``
      - the sign-sign LMS update takes the error's sign inverted
-     - logic_failures (logic bench): five of the nine cases fail in the CI run, and six of the
-       twelve on a patched copy of commit d0714cb
+     - logic_failures (logic bench): eight of the twelve cases fail in the CI run
    * - ``summer_load_half``
      - the summer load resistors at 500 Ω for 1 kΩ
-     - trained_end_stops (model bench): w2 trains to −31 at tt and ss and to −23 at ff, where the
-       clean slice gives −30, −29 and −26, and the model's eye falls to 31.1, 23.6 and 30.0 mV
-       (model bench on a patched copy of commit 39f1e58). With five equal taps it was not caught
-       (w2 at −18, −24 and −23 in the CI run)
+     - model_eye_height_ss (model bench): the summer's gain falls and the model's eye at ss is
+       46.4 mV against 50 in the CI run, where the clean slice gives 51.2 mV. From the CI run of
+       commit af65046 until the taps were sized by the reference eye it was a listed miss, because
+       its row then, trained_end_stops, missed on the clean slice too
    * - ``wdac_bits_swapped``
      - the weight DAC's code buffers of bits 2 and 4 take each other's code bit, so codes 8 to 11
        give less weight than codes 4 to 7 (0.34 to 0.47 of full scale against 0.65 to 0.75 at ss)
      - tap_weight_monotonic (tap bench): the tap's weight steps down at codes 8, 16 and 24, 3
-       magnitudes against 0 (tap bench on a patched copy of commit 767fc20 at tt). It was caught by
-       trained_eye_ratio until the sequencer started the sampled tap at half the cursor's code,
-       after which training passed the weak codes (0.873 at ss, design notes, Weight-DAC fault
-       Swapped weight DAC bits no longer caught)
+       magnitudes against 0 at every corner in the CI run. It was caught by trained_eye_ratio until
+       the sequencer started the sampled tap at half the cursor's code, after which training passed
+       the weak codes (0.873 at ss, design notes, Swapped weight DAC bits no longer caught)
    * - ``logic_floorplan_small``
      - the logic's core utilisation typed as 75 % for 45 %
-     - flow_floorplan_density (flow bench): 0.87 against 0.60 in the CI run, so the bench stops
-       before placement, after 2.7 CPU-minutes (flow bench on a patched copy of commit 13fc8a3)
+     - flow_floorplan_density (flow bench): 0.88 against 0.60 in the CI run, so the bench stops
+       before placement
    * - ``quad_fins``
-     - one device of every tap's quad with 8 fins more than its three partners (22 against 14 in
-       the cursor, which the tap bench measures)
-     - tap_cin_change (tap bench): the input capacitance then changes by 4.10, 3.47 and 4.46 % with
-       the weight's sign at tt, ss and ff, against 2 % (tap bench on a patched copy of commit
-       16b8ce0, with the taps sized by the reference eye)
+     - one unit of one device of every tap's quad with 8 fins more than the other three units (10
+       against 2 in the cursor, which the tap bench measures, so that device has 16 fins against 8)
+     - tap_cin_change (tap bench): the input capacitance then changes by 3.77, 2.52 and 5.01 % with
+       the weight's sign at tt, ss and ff in the CI run, against 2 %
 
 Crossed corners
 ---------------
@@ -1094,26 +1115,34 @@ decks are rerun by ``pufir.wire_loads`` from the deck that signoff composed, wit
 changed. Each is also rerun unchanged, and a rerun that does not give signoff's own figure is noted
 under the table. The run is on the schematic. The design aims every binding row at 25 % margin at
 its worst corner. The table comes from the commits that it names, before the logic's engines took
-the gearbox's words a word cycle later and before its taps voted on eight bits a word, and was not
-run again after those changes. The CI run's own
-figures are in Results.
+the gearbox's words a word cycle later, before its taps voted on eight bits a word, and before the
+junctions were drawn as shared diffusions, the summer gained its cross-coupled pair and the taps
+were sized by the reference eye. It was not run again after those changes. The CI run's own figures
+are in Results, and the rows under 25 % in that run follow the table.
 
 .. include:: margins.rst
 
-Rows under 25 % at their worst corner, with the wire loads as specified:
+Rows under 25 % at their worst corner, with the wire loads as specified, in the CI run of commit
+923e65c:
 
+- eye_height_ss is 50.5 mV at ss against 50 mV (1.1 %) and model_eye_height_ss 51.2 mV (2.3 %).
+  The gain budget gives what holds the eye at ss, and the eye against the pole what a lower pole
+  would give.
 - stage_gain_low and stage_gain_high bound one window, 0.95 to 1.0. The replica loop holds the
   stage gain between 0.953 (ss, 100 °C) and 0.998 (ff, 100 °C), a spread of 90 % of the window,
   so no centring leaves 25 % at both ends. A tighter window needs the gain loop to cancel its own
   offset (see line_gain_mismatch in the design notes).
-- stage_loss is 1.99 dB at ss against 2 dB. The line bench holds trim code 5 at every corner, while
-  the slice runs ss at code 3, where the trim table gives 1.74 dB. The loss and the delay both come
-  from the cells' load capacitance, so a lower loss at the same delay needs more current.
-- summer_common_mode is 0.477 V at ss against 0.45 V. The common-mode loop's reference is 0.75 of
+- stage_loss is 1.84 dB at ss against 2 dB (8 %). The line bench holds trim code 5 at every corner,
+  while the slice runs ss at code 4. The loss and the delay both come from the cells' load
+  capacitance, so a lower loss at the same delay needs more current.
+- tap_delay is 30.9 ps at ff, 12 % inside its window at either end, which is as centred as the
+  window allows about T/2.
+- summer_common_mode is 0.468 V at ss against 0.45 V. The common-mode loop's reference is 0.75 of
   the supply, and a higher summer common mode would leave the bleeders and the quads less headroom.
-- trained_eye_ratio is 0.936 at ss against 0.8. The search's steps and passes set it, and it is a
-  ratio to the best eye, so it cannot exceed 1.
-- summer_pole is 15.0 GHz at ss against 12 GHz, 25 %.
+- summer_cc_ratio_seeds is 0.583 at ss against 0.6 (3 %), and the nominal ratio at 0 °C 0.51
+  (15 %). The pair is made as strong as the worst seed allows, because its strength raises the eye.
+- clock_duty is 51.07 % at ff, 1.8 % of its value inside the 52 % limit and 0.93 points from it.
+- trained_eye_ratio is 0.955 at ss against 0.8. It is a ratio to the best eye, so it cannot exceed 1.
 
 With the wire loads doubled, these rows miss:
 
@@ -1127,8 +1156,9 @@ With the wire loads doubled, these rows miss:
   1.74 dB on the delay bench, and the model at ss trains with no end stop, but the line bench still
   holds code 5.
 
-Two more rows keep less margin with the loads doubled: trained_eye_ratio falls to 0.821 at tt (3 %)
-and the summer pole to 14.3 GHz at ss (19 %). Every row missed here stands in ``signoff/pending``. The model's margin at an estimated 1e-12
+Two more rows kept less margin with the loads doubled in that older run: trained_eye_ratio fell to
+0.821 at tt (3 %) and the summer pole, a row since retired, to 14.3 GHz at ss. Every row missed here
+stands in ``signoff/pending``. The model's margin at an estimated 1e-12
 (1 mV rms noise and 0.02 UI rms random jitter) is scanned over the sampling instant below, from the
 model bench at each corner in the CI run named in the README.
 

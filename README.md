@@ -15,30 +15,34 @@ pufir is a 16 Gb/s NRZ receiver slice for the host side of an optical-module ret
 
 ## Results
 
-Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads) unless it says it comes from the model. They come from the `signoff run` in `.ci/run` on a clean clone of commit af65046 on 2026-12-21, which took 31.8 minutes (1910 s) of wall time on 8 cores and 123.1 CPU-minutes for the whole of `.ci/run`, within the 150 CPU-minutes that a 2-core machine allows in CI's 120 minutes. Every bench simulates the decks it reads in its own folder, and the fault runs read nothing of the main run. The flow bench took 31.1 CPU-minutes in its steps, 24.9 of them in the detailed router, for a logic of 6,320 synthesised cells. The wall time is set by the flow, whose detailed router ran on two threads for 13.0 minutes. The run ended SIGNOFF OPEN: every row was met or stood in `signoff/pending`, and four of the five planted faults were caught (the logic, the layout, the weight DAC and the tap's quad); the summer-load fault is the listed miss, because the row that caught it, trained_end_stops, now misses at ss on the clean slice. Runs use fixed seeds, so a rerun of the same sources gives the same figures. At each corner the logic trains on the model built from that corner's block decks, and the lane then compares 127 PRBS7 bits after 32 settling bits through the transistor slice with the trained codes, which proves no low error rate; the model decides 10^6 bits of its own at each corner. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
+Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads) unless it says it comes from the model. They come from the `signoff run` in `.ci/run` on a clean clone of commit 923e65c on 2026-12-22, which took 18.3 minutes (1096 s) of wall time on 8 cores and 87.3 CPU-minutes for the whole of `.ci/run`, within the 150 CPU-minutes that a 2-core machine allows in CI's 120 minutes. Every bench simulates the decks it reads in its own folder, and the fault runs read nothing of the main run. The flow bench took 20.0 CPU-minutes in its steps, 16.1 of them in the detailed router, for a logic of 6,320 synthesised cells. The wall time is set by the flow, whose detailed router ran on two threads for 8.6 minutes. The run ended SIGNOFF OPEN: every row was met or stood in `signoff/pending`, and all five planted faults were caught. Runs use fixed seeds, so a rerun of the same sources gives the same figures. At each corner the logic trains on the model built from that corner's block decks, and the lane then compares 127 PRBS7 bits after 32 settling bits through the transistor slice with the trained codes, which proves no low error rate; the model decides 10^6 bits of its own at each corner. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | PRBS7 errors at the deserialiser outputs, transistor lane, trained codes | 0 | 0 | 0 | 0 | lane |
 | Bits compared | 127 | 127 | 127 | at least 127 | lane |
-| Summer eye height | 33.2 mV | 27.5 mV | 34.6 mV | at least 50 mV at ss | lane |
-| Summer eye width | 0.86 UI | 0.84 UI | 0.85 UI | at least 0.45 UI at ss | lane |
-| Energy, clock buffers included | 0.30 pJ/bit | 0.33 pJ/bit | 0.35 pJ/bit | at most 1.6 pJ/bit at tt (stretch 1.0) | lane |
-| Model eye height against the transistors | 0.40 % | 0.09 % | 0.26 % | at most 20 % | lane |
-| Model eye height, noise-free | 33.3 mV | 27.5 mV | 34.5 mV | at least 50 mV at ss | model |
-| Trained eye over the best eye the weights allow (model) | 0.937 | 0.956 | 0.970 | at least 0.8 (project row) | model |
-| Trained codes at an end stop (model) | 0 | 1 (w2 at −31) | 0 | 0 (project row) | model |
-| Model margin at an estimated 1e-12 (1 mV rms noise, 0.02 UI rms jitter) | 10.2 mV | 7.3 mV | 10.8 mV | stretch, 20 mV | model |
+| Summer eye height | 72.4 mV | 50.5 mV | 78.1 mV | at least 50 mV at ss | lane |
+| Summer eye width | 0.85 UI | 0.88 UI | 0.87 UI | at least 0.45 UI at ss | lane |
+| Energy, clock buffers included | 0.32 pJ/bit | 0.34 pJ/bit | 0.38 pJ/bit | at most 1.6 pJ/bit at tt (stretch 1.0) | lane |
+| Model eye height against the transistors | 1.35 % | 1.22 % | 3.74 % | at most 20 % | lane |
+| Model eye height, noise-free | 73.4 mV | 51.2 mV | 75.1 mV | at least 50 mV at ss | model |
+| Trained eye over the best eye the weights allow (model) | 0.993 | 0.955 | 0.976 | at least 0.8 (project row) | model |
+| Trained codes at an end stop (model) | 0 | 0 | 0 | 0 (project row) | model |
+| Model margin at an estimated 1e-12 (1 mV rms noise, 0.02 UI rms jitter) | 28.2 mV | 19.0 mV | 30.7 mV | stretch, 20 mV | model |
 | Model bit-by-bit run, same noise and jitter: errors in 10^6 PRBS7 bits | 0 | 0 | 0 | printed, rate under 3e-6 at 95 % | model |
-| Tap delay at the corner's trim code | 31.55 ps | 30.83 ps | 31.40 ps | 27.25 to 35.25 ps | delay |
-| Cin and Cout change with the sign, level from a real delay stage | 0.0009 %, 0 % | 0.0010 %, 0.0002 % | 0.0021 %, 0.0013 % | at most 2 % | tap |
+| Summer gain-bandwidth for a tap of 90 tail fins, capacitance a side | 18.9 GHz, 24.2 fF | 13.0 GHz, 23.7 fF | 23.5 GHz, 25.0 fF | at least 9.1 GHz at ss (project row) | summer |
+| Cross-coupled pair's ratio, worst of 0 and 100 °C, nominal and 30 mismatch seeds | 0.51, 0.54 | 0.51, 0.58 | 0.50, 0.53 | at most 0.6 (project rows) | summer, summer_mismatch |
+| Summer trim reach over the offset sigma of 30 mismatch seeds | 4.00 | 3.83 | 4.19 | at least 5 (project row) | summer_mismatch |
+| Summer compression at the swing of every tap at full scale in phase | 4.07 dB | 2.67 dB | 4.39 dB | at most 1 dB (project row) | summer |
+| Tap delay at the corner's trim code | 30.74 ps | 30.81 ps | 30.91 ps | 27.25 to 35.25 ps | delay |
+| Cin and Cout change with the sign, level from a real delay stage | 0.0002 %, 0 % | 0.0002 %, 0.0001 % | 0.0004 %, 0.0002 % | at most 2 % | tap |
 | Weight magnitudes not above the one below | 0 | 0 | 0 | 0 (project row) | tap |
 | Return loss to 8 GHz, worst of rscale 0.85 and 1.15 | 14.0 dB | 13.0 dB | 15.2 dB | at least 10 dB | rl |
-| Slicer offset after trim, 32 mismatch seeds, searched within ±24 mV | 1.03 mV | 0.84 mV | 1.22 mV | at most 8 mV | slicer |
-| Slicer trim reach over raw offset sigma (every seed counted) | 6.87 | 6.72 | 7.18 | at least 5 (project row) | slicer |
+| Slicer offset after trim, 32 mismatch seeds, searched within ±24 mV | 1.03 mV | 1.03 mV | 1.22 mV | at most 8 mV | slicer |
+| Slicer trim reach over raw offset sigma (every seed counted) | 7.04 | 6.87 | 6.50 | at least 5 (project row) | slicer |
 | Line offset at in4 and worst tap input, 3 mismatch seeds | 1.1, 6.2 mV | 2.8, 10.4 mV | 1.0, 5.2 mV | at most 15 mV each | line_mismatch |
-| Line gain in0 to in4, worst of 3 mismatch seeds | 0.0042 | 0.0002 | 0.0151 | at least 0.8 | line_mismatch |
-| Gain loops: worst phase margin, loops at a rail of 16 | 82.3°, 4 | 90.4°, 9 | 65.2°, 4 | at least 45°, 0 (project rows) | line_mismatch |
+| Line gain in0 to in4, worst of 3 mismatch seeds | 0.0042 | 0.0002 | 0.015 | at least 0.8 | line_mismatch |
+| Gain loops: worst phase margin, loops at a rail of 16 | 83.1°, 4 | 90.5°, 9 | 67.6°, 4 | at least 45°, 0 (project rows) | line_mismatch |
 | Logic bench: failed cases, cases, unknown outputs after reset | 0, 12, 0 | | | 0, at least 3, 0 | logic |
 
 The logic is placed and routed by the kit's stock OpenROAD flow on asap7 (the flow bench, `python3 -m pufir.flow`), and its figures come from the routed layout with the parasitics extracted from it, timed at each corner of the kit's Liberty with a 5 % derate early and late.
@@ -51,7 +55,7 @@ The logic is placed and routed by the kit's stock OpenROAD flow on asap7 (the fl
 | Setup and hold slack, fast corner (FF, 0.77 V, 0 °C) | 179.21 ps, 24.27 ps | at least 0 each |
 | Cells from synthesis | 6,320 | aim 8,270 (stretch) |
 
-The lane carries PRBS7 without errors at every corner on the codes that the logic found on the model. The adaptation now serves one tap a word in turn, which cut the logic from 9,060 to 6,320 synthesised cells and the detailed router from 59.9 to 24.9 CPU-minutes, and it trains nearer the best eye that the weights allow (0.956 of it at ss against 0.871 before). The summer eye at ss is 27.5 mV against the specification's 50 mV, and the best eye there is 28.8 mV, so the gap is the slice's gain from pad to summer (0.206 at ss through tap 0 against the 0.42 it needs), not the training. At ss the best weights put taps 0, 2 and 3 at full scale, so the training now takes w2 to its end stop there, and the summer-load fault, which that row caught, is listed as a miss until the taps' sizes follow their end stops. The line's gain under mismatch stays open, with 4 to 9 of the 16 gain loops at a rail on the mismatch seeds. These are explained in `signoff/pending`, `doc/datasheet.rst` and `doc/design_notes.rst`. The flow's `make lvs` cannot run on asap7, so an equivalence proof of the routed netlist stands in for it (`signoff/pending`). With every wire load doubled in place of a layout (`make wire-loads`, outside CI, before the present taps and logic), the deserialiser loses bits at ss and the delay stage's loss at ss passes 2 dB. The datasheet's margin table gives every row's margin both ways.
+The lane carries PRBS7 without errors at every corner on the codes that the logic found on the model, and the summer eye at ss is 50.5 mV against the specification's 50 mV (27.5 mV before), with 1.1 % of margin against the 25 % that the design aims at. Three changes raised it: junction areas as drawn, with shared diffusions, on every device; a cross-coupled pair across the summer, held to a ratio of at most 0.6 at 0 °C on 30 mismatch seeds, which leaves 0.39 at ss and 100 °C; and the taps' tails chosen by the reference eye with the sizes as variables, then by training on the model (216, 16, 144, 8 and 8 fins at the same total current). On the model the eye at ss would rise to 66 and 83 mV with the summer's pole at 12 and 8 GHz at its present gain-bandwidth (`make pole-sweep`), but the pair's ratio at 0 °C holds the pole at 16 GHz. No trained code sits at an end stop, and the summer-load fault is caught again by model_eye_height_ss. The summer's offset trim reaches only 3.8 to 4.2 times the offset sigma over 30 mismatch seeds, the summer compresses more than 1 dB at the swing of every tap at full scale in phase, and the line's gain under mismatch stays open, with 4 to 9 of the 16 gain loops at a rail on the mismatch seeds. These are explained in `signoff/pending`, `doc/datasheet.rst` and `doc/design_notes.rst`. The flow's `make lvs` cannot run on asap7, so an equivalence proof of the routed netlist stands in for it (`signoff/pending`). With every wire load doubled in place of a layout (`make wire-loads`, outside CI, before the present taps, summer and logic), the deserialiser lost bits at ss and the delay stage's loss at ss passed 2 dB; that table was not run again on this code.
 
 ![Summer eye at ss](doc/eye_ss.png)
 
