@@ -122,6 +122,20 @@ def summer_pole(corner, workdir):
     return single_pole(data["time"], data["gain"])
 
 
+def corner_front_end(name, inputs, out):
+    """The corner's front end from its own block decks and the summer's one-pole fit, in folders of out.
+
+    Returns (front end, gains, reference eye, pattern, g0, p0)."""
+    corner = composed_corner(name, inputs, out / "inputs")
+    for folder in ("front_end", "summer_ac"):
+        (out / folder).mkdir(exist_ok=True)
+    bits = prbs.prbs7(lane.SETTLE_BITS + lane.COMPARED_BITS + lane.TAIL_BITS + 8)
+    pattern = bits[lane.SETTLE_BITS:lane.SETTLE_BITS + lane.COMPARED_BITS]
+    front, gains, reference = lane.front_end(corner, out / "front_end", pattern)
+    gain, pole = summer_pole(blocks.shared_corner(corner, out / "summer_ac"), out / "summer_ac")
+    return front, gains, reference, pattern, gain, pole
+
+
 def sweep_point(front, gains, pattern, gain, pole, new_pole, bandwidth):
     """Reference and trained eye of the front end with its summer's pole moved to new_pole."""
     from pufir.train import train
@@ -175,13 +189,7 @@ def main(argv=None):
     out = (args.out or ROOT / "build" / "pole_sweep" / args.corner).resolve()
     out.mkdir(parents=True, exist_ok=True)
 
-    corner = composed_corner(args.corner, args.inputs, out / "inputs")
-    for folder in ("front_end", "summer_ac"):
-        (out / folder).mkdir(exist_ok=True)
-    bits = prbs.prbs7(lane.SETTLE_BITS + lane.COMPARED_BITS + lane.TAIL_BITS + 8)
-    pattern = bits[lane.SETTLE_BITS:lane.SETTLE_BITS + lane.COMPARED_BITS]
-    front, gains, reference = lane.front_end(corner, out / "front_end", pattern)
-    gain, pole = summer_pole(blocks.shared_corner(corner, out / "summer_ac"), out / "summer_ac")
+    front, gains, reference, pattern, gain, pole = corner_front_end(args.corner, args.inputs, out)
     bandwidth = args.gbw * 1e9 if args.gbw else gain * pole
     decks_seconds = children_seconds()
     print(f"g0 = {gain:.5f}")

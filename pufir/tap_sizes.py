@@ -7,8 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import linprog
 
-from pufir import blocks, deck, eye, lane, pole_sweep, prbs
-from pufir.merged_check import composed_corner
+from pufir import deck, eye, lane, pole_sweep
 from pufir.spice import CORNERS, ROOT
 
 # A tap of 190 tail fins draws about 0.6 mW at tt, and a trained code of 28 of 31 leaves the
@@ -123,13 +122,7 @@ def main(argv=None):
     out = (args.out or ROOT / "build" / "tap_sizes" / args.corner).resolve()
     out.mkdir(parents=True, exist_ok=True)
 
-    corner = composed_corner(args.corner, args.inputs, out / "inputs")
-    for folder in ("front_end", "summer_ac"):
-        (out / folder).mkdir(exist_ok=True)
-    bits = prbs.prbs7(lane.SETTLE_BITS + lane.COMPARED_BITS + lane.TAIL_BITS + 8)
-    pattern = bits[lane.SETTLE_BITS:lane.SETTLE_BITS + lane.COMPARED_BITS]
-    front, gains, _ = lane.front_end(corner, out / "front_end", pattern)
-    gain, pole = pole_sweep.summer_pole(blocks.shared_corner(corner, out / "summer_ac"), out / "summer_ac")
+    front, gains, _, pattern, gain, pole = pole_sweep.corner_front_end(args.corner, args.inputs, out)
     bandwidth = args.gbw * 1e9 if args.gbw else gain * pole
     tails = np.array([fins[0] for fins in deck.TAP_FINS], dtype=float)
     # the same total current, on the grid of FIN_STEP
@@ -151,7 +144,7 @@ def main(argv=None):
               f"weights {np.round(present['weights'], 3)}")
         print(f"   sized {best['height'] * 1e3:6.2f} mV  tails {np.round(best['tails'], 1)} "
               f"weights {np.round(best['weights'], 3)}")
-        print(f"   rounded tails {list(kept)} {[instance_fins(tail) for tail in kept]}: reference "
+        print(f"   rounded tails {[int(tail) for tail in kept]} {[instance_fins(tail) for tail in kept]}: reference "
               f"{resized['height'] * 1e3:6.2f} mV  weights {np.round(resized['weights'], 3)}")
     return 0
 
