@@ -743,3 +743,141 @@ Points worked and found holding: the bleeder figures, the gains (0.624 is the cu
 termination at a quarter, the pair's tail headroom (0.25 to 0.31 V), no lasting latch below a ratio
 of 1, about 30 fF of pad capacitance left before the return loss reaches 10 dB, so tap 0 may grow,
 and the interdigitated quad's symmetry under a sign change.
+
+Review of the real-die change
+-----------------------------
+
+The change that answers R25, R27 and R28 (a 4-bit gain trim on each delay stage set by
+``train_seq`` from a comparator on the stage's own input and output before offset calibration, the
+deserialiser's hold registers retimed from a replica of the shift flop, and the lane run from half to
+twice the specified swing) was given to one fresh reviewer with the specification and the plan,
+before any circuit work. The reviewer worked by numpy arithmetic and stand-in decks of a generic CML
+cell and a 24-cell chain on the kit's models, not on the slice's netlists, so every figure below is a
+stand-in figure. The slice keeps a termination ratio of a quarter, not the plan's 0.30 to 0.33
+(design notes, Termination ratio against the line's range), so Y13's swings are a quarter smaller
+on the slice. No circuit of this change is built yet, so every finding is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - Y1
+     - serious
+     - A StrongARM comparator's raw offset (tens of mV) is about 38 times one 3 % trim step on a 20
+       mV step, and the stage output carries its own offset before offset calibration, so a one-bit
+       decision cannot resolve a step.
+     - Measure the gain as the difference of two flip points, a reference searched at each step sign,
+       with an LSB of 0.3 mV or less.
+     - Open.
+   * - Y2
+     - serious
+     - Two comparator pairs weighing the output against 0.97 of the input carry a gm mismatch of
+       several percent, a gain error that chopping does not remove.
+     - One input pair for both quantities in turn, or each tap path's level read with the error
+       slicer and threshold DAC.
+     - Open.
+   * - Y3
+     - serious
+     - The replica loop that rails on 4 to 9 of 16 loops is kept, with stage gains of 0.017 to 2.4,
+       which no ±25 % trim brings back, and a common 1 % error in gm·R costs about 24 % of line gain
+       over 24 cells.
+     - Fix the bias first: an offset-free sensing loop, or one shared constant-gm bias with its
+       resistor matched to the load and its devices in units.
+     - Open.
+   * - Y4
+     - serious
+     - One fin added to a 6-fin cell tail moves the cell gain about 5 %, so a trim on all six cells
+       steps about 33 % of stage gain a bit.
+     - Trim the 24-fin last cell alone (about 1.2 % a fin, 5 bits), or bias the trim units from their
+       own mirror.
+     - Open.
+   * - Y5
+     - serious
+     - Gain measured before offset calibration is read with the cells off centre, and a running
+       offset loop nulls the DC step, so every stage would go to its top code.
+     - Offset calibration, then the gain trim with the offset loop frozen, then offset calibration
+       again.
+     - Open.
+   * - Y6
+     - moderate
+     - A ±10 mV step a side at in0 behind about 13 ohm needs about 0.76 mA a side.
+     - Inject stage 1's step after its first cell, or give it its own larger DAC.
+     - Open.
+   * - Y7
+     - serious
+     - A 24-cell chain costs about 1.5 CPU-seconds a simulated ns, so a few hundred ns of calibration
+       on every seed and corner passes CI's budget.
+     - Codes from DC operating points and short comparator transients, checked with one short line
+       transient; the search itself tested on the logic bench.
+     - Open.
+   * - Y8
+     - moderate
+     - Tail mismatch alone leaves stage gains of 0.78 to 1.05, below the reach of ±25 % about 0.97.
+     - A skewed range (about −10 % to +35 %) or 5 bits, with the tails in units first.
+     - Open.
+   * - Y9
+     - moderate
+     - Upward trim may have no authority at ss and 100 °C, where a stand-in cell's gain levelled off
+       with its tail at 0.15 V.
+     - Check the stage at ss, 100 °C, top code and vctl at its rail, with 0.08 V on the tail.
+     - Open.
+   * - Y10
+     - moderate
+     - A trim found at one temperature is used over 0 to 100 °C, and the mismatch error scales with
+       gm/Id.
+     - Calibrate at one end and run at the other on the bench.
+     - Open.
+   * - Y11
+     - serious
+     - Hold registers clocked from a replica flop's clock-to-output race the shift outputs by
+       construction, and the trailing half's window is one 8 GHz cycle less the divider's delay, not
+       a 2 GHz cycle.
+     - A synchronous deserialiser: divider and hold registers on the delayed shift clock with a load
+       enable from the divider's one-hot state, then a hand-off to ck2g.
+     - Open.
+   * - Y12
+     - moderate
+     - 0 errors on 80 bits shows no margin.
+     - A skew sweep that prints the setup and hold window.
+     - Open.
+   * - Y13
+     - moderate
+     - The plan names a termination ratio of 0.30 to 0.33, so at 1× the swing in0 may already be past
+       the line's 1 dB point, and at 2× it is ±120 to 132 mV.
+     - Measure the 1 dB input level of the line and tap 0 before the five lane runs.
+     - Open.
+   * - Y14
+     - moderate
+     - The line's trim cannot help at 2× the swing, because in0 carries it ahead of any trim, and a
+       ratio of an eighth costs about 8 dB where 6 dB is enough. About 29 fF of pad capacitance is
+       left before the return loss reaches 10 dB.
+     - A switchable termination ratio of about half the present one, its switch within the 29 fF.
+     - Open.
+   * - Y15
+     - moderate
+     - The lane takes its codes from the logic trained on the model, which has no gain against code
+       for the stages.
+     - Give the model each stage's gain against code, and a logic-bench case that ends at the gain
+       trim's end stop.
+     - Open.
+   * - Y16
+     - minor
+     - Idle comparators kick back onto the line nodes at every word-clock edge and load them.
+     - Gate their clock off outside calibration, and load the delay bench with them.
+     - Open.
+   * - Y17
+     - minor
+     - Tails split into unit devices average mismatch only because the bench applies it per
+       transistor.
+     - Say so beside the line gain row and record one run with the tails unsplit.
+     - Open.
+
+Points worked and found holding: 400 mVppd on the pads from the bench transmitter, ±2.5 ps of duty
+error as 2 % of the 8 GHz period, a stage target of 0.97 giving 0.885 over four stages, the injector
+current behind the last cells of stages 2 to 4 (about 19 µA a side), and a few hundred cells of
+logic for the trim search.
