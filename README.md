@@ -15,7 +15,7 @@ pufir is a 16 Gb/s NRZ receiver slice for the host side of an optical-module ret
 
 ## Results
 
-Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads) unless it says it comes from the model. They come from the `signoff run` in `.ci/run` on a clean clone of commit 923e65c on 2026-12-22, which took 18.3 minutes (1096 s) of wall time on 8 cores and 87.3 CPU-minutes for the whole of `.ci/run`, within the 150 CPU-minutes that a 2-core machine allows in CI's 120 minutes. Every bench simulates the decks it reads in its own folder, and the fault runs read nothing of the main run. The flow bench took 20.0 CPU-minutes in its steps, 16.1 of them in the detailed router, for a logic of 6,320 synthesised cells. The wall time is set by the flow, whose detailed router ran on two threads for 8.6 minutes. The run ended SIGNOFF OPEN: every row was met or stood in `signoff/pending`, and all five planted faults were caught. Runs use fixed seeds, so a rerun of the same sources gives the same figures. At each corner the logic trains on the model built from that corner's block decks, and the lane then compares 127 PRBS7 bits after 32 settling bits through the transistor slice with the trained codes, which proves no low error rate; the model decides 10^6 bits of its own at each corner. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
+Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads) unless it says it comes from the model. They come from the `signoff run` in `.ci/run` on a clean clone of commit 923e65c on 2026-12-22, which took 18.3 minutes (1096 s) of wall time on 8 cores and 87.3 CPU-minutes for the whole of `.ci/run`, within the 150 CPU-minutes that a 2-core machine allows in CI's 120 minutes. Every bench simulates the decks it reads in its own folder, and the fault runs read nothing of the main run. The flow bench took 20.0 CPU-minutes in its steps, 16.1 of them in the detailed router, for a logic of 6,320 synthesised cells. The wall time is set by the flow, whose detailed router ran on two threads for 8.6 minutes. The run ended SIGNOFF OPEN: every row was met or stood in `signoff/pending`, and all five planted faults were caught. A second clean-clone run on commit bed0ebd, whose later commits change docs and two tools outside CI, gave the same figures and verdict in 22.6 minutes (1353 s) and 113.6 CPU-minutes, with a design review's stand-in decks sharing the machine. Runs use fixed seeds, so a rerun of the same sources gives the same figures. At each corner the logic trains on the model built from that corner's block decks, and the lane then compares 127 PRBS7 bits after 32 settling bits through the transistor slice with the trained codes, which proves no low error rate; the model decides 10^6 bits of its own at each corner. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
