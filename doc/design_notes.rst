@@ -1811,6 +1811,30 @@ Gain loop under mismatch
    units a side, 28 mV reference). line_gain_mismatch stays open. With mismatch on the cell tails
    alone, a perfect loop would still leave stage gains of 0.78 to 1.05.
 
+Line gain at the row's own step
+   line_gain_mismatch takes the gain from in0 to in4 for a step of -50 to +50 mV at in0, which is
+   the specification's swing behind a termination ratio of 0.25. Run without mismatch, the same
+   deck gives stage gains of 0.926 to 0.945 and a line gain of 0.767 at tt, 0.797 at ss and 0.714 at
+   ff, against 0.937 small-signal at tt (line mismatch deck with every threshold shift at zero, run
+   by hand on commit d859cb7, schematic). The step compresses the line by 1.7 to 2.9 dB, so the row
+   cannot be met on any seed until the cells' linear range is wider, whatever holds the gain. The
+   bench now prints this figure as line_gain_nominal.
+
+Constant-gm bias for the line
+   A constant-gm bias was weighed in place of the four gain loops, because it has no rail to sit
+   at. A beta multiplier (K = 4, 2-fin lvt unit, 5.8 kohm) biasing plain 6-fin cells with 2128 ohm
+   loads gave a cell gain of 1.014 at 0 °C and 0.951 at 100 °C at tt, 0.910 and 0.831 at ss, and
+   1.122 and 1.070 at ff (a stand-in deck of six cells, run by hand, schematic). Over 24 cells a
+   6 % fall with temperature is 78 % of the line, so the loops stay for process and temperature.
+
+Main cells' own mismatch with the loops matched
+   With the gain loops' own devices (replica, reference, preamplifiers, output amplifier) drawn
+   without threshold shifts and the main cells with them, the small-signal line gain on seeds 1
+   to 3 at tt was 0.821, 0.811 and 1.056. With every main and auxiliary tail split into one-fin
+   units it was 0.900, 0.885 and 0.825, with stage gains of 0.90 to 1.03 (line mismatch deck with
+   those edits, run by hand on commit d859cb7, schematic). A loop that is free of its own offset
+   therefore still leaves each stage 10 % off, and the gain must be trimmed a stage.
+
 Tap offset at a new mismatch draw
    When the delay stage was rewritten with its repeated cells as subcircuits, the mismatch draws
    landed on its devices in a new order. The worst tap input went from 7.1 to 13.9 mV at tt, 7 %

@@ -127,13 +127,17 @@ def deck(corner, seed, code, workdir, sigma=None, edit=None, commands=None):
         lines.append(f".nodeset v(xs{stage}.vctl)={control} v(xs{stage}.oe1p)=0.5 v(xs{stage}.oe1n)=0.5 "
                      f"v(xs{stage}.oe2p)=0.46 v(xs{stage}.oe2n)=0.46")
 
-    # The transient starts from the operating point, which is read from its first sample.
     if commands is None:
-        stop = read_windows()[1][-1]
-        vectors = [f"v({node}p)-v({node}n)" for node in NODES] + [f"v(xs{stage}.vctl)" for stage in range(1, 5)]
-        commands = [".control", f"tran 1p {stop:.4e} 0 2p",
-                    f"wrdata {workdir}/line_mm{seed}.txt " + " ".join(vectors), ".endc", ".end"]
+        commands = step_commands(workdir, f"line_mm{seed}")
     return "\n".join(lines + commands)
+
+
+def step_commands(workdir, label):
+    """The transient of the steps, from the operating point, which is read from its first sample."""
+    stop = read_windows()[1][-1]
+    vectors = [f"v({node}p)-v({node}n)" for node in NODES] + [f"v(xs{stage}.vctl)" for stage in range(1, 5)]
+    return [".control", f"tran 1p {stop:.4e} 0 2p", f"wrdata {workdir}/{label}.txt " + " ".join(vectors),
+            ".endc", ".end"]
 
 
 def operating_point(columns, stages=4):
@@ -224,11 +228,16 @@ def main():
     seeds = []
     ripples = []
 
-    # The nominal line's loops start from its own closed solution, and each seed's from the first
-    # step of its transient.
-    closed = deck(corner, 1, code, workdir, sigma=0.0, commands=[".control", "tran 1p 2p", ".endc", ".end"])
-    solution = gain_loop.initial_solution(spice.run(closed, workdir, "closed_0"))
-    loops = loop_rows(corner, 0, code, workdir, solution)
+    # The line without mismatch takes the same steps, so the row's own step is seen apart from the
+    # mismatch. Every line's loops start from the first step of its own transient.
+    nominal = deck(corner, 1, code, workdir, sigma=0.0, commands=step_commands(workdir, "line_mm0"))
+    loops = loop_rows(corner, 0, code, workdir, gain_loop.initial_solution(spice.run(nominal, workdir, "line_mm0")))
+    data = spice.read_wrdata(workdir / "line_mm0.txt", NODES + [f"vctl{stage}" for stage in range(1, 5)])
+    stages, nominal_gain, swing = step_gains(data["time"], [data[node] for node in NODES], starts, ends)
+    if abs(swing - 2 * IN0_STEP) > 0.02 * 2 * IN0_STEP:
+        raise ValueError(f"line without mismatch: in0 steps by {swing * 1e3:.1f} mV, not {2 * IN0_STEP * 1e3:.0f} mV")
+    print("without mismatch: stage gain " + " ".join(f"{value:.3f}" for value in stages)
+          + f", line gain {nominal_gain:.3f} over {swing * 1e3:.1f} mV at in0", file=sys.stderr)
 
     for seed in SEEDS:
         log = spice.run(deck(corner, seed, code, workdir), workdir, f"line_mm{seed}")
@@ -254,6 +263,7 @@ def main():
 
     for name, value in summarise(seeds).items():
         print(f"{name} = {value:.4f}")
+    print(f"line_gain_nominal = {nominal_gain:.4f}")
     print(f"line_ripple_max_mv = {max(ripples) * 1e3:.4f}")
     print(f"seeds = {len(SEEDS)}")
     worst, railed = gain_loop.judge([row[4:] for row in loops])
