@@ -5,7 +5,7 @@ CORNER ?= tt
 export TMPDIR ?= /tmp
 
 .PHONY: all lane model test signoff crossed wire-loads channel-plot plots clean logic logic-synth frontend-cases \
-	flow layout-plot gain-loop trim-table stage-delays merged-check pole-sweep tap-sizes
+	flow layout-plot gain-loop trim-table stage-delays merged-check pole-sweep tap-sizes swing-range
 
 all: test
 
@@ -87,6 +87,15 @@ ifeq ($(MODEL_RUN),)
 endif
 	$(PYTHON) -m pufir.tap_sizes --corner $(POLE_CORNER) $(if $(GBW),--gbw $(GBW)) \
 	  --inputs $(or $(MODEL_RUN),build/tap_sizes/$(POLE_CORNER)/model/spec/model/$(POLE_CORNER))
+
+# The input swing range, outside CI, into doc/swing_range.rst: DC compression of the line and tap 0
+# at tt, ss and ff, the return loss against added pad capacitance, a switch's size for a halved
+# termination ratio, and the lane at tt from half to twice the transmitter's swing. The lane points
+# run only once the line and tap 0 are within 1 dB at the specification's swing, or with LANES=1.
+LANES ?=
+
+swing-range: build/.deps
+	$(PYTHON) -m pufir.swing_range $(if $(LANES),--lanes)
 
 test: build/.deps
 	$(PYTHON) -m pytest -q tests
