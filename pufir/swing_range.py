@@ -28,6 +28,7 @@ CORNERS = ("tt", "ss", "ff")
 SPEC_VPPD = 0.8                     # open circuit behind 100 ohm
 MULTIPLES = tuple(2 ** (step / 2) for step in range(-2, 3))
 COMPRESSION_DB = 1.0
+FIT_STEPS = 10
 
 # the open-circuit drive, to four times the specification's swing either way
 SWEEP_MULTIPLE = 4.0
@@ -75,9 +76,7 @@ def compression(inputs, outputs, level_db=COMPRESSION_DB):
         raise ValueError("the sweep does not cross zero")
 
     step = float(np.min(np.diff(x)))
-    gain = (np.interp(step, x, y) - np.interp(-step, x, y)) / (2 * step)
-    if gain == 0:
-        raise ValueError("the transfer has no gain at zero")
+    gain = slope_at_zero(x, y)
     levels = np.unique(np.concatenate([np.abs(x[(np.abs(x) <= span) & (np.abs(x) >= step)]), [span]]))
     secant = (np.interp(levels, x, y) - np.interp(-levels, x, y)) / (2 * levels)
     # a secant that turns against the slope is past any compression
@@ -97,6 +96,21 @@ def compression(inputs, outputs, level_db=COMPRESSION_DB):
     return dict(gain=float(gain), point=point, reached=float(np.max(drop)), span=float(span))
 
 
+def slope_at_zero(x, y):
+    """The slope at zero of a cubic fitted to the sweep's points within FIT_STEPS of its own steps.
+
+    The simulator's tolerance leaves about 0.02 mV of scatter on each DC point, which moved the
+    slope between neighbouring 1 mV steps by 2 %, so the fit averages it."""
+    window = FIT_STEPS * float(np.min(np.diff(x)))
+    near = np.abs(x) <= window * (1 + 1e-9)
+    if np.count_nonzero(near) < 7 or x[near].min() > -window / 2 or x[near].max() < window / 2:
+        raise ValueError("the sweep has too few points about zero for its slope")
+    gain = float(np.polyfit(x[near], y[near], 3)[2])
+    if gain == 0:
+        raise ValueError("the transfer has no gain at zero")
+    return gain
+
+
 def drop_at(inputs, outputs, level):
     """Compression in dB of the secant at one level against the slope at zero."""
     x = np.asarray(inputs, dtype=float)
@@ -105,8 +119,7 @@ def drop_at(inputs, outputs, level):
         x, y = x[::-1], y[::-1]
     if not (x[0] <= -level and x[-1] >= level):
         raise ValueError(f"level {level:.4g} lies outside the sweep")
-    step = float(np.min(np.diff(x)))
-    gain = (np.interp(step, x, y) - np.interp(-step, x, y)) / (2 * step)
+    gain = slope_at_zero(x, y)
     secant = (np.interp(level, x, y) - np.interp(-level, x, y)) / (2 * level)
     if secant / gain <= 0:
         return math.inf

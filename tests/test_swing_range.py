@@ -262,3 +262,14 @@ def test_lane_point_asks_signoff_for_the_swing(tmp_path, monkeypatch):
     assert point["vppd"] == pytest.approx(0.4) and point["status"] == 1 and point["cpu"] == 250.0
     assert point["eye_height_mv"] == 72.373
     assert [round(multiple, 2) for multiple in swing_range.MULTIPLES] == [0.5, 0.71, 1.0, 1.41, 2.0]
+
+
+def test_slope_through_the_simulators_scatter():
+    sweep = np.linspace(-0.2, 0.2, 401)
+    scatter = np.random.default_rng(1).normal(0, 2e-5, len(sweep))
+    curve = 0.93 * sweep - 60.0 * sweep ** 3
+    found = swing_range.compression(sweep, curve + scatter)
+    assert found["gain"] == pytest.approx(0.93, rel=5e-3)
+    assert found["point"] == pytest.approx(math.sqrt(0.93 * (1 - LEVEL) / 60.0), rel=1e-2)
+    with pytest.raises(ValueError):
+        swing_range.compression(np.array([-0.2, -0.1, 0.05, 0.1, 0.2]), np.array([-0.2, -0.1, 0.05, 0.1, 0.2]))
