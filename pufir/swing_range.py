@@ -413,7 +413,8 @@ def return_loss_with_in0_load(folder, farads, out):
             if not printed:
                 raise SpiceError(f"{target}: no return_loss_db")
             figures[label] = printed[-1]
-        results.append((source.name, figures["same"], figures["loaded"]))
+        corner, rscale = source.name.split("_")[0], source.name.rsplit("_", 1)[1]
+        results.append((f"{corner} at rscale {rscale}", figures["same"], figures["loaded"]))
     return results
 
 
