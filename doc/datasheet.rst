@@ -520,6 +520,63 @@ compression.
 
 .. image:: pole_sweep.png
 
+Input swing range
+-----------------
+
+The specification's transmitter is 800 mVppd behind 100 Ω. We read that as its open-circuit
+swing, so the matched pads see ±200 mV differential and the termination passes a quarter of it to
+in0 (37.5 + 12.5 Ω a side in ``rx_term``), ±50 mV. Transmitters are often specified by their swing
+into a matched load instead, and such a part would put ±400 mV on the pads and ±100 mV on in0, twice
+the specification's swing. With the ratio at 0.25, twice the swing is ±100 mV at in0 (a ratio of
+0.30 to 0.33, once planned, would have given ±120 to 132 mV), and a ratio of an eighth is exactly
+half of the present one (6 dB).
+
+``make swing-range`` (outside CI) sweeps the pads' DC drive at tt, ss and ff with tap 0 at full
+scale and reads the line from in0 to in4, the first stage, tap 0's output current and the summer.
+Each stage's offset loop is held at its zero-input state, as its 4 kHz sense filter holds it at
+signal rates. The lane from half to twice the swing is meant to follow, but it waits on the front end
+being within 1 dB at the specification's swing, and at tt the line is already 1.74 dB compressed
+there (2.20 dB at ff). The five lane points were therefore not run on this netlist. At the
+specification's swing itself the lane in the CI run carries PRBS7 with no error in 127 bits, with
+a summer eye of 72.4 mV and 0.85 UI at tt. The table below is from the schematic, at the commit
+it names.
+
+.. include:: swing_range.rst
+
+The delay cells and the summer load compress first, together. One stage holds 1 dB up to 1.40 times
+the swing at tt, but four in series only up to 0.73 times (0.63 at ff and 0 °C, 1.18 at ss and 100
+°C). Tap 0's quad is the most linear block, within 1 dB of its own transconductance up to 2.11 times
+the swing at tt (2.12 at ss, 2.48 at ff), and the summer turns its current into a voltage that is 1
+dB short at 0.70 times (0.60 at ff), because the cross-coupled pair's negative conductance falls
+with the swing. The DC sweep agrees with the line bench's step at 1.1 times the swing: 2.04 dB at tt
+by both, 0.88 against 0.78 dB at ss and 100 °C, and 2.56 against 2.90 dB at ff and 0 °C (the line
+bench on commit 63c8fe5, as in Results). At twice the swing the line is 4.84 dB and the summer 4.14
+dB short of linear at tt, so twice the swing fails on the front end's linearity. Whether the lane's
+PRBS7 and eye survive it was not measured.
+
+Twice the swing can be carried only ahead of the line, because in0 takes the full swing before any
+trim and a lower line gain cannot help. A termination ratio that can be switched to an eighth puts
+±50 mV on in0 at twice the swing, where the slice runs today. The switch must not move the 50 Ω,
+and at the termination's common mode (0.86 vdd) it is a PMOS with its gate at vss, because an NMOS
+would have only 0.1 V of gate drive there. We sized two arrangements at ss, where a fin's
+on-resistance is highest (10.9 kΩ):
+
+- A tap select splits the 12.5 Ω resistor into two halves and takes in0 from either tap. Its
+  switches carry only in0's gate current, so each may add the divider's own source resistance at
+  in0 (10.9 Ω). That is 996 fins and 180 fF a side at in0 for one switch on and one off. Behind
+  37.5 Ω it lowers the return loss from 12.95 to 12.51 dB at ss (worst of the termination's spread),
+  and with the divider it puts a pole near 40 GHz at in0 ahead of the line's own load.
+- A shorting pair moves 6.25 Ω from the bottom resistor to the top one. Its switches carry the
+  termination's current, and at a tenth of the 6.25 Ω they short they need 17,429 fins and 3.2 pF a
+  side, far past the 83 fF that can be added at the pad at ss before the return loss reaches
+  10 dB (106 fF at tt).
+
+The tap select is therefore the lever for twice the swing. It was estimated from one switch's
+characterisation, not built. Holding the line within 1 dB at the specification's swing by the ratio
+alone would need a ratio of at most 0.157 (from ff), which would cut the eye at ss roughly in
+proportion to the ratio, as the ratio sweep in the design notes found, so the cells' linear range
+is the other lever.
+
 Logic
 -----
 

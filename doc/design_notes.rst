@@ -841,6 +841,25 @@ Termination ratio against the line's range
    stays a quarter. Passing the test at 0.33 needs delay cells that stay linear to about ±73 mV at
    ff and 0 °C, which is a change to the cell. The quarter itself misses the test at ff and 0 °C.
 
+Line and summer past 1 dB at the specification's swing
+   The input swing range was to be the lane at tt from half to twice the transmitter's swing,
+   after a DC sweep of the line and tap 0 had shown the front end linear at the swing itself. The
+   sweep (``make swing-range`` on commit ef6ca17, schematic) finds the line from in0 to in4 1.74 dB
+   short of linear at the specification's ±50 mV on in0 at tt and 2.20 dB at ff, and the summer
+   driven by tap 0 alone 1.75 and 2.12 dB. Tap 0's quad holds 1 dB up to 2.1 times the swing. The
+   cure is a change to the delay cells, the summer or the ratio, so the five lane points were not
+   run on this netlist. The target runs them once the line and tap 0 are within 1 dB at the swing,
+   or with ``LANES=1``.
+
+Scatter of DC points at the slope
+   The first slope at zero came from the points 1 mV either side, and the line's gain at tt moved
+   from 0.942 to 0.933 between sweeps of 2 and 1 mV steps. The simulator's tolerance leaves about
+   0.02 mV of scatter on each DC point, 2 % of the slope between neighbouring 1 mV steps. A reltol of
+   1e-6 with a vntol of 1e-10 and an abstol of 1e-15 lost the sweep's first operating point (at ``xbias.pm``) after
+   121 CPU-seconds. The slope is now that of a cubic fitted over ten steps either side of zero, which
+   gives 0.938 at tt and 2.04 dB of line compression at 1.1 times the swing, the line bench's own
+   figure.
+
 Taps and summer
 ---------------
 
