@@ -90,12 +90,10 @@ endif
 
 # The input swing range, outside CI, into doc/swing_range.rst: DC compression of the line and tap 0
 # at tt, ss and ff, the return loss against added pad capacitance, a switch's size for a halved
-# termination ratio, and the lane at tt from half to twice the transmitter's swing. The lane points
-# run only once the line and tap 0 are within 1 dB at the specification's swing, or with LANES=1.
-LANES ?=
+# termination ratio, and the lane at tt from half to twice the transmitter's swing.
 
 swing-range: build/.deps
-	$(PYTHON) -m pufir.swing_range $(if $(LANES),--lanes)
+	$(PYTHON) -m pufir.swing_range
 
 test: build/.deps
 	$(PYTHON) -m pytest -q tests

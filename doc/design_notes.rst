@@ -847,9 +847,8 @@ Line and summer past 1 dB at the specification's swing
    sweep (``make swing-range`` on commit ef6ca17, schematic) finds the line from in0 to in4 1.74 dB
    short of linear at the specification's ±50 mV on in0 at tt and 2.20 dB at ff, and the summer
    driven by tap 0 alone 1.75 and 2.12 dB. Tap 0's quad holds 1 dB up to 2.1 times the swing. The
-   cure is a change to the delay cells, the summer or the ratio, so the five lane points were not
-   run on this netlist. The target runs them once the line and tap 0 are within 1 dB at the swing,
-   or with ``LANES=1``.
+   cure is a change to the delay cells, the summer or the ratio. The lane points are run on this
+   netlist all the same, because the range the lane carries is what the datasheet must give.
 
 Scatter of DC points at the slope
    The first slope at zero came from the points 1 mV either side, and the line's gain at tt moved

@@ -465,7 +465,7 @@ def table_rst(corners, lane, rl, switch, sizes, in0_runs, commit, date, cpu_minu
                      f"{point['cpu'] / 60:.1f} min"]
             lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
         lines += [""]
-    else:
+    if lane_note:
         lines += [lane_note, ""]
 
     curves, margins = rl
@@ -518,8 +518,6 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "swing_range")
     parser.add_argument("--table", type=Path, default=ROOT / "doc" / "swing_range.rst")
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once, at most 2")
-    parser.add_argument("--lanes", action="store_true",
-                        help="run the lane points even where the line or tap 0 is past 1 dB at the swing")
     args = parser.parse_args(argv)
     jobs = max(1, min(args.jobs, 2))
     out = args.out.resolve()
@@ -538,20 +536,17 @@ def main(argv=None):
                   f"at 2x {found['at'][2.0]:.2f} dB, most {found['reached']:.2f} dB over ±{found['span'] * 1e3:.0f} mV")
 
     past = past_compression(corners)
-    lane = []
     lane_note = ""
-    if past and not args.lanes:
-        lane_note = ("The lane points were not run, because at tt and the specification's swing the DC sweep "
-                     f"already finds {' and '.join(past)} of compression, past 1 dB, and the front end "
-                     "must be linear there first (``make swing-range LANES=1`` runs them anyway).")
+    if past:
+        lane_note = ("At tt and the specification's swing the DC sweep finds " + " and ".join(past)
+                     + " of compression, past 1 dB.")
         print(lane_note, file=sys.stderr)
-    else:
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            lane = list(pool.map(lambda multiple: lane_point(multiple, out), MULTIPLES))
-        for point in lane:
-            print(f"lane {point['multiple']:.2f}x ({point['vppd'] * 1e3:.0f} mVppd): errors {point['prbs_errors']:.0f} "
-                  f"in {point['prbs_bits']:.0f}, eye {point['eye_height_mv']:.2f} mV {point['eye_width_ui']:.3f} UI, "
-                  f"signoff exit {point['status']}, {point['cpu']:.0f} CPU s")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        lane = list(pool.map(lambda multiple: lane_point(multiple, out), MULTIPLES))
+    for point in lane:
+        print(f"lane {point['multiple']:.2f}x ({point['vppd'] * 1e3:.0f} mVppd): errors {point['prbs_errors']:.0f} "
+              f"in {point['prbs_bits']:.0f}, eye {point['eye_height_mv']:.2f} mV {point['eye_width_ui']:.3f} UI, "
+              f"signoff exit {point['status']}, {point['cpu']:.0f} CPU s")
 
     curves, margins, _ = return_loss_margin(out)
     for corner, margin in margins.items():
