@@ -788,7 +788,9 @@ on the slice. No circuit of this change is built yet, so every finding is open.
        over 24 cells.
      - Fix the bias first: an offset-free sensing loop, or one shared constant-gm bias with its
        resistor matched to the load and its devices in units.
-     - Open.
+     - Open. A constant-gm bias was tried on stand-in cells and drops 6 % a cell from 0 to 100 °C,
+       78 % over the line (design notes, Constant-gm bias for the line), so the loops stay and the
+       redrawn change trims each loop at its error combiner (Z1 to Z13 below).
    * - Y4
      - serious
      - One fin added to a 6-fin cell tail moves the cell gain about 5 %, so a trim on all six cells
@@ -850,14 +852,19 @@ on the slice. No circuit of this change is built yet, so every finding is open.
      - The plan names a termination ratio of 0.30 to 0.33, so at 1× the swing in0 may already be past
        the line's 1 dB point, and at 2× it is ±120 to 132 mV.
      - Measure the 1 dB input level of the line and tap 0 before the five lane runs.
-     - Open.
+     - Partly done. ``make swing-range`` measures the 1 dB point of the line at 0.73, 1.18 and 0.63
+       times the swing at tt, ss and ff (datasheet, Input swing range), so at 1× the line is already
+       past 1 dB on the slice's ratio of a quarter. The linear range is open under Z4 and Z5.
    * - Y14
      - moderate
      - The line's trim cannot help at 2× the swing, because in0 carries it ahead of any trim, and a
        ratio of an eighth costs about 8 dB where 6 dB is enough. About 29 fF of pad capacitance is
        left before the return loss reaches 10 dB.
      - A switchable termination ratio of about half the present one, its switch within the 29 fF.
-     - Open.
+     - Partly done. On the slice's netlist 106 fF (tt) and 83 fF (ss) can be added at the pad a side
+       before the return loss reaches 10 dB, not 29 fF. A tap select at in0 sized for its
+       on-resistance adds about 180 fF there and leaves 12.51 dB at ss (datasheet, Input swing
+       range). Not built.
    * - Y15
      - moderate
      - The lane takes its codes from the logic trained on the model, which has no gain against code
@@ -881,3 +888,132 @@ Points worked and found holding: 400 mVppd on the pads from the bench transmitte
 error as 2 % of the 8 GHz period, a stage target of 0.97 giving 0.885 over four stages, the injector
 current behind the last cells of stages 2 to 4 (about 19 µA a side), and a few hundred cells of
 logic for the trim search.
+
+Review of the redrawn line-gain change
+--------------------------------------
+
+After Y1 to Y17 the line-gain part was drawn again and given to a second fresh reviewer with the
+specification and the plan. The redrawn change keeps each stage's replica loop for process and
+temperature, adds a 10-bit code at the loop's error combiner (errx and erry) as the stage's gain
+trim, splits the main tails into units, and sets the code by a comparator on the stage's own input
+and output with the far end idle. It carried four measurements on the slice's netlist: the row's own
+±50 mV step compresses the line to 0.767, 0.797 and 0.714 at tt, ss and ff with no mismatch; a
+constant-gm bias loses 6 % a cell over temperature; with the loops' own offset removed the main
+cells still leave the line at 0.81 to 1.06 (0.83 to 0.90 with unit tails); and a current at the
+error combiner moves the stage gain by about 20 % per 0.1 µA while the loop keeps tracking
+temperature (design notes, Line gain at the row's own step and the notes after it). The reviewer
+read only the three documents and worked on stand-in decks of a generic CML cell, so its figures are
+stand-in figures. Nothing of this change is built, so every finding is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - Z1
+     - serious
+     - With a ±20 mV step, 0.5 % of stage gain moves the gap between two flip points by 0.1 to
+       0.2 mV against a 0.3 mV threshold step, so the sign is wrong for errors up to 0.75 to 1.5 % a
+       stage.
+     - Hold the threshold near the midpoint and count decisions with the step alternating, about
+       180 comparison pairs for a 3σ decision at 0.5 mV rms noise, at the row's ±50 mV.
+     - Comparator bench with the stage gain 0.25 % above and below target on 30 or more seeds.
+       Open.
+   * - Z2
+     - serious
+     - Eight bits of 0.3 mV span ±38 mV, and a StrongARM of the slicers' size has about 23 mV raw
+       sigma, so about 10 % of comparators flip outside the range.
+     - Trim or autozero the comparator's offset, and size the threshold at 5σ of what is left.
+     - Comparator bench prints each flip point's distance from the ends. Open.
+   * - Z3
+     - serious
+     - A stage trimmed to 0.975 at ±20 mV is about 0.93 at the row's ±50 mV, so the line lands near
+       0.73 with no mismatch.
+     - Measure at the row's amplitude, and raise the replica's 28 mV reference to the row's swing so
+       the loop tracks compression over process and temperature.
+     - Line mismatch bench with codes found at ±50 mV. Open.
+   * - Z4
+     - serious
+     - Compression is worst at ff and 0 °C, where the loop runs the least current (stand-in 2.9 % a
+       cell at ±50 mV, 0.49 over 24 cells).
+     - Measure the row's step at ff and tt at 0 °C too, and size the linear range there.
+     - The line without mismatch at both temperature ends of every corner. Open.
+   * - Z5
+     - moderate
+     - A 4-fin pair tops out at a stage gain of 0.87 at tt and 0.66 at ss and 100 °C, and a ratio of
+       0.18 drops the eye at ss to about 36 mV, so neither widens the range.
+     - Source degeneration (2 kΩ with 3.4 kΩ loads cut ff, 0 °C compression from 3.1 to 1.2 % a cell
+       in the stand-in), bypassed by a capacitor at 8 GHz if the stage loss needs it, with the
+       headroom at ss and 100 °C checked.
+     - Sweep on the slice's cell, then the row's step at every corner and both ends. Open.
+   * - Z6
+     - serious
+     - The loops' offsets (38 and 31 mV sigma) reach 2.5 to 4.9 µA at 5σ at the combiner, against a
+       code range of ±1.53 µA.
+     - Size the range at 5σ, 11 or 12 bits at 3 nA.
+     - Mismatch bench prints each code's distance from its ends on 30 or more seeds. Open.
+   * - Z7
+     - moderate
+     - A step entered after stage 1's first cell leaves that cell untrimmed, 3.0 % of cell gain at
+       tt and 6.3 % at ff and 0 °C for an 11 mV tail offset.
+     - Step the termination's vtt as two nodes during the phase (±57 mV gives ±50 mV at in0, about
+       0.57 mA a side).
+     - Mismatch on stage 1's first cell alone. Open.
+   * - Z8
+     - serious
+     - Reusing the loop's own preamplifiers compares the gain with one, carries the trim and the
+       preamplifiers' offsets in the comparison, loads the last cell while switched, and must hold
+       vctl through every search step.
+     - Use a comparator a stage.
+     - None needed once that scheme is dropped. Open.
+   * - Z9
+     - moderate
+     - An 11 mV tail offset changes the cell gain by −3.4 % at 0 °C and −1.4 % at 100 °C, so a code
+       found at one end leaves about 60 % of the error at the other, about 4 % of the line in sigma.
+     - Print the cross-temperature case without claiming it, and lower the tails' share of the
+       error (lower gm/Id or degenerated tails).
+     - Cross-temperature case on 30 or more seeds. Open.
+   * - Z10
+     - moderate
+     - A bench that finds codes by an ideal small-signal sign cannot fail for a bad measurement, and
+       10 seeds of four stages rarely draw a 3σ stage.
+     - Find codes as the chip would, two operating points a code, with the DAC's own steps and the
+       seed's comparator offset, on 30 or more seeds.
+     - Line mismatch bench. Open.
+   * - Z11
+     - moderate
+     - Live data adds up to about ±100 mV to out − 0.975·in, because the two nodes are 31.25 ps apart,
+       and nothing promises an idle host transmitter.
+     - Fail by name (failed:cal_gain:input_active) when the data slicers see transitions, and state
+       the condition in the datasheet.
+     - Logic bench case with data during the phase. Open.
+   * - Z12
+     - minor
+     - The plan's ratio is 0.30 to 0.33, the slice's 0.25, so the row's ±50 mV follows the netlist,
+       not the plan.
+     - State the ratio with the row's step.
+     - Line mismatch bench header. Open.
+   * - Z13
+     - minor
+     - The offset loop pulls the measured gain down by about π·f_c/(2·f_alt), and a trim from CMOS bits
+       moves two steps for 1 % of supply.
+     - Alternate the step on every comparison (126 MHz or faster), and take the DAC's levels from
+       the bias.
+     - Comparator bench with the offset loop closed, and a supply step. Open.
+
+Points worked and found holding: the M1 stage product against its small-signal figure, the
+constant-gm arithmetic over 24 cells, ±50 mV at in0 from ±200 mV at the pads at a ratio of 0.25,
+the eye's 1 % margin ruling out a lower ratio, the energy left for twice the line's current
+(0.17 pJ/bit), the trim step of 3 nA at about 0.6 % of stage gain, the trim point at the error
+combiner within one corner and temperature, and gain calibration ahead of slicer offsets.
+
+The reviewer recommends keeping the replica loop and the trim at its error combiner, holding the
+loop at the row's swing, sizing the linear range by degeneration against both the row's step and the
+stage gain row at ff and 0 °C, measuring with a comparator a stage by counted decisions at ±50 mV
+with its offset trimmed into range, and a code range of 5σ. The order of work is the row's step at
+ff and tt at 0 °C, then the linear-range sweep, then the comparator on a stand-in, then the trim
+DAC, the sequencer phase and the bench's codes found through an emulated comparator.
