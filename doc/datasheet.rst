@@ -534,12 +534,16 @@ half of the present one (6 dB).
 ``make swing-range`` (outside CI) sweeps the pads' DC drive at tt, ss and ff with tap 0 at full
 scale and reads the line from in0 to in4, the first stage, tap 0's output current and the summer.
 Each stage's offset loop is held at its zero-input state, as its 4 kHz sense filter holds it at
-signal rates. The lane from half to twice the swing is meant to follow, but it waits on the front end
-being within 1 dB at the specification's swing, and at tt the line is already 1.74 dB compressed
-there (2.20 dB at ff). The five lane points were therefore not run on this netlist. At the
-specification's swing itself the lane in the CI run carries PRBS7 with no error in 127 bits, with
-a summer eye of 72.4 mV and 0.85 UI at tt. The table below is from the schematic, at the commit
-it names.
+signal rates. It then runs the lane at tt at 0.5, 0.71, 1, 1.41 and 2 times the swing, each trained
+on the model at its own swing.
+
+The lane at tt carries PRBS7 with no error in 127 bits at every one of the five swings, from 400 to
+1600 mVppd, with summer eyes of 36.5, 51.6, 72.4, 100.8 and 135.7 mV and widths of 0.84 to 0.87 UI
+(schematic, in the table below). The range is therefore at least half to twice the specification's
+swing at tt. Only the tt corner was run. At half the swing the eye is below the 50 mV that the
+specification asks at ss, so the slow corner at reduced swing is not covered. The eye grows by 1.87
+times, not 2, from 1 to 2 times the swing, because the line and the summer compress. The table
+below is from the schematic, at the commit it names.
 
 .. include:: swing_range.rst
 
@@ -551,10 +555,10 @@ dB short at 0.70 times (0.60 at ff), because the cross-coupled pair's negative c
 with the swing. The DC sweep agrees with the line bench's step at 1.1 times the swing: 2.04 dB at tt
 by both, 0.88 against 0.78 dB at ss and 100 °C, and 2.56 against 2.90 dB at ff and 0 °C (the line
 bench on commit 63c8fe5, as in Results). At twice the swing the line is 4.84 dB and the summer 4.14
-dB short of linear at tt, so twice the swing fails on the front end's linearity. Whether the lane's
-PRBS7 and eye survive it was not measured.
+dB short of linear at tt. The lane still trains around it and carries the data, because the taps
+are trained on the lane's own compressed pulse responses and the eye is large.
 
-Twice the swing can be carried only ahead of the line, because in0 takes the full swing before any
+Should a corner or a longer run fail at twice the swing, it can be carried only ahead of the line, because in0 takes the full swing before any
 trim and a lower line gain cannot help. A termination ratio that can be switched to an eighth puts
 ±50 mV on in0 at twice the swing, where the slice runs today. The switch must not move the 50 Ω,
 and at the termination's common mode (0.86 vdd) it is a PMOS with its gate at vss, because an NMOS

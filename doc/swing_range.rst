@@ -1,6 +1,6 @@
 .. Written by python3 -m pufir.swing_range (make swing-range); do not edit.
 
-Run on 2026-12-22 at commit ef6ca17 by ``make swing-range``, schematic, 1.7 CPU-minutes. The DC sweep drives the pads through 50 Ω a side up to 4 times the specification's swing with tap 0 at full scale, the other taps at code 0 and each stage's offset loop held at its zero-input state. A level is an amplitude at in0 (half its peak-to-peak), and its multiple is of in0's amplitude at the specification's 0.8 Vppd. Compression is the secant gain over ±level against the slope at zero.
+Run on 2026-12-22 at commit c73c781 by ``make swing-range``, schematic, 26.1 CPU-minutes. The DC sweep drives the pads through 50 Ω a side up to 4 times the specification's swing with tap 0 at full scale, the other taps at code 0 and each stage's offset loop held at its zero-input state. A level is an amplitude at in0 (half its peak-to-peak), and its multiple is of in0's amplitude at the specification's 0.8 Vppd. Compression is the secant gain over ±level against the slope at zero.
 
 .. list-table:: DC compression at each corner's own temperature
    :header-rows: 1
@@ -112,7 +112,65 @@ Run on 2026-12-22 at commit ef6ca17 by ``make swing-range``, schematic, 1.7 CPU-
 
 in0's amplitude at the specification's swing is ±50.0 mV at tt, ±53.5 mV at ss, ±45.9 mV at ff (the pads at ±200 mV at tt and a ratio of 0.250).
 
-The lane points were not run, because at tt and the specification's swing the DC sweep already finds in0 to in4 1.74 dB of compression, past 1 dB, and the front end must be linear there first (``make swing-range LANES=1`` runs them anyway).
+.. list-table:: Lane at tt, trained on the model at each swing
+   :header-rows: 1
+
+   * - Times the swing
+     - Transmitter
+     - Errors
+     - Bits
+     - Eye height
+     - Eye width
+     - Model eye
+     - w0 to w4
+     - CPU
+   * - 0.50
+     - 400 mVppd
+     - 0
+     - 127
+     - 36.5 mV
+     - 0.840 UI
+     - 37.6 mV
+     - 30, 21, -30, 13, 0
+     - 4.6 min
+   * - 0.71
+     - 566 mVppd
+     - 0
+     - 127
+     - 51.6 mV
+     - 0.855 UI
+     - 52.3 mV
+     - 28, 21, -25, 0, 14
+     - 4.6 min
+   * - 1.00
+     - 800 mVppd
+     - 0
+     - 127
+     - 72.4 mV
+     - 0.848 UI
+     - 73.4 mV
+     - 30, 21, -30, -1, 11
+     - 4.9 min
+   * - 1.41
+     - 1131 mVppd
+     - 0
+     - 127
+     - 100.8 mV
+     - 0.867 UI
+     - 99.2 mV
+     - 30, 21, -31, 6, 18
+     - 5.0 min
+   * - 2.00
+     - 1600 mVppd
+     - 0
+     - 127
+     - 135.7 mV
+     - 0.858 UI
+     - 130.1 mV
+     - 30, 21, -30, 2, 31
+     - 4.8 min
+
+At tt and the specification's swing the DC sweep finds in0 to in4 1.74 dB of compression, past 1 dB.
 
 .. list-table:: Return loss to 8 GHz, worst of the termination's spread, against capacitance added at the pad
    :header-rows: 1
