@@ -555,11 +555,11 @@ dB short at 0.70 times (0.60 at ff), because the cross-coupled pair's negative c
 with the swing. The DC sweep agrees with the line bench's step at 1.1 times the swing: 2.04 dB at tt
 by both, 0.88 against 0.78 dB at ss and 100 °C, and 2.56 against 2.90 dB at ff and 0 °C (the line
 bench on commit 63c8fe5, as in Results). At twice the swing the line is 4.84 dB and the summer 4.14
-dB short of linear at tt. The lane still trains around it and carries the data, because the taps
-are trained on the lane's own compressed pulse responses and the eye is large.
+dB short of linear at tt. The lane still carries the data there, with its taps trained on the model
+from pulse decks run at that swing, and an eye almost twice the nominal one.
 
-Should a corner or a longer run fail at twice the swing, it can be carried only ahead of the line, because in0 takes the full swing before any
-trim and a lower line gain cannot help. A termination ratio that can be switched to an eighth puts
+Should a corner or a longer run fail at twice the swing, it can be carried only ahead of the line,
+because in0 takes the full swing before any trim and a lower line gain cannot help. A termination ratio that can be switched to an eighth puts
 ±50 mV on in0 at twice the swing, where the slice runs today. The switch must not move the 50 Ω,
 and at the termination's common mode (0.86 vdd) it is a PMOS with its gate at vss, because an NMOS
 would have only 0.1 V of gate drive there. We sized two arrangements at ss, where a fin's
