@@ -1853,6 +1853,17 @@ Main cells' own mismatch with the loops matched
    those edits, run by hand on commit d859cb7, schematic). A loop that is free of its own offset
    therefore still leaves each stage 10 % off, and the gain must be trimmed a stage.
 
+Offset at the error combiner as a gain trim
+   A differential current at each gain loop's error combiner (errx and erry, 50 kohm) moves the
+   stage gain by about 20 % per 0.1 µA. On the line without mismatch, a search of the currents for
+   0.975 a stage at tt and 27 °C, by operating point and a small-signal run at 100 MHz, left 0.973 at
+   0 °C and 0.977 at 100 °C with the currents held, because the loop tracks temperature. On seed 1
+   stages 1, 3 and 4 reached 0.975, but stage 2 ended at 0.118 with its control at 0.291 V. Near
+   -0.1 µA that loop jumps to its upper rail with the gain still above one, and further down it
+   settles at a low gain, so the stage gain is not monotonic in the current and a bisection fails
+   (line mismatch deck with the currents added, run by hand on commit d859cb7, schematic). A trim
+   search must therefore keep the control inside the range where the gain rises with it.
+
 Tap offset at a new mismatch draw
    When the delay stage was rewritten with its repeated cells as subcircuits, the mismatch draws
    landed on its devices in a new order. The worst tap input went from 7.1 to 13.9 mV at tt, 7 %
