@@ -1864,6 +1864,23 @@ Offset at the error combiner as a gain trim
    (line mismatch deck with the currents added, run by hand on commit d859cb7, schematic). A trim
    search must therefore keep the control inside the range where the gain rises with it.
 
+Degenerated delay cells
+   To widen the cells' linear range, each cell was drawn with a tail a side and a resistor between
+   the sources, so no DC current flows in it and the tails keep a plain pair's headroom, with a
+   capacitor across it for the 8 GHz loss. The replica went to a third of the scale, because a split
+   tail at a sixth would need half a fin. With 2128 ohm between the sources, 3192 ohm loads and 3.5 fF
+   (798 ohm, 532 ohm and 14 fF on the last cell), the line's gain for the row's ±50 mV step rose to
+   0.878, 0.854 and 0.854 at tt, ss and ff, and the compression at 1.1 times the swing fell from 2.04
+   to 0.77 dB at tt. The stage loss stayed at most 1.91 dB and the tap delay went to 28.85 ps at tt's
+   code. It still falls short of the row, and stage 1 drops to 0.934 at ss and 100 °C, because the
+   larger loads put the line's common mode 80 to 100 mV under the termination's, while a stage at ff
+   and 100 °C reaches 1.0013 and the stage draws 1.025 mW at tt and 100 °C. Without the capacitor the
+   loss was 3.41 dB and the delay 43 ps. Half the source resistance (1064 ohm, 2660 ohm loads, 6 fF)
+   gave 0.849 at tt and 0.930 on stage 1 at ss (line bench, line mismatch bench's line without
+   mismatch and delay bench at each corner, on a study commit cea5e9a off commit 04b8648, schematic).
+   The next step is the replica's reference at the row's swing, so that the loop holds the
+   large-signal gain, and stage 1's input common mode.
+
 Tap offset at a new mismatch draw
    When the delay stage was rewritten with its repeated cells as subcircuits, the mismatch draws
    landed on its devices in a new order. The worst tap input went from 7.1 to 13.9 mV at tt, 7 %
