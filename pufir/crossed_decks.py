@@ -1,9 +1,9 @@
-"""The clock and deserialiser benches at the crossings of the passives, outside CI.
+"""The clock bench at the crossings of the passives, outside CI.
 
-signoff sim refuses rscale and cscale on these decks, whose own text never names them though their
-cells use both. Each deck that signoff composes at ss and ff is rerun here with resistors and
+signoff sim refuses rscale and cscale on the clock deck, whose own text never names them though its
+cells use both. The deck that signoff composes at ss and ff is rerun here with resistors and
 capacitors 15 % low at ss and 15 % high at ff, and once unchanged to show that the rerun gives
-signoff's figures.
+signoff's figures. The deserialiser bench composes its own decks and is not rerun here.
 
     python3 -m pufir.crossed_decks [--jobs N] [--out build/crossed/decks]
 """
@@ -16,7 +16,7 @@ from pathlib import Path
 from pufir.spice import ROOT
 from pufir.wire_loads import agrees, limit_text, load_config, margin, read_values, rerun_deck, signoff_sim, worst
 
-BENCHES = ("clock", "des")
+BENCHES = ("clock",)
 CROSSINGS = {"ss": 0.85, "ff": 1.15}
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from pufir import junctions, spice
+from pufir.des_timing import nibble_delays
 from pufir.waveform import crossings
 
 PERIOD = 125e-12
@@ -286,7 +287,6 @@ def main():
             lines.append(f"{label}: {errors} errors in {compared} bits from bit {lag}, ck0 duty {duty_measured:.2f} %")
             print(f"errors_{label} = {errors}")
             if load == "nominal" and duty == 0.0:
-                from pufir.des_timing import nibble_delays
                 delays = nibble_delays(time, waves["ck2g"], {port: waves[port] for port in PORTS}, vdd, start=START)
                 print(f"nibble_delay_min_ps = {delays.min() * 1e12:.2f}")
                 print(f"nibble_delay_max_ps = {delays.max() * 1e12:.2f}")

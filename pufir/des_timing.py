@@ -1,8 +1,4 @@
-"""Output delay of the deserialiser's nibbles after the falling edge of ck2g, from the des bench's waveforms."""
-
-import os
-import sys
-from pathlib import Path
+"""Output delay of the deserialiser's nibbles after the falling edge of ck2g."""
 
 import numpy as np
 
@@ -41,20 +37,3 @@ def read_waves(path, columns=COLUMNS):
     if data.shape[1] < 2 * len(columns) or not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: {data.shape[1]} columns for {len(columns)} vectors, or non-finite points")
     return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    time, waves = read_waves(folder / "des_waves.txt")
-    delays = nibble_delays(time, waves["ck2g"], {name: waves[name] for name in PORTS}, vdd)
-    print(f"nibble_delay_min_ps = {delays.min() * 1e12:.2f}")
-    print(f"nibble_delay_max_ps = {delays.max() * 1e12:.2f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, KeyError, ValueError) as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)

@@ -95,7 +95,7 @@ The corner is chosen with `CORNER=ss` (or `ff`). Run folders are under `build/`.
 | `spice/` | one hand-written file a block, with the block's repeated cells as subcircuits above it under the block's prefix (`dly_`, `des_`, `thr_`, `wdac_`, `load_`), and the top level `pufir_rx.sp` (wiring only) |
 | `rtl/` | `pufir_logic` in SystemVerilog: gearbox, offset calibration, LMS and eye search, sequencer, PRBS7 checker, registers |
 | `flow/` | the stock flow's configuration for `pufir_logic` on asap7, its timing constraints, a hook before the clock tree, and the slack script of the flow bench |
-| `generators/` | the scripts that write `benches/des_func.sp`, the front-end cases in `tests/cases/` and the routed logic's picture |
+| `generators/` | the scripts that write the front-end cases in `tests/cases/` and the routed logic's picture |
 | `benches/` | plain ngspice decks for the block benches |
 | `pufir/` | channel, PRBS, eye model, front-end model, training, measurements, block decks, the lane, the logic bench and the flow bench |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
