@@ -1643,6 +1643,57 @@ Hold-register load on the shift with the wire loads doubled
    the trailing half's copy of ck2g taken at least 40 ps from both of its edges and the load taken
    from the shift clock, checked at every corner with the loads nominal and doubled.
 
+Synchronous deserialiser halves
+   The retimed load of Hold-register load on the shift with the wire loads doubled was replaced. Each
+   half now runs its shift register, its divider and its hold registers on its own shift clock, and
+   a hold register takes the shift register through a mux whose enable is a flop output, so its setup
+   and hold margins are a cycle less flop, mux and setup delays and a flop plus mux delay, with no band
+   to hit. The trailing half samples ck2g in a latch that closes on the falling edge of its shift
+   clock, which is the leading half's shift edge, and decodes its enable from that sample and the one
+   before. Both halves load one cycle ahead through two flops, the leading half on the edge at which
+   dv1 rises and the trailing half half a cycle later. ck2g falls two cycles after that. The
+   deserialiser bench composes its own decks (``python3 -m pufir.des_bench``) with the wire loads as
+   specified and doubled, clock duty errors of 0 and +-2.5 ps, and the trailing half's clock and inputs
+   moved against the leading half to find the window. The first hand runs of its decks, on the
+   schematic, got 0 errors in 64 bits at ss with the loads as specified and doubled, and 0 in 48 bits
+   at ff with both, on the netlist of commit 69bd7b3. The steps below failed on the way.
+
+Combinational load enable
+   The first enable was a NOR of ph and dv2 with two inverters after it. At ss it settled 108 ps after
+   the shift edge, and a hold register loaded on the next edge too (4 errors in 64 bits at ss). The
+   enable is now registered, and its decode runs a cycle earlier.
+
+Trailing half's ck2g latch restored by its keeper
+   The latch first took c2b and drove the select gate and the enable's gates itself. At ss ck2g came
+   25 ps before the latch closed, its 1-fin inverter had not flipped, and the keeper pulled the latch
+   node back, so the half loaded a cycle late. The latch now takes ck2g itself, has 2-fin devices and
+   drives one inverter.
+
+Divider dividing by six with the wire loads doubled
+   With a 1-fin output dv1 took 150 ps to rise through dvb, ph and the decode at ss with the loads
+   doubled, dv2 missed it, and ck2g ran at 1.33 GHz. dv1 and dv2 have the 2-fin output flop.
+
+Load enable and its inverse from one flop
+   en and enb from the two nodes of one flop's slave both sat near mid-rail for 40 ps at ss with the
+   loads doubled, so every mux joined its shift register to its hold register and pulled both to
+   mid-rail. Each now comes from a flop of its own.
+
+Decode with one cycle at ss and doubled loads
+   The decode from dv1 through the select gate, a NOR and an inverter into the enable flops left 25 to
+   34 ps of setup at ss with the loads doubled, and both enable flops missed it on the trailing half.
+   A 2-fin NAND now decodes the state two cycles ahead into one plain flop, whose output and its
+   inverse feed the enable flops.
+
+Shift registers driving the muxes
+   With the loads doubled at ss a shift register's 1-fin output took 100 ps to rise into the next flop
+   and a mux, and the hold register never took it. The shift registers have the 2-fin output flop.
+
+ck2g late for the trailing half
+   With a 6-fin driver ck2g came 86 ps after the leading half's shift edge at ss with the loads
+   doubled. The trailing half's path from ck2g through its latch and decode to its first enable flop
+   has 187.5 ps less that delay, and its db and eb streams came a bit late (17 errors in 64 bits). The
+   ck2g driver has 12 fins a device and a 4-fin input inverter, and the run gave 0 errors.
+
 Stage delay and loss with the wire loads doubled
    With every wire load doubled, each stage gained 1.3 to 2.3 ps at its corner's trim code (33.2 ps
    at ss), the line bench's stage loss at ss rose from 1.99 to 2.26 dB at code 5, and w2 trained to
