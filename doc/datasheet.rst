@@ -1147,8 +1147,10 @@ Rows under 25 % at their worst corner, with the wire loads as specified, in the 
 With the wire loads doubled, these rows miss:
 
 - des_pattern (20 errors at ss) and the lane's errors at ss. The hold registers of the deserialiser
-  load on the next shift. The design notes (Hold-register load on the shift with the wire loads
-  doubled) give the timing and five attempts.
+  loaded on the next shift. The design notes (Hold-register load on the shift with the wire loads
+  doubled) give the timing and five attempts. The halves have since been made synchronous, and the
+  deserialiser bench now runs the doubled loads itself (design notes, Synchronous deserialiser
+  halves); the lane with the loads doubled has not been run again.
 - stage_loss, 2.26 dB at ss at code 5, and trained_end_stops, w2 at its end stop at ss. The extra
   0.15 fF on each cell's nets adds 1.3 to 2.3 ps to each stage at the same trim code (33.2 ps at
   ss). A layout would be trimmed again on its extracted netlist, which the trim table
