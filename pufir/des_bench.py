@@ -199,12 +199,13 @@ def count_errors(received_bits, sent, misplaced=0):
     return errors, compared, best[1]
 
 
-def passing_window(passes, step=SKEW_STEP, resolution=SKEW_RESOLUTION, reach=SKEW_REACH):
+def passing_window(passes, step=SKEW_STEP, resolution=SKEW_RESOLUTION, reach=SKEW_REACH, known=None):
     """The edges (low, high) of the range of skew around 0 over which passes(skew) holds, each the
     last passing skew found by stepping out and then halving the step, with the skews tried.
 
-    An edge that reaches `reach` is given as reach. A failure at 0 gives no window."""
-    tried = {}
+    An edge that reaches `reach` is given as reach. A failure at 0 gives no window. known holds
+    results already simulated, {skew: passed}."""
+    tried = dict(known or {})
 
     def check(skew):
         if skew not in tried:
@@ -275,6 +276,7 @@ def main():
         return errors, compared, lag, time, waves
 
     total_errors = total_bits = cases = 0
+    at_zero = {}
     lines = []
     for load in LOADS:
         for duty in DUTY_ERRORS:
@@ -286,6 +288,8 @@ def main():
             duty_measured = duty_percent(time, waves["ck0"], vdd)
             lines.append(f"{label}: {errors} errors in {compared} bits from bit {lag}, ck0 duty {duty_measured:.2f} %")
             print(f"errors_{label} = {errors}")
+            if duty == 0.0:
+                at_zero[load] = errors == 0
             if load == "nominal" and duty == 0.0:
                 delays = nibble_delays(time, waves["ck2g"], {port: waves[port] for port in PORTS}, vdd, start=START)
                 print(f"nibble_delay_min_ps = {delays.min() * 1e12:.2f}")
@@ -296,7 +300,7 @@ def main():
         def passes(skew, load=load):
             name = f"{load}_skew{skew * 1e12:+.0f}".replace("+", "p").replace("-", "m")
             return run_case(name, load, 0.0, skew)[0] == 0
-        edges_found, tried = passing_window(passes)
+        edges_found, tried = passing_window(passes, known={0.0: at_zero[load]})
         trace = ", ".join(f"{skew * 1e12:+.0f} ps {'pass' if ok else 'fail'}" for skew, ok in sorted(tried.items()))
         lines.append(f"{load} skew of the trailing half: {trace}")
         if edges_found is None:

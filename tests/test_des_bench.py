@@ -113,3 +113,14 @@ def test_case_header_sets_cwire_once():
         case_header(".param vdd=0.7\n", 3e-16)
     with pytest.raises(ValueError):
         case_header(header + ".param cwire=2e-16\n", 3e-16)
+
+
+def test_window_reuses_a_known_result_at_zero():
+    calls = []
+
+    def passes(skew):
+        calls.append(skew)
+        return abs(skew) <= 20e-12
+    edges, _ = passing_window(passes, known={0.0: True})
+    assert 0.0 not in calls
+    assert edges[0] == pytest.approx(-20e-12, abs=8e-12) and edges[1] == pytest.approx(20e-12, abs=8e-12)
