@@ -14,7 +14,6 @@ from pufir.waveform import crossings
 
 PERIOD = 125e-12
 NIBBLE = 4 * PERIOD
-BITS = 40
 INPUT = 2e-3
 COMMON_MODE = 0.53
 # Each input moves 55 to 70 ps before its slicer's clock edge, well clear of its last decision and of
@@ -23,39 +22,49 @@ CHANGE_BEFORE = 70e-12
 EDGE = 15e-12
 # The clocks start 100 ps in, so the trailing half can run up to 100 ps early.
 CLOCK_START = 100e-12
-# The dividers settle within three cycles and the pipeline fills in five more, so nibbles are
-# compared from 1.1 ns on.
-START = 1.1e-9
-NIBBLES = 3
+# The first nibble of real decisions reaches the ports at the ck2g rise near 1.3 ns at every corner,
+# after one rise at 0.8 ns that carries the registers' start state. Two nibbles are compared, so a
+# run stops at 1.9 ns.
+START = 0.9e-9
+NIBBLES = 2
 MAX_STEP = "3p"
-DUTY_ERRORS = (0.0, 2.5e-12, -2.5e-12)
+DUTY_ERRORS = (2.5e-12, -2.5e-12)
 LOADS = {"nominal": 1.0, "doubled": 2.0}
-# skew search: steps out from 0 until a run fails, then halves the step down to the resolution
-SKEW_STEP = 32e-12
+# A duty error moves each half's shift edge 2.5 ps against its slicer's decisions. The doubled loads
+# delay the shift clock most, so the duty cases run there alone.
+DUTY_LOAD = "doubled"
+# skew search
+# Each case costs about 30 CPU-seconds, so the window is searched with the loads doubled alone,
+# where ck2g reaches the trailing half latest. Its low edge binds, near -30 ps at ss, so it starts at
+# -24 ps in 16 ps steps, and the high edge at +40 ps in 32 ps steps to the reach. The last bracket of
+# each is halved to 8 ps.
+WINDOW_LOAD = "doubled"
+SOURCE_STEPPING_CORNERS = ("ff",)
+SKEW_FIRST = (24e-12, 40e-12)
+SKEW_STEP = (16e-12, 32e-12)
 SKEW_RESOLUTION = 8e-12
-SKEW_REACH = 96e-12
-SEEDS = (1, 2, 3)
+SKEW_REACH = 72e-12
 PORTS = [f"{register}{half}{bit}" for register in "qr" for half in "ab" for bit in range(4)]
 STREAMS = {"da": "qa", "db": "qb", "ea": "ra", "eb": "rb"}
 COLUMNS = ["ck2g"] + PORTS + ["ck0", "ck180"]
 DRIVER = {"pre": 6, "out": 12}
-
-
-def prbs7(count, seed=0x7f):
-    state, bits = seed, []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7f
-        bits.append(bit)
-    return bits
+# Each stream sends its nibble and then its complement, so every port changes between the two
+# nibbles compared. In each half's two streams every pair of neighbouring bits differs somewhere, so
+# a register that takes its neighbour's bit shows on each half, and no stream repeats or inverts
+# another.
+NIBBLE_BITS = {"da": (0, 0, 1, 0), "db": (0, 1, 1, 0), "ea": (1, 0, 1, 1), "eb": (1, 0, 1, 0)}
+SENT_NIBBLES = 4
 
 
 def sent_streams():
-    """The four slicers' bit streams: the two halves interleave one PRBS7, and the error slicers
-    carry shifted copies so that no stream repeats another."""
-    pattern = prbs7(2 * BITS + 20)
-    return {"da": [pattern[2 * k] for k in range(BITS)], "db": [pattern[2 * k + 1] for k in range(BITS)],
-            "ea": [1 - pattern[2 * k + 7] for k in range(BITS)], "eb": [pattern[2 * k + 14] for k in range(BITS)]}
+    """The four slicers' bit streams, oldest first."""
+    streams = {}
+    for name, bits in NIBBLE_BITS.items():
+        stream = []
+        for index in range(SENT_NIBBLES):
+            stream += [bit ^ (index % 2) for bit in bits]
+        streams[name] = stream
+    return streams
 
 
 # deck
@@ -100,7 +109,7 @@ def case_header(header_text, cwire):
     return pattern.sub(f".param cwire={cwire:.6g}", header_text)
 
 
-def deck(header, netlist, duty=0.0, skew=0.0, cell="des_1to4", extra=""):
+def deck(header, netlist, duty=0.0, skew=0.0, cell="des_1to4", extra="", source_stepping=False):
     """The two halves behind four slicers, each half's clock from an ideal source through a CMOS
     driver. The trailing half's clock and inputs are moved by skew."""
     streams = sent_streams()
@@ -112,6 +121,8 @@ def deck(header, netlist, duty=0.0, skew=0.0, cell="des_1to4", extra=""):
         extra,
         "* The default solver fails every operating-point method at ff, and KLU finds the point.",
         ".options klu",
+        *(["* Both gmin methods fail at ff after 33 CPU-seconds, and source stepping finds the point.",
+            ".option gminsteps=0"] if source_stepping else []),
         ".option rshunt=1e9",
         "",
         "* supplies, the deserialisers on their own for power",
@@ -141,7 +152,7 @@ def deck(header, netlist, duty=0.0, skew=0.0, cell="des_1to4", extra=""):
               f"Xdes1 db eb ck180 qb3 qb2 qb1 qb0 rb3 rb2 rb1 rb0 ck2g low vdes 0 {cell}", "",
               "* logic inputs"]
     lines += [f"C{port} {port} 0 1f" for port in PORTS] + ["Cck2g ck2g 0 2f", ""]
-    stop = START + NIBBLES * NIBBLE + 0.1e-9
+    stop = START + NIBBLES * NIBBLE
     lines += [".control",
               f"tran 1p {stop * 1e9:.3f}n 0 {MAX_STEP}",
               f"meas tran ides avg i(vdes) from={START * 1e9:.3f}n to={stop * 1e9:.3f}n",
@@ -199,12 +210,15 @@ def count_errors(received_bits, sent, misplaced=0):
     return errors, compared, best[1]
 
 
-def passing_window(passes, step=SKEW_STEP, resolution=SKEW_RESOLUTION, reach=SKEW_REACH, known=None):
-    """The edges (low, high) of the range of skew around 0 over which passes(skew) holds, each the
-    last passing skew found by stepping out and then halving the step, with the skews tried.
+def passing_window(passes, first=SKEW_FIRST, step=SKEW_STEP, resolution=SKEW_RESOLUTION, reach=SKEW_REACH,
+                   known=None):
+    """The edges (low, high) of the range of skew around 0 over which passes(skew) holds, with the
+    skews tried, {skew: passed}.
 
-    An edge that reaches `reach` is given as reach. A failure at 0 gives no window. known holds
-    results already simulated, {skew: passed}."""
+    first and step are (low, high) magnitudes. Each edge is tried at its first skew, stepped outward
+    to reach while it passes, or halved toward 0 if the first skew fails, and the last bracket is
+    halved down to the resolution. An edge that passes at reach is given as reach. A failure at 0
+    gives no window. known holds results already simulated."""
     tried = dict(known or {})
 
     def check(skew):
@@ -215,15 +229,12 @@ def passing_window(passes, step=SKEW_STEP, resolution=SKEW_RESOLUTION, reach=SKE
     if not check(0.0):
         return None, tried
     found = []
-    for sign in (-1, 1):
-        inside, outside = 0.0, None
-        while outside is None and abs(inside) < reach:
-            probe = sign * min(abs(inside) + step, reach)
-            if check(probe):
-                inside = probe
-            else:
-                outside = probe
-        while outside is not None and abs(outside - inside) > resolution:
+    for sign, start, stride in zip((-1, 1), first, step):
+        inside, outside = 0.0, sign * min(start, reach)
+        while outside is not None and check(outside):
+            inside = outside
+            outside = None if abs(inside) >= reach else sign * min(abs(inside) + stride, reach)
+        while outside is not None and abs(outside - inside) > resolution * (1 + 1e-6):
             middle = (inside + outside) / 2
             if check(middle):
                 inside = middle
@@ -254,6 +265,17 @@ def duty_percent(time, ck0, vdd, start=START):
     return 100 * (fall - rises[0]) / (rises[1] - rises[0])
 
 
+def case_name(load, duty=0.0, skew=0.0):
+    """nominal_zero, doubled_duty_p2p5, doubled_skew_m40 and so on."""
+    if duty:
+        text = f"duty_{duty * 1e12:+.1f}"
+    elif skew:
+        text = f"skew_{skew * 1e12:+.0f}"
+    else:
+        text = "zero"
+    return f"{load}_" + text.replace("+", "p").replace("-", "m").replace(".", "p")
+
+
 def main():
     corner = spice.corner_from_env()
     workdir = spice.work_dir("des")
@@ -269,49 +291,54 @@ def main():
         headers[load].write_text(case_header(header_text, nominal_cwire * scale))
 
     def run_case(name, load, duty=0.0, skew=0.0, netlist=None, cell="des_1to4", extra=""):
-        time, waves = simulate(deck(headers[load], netlist or corner.netlist, duty, skew, cell, extra),
-                               workdir, name, vdd)
+        text = deck(headers[load], netlist or corner.netlist, duty, skew, cell, extra,
+                    source_stepping=corner.name in SOURCE_STEPPING_CORNERS)
+        time, waves = simulate(text, workdir, name, vdd)
         bits, misplaced = received(time, waves, vdd)
         errors, compared, lag = count_errors(bits, sent, misplaced)
         return errors, compared, lag, time, waves
 
     total_errors = total_bits = cases = 0
-    at_zero = {}
     lines = []
-    for load in LOADS:
-        for duty in DUTY_ERRORS:
-            label = f"{load}_duty{duty * 1e12:+.1f}".replace("+", "p").replace("-", "m").replace(".", "p")
-            errors, compared, lag, time, waves = run_case(label, load, duty)
+
+    # The skew cases count toward the window alone, because its edges are found by failing runs.
+    def record(label, load, duty=0.0, skew=0.0):
+        nonlocal total_errors, total_bits, cases
+        errors, compared, lag, time, waves = run_case(label, load, duty, skew)
+        if not skew:
             total_errors += errors
             total_bits += compared
             cases += 1
-            duty_measured = duty_percent(time, waves["ck0"], vdd)
-            lines.append(f"{label}: {errors} errors in {compared} bits from bit {lag}, ck0 duty {duty_measured:.2f} %")
-            print(f"errors_{label} = {errors}")
-            if duty == 0.0:
-                at_zero[load] = errors == 0
-            if load == "nominal" and duty == 0.0:
-                delays = nibble_delays(time, waves["ck2g"], {port: waves[port] for port in PORTS}, vdd, start=START)
-                print(f"nibble_delay_min_ps = {delays.min() * 1e12:.2f}")
-                print(f"nibble_delay_max_ps = {delays.max() * 1e12:.2f}")
+        duty_measured = duty_percent(time, waves["ck0"], vdd)
+        lines.append(f"{label}: {errors} errors in {compared} bits from bit {lag}, ck0 duty {duty_measured:.2f} %")
+        print(f"errors_{label} = {errors}")
+        return errors, time, waves
 
-    windows = {}
+    at_zero = {}
     for load in LOADS:
-        def passes(skew, load=load):
-            name = f"{load}_skew{skew * 1e12:+.0f}".replace("+", "p").replace("-", "m")
-            return run_case(name, load, 0.0, skew)[0] == 0
-        edges_found, tried = passing_window(passes, known={0.0: at_zero[load]})
-        trace = ", ".join(f"{skew * 1e12:+.0f} ps {'pass' if ok else 'fail'}" for skew, ok in sorted(tried.items()))
-        lines.append(f"{load} skew of the trailing half: {trace}")
-        if edges_found is None:
-            windows[load] = 0.0
-            lines.append(f"{load}: fails at zero skew, no window")
-        else:
-            low, high = edges_found
-            windows[load] = high - low
-            print(f"window_{load}_low_ps = {low * 1e12:.1f}")
-            print(f"window_{load}_high_ps = {high * 1e12:.1f}")
-        print(f"window_{load}_ps = {windows[load] * 1e12:.1f}")
+        errors, time, waves = record(case_name(load), load)
+        at_zero[load] = errors == 0
+        if load == "nominal":
+            delays = nibble_delays(time, waves["ck2g"], {port: waves[port] for port in PORTS}, vdd, start=START)
+            print(f"nibble_delay_min_ps = {delays.min() * 1e12:.2f}")
+            print(f"nibble_delay_max_ps = {delays.max() * 1e12:.2f}")
+    for duty in DUTY_ERRORS:
+        record(case_name(DUTY_LOAD, duty=duty), DUTY_LOAD, duty=duty)
+
+    def passes(skew):
+        return record(case_name(WINDOW_LOAD, skew=skew), WINDOW_LOAD, skew=skew)[0] == 0
+
+    edges_found, tried = passing_window(passes, known={0.0: at_zero[WINDOW_LOAD]})
+    trace = ", ".join(f"{skew * 1e12:+.0f} ps {'pass' if ok else 'fail'}" for skew, ok in sorted(tried.items()))
+    lines.append(f"{WINDOW_LOAD} skew of the trailing half: {trace}")
+    if edges_found is None:
+        window = 0.0
+        lines.append(f"{WINDOW_LOAD}: fails at zero skew, no window")
+    else:
+        low, high = edges_found
+        window = high - low
+        print(f"window_low_ps = {low * 1e12:.1f}")
+        print(f"window_high_ps = {high * 1e12:.1f}")
 
     for line in lines:
         print(line, file=sys.stderr)
@@ -321,7 +348,7 @@ def main():
     print(f"des_errors = {total_errors}")
     print(f"des_bits = {total_bits}")
     print(f"des_cases = {cases}")
-    print(f"des_window_ps = {min(windows.values()) * 1e12:.1f}")
+    print(f"des_window_ps = {window * 1e12:.1f}")
     return 0
 
 

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from pufir.des_bench import (NIBBLE, PORTS, STREAMS, case_header, count_errors, passing_window, received,
-                             sent_streams)
+from pufir.des_bench import (NIBBLE, PORTS, STREAMS, case_header, case_name, count_errors, deck, passing_window,
+                             received, sent_streams)
 
 VDD = 0.7
 STEP = 1e-12
@@ -15,7 +15,7 @@ def logic(time, changes, start_level=0):
     return level
 
 
-def nibble_waves(bits, first_rise=1.2e-9, nibbles=3):
+def nibble_waves(bits, first_rise=1.3e-9, nibbles=2):
     """ck2g rising every NIBBLE from first_rise, and each port changing to its bit of nibble k
     100 ps after rising edge k-1, so a rising edge reads nibble k and the falling edge after it k+1."""
     time = np.arange(0, first_rise + (nibbles - 1) * NIBBLE + 0.3e-9, STEP)
@@ -33,86 +33,124 @@ def nibble_waves(bits, first_rise=1.2e-9, nibbles=3):
 
 def test_known_pattern_gives_no_errors_at_its_latency():
     sent = sent_streams()
-    bits = {name: stream[5:17] for name, stream in sent.items()}
+    bits = {name: stream[4:12] for name, stream in sent.items()}
     time, waves = nibble_waves(bits)
-    got, misplaced = received(time, waves, VDD, start=1.1e-9)
+    got, misplaced = received(time, waves, VDD, start=0.9e-9)
     assert misplaced == 0
     assert {name: list(values) for name, values in got.items()} == bits
-    assert count_errors(got, sent) == (0, 48, 5)
+    assert count_errors(got, sent) == (0, 32, 4)
+
+
+def test_pattern_moves_every_port_and_every_neighbour_pair():
+    sent = sent_streams()
+    assert all(len(stream) == 16 for stream in sent.values())
+    for stream in sent.values():
+        assert all(stream[bit] != stream[bit + 4] for bit in range(12))
+    for half in "ab":
+        for bit in range(7):
+            assert any(sent[name][bit] != sent[name][bit + 1] for name in sent if name[1] == half)
+    names = list(sent)
+    for first in names:
+        for second in names:
+            if first != second:
+                assert sent[first] != sent[second]
+                assert sent[first] != [1 - bit for bit in sent[second]]
 
 
 def test_each_flipped_bit_counts_once():
     sent = sent_streams()
-    bits = {name: list(stream[5:17]) for name, stream in sent.items()}
+    bits = {name: list(stream[0:8]) for name, stream in sent.items()}
     bits["db"][3] ^= 1
     bits["ea"][7] ^= 1
     assert count_errors(bits, sent)[0] == 2
 
 
-def test_one_half_a_bit_late_is_caught():
+def test_one_half_a_bit_late_or_early_is_caught():
     sent = sent_streams()
-    bits = {name: list(stream[5:17]) for name, stream in sent.items()}
-    bits["db"] = list(sent["db"][4:16])
-    errors, _, _ = count_errors(bits, sent)
-    assert errors > 0
+    for shift in (1, -1):
+        bits = {name: list(stream[4:12]) for name, stream in sent.items()}
+        bits["db"] = list(sent["db"][4 + shift:12 + shift])
+        errors, _, _ = count_errors(bits, sent)
+        assert errors > 0
+
+
+def test_a_register_taking_its_neighbour_is_caught_at_every_position_of_each_half():
+    sent = sent_streams()
+    for half in "ab":
+        for port in range(4):
+            for neighbour in (port - 1, port + 1):
+                if not 0 <= neighbour < 4:
+                    continue
+                bits = {name: list(stream[0:8]) for name, stream in sent.items()}
+                for name in bits:
+                    if name[1] == half:
+                        for nibble in range(2):
+                            bits[name][4 * nibble + port] = sent[name][4 * nibble + neighbour]
+                assert count_errors(bits, sent)[0] > 0
 
 
 def test_mid_rail_and_misplaced_edges_count_as_errors():
     sent = sent_streams()
-    bits = {name: np.array(stream[5:17]) for name, stream in sent.items()}
+    bits = {name: np.array(stream[0:8]) for name, stream in sent.items()}
     bits["da"][0] = -1
     assert count_errors(bits, sent)[0] == 1
-    clean = {name: stream[5:17] for name, stream in sent.items()}
+    clean = {name: stream[0:8] for name, stream in sent.items()}
     assert count_errors(clean, sent, misplaced=1)[0] == 16
 
 
 def test_sampling_on_the_falling_edge_reads_the_next_nibble():
     sent = sent_streams()
-    bits = {name: stream[5:21] for name, stream in sent.items()}
+    bits = {name: stream[4:16] for name, stream in sent.items()}
     time, waves = nibble_waves(bits, nibbles=3)
-    assert count_errors(received(time, waves, VDD, start=1.1e-9)[0], sent)[::2] == (0, 5)
+    assert count_errors(received(time, waves, VDD, start=0.9e-9)[0], sent)[::2] == (0, 4)
+    # one nibble later, which the pattern repeats from bit 0
     waves["ck2g"] = VDD - waves["ck2g"]
-    assert count_errors(received(time, waves, VDD, start=1.1e-9)[0], sent)[::2] == (0, 9)
+    assert count_errors(received(time, waves, VDD, start=0.9e-9)[0], sent)[::2] == (0, 0)
 
 
 def test_too_few_ck2g_edges_or_a_missing_port_fail():
     sent = sent_streams()
-    bits = {name: stream[5:17] for name, stream in sent.items()}
-    time, waves = nibble_waves(bits, nibbles=2)
+    bits = {name: stream[4:12] for name, stream in sent.items()}
+    time, waves = nibble_waves(bits, nibbles=1)
     with pytest.raises(ValueError):
-        received(time, waves, VDD, start=1.1e-9, nibbles=3)
+        received(time, waves, VDD, start=0.9e-9, nibbles=2)
     time, waves = nibble_waves(bits)
     del waves[PORTS[0]]
     with pytest.raises(KeyError):
-        received(time, waves, VDD, start=1.1e-9)
+        received(time, waves, VDD, start=0.9e-9)
     with pytest.raises(ValueError):
         count_errors({"da": [0, 1]}, sent)
 
 
 def test_window_edges_found_from_both_sides():
     low, high = -41e-12, 23e-12
-    edges, tried = passing_window(lambda skew: low <= skew <= high, step=32e-12, resolution=4e-12, reach=96e-12)
-    assert edges[0] <= low + 4e-12 and edges[0] >= low
-    assert edges[1] >= high - 4e-12 and edges[1] <= high
+    edges, tried = passing_window(lambda skew: low <= skew <= high, resolution=4e-12)
+    assert low <= edges[0] <= low + 4e-12
+    assert high - 4e-12 <= edges[1] <= high
     assert all(ok == (low <= skew <= high) for skew, ok in tried.items())
     # the same window mirrored
-    edges, _ = passing_window(lambda skew: -high <= skew <= -low, step=32e-12, resolution=4e-12, reach=96e-12)
+    edges, _ = passing_window(lambda skew: -high <= skew <= -low, resolution=4e-12)
     assert edges[0] == pytest.approx(-high, abs=4e-12) and edges[1] == pytest.approx(-low, abs=4e-12)
+
+
+def test_window_edges_bracketed_to_the_resolution():
+    low, high = -35e-12, 50e-12
+    edges, tried = passing_window(lambda skew: low <= skew <= high, known={0.0: True})
+    assert edges == (pytest.approx(-32e-12), pytest.approx(48e-12))
+    assert sorted(round(skew * 1e12) for skew in tried) == [-40, -32, -24, 0, 40, 48, 56, 72]
+
+
+def test_window_edge_inside_the_first_skew_is_halved_toward_zero():
+    edges, tried = passing_window(lambda skew: -10e-12 <= skew <= 100e-12, known={0.0: True})
+    assert edges == (pytest.approx(-6e-12), pytest.approx(72e-12))
+    assert sorted(round(skew * 1e12) for skew in tried) == [-24, -12, -6, 0, 40, 72]
 
 
 def test_window_is_none_when_zero_fails_and_capped_at_its_reach():
     assert passing_window(lambda skew: False)[0] is None
-    edges, _ = passing_window(lambda skew: True, reach=64e-12)
+    edges, tried = passing_window(lambda skew: True, reach=64e-12)
     assert edges == (-64e-12, 64e-12)
-
-
-def test_case_header_sets_cwire_once():
-    header = ".param vdd=0.7\n.param cwire=1.5e-16\n.param cscale=1\n"
-    assert ".param cwire=3e-16" in case_header(header, 3e-16)
-    with pytest.raises(ValueError):
-        case_header(".param vdd=0.7\n", 3e-16)
-    with pytest.raises(ValueError):
-        case_header(header + ".param cwire=2e-16\n", 3e-16)
+    assert sorted(round(skew * 1e12) for skew in tried) == [-64, -56, -40, -24, 0, 40, 64]
 
 
 def test_window_reuses_a_known_result_at_zero():
@@ -124,3 +162,24 @@ def test_window_reuses_a_known_result_at_zero():
     edges, _ = passing_window(passes, known={0.0: True})
     assert 0.0 not in calls
     assert edges[0] == pytest.approx(-20e-12, abs=8e-12) and edges[1] == pytest.approx(20e-12, abs=8e-12)
+    assert len(calls) == len(set(calls))
+
+
+def test_case_names():
+    assert case_name("nominal") == "nominal_zero"
+    assert case_name("doubled", duty=-2.5e-12) == "doubled_duty_m2p5"
+    assert case_name("doubled", skew=56e-12) == "doubled_skew_p56"
+
+
+def test_case_header_sets_cwire_once():
+    header = ".param vdd=0.7\n.param cwire=1.5e-16\n.param cscale=1\n"
+    assert ".param cwire=3e-16" in case_header(header, 3e-16)
+    with pytest.raises(ValueError):
+        case_header(".param vdd=0.7\n", 3e-16)
+    with pytest.raises(ValueError):
+        case_header(header + ".param cwire=2e-16\n", 3e-16)
+
+
+def test_ff_deck_goes_straight_to_source_stepping():
+    assert ".option gminsteps=0" in deck("header.spice", "cells.spice", source_stepping=True)
+    assert "gminsteps" not in deck("header.spice", "cells.spice")
