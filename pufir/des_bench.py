@@ -35,15 +35,15 @@ LOADS = {"nominal": 1.0, "doubled": 2.0}
 DUTY_LOAD = "doubled"
 # skew search
 # Each case costs about 30 CPU-seconds, so the window is searched with the loads doubled alone,
-# where ck2g reaches the trailing half latest. Its low edge binds, near -30 ps at ss, so it starts at
-# -24 ps in 16 ps steps, and the high edge at +40 ps in 32 ps steps to the reach. The last bracket of
-# each is halved to 8 ps.
+# where ck2g reaches the trailing half latest. Its low edge binds, between -12 and -6 ps at ss, so
+# it is stepped from -12 ps in 12 ps steps to -36 ps. The high edge lies past +72 ps at ss and is
+# tried there first. The last bracket of each is halved to 8 ps.
 WINDOW_LOAD = "doubled"
 SOURCE_STEPPING_CORNERS = ("ff",)
-SKEW_FIRST = (24e-12, 40e-12)
-SKEW_STEP = (16e-12, 32e-12)
+SKEW_FIRST = (12e-12, 72e-12)
+SKEW_STEP = (12e-12, 32e-12)
 SKEW_RESOLUTION = 8e-12
-SKEW_REACH = 72e-12
+SKEW_REACH = (36e-12, 72e-12)
 PORTS = [f"{register}{half}{bit}" for register in "qr" for half in "ab" for bit in range(4)]
 STREAMS = {"da": "qa", "db": "qb", "ea": "ra", "eb": "rb"}
 COLUMNS = ["ck2g"] + PORTS + ["ck0", "ck180"]
@@ -215,10 +215,10 @@ def passing_window(passes, first=SKEW_FIRST, step=SKEW_STEP, resolution=SKEW_RES
     """The edges (low, high) of the range of skew around 0 over which passes(skew) holds, with the
     skews tried, {skew: passed}.
 
-    first and step are (low, high) magnitudes. Each edge is tried at its first skew, stepped outward
-    to reach while it passes, or halved toward 0 if the first skew fails, and the last bracket is
-    halved down to the resolution. An edge that passes at reach is given as reach. A failure at 0
-    gives no window. known holds results already simulated."""
+    first, step and reach are (low, high) magnitudes. Each edge is tried at its first skew, stepped
+    outward to its reach while it passes, or halved toward 0 if the first skew fails, and the last
+    bracket is halved down to the resolution. An edge that passes at its reach is given as the
+    reach. A failure at 0 gives no window. known holds results already simulated."""
     tried = dict(known or {})
 
     def check(skew):
@@ -229,11 +229,11 @@ def passing_window(passes, first=SKEW_FIRST, step=SKEW_STEP, resolution=SKEW_RES
     if not check(0.0):
         return None, tried
     found = []
-    for sign, start, stride in zip((-1, 1), first, step):
-        inside, outside = 0.0, sign * min(start, reach)
+    for sign, start, stride, limit in zip((-1, 1), first, step, reach):
+        inside, outside = 0.0, sign * min(start, limit)
         while outside is not None and check(outside):
             inside = outside
-            outside = None if abs(inside) >= reach else sign * min(abs(inside) + stride, reach)
+            outside = None if abs(inside) >= limit else sign * min(abs(inside) + stride, limit)
         while outside is not None and abs(outside - inside) > resolution * (1 + 1e-6):
             middle = (inside + outside) / 2
             if check(middle):
