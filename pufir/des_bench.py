@@ -35,15 +35,16 @@ LOADS = {"nominal": 1.0, "doubled": 2.0}
 DUTY_LOAD = "doubled"
 # skew search
 # Each case costs about 30 CPU-seconds, so the window is searched with the loads doubled alone,
-# where ck2g reaches the trailing half latest. Its low edge binds, between -12 and -6 ps at ss, so
-# it is stepped from -12 ps in 12 ps steps to -36 ps. The high edge lies past +72 ps at ss and is
-# tried there first. The last bracket of each is halved to 8 ps.
+# where ck2g reaches the trailing half latest. The low edge binds at ss, between -12 and -6 ps, so
+# it is stepped from -12 ps to -24 ps and its bracket halved to 8 ps. The high edge lies past
+# +72 ps at ss and between +56 and +72 ps at tt, so it is tried at +40 and +72 ps and its bracket
+# halved to 16 ps.
 WINDOW_LOAD = "doubled"
 SOURCE_STEPPING_CORNERS = ("ff",)
-SKEW_FIRST = (12e-12, 72e-12)
+SKEW_FIRST = (12e-12, 40e-12)
 SKEW_STEP = (12e-12, 32e-12)
-SKEW_RESOLUTION = 8e-12
-SKEW_REACH = (36e-12, 72e-12)
+SKEW_RESOLUTION = (8e-12, 16e-12)
+SKEW_REACH = (24e-12, 72e-12)
 PORTS = [f"{register}{half}{bit}" for register in "qr" for half in "ab" for bit in range(4)]
 STREAMS = {"da": "qa", "db": "qb", "ea": "ra", "eb": "rb"}
 COLUMNS = ["ck2g"] + PORTS + ["ck0", "ck180"]
@@ -215,7 +216,7 @@ def passing_window(passes, first=SKEW_FIRST, step=SKEW_STEP, resolution=SKEW_RES
     """The edges (low, high) of the range of skew around 0 over which passes(skew) holds, with the
     skews tried, {skew: passed}.
 
-    first, step and reach are (low, high) magnitudes. Each edge is tried at its first skew, stepped
+    first, step, resolution and reach are (low, high) magnitudes. Each edge is tried at its first skew, stepped
     outward to its reach while it passes, or halved toward 0 if the first skew fails, and the last
     bracket is halved down to the resolution. An edge that passes at its reach is given as the
     reach. A failure at 0 gives no window. known holds results already simulated."""
@@ -229,12 +230,12 @@ def passing_window(passes, first=SKEW_FIRST, step=SKEW_STEP, resolution=SKEW_RES
     if not check(0.0):
         return None, tried
     found = []
-    for sign, start, stride, limit in zip((-1, 1), first, step, reach):
+    for sign, start, stride, finest, limit in zip((-1, 1), first, step, resolution, reach):
         inside, outside = 0.0, sign * min(start, limit)
         while outside is not None and check(outside):
             inside = outside
             outside = None if abs(inside) >= limit else sign * min(abs(inside) + stride, limit)
-        while outside is not None and abs(outside - inside) > resolution * (1 + 1e-6):
+        while outside is not None and abs(outside - inside) > finest * (1 + 1e-6):
             middle = (inside + outside) / 2
             if check(middle):
                 inside = middle

@@ -123,22 +123,24 @@ def test_too_few_ck2g_edges_or_a_missing_port_fail():
 
 
 WIDE = {"first": (40e-12, 40e-12), "step": (16e-12, 16e-12), "reach": (96e-12, 96e-12)}
+FINE = (4e-12, 4e-12)
 
 
 def test_window_edges_found_from_both_sides():
     low, high = -41e-12, 23e-12
-    edges, tried = passing_window(lambda skew: low <= skew <= high, resolution=4e-12, **WIDE)
+    edges, tried = passing_window(lambda skew: low <= skew <= high, resolution=FINE, **WIDE)
     assert low <= edges[0] <= low + 4e-12
     assert high - 4e-12 <= edges[1] <= high
     assert all(ok == (low <= skew <= high) for skew, ok in tried.items())
     # the same window mirrored
-    edges, _ = passing_window(lambda skew: -high <= skew <= -low, resolution=4e-12, **WIDE)
+    edges, _ = passing_window(lambda skew: -high <= skew <= -low, resolution=FINE, **WIDE)
     assert edges[0] == pytest.approx(-high, abs=4e-12) and edges[1] == pytest.approx(-low, abs=4e-12)
 
 
 def test_window_edges_bracketed_to_the_resolution():
     low, high = -61e-12, 45e-12
-    edges, tried = passing_window(lambda skew: low <= skew <= high, known={0.0: True}, **WIDE)
+    edges, tried = passing_window(lambda skew: low <= skew <= high, known={0.0: True}, resolution=(8e-12, 8e-12),
+                                  **WIDE)
     assert edges == (pytest.approx(-56e-12), pytest.approx(40e-12))
     assert sorted(round(skew * 1e12) for skew in tried) == [-72, -64, -56, -40, 0, 40, 48, 56]
 
@@ -146,17 +148,17 @@ def test_window_edges_bracketed_to_the_resolution():
 def test_window_as_the_bench_searches_it():
     edges, tried = passing_window(lambda skew: -9e-12 <= skew <= 150e-12, known={0.0: True})
     assert edges == (pytest.approx(-6e-12), pytest.approx(72e-12))
-    assert sorted(round(skew * 1e12) for skew in tried) == [-12, -6, 0, 72]
-    edges, tried = passing_window(lambda skew: -50e-12 <= skew <= 50e-12, known={0.0: True})
-    assert edges[0] == pytest.approx(-36e-12) and 42e-12 <= edges[1] <= 50e-12
-    assert sorted(round(skew * 1e12) for skew in tried)[:4] == [-36, -24, -12, 0]
+    assert sorted(round(skew * 1e12) for skew in tried) == [-12, -6, 0, 40, 72]
+    edges, tried = passing_window(lambda skew: -44e-12 <= skew <= 60e-12, known={0.0: True})
+    assert edges == (pytest.approx(-24e-12), pytest.approx(56e-12))
+    assert sorted(round(skew * 1e12) for skew in tried) == [-24, -12, 0, 40, 56, 72]
 
 
 def test_window_is_none_when_zero_fails_and_capped_at_its_reach():
     assert passing_window(lambda skew: False)[0] is None
-    edges, tried = passing_window(lambda skew: True, reach=(64e-12, 64e-12))
+    edges, tried = passing_window(lambda skew: True, reach=(64e-12, 64e-12), step=(12e-12, 32e-12))
     assert edges == (-64e-12, 64e-12)
-    assert sorted(round(skew * 1e12) for skew in tried) == [-64, -60, -48, -36, -24, -12, 0, 64]
+    assert sorted(round(skew * 1e12) for skew in tried) == [-64, -60, -48, -36, -24, -12, 0, 40, 64]
 
 
 def test_window_reuses_a_known_result_at_zero():
