@@ -363,21 +363,32 @@ folder and environment, because ``signoff sim`` empties its folder). The figures
      - 50.99 %
      - 51.07 %
      - clock (limit 48 to 52 %)
-   * - deserialiser errors on a 2 mV input, 80 bits
+   * - deserialiser errors on a 2 mV input, four cases of 32 bits
      - 0
      - 0
      - 0
      - des
+   * - skew window of the trailing half, loads doubled
+     - -24 to +56 ps
+     - -6 to +72 ps
+     - -24 to +40 ps
+     - des (project row, at least 30 ps wide)
    * - nibble delay after ck2g falls
-     - 42.5 to 46.6 ps
-     - 58.8 to 65.0 ps
-     - 32.5 to 35.5 ps
+     - 40.2 to 43.4 ps
+     - 55.2 to 60.4 ps
+     - 30.8 to 33.0 ps
      - des
    * - divider settling from the worst start state
      - 2.06 cycles
      - 2.23 cycles
      - 1.95 cycles
      - divider (limit 8 cycles)
+
+The deserialiser rows come from ``signoff sim signoff/pufir.toml des --corner tt`` on commit 7580445
+and at ss and ff on commit 032597d, on the schematic. The four counted cases are the wire loads as
+specified and doubled, and duty errors of +-2.5 ps with the loads doubled. The window's edges at
+-24 and +72 ps are the ends of its search, and at ss the trailing half may come only 6 to 12 ps
+early (design notes, Window's low edge inside -40 ps).
 
 The line's compression comes from one run of ``signoff sim signoff/pufir.toml line --corner tt``
 (then ss and ff) on commit 63c8fe5, which runs the line bench at each corner's own temperature and
@@ -1148,9 +1159,12 @@ With the wire loads doubled, these rows miss:
 
 - des_pattern (20 errors at ss) and the lane's errors at ss. The hold registers of the deserialiser
   loaded on the next shift. The design notes (Hold-register load on the shift with the wire loads
-  doubled) give the timing and five attempts. The halves have since been made synchronous, and the
-  deserialiser bench now runs the doubled loads itself (design notes, Synchronous deserialiser
-  halves); the lane with the loads doubled has not been run again.
+  doubled) give the timing and five attempts. The halves have since been made synchronous (design
+  notes, Synchronous deserialiser halves). The deserialiser bench now runs the doubled loads itself
+  with 0 errors at tt, ss and ff, and the lane at ss with cwire at 0.3 fF gets 0 errors in 127 bits
+  (``signoff sim signoff/pufir.toml lane --corner ss --at cwire=0.3e-15`` on commit 238d2b7,
+  schematic). Its eye in that run is 49.8 mV, under the 50 mV of eye_height_ss, against 50.5 mV with
+  the loads as specified (commit 032597d). make wire-loads has not been run again.
 - stage_loss, 2.26 dB at ss at code 5, and trained_end_stops, w2 at its end stop at ss. The extra
   0.15 fF on each cell's nets adds 1.3 to 2.3 ps to each stage at the same trim code (33.2 ps at
   ss). A layout would be trimmed again on its extracted netlist, which the trim table

@@ -1653,8 +1653,8 @@ Synchronous deserialiser halves
    before. Both halves load one cycle ahead through two flops, the leading half on the edge at which
    dv1 rises and the trailing half half a cycle later. ck2g falls two cycles after that. The
    deserialiser bench composes its own decks (``python3 -m pufir.des_bench``) with the wire loads as
-   specified and doubled, clock duty errors of 0 and +-2.5 ps, and the trailing half's clock and inputs
-   moved against the leading half to find the window. The first hand runs of its decks, on the
+   specified and doubled, clock duty errors of +-2.5 ps with the loads doubled, and the trailing half's
+   clock and inputs moved against the leading half to find the window. The first hand runs of its decks, on the
    schematic, got 0 errors in 64 bits at ss with the loads as specified and doubled, and 0 in 48 bits
    at ff with both, on the netlist of commit 69bd7b3. The steps below failed on the way.
 
@@ -1693,6 +1693,58 @@ ck2g late for the trailing half
    doubled. The trailing half's path from ck2g through its latch and decode to its first enable flop
    has 187.5 ps less that delay, and its db and eb streams came a bit late (17 errors in 64 bits). The
    ck2g driver has 12 fins a device and a 4-fin input inverter, and the run gave 0 errors.
+
+Deserialiser bench over its CPU budget
+   The first command bench ran six 2.7 ns cases and searched the window at both loads in 8 ps steps,
+   at 37 to 57 CPU-seconds a case and 10 to 12 CPU-minutes a corner. Most of a case is fixed cost.
+   The first nibble of real decisions reaches the ports at the ck2g rise near 1.3 ns at every corner,
+   and at ff 33 CPU-seconds of every case went into the operating point, where dynamic and true gmin
+   stepping both fail before source stepping finds it. A case now compares two nibbles and stops at
+   1.9 ns. Each stream sends a nibble and then its complement, so every port changes between the two
+   nibbles and a register that takes its neighbour's bit shows on either half. The ff decks go
+   straight to source stepping (``.option gminsteps=0``), which gives the same point, no node more
+   than 0.1 V apart, in 2.7 CPU-seconds. At tt and ss gmin stepping succeeds and leaves the latches
+   in another state than source stepping (237 nodes apart at ss), so those decks keep it. The duty
+   cases and the window search run with the loads doubled alone, which leaves four counted cases
+   and four or five skew cases a corner. A largest step of 8 ps halved the time points of a 2.7 ns
+   case at tt but saved no CPU time and gave 19 errors in 48 bits, and 5 ps gave 0 errors for 10 %
+   less CPU time, so the step stays at 3 ps (hand runs of the bench's own deck). The bench still
+   takes 4.7 to 5.8 CPU-minutes a corner on the shared machine, because every case costs 30 to 44
+   CPU-seconds and a window edge inside its reach needs two or three of them.
+
+   .. list-table:: Deserialiser bench, ``signoff sim signoff/pufir.toml des --corner CORNER``, schematic
+      :header-rows: 1
+
+      * - Corner, commit
+        - Cases
+        - Window, loads doubled
+        - CPU
+      * - tt, 7580445
+        - 4 counted, 5 skew
+        - -24 (reach) to +56 ps, 80 ps
+        - 334 s
+      * - ss, 032597d
+        - 4 counted, 4 skew
+        - -6 to +72 (reach) ps, 78 ps
+        - 284 s
+      * - ff, 032597d
+        - 4 counted, 5 skew
+        - -24 (reach) to +40 ps, 64 ps
+        - 348 s
+
+Window's low edge inside -40 ps
+   The search first started at +-40 ps. At ss -40 ps failed with the loads as specified and doubled
+   (8 errors each). With the loads as specified the low edge lies between -35 and -30 ps, and with
+   them doubled -24 and -12 ps failed (8 and 12 errors) while -6 ps passed. At tt with the loads
+   doubled it lies between -48 and -40 ps (commit 2f87372, a hand run of the bench at ss and ``signoff
+   sim signoff/pufir.toml des`` at ss and tt, schematic). An early trailing half shortens its path from
+   ck2g through its latch and decode to its first enable flop (ck2g late for the trailing half), and
+   the doubled loads lengthen that path. The high edge moves the other way. With the loads doubled
+   it lies past +72 ps at ss, between +56 and +72 ps at tt and between +40 and +56 ps at ff, so the
+   window's row is checked at every corner. The window meets its 30 ps on width, but at ss with the
+   loads doubled ck180 may come only 6 to 12 ps early, against the clock bench's 0.9 ps of skew
+   between the phases at ss and the 2.5 ps duty cases. Sampling ck2g later on the trailing half
+   would centre the window, and has not been tried.
 
 Stage delay and loss with the wire loads doubled
    With every wire load doubled, each stage gained 1.3 to 2.3 ps at its corner's trim code (33.2 ps
