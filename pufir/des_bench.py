@@ -33,6 +33,8 @@ LOADS = {"nominal": 1.0, "doubled": 2.0}
 # A duty error moves each half's shift edge 2.5 ps against its slicer's decisions. The doubled loads
 # delay the shift clock most, so the duty cases run there alone.
 DUTY_LOAD = "doubled"
+# corners whose decks skip gmin stepping
+SOURCE_STEPPING_CORNERS = ("ff",)
 # skew search
 # Each case costs about 30 CPU-seconds, so the window is searched with the loads doubled alone,
 # where ck2g reaches the trailing half latest. The low edge binds at ss, between -12 and -6 ps, so
@@ -40,7 +42,6 @@ DUTY_LOAD = "doubled"
 # +72 ps at ss and between +56 and +72 ps at tt, so it is tried at +40 and +72 ps and its bracket
 # halved to 16 ps.
 WINDOW_LOAD = "doubled"
-SOURCE_STEPPING_CORNERS = ("ff",)
 SKEW_FIRST = (12e-12, 40e-12)
 SKEW_STEP = (12e-12, 32e-12)
 SKEW_RESOLUTION = (8e-12, 16e-12)
@@ -216,10 +217,10 @@ def passing_window(passes, first=SKEW_FIRST, step=SKEW_STEP, resolution=SKEW_RES
     """The edges (low, high) of the range of skew around 0 over which passes(skew) holds, with the
     skews tried, {skew: passed}.
 
-    first, step, resolution and reach are (low, high) magnitudes. Each edge is tried at its first skew, stepped
-    outward to its reach while it passes, or halved toward 0 if the first skew fails, and the last
-    bracket is halved down to the resolution. An edge that passes at its reach is given as the
-    reach. A failure at 0 gives no window. known holds results already simulated."""
+    first, step, resolution and reach are (low, high) magnitudes. Each edge is tried at its first
+    skew, stepped outward to its reach while it passes, or halved toward 0 if the first skew fails,
+    and the last bracket is halved down to the resolution. An edge that passes at its reach is given
+    as the reach. A failure at 0 gives no window. known holds results already simulated."""
     tried = dict(known or {})
 
     def check(skew):
