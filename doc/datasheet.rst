@@ -989,7 +989,7 @@ The kit's corners are ±10 % of 0.7 V, wider than the specification's ±5 %.
    * - ck_word
      - ck2g divided by 4 (2,000 ps), created on the inverter behind the gearbox's word-clock register
    * - q0, r0, q1, r1
-     - launched on the falling edge of ck2g, 69.1 ps after it at most and 34.3 ps at least: the
+     - launched on the falling edge of ck2g, 60.4 ps after it at most and 30.8 ps at least: the
        deserialiser bench's nibble delays at ss and ff (schematic)
    * - gearbox words into ck_word
      - two ck2g cycles for setup and for hold, as the words load where the word clock falls

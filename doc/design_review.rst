@@ -90,7 +90,7 @@ Findings on the plan
      - serious
      - The 2 GHz transfer from the deserialiser to the logic has no timing agreement, so hold can fail at one corner while every row passes.
      - ``des_1to4`` launches its nibbles on the falling edge of ck2g and the gearbox captures on the rising edge.
-     - The deserialiser bench prints the nibble delay after ck2g falls: 62.2 to 69.1 ps at ss and 34.3 to 37.6 ps at ff. The flow's constraints give the gearbox inputs 69.1 ps at most and 34.3 ps at least after ck2g falls, and the routed logic meets setup and hold at the slow and fast corners with a 5 % derate (datasheet, Logic layout).
+     - The deserialiser bench prints the nibble delay after ck2g falls: 55.2 to 60.4 ps at ss and 30.8 to 33.0 ps at ff with the synchronous halves. The flow's constraints give the gearbox inputs 60.4 ps at most and 30.8 ps at least after ck2g falls, and the routed logic meets setup and hold at the slow and fast corners with a 5 % derate (datasheet, Logic layout).
 
 Review after the first lane
 ---------------------------
@@ -841,12 +841,20 @@ on the slice. No circuit of this change is built yet, so every finding is open.
        a 2 GHz cycle.
      - A synchronous deserialiser: divider and hold registers on the delayed shift clock with a load
        enable from the divider's one-hot state, then a hand-off to ck2g.
-     - Open.
+     - Done in part. Each half of ``des_1to4`` now runs its divider, shift and hold registers on its
+       own shift clock, with the load enable registered from the divider, and the nibble is handed to
+       ck2g in the middle of its stability (design notes, Synchronous deserialiser halves). The
+       deserialiser bench runs at tt, ss and ff with the wire loads as specified and doubled, and
+       with ±2.5 ps of duty error at the doubled loads, with 0 errors. The three flop mismatch seeds
+       are not run, because the bench already takes about 5 CPU-minutes a corner.
    * - Y12
      - moderate
      - 0 errors on 80 bits shows no margin.
      - A skew sweep that prints the setup and hold window.
-     - Open.
+     - Done in part. The bench sweeps the trailing half's clock against ck2g with the loads doubled
+       and prints the passing window, 80, 78 and 64 ps at tt, ss and ff, held by des_window at 30 ps
+       at least. At ss the early side is only 6 ps. The lane at ss with the loads doubled had 0
+       errors in 127 bits with a 49.8 mV eye. ``make wire-loads`` has not been run again.
    * - Y13
      - moderate
      - The plan names a termination ratio of 0.30 to 0.33, so at 1× the swing in0 may already be past

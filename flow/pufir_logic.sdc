@@ -16,10 +16,10 @@ set_multicycle_path -setup -start 2 -from [get_clocks ck2g] -to [get_clocks ck_w
 set_multicycle_path -hold -start 3 -from [get_clocks ck2g] -to [get_clocks ck_word]
 
 # Deserialiser nibbles, launched on the falling edge of ck2g. Delays after that edge are the des
-# bench's nibble delays on the schematic: 62.2 to 69.1 ps at ss and 34.3 to 37.6 ps at ff.
+# bench's nibble delays on the schematic: 55.2 to 60.4 ps at ss and 30.8 to 33.0 ps at ff.
 set nibbles [get_ports {q0[*] r0[*] q1[*] r1[*]}]
-set_input_delay -clock ck2g -clock_fall -max 69.1 $nibbles
-set_input_delay -clock ck2g -clock_fall -min 34.3 $nibbles
+set_input_delay -clock ck2g -clock_fall -max 60.4 $nibbles
+set_input_delay -clock ck2g -clock_fall -min 30.8 $nibbles
 
 # Register bus from the host's controller, which runs on the word clock that leaves by the ck_word
 # port. The clock's own latency to that controller is left out, which makes the hold check pessimistic.
