@@ -1981,8 +1981,17 @@ Degenerated delay cells
    loss was 3.41 dB and the delay 43 ps. Half the source resistance (1064 ohm, 2660 ohm loads, 6 fF)
    gave 0.849 at tt and 0.930 on stage 1 at ss (line bench, line mismatch bench's line without
    mismatch and delay bench at each corner, on a study commit cea5e9a off commit 04b8648, schematic).
-   The next step is the replica's reference at the row's swing, so that the loop holds the
-   large-signal gain, and stage 1's input common mode.
+   With the termination at 0.80 vdd and the replica's loads 0.5 % high, every stage gain lies
+   between 0.968 and 0.997 at 0 and 100 °C, the line's gain for the row's step is 0.869, 0.871 and
+   0.842 at tt, ss and ff (line mismatch bench, without mismatch), the delay trim table gives codes
+   6, 4 and 5, and the lane carries PRBS7 with no error at tt, ss and ff with summer eyes of 85.6,
+   60.4 and 96.1 mV (50.5 mV at ss today) and 0.354 pJ/bit at tt. The model's margin at ss is
+   23.5 mV (schematic, ``signoff sim`` of the line, delay, lane and model benches on commit 68aa0b2,
+   which is not part of the slice). It is not taken yet, because seed 3 of the line mismatch deck
+   at ff finds no operating point, whatever the start, the shunt or the iteration limits, and the
+   failure follows that seed's draws on stage 4 alone (hand runs with the other stages' draws at
+   zero). The next steps are that operating point, the replica's reference at the row's swing, and
+   the stage gain trim.
 
 Tap offset at a new mismatch draw
    When the delay stage was rewritten with its repeated cells as subcircuits, the mismatch draws
