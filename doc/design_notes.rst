@@ -1988,9 +1988,9 @@ Degenerated delay cells
    60.4 and 96.1 mV (50.5 mV at ss today) and 0.354 pJ/bit at tt. The model's margin at ss is
    23.5 mV (schematic, ``signoff sim`` of the line, delay, lane and model benches on commit 68aa0b2,
    which is not part of the slice). It is not taken yet, because seed 3 of the line mismatch deck
-   at ff finds no operating point, whatever the start, the shunt or the iteration limits, and the
-   failure follows that seed's draws on stage 4 alone (hand runs with the other stages' draws at
-   zero). The next steps are that operating point, the replica's reference at the row's swing, and
+   at ff finds no operating point, whatever the start, the shunt or the iteration limits. It fails
+   with that seed's draws on stage 4 alone, while its draws on any other stage alone solve (hand
+   runs with the other stages' draws at zero). The next steps are that operating point, the replica's reference at the row's swing, and
    the stage gain trim.
 
 Tap offset at a new mismatch draw
