@@ -930,13 +930,17 @@ stand-in figures. Nothing of this change is built, so every finding is open.
      - Hold the threshold near the midpoint and count decisions with the step alternating, about
        180 comparison pairs for a 3σ decision at 0.5 mV rms noise, at the row's ±50 mV.
      - Comparator bench with the stage gain 0.25 % above and below target on 30 or more seeds.
-       Open.
+       Open. A stand-in comparator whose trim is dithered over four codes gave the right sign at
+       ±0.25 % on 31 of 31 seeds at tt without noise (the count is exact when the trim step is under
+       twice X), on a branch that is not part of the slice.
    * - Z2
      - serious
      - Eight bits of 0.3 mV span ±38 mV, and a StrongARM of the slicers' size has about 23 mV raw
        sigma, so about 10 % of comparators flip outside the range.
      - Trim or autozero the comparator's offset, and size the threshold at 5σ of what is left.
-     - Comparator bench prints each flip point's distance from the ends. Open.
+     - Comparator bench prints each flip point's distance from the ends. Open. The same stand-in
+       reaches 5.49 times its raw offset sigma (1.17 mV over 31 seeds at tt), but the stages' own
+       output offsets at the comparator, about 1.7 mV sigma by estimate, are not inside that reach.
    * - Z3
      - serious
      - A stage trimmed to 0.975 at ±20 mV is about 0.93 at the row's ±50 mV, so the line lands near
@@ -949,7 +953,9 @@ stand-in figures. Nothing of this change is built, so every finding is open.
      - Compression is worst at ff and 0 °C, where the loop runs the least current (stand-in 2.9 % a
        cell at ±50 mV, 0.49 over 24 cells).
      - Measure the row's step at ff and tt at 0 °C too, and size the linear range there.
-     - The line without mismatch at both temperature ends of every corner. Open.
+     - The line without mismatch at both temperature ends of every corner. Open. The line mismatch
+       bench now prints the line's gain without mismatch at each corner's own temperature (ff is
+       at 0 °C): 0.767, 0.797 and 0.714.
    * - Z5
      - moderate
      - A 4-fin pair tops out at a stage gain of 0.87 at tt and 0.66 at ss and 100 °C, and a ratio of
@@ -957,7 +963,9 @@ stand-in figures. Nothing of this change is built, so every finding is open.
      - Source degeneration (2 kΩ with 3.4 kΩ loads cut ff, 0 °C compression from 3.1 to 1.2 % a cell
        in the stand-in), bypassed by a capacitor at 8 GHz if the stage loss needs it, with the
        headroom at ss and 100 °C checked.
-     - Sweep on the slice's cell, then the row's step at every corner and both ends. Open.
+     - Sweep on the slice's cell, then the row's step at every corner and both ends. Open. 2128 ohm
+       between split tails with 3192 ohm loads and 3.5 fF raised the line to 0.869, 0.871 and 0.842
+       at tt, ss and ff, but is not taken yet (design notes, Degenerated delay cells).
    * - Z6
      - serious
      - The loops' offsets (38 and 31 mV sigma) reach 2.5 to 4.9 µA at 5σ at the combiner, against a
@@ -998,7 +1006,8 @@ stand-in figures. Nothing of this change is built, so every finding is open.
        and nothing promises an idle host transmitter.
      - Fail by name (failed:cal_gain:input_active) when the data slicers see transitions, and state
        the condition in the datasheet.
-     - Logic bench case with data during the phase. Open.
+     - Logic bench case with data during the phase. Open. A cal_gain phase with both named failures
+       passes its logic-bench cases on a branch that is not part of the slice.
    * - Z12
      - minor
      - The plan's ratio is 0.30 to 0.33, the slice's 0.25, so the row's ±50 mV follows the netlist,
