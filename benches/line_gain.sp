@@ -63,21 +63,6 @@ echo line_cm_v = $&line_cm
 echo vtt_v = $&termination
 echo stage_power_mw = $&power
 
-* lowest tail drain-source voltage of stage 2's cells, and its gain loop's control
-let tails = vector(6)
-let tails[0] = min(v(xs2.xc1.srcp), v(xs2.xc1.srcn))
-let tails[1] = min(v(xs2.xc2.srcp), v(xs2.xc2.srcn))
-let tails[2] = min(v(xs2.xc3.srcp), v(xs2.xc3.srcn))
-let tails[3] = min(v(xs2.xc4.srcp), v(xs2.xc4.srcn))
-let tails[4] = min(v(xs2.xc5.srcp), v(xs2.xc5.srcn))
-let tails[5] = min(v(xs2.xc6.srcp), v(xs2.xc6.srcn))
-let tail_low = vecmin(tails)
-let control = v(xs2.vctl)
-let reference = (v(xs2.refp) - v(xs2.refn)) * 1e3
-echo tail_vds_min_v = $&tail_low
-echo vctl_v = $&control
-echo reference_mv = $&reference
-
 * gains at 100 MHz, far above the offset loops' corners and far below the cells' poles
 ac dec 20 1e7 1e10
 let d0 = v(in0p) - v(in0n)
