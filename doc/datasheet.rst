@@ -561,7 +561,7 @@ from pulse decks run at that swing, and an eye almost twice the nominal one.
 Should a corner or a longer run fail at twice the swing, it can be carried only ahead of the line,
 because in0 takes the full swing before any trim and a lower line gain cannot help. A termination ratio that can be switched to an eighth puts
 ±50 mV on in0 at twice the swing, where the slice runs today. The switch must not move the 50 Ω,
-and at the termination's common mode (0.86 vdd) it is a PMOS with its gate at vss, because an NMOS
+and at the termination's common mode (0.80 vdd) it is a PMOS with its gate at vss, because an NMOS
 would have only 0.1 V of gate drive there. We sized two arrangements at ss, where a fin's
 on-resistance is highest (10.9 kΩ):
 
@@ -1303,7 +1303,7 @@ Sections II.B and III.
      - ASAP7 FinFETs, 16 Gb/s
      - the target process and rate
    * - LC artificial lines, 50 ps a stage
-     - six CML cells a stage, 31.25 ps, trimmed by a 4-bit code, held at unity gain by a replica
+     - six degenerated CML cells a stage, 31.25 ps, trimmed by a 4-bit code, held at unity gain by a replica
        loop, and each stage cancelling its own offset with a slow loop
      - ASAP7 has no spiral inductors, and a DC-coupled line of 24 cells builds up mismatch offset
    * - seven taps

@@ -1878,8 +1878,34 @@ Degenerated delay cells
    loss was 3.41 dB and the delay 43 ps. Half the source resistance (1064 ohm, 2660 ohm loads, 6 fF)
    gave 0.849 at tt and 0.930 on stage 1 at ss (line bench, line mismatch bench's line without
    mismatch and delay bench at each corner, on a study commit cea5e9a off commit 04b8648, schematic).
-   The next step is the replica's reference at the row's swing, so that the loop holds the
-   large-signal gain, and stage 1's input common mode.
+
+Termination voltage under the degenerated line
+   With the 2128 ohm degeneration the line's common mode sits 80 to 100 mV under the termination's
+   0.86 vdd at 100 °C, and stage 1, whose input is the termination, lost its gain there (0.934 at
+   ss). The termination voltage is now 0.80 vdd (2000 and 8000 ohm), and the replica's loads are
+   0.5 % high instead of 0.4 %, which brings every stage between 0.968 (stage 1, ss, 100 °C) and
+   0.997 (ff, 100 °C). The first try at 0.1 % moved the gains the wrong way, to 1.017, because lower
+   replica loads make the loop raise the current (line bench at tt, ss and ff, schematic). The delay
+   trim table was made again on this line, with codes 6, 4 and 5 at tt, ss and ff.
+
+Operating points on the degenerated line
+   On the new line the return-loss deck at tt with resistors 15 % low, the tap transfer deck at tt
+   and 100 °C, and seed 3 of the line mismatch deck at ff missed their operating points (timestep
+   too small at iref). The two decks now carry 1 Gohm on every node instead of 1 Tohm, as the clock
+   and deserialiser decks do, and the mismatch bench tries a seed that misses once more from the
+   solution of the line without mismatch. On seed 1 at tt one stage's gain loop now sits at the
+   amplifier's floor with a loop gain of -1e-6 at 1 kHz, which the margin reader took as a loop
+   without negative feedback and stopped on. A loop at a rail is now kept with no crossover and
+   counted in gain_loops_railed, and a loop in control without negative feedback still stops the
+   bench.
+
+   Two seeds still find no operating point on this line: seed 3 of the line mismatch deck at ff and
+   seed 14 of the summer mismatch deck at tt (gmin stepping, source stepping and the transient
+   operating point all fail, the last with its time step too small at iref). Seed 14 solves with
+   ``.optran 1 1 1 1p 10n 0`` added. Seed 3 at ff did not, neither from the solution of the line
+   without mismatch, nor with 100 Mohm or 10 Mohm on every node, nor with more iterations, nor with
+   the stages' controls started at 0.2 V (hand runs of the bench's own deck). So the degenerated line
+   is not yet part of the slice.
 
 Tap offset at a new mismatch draw
    When the delay stage was rewritten with its repeated cells as subcircuits, the mismatch draws

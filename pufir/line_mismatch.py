@@ -88,7 +88,7 @@ def deck(corner, seed, code, workdir, sigma=None, edit=None, commands=None):
         f".include {corner.header}",
         f".include {corner.netlist}",
         "\n".join(stages),
-        ".option rshunt=1e12",
+        ".option rshunt=1e9",
         ".options klu",
         "Vdd vdd 0 {vdd}",
         "Iref vdd iref {20u/rscale}",
@@ -231,7 +231,8 @@ def main():
     # The line without mismatch takes the same steps, so the row's own step is seen apart from the
     # mismatch. Every line's loops start from the first step of its own transient.
     nominal = deck(corner, 1, code, workdir, sigma=0.0, commands=step_commands(workdir, "line_mm0"))
-    loops = loop_rows(corner, 0, code, workdir, gain_loop.initial_solution(spice.run(nominal, workdir, "line_mm0")))
+    start = gain_loop.initial_solution(spice.run(nominal, workdir, "line_mm0"))
+    loops = loop_rows(corner, 0, code, workdir, start)
     data = spice.read_wrdata(workdir / "line_mm0.txt", NODES + [f"vctl{stage}" for stage in range(1, 5)])
     stages, nominal_gain, swing = step_gains(data["time"], [data[node] for node in NODES], starts, ends)
     if abs(swing - 2 * IN0_STEP) > 0.02 * 2 * IN0_STEP:
@@ -240,7 +241,14 @@ def main():
           + f", line gain {nominal_gain:.3f} over {swing * 1e3:.1f} mV at in0", file=sys.stderr)
 
     for seed in SEEDS:
-        log = spice.run(deck(corner, seed, code, workdir), workdir, f"line_mm{seed}")
+        try:
+            log = spice.run(deck(corner, seed, code, workdir), workdir, f"line_mm{seed}")
+        except spice.SpiceError:
+            # A seed's operating point can be missed from the bench's guesses (seed 3 at ff), so it is
+            # tried once more from the solution of the line without mismatch.
+            retry = [f".nodeset v({name})={value:.6g}" for name, value in start.items()]
+            log = spice.run(deck(corner, seed, code, workdir, commands=retry + step_commands(workdir, f"line_mm{seed}")),
+                            workdir, f"line_mm{seed}")
         loops += loop_rows(corner, seed, code, workdir, gain_loop.initial_solution(log))
         data = spice.read_wrdata(workdir / f"line_mm{seed}.txt", NODES + [f"vctl{stage}" for stage in range(1, 5)])
         controls, offsets = operating_point(data)

@@ -112,14 +112,14 @@ Rrefcmp refp refcm {1e6*rscale}
 Rrefcmn refn refcm {1e6*rscale}
 
 * replica chain at 1/3 scale, since a split tail of the 1/6 scale would need half a fin. Loads are
-* 0.4 % high, so the chain's gain at the reference is one while the main cells' small-signal
+* 0.5 % high, so the chain's gain at the reference is one while the main cells' small-signal
 * gain stays under one.
-Xr1 refp refn r1p r1n nbias vctl vdd vss dly_cell fins=2 rload=9614.3 rsrc=6384.0 csrc=1.17e-15
-Xr2 r1p r1n r2p r2n nbias vctl vdd vss dly_cell fins=2 rload=9614.3 rsrc=6384.0 csrc=1.17e-15
-Xr3 r2p r2n r3p r3n nbias vctl vdd vss dly_cell fins=2 rload=9614.3 rsrc=6384.0 csrc=1.17e-15
-Xr4 r3p r3n r4p r4n nbias vctl vdd vss dly_cell fins=2 rload=9614.3 rsrc=6384.0 csrc=1.17e-15
-Xr5 r4p r4n r5p r5n nbias vctl vdd vss dly_cell fins=2 rload=9614.3 rsrc=6384.0 csrc=1.17e-15
-Xr6 r5p r5n r6p r6n nbias vctl vdd vss dly_cell fins=8 rload=2403.6 rsrc=1596.0 csrc=4.67e-15
+Xr1 refp refn r1p r1n nbias vctl vdd vss dly_cell fins=2 rload=9622.3 rsrc=6384.0 csrc=1.17e-15
+Xr2 r1p r1n r2p r2n nbias vctl vdd vss dly_cell fins=2 rload=9622.3 rsrc=6384.0 csrc=1.17e-15
+Xr3 r2p r2n r3p r3n nbias vctl vdd vss dly_cell fins=2 rload=9622.3 rsrc=6384.0 csrc=1.17e-15
+Xr4 r3p r3n r4p r4n nbias vctl vdd vss dly_cell fins=2 rload=9622.3 rsrc=6384.0 csrc=1.17e-15
+Xr5 r4p r4n r5p r5n nbias vctl vdd vss dly_cell fins=2 rload=9622.3 rsrc=6384.0 csrc=1.17e-15
+Xr6 r5p r5n r6p r6n nbias vctl vdd vss dly_cell fins=8 rload=2405.6 rsrc=1596.0 csrc=4.67e-15
 
 * gain error, errx-erry is half of (chain output - chain input)
 Rsumxa r6p errx {100000*rscale}
