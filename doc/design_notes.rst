@@ -1904,8 +1904,19 @@ Operating points on the degenerated line
    operating point all fail, the last with its time step too small at iref). Seed 14 solves with
    ``.optran 1 1 1 1p 10n 0`` added. Seed 3 at ff did not, neither from the solution of the line
    without mismatch, nor with 100 Mohm or 10 Mohm on every node, nor with more iterations, nor with
-   the stages' controls started at 0.2 V (hand runs of the bench's own deck). So the degenerated line
-   is not yet part of the slice.
+   the stages' controls started at 0.2 V (hand runs of the bench's own deck). It is found by scaling
+   the seed's draws up from zero in tenths, each operating point started from the one before: at
+   three tenths stage 1's loop drops to its floor rail, which is the branch of solutions the full
+   draws sit on (vctl 0.131, 0.350, 0.383 and 0.402 V). The bench now does that for a seed that
+   misses, in 1.4 to 6.7 CPU-seconds a step, and the line mismatch bench at ff completes in 171
+   CPU-seconds with every met row still met. Seed 14 of the summer mismatch bench at tt gets a third
+   try with ``.optran 1 1 1 1p 10n 0``, which solves it by hand.
+
+Planted summer-load fault on the degenerated line
+   With the eye at ss raised, the summer load at half its value leaves the model's eye at ss at
+   53.6 mV, against 61.1 mV clean, so model_eye_height_ss no longer catches it (model bench at ss on a
+   patched copy). The degenerated line cannot be taken until a circuit fault again moves a model
+   row, and summer_load_half must then stay listed as a fault that is missed.
 
 Tap offset at a new mismatch draw
    When the delay stage was rewritten with its repeated cells as subcircuits, the mismatch draws

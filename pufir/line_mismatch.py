@@ -72,7 +72,7 @@ def read_windows():
     return [(end - READ_NS) * 1e-9 for end in (low_end, high_end)], [end * 1e-9 for end in (low_end, high_end)]
 
 
-def deck(corner, seed, code, workdir, sigma=None, edit=None, commands=None):
+def deck(corner, seed, code, workdir, sigma=None, edit=None, commands=None, start=None):
     """The line with seed's draws on its four stages. sigma overrides the corner's vt_sigma, edit
     rewrites each stage's subcircuit text, and commands replace the transient's control block."""
     netlist = corner.netlist.read_text()
@@ -122,14 +122,44 @@ def deck(corner, seed, code, workdir, sigma=None, edit=None, commands=None):
         lines.append(f"Xsl{slicer} sump sumn thp thn ck sl{slicer}p sl{slicer}n tsign lo lo lo lo lo lo lo vdd 0 slicer")
 
     lines += ["", "* the loops' operating point is hard to find from scratch, so start them near it"]
-    control = delay.CONTROL_GUESS[corner.name]
-    for stage in range(1, 5):
-        lines.append(f".nodeset v(xs{stage}.vctl)={control} v(xs{stage}.oe1p)=0.5 v(xs{stage}.oe1n)=0.5 "
-                     f"v(xs{stage}.oe2p)=0.46 v(xs{stage}.oe2n)=0.46")
+    if start:
+        lines += [f".nodeset v({name})={value:.6g}" for name, value in start.items()]
+    else:
+        control = delay.CONTROL_GUESS[corner.name]
+        for stage in range(1, 5):
+            lines.append(f".nodeset v(xs{stage}.vctl)={control} v(xs{stage}.oe1p)=0.5 v(xs{stage}.oe1n)=0.5 "
+                         f"v(xs{stage}.oe2p)=0.46 v(xs{stage}.oe2n)=0.46")
 
     if commands is None:
         commands = step_commands(workdir, f"line_mm{seed}")
     return "\n".join(lines + commands)
+
+
+def drawn_in(corner, seed, code, workdir, start, steps=10, splits=3):
+    """The seed's operating point, reached from the solution of the line without mismatch by scaling
+    the seed's draws up from zero, each point started from the one before. Where a step finds no
+    point, it is split in two, at most `splits` times over."""
+    solution = start
+    scales = [index / steps for index in range(1, steps + 1)]
+    done = 0.0
+    depth = {scale: 0 for scale in scales}
+    while scales:
+        scale = scales[0]
+        text = deck(corner, seed, code, workdir, sigma=scale * corner["vt_sigma"], start=solution,
+                    commands=[".control", "tran 1p 2p", ".endc", ".end"])
+        try:
+            solution = gain_loop.initial_solution(spice.run(text, workdir, f"drawn_{seed}"))
+        except spice.SpiceError:
+            if depth[scale] >= splits:
+                raise
+            half = (done + scale) / 2
+            depth[half] = depth[scale] + 1
+            depth[scale] += 1
+            scales.insert(0, half)
+            continue
+        done = scales.pop(0)
+    print(f"seed {seed}: operating point reached by scaling its draws up from zero", file=sys.stderr)
+    return solution
 
 
 def step_commands(workdir, label):
@@ -244,11 +274,8 @@ def main():
         try:
             log = spice.run(deck(corner, seed, code, workdir), workdir, f"line_mm{seed}")
         except spice.SpiceError:
-            # A seed's operating point can be missed from the bench's guesses (seed 3 at ff), so it is
-            # tried once more from the solution of the line without mismatch.
-            retry = [f".nodeset v({name})={value:.6g}" for name, value in start.items()]
-            log = spice.run(deck(corner, seed, code, workdir, commands=retry + step_commands(workdir, f"line_mm{seed}")),
-                            workdir, f"line_mm{seed}")
+            solution = drawn_in(corner, seed, code, workdir, start)
+            log = spice.run(deck(corner, seed, code, workdir, start=solution), workdir, f"line_mm{seed}")
         loops += loop_rows(corner, seed, code, workdir, gain_loop.initial_solution(log))
         data = spice.read_wrdata(workdir / f"line_mm{seed}.txt", NODES + [f"vctl{stage}" for stage in range(1, 5)])
         controls, offsets = operating_point(data)
