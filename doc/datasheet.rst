@@ -1103,10 +1103,15 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
      - logic_failures (logic bench): eight of the twelve cases fail in the CI run
    * - ``summer_load_half``
      - the summer load resistors at 500 Ω for 1 kΩ
-     - model_eye_height_ss (model bench): the summer's gain falls and the model's eye at ss is
-       46.4 mV against 50 in the CI run, where the clean slice gives 51.2 mV. From the CI run of
-       commit af65046 until the taps were sized by the reference eye it was a listed miss, because
-       its row then, trained_end_stops, missed on the clean slice too
+     - model_eye_height_ss (model bench): a listed miss since the degenerated delay line, which
+       raised the model's eye at ss to 61.1 mV. The fault then leaves 53.6 mV, above the 50 mV it
+       must cross (model bench at ss on a patched copy). Before, it gave 46.4 mV against a clean
+       51.2 mV, and from the CI run of commit af65046 until the taps were sized by the reference eye
+       it was a listed miss too, because its row then, trained_end_stops, missed on the clean slice
+   * - ``summer_load_tenth``
+     - the summer load resistors with a zero dropped, 100 Ω for 1 kΩ
+     - model_eye_height_ss (model bench): the model's eye at ss falls to 18.5 mV (model bench at ss
+       on a patched copy)
    * - ``wdac_bits_swapped``
      - the weight DAC's code buffers of bits 2 and 4 take each other's code bit, so codes 8 to 11
        give less weight than codes 4 to 7 (0.34 to 0.47 of full scale against 0.65 to 0.75 at ss)

@@ -1915,8 +1915,10 @@ Operating points on the degenerated line
 Planted summer-load fault on the degenerated line
    With the eye at ss raised, the summer load at half its value leaves the model's eye at ss at
    53.6 mV, against 61.1 mV clean, so model_eye_height_ss no longer catches it (model bench at ss on a
-   patched copy). The degenerated line cannot be taken until a circuit fault again moves a model
-   row, and summer_load_half must then stay listed as a fault that is missed.
+   patched copy). The fault stays, listed as a miss, and the same resistors with a zero dropped
+   (100 ohm for 1 kohm, summer_load_tenth) take the model's eye at ss to 18.5 mV. Halving the taps'
+   tails was tried as that second fault first and raised the eye to 74.3 mV instead, because the
+   bleeders' conductance falls with the taps' current faster than the quads' gm.
 
 Tap offset at a new mismatch draw
    When the delay stage was rewritten with its repeated cells as subcircuits, the mismatch draws
