@@ -965,7 +965,7 @@ stand-in figures. Nothing of this change is built, so every finding is open.
        headroom at ss and 100 °C checked.
      - Sweep on the slice's cell, then the row's step at every corner and both ends. Open. 2128 ohm
        between split tails with 3192 ohm loads and 3.5 fF raised the line to 0.869, 0.871 and 0.842
-       at tt, ss and ff, and is now the slice's line (design notes, Degenerated delay cells).
+       at tt, ss and ff, but is not taken yet (design notes, Degenerated delay cells).
    * - Z6
      - serious
      - The loops' offsets (38 and 31 mV sigma) reach 2.5 to 4.9 µA at 5σ at the combiner, against a
