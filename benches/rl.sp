@@ -1,7 +1,7 @@
 * rl: differential return loss at the receiver pads, slice behind them
 
-* Some corners miss the operating point without a shunt, 1 Gohm on every node.
-.option rshunt=1e9
+* Some corners miss the operating point without a shunt, 1 Tohm on every node.
+.option rshunt=1e12
 .options klu
 
 * supply and bias

@@ -1,7 +1,7 @@
 * tap_transfer: large-signal transfer of one tap at three codes and two amplitudes
 
-* Some corners miss the operating point without a shunt, 1 Gohm on every node.
-.option rshunt=1e9
+* Some corners miss the operating point without a shunt, 1 Tohm on every node.
+.option rshunt=1e12
 .options klu
 
 * supply and bias

@@ -572,7 +572,7 @@ from pulse decks run at that swing, and an eye almost twice the nominal one.
 Should a corner or a longer run fail at twice the swing, it can be carried only ahead of the line,
 because in0 takes the full swing before any trim and a lower line gain cannot help. A termination ratio that can be switched to an eighth puts
 ±50 mV on in0 at twice the swing, where the slice runs today. The switch must not move the 50 Ω,
-and at the termination's common mode (0.80 vdd) it is a PMOS with its gate at vss, because an NMOS
+and at the termination's common mode (0.86 vdd) it is a PMOS with its gate at vss, because an NMOS
 would have only 0.1 V of gate drive there. We sized two arrangements at ss, where a fin's
 on-resistance is highest (10.9 kΩ):
 
@@ -1114,15 +1114,10 @@ turn a passing row into a failing one. Each patch's first lines say that it is a
      - logic_failures (logic bench): eight of the twelve cases fail in the CI run
    * - ``summer_load_half``
      - the summer load resistors at 500 Ω for 1 kΩ
-     - model_eye_height_ss (model bench): a listed miss since the degenerated delay line, which
-       raised the model's eye at ss to 61.1 mV. The fault then leaves 53.6 mV, above the 50 mV it
-       must cross (model bench at ss on a patched copy). Before, it gave 46.4 mV against a clean
-       51.2 mV, and from the CI run of commit af65046 until the taps were sized by the reference eye
-       it was a listed miss too, because its row then, trained_end_stops, missed on the clean slice
-   * - ``summer_load_tenth``
-     - the summer load resistors with a zero dropped, 100 Ω for 1 kΩ
-     - model_eye_height_ss (model bench): the model's eye at ss falls to 18.5 mV (model bench at ss
-       on a patched copy)
+     - model_eye_height_ss (model bench): the summer's gain falls and the model's eye at ss is
+       46.4 mV against 50 in the CI run, where the clean slice gives 51.2 mV. From the CI run of
+       commit af65046 until the taps were sized by the reference eye it was a listed miss, because
+       its row then, trained_end_stops, missed on the clean slice too
    * - ``wdac_bits_swapped``
      - the weight DAC's code buffers of bits 2 and 4 take each other's code bit, so codes 8 to 11
        give less weight than codes 4 to 7 (0.34 to 0.47 of full scale against 0.65 to 0.75 at ss)
@@ -1324,7 +1319,7 @@ Sections II.B and III.
      - ASAP7 FinFETs, 16 Gb/s
      - the target process and rate
    * - LC artificial lines, 50 ps a stage
-     - six degenerated CML cells a stage, 31.25 ps, trimmed by a 4-bit code, held at unity gain by a replica
+     - six CML cells a stage, 31.25 ps, trimmed by a 4-bit code, held at unity gain by a replica
        loop, and each stage cancelling its own offset with a slow loop
      - ASAP7 has no spiral inductors, and a DC-coupled line of 24 cells builds up mismatch offset
    * - seven taps

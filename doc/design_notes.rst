@@ -1981,55 +1981,17 @@ Degenerated delay cells
    loss was 3.41 dB and the delay 43 ps. Half the source resistance (1064 ohm, 2660 ohm loads, 6 fF)
    gave 0.849 at tt and 0.930 on stage 1 at ss (line bench, line mismatch bench's line without
    mismatch and delay bench at each corner, on a study commit cea5e9a off commit 04b8648, schematic).
-   With the termination at 0.80 vdd and the replica's loads 0.5 % high (the next two notes), every
-   stage gain lies between 0.968 and 0.997 at 0 and 100 °C, the line's gain for the row's step is
-   0.869, 0.871 and 0.842 at tt, ss and ff (line mismatch bench, without mismatch), the delay trim
-   table gives codes 6, 4 and 5, and the lane carries PRBS7 with no error at tt, ss and ff with
-   summer eyes of 85.6, 60.4 and 96.1 mV (50.5 mV at ss before) and 0.354 pJ/bit at tt. The model's
-   margin at ss is 23.5 mV (schematic, ``signoff sim`` of the line, delay, lane and model benches on
-   commit 68aa0b2). The degenerated line is now the slice's line. The replica's reference at the
-   row's swing and the stage gain trim are still to come.
-
-Termination voltage under the degenerated line
-   With the 2128 ohm degeneration the line's common mode sits 80 to 100 mV under the termination's
-   0.86 vdd at 100 °C, and stage 1, whose input is the termination, lost its gain there (0.934 at
-   ss). The termination voltage is now 0.80 vdd (2000 and 8000 ohm), and the replica's loads are
-   0.5 % high instead of 0.4 %, which brings every stage between 0.968 (stage 1, ss, 100 °C) and
-   0.997 (ff, 100 °C). The first try at 0.1 % moved the gains the wrong way, to 1.017, because lower
-   replica loads make the loop raise the current (line bench at tt, ss and ff, schematic). The delay
-   trim table was made again on this line, with codes 6, 4 and 5 at tt, ss and ff.
-
-Operating points on the degenerated line
-   On the new line the return-loss deck at tt with resistors 15 % low, the tap transfer deck at tt
-   and 100 °C, and seed 3 of the line mismatch deck at ff missed their operating points (timestep
-   too small at iref). The two decks now carry 1 Gohm on every node instead of 1 Tohm, as the clock
-   and deserialiser decks do, and the mismatch bench reaches a seed that misses from the line
-   without mismatch (below). On seed 1 at tt one stage's gain loop now sits at the
-   amplifier's floor with a loop gain of -1e-6 at 1 kHz, which the margin reader took as a loop
-   without negative feedback and stopped on. A loop at a rail is now kept with no crossover and
-   counted in gain_loops_railed, and a loop in control without negative feedback still stops the
-   bench.
-
-   Two seeds still find no operating point on this line: seed 3 of the line mismatch deck at ff and
-   seed 14 of the summer mismatch deck at tt (gmin stepping, source stepping and the transient
-   operating point all fail, the last with its time step too small at iref). Seed 14 solves with
-   ``.optran 1 1 1 1p 10n 0`` added. Seed 3 at ff did not, neither from the solution of the line
-   without mismatch, nor with 100 Mohm or 10 Mohm on every node, nor with more iterations, nor with
-   the stages' controls started at 0.2 V (hand runs of the bench's own deck). It is found by scaling
-   the seed's draws up from zero in tenths, each operating point started from the one before: at
-   three tenths stage 1's loop drops to its floor rail, which is the branch of solutions the full
-   draws sit on (vctl 0.131, 0.350, 0.383 and 0.402 V). The bench now does that for a seed that
-   misses, in 1.4 to 6.7 CPU-seconds a step, and the line mismatch bench at ff completes in 171
-   CPU-seconds with every met row still met. Seed 14 of the summer mismatch bench at tt gets a third
-   try with ``.optran 1 1 1 1p 10n 0``, which solves it by hand.
-
-Planted summer-load fault on the degenerated line
-   With the eye at ss raised, the summer load at half its value leaves the model's eye at ss at
-   53.6 mV, against 61.1 mV clean, so model_eye_height_ss no longer catches it (model bench at ss on a
-   patched copy). The fault stays, listed as a miss, and the same resistors with a zero dropped
-   (100 ohm for 1 kohm, summer_load_tenth) take the model's eye at ss to 18.5 mV. Halving the taps'
-   tails was tried as that second fault first and raised the eye to 74.3 mV instead, because the
-   bleeders' conductance falls with the taps' current faster than the quads' gm.
+   With the termination at 0.80 vdd and the replica's loads 0.5 % high, every stage gain lies
+   between 0.968 and 0.997 at 0 and 100 °C, the line's gain for the row's step is 0.869, 0.871 and
+   0.842 at tt, ss and ff (line mismatch bench, without mismatch), the delay trim table gives codes
+   6, 4 and 5, and the lane carries PRBS7 with no error at tt, ss and ff with summer eyes of 85.6,
+   60.4 and 96.1 mV (50.5 mV at ss today) and 0.354 pJ/bit at tt. The model's margin at ss is
+   23.5 mV (schematic, ``signoff sim`` of the line, delay, lane and model benches on commit 68aa0b2,
+   which is not part of the slice). It is not taken yet, because seed 3 of the line mismatch deck
+   at ff finds no operating point, whatever the start, the shunt or the iteration limits. It fails
+   with that seed's draws on stage 4 alone, while its draws on any other stage alone solve (hand
+   runs with the other stages' draws at zero). The next steps are that operating point, the replica's reference at the row's swing, and
+   the stage gain trim.
 
 Tap offset at a new mismatch draw
    When the delay stage was rewritten with its repeated cells as subcircuits, the mismatch draws

@@ -267,21 +267,10 @@ def read_loops(workdir, seed, solution):
     rows = []
     for stage in range(1, 5):
         data = spice.read_wrdata(workdir / f"loop_{seed}_{stage}.txt", ["real", "imaginary"])
-        rows.append((seed, stage, solution[f"xs{stage}.{NODE}"])
-                    + stage_margins(data["time"], data["real"] + 1j * data["imaginary"], rail(solution, stage)))
+        gain, crossover, margin = margins(data["time"], data["real"] + 1j * data["imaginary"])
+        rows.append((seed, stage, solution[f"xs{stage}.{NODE}"], gain, crossover, margin,
+                     rail(solution, stage)))
     return rows
-
-
-def stage_margins(frequency, loop, where):
-    """margins() of one stage's loop, and its rail. A loop at a rail has no gain to close, so its
-    low-frequency gain may come out of either sign, and it is kept with no crossover; a loop away from
-    its rails without negative feedback still fails."""
-    try:
-        return margins(frequency, loop) + (where,)
-    except ValueError as error:
-        if where is None or "not positive" not in str(error):
-            raise
-        return float(abs(np.asarray(loop, dtype=complex)[0])), None, None, where
 
 
 def run_corner(corner, workdir, mode, stop_ns, seeds):

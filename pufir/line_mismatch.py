@@ -72,7 +72,7 @@ def read_windows():
     return [(end - READ_NS) * 1e-9 for end in (low_end, high_end)], [end * 1e-9 for end in (low_end, high_end)]
 
 
-def deck(corner, seed, code, workdir, sigma=None, edit=None, commands=None, start=None):
+def deck(corner, seed, code, workdir, sigma=None, edit=None, commands=None):
     """The line with seed's draws on its four stages. sigma overrides the corner's vt_sigma, edit
     rewrites each stage's subcircuit text, and commands replace the transient's control block."""
     netlist = corner.netlist.read_text()
@@ -88,7 +88,7 @@ def deck(corner, seed, code, workdir, sigma=None, edit=None, commands=None, star
         f".include {corner.header}",
         f".include {corner.netlist}",
         "\n".join(stages),
-        ".option rshunt=1e9",
+        ".option rshunt=1e12",
         ".options klu",
         "Vdd vdd 0 {vdd}",
         "Iref vdd iref {20u/rscale}",
@@ -122,44 +122,14 @@ def deck(corner, seed, code, workdir, sigma=None, edit=None, commands=None, star
         lines.append(f"Xsl{slicer} sump sumn thp thn ck sl{slicer}p sl{slicer}n tsign lo lo lo lo lo lo lo vdd 0 slicer")
 
     lines += ["", "* the loops' operating point is hard to find from scratch, so start them near it"]
-    if start:
-        lines += [f".nodeset v({name})={value:.6g}" for name, value in start.items()]
-    else:
-        control = delay.CONTROL_GUESS[corner.name]
-        for stage in range(1, 5):
-            lines.append(f".nodeset v(xs{stage}.vctl)={control} v(xs{stage}.oe1p)=0.5 v(xs{stage}.oe1n)=0.5 "
-                         f"v(xs{stage}.oe2p)=0.46 v(xs{stage}.oe2n)=0.46")
+    control = delay.CONTROL_GUESS[corner.name]
+    for stage in range(1, 5):
+        lines.append(f".nodeset v(xs{stage}.vctl)={control} v(xs{stage}.oe1p)=0.5 v(xs{stage}.oe1n)=0.5 "
+                     f"v(xs{stage}.oe2p)=0.46 v(xs{stage}.oe2n)=0.46")
 
     if commands is None:
         commands = step_commands(workdir, f"line_mm{seed}")
     return "\n".join(lines + commands)
-
-
-def drawn_in(corner, seed, code, workdir, start, steps=10, splits=3):
-    """The seed's operating point, reached from the solution of the line without mismatch by scaling
-    the seed's draws up from zero, each point started from the one before. Where a step finds no
-    point, it is split in two, at most `splits` times over."""
-    solution = start
-    scales = [index / steps for index in range(1, steps + 1)]
-    done = 0.0
-    depth = {scale: 0 for scale in scales}
-    while scales:
-        scale = scales[0]
-        text = deck(corner, seed, code, workdir, sigma=scale * corner["vt_sigma"], start=solution,
-                    commands=[".control", "tran 1p 2p", ".endc", ".end"])
-        try:
-            solution = gain_loop.initial_solution(spice.run(text, workdir, f"drawn_{seed}"))
-        except spice.SpiceError:
-            if depth[scale] >= splits:
-                raise
-            half = (done + scale) / 2
-            depth[half] = depth[scale] + 1
-            depth[scale] += 1
-            scales.insert(0, half)
-            continue
-        done = scales.pop(0)
-    print(f"seed {seed}: operating point reached by scaling its draws up from zero", file=sys.stderr)
-    return solution
 
 
 def step_commands(workdir, label):
@@ -261,8 +231,7 @@ def main():
     # The line without mismatch takes the same steps, so the row's own step is seen apart from the
     # mismatch. Every line's loops start from the first step of its own transient.
     nominal = deck(corner, 1, code, workdir, sigma=0.0, commands=step_commands(workdir, "line_mm0"))
-    start = gain_loop.initial_solution(spice.run(nominal, workdir, "line_mm0"))
-    loops = loop_rows(corner, 0, code, workdir, start)
+    loops = loop_rows(corner, 0, code, workdir, gain_loop.initial_solution(spice.run(nominal, workdir, "line_mm0")))
     data = spice.read_wrdata(workdir / "line_mm0.txt", NODES + [f"vctl{stage}" for stage in range(1, 5)])
     stages, nominal_gain, swing = step_gains(data["time"], [data[node] for node in NODES], starts, ends)
     if abs(swing - 2 * IN0_STEP) > 0.02 * 2 * IN0_STEP:
@@ -271,11 +240,7 @@ def main():
           + f", line gain {nominal_gain:.3f} over {swing * 1e3:.1f} mV at in0", file=sys.stderr)
 
     for seed in SEEDS:
-        try:
-            log = spice.run(deck(corner, seed, code, workdir), workdir, f"line_mm{seed}")
-        except spice.SpiceError:
-            solution = drawn_in(corner, seed, code, workdir, start)
-            log = spice.run(deck(corner, seed, code, workdir, start=solution), workdir, f"line_mm{seed}")
+        log = spice.run(deck(corner, seed, code, workdir), workdir, f"line_mm{seed}")
         loops += loop_rows(corner, seed, code, workdir, gain_loop.initial_solution(log))
         data = spice.read_wrdata(workdir / f"line_mm{seed}.txt", NODES + [f"vctl{stage}" for stage in range(1, 5)])
         controls, offsets = operating_point(data)

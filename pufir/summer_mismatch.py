@@ -63,7 +63,7 @@ def trim_levels(code):
     return levels
 
 
-def deck(corner, seed, sigma=None, trim=0, iref_guess=0.33, optran=False):
+def deck(corner, seed, sigma=None, trim=0, iref_guess=0.33):
     """The summer with seed's draws on its load and taps (none for seed 0), every weight at code 0,
     four slicers as its load, and the line's common mode from the termination and one stage."""
     netlist = corner.netlist.read_text()
@@ -89,8 +89,6 @@ def deck(corner, seed, sigma=None, trim=0, iref_guess=0.33, optran=False):
         # 1 Gohm on every node: with 1 Tohm one seed at ss found no operating point at 0 C
         ".option rshunt=1e9",
         ".options klu",
-        # the transient operating point's own settings, which found seed 14 at tt on the degenerated line
-        ".optran 1 1 1 1p 10n 0" if optran else "",
         "Vdd vdd 0 {vdd}",
         "Iref vdd iref {20u/rscale}",
         "Xbias iref nb_dly nb_tap nb_clk pb_sum vdd 0 bias",
@@ -230,12 +228,7 @@ def main():
         except spice.SpiceError:
             # the same deck from another starting value of the bias reference
             print(f"seed {seed}: no operating point, run again from iref at 0.36 V", file=sys.stderr)
-            try:
-                log = spice.run(deck(corner, seed, iref_guess=0.36), workdir, f"seed{seed}_again")
-            except spice.SpiceError:
-                print(f"seed {seed}: no operating point, run again with a finer transient operating point",
-                      file=sys.stderr)
-                log = spice.run(deck(corner, seed, iref_guess=0.36, optran=True), workdir, f"seed{seed}_optran")
+            log = spice.run(deck(corner, seed, iref_guess=0.36), workdir, f"seed{seed}_again")
         seeds[seed] = seed_figures(figures(log))
         print(f"seed {seed}: " + "  ".join(f"{temperature} C ratio {values['ratio']:.3f} offset "
                                            f"{values['offset'] * 1e3:.2f} mV" for temperature, values in seeds[seed].items()),

@@ -49,7 +49,7 @@ RL_LIMIT_DB = 10.0
 
 # switch characterisation: one PMOS at the termination's common mode
 SWITCH_FINS = 64
-TERMINATION_CM = 0.80               # vtt over vdd, from rx_term's 2000/8000 divider
+TERMINATION_CM = 0.86               # vtt over vdd, from rx_term's 1400/8600 divider
 
 
 # measurement
@@ -479,7 +479,7 @@ def table_rst(corners, lane, rl, switch, sizes, in0_runs, commit, date, cpu_minu
               + ", ".join(f"{'more than the sweep' if margin is None else f'{margin:.1f} fF'} at {corner}"
                           for corner, margin in margins.items()) + ".", ""]
 
-    lines += [f".. list-table:: PMOS switch at the termination's common mode ({TERMINATION_CM:.2f} vdd), gate at vss",
+    lines += [".. list-table:: PMOS switch at the termination's common mode (0.86 vdd), gate at vss",
               "   :header-rows: 1", "",
               "   * - Corner", "     - On-resistance of one fin", "     - On, both ends on the node",
               "     - Off, drain on the node"]

@@ -7,22 +7,14 @@ Np out in vdd vdd pmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej
 .ends dly_trim_driver
 
 * CML delay cell
-* Split-source degeneration: one tail a side and rsrc between the sources, so no DC current flows
-* in rsrc and the tails keep the headroom of a plain pair. csrc across rsrc puts a zero on the
-* output pole, so the cell keeps its bandwidth while its DC gain is degenerated.
-.subckt dly_cell inp inn outp outn nbias vctl vdd vss params: fins=6 rload=3192.0 rsrc=2128.0 csrc=1e-18
-Ninp outn inp srcp vss nmos_lvt l=20n nfin={fins} asej={(fins/2+fins/(2*ceil(fins/16)))*1.46e-15} adej={max(fins/2,1)*1.46e-15} psej={(fins/2+fins/(2*ceil(fins/16)))*1.08e-07} pdej={max(fins/2,1)*1.08e-07}
-Ninn outp inn srcn vss nmos_lvt l=20n nfin={fins} asej={(fins/2+fins/(2*ceil(fins/16)))*1.46e-15} adej={max(fins/2,1)*1.46e-15} psej={(fins/2+fins/(2*ceil(fins/16)))*1.08e-07} pdej={max(fins/2,1)*1.08e-07}
-Ntailp srcp nbias vss vss nmos_lvt l=20n nfin={fins/2} asej={((fins/2)/2+(fins/2)/(2*ceil((fins/2)/16)))*1.46e-15} adej={max((fins/2)/2,1)*1.46e-15} psej={((fins/2)/2+(fins/2)/(2*ceil((fins/2)/16)))*1.08e-07} pdej={max((fins/2)/2,1)*1.08e-07}
-Ntailn srcn nbias vss vss nmos_lvt l=20n nfin={fins/2} asej={((fins/2)/2+(fins/2)/(2*ceil((fins/2)/16)))*1.46e-15} adej={max((fins/2)/2,1)*1.46e-15} psej={((fins/2)/2+(fins/2)/(2*ceil((fins/2)/16)))*1.08e-07} pdej={max((fins/2)/2,1)*1.08e-07}
-Nauxp srcp vctl vss vss nmos_rvt l=20n nfin={3*fins/2} asej={((3*fins/2)/2+(3*fins/2)/(2*ceil((3*fins/2)/16)))*1.46e-15} adej={max((3*fins/2)/2,1)*1.46e-15} psej={((3*fins/2)/2+(3*fins/2)/(2*ceil((3*fins/2)/16)))*1.08e-07} pdej={max((3*fins/2)/2,1)*1.08e-07}
-Nauxn srcn vctl vss vss nmos_rvt l=20n nfin={3*fins/2} asej={((3*fins/2)/2+(3*fins/2)/(2*ceil((3*fins/2)/16)))*1.46e-15} adej={max((3*fins/2)/2,1)*1.46e-15} psej={((3*fins/2)/2+(3*fins/2)/(2*ceil((3*fins/2)/16)))*1.08e-07} pdej={max((3*fins/2)/2,1)*1.08e-07}
-Rsrc srcp srcn {rsrc*rscale}
-Csrc srcp srcn {csrc*cscale}
+.subckt dly_cell inp inn outp outn nbias vctl vdd vss params: fins=6 rload=2128.0
+Ninp outn inp tail vss nmos_lvt l=20n nfin={fins} asej={(fins/2+fins/(2*ceil(fins/16)))*1.46e-15} adej={max(fins/2,1)*1.46e-15} psej={(fins/2+fins/(2*ceil(fins/16)))*1.08e-07} pdej={max(fins/2,1)*1.08e-07}
+Ninn outp inn tail vss nmos_lvt l=20n nfin={fins} asej={(fins/2+fins/(2*ceil(fins/16)))*1.46e-15} adej={max(fins/2,1)*1.46e-15} psej={(fins/2+fins/(2*ceil(fins/16)))*1.08e-07} pdej={max(fins/2,1)*1.08e-07}
+Ntail tail nbias vss vss nmos_lvt l=20n nfin={fins} asej={(fins/2+fins/(2*ceil(fins/16)))*1.46e-15} adej={max(fins/2,1)*1.46e-15} psej={(fins/2+fins/(2*ceil(fins/16)))*1.08e-07} pdej={max(fins/2,1)*1.08e-07}
+Naux tail vctl vss vss nmos_rvt l=20n nfin={3*fins} asej={((3*fins)/2+(3*fins)/(2*ceil((3*fins)/16)))*1.46e-15} adej={max((3*fins)/2,1)*1.46e-15} psej={((3*fins)/2+(3*fins)/(2*ceil((3*fins)/16)))*1.08e-07} pdej={max((3*fins)/2,1)*1.08e-07}
 Rloadp vdd outp {rload*rscale}
 Rloadn vdd outn {rload*rscale}
-Cw0 srcp vss {cwire*cscale}
-Cw1 srcn vss {cwire*cscale}
+Cw0 tail vss {cwire*cscale}
 .ends dly_cell
 
 * trim capacitors of one cell
@@ -87,39 +79,41 @@ Xtrim2 trim2 trimb2 vdd vss dly_trim_driver
 Xtrim3 trim3 trimb3 vdd vss dly_trim_driver
 
 * cells
-Xc1 inp inn c1p c1n nbias vctl vdd vss dly_cell fins=6 rload=3192.0 rsrc=2128.0 csrc=3.5e-15
-Xc2 c1p c1n c2p c2n nbias vctl vdd vss dly_cell fins=6 rload=3192.0 rsrc=2128.0 csrc=3.5e-15
-Xc3 c2p c2n c3p c3n nbias vctl vdd vss dly_cell fins=6 rload=3192.0 rsrc=2128.0 csrc=3.5e-15
-Xc4 c3p c3n c4p c4n nbias vctl vdd vss dly_cell fins=6 rload=3192.0 rsrc=2128.0 csrc=3.5e-15
-Xc5 c4p c4n c5p c5n nbias vctl vdd vss dly_cell fins=6 rload=3192.0 rsrc=2128.0 csrc=3.5e-15
+* Cells 1 to 5 are alike. The loop sets gm*R to about one, so the DC drop on R is 1/(gm/ID),
+* 60 to 150 mV over the corners.
+Xc1 inp inn c1p c1n nbias vctl vdd vss dly_cell fins=6 rload=2128.0
+Xc2 c1p c1n c2p c2n nbias vctl vdd vss dly_cell fins=6 rload=2128.0
+Xc3 c2p c2n c3p c3n nbias vctl vdd vss dly_cell fins=6 rload=2128.0
+Xc4 c3p c3n c4p c4n nbias vctl vdd vss dly_cell fins=6 rload=2128.0
+Xc5 c4p c4n c5p c5n nbias vctl vdd vss dly_cell fins=6 rload=2128.0
 Xtrim_c1 c1p c1n trimb3 trimb2 trimb1 trimb0 vss dly_trim
 Xtrim_c2 c2p c2n trimb3 trimb2 trimb1 trimb0 vss dly_trim
 Xtrim_c3 c3p c3n trimb3 trimb2 trimb1 trimb0 vss dly_trim
 Xtrim_c4 c4p c4n trimb3 trimb2 trimb1 trimb0 vss dly_trim
 Xtrim_c5 c5p c5n trimb3 trimb2 trimb1 trimb0 vss dly_trim
 * Four times the width at a quarter of R, because this cell drives a tap and the next stage.
-Xc6 c5p c5n outp outn nbias vctl vdd vss dly_cell fins=24 rload=798.0 rsrc=532.0 csrc=1.4e-14
+Xc6 c5p c5n outp outn nbias vctl vdd vss dly_cell fins=24 rload=532.0
 
-* reference from a dummy replica cell with its loads 32 % apart, so it sits at the chain's own
-* common mode at every corner and is near the line's 50 mV step.
-Nrefa refp refcm tailref vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
-Nrefb refn refcm tailref vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
-Ntailref tailref nbias vss vss nmos_lvt l=20n nfin=2 asej={2*1.46e-15} adej={1*1.46e-15} psej={2*1.08e-07} pdej={1*1.08e-07}
-Nauxref tailref vctl vss vss nmos_rvt l=20n nfin=6 asej={6*1.46e-15} adej={3*1.46e-15} psej={6*1.08e-07} pdej={3*1.08e-07}
-Rrefp vdd refp {8076.0*rscale}
-Rrefn vdd refn {11152.6*rscale}
+* replica input from a dummy replica cell with its loads 16 % apart, so the reference sits at the
+* chain's own common mode at every corner and is 28 mV at tt. The loop's systematic offset is a
+* quarter of a millivolt at ff and 100 C, which a 14 mV reference turned into 3.5 % of stage gain.
+Nrefa refp refcm tailref vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Nrefb refn refcm tailref vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Ntailref tailref nbias vss vss nmos_lvt l=20n nfin=1 asej={1*1.46e-15} adej={1*1.46e-15} psej={1*1.08e-07} pdej={1*1.08e-07}
+Nauxref tailref vctl vss vss nmos_rvt l=20n nfin=3 asej={3*1.46e-15} adej={1.5*1.46e-15} psej={3*1.08e-07} pdej={1.5*1.08e-07}
+Rrefp vdd refp {10810.0*rscale}
+Rrefn vdd refn {14927.0*rscale}
 Rrefcmp refp refcm {1e6*rscale}
 Rrefcmn refn refcm {1e6*rscale}
 
-* replica chain at 1/3 scale, since a split tail of the 1/6 scale would need half a fin. Loads are
-* 0.5 % high, so the chain's gain at the reference is one while the main cells' small-signal
-* gain stays under one.
-Xr1 refp refn r1p r1n nbias vctl vdd vss dly_cell fins=2 rload=9622.3 rsrc=6384.0 csrc=1.17e-15
-Xr2 r1p r1n r2p r2n nbias vctl vdd vss dly_cell fins=2 rload=9622.3 rsrc=6384.0 csrc=1.17e-15
-Xr3 r2p r2n r3p r3n nbias vctl vdd vss dly_cell fins=2 rload=9622.3 rsrc=6384.0 csrc=1.17e-15
-Xr4 r3p r3n r4p r4n nbias vctl vdd vss dly_cell fins=2 rload=9622.3 rsrc=6384.0 csrc=1.17e-15
-Xr5 r4p r4n r5p r5n nbias vctl vdd vss dly_cell fins=2 rload=9622.3 rsrc=6384.0 csrc=1.17e-15
-Xr6 r5p r5n r6p r6n nbias vctl vdd vss dly_cell fins=8 rload=2405.6 rsrc=1596.0 csrc=4.67e-15
+* replica chain at 1/6 scale, loads 0.8% high to cancel compression, the error resistors and the
+* injectors' load on the main cells
+Xr1 refp refn r1p r1n nbias vctl vdd vss dly_cell fins=1 rload=12868.0
+Xr2 r1p r1n r2p r2n nbias vctl vdd vss dly_cell fins=1 rload=12868.0
+Xr3 r2p r2n r3p r3n nbias vctl vdd vss dly_cell fins=1 rload=12868.0
+Xr4 r3p r3n r4p r4n nbias vctl vdd vss dly_cell fins=1 rload=12868.0
+Xr5 r4p r4n r5p r5n nbias vctl vdd vss dly_cell fins=1 rload=12868.0
+Xr6 r5p r5n r6p r6n nbias vctl vdd vss dly_cell fins=4 rload=3217.1
 
 * gain error, errx-erry is half of (chain output - chain input)
 Rsumxa r6p errx {100000*rscale}

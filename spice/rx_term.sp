@@ -7,12 +7,11 @@ Rbotp inp vtt {12.5*rscale}
 Rtopn padn inn {37.5*rscale}
 Rbotn inn vtt {12.5*rscale}
 
-* termination voltage at 0.80 vdd, near the degenerated delay stages' output common mode at 100 C,
-* where stage 1 lost its gain with its input 80 mV above the line's
-Rvtthi vdd vtt {2000*rscale}
-Rvttlo vtt vss {8000*rscale}
+* termination voltage at 0.86 vdd, near the delay stages' output common mode
+Rvtthi vdd vtt {1400*rscale}
+Rvttlo vtt vss {8600*rscale}
 
-* common-mode return, 1.6 kohm source
+* common-mode return, 1.2 kohm source so the corner sits near 130 MHz
 Cvttlo vtt vss {1p*cscale}
 Cvtthi vtt vdd {1p*cscale}
 

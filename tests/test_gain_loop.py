@@ -3,7 +3,7 @@ import pytest
 from scipy.optimize import brentq
 
 from pufir import spice
-from pufir.gain_loop import (RAIL_V, initial_solution, judge, margins, nodesets, open_loop, rail, read_loops, stage_margins,
+from pufir.gain_loop import (RAIL_V, initial_solution, judge, margins, nodesets, open_loop, rail, read_loops,
                              start_up, step_response)
 
 FREQUENCY = np.logspace(3, 11, 161)
@@ -373,19 +373,3 @@ def test_read_loops_refuses_a_garbled_or_missing_sweep(tmp_path):
     np.savetxt(tmp_path / "loop_1_4.txt", np.column_stack([FREQUENCY, FREQUENCY, FREQUENCY]))
     with pytest.raises(spice.SpiceError):
         read_loops(tmp_path, 1, state)
-
-
-def test_railed_loop_without_negative_feedback_is_kept_with_no_crossover():
-    gain, crossover, margin, where = stage_margins(FREQUENCY, two_pole(-1e-6, 1e3, 1e8), "floor")
-    assert (crossover, margin, where) == (None, None, "floor")
-    assert gain == pytest.approx(abs(two_pole(-1e-6, 1e3, 1e8)[0]), rel=1e-6)
-
-
-def test_loop_in_control_without_negative_feedback_still_fails():
-    with pytest.raises(ValueError, match="not positive"):
-        stage_margins(FREQUENCY, two_pole(-1e3, 1e3, 1e8), None)
-
-
-def test_railed_loop_with_negative_feedback_keeps_its_margin():
-    _, crossover, margin, where = stage_margins(FREQUENCY, two_pole(1e5, 1e3, 1e8), "supply")
-    assert crossover is not None and margin == pytest.approx(51.8, abs=0.5) and where == "supply"
