@@ -1987,11 +1987,17 @@ Degenerated delay cells
    6, 4 and 5, and the lane carries PRBS7 with no error at tt, ss and ff with summer eyes of 85.6,
    60.4 and 96.1 mV (50.5 mV at ss today) and 0.354 pJ/bit at tt. The model's margin at ss is
    23.5 mV (schematic, ``signoff sim`` of the line, delay, lane and model benches on commit 68aa0b2,
-   which is not part of the slice). It is not taken yet, because seed 3 of the line mismatch deck
-   at ff finds no operating point, whatever the start, the shunt or the iteration limits. It fails
-   with that seed's draws on stage 4 alone, while its draws on any other stage alone solve (hand
-   runs with the other stages' draws at zero). The next steps are that operating point, the replica's reference at the row's swing, and
-   the stage gain trim.
+   which is not part of the slice). It is not taken yet. Seed 3 of the line mismatch deck at ff
+   found no operating point, whatever the start, the shunt or the iteration limits, and it failed
+   with that seed's draws on stage 4 alone. It is found by scaling the seed's draws up from zero in
+   tenths, each operating point started from the one before, which brings stage 1's loop onto its
+   floor rail at three tenths, the branch the full draws sit on. Seed 14 of the summer mismatch
+   deck at tt solves with ``.optran 1 1 1 1p 10n 0``. But seed 1 of the summer mismatch deck at ff
+   still finds no operating point at 100 °C in any of three tries, and the planted summer-load fault
+   no longer crosses its row (53.6 mV against 50 at ss), so a successor (the same resistors with a
+   zero dropped, 18.5 mV) must come with it (hand runs and ``signoff sim`` on commits 1da4503 and
+   ffb97fb, which are not part of the slice either). The next steps are that operating point, the
+   replica's reference at the row's swing, and the stage gain trim.
 
 Tap offset at a new mismatch draw
    When the delay stage was rewritten with its repeated cells as subcircuits, the mismatch draws
