@@ -1993,7 +1993,7 @@ Degenerated delay cells
    tenths, each operating point started from the one before, which brings stage 1's loop onto its
    floor rail at three tenths, the branch the full draws sit on. Seed 14 of the summer mismatch
    deck at tt solves with ``.optran 1 1 1 1p 10n 0``. But seed 1 of the summer mismatch deck at ff
-   still finds no operating point at 100 °C in any of three tries, and the planted summer-load fault
+   still finds no operating point at 100 °C in any of three tries, nor with the temperature stepped up from 0 °C in quarters, and the planted summer-load fault
    no longer crosses its row (53.6 mV against 50 at ss), so a successor (the same resistors with a
    zero dropped, 18.5 mV) must come with it (hand runs and ``signoff sim`` on commits 1da4503 and
    ffb97fb, which are not part of the slice either). The next steps are that operating point, the

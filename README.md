@@ -15,7 +15,7 @@ pufir is a 16 Gb/s NRZ receiver slice for the host side of an optical-module ret
 
 ## Results
 
-Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads) unless it says it comes from the model. They come from the `signoff run` in `.ci/run` on a clean clone of commit 923e65c on 2026-12-22, which took 18.3 minutes (1096 s) of wall time on 8 cores and 87.3 CPU-minutes for the whole of `.ci/run`, within the 150 CPU-minutes that a 2-core machine allows in CI's 120 minutes. Every bench simulates the decks it reads in its own folder, and the fault runs read nothing of the main run. The flow bench took 20.0 CPU-minutes in its steps, 16.1 of them in the detailed router, for a logic of 6,320 synthesised cells. The wall time is set by the flow, whose detailed router ran on two threads for 8.6 minutes. The run ended SIGNOFF OPEN: every row was met or stood in `signoff/pending`, and all five planted faults were caught. A second clean-clone run on commit bed0ebd, whose later commits change docs and two tools outside CI, gave the same figures and verdict in 22.6 minutes (1353 s) and 113.6 CPU-minutes, with a design review's stand-in decks sharing the machine. Runs use fixed seeds, so a rerun of the same sources gives the same figures. At each corner the logic trains on the model built from that corner's block decks, and the lane then compares 127 PRBS7 bits after 32 settling bits through the transistor slice with the trained codes, which proves no low error rate; the model decides 10^6 bits of its own at each corner. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
+Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads) unless it says it comes from the model. They come from the `signoff run` in `.ci/run` on a clean clone of commit 21c412e on 2026-12-22, which took 22.9 minutes (1373 s) of wall time on 8 cores and 112.9 CPU-minutes for the whole of `.ci/run`, with a few hand simulations sharing the machine, within the 150 CPU-minutes that a 2-core machine allows in CI's 120 minutes. A run on commit 6ee715f, before the synchronous deserialiser, took 27.6 minutes and 115.2 CPU-minutes with more of the machine shared, and one on commit 923e65c on a quiet machine 18.3 minutes and 87.3 CPU-minutes. Every bench simulates the decks it reads in its own folder, and the fault runs read nothing of the main run. In the run of 923e65c the flow bench took 20.0 CPU-minutes in its steps, 16.1 of them in the detailed router, for a logic of 6,320 synthesised cells, and the wall time is set by the flow, whose detailed router ran on two threads for 8.6 minutes. The run of 21c412e ended SIGNOFF OPEN: every row was met or stood in `signoff/pending`, and all five planted faults were caught. Runs use fixed seeds, so a rerun of the same sources gives the same figures. At each corner the logic trains on the model built from that corner's block decks, and the lane then compares 127 PRBS7 bits after 32 settling bits through the transistor slice with the trained codes, which proves no low error rate; the model decides 10^6 bits of its own at each corner. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -23,8 +23,8 @@ Every figure below is from the schematic (SPICE subcircuits on the kit's predict
 | Bits compared | 127 | 127 | 127 | at least 127 | lane |
 | Summer eye height | 72.4 mV | 50.5 mV | 78.1 mV | at least 50 mV at ss | lane |
 | Summer eye width | 0.85 UI | 0.88 UI | 0.87 UI | at least 0.45 UI at ss | lane |
-| Energy, clock buffers included | 0.32 pJ/bit | 0.34 pJ/bit | 0.38 pJ/bit | at most 1.6 pJ/bit at tt (stretch 1.0) | lane |
-| Model eye height against the transistors | 1.35 % | 1.22 % | 3.74 % | at most 20 % | lane |
+| Energy, clock buffers included | 0.33 pJ/bit | 0.35 pJ/bit | 0.38 pJ/bit | at most 1.6 pJ/bit at tt (stretch 1.0) | lane |
+| Model eye height against the transistors | 1.35 % | 1.22 % | 3.73 % | at most 20 % | lane |
 | Model eye height, noise-free | 73.4 mV | 51.2 mV | 75.1 mV | at least 50 mV at ss | model |
 | Trained eye over the best eye the weights allow (model) | 0.993 | 0.955 | 0.976 | at least 0.8 (project row) | model |
 | Trained codes at an end stop (model) | 0 | 0 | 0 | 0 (project row) | model |
@@ -42,7 +42,9 @@ Every figure below is from the schematic (SPICE subcircuits on the kit's predict
 | Slicer trim reach over raw offset sigma (every seed counted) | 7.04 | 6.87 | 6.50 | at least 5 (project row) | slicer |
 | Line offset at in4 and worst tap input, 3 mismatch seeds | 1.1, 6.2 mV | 2.8, 10.4 mV | 1.0, 5.2 mV | at most 15 mV each | line_mismatch |
 | Line gain in0 to in4, worst of 3 mismatch seeds | 0.0042 | 0.0002 | 0.015 | at least 0.8 | line_mismatch |
+| Line gain in0 to in4 for the same ±50 mV step without mismatch | 0.767 | 0.797 | 0.714 | printed | line_mismatch |
 | Gain loops: worst phase margin, loops at a rail of 16 | 83.1°, 4 | 90.5°, 9 | 67.6°, 4 | at least 45°, 0 (project rows) | line_mismatch |
+| Deserialiser: errors in its cases (loads as specified and doubled, ±2.5 ps duty), window of the trailing half's clock with the loads doubled | 0, 80 ps | 0, 78 ps | 0, 64 ps | 0, at least 30 ps (project rows) | des |
 | Logic bench: failed cases, cases, unknown outputs after reset | 0, 12, 0 | | | 0, at least 3, 0 | logic |
 
 The logic is placed and routed by the kit's stock OpenROAD flow on asap7 (the flow bench, `python3 -m pufir.flow`), and its figures come from the routed layout with the parasitics extracted from it, timed at each corner of the kit's Liberty with a 5 % derate early and late.
@@ -51,8 +53,8 @@ The logic is placed and routed by the kit's stock OpenROAD flow on asap7 (the fl
 |---|---|---|
 | Floorplan density, global-route overflow | 0.53, 0 tracks | at most 0.60, 0 |
 | Route violations after detailed routing | 0 | 0 |
-| Setup and hold slack, slow corner (SS, 0.63 V, 100 °C) | 109.14 ps, 54.54 ps | at least 0 each |
-| Setup and hold slack, fast corner (FF, 0.77 V, 0 °C) | 179.21 ps, 24.27 ps | at least 0 each |
+| Setup and hold slack, slow corner (SS, 0.63 V, 100 °C) | 99.15 ps, 54.32 ps | at least 0 each |
+| Setup and hold slack, fast corner (FF, 0.77 V, 0 °C) | 189.21 ps, 22.70 ps | at least 0 each |
 | Cells from synthesis | 6,320 | aim 8,270 (stretch) |
 
 The lane carries PRBS7 without errors at every corner on the codes that the logic found on the model, and the summer eye at ss is 50.5 mV against the specification's 50 mV (27.5 mV before), with 1.1 % of margin against the 25 % that the design aims at. Three changes raised it: junction areas as drawn, with shared diffusions, on every device; a cross-coupled pair across the summer, held to a ratio of at most 0.6 at 0 °C on 30 mismatch seeds, which leaves 0.39 at ss and 100 °C; and the taps' tails chosen by the reference eye with the sizes as variables, then by training on the model (216, 16, 144, 8 and 8 fins at the same total current). On the model the eye at ss would rise to 66 and 83 mV with the summer's pole at 12 and 8 GHz at its present gain-bandwidth (`make pole-sweep`), but the pair's ratio at 0 °C holds the pole at 16 GHz. No trained code sits at an end stop, and the summer-load fault is caught again by model_eye_height_ss. The summer's offset trim reaches only 3.8 to 4.2 times the offset sigma over 30 mismatch seeds, the summer compresses more than 1 dB at the swing of every tap at full scale in phase, and the line's gain under mismatch stays open, with 4 to 9 of the 16 gain loops at a rail on the mismatch seeds. These are explained in `signoff/pending`, `doc/datasheet.rst` and `doc/design_notes.rst`. The flow's `make lvs` cannot run on asap7, so an equivalence proof of the routed netlist stands in for it (`signoff/pending`). With every wire load doubled in place of a layout (`make wire-loads`, outside CI, before the present taps, summer and logic), the deserialiser lost bits at ss and the delay stage's loss at ss passed 2 dB; that table was not run again on this code.
