@@ -103,6 +103,19 @@ def driver(source, out, fins):
     return lines
 
 
+def case_cwire(header_cwire, load):
+    """A case's wire load: the header's for the nominal case, and for the doubled case twice the
+    specification's, so that a run whose header already doubles it (make wire-loads) does not
+    double it again."""
+    if load not in LOADS:
+        raise ValueError(f"no load case {load}")
+    if not header_cwire > 0:
+        raise ValueError(f"the header's cwire must be positive, not {header_cwire}")
+    if load == "nominal":
+        return header_cwire
+    return max(header_cwire, LOADS[load] * spice.BENCH_PARAMS["cwire"])
+
+
 def case_header(header_text, cwire):
     """The corner's header with cwire set to the case's value."""
     pattern = re.compile(r"^\.param\s+cwire\s*=\s*\S+\s*$", re.M)
@@ -284,13 +297,12 @@ def main():
     vdd = corner.vdd
     sent = sent_streams()
     header_text = corner.header.read_text()
-    nominal_cwire = corner["cwire"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     headers = {}
-    for load, scale in LOADS.items():
+    for load in LOADS:
         headers[load] = workdir / f"header_{load}.spice"
-        headers[load].write_text(case_header(header_text, nominal_cwire * scale))
+        headers[load].write_text(case_header(header_text, case_cwire(corner["cwire"], load)))
 
     def run_case(name, load, duty=0.0, skew=0.0, netlist=None, cell="des_1to4", extra=""):
         text = deck(headers[load], netlist or corner.netlist, duty, skew, cell, extra,

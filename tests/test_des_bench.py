@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from pufir.des_bench import (NIBBLE, PORTS, STREAMS, case_header, case_name, count_errors, deck, passing_window,
-                             received, sent_streams)
+from pufir.des_bench import (NIBBLE, PORTS, STREAMS, case_cwire, case_header, case_name, count_errors, deck,
+                             passing_window, received, sent_streams)
 
 VDD = 0.7
 STEP = 1e-12
@@ -191,3 +191,19 @@ def test_case_header_sets_cwire_once():
 def test_ff_deck_goes_straight_to_source_stepping():
     assert ".option gminsteps=0" in deck("header.spice", "cells.spice", source_stepping=True)
     assert "gminsteps" not in deck("header.spice", "cells.spice")
+
+
+def test_doubled_case_is_twice_the_specification_s_wire_load():
+    assert case_cwire(0.15e-15, "nominal") == pytest.approx(0.15e-15)
+    assert case_cwire(0.15e-15, "doubled") == pytest.approx(0.3e-15)
+
+
+def test_a_header_that_already_doubles_is_not_doubled_again():
+    assert case_cwire(0.3e-15, "doubled") == pytest.approx(0.3e-15)
+    assert case_cwire(0.3e-15, "nominal") == pytest.approx(0.3e-15)
+
+
+@pytest.mark.parametrize("cwire, load", [(0.0, "nominal"), (-1e-16, "doubled"), (0.15e-15, "tripled")])
+def test_bad_wire_load_case_fails(cwire, load):
+    with pytest.raises(ValueError):
+        case_cwire(cwire, load)
