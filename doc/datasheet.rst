@@ -12,7 +12,10 @@ against a threshold, and a 1:4 deserialiser on each half brings their decisions 
 Every figure here is from the schematic (pre-layout SPICE subcircuits on the kit's predictive
 models, estimated wire loads of 0.15 fF a net) unless it says it comes from the model. Nothing
 analog is drawn on ASAP7. Unless a line says otherwise, a figure comes from the clean-clone CI run
-named in the README (``signoff run signoff/pufir.toml``, 2026-12-22, commit 923e65c).
+named in the README (``signoff run signoff/pufir.toml``, 2026-12-22, commit 923e65c). The CI run of
+commit 21c412e, which added the synchronous deserialiser, gave the same analog figures except the
+energy (0.328, 0.347 and 0.382 pJ/bit at tt, ss and ff) and the deserialiser's own, and the flow's
+slacks that the README gives.
 
 The junction areas of every device are those of its drawn arrangement. A device of F fins is drawn
 as 2·ceil(F/16) fingers of at most eight fins (a one-fin device as one finger), with shared source
@@ -1186,16 +1189,15 @@ wire load on the eight deck benches, whose own text never names it although thei
 decks are rerun by ``pufir.wire_loads`` from the deck that signoff composed, with only the wire load
 changed. Each is also rerun unchanged, and a rerun that does not give signoff's own figure is noted
 under the table. The run is on the schematic. The design aims every binding row at 25 % margin at
-its worst corner. The table comes from the commits that it names, before the logic's engines took
-the gearbox's words a word cycle later, before its taps voted on eight bits a word, and before the
-junctions were drawn as shared diffusions, the summer gained its cross-coupled pair and the taps
-were sized by the reference eye. It was not run again after those changes. The CI run's own figures
-are in Results, and the rows under 25 % in that run follow the table.
+its worst corner. The table comes from ``make wire-loads`` on commit 21c412e, with the
+deserialiser bench run again on commit 8c4fcf1, whose doubled case then takes twice the
+specification's wire load rather than twice the run's own. The CI run's own figures are in Results,
+and the rows under 25 % in that run follow the table.
 
 .. include:: margins.rst
 
 Rows under 25 % at their worst corner, with the wire loads as specified, in the CI run of commit
-923e65c:
+21c412e:
 
 - eye_height_ss is 50.5 mV at ss against 50 mV (1.1 %) and model_eye_height_ss 51.2 mV (2.3 %).
   The gain budget gives what holds the eye at ss, and the eye against the pole what a lower pole
@@ -1218,24 +1220,21 @@ Rows under 25 % at their worst corner, with the wire loads as specified, in the 
 
 With the wire loads doubled, these rows miss:
 
-- des_pattern (20 errors at ss) and the lane's errors at ss. The hold registers of the deserialiser
-  loaded on the next shift. The design notes (Hold-register load on the shift with the wire loads
-  doubled) give the timing and five attempts. The halves have since been made synchronous (design
-  notes, Synchronous deserialiser halves). The deserialiser bench now runs the doubled loads itself
-  with 0 errors at tt, ss and ff, and the lane at ss with cwire at 0.3 fF gets 0 errors in 127 bits
-  (``signoff sim signoff/pufir.toml lane --corner ss --at cwire=0.3e-15`` on commit 238d2b7,
-  schematic). Its eye in that run is 49.8 mV, under the 50 mV of eye_height_ss, against 50.5 mV with
-  the loads as specified (commit 032597d). make wire-loads has not been run again.
-- stage_loss, 2.26 dB at ss at code 5, and trained_end_stops, w2 at its end stop at ss. The extra
-  0.15 fF on each cell's nets adds 1.3 to 2.3 ps to each stage at the same trim code (33.2 ps at
-  ss). A layout would be trimmed again on its extracted netlist, which the trim table
-  (``python -m pufir.trim_table``) allows. With the loads doubled, ss code 1 gives 30.98 ps and
-  1.74 dB on the delay bench, and the model at ss trains with no end stop, but the line bench still
-  holds code 5.
+- eye_height_ss, 49.8 mV at ss against 50 mV, while the lane still carries PRBS7 with no error in
+  127 bits at every corner. The model's eye at ss is 50.5 mV with the loads doubled.
+- stage_loss, 2.10 dB at ss at the line bench's code 5 (2.26 dB in the run before the taps were
+  sized by the reference eye). The extra 0.15 fF on each cell's nets adds about 2.3 ps to each stage
+  at the same trim code (33.1 ps at ss). A layout would be trimmed again on its extracted netlist,
+  which the trim table (``python -m pufir.trim_table``) allows. On commit 6b49bba, with the loads
+  doubled, ss code 1 gave 30.98 ps and 1.74 dB on the delay bench.
 
-Two more rows kept less margin with the loads doubled in that older run: trained_eye_ratio fell to
-0.821 at tt (3 %) and the summer pole, a row since retired, to 14.3 GHz at ss. Every row missed here
-stands in ``signoff/pending``. The model's margin at an estimated 1e-12
+The deserialiser, which lost 20 of 80 bits at ss with the loads doubled before its halves were made
+synchronous (design notes, Hold-register load on the shift with the wire loads doubled, and
+Synchronous deserialiser halves), now decides every bit at every corner with them, and its window
+is 80, 78 and 64 ps at tt, ss and ff. No trained code reaches an end stop with the loads doubled,
+where w2 did at ss in the earlier run. Every row missed here stands in ``signoff/pending``.
+
+The model's margin at an estimated 1e-12
 (1 mV rms noise and 0.02 UI rms random jitter) is scanned over the sampling instant below, from the
 model bench at each corner in the CI run named in the README.
 
