@@ -128,7 +128,7 @@ crossed:
 	  echo "crossed_decks exit status $$?" >> build/crossed/decks.log
 
 # Every corner bench at tt, ss and ff with the specification's wire loads and with them doubled,
-# outside CI, into doc/margins.rst. It takes about an hour on 8 cores. AGAIN=lane runs only the
+# outside CI, into doc/margins.rst. It took 33 minutes on 8 cores on commit 21c412e. AGAIN=lane runs only the
 # named command benches again into the last run, after a change to them alone.
 WIRE_JOBS ?= 8
 

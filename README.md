@@ -57,7 +57,7 @@ The logic is placed and routed by the kit's stock OpenROAD flow on asap7 (the fl
 | Setup and hold slack, fast corner (FF, 0.77 V, 0 °C) | 189.21 ps, 22.70 ps | at least 0 each |
 | Cells from synthesis | 6,320 | aim 8,270 (stretch) |
 
-The lane carries PRBS7 without errors at every corner on the codes that the logic found on the model, and the summer eye at ss is 50.5 mV against the specification's 50 mV (27.5 mV before), with 1.1 % of margin against the 25 % that the design aims at. Three changes raised it: junction areas as drawn, with shared diffusions, on every device; a cross-coupled pair across the summer, held to a ratio of at most 0.6 at 0 °C on 30 mismatch seeds, which leaves 0.39 at ss and 100 °C; and the taps' tails chosen by the reference eye with the sizes as variables, then by training on the model (216, 16, 144, 8 and 8 fins at the same total current). On the model the eye at ss would rise to 66 and 83 mV with the summer's pole at 12 and 8 GHz at its present gain-bandwidth (`make pole-sweep`), but the pair's ratio at 0 °C holds the pole at 16 GHz. No trained code sits at an end stop, and the summer-load fault is caught again by model_eye_height_ss. The summer's offset trim reaches only 3.8 to 4.2 times the offset sigma over 30 mismatch seeds, the summer compresses more than 1 dB at the swing of every tap at full scale in phase, and the line's gain under mismatch stays open, with 4 to 9 of the 16 gain loops at a rail on the mismatch seeds. These are explained in `signoff/pending`, `doc/datasheet.rst` and `doc/design_notes.rst`. The flow's `make lvs` cannot run on asap7, so an equivalence proof of the routed netlist stands in for it (`signoff/pending`). With every wire load doubled in place of a layout (`make wire-loads`, outside CI, before the present taps, summer and logic), the deserialiser lost bits at ss and the delay stage's loss at ss passed 2 dB; that table was not run again on this code.
+The lane carries PRBS7 without errors at every corner on the codes that the logic found on the model, and the summer eye at ss is 50.5 mV against the specification's 50 mV (27.5 mV before), with 1.1 % of margin against the 25 % that the design aims at. Three changes raised it: junction areas as drawn, with shared diffusions, on every device; a cross-coupled pair across the summer, held to a ratio of at most 0.6 at 0 °C on 30 mismatch seeds, which leaves 0.39 at ss and 100 °C; and the taps' tails chosen by the reference eye with the sizes as variables, then by training on the model (216, 16, 144, 8 and 8 fins at the same total current). On the model the eye at ss would rise to 66 and 83 mV with the summer's pole at 12 and 8 GHz at its present gain-bandwidth (`make pole-sweep`), but the pair's ratio at 0 °C holds the pole at 16 GHz. No trained code sits at an end stop, and the summer-load fault is caught again by model_eye_height_ss. The summer's offset trim reaches only 3.8 to 4.2 times the offset sigma over 30 mismatch seeds, the summer compresses more than 1 dB at the swing of every tap at full scale in phase, and the line's gain under mismatch stays open, with 4 to 9 of the 16 gain loops at a rail on the mismatch seeds. These are explained in `signoff/pending`, `doc/datasheet.rst` and `doc/design_notes.rst`. The flow's `make lvs` cannot run on asap7, so an equivalence proof of the routed netlist stands in for it (`signoff/pending`). With every wire load doubled in place of a layout (`make wire-loads`, outside CI, on commit 21c412e), the deserialiser, whose halves now run synchronous to their own shift clocks, decides every bit at every corner and the lane has no error, but the summer eye at ss falls to 49.8 mV and the delay stage's loss at ss rises to 2.10 dB (`doc/margins.rst`). The lane at tt carries PRBS7 without error from half to twice the specification's swing, with summer eyes of 36.5 to 135.7 mV (`make swing-range`, datasheet, Input swing range). The line's gain under mismatch is still open, and the row's own ±50 mV step compresses the line to 0.767, 0.797 and 0.714 even without mismatch. A degenerated delay line, which raises that to 0.84 to 0.87 and the eye at ss to 60.4 mV, and a gain trim at each gain loop's error combiner have been designed and reviewed (design review, Z1 to Z13) but are not yet part of the slice (design notes, Degenerated delay cells).
 
 ![Summer eye at ss](doc/eye_ss.png)
 
