@@ -85,7 +85,7 @@ Documents: `doc/datasheet.rst` (the slice's datasheet, with ports, registers, ga
 | `make gain-loop` | each delay stage's gain loop at the corner, with and without mismatch, with its step and start from 0 V (`--step`, `--start`), outside CI; the phase margin itself is a row of the line mismatch bench |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI, logs in `build/crossed/` |
 | `make swing-range` | DC compression of the line and tap 0 at tt, ss and ff, the return loss against added pad capacitance, a switch's size for a halved termination ratio, and the lane at tt from half to twice the transmitter's swing, outside CI, into `doc/swing_range.rst` |
-| `make wire-loads` | every corner bench at tt, ss and ff with the wire loads as specified and doubled, outside CI, into `doc/margins.rst` (about an hour on 8 cores) |
+| `make wire-loads` | every corner bench at tt, ss and ff with the wire loads as specified and doubled, outside CI, into `doc/margins.rst` (33 minutes on 8 cores on commit 21c412e) |
 | `make signoff` | `signoff run signoff/pufir.toml`, every bench at every corner |
 | `bash .ci/run` | what CI runs: packages, tests, then `signoff run` on each configuration in `signoff/` |
 
