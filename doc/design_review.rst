@@ -853,8 +853,9 @@ on the slice. No circuit of this change is built yet, so every finding is open.
      - A skew sweep that prints the setup and hold window.
      - Done in part. The bench sweeps the trailing half's clock against ck2g with the loads doubled
        and prints the passing window, 80, 78 and 64 ps at tt, ss and ff, held by des_window at 30 ps
-       at least. At ss the early side is only 6 ps. The lane at ss with the loads doubled had 0
-       errors in 127 bits with a 49.8 mV eye. ``make wire-loads`` has not been run again.
+       at least. At ss the early side is only 6 ps. ``make wire-loads`` on commit 21c412e (the
+       deserialiser bench again on 8c4fcf1) finds no deserialiser or lane error at any corner with
+       the loads doubled, and the lane's eye at ss at 49.8 mV (datasheet, Margins).
    * - Y13
      - moderate
      - The plan names a termination ratio of 0.30 to 0.33, so at 1× the swing in0 may already be past
