@@ -21,7 +21,7 @@ from pufir import blocks, deck, delay
 from pufir.junctions import junction_text
 from pufir.spice import (BENCH_PARAMS, CORNERS as CORNER_SETTINGS, ROOT, Corner, SpiceError, cell_files, cpu_seconds,
                          read_wrdata, run, write_header)
-from pufir.wire_loads import parse_figures
+from pufir.wire_loads import commit_name, parse_figures
 
 CONFIG = "signoff/pufir.toml"
 CORNERS = ("tt", "ss", "ff")
@@ -427,7 +427,7 @@ def multiple_text(value):
 def table_rst(corners, lane, rl, switch, sizes, in0_runs, commit, date, cpu_minutes, lane_note):
     """The results as reStructuredText, written for the datasheet to include."""
     lines = [".. Written by python3 -m pufir.swing_range (make swing-range); do not edit.", "",
-             f"Run on {date} at {commit} by ``make swing-range``, schematic, {cpu_minutes:.1f} CPU-minutes. "
+             f"Run on {date} at commit {commit} by ``make swing-range``, schematic, {cpu_minutes:.1f} CPU-minutes. "
              f"The DC sweep drives the pads through 50 Ω a side up to {SWEEP_MULTIPLE:g} times the "
              "specification's swing with tap 0 at full scale, the other taps at code 0 and each stage's "
              "offset loop held at its zero-input state. A level is an amplitude at in0 (half its "
@@ -496,15 +496,6 @@ def table_rst(corners, lane, rl, switch, sizes, in0_runs, commit, date, cpu_minu
               "rl deck with two capacitors added (unchanged rerun, then loaded): "
               + "; ".join(f"{name} {same:.2f} to {loaded:.2f} dB" for name, same, loaded in in0_runs) + "."]
     return "\n".join(lines) + "\n"
-
-
-def commit_name():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True).stdout.strip()
-    if result.returncode != 0:
-        return "an unknown commit"
-    return f"commit {result.stdout.strip()}" + (" with local changes" if changed else "")
 
 
 def past_compression(corners, corner="tt"):
