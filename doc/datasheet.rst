@@ -53,10 +53,10 @@ Operating conditions
      - 0 °C
      - −15 %
 
-The bench transmitter sends PRBS7 at 0.8 Vppd open circuit behind 100 Ω with 20 ps edges and 150 fF
-of pad capacitance a side. The channel is the project's own RLGC host trace of 49.1 mm, 14.0 dB at
-8 GHz (skin 6.9 dB, dielectric 7.0 dB), 385.7 ps of delay, behind 100 nF of board coupling and
-150 fF a side at the receiver's pads. These channel figures come from its scikit-rf model in
+The bench transmitter sends PRBS7 at 0.8 Vppd open circuit behind 100 Ω, with linear edges of 20 ps
+from 0 to 100 % (12 ps from 20 to 80 %) and 150 fF of pad capacitance a side. The channel is the
+project's own RLGC host trace of 49.1 mm, 14.0 dB at 8 GHz (skin 6.9 dB, dielectric 7.0 dB),
+385.7 ps of delay, behind 100 nF of board coupling and 150 fF a side at the receiver's pads. These channel figures come from its scikit-rf model in
 ``pufir/channel.py``, and ``tests/test_channel.py`` holds the SPICE ladder to that model. The bench clock is 8 GHz, 0.3 Vpp a side, 15 ps edges,
 behind 50 Ω a side.
 
@@ -78,7 +78,10 @@ Pins
    * - ckp, ckn
      - 8 GHz clock, AC coupled inside
    * - iref
-     - 20 µA reference current into the slice
+     - 20 µA at nominal resistance, inversely proportional to the on-die resistors (20 µA/rscale,
+       where rscale is 1.15 at ss and 0.85 at ff), as from a bandgap voltage across an on-die
+       resistor. Every figure assumes it, and with a fixed 20 µA the summer eye at ss fails the
+       specification's 50 mV.
    * - dt3..dt0
      - delay trim, shared by the four stages (code per corner in ``pufir/trim_table.csv``)
    * - wKs, wKb4..wKb0
@@ -605,8 +608,11 @@ for the word clock. Everything else runs on the word clock (500 MHz) behind one 
 The engines read the gearbox's words from registers on the word clock, one word cycle after the
 gearbox loads them.
 
-After reset the codes hold their register values. Setting CTRL bit 0 starts the sequencer, which runs
-these phases, each with its own time-out in word cycles:
+After reset the codes hold their register values. Before setting CTRL bit 0, write CURSOR with the
+sampled tap (bits 6..4) set to the tap whose pulse peaks nearest the sampling instant (tap 0 on this
+slice, 0x1501) and TRIM_RATIO with 16 times the threshold step over the slicer trim step, as the
+model bench does. From the reset values, whose sampled tap is tap 1, training can fail. Setting CTRL
+bit 0 starts the sequencer, which runs these phases, each with its own time-out in word cycles:
 
 #. Offset calibration with every weight at zero: the summer trim from the four slicers together,
    then each slicer's trim in turn until its decisions balance, then all four together with the
@@ -842,7 +848,8 @@ one subtractor. The 8-bit slicer trims add to ``pufir_logic``'s own sign-and-mag
    * - 0x0E
      - CURSOR
      - 0x1511
-     - bits 2..0 held tap, 6..4 sampled tap, 12..8 cursor code
+     - bits 2..0 held tap, 6..4 sampled tap, 12..8 cursor code (written before training, see
+       Logic)
    * - 0x0F
      - LMS
      - 0x1421
@@ -862,7 +869,7 @@ one subtractor. The 8-bit slicer trims add to ``pufir_logic``'s own sign-and-mag
    * - 0x18
      - TRIM_RATIO
      - 19
-     - slicer trim codes per threshold code, in sixteenths
+     - slicer trim codes per threshold code, in sixteenths (written before training, see Logic)
    * - 0x19 to 0x1E
      - PRBS_ERRORS, PRBS_WORDS, LEVEL_POS, LEVEL_NEG, SEARCH_STEPS, WORD_COUNT
      - 0

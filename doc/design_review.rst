@@ -607,6 +607,12 @@ a fresh review of their own (W1 to W7), whose findings are listed beside the one
        drawn, a cross-coupled pair, and tap sizes by the reference eye. The lane's eye at ss is
        50.5 mV and the model's 51.2 mV, with no trained code at an end stop at any corner (lane
        benches on commit 508f8a2 and the CI run named in the README).
+   * - R42
+     - moderate
+     - The datasheet left out three conditions of its figures: iref as 20 µA/rscale, edge times
+       from 0 to 100 %, and CURSOR and TRIM_RATIO written before training.
+     - Stated in the datasheet.
+     - Met, documents only.
 
 Review of the second summer-gain change
 ---------------------------------------
