@@ -80,8 +80,8 @@ Pins
    * - iref
      - 20 µA at nominal resistance, inversely proportional to the on-die resistors (20 µA/rscale,
        where rscale is 1.15 at ss and 0.85 at ff), as from a bandgap voltage across an on-die
-       resistor. Every figure assumes it, and with a fixed 20 µA the summer eye at ss fails the
-       specification's 50 mV.
+       resistor. Every figure assumes it. With a fixed 20 µA, a lane deck at ss run by hand on the
+       schematic, outside the benches, gave a summer eye under the specification's 50 mV.
    * - dt3..dt0
      - delay trim, shared by the four stages (code per corner in ``pufir/trim_table.csv``)
    * - wKs, wKb4..wKb0
@@ -611,8 +611,9 @@ gearbox loads them.
 After reset the codes hold their register values. Before setting CTRL bit 0, write CURSOR with the
 sampled tap (bits 6..4) set to the tap whose pulse peaks nearest the sampling instant (tap 0 on this
 slice, 0x1501) and TRIM_RATIO with 16 times the threshold step over the slicer trim step, as the
-model bench does. From the reset values, whose sampled tap is tap 1, training can fail. Setting CTRL
-bit 0 starts the sequencer, which runs these phases, each with its own time-out in word cycles:
+model bench does. From the reset values, whose sampled tap is tap 1, training on the model at ss
+can fail. Setting CTRL bit 0 starts the sequencer, which runs these phases, each with its own
+time-out in word cycles:
 
 #. Offset calibration with every weight at zero: the summer trim from the four slicers together,
    then each slicer's trim in turn until its decisions balance, then all four together with the
