@@ -15,7 +15,7 @@ pufir is a 16 Gb/s NRZ receiver slice for the host side of an optical-module ret
 
 ## Results
 
-Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads) unless it says it comes from the model. They come from the `signoff run` in `.ci/run` on a clean clone of commit 21c412e on 2026-12-22, which took 22.9 minutes (1373 s) of wall time on 8 cores and 112.9 CPU-minutes for the whole of `.ci/run`, with a few hand simulations sharing the machine, within the 150 CPU-minutes that a 2-core machine allows in CI's 120 minutes. A second clean-clone run on commit 8c4fcf1, whose only code change after it is the deserialiser bench's doubled case, gave the same figures and verdict (values identical, 589 tests) in 27.5 minutes (1648 s) and 121.0 CPU-minutes, with a wire-loads rerun sharing the machine; the commits after it change docs and the swing-range tool's commit label. A clean-clone run on commit 55c5492, which adds only datasheet wording to those commits, ended with the same verdict (589 tests) in 20.9 minutes (1254 s) and 113.9 CPU-minutes. A run on commit 6ee715f, before the synchronous deserialiser, took 27.6 minutes and 115.2 CPU-minutes with more of the machine shared, and one on commit 923e65c on a quiet machine 18.3 minutes and 87.3 CPU-minutes. Every bench simulates the decks it reads in its own folder, and the fault runs read nothing of the main run. In the run of 923e65c the flow bench took 20.0 CPU-minutes in its steps, 16.1 of them in the detailed router, for a logic of 6,320 synthesised cells, and the wall time is set by the flow, whose detailed router ran on two threads for 8.6 minutes. The run of 21c412e ended SIGNOFF OPEN: every row was met or stood in `signoff/pending`, and all five planted faults were caught. Runs use fixed seeds, so a rerun of the same sources gives the same figures. At each corner the logic trains on the model built from that corner's block decks, and the lane then compares 127 PRBS7 bits after 32 settling bits through the transistor slice with the trained codes, which proves no low error rate; the model decides 10^6 bits of its own at each corner. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
+Every figure below is from the schematic (SPICE subcircuits on the kit's predictive models, with estimated wire loads) unless it says it comes from the model. They come from the `signoff run` in `.ci/run` on a clean clone of commit 21c412e on 2026-12-22, which took 22.9 minutes (1373 s) of wall time on 8 cores and 112.9 CPU-minutes for the whole of `.ci/run`, with a few hand simulations sharing the machine, within the 150 CPU-minutes that a 2-core machine allows in CI's 120 minutes. A second clean-clone run on commit 8c4fcf1, whose only code change after it is the deserialiser bench's doubled case, gave the same figures and verdict (values identical, 589 tests) in 27.5 minutes (1648 s) and 121.0 CPU-minutes, with a wire-loads rerun sharing the machine; the commits after it change docs and the swing-range tool's commit label. A clean-clone run beside the locked limits on commit dcc6ef6, which adds only datasheet and README wording to those commits, ended with the same verdict (589 tests, lock 2 of 2, spec 54 of 58, faults 5 of 5) in 21.2 minutes (1270 s) and 109.0 CPU-minutes. A run on commit 6ee715f, before the synchronous deserialiser, took 27.6 minutes and 115.2 CPU-minutes with more of the machine shared, and one on commit 923e65c on a quiet machine 18.3 minutes and 87.3 CPU-minutes. Every bench simulates the decks it reads in its own folder, and the fault runs read nothing of the main run. In the run of 923e65c the flow bench took 20.0 CPU-minutes in its steps, 16.1 of them in the detailed router, for a logic of 6,320 synthesised cells, and the wall time is set by the flow, whose detailed router ran on two threads for 8.6 minutes. The run of 21c412e ended SIGNOFF OPEN: every row was met or stood in `signoff/pending`, and all five planted faults were caught. Runs use fixed seeds, so a rerun of the same sources gives the same figures. At each corner the logic trains on the model built from that corner's block decks, and the lane then compares 127 PRBS7 bits after 32 settling bits through the transistor slice with the trained codes, which proves no low error rate; the model decides 10^6 bits of its own at each corner. The specification's limit is beside each figure, and open items are listed in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
